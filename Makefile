@@ -1,0 +1,32 @@
+# impulse-ledger: characterise the IHP SG13G2 standard cells into Liberty.
+# `make characterise` is the main job, `make test` runs the tests; both install what is missing.
+SHELL := /bin/bash
+TCLSH ?= tclsh
+SHARED ?= ../shared
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all setup characterise test meter-report reference ci clean
+
+all: characterise
+
+setup:
+	@sh scripts/setup.sh
+
+characterise: setup meter-report
+
+meter-report: setup
+	$(TCLSH) bin/impulse meter-report
+
+test: setup
+	$(TCLSH) tests/all.tcl
+
+# The seed documents, copied unchanged (never retyped) with their index.
+reference:
+	mkdir -p docs/reference
+	cp $(SHARED)/reference/*.txt $(SHARED)/reference/INDEX.md docs/reference/
+
+ci: test
+
+clean:
+	rm -rf work build
