@@ -1,0 +1,22 @@
+# sg13g2_dfrbpq_1: sg13g2_dfrbp_1's circuit without the Q_N output. Q = net5 (net1 = !net5).
+impulse::cell::define sg13g2_dfrbpq_1 {
+    ports   {Q CLK D RESET_B VDD VSS}
+    inputs  {CLK {clock 1} D {nextstate_type data} RESET_B {}}
+    outputs {Q {function IQ}}
+    state_nodes {net4 {master, = D while CLK is low} net5 {slave, = IQ}}
+    state {
+        {ff {IQ IQN} {next_state D clocked_on CLK clear !RESET_B}}
+    }
+    arcs {
+        {pin Q related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
+         rise {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1} {D 1}} edge {CLK r}}
+         fall {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0} {D 0}} edge {CLK r}}}
+        {pin Q related RESET_B timing_type clear timing_sense positive_unate when {} sdf_cond {}
+         fall {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} edge {RESET_B f}}}
+    }
+    capacitance {
+        CLK     {init {D 0 RESET_B 1}}
+        D       {init {CLK 0 RESET_B 1}}
+        RESET_B {init {CLK 0 D 0}}
+    }
+}

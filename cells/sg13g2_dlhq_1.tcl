@@ -1,0 +1,24 @@
+# sg13g2_dlhq_1: D latch, transparent while GATE is high, Q only.
+# Netlist: GATE_B = !GATE, GATE_BB = GATE; the input stage (Db = !D -> qint) conducts while
+# GATE is high, the feedback (qint_b -> qint) while GATE is low; qint = D, Q = !qint_b = qint.
+impulse::cell::define sg13g2_dlhq_1 {
+    ports   {Q D GATE VDD VSS}
+    inputs  {D {} GATE {clock 1}}
+    outputs {Q {function IQ}}
+    state_nodes {qint {= IQ}}
+    state {
+        {latch {IQ IQN} {enable GATE data_in D}}
+    }
+    arcs {
+        {pin Q related D timing_type combinational timing_sense positive_unate when {} sdf_cond {}
+         rise {init {D 0 GATE 1} pre {} edge {D r}}
+         fall {init {D 1 GATE 1} pre {} edge {D f}}}
+        {pin Q related GATE timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
+         rise {init {D 0 GATE 0} pre {{GATE 1} {GATE 0} {D 1}} edge {GATE r}}
+         fall {init {D 1 GATE 0} pre {{GATE 1} {GATE 0} {D 0}} edge {GATE r}}}
+    }
+    capacitance {
+        D    {init {GATE 0}}
+        GATE {init {D 0}}
+    }
+}

@@ -1,0 +1,28 @@
+# sg13g2_dllrq_1: D latch, transparent while GATE_N is low, active-low reset, Q only.
+# Netlist: gnb = !GATE_N, gnbb = GATE_N; the input stage (Db = !D -> qint) conducts while
+# GATE_N is low. qint_b = !(qint & RESET_B), Q = !qint_b: RESET_B low forces Q low at once
+# and, through the feedback, clears qint while the latch is closed.
+impulse::cell::define sg13g2_dllrq_1 {
+    ports   {Q D GATE_N RESET_B VDD VSS}
+    inputs  {D {} GATE_N {clock 1} RESET_B {}}
+    outputs {Q {function IQ}}
+    state_nodes {qint {= IQ while RESET_B is high}}
+    state {
+        {latch {IQ IQN} {enable !GATE_N data_in D clear !RESET_B}}
+    }
+    arcs {
+        {pin Q related D timing_type combinational timing_sense positive_unate when {} sdf_cond {}
+         rise {init {D 0 GATE_N 0 RESET_B 1} pre {} edge {D r}}
+         fall {init {D 1 GATE_N 0 RESET_B 1} pre {} edge {D f}}}
+        {pin Q related GATE_N timing_type falling_edge timing_sense non_unate when {} sdf_cond {}
+         rise {init {D 0 GATE_N 1 RESET_B 1} pre {{RESET_B 0} {RESET_B 1} {D 1}} edge {GATE_N f}}
+         fall {init {D 1 GATE_N 1 RESET_B 1} pre {{GATE_N 0} {GATE_N 1} {D 0}} edge {GATE_N f}}}
+        {pin Q related RESET_B timing_type clear timing_sense positive_unate when {} sdf_cond {}
+         fall {init {D 1 GATE_N 1 RESET_B 1} pre {{GATE_N 0} {GATE_N 1}} edge {RESET_B f}}}
+    }
+    capacitance {
+        D       {init {GATE_N 1 RESET_B 1}}
+        GATE_N  {init {D 0 RESET_B 1}}
+        RESET_B {init {D 0 GATE_N 1}}
+    }
+}

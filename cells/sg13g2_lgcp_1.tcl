@@ -1,0 +1,26 @@
+# sg13g2_lgcp_1: integrated clock gate, latch_posedge: GATE is latched while CLK is low,
+# GCLK = CLK & latched GATE.
+# Netlist: CLKB = !CLK, CLKBB = CLK; net1 = !GATE while CLK is low, int_GATE = !net1;
+# net3 = !(int_GATE & CLK), GCLK = !net3.
+impulse::cell::define sg13g2_lgcp_1 {
+    ports   {GCLK CLK GATE VDD VSS}
+    inputs  {CLK {clock 1 clock_gate_clock_pin true} GATE {clock_gate_enable_pin true}}
+    outputs {GCLK {state_function {CLK&int_GATE} internal_node int_GATE clock_gate_out_pin true}}
+    state_nodes {int_GATE {latched GATE}}
+    cell_attrs {clock_gating_integrated_cell latch_posedge}
+    state {
+        {statetable {{CLK GATE} int_GATE} {table {
+            {L L : - : L}
+            {L H : - : H}
+            {H - : - : N}}}}
+    }
+    arcs {
+        {pin GCLK related CLK timing_type combinational timing_sense positive_unate when {} sdf_cond {}
+         rise {init {CLK 0 GATE 1} pre {} edge {CLK r}}
+         fall {init {CLK 0 GATE 1} pre {{CLK 1}} edge {CLK f}}}
+    }
+    capacitance {
+        CLK  {init {GATE 0}}
+        GATE {init {CLK 1}}
+    }
+}

@@ -1,0 +1,19 @@
+# sg13g2_nand2_1: Y = !(A&B). Each arc holds the other input at 1 (the only state in
+# which the input controls Y).
+impulse::cell::define sg13g2_nand2_1 {
+    ports   {Y A B VDD VSS}
+    inputs  {A {} B {}}
+    outputs {Y {function !(A&B)}}
+    arcs {
+        {pin Y related A timing_type combinational timing_sense negative_unate when {} sdf_cond {}
+         rise {init {A 1 B 1} pre {} edge {A f}}
+         fall {init {A 0 B 1} pre {} edge {A r}}}
+        {pin Y related B timing_type combinational timing_sense negative_unate when {} sdf_cond {}
+         rise {init {A 1 B 1} pre {} edge {B f}}
+         fall {init {A 1 B 0} pre {} edge {B r}}}
+    }
+    capacitance {
+        A {init {B 1}}
+        B {init {A 1}}
+    }
+}

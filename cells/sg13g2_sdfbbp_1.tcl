@@ -1,0 +1,57 @@
+# sg13g2_sdfbbp_1: scan D flip-flop (SCE selects SCD over D), rising edge, active-low
+# asynchronous RESET_B and SET_B, Q and Q_N.
+# Netlist: Db = mux(D, SCD by SCE), inverted; master latch DbLatchM (open while CLK is low),
+# slave DbbLatch2 -> pre_q; Q = pre_q (two inverters), Q_N = !pre_q.
+# resetbb = !RESET_B. SET_B low pulls pre_q and DbLatchM high through PMOS in parallel, and
+# opens every pull-down of pre_q (XN19, gate SET_B, is in series with all of them), so SET
+# wins when both are low: Q = 1, Q_N = 0 (as the kit's ihp_dff_sr_1 model: s dominates).
+impulse::cell::define sg13g2_sdfbbp_1 {
+    ports   {Q Q_N CLK D RESET_B SCD SCE SET_B VDD VSS}
+    inputs  {CLK {clock 1} D {nextstate_type data} RESET_B {} SCD {nextstate_type scan_in}
+             SCE {nextstate_type scan_enable} SET_B {}}
+    outputs {Q {function IQ} Q_N {function IQN}}
+    state_nodes {DbLatchM {master} pre_q {slave, = IQ}}
+    state {
+        {ff {IQ IQN} {next_state {(D&!SCE)|(SCD&SCE)} clocked_on CLK clear !RESET_B preset !SET_B
+                      clear_preset_var1 H clear_preset_var2 L}}
+    }
+    test_cell {
+        state {
+            {ff {IQ IQN} {next_state D clocked_on CLK clear !RESET_B preset !SET_B
+                          clear_preset_var1 H clear_preset_var2 L}}
+        }
+        pins {
+            CLK {} D {} RESET_B {} SET_B {}
+            SCD {signal_type test_scan_in}
+            SCE {signal_type test_scan_enable}
+            Q   {function IQ signal_type test_scan_out}
+            Q_N {function IQN signal_type test_scan_out_inverted}
+        }
+    }
+    arcs {
+        {pin Q related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
+         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {D 1}} edge {CLK r}}
+         fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} edge {CLK r}}}
+        {pin Q_N related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
+         rise {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} edge {CLK r}}
+         fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {D 1}} edge {CLK r}}}
+        {pin Q related RESET_B timing_type clear timing_sense positive_unate
+         when SET_B sdf_cond {SET_B == 1'b1}
+         fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} edge {RESET_B f}}}
+        {pin Q_N related RESET_B timing_type preset timing_sense negative_unate
+         when SET_B sdf_cond {SET_B == 1'b1}
+         rise {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} edge {RESET_B f}}}
+        {pin Q related SET_B timing_type preset timing_sense negative_unate when {} sdf_cond {}
+         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} edge {SET_B f}}}
+        {pin Q_N related SET_B timing_type clear timing_sense positive_unate when {} sdf_cond {}
+         fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} edge {SET_B f}}}
+    }
+    capacitance {
+        CLK     {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1}}
+        D       {init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1}}
+        RESET_B {init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1}}
+        SCD     {init {CLK 0 D 0 RESET_B 1 SCE 1 SET_B 1}}
+        SCE     {init {CLK 0 D 0 RESET_B 1 SCD 1 SET_B 1}}
+        SET_B   {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0}}
+    }
+}

@@ -1,0 +1,29 @@
+# sg13g2_slgcp_1: integrated clock gate with test enable, latch_posedge_precontrol:
+# GATE|SCE is latched while CLK is low, GCLK = CLK & latched (GATE|SCE).
+# Netlist: net1 = !(GATE|SCE); net6 = net1 through a gate open while CLK is low,
+# int_GATE = !net6; net5 = !(int_GATE & CLK), GCLK = !net5.
+impulse::cell::define sg13g2_slgcp_1 {
+    ports   {GCLK CLK GATE SCE VDD VSS}
+    inputs  {CLK {clock 1 clock_gate_clock_pin true} GATE {clock_gate_enable_pin true}
+             SCE {clock_gate_test_pin true}}
+    outputs {GCLK {state_function {CLK&int_GATE} internal_node int_GATE clock_gate_out_pin true}}
+    state_nodes {int_GATE {latched GATE|SCE}}
+    cell_attrs {clock_gating_integrated_cell latch_posedge_precontrol}
+    state {
+        {statetable {{CLK GATE SCE} int_GATE} {table {
+            {L L L : - : L}
+            {L H - : - : H}
+            {L - H : - : H}
+            {H - - : - : N}}}}
+    }
+    arcs {
+        {pin GCLK related CLK timing_type combinational timing_sense positive_unate when {} sdf_cond {}
+         rise {init {CLK 0 GATE 1 SCE 0} pre {} edge {CLK r}}
+         fall {init {CLK 0 GATE 1 SCE 0} pre {{CLK 1}} edge {CLK f}}}
+    }
+    capacitance {
+        CLK  {init {GATE 0 SCE 0}}
+        GATE {init {CLK 1 SCE 0}}
+        SCE  {init {CLK 1 GATE 0}}
+    }
+}

@@ -1,0 +1,145 @@
+# impulse::cell -- cell descriptions as data, one file per cell under cells/<cell>.tcl.
+#
+# A description is a dict (see cells/sg13g2_dfrbp_1.tcl for a full one):
+#   ports        the kit .subckt port order, exactly (checked by check_netlist)
+#   inputs       PIN -> attribute dict. `clock 1` marks a clock pin; every other key is
+#                written as a Liberty pin attribute (nextstate_type, clock_gate_enable_pin ...)
+#   outputs      PIN -> attribute dict; `function` (Liberty syntax) plus other Liberty attributes
+#   arcs         list of timing arcs, one per Liberty timing group (keys: pin related
+#                timing_type timing_sense when sdf_cond rise fall; rise/fall are stimuli
+#                {init {PIN 0|1 ...} pre {{PIN level} ...} edge {RELATED r|f}})
+#   capacitance  PIN -> {init {OTHER_PIN level ...}}: the quiet state of the other inputs
+# Optional, for the Liberty writer only:
+#   state        list of Liberty state groups, each {KIND ARGS ATTRS}: KIND is ff, latch or
+#                statetable; ARGS its group arguments; ATTRS an ordered attribute dict
+#                (statetable: {table {ROW ...}})
+#   test_cell    {state {...as above...} pins {PIN {attr value ...} ...}}
+#   cell_attrs   ordered dict of cell-level Liberty attributes (clock_gating_integrated_cell ...)
+#   state_nodes  NODE -> what it holds, read from the netlist (documentation; not used by code)
+namespace eval ::impulse::cell {
+    namespace export define get names check_netlist
+    variable cells [dict create]
+    variable loading {}
+}
+
+# dir -- the folder holding the cell description files.
+proc ::impulse::cell::dir {} { return [file join $::impulse::root cells] }
+
+# define NAME DICT -- check DICT against the schema above and store it under NAME.
+# Returns NAME. Fails (naming the file being loaded) on any inconsistency.
+proc ::impulse::cell::define {name desc} {
+    variable cells
+    variable loading
+    set where [expr {$loading ne "" ? $loading : "cell $name"}]
+    foreach k {ports inputs outputs arcs capacitance} {
+        if {![dict exists $desc $k]} { ::impulse::util::fail "$where: cell $name has no '$k'" }
+    }
+    set ins [dict keys [dict get $desc inputs]]
+    set outs [dict keys [dict get $desc outputs]]
+    foreach p [concat $ins $outs] {
+        if {$p ni [dict get $desc ports]} { ::impulse::util::fail "$where: pin $p is not a port of $name" }
+    }
+    foreach p [dict get $desc ports] {
+        if {$p ni $ins && $p ni $outs && $p ni {VDD VSS}} {
+            ::impulse::util::fail "$where: port $p of $name is neither input, output nor supply"
+        }
+    }
+    set i 0
+    foreach arc [dict get $desc arcs] {
+        incr i
+        set tag "$where: arc $i ([opt $arc related ?]->[opt $arc pin ?])"
+        foreach k {pin related timing_type timing_sense} {
+            if {![dict exists $arc $k]} { ::impulse::util::fail "$tag has no '$k'" }
+        }
+        if {[dict get $arc pin] ni $outs} { ::impulse::util::fail "$tag: pin is not an output" }
+        if {[dict get $arc related] ni $ins} { ::impulse::util::fail "$tag: related is not an input" }
+        set n 0
+        foreach dir {rise fall} {
+            if {![dict exists $arc $dir]} continue
+            incr n
+            check_stimulus "$tag $dir" $ins [dict get $arc related] [dict get $arc $dir]
+        }
+        if {$n == 0} { ::impulse::util::fail "$tag has neither rise nor fall stimulus" }
+    }
+    foreach p $ins {
+        if {![dict exists $desc capacitance $p init]} { ::impulse::util::fail "$where: no capacitance state for input $p" }
+        set init [dict get $desc capacitance $p init]
+        set others [lsearch -all -inline -not -exact $ins $p]
+        if {[lsort [dict keys $init]] ne [lsort $others]} {
+            ::impulse::util::fail "$where: capacitance state of $p must set exactly {$others}, got {[dict keys $init]}"
+        }
+    }
+    dict set cells $name $desc
+    return $name
+}
+
+# check_stimulus TAG INPUTS RELATED STIM -- init sets every input to 0/1, pre events name
+# inputs, edge is {RELATED r|f} and actually changes RELATED's level. Returns nothing.
+proc ::impulse::cell::check_stimulus {tag ins related stim} {
+    foreach k {init pre edge} {
+        if {![dict exists $stim $k]} { ::impulse::util::fail "$tag: stimulus has no '$k'" }
+    }
+    set init [dict get $stim init]
+    if {[lsort [dict keys $init]] ne [lsort $ins]} {
+        ::impulse::util::fail "$tag: init must set exactly {$ins}, got {[dict keys $init]}"
+    }
+    set lv $init
+    foreach ev [dict get $stim pre] {
+        lassign $ev p l
+        if {$p ni $ins || $l ni {0 1}} { ::impulse::util::fail "$tag: bad pre event {$ev}" }
+        dict set lv $p $l
+    }
+    lassign [dict get $stim edge] p e
+    if {$p ne $related || $e ni {r f}} { ::impulse::util::fail "$tag: edge must be {$related r|f}, got {[dict get $stim edge]}" }
+    if {[dict get $lv $p] != ($e eq "r" ? 0 : 1)} {
+        ::impulse::util::fail "$tag: $p is already [dict get $lv $p] before its '$e' edge"
+    }
+}
+
+# opt DICT KEY DEFAULT -- DICT's KEY, or DEFAULT when absent (Tcl 8.6 has no dict getdef).
+proc ::impulse::cell::opt {d k def} { expr {[dict exists $d $k] ? [dict get $d $k] : $def} }
+
+# get NAME -- the description of NAME, loading cells/NAME.tcl on first use.
+proc ::impulse::cell::get {name} {
+    variable cells
+    variable loading
+    if {[dict exists $cells $name]} { return [dict get $cells $name] }
+    set path [file join [dir] $name.tcl]
+    if {![regexp {^[A-Za-z0-9_]+$} $name] || ![file exists $path]} {
+        ::impulse::util::fail "unknown cell '$name' (no cells/$name.tcl)"
+    }
+    set loading $path
+    try {
+        namespace eval ::impulse::cell [list source $path]
+    } finally { set loading {} }
+    if {![dict exists $cells $name]} { ::impulse::util::fail "$path: does not define cell $name" }
+    return [dict get $cells $name]
+}
+
+# names -- every cell that has a description file, sorted.
+proc ::impulse::cell::names {} {
+    lsort [lmap f [glob -nocomplain -directory [dir] *.tcl] { file rootname [file tail $f] }]
+}
+
+# subckt_ports NAME ?SPICE? -- the port list of `.subckt NAME` in the kit's netlist
+# (continuation lines joined). Fails if the subckt is missing.
+proc ::impulse::cell::subckt_ports {name {spice {}}} {
+    if {$spice eq ""} { set spice [::impulse::kit::stdcell_spice] }
+    set text [string map {"\n+" " "} [::impulse::util::read_file $spice]]
+    if {![regexp -line -nocase "^\\s*\\.subckt\\s+[list $name]\\s+(.*)\$" $text -> rest]} {
+        ::impulse::util::fail "$spice: no .subckt $name"
+    }
+    # Parameters (name=value) are not ports.
+    return [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $rest] *=*]
+}
+
+# check_netlist NAME -- fail unless the description's ports equal the kit's .subckt ports,
+# in order. Returns the port list.
+proc ::impulse::cell::check_netlist {name} {
+    set ports [dict get [get $name] ports]
+    set kit [subckt_ports $name]
+    if {$ports ne $kit} {
+        ::impulse::util::fail "cells/$name.tcl: ports {$ports} differ from the kit netlist's {$kit}"
+    }
+    return $ports
+}
