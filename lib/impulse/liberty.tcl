@@ -1,0 +1,635 @@
+# impulse::liberty -- Liberty out of our own measurements.
+#
+# The library header (units, thresholds, templates, operating conditions, the "Zero" wire
+# load) is parsed at run time from the kit's shipped Liberty, up to its first `cell (`; none
+# of the kit's tables is read here. Everything else is written from the cell descriptions
+# (cells/*.tcl), the LEF areas and a RESULTS dict in SI units; units are converted to the
+# header's only in this file.
+#
+# A Liberty file is held as a tree of nodes, so every file comes out well formed:
+#   {a NAME RAW}            simple attribute   NAME : RAW ;
+#   {c NAME RAWARGS}        complex attribute  NAME (ARG, ...) ;
+#   {g NAME RAWARGS NODES}  group              NAME (ARG, ...) { NODES }
+# RAW and RAWARGS are kept exactly as written, quotes included.
+namespace eval ::impulse::liberty {
+    namespace export header grid write_cell merge sta_check yosys_map parse render
+    variable headers [dict create]
+    # Attributes whose values are Liberty strings (always quoted) rather than names or numbers.
+    variable quoted {function next_state clocked_on clear preset enable data_in when sdf_cond
+        related_pin related_power_pin related_ground_pin voltage_name state_function
+        internal_node clock_gating_integrated_cell table}
+    # Header simple attributes we take from the kit, by name.
+    variable header_attrs {delay_model time_unit voltage_unit current_unit leakage_power_unit
+        pulling_resistance_unit input_threshold_pct_fall input_threshold_pct_rise
+        output_threshold_pct_fall output_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
+        slew_derate_from_library nom_process nom_temperature nom_voltage
+        default_operating_conditions}
+}
+
+# ---------------------------------------------------------------- tree of groups
+
+# q S -- S as a Liberty string.
+proc ::impulse::liberty::q {s} { return "\"$s\"" }
+
+# unq RAW -- RAW without its surrounding quotes, if any.
+proc ::impulse::liberty::unq {raw} {
+    if {[regexp {^"(.*)"$} $raw -> s]} { return $s }
+    return $raw
+}
+
+# attr NAME VALUE -- a simple attribute node; VALUE is quoted when NAME takes a string or
+# VALUE is not a plain name or number.
+proc ::impulse::liberty::attr {name value} {
+    variable quoted
+    if {$name in $quoted || ![regexp {^[A-Za-z0-9_.+-]+$} $value]} { set value [q $value] }
+    return [list a $name $value]
+}
+
+# cattr NAME RAWARGS -- a complex attribute node.
+proc ::impulse::liberty::cattr {name rawargs} { return [list c $name $rawargs] }
+
+# group NAME RAWARGS NODES -- a group node.
+proc ::impulse::liberty::group {name rawargs nodes} { return [list g $name $rawargs $nodes] }
+
+# render NODE ?INDENT? -- the Liberty text of NODE (and its children), one statement a line.
+proc ::impulse::liberty::render {node {indent 0}} {
+    set pad [string repeat "  " $indent]
+    switch -- [lindex $node 0] {
+        a { return "$pad[lindex $node 1] : [lindex $node 2];\n" }
+        c {
+            set sep ", "
+            if {[llength [lindex $node 2]] > 1 && [lindex $node 1] eq "values"} { set sep ", \\\n$pad  " }
+            return "$pad[lindex $node 1] ([join [lindex $node 2] $sep]);\n"
+        }
+        g {
+            set out "$pad[lindex $node 1] ([join [lindex $node 2] {, }]) {\n"
+            foreach n [lindex $node 3] { append out [render $n [expr {$indent + 1}]] }
+            return "$out$pad}\n"
+        }
+        default { ::impulse::util::fail "liberty: bad node '[lindex $node 0]' in the writer's tree" }
+    }
+}
+
+# parse TEXT ?WHERE? -- the list of top-level nodes in Liberty TEXT. Comments and
+# line continuations are dropped. Errors name WHERE and the line.
+proc ::impulse::liberty::parse {text {where liberty}} {
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all {\\\r?\n} $text { } text
+    set spans [regexp -all -inline -indices {"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
+    set toks [lmap s $spans { string range $text {*}$s }]
+    set i 0
+    set nodes {}
+    while {$i < [llength $toks]} {
+        lappend nodes [parse_stmt $toks $spans $text $where i]
+    }
+    return $nodes
+}
+
+# parse_stmt TOKS SPANS TEXT WHERE IVAR -- one statement starting at token $IVAR; advances it.
+proc ::impulse::liberty::parse_stmt {toks spans text where ivar} {
+    upvar 1 $ivar i
+    set err {apply {{spans text where i msg} {
+        set at [lindex $spans [expr {min($i, [llength $spans] - 1)} ] 0]
+        set line [expr {[regexp -all \n [string range $text 0 $at]] + 1}]
+        ::impulse::util::fail "$where:$line: $msg"
+    }}}
+    set name [lindex $toks $i]
+    if {[string match {[(){}:;,]} $name]} { {*}$err $spans $text $where $i "unexpected '$name'" }
+    incr i
+    set t [lindex $toks $i]
+    if {$t eq ":"} {
+        incr i
+        set vals {}
+        while {$i < [llength $toks] && [lindex $toks $i] ni {; \}}} {
+            lappend vals [lindex $toks $i]; incr i
+        }
+        if {![llength $vals]} { {*}$err $spans $text $where $i "attribute $name has no value" }
+        if {[lindex $toks $i] eq ";"} { incr i }
+        return [list a $name [join $vals " "]]
+    }
+    if {$t ne "("} { {*}$err $spans $text $where $i "expected ':' or '(' after '$name'" }
+    incr i
+    set args {}
+    set cur {}
+    while {1} {
+        if {$i >= [llength $toks]} { {*}$err $spans $text $where $i "unclosed '(' after '$name'" }
+        set t [lindex $toks $i]; incr i
+        if {$t eq ")"} break
+        if {$t eq ","} { lappend args [join $cur " "]; set cur {}; continue }
+        if {$t in {( \{ \} ;}} { {*}$err $spans $text $where [expr {$i - 1}] "unexpected '$t' in the arguments of '$name'" }
+        lappend cur $t
+    }
+    if {[llength $cur] || [llength $args]} { lappend args [join $cur " "] }
+    if {[lindex $toks $i] eq "\{"} {
+        incr i
+        set kids {}
+        while {1} {
+            if {$i >= [llength $toks]} { {*}$err $spans $text $where $i "group '$name' is not closed" }
+            if {[lindex $toks $i] eq "\}"} { incr i; break }
+            lappend kids [parse_stmt $toks $spans $text $where i]
+        }
+        return [list g $name $args $kids]
+    }
+    if {[lindex $toks $i] eq ";"} { incr i }
+    return [list c $name $args]
+}
+
+# find NODES TYPE NAME ?ARG? -- the nodes of TYPE (a, c, g) and NAME among NODES
+# (and with first unquoted argument ARG, if given).
+proc ::impulse::liberty::find {nodes type name {arg *}} {
+    set out {}
+    foreach n $nodes {
+        if {[lindex $n 0] eq $type && [lindex $n 1] eq $name} {
+            if {$arg ne "*" && [unq [lindex $n 2 0]] ne $arg} continue
+            lappend out $n
+        }
+    }
+    return $out
+}
+
+# value NODES NAME -- the unquoted value of simple attribute NAME among NODES, or "".
+proc ::impulse::liberty::value {nodes name} {
+    set n [lindex [find $nodes a $name] 0]
+    return [expr {$n eq "" ? "" : [unq [lindex $n 2]]}]
+}
+
+# numbers RAW -- the numbers in a quoted, comma-separated Liberty list such as index_1's.
+proc ::impulse::liberty::numbers {raw} {
+    return [lmap x [split [unq $raw] ,] { string trim $x }]
+}
+
+# ---------------------------------------------------------------- the kit header
+
+# unit_scale TEXT -- SI value of a Liberty unit such as "1ns", "1pW", "1kohm" or {1 pf}.
+proc ::impulse::liberty::unit_scale {text} {
+    set text [string map {, " "} [unq $text]]
+    if {![regexp {^\s*([0-9.eE+-]+)\s*([fpnumkM]?)(s|V|A|W|ohm|f)\s*$} $text -> n pre base]} {
+        ::impulse::util::fail "liberty: unit '$text' not understood"
+    }
+    set mult [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6 {} 1} $pre]
+    return [expr {$n * $mult}]
+}
+
+# header ?CORNER? -- the kit header for CORNER (default typ_1p20V_25C), parsed once:
+# dict with kit_name, path, nodes (the kept header statements, in the kit's order),
+# templates (NAME -> {type variables index_1 index_2} in library units), kinds
+# (delay constraint mpw power passive -> template name), scale (time cap voltage current
+# leakage energy: SI value of one library unit) and nom_voltage.
+proc ::impulse::liberty::header {{corner typ_1p20V_25C}} {
+    variable headers
+    variable header_attrs
+    if {[dict exists $headers $corner]} { return [dict get $headers $corner] }
+    set path [::impulse::kit::liberty $corner]
+    set text [::impulse::util::read_file $path]
+    if {![regexp -indices {\n\s*cell\s*\(} $text at]} { ::impulse::util::fail "$path: no cell group after the header" }
+    set lib [lindex [parse "[string range $text 0 [lindex $at 0]]\}" $path] 0]
+    if {[lindex $lib 0] ne "g" || [lindex $lib 1] ne "library"} { ::impulse::util::fail "$path: does not start with a library group" }
+    set kids [lindex $lib 3]
+    set keep {}
+    set templates {}
+    set kinds {}
+    foreach n $kids {
+        lassign $n type name args
+        if {($type eq "a" && $name in $header_attrs)
+            || ($type eq "c" && $name eq "capacitive_load_unit")
+            || ($type eq "g" && $name eq "operating_conditions")
+            || ($type eq "g" && $name eq "wire_load" && [unq [lindex $args 0]] eq "Zero")} {
+            lappend keep $n
+        } elseif {$type eq "g" && $name in {lu_table_template power_lut_template}} {
+            lappend keep $n
+            set t [template_info $path $n]
+            set tname [unq [lindex $args 0]]
+            dict set templates $tname $t
+            set kind [dict get $t kind]
+            if {[dict exists $kinds $kind]} { ::impulse::util::fail "$path: two $kind templates ([dict get $kinds $kind], $tname)" }
+            dict set kinds $kind $tname
+        }
+    }
+    foreach a $header_attrs {
+        if {![llength [find $keep a $a]]} { ::impulse::util::fail "$path: header has no $a" }
+    }
+    foreach {what node} {capacitive_load_unit {c capacitive_load_unit} operating_conditions {g operating_conditions}
+                         {wire_load "Zero"} {g wire_load Zero}} {
+        if {![llength [find $keep {*}$node]]} { ::impulse::util::fail "$path: header has no $what" }
+    }
+    set time [unit_scale [value $keep time_unit]]
+    set cap [unit_scale [lindex [find $keep c capacitive_load_unit] 0 2]]
+    set volt [unit_scale [value $keep voltage_unit]]
+    set h [dict create kit_name [unq [lindex $lib 2 0]] path $path nodes $keep templates $templates kinds $kinds \
+        scale [dict create time $time cap $cap voltage $volt current [unit_scale [value $keep current_unit]] \
+                   leakage [unit_scale [value $keep leakage_power_unit]] energy [expr {$cap * $volt * $volt}]] \
+        nom_voltage [value $keep nom_voltage]]
+    dict set headers $corner $h
+    return $h
+}
+
+# template_info PATH NODE -- {kind variables index_1 index_2} of a lu_table_template or
+# power_lut_template group; kind is told by its variables, not by its name.
+proc ::impulse::liberty::template_info {path node} {
+    lassign $node - type args kids
+    set vars {}
+    foreach v {variable_1 variable_2 variable_3} {
+        if {[set x [value $kids $v]] ne ""} { lappend vars $x }
+    }
+    set idx {}
+    foreach k {index_1 index_2} {
+        set n [lindex [find $kids c $k] 0]
+        dict set idx $k [expr {$n eq "" ? {} : [numbers [lindex $n 2 0]]}]
+    }
+    set kind {}
+    if {$type eq "lu_table_template"} {
+        switch -- $vars {
+            {input_net_transition total_output_net_capacitance} { set kind delay }
+            {constrained_pin_transition related_pin_transition} { set kind constraint }
+            {constrained_pin_transition} { set kind mpw }
+        }
+    } else {
+        switch -- $vars {
+            {input_transition_time total_output_net_capacitance} { set kind power }
+            {input_transition_time} { set kind passive }
+        }
+    }
+    if {$kind eq ""} { ::impulse::util::fail "$path: template [unq [lindex $args 0]] has variables {$vars} we do not know" }
+    return [dict create kind $kind variables $vars index_1 [dict get $idx index_1] index_2 [dict get $idx index_2]]
+}
+
+# grid KIND ?CORNER? -- the index grid of the KIND template (delay, constraint, mpw, power,
+# passive) in SI units: dict index_1 {...} and, for 2-D templates, index_2 {...}.
+# Transitions are in s, loads in F.
+proc ::impulse::liberty::grid {kind {corner typ_1p20V_25C}} {
+    set h [header $corner]
+    if {![dict exists $h kinds $kind]} { ::impulse::util::fail "[dict get $h path]: no $kind template in the header" }
+    set t [dict get $h templates [dict get $h kinds $kind]]
+    set out {}
+    foreach k {index_1 index_2} v [dict get $t variables] {
+        if {$v eq ""} break
+        set s [expr {[string match *capacitance $v] ? [dict get $h scale cap] : [dict get $h scale time]}]
+        dict set out $k [lmap x [dict get $t $k] { expr {$x * $s} }]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- writer
+
+# fmt X -- a number as written into tables and attributes (6 significant digits).
+proc ::impulse::liberty::fmt {x} {
+    if {![string is double -strict $x] || $x != $x || abs($x) == Inf} {
+        ::impulse::util::fail "liberty: '$x' is not a finite number"
+    }
+    set s [format %.6g $x]
+    return [expr {$s eq "-0" ? 0 : $s}]
+}
+
+# library_nodes CORNER -- the header statements of our library for CORNER: the kit's kept
+# attributes, then voltage_map (VDD at nom_voltage, VSS at 0), then the kept groups.
+proc ::impulse::liberty::library_nodes {corner} {
+    set h [header $corner]
+    set attrs {}
+    set groups {}
+    foreach n [dict get $h nodes] {
+        if {[lindex $n 0] eq "g"} { lappend groups $n } else { lappend attrs $n }
+    }
+    lappend attrs [cattr voltage_map [list VDD [dict get $h nom_voltage]]] [cattr voltage_map {VSS 0}]
+    return [concat $attrs $groups]
+}
+
+# library_name CORNER -- the name of our library for CORNER.
+proc ::impulse::liberty::library_name {corner} { return impulse_$corner }
+
+# render_library CORNER CELLNODES -- the text of a whole library holding CELLNODES.
+proc ::impulse::liberty::render_library {corner cellnodes} {
+    set lib [group library [list [library_name $corner]] [concat [library_nodes $corner] $cellnodes]]
+    return "/* impulse-ledger: written from our own measurements; header from [file tail [dict get [header $corner] path]] */\n[render $lib]"
+}
+
+# table NAME TEMPLATE ROWS SCALE ?IDX? -- a NAME (TEMPLATE) group with values ROWS/SCALE.
+# ROWS is a list of rows (2-D) or a flat list when the template is 1-D. IDX, when not empty,
+# is an {index_1 L index_2 L} dict in library units written inside the table.
+proc ::impulse::liberty::table {name template rows scale {idx {}}} {
+    set kids {}
+    dict for {k l} $idx { lappend kids [cattr $k [list [q [join [lmap x $l {fmt $x}] {, }]]]] }
+    lappend kids [cattr values [lmap r $rows { q [join [lmap x $r { fmt [expr {$x / $scale}] }] {, }] }]]
+    return [group $name [list $template] $kids]
+}
+
+# check_table WHAT M NROWS NCOLS -- fail unless M has NROWS rows of NCOLS numbers
+# (NCOLS 0: M is a flat list of NROWS numbers).
+proc ::impulse::liberty::check_table {what m nrows ncols} {
+    if {$ncols == 0} {
+        if {[llength $m] != $nrows} { ::impulse::util::fail "$what: [llength $m] values, expected $nrows" }
+        foreach x $m { fmt $x }
+        return
+    }
+    if {[llength $m] != $nrows} { ::impulse::util::fail "$what: [llength $m] rows, expected $nrows" }
+    foreach r $m {
+        if {[llength $r] != $ncols} { ::impulse::util::fail "$what: a row of [llength $r] values, expected $ncols" }
+        foreach x $r { fmt $x }
+    }
+}
+
+# grid_index KIND CORNER I1 I2 -- {} when the SI indices I1/I2 equal the KIND template's,
+# else an {index_1 .. index_2 ..} dict in library units to write inside each table.
+proc ::impulse::liberty::grid_index {kind corner i1 i2} {
+    set g [grid $kind $corner]
+    set same [expr {[llength $i1] == [llength [dict get $g index_1]]}]
+    if {$same} {
+        foreach a $i1 b [dict get $g index_1] { if {abs($a - $b) > 1e-6 * abs($b)} { set same 0 } }
+    }
+    if {[dict exists $g index_2]} {
+        if {[llength $i2] != [llength [dict get $g index_2]]} { set same 0 } else {
+            foreach a $i2 b [dict get $g index_2] { if {abs($a - $b) > 1e-6 * abs($b)} { set same 0 } }
+        }
+    }
+    if {$same} { return {} }
+    set h [header $corner]
+    set t [dict get $h templates [dict get $h kinds $kind]]
+    set out [dict create index_1 [lmap x $i1 { expr {$x / [dict get $h scale time]} }]]
+    if {[dict exists $g index_2]} {
+        set s [expr {[string match *capacitance [lindex [dict get $t variables] 1]] ? [dict get $h scale cap] : [dict get $h scale time]}]
+        dict set out index_2 [lmap x $i2 { expr {$x / $s} }]
+    }
+    return $out
+}
+
+# state_nodes STATE -- Liberty nodes for a cell description's `state` list.
+proc ::impulse::liberty::state_nodes {state} {
+    set out {}
+    foreach s $state {
+        lassign $s kind args attrs
+        set kids {}
+        if {$kind eq "statetable"} {
+            set args [lmap a $args { q [join $a " "] }]
+            lappend kids [attr table [join [lmap r [dict get $attrs table] { join $r " " }] ", "]]
+        } else {
+            dict for {k v} $attrs {
+                lappend kids [expr {$k in {clear_preset_var1 clear_preset_var2} ? [list a $k $v] : [attr $k $v]}]
+            }
+        }
+        lappend out [group $kind $args $kids]
+    }
+    return $out
+}
+
+# pin_attr_nodes ATTRS -- Liberty nodes for a description's pin attribute dict
+# (`clock 1` becomes `clock : true`).
+proc ::impulse::liberty::pin_attr_nodes {attrs} {
+    set out {}
+    if {[dict exists $attrs function]} { lappend out [attr function [dict get $attrs function]] }
+    dict for {k v} $attrs {
+        if {$k eq "function"} continue
+        if {$k eq "clock"} { if {$v} { lappend out [attr clock true] }; continue }
+        lappend out [attr $k $v]
+    }
+    return $out
+}
+
+# cell_node CELL CORNER RESULTS -- the `cell (CELL)` group from its description, its LEF
+# area and RESULTS (SI units; see write_cell).
+proc ::impulse::liberty::cell_node {cell corner results} {
+    set d [::impulse::cell::get $cell]
+    set h [header $corner]
+    set sc [dict get $h scale]
+    set tk [dict get $h kinds]
+    set what "liberty: $cell"
+    foreach k {index_1 index_2 pins arcs} {
+        if {![dict exists $results $k]} { ::impulse::util::fail "$what: results have no '$k'" }
+    }
+    set i1 [dict get $results index_1]
+    set i2 [dict get $results index_2]
+    set didx [grid_index delay $corner $i1 $i2]
+    set pidx [expr {[dict exists $tk power] ? [grid_index power $corner $i1 $i2] : {}}]
+    set ins [dict get $d inputs]
+    set outs [dict get $d outputs]
+
+    set kids [list [attr area [fmt [::impulse::lef::area $cell]]]]
+    if {[dict exists $d cell_attrs]} {
+        dict for {k v} [dict get $d cell_attrs] { lappend kids [attr $k $v] }
+    }
+    if {[dict exists $results cell_leakage_power]} {
+        lappend kids [attr cell_leakage_power [fmt [expr {[dict get $results cell_leakage_power] / [dict get $sc leakage]}]]]
+    }
+    if {[dict exists $results leakage]} {
+        foreach l [dict get $results leakage] {
+            set lk [list [attr value [fmt [expr {[dict get $l value] / [dict get $sc leakage]}]]]]
+            if {[dict exists $l when] && [dict get $l when] ne ""} { set lk [linsert $lk 0 [attr when [dict get $l when]]] }
+            lappend kids [group leakage_power {} $lk]
+        }
+    }
+    lappend kids [group pg_pin VDD [list [attr voltage_name VDD] [attr pg_type primary_power]]] \
+                 [group pg_pin VSS [list [attr voltage_name VSS] [attr pg_type primary_ground]]]
+    if {[dict exists $d state]} { lappend kids {*}[state_nodes [dict get $d state]] }
+    if {[dict exists $d test_cell]} {
+        set tc {}
+        dict for {p a} [dict get $d test_cell pins] {
+            set dir [expr {[dict exists $outs $p] ? "output" : "input"}]
+            lappend tc [group pin [list $p] [concat [list [attr direction $dir]] [pin_attr_nodes $a]]]
+        }
+        lappend tc {*}[state_nodes [dict get $d test_cell state]]
+        lappend kids [group test_cell {} $tc]
+    }
+
+    # Result arcs must be arcs the cell can have.
+    foreach arc [dict get $results arcs] {
+        if {![dict exists $outs [dict get $arc pin]] || ![dict exists $ins [dict get $arc related]]} {
+            ::impulse::util::fail "$what: result arc [dict get $arc related]->[dict get $arc pin] is not input->output"
+        }
+    }
+    set constraints [expr {[dict exists $results constraints] ? [dict get $results constraints] : {}}]
+    foreach p [dict get $d ports] {
+        if {$p in {VDD VSS}} continue
+        set pk {}
+        if {[dict exists $ins $p]} {
+            if {![dict exists $results pins $p rise_capacitance] || ![dict exists $results pins $p fall_capacitance]} {
+                ::impulse::util::fail "$what: results have no rise/fall capacitance for input $p"
+            }
+            set rc [expr {[dict get $results pins $p rise_capacitance] / [dict get $sc cap]}]
+            set fc [expr {[dict get $results pins $p fall_capacitance] / [dict get $sc cap]}]
+            lappend pk [attr direction input] [attr related_power_pin VDD] [attr related_ground_pin VSS] \
+                {*}[pin_attr_nodes [dict get $ins $p]] \
+                [attr capacitance [fmt [expr {max($rc, $fc)}]]] \
+                [attr rise_capacitance [fmt $rc]] [attr fall_capacitance [fmt $fc]]
+            if {[dict exists $results pins $p internal_power]} {
+                set g [grid passive $corner]
+                foreach ip [dict get $results pins $p internal_power] {
+                    set ik {}
+                    if {[dict exists $ip when] && [dict get $ip when] ne ""} { lappend ik [attr when [dict get $ip when]] }
+                    foreach dir {rise_power fall_power} {
+                        if {![dict exists $ip $dir]} continue
+                        check_table "$what: $p internal_power $dir" [dict get $ip $dir] [llength [dict get $g index_1]] 0
+                        lappend ik [table $dir [dict get $tk passive] [list [dict get $ip $dir]] [dict get $sc energy]]
+                    }
+                    lappend pk [group internal_power {} $ik]
+                }
+            }
+            foreach c $constraints {
+                if {[dict get $c pin] eq $p} { lappend pk [constraint_node $what $corner $c] }
+            }
+        } else {
+            lappend pk [attr direction output] [attr related_power_pin VDD] [attr related_ground_pin VSS] \
+                {*}[pin_attr_nodes [dict get $outs $p]] \
+                [attr max_capacitance [fmt [lindex [dict get $h templates [dict get $tk delay] index_2] end]]]
+            foreach arc [dict get $results arcs] {
+                if {[dict get $arc pin] ne $p} continue
+                set tag "$what: arc [dict get $arc related]->$p"
+                set tk2 [list [attr related_pin [dict get $arc related]]]
+                foreach k {timing_sense timing_type when sdf_cond} {
+                    if {[dict exists $arc $k] && [dict get $arc $k] ne ""} { lappend tk2 [attr $k [dict get $arc $k]] }
+                }
+                set n 0
+                foreach {delay slew} {cell_rise rise_transition cell_fall fall_transition} {
+                    if {![dict exists $arc $delay] && ![dict exists $arc $slew]} continue
+                    foreach t [list $delay $slew] {
+                        if {![dict exists $arc $t]} { ::impulse::util::fail "$tag: has $delay or $slew but not both" }
+                        check_table "$tag $t" [dict get $arc $t] [llength $i1] [llength $i2]
+                        lappend tk2 [table $t [dict get $tk delay] [dict get $arc $t] [dict get $sc time] $didx]
+                        incr n
+                    }
+                }
+                if {!$n} { ::impulse::util::fail "$tag: no delay tables" }
+                lappend pk [group timing {} $tk2]
+                if {[dict exists $arc rise_power] || [dict exists $arc fall_power]} {
+                    set ik [list [attr related_pin [dict get $arc related]]]
+                    if {[dict exists $arc when] && [dict get $arc when] ne ""} { lappend ik [attr when [dict get $arc when]] }
+                    foreach t {rise_power fall_power} {
+                        if {![dict exists $arc $t]} continue
+                        check_table "$tag $t" [dict get $arc $t] [llength $i1] [llength $i2]
+                        lappend ik [table $t [dict get $tk power] [dict get $arc $t] [dict get $sc energy] $pidx]
+                    }
+                    lappend pk [group internal_power {} $ik]
+                }
+            }
+        }
+        lappend kids [group pin [list $p] $pk]
+    }
+    return [group cell [list $cell] $kids]
+}
+
+# constraint_node WHAT CORNER C -- a timing group for constraint C: {pin related timing_type
+# ?when? ?sdf_cond? rise_constraint M ?fall_constraint M?}, M in s on the constraint template
+# (4x4) or, for min_pulse_width, a flat list on the mpw template.
+proc ::impulse::liberty::constraint_node {what corner c} {
+    set h [header $corner]
+    set tag "$what: [dict get $c timing_type] [dict get $c related]->[dict get $c pin]"
+    set kind [expr {[dict get $c timing_type] eq "min_pulse_width" ? "mpw" : "constraint"}]
+    set g [grid $kind $corner]
+    set kids [list [attr related_pin [dict get $c related]] [attr timing_type [dict get $c timing_type]]]
+    foreach k {when sdf_cond} {
+        if {[dict exists $c $k] && [dict get $c $k] ne ""} { lappend kids [attr $k [dict get $c $k]] }
+    }
+    set n 0
+    foreach t {rise_constraint fall_constraint} {
+        if {![dict exists $c $t]} continue
+        incr n
+        set m [dict get $c $t]
+        if {$kind eq "mpw"} {
+            check_table "$tag $t" $m [llength [dict get $g index_1]] 0
+            set m [list $m]
+        } else {
+            check_table "$tag $t" $m [llength [dict get $g index_1]] [llength [dict get $g index_2]]
+        }
+        lappend kids [table $t [dict get $h kinds $kind] $m [dict get $h scale time]]
+    }
+    if {!$n} { ::impulse::util::fail "$tag: no rise_constraint or fall_constraint" }
+    return [group timing {} $kids]
+}
+
+# write_cell CELL CORNER RESULTS PATH -- write one library holding CELL to PATH (atomic).
+# RESULTS (SI units): index_1 {slews s} index_2 {loads F}
+#   pins {PIN {rise_capacitance F fall_capacitance F ?internal_power {{?when? rise_power V fall_power V} ..}?}}
+#   arcs {{pin related timing_type timing_sense ?when? ?sdf_cond? cell_rise M rise_transition M
+#          cell_fall M fall_transition M ?rise_power M? ?fall_power M?} ..}   (M: rows per slew; J for power)
+#   ?constraints {{pin related timing_type ?when? rise_constraint M fall_constraint M} ..}?
+#   ?leakage {{when EXPR value W} ..}? ?cell_leakage_power W?
+# Returns PATH.
+proc ::impulse::liberty::write_cell {cell corner results path} {
+    set text [render_library $corner [list [cell_node $cell $corner $results]]]
+    return [::impulse::util::write_atomic $path $text]
+}
+
+# merge CORNER FILES OUT -- one library from per-cell files written by write_cell for CORNER:
+# the header once, then every cell group in file order. Fails on a file of another corner
+# or header, or a cell found twice. Returns OUT.
+proc ::impulse::liberty::merge {corner files out} {
+    if {![llength $files]} { ::impulse::util::fail "liberty merge: no files for $corner" }
+    set want [lmap n [library_nodes $corner] { render $n }]
+    set cells {}
+    set seen {}
+    foreach f $files {
+        set top [parse [::impulse::util::read_file $f] $f]
+        if {[llength $top] != 1 || [lindex $top 0 1] ne "library"} { ::impulse::util::fail "$f: not one library group" }
+        set lib [lindex $top 0]
+        if {[unq [lindex $lib 2 0]] ne [library_name $corner]} {
+            ::impulse::util::fail "$f: library [unq [lindex $lib 2 0]] is not [library_name $corner]"
+        }
+        set have {}
+        foreach n [lindex $lib 3] {
+            if {[lindex $n 0] eq "g" && [lindex $n 1] eq "cell"} {
+                set c [unq [lindex $n 2 0]]
+                if {$c in $seen} { ::impulse::util::fail "$f: cell $c is already in another file" }
+                lappend seen $c
+                lappend cells $n
+            } else { lappend have [render $n] }
+        }
+        if {$have ne $want} { ::impulse::util::fail "$f: header differs from the $corner kit header (written from another kit?)" }
+    }
+    return [::impulse::util::write_atomic $out [render_library $corner $cells]]
+}
+
+# ---------------------------------------------------------------- tool checks
+
+# sta_check FILES -- read each of FILES with OpenSTA's read_liberty (scripts/sta_read.tcl),
+# one sta process per file (our per-cell files share one library name, which a single
+# session would report as a duplicate). Returns the number of files read; fails with every
+# Warning/Error line, on one line, if there are any.
+proc ::impulse::liberty::sta_check {files} {
+    set sta [auto_execok sta]
+    if {$sta eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH" }
+    set script [file join $::impulse::root scripts sta_read.tcl]
+    set bad {}
+    foreach f $files {
+        set ::env(IMPULSE_LIBERTY_FILES) [list [file normalize $f]]
+        set rc [catch {exec {*}$sta -no_init -no_splash -exit $script 2>@1} out]
+        foreach l [split $out \n] {
+            if {[regexp {Warning|Error} $l]} { lappend bad [string trim $l] }
+        }
+        if {![llength $bad] && ($rc || ![regexp {impulse-sta-read: 1 files} $out])} {
+            lappend bad "$f: [string map {\n { | }} [string trim $out]]"
+        }
+    }
+    if {[llength $bad]} { ::impulse::util::fail "sta read_liberty: [join $bad { | }]" }
+    return [llength $files]
+}
+
+# yosys_map LIB ?RTL? -- map RTL (default scripts/yosys_check.v: an async-reset flop, a latch
+# and an inverter) onto LIB's cells with dfflibmap and abc (scripts/yosys_map.tcl).
+# Returns a dict CELLTYPE -> count of the mapped netlist.
+proc ::impulse::liberty::yosys_map {lib {rtl {}}} {
+    package require json
+    set yosys [auto_execok yosys]
+    if {$yosys eq ""} { ::impulse::util::fail "yosys not found on PATH" }
+    if {$rtl eq ""} { set rtl [file join $::impulse::root scripts yosys_check.v] }
+    package require sha256
+    set dir [::impulse::util::workdir yosys]
+    set json [file join $dir map.[pid].json]
+    # Yosys caches its ABC view of a Liberty file by path and time, not content: a library
+    # rewritten in the same second would be mapped from the stale cache. A copy named by
+    # its content's hash cannot be stale.
+    set text [::impulse::util::read_file $lib]
+    set copy [file join $dir lib-[string range [::sha2::sha256 -hex $text] 0 15].lib]
+    if {![file exists $copy]} { ::impulse::util::write_atomic $copy $text }
+    set ::env(IMPULSE_LIB) $copy
+    set ::env(IMPULSE_RTL) [file normalize $rtl]
+    set ::env(IMPULSE_JSON) $json
+    if {[catch {exec {*}$yosys -q -c [file join $::impulse::root scripts yosys_map.tcl] 2>@1} out]} {
+        ::impulse::util::fail "yosys map on $lib failed: [lindex [lsearch -all -inline -regexp [split $out \n] {ERROR|rror}] 0]"
+    }
+    set net [::json::json2dict [::impulse::util::read_file $json]]
+    file delete $json
+    set count {}
+    dict for {m body} [dict get $net modules] {
+        if {![dict exists $body cells]} continue
+        dict for {c info} [dict get $body cells] { dict incr count [dict get $info type] }
+    }
+    return $count
+}
