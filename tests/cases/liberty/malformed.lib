@@ -1,0 +1,4 @@
+library (x) {
+  a : 1;
+  b ( 2 
+}
