@@ -26,6 +26,16 @@ reference:
 	mkdir -p docs/reference
 	cp $(SHARED)/reference/*.txt $(SHARED)/reference/INDEX.md docs/reference/
 
+# Liberty: merge liberty/$(CORNER)/*.lib (one cell each) into one library, then check it
+# reads clean in OpenSTA and that Yosys maps a flop, a latch and an inverter onto it.
+CORNER ?= typ_1p20V_25C
+.PHONY: merge lint-liberty
+merge:
+	$(TCLSH) scripts/liberty.tcl merge $(CORNER)
+
+lint-liberty: merge
+	$(TCLSH) scripts/liberty.tcl lint $(CORNER)
+
 ci: test
 
 clean:
