@@ -66,4 +66,116 @@ test cells-3.6 {a pin that is not a port is refused} -body {
     }
 } -returnCodes error -match glob -result {*pin Z is not a port of bad_pin}
 
+# A logic model of a description, built only from its Liberty functions and state groups
+# (ff, latch, statetable), to check that every stimulus does what its arc says: the arc's
+# pin must switch in the stated direction on the edge, whatever the initial state.
+
+# lexpr EXPR VALUES -- a Liberty boolean expression evaluated with VALUES (name -> 0/1).
+proc lexpr {e vals} {
+    set t [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $e {[dict get $vals &]}]
+    expr [string map {& && | ||} [subst -nobackslashes -novariables $t]]
+}
+# settle DESC VALS STATE ?EDGE? -- STATE after the inputs took VALS; EDGE {PIN r|f} is
+# the event that just happened (clock edges only trigger on it).
+proc settle {d vals state {edge {}}} {
+    set all [dict merge $vals $state]
+    foreach s [expr {[dict exists $d state] ? [dict get $d state] : {}}] {
+        lassign $s kind args attrs
+        switch -- $kind {
+            ff {
+                set cl [expr {[dict exists $attrs clear] && [lexpr [dict get $attrs clear] $all]}]
+                set pr [expr {[dict exists $attrs preset] && [lexpr [dict get $attrs preset] $all]}]
+                if {$cl && $pr} { dict set state IQ [expr {[dict get $attrs clear_preset_var1] eq "H"}] } \
+                elseif {$cl} { dict set state IQ 0 } elseif {$pr} { dict set state IQ 1 } \
+                elseif {$edge eq [list [dict get $attrs clocked_on] r]} {
+                    dict set state IQ [lexpr [dict get $attrs next_state] $all]
+                }
+            }
+            latch {
+                if {[dict exists $attrs clear] && [lexpr [dict get $attrs clear] $all]} { dict set state IQ 0 } \
+                elseif {[lexpr [dict get $attrs enable] $all]} { dict set state IQ [lexpr [dict get $attrs data_in] $all] }
+            }
+            statetable {
+                lassign $args ins node
+                foreach row [dict get $attrs table] {
+                    set ok 1
+                    foreach p $ins v [lrange $row 0 [llength $ins]-1] {
+                        if {$v ne "-" && [dict get $vals $p] != ($v eq "H")} { set ok 0 }
+                    }
+                    if {!$ok} continue
+                    set out [lindex $row end]
+                    if {$out ne "N"} { dict set state $node [expr {$out eq "H"}] }
+                    break
+                }
+            }
+        }
+    }
+    if {[dict exists $state IQ]} { dict set state IQN [expr {![dict get $state IQ]}] }
+    return $state
+}
+# output DESC PIN VALS STATE -- the level of output PIN.
+proc output {d pin vals state} {
+    set a [dict get $d outputs $pin]
+    set f [expr {[dict exists $a function] ? [dict get $a function] : [dict get $a state_function]}]
+    lexpr $f [dict merge $vals $state]
+}
+# run_stim DESC PIN STIM INIT -- {before after} levels of PIN around the edge, from INIT state.
+proc run_stim {d pin stim init} {
+    set vals [dict get $stim init]
+    set state [settle $d $vals $init]
+    foreach ev [dict get $stim pre] {
+        lassign $ev p l
+        set e [expr {[dict get $vals $p] == $l ? {} : [list $p [expr {$l ? "r" : "f"}]]}]
+        dict set vals $p $l
+        set state [settle $d $vals $state $e]
+    }
+    set before [output $d $pin $vals $state]
+    lassign [dict get $stim edge] p e
+    dict set vals $p [expr {$e eq "r"}]
+    set state [settle $d $vals $state [list $p $e]]
+    list $before [output $d $pin $vals $state]
+}
+
+set i 0
+foreach c [impulse::cell::names] {
+    set d [impulse::cell::get $c]
+    foreach arc [dict get $d arcs] {
+        foreach dir {rise fall} {
+            if {![dict exists $arc $dir]} continue
+            set pin [dict get $arc pin]
+            test cells-4.[incr i] "$c [dict get $arc related]->$pin $dir: stimulus makes $pin ${dir} from any initial state" -body {
+                set want [expr {$dir eq "rise" ? {0 1} : {1 0}}]
+                set res {}
+                foreach init {{IQ 0 int_GATE 0} {IQ 1 int_GATE 1}} {
+                    lappend res [expr {[run_stim $d $pin [dict get $arc $dir] $init] eq $want}]
+                }
+                set res
+            } -result {1 1}
+        }
+    }
+}
+
+test cells-4.100 {the model itself catches a stimulus that relies on the initial state} -body {
+    set d [impulse::cell::get sg13g2_dfrbp_1]
+    set stim {init {CLK 0 D 1 RESET_B 1} pre {} edge {RESET_B f}}
+    list [run_stim $d Q $stim {IQ 0}] [run_stim $d Q $stim {IQ 1}]
+} -result {{0 0} {1 0}}
+
+set i 0
+foreach c [impulse::cell::names] {
+    foreach arc [dict get [impulse::cell::get $c] arcs] {
+        set sense [dict get $arc timing_sense]
+        if {$sense eq "non_unate"} continue
+        test cells-5.[incr i] "$c [dict get $arc related]->[dict get $arc pin]: edges agree with $sense" -body {
+            set bad {}
+            foreach dir {rise fall} {
+                if {![dict exists $arc $dir]} continue
+                set e [lindex [dict get $arc $dir edge] 1]
+                if {($sense eq "positive_unate") != (($e eq "r") == ($dir eq "rise"))} { lappend bad $dir }
+            }
+            set bad
+        } -result {}
+    }
+}
+
 cleanupTests
