@@ -91,6 +91,14 @@ test liberty-1.54 {voltage_map VDD at nom_voltage and VSS at 0} -body {
     lmap n [impulse::liberty::find [lindex $inv 3] c voltage_map] { lindex $n 2 }
 } -result [list [list VDD [kit_attr nom_voltage]] {VSS 0}]
 
+test liberty-1.55 {header takes the kit library name as well as the corner} -body {
+    string equal [impulse::liberty::header sg13g2_stdcell_$corner] [impulse::liberty::header $corner]
+} -result 1
+
+test liberty-1.56 {a corner the kit does not ship is a one-line error} -body {
+    impulse::liberty::header nosuch_0p00V_0C
+} -returnCodes error -match glob -result {*sg13g2_stdcell_nosuch_0p00V_0C.lib: file not found or not readable}
+
 test liberty-2.1 {inv_1 area is the LEF SIZE product} -body {
     lib_attr [cell_of $inv] area
 } -match numbers -result [expr {1.44 * 3.78}]

@@ -161,7 +161,8 @@ proc ::impulse::liberty::numbers {raw} {
 
 # ---------------------------------------------------------------- the kit header
 
-# unit_scale TEXT -- SI value of a Liberty unit such as "1ns", "1pW", "1kohm" or {1 pf}.
+# unit_scale TEXT -- SI value of a Liberty unit such as "1ns", "1pW", "1kohm" or {1 pf}
+# (capacitive_load_unit's "pf" reads as prefix p on base f, farad).
 proc ::impulse::liberty::unit_scale {text} {
     set text [string map {, " "} [unq $text]]
     if {![regexp {^\s*([0-9.eE+-]+)\s*([fpnumkM]?)(s|V|A|W|ohm|f)\s*$} $text -> n pre base]} {
@@ -179,6 +180,8 @@ proc ::impulse::liberty::unit_scale {text} {
 proc ::impulse::liberty::header {{corner typ_1p20V_25C}} {
     variable headers
     variable header_attrs
+    # The kit's library name (sg13g2_stdcell_typ_1p20V_25C) names the same corner.
+    regsub {^sg13g2_stdcell_} $corner {} corner
     if {[dict exists $headers $corner]} { return [dict get $headers $corner] }
     set path [::impulse::kit::liberty $corner]
     set text [::impulse::util::read_file $path]
