@@ -1,0 +1,371 @@
+# impulse::bench -- the ring-oscillator correlation bench (issue 8): the generated design, its
+# mapping with Yosys onto a Liberty library, the transistor-level deck of the mapped netlist
+# and its run.
+namespace eval ::impulse::bench {
+    namespace export ring_verilog map_ring kit_ports parse_netlist spice_from_netlist ring_deck run_ring
+    # Supply domains of the deck: instance-name glob -> supply net (first match wins). The
+    # divider flops are u_div*; everything else (the ring) is on vdd_ring. Ground is shared.
+    variable domains {u_div* vdd_div * vdd_ring}
+    # The supply ports of the written .subckt, in order (before vss).
+    variable supplies {vdd_ring vdd_div}
+    variable vss vss
+    variable kit_ports_cache {}
+}
+
+# ring_verilog STAGES DIVIDERS ?MODULE? -- Verilog text of the bench: an enabled ring of STAGES
+# (odd, >= 3) stages, one sg13g2_nand2_1 (A = en, B = the ring tap) and STAGES-1 sg13g2_inv_1,
+# tapped at the last inverter (ring_out), and a ripple divider of DIVIDERS sg13g2_dfrbp_1 (Q_N to
+# D, CLK from the ring tap or the previous Q, RESET_B from rst_n); ports en rst_n ring_out
+# div1..divN, divK = Q of stage K (ring frequency / 2^K). Text from bench/ring/ring_top.v.
+proc ::impulse::bench::ring_verilog {stages dividers {module ring_top}} {
+    if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
+        ::impulse::util::fail "ring_verilog: STAGES must be an odd integer >= 3, got '$stages'"
+    }
+    if {![string is integer -strict $dividers] || $dividers < 1} {
+        ::impulse::util::fail "ring_verilog: DIVIDERS must be an integer >= 1, got '$dividers'"
+    }
+    set last [expr {$stages - 1}]
+    # Ring nets: n0 = nand output, nK = output of inverter K; the tap n$last is ring_out.
+    set net [lmap k [lseq0 $stages] { expr {$k == $last ? "ring_out" : "n$k"} }]
+    set body [list "  (* keep *) sg13g2_nand2_1 u_ring_nand (.A(en), .B(ring_out), .Y([lindex $net 0]));"]
+    for {set k 1} {$k <= $last} {incr k} {
+        lappend body "  (* keep *) sg13g2_inv_1 u_ring_inv$k (.A([lindex $net $k-1]), .Y([lindex $net $k]));"
+    }
+    set clk ring_out
+    set ports {}; set decls {}
+    for {set k 1} {$k <= $dividers} {incr k} {
+        lappend body "  (* keep *) sg13g2_dfrbp_1 u_div$k (.CLK($clk), .D(qn$k), .RESET_B(rst_n), .Q(div$k), .Q_N(qn$k));"
+        append ports ", div$k"
+        lappend decls "  output div$k;"
+        set clk div$k
+    }
+    set wires [lmap k [lseq0 $last] { format "  wire n%d;" $k }]
+    lappend wires {*}[lmap k [lseq0 $dividers] { format "  wire qn%d;" [expr {$k + 1}] }]
+    return [::impulse::util::fill_template ../bench/ring/ring_top.v [dict create \
+        MODULE $module STAGES $stages DIVIDERS $dividers DIV_PORTS $ports \
+        DIV_DECLS [join $decls \n] WIRES [join $wires \n] BODY [join $body \n]]]
+}
+
+# lseq0 N -- 0 .. N-1
+proc ::impulse::bench::lseq0 {n} {
+    set l {}
+    for {set i 0} {$i < $n} {incr i} { lappend l $i }
+    return $l
+}
+
+# map_ring LIBERTY ?STAGES? ?DIVIDERS? -- write the bench Verilog and bench/ring/map.ys into
+# work/bench/ring, run Yosys on them against LIBERTY (read in place), and return a dict:
+# verilog (the generated source), mapped (Yosys' netlist), script, log. Errors: yosys missing
+# or failing (the first ERROR line of its log).
+proc ::impulse::bench::map_ring {liberty {stages 11} {dividers 4}} {
+    set exe [auto_execok yosys]
+    if {$exe eq ""} { ::impulse::util::fail "yosys not found on PATH (needed to map the ring bench)" }
+    if {![file readable $liberty]} { ::impulse::util::fail "$liberty: Liberty file not found or not readable" }
+    set dir [::impulse::util::workdir {bench ring}]
+    set src [file join $dir ring_top.v]
+    set out [file join $dir ring_top_mapped.v]
+    set ys [file join $dir map.ys]
+    set log [file join $dir yosys.log]
+    ::impulse::util::write_atomic $src [ring_verilog $stages $dividers]
+    ::impulse::util::write_atomic $ys [::impulse::util::fill_template ../bench/ring/map.ys [dict create \
+        LIBERTY [file normalize $liberty] VERILOG $src TOP ring_top OUT $out]]
+    file delete -force $out
+    if {[catch {exec {*}$exe -q -l $log -s $ys >& /dev/null} err]} {
+        set first [lsearch -inline -regexp [split [::impulse::util::read_file $log] \n] {ERROR}]
+        ::impulse::util::fail "$ys: yosys failed: [expr {$first ne "" ? [string trim $first] : [lindex [split $err \n] 0]}]"
+    }
+    return [dict create verilog $src mapped $out script $ys log $log]
+}
+
+# kit_ports ?SPICE? -- dict cell -> port list, from the .subckt lines (and their + continuation
+# lines) of the kit's standard-cell SPICE, read at run time. Cached per file.
+proc ::impulse::bench::kit_ports {{spice {}}} {
+    variable kit_ports_cache
+    if {$spice eq ""} { set spice [::impulse::kit::stdcell_spice] }
+    if {[dict exists $kit_ports_cache $spice]} { return [dict get $kit_ports_cache $spice] }
+    set cells {}
+    set cur {}
+    set ln 0
+    foreach line [split [::impulse::util::read_file $spice] \n] {
+        incr ln
+        if {$cur ne "" && [regexp {^\+(.*)$} $line -> more]} {
+            dict lappend cells $cur {*}[lsearch -all -inline -not -glob [split_ws $more] *=*]
+            continue
+        }
+        set cur {}
+        if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
+            if {[dict exists $cells $name]} { ::impulse::util::fail "$spice:$ln: field subckt: '$name' defined twice" }
+            set cur $name
+            dict set cells $name [lsearch -all -inline -not -glob [split_ws $rest] *=*]
+        }
+    }
+    if {![dict size $cells]} { ::impulse::util::fail "$spice:$ln: no .subckt lines found" }
+    dict set kit_ports_cache $spice $cells
+    return $cells
+}
+
+proc ::impulse::bench::split_ws {s} { return [regexp -all -inline {\S+} $s] }
+
+# parse_netlist PATH -- the one module of a structural Verilog netlist as written by Yosys'
+# `write_verilog -noattr`: dict module, ports (in header order), instances (list of dicts
+# cell name pins{pin net}), assigns (list of {lhs rhs}). Bit-selects stay in the net name
+# (n[3]); constants read as 1'b0 / 1'b1. Anything else (parameters, concatenations, positional
+# connections, several modules) is an error naming the file and line.
+proc ::impulse::bench::parse_netlist {path} {
+    set text [::impulse::util::read_file $path]
+    # Blank out comments and attributes but keep newlines, so line numbers stay right.
+    foreach re {{/\*.*?\*/} {\(\*.*?\*\)} {//[^\n]*}} {
+        foreach m [lreverse [regexp -all -inline -indices -- $re $text]] {
+            lassign $m a b
+            set text [string replace $text $a $b [regsub -all {[^\n]} [string range $text $a $b] { }]]
+        }
+    }
+    set mod {}; set ports {}; set insts {}; set assigns {}
+    set pos 0
+    set ln 1
+    while {[regexp -start $pos -indices {;|\mendmodule\M} $text m]} {
+        lassign $m s e
+        set stmt [string range $text $pos [expr {$s - 1}]]
+        set sline [expr {$ln + [regexp -all {\n} [string range $stmt 0 [expr {[string length $stmt] - [string length [string trimleft $stmt]] - 1}]]]}]
+        set word [string range $text $s $e]
+        set ln [expr {$ln + [regexp -all {\n} [string range $text $pos $e]]}]
+        set pos [expr {$e + 1}]
+        set stmt [string trim [regsub -all {\s+} $stmt { }]]
+        if {$word eq "endmodule"} {
+            if {$stmt ne ""} { ::impulse::util::fail "$path:$sline: field statement: '$stmt' has no ';'" }
+            continue
+        }
+        if {$stmt eq ""} { continue }
+        set kw [lindex [split $stmt { }] 0]
+        switch -- $kw {
+            module {
+                if {$mod ne ""} { ::impulse::util::fail "$path:$sline: field module: a second module; expected one flat module" }
+                if {![regexp {^module (\S+) ?\((.*)\)$} $stmt -> mod plist]} {
+                    ::impulse::util::fail "$path:$sline: field module: cannot read header '$stmt'"
+                }
+                set ports [lmap p [split $plist ,] { net_name [string trim $p] }]
+            }
+            input - output - inout - wire - reg - supply0 - supply1 { }
+            assign {
+                if {![regexp {^assign (.+?) ?= ?(.+)$} $stmt -> l r]} {
+                    ::impulse::util::fail "$path:$sline: field assign: cannot read '$stmt'"
+                }
+                lappend assigns [list [net_name $l $path $sline] [net_name $r $path $sline]]
+            }
+            default {
+                if {$mod eq ""} { ::impulse::util::fail "$path:$sline: field module: '$stmt' before any module header" }
+                if {![regexp {^(\S+) (\S+) ?\((.*)\)$} $stmt -> cell name conns] || [string match #* $name]} {
+                    ::impulse::util::fail "$path:$sline: field instance: cannot read '$stmt' (named connections only, no parameters)"
+                }
+                set pins {}
+                set conns [string trim $conns]
+                while {$conns ne ""} {
+                    if {![regexp {^\.(\w+) ?\(([^()]*)\) ?,? ?(.*)$} $conns -> pin net conns]} {
+                        ::impulse::util::fail "$path:$sline: field instance $name: cannot read connection '$conns'"
+                    }
+                    if {[dict exists $pins $pin]} { ::impulse::util::fail "$path:$sline: field instance $name: pin $pin connected twice" }
+                    if {[string trim $net] eq ""} { continue }
+                    dict set pins $pin [net_name [string trim $net] $path $sline]
+                }
+                lappend insts [dict create cell $cell name [net_name $name] pins $pins line $sline]
+            }
+        }
+    }
+    if {$mod eq ""} { ::impulse::util::fail "$path:1: field module: no module found" }
+    return [dict create module $mod ports $ports instances $insts assigns $assigns]
+}
+
+# net_name TEXT ?PATH LINE? -- a Verilog identifier or bit-select as a plain name: escaped
+# identifiers lose the backslash; constants become 1'b0 / 1'b1; a concatenation is an error.
+proc ::impulse::bench::net_name {t {path {}} {ln 0}} {
+    set t [string trim $t]
+    if {[string index $t 0] eq "\\"} { return [string trim [string range $t 1 end]] }
+    if {[regexp {^1'[bh]([01])$} $t -> v]} { return "1'b$v" }
+    if {[regexp {[{}]|'} $t]} { ::impulse::util::fail "$path:$ln: field net: '$t' (concatenation or wide constant) not supported" }
+    return [regsub -all { } $t {}]
+}
+
+# spice_name NET -- a net or instance name SPICE reads as one token.
+proc ::impulse::bench::spice_name {n} {
+    return [regsub -all {[^A-Za-z0-9_]} $n _]
+}
+
+# spice_from_netlist VERILOG_NETLIST ?SPICE? -- a .subckt of the netlist's module for ngspice:
+# one X line per instance with the pins in the kit subcircuit's port order (kit_ports SPICE),
+# VDD/VSS tied to the instance's supply domain (variable domains) and the shared vss; ports
+# are the module's ports in order, then the domain supplies, then vss. An `assign` merges the
+# two nets (a port keeps its name); two ports assigned to each other get a 0 V source.
+# Errors: a cell the kit lacks, a pin the cell lacks, a signal port left open.
+proc ::impulse::bench::spice_from_netlist {path {spice {}}} {
+    variable domains
+    variable supplies
+    variable vss
+    set kit [kit_ports $spice]
+    set nl [parse_netlist $path]
+    set ports [dict get $nl ports]
+    # Merge assigned nets, keeping the port names.
+    set alias {}
+    set extra {}
+    foreach a [dict get $nl assigns] {
+        lassign $a l r
+        set l [resolve $alias $l]; set r [resolve $alias $r]
+        if {$l eq $r} { continue }
+        if {$l in $ports && $r in $ports} {
+            lappend extra [list $l $r]
+        } elseif {$l in $ports} {
+            dict set alias $r $l
+        } else {
+            dict set alias $l $r
+        }
+    }
+    set lines {}
+    set used {}
+    foreach inst [dict get $nl instances] {
+        set cell [dict get $inst cell]; set name [dict get $inst name]; set ln [dict get $inst line]
+        if {![dict exists $kit $cell]} { ::impulse::util::fail "$path:$ln: field instance $name: cell '$cell' not in the kit's SPICE" }
+        set kp [dict get $kit $cell]
+        set pins [dict get $inst pins]
+        dict for {p n} $pins {
+            if {$p ni $kp} { ::impulse::util::fail "$path:$ln: field instance $name: pin $p not a port of $cell ($kp)" }
+        }
+        set vdd {}
+        foreach {g s} $domains { if {[string match $g $name]} { set vdd $s; break } }
+        set nodes {}
+        foreach p $kp {
+            if {$p eq "VDD"} { lappend nodes $vdd; continue }
+            if {$p eq "VSS"} { lappend nodes $vss; continue }
+            if {![dict exists $pins $p]} { ::impulse::util::fail "$path:$ln: field instance $name: pin $p of $cell left unconnected" }
+            set n [resolve $alias [dict get $pins $p]]
+            switch -- $n { 1'b0 { set n $vss } 1'b1 { set n $vdd } }
+            lappend nodes [spice_name $n]
+        }
+        set x x[spice_name $name]
+        if {[dict exists $used $x]} { ::impulse::util::fail "$path:$ln: field instance $name: SPICE name $x used twice" }
+        dict set used $x 1
+        lappend lines "$x [join $nodes] $cell"
+    }
+    set i 0
+    foreach e $extra { lappend lines "valias[incr i] [spice_name [lindex $e 0]] [spice_name [lindex $e 1]] 0" }
+    set hdr [concat [lmap p $ports {spice_name $p}] $supplies $vss]
+    return ".subckt [dict get $nl module] [join $hdr]\n[join $lines \n]\n.ends [dict get $nl module]\n"
+}
+
+# resolve ALIAS NET -- follow the assign merges to the kept name.
+proc ::impulse::bench::resolve {alias n} {
+    while {[dict exists $alias $n]} { set n [dict get $alias $n] }
+    return $n
+}
+
+# ring_defaults -- the deck's settings (SI). PERIOD_EST sizes the run and the meter; the
+# measured numbers do not depend on it, but a run too short for the window fails its measures.
+proc ::impulse::bench::ring_defaults {} {
+    return {VDD 1.2 PERIOD_EST 0.7e-9 TMAX 2e-12 TSTEP 1e-12 CLOAD 5e-15 TRST 0.2e-9 TEN 0.5e-9
+            TEDGE 20e-12 WIN_FIRST 2 WIN_CYCLES 4 CY 100e-12 LIBERTY {} TITLE {11-stage ring, divide by 16}}
+}
+
+# ring_indices DIVIDERS FIRST CYCLES -- the crossing numbers the deck measures. After reset all
+# stages are low and the ring tap starts high; ring rise r toggles div1, and div_i toggles at
+# ring rises 1 + 2^(i-1)*m, rising for even m. So div_i's rise j is at ring rise 1 + 2^i*(j-1).
+# The window is div_N's rises FIRST .. FIRST+CYCLES; at its first ring rise every stage toggles.
+proc ::impulse::bench::ring_indices {dividers first cycles} {
+    set N $dividers
+    set j1 $first; set j2 [expr {$first + $cycles}]
+    set r1 [expr {1 + (1 << $N) * ($j1 - 1)}]
+    set r2 [expr {1 + (1 << $N) * ($j2 - 1)}]
+    set d [dict create RING_R1 $r1 RING_R2 $r2 C2Q_RISE $r1 C2Q_D1_CROSS $r1 \
+        C2Q_D${N}_CROSS [expr {($r1 - 1) / (1 << ($N - 1)) + 1}]]
+    for {set i 1} {$i <= $N} {incr i} {
+        dict set d D${i}_R1 [expr {(1 << ($N - $i)) * ($j1 - 1) + 1}]
+        dict set d D${i}_R2 [expr {(1 << ($N - $i)) * ($j2 - 1) + 1}]
+    }
+    return $d
+}
+
+# ring_deck NETLIST_SUBCKT DIR ?OVERRIDES? -- write DIR/ring_tran.sp (templates/ring_tran.sp) for
+# the four-divider bench; returns {deck path settings dict}. The settings hold every value the
+# deck was filled with plus WNOM (expected window), RY, and the crossing numbers.
+proc ::impulse::bench::ring_deck {subckt dir {overrides {}}} {
+    set s [dict merge [ring_defaults] $overrides]
+    if {![regexp {^\.subckt (\S+) (.*)$} [lindex [split $subckt \n] 0] -> top hdr]} {
+        ::impulse::util::fail "ring_deck: netlist does not start with a .subckt line"
+    }
+    set want {en rst_n ring_out div1 div2 div3 div4 vdd_ring vdd_div vss}
+    if {[split_ws $hdr] ne $want} {
+        ::impulse::util::fail "ring_deck: subckt $top ports '[string trim $hdr]', templates/ring_tran.sp expects '$want'"
+    }
+    dict with s {}
+    set idx [ring_indices 4 $WIN_FIRST $WIN_CYCLES]
+    set wnom [expr {$PERIOD_EST * ([dict get $idx RING_R2] - [dict get $idx RING_R1])}]
+    # Ry*Cy = 1000 windows: leak bound 0.1%, and the reader corrects for it exactly anyway.
+    set ry [expr {1000.0 * $wnom / $CY}]
+    set tstop [expr {$TEN + 1.3 * $PERIOD_EST * ([dict get $idx RING_R2] + 4)}]
+    set fill [dict merge $idx [dict create TITLE $TITLE VDD $VDD VMID [expr {$VDD / 2.0}] \
+        METER [::impulse::util::template_path powermeter.sp] NETLIST [string trimright $subckt] TOP $top \
+        BETA [::impulse::meter::beta $VDD $CY $wnom] RY $ry CY $CY \
+        TRST $TRST TRST_END [expr {$TRST + $TEDGE}] TEN $TEN TEN_END [expr {$TEN + $TEDGE}] \
+        CLOAD $CLOAD TSTEP $TSTEP TSTOP $tstop TMAX $TMAX]]
+    set deck [file join $dir ring_tran.sp]
+    ::impulse::kit::prepare_dir $dir
+    ::impulse::util::write_atomic $deck [::impulse::util::fill_template ring_tran.sp $fill]
+    return [list $deck [dict merge $s $fill [dict create WNOM $wnom]]]
+}
+
+# run_ring ?OVERRIDES? -- the whole bench: map the generated design with Yosys against LIBERTY
+# (default: the kit's typ 1.20 V Liberty, read in place, until ours exists), write the deck into
+# work/bench/ring/tmax_<TMAX>, run ngspice and return a dict (SI): ring_period, div1..div4
+# (periods), div_ratio1..4 (period / (2^i ring period)), c2q_div1, c2q_div4, window,
+# p_ring/p_div (meter, leak-corrected), p_ring_raw/p_div_raw, p_ring_int/p_div_int (VDD times
+# the integral of the sensed current over the window), seconds (ngspice wall time), deck.
+# Errors: any failed measure; a clock-to-Q outside (0, ring period) for div1.
+proc ::impulse::bench::run_ring {{overrides {}}} {
+    set s [dict merge [ring_defaults] $overrides]
+    set lib [dict get $s LIBERTY]
+    if {$lib eq ""} { set lib [::impulse::kit::liberty typ_1p20V_25C] }
+    set m [map_ring $lib 11 4]
+    set subckt [spice_from_netlist [dict get $m mapped]]
+    set dir [::impulse::util::workdir [list bench ring tmax_[dict get $s TMAX]]]
+    lassign [ring_deck $subckt $dir $overrides] deck s
+    set names {t1 t2 ring_span div1_span div2_span div3_span div4_span c2q_div1 c2q_div4
+               yring1 yring2 yring_int ydiv1 ydiv2 ydiv_int qring qdiv}
+    set t0 [clock milliseconds]
+    set r [::impulse::run::ngspice $deck $names]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict with r {}
+    set vdd [dict get $s VDD]
+    set w [expr {$t2 - $t1}]
+    set ring [expr {$ring_span / ([dict get $s RING_R2] - [dict get $s RING_R1])}]
+    set res [dict create deck $deck seconds $secs window $w ring_period $ring c2q_div1 $c2q_div1 c2q_div4 $c2q_div4]
+    for {set i 1} {$i <= 4} {incr i} {
+        set p [expr {[set div${i}_span] / ([dict get $s D${i}_R2] - [dict get $s D${i}_R1])}]
+        dict set res div$i $p
+        dict set res div_ratio$i [expr {$p / ((1 << $i) * $ring)}]
+    }
+    set rycy [expr {[dict get $s RY] * [dict get $s CY]}]
+    set scale [expr {[dict get $s WNOM] / $w}]
+    foreach d {ring div} {
+        set dy [expr {[set y${d}2] - [set y${d}1]}]
+        dict set res p_${d}_raw [expr {$dy * $scale}]
+        dict set res p_$d [expr {[::impulse::meter::correct $dy [set y${d}_int] [dict get $s RY] [dict get $s CY]] * $scale}]
+        dict set res p_${d}_int [expr {$vdd * [set q$d] / $w}]
+    }
+    if {!($c2q_div1 > 0 && $c2q_div1 < $ring)} {
+        ::impulse::util::fail "$deck: c2q_div1 $c2q_div1 s outside (0, ring period $ring s): crossings misaligned"
+    }
+    return $res
+}
+
+# timestep_check ?OVERRIDES? -- run the bench at TMAX and at TMAX/2; returns a dict of both
+# runs (coarse, fine) and rel (relative change of the ring period). Errors when the period
+# moves by more than tol (0.1%): the coarse step is then not fine enough.
+proc ::impulse::bench::timestep_check {{overrides {}} {tol 0.001}} {
+    set s [dict merge [ring_defaults] $overrides]
+    set a [run_ring $s]
+    dict set s TMAX [expr {[dict get $s TMAX] / 2.0}]
+    set b [run_ring $s]
+    set rel [expr {([dict get $a ring_period] - [dict get $b ring_period]) / [dict get $b ring_period]}]
+    if {abs($rel) > $tol} {
+        ::impulse::util::fail [format "%s: ring period moves %.3f%% when TMAX is halved (limit %.1f%%)" \
+            [dict get $a deck] [expr {100*$rel}] [expr {100*$tol}]]
+    }
+    return [dict create coarse $a fine $b rel $rel]
+}

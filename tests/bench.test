@@ -1,0 +1,188 @@
+# Correlation bench: the generated ring design, its Yosys mapping, the SPICE instances of the
+# mapped netlist in the kit's port order, and the deck's crossing numbers. No long ngspice run
+# here (that is `make bench`).
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join $here .. lib]
+package require impulse
+source [file join $here helpers.tcl]
+testConstraint yosys [llength [auto_execok yosys]]
+testConstraint kit [file exists [file join [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
+set tmp [file join [temporaryDirectory] bench-test.[pid]]
+file mkdir $tmp
+
+# netlist_of TEXT -- parse Verilog TEXT through a temporary file.
+proc netlist_of {text} {
+    set p [file join $::tmp n[incr ::nfile].v]
+    impulse::util::write_atomic $p $text
+    return [impulse::bench::parse_netlist $p]
+}
+# cells NETLIST -- cell -> count, sorted.
+proc cells {nl} {
+    set c {}
+    foreach i [dict get $nl instances] { dict incr c [dict get $i cell] }
+    return [lsort -stride 2 $c]
+}
+# pins NETLIST NAME -- the pin dict of instance NAME.
+proc pins {nl name} {
+    foreach i [dict get $nl instances] { if {[dict get $i name] eq $name} { return [dict get $i pins] } }
+    error "no instance $name"
+}
+# connectivity NETLIST -- the checks of the bench's wiring; a list of faults (empty: right).
+proc connectivity {nl} {
+    set f {}
+    set nand [pins $nl u_ring_nand]
+    if {[dict get $nand A] ne "en" || [dict get $nand B] ne "ring_out"} { lappend f "nand inputs $nand" }
+    set prev [dict get $nand Y]
+    for {set k 1} {$k <= 10} {incr k} {
+        set p [pins $nl u_ring_inv$k]
+        if {[dict get $p A] ne $prev} { lappend f "inv$k A [dict get $p A] not $prev" }
+        set prev [dict get $p Y]
+    }
+    if {$prev ne "ring_out"} { lappend f "ring tap $prev" }
+    set clk ring_out
+    for {set k 1} {$k <= 4} {incr k} {
+        set p [pins $nl u_div$k]
+        if {[dict get $p Q_N] ne [dict get $p D]} { lappend f "div$k Q_N [dict get $p Q_N] != D [dict get $p D]" }
+        if {[dict get $p CLK] ne $clk} { lappend f "div$k CLK [dict get $p CLK] not $clk" }
+        if {[dict get $p Q] ne "div$k"} { lappend f "div$k Q [dict get $p Q]" }
+        if {[dict get $p RESET_B] ne "rst_n"} { lappend f "div$k RESET_B [dict get $p RESET_B]" }
+        set clk [dict get $p Q]
+    }
+    return $f
+}
+
+set gen [netlist_of [impulse::bench::ring_verilog 11 4]]
+
+test bench-1.1 {generated Verilog: 1 nand2, 10 inv, 4 dfrbp} -body {
+    cells $gen
+} -result {sg13g2_dfrbp_1 4 sg13g2_inv_1 10 sg13g2_nand2_1 1}
+
+test bench-1.2 {generated Verilog: ports} -body {
+    dict get $gen ports
+} -result {en rst_n ring_out div1 div2 div3 div4}
+
+test bench-1.3 {generated Verilog: ring closes through the nand, Q_N -> D, Q_i clocks stage i+1} -body {
+    connectivity $gen
+} -result {}
+
+test bench-1.4 {every kit instance is marked keep} -body {
+    set v [impulse::bench::ring_verilog 11 4]
+    list [regexp -all {\(\* keep \*\) sg13g2_} $v] [regexp -all -line {^\s*sg13g2_} $v]
+} -result {15 0}
+
+test bench-1.5 {an even stage count is refused} -body {
+    impulse::bench::ring_verilog 10 4
+} -returnCodes error -result {ring_verilog: STAGES must be an odd integer >= 3, got '10'}
+
+test bench-1.6 {a fault in the wiring is seen by the connectivity check} -body {
+    set v [string map {{.D(qn3)} {.D(qn2)}} [impulse::bench::ring_verilog 11 4]]
+    connectivity [netlist_of $v]
+} -result {{div3 Q_N qn3 != D qn2}}
+
+test bench-2.1 {parse_netlist: Yosys-style multi-line instances, escaped names, bit-selects, assign} -body {
+    set nl [netlist_of "module t(a, y);\n  input a;\n  output y;\n  wire \\u/x ;\n  wire \[1:0\] b;\n  /* c */ sg13g2_inv_1 \\u/i1  (\n    .A(a),\n    .Y(\\u/x )\n  );\n  sg13g2_inv_1 i2 (\n    .A(\\u/x ),\n    .Y(b\[1\])\n  );\n  assign y = b\[1\];\nendmodule\n"]
+    list [dict get $nl module] [dict get $nl ports] [lmap i [dict get $nl instances] {list [dict get $i name] [dict get $i pins] [dict get $i line]}] [dict get $nl assigns]
+} -result {t {a y} {{u/i1 {A a Y u/x} 6} {i2 {A u/x Y {b[1]}} 10}} {{y {b[1]}}}}
+
+test bench-2.2 {parse_netlist: a positional connection is an error naming file and line} -body {
+    catch {netlist_of "module t(a, y);\n  input a;\n  sg13g2_inv_1 i1 (a, y);\nendmodule\n"} m
+    regsub {^.*/} $m {}
+} -match glob -result {n*.v:3: field instance i1: cannot read connection 'a, y'}
+
+test bench-3.1 {kit_ports reads .subckt lines with + continuations and drops parameters} -body {
+    set p [file join $tmp cells.sp]
+    impulse::util::write_atomic $p ".subckt a Y A\n+ VDD VSS w=1\nx1 Y A VDD VSS b\n.ends\n.SUBCKT b Z C VDD VSS\n.ends\n"
+    impulse::bench::kit_ports $p
+} -result {a {Y A VDD VSS} b {Z C VDD VSS}}
+
+test bench-3.2 {kit port order of the bench's cells, read from the kit at run time} -constraints kit -body {
+    set k [impulse::bench::kit_ports]
+    list [dict get $k sg13g2_inv_1] [dict get $k sg13g2_nand2_1] [dict get $k sg13g2_dfrbp_1]
+} -result {{Y A VDD VSS} {Y A B VDD VSS} {Q Q_N CLK D RESET_B VDD VSS}}
+
+# spice_check SUBCKT NETLIST KIT -- every X line's nodes, zipped with the kit's port order,
+# equal the Verilog pins (VDD/VSS to the domain supplies). Returns faults.
+proc spice_check {sp nl kit} {
+    set f {}
+    set n 0
+    foreach line [split $sp \n] {
+        if {![string match x* $line]} { continue }
+        incr n
+        set w [regexp -all -inline {\S+} $line]
+        set cell [lindex $w end]; set nodes [lrange $w 1 end-1]
+        set name [string range [lindex $w 0] 1 end]
+        set pins [pins $nl $name]
+        foreach p [dict get $kit $cell] node $nodes {
+            switch -- $p {
+                VDD { set want [expr {[string match u_div* $name] ? "vdd_div" : "vdd_ring"}] }
+                VSS { set want vss }
+                default { set want [dict get $pins $p] }
+            }
+            if {$node ne $want} { lappend f "$name $p: $node not $want" }
+        }
+    }
+    return [list $n $f]
+}
+
+test bench-3.3 {spice_from_netlist: ports, supplies, and each instance in the kit's port order} -constraints kit -body {
+    set p [file join $tmp gen.v]
+    impulse::util::write_atomic $p [impulse::bench::ring_verilog 11 4]
+    set sp [impulse::bench::spice_from_netlist $p]
+    list [lindex [split $sp \n] 0] [lindex [split $sp \n] end-1] [spice_check $sp $gen [impulse::bench::kit_ports]] \
+        [lsearch -inline [split $sp \n] xu_div2*]
+} -result {{.subckt ring_top en rst_n ring_out div1 div2 div3 div4 vdd_ring vdd_div vss} {.ends ring_top} {15 {}} {xu_div2 div2 qn2 div1 qn2 rst_n vdd_div vss sg13g2_dfrbp_1}}
+
+test bench-3.4 {spice_from_netlist: a cell the kit lacks} -constraints kit -body {
+    set p [file join $tmp unknown.v]
+    impulse::util::write_atomic $p "module t(a, y);\n  sg13g2_frob_1 u1 (.A(a), .Y(y));\nendmodule\n"
+    catch {impulse::bench::spice_from_netlist $p} m
+    string map [list $tmp/ {}] $m
+} -result {unknown.v:2: field instance u1: cell 'sg13g2_frob_1' not in the kit's SPICE}
+
+test bench-3.5 {spice_from_netlist: a pin the cell lacks, and a pin left open} -constraints kit -body {
+    set p [file join $tmp badpin.v]
+    impulse::util::write_atomic $p "module t(a, y);\n  sg13g2_inv_1 u1 (.A(a), .Z(y));\nendmodule\n"
+    catch {impulse::bench::spice_from_netlist $p} m1
+    impulse::util::write_atomic $p "module t(a, y);\n  sg13g2_inv_1 u1 (.A(a));\nendmodule\n"
+    catch {impulse::bench::spice_from_netlist $p} m2
+    string map [list $tmp/ {}] [list $m1 $m2]
+} -result {{badpin.v:2: field instance u1: pin Z not a port of sg13g2_inv_1 (Y A VDD VSS)} {badpin.v:2: field instance u1: pin Y of sg13g2_inv_1 left unconnected}}
+
+test bench-3.6 {spice_from_netlist: assigns merge nets into the port; constants tie to the supplies} -constraints kit -body {
+    set p [file join $tmp assign.v]
+    impulse::util::write_atomic $p "module t(a, y);\n  wire w;\n  sg13g2_nand2_1 u1 (.A(a), .B(1'h1), .Y(w));\n  assign y = w;\nendmodule\n"
+    lrange [split [impulse::bench::spice_from_netlist $p] \n] 0 1
+} -result {{.subckt t a y vdd_ring vdd_div vss} {xu1 y a vdd_ring vdd_ring vss sg13g2_nand2_1}}
+
+test bench-4.1 {Yosys against a Liberty keeps the 15 cells and the wiring} -constraints {yosys kit} -body {
+    set m [impulse::bench::map_ring [impulse::kit::liberty typ_1p20V_25C]]
+    set nl [impulse::bench::parse_netlist [dict get $m mapped]]
+    list [cells $nl] [dict get $nl ports] [connectivity $nl]
+} -result {{sg13g2_dfrbp_1 4 sg13g2_inv_1 10 sg13g2_nand2_1 1} {en rst_n ring_out div1 div2 div3 div4} {}}
+
+test bench-5.1 {crossing numbers: window div4 rises 2..6 = ring rises 17..81, divider rises over it} -body {
+    set d [impulse::bench::ring_indices 4 2 4]
+    lmap k {RING_R1 RING_R2 D1_R1 D1_R2 D2_R1 D2_R2 D3_R1 D3_R2 D4_R1 D4_R2 C2Q_RISE C2Q_D1_CROSS C2Q_D4_CROSS} { dict get $d $k }
+} -result {17 81 9 41 5 21 3 11 2 6 17 17 3}
+
+test bench-5.2 {the crossing numbers cover the same span: cycles x 2^i ring periods} -body {
+    set d [impulse::bench::ring_indices 4 2 4]
+    set r [expr {[dict get $d RING_R2] - [dict get $d RING_R1]}]
+    lmap i {1 2 3 4} { expr {([dict get $d D${i}_R2] - [dict get $d D${i}_R1]) * (1 << $i) == $r} }
+} -result {1 1 1 1}
+
+test bench-5.3 {ring_deck fills every placeholder and refuses other ports} -constraints kit -body {
+    set p [file join $tmp gen.v]
+    set sp [impulse::bench::spice_from_netlist $p]
+    lassign [impulse::bench::ring_deck $sp [file join $tmp deck]] deck s
+    set text [impulse::util::read_file $deck]
+    set bad [catch {impulse::bench::ring_deck [string map {vdd_div vddd} $sp] [file join $tmp deck2]} m]
+    list [regexp {\{\{} $text] [regexp -line {^\.lib cornerMOSlv\.lib mos_tt$} $text] \
+        [file exists [file join $tmp deck .spiceinit]] [regexp -line {^xdut en rst_n ring_out div1 div2 div3 div4 vdd_ring vdd_div 0 ring_top$} $text] \
+        [expr {[dict get $s WNOM] == 64 * [dict get $s PERIOD_EST]}] $bad
+} -result {0 1 1 1 1 1}
+
+file delete -force $tmp
+cleanupTests
