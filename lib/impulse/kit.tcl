@@ -1,4 +1,5 @@
 # impulse::kit -- where the IHP SG13G2 kit is, and what a deck needs from it at run time.
+package require sha256
 namespace eval ::impulse::kit {
     namespace export root spiceinit prepare_dir
 }
@@ -27,4 +28,121 @@ proc ::impulse::kit::prepare_dir {dir} {
     file mkdir $dir
     file copy -force [spiceinit] [file join $dir .spiceinit]
     return $dir
+}
+
+# corners -- the .LIB section names of the kit's cornerMOSlv.lib (mos_tt, mos_ss, ...).
+proc ::impulse::kit::corners {} {
+    set path [file join [models_dir] cornerMOSlv.lib]
+    set names {}
+    foreach line [split [::impulse::util::read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> n]} { lappend names $n }
+    }
+    if {![llength $names]} { ::impulse::util::fail "$path: no .LIB sections found" }
+    return $names
+}
+
+# The characterised corners: our short name -> kit model section and shipped Liberty.
+namespace eval ::impulse::kit {
+    variable corner_map {
+        tt {model mos_tt liberty typ_1p20V_25C}
+        ss {model mos_ss liberty slow_1p08V_125C}
+        ff {model mos_ff liberty fast_1p32V_m40C}
+    }
+}
+
+# corner NAME -- dict {name model liberty process voltage temperature} for a characterised
+# corner; process, voltage and temperature are read from the shipped Liberty's
+# operating_conditions group (its header only). Unknown corners are an error.
+proc ::impulse::kit::corner {name} {
+    variable corner_map
+    if {![dict exists $corner_map $name]} {
+        ::impulse::util::fail "unknown corner '$name' (known: [join [dict keys $corner_map] {, }])"
+    }
+    set c [dict get $corner_map $name]
+    if {[dict get $c model] ni [corners]} {
+        ::impulse::util::fail "corner '$name': section [dict get $c model] not in cornerMOSlv.lib"
+    }
+    set lib [liberty [dict get $c liberty]]
+    set head [header_text $lib]
+    if {![regexp {operating_conditions\s*\([^)]*\)\s*\{([^\}]*)\}} $head -> body]} {
+        ::impulse::util::fail "$lib: no operating_conditions group in the header"
+    }
+    foreach key {process voltage temperature} {
+        if {![regexp "(?:^|\\s)$key\\s*:\\s*(\[-0-9.eE+\]+)\\s*;" $body -> v]} {
+            ::impulse::util::fail "$lib: operating_conditions has no $key"
+        }
+        dict set c $key $v
+    }
+    dict set c name $name
+    return $c
+}
+
+# header_text LIB -- a shipped Liberty's text before its first cell group.
+proc ::impulse::kit::header_text {lib} {
+    if {![file readable $lib]} { ::impulse::util::fail "$lib: shipped Liberty not found or not readable" }
+    set f [open $lib r]
+    set head {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^\s*cell\s*\(} $line]} break
+        append head $line \n
+    }
+    close $f
+    return $head
+}
+
+# inputs_hash -- SHA-256 over what a deck pulls in that can change results: the ngspice
+# version line, .spiceinit, the OSDI models, the MOS model libraries and the cell netlists.
+# Computed once per process (sha256sum over a few MB).
+proc ::impulse::kit::inputs_hash {} {
+    variable inputs_hash
+    if {[info exists inputs_hash]} { return $inputs_hash }
+    set files [list [spiceinit] [stdcell_spice] [file join [models_dir] cornerMOSlv.lib]]
+    lappend files {*}[lsort [glob -directory [models_dir] sg13g2_moslv_*.lib]]
+    lappend files {*}[lsort [glob -directory [file join [root] libs.tech ngspice osdi] *.osdi]]
+    set sums [exec sha256sum {*}$files]
+    set ver [ngspice_version]
+    set inputs_hash [::sha2::sha256 -hex "$ver\n$sums"]
+    return $inputs_hash
+}
+
+# ngspice_version -- ngspice's own version line (part of every cache key).
+proc ::impulse::kit::ngspice_version {} {
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} { ::impulse::util::fail "ngspice not found on PATH" }
+    catch {exec {*}$exe -v} out
+    if {![regexp {ngspice-\S+[^\n]*} $out line]} { ::impulse::util::fail "ngspice -v printed no version line: [string range $out 0 80]" }
+    return [string trim $line]
+}
+
+# units LIB -- {time SECONDS cap FARADS}: the shipped Liberty's time_unit and
+# capacitive_load_unit as SI scale factors.
+proc ::impulse::kit::units {lib} {
+    set head [header_text $lib]
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
+    if {![regexp {time_unit\s*:\s*"?([0-9.]+)\s*([fpnum]?)s"?\s*;} $head -> n p]} { ::impulse::util::fail "$lib: no time_unit in the header" }
+    set t [expr {$n * [dict get $scale $p]}]
+    if {![regexp -nocase {capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*([fpnum]?)f\s*\)} $head -> n p]} { ::impulse::util::fail "$lib: no capacitive_load_unit in the header" }
+    set c [expr {$n * [dict get $scale [string tolower $p]]}]
+    return [list time $t cap $c]
+}
+
+# template_index CORNER TEMPLATE -- {index_1 index_2} of a lu_table_template or
+# power_lut_template in the corner's shipped Liberty header, in SI units (s, F) where the
+# template's variable is a transition or a capacitance.
+proc ::impulse::kit::template_index {corner template} {
+    set lib [liberty [dict get [corner $corner] liberty]]
+    set head [header_text $lib]
+    set re [string map [list @T $template] {(?:lu_table_template|power_lut_template)\s*\(\s*@T\s*\)\s*\{([^\}]*)\}}]
+    if {![regexp $re $head -> body]} {
+        ::impulse::util::fail "$lib: no template $template in the header"
+    }
+    set u [units $lib]
+    set out {}
+    foreach k {1 2 3} {
+        if {![regexp "variable_$k\\s*:\\s*(\\w+)" $body -> var]} continue
+        if {![regexp "index_$k\\s*\\(\\s*\"(\[^\"\]*)\"" $body -> vals]} { ::impulse::util::fail "$lib: $template has no index_$k" }
+        set s [expr {[string match *capacitance* $var] ? [dict get $u cap] : [dict get $u time]}]
+        lappend out [lmap v [split $vals ,] {expr {[string trim $v] * $s}}]
+    }
+    return $out
 }

@@ -18,15 +18,22 @@ proc ::impulse::run::ngspice {deck {names {}}} {
         set rc [catch {exec {*}$exe -b [file tail $deck] >& [file tail $log]} err]
     } finally { cd $cwd }
     set out [::impulse::util::read_file $log]
+    return [check $deck $out $rc $err $names]
+}
+
+# check DECK LOG RC ERR NAMES -- validate one finished ngspice run; returns its results dict.
+# Errors (naming the deck): non-zero exit, an abort or failed measure in the log, a missing
+# or non-numeric result.
+proc ::impulse::run::check {deck out rc err names} {
     if {$rc} {
         ::impulse::util::fail "$deck: ngspice failed: [first_error $out $err]"
     }
-    foreach pat {{Timestep too small} {simulation\(s\) aborted} {Error: measure} {no such vector}} {
+    foreach pat {{Timestep too small} {simulation\(s\) aborted} {Error: measure} {no such vector} {Error on line}} {
         if {[regexp -line "^.*$pat.*\$" $out line]} {
             ::impulse::util::fail "$deck: ngspice: [string trim $line]"
         }
     }
-    set res [parse_results $out]
+    if {[catch {parse_results $out} res]} { ::impulse::util::fail "$deck: $res" }
     foreach n $names {
         if {![dict exists $res $n]} { ::impulse::util::fail "$deck: result '$n' missing (meas failed?): [first_error $out {}]" }
     }

@@ -1,0 +1,270 @@
+# impulse::char -- turn a cell description into session jobs, run them, and assemble the
+# measured tables (SI units) that impulse::liberty writes.
+#
+# Conventions (stated in reports/accuracy.md):
+#  - input edges are linear ramps; 0-100% time = index slew / 0.6 (20-80% = index slew);
+#  - delay is 50% input to 50% output, transition is the output's 20-80% time
+#    (the kit's thresholds, slew_derate_from_library 1);
+#  - before the measured edge the stimulus' `pre` events are applied one per TSET seconds with
+#    fast (PRE_SLEW) edges, which puts the cell in a known state without relying on
+#    initial conditions of internal nodes;
+#  - every point checks that the output really switched (its level before the edge on one
+#    side of 50%, after the event beyond 90%/10% of VDD); otherwise the point is an error.
+namespace eval ::impulse::char {
+    variable TSET 1.0e-9
+    variable PRE_SLEW 50e-12
+    # Maximum time step: a fraction of the fastest edge in the point (see reports/performance.md).
+    variable STEP_FRACTION 0.05
+    variable MIN_STEP 1e-12
+    # Load on outputs that are not measured, and the method of pin capacitance.
+    variable IDLE_LOAD 1e-15
+    variable CAP_SLEW_INDEX 1
+}
+
+proc ::impulse::char::num {x} { return [format %.6g $x] }
+
+# ramp SLEW -- 0-100% time of a linear ramp whose 20-80% time is SLEW.
+proc ::impulse::char::ramp {slew} { return [expr {$slew / 0.6}] }
+
+# sources CELL STIM VDD -- SPICE source lines for a stimulus {init pre edge}; returns
+# {text te edge_pin edge_dir} with te the start of the measured edge.
+proc ::impulse::char::sources {desc stim vdd} {
+    variable TSET; variable PRE_SLEW
+    set init [dict get $stim init]
+    set pre [expr {[dict exists $stim pre] ? [dict get $stim pre] : {}}]
+    lassign [dict get $stim edge] epin edir
+    foreach pin [dict keys [dict get $desc inputs]] {
+        if {![dict exists $init $pin]} { ::impulse::util::fail "[dict get $desc name]: stimulus init has no level for input $pin" }
+        set level($pin) [dict get $init $pin]
+        set pwl($pin) [list 0 [expr {$level($pin) * $vdd}]]
+    }
+    set t 0.0
+    set r [ramp $PRE_SLEW]
+    foreach ev $pre {
+        lassign $ev pin v
+        if {![info exists level($pin)]} { ::impulse::util::fail "[dict get $desc name]: stimulus event on unknown input $pin" }
+        set t [expr {$t + $TSET}]
+        if {$v != $level($pin)} {
+            lappend pwl($pin) [num $t] [expr {$level($pin) * $vdd}] [num [expr {$t + $r}]] [expr {$v * $vdd}]
+            set level($pin) $v
+        }
+    }
+    set te [expr {$t + $TSET}]
+    if {![info exists level($epin)]} { ::impulse::util::fail "[dict get $desc name]: measured edge on unknown input $epin" }
+    if {($edir eq "r") != ($level($epin) == 0)} {
+        ::impulse::util::fail "[dict get $desc name]: measured edge $epin $edir but $epin is already at $level($epin)"
+    }
+    set text {}
+    foreach pin [lsort [array names level]] {
+        if {$pin eq $epin} {
+            append text "vpre_$pin ${pin}_pre 0 pwl([join $pwl($pin)])\n"
+            set amp [expr {$edir eq "r" ? $vdd : -$vdd}]
+            append text "vedge $pin ${pin}_pre pulse(0 $amp [num $te] 1e-11 1e-11 1 2)\n"
+        } else {
+            append text "vin_$pin $pin 0 pwl([join $pwl($pin)])\n"
+        }
+    }
+    return [list $text $te $epin $edir]
+}
+
+# step SLEW LOAD -- maximum time step for a point: a fraction of the faster of the input
+# ramp and a rough output transition (5 kOhm * load + 20 ps), never below MIN_STEP.
+proc ::impulse::char::step {slew load} {
+    variable STEP_FRACTION; variable MIN_STEP
+    set fast [expr {min([ramp $slew], 5e3 * $load + 20e-12)}]
+    return [expr {max($MIN_STEP, $STEP_FRACTION * $fast)}]
+}
+
+# settle SLEW LOAD -- time after the measured edge's start to the end of the transient.
+proc ::impulse::char::settle {slew load} {
+    return [expr {[ramp $slew] + 1.5e-9 + 2.0e4 * $load}]
+}
+
+# arc_job DESC CORNER ARC DIR -- the session job measuring one arc in one direction over
+# the corner's delay grid. Result names p<k>_delay, p<k>_tran, p<k>_v0, p<k>_v1 with
+# k = i*nload + j (slew i, load j).
+proc ::impulse::char::arc_job {desc corner arcidx dir} {
+    set c [::impulse::kit::corner $corner]
+    set vdd [dict get $c voltage]
+    set arc [lindex [dict get $desc arcs] $arcidx]
+    set out [dict get $arc pin]
+    lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
+    lassign [sources $desc [dict get $arc $dir] $vdd] src te epin edir
+    if {$epin ne [dict get $arc related]} {
+        ::impulse::util::fail "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
+    }
+    set loadtext {}
+    foreach o [dict keys [dict get $desc outputs]] {
+        append loadtext "cload_$o $o 0 [num $::impulse::char::IDLE_LOAD]\n"
+    }
+    set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
+    set ie [expr {$edir eq "r" ? "rise" : "fall"}]
+    set oe [expr {$dir eq "rise" ? "rise" : "fall"}]
+    set pts {}
+    set names {}
+    set k 0
+    foreach slew $slews {
+        foreach load $loads {
+            set r [ramp $slew]
+            set tstop [expr {$te + [settle $slew $load]}]
+            set p p$k
+            append pts "* point $k: slew [num $slew] load [num $load]\n"
+            append pts "alter @vedge\[pulse\] = \[ 0 [expr {$edir eq "r" ? $vdd : -$vdd}] [num $te] [num $r] [num $r] 1 2 \]\n"
+            append pts "alter cload_$out c = [num $load]\n"
+            append pts "tran [num [expr {[step $slew $load]/2}]] [num $tstop] 0 [num [step $slew $load]]\n"
+            append pts "meas tran ${p}_delay trig v($epin) val=$mid $ie=1 td=[num $te] targ v($out) val=$mid $oe=1 td=[num $te]\n"
+            if {$dir eq "rise"} {
+                append pts "meas tran ${p}_tran trig v($out) val=$lo rise=1 td=[num $te] targ v($out) val=$hi rise=1 td=[num $te]\n"
+            } else {
+                append pts "meas tran ${p}_tran trig v($out) val=$hi fall=1 td=[num $te] targ v($out) val=$lo fall=1 td=[num $te]\n"
+            }
+            append pts "meas tran ${p}_v0 find v($out) at=[num $te]\n"
+            append pts "meas tran ${p}_v1 find v($out) at=[num [expr {$tstop * 0.999}]]\n"
+            foreach q {delay tran v0 v1} {
+                append pts "echo RESULT ${p}_$q \$&${p}_$q\n"
+                lappend names ${p}_$q
+            }
+            incr k
+        }
+    }
+    set deck [::impulse::util::fill_template arc_session.sp [dict create \
+        TITLE "[dict get $desc name] $out<-[dict get $arc related] [dict get $arc timing_type] $dir" \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        VDD $vdd OPTIONS "reltol=1e-4" SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts]]
+    return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir deck $deck names $names \
+        label [list [dict get $desc name] "$out<-[dict get $arc related] $dir"] points $k \
+        grid [list $slews $loads] vdd $vdd]
+}
+
+# ports DESC -- the instance's node list in the kit's port order (VDD/VSS to the supplies).
+proc ::impulse::char::ports {desc} {
+    return [lmap p [dict get $desc ports] {
+        expr {$p eq "VDD" ? "vdd" : ($p eq "VSS" ? "vss" : $p)}
+    }]
+}
+
+# arc_tables JOB RESULTS DIR -- {cell_DIR M DIR_transition M} from a finished arc job;
+# a point whose output did not switch is an error naming the deck and the point.
+proc ::impulse::char::arc_tables {job res dir deckfile} {
+    lassign [dict get $job grid] slews loads
+    set vdd [dict get $job vdd]
+    set delay {}; set tran {}
+    set k 0
+    foreach slew $slews {
+        set drow {}; set trow {}
+        foreach load $loads {
+            set v0 [dict get $res p${k}_v0]; set v1 [dict get $res p${k}_v1]
+            set ok [expr {$dir eq "rise" ? ($v0 < 0.5*$vdd && $v1 > 0.9*$vdd) : ($v0 > 0.5*$vdd && $v1 < 0.1*$vdd)}]
+            if {!$ok} {
+                ::impulse::util::fail "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output did not $dir (v before [num $v0] V, after [num $v1] V)"
+            }
+            lappend drow [dict get $res p${k}_delay]
+            lappend trow [dict get $res p${k}_tran]
+            incr k
+        }
+        lappend delay $drow; lappend tran $trow
+    }
+    return [list cell_$dir $delay ${dir}_transition $tran]
+}
+
+# cap_job DESC CORNER PIN -- pin capacitance by integrated input charge: the pin is driven
+# by a ramp (the delay grid's slew index CAP_SLEW_INDEX) rising, then falling 3 ns later, the
+# other inputs held as the description's capacitance state says; C = |charge delivered by the
+# pin's source from the start of the ramp to 1 ns after its end| / VDD, per direction.
+proc ::impulse::char::cap_job {desc corner pin} {
+    variable CAP_SLEW_INDEX
+    set c [::impulse::kit::corner $corner]
+    set vdd [dict get $c voltage]
+    set init [dict get $desc capacitance $pin init]
+    dict set init $pin 0
+    lassign [sources $desc [dict create init $init pre {} edge [list $pin r]] $vdd] src te
+    set slew [lindex [lindex [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] 0] $CAP_SLEW_INDEX]
+    set r [ramp $slew]
+    set tf [expr {$te + $r + 3e-9}]
+    set src [string map [list "pulse(0 $vdd [num $te] 1e-11 1e-11 1 2)" \
+        "pulse(0 $vdd [num $te] [num $r] [num $r] [num [expr {$tf - $te - $r}]] 1)"] $src]
+    set loadtext {}
+    foreach o [dict keys [dict get $desc outputs]] { append loadtext "cload_$o $o 0 [num $::impulse::char::IDLE_LOAD]\n" }
+    set tstop [expr {$tf + $r + 2e-9}]
+    set pts "tran 1e-12 [num $tstop] 0 [num [step $slew 0]]\n"
+    append pts "meas tran qrise integ i(vedge) from=[num $te] to=[num [expr {$te + $r + 1e-9}]]\n"
+    append pts "meas tran qfall integ i(vedge) from=[num $tf] to=[num [expr {$tf + $r + 1e-9}]]\n"
+    append pts "echo RESULT qrise \$&qrise\necho RESULT qfall \$&qfall\n"
+    set deck [::impulse::util::fill_template arc_session.sp [dict create \
+        TITLE "[dict get $desc name] pin capacitance of $pin" \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        VDD $vdd OPTIONS "reltol=1e-4" SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts]]
+    return [dict create id [dict get $desc name].$corner.cap.$pin deck $deck names {qrise qfall} \
+        label [list [dict get $desc name] "capacitance $pin"] points 2 vdd $vdd]
+}
+
+# jobs CELL CORNER -- every session job of one cell.
+proc ::impulse::char::jobs {desc corner} {
+    set jobs {}
+    set i 0
+    foreach arc [dict get $desc arcs] {
+        foreach dir {rise fall} {
+            if {[dict exists $arc $dir]} { lappend jobs [arc_job $desc $corner $i $dir] }
+        }
+        incr i
+    }
+    foreach pin [dict keys [dict get $desc inputs]] {
+        lappend jobs [cap_job $desc $corner $pin]
+    }
+    return $jobs
+}
+
+# assemble DESC CORNER JOBS RESULTS -- the measured dict for impulse::liberty::write_cell.
+proc ::impulse::char::assemble {desc corner jobs results} {
+    lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
+    set out [dict create cell [dict get $desc name] corner $corner index_1 $slews index_2 $loads pins {} arcs {}]
+    set byid {}
+    foreach j $jobs { dict set byid [dict get $j id] $j }
+    set arcs {}
+    set i 0
+    foreach arc [dict get $desc arcs] {
+        set a [dict filter $arc script {k v} {expr {$k ni {rise fall}}}]
+        foreach dir {rise fall} {
+            if {![dict exists $arc $dir]} continue
+            set id [dict get $desc name].$corner.arc$i.$dir
+            set a [dict merge $a [arc_tables [dict get $byid $id] [dict get $results $id] $dir \
+                [file join [::impulse::util::workdir [list jobs $id]] deck.sp]]]
+        }
+        lappend arcs $a
+        incr i
+    }
+    dict set out arcs $arcs
+    foreach pin [dict keys [dict get $desc inputs]] {
+        set id [dict get $desc name].$corner.cap.$pin
+        set r [dict get $results $id]
+        set vdd [dict get $byid $id vdd]
+        # The pin's source delivers charge into the pin on a rising edge: ngspice reports the
+        # source's current as negative then; the signs are checked, not assumed.
+        set qr [dict get $r qrise]; set qf [dict get $r qfall]
+        if {$qr >= 0 || $qf <= 0} {
+            ::impulse::util::fail "[file join [::impulse::util::workdir [list jobs $id]] deck.sp]: input charge of $pin has the wrong sign (rise $qr C, fall $qf C)"
+        }
+        dict set out pins $pin [dict create rise_capacitance [expr {-$qr / $vdd}] fall_capacitance [expr {$qf / $vdd}]]
+    }
+    return $out
+}
+
+# characterise CELLS CORNER ?-j N? -- run every job of the cells (one pool) and return a dict
+# cell -> measured dict.
+proc ::impulse::char::characterise {cells corner args} {
+    set all {}
+    set per {}
+    foreach cell $cells {
+        set desc [::impulse::cell::get $cell]
+        set js [jobs $desc $corner]
+        dict set per $cell [list $desc $js]
+        lappend all {*}$js
+    }
+    set results [::impulse::engine::run_jobs $all {*}$args]
+    set out {}
+    dict for {cell dj} $per {
+        lassign $dj desc js
+        dict set out $cell [assemble $desc $corner $js $results]
+    }
+    return $out
+}
