@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 TCLSH ?= tclsh
 SHARED ?= ../shared
+CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -13,7 +14,13 @@ all: characterise
 setup:
 	@sh scripts/setup.sh
 
-characterise: setup meter-report
+# The main job: measure every cell at $(CORNER) (liberty/$(CORNER)/<cell>.lib, one cell per
+# file), merge them (build/$(CORNER)/impulse_$(CORNER).lib) and check the result in OpenSTA
+# and Yosys. J sets the number of parallel ngspice sessions (default: the number of cores).
+J ?=
+characterise: setup
+	$(TCLSH) bin/impulse characterise -corner $(CORNER) $(if $(J),-j $(J))
+	$(MAKE) --no-print-directory lint-liberty
 
 meter-report: setup
 	$(TCLSH) bin/impulse meter-report
@@ -28,7 +35,6 @@ reference:
 
 # Liberty: merge liberty/$(CORNER)/*.lib (one cell each) into one library, then check it
 # reads clean in OpenSTA and that Yosys maps a flop, a latch and an inverter onto it.
-CORNER ?= typ_1p20V_25C
 .PHONY: merge lint-liberty
 merge:
 	$(TCLSH) scripts/liberty.tcl merge $(CORNER)

@@ -11,7 +11,8 @@ proc merged {corner} { file join $::root build $corner impulse_$corner.lib }
 proc cmd_merge {corner} {
     set files [lsort [glob -nocomplain -directory [file join $::root liberty $corner] *.lib]]
     if {![llength $files]} { impulse::util::fail "liberty/$corner: no per-cell .lib files to merge" }
-    puts stderr "liberty: merged [llength $files] files into [impulse::liberty::merge $corner $files [merged $corner]]"
+    set kitname [dict get [impulse::kit::corner $corner] liberty]
+    puts stderr "liberty: merged [llength $files] files into [impulse::liberty::merge $kitname $files [merged $corner]]"
 }
 
 proc cmd_lint {corner} {

@@ -5,17 +5,21 @@
 #  - input edges are linear ramps; 0-100% time = index slew / 0.6 (20-80% = index slew);
 #  - delay is 50% input to 50% output, transition is the output's 20-80% time
 #    (the kit's thresholds, slew_derate_from_library 1);
-#  - before the measured edge the stimulus' `pre` events are applied one per TSET seconds with
-#    fast (PRE_SLEW) edges, which puts the cell in a known state without relying on
-#    initial conditions of internal nodes;
+#  - before the measured edge the stimulus' `pre` events are applied one per
+#    TSET + SETTLE_R * load seconds with fast (PRE_SLEW) edges, which puts the cell in a known
+#    state without relying on initial conditions of internal nodes, and lets the loaded output
+#    settle; so one session runs the slews at one load, and every point checks that the
+#    output sat within 3% of its rail when the measured edge started;
 #  - every point checks that the output really switched (its level before the edge on one
 #    side of 50%, after the event beyond 90%/10% of VDD); otherwise the point is an error.
 namespace eval ::impulse::char {
-    variable TSET 1.0e-9
+    variable TSET 0.5e-9
+    variable SETTLE_R 2.5e4
     variable PRE_SLEW 50e-12
     # Maximum time step: a fraction of the fastest edge in the point (see reports/performance.md).
     variable STEP_FRACTION 0.05
     variable MIN_STEP 1e-12
+    variable OPTIONS {reltol=1e-4}
     # Load on outputs that are not measured, and the method of pin capacitance.
     variable IDLE_LOAD 1e-15
     variable CAP_SLEW_INDEX 1
@@ -28,8 +32,9 @@ proc ::impulse::char::ramp {slew} { return [expr {$slew / 0.6}] }
 
 # sources CELL STIM VDD -- SPICE source lines for a stimulus {init pre edge}; returns
 # {text te edge_pin edge_dir} with te the start of the measured edge.
-proc ::impulse::char::sources {desc stim vdd} {
+proc ::impulse::char::sources {desc stim vdd {tset {}}} {
     variable TSET; variable PRE_SLEW
+    if {$tset eq ""} { set tset $TSET }
     set init [dict get $stim init]
     set pre [expr {[dict exists $stim pre] ? [dict get $stim pre] : {}}]
     lassign [dict get $stim edge] epin edir
@@ -43,13 +48,13 @@ proc ::impulse::char::sources {desc stim vdd} {
     foreach ev $pre {
         lassign $ev pin v
         if {![info exists level($pin)]} { ::impulse::util::fail "[dict get $desc name]: stimulus event on unknown input $pin" }
-        set t [expr {$t + $TSET}]
+        set t [expr {$t + $tset}]
         if {$v != $level($pin)} {
             lappend pwl($pin) [num $t] [expr {$level($pin) * $vdd}] [num [expr {$t + $r}]] [expr {$v * $vdd}]
             set level($pin) $v
         }
     }
-    set te [expr {$t + $TSET}]
+    set te [expr {$t + $tset}]
     if {![info exists level($epin)]} { ::impulse::util::fail "[dict get $desc name]: measured edge on unknown input $epin" }
     if {($edir eq "r") != ($level($epin) == 0)} {
         ::impulse::util::fail "[dict get $desc name]: measured edge $epin $edir but $epin is already at $level($epin)"
@@ -77,19 +82,22 @@ proc ::impulse::char::step {slew load} {
 
 # settle SLEW LOAD -- time after the measured edge's start to the end of the transient.
 proc ::impulse::char::settle {slew load} {
-    return [expr {[ramp $slew] + 1.5e-9 + 2.0e4 * $load}]
+    variable SETTLE_R
+    return [expr {[ramp $slew] + 1.0e-9 + $SETTLE_R * $load}]
 }
 
-# arc_job DESC CORNER ARC DIR -- the session job measuring one arc in one direction over
-# the corner's delay grid. Result names p<k>_delay, p<k>_tran, p<k>_v0, p<k>_v1 with
-# k = i*nload + j (slew i, load j).
-proc ::impulse::char::arc_job {desc corner arcidx dir} {
+# arc_job DESC CORNER ARC DIR POINTS ?TAG? -- the session job measuring one arc in one
+# direction at POINTS, a list of {slew load}; TAG is appended to the job id. Result names
+# p<k>_delay, p<k>_tran, p<k>_v0, p<k>_v1 for the k-th point.
+proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
+    variable TSET; variable SETTLE_R
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
     set arc [lindex [dict get $desc arcs] $arcidx]
     set out [dict get $arc pin]
     lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
-    lassign [sources $desc [dict get $arc $dir] $vdd] src te epin edir
+    set maxload [tcl::mathfunc::max {*}[lmap p $points {lindex $p 1}]]
+    lassign [sources $desc [dict get $arc $dir] $vdd [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
     if {$epin ne [dict get $arc related]} {
         ::impulse::util::fail "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
     }
@@ -103,37 +111,36 @@ proc ::impulse::char::arc_job {desc corner arcidx dir} {
     set pts {}
     set names {}
     set k 0
-    foreach slew $slews {
-        foreach load $loads {
-            set r [ramp $slew]
-            set tstop [expr {$te + [settle $slew $load]}]
-            set p p$k
-            append pts "* point $k: slew [num $slew] load [num $load]\n"
-            append pts "alter @vedge\[pulse\] = \[ 0 [expr {$edir eq "r" ? $vdd : -$vdd}] [num $te] [num $r] [num $r] 1 2 \]\n"
-            append pts "alter cload_$out c = [num $load]\n"
-            append pts "tran [num [expr {[step $slew $load]/2}]] [num $tstop] 0 [num [step $slew $load]]\n"
-            append pts "meas tran ${p}_delay trig v($epin) val=$mid $ie=1 td=[num $te] targ v($out) val=$mid $oe=1 td=[num $te]\n"
-            if {$dir eq "rise"} {
-                append pts "meas tran ${p}_tran trig v($out) val=$lo rise=1 td=[num $te] targ v($out) val=$hi rise=1 td=[num $te]\n"
-            } else {
-                append pts "meas tran ${p}_tran trig v($out) val=$hi fall=1 td=[num $te] targ v($out) val=$lo fall=1 td=[num $te]\n"
-            }
-            append pts "meas tran ${p}_v0 find v($out) at=[num $te]\n"
-            append pts "meas tran ${p}_v1 find v($out) at=[num [expr {$tstop * 0.999}]]\n"
-            foreach q {delay tran v0 v1} {
-                append pts "echo RESULT ${p}_$q \$&${p}_$q\n"
-                lappend names ${p}_$q
-            }
-            incr k
+    foreach pt $points {
+        lassign $pt slew load
+        set r [ramp $slew]
+        set tstop [expr {$te + [settle $slew $load]}]
+        set p p$k
+        append pts "* point $k: slew [num $slew] load [num $load]\n"
+        append pts "alter @vedge\[pulse\] = \[ 0 [expr {$edir eq "r" ? $vdd : -$vdd}] [num $te] [num $r] [num $r] 1 2 \]\n"
+        append pts "alter cload_$out c = [num $load]\n"
+        append pts "tran [num [expr {[step $slew $load]/2}]] [num $tstop] 0 [num [step $slew $load]]\n"
+        append pts "meas tran ${p}_delay trig v($epin) val=$mid $ie=1 td=[num $te] targ v($out) val=$mid $oe=1 td=[num $te]\n"
+        if {$dir eq "rise"} {
+            append pts "meas tran ${p}_tran trig v($out) val=$lo rise=1 td=[num $te] targ v($out) val=$hi rise=1 td=[num $te]\n"
+        } else {
+            append pts "meas tran ${p}_tran trig v($out) val=$hi fall=1 td=[num $te] targ v($out) val=$lo fall=1 td=[num $te]\n"
         }
+        append pts "meas tran ${p}_v0 find v($out) at=[num $te]\n"
+        append pts "meas tran ${p}_v1 find v($out) at=[num [expr {$tstop * 0.999}]]\n"
+        foreach q {delay tran v0 v1} {
+            append pts "echo RESULT ${p}_$q \$&${p}_$q\n"
+            lappend names ${p}_$q
+        }
+        incr k
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] $out<-[dict get $arc related] [dict get $arc timing_type] $dir" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
-        VDD $vdd OPTIONS "reltol=1e-4" SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts]]
-    return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir deck $deck names $names \
+        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts]]
+    return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir$tag deck $deck names $names \
         label [list [dict get $desc name] "$out<-[dict get $arc related] $dir"] points $k \
-        grid [list $slews $loads] vdd $vdd]
+        pointlist $points vdd $vdd dir $dir]
 }
 
 # ports DESC -- the instance's node list in the kit's port order (VDD/VSS to the supplies).
@@ -143,28 +150,30 @@ proc ::impulse::char::ports {desc} {
     }]
 }
 
-# arc_tables JOB RESULTS DIR -- {cell_DIR M DIR_transition M} from a finished arc job;
-# a point whose output did not switch is an error naming the deck and the point.
-proc ::impulse::char::arc_tables {job res dir deckfile} {
-    lassign [dict get $job grid] slews loads
+# point_values JOB RESULTS -- {delay tran} of every point of a finished arc job, in order;
+# a point whose output was not settled before the edge, or did not switch, is an error
+# naming the deck and the point.
+proc ::impulse::char::point_values {job res} {
     set vdd [dict get $job vdd]
-    set delay {}; set tran {}
+    set dir [dict get $job dir]
+    set deckfile [file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]
+    set out {}
     set k 0
-    foreach slew $slews {
-        set drow {}; set trow {}
-        foreach load $loads {
-            set v0 [dict get $res p${k}_v0]; set v1 [dict get $res p${k}_v1]
-            set ok [expr {$dir eq "rise" ? ($v0 < 0.5*$vdd && $v1 > 0.9*$vdd) : ($v0 > 0.5*$vdd && $v1 < 0.1*$vdd)}]
-            if {!$ok} {
-                ::impulse::util::fail "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output did not $dir (v before [num $v0] V, after [num $v1] V)"
-            }
-            lappend drow [dict get $res p${k}_delay]
-            lappend trow [dict get $res p${k}_tran]
-            incr k
+    foreach pt [dict get $job pointlist] {
+        lassign $pt slew load
+        set v0 [dict get $res p${k}_v0]; set v1 [dict get $res p${k}_v1]
+        if {$dir eq "rise"} {
+            set settled [expr {$v0 < 0.03 * $vdd}]; set switched [expr {$v1 > 0.9 * $vdd}]
+        } else {
+            set settled [expr {$v0 > 0.97 * $vdd}]; set switched [expr {$v1 < 0.1 * $vdd}]
         }
-        lappend delay $drow; lappend tran $trow
+        if {!$settled || !$switched} {
+            ::impulse::util::fail "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output [expr {$settled ? "did not $dir" : "not settled before the edge"}] (v before [num $v0] V, after [num $v1] V)"
+        }
+        lappend out [list [dict get $res p${k}_delay] [dict get $res p${k}_tran]]
+        incr k
     }
-    return [list cell_$dir $delay ${dir}_transition $tran]
+    return $out
 }
 
 # cap_job DESC CORNER PIN -- pin capacitance by integrated input charge: the pin is driven
@@ -193,18 +202,24 @@ proc ::impulse::char::cap_job {desc corner pin} {
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] pin capacitance of $pin" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
-        VDD $vdd OPTIONS "reltol=1e-4" SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts]]
+        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts]]
     return [dict create id [dict get $desc name].$corner.cap.$pin deck $deck names {qrise qfall} \
         label [list [dict get $desc name] "capacitance $pin"] points 2 vdd $vdd]
 }
 
 # jobs CELL CORNER -- every session job of one cell.
 proc ::impulse::char::jobs {desc corner} {
+    lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
     set jobs {}
     set i 0
     foreach arc [dict get $desc arcs] {
         foreach dir {rise fall} {
-            if {[dict exists $arc $dir]} { lappend jobs [arc_job $desc $corner $i $dir] }
+            if {![dict exists $arc $dir]} continue
+            set j 0
+            foreach load $loads {
+                lappend jobs [arc_job $desc $corner $i $dir [lmap slew $slews {list $slew $load}] .l$j]
+                incr j
+            }
         }
         incr i
     }
@@ -226,9 +241,19 @@ proc ::impulse::char::assemble {desc corner jobs results} {
         set a [dict filter $arc script {k v} {expr {$k ni {rise fall}}}]
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
-            set id [dict get $desc name].$corner.arc$i.$dir
-            set a [dict merge $a [arc_tables [dict get $byid $id] [dict get $results $id] $dir \
-                [file join [::impulse::util::workdir [list jobs $id]] deck.sp]]]
+            # One session per load (column j); its points run over the slews (rows).
+            set cols {}
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set id [dict get $desc name].$corner.arc$i.$dir.l$j
+                lappend cols [point_values [dict get $byid $id] [dict get $results $id]]
+            }
+            set delay {}; set tran {}
+            for {set r 0} {$r < [llength $slews]} {incr r} {
+                lappend delay [lmap col $cols {lindex $col $r 0}]
+                lappend tran  [lmap col $cols {lindex $col $r 1}]
+            }
+            dict set a cell_$dir $delay
+            dict set a ${dir}_transition $tran
         }
         lappend arcs $a
         incr i
@@ -255,7 +280,7 @@ proc ::impulse::char::characterise {cells corner args} {
     set all {}
     set per {}
     foreach cell $cells {
-        set desc [::impulse::cell::get $cell]
+        set desc [dict merge [::impulse::cell::get $cell] [list name $cell]]
         set js [jobs $desc $corner]
         dict set per $cell [list $desc $js]
         lappend all {*}$js

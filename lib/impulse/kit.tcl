@@ -23,10 +23,16 @@ proc ::impulse::kit::stdcell_spice {} { return [file join [root] libs.ref sg13g2
 proc ::impulse::kit::liberty {name} { return [file join [root] libs.ref sg13g2_stdcell lib sg13g2_stdcell_$name.lib] }
 proc ::impulse::kit::lef {} { return [file join [root] libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] }
 
-# prepare_dir DIR -- copy the kit's .spiceinit beside the decks in DIR (never into the repo).
+# prepare_dir DIR -- copy the kit's .spiceinit beside the decks in DIR (never into the repo),
+# adding one line of ours: `set num_threads=1`. ngspice 45 evaluates devices under OpenMP
+# with two threads by default; with one session per core the spinning threads oversubscribe
+# the machine (measured: 8 sessions of a dfrbp_2 arc took 528 s with two threads each and
+# 40 s with one; see reports/performance.md).
 proc ::impulse::kit::prepare_dir {dir} {
     file mkdir $dir
-    file copy -force [spiceinit] [file join $dir .spiceinit]
+    set init [::impulse::util::read_file [spiceinit]]
+    append init "\n* impulse-ledger: one OpenMP thread per session (the pool runs one session per core)\nset num_threads=1\n"
+    ::impulse::util::write_atomic [file join $dir .spiceinit] $init
     return $dir
 }
 
