@@ -3,7 +3,8 @@
 * Models and cell netlists are loaded once; the .control block below runs every point
 * (alter the measured edge and the load, tran, meas, echo RESULT lines).
 .lib cornerMOSlv.lib {{MODEL}}
-.include sg13g2_stdcell.spice
+.include {{CELLS_NETLIST}}
+* cell netlist sha256 {{CELLS_SHA}}
 .temp {{TEMP}}
 .option {{OPTIONS}}
 vvdd vdd 0 {{VDD}}

@@ -137,10 +137,17 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] $out<-[dict get $arc related] [dict get $arc timing_type] $dir" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
-        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts]]
+        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts \
+        {*}[netlist_values]]]
     return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir$tag deck $deck names $names \
         label [list [dict get $desc name] "$out<-[dict get $arc related] $dir"] points $k \
         pointlist $points vdd $vdd dir $dir]
+}
+
+# netlist_values -- the template values naming the cell netlist and its hash.
+proc ::impulse::char::netlist_values {} {
+    lassign [::impulse::kit::cell_netlist] path sha
+    return [list CELLS_NETLIST $path CELLS_SHA $sha]
 }
 
 # ports DESC -- the instance's node list in the kit's port order (VDD/VSS to the supplies).
@@ -202,7 +209,8 @@ proc ::impulse::char::cap_job {desc corner pin} {
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] pin capacitance of $pin" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
-        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts]]
+        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts \
+        {*}[netlist_values]]]
     return [dict create id [dict get $desc name].$corner.cap.$pin deck $deck names {qrise qfall} \
         label [list [dict get $desc name] "capacitance $pin"] points 2 vdd $vdd]
 }

@@ -19,6 +19,23 @@ proc ::impulse::kit::root {} {
 
 proc ::impulse::kit::spiceinit {} { return [file join [root] libs.tech ngspice .spiceinit] }
 proc ::impulse::kit::models_dir {} { return [file join [root] libs.tech ngspice models] }
+# cell_netlist -- {path sha256} of the cell netlist decks include: the kit's
+# sg13g2_stdcell.spice, or the file named by ::impulse::kit::netlist_override (a modified copy
+# written outside the repo, e.g. by a planted-fault test). Decks carry the hash, so the cache
+# key follows the netlist's content.
+namespace eval ::impulse::kit { variable netlist_override {} }
+proc ::impulse::kit::cell_netlist {} {
+    variable netlist_override
+    variable netlist_sums
+    set path [expr {$netlist_override ne "" ? $netlist_override : [stdcell_spice]}]
+    if {![file readable $path]} { ::impulse::util::fail "$path: cell netlist not found or not readable" }
+    set key [list $path [file mtime $path] [file size $path]]
+    if {![info exists netlist_sums($key)]} {
+        set netlist_sums($key) [lindex [exec sha256sum $path] 0]
+    }
+    return [list [file normalize $path] $netlist_sums($key)]
+}
+
 proc ::impulse::kit::stdcell_spice {} { return [file join [root] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] }
 proc ::impulse::kit::liberty {name} { return [file join [root] libs.ref sg13g2_stdcell lib sg13g2_stdcell_$name.lib] }
 proc ::impulse::kit::lef {} { return [file join [root] libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] }
