@@ -301,3 +301,18 @@ proc ::impulse::char::characterise {cells corner args} {
     }
     return $out
 }
+
+# write_library CELLS CORNER OUTDIR ?-j N? -- characterise CELLS and write OUTDIR/<cell>.lib,
+# one cell per file (atomic writes). Returns the paths written.
+proc ::impulse::char::write_library {cells corner outdir args} {
+    set c [::impulse::kit::corner $corner]
+    foreach cell $cells { ::impulse::cell::get $cell }
+    set measured [characterise $cells $corner {*}$args]
+    set paths {}
+    dict for {cell m} $measured {
+        set path [::impulse::liberty::write_cell $cell [dict get $c liberty] $m [file join $outdir $cell.lib]]
+        puts stderr "characterise: wrote $path ([file size $path] bytes)"
+        lappend paths $path
+    }
+    return $paths
+}
