@@ -123,6 +123,7 @@ proc ::impulse::engine::finish {job out rc err} {
     ::impulse::util::write_atomic [file rootname $deckfile].log $out
     if {[catch {::impulse::run::check $deckfile $out $rc $err [dict get $job names]} res]} {
         lappend errors $res
+        incr done
         progress $job FAILED
     } else {
         set cached {}
