@@ -42,7 +42,10 @@ merge:
 lint-liberty: merge
 	$(TCLSH) scripts/liberty.tcl lint $(CORNER)
 
-ci: test
+# The landing check: the README's test command with the landing tests switched on
+# (tests/landing.test: fresh characterisation of a cell sample, OpenSTA, Yosys, accuracy bars).
+ci: setup
+	IMPULSE_LANDING=1 $(MAKE) --no-print-directory test
 
 clean:
 	rm -rf work build

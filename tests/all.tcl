@@ -5,7 +5,8 @@
 package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
-tcltest::configure -testdir $here -singleproc 1 {*}$argv
+# tcltest skips l.*.test by default (its own convention); we have liberty.test and landing.test.
+tcltest::configure -testdir $here -singleproc 1 -notfile {} {*}$argv
 
 # Capture runAllTests' summary as it goes out, to reformat the totals.
 set cap [file join [tcltest::temporaryDirectory] impulse-tests.[pid].out]
