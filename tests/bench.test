@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require impulse
 source [file join $here helpers.tcl]
+source [file join $here .. bench ring sta_report.tcl]
 testConstraint yosys [llength [auto_execok yosys]]
 testConstraint kit [file exists [file join [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
 set tmp [file join [temporaryDirectory] bench-test.[pid]]
@@ -156,8 +157,19 @@ test bench-3.6 {spice_from_netlist: assigns merge nets into the port; constants 
     lrange [split [impulse::bench::spice_from_netlist $p] \n] 0 1
 } -result {{.subckt t a y vdd_ring vdd_div vss} {xu1 y a vdd_ring vdd_ring vss sg13g2_nand2_1}}
 
-test bench-4.1 {Yosys against a Liberty keeps the 15 cells and the wiring} -constraints {yosys kit} -body {
-    set m [impulse::bench::map_ring [impulse::kit::liberty typ_1p20V_25C]]
+# ourlib -- our per-cell Liberty files (liberty/tt, committed) merged into the test folder.
+proc ourlib {} {
+    set out [file join $::tmp impulse_tt.lib]
+    if {![file exists $out]} {
+        set files [lsort [glob -directory [file join $::impulse::root liberty tt] *.lib]]
+        impulse::liberty::merge [dict get [impulse::kit::corner tt] liberty] $files $out
+    }
+    return $out
+}
+testConstraint sta [llength [auto_execok sta]]
+
+test bench-4.1 {Yosys against our Liberty keeps the 15 cells and the wiring} -constraints {yosys kit} -body {
+    set m [impulse::bench::map_ring [ourlib]]
     set nl [impulse::bench::parse_netlist [dict get $m mapped]]
     list [cells $nl] [dict get $nl ports] [connectivity $nl]
 } -result {{sg13g2_dfrbp_1 4 sg13g2_inv_1 10 sg13g2_nand2_1 1} {en rst_n ring_out div1 div2 div3 div4} {}}
@@ -183,6 +195,110 @@ test bench-5.3 {ring_deck fills every placeholder and refuses other ports} -cons
         [file exists [file join $tmp deck .spiceinit]] [regexp -line {^xdut en rst_n ring_out div1 div2 div3 div4 vdd_ring vdd_div 0 ring_top$} $text] \
         [expr {[dict get $s WNOM] == 64 * [dict get $s PERIOD_EST]}] $bad
 } -result {0 1 1 1 1 1}
+
+test bench-6.1 {STA report reader: a saved 3-stage cut chain (falling start)} -body {
+    set t [impulse::util::read_file [file join $here cases bench sta_chain3_fall.txt]]
+    list [impulse::sta::path_end $t ring_out] [lmap s [impulse::sta::stages $t] {lrange $s 0 1}]
+} -result {{arrival 0.122740 edge ^ slew 0.056615} {{u_ring_nand/Y ^} {u_ring_inv1/Y v} {u_ring_inv2/Y ^}}}
+
+test bench-6.2 {STA report reader: stage delays add up to the arrival; no path and a wrong endpoint are errors} -body {
+    set t [impulse::util::read_file [file join $here cases bench sta_chain3_fall.txt]]
+    set sum 0.0
+    foreach s [impulse::sta::stages $t] { set sum [expr {$sum + [lindex $s 4]}] }
+    list [expr {abs($sum - [dict get [impulse::sta::path_end $t ring_out] arrival]) < 2e-6}] \
+        [catch {impulse::sta::path_end "No paths found.\n" ring_out} m1] $m1 \
+        [catch {impulse::sta::path_end $t div1} m2] $m2
+} -result {1 1 {sta report: no path to ring_out} 1 {sta report: no endpoint line 'div1 (out)'}}
+
+test bench-6.3 {cut_verilog: the cut pin moves to a new input port; the net it left is returned} -body {
+    set nl [netlist_of [impulse::bench::ring_verilog 3 1]]
+    lassign [impulse::bench::cut_verilog $nl {{u_ring_nand B ring_fb} {u_div1 CLK clk1}}] text removed
+    set cut [netlist_of $text]
+    list $removed [dict get $cut ports] [dict get $cut dirs ring_fb] [pins $cut u_ring_nand] [dict get [pins $cut u_div1] CLK] \
+        [catch {impulse::bench::cut_verilog $nl {{u_ring_nand Z x}}} m] $m
+} -result {{{ring_fb ring_out u_ring_nand B} {clk1 ring_out u_div1 CLK}} {en rst_n ring_out div1 ring_fb clk1} input {A en B ring_fb Y n0} clk1 1 {cut_verilog: instance u_ring_nand has no connected pin Z}}
+
+# sta3 -- sta_predict on a 3-stage ring with one flop (no Yosys: the generated Verilog is
+# already structural), once per test file; returns {results reports-text}.
+proc sta3 {} {
+    if {![info exists ::sta3]} {
+        set v [file join $::tmp ring3.v]
+        impulse::util::write_atomic $v [impulse::bench::ring_verilog 3 1]
+        set saved [array get ::env IMPULSE_WORK]
+        set ::env(IMPULSE_WORK) [file join $::tmp work]
+        try { set r [impulse::bench::sta_predict $v [ourlib]] } finally { unset -nocomplain ::env(IMPULSE_WORK); array set ::env $saved }
+        set ::sta3 [list $r [impulse::util::read_file [file join [dict get $r dir] reports.txt]]]
+    }
+    return $::sta3
+}
+
+test bench-6.4 {OpenSTA on a 3-stage cut ring: period = the two chains, converged slews, cut loads kept} -constraints {sta kit} -body {
+    lassign [sta3] r text
+    set blocks [lrange [split [string map {Startpoint: \x01} $text] \x01] 1 end]
+    set ring [lsearch -all -inline -glob $blocks { ring_fb *}]
+    # The last rising- and falling-start reports: their input transition equals the tap's.
+    set rise [lindex [lsearch -all -inline -regexp $ring {\^ ring_fb \(in\)}] end]
+    set fall [lindex [lsearch -all -inline -regexp $ring {v ring_fb \(in\)}] end]
+    regexp -line {^\s*\S+\s+(\S+)\s+\S+\s+\S+ \^ ring_fb} $rise -> in_rise
+    regexp -line {^\s*\S+\s+(\S+)\s+\S+\s+\S+ v ring_fb} $fall -> in_fall
+    # Tap load: 5 fF + the NAND's B pin + div1's CLK pin (rise values for the rising tap).
+    set caps [impulse::bench::lib_pin_caps [ourlib]]
+    set want [expr {0.005 + [lindex [dict get $caps sg13g2_nand2_1 B] 0] + [lindex [dict get $caps sg13g2_dfrbp_1 CLK] 0]}]
+    set tapcap [lindex [lsearch -inline -index 0 [impulse::sta::stages $fall] u_ring_inv2/Y] 2]
+    list [expr {abs([dict get $r ring_period] - [dict get $r ring_chain_rise_start] - [dict get $r ring_chain_fall_start]) < 1e-15}] \
+        [expr {abs($in_rise * 1e-9 - [dict get $r tap_slew_rise]) < 2e-15}] [expr {abs($in_fall * 1e-9 - [dict get $r tap_slew_fall]) < 2e-15}] \
+        [expr {abs($tapcap - $want) < 2e-6}] [dict get $r c2q_div1] [dict get $r power]
+} -match glob -result {1 1 1 1 *e-10 0}
+
+test bench-6.5 {OpenSTA on the 3-stage ring: inner nets carry exactly one inverter input (wire load Zero)} -constraints {sta kit} -body {
+    lassign [sta3] r text
+    set caps [impulse::bench::lib_pin_caps [ourlib]]
+    set inv_a [lindex [dict get $caps sg13g2_inv_1 A] 0]
+    set inner [lsearch -all -inline -index 0 [impulse::sta::stages $text] u_ring_nand/Y]
+    list [expr {[llength $inner] > 0}] [lsort -unique [lmap s $inner { expr {abs([lindex $s 2] - $inv_a) < 2e-6} }]]
+} -result {1 1}
+
+# Fake inputs for the comparison and the report writer (SI units).
+set fsta {ring_period 690e-12 ring_chain_rise_start 350e-12 ring_chain_fall_start 340e-12 tap_slew_rise 56e-12
+          tap_slew_fall 42e-12 slew_iterations 2 c2q_stage1 220e-12 c2q_div1 220e-12 c2q_div4 990e-12 power 0}
+set fspice {ring_period 700e-12 div1 1.4e-9 div2 2.8e-9 div3 5.6e-9 div4 11.2e-9 c2q_div1 200e-12 c2q_div4 880e-12
+            p_ring 160e-6 p_div 150e-6 p_ring_int 160.1e-6 p_div_int 150e-6 div_ratio1 1.0 div_ratio4 1.0 seconds 90 bound_power 0.02}
+
+test bench-7.1 {compare: errors, the 10% timing bound, power without a prediction, empty silicon} -body {
+    lmap r [impulse::bench::compare $fsta $fspice] {
+        set e [dict get $r err_sta_spice]
+        list [dict get $r key] [if {$e eq ""} { list } else { format %.4f $e }] [dict get $r pass] [dict get $r silicon]
+    }
+} -result {{ring_period -0.0143 1 {}} {div1 -0.0143 1 {}} {div2 -0.0143 1 {}} {div3 -0.0143 1 {}} {div4 -0.0143 1 {}} {c2q_div1 0.1000 1 {}} {c2q_div4 0.1250 0 {}} {p_ring {} {} {}} {p_div {} {} {}}}
+
+test bench-7.2 {compare: a power prediction is held to the measured bound} -body {
+    set s [dict merge $fsta {power 1 p_ring 163e-6 p_div 140e-6}]
+    lmap r [lrange [impulse::bench::compare $s $fspice] end-1 end] { list [dict get $r key] [dict get $r bound] [dict get $r pass] }
+} -result {{p_ring 0.02 1} {p_div 0.02 0}}
+
+test bench-7.3 {silicon_summary: rows at 1.2 V and 25 C averaged; power from current when only that is given} -body {
+    set si [impulse::bench::silicon_summary [impulse::silicon::read [file join $here cases silicon example.csv]] 1.2 25]
+    list [dict get $si sites] [dict get $si ring_period_n] [numbers_within 1e-9 {2.0415e-9 213.3e-6 32e-9 50.4e-6} \
+        [lmap k {ring_period p_ring div4 p_div} {dict get $si $k}]]
+} -result {{W3-D12 W3-D14} 2 1}
+
+test bench-7.4 {report_md: three value columns, errors, an empty silicon column, power 'not yet'} -body {
+    set info [dict create liberty build/tt/impulse_tt.lib mapped_cells {1 sg13g2_nand2_1} sta $fsta coarse $fspice fine $fspice \
+        step_rel 0.0002 meter_rel {ring 0.001 div 0.0} bound_power 0.02 power_note {not yet} power_text x bound_text y \
+        silicon_label none silicon {} tmax_coarse 2e-12 tmax_fine 1e-12]
+    set md [impulse::bench::report_md [impulse::bench::compare $fsta $fspice] $info]
+    list [regexp -line {^\| quantity \| STA prediction \| ngspice \| silicon \| STA vs ngspice \| STA vs silicon \| ngspice vs silicon \|} $md] \
+        [regexp -line -inline {^\| ring period \(ps\).*$} $md] [regexp -line -inline {^\| tap rise -> div4.*$} $md] \
+        [regexp -line -inline {^\| ring supply power.*$} $md]
+} -result {1 {{| ring period (ps) | 690.00 | 700.00 |  | -1.43% |  |  | 10.0% | yes |}} {{| tap rise -> div4 (four flops) (ps) | 990.00 | 880.00 |  | +12.50% |  |  | 10.0% | **no** |}} {{| ring supply power (uW) | not yet | 160.00 |  |  |  |  | 2.0% |  |}}}
+
+test bench-7.5 {report_md: with silicon the column and its errors are filled} -body {
+    set si {sites W1 ring_period 720e-12 ring_period_n 1}
+    set rows [impulse::bench::compare $fsta $fspice $si]
+    set info [dict create liberty l mapped_cells c sta $fsta coarse $fspice fine $fspice step_rel 0 meter_rel {ring 0 div 0} \
+        bound_power 0.02 power_note {not yet} power_text x bound_text y silicon_label ex silicon $si tmax_coarse 2e-12 tmax_fine 1e-12]
+    regexp -line -inline {^\| ring period \(ps\).*$} [impulse::bench::report_md $rows $info]
+} -result {{| ring period (ps) | 690.00 | 700.00 | 720.00 | -1.43% | -4.17% | -2.78% | 10.0% | yes |}}
 
 file delete -force $tmp
 cleanupTests

@@ -107,7 +107,8 @@ proc ::impulse::bench::kit_ports {{spice {}}} {
 proc ::impulse::bench::split_ws {s} { return [regexp -all -inline {\S+} $s] }
 
 # parse_netlist PATH -- the one module of a structural Verilog netlist as written by Yosys'
-# `write_verilog -noattr`: dict module, ports (in header order), instances (list of dicts
+# `write_verilog -noattr`: dict module, ports (in header order), dirs (port -> input, output
+# or inout, from the declarations), instances (list of dicts
 # cell name pins{pin net}), assigns (list of {lhs rhs}). Bit-selects stay in the net name
 # (n[3]); constants read as 1'b0 / 1'b1. Anything else (parameters, concatenations, positional
 # connections, several modules) is an error naming the file and line.
@@ -120,7 +121,7 @@ proc ::impulse::bench::parse_netlist {path} {
             set text [string replace $text $a $b [regsub -all {[^\n]} [string range $text $a $b] { }]]
         }
     }
-    set mod {}; set ports {}; set insts {}; set assigns {}
+    set mod {}; set ports {}; set insts {}; set assigns {}; set dirs {}
     set pos 0
     set ln 1
     while {[regexp -start $pos -indices {;|\mendmodule\M} $text m]} {
@@ -145,7 +146,10 @@ proc ::impulse::bench::parse_netlist {path} {
                 }
                 set ports [lmap p [split $plist ,] { net_name [string trim $p] }]
             }
-            input - output - inout - wire - reg - supply0 - supply1 { }
+            input - output - inout {
+                foreach n [split [regsub {^\S+ (\[[^]]*\] ?)?} $stmt {}] ,] { dict set dirs [net_name $n $path $sline] $kw }
+            }
+            wire - reg - supply0 - supply1 { }
             assign {
                 if {![regexp {^assign (.+?) ?= ?(.+)$} $stmt -> l r]} {
                     ::impulse::util::fail "$path:$sline: field assign: cannot read '$stmt'"
@@ -172,7 +176,7 @@ proc ::impulse::bench::parse_netlist {path} {
         }
     }
     if {$mod eq ""} { ::impulse::util::fail "$path:1: field module: no module found" }
-    return [dict create module $mod ports $ports instances $insts assigns $assigns]
+    return [dict create module $mod ports $ports dirs $dirs instances $insts assigns $assigns]
 }
 
 # net_name TEXT ?PATH LINE? -- a Verilog identifier or bit-select as a plain name: escaped
@@ -256,11 +260,20 @@ proc ::impulse::bench::resolve {alias n} {
     return $n
 }
 
+# our_liberty ?CORNER? -- the project's merged library (build/CORNER/impulse_CORNER.lib, from
+# `make merge`); an error naming it when it is missing.
+proc ::impulse::bench::our_liberty {{corner tt}} {
+    set lib [file join $::impulse::root build $corner impulse_$corner.lib]
+    if {![file readable $lib]} { ::impulse::util::fail "$lib: not found (run `make merge` first)" }
+    return $lib
+}
+
 # ring_defaults -- the deck's settings (SI). PERIOD_EST sizes the run and the meter; the
 # measured numbers do not depend on it, but a run too short for the window fails its measures.
 proc ::impulse::bench::ring_defaults {} {
     return {VDD 1.2 PERIOD_EST 0.7e-9 TMAX 2e-12 TSTEP 1e-12 CLOAD 5e-15 TRST 0.2e-9 TEN 0.5e-9
-            TEDGE 20e-12 WIN_FIRST 2 WIN_CYCLES 4 CY 100e-12 LIBERTY {} TITLE {11-stage ring, divide by 16}}
+            TEDGE 20e-12 WIN_FIRST 2 WIN_CYCLES 4 CY 100e-12 LIBERTY {} TITLE {11-stage ring, divide by 16}
+            STA_POWER auto}
 }
 
 # ring_indices DIVIDERS FIRST CYCLES -- the crossing numbers the deck measures. After reset all
@@ -311,7 +324,7 @@ proc ::impulse::bench::ring_deck {subckt dir {overrides {}}} {
 }
 
 # run_ring ?OVERRIDES? -- the whole bench: map the generated design with Yosys against LIBERTY
-# (default: the kit's typ 1.20 V Liberty, read in place, until ours exists), write the deck into
+# (default: our merged library, our_liberty), write the deck into
 # work/bench/ring/tmax_<TMAX>, run ngspice and return a dict (SI): ring_period, div1..div4
 # (periods), div_ratio1..4 (period / (2^i ring period)), c2q_div1, c2q_div4, window,
 # p_ring/p_div (meter, leak-corrected), p_ring_raw/p_div_raw, p_ring_int/p_div_int (VDD times
@@ -320,7 +333,7 @@ proc ::impulse::bench::ring_deck {subckt dir {overrides {}}} {
 proc ::impulse::bench::run_ring {{overrides {}}} {
     set s [dict merge [ring_defaults] $overrides]
     set lib [dict get $s LIBERTY]
-    if {$lib eq ""} { set lib [::impulse::kit::liberty typ_1p20V_25C] }
+    if {$lib eq ""} { set lib [our_liberty] }
     set m [map_ring $lib 11 4]
     set subckt [spice_from_netlist [dict get $m mapped]]
     set dir [::impulse::util::workdir [list bench ring tmax_[dict get $s TMAX]]]
@@ -368,4 +381,281 @@ proc ::impulse::bench::timestep_check {{overrides {}} {tol 0.001}} {
             [dict get $a deck] [expr {100*$rel}] [expr {100*$tol}]]
     }
     return [dict create coarse $a fine $b rel $rel]
+}
+
+# cut_verilog NETLIST CUTS -- structural Verilog of the parsed NETLIST (parse_netlist) with
+# each cut {instance pin port} applied: the pin is connected to a new input PORT instead of
+# its net. Returns {text removed}, removed a list of {port net instance pin} (the net the pin
+# was taken from, whose load the caller must put back). Errors: an unknown instance or pin,
+# a port name already in use, a netlist with assigns (not written by this writer).
+proc ::impulse::bench::cut_verilog {nl cuts} {
+    if {[llength [dict get $nl assigns]]} { ::impulse::util::fail "cut_verilog: netlist [dict get $nl module] has assigns; cut the netlist before flattening them" }
+    set insts [dict get $nl instances]
+    set ports [dict get $nl ports]
+    set dirs [dict get $nl dirs]
+    set removed {}
+    foreach c $cuts {
+        lassign $c iname pin port
+        if {$port in $ports} { ::impulse::util::fail "cut_verilog: port '$port' already exists" }
+        set k [lsearch -exact [lmap i $insts {dict get $i name}] $iname]
+        if {$k < 0} { ::impulse::util::fail "cut_verilog: no instance '$iname'" }
+        set inst [lindex $insts $k]
+        if {![dict exists $inst pins $pin]} { ::impulse::util::fail "cut_verilog: instance $iname has no connected pin $pin" }
+        lappend removed [list $port [dict get $inst pins $pin] $iname $pin]
+        dict set inst pins $pin $port
+        lset insts $k $inst
+        lappend ports $port
+        dict set dirs $port input
+    }
+    set decls {}
+    set nets {}
+    foreach p $ports {
+        if {![dict exists $dirs $p]} { ::impulse::util::fail "cut_verilog: port '$p' has no direction" }
+        lappend decls "  [dict get $dirs $p] [vname $p];"
+    }
+    set body {}
+    foreach i $insts {
+        set conns {}
+        dict for {p n} [dict get $i pins] {
+            lappend conns ".$p\([vname $n]\)"
+            if {$n ni $ports && $n ni $nets && ![string match 1'b* $n]} { lappend nets $n }
+        }
+        lappend body "  [dict get $i cell] [vname [dict get $i name]] ([join $conns {, }]);"
+    }
+    foreach n $nets { lappend decls "  wire [vname $n];" }
+    set text [::impulse::util::fill_template ../bench/ring/cut.v [dict create MODULE [dict get $nl module] \
+        CUTS [join [lmap c $cuts {format "%s/%s <- %s" {*}$c}] {, }] \
+        PORTS [join [lmap p $ports {vname $p}] {, }] DECLS [join $decls \n] BODY [join $body \n]]]
+    return [list $text $removed]
+}
+
+# vname NAME -- NAME as a Verilog identifier (escaped when it is not a plain one).
+proc ::impulse::bench::vname {n} {
+    if {[regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $n] || [string match 1'b* $n]} { return $n }
+    return "\\$n "
+}
+
+# lib_pin_caps LIBERTY -- dict cell -> pin -> {rise fall} input capacitance in the library's
+# unit (rise/fall_capacitance, else capacitance), read with impulse::liberty::parse.
+proc ::impulse::bench::lib_pin_caps {lib} {
+    set caps {}
+    set nodes [::impulse::liberty::parse [::impulse::util::read_file $lib] $lib]
+    foreach l [::impulse::liberty::find $nodes g library] {
+        foreach c [::impulse::liberty::find [lindex $l 3] g cell] {
+            set cell [::impulse::liberty::unq [lindex $c 2 0]]
+            foreach p [::impulse::liberty::find [lindex $c 3] g pin] {
+                set kids [lindex $p 3]
+                set cap [::impulse::liberty::value $kids capacitance]
+                if {$cap eq ""} continue
+                set r [::impulse::liberty::value $kids rise_capacitance]
+                set f [::impulse::liberty::value $kids fall_capacitance]
+                dict set caps $cell [::impulse::liberty::unq [lindex $p 2 0]] \
+                    [list [expr {$r eq "" ? $cap : $r}] [expr {$f eq "" ? $cap : $f}]]
+            }
+        }
+    }
+    return $caps
+}
+
+# has_internal_power LIBERTY -- 1 when the library holds any internal_power group.
+proc ::impulse::bench::has_internal_power {lib} {
+    return [regexp {\minternal_power\s*\(} [::impulse::util::read_file $lib]]
+}
+
+# sta_predict MAPPED LIBERTY ?OVERRIDES? -- the OpenSTA prediction of the bench from the mapped
+# netlist (bench/ring/sta_ring.tcl): the ring cut at the NAND's feedback input B, each divider
+# flop's CLK cut to its own port, every cut pin's capacitance and the deck's output load CLOAD
+# put back on the nets as set_load. Returns the script's results (SI): ring_period,
+# ring_chain_rise_start/fall_start, tap_slew_rise/fall, slew_iterations, c2q_stageI, c2q_divI,
+# and p_ring/p_div (W, report_power summed over u_ring_* / u_div*) when LIBERTY has
+# internal_power or STA_POWER is 1 (power 1), else power 0; plus dir.
+proc ::impulse::bench::sta_predict {mapped lib {overrides {}}} {
+    set s [dict merge [ring_defaults] $overrides]
+    set exe [auto_execok sta]
+    if {$exe eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH (needed for the bench prediction)" }
+    set nl [parse_netlist $mapped]
+    set dividers [llength [lsearch -all -glob [lmap i [dict get $nl instances] {dict get $i name}] u_div*]]
+    set cuts [list {u_ring_nand B ring_fb}]
+    set div {}
+    for {set i 1} {$i <= $dividers} {incr i} { lappend cuts [list u_div$i CLK clk$i]; lappend div clk$i div$i }
+    lassign [cut_verilog $nl $cuts] text removed
+    set dir [::impulse::util::workdir {bench ring sta}]
+    set cut [file join $dir ring_cut.v]
+    ::impulse::util::write_atomic $cut $text
+    # Loads (pF): CLOAD on every output port, plus each cut pin on its net (all port nets here).
+    set caps [lib_pin_caps $lib]
+    set cells {}
+    foreach i [dict get $nl instances] { dict set cells [dict get $i name] [dict get $i cell] }
+    set loads {}
+    foreach p [dict get $nl ports] {
+        if {[dict get $nl dirs $p] eq "output"} { dict set loads $p [list [expr {[dict get $s CLOAD] * 1e12}] [expr {[dict get $s CLOAD] * 1e12}]] }
+    }
+    foreach r $removed {
+        lassign $r port net inst pin
+        if {![dict exists $loads $net]} { ::impulse::util::fail "sta_predict: cut net '$net' is not an output port; its load cannot be kept" }
+        set cell [dict get $cells $inst]
+        if {![dict exists $caps $cell $pin]} { ::impulse::util::fail "$lib: no capacitance for $cell/$pin" }
+        lassign [dict get $caps $cell $pin] cr cf
+        lassign [dict get $loads $net] lr lf
+        dict set loads $net [list [expr {$lr + $cr}] [expr {$lf + $cf}]]
+    }
+    # Power only from a library that has internal_power (switching power alone is not our
+    # table's prediction); STA_POWER 1 or 0 forces it either way.
+    set power [dict get $s STA_POWER]
+    if {$power eq "auto"} { set power [has_internal_power $lib] }
+    set env [dict create LIB [file normalize $lib] NETLIST $cut TOP [dict get $nl module] CONST {en 1 rst_n 1} \
+        LOADS [concat {*}[lmap {k v} $loads {list $k {*}$v}]] RING {ring_fb ring_out} DIV $div \
+        POWER $power OUT [file join $dir reports.txt]]
+    set saved [array get ::env IMPULSE_STA_*]
+    dict for {k v} $env { set ::env(IMPULSE_STA_$k) $v }
+    set log [file join $dir sta.log]
+    set script [file join $::impulse::root bench ring sta_ring.tcl]
+    try {
+        set rc [catch {exec {*}$exe -no_init -no_splash -exit $script >& $log} err]
+    } finally {
+        foreach k [array names ::env IMPULSE_STA_*] { unset ::env($k) }
+        array set ::env $saved
+    }
+    set out [::impulse::util::read_file $log]
+    if {$rc || [regexp -line {^(ERROR|Error|Warning).*$} $out line]} {
+        if {![info exists line]} { set line [lindex [split [string trim $out] \n] end] }
+        ::impulse::util::fail "$script: sta failed ($log): [string trim $line]"
+    }
+    set names {ring_period ring_chain_rise_start ring_chain_fall_start tap_slew_rise tap_slew_fall slew_iterations}
+    for {set i 1} {$i <= $dividers} {incr i} { lappend names c2q_stage$i c2q_div$i }
+    if {$power} { lappend names p_ring p_div }
+    if {[catch {::impulse::run::parse_results $out} res]} { ::impulse::util::fail "$log: $res" }
+    foreach n $names { if {![dict exists $res $n]} { ::impulse::util::fail "$log: result '$n' missing" } }
+    return [dict merge $res [dict create power $power dir $dir]]
+}
+
+# silicon_summary ROWS VDD TEMP -- the silicon rows (impulse::silicon::read) taken at the bench's
+# supply and temperature (1 mV, 0.5 C), averaged per quantity over the rows that give it.
+# Returns a dict: sites (list), and for each quantity present: ring_period, div1..div4 (periods,
+# s), p_ring, p_div (W; from idd_* times vdd when only the current is given), each with _n (rows).
+proc ::impulse::bench::silicon_summary {rows vdd temp} {
+    set sum {}; set n {}; set sites {}
+    foreach r $rows {
+        if {abs([dict get $r vdd] - $vdd) > 1e-3 || abs([dict get $r temp] - $temp) > 0.5} continue
+        lappend sites [dict get $r site]
+        set v [dict create ring_period [dict get $r ring_period]]
+        for {set i 1} {$i <= 4} {incr i} {
+            if {[dict exists $r div${i}_freq]} { dict set v div$i [expr {1.0 / [dict get $r div${i}_freq]}] }
+        }
+        foreach d {ring div} {
+            if {[dict exists $r p_$d]} {
+                dict set v p_$d [dict get $r p_$d]
+            } elseif {[dict exists $r idd_$d]} {
+                dict set v p_$d [expr {[dict get $r idd_$d] * [dict get $r vdd]}]
+            }
+        }
+        dict for {k x} $v { dict set sum $k [expr {[expr {[dict exists $sum $k] ? [dict get $sum $k] : 0.0}] + $x}]; dict incr n $k }
+    }
+    set out [dict create sites $sites]
+    dict for {k x} $sum { dict set out $k [expr {$x / [dict get $n $k]}]; dict set out ${k}_n [dict get $n $k] }
+    return $out
+}
+
+# relerr A B -- (A-B)/B, or "" when either is empty.
+proc ::impulse::bench::relerr {a b} {
+    if {$a eq "" || $b eq ""} { return "" }
+    return [expr {($a - $b) / double($b)}]
+}
+
+# compare STA NGSPICE ?SILICON? -- the report's rows: a list of dicts name unit scale sta spice
+# silicon (empty when not given) err_sta_spice err_sta_si err_spice_si bound pass (1, 0 or ""
+# when there is no bound or no prediction). STA is sta_predict's dict, NGSPICE the fine-step
+# run_ring dict plus bound_power (the power bound, relative; see bench_report), SILICON a
+# silicon_summary dict. Timing rows are bounded by 10% (the statement).
+proc ::impulse::bench::compare {sta spice {si {}}} {
+    set rows {}
+    set get {apply {{d k} { expr {[dict exists $d $k] ? [dict get $d $k] : ""} }}}
+    set defs {
+        ring_period {ring period} ps 1e12 ring_period ring_period ring_period 0.10
+        div1 {div1 period} ps 1e12 div1 div1 div1 0.10
+        div2 {div2 period} ps 1e12 div2 div2 div2 0.10
+        div3 {div3 period} ps 1e12 div3 div3 div3 0.10
+        div4 {div4 period} ps 1e12 div4 div4 div4 0.10
+        c2q_div1 {tap rise -> div1 (clock-to-Q)} ps 1e12 c2q_div1 c2q_div1 {} 0.10
+        c2q_div4 {tap rise -> div4 (four flops)} ps 1e12 c2q_div4 c2q_div4 {} 0.10
+        p_ring {ring supply power} uW 1e6 p_ring p_ring p_ring power
+        p_div {divider supply power} uW 1e6 p_div p_div p_div power
+    }
+    foreach {key name unit scale ks kn ksi bound} $defs {
+        set a [{*}$get $sta $ks]
+        if {$key in {div1 div2 div3 div4} && [dict exists $sta ring_period]} {
+            set a [expr {[dict get $sta ring_period] * (1 << [string index $key end])}]
+        }
+        set b [{*}$get $spice $kn]
+        set c [expr {$ksi eq "" ? "" : [{*}$get $si $ksi]}]
+        if {$bound eq "power"} { set bound [{*}$get $spice bound_power] }
+        set e [relerr $a $b]
+        set pass [expr {$e eq "" || $bound eq "" ? "" : (abs($e) <= $bound)}]
+        lappend rows [dict create key $key name $name unit $unit scale $scale sta $a spice $b silicon $c \
+            err_sta_spice $e err_sta_si [relerr $a $c] err_spice_si [relerr $b $c] bound $bound pass $pass]
+    }
+    return $rows
+}
+
+# report_md ROWS INFO -- the Markdown of reports/ring-bench.md. ROWS from compare; INFO a dict:
+# liberty, mapped_cells, sta (sta_predict dict), coarse/fine (run_ring dicts), step_rel,
+# meter_rel {ring x div y}, bound_power, power_note, silicon_label, silicon (summary or {}).
+proc ::impulse::bench::report_md {rows info} {
+    # (if, not expr's ?:, which would turn "690.00" back into the number 690.0)
+    set num {apply {{x s} { if {$x eq ""} { return "" }; format %.2f [expr {$x * $s}] }}}
+    set pc {apply {{x} { if {$x eq ""} { return "" }; format %+.2f%% [expr {100.0 * $x}] }}}
+    set md "# Ring-oscillator correlation bench\n\n"
+    append md "Written by `make bench` (scripts/bench.tcl); do not edit. Typical corner, 1.2 V, 25 C.\n\n"
+    append md "Design: 11-stage enabled ring (one sg13g2_nand2_1, ten sg13g2_inv_1) and a four-stage ripple\n"
+    append md "divider of sg13g2_dfrbp_1, generated by impulse::bench::ring_verilog and mapped by Yosys\n"
+    append md "(bench/ring/map.ys) against `[dict get $info liberty]`: [dict get $info mapped_cells].\n"
+    append md "STA: OpenSTA (bench/ring/sta_ring.tcl) on the same netlist with the loops cut; ngspice: the\n"
+    append md "same netlist at transistor level (kit cell netlists), 5 fF on every output.\n"
+    append md "Silicon column: [dict get $info silicon_label]\n\n"
+    append md "| quantity | STA prediction | ngspice | silicon | STA vs ngspice | STA vs silicon | ngspice vs silicon | bound | within |\n"
+    append md "|---|---|---|---|---|---|---|---|---|\n"
+    foreach r $rows {
+        dict with r {}
+        set b [if {$bound eq ""} { list } else { format "%.1f%%" [expr {100.0 * $bound}] }]
+        set ok [expr {$pass eq "" ? "" : ($pass ? "yes" : "**no**")}]
+        set sv [if {$sta eq "" && [string match p_* $key]} { dict get $info power_note } else { {*}$num $sta $scale }]
+        append md "| $name ($unit) | $sv | [{*}$num $spice $scale] | [{*}$num $silicon $scale] | [{*}$pc $err_sta_spice] | [{*}$pc $err_sta_si] | [{*}$pc $err_spice_si] | $b | $ok |\n"
+    }
+    set s [dict get $info sta]
+    set co [dict get $info coarse]; set fi [dict get $info fine]
+    append md "\n## STA prediction\n\n"
+    append md "The ring is opened at the NAND's feedback input B (a new input port ring_fb drives it); the\n"
+    append md "capacitance of the cut pin goes back on ring_out with set_load (rise and fall values from the\n"
+    append md "library), as do each divider flop's CLK pin on the net that clocked it, and the deck's 5 fF on\n"
+    append md "every output. en and rst_n are held at 1 (set_case_analysis), wire load model Zero. The 11\n"
+    append md "stages are timed for a rising and a falling start; the input transition of each start is\n"
+    append md "iterated until it equals the tap's transition of the same direction (moved < 1e-6 ns after\n"
+    append md "[dict get $s slew_iterations] iterations). Period = the two chain delays added.\n\n"
+    append md "| | value |\n|---|---|\n"
+    append md "| chain, rising start (ps) | [{*}$num [dict get $s ring_chain_rise_start] 1e12] |\n"
+    append md "| chain, falling start (ps) | [{*}$num [dict get $s ring_chain_fall_start] 1e12] |\n"
+    append md "| tap rise / fall transition, 20-80% (ps) | [{*}$num [dict get $s tap_slew_rise] 1e12] / [{*}$num [dict get $s tap_slew_fall] 1e12] |\n"
+    for {set i 1} {[dict exists $s c2q_stage$i]} {incr i} {
+        append md "| flop $i CLK rise -> Q rise (ps) | [{*}$num [dict get $s c2q_stage$i] 1e12] |\n"
+    }
+    append md "\nThe divider path: each flop's CLK is a cut port clocked by an ideal clock whose transition is\n"
+    append md "the rising transition of the net it was cut from (the tap's for div1); the stages' CLK->Q\n"
+    append md "delays add up to the tap -> div4 figure. Power: [dict get $info power_text]\n"
+    append md "\n## ngspice\n\n"
+    append md "Window: div4 rising edges 2 to 6 (four whole divide-by-16 cycles, 64 ring periods) after reset\n"
+    append md "release and enable. Ring and divider each on their own supply through the power meter\n"
+    append md "(templates/powermeter.sp, leak-corrected), cross-checked against `.measure integ` of the sensed current.\n\n"
+    append md "| | max step [format %g [expr {[dict get $info tmax_coarse] * 1e12}]] ps | max step [format %g [expr {[dict get $info tmax_fine] * 1e12}]] ps | change |\n|---|---|---|---|\n"
+    foreach {k n sc} {ring_period {ring period (ps)} 1e12 c2q_div1 {tap -> div1 (ps)} 1e12 c2q_div4 {tap -> div4 (ps)} 1e12
+                      p_ring {ring power, meter (uW)} 1e6 p_ring_int {ring power, integral (uW)} 1e6
+                      p_div {divider power, meter (uW)} 1e6 p_div_int {divider power, integral (uW)} 1e6
+                      div_ratio1 {div1 / (2 ring periods)} 1 div_ratio4 {div4 / (16 ring periods)} 1 seconds {ngspice wall time (s)} 1} {
+        append md "| $n | [format %.6g [expr {[dict get $co $k] * $sc}]] | [format %.6g [expr {[dict get $fi $k] * $sc}]] | [{*}$pc [relerr [dict get $co $k] [dict get $fi $k]]] |\n"
+    }
+    append md "\nTime step: halving the maximum step moves the ring period by [{*}$pc [dict get $info step_rel]] (limit 0.1%).\n"
+    append md "Meter vs integral (fine step): ring [{*}$pc [dict get $info meter_rel ring]], divider [{*}$pc [dict get $info meter_rel div]] (limit 1%).\n"
+    append md "\n## Bounds\n\n"
+    append md "Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: [dict get $info bound_text]\n"
+    if {[dict exists $info notes] && [dict get $info notes] ne ""} { append md "\n## Findings\n\n[dict get $info notes]\n" }
+    return $md
 }

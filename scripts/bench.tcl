@@ -1,0 +1,110 @@
+# The ring-oscillator correlation bench (`make bench`): map the generated design onto our
+# library, predict it with OpenSTA, run it in ngspice at two time steps, and write
+# reports/ring-bench.md. Progress lines go to stderr.
+#   tclsh scripts/bench.tcl ?-silicon CSV? ?-o REPORT?
+# Exits 1 (one line) when a run fails, the time step is too coarse, or the ring period or a
+# clock-to-Q prediction misses 10%; the report is written first in the last case.
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require impulse
+
+proc say {msg} { puts stderr "bench: $msg" }
+
+proc main {argv} {
+    set out [file join $::root reports ring-bench.md]
+    set silicon {}
+    foreach {k v} $argv {
+        switch -- $k {
+            -silicon { set silicon $v }
+            -o { set out $v }
+            default { impulse::util::fail "bench: unknown option $k" }
+        }
+    }
+    set t0 [clock milliseconds]
+    set lib [impulse::bench::our_liberty]
+    say "mapping the ring bench with Yosys onto [file tail $lib]"
+    set m [impulse::bench::map_ring $lib 11 4]
+    set nl [impulse::bench::parse_netlist [dict get $m mapped]]
+    set cells {}
+    foreach i [dict get $nl instances] { dict incr cells [dict get $i cell] }
+    set cells [join [lmap {c n} [lsort -stride 2 $cells] {format "%d %s" $n $c}] ", "]
+    say "mapped: $cells"
+
+    say "OpenSTA: ring period and divider clock-to-Q"
+    set sta [impulse::bench::sta_predict [dict get $m mapped] $lib]
+    say [format "OpenSTA: period %.2f ps, tap->div1 %.2f ps, tap->div4 %.2f ps, power %s" \
+        [expr {[dict get $sta ring_period]*1e12}] [expr {[dict get $sta c2q_div1]*1e12}] \
+        [expr {[dict get $sta c2q_div4]*1e12}] [expr {[dict get $sta power] ? "predicted" : "not yet (no internal_power)"}]]
+
+    set tmax [dict get [impulse::bench::ring_defaults] TMAX]
+    say [format "ngspice: transistor-level run at max step %g ps, then %g ps (about two minutes each)" \
+        [expr {$tmax*1e12}] [expr {$tmax*0.5e12}]]
+    set tc [impulse::bench::timestep_check {}]
+    set co [dict get $tc coarse]; set fi [dict get $tc fine]
+    say [format "ngspice: period %.3f ps (%.3f ps at the coarse step, %+.4f%%), %.0f s + %.0f s" \
+        [expr {[dict get $fi ring_period]*1e12}] [expr {[dict get $co ring_period]*1e12}] \
+        [expr {100*[dict get $tc rel]}] [dict get $co seconds] [dict get $fi seconds]]
+
+    # Meter vs the integral of the sensed current, and the measured spread of the ngspice power.
+    set spread 0.0
+    set meter_rel {}
+    foreach d {ring div} {
+        set e [impulse::bench::relerr [dict get $fi p_$d] [dict get $fi p_${d}_int]]
+        dict set meter_rel $d $e
+        if {abs($e) > $::impulse::meter::tol_integral} {
+            impulse::util::fail [format "%s: %s meter %.4g W vs integral %.4g W (%+.2f%%, limit 1%%)" \
+                [dict get $fi deck] $d [dict get $fi p_$d] [dict get $fi p_${d}_int] [expr {100*$e}]]
+        }
+        set spread [expr {max($spread, abs($e), abs([impulse::bench::relerr [dict get $co p_$d] [dict get $fi p_$d]]))}]
+    }
+    set period_err [impulse::bench::relerr [dict get $sta ring_period] [dict get $fi ring_period]]
+    set bound_power [expr {abs($period_err) + $spread}]
+    dict set fi bound_power $bound_power
+
+    set si {}
+    set si_label "no silicon CSV given (make bench SILICON=path); the column is empty."
+    if {$silicon ne ""} {
+        set rows [impulse::silicon::read $silicon]
+        set si [impulse::bench::silicon_summary $rows [dict get [impulse::bench::ring_defaults] VDD] 25]
+        set src [file normalize $silicon]
+        if {$src eq [file normalize [file join $::root tests cases silicon example.csv]]} {
+            set si_label "**the hand-written example tests/cases/silicon/example.csv, NOT silicon data**: it only shows the column filled."
+        } else {
+            set si_label "`$silicon`"
+        }
+        append si_label [format " Rows at 1.2 V and 25 C: %s (averaged per quantity)." \
+            [expr {[llength [dict get $si sites]] ? [join [dict get $si sites] {, }] : "none"}]]
+        say "silicon: [llength $rows] rows read from $silicon"
+    }
+
+    set rows [impulse::bench::compare $sta $fi $si]
+    set power_note "not yet"
+    if {[dict get $sta power]} {
+        set power_text "OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring)."
+    } else {
+        set power_text "not yet: the library has no internal_power groups, and switching power alone is not the tables' prediction. The script runs report_power as soon as `grep -l internal_power liberty/tt/*.lib` finds them (or with STA_POWER 1)."
+    }
+    set bound_text [format "%.2f%% = |STA period error| (%.2f%%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (%.3f%%: the larger of its change when the time step is halved and the meter vs integral difference). No allowance is added for the internal_power tables themselves, so a miss measures them." \
+        [expr {100*$bound_power}] [expr {100*abs($period_err)}] [expr {100*$spread}]]
+    set info [dict create liberty [file join build tt [file tail $lib]] mapped_cells $cells sta $sta coarse $co fine $fi \
+        step_rel [dict get $tc rel] meter_rel $meter_rel bound_power $bound_power power_note $power_note \
+        power_text $power_text bound_text $bound_text silicon_label $si_label silicon $si \
+        tmax_coarse $tmax tmax_fine [expr {$tmax / 2.0}]]
+    impulse::util::write_atomic $out [impulse::bench::report_md $rows $info]
+    say "wrote $out ([format %.0f [expr {([clock milliseconds]-$t0)/1000.0}]] s)"
+    set miss {}
+    foreach r $rows {
+        dict with r {}
+        say [format "%-32s STA %10s  ngspice %10s  error %s%s" $name \
+            [expr {$sta eq "" ? $power_note : [format %.2f [expr {$sta*$scale}]]}] [format %.2f [expr {$spice*$scale}]] \
+            [expr {$err_sta_spice eq "" ? "-" : [format %+.2f%% [expr {100*$err_sta_spice}]]}] \
+            [expr {$pass eq "0" ? "  OUTSIDE [format %.1f%% [expr {100*$bound}]]" : ""}]]
+        if {$pass eq "0" && ![string match p_* $key]} { lappend miss $name }
+    }
+    if {[llength $miss]} { impulse::util::fail "STA misses 10% on: [join $miss {, }] (see $out)" }
+}
+
+if {[catch {main $argv} msg opts]} {
+    if {[dict get $opts -errorcode] eq "IMPULSE"} { puts stderr "bench: $msg"; exit 1 }
+    puts stderr "bench: internal error: $::errorInfo"; exit 3
+}
