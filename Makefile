@@ -33,8 +33,6 @@ reference:
 	mkdir -p docs/reference
 	cp $(SHARED)/reference/*.txt $(SHARED)/reference/INDEX.md docs/reference/
 
-# Liberty: merge liberty/$(CORNER)/*.lib (one cell each) into one library, then check it
-# reads clean in OpenSTA and that Yosys maps a flop, a latch and an inverter onto it.
 # The ring-oscillator correlation bench: Yosys onto our merged library, OpenSTA prediction,
 # ngspice at two time steps, reports/ring-bench.md. SILICON=path fills the silicon column.
 SILICON ?=
@@ -42,6 +40,8 @@ SILICON ?=
 bench: setup merge
 	$(TCLSH) scripts/bench.tcl $(if $(SILICON),-silicon $(SILICON))
 
+# Liberty: merge liberty/$(CORNER)/*.lib (one cell each) into one library, then check it
+# reads clean in OpenSTA and that Yosys maps a flop, a latch and an inverter onto it.
 .PHONY: merge lint-liberty
 merge:
 	$(TCLSH) scripts/liberty.tcl merge $(CORNER)
