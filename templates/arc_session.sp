@@ -5,10 +5,11 @@
 .lib cornerMOSlv.lib {{MODEL}}
 .include {{CELLS_NETLIST}}
 * cell netlist sha256 {{CELLS_SHA}}
+.include {{METER}}
 .temp {{TEMP}}
 .option {{OPTIONS}}
-vvdd vdd 0 {{VDD}}
-vvss vss 0 0
+* Supply through the power meter (templates/powermeter.sp): node vdd is the cell side.
+{{SUPPLY}}vvss vss 0 0
 * Inputs: each pin's level and its settling events (pwl, fixed edges); on the measured pin a
 * pulse source in series adds the measured edge, whose ramp is altered per point.
 {{SOURCES}}

@@ -132,16 +132,18 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
             append pts "echo RESULT ${p}_$q \$&${p}_$q\n"
             lappend names ${p}_$q
         }
+        lassign [::impulse::power::arc_point_meas $p $te [expr {$tstop * 0.999}] [dict keys [dict get $desc outputs]]] mt mn
+        append pts $mt; lappend names {*}$mn
         incr k
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] $out<-[dict get $arc related] [dict get $arc timing_type] $dir" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts \
-        {*}[netlist_values]]]
+        {*}[netlist_values] {*}[::impulse::power::meter_values $vdd]]]
     return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir$tag deck $deck names $names \
         label [list [dict get $desc name] "$out<-[dict get $arc related] $dir"] points $k \
-        pointlist $points vdd $vdd dir $dir]
+        pointlist $points vdd $vdd dir $dir out $out edir $edir]
 }
 
 # netlist_values -- the template values naming the cell netlist and its hash.
@@ -157,10 +159,10 @@ proc ::impulse::char::ports {desc} {
     }]
 }
 
-# point_values JOB RESULTS -- {delay tran} of every point of a finished arc job, in order;
+# point_values JOB RESULTS DESC -- {delay tran energy} of every point of a finished arc job, in order;
 # a point whose output was not settled before the edge, or did not switch, is an error
 # naming the deck and the point.
-proc ::impulse::char::point_values {job res} {
+proc ::impulse::char::point_values {job res desc} {
     set vdd [dict get $job vdd]
     set dir [dict get $job dir]
     set deckfile [file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]
@@ -177,7 +179,7 @@ proc ::impulse::char::point_values {job res} {
         if {!$settled || !$switched} {
             ::impulse::util::fail "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output [expr {$settled ? "did not $dir" : "not settled before the edge"}] (v before [num $v0] V, after [num $v1] V)"
         }
-        lappend out [list [dict get $res p${k}_delay] [dict get $res p${k}_tran]]
+        lappend out [list [dict get $res p${k}_delay] [dict get $res p${k}_tran] [::impulse::power::arc_point $job $res $k $desc]]
         incr k
     }
     return $out
@@ -210,7 +212,7 @@ proc ::impulse::char::cap_job {desc corner pin} {
         TITLE "[dict get $desc name] pin capacitance of $pin" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts \
-        {*}[netlist_values]]]
+        {*}[netlist_values] {*}[::impulse::power::meter_values $vdd]]]
     return [dict create id [dict get $desc name].$corner.cap.$pin deck $deck names {qrise qfall} \
         label [list [dict get $desc name] "capacitance $pin"] points 2 vdd $vdd]
 }
@@ -234,6 +236,7 @@ proc ::impulse::char::jobs {desc corner} {
     foreach pin [dict keys [dict get $desc inputs]] {
         lappend jobs [cap_job $desc $corner $pin]
     }
+    lappend jobs {*}[::impulse::power::jobs $desc $corner]
     return $jobs
 }
 
@@ -253,13 +256,17 @@ proc ::impulse::char::assemble {desc corner jobs results} {
             set cols {}
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set id [dict get $desc name].$corner.arc$i.$dir.l$j
-                lappend cols [point_values [dict get $byid $id] [dict get $results $id]]
+                lappend cols [point_values [dict get $byid $id] [dict get $results $id] $desc]
             }
-            set delay {}; set tran {}
+            set delay {}; set tran {}; set supply {}
             for {set r 0} {$r < [llength $slews]} {incr r} {
                 lappend delay [lmap col $cols {lindex $col $r 0}]
                 lappend tran  [lmap col $cols {lindex $col $r 1}]
+                lappend supply [lmap col $cols {lindex $col $r 2}]
             }
+            # Supply energies per point, turned into rise_power/fall_power by impulse::power.
+            dict set a supply_$dir $supply
+            dict set a edge_$dir [lindex [dict get $arc $dir edge] 1]
             dict set a cell_$dir $delay
             dict set a ${dir}_transition $tran
         }
@@ -279,7 +286,7 @@ proc ::impulse::char::assemble {desc corner jobs results} {
         }
         dict set out pins $pin [dict create rise_capacitance [expr {-$qr / $vdd}] fall_capacitance [expr {$qf / $vdd}]]
     }
-    return $out
+    return [::impulse::power::assemble $desc $corner $byid $results $out]
 }
 
 # characterise CELLS CORNER ?-j N? -- run every job of the cells (one pool) and return a dict

@@ -1,0 +1,515 @@
+# impulse::power -- internal power, input-pin power and leakage by state, all from the SPICE
+# power meter (templates/powermeter.sp) in series with the supply.
+#
+# The meter as an energy meter. Its node obeys Cy dV/dt = beta*i - V/Ry from V(0) = 0, so
+# over any window [t1, t2] of one transient
+#     E = VDD * Int_t1^t2 i dt = TM * ( V(t2) - V(t1) + Int_t1^t2 V dt / (Ry*Cy) )
+# with beta = VDD*Cy/TM: exact (the leak term is read, not neglected). TM only scales the
+# reading (V ~ E/TM); it is chosen so that one output transition reads ~0.1 V.
+# Every energy is also taken as VDD * integ i(v.xmeter.vsense) over the same window, and the
+# two must agree within TOL_INTEGRAL (1%) or the point is an error naming the deck.
+#
+# Convention (matches OpenSTA's Power.cc, which adds per output transition the average of
+# rise_power/fall_power weighted by the output's density, 0.5*C*V^2 per transition of
+# switching power, and per input transition the average of the pin's rise/fall power):
+#   E_event     energy drawn from VDD over the window of one output transition (from the
+#               start of the related input's edge until the output has settled);
+#   pin energy  input-pin internal_power: energy drawn from VDD when the pin toggles with
+#               every output held (a `held` state below), charged on every toggle of the pin;
+#   arc energy  E_event - pin energy of the related pin's edge at the same slew
+#               - C*VDD^2 for every output that rises in the event (its load, or the idle load),
+#               and for an event in which n outputs switch (Q and Q_N) the cell's own part at
+#               the idle loads is split evenly between them (see arc_energy).
+# So an output transition costs arc + pin energy + 0.5*C*V^2 in OpenSTA, and a rise plus a
+# fall cost exactly the two supply energies measured.
+namespace eval ::impulse::power {
+    namespace export meter_values window_meas energy pin_jobs leak_jobs assemble
+    variable TM 1e-13
+    variable RY 1e8
+    variable CY 1e-12
+    variable TOL_INTEGRAL 0.01
+    # Below ~1 fJ an event's energy can be near zero (an input edge coupling charge back into
+    # the supply): the check is then absolute, FLOOR J (measured: 7e-18 J between meter and
+    # integral on a -0.22 fJ nand2_1 point). worst: the largest relative difference seen on
+    # energies above 100*FLOOR (reported).
+    variable FLOOR 2e-17
+    variable worst 0.0
+    # Input-pin power: time from the rising to the falling edge, and after the falling edge.
+    variable PIN_HALF 4e-9
+    # Leakage: events every LEAK_STEP, then a transient to LEAK_TSTOP; leakage is the mean
+    # power over [LEAK_TSTOP/2, LEAK_TSTOP] and the settle check compares it with the mean over
+    # [LEAK_TSTOP/4, LEAK_TSTOP/2] (must agree within LEAK_SETTLE_TOL). 20 us left a nand2_1 stack
+    # node still settling (6% between the two windows); 400 us agrees to 0.02%.
+    variable LEAK_STEP 1e-9
+    variable LEAK_TSTOP 400e-6
+    variable LEAK_SETTLE_TOL 0.02
+    # Held states for input-pin power: cell -> pin -> {init {other inputs} pre {events}}.
+    # The pin starts at 0, rises, then falls PIN_HALF later; no output may move (checked).
+    # A pin without a held state (inv, buf: every toggle moves the output) has no
+    # input-pin power: its whole energy is in the output arcs.
+    variable held {
+        sg13g2_nand2_1 {A {init {B 0} pre {}} B {init {A 0} pre {}}}
+        sg13g2_nor2_1  {A {init {B 1} pre {}} B {init {A 1} pre {}}}
+        sg13g2_dfrbp_1 {
+            CLK     {init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            D       {init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            RESET_B {init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}}
+        sg13g2_dfrbp_2 {
+            CLK     {init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            D       {init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            RESET_B {init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}}
+        sg13g2_dfrbpq_1 {
+            CLK     {init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            D       {init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            RESET_B {init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}}
+        sg13g2_sdfbbp_1 {
+            CLK     {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            D       {init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            SCD     {init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            SCE     {init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            RESET_B {init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            SET_B   {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}}
+        sg13g2_dlhq_1 {
+            D    {init {GATE 0} pre {}}
+            GATE {init {D 0} pre {}}}
+        sg13g2_dllrq_1 {
+            D       {init {GATE_N 1 RESET_B 1} pre {}}
+            GATE_N  {init {D 0 RESET_B 1} pre {}}
+            RESET_B {init {D 0 GATE_N 0} pre {}}}
+        sg13g2_lgcp_1 {
+            CLK  {init {GATE 0} pre {}}
+            GATE {init {CLK 0} pre {}}}
+        sg13g2_slgcp_1 {
+            CLK  {init {GATE 0 SCE 0} pre {}}
+            GATE {init {CLK 0 SCE 0} pre {}}
+            SCE  {init {CLK 0 GATE 0} pre {}}}
+    }
+}
+
+proc ::impulse::power::num {x} { return [format %.6g $x] }
+
+# beta VDD -- the meter gain for the energy scale TM.
+proc ::impulse::power::beta {vdd} {
+    variable TM; variable CY
+    return [::impulse::meter::beta $vdd $CY $TM]
+}
+
+# supply_text VDD ?SUFFIX? -- SPICE lines: the supply source and the meter between it and
+# node vdd$SUFFIX; the meter node is ymeter$SUFFIX, its sensed current i(v.xmeter$SUFFIX.vsense).
+proc ::impulse::power::supply_text {vdd {suffix {}}} {
+    variable RY; variable CY
+    set t ""
+    if {$suffix eq ""} { append t "vvdd vsup 0 $vdd\n" }
+    append t "xmeter$suffix vsup vdd$suffix ymeter$suffix powermeter beta=[num [beta $vdd]] ry=[num $RY] cy=[num $CY]\n"
+    return $t
+}
+
+# meter_values VDD -- template values for a session deck with the meter in the supply.
+proc ::impulse::power::meter_values {vdd} {
+    return [list METER [::impulse::util::template_path powermeter.sp] SUPPLY [supply_text $vdd]]
+}
+
+# window_meas P T1 T2 ?SUFFIX? -- control lines measuring the meter over [T1, T2] (names
+# P_y1 P_y2 P_yi P_qi), with their echo lines; returns {text names}.
+proc ::impulse::power::window_meas {p t1 t2 {suffix {}}} {
+    set t "meas tran ${p}_y1 find v(ymeter$suffix) at=[num $t1]\n"
+    append t "meas tran ${p}_y2 find v(ymeter$suffix) at=[num $t2]\n"
+    append t "meas tran ${p}_yi integ v(ymeter$suffix) from=[num $t1] to=[num $t2]\n"
+    append t "meas tran ${p}_qi integ i(v.xmeter$suffix.vsense) from=[num $t1] to=[num $t2]\n"
+    set names {}
+    foreach q {y1 y2 yi qi} { append t "echo RESULT ${p}_$q \$&${p}_$q\n"; lappend names ${p}_$q }
+    return [list $t $names]
+}
+
+# energy RES P VDD DECK -- {meter integral} energies (J) of window P; the corrected meter
+# reading is returned, and a disagreement beyond TOL_INTEGRAL with the integral of the sensed
+# current is an error naming DECK.
+proc ::impulse::power::energy {res p vdd deck} {
+    variable TM; variable RY; variable CY; variable TOL_INTEGRAL
+    set em [expr {$TM * ([dict get $res ${p}_y2] - [dict get $res ${p}_y1] + [dict get $res ${p}_yi] / ($RY * $CY))}]
+    set ei [expr {$vdd * [dict get $res ${p}_qi]}]
+    variable FLOOR; variable worst
+    set d [expr {abs($em - $ei)}]
+    if {abs($ei) > 100 * $FLOOR} { set worst [expr {max($worst, $d / abs($ei))}] }
+    if {$d > max($TOL_INTEGRAL * abs($ei), $FLOOR)} {
+        ::impulse::util::fail "$deck: window $p: meter energy [num $em] J and the supply-current integral [num $ei] J differ by more than [expr {100*$TOL_INTEGRAL}]%"
+    }
+    return [list $em $ei]
+}
+
+# deckfile ID -- where the engine wrote job ID's deck.
+proc ::impulse::power::deckfile {id} { file join [::impulse::util::workdir [list jobs $id]] deck.sp }
+
+# ---------------------------------------------------------------- input-pin power
+
+# pin_job DESC CORNER PIN -- one session: the 7 slews of the passive template, each point a
+# rise then a fall of PIN in its held state; windows r (rise) and f (fall). Results also
+# hold every output's level at the start and end (must not move).
+proc ::impulse::power::pin_job {desc corner pin} {
+    variable held; variable PIN_HALF
+    set c [::impulse::kit::corner $corner]
+    set vdd [dict get $c voltage]
+    set h [dict get $held [dict get $desc name] $pin]
+    set init [dict get $h init]
+    dict set init $pin 0
+    lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $h pre] edge [list $pin r]] $vdd] src te
+    set slews [dict get [::impulse::liberty::grid passive [dict get $c liberty]] index_1]
+    set loadtext {}
+    foreach o [dict keys [dict get $desc outputs]] { append loadtext "cload_$o $o 0 [num $::impulse::char::IDLE_LOAD]\n" }
+    set pts {}; set names {}; set k 0
+    foreach slew $slews {
+        set r [::impulse::char::ramp $slew]
+        set tf [expr {$te + $PIN_HALF + $r}]
+        set tstop [expr {$tf + $r + $PIN_HALF}]
+        set p p$k
+        append pts "* point $k: slew [num $slew]\n"
+        append pts "alter @vedge\[pulse\] = \[ 0 $vdd [num $te] [num $r] [num $r] [num [expr {$tf - $te - $r}]] 1 \]\n"
+        append pts "tran [num [expr {[::impulse::char::step $slew 0]/2}]] [num $tstop] 0 [num [::impulse::char::step $slew 0]]\n"
+        foreach {w t1 t2} [list ${p}r $te $tf ${p}f $tf [expr {$tstop * 0.9999}]] {
+            lassign [window_meas $w $t1 $t2] t n
+            append pts $t; lappend names {*}$n
+        }
+        foreach o [dict keys [dict get $desc outputs]] {
+            append pts "meas tran ${p}_${o}_0 find v($o) at=[num $te]\nmeas tran ${p}_${o}_1 find v($o) at=[num [expr {$tstop * 0.9999}]]\n"
+            append pts "meas tran ${p}_${o}_min min v($o) from=[num $te] to=[num [expr {$tstop * 0.9999}]]\n"
+            append pts "meas tran ${p}_${o}_max max v($o) from=[num $te] to=[num [expr {$tstop * 0.9999}]]\n"
+            foreach q {0 1 min max} { append pts "echo RESULT ${p}_${o}_$q \$&${p}_${o}_$q\n"; lappend names ${p}_${o}_$q }
+        }
+        incr k
+    }
+    set deck [::impulse::util::fill_template arc_session.sp [dict create \
+        TITLE "[dict get $desc name] input-pin power of $pin (held state)" \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [::impulse::char::ports $desc] LOADS $loadtext POINTS $pts \
+        {*}[::impulse::char::netlist_values] {*}[meter_values $vdd]]]
+    return [dict create id [dict get $desc name].$corner.pinpower.$pin deck $deck names $names \
+        label [list [dict get $desc name] "pin power $pin"] points $k vdd $vdd slews $slews pin $pin]
+}
+
+# pin_jobs DESC CORNER -- the pin power jobs of a cell (pins with a held state).
+proc ::impulse::power::pin_jobs {desc corner} {
+    variable held
+    set jobs {}
+    if {![dict exists $held [dict get $desc name]]} { return {} }
+    foreach pin [dict keys [dict get $held [dict get $desc name]]] {
+        lappend jobs [pin_job $desc $corner $pin]
+    }
+    return $jobs
+}
+
+# pin_energies DESC JOB RES -- {rise {E ..} fall {E ..}} per slew; an output that swung by 40%
+# of VDD or ended 3% away from where it started is an error (the state was not a held one).
+proc ::impulse::power::pin_energies {desc job res} {
+    set vdd [dict get $job vdd]
+    set deck [deckfile [dict get $job id]]
+    set rise {}; set fall {}
+    for {set k 0} {$k < [dict get $job points]} {incr k} {
+        foreach o [dict keys [dict get $desc outputs]] {
+            # Coupling bumps a held output by ~0.1 V (nand2_1); a change of state would cross
+            # mid-rail or end on the other rail.
+            set lo [dict get $res p${k}_${o}_min]; set hi [dict get $res p${k}_${o}_max]
+            set a [dict get $res p${k}_${o}_0]; set b [dict get $res p${k}_${o}_1]
+            if {$hi - $lo > 0.4 * $vdd || abs($b - $a) > 0.03 * $vdd} {
+                ::impulse::util::fail "$deck: point $k: output $o moved ([num $lo]..[num $hi] V) while [dict get $job pin] toggled in its held state"
+            }
+        }
+        lappend rise [lindex [energy $res p${k}r $vdd $deck] 0]
+        lappend fall [lindex [energy $res p${k}f $vdd $deck] 0]
+    }
+    return [dict create rise $rise fall $fall]
+}
+
+# ---------------------------------------------------------------- arcs
+
+# arc_point_meas P TE TSTOP OUTPUTS -- control lines for one arc point: the meter window
+# [TE, TSTOP] and every output's level at both ends. Returns {text names}.
+proc ::impulse::power::arc_point_meas {p te tend outputs} {
+    lassign [window_meas ${p}e $te $tend] t names
+    foreach o $outputs {
+        append t "meas tran ${p}_${o}_a find v($o) at=[num $te]\nmeas tran ${p}_${o}_b find v($o) at=[num $tend]\n"
+        foreach q {a b} { append t "echo RESULT ${p}_${o}_$q \$&${p}_${o}_$q\n"; lappend names ${p}_${o}_$q }
+    }
+    return [list $t $names]
+}
+
+# arc_point JOB RES K DESC -- {E_event rising_idle_outputs n_switched} of arc point K:
+# E_event the supply energy of the window (J); the idle outputs that rose and the number of
+# outputs that switched (all read from the run).
+proc ::impulse::power::arc_point {job res k desc} {
+    set vdd [dict get $job vdd]
+    set deck [deckfile [dict get $job id]]
+    set e [lindex [energy $res p${k}e $vdd $deck] 0]
+    set rose {}; set n 0
+    foreach o [dict keys [dict get $desc outputs]] {
+        set a [dict get $res p${k}_${o}_a]; set b [dict get $res p${k}_${o}_b]
+        if {abs($b - $a) > 0.5 * $vdd} {
+            incr n
+            if {$b > $a && $o ne [dict get $job out]} { lappend rose $o }
+        }
+    }
+    return [list $e $rose $n]
+}
+
+# arc_energy DESC CORNER ARC PINS VDD -- rise_power/fall_power tables (J) of one assembled arc
+# from its supply energies (keys supply_rise/supply_fall: rows of {E rose n} per slew and load).
+# Table = E - pin energy of the related edge - C*VDD^2 (rising output: its load, every other
+# output that rose: the idle load) - (n-1)/n * (the same at the first load, the idle load),
+# so that the cell's own energy at idle loads is shared among the n outputs that switch.
+proc ::impulse::power::arc_energy {arc loads pins vdd} {
+    set rel [dict get $arc related]
+    set idle $::impulse::char::IDLE_LOAD
+    foreach dir {rise fall} {
+        if {![dict exists $arc supply_$dir]} continue
+        set edir [dict get $arc edge_$dir]
+        set rows {}
+        set i 0
+        foreach row [dict get $arc supply_$dir] {
+            set pe [expr {[dict exists $pins $rel $edir] ? [lindex [dict get $pins $rel $edir] $i] : 0.0}]
+            set x {}
+            foreach pt $row load $loads {
+                lassign $pt e rose n
+                set cl [expr {$dir eq "rise" ? $load : 0.0}]
+                lappend x [expr {$e - $pe - ($cl + [llength $rose] * $idle) * $vdd * $vdd}]
+                set nsw $n
+            }
+            set x0 [lindex $x 0]
+            lappend rows [lmap v $x { expr {$v - ($nsw - 1.0) / $nsw * $x0} }]
+            incr i
+        }
+        dict set arc ${dir}_power $rows
+        dict unset arc supply_$dir
+        dict unset arc edge_$dir
+    }
+    return $arc
+}
+
+# ---------------------------------------------------------------- leakage
+
+# leak_job DESC CORNER HIST ORDER -- one deck with one instance per combination of input
+# levels, each behind its own meter: the history stimulus HIST ({init pre edge}, it sets a
+# known state), then the target levels one per LEAK_STEP (clock pins first when ORDER is
+# clock, last when data), then a transient to LEAK_TSTOP. Windows: l (the second half) and
+# s (the quarter before it), and every output's final level.
+proc ::impulse::power::leak_job {desc corner hist order tag} {
+    variable LEAK_STEP; variable LEAK_TSTOP
+    set c [::impulse::kit::corner $corner]
+    set vdd [dict get $c voltage]
+    set ins [dict keys [dict get $desc inputs]]
+    set outs [dict keys [dict get $desc outputs]]
+    set clocks [lmap p $ins { expr {[dict exists $desc inputs $p clock] && [dict get $desc inputs $p clock] ? $p : [continue]} }]
+    set data [lmap p $ins { expr {$p in $clocks ? [continue] : $p} }]
+    set seq [expr {$order eq "clock" ? [concat $clocks $data] : [concat $data $clocks]}]
+    set n [llength $ins]
+    set r [::impulse::char::ramp $::impulse::char::PRE_SLEW]
+    set body "vvdd vsup 0 $vdd\n"
+    set meas {}; set names {}; set combos {}
+    set tev {}
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set s _$m
+        set target {}
+        foreach p $ins b [lrange [split [format %0${n}b $m] {}] 0 end] { dict set target $p $b }
+        lappend combos $target
+        append body [supply_text $vdd $s]
+        set events [dict get $hist pre]
+        lappend events [dict get $hist edge]
+        foreach p $seq { lappend events [list $p [dict get $target $p]] }
+        foreach p $ins {
+            set lv [dict get $hist init $p]
+            set pwl($p) [list 0 [expr {$lv * $vdd}]]
+            set level($p) $lv
+        }
+        set t 0.0
+        foreach ev $events {
+            lassign $ev p v
+            if {$v eq "r"} { set v 1 } elseif {$v eq "f"} { set v 0 }
+            set t [expr {$t + $LEAK_STEP}]
+            if {$v != $level($p)} {
+                lappend pwl($p) [num $t] [expr {$level($p) * $vdd}] [num [expr {$t + $r}]] [expr {$v * $vdd}]
+                set level($p) $v
+            }
+        }
+        set tev [expr {$t + $r}]
+        foreach p $ins { append body "vin_${p}$s ${p}$s 0 pwl([join $pwl($p)])\n" }
+        set ports [lmap p [dict get $desc ports] {
+            expr {$p eq "VDD" ? "vdd$s" : ($p eq "VSS" ? "vss" : "$p$s")}
+        }]
+        append body "xdut$s $ports [dict get $desc name]\n"
+        foreach o $outs { append body "cload_$o$s $o$s 0 [num $::impulse::char::IDLE_LOAD]\n" }
+        # e: the 20-50 ns after the last edge (reported only: what a short run would read).
+        foreach {w t1 t2} [list l$m [expr {$LEAK_TSTOP / 2}] $LEAK_TSTOP s$m [expr {$LEAK_TSTOP / 4}] [expr {$LEAK_TSTOP / 2}] \
+                               e$m [expr {$tev + 20e-9}] [expr {$tev + 50e-9}]] {
+            lassign [window_meas $w $t1 $t2 $s] tx nx
+            append meas $tx; lappend names {*}$nx
+        }
+        foreach o $outs {
+            append meas "meas tran o${m}_$o find v($o$s) at=[num $LEAK_TSTOP]\necho RESULT o${m}_$o \$&o${m}_$o\n"
+            lappend names o${m}_$o
+        }
+    }
+    # Small steps through the events, then ngspice's own step (nothing moves).
+    set ctrl "tran 2e-12 [num $LEAK_TSTOP] 0 [num [expr {$LEAK_TSTOP / 200}]]\n$meas"
+    set deck [::impulse::util::fill_template leakage_session.sp [dict create \
+        TITLE "[dict get $desc name] leakage by state, history $tag, $order pins first" \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        OPTIONS $::impulse::char::OPTIONS METER [::impulse::util::template_path powermeter.sp] \
+        BODY $body CONTROL $ctrl {*}[::impulse::char::netlist_values]]]
+    return [dict create id [dict get $desc name].$corner.leak.$tag.$order deck $deck names $names \
+        label [list [dict get $desc name] "leakage $tag $order"] points [llength $combos] vdd $vdd combos $combos]
+}
+
+# leak_jobs DESC CORNER -- leakage decks of a cell: the first arc's rise and fall stimuli
+# as histories (they leave the cell in each state of its first output), each with the
+# clock pins moved first and last.
+proc ::impulse::power::leak_jobs {desc corner} {
+    set arc [lindex [dict get $desc arcs] 0]
+    set jobs {}
+    foreach dir {rise fall} {
+        if {![dict exists $arc $dir]} continue
+        foreach order {clock data} {
+            lappend jobs [leak_job $desc $corner [dict get $arc $dir] $order $dir]
+        }
+    }
+    return $jobs
+}
+
+# leak_states DESC JOBS RESULTS -- {leakage {{when W value P} ..} cell_leakage_power P
+# settle MAXREL}: one entry per distinct (inputs, outputs) state seen, the mean where several
+# runs reach it (they can differ in hidden nodes); the cell figure is the mean over states.
+proc ::impulse::power::leak_states {desc jobs results} {
+    variable LEAK_TSTOP; variable LEAK_SETTLE_TOL
+    set outs [dict keys [dict get $desc outputs]]
+    set seen {}; set settle 0.0; set spread 0.0; set early 0.0
+    foreach job $jobs {
+        set res [dict get $results [dict get $job id]]
+        set vdd [dict get $job vdd]
+        set deck [deckfile [dict get $job id]]
+        set m 0
+        foreach combo [dict get $job combos] {
+            set terms {}
+            dict for {p v} $combo { lappend terms [expr {$v ? $p : "!$p"}] }
+            foreach o $outs {
+                set v [dict get $res o${m}_$o]
+                if {$v > 0.97 * $vdd} { lappend terms $o } elseif {$v < 0.03 * $vdd} { lappend terms !$o } else {
+                    ::impulse::util::fail "$deck: state $m: output $o at [num $v] V is not at a rail after [num $LEAK_TSTOP] s"
+                }
+            }
+            set w [join $terms &]
+            set pl [expr {[lindex [energy $res l$m $vdd $deck] 0] / ($LEAK_TSTOP / 2)}]
+            set ps [expr {[lindex [energy $res s$m $vdd $deck] 0] / ($LEAK_TSTOP / 4)}]
+            set settle [expr {max($settle, abs($ps - $pl) / $pl)}]
+            if {abs($ps - $pl) > $LEAK_SETTLE_TOL * $pl} {
+                ::impulse::util::fail "$deck: state $m ([join [dict values $combo] {}]): leakage not settled ([num $ps] W over the third quarter, [num $pl] W over the second half)"
+            }
+            # The early window is reported only; at the long steps there its current integral
+            # is too coarse to cross-check, so it is the meter's corrected reading alone.
+            set ee [expr {$::impulse::power::TM * ([dict get $res e${m}_y2] - [dict get $res e${m}_y1] + [dict get $res e${m}_yi] / ($::impulse::power::RY * $::impulse::power::CY))}]
+            set early [expr {max($early, $ee / 30e-9 / $pl)}]
+            dict lappend seen $w $pl
+            incr m
+        }
+    }
+    set leak {}; set sum 0.0
+    foreach w [lsort [dict keys $seen]] {
+        set l [dict get $seen $w]
+        set mean [expr {[tcl::mathop::+ {*}$l] / [llength $l]}]
+        set spread [expr {max($spread, ([tcl::mathfunc::max {*}$l] - [tcl::mathfunc::min {*}$l]) / $mean)}]
+        lappend leak [dict create when $w value $mean]
+        set sum [expr {$sum + $mean}]
+    }
+    return [dict create leakage $leak cell_leakage_power [expr {$sum / [llength $leak]}] settle $settle hidden_spread $spread early_ratio $early]
+}
+
+# ---------------------------------------------------------------- hooks for impulse::char
+
+# jobs DESC CORNER -- the power jobs of a cell beside its arc and capacitance jobs.
+proc ::impulse::power::jobs {desc corner} {
+    return [concat [pin_jobs $desc $corner] [leak_jobs $desc $corner]]
+}
+
+# assemble DESC CORNER BYID RESULTS OUT -- OUT (impulse::char::assemble's dict) with pin
+# internal_power, arc rise_power/fall_power, leakage and cell_leakage_power.
+proc ::impulse::power::assemble {desc corner byid results out} {
+    set name [dict get $desc name]
+    set pins {}
+    set vdd {}
+    dict for {id job} $byid {
+        if {[string match $name.$corner.pinpower.* $id]} {
+            set e [pin_energies $desc $job [dict get $results $id]]
+            set pin [dict get $job pin]
+            dict set pins $pin r [dict get $e rise]
+            dict set pins $pin f [dict get $e fall]
+            dict set out pins $pin internal_power [list [dict create rise_power [dict get $e rise] fall_power [dict get $e fall]]]
+        }
+        if {$vdd eq "" && [dict exists $job vdd]} { set vdd [dict get $job vdd] }
+    }
+    set loads [dict get $out index_2]
+    dict set out arcs [lmap a [dict get $out arcs] { arc_energy $a $loads $pins $vdd }]
+    set ljobs [lmap j [dict values $byid] { expr {[string match $name.$corner.leak.* [dict get $j id]] ? $j : [continue]} }]
+    set l [leak_states $desc $ljobs $results]
+    dict set out leakage [dict get $l leakage]
+    dict set out cell_leakage_power [dict get $l cell_leakage_power]
+    dict set out leak_settle [dict get $l settle]
+    dict set out leak_hidden_spread [dict get $l hidden_spread]
+    dict set out leak_early_ratio [dict get $l early_ratio]
+    return $out
+}
+
+# ---------------------------------------------------------------- energy balance
+
+# divider_balance LIB ?OPTS? -- sg13g2_dfrbp_1 (or OPTS cell) as a divide-by-two: the average
+# power over NCYC whole clock periods after SKIP periods, from the meter in ngspice, and
+# OpenSTA's report_power of the same one-cell netlist with library LIB (a file holding the
+# cell), the same clock period, slew and load, RESET_B high and D toggling once per period.
+# Returns a dict: spice (W, corrected meter) integral (W) sta {internal switching leakage
+# total} (W) relerr ((sta - spice)/spice).
+proc ::impulse::power::divider_balance {lib {opts {}}} {
+    set o [dict merge {cell sg13g2_dfrbp_1 corner tt period 4e-9 slew 0.0966e-9 load 10e-15 skip 3 ncyc 8} $opts]
+    dict with o {}
+    set c [::impulse::kit::corner $corner]
+    set vdd [dict get $c voltage]
+    set desc [::impulse::cell::get $cell]
+    set ramp [::impulse::char::ramp $slew]
+    set tclk [expr {$period / 2}]
+    set t1 [expr {$tclk + $skip * $period - $period / 4}]
+    set t2 [expr {$t1 + $ncyc * $period}]
+    lassign [window_meas w $t1 $t2] meas names
+    set deck [::impulse::util::fill_template divider_power.sp [dict create \
+        CELL $cell PERIOD [num $period] SLEW [num $slew] LOAD [num $load] CORNER $corner \
+        MODEL [dict get $c model] TEMP [dict get $c temperature] OPTIONS $::impulse::char::OPTIONS \
+        METER [::impulse::util::template_path powermeter.sp] SUPPLY [supply_text $vdd] VDD $vdd \
+        TCLK [num $tclk] RAMP [num $ramp] PW [num [expr {$period / 2 - $ramp}]] TRST [num [expr {$period / 4}]] \
+        TRST2 [num [expr {$period / 4 + 50e-12}]] PORTS [::impulse::char::ports $desc] \
+        TSTEP 1e-12 TSTOP [num [expr {$t2 + 1e-10}]] TMAX [num [expr {$ramp / 20}]] MEAS $meas \
+        {*}[::impulse::char::netlist_values]]]
+    set dir [::impulse::util::workdir [list divider $cell]]
+    ::impulse::kit::prepare_dir $dir
+    set path [file join $dir divider.sp]
+    ::impulse::util::write_atomic $path $deck
+    set res [::impulse::run::ngspice $path $names]
+    lassign [energy $res w $vdd $path] em ei
+    set T [expr {$t2 - $t1}]
+    # OpenSTA on the one-cell netlist.
+    set v [file join $dir divider.v]
+    ::impulse::util::write_atomic $v [::impulse::util::fill_template divider.v [dict create CELL $cell]]
+    set sta [auto_execok sta]
+    if {$sta eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH" }
+    set h [::impulse::liberty::header [dict get $c liberty]]
+    set ::env(IMPULSE_LIB) [file normalize $lib]
+    set ::env(IMPULSE_V) $v
+    set ::env(IMPULSE_PERIOD_NS) [num [expr {$period / [dict get $h scale time]}]]
+    set ::env(IMPULSE_SLEW_NS) [num [expr {$slew / [dict get $h scale time]}]]
+    set ::env(IMPULSE_LOAD_PF) [num [expr {$load / [dict get $h scale cap]}]]
+    if {[catch {exec {*}$sta -no_init -no_splash -exit [file join $::impulse::root scripts sta_power.tcl] 2>@1} out]} {
+        ::impulse::util::fail "sta report_power on $v failed: [string map {\n { | }} $out]"
+    }
+    foreach l [split $out \n] {
+        if {[regexp {Warning|Error} $l]} { ::impulse::util::fail "sta report_power on $v: [string trim $l]" }
+    }
+    if {![regexp {impulse-sta-power: (\S+) (\S+) (\S+) (\S+)} $out -> pi ps pl pt]} {
+        ::impulse::util::fail "sta report_power on $v: no instance power in its output"
+    }
+    set spice [expr {$em / $T}]
+    return [dict create spice $spice integral [expr {$ei / $T}] window $T deck $path \
+        sta [dict create internal $pi switching $ps leakage $pl total $pt] relerr [expr {($pt - $spice) / $spice}] \
+        report $out]
+}

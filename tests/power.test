@@ -1,0 +1,75 @@
+# Power: the meter as an energy meter over a window, the arc-energy convention, leakage by
+# state of a small cell, and the energy balance of a divide-by-two flop against OpenSTA.
+# ngspice work: one leakage deck of nand2_1 (~2 s) and two divider runs (~5 s each).
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require impulse
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+testConstraint ngspice [llength [auto_execok ngspice]]
+testConstraint sta [llength [auto_execok sta]]
+
+# A synthetic window: 1 fJ over the window, meter node from 0.2 V to 0.2 + x V with leak term.
+proc synth {e {qscale 1.0}} {
+    set TM $::impulse::power::TM; set RC [expr {$::impulse::power::RY * $::impulse::power::CY}]
+    set yi 3e-9
+    set y2 [expr {0.2 + $e / $TM - $yi / $RC}]
+    return [dict create w_y1 0.2 w_y2 $y2 w_yi $yi w_qi [expr {$qscale * $e / 1.2}]]
+}
+
+test power-1.1 {energy: the corrected meter reading over a window, leak term included} -body {
+    lindex [impulse::power::energy [synth 1e-14] w 1.2 deck.sp] 0
+} -match numbers -result 1e-14
+
+test power-1.2 {energy: a 2% disagreement with the current integral is an error naming the deck} -body {
+    impulse::power::energy [synth 1e-14 1.02] w 1.2 deck.sp
+} -returnCodes error -match glob -result {deck.sp: window w: meter energy 1e-14 J and the supply-current integral 1.02e-14 J differ*}
+
+test power-1.3 {arc energy: rise subtracts pin energy and C*V^2, a shared event is split} -body {
+    # Two loads (1 fF idle, 11 fF), one slew; both outputs switch (n = 2), no idle output rose.
+    set arc {related CLK edge_rise r edge_fall r
+        supply_rise {{{10e-15 {} 2} {30e-15 {} 2}}} supply_fall {{{8e-15 Q_N 2} {9e-15 Q_N 2}}}}
+    set pins {CLK {r {1e-15} f {2e-15}}}
+    set a [impulse::power::arc_energy $arc {1e-15 11e-15} $pins 1.0]
+    # rise: x = E - 1f - C; x0 = 8f, x1 = 18f; minus x0/2 -> 4f, 14f
+    # fall: x = E - 1f - 1f (Q_N rose into its idle load): 6f, 7f; minus 3f -> 3f, 4f
+    concat {*}[dict get $a rise_power] {*}[dict get $a fall_power]
+} -match numbers -result {4e-15 14e-15 3e-15 4e-15}
+
+test power-2.1 {leakage by state of nand2_1: four states, positive, settled, meter = integral} -constraints ngspice -body {
+    set desc [dict merge [impulse::cell::get sg13g2_nand2_1] {name sg13g2_nand2_1}]
+    set js [list [impulse::power::leak_job $desc tt [dict get [lindex [dict get $desc arcs] 0] rise] clock rise]]
+    set l [impulse::power::leak_states $desc $js [impulse::engine::run_jobs $js -j 1]]
+    list [lmap s [dict get $l leakage] {dict get $s when}] \
+        [expr {[tcl::mathfunc::min {*}[lmap s [dict get $l leakage] {dict get $s value}]] > 1e-12}] \
+        [expr {[dict get $l settle] < $::impulse::power::LEAK_SETTLE_TOL}]
+} -result {{!A&!B&Y !A&B&Y A&!B&Y A&B&!Y} 1 1}
+
+set lib [file join $::impulse::root liberty tt sg13g2_dfrbp_1.lib]
+testConstraint dfrbp_power [expr {[file exists $lib] && [string match *rise_power* [impulse::util::read_file $lib]]}]
+
+test power-3.1 {energy balance: dfrbp_1 divide-by-two, OpenSTA report_power within 5% of the meter} -constraints {ngspice sta dfrbp_power} -body {
+    set b [impulse::power::divider_balance $lib]
+    set e [dict get $b relerr]
+    if {abs($e) > 0.05} { return "off by [format %+.2f%% [expr {100*$e}]]: [dict get $b sta] vs [dict get $b spice]" }
+    return ok
+} -result ok
+
+test power-3.2 {fault: a library without the clock pin's internal power is caught by the balance} -constraints {ngspice sta dfrbp_power} -body {
+    # Plant the fault: drop every internal_power group of pin CLK from a copy of the library.
+    set top [impulse::liberty::parse [impulse::util::read_file $lib] $lib]
+    set strip {apply {{self n} {
+        lassign $n type name args kids
+        if {$type ne "g"} { return $n }
+        if {$name eq "pin" && [impulse::liberty::unq [lindex $args 0]] eq "CLK"} {
+            set kids [lmap k $kids { expr {[lindex $k 1] eq "internal_power" ? [continue] : $k} }]
+        }
+        return [list g $name $args [lmap k $kids { {*}$self $self $k }]]
+    }}}
+    set bad [file join [impulse::util::workdir tests] dfrbp_1_noclkpower.lib]
+    impulse::util::write_atomic $bad [impulse::liberty::render [{*}$strip $strip [lindex $top 0]]]
+    set e [dict get [impulse::power::divider_balance $bad] relerr]
+    expr {$e < -0.05}
+} -result 1
+
+cleanupTests
