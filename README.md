@@ -13,8 +13,29 @@ Both commands first run `scripts/setup.sh`, which installs from Debian what is m
 ngspice 45, OpenSTA (`sta`), Yosys and the kit in `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to
 /opt/pdk; PDK is set to ihp-sg13g2 by the Makefile, since the kit's .spiceinit needs it).
 
+## What `make characterise` does
+For each cell (default: sg13g2_dfrbp_1, dfrbp_2, dfrbpq_1, sdfbbp_1, dlhq_1, dllrq_1, lgcp_1,
+slgcp_1, inv_1, nand2_1, plus nor2_1 and buf_1, which Yosys' abc needs in a library) at the tt
+corner (mos_tt, 1.2 V, 25 C, read from the kit's typ_1p20V_25C header):
+- one ngspice session per arc, direction and load: models and cell netlists loaded once, the
+  seven slews run with `alter`, `tran`, `meas`, results printed as `RESULT name value`
+  (`templates/arc_session.sp`, `lib/impulse/characterise.tcl`);
+- sessions run in a pool of `-j` ngspice processes (default: the number of cores; `make
+  characterise J=4`), each with one OpenMP thread, with a results cache keyed on SHA-256 of
+  the deck, the kit's model files, the cell netlist and the ngspice version (`work/cache`);
+- one Liberty file per cell in `liberty/tt/` (committed samples), merged into
+  `build/tt/impulse_tt.lib` and checked in OpenSTA (no warning allowed) and Yosys.
+
+Method: input edges are linear ramps (0-100% = slew/0.6); delay 50%-50%, transition 20-80%;
+before the measured edge, `pre` events of the cell description put the cell in a known state;
+every point checks that the output was settled before the edge and switched after it. Pin
+capacitance is the charge the pin's source delivers from the start of its ramp to 1 ns after
+its end, divided by VDD, per direction.
+
 ## Layout
-- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `meter`, ...)
+- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `detect`, `bench`, `silicon`)
+- `cells/` one description per cell (pins, state, arcs with their stimuli), checked against the kit netlist
+- `bench/` benchmark and study scripts that print figures (not tests)
 - `bin/impulse` the command line
 - `templates/` SPICE deck templates with `{{NAME}}` placeholders
 - `tests/` tcltest suites (`tests/all.tcl`), `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere
@@ -22,5 +43,10 @@ ngspice 45, OpenSTA (`sta`), Yosys and the kit in `$PDK_ROOT/ihp-sg13g2` (PDK_RO
 - `work/` (ignored) decks, logs, caches
 
 ## Targets
+- `make characterise` (main job), `make test`, `make ci` (the landing check: `make test` with
+  `IMPULSE_LANDING=1`, which also characterises a cell sample afresh and checks it)
+- `make merge`, `make lint-liberty`: merge `liberty/tt/*.lib` and check it in OpenSTA and Yosys
+- `make check`: accuracy against the kit's tables and against direct off-grid runs -> `reports/accuracy.md`
+- `make bench`: the ring-oscillator correlation bench -> `reports/ring-bench.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
 - `make reference`: copy the seed documents from `../shared/reference` into `docs/reference` (ignored)
