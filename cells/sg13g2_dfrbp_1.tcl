@@ -22,6 +22,24 @@ impulse::cell::define sg13g2_dfrbp_1 {
         {pin Q_N related RESET_B timing_type preset timing_sense negative_unate when {} sdf_cond {}
          rise {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} edge {RESET_B f}}}
     }
+    # Constraint probes (schema and criterion in lib/impulse/constraint.tcl).
+    constraints {
+        {pin D related CLK timing_type setup_rising
+         rise {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1}} expect {switch Q r related}}
+         fall {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q f related}}}
+        {pin D related CLK timing_type hold_rising
+         rise {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0} {D 0}} expect {switch Q f related}}
+         fall {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1} {D 1}} expect {switch Q r related}}}
+        {pin RESET_B related CLK timing_type recovery_rising
+         rise {init {CLK 0 D 1 RESET_B 0} pre {} expect {switch Q r related}}}
+        {pin RESET_B related CLK timing_type removal_rising
+         rise {init {CLK 0 D 1 RESET_B 0} pre {} expect {stay Q 0}}}
+        {pin CLK related CLK timing_type min_pulse_width
+         rise {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1} {D 1}} expect {switch Q r start}}
+         fall {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1} {CLK 1} {D 1}} expect {switch Q r end}}}
+        {pin RESET_B related RESET_B timing_type min_pulse_width
+         fall {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q f start}}}
+    }
     capacitance {
         CLK     {init {D 0 RESET_B 1}}
         D       {init {CLK 0 RESET_B 1}}

@@ -17,6 +17,17 @@ impulse::cell::define sg13g2_dlhq_1 {
          rise {init {D 0 GATE 0} pre {{GATE 1} {GATE 0} {D 1}} edge {GATE r}}
          fall {init {D 1 GATE 0} pre {{GATE 1} {GATE 0} {D 0}} edge {GATE r}}}
     }
+    # Constraint probes (schema and criterion in lib/impulse/constraint.tcl).
+    constraints {
+        {pin D related GATE timing_type setup_falling
+         rise {init {D 0 GATE 1} pre {} expect {switch Q r constrained}}
+         fall {init {D 1 GATE 1} pre {} expect {switch Q f constrained}}}
+        {pin D related GATE timing_type hold_falling
+         rise {init {D 0 GATE 1} pre {} expect {stay Q 0}}
+         fall {init {D 1 GATE 1} pre {} expect {stay Q 1}}}
+        {pin GATE related GATE timing_type min_pulse_width
+         rise {init {D 0 GATE 0} pre {{GATE 1} {GATE 0} {D 1}} expect {switch Q r start}}}
+    }
     capacitance {
         D    {init {GATE 0}}
         GATE {init {D 0}}

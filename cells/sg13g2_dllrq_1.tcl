@@ -20,6 +20,23 @@ impulse::cell::define sg13g2_dllrq_1 {
         {pin Q related RESET_B timing_type clear timing_sense positive_unate when {} sdf_cond {}
          fall {init {D 1 GATE_N 1 RESET_B 1} pre {{GATE_N 0} {GATE_N 1}} edge {RESET_B f}}}
     }
+    # Constraint probes (schema and criterion in lib/impulse/constraint.tcl).
+    constraints {
+        {pin D related GATE_N timing_type setup_rising
+         rise {init {D 0 GATE_N 0 RESET_B 1} pre {} expect {switch Q r constrained}}
+         fall {init {D 1 GATE_N 0 RESET_B 1} pre {} expect {switch Q f constrained}}}
+        {pin D related GATE_N timing_type hold_rising
+         rise {init {D 0 GATE_N 0 RESET_B 1} pre {} expect {stay Q 0}}
+         fall {init {D 1 GATE_N 0 RESET_B 1} pre {} expect {stay Q 1}}}
+        {pin RESET_B related GATE_N timing_type recovery_rising
+         rise {init {D 1 GATE_N 0 RESET_B 0} pre {} expect {switch Q r constrained}}}
+        {pin RESET_B related GATE_N timing_type removal_rising
+         rise {init {D 1 GATE_N 0 RESET_B 0} pre {} expect {stay Q 0}}}
+        {pin GATE_N related GATE_N timing_type min_pulse_width
+         fall {init {D 0 GATE_N 1 RESET_B 1} pre {{GATE_N 0} {GATE_N 1} {D 1}} expect {switch Q r start}}}
+        {pin RESET_B related RESET_B timing_type min_pulse_width
+         fall {init {D 1 GATE_N 1 RESET_B 1} pre {{GATE_N 0} {GATE_N 1}} expect {switch Q f start}}}
+    }
     capacitance {
         D       {init {GATE_N 1 RESET_B 1}}
         GATE_N  {init {D 0 RESET_B 1}}

@@ -19,6 +19,18 @@ impulse::cell::define sg13g2_lgcp_1 {
          rise {init {CLK 0 GATE 1} pre {} edge {CLK r}}
          fall {init {CLK 0 GATE 1} pre {{CLK 1}} edge {CLK f}}}
     }
+    # Constraint probes (schema and criterion in lib/impulse/constraint.tcl).
+    constraints {
+        {pin GATE related CLK timing_type setup_rising
+         rise {init {CLK 0 GATE 0} pre {} expect {switch GCLK r related}}
+         fall {init {CLK 0 GATE 1} pre {} expect {stay GCLK 0}}}
+        {pin GATE related CLK timing_type hold_rising
+         rise {init {CLK 0 GATE 0} pre {} expect {stay GCLK 0}}
+         fall {init {CLK 0 GATE 1} pre {} expect {switch GCLK r related}}}
+        {pin CLK related CLK timing_type min_pulse_width
+         rise {init {CLK 0 GATE 1} pre {} expect {switch GCLK r start 0}}
+         fall {init {CLK 0 GATE 0} pre {{CLK 1} {GATE 1}} expect {switch GCLK r end}}}
+    }
     capacitance {
         CLK  {init {GATE 0}}
         GATE {init {CLK 1}}

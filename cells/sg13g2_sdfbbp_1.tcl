@@ -46,6 +46,42 @@ impulse::cell::define sg13g2_sdfbbp_1 {
         {pin Q_N related SET_B timing_type clear timing_sense positive_unate when {} sdf_cond {}
          fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} edge {SET_B f}}}
     }
+    # Constraint probes (schema and criterion in lib/impulse/constraint.tcl).
+    constraints {
+        {pin D related CLK timing_type setup_rising
+         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}
+         fall {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} expect {switch Q f related}}}
+        {pin D related CLK timing_type hold_rising
+         rise {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} expect {switch Q f related}}
+         fall {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}}
+        {pin SCD related CLK timing_type setup_rising
+         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 1 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}
+         fall {init {CLK 0 D 0 RESET_B 1 SCD 1 SCE 1 SET_B 0} pre {{SET_B 1}} expect {switch Q f related}}}
+        {pin SCD related CLK timing_type hold_rising
+         rise {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 1 SET_B 0} pre {{SET_B 1}} expect {switch Q f related}}
+         fall {init {CLK 0 D 0 RESET_B 0 SCD 1 SCE 1 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}}
+        {pin SCE related CLK timing_type setup_rising
+         rise {init {CLK 0 D 0 RESET_B 0 SCD 1 SCE 0 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}
+         fall {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 1 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}}
+        {pin SCE related CLK timing_type hold_rising
+         rise {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}
+         fall {init {CLK 0 D 0 RESET_B 0 SCD 1 SCE 1 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}}
+        {pin RESET_B related CLK timing_type recovery_rising
+         rise {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {} expect {switch Q r related}}}
+        {pin RESET_B related CLK timing_type removal_rising
+         rise {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {} expect {stay Q 0}}}
+        {pin SET_B related CLK timing_type recovery_rising
+         rise {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {} expect {switch Q f related}}}
+        {pin SET_B related CLK timing_type removal_rising
+         rise {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {} expect {stay Q 1}}}
+        {pin CLK related CLK timing_type min_pulse_width
+         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {D 1}} expect {switch Q r start}}
+         fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {CLK 1} {D 1}} expect {switch Q r end}}}
+        {pin RESET_B related RESET_B timing_type min_pulse_width
+         fall {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q f start}}}
+        {pin SET_B related SET_B timing_type min_pulse_width
+         fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q r start}}}
+    }
     capacitance {
         CLK     {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1}}
         D       {init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1}}

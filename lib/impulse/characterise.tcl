@@ -315,6 +315,8 @@ proc ::impulse::char::write_library {cells corner outdir args} {
     set c [::impulse::kit::corner $corner]
     foreach cell $cells { ::impulse::cell::get $cell }
     set measured [characterise $cells $corner {*}$args]
+    # Setup/hold/recovery/removal/min_pulse_width tables (lib/impulse/constraint.tcl).
+    set measured [::impulse::constraint::merge $measured $corner {*}$args]
     set paths {}
     dict for {cell m} $measured {
         set path [::impulse::liberty::write_cell $cell [dict get $c liberty] $m [file join $outdir $cell.lib]]

@@ -1,0 +1,375 @@
+# impulse::constraint -- setup, hold, recovery, removal and minimum pulse width tables.
+#
+# Criterion (used for every table, written into the Liberty files and reports/constraints.md):
+#   a probe PASSES when the cell's output does what the relaxed probe does, and no worse than
+#   PUSHOUT (10%):
+#   - `switch` probes: the output crosses 50% in the expected direction, its delay (from the
+#     50% point of the FROM edge) is at most (1 + PUSHOUT) x the relaxed delay, and at the end
+#     of the window it sits beyond 90% (rising) / 10% (falling) of VDD;
+#   - `stay` probes (nothing must happen): the output never moves more than PUSHOUT x VDD
+#     away from its level during the window.
+#   The constraint is the smallest passing skew s (50% to 50%): setup and recovery take the
+#   constrained edge s before the related edge; hold and removal take the constrained pin's
+#   OPPOSITE edge s after the related edge (the data was at its captured value before);
+#   min_pulse_width takes a pulse of 50%-to-50% width s (same ramp both edges; narrower than
+#   its ramp, the pulse is a triangle that no longer reaches the rail).
+#   Search: in one ngspice session per table (templates/constraint_point.sp): relaxed run,
+#   a bracket around the previous point's value widened 4x until one end fails and the other
+#   passes (inside the global bracket [-SREL, SREL], [0, SREL] for pulses), then bisection to
+#   RESOLUTION. A bracket that cannot be closed is an error naming the deck and point.
+#
+# Cell description key (cells/<cell>.tcl), one entry per Liberty timing group:
+#   constraints {
+#     {pin PIN related REL timing_type setup_rising|hold_rising|setup_falling|hold_falling|
+#                recovery_rising|removal_rising|min_pulse_width ?when EXPR?
+#      rise PROBE ?fall PROBE?} ...}
+#   rise/fall name the constrained pin's transition (rise_constraint/fall_constraint); for
+#   min_pulse_width rise is the high pulse and fall the low pulse of PIN (REL = PIN).
+#   PROBE = {init {PIN 0|1 ..} pre {{PIN level} ..} expect EXPECT}
+#     init/pre as in arc stimuli (schema in lib/impulse/cell.tcl); after pre, PIN must sit at
+#     the level its edge leaves, REL likewise (its edge is the opposite of its level).
+#     EXPECT = {switch OUT r|f FROM ?FINAL?} (FROM: related or constrained; pulses: start or end, the edges of
+#              a pulse; FINAL: the level at the window's end, default the switched-to one)
+#              or {stay OUT 0|1}.
+#   The related pin's edge is told by timing_type: *_rising -> r, *_falling -> f.
+namespace eval ::impulse::constraint {
+    namespace export jobs assemble measure update_files search_model
+    variable PUSHOUT 0.10
+    variable RESOLUTION 1e-12
+    # Relaxed skew / global bracket half width beyond the two ramps.
+    variable RELAX 0.3e-9
+    # First bracket half width around the seed.
+    variable W0 32e-12
+    # Settling of the pre events (fast edges, light loads) and after the last edge.
+    variable TSET 0.3e-9
+    variable SETTLE 0.5e-9
+    variable LOAD 1e-15
+    variable OPTIONS {reltol=1e-4}
+    # Maximum time step: STEP_FRACTION of the fastest ramp, within [STEP_MIN, STEP_MAX].
+    # Measured (dfrbp_1 hold_rising fall at slews 0.516/1.263 ns): 2 ps/5% gives -16 ps in 15.7 s,
+    # 10 ps/10% -16 ps in 4.5 s, 20 ps/20% -17 ps, 50 ps/50% -21 ps.
+    variable STEP_FRACTION 0.1
+    variable STEP_MIN 1e-12
+    variable STEP_MAX 10e-12
+}
+
+proc ::impulse::constraint::num {x} { return [format %.6g $x] }
+
+# criterion -- the criterion as one line (Liberty comment and report).
+proc ::impulse::constraint::criterion {} {
+    variable PUSHOUT; variable RESOLUTION
+    set p [expr {round($PUSHOUT * 100)}]
+    return "constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+$p%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than $p% VDD; hold/removal with the opposite edge after the related edge; bisection inside ngspice to [num [expr {$RESOLUTION * 1e12}]] ps"
+}
+
+# side TIMING_TYPE -- before (setup, recovery), after (hold, removal) or pulse.
+proc ::impulse::constraint::side {tt} {
+    switch -glob -- $tt {
+        setup_* - recovery_* { return before }
+        hold_* - removal_* { return after }
+        min_pulse_width { return pulse }
+        default { ::impulse::util::fail "constraint: timing_type $tt is not supported" }
+    }
+}
+
+# step RAMPS -- maximum time step: STEP_FRACTION of the fastest ramp, within [STEP_MIN, STEP_MAX].
+proc ::impulse::constraint::step {args} {
+    variable STEP_FRACTION; variable STEP_MIN; variable STEP_MAX
+    return [expr {max($STEP_MIN, min($STEP_MAX, $STEP_FRACTION * [tcl::mathfunc::min {*}$args]))}]
+}
+
+# probe_sources DESC CON DIR -- {text t0 pin edir rel rdir} for one probe: pwl sources with
+# the pre events, and series pulse sources vcon (constrained) and vrel (related, not for
+# pulses) whose parameters the deck sets per point.
+proc ::impulse::constraint::probe_sources {desc con dir vdd} {
+    variable TSET
+    set pin [dict get $con pin]; set rel [dict get $con related]
+    set probe [dict get $con $dir]
+    set edir [expr {$dir eq "rise" ? "r" : "f"}]
+    set stim [dict create init [dict get $probe init] pre [dict get $probe pre] edge [list $pin $edir]]
+    lassign [::impulse::char::sources $desc $stim $vdd $TSET] text t0
+    set text [string map [list "vedge $pin " "vcon $pin "] $text]
+    set rdir {}
+    if {[side [dict get $con timing_type]] ne "pulse"} {
+        set rdir [expr {[string match *_rising [dict get $con timing_type]] ? "r" : "f"}]
+        # The related pin's level after pre must be the one its edge leaves.
+        set lv [dict get $probe init]
+        foreach ev [dict get $probe pre] { dict set lv {*}$ev }
+        if {[dict get $lv $rel] != ($rdir eq "r" ? 0 : 1)} {
+            ::impulse::util::fail "[dict get $desc name]: constraint [dict get $con timing_type] $pin $dir: $rel is already at [dict get $lv $rel] before its edge"
+        }
+        set rx [regexp -all -inline -line "^vin_$rel $rel 0 .*\$" $text]
+        if {![llength $rx]} { ::impulse::util::fail "[dict get $desc name]: constraint $pin/$rel: no source for $rel" }
+        set line [lindex $rx 0]
+        set new "[string map [list "vin_$rel $rel 0 " "vpre_$rel ${rel}_pre 0 "] $line]\nvrel $rel ${rel}_pre pulse(0 [expr {$rdir eq "r" ? $vdd : -$vdd}] 1 1e-11 1e-11 1 2)"
+        set text [string map [list $line $new] $text]
+    }
+    return [list $text $t0 $pin $edir $rel $rdir]
+}
+
+# table_job DESC CORNER CI DIR POINTS ?TAG? -- the session job searching constraint CI's DIR
+# table at POINTS, a list of {constrained_slew related_slew} (pulses: related_slew unused).
+# Result names p<k>_value/_lo/_err/_ref/_runs. BRACKET {LO HI}, when given, replaces every
+# point's global bracket and seeds the search in its middle (direct checks: a search in
+# [v-2ps, v+2ps] succeeds only if v-2ps fails and v+2ps passes).
+proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {bracket {}}} {
+    variable PUSHOUT; variable RESOLUTION; variable RELAX; variable W0; variable SETTLE; variable LOAD; variable OPTIONS
+    set c [::impulse::kit::corner $corner]
+    set vdd [dict get $c voltage]
+    set con [lindex [dict get $desc constraints] $ci]
+    set tt [dict get $con timing_type]
+    set sd [side $tt]
+    lassign [probe_sources $desc $con $dir $vdd] src t0 pin edir rel rdir
+    set expect [dict get $con $dir expect]
+    set kind [lindex $expect 0]
+    set out [lindex $expect 1]
+    if {$out ni [dict keys [dict get $desc outputs]]} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: expect names unknown output $out" }
+    set loads {}
+    foreach o [dict keys [dict get $desc outputs]] { append loads "cload_$o $o 0 [num $LOAD]\n" }
+    set mid [expr {$vdd / 2}]
+    set camp [expr {$edir eq "r" ? $vdd : -$vdd}]
+    set pts {}
+    set names {}
+    set k 0
+    foreach pt $points {
+        lassign $pt cslew rslew
+        set rc [::impulse::char::ramp $cslew]
+        if {$sd eq "pulse"} { set rr $rc } else { set rr [::impulse::char::ramp $rslew] }
+        set srel [expr {$RELAX + $rc / 2 + $rr / 2}]
+        if {$sd eq "pulse"} {
+            set srel [expr {$RELAX + $rc}]
+            set glo 0.0
+            set tc $t0
+            set from [lindex $expect 3]
+            if {$from ni {start end}} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: pulse FROM must be start or end, got '$from'" }
+            set tfrom [expr {$from eq "end" ? "$tc + [num [expr {$rc / 2}]] + s" : [num [expr {$tc + $rc / 2}]]}]
+            set setsrc [::impulse::util::fill_template constraint_pulse.sp [dict create RC [num $rc] CAMP $camp TC [num $tc] TFROM $tfrom]]
+            set tstop [expr {$tc + $srel + 2 * $rc + $SETTLE}]
+            set prepare "* pulse ramp [num $rc] s"
+            set seed [expr {$k == 0 ? [num $rc] : "last"}]
+        } else {
+            set glo [expr {-$srel}]
+            # Related edge start such that the constrained edge never starts before t0.
+            set tr [expr {$t0 + $srel + $rc / 2 - $rr / 2}]
+            set tbase [expr {$tr + $rr / 2 - $rc / 2}]
+            set sgn [expr {$sd eq "before" ? -1 : 1}]
+            set from [lindex $expect 3]
+            switch -- $from {
+                related { set tfrom [num [expr {$tr + $rr / 2}]] }
+                constrained { set tfrom "tc + [num [expr {$rc / 2}]]" }
+                "" {}
+                default { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: FROM must be related or constrained, got '$from'" }
+            }
+            if {$kind eq "stay"} { set tfrom 0 }
+            set setsrc [::impulse::util::fill_template constraint_edge.sp [dict create TBASE [num $tbase] SGN $sgn CAMP $camp RC [num $rc] TFROM $tfrom]]
+            set tstop [expr {$tr + $rr + $srel + $rc + $SETTLE}]
+            set prepare "alter @vrel\[pulse\] = \[ 0 [expr {$rdir eq "r" ? $vdd : -$vdd}] [num $tr] [num $rr] [num $rr] 1 2 \]"
+            set seed [expr {$k == 0 ? 0 : "last"}]
+        }
+        if {[llength $bracket]} {
+            lassign $bracket glo ghi
+            if {$glo < -$srel || $ghi > $srel} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: bracket {$bracket} outside the window \[[num [expr {-$srel}]], [num $srel]\]" }
+            set seed [num [expr {($glo + $ghi) / 2.0}]]
+        }
+        set w0 [expr {[llength $bracket] ? ($ghi - $glo) / 2.0 : $W0}]
+        set tfin [expr {$tstop * 0.999}]
+        switch -- $kind {
+            switch {
+                lassign $expect - - odir - final
+                set rise [expr {$odir eq "r"}]
+                # The level the output must sit at when the window ends: by default the one
+                # it switched to (a clock gate's pulse returns to 0: `final 0`).
+                if {$final eq ""} { set final $rise }
+                set meas [::impulse::util::fill_template constraint_switch.sp [dict create TD [num $t0] OUT $out MID [num $mid] \
+                    EXTREME [expr {$rise ? "vecmax(v($out) * win)" : "vecmin(v($out) * win + vdd * (1 - win))"}] \
+                    CMP [expr {$rise ? ">" : "<"}] DIR [expr {$rise ? "rise" : "fall"}] TFIN [num $tfin] \
+                    FTHR [num [expr {($final ? 0.9 : 0.1) * $vdd}]] FSGN [expr {$final ? 1 : -1}]]]
+            }
+            stay {
+                set lvl [lindex $expect 2]
+                set meas [::impulse::util::fill_template constraint_stay.sp [dict create OUT $out TD [num $t0] TFIN [num $tfin] \
+                    MAXMIN [expr {$lvl ? "min" : "max"}] LEVEL [num [expr {$lvl * $vdd}]]]]
+            }
+            default { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: expect must be switch or stay, got '$kind'" }
+        }
+        set st [step $rc $rr]
+        append pts [::impulse::util::fill_template constraint_point.sp [dict create K $k \
+            WHAT "constrained slew [num $cslew] s, related slew [num $rslew] s" PREPARE $prepare \
+            SEED $seed GLO [num $glo] GHI [num [expr {[llength $bracket] ? $ghi : $srel}]] W0 [num $w0] SREL [num $srel] \
+            SET_SOURCE [string trimright $setsrc] MEASURE [string trimright $meas] \
+            TSTEP [num [expr {$st / 2}]] TSTOP [num $tstop] TMAX [num $st]]]
+        foreach q {value lo err ref runs} { lappend names p${k}_$q }
+        incr k
+    }
+    set deck [::impulse::util::fill_template constraint_session.sp [dict create \
+        TITLE "[dict get $desc name] $pin<-$rel $tt $dir" CELL [dict get $desc name] CORNER $corner \
+        MODEL [dict get $c model] TEMP [dict get $c temperature] VDD $vdd OPTIONS $OPTIONS \
+        {*}[::impulse::char::netlist_values] SOURCES $src PORTS [::impulse::char::ports $desc] LOADS $loads \
+        PUSHOUT [num $PUSHOUT] RESOLUTION [num $RESOLUTION] POINTS $pts]]
+    return [dict create id [dict get $desc name].$corner.con$ci.$dir$tag deck $deck names $names \
+        label [list [dict get $desc name] "$tt $pin<-$rel $dir"] points $k pointlist $points]
+}
+
+# point_values JOB RESULTS -- the constraint of every point of a finished table job (s);
+# a point whose relaxed probe failed, or whose bracket could not be closed, is an error
+# naming the deck and the point.
+proc ::impulse::constraint::point_values {job res} {
+    set deckfile [file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]
+    set out {}
+    set k 0
+    foreach pt [dict get $job pointlist] {
+        set err [expr {int([dict get $res p${k}_err])}]
+        set why [dict get {0 {} 1 {the relaxed probe does not pass (wrong stimulus?)} 2 {no failing skew inside the bracket}
+            3 {no passing skew inside the bracket} 4 {search did not converge in 80 runs}} $err]
+        if {$err} {
+            ::impulse::util::fail "$deckfile: point $k (slews [join [lmap x $pt {num $x}] /] s): $why (last bracket [num [dict get $res p${k}_lo]] .. [num [dict get $res p${k}_value]] s)"
+        }
+        lappend out [dict get $res p${k}_value]
+        incr k
+    }
+    return $out
+}
+
+# jobs DESC CORNER -- one table job per constraint and direction on the kit's grid.
+proc ::impulse::constraint::jobs {desc corner} {
+    if {![dict exists $desc constraints]} { return {} }
+    set lib [dict get [::impulse::kit::corner $corner] liberty]
+    set g [::impulse::liberty::grid constraint $lib]
+    set gm [::impulse::liberty::grid mpw $lib]
+    set jobs {}
+    set i 0
+    foreach con [dict get $desc constraints] {
+        foreach dir {rise fall} {
+            if {![dict exists $con $dir]} continue
+            if {[side [dict get $con timing_type]] eq "pulse"} {
+                set pts [lmap a [dict get $gm index_1] {list $a 0}]
+            } else {
+                set pts {}
+                foreach a [dict get $g index_1] { foreach b [dict get $g index_2] { lappend pts [list $a $b] } }
+            }
+            lappend jobs [table_job $desc $corner $i $dir $pts]
+        }
+        incr i
+    }
+    return $jobs
+}
+
+# assemble DESC CORNER JOBS RESULTS -- the `constraints` list for impulse::liberty::write_cell.
+proc ::impulse::constraint::assemble {desc corner jobs results} {
+    set byid {}
+    foreach j $jobs { dict set byid [dict get $j id] $j }
+    set out {}
+    set i 0
+    foreach con [dict get $desc constraints] {
+        set c [dict create pin [dict get $con pin] related [dict get $con related] timing_type [dict get $con timing_type]]
+        if {[dict exists $con when]} { dict set c when [dict get $con when] }
+        foreach dir {rise fall} {
+            if {![dict exists $con $dir]} continue
+            set id [dict get $desc name].$corner.con$i.$dir
+            set v [point_values [dict get $byid $id] [dict get $results $id]]
+            if {[side [dict get $con timing_type]] ne "pulse"} {
+                set v [lmap r {0 1 2 3} { lrange $v [expr {4 * $r}] [expr {4 * $r + 3}] }]
+            }
+            dict set c ${dir}_constraint $v
+        }
+        lappend out $c
+        incr i
+    }
+    return $out
+}
+
+# measure CELLS CORNER ?-j N? -- run every constraint table of CELLS in one pool; returns
+# cell -> constraints list (cells without a `constraints` key are left out).
+proc ::impulse::constraint::measure {cells corner args} {
+    set all {}; set per {}
+    foreach cell $cells {
+        set desc [dict merge [::impulse::cell::get $cell] [list name $cell]]
+        if {![dict exists $desc constraints]} continue
+        set js [jobs $desc $corner]
+        dict set per $cell [list $desc $js]
+        lappend all {*}$js
+    }
+    if {![llength $all]} { return {} }
+    set results [::impulse::engine::run_jobs $all {*}$args]
+    set out {}
+    dict for {cell dj} $per {
+        lassign $dj desc js
+        dict set out $cell [assemble $desc $corner $js $results]
+    }
+    return $out
+}
+
+# merge MEASURED CORNER ?-j N? -- MEASURED (cell -> measured dict, as impulse::char::characterise
+# returns) with each cell's constraints added under `constraints` and the criterion under
+# `comment`. The hook characterise uses before write_cell.
+proc ::impulse::constraint::merge {measured corner args} {
+    set cons [measure [dict keys $measured] $corner {*}$args]
+    dict for {cell cl} $cons {
+        dict set measured $cell constraints $cl
+        dict set measured $cell comment [criterion]
+    }
+    return $measured
+}
+
+# update_files CELLS CORNER DIR ?-j N? -- measure the constraints of CELLS and put them into
+# the existing DIR/<cell>.lib files (written by write_cell): every constraint timing group
+# (setup/hold/recovery/removal/min_pulse_width) is replaced by ours, the rest is kept as is.
+# Returns the paths written. Lets the constraints be refreshed without re-running the arcs.
+proc ::impulse::constraint::update_files {cells corner dir args} {
+    set lib [dict get [::impulse::kit::corner $corner] liberty]
+    set cons [measure $cells $corner {*}$args]
+    set paths {}
+    dict for {cell cl} $cons {
+        set path [file join $dir $cell.lib]
+        set top [::impulse::liberty::parse [::impulse::util::read_file $path] $path]
+        lassign [lindex $top 0] - - libargs libkids
+        set newkids {}
+        foreach n $libkids {
+            if {[lindex $n 0] eq "g" && [lindex $n 1] eq "cell"} {
+                set ck {}
+                foreach pn [lindex $n 3] {
+                    if {[lindex $pn 0] eq "g" && [lindex $pn 1] eq "pin"} {
+                        set p [::impulse::liberty::unq [lindex $pn 2 0]]
+                        set pk {}
+                        foreach x [lindex $pn 3] {
+                            if {[lindex $x 0] eq "g" && [lindex $x 1] eq "timing" && [is_constraint_group $x]} continue
+                            lappend pk $x
+                        }
+                        foreach c $cl {
+                            if {[dict get $c pin] eq $p} { lappend pk [::impulse::liberty::constraint_node "liberty: $cell" $lib $c] }
+                        }
+                        set pn [list g pin [lindex $pn 2] $pk]
+                    }
+                    lappend ck $pn
+                }
+                set n [list g cell [lindex $n 2] $ck]
+            }
+            lappend newkids $n
+        }
+        set text "/* impulse-ledger: written from our own measurements; header from [file tail [dict get [::impulse::liberty::header $lib] path]] */\n/* [criterion] */\n[::impulse::liberty::render [list g library $libargs $newkids]]"
+        ::impulse::util::write_atomic $path $text
+        lappend paths $path
+    }
+    return $paths
+}
+
+proc ::impulse::constraint::is_constraint_group {node} {
+    set tt [::impulse::liberty::value [lindex $node 3] timing_type]
+    return [regexp {^(setup|hold|recovery|removal)_|^min_pulse_width$} $tt]
+}
+
+# search_model F LO HI ?RES? -- the bracketed bisection of the deck, in Tcl, for tests and
+# as its specification: F is a command prefix returning 1 (pass) or 0 (fail) for skew s,
+# pass above the answer. LO must fail and HI pass; else an error naming the bracket.
+# Returns the smallest passing s found (within RES of the boundary).
+proc ::impulse::constraint::search_model {f lo hi {res {}}} {
+    variable RESOLUTION
+    if {$res eq ""} { set res $RESOLUTION }
+    if {[{*}$f $lo]} { ::impulse::util::fail "constraint search: no failing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    if {![{*}$f $hi]} { ::impulse::util::fail "constraint search: no passing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    while {$hi - $lo > $res} {
+        set s [expr {($lo + $hi) / 2.0}]
+        if {[{*}$f $s]} { set hi $s } else { set lo $s }
+    }
+    return $hi
+}
