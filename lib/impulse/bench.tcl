@@ -650,7 +650,8 @@ proc ::impulse::bench::report_md {rows info} {
                       p_ring {ring power, meter (uW)} 1e6 p_ring_int {ring power, integral (uW)} 1e6
                       p_div {divider power, meter (uW)} 1e6 p_div_int {divider power, integral (uW)} 1e6
                       div_ratio1 {div1 / (2 ring periods)} 1 div_ratio4 {div4 / (16 ring periods)} 1 seconds {ngspice wall time (s)} 1} {
-        append md "| $n | [format %.6g [expr {[dict get $co $k] * $sc}]] | [format %.6g [expr {[dict get $fi $k] * $sc}]] | [{*}$pc [relerr [dict get $co $k] [dict get $fi $k]]] |\n"
+        set ch [if {$k eq "seconds"} { list } else { {*}$pc [relerr [dict get $co $k] [dict get $fi $k]] }]
+        append md "| $n | [format %.6g [expr {[dict get $co $k] * $sc}]] | [format %.6g [expr {[dict get $fi $k] * $sc}]] | $ch |\n"
     }
     append md "\nTime step: halving the maximum step moves the ring period by [{*}$pc [dict get $info step_rel]] (limit 0.1%).\n"
     append md "Meter vs integral (fine step): ring [{*}$pc [dict get $info meter_rel ring]], divider [{*}$pc [dict get $info meter_rel div]] (limit 1%).\n"
