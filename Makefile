@@ -40,6 +40,14 @@ SILICON ?=
 bench: setup merge
 	$(TCLSH) scripts/bench.tcl $(if $(SILICON),-silicon $(SILICON))
 
+# Accuracy harness (issue 7): our tables vs the kit's and vs direct off-grid ngspice runs;
+# writes reports/accuracy.md and its histograms, exits non-zero when a bar is missed.
+# CELLS restricts the cells (default: every liberty/$(CORNER)/*.lib); J as for characterise.
+CELLS ?=
+.PHONY: check
+check: setup
+	$(TCLSH) scripts/check.tcl -corner $(CORNER) $(if $(J),-j $(J)) $(CELLS)
+
 # Liberty: merge liberty/$(CORNER)/*.lib (one cell each) into one library, then check it
 # reads clean in OpenSTA and that Yosys maps a flop, a latch and an inverter onto it.
 .PHONY: merge lint-liberty
