@@ -82,7 +82,7 @@ proc main {argv} {
     if {[dict get $sta power]} {
         set power_text "OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring)."
     } else {
-        set power_text "not yet: the library has no internal_power groups, and switching power alone is not the tables' prediction. The script runs report_power as soon as `grep -l internal_power liberty/tt/*.lib` finds them (or with STA_POWER 1)."
+        set power_text "not yet: the library lacks internal_power groups for some bench cell, and switching power alone is not the tables' prediction. The script runs report_power as soon as every cell of the bench has them (`grep -l internal_power liberty/tt/*.lib`) (or with STA_POWER 1)."
     }
     set bound_text [format "%.2f%% = |STA period error| (%.2f%%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (%.3f%%: the larger of its change when the time step is halved and the meter vs integral difference). No allowance is added for the internal_power tables themselves, so a miss measures them." \
         [expr {100*$bound_power}] [expr {100*abs($period_err)}] [expr {100*$spread}]]

@@ -457,9 +457,18 @@ proc ::impulse::bench::lib_pin_caps {lib} {
     return $caps
 }
 
-# has_internal_power LIBERTY -- 1 when the library holds any internal_power group.
-proc ::impulse::bench::has_internal_power {lib} {
-    return [regexp {\minternal_power\s*\(} [::impulse::util::read_file $lib]]
+# has_internal_power LIBERTY CELLS -- 1 when every one of CELLS has an internal_power group in
+# the library (a prediction from a library where only some cells have one would be partial).
+proc ::impulse::bench::has_internal_power {lib cells} {
+    set text [::impulse::util::read_file $lib]
+    foreach cell $cells {
+        set a [string first "cell ($cell)" $text]
+        if {$a < 0} { return 0 }
+        set b [string first "\n  cell (" $text [expr {$a + 1}]]
+        if {$b < 0} { set b end }
+        if {![regexp {\minternal_power\s*\(} [string range $text $a $b]]} { return 0 }
+    }
+    return 1
 }
 
 # sta_predict MAPPED LIBERTY ?OVERRIDES? -- the OpenSTA prediction of the bench from the mapped
@@ -502,7 +511,7 @@ proc ::impulse::bench::sta_predict {mapped lib {overrides {}}} {
     # Power only from a library that has internal_power (switching power alone is not our
     # table's prediction); STA_POWER 1 or 0 forces it either way.
     set power [dict get $s STA_POWER]
-    if {$power eq "auto"} { set power [has_internal_power $lib] }
+    if {$power eq "auto"} { set power [has_internal_power $lib [lsort -unique [dict values $cells]]] }
     set env [dict create LIB [file normalize $lib] NETLIST $cut TOP [dict get $nl module] CONST {en 1 rst_n 1} \
         LOADS [concat {*}[lmap {k v} $loads {list $k {*}$v}]] RING {ring_fb ring_out} DIV $div \
         POWER $power OUT [file join $dir reports.txt]]
