@@ -258,6 +258,19 @@ test bench-6.5 {OpenSTA on the 3-stage ring: inner nets carry exactly one invert
     list [expr {[llength $inner] > 0}] [lsort -unique [lmap s $inner { expr {abs([lindex $s 2] - $inv_a) < 2e-6} }]]
 } -result {1 1}
 
+test bench-6.6 {OpenSTA power path (forced, switching only without internal_power): flop 1 drives its Q and Q_N nets at the ring rate} -constraints {sta kit} -body {
+    set v [file join $::tmp ring3.v]
+    impulse::util::write_atomic $v [impulse::bench::ring_verilog 3 1]
+    set saved [array get ::env IMPULSE_WORK]
+    set ::env(IMPULSE_WORK) [file join $::tmp workp]
+    try { set r [impulse::bench::sta_predict $v [ourlib] {STA_POWER 1}] } finally { unset ::env(IMPULSE_WORK); array set ::env $saved }
+    # Without internal_power the divider's figure is 0.5 C V^2 / T_ring over Q (5 fF) and Q_N (D pin).
+    set caps [impulse::bench::lib_pin_caps [ourlib]]
+    set c [expr {(0.005 + [lindex [dict get $caps sg13g2_dfrbp_1 D] 0]) * 1e-12}]
+    set want [expr {[impulse::bench::has_internal_power [ourlib] sg13g2_dfrbp_1] ? [dict get $r p_div] : 0.5 * $c * 1.44 / [dict get $r ring_period]}]
+    list [dict get $r power] [dict get $r p_div_instances] [expr {abs([dict get $r p_div] - $want) / $want < 0.01}]
+} -result {1 1 1}
+
 # Fake inputs for the comparison and the report writer (SI units).
 set fsta {ring_period 690e-12 ring_chain_rise_start 350e-12 ring_chain_fall_start 340e-12 tap_slew_rise 56e-12
           tap_slew_fall 42e-12 slew_iterations 2 c2q_stage1 220e-12 c2q_div1 220e-12 c2q_div4 990e-12 power 0}

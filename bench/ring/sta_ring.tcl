@@ -74,7 +74,8 @@ set total 0.0
 set i 0
 foreach {clk q} [env DIV] {
     incr i
-    create_clock -name c$i -period [expr {$period * (1 << $i)}] [get_ports $clk]
+    # clk1 is the tap (one ring period), clk2 is div1 (two), ...
+    create_clock -name c$i -period [expr {$period * (1 << ($i - 1))}] [get_ports $clk]
     set_clock_transition $slew [get_clocks c$i]
     set_output_delay 0 -clock c$i [get_ports $q]
     set p [::impulse::sta::path_end [capture report_checks -rise_from [get_clocks c$i] -rise_to [get_ports $q] \
@@ -88,13 +89,13 @@ foreach {clk q} [env DIV] {
 # ---- power from the tables: clocks and activities from the predicted period.
 if {[env POWER]} {
     # Every ring net makes two transitions per ring period; each flop's Q and Q_N one per
-    # period of its clock (the flop toggles on each rising CLK).
+    # period of its clock (the flop toggles on each rising CLK); the clk ports' activity is
+    # their clock's (c1 one ring period, c2 two, ...).
     set_power_activity -input_ports [get_ports $fb] -density [expr {2.0 / $period}]
     foreach pin [get_pins u_ring_*/Y] { set_power_activity -pins $pin -density [expr {2.0 / $period}] }
     set i 0
     foreach {clk q} [env DIV] {
         incr i
-        set_power_activity -input_ports [get_ports $clk] -density [expr {2.0 / ($period * (1 << ($i - 1)))}]
         foreach pin [get_pins "u_div$i/Q u_div$i/Q_N"] { set_power_activity -pins $pin -density [expr {1.0 / ($period * (1 << ($i - 1)))}] }
     }
     foreach {grp pat} {ring u_ring_* div u_div*} {
