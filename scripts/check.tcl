@@ -233,7 +233,7 @@ proc render {corner cells seed n recs matches capalt misses pngs report} {
         append t "| [lindex $k 0] | [lindex $k 1] | [errtext $r] | [point $r] | [si [dict get $r ours] [dict get $r family]] | [si [dict get $r ref] [dict get $r family]] |\n"
     }
     # Where the direct errors sit on the load axis: the measured cause of the misses.
-    lassign [impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] - loads
+    lassign [impulse::char::delay_grid $corner] - loads
     append t "\nvs direct by load interval of the grid (delay and transition points):\n\n| load interval | points | worst \\|error\\| | points over ${db}% |\n|---|---|---|---|\n"
     for {set k 0} {$k < [llength $loads] - 1} {incr k} {
         set lo [lindex $loads $k]; set hi [lindex $loads [expr {$k + 1}]]

@@ -36,8 +36,9 @@ test compare-1.1 {interpolation gives back every grid value of a real table exac
         }
         incr i
     }
+    # 7 slews; 9 loads: the kit's 7 plus impulse::char::EXTRA_LOADS.
     list [llength [dict get $e index_1]] [llength [dict get $e index_2]] $bad
-} -result {7 7 0}
+} -result {7 9 0}
 
 test compare-1.2 {bilinear value inside a cell, and linear extrapolation outside the grid} -body {
     set rows {{1 2} {3 4}}
@@ -78,8 +79,8 @@ test compare-2.3 {matching: two kit candidates left (two whens) is not guessed} 
 
 test compare-2.4 {a kit table without timing_type is combinational; every inv_1 table of ours is matched exactly} -body {
     set m [impulse::compare::match $inv_ours $inv_kit]
-    list [llength [dict get $m pairs]] [llength [dict get $m ours_unmatched]] [lsort -unique [lmap p [dict get $m pairs] { lindex $p 2 }]]
-} -result {7 0 {{}}}
+    list [expr {[llength [dict get $m pairs]] == [llength $inv_ours]}] [llength [dict get $m ours_unmatched]] [lsort -unique [lmap p [dict get $m pairs] { lindex $p 2 }]]
+} -result {1 0 {{}}}
 
 test compare-3.1 {near-zero rule: absolute error under the family's threshold, relative above} -body {
     lmap {m e} [concat [impulse::compare::err delay 5e-12 4e-12] [impulse::compare::err delay 6.6e-12 6e-12] \

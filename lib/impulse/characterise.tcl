@@ -23,6 +23,8 @@ namespace eval ::impulse::char {
     # Load on outputs that are not measured, and the method of pin capacitance.
     variable IDLE_LOAD 1e-15
     variable CAP_SLEW_INDEX 1
+    # Loads added to the kit's load axis (see delay_grid).
+    variable EXTRA_LOADS {4e-15 10e-15}
 }
 
 proc ::impulse::char::num {x} { return [format %.6g $x] }
@@ -95,7 +97,6 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     set vdd [dict get $c voltage]
     set arc [lindex [dict get $desc arcs] $arcidx]
     set out [dict get $arc pin]
-    lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
     set maxload [tcl::mathfunc::max {*}[lmap p $points {lindex $p 1}]]
     lassign [sources $desc [dict get $arc $dir] $vdd [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
     if {$epin ne [dict get $arc related]} {
@@ -217,9 +218,35 @@ proc ::impulse::char::cap_job {desc corner pin} {
         label [list [dict get $desc name] "capacitance $pin"] points 2 vdd $vdd]
 }
 
+# delay_grid CORNER -- {slews loads} of our delay, transition and power tables: the kit's
+# TIMING_DELAY_7x7ds1 grid (read from its header) with EXTRA_LOADS added to the load axis.
+# Why: between the kit's first two loads (1 and 23.4 fF) delay is strongly concave in load
+# at moderate input slews (inv_1 A->Y fall at a 114.5 ps slew: 41.8, 53.7, 67.7, 79.9 and
+# 111.7 ps at 1, 3, 6.27, 10 and 23.4 fF), so bilinear interpolation across that interval
+# missed direct runs by up to 15% (reports/accuracy.md). The tables keep the kit's template
+# and carry their own index_2 where it differs; the kit's grid points are all still there.
+proc ::impulse::char::delay_grid {corner} {
+    variable EXTRA_LOADS
+    lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
+    set loads [lsort -real -unique [concat $loads $EXTRA_LOADS]]
+    return [list $slews $loads]
+}
+
+# pin_caps JOB RESULTS -- {rise_capacitance F fall_capacitance F} from a finished cap_job.
+# The pin's source delivers charge into the pin on a rising edge: ngspice reports the
+# source's current as negative then; the signs are checked, not assumed.
+proc ::impulse::char::pin_caps {job res} {
+    set vdd [dict get $job vdd]
+    set qr [dict get $res qrise]; set qf [dict get $res qfall]
+    if {$qr >= 0 || $qf <= 0} {
+        ::impulse::util::fail "[file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]: input charge has the wrong sign (rise $qr C, fall $qf C)"
+    }
+    return [dict create rise_capacitance [expr {-$qr / $vdd}] fall_capacitance [expr {$qf / $vdd}]]
+}
+
 # jobs CELL CORNER -- every session job of one cell.
 proc ::impulse::char::jobs {desc corner} {
-    lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
+    lassign [delay_grid $corner] slews loads
     set jobs {}
     set i 0
     foreach arc [dict get $desc arcs] {
@@ -242,7 +269,7 @@ proc ::impulse::char::jobs {desc corner} {
 
 # assemble DESC CORNER JOBS RESULTS -- the measured dict for impulse::liberty::write_cell.
 proc ::impulse::char::assemble {desc corner jobs results} {
-    lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
+    lassign [delay_grid $corner] slews loads
     set out [dict create cell [dict get $desc name] corner $corner index_1 $slews index_2 $loads pins {} arcs {}]
     set byid {}
     foreach j $jobs { dict set byid [dict get $j id] $j }
@@ -276,15 +303,7 @@ proc ::impulse::char::assemble {desc corner jobs results} {
     dict set out arcs $arcs
     foreach pin [dict keys [dict get $desc inputs]] {
         set id [dict get $desc name].$corner.cap.$pin
-        set r [dict get $results $id]
-        set vdd [dict get $byid $id vdd]
-        # The pin's source delivers charge into the pin on a rising edge: ngspice reports the
-        # source's current as negative then; the signs are checked, not assumed.
-        set qr [dict get $r qrise]; set qf [dict get $r qfall]
-        if {$qr >= 0 || $qf <= 0} {
-            ::impulse::util::fail "[file join [::impulse::util::workdir [list jobs $id]] deck.sp]: input charge of $pin has the wrong sign (rise $qr C, fall $qf C)"
-        }
-        dict set out pins $pin [dict create rise_capacitance [expr {-$qr / $vdd}] fall_capacitance [expr {$qf / $vdd}]]
+        dict set out pins $pin [pin_caps [dict get $byid $id] [dict get $results $id]]
     }
     return [::impulse::power::assemble $desc $corner $byid $results $out]
 }

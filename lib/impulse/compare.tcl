@@ -391,7 +391,7 @@ proc ::impulse::compare::kit_records {corner cell {dir {}}} {
 # off-grid points (tag .offgrid<SEED>). Returns the job list; each job also carries
 # arcidx and the arc dict.
 proc ::impulse::compare::direct_jobs {desc corner seed n} {
-    lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
+    lassign [::impulse::char::delay_grid $corner] slews loads
     set jobs {}
     set i 0
     foreach arc [dict get $desc arcs] {
