@@ -46,4 +46,26 @@ test landing-3.1 {Yosys maps a flop, a latch and an inverter onto the sample lib
     lsort [dict keys $m]
 } -result {sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1}
 
+# Values against independent references (issue 9, item 4): the kit's shipped tables (median
+# error per arc within 25%) and direct transistor-level runs at seeded off-grid points that the
+# tables never saw (worst within 5%), with the bars of impulse::compare.
+test landing-4.1 {vs the kit's tables: every arc's median delay/transition error within 25%} -constraints landing -body {
+    set recs {}
+    foreach cell $sample {
+        lappend recs {*}[lindex [impulse::compare::kit_records tt $cell $landing_out] 0]
+    }
+    list [expr {[llength $recs] > 500}] [impulse::compare::bars $recs]
+} -result {1 {}}
+
+test landing-4.2 {vs direct off-grid runs: worst delay/transition error within 5%} -constraints landing -body {
+    set recs {}
+    foreach cell $sample {
+        set desc [dict merge [impulse::cell::get $cell] [list name $cell]]
+        set jobs [impulse::compare::direct_jobs $desc tt 11 2]
+        set res [impulse::engine::run_jobs $jobs]
+        lappend recs {*}[impulse::compare::direct_records tt $cell $jobs $res $landing_out]
+    }
+    list [expr {[llength $recs] > 100}] [impulse::compare::bars $recs]
+} -result {1 {}}
+
 cleanupTests
