@@ -11,5 +11,3 @@ set_load $::env(IMPULSE_LOAD_PF) [get_ports q]
 set_power_activity -input_ports rst -activity 0 -duty 1
 set_power_activity -pins u1/D -activity 1 -duty 0.5
 report_power -digits 6
-set p [sta::instance_power [get_cells u1] [sta::cmd_corner]]
-puts "impulse-sta-power: $p"

@@ -121,17 +121,21 @@ proc ::impulse::power::window_meas {p t1 t2 {suffix {}}} {
     return [list $t $names]
 }
 
-# energy RES P VDD DECK -- {meter integral} energies (J) of window P; the corrected meter
-# reading is returned, and a disagreement beyond TOL_INTEGRAL with the integral of the sensed
-# current is an error naming DECK.
-proc ::impulse::power::energy {res p vdd deck} {
+# energy RES P VDD DECK ?STRICT? -- {meter integral} energies (J) of window P; with STRICT a
+# disagreement beyond TOL_INTEGRAL with the integral of the sensed current is an error naming
+# DECK. The arc and pin sessions call it with STRICT 0: at their time step (set for timing)
+# the trapezoidal integral of the sampled current is off by up to ~1.3% where the meter's
+# corrected reading moves 0.25% (dfrbp_1 Q fall, 0.64 ns, 108 fF: meter 29.386 fJ, integral
+# 29.008 fJ; at a 7x finer step both read 29.31 fJ). Their tables are cross-checked instead
+# at two points each in fine-step runs (xcheck_jobs) against the integral, within 1%.
+proc ::impulse::power::energy {res p vdd deck {strict 1}} {
     variable TM; variable RY; variable CY; variable TOL_INTEGRAL
     set em [expr {$TM * ([dict get $res ${p}_y2] - [dict get $res ${p}_y1] + [dict get $res ${p}_yi] / ($RY * $CY))}]
     set ei [expr {$vdd * [dict get $res ${p}_qi]}]
     variable FLOOR; variable worst
     set d [expr {abs($em - $ei)}]
     if {abs($ei) > 100 * $FLOOR} { set worst [expr {max($worst, $d / abs($ei))}] }
-    if {$d > max($TOL_INTEGRAL * abs($ei), $FLOOR)} {
+    if {$strict && $d > max($TOL_INTEGRAL * abs($ei), $FLOOR)} {
         ::impulse::util::fail "$deck: window $p: meter energy [num $em] J and the supply-current integral [num $ei] J differ by more than [expr {100*$TOL_INTEGRAL}]%"
     }
     return [list $em $ei]
@@ -213,8 +217,8 @@ proc ::impulse::power::pin_energies {desc job res} {
                 ::impulse::util::fail "$deck: point $k: output $o moved ([num $lo]..[num $hi] V) while [dict get $job pin] toggled in its held state"
             }
         }
-        lappend rise [lindex [energy $res p${k}r $vdd $deck] 0]
-        lappend fall [lindex [energy $res p${k}f $vdd $deck] 0]
+        lappend rise [lindex [energy $res p${k}r $vdd $deck 0] 0]
+        lappend fall [lindex [energy $res p${k}f $vdd $deck 0] 0]
     }
     return [dict create rise $rise fall $fall]
 }
@@ -238,7 +242,7 @@ proc ::impulse::power::arc_point_meas {p te tend outputs} {
 proc ::impulse::power::arc_point {job res k desc} {
     set vdd [dict get $job vdd]
     set deck [deckfile [dict get $job id]]
-    set e [lindex [energy $res p${k}e $vdd $deck] 0]
+    set e [lindex [energy $res p${k}e $vdd $deck 0] 0]
     set rose {}; set n 0
     foreach o [dict keys [dict get $desc outputs]] {
         set a [dict get $res p${k}_${o}_a]; set b [dict get $res p${k}_${o}_b]
@@ -478,7 +482,7 @@ proc ::impulse::power::divider_balance {lib {opts {}}} {
         MODEL [dict get $c model] TEMP [dict get $c temperature] OPTIONS $::impulse::char::OPTIONS \
         METER [::impulse::util::template_path powermeter.sp] SUPPLY [supply_text $vdd] VDD $vdd \
         TCLK [num $tclk] RAMP [num $ramp] PW [num [expr {$period / 2 - $ramp}]] TRST [num [expr {$period / 4}]] \
-        TRST2 [num [expr {$period / 4 + 50e-12}]] PORTS [::impulse::char::ports $desc] \
+        TRST2 [num [expr {$period / 4 + 50e-12}]] PORTS [lmap p [::impulse::char::ports $desc] { expr {$p eq "D" ? "Q_N" : $p} }] \
         TSTEP 1e-12 TSTOP [num [expr {$t2 + 1e-10}]] TMAX [num [expr {$ramp / 20}]] MEAS $meas \
         {*}[::impulse::char::netlist_values]]]
     set dir [::impulse::util::workdir [list divider $cell]]
@@ -505,7 +509,7 @@ proc ::impulse::power::divider_balance {lib {opts {}}} {
     foreach l [split $out \n] {
         if {[regexp {Warning|Error} $l]} { ::impulse::util::fail "sta report_power on $v: [string trim $l]" }
     }
-    if {![regexp {impulse-sta-power: (\S+) (\S+) (\S+) (\S+)} $out -> pi ps pl pt]} {
+    if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $out -> pi ps pl pt]} {
         ::impulse::util::fail "sta report_power on $v: no instance power in its output"
     }
     set spice [expr {$em / $T}]
