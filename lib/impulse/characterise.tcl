@@ -115,7 +115,11 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     foreach pt $points {
         lassign $pt slew load
         set r [ramp $slew]
+        # The window ends on a whole number of maximum steps: ngspice 45 stopped with "Timestep
+        # too small" exactly at tstop = 7.679 ns (dfrbp_1 Q fall, 2.5 ns slew, 4 fF) and ran clean
+        # with 7.68 ns (the same quirk lib/impulse/constraint.tcl rounds its pulse windows for).
         set tstop [expr {$te + [settle $slew $load]}]
+        set tstop [expr {ceil($tstop / [step $slew $load]) * [step $slew $load]}]
         set p p$k
         append pts "* point $k: slew [num $slew] load [num $load]\n"
         append pts "alter @vedge\[pulse\] = \[ 0 [expr {$edir eq "r" ? $vdd : -$vdd}] [num $te] [num $r] [num $r] 1 2 \]\n"
