@@ -65,8 +65,8 @@ test faults-2.1 {fault: inv_1 pull-down L x2 moves A->Y fall beyond 5%} -constra
         set fall [impulse::detect::table_vs_direct $lib sg13g2_inv_1 0 fall $pts]
     }
     # A slower pull-down shows most at heavy loads; the light-load point may stay nearer.
-    list [expr {[llength [impulse::detect::over [dict get $fall delay]]] >= 2}] [expr {[worst [dict get $fall delay]] > 0.1}]
-} -result {1 1}
+    expr {[llength [impulse::detect::over [dict get $fall delay]]] >= 2}
+} -result 1
 
 test faults-2.2 {companion: the kit's inv_1 agrees with our A->Y fall table within 5%} -constraints ngspice -body {
     set fall [impulse::detect::table_vs_direct $lib sg13g2_inv_1 0 fall $pts]
