@@ -1,13 +1,16 @@
 # Time-step study (not a test): sg13g2_dfrbp_1 CLK->Q, rise and fall, at the four corners
 # of the delay grid, for several maximum-step fractions and tolerances. Prints, per setting,
 # the session wall time and the worst change of delay and transition when the step is halved.
-#   tclsh bench/timestep.tcl ?FRACTION:RELTOL ...?
+#   tclsh bench/timestep.tcl ?-cell CELL? ?FRACTION:RELTOL ...?
+# CELL defaults to sg13g2_dfrbp_1; its first arc is measured (CLK->Q for the flop, A->Y for
+# sg13g2_inv_1).
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require impulse
 
-set settings [expr {[llength $argv] ? $argv : {0.05:1e-4 0.1:1e-3 0.2:1e-3 0.4:1e-3}}]
 set cell sg13g2_dfrbp_1
+if {[lindex $argv 0] eq "-cell"} { set cell [lindex $argv 1]; set argv [lrange $argv 2 end] }
+set settings [expr {[llength $argv] ? $argv : {0.05:1e-4 0.1:1e-3 0.2:1e-3 0.4:1e-3}}]
 set desc [dict merge [impulse::cell::get $cell] [list name $cell]]
 set corners {0 6 42 48}
 set ::env(IMPULSE_CACHE) [impulse::util::workdir [list bench timestep-cache-[pid]]]

@@ -155,8 +155,8 @@ test engine-2.1 {a cache hit runs no ngspice; a changed deck is simulated again}
     set changed [set_deck $job "cload_Y Y 0 1e-15" "cload_Y Y 0 2e-15"]
     set rc [without_ngspice { catch { impulse::engine::run_jobs [list $changed] -j 1 } msg }]
     list [string equal $r1 $r2] [dict get $impulse::engine::stats ran] [dict get $impulse::engine::stats cached] \
-        [llength [dict get $r1 [dict get $job id]]] $rc [string match "ngspice not found on PATH*" $msg]
-} -match glob -errorOutput * -result {1 1 1 16 1 1}
+        [expr {[dict size [dict get $r1 [dict get $job id]]] == [llength [dict get $job names]]}] $rc [string match "ngspice not found on PATH*" $msg]
+} -match glob -errorOutput * -result {1 1 1 1 1 1}
 
 # --- errors ----------------------------------------------------------------------------
 
@@ -239,7 +239,7 @@ test engine-4.3 {voltage and temperature come from the header text, not from the
 
 test engine-4.4 {the corner's temperature and voltage reach the deck} -body {
     set deck [dict get [impulse::char::arc_job $inv ss 0 rise {{1e-11 1e-15}} .ss] deck]
-    list [regexp -line {^\.temp 125$} $deck] [regexp -line {^vvdd vdd 0 1.08$} $deck] [regexp -line {^\.lib cornerMOSlv.lib mos_ss$} $deck]
+    list [regexp -line {^\.temp 125$} $deck] [regexp -line {^vvdd \S+ 0 1.08$} $deck] [regexp -line {^\.lib cornerMOSlv.lib mos_ss$} $deck]
 } -result {1 1 1}
 
 # --- pool and progress ----------------------------------------------------------------

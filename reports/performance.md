@@ -1,0 +1,133 @@
+# Performance of the session engine
+
+Machine: 8 cores (`nproc`), `Intel(R) Xeon(R) Processor` (/proc/cpuinfo model name),
+ngspice-45. The machine is shared by several developers: the load average was between 8
+and 11 for every run below (printed by the scripts at their start and end), so absolute
+times are inflated and the spread is wide; ratios measured within one run are more reliable
+than absolute seconds. Following the project rule, no run here used more than 3 ngspice
+sessions at once.
+
+## One session against one process per point (issue 3)
+
+    IMPULSE_WORK=work/<you> tclsh bench/session.tcl -skip "pool threads"
+
+The sweep: sg13g2_dfrbp_1 Q<-CLK rise at tt, all 49 points of the kit's 7x7 delay grid in
+one deck (`impulse::char::arc_job` with 49 {slew load} points, template
+`templates/arc_session.sp`). The per-process case runs the same deck cut into 49 decks: the
+session deck's netlist and set-up text unchanged plus one point's control lines, so each
+point simulates the same circuit with the same stimulus (the script checks that the delays
+and transitions agree: worst difference 0 %). Both run serially (`-j 1`) through
+`impulse::engine::run_jobs` with an empty cache. Both decks carry one added line,
+`rusage trantime`, for ngspice's own transient time.
+
+| (1 run, load average ~10) | wall (s) |
+|---|---|
+| one session, 49 points | 137.2 |
+| one ngspice process per point | 151.8 |
+| ratio per-process / session | **1.11** |
+
+Split of the session's 137.2 s:
+
+| part | s | share |
+|---|---|---|
+| model/netlist loading (a deck that loads and quits) | 0.23 | 0.2 % |
+| transient analysis (ngspice `rusage trantime`) | 134.96 | 98.4 % |
+| everything else (deck writing 0.014 s, circuit set-up, meas, parsing, Tcl) | 1.96 | 1.4 % |
+
+Everything other than transient analysis is 1.6 % of the session's wall time (bar: < 20 %).
+The per-process case spends 12.8 s (0.26 s per point) outside the transient analysis, which
+is the whole of the session's win: loading once saves ~0.23 s per point, but a flop point at
+this step setting costs 0.23-10.8 s of transient analysis (below), so the ratio is only
+1.11. The time step is where the time goes, as the issue expected.
+
+Transient time per point (from the 49 per-process logs, `rusage trantime`): 0.23 s
+(slow input, largest load) to 10.8 s (fastest input): the maximum step is
+`STEP_FRACTION * min(input ramp, 5 kOhm * load + 20 ps)` for the whole transient, so a
+point with a 18.6 ps input slew runs its whole 25-37 ns window at a 1.25 ps step, including
+the pre-events and settling before the measured edge. In the 49-point deck every point's
+pre-events are spaced for the largest load (arc_job sizes the settling for the maximum load
+of its points), so this deck is heavier per point than what `characterise` runs (one session
+per load, 7 points). Recorded, not changed: a step limited only around the measured edge
+would cut most of this time (see "Left open").
+
+## Worker pool: throughput at -j 1, 2, 3
+
+    IMPULSE_WORK=work/<you> tclsh bench/session.tcl -repeat 2 -skip session
+
+The work: sg13g2_dfrbp_1 Q<-CLK rise and fall, one session per load as `characterise` does
+(14 sessions of 7 points, 98 points), empty cache.
+
+| -j | wall min / max (s), 2 runs | points/s | speed-up |
+|---|---|---|---|
+| 1 | 129.8 / 133.3 | 0.74 | 1.00 |
+| 2 | 66.7 / 72.6 | 1.41 | 1.91 |
+| 3 | 46.1 / 51.5 | 2.01 | 2.70 |
+
+(points/s and speed-up from the mean of the two runs.) Scaling is close to linear up to 3
+workers on a machine already loaded to ~9. -j 4 and -j 8 were **not run**: the project rule
+caps ngspice work at -j 3 on this shared machine, so the default worker count (the number
+of cores, `impulse::engine::ncores`) is not justified by a measurement here. To measure it on
+a quiet machine: `tclsh bench/session.tcl -repeat 3 -skip session -pool "1 2 4 8"`.
+
+## OpenMP threads per ngspice session
+
+    IMPULSE_WORK=work/<you> tclsh bench/session.tcl -repeat 2 -skip "session pool" -threads 2
+
+The same 14-session work at -j 2, once as shipped (`set num_threads=1` appended by
+`kit::prepare_dir`) and once with 2 threads per session:
+
+| num_threads | wall min / max (s), 2 runs |
+|---|---|
+| 1 (shipped) | 59.4 / 61.4 |
+| 2 | 87.1 / 158.0 |
+
+The earlier figure (8 sessions of a dfrbp_2 arc: 528 s with two threads each against 40 s
+with one) was for 8 sessions x 2 threads = 16 threads on 8 cores; it could not be re-run
+within the -j 3 rule. At -j 2 on this loaded machine, two threads per session were already 1.4-2.6x slower than one
+and far less repeatable (the second thread spins for a core the other developers' jobs also
+want), so `set num_threads=1` stays.
+
+## Time step (issue 3: halving the step moves delay and transition by < 0.5 %)
+
+    IMPULSE_WORK=work/<you> tclsh bench/timestep.tcl 0.05:1e-4 0.1:1e-4 0.2:1e-4 0.1:1e-3 0.2:1e-3 0.4:1e-3
+    IMPULSE_WORK=work/<you> tclsh bench/timestep.tcl -cell sg13g2_inv_1 0.05:1e-4 0.1:1e-4 0.2:1e-4 0.4:1e-4 0.1:1e-3 0.2:1e-3
+
+Each setting is `STEP_FRACTION:reltol`; the script runs the four corners of the delay grid
+(points 0, 6, 42, 48: fastest/slowest slew x smallest/largest load), rise and fall, at that
+setting and at half the step, and prints the worst relative change of a delay or transition.
+(A "wall/2" of 0.0 s is a cache hit: half of 0.1 is the 0.05 run, the same deck.)
+
+sg13g2_dfrbp_1 Q<-CLK:
+
+| setting | wall (s) | worst change when halved | where |
+|---|---|---|---|
+| **0.05:1e-4 (current)** | 38.1 | **0.320 %** | fall p48 delay 1.136 vs 1.132 ns |
+| 0.1:1e-4 | 21.2 | 0.664 % | fall p0 tran 15.28 vs 15.18 ps |
+| 0.2:1e-4 | 10.5 | 2.808 % | fall p0 tran |
+| 0.1:1e-3 | 20.8 | 1.614 % | fall p48 delay |
+| 0.2:1e-3 | 12.9 | 8.260 % | fall p48 delay |
+| 0.4:1e-3 | 7.0 | 11.716 % | fall p42 tran |
+
+sg13g2_inv_1 A->Y (the fastest cell):
+
+| setting | wall (s) | worst change when halved | where |
+|---|---|---|---|
+| **0.05:1e-4 (current)** | 1.3 | **0.172 %** | rise p0 tran 10.98 vs 10.96 ps |
+| 0.1:1e-4 | 0.9 | 2.369 % | fall p0 tran |
+| 0.2:1e-4 | 0.5 | 3.839 % | rise p0 tran |
+| 0.4:1e-4 | 0.3 | 2.551 % | rise p0 tran |
+| 0.1:1e-3 | 0.8 | 2.361 % | fall p0 tran |
+| 0.2:1e-3 | 0.6 | 3.820 % | rise p0 tran |
+
+The current setting (STEP_FRACTION 0.05, reltol 1e-4) meets the bar on both cells; it is the
+cheapest of the settings tried that does: every coarser step or looser reltol misses it
+(the fastest transition at p0 limits the step, reltol 1e-3 moves the slow-corner delay at
+p48 by 1.6 %). Defaults left unchanged.
+
+## Left open
+
+- The maximum step applies to the whole transient, while only the measured edge needs it;
+  at the fast-slew points 90 % or more of the simulated window is pre-events and settling.
+  Limiting the step near the edge only (e.g. a coarse-step transient to just before the
+  edge is not possible in one ngspice `tran`, but shortening the pre-event spacing for
+  small loads or splitting the window) is where a large saving lies; not attempted here.
