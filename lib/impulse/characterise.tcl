@@ -115,16 +115,17 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     foreach pt $points {
         lassign $pt slew load
         set r [ramp $slew]
-        # The window ends on a whole number of maximum steps: ngspice 45 stopped with "Timestep
-        # too small" exactly at tstop = 7.679 ns (dfrbp_1 Q fall, 2.5 ns slew, 4 fF) and ran clean
-        # with 7.68 ns (the same quirk lib/impulse/constraint.tcl rounds its pulse windows for).
         set tstop [expr {$te + [settle $slew $load]}]
-        set tstop [expr {ceil($tstop / [step $slew $load]) * [step $slew $load]}]
+        # The maximum step is kept off round values: with exactly 2 ps (the 4 fF column)
+        # ngspice 45 stopped with "Timestep too small" at tstop (dfrbp_1 CLK->Q, 7.679 ns and,
+        # with tstop rounded to whole steps, 5.006 ns), ending on a residue step of ~1e-24 s;
+        # 0.999 of it ran both failing decks clean, delays unchanged to 5 digits.
+        set tmax [expr {0.999 * [step $slew $load]}]
         set p p$k
         append pts "* point $k: slew [num $slew] load [num $load]\n"
         append pts "alter @vedge\[pulse\] = \[ 0 [expr {$edir eq "r" ? $vdd : -$vdd}] [num $te] [num $r] [num $r] 1 2 \]\n"
         append pts "alter cload_$out c = [num $load]\n"
-        append pts "tran [num [expr {[step $slew $load]/2}]] [num $tstop] 0 [num [step $slew $load]]\n"
+        append pts "tran [num [expr {$tmax/2}]] [num $tstop] 0 [num $tmax]\n"
         append pts "meas tran ${p}_delay trig v($epin) val=$mid $ie=1 td=[num $te] targ v($out) val=$mid $oe=1 td=[num $te]\n"
         if {$dir eq "rise"} {
             append pts "meas tran ${p}_tran trig v($out) val=$lo rise=1 td=[num $te] targ v($out) val=$hi rise=1 td=[num $te]\n"
