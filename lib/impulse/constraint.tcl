@@ -172,6 +172,12 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
             set seed [num [expr {($glo + $ghi) / 2.0}]]
         }
         set w0 [expr {[llength $bracket] ? ($ghi - $glo) / 2.0 : $W0}]
+        set st [step $rc $rr]
+        # The window ends on a whole number of maximum steps. Measured: two sessions stopped
+        # with "Timestep too small" exactly at tstop (dllrq_1 GATE_N pulse at 2.5 ns slew,
+        # tstop 14.537 ns; sdfbbp_1 D setup fall, tstop 7.009 ns); the same dllrq_1 point ran
+        # clean with tstop 14.54 ns.
+        set tstop [expr {ceil($tstop / $st) * $st}]
         set tfin [expr {$tstop * 0.999}]
         switch -- $kind {
             switch {
@@ -192,7 +198,6 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
             }
             default { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: expect must be switch or stay, got '$kind'" }
         }
-        set st [step $rc $rr]
         append pts [::impulse::util::fill_template constraint_point.sp [dict create K $k \
             WHAT "constrained slew [num $cslew] s, related slew [num $rslew] s" PREPARE $prepare \
             SEED $seed GLO [num $glo] GHI [num [expr {[llength $bracket] ? $ghi : $srel}]] W0 [num $w0] SREL [num $srel] \
