@@ -51,8 +51,6 @@ namespace eval ::impulse::constraint {
     variable STEP_FRACTION 0.1
     variable STEP_MIN 1e-12
     variable STEP_MAX 10e-12
-    # The window ends END_OFFSET maximum steps after the last event's settling (see table_job).
-    variable END_OFFSET 0.37
 }
 
 proc ::impulse::constraint::num {x} { return [format %.6g $x] }
@@ -115,7 +113,7 @@ proc ::impulse::constraint::probe_sources {desc con dir vdd} {
 # point's global bracket and seeds the search in its middle (direct checks: a search in
 # [v-2ps, v+2ps] succeeds only if v-2ps fails and v+2ps passes).
 proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {bracket {}}} {
-    variable PUSHOUT; variable RESOLUTION; variable RELAX; variable W0; variable SETTLE; variable LOAD; variable OPTIONS; variable END_OFFSET
+    variable PUSHOUT; variable RESOLUTION; variable RELAX; variable W0; variable SETTLE; variable LOAD; variable OPTIONS
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
     set con [lindex [dict get $desc constraints] $ci]
@@ -175,13 +173,11 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
         }
         set w0 [expr {[llength $bracket] ? ($ghi - $glo) / 2.0 : $W0}]
         set st [step $rc $rr]
-        # The window's end is moved off the grid of maximum steps. Measured: sessions stopped
-        # with "Timestep too small" (step ~1e-23 s) exactly at tstop -- dllrq_1 GATE_N pulse at
-        # 2.5 ns slew (tstop 14.537 ns), sdfbbp_1 D setup fall (7.009 ns), and dfrbp_1 RESET_B
-        # pulse (14.24 ns, after rounding tstop to whole steps): every time in the window is a
-        # sum of round numbers, so after the last corner of a source, steps of exactly TMAX
-        # land within rounding error of tstop. END_OFFSET x TMAX breaks that alignment.
-        set tstop [expr {$tstop + $END_OFFSET * $st}]
+        # Open problem (measured): a session sometimes stops with "Timestep too small" (step
+        # ~1e-23 s, node vvss#branch) exactly at tstop: 2 of ~55 tables with this window
+        # (dllrq_1 GATE_N pulse at 2.5 ns slew, tstop 14.537 ns; sdfbbp_1 D setup fall,
+        # 7.009 ns), 1 of 9 with tstop rounded to whole steps, 6 of 12 with tstop moved 0.37
+        # steps off them. Such a session is an error (impulse::run::check), never used.
         set tfin [expr {$tstop * 0.999}]
         switch -- $kind {
             switch {
