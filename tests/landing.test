@@ -19,7 +19,10 @@ if {[testConstraint landing]} {
     file delete -force $::env(IMPULSE_WORK)
     unset -nocomplain ::env(IMPULSE_CACHE)
     set t0 [clock milliseconds]
-    set landing_paths [impulse::char::write_library $sample tt $landing_out]
+    # Constraint tables are left out here: their bracketed searches cost 150-240 s per 4x4
+    # table on a flop, which a 2-core CI cannot afford for the sample; tests/constraint.test
+    # runs one real search and checks it against direct runs.
+    set landing_paths [impulse::char::write_library $sample tt $landing_out -constraints 0]
     puts stderr [format "landing: characterised %d cells in %.1f s" [llength $sample] [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 

@@ -333,14 +333,20 @@ proc ::impulse::char::characterise {cells corner args} {
     return $out
 }
 
-# write_library CELLS CORNER OUTDIR ?-j N? -- characterise CELLS and write OUTDIR/<cell>.lib,
-# one cell per file (atomic writes). Returns the paths written.
+# write_library CELLS CORNER OUTDIR ?-j N? ?-constraints 0|1? -- characterise CELLS and write
+# OUTDIR/<cell>.lib, one cell per file (atomic writes); -constraints 0 leaves out the
+# constraint tables (the landing check, for CI time). Returns the paths written.
 proc ::impulse::char::write_library {cells corner outdir args} {
     set c [::impulse::kit::corner $corner]
+    set withcons 1
+    if {[dict exists $args -constraints]} {
+        set withcons [dict get $args -constraints]
+        set args [dict remove $args -constraints]
+    }
     foreach cell $cells { ::impulse::cell::get $cell }
     set measured [characterise $cells $corner {*}$args]
     # Setup/hold/recovery/removal/min_pulse_width tables (lib/impulse/constraint.tcl).
-    set measured [::impulse::constraint::merge $measured $corner {*}$args]
+    if {$withcons} { set measured [::impulse::constraint::merge $measured $corner {*}$args] }
     set paths {}
     dict for {cell m} $measured {
         set path [::impulse::liberty::write_cell $cell [dict get $c liberty] $m [file join $outdir $cell.lib]]

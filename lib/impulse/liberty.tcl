@@ -547,6 +547,10 @@ proc ::impulse::liberty::constraint_node {what corner c} {
 # Returns PATH.
 proc ::impulse::liberty::write_cell {cell corner results path} {
     set text [render_library $corner [list [cell_node $cell $corner $results]]]
+    # A `comment` in RESULTS (e.g. the constraint criterion) goes in a comment on top.
+    if {[dict exists $results comment] && [dict get $results comment] ne ""} {
+        set text "/* [string map {*/ {* /}} [dict get $results comment]] */\n$text"
+    }
     return [::impulse::util::write_atomic $path $text]
 }
 
