@@ -248,7 +248,7 @@ test bench-6.4 {OpenSTA on a 3-stage cut ring: period = the two chains, converge
     list [expr {abs([dict get $r ring_period] - [dict get $r ring_chain_rise_start] - [dict get $r ring_chain_fall_start]) < 1e-15}] \
         [expr {abs($in_rise * 1e-9 - [dict get $r tap_slew_rise]) < 2e-15}] [expr {abs($in_fall * 1e-9 - [dict get $r tap_slew_fall]) < 2e-15}] \
         [expr {abs($tapcap - $want) < 2e-6}] [dict get $r c2q_div1] [dict get $r power]
-} -match glob -result {1 1 1 1 *e-10 0}
+} -match glob -result {1 1 1 1 *e-10 1}
 
 test bench-6.5 {OpenSTA on the 3-stage ring: inner nets carry exactly one inverter input (wire load Zero)} -constraints {sta kit} -body {
     lassign [sta3] r text

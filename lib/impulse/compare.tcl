@@ -156,8 +156,20 @@ proc ::impulse::compare::table_axes {h tmpl body family} {
     set sc [dict get $h scale]
     set unit [expr {$family eq "power" ? [dict get $sc energy] : [dict get $sc time]}]
     if {$tmpl eq "scalar"} { return [list {} {} $unit] }
-    if {![dict exists $h templates $tmpl]} { ::impulse::util::fail "[dict get $h path]: table template $tmpl is not in the header" }
-    set t [dict get $h templates $tmpl]
+    if {![dict exists $h templates $tmpl]} {
+        # Our own templates (impulse::liberty::derived): the kit's with a longer index_2.
+        set t {}
+        foreach kind {delay power} {
+            set d [::impulse::liberty::derived $kind [dict get $h kit_name]]
+            if {$d ne "" && [lindex $d 0] eq $tmpl} {
+                set t [dict get $h templates [dict get $h kinds $kind]]
+                dict for {k v} [lindex $d 1] { dict set t $k $v }
+            }
+        }
+        if {$t eq ""} { ::impulse::util::fail "[dict get $h path]: table template $tmpl is not in the header" }
+    } else {
+        set t [dict get $h templates $tmpl]
+    }
     set out {}
     foreach k {index_1 index_2} var [lrange [concat [dict get $t variables] {{} {}}] 0 1] {
         set n [lindex [::impulse::liberty::find $body c $k] 0]

@@ -294,7 +294,49 @@ proc ::impulse::liberty::library_nodes {corner} {
         if {[lindex $n 0] eq "g"} { lappend groups $n } else { lappend attrs $n }
     }
     lappend attrs [cattr voltage_map [list VDD [dict get $h nom_voltage]]] [cattr voltage_map {VSS 0}]
+    # Our delay and power tables carry more loads than the kit's grid (impulse::char::
+    # delay_grid): they get templates of their own size, copies of the kit's with the longer
+    # index_2, since ABC (Yosys) rejects a table whose index differs in length from its template.
+    foreach kind {delay power} {
+        set d [derived $kind $corner]
+        if {$d eq ""} continue
+        lassign $d name idx
+        set kit [dict get $h kinds $kind]
+        foreach n $groups {
+            if {[lindex $n 0] eq "g" && [unq [lindex $n 2 0]] eq $kit} {
+                set kids [lmap k [lindex $n 3] {
+                    if {[lindex $k 0] eq "c" && [lindex $k 1] eq "index_2"} {
+                        cattr index_2 [list [q [join [lmap x [dict get $idx index_2] {fmt $x}] {, }]]]
+                    } else { set k }
+                }]
+                lappend groups [group [lindex $n 1] [list $name] $kids]
+            }
+        }
+    }
     return [concat $attrs $groups]
+}
+
+# template_for KIND CORNER KITNAME IDX -- {template idx} for a table: the kit's template when
+# IDX is empty, our derived template (and no inline index) when IDX is its grid, else the
+# kit's template with the index written inside the table.
+proc ::impulse::liberty::template_for {kind corner kitname idx} {
+    if {![llength $idx]} { return [list $kitname {}] }
+    set d [derived $kind $corner]
+    if {$d ne "" && [lindex $d 1] eq $idx} { return [list [lindex $d 0] {}] }
+    return [list $kitname $idx]
+}
+
+# derived KIND CORNER -- {name idx} of our own template for KIND (delay or power) when the
+# characterisation grid (impulse::char::delay_grid) differs from the kit's; {} otherwise.
+proc ::impulse::liberty::derived {kind corner} {
+    if {[info commands ::impulse::char::delay_grid] eq ""} { return {} }
+    set h [header $corner]
+    if {![dict exists $h kinds $kind]} { return {} }
+    set short [expr {[string match *_* $corner] ? [dict get {typ_1p20V_25C tt slow_1p08V_125C ss fast_1p32V_m40C ff} [regsub {^sg13g2_stdcell_} $corner {}]] : $corner}]
+    lassign [::impulse::char::delay_grid $short] i1 i2
+    set idx [grid_index $kind $corner $i1 $i2]
+    if {![llength $idx]} { return {} }
+    return [list "[dict get $h kinds $kind]_impulse_[llength $i1]x[llength $i2]" $idx]
 }
 
 # library_name CORNER -- the name of our library for CORNER.
@@ -485,7 +527,8 @@ proc ::impulse::liberty::cell_node {cell corner results} {
                     foreach t [list $delay $slew] {
                         if {![dict exists $arc $t]} { ::impulse::util::fail "$tag: has $delay or $slew but not both" }
                         check_table "$tag $t" [dict get $arc $t] [llength $i1] [llength $i2]
-                        lappend tk2 [table $t [dict get $tk delay] [dict get $arc $t] [dict get $sc time] $didx]
+                        lassign [template_for delay $corner [dict get $tk delay] $didx] tn ti
+                        lappend tk2 [table $t $tn [dict get $arc $t] [dict get $sc time] $ti]
                         incr n
                     }
                 }
@@ -497,7 +540,8 @@ proc ::impulse::liberty::cell_node {cell corner results} {
                     foreach t {rise_power fall_power} {
                         if {![dict exists $arc $t]} continue
                         check_table "$tag $t" [dict get $arc $t] [llength $i1] [llength $i2]
-                        lappend ik [table $t [dict get $tk power] [dict get $arc $t] [dict get $sc energy] $pidx]
+                        lassign [template_for power $corner [dict get $tk power] $pidx] tn ti
+                        lappend ik [table $t $tn [dict get $arc $t] [dict get $sc energy] $ti]
                     }
                     lappend pk [group internal_power {} $ik]
                 }

@@ -1,3 +1,4 @@
+/* constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+10%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than 10% VDD; hold/removal with the opposite edge after the related edge; bisection inside ngspice to 1 ps */
 /* impulse-ledger: written from our own measurements; header from sg13g2_stdcell_typ_1p20V_25C.lib */
 library (impulse_typ_1p20V_25C) {
   delay_model : table_lookup;
@@ -62,8 +63,69 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
+    cell_leakage_power : 488.591;
+    leakage_power () {
+      when : "!CLK&!D&!RESET_B&!Q&Q_N";
+      value : 454.149;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&!Q&Q_N";
+      value : 448.741;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&Q&!Q_N";
+      value : 577.028;
+    }
+    leakage_power () {
+      when : "!CLK&D&!RESET_B&!Q&Q_N";
+      value : 453.178;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&!Q&Q_N";
+      value : 547.469;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&Q&!Q_N";
+      value : 540.262;
+    }
+    leakage_power () {
+      when : "CLK&!D&!RESET_B&!Q&Q_N";
+      value : 428.087;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&!Q&Q_N";
+      value : 427.652;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&Q&!Q_N";
+      value : 534.849;
+    }
+    leakage_power () {
+      when : "CLK&D&!RESET_B&!Q&Q_N";
+      value : 427.112;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&!Q&Q_N";
+      value : 491.082;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&Q&!Q_N";
+      value : 533.487;
+    }
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -87,64 +149,97 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.178967, 0.245014, 0.288247, 0.359407, 0.47835, 0.676502, 1.00673", \
-            "0.212242, 0.278387, 0.321624, 0.392767, 0.511699, 0.709854, 1.04008", \
-            "0.23898, 0.305191, 0.34866, 0.42002, 0.538919, 0.737083, 1.0673", \
-            "0.278987, 0.345131, 0.388373, 0.45955, 0.578875, 0.777095, 1.10733", \
-            "0.336175, 0.40239, 0.445812, 0.517119, 0.636543, 0.835511, 1.16623", \
-            "0.416439, 0.482674, 0.526079, 0.597304, 0.716353, 0.914197, 1.24621", \
-            "0.527032, 0.593444, 0.636801, 0.708083, 0.826764, 1.02554, 1.35534");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.178967, 0.189738, 0.207411, 0.245013, 0.288247, 0.359407, 0.47835, 0.676502, 1.00673", \
+            "0.212243, 0.223027, 0.240729, 0.278404, 0.321624, 0.392768, 0.5117, 0.709853, 1.04008", \
+            "0.238981, 0.249768, 0.267485, 0.305189, 0.34866, 0.420018, 0.538923, 0.737084, 1.0673", \
+            "0.278987, 0.289782, 0.30748, 0.345133, 0.388377, 0.459552, 0.578921, 0.777034, 1.10727", \
+            "0.336175, 0.346978, 0.364691, 0.402396, 0.445806, 0.51715, 0.636493, 0.835499, 1.16611", \
+            "0.41644, 0.42728, 0.444983, 0.482663, 0.526081, 0.597319, 0.716474, 0.91443, 1.24628", \
+            "0.527032, 0.53809, 0.555811, 0.593454, 0.636823, 0.708062, 0.826841, 1.02532, 1.35532");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0192426, 0.102498, 0.164492, 0.267329, 0.439794, 0.727455, 1.20699", \
-            "0.0192527, 0.102594, 0.16453, 0.267373, 0.439819, 0.727473, 1.207", \
-            "0.0192555, 0.102591, 0.164592, 0.267481, 0.439893, 0.727511, 1.207", \
-            "0.0192902, 0.102589, 0.164588, 0.267457, 0.440021, 0.727498, 1.20703", \
-            "0.0193161, 0.102586, 0.16455, 0.267562, 0.439998, 0.727781, 1.20738", \
-            "0.0195411, 0.102567, 0.164558, 0.267568, 0.439876, 0.728028, 1.20755", \
-            "0.0205327, 0.102695, 0.164632, 0.267471, 0.440031, 0.728027, 1.20731");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0192355, 0.0284964, 0.0501266, 0.102499, 0.164494, 0.267329, 0.439794, 0.727455, 1.20699", \
+            "0.0192552, 0.0285156, 0.0501777, 0.102574, 0.164539, 0.267376, 0.439822, 0.727475, 1.207", \
+            "0.0192557, 0.0285272, 0.0501941, 0.102593, 0.164601, 0.267487, 0.439896, 0.727514, 1.20701", \
+            "0.0192847, 0.0285457, 0.0501833, 0.102591, 0.164581, 0.26745, 0.440055, 0.727481, 1.20704", \
+            "0.0193119, 0.0285595, 0.0502116, 0.102559, 0.164545, 0.267563, 0.44001, 0.7278, 1.2074", \
+            "0.0195404, 0.0287179, 0.05027, 0.102608, 0.16462, 0.267584, 0.439966, 0.728064, 1.20756", \
+            "0.0205316, 0.0293982, 0.0505591, 0.102644, 0.164615, 0.267405, 0.439865, 0.728026, 1.20777");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.158931, 0.214033, 0.248538, 0.305206, 0.399905, 0.557651, 0.820522", \
-            "0.192423, 0.247725, 0.282242, 0.338898, 0.433589, 0.591329, 0.854201", \
-            "0.218861, 0.274214, 0.309081, 0.366207, 0.460887, 0.618618, 0.881487", \
-            "0.257317, 0.312613, 0.347403, 0.404729, 0.500496, 0.658607, 0.921455", \
-            "0.310226, 0.365511, 0.400271, 0.457513, 0.553267, 0.711447, 0.977442", \
-            "0.379713, 0.434986, 0.469695, 0.526934, 0.622466, 0.781439, 1.05039", \
-            "0.469248, 0.524475, 0.559179, 0.616351, 0.712059, 0.870128, 1.13592");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.158931, 0.16842, 0.183548, 0.214033, 0.248537, 0.305206, 0.399905, 0.557652, 0.820522", \
+            "0.192422, 0.201924, 0.217094, 0.247719, 0.282241, 0.338896, 0.433588, 0.591327, 0.8542", \
+            "0.218861, 0.228365, 0.243542, 0.274213, 0.309078, 0.366202, 0.460884, 0.618615, 0.881492", \
+            "0.257316, 0.266818, 0.281989, 0.312613, 0.347404, 0.404729, 0.500845, 0.658603, 0.921456", \
+            "0.310225, 0.319729, 0.334892, 0.365503, 0.400271, 0.457528, 0.553353, 0.711501, 0.977242", \
+            "0.379713, 0.389215, 0.404379, 0.434978, 0.469706, 0.526947, 0.622569, 0.781316, 1.04378", \
+            "0.469248, 0.478739, 0.493893, 0.524486, 0.559178, 0.616314, 0.712079, 0.871014, 1.12837");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0151928, 0.0780498, 0.123817, 0.200074, 0.328143, 0.5418, 0.897954", \
-            "0.0151896, 0.0781578, 0.123862, 0.200114, 0.328184, 0.541822, 0.897967", \
-            "0.0152046, 0.0781682, 0.123872, 0.200261, 0.328276, 0.541882, 0.897983", \
-            "0.0151974, 0.0781445, 0.124013, 0.200386, 0.328569, 0.542091, 0.898051", \
-            "0.0152078, 0.0780997, 0.123984, 0.200366, 0.32861, 0.542383, 0.898193", \
-            "0.015192, 0.0781416, 0.124002, 0.200365, 0.328577, 0.542141, 0.898686", \
-            "0.0151689, 0.0781378, 0.12393, 0.200277, 0.328637, 0.542566, 0.898699");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0152008, 0.0231452, 0.0395808, 0.0780478, 0.123817, 0.200073, 0.328144, 0.541801, 0.897954", \
+            "0.015187, 0.0231624, 0.039649, 0.0781152, 0.123853, 0.20012, 0.328181, 0.541818, 0.897966", \
+            "0.0152045, 0.023157, 0.0396495, 0.0781676, 0.123884, 0.200266, 0.328271, 0.541879, 0.897991", \
+            "0.0152006, 0.0231747, 0.0396509, 0.0781464, 0.124012, 0.200387, 0.328616, 0.542093, 0.898072", \
+            "0.0152131, 0.0231683, 0.0396193, 0.0781263, 0.123959, 0.200369, 0.328607, 0.542365, 0.898167", \
+            "0.0152009, 0.0231566, 0.0396241, 0.0780978, 0.124007, 0.200316, 0.32861, 0.542139, 0.898803", \
+            "0.0151699, 0.0231337, 0.0396046, 0.0781459, 0.123995, 0.200357, 0.328642, 0.542521, 0.899099");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00895513, 0.00906393, 0.00921045, 0.0093733, 0.00945679, 0.00951783, 0.0095594, 0.00958752, 0.00960735", \
+            "0.00890971, 0.00901871, 0.00916763, 0.00934139, 0.00942878, 0.00948993, 0.00953062, 0.00955886, 0.00957773", \
+            "0.00887528, 0.00898399, 0.0091322, 0.00930277, 0.00939878, 0.00947224, 0.00951315, 0.00954063, 0.00956376", \
+            "0.00884053, 0.00894863, 0.00909576, 0.00926445, 0.00936247, 0.00946057, 0.00958754, 0.00961532, 0.00963572", \
+            "0.00882041, 0.00892703, 0.00907177, 0.0092374, 0.00933347, 0.00942965, 0.00957876, 0.00972757, 0.00970565", \
+            "0.00885878, 0.00895961, 0.0090979, 0.00925872, 0.0093519, 0.00944026, 0.00956267, 0.00970798, 0.0104992", \
+            "0.00903531, 0.00912109, 0.00924607, 0.00939959, 0.009492, 0.00957874, 0.00968778, 0.00976014, 0.00992804");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00921582, 0.00939397, 0.00958328, 0.00973908, 0.00980517, 0.00985235, 0.00988608, 0.00991192, 0.00993423", \
+            "0.00923883, 0.00941699, 0.00961031, 0.00978014, 0.00985225, 0.00989848, 0.00993228, 0.00995925, 0.00997978", \
+            "0.00927384, 0.009451, 0.00964334, 0.00980719, 0.00989034, 0.00995562, 0.0099895, 0.0100146, 0.0100414", \
+            "0.00932435, 0.00950153, 0.00969289, 0.00985479, 0.009938, 0.0100374, 0.00999242, 0.0100178, 0.010039", \
+            "0.00939088, 0.00956707, 0.00975648, 0.00991549, 0.00999382, 0.0100914, 0.0101048, 0.0102387, 0.0106189", \
+            "0.00947792, 0.00965317, 0.00984067, 0.00999689, 0.0100745, 0.0101585, 0.0101785, 0.0102526, 0.0105246", \
+            "0.00960001, 0.00977336, 0.00995805, 0.0101097, 0.0101848, 0.0102556, 0.010292, 0.0106303, 0.0103971");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.236255, 0.293069, 0.327813, 0.384674, 0.479514, 0.637398, 0.900418", \
-            "0.269458, 0.32635, 0.361119, 0.417961, 0.512787, 0.670664, 0.933681", \
-            "0.298144, 0.355009, 0.389933, 0.447019, 0.541812, 0.699699, 0.962718", \
-            "0.340874, 0.397718, 0.432602, 0.489792, 0.585811, 0.743708, 1.00672", \
-            "0.401373, 0.458195, 0.493061, 0.550284, 0.64614, 0.802995, 1.06597", \
-            "0.485418, 0.54222, 0.57708, 0.6343, 0.729894, 0.887103, 1.15439", \
-            "0.602186, 0.658972, 0.693834, 0.750983, 0.846692, 1.00331, 1.26543");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.236254, 0.246474, 0.262155, 0.293068, 0.327813, 0.384673, 0.479514, 0.637398, 0.900418", \
+            "0.269459, 0.279664, 0.29535, 0.326358, 0.361119, 0.417961, 0.512787, 0.670663, 0.933681", \
+            "0.298143, 0.308339, 0.324019, 0.355011, 0.389933, 0.447016, 0.541808, 0.699695, 0.962729", \
+            "0.340875, 0.351065, 0.366734, 0.397718, 0.432603, 0.489784, 0.585798, 0.743696, 1.00671", \
+            "0.401372, 0.411558, 0.427224, 0.458196, 0.493071, 0.550282, 0.6461, 0.802998, 1.06684", \
+            "0.485419, 0.495605, 0.511262, 0.542222, 0.577093, 0.634294, 0.729968, 0.886854, 1.15419", \
+            "0.602187, 0.612383, 0.628035, 0.658968, 0.693829, 0.75099, 0.846729, 1.00301, 1.26744");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0178817, 0.0789023, 0.124375, 0.200391, 0.328272, 0.541827, 0.897958", \
-            "0.0178817, 0.07903, 0.124465, 0.200415, 0.328312, 0.541851, 0.897968", \
-            "0.0178844, 0.0790431, 0.124564, 0.20047, 0.328396, 0.541899, 0.897994", \
-            "0.0178838, 0.0790281, 0.124574, 0.200696, 0.328741, 0.542111, 0.898041", \
-            "0.0179065, 0.0790333, 0.124443, 0.200615, 0.328511, 0.54248, 0.898211", \
-            "0.017952, 0.0790493, 0.124578, 0.200546, 0.328777, 0.542558, 0.899176", \
-            "0.0180531, 0.0790228, 0.124563, 0.200491, 0.328674, 0.542118, 0.898756");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0178741, 0.0253538, 0.04108, 0.0789031, 0.124375, 0.200393, 0.328272, 0.541827, 0.897958", \
+            "0.0178851, 0.0253809, 0.0411232, 0.0790413, 0.124458, 0.200414, 0.328312, 0.541849, 0.897969", \
+            "0.0178803, 0.0253794, 0.0411307, 0.079044, 0.124559, 0.200453, 0.328401, 0.541905, 0.897984", \
+            "0.017886, 0.0253636, 0.0411247, 0.0790251, 0.124573, 0.200699, 0.328743, 0.542114, 0.898059", \
+            "0.0178999, 0.0253749, 0.0411805, 0.0790301, 0.12444, 0.20062, 0.3285, 0.542461, 0.898567", \
+            "0.0179494, 0.0254294, 0.0411625, 0.079036, 0.124579, 0.200681, 0.328754, 0.542546, 0.899165", \
+            "0.018052, 0.0254894, 0.0412101, 0.0790807, 0.124473, 0.200611, 0.328557, 0.542335, 0.898754");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0155955, 0.0157443, 0.0159371, 0.0161409, 0.016248, 0.0163401, 0.0164198, 0.0164917, 0.0165589", \
+            "0.0154055, 0.0155505, 0.015743, 0.0159539, 0.016065, 0.0161552, 0.016235, 0.0163059, 0.0163724", \
+            "0.015355, 0.0154981, 0.0156876, 0.0158935, 0.0160106, 0.0161179, 0.0161957, 0.0162658, 0.0163335", \
+            "0.0153615, 0.0155026, 0.0156882, 0.0158881, 0.0160013, 0.0161156, 0.0162907, 0.016361, 0.0164272", \
+            "0.0156729, 0.015811, 0.0159916, 0.0161826, 0.0162899, 0.0163984, 0.0165508, 0.0166927, 0.0166738", \
+            "0.0166339, 0.0167681, 0.0169438, 0.017127, 0.0172285, 0.0173285, 0.0174215, 0.0177595, 0.0180615", \
+            "0.0188221, 0.0189514, 0.0191203, 0.0192979, 0.0193929, 0.0194857, 0.019596, 0.0198193, 0.020223");
         }
       }
     }
@@ -158,64 +253,97 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.122672, 0.204567, 0.248949, 0.320487, 0.439641, 0.637945, 0.968281", \
-            "0.156172, 0.238186, 0.282563, 0.354081, 0.473224, 0.671524, 1.00186", \
-            "0.182609, 0.264661, 0.30933, 0.381215, 0.500371, 0.698657, 1.029", \
-            "0.221051, 0.30307, 0.347638, 0.419609, 0.539732, 0.738258, 1.06858", \
-            "0.273951, 0.355975, 0.400519, 0.472417, 0.59235, 0.790634, 1.12424", \
-            "0.343509, 0.4254, 0.469909, 0.541743, 0.661283, 0.86109, 1.18653", \
-            "0.433145, 0.514648, 0.559111, 0.630906, 0.750226, 0.947575, 1.27359");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.122672, 0.138246, 0.162052, 0.204567, 0.248949, 0.320487, 0.439641, 0.637945, 0.968281", \
+            "0.156171, 0.171752, 0.195578, 0.238189, 0.282561, 0.35408, 0.473224, 0.671521, 1.00186", \
+            "0.182609, 0.198195, 0.222029, 0.264659, 0.309328, 0.381214, 0.50037, 0.698652, 1.029", \
+            "0.221051, 0.236645, 0.260478, 0.30307, 0.347639, 0.419609, 0.539993, 0.738251, 1.06857", \
+            "0.27395, 0.289543, 0.313381, 0.355975, 0.400519, 0.472417, 0.592378, 0.79056, 1.12407", \
+            "0.343509, 0.359031, 0.382829, 0.425402, 0.469922, 0.541753, 0.661337, 0.861012, 1.18683", \
+            "0.433145, 0.448581, 0.472233, 0.51464, 0.559113, 0.630911, 0.750179, 0.947703, 1.27315");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0246598, 0.11046, 0.169303, 0.269714, 0.441368, 0.728931, 1.20846", \
-            "0.0246448, 0.110561, 0.169404, 0.269762, 0.441394, 0.728948, 1.20847", \
-            "0.0246488, 0.110606, 0.16948, 0.269859, 0.441446, 0.728978, 1.20849", \
-            "0.0246531, 0.110619, 0.169395, 0.26989, 0.441605, 0.72907, 1.20854", \
-            "0.0246445, 0.110593, 0.169504, 0.269911, 0.441707, 0.729229, 1.20897", \
-            "0.0245363, 0.110587, 0.169456, 0.269937, 0.441428, 0.729524, 1.20947", \
-            "0.0246038, 0.11048, 0.169417, 0.269892, 0.441535, 0.729468, 1.20938");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0246619, 0.0382858, 0.0616473, 0.110462, 0.169304, 0.269714, 0.441368, 0.728932, 1.20846", \
+            "0.0246441, 0.0382706, 0.0616823, 0.110535, 0.169407, 0.269761, 0.441392, 0.728944, 1.20846", \
+            "0.0246493, 0.0382694, 0.0616704, 0.110602, 0.169476, 0.269854, 0.441441, 0.728972, 1.20849", \
+            "0.0246511, 0.0382718, 0.0616803, 0.110621, 0.169403, 0.26988, 0.441682, 0.729053, 1.20852", \
+            "0.0246464, 0.0383103, 0.0617016, 0.110634, 0.169525, 0.2699, 0.441703, 0.729245, 1.20897", \
+            "0.0245423, 0.0382317, 0.061678, 0.110622, 0.169466, 0.269964, 0.441533, 0.729517, 1.20945", \
+            "0.0246042, 0.0381335, 0.0614501, 0.110459, 0.169345, 0.269898, 0.441424, 0.729455, 1.20931");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.136546, 0.226023, 0.265526, 0.324842, 0.420509, 0.578535, 0.841532", \
-            "0.169799, 0.259336, 0.298836, 0.358152, 0.45382, 0.611849, 0.874846", \
-            "0.196561, 0.286117, 0.325807, 0.38531, 0.480986, 0.639016, 0.902019", \
-            "0.236549, 0.326112, 0.36579, 0.425403, 0.521651, 0.679827, 0.942847", \
-            "0.293728, 0.3832, 0.422928, 0.48258, 0.578886, 0.737303, 1.00116", \
-            "0.373359, 0.463472, 0.503252, 0.56294, 0.659208, 0.818262, 1.08119", \
-            "0.481075, 0.574958, 0.614961, 0.674756, 0.770962, 0.929669, 1.19224");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.136546, 0.155645, 0.183085, 0.226023, 0.265526, 0.324843, 0.420509, 0.578535, 0.841532", \
+            "0.1698, 0.188907, 0.216354, 0.259333, 0.298835, 0.358152, 0.453819, 0.611849, 0.874846", \
+            "0.196561, 0.215636, 0.243069, 0.286116, 0.325807, 0.385312, 0.480986, 0.639017, 0.902013", \
+            "0.23655, 0.255595, 0.283021, 0.326112, 0.365789, 0.425401, 0.521826, 0.679821, 0.942837", \
+            "0.293728, 0.312719, 0.340094, 0.383198, 0.422926, 0.482582, 0.578889, 0.737294, 1.00113", \
+            "0.373359, 0.392668, 0.420226, 0.46348, 0.503252, 0.562937, 0.65921, 0.818235, 1.08124", \
+            "0.481076, 0.502078, 0.530908, 0.574965, 0.614963, 0.674767, 0.770956, 0.929688, 1.1922");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0314111, 0.101028, 0.141065, 0.210936, 0.334444, 0.545876, 0.901418", \
-            "0.0314628, 0.101249, 0.141232, 0.211028, 0.334486, 0.545898, 0.901429", \
-            "0.031464, 0.101255, 0.141283, 0.21121, 0.334528, 0.54591, 0.901458", \
-            "0.031595, 0.101314, 0.141487, 0.211397, 0.334752, 0.54594, 0.901576", \
-            "0.0319582, 0.101502, 0.141421, 0.21115, 0.335073, 0.546707, 0.902074", \
-            "0.0338533, 0.101909, 0.141763, 0.211473, 0.334807, 0.546278, 0.902677", \
-            "0.0396204, 0.104169, 0.143108, 0.212305, 0.3352, 0.546888, 0.902786");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.031414, 0.0454791, 0.0659412, 0.101026, 0.141062, 0.210937, 0.334443, 0.545875, 0.901418", \
+            "0.0314612, 0.045544, 0.0660346, 0.101237, 0.141228, 0.21102, 0.334487, 0.545898, 0.901431", \
+            "0.0314637, 0.0455642, 0.0660842, 0.10126, 0.141269, 0.211203, 0.334539, 0.54592, 0.901453", \
+            "0.0316, 0.0457128, 0.0662331, 0.10132, 0.141484, 0.211389, 0.334698, 0.545965, 0.901566", \
+            "0.0319615, 0.0459986, 0.0664583, 0.101478, 0.141478, 0.211168, 0.335073, 0.546714, 0.901946", \
+            "0.0338515, 0.047461, 0.0674374, 0.101968, 0.141686, 0.211491, 0.334807, 0.546263, 0.902681", \
+            "0.0396215, 0.0526488, 0.0712957, 0.104089, 0.142997, 0.212213, 0.335253, 0.54684, 0.902795");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00921582, 0.00930396, 0.00942626, 0.00957601, 0.00966801, 0.00974801, 0.00981129, 0.00986102, 0.00989741", \
+            "0.00923883, 0.00932997, 0.00945528, 0.00961903, 0.00971704, 0.00979305, 0.00985735, 0.0099071, 0.00994454", \
+            "0.00927384, 0.00936498, 0.00948929, 0.00964505, 0.00974907, 0.0098711, 0.00993542, 0.00998622, 0.0100297", \
+            "0.00932435, 0.0094155, 0.00953882, 0.0096896, 0.00979864, 0.00993071, 0.0100191, 0.010063, 0.0100997", \
+            "0.00939088, 0.00948004, 0.00960037, 0.0097452, 0.00984729, 0.00992844, 0.010133, 0.0101841, 0.0106102", \
+            "0.00947792, 0.0095631, 0.00967848, 0.00981741, 0.00991462, 0.00998095, 0.0101978, 0.0103674, 0.0104184", \
+            "0.00960001, 0.00967724, 0.00978572, 0.00991684, 0.0100093, 0.010138, 0.0102805, 0.0103922, 0.010477");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00895513, 0.00902999, 0.00919041, 0.00936357, 0.00944338, 0.00950018, 0.00953952, 0.00956701, 0.00958774", \
+            "0.00890971, 0.00898207, 0.00914199, 0.00932865, 0.00941545, 0.00947315, 0.00951288, 0.00954037, 0.00956099", \
+            "0.00887528, 0.00894124, 0.00909296, 0.00927722, 0.00937732, 0.00947042, 0.00951276, 0.00954205, 0.00956637", \
+            "0.00884053, 0.00889359, 0.009031, 0.00921216, 0.00931927, 0.00945887, 0.00949011, 0.0095237, 0.00954843", \
+            "0.00882041, 0.00885047, 0.00896439, 0.00913665, 0.00925206, 0.00935037, 0.00941411, 0.00971254, 0.00974181", \
+            "0.00885878, 0.00884724, 0.00892246, 0.00907283, 0.00918075, 0.00931197, 0.00956055, 0.00977382, 0.010462", \
+            "0.00903531, 0.00895237, 0.0089668, 0.00907119, 0.00917113, 0.00929349, 0.00946313, 0.00956239, 0.010166");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.191855, 0.288528, 0.334964, 0.407574, 0.527209, 0.725835, 1.05645", \
-            "0.22506, 0.321776, 0.368219, 0.440813, 0.560433, 0.759054, 1.08966", \
-            "0.253744, 0.350417, 0.39697, 0.469718, 0.58936, 0.787962, 1.11859", \
-            "0.29646, 0.393098, 0.43964, 0.512521, 0.632663, 0.831294, 1.16192", \
-            "0.356911, 0.453534, 0.500053, 0.572854, 0.692915, 0.892264, 1.22353", \
-            "0.440813, 0.537539, 0.584055, 0.656852, 0.776928, 0.975781, 1.30761", \
-            "0.557217, 0.654238, 0.700715, 0.773489, 0.893398, 1.09183, 1.42196");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.191855, 0.212215, 0.241157, 0.288528, 0.334964, 0.407574, 0.527209, 0.725836, 1.05645", \
+            "0.22506, 0.245404, 0.274337, 0.321771, 0.36822, 0.440814, 0.560435, 0.759053, 1.08966", \
+            "0.253744, 0.274078, 0.302998, 0.350417, 0.396967, 0.469718, 0.589358, 0.787963, 1.11859", \
+            "0.29646, 0.316794, 0.345705, 0.393097, 0.439638, 0.512518, 0.632654, 0.83129, 1.16192", \
+            "0.356912, 0.37726, 0.406168, 0.453532, 0.500048, 0.572854, 0.692917, 0.89228, 1.22349", \
+            "0.440813, 0.461232, 0.490168, 0.537536, 0.584044, 0.656824, 0.776889, 0.975795, 1.30764", \
+            "0.557218, 0.577835, 0.606862, 0.654241, 0.700734, 0.773465, 0.893438, 1.09173, 1.42194");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0354839, 0.12031, 0.176678, 0.274696, 0.444683, 0.731592, 1.211", \
-            "0.0354885, 0.120451, 0.176798, 0.274764, 0.44471, 0.731606, 1.211", \
-            "0.0354829, 0.120454, 0.176853, 0.274887, 0.444747, 0.731625, 1.21103", \
-            "0.0355417, 0.120453, 0.17689, 0.275, 0.444872, 0.731779, 1.21111", \
-            "0.0356687, 0.120503, 0.176895, 0.274902, 0.444947, 0.732199, 1.21147", \
-            "0.0360704, 0.120671, 0.177, 0.274921, 0.444953, 0.731678, 1.21127", \
-            "0.0370726, 0.120952, 0.17707, 0.275012, 0.444876, 0.732051, 1.21098");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.035486, 0.0506297, 0.0739323, 0.120312, 0.176678, 0.274697, 0.444684, 0.731591, 1.211", \
+            "0.035488, 0.0506361, 0.0739858, 0.120449, 0.176805, 0.274764, 0.444708, 0.731602, 1.211", \
+            "0.0354835, 0.0506358, 0.0739646, 0.120453, 0.17684, 0.274878, 0.444738, 0.731616, 1.21103", \
+            "0.0355415, 0.0506824, 0.0740139, 0.120447, 0.176882, 0.275007, 0.444887, 0.731784, 1.21112", \
+            "0.0356686, 0.0508011, 0.0741107, 0.120478, 0.176907, 0.274898, 0.444956, 0.7322, 1.21148", \
+            "0.0360662, 0.0511411, 0.0743506, 0.120652, 0.176967, 0.274795, 0.444822, 0.731678, 1.21109", \
+            "0.0370719, 0.0519256, 0.0748747, 0.120921, 0.177132, 0.274908, 0.445022, 0.731625, 1.21098");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0155955, 0.0156125, 0.0157103, 0.0158943, 0.0160255, 0.0161454, 0.0162484, 0.0163334, 0.0164079", \
+            "0.0154055, 0.0154196, 0.0155166, 0.015711, 0.0158476, 0.0159671, 0.0160694, 0.0161537, 0.0162284", \
+            "0.015355, 0.0153672, 0.0154602, 0.0156476, 0.0157935, 0.0159328, 0.0160346, 0.0161188, 0.0161929", \
+            "0.0153615, 0.0153697, 0.0154577, 0.0156351, 0.0157781, 0.0159205, 0.0161584, 0.0162437, 0.0163191", \
+            "0.0156729, 0.015675, 0.015752, 0.0159125, 0.0160475, 0.016214, 0.0164345, 0.0164839, 0.0166812", \
+            "0.0166339, 0.0166251, 0.0166872, 0.0168277, 0.0169498, 0.0171085, 0.0171573, 0.0173912, 0.017689", \
+            "0.0188221, 0.0187943, 0.0188345, 0.0189503, 0.0190556, 0.0191996, 0.019327, 0.0194669, 0.0198335");
         }
       }
     }
@@ -227,6 +355,24 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00374911;
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00739971, 0.00703282, 0.00707895, 0.00742922, 0.00843379, 0.010835, 0.0161764");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0124807, 0.0121708, 0.012233, 0.0125953, 0.0136079, 0.0160094, 0.0213505");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.109, 0.222, 0.354, 0.487");
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.134, 0.862099, 2.10648, 4.18008");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -236,6 +382,46 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00172045;
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00811073, 0.00803186, 0.00803299, 0.00814125, 0.00851278, 0.00946487, 0.0116561");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0102766, 0.0101438, 0.0101249, 0.0102402, 0.0106498, 0.0116671, 0.0139467");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.121, 0.0465, 0.0055, -0.0365", \
+            "0.2825, 0.1935, 0.1455, 0.1005", \
+            "0.4205, 0.3145, 0.2575, 0.2065", \
+            "0.5655, 0.4455, 0.3785, 0.3215");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("0.12, -0.007, -0.086, -0.167", \
+            "0.298, 0.173, 0.09, 0.006", \
+            "0.453, 0.33, 0.249, 0.164", \
+            "0.625, 0.498, 0.421, 0.34");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.042, 0.001, 0.031, 0.066", \
+            "-0.153, -0.13, -0.1, -0.065", \
+            "-0.214, -0.223, -0.196, -0.162", \
+            "-0.263, -0.312, -0.294, -0.263");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("-0.02, 0.078, 0.143, 0.213", \
+            "-0.157, -0.079, -0.016, 0.0545", \
+            "-0.2355, -0.2005, -0.1475, -0.0815", \
+            "-0.3105, -0.3275, -0.2915, -0.2335");
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
@@ -244,6 +430,41 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00393539;
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379932;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.00254708, -0.002547, -0.00254702, -0.00254685, -0.00254662, -0.00254616, -0.00254524");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.00262512, 0.0025684, 0.00256238, 0.00255865, 0.00255658, 0.00255564, 0.00255566");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.13, 0.056, 0.015, -0.027", \
+            "0.284, 0.2, 0.156, 0.112", \
+            "0.43, 0.334, 0.283, 0.235", \
+            "0.608, 0.502, 0.445, 0.392");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.1015, -0.0415, -0.007, 0.0315", \
+            "-0.2495, -0.1815, -0.1455, -0.1065", \
+            "-0.3825, -0.3075, -0.2685, -0.2285", \
+            "-0.5395, -0.4635, -0.4225, -0.3815");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.096, 0.225, 0.355, 0.501");
+        }
+      }
     }
   }
 }

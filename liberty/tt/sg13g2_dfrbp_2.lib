@@ -1,3 +1,4 @@
+/* constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+10%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than 10% VDD; hold/removal with the opposite edge after the related edge; bisection inside ngspice to 1 ps */
 /* impulse-ledger: written from our own measurements; header from sg13g2_stdcell_typ_1p20V_25C.lib */
 library (impulse_typ_1p20V_25C) {
   delay_model : table_lookup;
@@ -62,8 +63,69 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   cell (sg13g2_dfrbp_2) {
     area : 54.432;
+    cell_leakage_power : 602.014;
+    leakage_power () {
+      when : "!CLK&!D&!RESET_B&!Q&Q_N";
+      value : 568.637;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&!Q&Q_N";
+      value : 563.23;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&Q&!Q_N";
+      value : 688.322;
+    }
+    leakage_power () {
+      when : "!CLK&D&!RESET_B&!Q&Q_N";
+      value : 567.667;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&!Q&Q_N";
+      value : 661.954;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&Q&!Q_N";
+      value : 651.556;
+    }
+    leakage_power () {
+      when : "CLK&!D&!RESET_B&!Q&Q_N";
+      value : 542.573;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&!Q&Q_N";
+      value : 542.139;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&Q&!Q_N";
+      value : 646.14;
+    }
+    leakage_power () {
+      when : "CLK&D&!RESET_B&!Q&Q_N";
+      value : 541.599;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&!Q&Q_N";
+      value : 605.568;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&Q&!Q_N";
+      value : 644.779;
+    }
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -87,64 +149,97 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.220412, 0.259218, 0.281135, 0.316929, 0.37656, 0.47572, 0.640867", \
-            "0.253833, 0.29277, 0.314684, 0.350431, 0.41007, 0.509218, 0.674363", \
-            "0.28056, 0.319541, 0.341709, 0.377684, 0.437277, 0.536399, 0.701526", \
-            "0.320496, 0.359488, 0.381659, 0.417668, 0.477756, 0.577154, 0.742271", \
-            "0.377254, 0.416283, 0.438358, 0.474315, 0.534288, 0.633643, 0.800719", \
-            "0.457282, 0.496346, 0.51846, 0.554336, 0.614379, 0.714661, 0.881632", \
-            "0.569651, 0.608859, 0.630941, 0.666775, 0.726633, 0.826517, 0.992437");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.220412, 0.228104, 0.239189, 0.259218, 0.281135, 0.31693, 0.37656, 0.47572, 0.640867", \
+            "0.253832, 0.261535, 0.272643, 0.292785, 0.314683, 0.350434, 0.410069, 0.509216, 0.674363", \
+            "0.28056, 0.288264, 0.299385, 0.319539, 0.341705, 0.377686, 0.437278, 0.536399, 0.701523", \
+            "0.320496, 0.328205, 0.33933, 0.359486, 0.381658, 0.417667, 0.478063, 0.577147, 0.742263", \
+            "0.377255, 0.38497, 0.396105, 0.416291, 0.438358, 0.474403, 0.534312, 0.633626, 0.800619", \
+            "0.457281, 0.465015, 0.476159, 0.496331, 0.518441, 0.554307, 0.614405, 0.71451, 0.881612", \
+            "0.569652, 0.577457, 0.588666, 0.608842, 0.630911, 0.666777, 0.726634, 0.826521, 0.992514");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0205686, 0.0579663, 0.0876126, 0.138283, 0.224162, 0.367791, 0.607448", \
-            "0.0205684, 0.058214, 0.0877871, 0.138351, 0.224213, 0.367813, 0.60747", \
-            "0.0205784, 0.0582225, 0.0879566, 0.138557, 0.224304, 0.36786, 0.607509", \
-            "0.0206012, 0.0582198, 0.0877807, 0.138664, 0.224774, 0.367909, 0.607518", \
-            "0.0206264, 0.0582109, 0.088001, 0.138619, 0.224498, 0.368792, 0.607701", \
-            "0.0207108, 0.0582875, 0.0878889, 0.138725, 0.224606, 0.368631, 0.608784", \
-            "0.0211093, 0.0583883, 0.087921, 0.138516, 0.224427, 0.368952, 0.608285");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0205665, 0.0252859, 0.034561, 0.057966, 0.0876108, 0.138281, 0.224163, 0.367792, 0.607448", \
+            "0.020574, 0.0253208, 0.034711, 0.0581445, 0.0877743, 0.138342, 0.224217, 0.367805, 0.607472", \
+            "0.0205739, 0.0253273, 0.0346824, 0.0582213, 0.0879625, 0.138551, 0.224312, 0.367848, 0.607502", \
+            "0.0206022, 0.0253398, 0.0346729, 0.0582199, 0.0877906, 0.138669, 0.224841, 0.367887, 0.607496", \
+            "0.0206249, 0.0253586, 0.0347444, 0.0581709, 0.0879926, 0.138607, 0.22451, 0.368801, 0.607681", \
+            "0.0207097, 0.0254419, 0.0347656, 0.0582439, 0.0879749, 0.138763, 0.224456, 0.368645, 0.608615", \
+            "0.0211056, 0.0258308, 0.0351012, 0.058414, 0.0880702, 0.138714, 0.224692, 0.368843, 0.608952");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.187272, 0.221485, 0.239745, 0.268692, 0.316366, 0.395401, 0.526918", \
-            "0.220769, 0.255174, 0.27345, 0.302361, 0.350024, 0.429061, 0.560573", \
-            "0.247267, 0.281719, 0.300291, 0.329711, 0.377354, 0.456337, 0.58785", \
-            "0.285846, 0.320236, 0.338721, 0.368036, 0.416621, 0.495829, 0.627371", \
-            "0.339031, 0.373416, 0.391933, 0.421355, 0.470158, 0.549518, 0.68459", \
-            "0.408931, 0.443313, 0.461811, 0.491249, 0.5398, 0.620745, 0.749759", \
-            "0.498686, 0.533052, 0.551508, 0.580918, 0.629428, 0.70917, 0.837344");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.187273, 0.193988, 0.203923, 0.221485, 0.239745, 0.268691, 0.316366, 0.395401, 0.526918", \
+            "0.22077, 0.227499, 0.237463, 0.255166, 0.273449, 0.302362, 0.350023, 0.429059, 0.560573", \
+            "0.247266, 0.253997, 0.263969, 0.281718, 0.300287, 0.329709, 0.37735, 0.456332, 0.587857", \
+            "0.285846, 0.292572, 0.302538, 0.320236, 0.338721, 0.368038, 0.41687, 0.495818, 0.627356", \
+            "0.339029, 0.345757, 0.355725, 0.373422, 0.391925, 0.421382, 0.470182, 0.549399, 0.684424", \
+            "0.408931, 0.415658, 0.425626, 0.443314, 0.461811, 0.491272, 0.539819, 0.620613, 0.750117", \
+            "0.498686, 0.505405, 0.515364, 0.533046, 0.551526, 0.580869, 0.629339, 0.709362, 0.83636");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0170526, 0.0472694, 0.0690608, 0.106199, 0.169584, 0.276112, 0.454084", \
-            "0.0170488, 0.0475292, 0.0691858, 0.106279, 0.169658, 0.276159, 0.454097", \
-            "0.0170418, 0.0473995, 0.0694445, 0.106527, 0.169705, 0.276256, 0.454141", \
-            "0.0170437, 0.0475003, 0.0693526, 0.106685, 0.170419, 0.276663, 0.45432", \
-            "0.0170543, 0.0475879, 0.0693329, 0.106763, 0.170191, 0.277072, 0.454522", \
-            "0.017055, 0.0475989, 0.0694174, 0.106798, 0.170303, 0.277689, 0.455107", \
-            "0.0170167, 0.047371, 0.0694394, 0.106546, 0.169832, 0.277088, 0.45505");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0170486, 0.0213039, 0.0292616, 0.0472707, 0.0690583, 0.106197, 0.169586, 0.276111, 0.454084", \
+            "0.0170503, 0.0213218, 0.0293635, 0.0475891, 0.069204, 0.106285, 0.169659, 0.276158, 0.45409", \
+            "0.0170406, 0.0213197, 0.029366, 0.0474185, 0.0694408, 0.106536, 0.169691, 0.276259, 0.454151", \
+            "0.0170444, 0.021305, 0.0293651, 0.0474958, 0.0693455, 0.106691, 0.170494, 0.276663, 0.454318", \
+            "0.0170508, 0.0213077, 0.0293482, 0.0475456, 0.0694101, 0.106786, 0.170193, 0.277073, 0.454503", \
+            "0.0170588, 0.0213312, 0.0293512, 0.0475562, 0.0693395, 0.106759, 0.170227, 0.277644, 0.455108", \
+            "0.0170133, 0.0212981, 0.0293463, 0.0475585, 0.069378, 0.106654, 0.169993, 0.277162, 0.456722");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0118288, 0.0118636, 0.0119697, 0.01217, 0.0123327, 0.0125029, 0.0126568, 0.0127746, 0.0128572", \
+            "0.0117904, 0.0118255, 0.0119351, 0.0121471, 0.0123135, 0.0124828, 0.0126349, 0.0127529, 0.0128355", \
+            "0.0117593, 0.0117941, 0.0119031, 0.01211, 0.0122821, 0.0124527, 0.012603, 0.0127182, 0.0128021", \
+            "0.0117294, 0.0117632, 0.0118704, 0.0120763, 0.0122504, 0.0124526, 0.012659, 0.0127764, 0.0128607", \
+            "0.0117131, 0.0117462, 0.0118528, 0.0120588, 0.0122339, 0.0124422, 0.0126787, 0.0128363, 0.013012", \
+            "0.011771, 0.0118016, 0.0119047, 0.0121047, 0.012275, 0.0124804, 0.0126793, 0.0131183, 0.0138803", \
+            "0.0120203, 0.0120415, 0.0121316, 0.0123139, 0.0124714, 0.0126582, 0.0128556, 0.0131158, 0.0136625");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.011875, 0.0119881, 0.0122065, 0.0125234, 0.0127205, 0.0128879, 0.0130148, 0.0131041, 0.0131671", \
+            "0.0118964, 0.0120106, 0.0122329, 0.0125668, 0.012771, 0.0129364, 0.0130615, 0.0131509, 0.0132131", \
+            "0.0119309, 0.0120441, 0.0122644, 0.0125894, 0.0128006, 0.012976, 0.0130992, 0.0131867, 0.0132522", \
+            "0.0119816, 0.0120938, 0.0123142, 0.0126412, 0.0128605, 0.013111, 0.0132424, 0.0133282, 0.0133881", \
+            "0.0120488, 0.012161, 0.0123785, 0.0127016, 0.012916, 0.0131307, 0.0132044, 0.0136368, 0.0136456", \
+            "0.0121395, 0.0122497, 0.0124653, 0.0127856, 0.0129962, 0.0131884, 0.0133017, 0.0133892, 0.014384", \
+            "0.0122671, 0.0123775, 0.0125922, 0.012909, 0.0131151, 0.0133401, 0.0136328, 0.0142815, 0.013721");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.283214, 0.319308, 0.337859, 0.367051, 0.414934, 0.494133, 0.625793", \
-            "0.316531, 0.352692, 0.371269, 0.400435, 0.448299, 0.527483, 0.659143", \
-            "0.345314, 0.381434, 0.400183, 0.42959, 0.477441, 0.556589, 0.688255", \
-            "0.388093, 0.424186, 0.442906, 0.472442, 0.521537, 0.60066, 0.732271", \
-            "0.448557, 0.484618, 0.503297, 0.532817, 0.581652, 0.662201, 0.793855", \
-            "0.532541, 0.56858, 0.587252, 0.616827, 0.665475, 0.74574, 0.878516", \
-            "0.64961, 0.685623, 0.704309, 0.733807, 0.782401, 0.862538, 0.993949");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.283215, 0.290578, 0.301161, 0.319308, 0.337859, 0.367051, 0.414934, 0.494133, 0.625793", \
+            "0.316531, 0.32387, 0.334448, 0.352691, 0.371267, 0.400436, 0.4483, 0.527484, 0.659143", \
+            "0.345315, 0.35264, 0.363207, 0.381436, 0.400184, 0.429589, 0.477438, 0.556589, 0.688266", \
+            "0.388093, 0.395414, 0.405966, 0.424185, 0.442907, 0.472447, 0.521527, 0.60065, 0.732263", \
+            "0.448557, 0.455869, 0.466407, 0.484619, 0.503311, 0.532808, 0.581648, 0.662241, 0.793897", \
+            "0.532542, 0.539847, 0.550388, 0.568581, 0.587274, 0.616817, 0.665515, 0.74588, 0.878421", \
+            "0.649612, 0.656919, 0.667452, 0.68562, 0.704301, 0.73382, 0.782417, 0.862722, 0.993868");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0201239, 0.0490095, 0.0703106, 0.10701, 0.170043, 0.276328, 0.454152", \
-            "0.0201292, 0.0493533, 0.0705686, 0.107135, 0.170116, 0.276367, 0.454171", \
-            "0.0201285, 0.0493438, 0.0707062, 0.107411, 0.170157, 0.276478, 0.454221", \
-            "0.0201299, 0.049182, 0.070704, 0.107605, 0.170423, 0.27655, 0.454456", \
-            "0.0201324, 0.0492809, 0.0705269, 0.107558, 0.170991, 0.277959, 0.454542", \
-            "0.0201614, 0.0493211, 0.0707676, 0.107461, 0.170903, 0.277967, 0.455767", \
-            "0.020218, 0.0493243, 0.0707072, 0.107329, 0.17096, 0.277971, 0.455137");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0201327, 0.0241927, 0.0317136, 0.0490096, 0.0703122, 0.10701, 0.170042, 0.276328, 0.454153", \
+            "0.02012, 0.0241924, 0.0318493, 0.0493222, 0.0705815, 0.10714, 0.170111, 0.276361, 0.454177", \
+            "0.0201336, 0.0241908, 0.0318278, 0.0493342, 0.0707012, 0.107421, 0.170139, 0.276481, 0.454231", \
+            "0.0201252, 0.0242223, 0.031851, 0.0491936, 0.0707024, 0.107612, 0.170399, 0.276528, 0.454466", \
+            "0.0201411, 0.0242337, 0.031769, 0.0491898, 0.070471, 0.107512, 0.170998, 0.277949, 0.454585", \
+            "0.0201705, 0.024233, 0.0318621, 0.0492206, 0.0707165, 0.107661, 0.170937, 0.277921, 0.455965", \
+            "0.0202227, 0.0242973, 0.0319073, 0.0493845, 0.0707311, 0.107557, 0.170971, 0.277897, 0.455205");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0184925, 0.0185446, 0.018707, 0.0189989, 0.01922, 0.0194384, 0.0196303, 0.0197856, 0.0199096", \
+            "0.0183074, 0.0183566, 0.0185189, 0.0188198, 0.019045, 0.0192594, 0.0194494, 0.0196038, 0.019727", \
+            "0.018262, 0.0183092, 0.0184675, 0.0187634, 0.0189967, 0.0192311, 0.0194172, 0.0195697, 0.0196941", \
+            "0.018273, 0.0183172, 0.0184726, 0.0187645, 0.0189998, 0.0192564, 0.0195776, 0.0197234, 0.0198403", \
+            "0.0185883, 0.0186285, 0.018778, 0.0190591, 0.0192815, 0.0195152, 0.0197418, 0.0198841, 0.020333", \
+            "0.0195554, 0.0195927, 0.0197362, 0.0200095, 0.0202242, 0.0204493, 0.0207126, 0.020873, 0.0215297", \
+            "0.0217592, 0.0217926, 0.0219313, 0.022195, 0.0224021, 0.0226211, 0.0228637, 0.0229794, 0.0242158");
         }
       }
     }
@@ -158,64 +253,97 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.124243, 0.175524, 0.201086, 0.23976, 0.300537, 0.400058, 0.565398", \
-            "0.157758, 0.209154, 0.234725, 0.273379, 0.334126, 0.43365, 0.598982", \
-            "0.184254, 0.235699, 0.261565, 0.300599, 0.361352, 0.460832, 0.626163", \
-            "0.222817, 0.274233, 0.299967, 0.339077, 0.40069, 0.500617, 0.665918", \
-            "0.27597, 0.327394, 0.353108, 0.392147, 0.453891, 0.553148, 0.721884", \
-            "0.345954, 0.397259, 0.422975, 0.461974, 0.523378, 0.62432, 0.784511", \
-            "0.435973, 0.486976, 0.512615, 0.551522, 0.612531, 0.711149, 0.872903");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.124243, 0.134321, 0.149412, 0.175523, 0.201087, 0.23976, 0.300537, 0.400058, 0.565398", \
+            "0.157758, 0.167841, 0.182952, 0.209157, 0.234723, 0.273379, 0.334127, 0.43365, 0.59898", \
+            "0.184255, 0.194339, 0.209459, 0.235698, 0.261564, 0.300597, 0.361349, 0.46083, 0.626166", \
+            "0.222817, 0.232903, 0.248026, 0.274233, 0.299967, 0.339082, 0.401035, 0.500603, 0.665906", \
+            "0.275971, 0.286058, 0.301183, 0.327394, 0.35312, 0.392177, 0.453921, 0.55299, 0.721698", \
+            "0.345954, 0.355993, 0.371078, 0.397261, 0.422961, 0.461974, 0.523366, 0.624033, 0.784766", \
+            "0.435973, 0.445955, 0.460939, 0.486971, 0.512598, 0.551513, 0.612495, 0.711269, 0.872672");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0233323, 0.0695207, 0.0986416, 0.14662, 0.229431, 0.370676, 0.609644", \
-            "0.0233155, 0.0696583, 0.0987847, 0.146753, 0.229454, 0.370714, 0.609654", \
-            "0.0233056, 0.0696028, 0.0989208, 0.147008, 0.229633, 0.370751, 0.609699", \
-            "0.0233231, 0.069708, 0.0989681, 0.14718, 0.230143, 0.371116, 0.609854", \
-            "0.0233144, 0.0697999, 0.0989249, 0.147106, 0.230094, 0.371932, 0.610647", \
-            "0.0232011, 0.069786, 0.0991057, 0.147163, 0.229768, 0.371926, 0.611136", \
-            "0.0231954, 0.0694956, 0.0989439, 0.147264, 0.230216, 0.37153, 0.611452");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0233298, 0.0306479, 0.0435631, 0.0695239, 0.0986421, 0.146622, 0.22943, 0.370676, 0.609644", \
+            "0.023316, 0.0306606, 0.043613, 0.0697307, 0.098788, 0.146755, 0.229463, 0.370711, 0.609659", \
+            "0.0233044, 0.0306575, 0.0436216, 0.0696104, 0.0989285, 0.146997, 0.229638, 0.370741, 0.609692", \
+            "0.0233161, 0.0306556, 0.0436372, 0.0696961, 0.098957, 0.147179, 0.230058, 0.371124, 0.609864", \
+            "0.0233113, 0.0306801, 0.0436717, 0.0697911, 0.0988797, 0.146981, 0.230095, 0.371931, 0.610635", \
+            "0.0232019, 0.0305833, 0.043609, 0.0697914, 0.0990446, 0.14725, 0.230044, 0.371994, 0.61114", \
+            "0.0231946, 0.0305026, 0.0434557, 0.0695347, 0.0989204, 0.147245, 0.230224, 0.371742, 0.611411");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.143462, 0.20318, 0.229953, 0.266934, 0.319769, 0.401239, 0.53358", \
-            "0.176853, 0.23662, 0.263367, 0.300364, 0.353219, 0.434691, 0.567026", \
-            "0.203609, 0.263384, 0.29032, 0.327505, 0.380385, 0.461867, 0.594208", \
-            "0.243504, 0.30326, 0.330165, 0.367451, 0.420889, 0.502624, 0.634966", \
-            "0.300396, 0.360032, 0.386932, 0.424224, 0.477861, 0.559603, 0.693623", \
-            "0.380013, 0.439864, 0.46681, 0.504145, 0.557749, 0.640532, 0.774195", \
-            "0.488824, 0.551214, 0.578465, 0.616007, 0.669618, 0.752282, 0.884763");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.143462, 0.155608, 0.173649, 0.20318, 0.229953, 0.266934, 0.319769, 0.401239, 0.53358", \
+            "0.176853, 0.18901, 0.207058, 0.236617, 0.263366, 0.300364, 0.353219, 0.434691, 0.567025", \
+            "0.203609, 0.215761, 0.233806, 0.263384, 0.290319, 0.327504, 0.380384, 0.461867, 0.594207", \
+            "0.243504, 0.255655, 0.273691, 0.30326, 0.330164, 0.367447, 0.421095, 0.502614, 0.634957", \
+            "0.300395, 0.312512, 0.330495, 0.360025, 0.386928, 0.424221, 0.477865, 0.559577, 0.69354", \
+            "0.380013, 0.392225, 0.410292, 0.439862, 0.46682, 0.504138, 0.557745, 0.640358, 0.774326", \
+            "0.488823, 0.501865, 0.520847, 0.551193, 0.578481, 0.616018, 0.669629, 0.752237, 0.884928");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0313775, 0.0751685, 0.0977866, 0.131689, 0.188712, 0.288144, 0.46164", \
-            "0.0314181, 0.0753483, 0.0979412, 0.131854, 0.188816, 0.288209, 0.461651", \
-            "0.0314026, 0.0752985, 0.0982424, 0.132331, 0.189114, 0.288229, 0.461708", \
-            "0.0314987, 0.0754375, 0.0981596, 0.132217, 0.189771, 0.288844, 0.46198", \
-            "0.0316309, 0.0756465, 0.0984685, 0.132618, 0.189374, 0.289988, 0.462765", \
-            "0.0329185, 0.0762835, 0.0987954, 0.132573, 0.189501, 0.28934, 0.464174", \
-            "0.0379965, 0.0791955, 0.100969, 0.134363, 0.190368, 0.289858, 0.464265");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0313764, 0.0393549, 0.0522459, 0.0751676, 0.0977877, 0.131689, 0.188712, 0.288143, 0.461639", \
+            "0.0314192, 0.0394058, 0.0523325, 0.0753997, 0.0979471, 0.131846, 0.188814, 0.288205, 0.461658", \
+            "0.0314041, 0.0394096, 0.0523165, 0.0753092, 0.0982439, 0.132327, 0.189116, 0.288218, 0.461699", \
+            "0.0314929, 0.0395065, 0.0524958, 0.0754496, 0.0981655, 0.132208, 0.189837, 0.288847, 0.461974", \
+            "0.0316302, 0.0396474, 0.0525946, 0.0756721, 0.098451, 0.132663, 0.189582, 0.289989, 0.462836", \
+            "0.0329182, 0.0407592, 0.0534856, 0.0762304, 0.0988739, 0.132751, 0.189509, 0.289922, 0.46416", \
+            "0.0379959, 0.0455227, 0.0575768, 0.0791733, 0.100944, 0.133971, 0.190409, 0.289595, 0.464223");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.011875, 0.0119151, 0.0120274, 0.0122233, 0.0123784, 0.0125406, 0.0126883, 0.0128089, 0.0129003", \
+            "0.0118964, 0.0119376, 0.0120559, 0.0122737, 0.0124329, 0.0125901, 0.0127338, 0.0128534, 0.0129459", \
+            "0.0119309, 0.011972, 0.0120884, 0.0122982, 0.0124644, 0.0126386, 0.0127803, 0.012899, 0.0129965", \
+            "0.0119816, 0.0120218, 0.0121382, 0.012346, 0.0125232, 0.0127545, 0.0127892, 0.012899, 0.0129877", \
+            "0.0120488, 0.012088, 0.0122004, 0.0124023, 0.0125695, 0.0128048, 0.0129228, 0.0131088, 0.0133869", \
+            "0.0121395, 0.0121737, 0.0122791, 0.0124721, 0.0126364, 0.012807, 0.0129502, 0.0130857, 0.0131377", \
+            "0.0122671, 0.0122944, 0.0123889, 0.0125701, 0.0127257, 0.0129306, 0.0129885, 0.0132571, 0.0132049");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0118288, 0.0117445, 0.0117763, 0.0119886, 0.0121646, 0.0123236, 0.0124471, 0.0125345, 0.0125949", \
+            "0.0117904, 0.0117048, 0.0117367, 0.0119608, 0.012144, 0.0123048, 0.0124301, 0.0125185, 0.012579", \
+            "0.0117593, 0.0116715, 0.0116958, 0.0119064, 0.0120979, 0.0122986, 0.0124317, 0.0125262, 0.0125926", \
+            "0.0117294, 0.0116343, 0.0116427, 0.0118334, 0.0120317, 0.0122647, 0.0124676, 0.0125695, 0.012641", \
+            "0.0117131, 0.0116026, 0.0115843, 0.0117383, 0.011918, 0.0121533, 0.0122451, 0.0129244, 0.012526", \
+            "0.011771, 0.0116178, 0.0115443, 0.0116366, 0.0117853, 0.0120274, 0.0124485, 0.0124959, 0.0134497", \
+            "0.0120203, 0.0117704, 0.0115902, 0.0115729, 0.0116685, 0.0118414, 0.0122499, 0.0122134, 0.0129585");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.201498, 0.266052, 0.29509, 0.337265, 0.400467, 0.50111, 0.666979", \
-            "0.234816, 0.299383, 0.328437, 0.370601, 0.4338, 0.534426, 0.700292", \
-            "0.263598, 0.328118, 0.357302, 0.39963, 0.462848, 0.563468, 0.729308", \
-            "0.306368, 0.370852, 0.400017, 0.44249, 0.506421, 0.607105, 0.772933", \
-            "0.366773, 0.431263, 0.460384, 0.502753, 0.566434, 0.667991, 0.83445", \
-            "0.450619, 0.515175, 0.544295, 0.586651, 0.650297, 0.751614, 0.918854", \
-            "0.567353, 0.632095, 0.661217, 0.703525, 0.767067, 0.867982, 1.03376");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.201498, 0.214823, 0.234369, 0.266051, 0.29509, 0.337266, 0.400467, 0.50111, 0.666979", \
+            "0.234816, 0.248114, 0.267648, 0.299374, 0.328437, 0.370601, 0.433801, 0.534425, 0.700292", \
+            "0.263598, 0.276885, 0.296404, 0.328118, 0.357302, 0.399629, 0.462845, 0.563465, 0.729315", \
+            "0.306368, 0.319649, 0.33916, 0.370851, 0.400017, 0.442482, 0.506412, 0.607096, 0.772923", \
+            "0.366772, 0.380063, 0.399574, 0.431262, 0.460392, 0.502774, 0.566434, 0.668033, 0.834405", \
+            "0.450618, 0.463932, 0.483474, 0.515173, 0.544307, 0.586663, 0.650253, 0.751624, 0.918643", \
+            "0.567353, 0.580752, 0.600365, 0.632097, 0.661213, 0.703516, 0.767116, 0.868019, 1.03324");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0353946, 0.0843468, 0.112889, 0.159082, 0.239218, 0.377493, 0.614597", \
-            "0.035391, 0.0845148, 0.113136, 0.159174, 0.239275, 0.377539, 0.614598", \
-            "0.0353934, 0.0845133, 0.113251, 0.159262, 0.239447, 0.377595, 0.614619", \
-            "0.0354335, 0.0845806, 0.11325, 0.159657, 0.239886, 0.378058, 0.614834", \
-            "0.0355317, 0.0846421, 0.113315, 0.15984, 0.240034, 0.37876, 0.615115", \
-            "0.0358213, 0.0848215, 0.11347, 0.15975, 0.239711, 0.378638, 0.616367", \
-            "0.0365956, 0.085155, 0.1137, 0.159871, 0.239838, 0.378178, 0.616372");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0353925, 0.0441782, 0.0583344, 0.0843485, 0.112889, 0.159081, 0.239218, 0.377492, 0.614597", \
+            "0.0353934, 0.0441889, 0.0583835, 0.0845319, 0.113134, 0.15919, 0.23927, 0.37754, 0.614606", \
+            "0.0353916, 0.0441801, 0.058385, 0.0845215, 0.113248, 0.159291, 0.239444, 0.377606, 0.614631", \
+            "0.0354338, 0.044229, 0.0584008, 0.0845778, 0.113249, 0.159665, 0.239875, 0.37806, 0.614835", \
+            "0.0355314, 0.0443284, 0.0585246, 0.0846468, 0.113276, 0.15972, 0.240039, 0.378729, 0.615197", \
+            "0.0358179, 0.0445844, 0.0587328, 0.0848353, 0.113445, 0.159844, 0.239942, 0.378657, 0.616362", \
+            "0.0365938, 0.0452755, 0.0592814, 0.0851804, 0.11367, 0.159949, 0.239861, 0.3778, 0.616547");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0184925, 0.0183536, 0.0182999, 0.0183927, 0.0185438, 0.01874, 0.0189416, 0.0191151, 0.0192543", \
+            "0.0183074, 0.0181656, 0.0181119, 0.0182167, 0.0183738, 0.0185689, 0.0187716, 0.0189461, 0.0190833", \
+            "0.018262, 0.0181171, 0.0180605, 0.0181593, 0.0183254, 0.0185476, 0.0187462, 0.0189197, 0.01906", \
+            "0.018273, 0.0181252, 0.0180625, 0.0181543, 0.0183164, 0.0185727, 0.0188134, 0.018981, 0.0191154", \
+            "0.0185883, 0.0184345, 0.0183629, 0.0184367, 0.0185809, 0.0188332, 0.019195, 0.0192619, 0.0194667", \
+            "0.0195554, 0.0193916, 0.019305, 0.019356, 0.0194813, 0.0197097, 0.0198048, 0.0201742, 0.0203768", \
+            "0.0217592, 0.0215744, 0.0214619, 0.0214781, 0.0215836, 0.0217634, 0.0219042, 0.0221566, 0.0224599");
         }
       }
     }
@@ -227,6 +355,24 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00374911;
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00739265, 0.00702194, 0.00706414, 0.00740995, 0.00840831, 0.0108004, 0.0161321");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0124342, 0.0121241, 0.0121884, 0.0125538, 0.0135708, 0.0159782, 0.0213242");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.143, 0.215, 0.355, 0.501");
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.131, 0.861669, 2.10633, 4.18005");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -236,6 +382,46 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00172045;
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00806157, 0.00798217, 0.00798367, 0.00809058, 0.0084608, 0.00940977, 0.0115959");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0102663, 0.0101335, 0.0101134, 0.0102297, 0.0106385, 0.011656, 0.0139363");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.117, 0.046, 0.006, -0.035", \
+            "0.278, 0.193, 0.146, 0.1015", \
+            "0.4155, 0.3135, 0.2585, 0.2075", \
+            "0.5575, 0.4425, 0.3785, 0.3225");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("0.12, -0.007, -0.086, -0.167", \
+            "0.298, 0.174, 0.0905, 0.0065", \
+            "0.4525, 0.3305, 0.2495, 0.1655", \
+            "0.6255, 0.4985, 0.4225, 0.3405");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.0415, 0.002, 0.032, 0.067", \
+            "-0.152, -0.128, -0.098, -0.064", \
+            "-0.213, -0.221, -0.194, -0.16", \
+            "-0.262, -0.308, -0.2925, -0.2605");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("-0.022, 0.077, 0.142, 0.212", \
+            "-0.1645, -0.08, -0.016, 0.0545", \
+            "-0.2485, -0.2015, -0.1475, -0.0805", \
+            "-0.3295, -0.3295, -0.2915, -0.2325");
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
@@ -244,6 +430,41 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00393539;
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379932;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.00254662, -0.00254652, -0.00254653, -0.00254633, -0.00254604, -0.00254546, -0.00254431");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.00262558, 0.00256888, 0.00256288, 0.00255917, 0.00255716, 0.00255634, 0.00255659");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.126, 0.0555, 0.0155, -0.0255", \
+            "0.2795, 0.1995, 0.1565, 0.113", \
+            "0.426, 0.333, 0.283, 0.236", \
+            "0.604, 0.501, 0.445, 0.393");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.1025, -0.0435, -0.0085, 0.03", \
+            "-0.251, -0.184, -0.147, -0.109", \
+            "-0.384, -0.31, -0.27, -0.23", \
+            "-0.543, -0.466, -0.425, -0.384");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.1065, 0.2165, 0.3475, 0.4985");
+        }
+      }
     }
   }
 }

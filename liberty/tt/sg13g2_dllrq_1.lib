@@ -1,3 +1,4 @@
+/* constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+10%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than 10% VDD; hold/removal with the opposite edge after the related edge; bisection inside ngspice to 1 ps */
 /* impulse-ledger: written from our own measurements; header from sg13g2_stdcell_typ_1p20V_25C.lib */
 library (impulse_typ_1p20V_25C) {
   delay_model : table_lookup;
@@ -62,8 +63,61 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   cell (sg13g2_dllrq_1) {
     area : 29.0304;
+    cell_leakage_power : 337.796;
+    leakage_power () {
+      when : "!D&!GATE_N&!RESET_B&!Q";
+      value : 353.738;
+    }
+    leakage_power () {
+      when : "!D&!GATE_N&RESET_B&!Q";
+      value : 349.694;
+    }
+    leakage_power () {
+      when : "!D&GATE_N&!RESET_B&!Q";
+      value : 304.736;
+    }
+    leakage_power () {
+      when : "!D&GATE_N&RESET_B&!Q";
+      value : 300.692;
+    }
+    leakage_power () {
+      when : "!D&GATE_N&RESET_B&Q";
+      value : 329.364;
+    }
+    leakage_power () {
+      when : "D&!GATE_N&!RESET_B&!Q";
+      value : 333.492;
+    }
+    leakage_power () {
+      when : "D&!GATE_N&RESET_B&Q";
+      value : 371.747;
+    }
+    leakage_power () {
+      when : "D&GATE_N&!RESET_B&!Q";
+      value : 354.173;
+    }
+    leakage_power () {
+      when : "D&GATE_N&RESET_B&!Q";
+      value : 350.129;
+    }
+    leakage_power () {
+      when : "D&GATE_N&RESET_B&Q";
+      value : 330.196;
+    }
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -87,105 +141,159 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.179724, 0.250215, 0.293687, 0.364997, 0.48407, 0.682328, 1.01264", \
-            "0.210882, 0.281609, 0.325112, 0.396417, 0.515482, 0.713732, 1.04404", \
-            "0.232911, 0.303608, 0.347376, 0.418948, 0.53798, 0.736217, 1.06651", \
-            "0.264699, 0.33536, 0.379011, 0.450702, 0.570676, 0.76885, 1.09915", \
-            "0.3094, 0.380031, 0.42371, 0.495357, 0.615021, 0.815315, 1.14435", \
-            "0.371686, 0.442335, 0.485978, 0.557584, 0.677213, 0.875182, 1.20731", \
-            "0.457707, 0.528448, 0.572049, 0.643634, 0.763016, 0.962633, 1.2894");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.179725, 0.192134, 0.211602, 0.250215, 0.293687, 0.364998, 0.48407, 0.682328, 1.01264", \
+            "0.210882, 0.223305, 0.242815, 0.281601, 0.325109, 0.396414, 0.515481, 0.713732, 1.04404", \
+            "0.232912, 0.245335, 0.264845, 0.303606, 0.347372, 0.418954, 0.537985, 0.736223, 1.06652", \
+            "0.264699, 0.277121, 0.296624, 0.335359, 0.379013, 0.450693, 0.570711, 0.768916, 1.09918", \
+            "0.3094, 0.321825, 0.341325, 0.380032, 0.423705, 0.495342, 0.615041, 0.815249, 1.14441", \
+            "0.371687, 0.384123, 0.403623, 0.442321, 0.485967, 0.557596, 0.677214, 0.875397, 1.20706", \
+            "0.457707, 0.4702, 0.48973, 0.528433, 0.572073, 0.643596, 0.762975, 0.962513, 1.28993");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0205798, 0.10454, 0.166012, 0.268685, 0.441173, 0.728864, 1.2084", \
-            "0.0205797, 0.104594, 0.166083, 0.268716, 0.441191, 0.728871, 1.20841", \
-            "0.0205803, 0.104615, 0.166079, 0.268704, 0.441192, 0.728883, 1.20843", \
-            "0.0205893, 0.104584, 0.166043, 0.268797, 0.441511, 0.728915, 1.20849", \
-            "0.020614, 0.104652, 0.166147, 0.26882, 0.441527, 0.729375, 1.20866", \
-            "0.0206806, 0.104652, 0.166158, 0.268917, 0.441419, 0.729352, 1.20937", \
-            "0.0209558, 0.104713, 0.166129, 0.268833, 0.441526, 0.729353, 1.20936");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0205854, 0.0313392, 0.0531957, 0.104542, 0.166012, 0.268686, 0.441172, 0.728864, 1.2084", \
+            "0.0205821, 0.0313612, 0.0532335, 0.104624, 0.16608, 0.268709, 0.441184, 0.728867, 1.20841", \
+            "0.0205835, 0.0313597, 0.0532274, 0.10462, 0.166089, 0.268719, 0.441206, 0.728895, 1.20842", \
+            "0.0205814, 0.0313624, 0.0532339, 0.104583, 0.166052, 0.268775, 0.441364, 0.729069, 1.20853", \
+            "0.0206093, 0.0313911, 0.0532463, 0.104644, 0.166151, 0.26882, 0.441531, 0.729365, 1.20863", \
+            "0.0206873, 0.0314332, 0.0532887, 0.104669, 0.166158, 0.268912, 0.441432, 0.729356, 1.20935", \
+            "0.0209547, 0.0316375, 0.0534494, 0.104732, 0.166136, 0.268758, 0.441538, 0.729198, 1.20936");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.157984, 0.215221, 0.24981, 0.306545, 0.401306, 0.559108, 0.82203", \
-            "0.18851, 0.24596, 0.28055, 0.337273, 0.432024, 0.589823, 0.852744", \
-            "0.209865, 0.267306, 0.302134, 0.359192, 0.453925, 0.611718, 0.874629", \
-            "0.239321, 0.296738, 0.331563, 0.388881, 0.484905, 0.642494, 0.905434", \
-            "0.278617, 0.336034, 0.370833, 0.428096, 0.524018, 0.682016, 0.945046", \
-            "0.329281, 0.386719, 0.421496, 0.478695, 0.574343, 0.733099, 0.99707", \
-            "0.391172, 0.448712, 0.48348, 0.5406, 0.636112, 0.794849, 1.05955");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.157984, 0.16834, 0.184287, 0.215221, 0.24981, 0.306545, 0.401306, 0.559108, 0.82203", \
+            "0.18851, 0.198877, 0.214864, 0.245961, 0.280548, 0.33727, 0.432022, 0.589819, 0.852741", \
+            "0.209865, 0.220234, 0.236223, 0.267305, 0.302134, 0.359198, 0.453929, 0.611722, 0.874633", \
+            "0.239323, 0.249691, 0.265673, 0.296738, 0.331559, 0.388878, 0.484784, 0.64251, 0.905442", \
+            "0.278618, 0.288988, 0.304974, 0.336031, 0.370828, 0.428103, 0.523999, 0.682062, 0.944924", \
+            "0.329281, 0.339664, 0.355659, 0.386712, 0.421491, 0.4787, 0.574339, 0.732915, 0.997777", \
+            "0.391172, 0.401603, 0.417639, 0.448727, 0.483475, 0.540613, 0.636084, 0.794891, 1.05919");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0159332, 0.0786508, 0.124163, 0.200351, 0.328451, 0.542123, 0.898279", \
-            "0.0159273, 0.0787647, 0.124245, 0.200369, 0.32849, 0.542148, 0.898292", \
-            "0.015943, 0.0787655, 0.124343, 0.200495, 0.328537, 0.542163, 0.898323", \
-            "0.0159511, 0.0787284, 0.124244, 0.200661, 0.328761, 0.542346, 0.898453", \
-            "0.0159775, 0.0787754, 0.124235, 0.200415, 0.328924, 0.542689, 0.898975", \
-            "0.0160697, 0.0787892, 0.12427, 0.200504, 0.328911, 0.542643, 0.89933", \
-            "0.0163202, 0.0788715, 0.124326, 0.200586, 0.328898, 0.542696, 0.899113");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0159264, 0.024268, 0.0406683, 0.0786491, 0.124164, 0.200349, 0.328452, 0.542124, 0.898278", \
+            "0.0159332, 0.0242985, 0.0407098, 0.0787619, 0.12424, 0.200364, 0.328491, 0.542147, 0.898293", \
+            "0.0159412, 0.0242935, 0.0407311, 0.0787653, 0.124344, 0.200485, 0.328545, 0.542174, 0.898319", \
+            "0.015953, 0.024301, 0.0407167, 0.0787244, 0.124249, 0.20066, 0.32877, 0.542321, 0.898454", \
+            "0.0159899, 0.0243476, 0.0407755, 0.0787571, 0.12423, 0.200413, 0.328923, 0.542703, 0.89898", \
+            "0.016076, 0.0244274, 0.0408301, 0.0787373, 0.124241, 0.200432, 0.328917, 0.542799, 0.89936", \
+            "0.0163195, 0.0246319, 0.0409665, 0.0788724, 0.124395, 0.200481, 0.328917, 0.542598, 0.898835");
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0140848, 0.0141973, 0.0143517, 0.0145241, 0.0146126, 0.01468, 0.0147294, 0.0147687, 0.0148017", \
+            "0.0140322, 0.0141447, 0.0142998, 0.0144743, 0.0145633, 0.0146298, 0.0146792, 0.0147185, 0.0147505", \
+            "0.014007, 0.0141193, 0.0142741, 0.0144487, 0.0145427, 0.0146182, 0.0146667, 0.014704, 0.0147361", \
+            "0.0139761, 0.0140881, 0.0142421, 0.0144149, 0.0145052, 0.0145787, 0.0146482, 0.0146837, 0.014715", \
+            "0.0139359, 0.0140469, 0.0141995, 0.0143706, 0.0144607, 0.0145384, 0.014599, 0.0147647, 0.0148004", \
+            "0.0138884, 0.013997, 0.0141462, 0.0143144, 0.0144046, 0.0144794, 0.0145354, 0.0145986, 0.0145751", \
+            "0.013864, 0.0139662, 0.0141087, 0.0142732, 0.0143629, 0.014441, 0.0145036, 0.0146759, 0.0148022");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0146292, 0.0148167, 0.0150174, 0.01518, 0.0152482, 0.0152987, 0.0153392, 0.0153746, 0.0154079", \
+            "0.0145202, 0.0147078, 0.0149091, 0.0150741, 0.0151434, 0.0151935, 0.0152337, 0.015269, 0.0153022", \
+            "0.0144631, 0.0146501, 0.0148511, 0.0150176, 0.0150971, 0.0151594, 0.015199, 0.0152336, 0.0152664", \
+            "0.0144004, 0.0145862, 0.0147856, 0.0149496, 0.0150218, 0.0150753, 0.0151485, 0.0151869, 0.0152221", \
+            "0.0143329, 0.0145162, 0.0147133, 0.0148765, 0.0149491, 0.0150126, 0.0151261, 0.0151245, 0.0150919", \
+            "0.0142662, 0.0144442, 0.0146375, 0.0148008, 0.0148737, 0.0149386, 0.0149767, 0.0152082, 0.0153325", \
+            "0.0142358, 0.0144034, 0.0145907, 0.0147554, 0.0148305, 0.01489, 0.0149256, 0.0150656, 0.0152404");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.197506, 0.268252, 0.311715, 0.38301, 0.502059, 0.700284, 1.03055", \
-            "0.229815, 0.300826, 0.344363, 0.415645, 0.534694, 0.73293, 1.06321", \
-            "0.254863, 0.325828, 0.369611, 0.441126, 0.560184, 0.758428, 1.08873", \
-            "0.290033, 0.360959, 0.404605, 0.476209, 0.596793, 0.795081, 1.12539", \
-            "0.337473, 0.408422, 0.452093, 0.523751, 0.642778, 0.841718, 1.17514", \
-            "0.400744, 0.47169, 0.515351, 0.586915, 0.706325, 0.907173, 1.23733", \
-            "0.485774, 0.556737, 0.600364, 0.671968, 0.791521, 0.98913, 1.30944");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.197506, 0.210089, 0.229628, 0.268252, 0.311714, 0.38301, 0.502059, 0.700284, 1.03055", \
+            "0.229815, 0.242413, 0.262004, 0.300826, 0.344363, 0.415645, 0.534691, 0.732929, 1.06321", \
+            "0.254863, 0.267462, 0.287051, 0.325826, 0.369605, 0.441119, 0.560184, 0.758426, 1.08873", \
+            "0.290033, 0.302633, 0.322216, 0.36096, 0.404603, 0.476191, 0.596875, 0.793088, 1.12548", \
+            "0.337474, 0.350079, 0.369666, 0.408432, 0.452099, 0.523721, 0.642786, 0.841344, 1.17503", \
+            "0.400744, 0.413357, 0.432954, 0.471708, 0.515356, 0.586889, 0.706355, 0.907229, 1.23779", \
+            "0.485774, 0.498397, 0.517994, 0.556739, 0.600335, 0.671954, 0.791418, 0.989212, 1.31359");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0208873, 0.104581, 0.166024, 0.268688, 0.441172, 0.728863, 1.2084", \
-            "0.0208857, 0.104635, 0.166033, 0.268718, 0.441193, 0.728879, 1.20841", \
-            "0.0208799, 0.104682, 0.166114, 0.268851, 0.441274, 0.728922, 1.20843", \
-            "0.0208868, 0.104669, 0.166153, 0.268901, 0.44147, 0.729095, 1.20853", \
-            "0.0208822, 0.104678, 0.166121, 0.268819, 0.441527, 0.729382, 1.2089", \
-            "0.0209065, 0.104687, 0.166103, 0.268788, 0.441367, 0.729441, 1.20866", \
-            "0.0209008, 0.104684, 0.166165, 0.268898, 0.441473, 0.72945, 1.20936");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0208852, 0.031643, 0.0533427, 0.10458, 0.166023, 0.268687, 0.441173, 0.728864, 1.2084", \
+            "0.020888, 0.0316592, 0.0534086, 0.104638, 0.166045, 0.268724, 0.441197, 0.728881, 1.20841", \
+            "0.0208783, 0.0316424, 0.0534043, 0.104682, 0.166123, 0.26885, 0.441272, 0.72892, 1.20844", \
+            "0.0208874, 0.0316551, 0.0534032, 0.104665, 0.166155, 0.268903, 0.441468, 0.729081, 1.20853", \
+            "0.0208881, 0.0316628, 0.0533878, 0.104654, 0.166121, 0.268796, 0.441528, 0.729387, 1.2089", \
+            "0.0209041, 0.0316843, 0.0534192, 0.104655, 0.166147, 0.268843, 0.441457, 0.729444, 1.20863", \
+            "0.0209054, 0.0316707, 0.0534234, 0.104665, 0.16613, 0.268918, 0.441538, 0.729448, 1.20863");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.152258, 0.209745, 0.24425, 0.300866, 0.395478, 0.553102, 0.815825", \
-            "0.184547, 0.242184, 0.276701, 0.333311, 0.427926, 0.585547, 0.848268", \
-            "0.211834, 0.269483, 0.304158, 0.360963, 0.455531, 0.613146, 0.87585", \
-            "0.25212, 0.30978, 0.344465, 0.401583, 0.497065, 0.654262, 0.917309", \
-            "0.308503, 0.366183, 0.400885, 0.457893, 0.553135, 0.710543, 0.973276", \
-            "0.385707, 0.443495, 0.478164, 0.535115, 0.630379, 0.789257, 1.05", \
-            "0.490853, 0.548958, 0.583632, 0.640525, 0.735739, 0.893306, 1.15647");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.152258, 0.16286, 0.178866, 0.209744, 0.24425, 0.300866, 0.395478, 0.553102, 0.815825", \
+            "0.184548, 0.195163, 0.211198, 0.242173, 0.276699, 0.333309, 0.427925, 0.585547, 0.848267", \
+            "0.211834, 0.222447, 0.238487, 0.269482, 0.304158, 0.360961, 0.455527, 0.613142, 0.875846", \
+            "0.25212, 0.262739, 0.278777, 0.30978, 0.344464, 0.401572, 0.497067, 0.654658, 0.91731", \
+            "0.308504, 0.319136, 0.335186, 0.366181, 0.400883, 0.457894, 0.553161, 0.710537, 0.973394", \
+            "0.385706, 0.396386, 0.412473, 0.443495, 0.478157, 0.535092, 0.630556, 0.789062, 1.05", \
+            "0.490853, 0.501672, 0.517861, 0.548947, 0.583646, 0.640528, 0.735789, 0.893283, 1.15623");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0164945, 0.0787101, 0.124183, 0.200353, 0.328452, 0.542123, 0.898279", \
-            "0.0164918, 0.0787878, 0.124266, 0.200415, 0.32847, 0.542129, 0.898289", \
-            "0.0165127, 0.0788064, 0.124348, 0.200432, 0.328563, 0.542182, 0.898319", \
-            "0.0165676, 0.0788115, 0.124371, 0.200606, 0.328897, 0.542368, 0.898323", \
-            "0.0166944, 0.0788427, 0.124342, 0.200629, 0.328923, 0.542792, 0.898636", \
-            "0.016978, 0.0789095, 0.124367, 0.200554, 0.328852, 0.542328, 0.898865", \
-            "0.0176352, 0.0790841, 0.124496, 0.200683, 0.328834, 0.542943, 0.899408");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0164995, 0.0247508, 0.0408884, 0.0787124, 0.124183, 0.200354, 0.328452, 0.542123, 0.898278", \
+            "0.0164936, 0.0247526, 0.0409304, 0.0788047, 0.12427, 0.200415, 0.328463, 0.542135, 0.898284", \
+            "0.0165146, 0.0247752, 0.0409764, 0.0788006, 0.124345, 0.20042, 0.328568, 0.54219, 0.898313", \
+            "0.0165772, 0.0248057, 0.0409787, 0.0788107, 0.124373, 0.200612, 0.3289, 0.542396, 0.898339", \
+            "0.0167003, 0.0249397, 0.0410654, 0.0788762, 0.124314, 0.200634, 0.328756, 0.542783, 0.898603", \
+            "0.0169775, 0.0251707, 0.0412418, 0.0789577, 0.124409, 0.200637, 0.328795, 0.542333, 0.898844", \
+            "0.0176357, 0.0257107, 0.0415926, 0.0791175, 0.124462, 0.200589, 0.328707, 0.542935, 0.899288");
+        }
+      }
+      internal_power () {
+        related_pin : "GATE_N";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.012998, 0.0131114, 0.0132671, 0.0134412, 0.0135306, 0.0135996, 0.0136503, 0.0136883, 0.0137214", \
+            "0.012982, 0.0130955, 0.0132528, 0.0134311, 0.013523, 0.0135915, 0.013642, 0.0136817, 0.0137147", \
+            "0.0129438, 0.0130572, 0.0132143, 0.0133925, 0.0134869, 0.0135521, 0.0136036, 0.0136448, 0.013679", \
+            "0.0128897, 0.0130028, 0.0131596, 0.0133391, 0.0134386, 0.0135326, 0.013649, 0.0136616, 0.0137237", \
+            "0.01283, 0.0129426, 0.0130986, 0.0132757, 0.0133712, 0.0134593, 0.0135312, 0.0136463, 0.013679", \
+            "0.0127769, 0.0128888, 0.0130433, 0.0132169, 0.0133096, 0.0133878, 0.013442, 0.0134766, 0.0137946", \
+            "0.0127299, 0.0128409, 0.0129935, 0.0131627, 0.0132516, 0.0133282, 0.01338, 0.0135338, 0.0134415");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0125906, 0.0127748, 0.0129726, 0.0131293, 0.0131899, 0.0132294, 0.0132555, 0.0132739, 0.0132883", \
+            "0.0125114, 0.0126959, 0.0128956, 0.0130609, 0.0131254, 0.0131651, 0.0131916, 0.0132104, 0.0132249", \
+            "0.0124412, 0.0126237, 0.0128213, 0.0129875, 0.0130695, 0.0131351, 0.0131611, 0.0131795, 0.0131935", \
+            "0.0123737, 0.0125514, 0.0127445, 0.0129084, 0.0129837, 0.0130533, 0.0131889, 0.0132072, 0.0132213", \
+            "0.012348, 0.0125176, 0.0127047, 0.012869, 0.0129447, 0.0130068, 0.013117, 0.0132808, 0.0132849", \
+            "0.0124235, 0.0125801, 0.0127588, 0.012925, 0.013004, 0.013069, 0.0131429, 0.0133073, 0.0134795", \
+            "0.0126903, 0.0128265, 0.0129933, 0.0131623, 0.0132479, 0.0133154, 0.0133766, 0.0134326, 0.0136444");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.0624547, 0.123241, 0.159627, 0.216823, 0.311362, 0.468987, 0.7318", \
-            "0.0953526, 0.156101, 0.192486, 0.249713, 0.344295, 0.501952, 0.764788", \
-            "0.122526, 0.185028, 0.221361, 0.278602, 0.373192, 0.530861, 0.793713", \
-            "0.160615, 0.22848, 0.264901, 0.322024, 0.416867, 0.574471, 0.837242", \
-            "0.210755, 0.288251, 0.324612, 0.381429, 0.476274, 0.634621, 0.897444", \
-            "0.27428, 0.366863, 0.402829, 0.458929, 0.553198, 0.710435, 0.971882", \
-            "0.352747, 0.463923, 0.498973, 0.554054, 0.647489, 0.805216, 1.06378");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0624545, 0.0733882, 0.0902379, 0.123241, 0.159627, 0.216823, 0.311362, 0.468987, 0.7318", \
+            "0.0953526, 0.106139, 0.122983, 0.156105, 0.192487, 0.249713, 0.344295, 0.501951, 0.764788", \
+            "0.122526, 0.134253, 0.151735, 0.185028, 0.221361, 0.2786, 0.373192, 0.530861, 0.793712", \
+            "0.160617, 0.174398, 0.19369, 0.228479, 0.2649, 0.322024, 0.416865, 0.574463, 0.837243", \
+            "0.210756, 0.227885, 0.250667, 0.288251, 0.324611, 0.381424, 0.476268, 0.634651, 0.897407", \
+            "0.274281, 0.295834, 0.324229, 0.366883, 0.402828, 0.458931, 0.553176, 0.710475, 0.972084", \
+            "0.352747, 0.379376, 0.415179, 0.463911, 0.498971, 0.554068, 0.647501, 0.805169, 1.06319");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0163561, 0.0829004, 0.127678, 0.201949, 0.327806, 0.540697, 0.896807", \
-            "0.0167182, 0.0829718, 0.127631, 0.201848, 0.327805, 0.540718, 0.896821", \
-            "0.0200081, 0.0832986, 0.127593, 0.201851, 0.327836, 0.54077, 0.896821", \
-            "0.0261202, 0.0863796, 0.129051, 0.202337, 0.328087, 0.540888, 0.896924", \
-            "0.0357362, 0.0921559, 0.132044, 0.203113, 0.328522, 0.541435, 0.897617", \
-            "0.0494792, 0.101966, 0.136456, 0.203982, 0.328788, 0.542084, 0.898123", \
-            "0.06869, 0.114739, 0.141783, 0.204873, 0.328801, 0.541938, 0.898966");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0163564, 0.0253535, 0.0430269, 0.0829002, 0.127679, 0.201949, 0.327806, 0.540697, 0.896807", \
+            "0.0167175, 0.025667, 0.043213, 0.0829419, 0.127626, 0.201856, 0.327805, 0.540717, 0.896823", \
+            "0.0200096, 0.0283395, 0.0448225, 0.0832957, 0.127588, 0.201857, 0.327834, 0.540769, 0.896832", \
+            "0.0261314, 0.0343073, 0.050087, 0.0863764, 0.129038, 0.202331, 0.328099, 0.540899, 0.896909", \
+            "0.0357368, 0.0446451, 0.059904, 0.0921761, 0.132026, 0.203175, 0.328525, 0.541457, 0.897616", \
+            "0.0494793, 0.0602248, 0.0763853, 0.101958, 0.136492, 0.20386, 0.328839, 0.542133, 0.898092", \
+            "0.0686893, 0.0818298, 0.0993509, 0.11483, 0.141708, 0.204735, 0.328644, 0.54181, 0.898965");
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.0151859, 0.0154088, 0.0156097, 0.015747, 0.0157988, 0.0158338, 0.0158587, 0.0158774, 0.0158926", \
+            "0.0148085, 0.0149603, 0.0151382, 0.0153127, 0.0153965, 0.0154564, 0.0154992, 0.0155297, 0.0155524", \
+            "0.0146535, 0.0147604, 0.0149114, 0.0150877, 0.0151858, 0.0152646, 0.0153212, 0.0153619, 0.0153914", \
+            "0.0147176, 0.0147712, 0.0148796, 0.0150379, 0.0151422, 0.0152385, 0.0153279, 0.0153809, 0.0154196", \
+            "0.0154123, 0.0153884, 0.0154329, 0.0155463, 0.0156399, 0.0157382, 0.0158319, 0.0159001, 0.0159943", \
+            "0.0173249, 0.0171699, 0.0171141, 0.017146, 0.0172064, 0.0172875, 0.017379, 0.0174807, 0.0175612", \
+            "0.0213865, 0.0210107, 0.0207799, 0.0206708, 0.0206641, 0.0206971, 0.02076, 0.0208413, 0.0209197");
         }
       }
     }
@@ -196,6 +304,46 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00279866;
       rise_capacitance : 0.00279851;
       fall_capacitance : 0.00279866;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00132378, 0.00111711, 0.00118176, 0.00145246, 0.00217226, 0.0038521, 0.00752644");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.00478017, 0.00467211, 0.00476846, 0.00506648, 0.00580914, 0.00750792, 0.0111977");
+        }
+      }
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.083, -0.03, -0.083, -0.121", \
+            "0.193, 0.081, 0.026, -0.017", \
+            "0.271, 0.157, 0.098, 0.052", \
+            "0.356, 0.239, 0.177, 0.128");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("0.092, 0.103, 0.172, 0.298", \
+            "0.197, 0.188, 0.227, 0.305", \
+            "0.261, 0.241, 0.267, 0.328", \
+            "0.321, 0.292, 0.3075, 0.3555");
+        }
+      }
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.072, 0.0375, 0.09, 0.132", \
+            "-0.186, -0.076, -0.02, 0.024", \
+            "-0.265, -0.152, -0.094, -0.047", \
+            "-0.3515, -0.2355, -0.1735, -0.1235");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("-0.085, -0.0645, -0.0645, -0.0755", \
+            "-0.1915, -0.1675, -0.168, -0.178", \
+            "-0.256, -0.226, -0.225, -0.236", \
+            "-0.317, -0.28, -0.278, -0.288");
+        }
+      }
     }
     pin (GATE_N) {
       direction : input;
@@ -205,6 +353,21 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00322443;
       rise_capacitance : 0.00322429;
       fall_capacitance : 0.00322443;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00498571, 0.00468584, 0.00473149, 0.0050378, 0.00590943, 0.00798612, 0.0125841");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0098246, 0.00958773, 0.0096705, 0.010018, 0.0109309, 0.0130435, 0.0176804");
+        }
+      }
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.105, 0.171, 0.265, 0.37");
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
@@ -213,6 +376,41 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00269528;
       rise_capacitance : 0.00269528;
       fall_capacitance : 0.0026117;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.00205336, -0.00205331, -0.00205327, -0.00205318, -0.002053, -0.00205265, -0.00205194");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.00212403, 0.00207387, 0.00206791, 0.0020643, 0.00206208, 0.00206114, 0.00206085");
+        }
+      }
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.02, -0.129, -0.19, -0.242", \
+            "0.046, -0.0625, -0.1235, -0.179", \
+            "0.087, -0.02, -0.081, -0.136", \
+            "0.141, 0.034, -0.027, -0.08");
+        }
+      }
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.039, 0.149, 0.213, 0.268", \
+            "-0.031, 0.0775, 0.1405, 0.1955", \
+            "-0.0745, 0.0335, 0.0955, 0.1505", \
+            "-0.1275, -0.0195, 0.0415, 0.0955");
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.078, 0.2145, 0.3055, 0.3945");
+        }
+      }
     }
   }
 }

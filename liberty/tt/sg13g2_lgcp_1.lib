@@ -1,3 +1,4 @@
+/* constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+10%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than 10% VDD; hold/removal with the opposite edge after the related edge; bisection inside ngspice to 1 ps */
 /* impulse-ledger: written from our own measurements; header from sg13g2_stdcell_typ_1p20V_25C.lib */
 library (impulse_typ_1p20V_25C) {
   delay_model : table_lookup;
@@ -62,9 +63,42 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   cell (sg13g2_lgcp_1) {
     area : 27.216;
     clock_gating_integrated_cell : "latch_posedge";
+    cell_leakage_power : 340.663;
+    leakage_power () {
+      when : "!CLK&!GATE&!GCLK";
+      value : 357.87;
+    }
+    leakage_power () {
+      when : "!CLK&GATE&!GCLK";
+      value : 332.276;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&!GCLK";
+      value : 312.999;
+    }
+    leakage_power () {
+      when : "CLK&!GATE&GCLK";
+      value : 377.71;
+    }
+    leakage_power () {
+      when : "CLK&GATE&GCLK";
+      value : 322.459;
+    }
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -88,41 +122,62 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.0719211, 0.140754, 0.184093, 0.255328, 0.374351, 0.572575, 0.902866", \
-            "0.0993055, 0.168008, 0.211397, 0.282683, 0.401744, 0.599989, 0.930297", \
-            "0.121955, 0.19188, 0.235321, 0.30672, 0.425779, 0.624055, 0.954368", \
-            "0.155377, 0.22851, 0.272233, 0.343738, 0.462337, 0.660539, 0.990819", \
-            "0.200203, 0.280178, 0.323934, 0.395505, 0.514865, 0.712642, 1.04255", \
-            "0.259072, 0.352809, 0.397376, 0.468871, 0.588127, 0.786217, 1.11509", \
-            "0.338881, 0.455059, 0.503363, 0.57661, 0.696726, 0.895865, 1.22605");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.071921, 0.0835766, 0.102512, 0.140754, 0.184093, 0.255328, 0.374351, 0.572575, 0.902866", \
+            "0.0993055, 0.110881, 0.129746, 0.168008, 0.211397, 0.282683, 0.401745, 0.599991, 0.930298", \
+            "0.121954, 0.134184, 0.153483, 0.19188, 0.23532, 0.306718, 0.425776, 0.624056, 0.95437", \
+            "0.155378, 0.169084, 0.189456, 0.228505, 0.272235, 0.343738, 0.462338, 0.660541, 0.990822", \
+            "0.200202, 0.216876, 0.239835, 0.280179, 0.323937, 0.395502, 0.514857, 0.712649, 1.04256", \
+            "0.259072, 0.280175, 0.308439, 0.352806, 0.397377, 0.46887, 0.588129, 0.786249, 1.11512", \
+            "0.338881, 0.365173, 0.401328, 0.455053, 0.503356, 0.576603, 0.696743, 0.895845, 1.22612");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0185681, 0.104292, 0.166144, 0.269047, 0.441624, 0.72933, 1.20887", \
-            "0.0187893, 0.104403, 0.166228, 0.26909, 0.441649, 0.729342, 1.20887", \
-            "0.0210734, 0.104688, 0.16636, 0.269181, 0.441705, 0.729385, 1.20888", \
-            "0.0257245, 0.106739, 0.167469, 0.269831, 0.442125, 0.729504, 1.20897", \
-            "0.0344042, 0.110495, 0.169772, 0.271244, 0.443018, 0.730546, 1.20912", \
-            "0.0477944, 0.120446, 0.175748, 0.274117, 0.444757, 0.73177, 1.21103", \
-            "0.067073, 0.142679, 0.192336, 0.285098, 0.451232, 0.735648, 1.2132");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0185695, 0.0296671, 0.0521585, 0.104292, 0.166145, 0.269047, 0.441623, 0.72933, 1.20887", \
+            "0.0187902, 0.0298316, 0.0522606, 0.104386, 0.166228, 0.269086, 0.441645, 0.729337, 1.20887", \
+            "0.0210697, 0.031722, 0.0534111, 0.104683, 0.166356, 0.269186, 0.44171, 0.72939, 1.20888", \
+            "0.0257202, 0.0359703, 0.0566667, 0.106745, 0.167473, 0.269833, 0.442121, 0.729492, 1.20895", \
+            "0.0344056, 0.0448237, 0.0637718, 0.110534, 0.169799, 0.271243, 0.44301, 0.730547, 1.20908", \
+            "0.0477954, 0.0600202, 0.0786244, 0.120417, 0.175794, 0.274137, 0.444771, 0.731758, 1.21101", \
+            "0.0670723, 0.0820634, 0.103662, 0.142747, 0.192465, 0.285098, 0.451292, 0.735547, 1.21325");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.0600496, 0.116383, 0.151053, 0.207902, 0.302778, 0.460685, 0.723705", \
-            "0.0928178, 0.1492, 0.183933, 0.240844, 0.335763, 0.4937, 0.756742", \
-            "0.119243, 0.177206, 0.21206, 0.269049, 0.364007, 0.521954, 0.785001", \
-            "0.156093, 0.217523, 0.252684, 0.309968, 0.405152, 0.562974, 0.826014", \
-            "0.204289, 0.272187, 0.307463, 0.364686, 0.460085, 0.618511, 0.881923", \
-            "0.264705, 0.344074, 0.380239, 0.437483, 0.532627, 0.691258, 0.953586", \
-            "0.338505, 0.436034, 0.475378, 0.534052, 0.62979, 0.788494, 1.05162");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0600495, 0.0699695, 0.0855507, 0.116383, 0.151053, 0.207902, 0.302777, 0.460685, 0.723705", \
+            "0.0928178, 0.102632, 0.118233, 0.149206, 0.183933, 0.240845, 0.335764, 0.4937, 0.756742", \
+            "0.119243, 0.129821, 0.145973, 0.177206, 0.212059, 0.26905, 0.364006, 0.521954, 0.785", \
+            "0.156091, 0.168234, 0.185544, 0.217524, 0.252683, 0.309967, 0.405153, 0.562978, 0.826014", \
+            "0.204288, 0.219098, 0.238807, 0.272189, 0.307457, 0.36468, 0.460096, 0.61848, 0.881237", \
+            "0.264705, 0.283226, 0.307182, 0.344072, 0.380234, 0.437493, 0.53264, 0.691258, 0.953625", \
+            "0.338505, 0.36155, 0.391884, 0.436027, 0.475375, 0.534068, 0.629779, 0.788519, 1.05162");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0151666, 0.079086, 0.124891, 0.201203, 0.329314, 0.54296, 0.899091", \
-            "0.0155846, 0.079264, 0.124985, 0.201231, 0.329357, 0.542985, 0.899107", \
-            "0.0186403, 0.0799592, 0.125263, 0.201504, 0.329386, 0.543012, 0.899149", \
-            "0.0242363, 0.0825977, 0.127125, 0.202479, 0.330179, 0.543309, 0.899323", \
-            "0.0331858, 0.08722, 0.130157, 0.204713, 0.331983, 0.544963, 0.90023", \
-            "0.0462272, 0.0972855, 0.136998, 0.20876, 0.334431, 0.546993, 0.902813", \
-            "0.065235, 0.117419, 0.152607, 0.219489, 0.341255, 0.551914, 0.906225");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0151695, 0.023662, 0.0404883, 0.0790875, 0.12489, 0.201203, 0.329313, 0.54296, 0.899092", \
+            "0.0155845, 0.0240125, 0.040739, 0.0792484, 0.124981, 0.201237, 0.329356, 0.542983, 0.899107", \
+            "0.0186444, 0.0265038, 0.0423472, 0.0799631, 0.12527, 0.201501, 0.329389, 0.543002, 0.899148", \
+            "0.0242335, 0.0316155, 0.046386, 0.0825805, 0.127128, 0.202472, 0.33017, 0.543296, 0.899323", \
+            "0.0331839, 0.0406431, 0.0540166, 0.0872147, 0.130195, 0.204749, 0.331986, 0.544952, 0.900251", \
+            "0.0462265, 0.0547755, 0.0677348, 0.097327, 0.136985, 0.208731, 0.334404, 0.546906, 0.9028", \
+            "0.065236, 0.075661, 0.0902192, 0.117503, 0.152675, 0.219415, 0.34136, 0.551877, 0.906146");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00792721, 0.00808779, 0.00827706, 0.00843594, 0.00849642, 0.0085349, 0.0085583, 0.00857457, 0.00858857", \
+            "0.00773152, 0.0078606, 0.00802297, 0.00819085, 0.00827045, 0.00832493, 0.00836235, 0.00838765, 0.00840571", \
+            "0.00768161, 0.0077799, 0.00791938, 0.00808536, 0.00818277, 0.00825627, 0.00830571, 0.00834006, 0.00836418", \
+            "0.00774411, 0.00779749, 0.00789958, 0.00804839, 0.00814811, 0.00824865, 0.00837716, 0.00842261, 0.0084559", \
+            "0.00819479, 0.00818379, 0.0082314, 0.00833845, 0.00842772, 0.00852835, 0.008642, 0.00876568, 0.00883438", \
+            "0.00969778, 0.00958559, 0.00955915, 0.00960189, 0.00966188, 0.00974269, 0.00984565, 0.00998286, 0.00997242", \
+            "0.0134116, 0.0131245, 0.0129845, 0.0129362, 0.0129503, 0.0129955, 0.0130681, 0.0131684, 0.0132298");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00557391, 0.00578531, 0.00597743, 0.0061091, 0.00615992, 0.00619467, 0.00622266, 0.0062443, 0.00626262", \
+            "0.00540994, 0.00555414, 0.00572677, 0.00589977, 0.00598362, 0.00604441, 0.00608848, 0.00612124, 0.00614778", \
+            "0.00545925, 0.00556156, 0.00570939, 0.00588542, 0.0059875, 0.00607434, 0.0061325, 0.00617539, 0.00620716", \
+            "0.00574575, 0.00579357, 0.00590023, 0.0060592, 0.00616645, 0.00627239, 0.00637772, 0.0064319, 0.00647413", \
+            "0.00654693, 0.00651958, 0.00656669, 0.00668467, 0.00678173, 0.00688788, 0.00700754, 0.00710729, 0.00715146", \
+            "0.00842097, 0.00827606, 0.00823756, 0.00828556, 0.00835577, 0.00844632, 0.00855068, 0.00867256, 0.00893466", \
+            "0.0124712, 0.0121365, 0.0119599, 0.0118979, 0.0119136, 0.011967, 0.0120467, 0.0121509, 0.0122498");
         }
       }
     }
@@ -135,6 +190,24 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00551844;
       rise_capacitance : 0.00551844;
       fall_capacitance : 0.00544614;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00307556, 0.0027556, 0.00280635, 0.00312215, 0.00400788, 0.00609947, 0.0107048");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0120124, 0.0117249, 0.0117991, 0.0121405, 0.0130488, 0.015158, 0.0197888");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.0580781, 0.862094, 2.10648, 4.18008");
+        }
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.117, 0.862304, 2.10655, 4.18009");
+        }
+      }
     }
     pin (GATE) {
       direction : input;
@@ -144,6 +217,46 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00245453;
       rise_capacitance : 0.00245453;
       fall_capacitance : 0.00238468;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00798835, 0.00778029, 0.00770724, 0.00773054, 0.00811356, 0.00948543, 0.0129469");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0136891, 0.0135357, 0.0134863, 0.0135311, 0.0139542, 0.0154069, 0.0189424");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("0.0955, 0.0635, 0.0785, 0.1005", \
+            "0.2285, 0.1775, 0.186, 0.203", \
+            "0.335, 0.273, 0.28, 0.293", \
+            "0.453, 0.382, 0.388, 0.402");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("0.052, -0.0375, -0.09, -0.14", \
+            "0.163, 0.074, 0.017, -0.046", \
+            "0.234, 0.1465, 0.087, 0.02", \
+            "0.309, 0.215, 0.155, 0.083");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ("-0.052, -0.034, -0.034, -0.045", \
+            "-0.1805, -0.1335, -0.1265, -0.134", \
+            "-0.2775, -0.2205, -0.2065, -0.2065", \
+            "-0.3845, -0.3245, -0.3095, -0.3095");
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ("-0.039, 0.066, 0.116, 0.158", \
+            "-0.142, -0.0435, 0.0215, 0.0775", \
+            "-0.1995, -0.1175, -0.0495, 0.0155", \
+            "-0.2525, -0.1895, -0.1195, -0.0495");
+        }
+      }
     }
   }
 }

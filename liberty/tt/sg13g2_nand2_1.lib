@@ -62,8 +62,37 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   cell (sg13g2_nand2_1) {
     area : 7.2576;
+    cell_leakage_power : 58.5836;
+    leakage_power () {
+      when : "!A&!B&Y";
+      value : 47.1797;
+    }
+    leakage_power () {
+      when : "!A&B&Y";
+      value : 40.6578;
+    }
+    leakage_power () {
+      when : "A&!B&Y";
+      value : 38.3073;
+    }
+    leakage_power () {
+      when : "A&B&!Y";
+      value : 108.19;
+    }
     pg_pin (VDD) {
       voltage_name : "VDD";
       pg_type : primary_power;
@@ -82,82 +111,124 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.0221396, 0.0854223, 0.128494, 0.199587, 0.318533, 0.516717, 0.846987", \
-            "0.0448277, 0.118701, 0.161953, 0.233218, 0.352296, 0.550572, 0.880904", \
-            "0.0566826, 0.15219, 0.195466, 0.266721, 0.385853, 0.584185, 0.914555", \
-            "0.0715609, 0.20967, 0.262521, 0.334405, 0.453441, 0.651819, 0.982194", \
-            "0.0885196, 0.288015, 0.366482, 0.464134, 0.589674, 0.787757, 1.11808", \
-            "0.104656, 0.387938, 0.504115, 0.650098, 0.832977, 1.06002, 1.39037", \
-            "0.113054, 0.508303, 0.676051, 0.891386, 1.16517, 1.5056, 1.92653");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0221395, 0.0310963, 0.0481716, 0.0854223, 0.128494, 0.199587, 0.318534, 0.516718, 0.846987", \
+            "0.0448284, 0.0602456, 0.0812252, 0.118688, 0.161953, 0.233218, 0.352297, 0.550571, 0.880904", \
+            "0.0566837, 0.0783926, 0.108205, 0.152191, 0.195466, 0.26672, 0.385855, 0.584184, 0.914555", \
+            "0.0715609, 0.102289, 0.145493, 0.209667, 0.262521, 0.334404, 0.453444, 0.651821, 0.982196", \
+            "0.0885206, 0.131533, 0.193494, 0.288016, 0.366479, 0.464135, 0.589674, 0.787762, 1.11808", \
+            "0.104656, 0.164159, 0.251354, 0.387944, 0.504112, 0.650099, 0.832982, 1.06002, 1.39036", \
+            "0.113054, 0.194385, 0.315333, 0.508305, 0.676061, 0.891402, 1.16518, 1.50561, 1.92652");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0141007, 0.103589, 0.165931, 0.269034, 0.441671, 0.729402, 1.20895", \
-            "0.031334, 0.104316, 0.166011, 0.269081, 0.441699, 0.729418, 1.20896", \
-            "0.0452696, 0.114347, 0.168971, 0.269207, 0.441775, 0.729461, 1.20898", \
-            "0.0672275, 0.150973, 0.194158, 0.279823, 0.442424, 0.729623, 1.20908", \
-            "0.101913, 0.224507, 0.272236, 0.339908, 0.47486, 0.735437, 1.20944", \
-            "0.157869, 0.338445, 0.408607, 0.49661, 0.611936, 0.821507, 1.23589", \
-            "0.251609, 0.512643, 0.617982, 0.749569, 0.914272, 1.12328, 1.44871");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0141008, 0.0260773, 0.0500444, 0.103588, 0.16593, 0.269033, 0.441672, 0.729403, 1.20895", \
+            "0.0313369, 0.0405469, 0.0568689, 0.104325, 0.166012, 0.26908, 0.441697, 0.729414, 1.20896", \
+            "0.0452701, 0.0580773, 0.0761031, 0.114341, 0.168982, 0.269206, 0.441774, 0.729458, 1.20899", \
+            "0.0672296, 0.0860244, 0.111827, 0.150979, 0.194165, 0.279809, 0.442446, 0.729625, 1.20908", \
+            "0.101913, 0.129318, 0.167714, 0.224512, 0.27223, 0.339927, 0.474867, 0.73548, 1.20944", \
+            "0.157869, 0.197221, 0.253411, 0.338446, 0.40857, 0.496629, 0.61194, 0.821472, 1.23593", \
+            "0.251609, 0.306893, 0.387738, 0.512639, 0.617987, 0.749567, 0.914309, 1.12326, 1.4487");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.0291274, 0.122277, 0.185798, 0.290663, 0.466125, 0.758477, 1.24568", \
-            "0.0536158, 0.152247, 0.21604, 0.321166, 0.496828, 0.789323, 1.27662", \
-            "0.0685818, 0.182984, 0.246665, 0.351773, 0.527492, 0.820051, 1.3074", \
-            "0.0894442, 0.243879, 0.309278, 0.414035, 0.589475, 0.882009, 1.36936", \
-            "0.118224, 0.334821, 0.424618, 0.540651, 0.715252, 1.00708, 1.49403", \
-            "0.157907, 0.458662, 0.587005, 0.752114, 0.96587, 1.25975, 1.74518", \
-            "0.213265, 0.625361, 0.805961, 1.04196, 1.34856, 1.74119, 2.25278");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0291274, 0.0422627, 0.0673739, 0.122277, 0.185798, 0.290664, 0.466125, 0.758477, 1.24568", \
+            "0.0536168, 0.0711066, 0.097069, 0.152244, 0.21604, 0.321166, 0.496829, 0.789323, 1.27662", \
+            "0.0685816, 0.0924049, 0.126485, 0.182985, 0.246664, 0.351773, 0.527491, 0.820052, 1.3074", \
+            "0.0894454, 0.122398, 0.170065, 0.243877, 0.309278, 0.414035, 0.589474, 0.882009, 1.36936", \
+            "0.118224, 0.163412, 0.230102, 0.33482, 0.424622, 0.540651, 0.715252, 1.00708, 1.49403", \
+            "0.157907, 0.219398, 0.311236, 0.458657, 0.586995, 0.752113, 0.965872, 1.25975, 1.74518", \
+            "0.213265, 0.296363, 0.421647, 0.62536, 0.805963, 1.04197, 1.34856, 1.74121, 2.25278");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0194693, 0.14073, 0.225129, 0.364708, 0.59842, 0.987937, 1.63713", \
-            "0.0332354, 0.140792, 0.225198, 0.364722, 0.598446, 0.987946, 1.63714", \
-            "0.0467396, 0.144974, 0.225308, 0.364849, 0.598497, 0.987953, 1.63715", \
-            "0.0682322, 0.171514, 0.239043, 0.366974, 0.598661, 0.988064, 1.63723", \
-            "0.10214, 0.242037, 0.301486, 0.405445, 0.609742, 0.988486, 1.63737", \
-            "0.157129, 0.355642, 0.436751, 0.543224, 0.70658, 1.02923, 1.64049", \
-            "0.249705, 0.529224, 0.646033, 0.795561, 0.990332, 1.25917, 1.76445");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0194682, 0.0357517, 0.0682221, 0.14073, 0.225129, 0.364707, 0.598419, 0.987937, 1.63713", \
+            "0.0332338, 0.0449014, 0.0710834, 0.140757, 0.225198, 0.364723, 0.598445, 0.98795, 1.63714", \
+            "0.0467401, 0.0620853, 0.0852432, 0.144978, 0.225312, 0.36485, 0.598502, 0.987965, 1.63714", \
+            "0.0682325, 0.0896152, 0.120016, 0.171511, 0.239034, 0.366974, 0.598648, 0.988079, 1.63722", \
+            "0.102138, 0.132387, 0.175507, 0.242028, 0.301497, 0.405425, 0.609751, 0.988488, 1.6374", \
+            "0.157129, 0.199413, 0.260625, 0.35565, 0.436728, 0.543228, 0.70659, 1.02927, 1.64052", \
+            "0.249706, 0.30824, 0.393954, 0.52923, 0.64604, 0.795587, 0.990314, 1.25914, 1.76452");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00223735, 0.00243712, 0.00259295, 0.00269374, 0.00273083, 0.00275494, 0.00277007, 0.00277889, 0.00278513", \
+            "0.00208448, 0.00214825, 0.00227859, 0.00245988, 0.00256298, 0.0026439, 0.00270305, 0.0027419, 0.0027672", \
+            "0.00223133, 0.00221199, 0.00224873, 0.00237023, 0.00247184, 0.00256887, 0.00264804, 0.00270592, 0.00274427", \
+            "0.00266881, 0.00254168, 0.00244222, 0.00241253, 0.00244875, 0.00251681, 0.00259601, 0.00266296, 0.00271342", \
+            "0.00373451, 0.00345238, 0.00315394, 0.00287008, 0.00274273, 0.00267373, 0.00266101, 0.00268508, 0.00271776", \
+            "0.00611282, 0.00561801, 0.0050146, 0.00431971, 0.00389953, 0.00352764, 0.00323607, 0.0030424, 0.0029345", \
+            "0.0111692, 0.0104149, 0.00938564, 0.00802981, 0.00710719, 0.00618066, 0.00530447, 0.00455234, 0.00396929");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00156973, 0.00174092, 0.00187414, 0.00196197, 0.00199492, 0.00201644, 0.00203023, 0.00203888, 0.00204434", \
+            "0.00137866, 0.00144454, 0.00156685, 0.00173225, 0.00182616, 0.0019006, 0.00195467, 0.00199111, 0.00201471", \
+            "0.00150483, 0.00149581, 0.00153511, 0.00164783, 0.00174061, 0.00182962, 0.00190221, 0.00195531, 0.00199146", \
+            "0.00190831, 0.00179942, 0.00171356, 0.00168816, 0.00172052, 0.00178171, 0.00185312, 0.00191475, 0.00196213", \
+            "0.00292164, 0.00265946, 0.00238594, 0.00212253, 0.00200185, 0.00193371, 0.00191782, 0.00193698, 0.00196587", \
+            "0.00523598, 0.00474237, 0.00416204, 0.00350642, 0.00310792, 0.00275173, 0.00246948, 0.00228009, 0.00217232", \
+            "0.0102282, 0.00943548, 0.00838876, 0.00706482, 0.00618279, 0.00529696, 0.00445477, 0.0037276, 0.00316217");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          values ("0.0261003, 0.0894229, 0.132565, 0.203731, 0.322742, 0.520978, 0.851287", \
-            "0.0532345, 0.122975, 0.166196, 0.237443, 0.356531, 0.554816, 0.885157", \
-            "0.0691679, 0.156635, 0.199894, 0.271105, 0.390199, 0.58848, 0.918834", \
-            "0.0899787, 0.216201, 0.267425, 0.33902, 0.457985, 0.65625, 0.986562", \
-            "0.115281, 0.298334, 0.374252, 0.469879, 0.594378, 0.792425, 1.12258", \
-            "0.143477, 0.404041, 0.516415, 0.659279, 0.839637, 1.06489, 1.39504", \
-            "0.17024, 0.533588, 0.695703, 0.906172, 1.17598, 1.51339, 1.93206");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0261003, 0.0350103, 0.0520894, 0.0894231, 0.132566, 0.203731, 0.322742, 0.520978, 0.851287", \
+            "0.0532347, 0.0663502, 0.0854806, 0.122976, 0.166196, 0.237444, 0.35653, 0.554817, 0.885157", \
+            "0.0691703, 0.0876323, 0.114631, 0.156635, 0.199894, 0.271106, 0.390199, 0.588481, 0.918833", \
+            "0.0899766, 0.116317, 0.15549, 0.216197, 0.267431, 0.339021, 0.457987, 0.656251, 0.986563", \
+            "0.115279, 0.152401, 0.208867, 0.298327, 0.374246, 0.469888, 0.594378, 0.792429, 1.12258", \
+            "0.143477, 0.194953, 0.27457, 0.404036, 0.516416, 0.659264, 0.839633, 1.06489, 1.39504", \
+            "0.17024, 0.240728, 0.350975, 0.533591, 0.69571, 0.906184, 1.17597, 1.51342, 1.93205");
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0182332, 0.108022, 0.170443, 0.273635, 0.446367, 0.734196, 1.21385", \
-            "0.0330315, 0.108594, 0.170493, 0.273677, 0.446397, 0.734214, 1.21386", \
-            "0.0475754, 0.117656, 0.173225, 0.273712, 0.446402, 0.73421, 1.21388", \
-            "0.0705692, 0.152634, 0.197131, 0.283875, 0.447153, 0.734403, 1.21396", \
-            "0.105787, 0.226478, 0.273969, 0.342515, 0.478475, 0.740209, 1.21435", \
-            "0.160057, 0.340883, 0.410714, 0.498452, 0.614056, 0.824783, 1.24056", \
-            "0.246893, 0.513858, 0.619751, 0.751477, 0.916186, 1.12508, 1.4518");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0182323, 0.0302952, 0.0543582, 0.108022, 0.170444, 0.273635, 0.446366, 0.734196, 1.21385", \
+            "0.0330298, 0.0419015, 0.0599365, 0.108619, 0.170497, 0.273679, 0.446398, 0.734214, 1.21386", \
+            "0.0475788, 0.0598237, 0.0775876, 0.117663, 0.173224, 0.273703, 0.446392, 0.734207, 1.21388", \
+            "0.0705683, 0.0885354, 0.113701, 0.152625, 0.197124, 0.283867, 0.447164, 0.734395, 1.21395", \
+            "0.105785, 0.132659, 0.170324, 0.22649, 0.273966, 0.342529, 0.478481, 0.740239, 1.21435", \
+            "0.160057, 0.199748, 0.256161, 0.34089, 0.410692, 0.498398, 0.614057, 0.824734, 1.24059", \
+            "0.246892, 0.304406, 0.387165, 0.513855, 0.619772, 0.751451, 0.916169, 1.12501, 1.45177");
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          values ("0.0350587, 0.127519, 0.190981, 0.295808, 0.471244, 0.763581, 1.25077", \
-            "0.0609402, 0.156819, 0.22055, 0.325608, 0.501219, 0.793672, 1.28094", \
-            "0.077602, 0.184866, 0.248731, 0.353912, 0.529645, 0.822202, 1.30954", \
-            "0.0997888, 0.23926, 0.305347, 0.410771, 0.586647, 0.879366, 1.36681", \
-            "0.127866, 0.324638, 0.408645, 0.524505, 0.701063, 0.994013, 1.4816", \
-            "0.167555, 0.447059, 0.563521, 0.716134, 0.924158, 1.22314, 1.71123", \
-            "0.225941, 0.616686, 0.782661, 0.997305, 1.27812, 1.65178, 2.16996");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0350588, 0.0479089, 0.0727785, 0.127519, 0.190981, 0.295808, 0.471244, 0.763581, 1.25077", \
+            "0.0609404, 0.0761632, 0.101637, 0.15682, 0.22055, 0.325608, 0.501218, 0.793672, 1.28094", \
+            "0.0776024, 0.0974911, 0.128378, 0.184866, 0.248731, 0.353911, 0.529646, 0.822203, 1.30954", \
+            "0.0997883, 0.128381, 0.170252, 0.23926, 0.305347, 0.410771, 0.586646, 0.879365, 1.36681", \
+            "0.127865, 0.169718, 0.230148, 0.324643, 0.408643, 0.524503, 0.701063, 0.994014, 1.4816", \
+            "0.167555, 0.226035, 0.31208, 0.44706, 0.563531, 0.716131, 0.924157, 1.22314, 1.71123", \
+            "0.225941, 0.30626, 0.42587, 0.616693, 0.782672, 0.997294, 1.27813, 1.65179, 2.16996");
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          values ("0.0194843, 0.140729, 0.225129, 0.364707, 0.598419, 0.987937, 1.63713", \
-            "0.0264523, 0.140812, 0.225164, 0.364752, 0.598433, 0.987953, 1.63714", \
-            "0.0368206, 0.143385, 0.225287, 0.364849, 0.598507, 0.987974, 1.63714", \
-            "0.0568577, 0.16152, 0.234873, 0.366636, 0.598703, 0.988024, 1.63725", \
-            "0.0925179, 0.214214, 0.280181, 0.39454, 0.607685, 0.988311, 1.6374", \
-            "0.149174, 0.309274, 0.384943, 0.496787, 0.679104, 1.02068, 1.64065", \
-            "0.236049, 0.463884, 0.563203, 0.698113, 0.892986, 1.19196, 1.73601");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
+          values ("0.0194836, 0.0357422, 0.068228, 0.14073, 0.225129, 0.364708, 0.59842, 0.987937, 1.63713", \
+            "0.0264576, 0.0400748, 0.0695351, 0.140806, 0.22517, 0.364751, 0.598438, 0.98795, 1.63714", \
+            "0.0368184, 0.0518193, 0.0783479, 0.14338, 0.225287, 0.364846, 0.598508, 0.987981, 1.63716", \
+            "0.056857, 0.0745903, 0.10372, 0.161521, 0.234865, 0.366625, 0.598694, 0.988044, 1.63724", \
+            "0.0925198, 0.115228, 0.15074, 0.214223, 0.280183, 0.394533, 0.607699, 0.988333, 1.63736", \
+            "0.149173, 0.180879, 0.229239, 0.309261, 0.384902, 0.496749, 0.679098, 1.02066, 1.64057", \
+            "0.23605, 0.281685, 0.351697, 0.463899, 0.563199, 0.698119, 0.893027, 1.192, 1.73604");
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00462851, 0.00470717, 0.00477331, 0.0048252, 0.00485079, 0.00487341, 0.00489656, 0.00491839, 0.00494168", \
+            "0.00450089, 0.00454305, 0.00462029, 0.00472579, 0.00478889, 0.00484382, 0.00488999, 0.00492886, 0.00496219", \
+            "0.00461869, 0.00460705, 0.00462559, 0.00469329, 0.0047529, 0.00481385, 0.00486803, 0.00491493, 0.00495432", \
+            "0.00500718, 0.00491755, 0.00483229, 0.00478521, 0.00479183, 0.0048227, 0.00486692, 0.00490988, 0.00495038", \
+            "0.00598717, 0.00578775, 0.00553991, 0.00527265, 0.0051373, 0.00504521, 0.00499951, 0.0049896, 0.00499731", \
+            "0.00819649, 0.00785948, 0.00738038, 0.00674719, 0.00633592, 0.00595713, 0.00564558, 0.00541993, 0.00527806", \
+            "0.0128936, 0.0124027, 0.0116433, 0.0104877, 0.00961239, 0.00869015, 0.00779798, 0.00701687, 0.00639786");
+        }
+        fall_power (POWER_7x7ds1_impulse_7x9) {
+          values ("0.00180529, 0.00192432, 0.00201479, 0.00207483, 0.0020976, 0.0021126, 0.00212226, 0.00212838, 0.00213229", \
+            "0.00154354, 0.00163246, 0.00175206, 0.00189069, 0.001965, 0.00202271, 0.00206409, 0.0020918, 0.00210972", \
+            "0.00151857, 0.00157433, 0.00166136, 0.00179024, 0.00187707, 0.0019547, 0.00201598, 0.00205981, 0.00208927", \
+            "0.00163793, 0.00163615, 0.0016617, 0.00173125, 0.00179907, 0.00187708, 0.00195232, 0.00201291, 0.00205735", \
+            "0.00226136, 0.00211559, 0.00199381, 0.00191129, 0.00189309, 0.00190503, 0.00194249, 0.00199169, 0.00203602", \
+            "0.00418925, 0.00377261, 0.00331179, 0.00285353, 0.00260969, 0.00241172, 0.00226971, 0.00218664, 0.00214988", \
+            "0.00866733, 0.00794115, 0.00698375, 0.00580426, 0.00506418, 0.00436943, 0.00375042, 0.00324275, 0.00286245");
         }
       }
     }
@@ -168,6 +239,14 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00374913;
       rise_capacitance : 0.00374891;
       fall_capacitance : 0.00374913;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.00221829, -0.0022181, -0.00221793, -0.00221767, -0.00221723, -0.00221647, -0.00221513");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.00290883, 0.00290891, 0.00290899, 0.00290915, 0.00290944, 0.00291003, 0.00291118");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -176,6 +255,14 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00369346;
       rise_capacitance : 0.00369346;
       fall_capacitance : 0.00361485;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.00230389, -0.00230389, -0.0023039, -0.00230389, -0.00230387, -0.00230382, -0.00230374");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.00237439, 0.00232202, 0.00231605, 0.0023123, 0.00231, 0.00230858, 0.00230774");
+        }
+      }
     }
   }
 }
