@@ -30,120 +30,109 @@ Cells (12): sg13g2_buf_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g
 
 ### Bars
 
-**18 bar(s) missed** (`make check` exits 1):
+**1 bar(s) missed** (`make check` exits 1):
 
 - vs kit: sg13g2_dfrbp_2 Q_N<-RESET_B preset rise_transition median |error| 34.5% > 25%
-- vs direct: sg13g2_dfrbp_1 Q_N<-CLK rising_edge fall_transition at slew 242.7 ps load 14.37 fF: |error| 6.42% > 5%
-- vs direct: sg13g2_dfrbp_2 Q_N<-RESET_B preset rise_transition at slew 152.6 ps load 4.768 fF: |error| 5.47% > 5%
-- vs direct: sg13g2_inv_1 Y<-A combinational cell_rise at slew 111.5 ps load 10.05 fF: |error| 12.28% > 5%
-- vs direct: sg13g2_inv_1 Y<-A combinational cell_fall at slew 114.5 ps load 6.272 fF: |error| 14.48% > 5%
-- vs direct: sg13g2_nand2_1 Y<-A combinational cell_rise at slew 360.7 ps load 3.851 fF: |error| 12.45% > 5%
-- vs direct: sg13g2_nand2_1 Y<-A combinational rise_transition at slew 360.7 ps load 3.851 fF: |error| 9.14% > 5%
-- vs direct: sg13g2_nand2_1 Y<-A combinational cell_fall at slew 243.3 ps load 7.24 fF: |error| 12.30% > 5%
-- vs direct: sg13g2_nand2_1 Y<-A combinational fall_transition at slew 243.3 ps load 7.24 fF: |error| 6.69% > 5%
-- vs direct: sg13g2_nand2_1 Y<-B combinational cell_fall at slew 1943 ps load 5.418 fF: |error| 11.58% > 5%
-- vs direct: sg13g2_nand2_1 Y<-B combinational fall_transition at slew 1943 ps load 5.418 fF: |error| 7.69% > 5%
-- vs direct: sg13g2_nor2_1 Y<-A combinational cell_rise at slew 804.9 ps load 4.624 fF: |error| 11.17% > 5%
-- vs direct: sg13g2_nor2_1 Y<-A combinational rise_transition at slew 804.9 ps load 4.624 fF: |error| 5.90% > 5%
-- vs direct: sg13g2_nor2_1 Y<-B combinational cell_rise at slew 571.4 ps load 12.27 fF: |error| 10.62% > 5%
-- vs direct: sg13g2_nor2_1 Y<-B combinational rise_transition at slew 571.4 ps load 12.27 fF: |error| 8.61% > 5%
-- vs direct: sg13g2_sdfbbp_1 Q<-SET_B preset rise_transition at slew 1003 ps load 11.38 fF: |error| 5.81% > 5%
-- vs direct: sg13g2_sdfbbp_1 Q<-SET_B preset rise_transition at slew 2283 ps load 9.408 fF: |error| 7.68% > 5%
-- vs direct: sg13g2_sdfbbp_1 Q_N<-SET_B clear fall_transition at slew 2333 ps load 9.87 fF: |error| 15.01% > 5%
 
 ### vs kit (shared grid points)
 
 | kind | n | median | 90th pct | worst | near-zero n | near-zero worst |
 |---|---|---|---|---|---|---|
 | delay | 2100 | 2.68% | 8.07% | 23.26% | 0 | - |
-| transition | 2100 | 1.14% | 8.33% | 35.39% | 0 | - |
+| transition | 2100 | 1.14% | 8.33% | 35.38% | 0 | - |
+| constraint | 960 | 5.81% | 52.91% | 505.71% | 16 | 51.43 ps |
 | capacitance | 93 | 22.63% | 41.21% | 91.04% | 0 | - |
+| power | 2399 | 52.18% | 135.39% | 13233.80% | 23 | 15.26 fJ |
+| leakage | 80 | 13.95% | 20.19% | 34.92% | 0 | - |
 
 ### vs direct off-grid runs
 
 | kind | n | median | 90th pct | worst | near-zero n | near-zero worst |
 |---|---|---|---|---|---|---|
-| delay | 192 | 0.43% | 1.92% | 14.48% | 0 | - |
-| transition | 192 | 0.05% | 2.13% | 15.01% | 0 | - |
+| delay | 192 | 0.49% | 1.58% | 2.88% | 0 | - |
+| transition | 192 | 0.09% | 1.21% | 3.07% | 0 | - |
 
 Histograms (signed error, the bars as vertical lines):
 
 - ![accuracy-tt-delay](accuracy-tt-delay.png)
 - ![accuracy-tt-transition](accuracy-tt-transition.png)
+- ![accuracy-tt-constraint](accuracy-tt-constraint.png)
 - ![accuracy-tt-capacitance](accuracy-tt-capacitance.png)
+- ![accuracy-tt-power](accuracy-tt-power.png)
+- ![accuracy-tt-leakage](accuracy-tt-leakage.png)
 
 ### Per-arc medians vs kit (delay and transition)
 
 | arc | table | n | median \|error\| | signed median | |
 |---|---|---|---|---|---|
-| sg13g2_buf_1 X<-A combinational | cell_fall | 49 | 1.40% | -1.40% |  |
+| sg13g2_buf_1 X<-A combinational | cell_fall | 49 | 1.39% | -1.39% |  |
 | sg13g2_buf_1 X<-A combinational | cell_rise | 49 | 1.47% | -1.14% |  |
 | sg13g2_buf_1 X<-A combinational | fall_transition | 49 | 1.54% | -1.54% |  |
 | sg13g2_buf_1 X<-A combinational | rise_transition | 49 | 1.18% | -1.18% |  |
 | sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_fall | 49 | 2.32% | -2.32% |  |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_rise | 49 | 1.00% | -1.00% |  |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | fall_transition | 49 | 1.04% | -1.04% |  |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | rise_transition | 49 | 0.74% | -0.74% |  |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_rise | 49 | 0.99% | -0.99% |  |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | fall_transition | 49 | 1.03% | -1.03% |  |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | rise_transition | 49 | 0.75% | -0.75% |  |
 | sg13g2_dfrbp_1 Q<-RESET_B clear | cell_fall | 49 | 6.14% | -6.14% |  |
-| sg13g2_dfrbp_1 Q<-RESET_B clear | fall_transition | 49 | 0.91% | -0.87% |  |
-| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_fall | 49 | 3.08% | -3.08% |  |
+| sg13g2_dfrbp_1 Q<-RESET_B clear | fall_transition | 49 | 0.92% | -0.82% |  |
+| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_fall | 49 | 3.06% | -3.06% |  |
 | sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_rise | 49 | 3.08% | -3.08% |  |
 | sg13g2_dfrbp_1 Q_N<-CLK rising_edge | fall_transition | 49 | 1.99% | -1.99% |  |
 | sg13g2_dfrbp_1 Q_N<-CLK rising_edge | rise_transition | 49 | 1.02% | -1.02% |  |
 | sg13g2_dfrbp_1 Q_N<-RESET_B preset | cell_rise | 49 | 5.97% | -5.97% |  |
-| sg13g2_dfrbp_1 Q_N<-RESET_B preset | rise_transition | 49 | 1.07% | +1.07% |  |
+| sg13g2_dfrbp_1 Q_N<-RESET_B preset | rise_transition | 49 | 1.06% | +1.06% |  |
 | sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_fall | 7 | 7.79% | -7.79% |  |
 | sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_rise | 7 | 7.29% | -7.29% |  |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | fall_transition | 7 | 11.70% | -11.70% | over 10.0%: see notes |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | fall_transition | 7 | 11.68% | -11.68% | over 10.0%: see notes |
 | sg13g2_dfrbp_2 Q<-CLK rising_edge | rise_transition | 7 | 10.71% | -10.71% | over 10.0%: see notes |
 | sg13g2_dfrbp_2 Q<-RESET_B clear | cell_fall | 7 | 6.80% | -6.80% |  |
-| sg13g2_dfrbp_2 Q<-RESET_B clear | fall_transition | 7 | 5.71% | +5.71% |  |
+| sg13g2_dfrbp_2 Q<-RESET_B clear | fall_transition | 7 | 5.68% | +5.68% |  |
 | sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_fall | 7 | 6.41% | -6.41% |  |
 | sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_rise | 7 | 6.98% | -6.98% |  |
 | sg13g2_dfrbp_2 Q_N<-CLK rising_edge | fall_transition | 7 | 10.06% | -10.06% | over 10.0%: see notes |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | rise_transition | 7 | 10.49% | -10.49% | over 10.0%: see notes |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | rise_transition | 7 | 10.51% | -10.51% | over 10.0%: see notes |
 | sg13g2_dfrbp_2 Q_N<-RESET_B preset | cell_rise | 7 | 11.80% | -11.80% | over 10.0%: see notes |
 | sg13g2_dfrbp_2 Q_N<-RESET_B preset | rise_transition | 7 | 34.51% | +34.51% | **over the bar** |
 | sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_fall | 49 | 3.02% | -3.02% |  |
 | sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_rise | 49 | 2.13% | -2.13% |  |
 | sg13g2_dfrbpq_1 Q<-CLK rising_edge | fall_transition | 49 | 1.00% | -1.00% |  |
-| sg13g2_dfrbpq_1 Q<-CLK rising_edge | rise_transition | 49 | 0.69% | -0.69% |  |
-| sg13g2_dfrbpq_1 Q<-RESET_B clear | cell_fall | 49 | 10.65% | -10.65% | over 10.0%: see notes |
+| sg13g2_dfrbpq_1 Q<-CLK rising_edge | rise_transition | 49 | 0.70% | -0.70% |  |
+| sg13g2_dfrbpq_1 Q<-RESET_B clear | cell_fall | 49 | 10.64% | -10.64% | over 10.0%: see notes |
 | sg13g2_dfrbpq_1 Q<-RESET_B clear | fall_transition | 49 | 0.86% | -0.83% |  |
 | sg13g2_dlhq_1 Q<-D combinational | cell_fall | 49 | 3.06% | -3.06% |  |
 | sg13g2_dlhq_1 Q<-D combinational | cell_rise | 49 | 1.96% | -1.96% |  |
 | sg13g2_dlhq_1 Q<-D combinational | fall_transition | 49 | 0.35% | -0.35% |  |
 | sg13g2_dlhq_1 Q<-D combinational | rise_transition | 49 | 0.73% | -0.73% |  |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_fall | 49 | 2.46% | -2.46% |  |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_fall | 49 | 2.47% | -2.47% |  |
 | sg13g2_dlhq_1 Q<-GATE rising_edge | cell_rise | 49 | 1.18% | -1.17% |  |
 | sg13g2_dlhq_1 Q<-GATE rising_edge | fall_transition | 49 | 0.36% | -0.36% |  |
 | sg13g2_dlhq_1 Q<-GATE rising_edge | rise_transition | 49 | 0.66% | -0.66% |  |
-| sg13g2_dllrq_1 Q<-D combinational | cell_fall | 49 | 2.19% | -2.19% |  |
+| sg13g2_dllrq_1 Q<-D combinational | cell_fall | 49 | 2.18% | -2.18% |  |
 | sg13g2_dllrq_1 Q<-D combinational | cell_rise | 49 | 1.34% | -1.34% |  |
-| sg13g2_dllrq_1 Q<-D combinational | fall_transition | 49 | 1.17% | -1.17% |  |
+| sg13g2_dllrq_1 Q<-D combinational | fall_transition | 49 | 1.21% | -1.21% |  |
 | sg13g2_dllrq_1 Q<-D combinational | rise_transition | 49 | 1.16% | -1.16% |  |
 | sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_fall | 49 | 1.70% | -1.70% |  |
 | sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_rise | 49 | 3.15% | -3.15% |  |
-| sg13g2_dllrq_1 Q<-GATE_N falling_edge | fall_transition | 49 | 1.14% | -1.14% |  |
-| sg13g2_dllrq_1 Q<-GATE_N falling_edge | rise_transition | 49 | 1.16% | -1.16% |  |
-| sg13g2_dllrq_1 Q<-RESET_B clear | cell_fall | 49 | 0.81% | +0.02% |  |
+| sg13g2_dllrq_1 Q<-GATE_N falling_edge | fall_transition | 49 | 1.12% | -1.12% |  |
+| sg13g2_dllrq_1 Q<-GATE_N falling_edge | rise_transition | 49 | 1.15% | -1.15% |  |
+| sg13g2_dllrq_1 Q<-RESET_B clear | cell_fall | 49 | 0.82% | +0.04% |  |
 | sg13g2_dllrq_1 Q<-RESET_B clear | fall_transition | 49 | 1.51% | -1.29% |  |
 | sg13g2_inv_1 Y<-A combinational | cell_fall | 49 | 4.60% | -4.60% |  |
 | sg13g2_inv_1 Y<-A combinational | cell_rise | 49 | 3.21% | -3.21% |  |
-| sg13g2_inv_1 Y<-A combinational | fall_transition | 49 | 6.25% | -5.45% |  |
+| sg13g2_inv_1 Y<-A combinational | fall_transition | 49 | 6.25% | -5.43% |  |
 | sg13g2_inv_1 Y<-A combinational | rise_transition | 49 | 4.07% | -3.98% |  |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | cell_fall | 49 | 1.15% | +0.22% |  |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | cell_rise | 49 | 1.42% | -0.50% |  |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | fall_transition | 49 | 1.04% | -1.04% |  |
-| sg13g2_lgcp_1 GCLK<-CLK combinational | rise_transition | 49 | 0.61% | -0.61% |  |
+| sg13g2_lgcp_1 GCLK<-CLK combinational | rise_transition | 49 | 0.60% | -0.60% |  |
 | sg13g2_nand2_1 Y<-A combinational | cell_fall | 49 | 4.30% | -3.39% |  |
 | sg13g2_nand2_1 Y<-A combinational | cell_rise | 49 | 4.34% | -2.70% |  |
 | sg13g2_nand2_1 Y<-A combinational | fall_transition | 49 | 3.42% | -2.45% |  |
 | sg13g2_nand2_1 Y<-A combinational | rise_transition | 49 | 3.83% | -2.53% |  |
 | sg13g2_nand2_1 Y<-B combinational | cell_fall | 49 | 3.28% | -2.29% |  |
-| sg13g2_nand2_1 Y<-B combinational | cell_rise | 49 | 4.27% | -2.61% |  |
-| sg13g2_nand2_1 Y<-B combinational | fall_transition | 49 | 3.76% | -2.08% |  |
-| sg13g2_nand2_1 Y<-B combinational | rise_transition | 49 | 3.81% | -2.79% |  |
+| sg13g2_nand2_1 Y<-B combinational | cell_rise | 49 | 4.27% | -2.62% |  |
+| sg13g2_nand2_1 Y<-B combinational | fall_transition | 49 | 3.76% | -2.09% |  |
+| sg13g2_nand2_1 Y<-B combinational | rise_transition | 49 | 3.80% | -2.78% |  |
 | sg13g2_nor2_1 Y<-A combinational | cell_fall | 49 | 5.79% | -4.06% |  |
 | sg13g2_nor2_1 Y<-A combinational | cell_rise | 49 | 1.77% | -1.06% |  |
 | sg13g2_nor2_1 Y<-A combinational | fall_transition | 49 | 5.87% | -4.44% |  |
@@ -151,21 +140,21 @@ Histograms (signed error, the bars as vertical lines):
 | sg13g2_nor2_1 Y<-B combinational | cell_fall | 49 | 5.76% | -4.36% |  |
 | sg13g2_nor2_1 Y<-B combinational | cell_rise | 49 | 3.32% | -2.10% |  |
 | sg13g2_nor2_1 Y<-B combinational | fall_transition | 49 | 6.77% | -4.36% |  |
-| sg13g2_nor2_1 Y<-B combinational | rise_transition | 49 | 2.00% | -0.55% |  |
+| sg13g2_nor2_1 Y<-B combinational | rise_transition | 49 | 2.01% | -0.56% |  |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_fall | 49 | 2.89% | -2.89% |  |
-| sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_rise | 49 | 3.79% | -3.79% |  |
+| sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_rise | 49 | 3.80% | -3.80% |  |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | fall_transition | 49 | 1.01% | -1.01% |  |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | rise_transition | 49 | 0.82% | -0.82% |  |
-| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | cell_fall | 49 | 5.05% | -5.05% |  |
+| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | cell_fall | 49 | 5.03% | -5.03% |  |
 | sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | fall_transition | 49 | 1.07% | -1.07% |  |
 | sg13g2_sdfbbp_1 Q<-SET_B preset | cell_rise | 49 | 1.49% | -0.84% |  |
-| sg13g2_sdfbbp_1 Q<-SET_B preset | rise_transition | 49 | 0.78% | -0.78% |  |
+| sg13g2_sdfbbp_1 Q<-SET_B preset | rise_transition | 49 | 0.77% | -0.77% |  |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_fall | 49 | 5.43% | -5.43% |  |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_rise | 49 | 3.28% | -3.28% |  |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | fall_transition | 49 | 1.65% | -1.65% |  |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | rise_transition | 49 | 1.28% | -1.28% |  |
 | sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | cell_rise | 49 | 5.87% | -5.87% |  |
-| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | rise_transition | 49 | 1.26% | -1.26% |  |
+| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | rise_transition | 49 | 1.27% | -1.27% |  |
 | sg13g2_sdfbbp_1 Q_N<-SET_B clear | cell_fall | 49 | 2.30% | -2.30% |  |
 | sg13g2_sdfbbp_1 Q_N<-SET_B clear | fall_transition | 49 | 1.66% | -1.66% |  |
 | sg13g2_slgcp_1 GCLK<-CLK combinational | cell_fall | 49 | 1.09% | +0.07% |  |
@@ -223,147 +212,248 @@ Alternative measured beside ours: charge integrated only while the input crosses
 
 | arc | table | worst error | at (slew, load) | interpolated | direct |
 |---|---|---|---|---|---|
-| sg13g2_buf_1 X<-A combinational | cell_fall | -1.05% | 1021 ps, 28.53 fF | 280.2 ps | 283.2 ps |
-| sg13g2_buf_1 X<-A combinational | cell_rise | -1.15% | 155.4 ps, 16.46 fF | 139.6 ps | 141.2 ps |
-| sg13g2_buf_1 X<-A combinational | fall_transition | +0.67% | 1021 ps, 28.53 fF | 107.4 ps | 106.7 ps |
-| sg13g2_buf_1 X<-A combinational | rise_transition | +1.88% | 155.4 ps, 16.46 fF | 76.64 ps | 75.23 ps |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_fall | -1.17% | 370.2 ps, 12.23 fF | 292 ps | 295.4 ps |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_rise | -1.09% | 913.4 ps, 17.01 fF | 418.7 ps | 423.3 ps |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | fall_transition | +1.82% | 370.2 ps, 12.23 fF | 46.75 ps | 45.92 ps |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | rise_transition | +3.28% | 41.44 ps, 13.61 fF | 66.12 ps | 64.02 ps |
-| sg13g2_dfrbp_1 Q<-RESET_B clear | cell_fall | -0.88% | 1615 ps, 29.49 fF | 588.8 ps | 594 ps |
-| sg13g2_dfrbp_1 Q<-RESET_B clear | fall_transition | +0.09% | 1181 ps, 27.15 fF | 89.98 ps | 89.9 ps |
-| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_fall | -3.72% | 242.7 ps, 14.37 fF | 267.7 ps | 278 ps |
-| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_rise | -0.62% | 1012 ps, 254.6 fF | 1037 ps | 1043 ps |
-| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | fall_transition | -6.42% | 242.7 ps, 14.37 fF | 73.16 ps | 78.17 ps |
-| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | rise_transition | +0.12% | 1067 ps, 57.57 fF | 241.8 ps | 241.5 ps |
-| sg13g2_dfrbp_1 Q_N<-RESET_B preset | cell_rise | -0.73% | 1024 ps, 47.63 fF | 576.2 ps | 580.5 ps |
-| sg13g2_dfrbp_1 Q_N<-RESET_B preset | rise_transition | +0.23% | 1024 ps, 47.63 fF | 209.7 ps | 209.2 ps |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_fall | -0.22% | 135.3 ps, 80.91 fF | 333.8 ps | 334.5 ps |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_rise | -0.67% | 2273 ps, 20.07 fF | 581.8 ps | 585.7 ps |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | fall_transition | +0.13% | 50.89 ps, 53.14 fF | 89.46 ps | 89.34 ps |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | rise_transition | +0.89% | 2273 ps, 20.07 fF | 52.81 ps | 52.35 ps |
-| sg13g2_dfrbp_2 Q<-RESET_B clear | cell_fall | -0.57% | 265.2 ps, 31.65 fF | 416.4 ps | 418.8 ps |
-| sg13g2_dfrbp_2 Q<-RESET_B clear | fall_transition | +0.09% | 31.64 ps, 72.47 fF | 118.2 ps | 118.1 ps |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_fall | -0.62% | 1037 ps, 124.5 fF | 547.6 ps | 551.1 ps |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_rise | -2.71% | 87.26 ps, 8.874 fF | 171.8 ps | 176.6 ps |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | fall_transition | +0.25% | 153.2 ps, 123.7 fF | 210.7 ps | 210.1 ps |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | rise_transition | -4.08% | 87.26 ps, 8.874 fF | 39.6 ps | 41.29 ps |
-| sg13g2_dfrbp_2 Q_N<-RESET_B preset | cell_rise | -2.39% | 152.6 ps, 4.768 fF | 266.5 ps | 273 ps |
-| sg13g2_dfrbp_2 Q_N<-RESET_B preset | rise_transition | -5.47% | 152.6 ps, 4.768 fF | 43.66 ps | 46.18 ps |
-| sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_fall | -0.48% | 388.3 ps, 49.58 fF | 362.3 ps | 364.1 ps |
-| sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_rise | -0.92% | 277 ps, 13.26 fF | 268.6 ps | 271.1 ps |
-| sg13g2_dfrbpq_1 Q<-CLK rising_edge | fall_transition | +0.04% | 388.3 ps, 49.58 fF | 155.1 ps | 155 ps |
-| sg13g2_dfrbpq_1 Q<-CLK rising_edge | rise_transition | +2.15% | 277 ps, 13.26 fF | 63.44 ps | 62.1 ps |
-| sg13g2_dfrbpq_1 Q<-RESET_B clear | cell_fall | -1.43% | 397.1 ps, 11.7 fF | 343 ps | 348 ps |
-| sg13g2_dfrbpq_1 Q<-RESET_B clear | fall_transition | +1.72% | 397.1 ps, 11.7 fF | 45.25 ps | 44.49 ps |
-| sg13g2_dlhq_1 Q<-D combinational | cell_fall | -0.80% | 991.4 ps, 25.3 fF | 358.3 ps | 361.2 ps |
-| sg13g2_dlhq_1 Q<-D combinational | cell_rise | -1.17% | 2032 ps, 11.22 fF | 447.5 ps | 452.8 ps |
-| sg13g2_dlhq_1 Q<-D combinational | fall_transition | +0.06% | 1000 ps, 30.45 fF | 98.61 ps | 98.55 ps |
-| sg13g2_dlhq_1 Q<-D combinational | rise_transition | +2.88% | 2032 ps, 11.22 fF | 55.67 ps | 54.11 ps |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_fall | -1.57% | 144.8 ps, 6.604 fF | 210.2 ps | 213.6 ps |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_rise | -0.53% | 887.5 ps, 119.9 fF | 638.4 ps | 641.8 ps |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | fall_transition | +1.69% | 144.8 ps, 6.604 fF | 30.65 ps | 30.14 ps |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | rise_transition | -0.04% | 424.4 ps, 60.84 fF | 251.4 ps | 251.5 ps |
-| sg13g2_dllrq_1 Q<-D combinational | cell_fall | -1.39% | 142.8 ps, 14.58 fF | 236.1 ps | 239.4 ps |
-| sg13g2_dllrq_1 Q<-D combinational | cell_rise | -0.54% | 994.5 ps, 52.92 fF | 497.8 ps | 500.5 ps |
-| sg13g2_dllrq_1 Q<-D combinational | fall_transition | +0.90% | 142.8 ps, 14.58 fF | 54.04 ps | 53.56 ps |
-| sg13g2_dllrq_1 Q<-D combinational | rise_transition | +0.05% | 994.5 ps, 52.92 fF | 221.6 ps | 221.5 ps |
-| sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_fall | -0.70% | 1579 ps, 78.13 fF | 591.3 ps | 595.4 ps |
-| sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_rise | -0.79% | 1884 ps, 32.18 fF | 538.7 ps | 543 ps |
-| sg13g2_dllrq_1 Q<-GATE_N falling_edge | fall_transition | +0.11% | 558.5 ps, 30.61 fF | 99.87 ps | 99.77 ps |
-| sg13g2_dllrq_1 Q<-GATE_N falling_edge | rise_transition | +0.13% | 808.6 ps, 31.2 fF | 135.4 ps | 135.2 ps |
-| sg13g2_dllrq_1 Q<-RESET_B clear | cell_fall | -3.89% | 1007 ps, 15.56 fF | 304.3 ps | 316.6 ps |
-| sg13g2_dllrq_1 Q<-RESET_B clear | fall_transition | -3.80% | 1007 ps, 15.56 fF | 78.99 ps | 82.12 ps |
-| sg13g2_inv_1 Y<-A combinational | cell_fall | -14.48% | 114.5 ps, 6.272 fF | 57.91 ps | 67.72 ps |
-| sg13g2_inv_1 Y<-A combinational | cell_rise | -12.28% | 111.5 ps, 10.05 fF | 74.02 ps | 84.38 ps |
-| sg13g2_inv_1 Y<-A combinational | fall_transition | -4.81% | 114.5 ps, 6.272 fF | 38.81 ps | 40.77 ps |
-| sg13g2_inv_1 Y<-A combinational | rise_transition | +3.10% | 111.5 ps, 10.05 fF | 59.86 ps | 58.06 ps |
+| sg13g2_buf_1 X<-A combinational | cell_fall | -1.76% | 1021 ps, 5.972 fF | 218.9 ps | 222.8 ps |
+| sg13g2_buf_1 X<-A combinational | cell_rise | -0.85% | 155.4 ps, 3.07 fF | 101.4 ps | 102.3 ps |
+| sg13g2_buf_1 X<-A combinational | fall_transition | -0.92% | 1021 ps, 5.972 fF | 55.68 ps | 56.19 ps |
+| sg13g2_buf_1 X<-A combinational | rise_transition | +0.60% | 155.4 ps, 3.07 fF | 25.33 ps | 25.18 ps |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_fall | -0.61% | 2214 ps, 32.41 fF | 523.4 ps | 526.7 ps |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_rise | -1.02% | 913.4 ps, 3.145 fF | 379.1 ps | 383 ps |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | fall_transition | +0.12% | 370.2 ps, 2.504 fF | 19.2 ps | 19.18 ps |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | rise_transition | +0.68% | 41.44 ps, 2.689 fF | 24.45 ps | 24.29 ps |
+| sg13g2_dfrbp_1 Q<-RESET_B clear | cell_fall | -1.05% | 1615 ps, 6.342 fF | 534.7 ps | 540.4 ps |
+| sg13g2_dfrbp_1 Q<-RESET_B clear | fall_transition | +0.49% | 1002 ps, 16.06 fF | 58.31 ps | 58.02 ps |
+| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_fall | -1.00% | 242.7 ps, 2.79 fF | 225.6 ps | 227.9 ps |
+| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_rise | -0.72% | 1067 ps, 34.63 fF | 435.6 ps | 438.7 ps |
+| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | fall_transition | -1.21% | 242.7 ps, 2.79 fF | 39.94 ps | 40.43 ps |
+| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | rise_transition | +0.16% | 1067 ps, 34.63 fF | 153 ps | 152.7 ps |
+| sg13g2_dfrbp_1 Q_N<-RESET_B preset | cell_rise | -0.88% | 1024 ps, 28.62 fF | 520.9 ps | 525.5 ps |
+| sg13g2_dfrbp_1 Q_N<-RESET_B preset | rise_transition | +0.24% | 1024 ps, 28.62 fF | 139.4 ps | 139.1 ps |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_fall | -0.30% | 135.3 ps, 48.62 fF | 297.7 ps | 298.6 ps |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_rise | -0.58% | 462.2 ps, 44.67 fF | 413.8 ps | 416.2 ps |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | fall_transition | +0.23% | 50.89 ps, 31.95 fF | 59.3 ps | 59.17 ps |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | rise_transition | +0.13% | 37.8 ps, 50.58 fF | 110.4 ps | 110.3 ps |
+| sg13g2_dfrbp_2 Q<-RESET_B clear | cell_fall | -0.73% | 265.2 ps, 7.171 fF | 383.3 ps | 386.1 ps |
+| sg13g2_dfrbp_2 Q<-RESET_B clear | fall_transition | +0.16% | 31.64 ps, 43.58 fF | 76.87 ps | 76.75 ps |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_fall | -0.75% | 1037 ps, 74.68 fF | 487.4 ps | 491.1 ps |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_rise | -1.10% | 1850 ps, 36.16 fF | 460.6 ps | 465.7 ps |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | fall_transition | +0.31% | 703.3 ps, 118 fF | 203.5 ps | 202.8 ps |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | rise_transition | -0.44% | 87.26 ps, 2.055 fF | 25.9 ps | 26.01 ps |
+| sg13g2_dfrbp_2 Q_N<-RESET_B preset | cell_rise | -1.01% | 504.5 ps, 6.486 fF | 361.7 ps | 365.4 ps |
+| sg13g2_dfrbp_2 Q_N<-RESET_B preset | rise_transition | -0.72% | 504.5 ps, 6.486 fF | 50.16 ps | 50.53 ps |
+| sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_fall | -0.55% | 388.3 ps, 29.79 fF | 318.2 ps | 320 ps |
+| sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_rise | -1.02% | 841.2 ps, 8.468 fF | 352 ps | 355.6 ps |
+| sg13g2_dfrbpq_1 Q<-CLK rising_edge | fall_transition | +0.04% | 388.3 ps, 29.79 fF | 96.64 ps | 96.6 ps |
+| sg13g2_dfrbpq_1 Q<-CLK rising_edge | rise_transition | +0.74% | 277 ps, 2.642 fF | 22.09 ps | 21.92 ps |
+| sg13g2_dfrbpq_1 Q<-RESET_B clear | cell_fall | -1.01% | 444.6 ps, 6.802 fF | 342.4 ps | 345.9 ps |
+| sg13g2_dfrbpq_1 Q<-RESET_B clear | fall_transition | +0.35% | 437.9 ps, 14.24 fF | 51.88 ps | 51.7 ps |
+| sg13g2_dlhq_1 Q<-D combinational | cell_fall | -0.99% | 1000 ps, 6.712 fF | 315.8 ps | 319 ps |
+| sg13g2_dlhq_1 Q<-D combinational | cell_rise | -0.95% | 2032 ps, 2.369 fF | 422.2 ps | 426.3 ps |
+| sg13g2_dlhq_1 Q<-D combinational | fall_transition | +0.23% | 1000 ps, 6.712 fF | 30.42 ps | 30.35 ps |
+| sg13g2_dlhq_1 Q<-D combinational | rise_transition | +0.58% | 2032 ps, 2.369 fF | 21.37 ps | 21.25 ps |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_fall | -1.00% | 2162 ps, 3.484 fF | 382.9 ps | 386.7 ps |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_rise | -0.66% | 887.5 ps, 71.95 fF | 506.4 ps | 509.8 ps |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | fall_transition | -0.59% | 144.8 ps, 1.751 fF | 16.92 ps | 17.02 ps |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | rise_transition | +0.07% | 424.4 ps, 36.6 fF | 154.7 ps | 154.6 ps |
+| sg13g2_dllrq_1 Q<-D combinational | cell_fall | -0.71% | 238.5 ps, 8.018 fF | 243.2 ps | 244.9 ps |
+| sg13g2_dllrq_1 Q<-D combinational | cell_rise | -0.74% | 994.5 ps, 17.23 fF | 397.6 ps | 400.6 ps |
+| sg13g2_dllrq_1 Q<-D combinational | fall_transition | -0.27% | 142.8 ps, 2.819 fF | 21.01 ps | 21.06 ps |
+| sg13g2_dllrq_1 Q<-D combinational | rise_transition | +0.37% | 994.5 ps, 17.23 fF | 81 ps | 80.7 ps |
+| sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_fall | -0.77% | 1579 ps, 46.96 fF | 522.5 ps | 526.5 ps |
+| sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_rise | -0.91% | 1884 ps, 17.54 fF | 497.2 ps | 501.8 ps |
+| sg13g2_dllrq_1 Q<-GATE_N falling_edge | fall_transition | +0.40% | 558.5 ps, 16.19 fF | 58.52 ps | 58.29 ps |
+| sg13g2_dllrq_1 Q<-GATE_N falling_edge | rise_transition | +0.40% | 1884 ps, 17.54 fF | 82.27 ps | 81.94 ps |
+| sg13g2_dllrq_1 Q<-RESET_B clear | cell_fall | -1.71% | 1007 ps, 2.95 fF | 260.9 ps | 265.5 ps |
+| sg13g2_dllrq_1 Q<-RESET_B clear | fall_transition | -1.87% | 1007 ps, 2.95 fF | 50.31 ps | 51.27 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_fall | -2.54% | 114.5 ps, 1.706 fF | 45.26 ps | 46.44 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_rise | -2.88% | 111.5 ps, 2.212 fF | 48.66 ps | 50.11 ps |
+| sg13g2_inv_1 Y<-A combinational | fall_transition | -2.25% | 114.5 ps, 1.706 fF | 28.56 ps | 29.22 ps |
+| sg13g2_inv_1 Y<-A combinational | rise_transition | -2.35% | 111.5 ps, 2.212 fF | 34.92 ps | 35.76 ps |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | cell_fall | -0.83% | 880.8 ps, 83.03 fF | 433 ps | 436.6 ps |
-| sg13g2_lgcp_1 GCLK<-CLK combinational | cell_rise | -0.41% | 2335 ps, 53.71 fF | 530.3 ps | 532.5 ps |
-| sg13g2_lgcp_1 GCLK<-CLK combinational | fall_transition | +0.15% | 880.8 ps, 83.03 fF | 259.7 ps | 259.3 ps |
-| sg13g2_lgcp_1 GCLK<-CLK combinational | rise_transition | +0.51% | 2335 ps, 53.71 fF | 243.4 ps | 242.1 ps |
-| sg13g2_nand2_1 Y<-A combinational | cell_fall | -12.30% | 243.3 ps, 7.24 fF | 114.7 ps | 130.8 ps |
-| sg13g2_nand2_1 Y<-A combinational | cell_rise | -12.45% | 360.7 ps, 3.851 fF | 91.63 ps | 104.7 ps |
-| sg13g2_nand2_1 Y<-A combinational | fall_transition | -6.69% | 243.3 ps, 7.24 fF | 84.32 ps | 90.36 ps |
-| sg13g2_nand2_1 Y<-A combinational | rise_transition | -9.14% | 360.7 ps, 3.851 fF | 81.88 ps | 90.11 ps |
-| sg13g2_nand2_1 Y<-B combinational | cell_fall | -11.58% | 1943 ps, 5.418 fF | 266.6 ps | 301.5 ps |
+| sg13g2_lgcp_1 GCLK<-CLK combinational | cell_rise | -0.64% | 597.1 ps, 17.49 fF | 255.2 ps | 256.9 ps |
+| sg13g2_lgcp_1 GCLK<-CLK combinational | fall_transition | +0.17% | 880.8 ps, 83.03 fF | 259.7 ps | 259.3 ps |
+| sg13g2_lgcp_1 GCLK<-CLK combinational | rise_transition | +0.84% | 597.1 ps, 17.49 fF | 89.19 ps | 88.44 ps |
+| sg13g2_nand2_1 Y<-A combinational | cell_fall | -2.62% | 251.9 ps, 6.394 fF | 123.7 ps | 127.1 ps |
+| sg13g2_nand2_1 Y<-A combinational | cell_rise | -1.58% | 360.7 ps, 1.382 fF | 77.34 ps | 78.58 ps |
+| sg13g2_nand2_1 Y<-A combinational | fall_transition | -2.16% | 243.3 ps, 1.836 fF | 61.35 ps | 62.71 ps |
+| sg13g2_nand2_1 Y<-A combinational | rise_transition | -1.17% | 360.7 ps, 1.382 fF | 73.22 ps | 74.09 ps |
+| sg13g2_nand2_1 Y<-B combinational | cell_fall | -2.20% | 1943 ps, 5.183 fF | 290.4 ps | 297 ps |
 | sg13g2_nand2_1 Y<-B combinational | cell_rise | -2.53% | 1707 ps, 138.1 fF | 1071 ps | 1098 ps |
-| sg13g2_nand2_1 Y<-B combinational | fall_transition | -7.69% | 1943 ps, 5.418 fF | 235.5 ps | 255.1 ps |
-| sg13g2_nand2_1 Y<-B combinational | rise_transition | -1.62% | 1560 ps, 35.62 fF | 443.6 ps | 450.9 ps |
-| sg13g2_nor2_1 Y<-A combinational | cell_fall | -2.35% | 887.3 ps, 52.53 fF | 467.6 ps | 478.9 ps |
-| sg13g2_nor2_1 Y<-A combinational | cell_rise | -11.17% | 804.9 ps, 4.624 fF | 171.3 ps | 192.8 ps |
-| sg13g2_nor2_1 Y<-A combinational | fall_transition | -1.62% | 887.3 ps, 52.53 fF | 313 ps | 318.1 ps |
-| sg13g2_nor2_1 Y<-A combinational | rise_transition | -5.90% | 804.9 ps, 4.624 fF | 148 ps | 157.2 ps |
-| sg13g2_nor2_1 Y<-B combinational | cell_fall | -1.69% | 2195 ps, 34.8 fF | 593.3 ps | 603.5 ps |
-| sg13g2_nor2_1 Y<-B combinational | cell_rise | -10.62% | 571.4 ps, 12.27 fF | 233.2 ps | 260.9 ps |
-| sg13g2_nor2_1 Y<-B combinational | fall_transition | +1.68% | 144.8 ps, 28.46 fF | 98.13 ps | 96.51 ps |
-| sg13g2_nor2_1 Y<-B combinational | rise_transition | -8.61% | 571.4 ps, 12.27 fF | 196 ps | 214.5 ps |
-| sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_fall | -0.89% | 596.1 ps, 9.23 fF | 400 ps | 403.6 ps |
-| sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_rise | -0.33% | 238.1 ps, 30.26 fF | 440.4 ps | 441.9 ps |
-| sg13g2_sdfbbp_1 Q<-CLK rising_edge | fall_transition | +2.13% | 596.1 ps, 9.23 fF | 39.25 ps | 38.43 ps |
-| sg13g2_sdfbbp_1 Q<-CLK rising_edge | rise_transition | +0.03% | 133.2 ps, 49.69 fF | 207.6 ps | 207.5 ps |
-| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | cell_fall | -0.82% | 918.1 ps, 60.38 fF | 532.3 ps | 536.7 ps |
-| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | fall_transition | -0.04% | 1008 ps, 86.98 fF | 267 ps | 267.2 ps |
-| sg13g2_sdfbbp_1 Q<-SET_B preset | cell_rise | -1.88% | 1003 ps, 11.38 fF | 389.9 ps | 397.3 ps |
-| sg13g2_sdfbbp_1 Q<-SET_B preset | rise_transition | +7.68% | 2283 ps, 9.408 fF | 59.09 ps | 54.88 ps |
-| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_fall | -0.58% | 908.7 ps, 151.7 fF | 781.9 ps | 786.4 ps |
-| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_rise | -0.71% | 1948 ps, 77.58 fF | 710 ps | 715.1 ps |
-| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | fall_transition | +0.16% | 62.46 ps, 31.22 fF | 117.1 ps | 116.9 ps |
-| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | rise_transition | -0.06% | 1462 ps, 165.9 fF | 672.9 ps | 673.3 ps |
-| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | cell_rise | -2.46% | 461.1 ps, 13.48 fF | 325.6 ps | 333.8 ps |
-| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | rise_transition | -0.46% | 461.1 ps, 13.48 fF | 74.49 ps | 74.83 ps |
-| sg13g2_sdfbbp_1 Q_N<-SET_B clear | cell_fall | -4.89% | 2333 ps, 9.87 fF | 465.1 ps | 489 ps |
-| sg13g2_sdfbbp_1 Q_N<-SET_B clear | fall_transition | -15.01% | 2333 ps, 9.87 fF | 93.99 ps | 110.6 ps |
-| sg13g2_slgcp_1 GCLK<-CLK combinational | cell_fall | -2.11% | 256.9 ps, 17.69 fF | 183.5 ps | 187.4 ps |
-| sg13g2_slgcp_1 GCLK<-CLK combinational | cell_rise | -1.70% | 130.7 ps, 15.36 fF | 153.7 ps | 156.3 ps |
-| sg13g2_slgcp_1 GCLK<-CLK combinational | fall_transition | +1.12% | 256.9 ps, 17.69 fF | 66.15 ps | 65.41 ps |
-| sg13g2_slgcp_1 GCLK<-CLK combinational | rise_transition | +1.45% | 130.7 ps, 15.36 fF | 74.11 ps | 73.05 ps |
+| sg13g2_nand2_1 Y<-B combinational | fall_transition | +3.07% | 77.81 ps, 4.692 fF | 42.52 ps | 41.25 ps |
+| sg13g2_nand2_1 Y<-B combinational | rise_transition | -2.04% | 1560 ps, 20.49 fF | 361.6 ps | 369.2 ps |
+| sg13g2_nor2_1 Y<-A combinational | cell_fall | -2.39% | 1796 ps, 75.28 fF | 790.1 ps | 809.4 ps |
+| sg13g2_nor2_1 Y<-A combinational | cell_rise | -1.51% | 804.9 ps, 1.485 fF | 139 ps | 141.1 ps |
+| sg13g2_nor2_1 Y<-A combinational | fall_transition | -1.79% | 887.3 ps, 31.58 fF | 262.6 ps | 267.4 ps |
+| sg13g2_nor2_1 Y<-A combinational | rise_transition | -1.74% | 804.9 ps, 1.485 fF | 123.9 ps | 126.1 ps |
+| sg13g2_nor2_1 Y<-B combinational | cell_fall | -2.44% | 144.8 ps, 5.945 fF | 76.27 ps | 78.18 ps |
+| sg13g2_nor2_1 Y<-B combinational | cell_rise | -1.97% | 571.4 ps, 2.509 fF | 136.4 ps | 139.1 ps |
+| sg13g2_nor2_1 Y<-B combinational | fall_transition | -1.47% | 144.8 ps, 5.945 fF | 47 ps | 47.71 ps |
+| sg13g2_nor2_1 Y<-B combinational | rise_transition | -1.66% | 571.4 ps, 2.509 fF | 123.5 ps | 125.6 ps |
+| sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_fall | -0.31% | 596.1 ps, 2.102 fF | 383.1 ps | 384.3 ps |
+| sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_rise | -0.40% | 238.1 ps, 15.9 fF | 400.1 ps | 401.7 ps |
+| sg13g2_sdfbbp_1 Q<-CLK rising_edge | fall_transition | -0.04% | 596.1 ps, 2.102 fF | 19.14 ps | 19.14 ps |
+| sg13g2_sdfbbp_1 Q<-CLK rising_edge | rise_transition | +0.37% | 238.1 ps, 15.9 fF | 73.67 ps | 73.4 ps |
+| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | cell_fall | -0.91% | 918.1 ps, 36.33 fF | 479.1 ps | 483.5 ps |
+| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | fall_transition | +0.05% | 918.1 ps, 36.33 fF | 117 ps | 117 ps |
+| sg13g2_sdfbbp_1 Q<-SET_B preset | cell_rise | -1.48% | 1003 ps, 2.391 fF | 364.1 ps | 369.5 ps |
+| sg13g2_sdfbbp_1 Q<-SET_B preset | rise_transition | -0.86% | 2283 ps, 2.126 fF | 34.35 ps | 34.64 ps |
+| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_fall | -0.68% | 1390 ps, 199.9 fF | 935.3 ps | 941.7 ps |
+| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_rise | -0.80% | 1948 ps, 46.63 fF | 624.4 ps | 629.4 ps |
+| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | fall_transition | -0.89% | 62.46 ps, 7.009 fF | 51.45 ps | 51.91 ps |
+| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | rise_transition | +0.10% | 361.9 ps, 35.01 fF | 153.1 ps | 152.9 ps |
+| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | cell_rise | -1.20% | 461.1 ps, 7.343 fF | 308.5 ps | 312.3 ps |
+| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | rise_transition | -0.14% | 461.1 ps, 7.343 fF | 51.46 ps | 51.53 ps |
+| sg13g2_sdfbbp_1 Q_N<-SET_B clear | cell_fall | -2.02% | 1596 ps, 13.12 fF | 431.1 ps | 440 ps |
+| sg13g2_sdfbbp_1 Q_N<-SET_B clear | fall_transition | -2.27% | 1596 ps, 13.12 fF | 99.36 ps | 101.7 ps |
+| sg13g2_slgcp_1 GCLK<-CLK combinational | cell_fall | -1.28% | 256.9 ps, 8.471 fF | 162.8 ps | 164.9 ps |
+| sg13g2_slgcp_1 GCLK<-CLK combinational | cell_rise | -1.07% | 400.9 ps, 9.044 fF | 197.7 ps | 199.8 ps |
+| sg13g2_slgcp_1 GCLK<-CLK combinational | fall_transition | +0.19% | 129.3 ps, 32.56 fF | 106.3 ps | 106.1 ps |
+| sg13g2_slgcp_1 GCLK<-CLK combinational | rise_transition | +0.55% | 130.7 ps, 2.923 fF | 26.77 ps | 26.62 ps |
 
 vs direct by load interval of the grid (delay and transition points):
 
 | load interval | points | worst \|error\| | points over 5.0% |
 |---|---|---|---|
-| 1 - 23.4 fF | 64 | 15.01% | 17 |
-| 23.4 - 39 fF | 64 | 1.95% | 0 |
-| 39 - 64.8 fF | 66 | 2.35% | 0 |
-| 64.8 - 108 fF | 52 | 0.83% | 0 |
-| 108 - 180 fF | 68 | 2.53% | 0 |
-| 180 - 300 fF | 70 | 1.03% | 0 |
+| 1 - 4 fF | 58 | 2.88% | 0 |
+| 4 - 10 fF | 44 | 3.07% | 0 |
+| 10 - 23.4 fF | 32 | 2.39% | 0 |
+| 23.4 - 39 fF | 60 | 2.36% | 0 |
+| 39 - 64.8 fF | 38 | 1.42% | 0 |
+| 64.8 - 108 fF | 42 | 2.39% | 0 |
+| 108 - 180 fF | 62 | 2.53% | 0 |
+| 180 - 300 fF | 48 | 1.03% | 0 |
 
 The worst ten points:
 
 | arc | table | error | at (slew, load) | interpolated | direct |
 |---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 Q_N<-SET_B clear | fall_transition | -15.01% | 2333 ps, 9.87 fF | 93.99 ps | 110.6 ps |
-| sg13g2_inv_1 Y<-A combinational | cell_fall | -14.48% | 114.5 ps, 6.272 fF | 57.91 ps | 67.72 ps |
-| sg13g2_nand2_1 Y<-A combinational | cell_rise | -12.45% | 360.7 ps, 3.851 fF | 91.63 ps | 104.7 ps |
-| sg13g2_nand2_1 Y<-A combinational | cell_fall | -12.30% | 243.3 ps, 7.24 fF | 114.7 ps | 130.8 ps |
-| sg13g2_inv_1 Y<-A combinational | cell_rise | -12.28% | 111.5 ps, 10.05 fF | 74.02 ps | 84.38 ps |
-| sg13g2_nand2_1 Y<-B combinational | cell_fall | -11.58% | 1943 ps, 5.418 fF | 266.6 ps | 301.5 ps |
-| sg13g2_nor2_1 Y<-A combinational | cell_rise | -11.17% | 804.9 ps, 4.624 fF | 171.3 ps | 192.8 ps |
-| sg13g2_nor2_1 Y<-B combinational | cell_rise | -10.62% | 571.4 ps, 12.27 fF | 233.2 ps | 260.9 ps |
-| sg13g2_nand2_1 Y<-A combinational | rise_transition | -9.14% | 360.7 ps, 3.851 fF | 81.88 ps | 90.11 ps |
-| sg13g2_nor2_1 Y<-B combinational | rise_transition | -8.61% | 571.4 ps, 12.27 fF | 196 ps | 214.5 ps |
+| sg13g2_nand2_1 Y<-B combinational | fall_transition | +3.07% | 77.81 ps, 4.692 fF | 42.52 ps | 41.25 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_rise | -2.88% | 111.5 ps, 2.212 fF | 48.66 ps | 50.11 ps |
+| sg13g2_nand2_1 Y<-A combinational | cell_fall | -2.62% | 251.9 ps, 6.394 fF | 123.7 ps | 127.1 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_fall | -2.54% | 114.5 ps, 1.706 fF | 45.26 ps | 46.44 ps |
+| sg13g2_nand2_1 Y<-B combinational | cell_rise | -2.53% | 1707 ps, 138.1 fF | 1071 ps | 1098 ps |
+| sg13g2_nor2_1 Y<-B combinational | cell_fall | -2.44% | 144.8 ps, 5.945 fF | 76.27 ps | 78.18 ps |
+| sg13g2_nand2_1 Y<-B combinational | cell_rise | -2.39% | 1560 ps, 20.49 fF | 404.1 ps | 414 ps |
+| sg13g2_nor2_1 Y<-A combinational | cell_fall | -2.39% | 1796 ps, 75.28 fF | 790.1 ps | 809.4 ps |
+| sg13g2_nor2_1 Y<-A combinational | cell_fall | -2.36% | 887.3 ps, 31.58 fF | 376.6 ps | 385.7 ps |
+| sg13g2_inv_1 Y<-A combinational | rise_transition | -2.35% | 111.5 ps, 2.212 fF | 34.92 ps | 35.76 ps |
 
 ### Matching
 
-- sg13g2_buf_1: kit tables we do not write yet: 3 leakage, 2 power
-- sg13g2_dfrbp_1: kit tables we do not write yet: 13 leakage, 40 power, 9 constraint
-- sg13g2_dfrbp_2: kit tables we do not write yet: 13 leakage, 40 power, 9 constraint
-- sg13g2_dfrbpq_1: kit tables we do not write yet: 13 leakage, 36 power, 9 constraint
-- sg13g2_dlhq_1: kit tables we do not write yet: 7 leakage, 14 power, 5 constraint
+- **ours not matched**: sg13g2_dfrbp_1  when !CLK&!D&RESET_B&!Q&Q_N leakage_power (3 kit candidates)
+- **ours not matched**: sg13g2_dfrbp_1  when !CLK&D&RESET_B&!Q&Q_N leakage_power (3 kit candidates)
+- **ours not matched**: sg13g2_dfrbp_1  when CLK&!D&RESET_B&Q&!Q_N leakage_power (3 kit candidates)
+- sg13g2_dfrbp_1: kit tables we do not write yet: 3 leakage, 28 power
+- **ours not matched**: sg13g2_dfrbp_2  when !CLK&!D&RESET_B&!Q&Q_N leakage_power (3 kit candidates)
+- **ours not matched**: sg13g2_dfrbp_2  when !CLK&D&RESET_B&!Q&Q_N leakage_power (3 kit candidates)
+- **ours not matched**: sg13g2_dfrbp_2  when CLK&!D&RESET_B&Q&!Q_N leakage_power (3 kit candidates)
+- sg13g2_dfrbp_2: kit tables we do not write yet: 3 leakage, 28 power
+- sg13g2_dfrbpq_1: kit tables we do not write yet: 27 power
+- sg13g2_dlhq_1: kit tables we do not write yet: 6 power
+- **ours not matched**: sg13g2_dllrq_1  when !D&!GATE_N&!RESET_B&!Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when !D&!GATE_N&RESET_B&!Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when !D&GATE_N&!RESET_B&!Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when !D&GATE_N&RESET_B&!Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when !D&GATE_N&RESET_B&Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when D&!GATE_N&!RESET_B&!Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when D&!GATE_N&RESET_B&Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when D&GATE_N&!RESET_B&!Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when D&GATE_N&RESET_B&!Q leakage_power (10 kit candidates)
+- **ours not matched**: sg13g2_dllrq_1  when D&GATE_N&RESET_B&Q leakage_power (10 kit candidates)
 - kit table with no table of ours: sg13g2_dllrq_1 Q<-RESET_B preset cell_rise (positive_unate)
 - kit table with no table of ours: sg13g2_dllrq_1 Q<-RESET_B preset rise_transition (positive_unate)
-- sg13g2_dllrq_1: kit tables we do not write yet: 11 leakage, 26 power, 8 constraint
-- sg13g2_inv_1: kit tables we do not write yet: 3 leakage, 2 power
-- sg13g2_lgcp_1: kit tables we do not write yet: 4 leakage, 8 power, 6 constraint
-- sg13g2_nand2_1: kit tables we do not write yet: 5 leakage, 4 power
-- sg13g2_nor2_1: kit tables we do not write yet: 5 leakage, 4 power
+- sg13g2_dllrq_1: kit tables we do not write yet: 10 leakage, 15 power
+- paired with a difference: sg13g2_lgcp_1  when !CLK&!GATE&!GCLK leakage_power: when: ours '!CLK&!GATE&!GCLK', kit '!GATE&!GCLK'
+- **ours not matched**: sg13g2_lgcp_1  when CLK&!GATE&!GCLK leakage_power (no kit table)
+- **ours not matched**: sg13g2_lgcp_1  when CLK&!GATE&GCLK leakage_power (no kit table)
+- sg13g2_lgcp_1: kit tables we do not write yet: 2 power
+- **ours not matched**: sg13g2_nand2_1  when !A&!B&Y leakage_power (4 kit candidates)
+- **ours not matched**: sg13g2_nand2_1  when !A&B&Y leakage_power (4 kit candidates)
+- **ours not matched**: sg13g2_nand2_1  when A&!B&Y leakage_power (4 kit candidates)
+- **ours not matched**: sg13g2_nand2_1  when A&B&!Y leakage_power (4 kit candidates)
+- **ours not matched**: sg13g2_nand2_1 A rise_power (no kit table)
+- **ours not matched**: sg13g2_nand2_1 A fall_power (no kit table)
+- **ours not matched**: sg13g2_nand2_1 B rise_power (no kit table)
+- **ours not matched**: sg13g2_nand2_1 B fall_power (no kit table)
+- sg13g2_nand2_1: kit tables we do not write yet: 4 leakage
+- **ours not matched**: sg13g2_nor2_1  when !A&!B&Y leakage_power (4 kit candidates)
+- **ours not matched**: sg13g2_nor2_1  when !A&B&!Y leakage_power (4 kit candidates)
+- **ours not matched**: sg13g2_nor2_1  when A&!B&!Y leakage_power (4 kit candidates)
+- **ours not matched**: sg13g2_nor2_1  when A&B&!Y leakage_power (4 kit candidates)
+- **ours not matched**: sg13g2_nor2_1 A rise_power (no kit table)
+- **ours not matched**: sg13g2_nor2_1 A fall_power (no kit table)
+- **ours not matched**: sg13g2_nor2_1 B rise_power (no kit table)
+- **ours not matched**: sg13g2_nor2_1 B fall_power (no kit table)
+- sg13g2_nor2_1: kit tables we do not write yet: 4 leakage
+- paired with a difference: sg13g2_sdfbbp_1  when !CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N leakage_power: when: ours '!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N', kit '!CLK&!D&!RESET_B&!SCD&!SCE&SET_B&Q&!Q_N'
 - paired with a difference: sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B cell_fall: when: ours 'SET_B', kit ''
 - paired with a difference: sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B fall_transition: when: ours 'SET_B', kit ''
+- paired with a difference: sg13g2_sdfbbp_1 Q<-RESET_B when SET_B fall_power: when: ours 'SET_B', kit ''
 - paired with a difference: sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B cell_rise: when: ours 'SET_B', kit ''
 - paired with a difference: sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B rise_transition: when: ours 'SET_B', kit ''
+- paired with a difference: sg13g2_sdfbbp_1 Q_N<-RESET_B when SET_B rise_power: when: ours 'SET_B', kit ''
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&!RESET_B&!SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&!RESET_B&SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&!RESET_B&SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&RESET_B&!SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&RESET_B&SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&!D&RESET_B&SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&!RESET_B&!SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&!RESET_B&SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&!RESET_B&SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&!SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when !CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&!RESET_B&!SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&!RESET_B&SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&!RESET_B&SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&RESET_B&!SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&RESET_B&SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&RESET_B&SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&!D&RESET_B&SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&!RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&!RESET_B&!SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&!RESET_B&!SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&!RESET_B&!SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&!RESET_B&SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&!RESET_B&SCD&!SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&!RESET_B&SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&!RESET_B&SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&!SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&!SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&!SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&!SCD&SCE&SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&SCD&!SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&SCD&!SCE&SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&SCD&SCE&!SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&SCD&SCE&SET_B&!Q&Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1  when CLK&D&RESET_B&SCD&SCE&SET_B&Q&!Q_N leakage_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1 RESET_B rise_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1 RESET_B fall_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1 SET_B rise_power (no kit table)
+- **ours not matched**: sg13g2_sdfbbp_1 SET_B fall_power (no kit table)
 - kit table with no table of ours: sg13g2_sdfbbp_1 Q<-CLK rising_edge when SCE cell_rise (non_unate)
 - kit table with no table of ours: sg13g2_sdfbbp_1 Q<-CLK rising_edge when SCE rise_transition (non_unate)
 - kit table with no table of ours: sg13g2_sdfbbp_1 Q<-CLK rising_edge when SCE cell_fall (non_unate)
@@ -372,8 +462,13 @@ The worst ten points:
 - kit table with no table of ours: sg13g2_sdfbbp_1 Q_N<-CLK rising_edge when SCE rise_transition (non_unate)
 - kit table with no table of ours: sg13g2_sdfbbp_1 Q_N<-CLK rising_edge when SCE cell_fall (non_unate)
 - kit table with no table of ours: sg13g2_sdfbbp_1 Q_N<-CLK rising_edge when SCE fall_transition (non_unate)
-- sg13g2_sdfbbp_1: kit tables we do not write yet: 22 leakage, 56 power, 22 constraint
-- sg13g2_slgcp_1: kit tables we do not write yet: 7 leakage, 10 power, 10 constraint
+- sg13g2_sdfbbp_1: kit tables we do not write yet: 40 power, 2 constraint
+- **ours not matched**: sg13g2_slgcp_1  when !CLK&!GATE&!SCE&!GCLK leakage_power (2 kit candidates)
+- **ours not matched**: sg13g2_slgcp_1  when !CLK&!GATE&SCE&!GCLK leakage_power (2 kit candidates)
+- **ours not matched**: sg13g2_slgcp_1  when CLK&!GATE&!SCE&!GCLK leakage_power (2 kit candidates)
+- **ours not matched**: sg13g2_slgcp_1  when CLK&!GATE&!SCE&GCLK leakage_power (2 kit candidates)
+- **ours not matched**: sg13g2_slgcp_1  when CLK&!GATE&SCE&GCLK leakage_power (2 kit candidates)
+- sg13g2_slgcp_1: kit tables we do not write yet: 2 leakage, 2 power
 
 ### Whole timed paths
 
