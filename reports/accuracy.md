@@ -479,15 +479,16 @@ Ring period and divider clock-to-Q against OpenSTA on our library (bar 10%) are 
 <!-- notes:begin -->
 ### Measured causes (hand-written from this run's tables; `make check` keeps this section)
 
-**vs direct misses (all in the first load interval, 1 - 23.4 fF).** The table "vs direct by load
-interval" shows every point over 5% lies between the grid's first two loads; the other intervals
-stay within the bar. A direct run at grid points gives back the table exactly (checked for inv_1
-at (96.6 ps, 1 fF), (96.6 ps, 23.4 fF), (174 ps, 23.4 fF), rise and fall: identical to 6 digits,
-and tests/compare.test compare-5.1), so the method is consistent and the error is bilinear
-interpolation across a 23x load step where delay vs load is strongly curved at light load (the
-output follows the input ramp): e.g. inv_1 cell_fall at 114.5 ps, 6.27 fF, interpolated 57.9 ps,
-direct 67.7 ps. The cure is a denser load axis written with the table (the writer already accepts
-its own index_1/index_2), which is issue 4's grid choice, not this harness's: the bar is left at 5%.
+**vs direct: the first load interval, and the 9-load grid.** On the kit's 7-load axis, 17 off-grid
+points missed 5%, all between the grid's first two loads (1 - 23.4 fF); direct runs at grid points
+gave back the table exactly, so the error was bilinear interpolation across a 23x load step where
+delay is strongly concave in load at light load (inv_1 A->Y fall at a 114.5 ps slew: 41.8, 53.7,
+67.7, 79.9 and 111.7 ps at 1, 3, 6.27, 10 and 23.4 fF; interpolated at 6.27 fF: 57.9 ps). Our delay,
+transition and power tables now carry two more loads, 4 fF and 10 fF (impulse::char::delay_grid;
+templates TIMING_DELAY_7x7ds1_impulse_7x9 and POWER_7x7ds1_impulse_7x9, copies of the kit's with
+the longer index_2, since ABC rejects a table longer than its template). Every kit grid point is
+still in our tables, so the vs-kit comparison is unchanged; vs direct, the worst point is now 2.9%
+(delay) and 3.1% (transition).
 
 **vs kit, sg13g2_dfrbp_2 (one over the bar, five over 10%).** The kit characterised dfrbp_2 on its
 own load axis (0.001 ... 0.6 pF), ours is the template's (0.001 ... 0.3 pF), so only the 1 fF column
