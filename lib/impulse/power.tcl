@@ -71,7 +71,7 @@ namespace eval ::impulse::power {
             SET_B   {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}}
         sg13g2_dlhq_1 {
             D    {init {GATE 0} pre {}}
-            GATE {init {D 0} pre {}}}
+            GATE {init {D 0} pre {{GATE 1} {GATE 0}}}}
         sg13g2_dllrq_1 {
             D       {init {GATE_N 1 RESET_B 1} pre {}}
             GATE_N  {init {D 0 RESET_B 1} pre {}}
@@ -503,7 +503,9 @@ proc ::impulse::power::divider_balance {lib {opts {}}} {
     set ::env(IMPULSE_PERIOD_NS) [num [expr {$period / [dict get $h scale time]}]]
     set ::env(IMPULSE_SLEW_NS) [num [expr {$slew / [dict get $h scale time]}]]
     set ::env(IMPULSE_LOAD_PF) [num [expr {$load / [dict get $h scale cap]}]]
-    if {[catch {exec {*}$sta -no_init -no_splash -exit [file join $::impulse::root scripts sta_power.tcl] 2>@1} out]} {
+    set rc [catch {exec {*}$sta -no_init -no_splash -exit [file join $::impulse::root scripts sta_power.tcl] 2>@1} out]
+    foreach k {IMPULSE_LIB IMPULSE_V IMPULSE_PERIOD_NS IMPULSE_SLEW_NS IMPULSE_LOAD_PF} { unset ::env($k) }
+    if {$rc} {
         ::impulse::util::fail "sta report_power on $v failed: [string map {\n { | }} $out]"
     }
     foreach l [split $out \n] {
