@@ -11,15 +11,15 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 
 | quantity | STA prediction | ngspice | silicon | STA vs ngspice | STA vs silicon | ngspice vs silicon | bound | within |
 |---|---|---|---|---|---|---|---|---|
-| ring period (ps) | 674.58 | 685.85 | 2041.50 | -1.64% | -66.96% | -66.40% | 10.0% | yes |
-| div1 period (ps) | 1349.16 | 1371.69 | 4000.00 | -1.64% | -66.27% | -65.71% | 10.0% | yes |
-| div2 period (ps) | 2698.33 | 2743.39 | 8000.00 | -1.64% | -66.27% | -65.71% | 10.0% | yes |
-| div3 period (ps) | 5396.66 | 5486.77 | 16000.00 | -1.64% | -66.27% | -65.71% | 10.0% | yes |
-| div4 period (ps) | 10793.31 | 10973.55 | 32000.00 | -1.64% | -66.27% | -65.71% | 10.0% | yes |
-| tap rise -> div1 (clock-to-Q) (ps) | 217.95 | 225.24 |  | -3.24% |  |  | 10.0% | yes |
-| tap rise -> div4 (four flops) (ps) | 850.09 | 870.90 |  | -2.39% |  |  | 10.0% | yes |
-| ring supply power (uW) | not yet | 162.34 | 213.30 |  |  | -23.89% | 1.7% |  |
-| divider supply power (uW) | not yet | 149.81 | 50.40 |  |  | +197.24% | 1.7% |  |
+| ring period (ps) | 686.70 | 685.85 | 2041.50 | +0.12% | -66.36% | -66.40% | 10.0% | yes |
+| div1 period (ps) | 1373.39 | 1371.69 | 4000.00 | +0.12% | -65.67% | -65.71% | 10.0% | yes |
+| div2 period (ps) | 2746.79 | 2743.39 | 8000.00 | +0.12% | -65.67% | -65.71% | 10.0% | yes |
+| div3 period (ps) | 5493.58 | 5486.77 | 16000.00 | +0.12% | -65.67% | -65.71% | 10.0% | yes |
+| div4 period (ps) | 10987.15 | 10973.55 | 32000.00 | +0.12% | -65.67% | -65.71% | 10.0% | yes |
+| tap rise -> div1 (clock-to-Q) (ps) | 219.82 | 225.24 |  | -2.41% |  |  | 10.0% | yes |
+| tap rise -> div4 (four flops) (ps) | 854.60 | 870.90 |  | -1.87% |  |  | 10.0% | yes |
+| ring supply power (uW) | 164.00 | 162.34 | 213.30 | +1.02% | -23.11% | -23.89% | 0.1% | **no** |
+| divider supply power (uW) | 148.41 | 149.81 | 50.40 | -0.94% | +194.46% | +197.24% | 0.1% | **no** |
 
 ## STA prediction
 
@@ -33,17 +33,17 @@ iterated until it equals the tap's transition of the same direction (moved < 1e-
 
 | | value |
 |---|---|
-| chain, rising start (ps) | 344.81 |
-| chain, falling start (ps) | 329.77 |
-| tap rise / fall transition, 20-80% (ps) | 56.38 / 42.10 |
-| flop 1 CLK rise -> Q rise (ps) | 217.95 |
-| flop 2 CLK rise -> Q rise (ps) | 214.40 |
-| flop 3 CLK rise -> Q rise (ps) | 214.40 |
-| flop 4 CLK rise -> Q rise (ps) | 203.34 |
+| chain, rising start (ps) | 351.25 |
+| chain, falling start (ps) | 335.45 |
+| tap rise / fall transition, 20-80% (ps) | 56.28 / 41.87 |
+| flop 1 CLK rise -> Q rise (ps) | 219.82 |
+| flop 2 CLK rise -> Q rise (ps) | 215.28 |
+| flop 3 CLK rise -> Q rise (ps) | 215.28 |
+| flop 4 CLK rise -> Q rise (ps) | 204.23 |
 
 The divider path: each flop's CLK is a cut port clocked by an ideal clock whose transition is
 the rising transition of the net it was cut from (the tap's for div1); the stages' CLK->Q
-delays add up to the tap -> div4 figure. Power: not yet: the library has no internal_power groups for every bench cell, and switching power alone is not the tables' prediction. The script runs report_power as soon as every cell of the bench has them (or with STA_POWER 1).
+delays add up to the tap -> div4 figure. Power: OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring).
 
 ## ngspice
 
@@ -62,11 +62,11 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 123.302 | 268.604 |  |
+| ngspice wall time (s) | 99.91 | 231.409 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
 
 ## Bounds
 
-Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: 1.66% = |STA period error| (1.64%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference). No allowance is added for the internal_power tables themselves, so a miss measures them.
+Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: 0.14% = |STA period error| (0.12%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference). No allowance is added for the internal_power tables themselves, so a miss measures them.
