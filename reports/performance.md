@@ -131,3 +131,13 @@ p48 by 1.6 %). Defaults left unchanged.
   Limiting the step near the edge only (e.g. a coarse-step transient to just before the
   edge is not possible in one ngspice `tran`, but shortening the pre-event spacing for
   small loads or splitting the window) is where a large saving lies; not attempted here.
+
+## CI wall time (issue 9)
+
+    rm -rf /tmp/ci && mkdir /tmp/ci && git clone -q . /tmp/ci/main && cp -r ../shared /tmp/ci/shared
+    cd /tmp/ci/main && time taskset -c 0,1 env CI=true bash .ci/run
+
+On this machine, pinned to 2 cores with `taskset -c 0,1` while another developer's ngspice jobs
+(-j 3) shared the machine: **8 min 14 s** wall (13.9 min user) for the whole `.ci/run` (setup,
+the full tcltest suite, and the landing check's fresh characterisation of seven cells without
+constraint tables: 268 sessions). Bar: 60 minutes on 2 cores.
