@@ -94,6 +94,10 @@ dict for {cell m} $measured {
     set r {}; set nm 0
     foreach l [dict get $m leakage] {
         set w [norm_when [dict get $l when]]
+        # The kit's when strings of combinational cells name the inputs only.
+        if {![dict exists $kl $w]} {
+            set w [join [lmap t [split $w &] { expr {[string trimleft $t !] in [dict keys [dict get [impulse::cell::get $cell] outputs]] ? [continue] : $t} }] &]
+        }
         if {[dict exists $kl $w]} { lappend r [expr {[dict get $l value] / $lu / [dict get $kl $w]}]; incr nm }
     }
     lappend all_leak_ratios {*}$r
@@ -167,7 +171,11 @@ foreach x $xjobs {
         lassign [impulse::power::energy $rf p${k}e [dict get $f vdd] $deck 1] em ei
         set en [lindex [impulse::power::energy $rn p${k}e [dict get $n vdd] $deck 0] 0]
         set di [expr {abs($em - $ei) / abs($ei)}]; set ds [expr {abs($en - $em) / abs($em)}]
-        set x_int [expr {max($x_int, $di)}]; set x_step [expr {max($x_step, $ds)}]
+        # Relative figures only where the energy is above 100x the absolute floor (2 fJ); the
+        # near-zero ones (an input edge coupling charge back) are listed in the table as they are.
+        if {abs($ei) > 100 * $::impulse::power::FLOOR} {
+            set x_int [expr {max($x_int, $di)}]; set x_step [expr {max($x_step, $ds)}]
+        }
         lappend xrows [list [lindex [dict get $f label] 0] [lindex [dict get $f label] 1] $k \
             [format %.3f [expr {$em*1e15}]] [format %.3f [expr {$ei*1e15}]] [format %.3f%% [expr {100*$di}]] [format %.3f%% [expr {100*$ds}]]]
     }
@@ -228,8 +236,8 @@ append md {## Method and convention
   ratio of the mean over 20-50 ns after the last edge to the settled value: what a short run
   would have reported. `cell_leakage_power` is the mean over the states found.
 }
-append md "\n## Meter against the current integral in the characterisation sessions\n\nWorst relative difference over every arc and pin window above 2 fJ at the sessions' own step: [format %.3f%% [expr {100*$meter_worst}]] (reported, not a pass mark: the trapezoidal integral of the sampled current is the coarser of the two there; see the fine-step table below).\n"
-append md "\n## Two points per table (fine step)\n\nPoints: slew [format %.4g [expr {[lindex $pslews 1]*1e9}]] ns / load [format %.4g [expr {[lindex $ploads 1]*1e12}]] pF (0) and [format %.4g [expr {[lindex $pslews 4]*1e9}]] ns / [format %.4g [expr {[lindex $ploads 4]*1e12}]] pF (1), supply energy of the window.\nWorst meter vs integral at the fine step: [format %.3f%% [expr {100*$x_int}]] (limit 1%); worst change of the meter reading between the characterisation's step and the 5x finer one: [format %.3f%% [expr {100*$x_step}]].\n\n| cell | arc | point | meter (fJ) | integral (fJ) | meter vs integral | step change |\n|---|---|---|---|---|---|---|\n"
+append md "\n## Meter against the current integral in the characterisation sessions\n\nWorst relative difference over every arc and pin window above 2 fJ at the sessions' own step: [format %.3f%% [expr {100*$meter_worst}]], at $::impulse::power::worst_where (reported, not a pass mark: the trapezoidal integral of the sampled current is the coarser of the two there; see the fine-step table below).\n"
+append md "\n## Two points per table (fine step)\n\nPoints: slew [format %.4g [expr {[lindex $pslews 1]*1e9}]] ns / load [format %.4g [expr {[lindex $ploads 1]*1e12}]] pF (0) and [format %.4g [expr {[lindex $pslews 4]*1e9}]] ns / [format %.4g [expr {[lindex $ploads 4]*1e12}]] pF (1), supply energy of the window.\nWorst over the energies above 2 fJ: meter vs integral at the fine step [format %.3f%% [expr {100*$x_int}]] (limit 1%; below 2 fJ the check is the absolute 0.02 fJ floor); worst change of the meter reading between the characterisation's step and the 5x finer one: [format %.3f%% [expr {100*$x_step}]].\n\n| cell | arc | point | meter (fJ) | integral (fJ) | meter vs integral | step change |\n|---|---|---|---|---|---|---|\n"
 foreach r $xrows { append md "| [join $r { | }] |\n" }
 append md "\n## Energy balance: sg13g2_dfrbp_1 as a divide-by-two\n\n"
 append md "Q_N drives D, RESET_B high, clock slew 0.0966 ns (20-80%), load on Q; ngspice meter over 8 whole\nperiods after 3; OpenSTA `report_power` on the one-cell netlist with liberty/tt/sg13g2_dfrbp_1.lib,\n`create_clock`, `set_input_transition`, `set_load`, D activity 1 per period (scripts/sta_power.tcl).\n\n"
@@ -254,19 +262,33 @@ foreach r $pin_rows { append md "| [join $r { | }] |\n" }
 append md "\n## Leakage against the kit\n\n| cell | our states | kit states | matched | cell_leakage ours (pW) | kit (pW) | median ours/kit | range | settle | hidden spread | early/settled |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
 foreach r $leak_rows { append md "| [join $r { | }] |\n" }
 append md "\nAll matched states: median ratio [format %.3f [median $all_leak_ratios]], [llength $all_leak_ratios] states.\n"
-append md {
+set bmax [tcl::mathfunc::max {*}[lmap row $bal { expr {abs([dict get [lindex $row 2] relerr])} }]]
+set bound [expr {max($x_step, $x_int, $phase_max)}]
+append md "
 ## Bound
 
-The power bound is what our own measurement can vouch for, set from the measured spreads
-above: the meter agrees with the current integral to the worst figure in "Meter against the
-current integral", and a different window phase moves the energy by the worst figure in
-"Window phase"; the energy balance closes to the figures in its table. The kit's tables are
-not a bound for ours: they follow another convention (see the ratios: the kit's values differ by
-more than our measurement spread, so the difference is one of convention and settling, not of
-measurement).
-}
+Measured spreads of our own power tables: meter vs current integral at a fine step
+[format %.3f%% [expr {100*$x_int}]], change of a table entry between the characterisation's step and a 5x finer
+one [format %.2f%% [expr {100*$x_step}]] (the largest: the session step is set for timing), another window phase
+[format %.3f%% [expr {100*$phase_max}]], leakage settle [format %.2f%% [expr {100*[tcl::mathfunc::max {*}[lmap r $leak_rows {expr {[string trimright [lindex $r 8] %]/100.0}}]]}]] at worst.
+**Bound: 1% of an entry, or 0.02 fJ for entries below 2 fJ** (the step change [format %.2f%% [expr {100*$bound}]]
+rounded up; the issue's 1% cross-check limit is kept, not widened). The energy balance, which
+also carries OpenSTA's interpolation and its weighting of arcs, closes to [format %.2f%% [expr {100*$bmax}]].
+
+The kit is not a measure of our error. Its arc tables are on another convention: its CLK pin
+carries the clock energy in held states only (0 for the states where Q switches) and each of Q
+and Q_N appears to carry a whole event, so its CLK->Q entries are 3-10x ours for the Q/Q_N flops
+(ours split the event between the two outputs and leave the held clock energy on the pin) and
+closer (0.55-1.0) for the single-output sequential cells; for inv/nand2/nor2 the kit keeps the
+input-edge energy in the arcs where ours moves it to the pin (our nand2/nor2 pins) or shows the
+charge an input edge pushes back into the supply (inv_1 fall entries are negative in ours).
+The kit's leakage is 14% above ours (median ratio [format %.3f [median $all_leak_ratios]]); with our settle check at
+0.5% and the early/settled column showing a short run overstating leakage 6-40x, our figures
+are the settled ones; the kit's settling time is not stated in its Liberty, so the cause of the
+14% is not measured here.
+"
 impulse::util::write_atomic [file join $root reports power.md] $md
-puts "meter vs integral worst: [format %.3f%% [expr {100*$meter_worst}]]"
+puts "meter vs integral worst at the session step: [format %.3f%% [expr {100*$meter_worst}]] at $::impulse::power::worst_where"
 puts "two points per table: meter vs integral worst [format %.3f%% [expr {100*$x_int}]], step change worst [format %.3f%% [expr {100*$x_step}]]"
 puts "window phase worst: [format %.3f%% [expr {100*$phase_max}]]"
 puts "arc ratio ours/kit median: [format %.3f [median $all_arc_ratios]]; leakage ratio median: [format %.3f [median $all_leak_ratios]]"

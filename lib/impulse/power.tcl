@@ -34,6 +34,7 @@ namespace eval ::impulse::power {
     # energies above 100*FLOOR (reported).
     variable FLOOR 2e-17
     variable worst 0.0
+    variable worst_where {}
     # Input-pin power: time from the rising to the falling edge, and after the falling edge.
     variable PIN_HALF 4e-9
     # Leakage: events every LEAK_STEP, then a transient to LEAK_TSTOP; leakage is the mean
@@ -94,19 +95,23 @@ proc ::impulse::power::beta {vdd} {
     return [::impulse::meter::beta $vdd $CY $TM]
 }
 
-# supply_text VDD ?SUFFIX? -- SPICE lines: the supply source and the meter between it and
+# supply_text VDD ?SUFFIX? ?IC? -- SPICE lines: the supply source and the meter between it and
 # node vdd$SUFFIX; the meter node is ymeter$SUFFIX, its sensed current i(v.xmeter$SUFFIX.vsense).
-proc ::impulse::power::supply_text {vdd {suffix {}}} {
+# With IC the meter node starts at 0 V whatever the operating point draws (.ic): sdfbbp_1's
+# operating point in its pin-power state drew ~37 uA (internal nodes mid-rail until the first
+# events), which put the meter at 45 kV before t = 0 and left 6 digits for the window.
+proc ::impulse::power::supply_text {vdd {suffix {}} {ic 0}} {
     variable RY; variable CY
     set t ""
     if {$suffix eq ""} { append t "vvdd vsup 0 $vdd\n" }
     append t "xmeter$suffix vsup vdd$suffix ymeter$suffix powermeter beta=[num [beta $vdd]] ry=[num $RY] cy=[num $CY]\n"
+    if {$ic} { append t ".ic v(ymeter$suffix)=0\n" }
     return $t
 }
 
 # meter_values VDD -- template values for a session deck with the meter in the supply.
-proc ::impulse::power::meter_values {vdd} {
-    return [list METER [::impulse::util::template_path powermeter.sp] SUPPLY [supply_text $vdd]]
+proc ::impulse::power::meter_values {vdd {ic 0}} {
+    return [list METER [::impulse::util::template_path powermeter.sp] SUPPLY [supply_text $vdd {} $ic]]
 }
 
 # window_meas P T1 T2 ?SUFFIX? -- control lines measuring the meter over [T1, T2] (names
@@ -130,11 +135,20 @@ proc ::impulse::power::window_meas {p t1 t2 {suffix {}}} {
 # at two points each in fine-step runs (xcheck_jobs) against the integral, within 1%.
 proc ::impulse::power::energy {res p vdd deck {strict 1}} {
     variable TM; variable RY; variable CY; variable TOL_INTEGRAL
+    variable FLOOR; variable worst; variable worst_where
     set em [expr {$TM * ([dict get $res ${p}_y2] - [dict get $res ${p}_y1] + [dict get $res ${p}_yi] / ($RY * $CY))}]
     set ei [expr {$vdd * [dict get $res ${p}_qi]}]
-    variable FLOOR; variable worst
+    # The readings come as 6 significant digits: a meter node far above its window's swing
+    # (a large offset before the window) would leave the difference to rounding.
+    set ulp [expr {$TM * 1e-5 * max(abs([dict get $res ${p}_y1]), abs([dict get $res ${p}_y2]))}]
+    if {$ulp > max(0.01 * abs($em), $FLOOR)} {
+        ::impulse::util::fail "$deck: window $p: meter node at [dict get $res ${p}_y1] V, its 6-digit reading resolves only [num $ulp] J of a [num $em] J window"
+    }
     set d [expr {abs($em - $ei)}]
-    if {abs($ei) > 100 * $FLOOR} { set worst [expr {max($worst, $d / abs($ei))}] }
+    if {abs($ei) > 100 * $FLOOR && $d / abs($ei) > $worst} {
+        set worst [expr {$d / abs($ei)}]
+        set worst_where "[file tail [file dirname $deck]] $p ([num $em] J vs [num $ei] J)"
+    }
     if {$strict && $d > max($TOL_INTEGRAL * abs($ei), $FLOOR)} {
         ::impulse::util::fail "$deck: window $p: meter energy [num $em] J and the supply-current integral [num $ei] J differ by more than [expr {100*$TOL_INTEGRAL}]%"
     }
@@ -185,7 +199,7 @@ proc ::impulse::power::pin_job {desc corner pin} {
         TITLE "[dict get $desc name] input-pin power of $pin (held state)" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [::impulse::char::ports $desc] LOADS $loadtext POINTS $pts \
-        {*}[::impulse::char::netlist_values] {*}[meter_values $vdd]]]
+        {*}[::impulse::char::netlist_values] {*}[meter_values $vdd 1]]]
     return [dict create id [dict get $desc name].$corner.pinpower.$pin deck $deck names $names \
         label [list [dict get $desc name] "pin power $pin"] points $k vdd $vdd slews $slews pin $pin]
 }

@@ -189,22 +189,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00895513, 0.00906393, 0.00921045, 0.0093733, 0.00945679, 0.00951783, 0.0095594, 0.00958752, 0.00960735", \
-            "0.00890971, 0.00901871, 0.00916763, 0.00934139, 0.00942878, 0.00948993, 0.00953062, 0.00955886, 0.00957773", \
-            "0.00887528, 0.00898399, 0.0091322, 0.00930277, 0.00939878, 0.00947224, 0.00951315, 0.00954063, 0.00956376", \
-            "0.00884053, 0.00894863, 0.00909576, 0.00926445, 0.00936247, 0.00946057, 0.00958754, 0.00961532, 0.00963572", \
-            "0.00882041, 0.00892703, 0.00907177, 0.0092374, 0.00933347, 0.00942965, 0.00957876, 0.00972757, 0.00970565", \
-            "0.00885878, 0.00895961, 0.0090979, 0.00925872, 0.0093519, 0.00944026, 0.00956267, 0.00970798, 0.0104992", \
-            "0.00903531, 0.00912109, 0.00924607, 0.00939959, 0.009492, 0.00957874, 0.00968778, 0.00976014, 0.00992804");
+          values ("0.00895505, 0.00906385, 0.00921036, 0.00937322, 0.0094567, 0.00951774, 0.00955932, 0.00958743, 0.00960726", \
+            "0.00890951, 0.00901851, 0.00916743, 0.00934119, 0.00942858, 0.00948973, 0.00953042, 0.00955866, 0.00957753", \
+            "0.00887542, 0.00898412, 0.00913234, 0.00930291, 0.00939891, 0.00947237, 0.00951329, 0.00954077, 0.0095639", \
+            "0.00884054, 0.00894865, 0.00909577, 0.00926446, 0.00936248, 0.00946058, 0.00958755, 0.00961533, 0.00963573", \
+            "0.00882022, 0.00892684, 0.00907158, 0.00923721, 0.00933329, 0.00942946, 0.00957857, 0.00972738, 0.00970546", \
+            "0.00885894, 0.00895977, 0.00909806, 0.00925888, 0.00935207, 0.00944042, 0.00956283, 0.00970814, 0.0104993", \
+            "0.00903532, 0.0091211, 0.00924608, 0.0093996, 0.00949201, 0.00957875, 0.00968779, 0.00976015, 0.00992805");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00921582, 0.00939397, 0.00958328, 0.00973908, 0.00980517, 0.00985235, 0.00988608, 0.00991192, 0.00993423", \
-            "0.00923883, 0.00941699, 0.00961031, 0.00978014, 0.00985225, 0.00989848, 0.00993228, 0.00995925, 0.00997978", \
-            "0.00927384, 0.009451, 0.00964334, 0.00980719, 0.00989034, 0.00995562, 0.0099895, 0.0100146, 0.0100414", \
-            "0.00932435, 0.00950153, 0.00969289, 0.00985479, 0.009938, 0.0100374, 0.00999242, 0.0100178, 0.010039", \
-            "0.00939088, 0.00956707, 0.00975648, 0.00991549, 0.00999382, 0.0100914, 0.0101048, 0.0102387, 0.0106189", \
-            "0.00947792, 0.00965317, 0.00984067, 0.00999689, 0.0100745, 0.0101585, 0.0101785, 0.0102526, 0.0105246", \
-            "0.00960001, 0.00977336, 0.00995805, 0.0101097, 0.0101848, 0.0102556, 0.010292, 0.0106303, 0.0103971");
+          values ("0.00921573, 0.00939388, 0.0095832, 0.009739, 0.00980508, 0.00985227, 0.00988599, 0.00991183, 0.00993414", \
+            "0.00923863, 0.00941679, 0.00961012, 0.00977994, 0.00985206, 0.00989828, 0.00993208, 0.00995905, 0.00997958", \
+            "0.00927398, 0.00945114, 0.00964348, 0.00980733, 0.00989047, 0.00995575, 0.00998964, 0.0100147, 0.0100415", \
+            "0.00932437, 0.00950154, 0.0096929, 0.0098548, 0.00993801, 0.0100374, 0.00999244, 0.0100178, 0.010039", \
+            "0.00939069, 0.00956689, 0.0097563, 0.0099153, 0.00999363, 0.0100912, 0.0101046, 0.0102386, 0.0106187", \
+            "0.00947808, 0.00965333, 0.00984084, 0.00999705, 0.0100746, 0.0101586, 0.0101787, 0.0102527, 0.0105248", \
+            "0.00960002, 0.00977336, 0.00995806, 0.0101097, 0.0101848, 0.0102556, 0.010292, 0.0106303, 0.0103971");
         }
       }
       timing () {
@@ -233,12 +233,12 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0155955, 0.0157443, 0.0159371, 0.0161409, 0.016248, 0.0163401, 0.0164198, 0.0164917, 0.0165589", \
+          values ("0.0155956, 0.0157443, 0.0159371, 0.0161409, 0.016248, 0.0163402, 0.0164199, 0.0164917, 0.016559", \
             "0.0154055, 0.0155505, 0.015743, 0.0159539, 0.016065, 0.0161552, 0.016235, 0.0163059, 0.0163724", \
-            "0.015355, 0.0154981, 0.0156876, 0.0158935, 0.0160106, 0.0161179, 0.0161957, 0.0162658, 0.0163335", \
-            "0.0153615, 0.0155026, 0.0156882, 0.0158881, 0.0160013, 0.0161156, 0.0162907, 0.016361, 0.0164272", \
+            "0.0153551, 0.0154981, 0.0156877, 0.0158935, 0.0160106, 0.0161179, 0.0161958, 0.0162658, 0.0163335", \
+            "0.0153615, 0.0155026, 0.0156882, 0.015888, 0.0160012, 0.0161156, 0.0162906, 0.016361, 0.0164271", \
             "0.0156729, 0.015811, 0.0159916, 0.0161826, 0.0162899, 0.0163984, 0.0165508, 0.0166927, 0.0166738", \
-            "0.0166339, 0.0167681, 0.0169438, 0.017127, 0.0172285, 0.0173285, 0.0174215, 0.0177595, 0.0180615", \
+            "0.0166339, 0.016768, 0.0169437, 0.0171269, 0.0172285, 0.0173285, 0.0174215, 0.0177595, 0.0180615", \
             "0.0188221, 0.0189514, 0.0191203, 0.0192979, 0.0193929, 0.0194857, 0.019596, 0.0198193, 0.020223");
         }
       }
@@ -293,22 +293,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00921582, 0.00930396, 0.00942626, 0.00957601, 0.00966801, 0.00974801, 0.00981129, 0.00986102, 0.00989741", \
-            "0.00923883, 0.00932997, 0.00945528, 0.00961903, 0.00971704, 0.00979305, 0.00985735, 0.0099071, 0.00994454", \
-            "0.00927384, 0.00936498, 0.00948929, 0.00964505, 0.00974907, 0.0098711, 0.00993542, 0.00998622, 0.0100297", \
-            "0.00932435, 0.0094155, 0.00953882, 0.0096896, 0.00979864, 0.00993071, 0.0100191, 0.010063, 0.0100997", \
-            "0.00939088, 0.00948004, 0.00960037, 0.0097452, 0.00984729, 0.00992844, 0.010133, 0.0101841, 0.0106102", \
-            "0.00947792, 0.0095631, 0.00967848, 0.00981741, 0.00991462, 0.00998095, 0.0101978, 0.0103674, 0.0104184", \
-            "0.00960001, 0.00967724, 0.00978572, 0.00991684, 0.0100093, 0.010138, 0.0102805, 0.0103922, 0.010477");
+          values ("0.00921573, 0.00930387, 0.00942617, 0.00957592, 0.00966793, 0.00974793, 0.00981121, 0.00986093, 0.00989733", \
+            "0.00923863, 0.00932977, 0.00945508, 0.00961883, 0.00971684, 0.00979285, 0.00985715, 0.0099069, 0.00994434", \
+            "0.00927398, 0.00936512, 0.00948943, 0.00964519, 0.00974921, 0.00987124, 0.00993556, 0.00998635, 0.0100299", \
+            "0.00932437, 0.00941551, 0.00953883, 0.00968961, 0.00979865, 0.00993072, 0.0100191, 0.010063, 0.0100997", \
+            "0.00939069, 0.00947985, 0.00960018, 0.00974501, 0.00984711, 0.00992826, 0.0101328, 0.0101839, 0.01061", \
+            "0.00947808, 0.00956327, 0.00967865, 0.00981757, 0.00991478, 0.00998111, 0.0101979, 0.0103676, 0.0104186", \
+            "0.00960002, 0.00967725, 0.00978573, 0.00991685, 0.0100093, 0.010138, 0.0102805, 0.0103922, 0.010477");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00895513, 0.00902999, 0.00919041, 0.00936357, 0.00944338, 0.00950018, 0.00953952, 0.00956701, 0.00958774", \
-            "0.00890971, 0.00898207, 0.00914199, 0.00932865, 0.00941545, 0.00947315, 0.00951288, 0.00954037, 0.00956099", \
-            "0.00887528, 0.00894124, 0.00909296, 0.00927722, 0.00937732, 0.00947042, 0.00951276, 0.00954205, 0.00956637", \
-            "0.00884053, 0.00889359, 0.009031, 0.00921216, 0.00931927, 0.00945887, 0.00949011, 0.0095237, 0.00954843", \
-            "0.00882041, 0.00885047, 0.00896439, 0.00913665, 0.00925206, 0.00935037, 0.00941411, 0.00971254, 0.00974181", \
-            "0.00885878, 0.00884724, 0.00892246, 0.00907283, 0.00918075, 0.00931197, 0.00956055, 0.00977382, 0.010462", \
-            "0.00903531, 0.00895237, 0.0089668, 0.00907119, 0.00917113, 0.00929349, 0.00946313, 0.00956239, 0.010166");
+          values ("0.00895505, 0.00902991, 0.00919032, 0.00936348, 0.00944329, 0.00950009, 0.00953943, 0.00956693, 0.00958766", \
+            "0.00890951, 0.00898187, 0.00914179, 0.00932845, 0.00941525, 0.00947295, 0.00951268, 0.00954017, 0.00956079", \
+            "0.00887542, 0.00894138, 0.0090931, 0.00927736, 0.00937746, 0.00947056, 0.00951289, 0.00954218, 0.0095665", \
+            "0.00884054, 0.0088936, 0.00903102, 0.00921218, 0.00931928, 0.00945888, 0.00949012, 0.00952372, 0.00954844", \
+            "0.00882022, 0.00885028, 0.0089642, 0.00913646, 0.00925187, 0.00935018, 0.00941393, 0.00971235, 0.00974162", \
+            "0.00885894, 0.0088474, 0.00892262, 0.00907299, 0.00918091, 0.00931213, 0.00956072, 0.00977399, 0.0104622", \
+            "0.00903532, 0.00895238, 0.00896681, 0.0090712, 0.00917114, 0.0092935, 0.00946314, 0.0095624, 0.0101661");
         }
       }
       timing () {
@@ -337,13 +337,13 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0155955, 0.0156125, 0.0157103, 0.0158943, 0.0160255, 0.0161454, 0.0162484, 0.0163334, 0.0164079", \
+          values ("0.0155956, 0.0156125, 0.0157103, 0.0158943, 0.0160255, 0.0161454, 0.0162484, 0.0163334, 0.0164079", \
             "0.0154055, 0.0154196, 0.0155166, 0.015711, 0.0158476, 0.0159671, 0.0160694, 0.0161537, 0.0162284", \
-            "0.015355, 0.0153672, 0.0154602, 0.0156476, 0.0157935, 0.0159328, 0.0160346, 0.0161188, 0.0161929", \
-            "0.0153615, 0.0153697, 0.0154577, 0.0156351, 0.0157781, 0.0159205, 0.0161584, 0.0162437, 0.0163191", \
+            "0.0153551, 0.0153672, 0.0154602, 0.0156476, 0.0157935, 0.0159328, 0.0160346, 0.0161188, 0.0161929", \
+            "0.0153615, 0.0153697, 0.0154577, 0.0156351, 0.015778, 0.0159205, 0.0161584, 0.0162437, 0.0163191", \
             "0.0156729, 0.015675, 0.015752, 0.0159125, 0.0160475, 0.016214, 0.0164345, 0.0164839, 0.0166812", \
-            "0.0166339, 0.0166251, 0.0166872, 0.0168277, 0.0169498, 0.0171085, 0.0171573, 0.0173912, 0.017689", \
-            "0.0188221, 0.0187943, 0.0188345, 0.0189503, 0.0190556, 0.0191996, 0.019327, 0.0194669, 0.0198335");
+            "0.0166339, 0.0166251, 0.0166871, 0.0168277, 0.0169498, 0.0171085, 0.0171573, 0.0173911, 0.017689", \
+            "0.0188221, 0.0187943, 0.0188345, 0.0189503, 0.0190556, 0.0191996, 0.019327, 0.0194669, 0.0198336");
         }
       }
     }
@@ -357,10 +357,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00739971, 0.00703282, 0.00707895, 0.00742922, 0.00843379, 0.010835, 0.0161764");
+          values ("0.00739988, 0.00703322, 0.00707868, 0.0074292, 0.00843416, 0.0108346, 0.0161764");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0124807, 0.0121708, 0.012233, 0.0125953, 0.0136079, 0.0160094, 0.0213505");
+          values ("0.0124802, 0.0121702, 0.0122329, 0.0125954, 0.0136077, 0.0160101, 0.0213505");
         }
       }
       timing () {
@@ -384,10 +384,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00811073, 0.00803186, 0.00803299, 0.00814125, 0.00851278, 0.00946487, 0.0116561");
+          values ("0.00811031, 0.00803146, 0.00803341, 0.00814122, 0.00851316, 0.00946515, 0.0116558");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0102766, 0.0101438, 0.0101249, 0.0102402, 0.0106498, 0.0116671, 0.0139467");
+          values ("0.0102773, 0.0101445, 0.0101243, 0.0102407, 0.0106494, 0.0116667, 0.013947");
         }
       }
       timing () {
@@ -432,10 +432,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379932;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00254708, -0.002547, -0.00254702, -0.00254685, -0.00254662, -0.00254616, -0.00254524");
+          values ("-0.00254711, -0.00254699, -0.00254697, -0.00254682, -0.00254662, -0.00254624, -0.00254526");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00262512, 0.0025684, 0.00256238, 0.00255865, 0.00255658, 0.00255564, 0.00255566");
+          values ("0.00262509, 0.00256841, 0.00256234, 0.00255868, 0.00255658, 0.00255567, 0.00255564");
         }
       }
       timing () {

@@ -189,22 +189,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0118288, 0.0118636, 0.0119697, 0.01217, 0.0123327, 0.0125029, 0.0126568, 0.0127746, 0.0128572", \
-            "0.0117904, 0.0118255, 0.0119351, 0.0121471, 0.0123135, 0.0124828, 0.0126349, 0.0127529, 0.0128355", \
+          values ("0.0118289, 0.0118636, 0.0119697, 0.01217, 0.0123327, 0.0125029, 0.0126568, 0.0127747, 0.0128573", \
+            "0.0117904, 0.0118255, 0.0119352, 0.0121471, 0.0123136, 0.0124829, 0.0126349, 0.0127529, 0.0128355", \
             "0.0117593, 0.0117941, 0.0119031, 0.01211, 0.0122821, 0.0124527, 0.012603, 0.0127182, 0.0128021", \
-            "0.0117294, 0.0117632, 0.0118704, 0.0120763, 0.0122504, 0.0124526, 0.012659, 0.0127764, 0.0128607", \
-            "0.0117131, 0.0117462, 0.0118528, 0.0120588, 0.0122339, 0.0124422, 0.0126787, 0.0128363, 0.013012", \
-            "0.011771, 0.0118016, 0.0119047, 0.0121047, 0.012275, 0.0124804, 0.0126793, 0.0131183, 0.0138803", \
+            "0.0117295, 0.0117633, 0.0118704, 0.0120764, 0.0122505, 0.0124526, 0.012659, 0.0127765, 0.0128607", \
+            "0.0117131, 0.0117463, 0.0118528, 0.0120588, 0.012234, 0.0124422, 0.0126787, 0.0128363, 0.0130121", \
+            "0.011771, 0.0118017, 0.0119047, 0.0121048, 0.012275, 0.0124804, 0.0126793, 0.0131183, 0.0138803", \
             "0.0120203, 0.0120415, 0.0121316, 0.0123139, 0.0124714, 0.0126582, 0.0128556, 0.0131158, 0.0136625");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.011875, 0.0119881, 0.0122065, 0.0125234, 0.0127205, 0.0128879, 0.0130148, 0.0131041, 0.0131671", \
-            "0.0118964, 0.0120106, 0.0122329, 0.0125668, 0.012771, 0.0129364, 0.0130615, 0.0131509, 0.0132131", \
+          values ("0.011875, 0.0119882, 0.0122065, 0.0125234, 0.0127206, 0.0128879, 0.0130149, 0.0131041, 0.0131672", \
+            "0.0118964, 0.0120106, 0.012233, 0.0125669, 0.0127711, 0.0129364, 0.0130615, 0.0131509, 0.0132131", \
             "0.0119309, 0.0120441, 0.0122644, 0.0125894, 0.0128006, 0.012976, 0.0130992, 0.0131867, 0.0132522", \
-            "0.0119816, 0.0120938, 0.0123142, 0.0126412, 0.0128605, 0.013111, 0.0132424, 0.0133282, 0.0133881", \
-            "0.0120488, 0.012161, 0.0123785, 0.0127016, 0.012916, 0.0131307, 0.0132044, 0.0136368, 0.0136456", \
-            "0.0121395, 0.0122497, 0.0124653, 0.0127856, 0.0129962, 0.0131884, 0.0133017, 0.0133892, 0.014384", \
-            "0.0122671, 0.0123775, 0.0125922, 0.012909, 0.0131151, 0.0133401, 0.0136328, 0.0142815, 0.013721");
+            "0.0119817, 0.0120939, 0.0123143, 0.0126412, 0.0128605, 0.0131111, 0.0132424, 0.0133282, 0.0133881", \
+            "0.0120489, 0.0121611, 0.0123785, 0.0127016, 0.012916, 0.0131308, 0.0132044, 0.0136368, 0.0136457", \
+            "0.0121395, 0.0122498, 0.0124653, 0.0127856, 0.0129963, 0.0131884, 0.0133017, 0.0133892, 0.014384", \
+            "0.0122672, 0.0123775, 0.0125922, 0.012909, 0.0131151, 0.0133401, 0.0136328, 0.0142815, 0.013721");
         }
       }
       timing () {
@@ -233,13 +233,13 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0184925, 0.0185446, 0.018707, 0.0189989, 0.01922, 0.0194384, 0.0196303, 0.0197856, 0.0199096", \
+          values ("0.0184924, 0.0185446, 0.0187069, 0.0189988, 0.01922, 0.0194383, 0.0196303, 0.0197855, 0.0199095", \
             "0.0183074, 0.0183566, 0.0185189, 0.0188198, 0.019045, 0.0192594, 0.0194494, 0.0196038, 0.019727", \
-            "0.018262, 0.0183092, 0.0184675, 0.0187634, 0.0189967, 0.0192311, 0.0194172, 0.0195697, 0.0196941", \
-            "0.018273, 0.0183172, 0.0184726, 0.0187645, 0.0189998, 0.0192564, 0.0195776, 0.0197234, 0.0198403", \
-            "0.0185883, 0.0186285, 0.018778, 0.0190591, 0.0192815, 0.0195152, 0.0197418, 0.0198841, 0.020333", \
-            "0.0195554, 0.0195927, 0.0197362, 0.0200095, 0.0202242, 0.0204493, 0.0207126, 0.020873, 0.0215297", \
-            "0.0217592, 0.0217926, 0.0219313, 0.022195, 0.0224021, 0.0226211, 0.0228637, 0.0229794, 0.0242158");
+            "0.018262, 0.0183091, 0.0184675, 0.0187634, 0.0189966, 0.0192311, 0.0194172, 0.0195697, 0.0196941", \
+            "0.0182729, 0.0183171, 0.0184725, 0.0187645, 0.0189998, 0.0192563, 0.0195776, 0.0197234, 0.0198402", \
+            "0.0185883, 0.0186285, 0.018778, 0.019059, 0.0192815, 0.0195152, 0.0197418, 0.0198841, 0.0203329", \
+            "0.0195554, 0.0195927, 0.0197362, 0.0200095, 0.0202241, 0.0204493, 0.0207125, 0.020873, 0.0215297", \
+            "0.0217592, 0.0217926, 0.0219313, 0.022195, 0.0224022, 0.0226211, 0.0228637, 0.0229794, 0.0242159");
         }
       }
     }
@@ -293,21 +293,21 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.011875, 0.0119151, 0.0120274, 0.0122233, 0.0123784, 0.0125406, 0.0126883, 0.0128089, 0.0129003", \
-            "0.0118964, 0.0119376, 0.0120559, 0.0122737, 0.0124329, 0.0125901, 0.0127338, 0.0128534, 0.0129459", \
+          values ("0.011875, 0.0119152, 0.0120275, 0.0122233, 0.0123784, 0.0125406, 0.0126883, 0.0128089, 0.0129003", \
+            "0.0118964, 0.0119376, 0.0120559, 0.0122738, 0.0124329, 0.0125901, 0.0127338, 0.0128534, 0.0129459", \
             "0.0119309, 0.011972, 0.0120884, 0.0122982, 0.0124644, 0.0126386, 0.0127803, 0.012899, 0.0129965", \
-            "0.0119816, 0.0120218, 0.0121382, 0.012346, 0.0125232, 0.0127545, 0.0127892, 0.012899, 0.0129877", \
-            "0.0120488, 0.012088, 0.0122004, 0.0124023, 0.0125695, 0.0128048, 0.0129228, 0.0131088, 0.0133869", \
-            "0.0121395, 0.0121737, 0.0122791, 0.0124721, 0.0126364, 0.012807, 0.0129502, 0.0130857, 0.0131377", \
-            "0.0122671, 0.0122944, 0.0123889, 0.0125701, 0.0127257, 0.0129306, 0.0129885, 0.0132571, 0.0132049");
+            "0.0119817, 0.0120218, 0.0121382, 0.0123461, 0.0125232, 0.0127545, 0.0127893, 0.0128991, 0.0129877", \
+            "0.0120489, 0.012088, 0.0122004, 0.0124023, 0.0125695, 0.0128049, 0.0129228, 0.0131088, 0.0133869", \
+            "0.0121395, 0.0121737, 0.0122791, 0.0124721, 0.0126364, 0.012807, 0.0129502, 0.0130858, 0.0131377", \
+            "0.0122672, 0.0122944, 0.0123889, 0.0125701, 0.0127257, 0.0129306, 0.0129885, 0.0132571, 0.0132049");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0118288, 0.0117445, 0.0117763, 0.0119886, 0.0121646, 0.0123236, 0.0124471, 0.0125345, 0.0125949", \
-            "0.0117904, 0.0117048, 0.0117367, 0.0119608, 0.012144, 0.0123048, 0.0124301, 0.0125185, 0.012579", \
+          values ("0.0118289, 0.0117446, 0.0117763, 0.0119886, 0.0121647, 0.0123236, 0.0124471, 0.0125345, 0.0125949", \
+            "0.0117904, 0.0117048, 0.0117367, 0.0119608, 0.012144, 0.0123048, 0.0124301, 0.0125186, 0.012579", \
             "0.0117593, 0.0116715, 0.0116958, 0.0119064, 0.0120979, 0.0122986, 0.0124317, 0.0125262, 0.0125926", \
-            "0.0117294, 0.0116343, 0.0116427, 0.0118334, 0.0120317, 0.0122647, 0.0124676, 0.0125695, 0.012641", \
-            "0.0117131, 0.0116026, 0.0115843, 0.0117383, 0.011918, 0.0121533, 0.0122451, 0.0129244, 0.012526", \
-            "0.011771, 0.0116178, 0.0115443, 0.0116366, 0.0117853, 0.0120274, 0.0124485, 0.0124959, 0.0134497", \
+            "0.0117295, 0.0116343, 0.0116428, 0.0118334, 0.0120318, 0.0122648, 0.0124676, 0.0125695, 0.0126411", \
+            "0.0117131, 0.0116026, 0.0115843, 0.0117384, 0.011918, 0.0121534, 0.0122451, 0.0129244, 0.012526", \
+            "0.011771, 0.0116178, 0.0115443, 0.0116367, 0.0117853, 0.0120274, 0.0124486, 0.0124959, 0.0134498", \
             "0.0120203, 0.0117704, 0.0115902, 0.0115729, 0.0116685, 0.0118414, 0.0122499, 0.0122134, 0.0129585");
         }
       }
@@ -337,13 +337,13 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0184925, 0.0183536, 0.0182999, 0.0183927, 0.0185438, 0.01874, 0.0189416, 0.0191151, 0.0192543", \
-            "0.0183074, 0.0181656, 0.0181119, 0.0182167, 0.0183738, 0.0185689, 0.0187716, 0.0189461, 0.0190833", \
-            "0.018262, 0.0181171, 0.0180605, 0.0181593, 0.0183254, 0.0185476, 0.0187462, 0.0189197, 0.01906", \
-            "0.018273, 0.0181252, 0.0180625, 0.0181543, 0.0183164, 0.0185727, 0.0188134, 0.018981, 0.0191154", \
-            "0.0185883, 0.0184345, 0.0183629, 0.0184367, 0.0185809, 0.0188332, 0.019195, 0.0192619, 0.0194667", \
-            "0.0195554, 0.0193916, 0.019305, 0.019356, 0.0194813, 0.0197097, 0.0198048, 0.0201742, 0.0203768", \
-            "0.0217592, 0.0215744, 0.0214619, 0.0214781, 0.0215836, 0.0217634, 0.0219042, 0.0221566, 0.0224599");
+          values ("0.0184924, 0.0183536, 0.0182999, 0.0183927, 0.0185438, 0.0187399, 0.0189416, 0.019115, 0.0192542", \
+            "0.0183074, 0.0181655, 0.0181119, 0.0182167, 0.0183738, 0.0185689, 0.0187716, 0.0189461, 0.0190833", \
+            "0.018262, 0.0181171, 0.0180604, 0.0181592, 0.0183254, 0.0185475, 0.0187462, 0.0189197, 0.01906", \
+            "0.0182729, 0.0181251, 0.0180624, 0.0181543, 0.0183164, 0.0185726, 0.0188133, 0.0189809, 0.0191154", \
+            "0.0185883, 0.0184345, 0.0183628, 0.0184367, 0.0185809, 0.0188332, 0.019195, 0.0192619, 0.0194667", \
+            "0.0195554, 0.0193916, 0.019305, 0.019356, 0.0194812, 0.0197097, 0.0198048, 0.0201742, 0.0203768", \
+            "0.0217592, 0.0215745, 0.0214619, 0.0214781, 0.0215836, 0.0217635, 0.0219042, 0.0221566, 0.02246");
         }
       }
     }
@@ -357,10 +357,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00739265, 0.00702194, 0.00706414, 0.00740995, 0.00840831, 0.0108004, 0.0161321");
+          values ("0.00739258, 0.00702189, 0.00706412, 0.00740989, 0.00840825, 0.0108004, 0.0161321");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0124342, 0.0121241, 0.0121884, 0.0125538, 0.0135708, 0.0159782, 0.0213242");
+          values ("0.0124342, 0.0121241, 0.0121883, 0.0125537, 0.0135708, 0.0159785, 0.0213245");
         }
       }
       timing () {
@@ -384,10 +384,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00806157, 0.00798217, 0.00798367, 0.00809058, 0.0084608, 0.00940977, 0.0115959");
+          values ("0.0080615, 0.00798203, 0.00798355, 0.00809052, 0.00846075, 0.00940973, 0.0115959");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0102663, 0.0101335, 0.0101134, 0.0102297, 0.0106385, 0.011656, 0.0139363");
+          values ("0.0102663, 0.0101335, 0.0101135, 0.0102297, 0.0106385, 0.0116559, 0.0139362");
         }
       }
       timing () {
@@ -432,10 +432,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379932;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00254662, -0.00254652, -0.00254653, -0.00254633, -0.00254604, -0.00254546, -0.00254431");
+          values ("-0.00254671, -0.00254659, -0.00254657, -0.00254642, -0.00254612, -0.00254554, -0.00254436");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00262558, 0.00256888, 0.00256288, 0.00255917, 0.00255716, 0.00255634, 0.00255659");
+          values ("0.00262569, 0.00256891, 0.00256294, 0.00255928, 0.00255718, 0.00255637, 0.00255654");
         }
       }
       timing () {

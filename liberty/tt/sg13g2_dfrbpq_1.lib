@@ -190,21 +190,21 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
           values ("0.0138349, 0.0139781, 0.0141446, 0.0143022, 0.0143717, 0.0144187, 0.0144482, 0.0144682, 0.0144839", \
-            "0.0137257, 0.0138691, 0.014038, 0.0142056, 0.014279, 0.0143251, 0.0143547, 0.0143749, 0.0143896", \
-            "0.013647, 0.0137898, 0.0139578, 0.0141254, 0.0142204, 0.0142918, 0.0143207, 0.01434, 0.014357", \
-            "0.0135658, 0.0137065, 0.0138712, 0.0140342, 0.0141162, 0.0141922, 0.0142932, 0.0143159, 0.0143321", \
-            "0.0135162, 0.0136515, 0.0138106, 0.0139701, 0.0140522, 0.0141312, 0.0142454, 0.014276, 0.0147009", \
-            "0.013564, 0.0136873, 0.0138371, 0.0139938, 0.014078, 0.0141532, 0.0142356, 0.0144698, 0.0146052", \
-            "0.0138375, 0.0139416, 0.0140779, 0.0142326, 0.014319, 0.0143976, 0.0144817, 0.014654, 0.0146071");
+            "0.0137257, 0.0138691, 0.014038, 0.0142056, 0.014279, 0.0143251, 0.0143547, 0.0143748, 0.0143895", \
+            "0.0136469, 0.0137897, 0.0139577, 0.0141253, 0.0142203, 0.0142917, 0.0143206, 0.01434, 0.0143569", \
+            "0.0135657, 0.0137064, 0.0138711, 0.0140342, 0.0141162, 0.0141922, 0.0142932, 0.0143158, 0.0143321", \
+            "0.0135162, 0.0136515, 0.0138106, 0.0139701, 0.0140522, 0.0141312, 0.0142454, 0.0142761, 0.0147009", \
+            "0.013564, 0.0136874, 0.0138371, 0.0139938, 0.014078, 0.0141532, 0.0142356, 0.0144699, 0.0146052", \
+            "0.0138375, 0.0139415, 0.0140779, 0.0142326, 0.014319, 0.0143976, 0.0144817, 0.014654, 0.0146071");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0143681, 0.0145697, 0.014758, 0.0148947, 0.0149498, 0.0149889, 0.0150184, 0.01504, 0.0150599", \
-            "0.0144239, 0.0146254, 0.0148157, 0.0149635, 0.0150236, 0.0150617, 0.0150904, 0.0151141, 0.0151332", \
-            "0.0145017, 0.0147032, 0.0148926, 0.0150414, 0.0151195, 0.0151847, 0.0152124, 0.0152333, 0.0152586", \
+          values ("0.0143682, 0.0145697, 0.014758, 0.0148947, 0.0149498, 0.0149889, 0.0150184, 0.01504, 0.0150599", \
+            "0.0144238, 0.0146254, 0.0148157, 0.0149635, 0.0150235, 0.0150617, 0.0150903, 0.0151141, 0.0151332", \
+            "0.0145016, 0.0147032, 0.0148925, 0.0150413, 0.0151194, 0.0151846, 0.0152123, 0.0152332, 0.0152585", \
             "0.0146086, 0.0148092, 0.0149975, 0.0151384, 0.0152025, 0.0152738, 0.0152657, 0.0152899, 0.0153097", \
-            "0.0147437, 0.0149433, 0.0151297, 0.0152676, 0.0153289, 0.0153764, 0.0155636, 0.0155333, 0.0161552", \
-            "0.0149187, 0.0151174, 0.0153008, 0.015435, 0.0154945, 0.0155364, 0.0157253, 0.0159472, 0.0159418", \
-            "0.0151553, 0.015351, 0.0155317, 0.0156633, 0.0157203, 0.015782, 0.0158182, 0.0158273, 0.0163717");
+            "0.0147437, 0.0149433, 0.0151297, 0.0152677, 0.0153289, 0.0153764, 0.0155637, 0.0155334, 0.0161552", \
+            "0.0149188, 0.0151174, 0.0153009, 0.0154351, 0.0154946, 0.0155365, 0.0157254, 0.0159472, 0.0159418", \
+            "0.0151552, 0.015351, 0.0155316, 0.0156632, 0.0157202, 0.015782, 0.0158182, 0.0158273, 0.0163717");
         }
       }
       timing () {
@@ -233,13 +233,13 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0268563, 0.0270396, 0.0272429, 0.0274286, 0.0275226, 0.0276007, 0.0276713, 0.0277358, 0.0277987", \
-            "0.0264549, 0.0266364, 0.0268386, 0.0270322, 0.0271282, 0.0272054, 0.027275, 0.0273387, 0.0274017", \
-            "0.0263341, 0.0265147, 0.0267149, 0.0269025, 0.0270015, 0.0270887, 0.0271574, 0.0272212, 0.0272845", \
-            "0.0263341, 0.0265117, 0.0267089, 0.0268915, 0.0269867, 0.027091, 0.0272238, 0.0272889, 0.0273497", \
-            "0.0269467, 0.0271203, 0.0273116, 0.0274863, 0.0275756, 0.0276611, 0.0277763, 0.0278389, 0.0282256", \
-            "0.0288526, 0.0290203, 0.0292057, 0.0293746, 0.0294591, 0.029536, 0.0296148, 0.0296846, 0.0298131", \
-            "0.033193, 0.0333537, 0.0335323, 0.0336967, 0.0337777, 0.0338483, 0.0339415, 0.0339885, 0.0341318");
+          values ("0.0268563, 0.0270395, 0.0272428, 0.0274286, 0.0275226, 0.0276007, 0.0276712, 0.0277358, 0.0277986", \
+            "0.0264549, 0.0266364, 0.0268386, 0.0270322, 0.0271283, 0.0272054, 0.027275, 0.0273387, 0.0274018", \
+            "0.0263342, 0.0265147, 0.0267149, 0.0269025, 0.0270016, 0.0270888, 0.0271575, 0.0272213, 0.0272846", \
+            "0.0263341, 0.0265116, 0.0267089, 0.0268915, 0.0269867, 0.0270909, 0.0272238, 0.0272889, 0.0273496", \
+            "0.0269466, 0.0271202, 0.0273115, 0.0274862, 0.0275755, 0.0276609, 0.0277761, 0.0278388, 0.0282255", \
+            "0.0288527, 0.0290203, 0.0292057, 0.0293746, 0.0294591, 0.029536, 0.0296149, 0.0296846, 0.0298131", \
+            "0.033193, 0.0333537, 0.0335323, 0.0336967, 0.0337777, 0.0338483, 0.0339415, 0.0339885, 0.0341317");
         }
       }
     }
@@ -253,10 +253,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00738567, 0.00702406, 0.00707137, 0.00742371, 0.0084302, 0.0108323, 0.0161762");
+          values ("0.00738566, 0.00702409, 0.00707144, 0.00742375, 0.00843018, 0.0108323, 0.0161762");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.01247, 0.0121668, 0.0122307, 0.0125949, 0.0136075, 0.0160107, 0.0213508");
+          values ("0.0124696, 0.0121664, 0.0122312, 0.0125948, 0.0136079, 0.0160107, 0.0213513");
         }
       }
       timing () {
@@ -280,10 +280,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00810969, 0.0080308, 0.00803281, 0.00814064, 0.0085125, 0.00946445, 0.011655");
+          values ("0.00810978, 0.00803083, 0.00803277, 0.00814067, 0.00851248, 0.00946442, 0.011655");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0102769, 0.010144, 0.0101242, 0.0102409, 0.010649, 0.0116661, 0.0139469");
+          values ("0.0102771, 0.0101442, 0.0101242, 0.0102403, 0.0106492, 0.0116665, 0.0139465");
         }
       }
       timing () {
@@ -328,10 +328,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379933;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00254725, -0.00254727, -0.00254719, -0.00254704, -0.00254683, -0.00254651, -0.00254558");
+          values ("-0.00254721, -0.00254719, -0.00254707, -0.00254702, -0.00254683, -0.00254644, -0.00254556");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00262476, 0.00256833, 0.00256221, 0.00255846, 0.00255637, 0.00255549, 0.00255532");
+          values ("0.00262479, 0.00256831, 0.00256213, 0.00255848, 0.00255648, 0.00255546, 0.00255534");
         }
       }
       timing () {

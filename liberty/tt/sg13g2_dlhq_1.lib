@@ -164,22 +164,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "D";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0140244, 0.0141676, 0.0143351, 0.0144992, 0.0145776, 0.0146361, 0.0146795, 0.0147157, 0.0147477", \
-            "0.0139644, 0.0141078, 0.014276, 0.0144425, 0.0145208, 0.0145793, 0.0146227, 0.014658, 0.01469", \
-            "0.0139373, 0.0140803, 0.0142481, 0.0144133, 0.0144939, 0.0145584, 0.0145999, 0.0146342, 0.0146653", \
+          values ("0.0140244, 0.0141675, 0.0143351, 0.0144992, 0.0145776, 0.014636, 0.0146794, 0.0147157, 0.0147477", \
+            "0.0139644, 0.0141078, 0.0142761, 0.0144425, 0.0145208, 0.0145793, 0.0146227, 0.014658, 0.0146901", \
+            "0.0139373, 0.0140802, 0.014248, 0.0144133, 0.0144939, 0.0145584, 0.0145999, 0.0146342, 0.0146653", \
             "0.0139058, 0.0140483, 0.0142155, 0.0143804, 0.0144624, 0.0145309, 0.0145824, 0.0146139, 0.0146442", \
-            "0.013868, 0.0140094, 0.014175, 0.0143381, 0.0144178, 0.0144834, 0.014582, 0.0145117, 0.0148024", \
-            "0.0138274, 0.0139652, 0.0141273, 0.0142884, 0.0143689, 0.0144397, 0.0145126, 0.0147098, 0.0145753", \
-            "0.0138181, 0.0139476, 0.014103, 0.0142625, 0.0143444, 0.0144176, 0.0145031, 0.0145704, 0.0149616");
+            "0.013868, 0.0140094, 0.014175, 0.0143381, 0.0144177, 0.0144834, 0.014582, 0.0145117, 0.0148024", \
+            "0.0138273, 0.0139652, 0.0141273, 0.0142883, 0.0143688, 0.0144396, 0.0145126, 0.0147098, 0.0145753", \
+            "0.0138181, 0.0139476, 0.014103, 0.0142624, 0.0143443, 0.0144175, 0.0145031, 0.0145703, 0.0149616");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.01451, 0.0147109, 0.0149058, 0.0150538, 0.0151158, 0.015163, 0.0152021, 0.015237, 0.0152703", \
-            "0.0144056, 0.0146065, 0.014802, 0.0149522, 0.0150145, 0.0150615, 0.0151005, 0.0151353, 0.0151684", \
-            "0.01435, 0.0145501, 0.0147452, 0.0148964, 0.0149685, 0.0150295, 0.015068, 0.0151024, 0.0151353", \
-            "0.0142901, 0.0144889, 0.0146827, 0.0148325, 0.0148997, 0.014951, 0.0149829, 0.0150181, 0.0150514", \
-            "0.0142291, 0.0144249, 0.0146168, 0.0147666, 0.0148333, 0.014889, 0.0150294, 0.0149609, 0.0149392", \
-            "0.0141764, 0.0143655, 0.0145548, 0.014706, 0.0147739, 0.014834, 0.0148888, 0.0151403, 0.015378", \
-            "0.014171, 0.0143486, 0.0145336, 0.0146886, 0.0147593, 0.0148147, 0.0148545, 0.0150011, 0.0151998");
+          values ("0.01451, 0.0147109, 0.0149058, 0.0150538, 0.0151158, 0.015163, 0.0152022, 0.0152371, 0.0152704", \
+            "0.0144055, 0.0146064, 0.0148019, 0.0149521, 0.0150144, 0.0150614, 0.0151004, 0.0151352, 0.0151684", \
+            "0.01435, 0.0145502, 0.0147452, 0.0148964, 0.0149685, 0.0150295, 0.0150681, 0.0151025, 0.0151354", \
+            "0.0142901, 0.014489, 0.0146827, 0.0148325, 0.0148997, 0.014951, 0.014983, 0.0150182, 0.0150514", \
+            "0.0142292, 0.0144249, 0.0146169, 0.0147666, 0.0148333, 0.014889, 0.0150294, 0.014961, 0.0149392", \
+            "0.0141765, 0.0143656, 0.0145549, 0.0147061, 0.014774, 0.014834, 0.0148889, 0.0151404, 0.0153781", \
+            "0.0141711, 0.0143487, 0.0145337, 0.0146887, 0.0147594, 0.0148148, 0.0148546, 0.0150012, 0.0151999");
         }
       }
       timing () {
@@ -226,21 +226,21 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "GATE";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0119255, 0.0120695, 0.0122386, 0.0124037, 0.0124796, 0.0125338, 0.0125706, 0.0125978, 0.0126194", \
-            "0.0117931, 0.0119371, 0.0121081, 0.0122808, 0.0123597, 0.0124127, 0.0124495, 0.0124767, 0.0124984", \
-            "0.0117241, 0.011867, 0.0120362, 0.0122069, 0.0123016, 0.0123807, 0.0124156, 0.0124439, 0.0124654", \
-            "0.0116626, 0.0118035, 0.0119695, 0.0121367, 0.0122264, 0.0123024, 0.0124282, 0.0124516, 0.0124695", \
-            "0.0116404, 0.0117761, 0.0119358, 0.0120977, 0.0121845, 0.0122625, 0.0123734, 0.0125764, 0.0126036", \
+          values ("0.0119256, 0.0120696, 0.0122387, 0.0124038, 0.0124797, 0.0125339, 0.0125707, 0.0125979, 0.0126195", \
+            "0.0117931, 0.0119372, 0.0121081, 0.0122809, 0.0123598, 0.0124127, 0.0124495, 0.0124767, 0.0124984", \
+            "0.0117241, 0.011867, 0.0120361, 0.0122068, 0.0123015, 0.0123806, 0.0124156, 0.0124439, 0.0124653", \
+            "0.0116627, 0.0118035, 0.0119695, 0.0121367, 0.0122265, 0.0123024, 0.0124282, 0.0124516, 0.0124696", \
+            "0.0116405, 0.0117761, 0.0119358, 0.0120977, 0.0121845, 0.0122625, 0.0123734, 0.0125764, 0.0126036", \
             "0.0117277, 0.0118518, 0.0120011, 0.0121583, 0.0122442, 0.0123244, 0.0124306, 0.0125771, 0.0127227", \
             "0.0120695, 0.0121753, 0.0123102, 0.0124611, 0.0125483, 0.0126269, 0.0127107, 0.0127873, 0.0128127");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0125523, 0.012753, 0.0129461, 0.0130906, 0.0131496, 0.0131915, 0.0132228, 0.0132468, 0.0132689", \
-            "0.0125868, 0.0127877, 0.0129818, 0.0131314, 0.0131894, 0.0132323, 0.0132647, 0.0132909, 0.0133142", \
-            "0.0126129, 0.0128137, 0.0130089, 0.0131625, 0.0132405, 0.0133095, 0.0133309, 0.0133583, 0.0133828", \
-            "0.0126309, 0.0128313, 0.0130257, 0.0131754, 0.0132424, 0.0133146, 0.0135152, 0.0135478, 0.0135778", \
-            "0.0126407, 0.0128404, 0.0130338, 0.0131825, 0.0132507, 0.013303, 0.0133059, 0.0137361, 0.013499", \
-            "0.0126558, 0.0128547, 0.0130464, 0.0131924, 0.0132588, 0.0133055, 0.0134541, 0.0133814, 0.0133072", \
+          values ("0.0125524, 0.0127531, 0.0129462, 0.0130907, 0.0131497, 0.0131916, 0.0132228, 0.0132469, 0.013269", \
+            "0.0125869, 0.0127877, 0.0129819, 0.0131314, 0.0131894, 0.0132324, 0.0132647, 0.0132909, 0.0133142", \
+            "0.0126128, 0.0128137, 0.0130088, 0.0131624, 0.0132404, 0.0133094, 0.0133309, 0.0133582, 0.0133827", \
+            "0.0126309, 0.0128314, 0.0130258, 0.0131754, 0.0132425, 0.0133146, 0.0135152, 0.0135478, 0.0135778", \
+            "0.0126407, 0.0128404, 0.0130338, 0.0131825, 0.0132507, 0.013303, 0.013306, 0.0137362, 0.0134991", \
+            "0.0126558, 0.0128547, 0.0130465, 0.0131925, 0.0132589, 0.0133056, 0.0134542, 0.0133815, 0.0133072", \
             "0.0126893, 0.0128872, 0.0130765, 0.0132169, 0.0132797, 0.0133233, 0.0134972, 0.0135637, 0.0134112");
         }
       }
@@ -254,10 +254,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00134383, 0.00112766, 0.00118561, 0.0014483, 0.0021573, 0.00382292, 0.00747993");
+          values ("0.00134385, 0.00112763, 0.00118564, 0.00144832, 0.00215731, 0.00382295, 0.00747998");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00501393, 0.00490167, 0.00499612, 0.00529113, 0.00602869, 0.00771895, 0.0113973");
+          values ("0.0050139, 0.00490175, 0.00499609, 0.00529108, 0.00602866, 0.0077189, 0.0113972");
         }
       }
       timing () {
@@ -303,10 +303,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0056013, 0.00529966, 0.00534774, 0.00565911, 0.00653857, 0.00862592, 0.013237");
+          values ("0.00560122, 0.00529964, 0.00534778, 0.00565907, 0.00653856, 0.00862588, 0.013237");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00937957, 0.00913704, 0.00921153, 0.00954614, 0.0104406, 0.0125283, 0.0171349");
+          values ("0.0093796, 0.00913702, 0.00921147, 0.00954619, 0.0104406, 0.0125284, 0.0171349");
         }
       }
       timing () {

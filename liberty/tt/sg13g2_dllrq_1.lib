@@ -181,22 +181,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "D";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0140848, 0.0141973, 0.0143517, 0.0145241, 0.0146126, 0.01468, 0.0147294, 0.0147687, 0.0148017", \
-            "0.0140322, 0.0141447, 0.0142998, 0.0144743, 0.0145633, 0.0146298, 0.0146792, 0.0147185, 0.0147505", \
-            "0.014007, 0.0141193, 0.0142741, 0.0144487, 0.0145427, 0.0146182, 0.0146667, 0.014704, 0.0147361", \
-            "0.0139761, 0.0140881, 0.0142421, 0.0144149, 0.0145052, 0.0145787, 0.0146482, 0.0146837, 0.014715", \
+          values ("0.0140848, 0.0141973, 0.0143517, 0.014524, 0.0146125, 0.01468, 0.0147294, 0.0147687, 0.0148017", \
+            "0.0140321, 0.0141447, 0.0142998, 0.0144742, 0.0145632, 0.0146297, 0.0146791, 0.0147184, 0.0147505", \
+            "0.0140069, 0.0141193, 0.014274, 0.0144486, 0.0145426, 0.0146181, 0.0146666, 0.0147039, 0.014736", \
+            "0.013976, 0.014088, 0.014242, 0.0144148, 0.0145051, 0.0145786, 0.0146482, 0.0146836, 0.0147149", \
             "0.0139359, 0.0140469, 0.0141995, 0.0143706, 0.0144607, 0.0145384, 0.014599, 0.0147647, 0.0148004", \
-            "0.0138884, 0.013997, 0.0141462, 0.0143144, 0.0144046, 0.0144794, 0.0145354, 0.0145986, 0.0145751", \
+            "0.0138884, 0.0139969, 0.0141462, 0.0143144, 0.0144046, 0.0144794, 0.0145354, 0.0145985, 0.0145751", \
             "0.013864, 0.0139662, 0.0141087, 0.0142732, 0.0143629, 0.014441, 0.0145036, 0.0146759, 0.0148022");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0146292, 0.0148167, 0.0150174, 0.01518, 0.0152482, 0.0152987, 0.0153392, 0.0153746, 0.0154079", \
-            "0.0145202, 0.0147078, 0.0149091, 0.0150741, 0.0151434, 0.0151935, 0.0152337, 0.015269, 0.0153022", \
-            "0.0144631, 0.0146501, 0.0148511, 0.0150176, 0.0150971, 0.0151594, 0.015199, 0.0152336, 0.0152664", \
-            "0.0144004, 0.0145862, 0.0147856, 0.0149496, 0.0150218, 0.0150753, 0.0151485, 0.0151869, 0.0152221", \
-            "0.0143329, 0.0145162, 0.0147133, 0.0148765, 0.0149491, 0.0150126, 0.0151261, 0.0151245, 0.0150919", \
-            "0.0142662, 0.0144442, 0.0146375, 0.0148008, 0.0148737, 0.0149386, 0.0149767, 0.0152082, 0.0153325", \
-            "0.0142358, 0.0144034, 0.0145907, 0.0147554, 0.0148305, 0.01489, 0.0149256, 0.0150656, 0.0152404");
+          values ("0.0146292, 0.0148168, 0.0150175, 0.0151801, 0.0152483, 0.0152988, 0.0153393, 0.0153746, 0.0154079", \
+            "0.0145203, 0.0147078, 0.0149091, 0.0150742, 0.0151434, 0.0151936, 0.0152338, 0.015269, 0.0153022", \
+            "0.0144631, 0.0146501, 0.0148511, 0.0150177, 0.0150971, 0.0151595, 0.015199, 0.0152336, 0.0152664", \
+            "0.0144004, 0.0145862, 0.0147856, 0.0149495, 0.0150218, 0.0150753, 0.0151485, 0.0151869, 0.0152221", \
+            "0.0143328, 0.0145161, 0.0147133, 0.0148765, 0.014949, 0.0150126, 0.015126, 0.0151244, 0.0150918", \
+            "0.0142663, 0.0144442, 0.0146375, 0.0148008, 0.0148737, 0.0149386, 0.0149768, 0.0152082, 0.0153325", \
+            "0.0142357, 0.0144034, 0.0145907, 0.0147554, 0.0148304, 0.01489, 0.0149255, 0.0150656, 0.0152404");
         }
       }
       timing () {
@@ -243,22 +243,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "GATE_N";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.012998, 0.0131114, 0.0132671, 0.0134412, 0.0135306, 0.0135996, 0.0136503, 0.0136883, 0.0137214", \
-            "0.012982, 0.0130955, 0.0132528, 0.0134311, 0.013523, 0.0135915, 0.013642, 0.0136817, 0.0137147", \
-            "0.0129438, 0.0130572, 0.0132143, 0.0133925, 0.0134869, 0.0135521, 0.0136036, 0.0136448, 0.013679", \
-            "0.0128897, 0.0130028, 0.0131596, 0.0133391, 0.0134386, 0.0135326, 0.013649, 0.0136616, 0.0137237", \
-            "0.01283, 0.0129426, 0.0130986, 0.0132757, 0.0133712, 0.0134593, 0.0135312, 0.0136463, 0.013679", \
+          values ("0.0129981, 0.0131115, 0.0132672, 0.0134412, 0.0135306, 0.0135996, 0.0136503, 0.0136884, 0.0137214", \
+            "0.0129819, 0.0130954, 0.0132527, 0.0134311, 0.013523, 0.0135915, 0.0136419, 0.0136817, 0.0137147", \
+            "0.0129437, 0.0130571, 0.0132143, 0.0133924, 0.0134869, 0.013552, 0.0136036, 0.0136448, 0.013679", \
+            "0.0128897, 0.0130028, 0.0131596, 0.0133391, 0.0134386, 0.0135326, 0.013649, 0.0136616, 0.0137236", \
+            "0.0128299, 0.0129426, 0.0130985, 0.0132756, 0.0133712, 0.0134592, 0.0135311, 0.0136462, 0.013679", \
             "0.0127769, 0.0128888, 0.0130433, 0.0132169, 0.0133096, 0.0133878, 0.013442, 0.0134766, 0.0137946", \
-            "0.0127299, 0.0128409, 0.0129935, 0.0131627, 0.0132516, 0.0133282, 0.01338, 0.0135338, 0.0134415");
+            "0.01273, 0.012841, 0.0129935, 0.0131628, 0.0132517, 0.0133283, 0.0133801, 0.0135338, 0.0134416");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0125906, 0.0127748, 0.0129726, 0.0131293, 0.0131899, 0.0132294, 0.0132555, 0.0132739, 0.0132883", \
-            "0.0125114, 0.0126959, 0.0128956, 0.0130609, 0.0131254, 0.0131651, 0.0131916, 0.0132104, 0.0132249", \
-            "0.0124412, 0.0126237, 0.0128213, 0.0129875, 0.0130695, 0.0131351, 0.0131611, 0.0131795, 0.0131935", \
-            "0.0123737, 0.0125514, 0.0127445, 0.0129084, 0.0129837, 0.0130533, 0.0131889, 0.0132072, 0.0132213", \
-            "0.012348, 0.0125176, 0.0127047, 0.012869, 0.0129447, 0.0130068, 0.013117, 0.0132808, 0.0132849", \
-            "0.0124235, 0.0125801, 0.0127588, 0.012925, 0.013004, 0.013069, 0.0131429, 0.0133073, 0.0134795", \
-            "0.0126903, 0.0128265, 0.0129933, 0.0131623, 0.0132479, 0.0133154, 0.0133766, 0.0134326, 0.0136444");
+          values ("0.0125906, 0.0127749, 0.0129727, 0.0131294, 0.0131899, 0.0132294, 0.0132555, 0.013274, 0.0132884", \
+            "0.0125114, 0.0126958, 0.0128955, 0.0130609, 0.0131254, 0.0131651, 0.0131916, 0.0132103, 0.0132249", \
+            "0.0124412, 0.0126236, 0.0128213, 0.0129875, 0.0130695, 0.0131351, 0.0131611, 0.0131795, 0.0131935", \
+            "0.0123737, 0.0125514, 0.0127445, 0.0129084, 0.0129837, 0.0130532, 0.0131889, 0.0132072, 0.0132213", \
+            "0.0123479, 0.0125176, 0.0127047, 0.0128689, 0.0129446, 0.0130067, 0.013117, 0.0132808, 0.0132849", \
+            "0.0124236, 0.0125801, 0.0127588, 0.012925, 0.013004, 0.013069, 0.0131429, 0.0133073, 0.0134795", \
+            "0.0126903, 0.0128266, 0.0129933, 0.0131624, 0.0132479, 0.0133155, 0.0133767, 0.0134327, 0.0136444");
         }
       }
       timing () {
@@ -287,13 +287,13 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0151859, 0.0154088, 0.0156097, 0.015747, 0.0157988, 0.0158338, 0.0158587, 0.0158774, 0.0158926", \
-            "0.0148085, 0.0149603, 0.0151382, 0.0153127, 0.0153965, 0.0154564, 0.0154992, 0.0155297, 0.0155524", \
-            "0.0146535, 0.0147604, 0.0149114, 0.0150877, 0.0151858, 0.0152646, 0.0153212, 0.0153619, 0.0153914", \
-            "0.0147176, 0.0147712, 0.0148796, 0.0150379, 0.0151422, 0.0152385, 0.0153279, 0.0153809, 0.0154196", \
-            "0.0154123, 0.0153884, 0.0154329, 0.0155463, 0.0156399, 0.0157382, 0.0158319, 0.0159001, 0.0159943", \
-            "0.0173249, 0.0171699, 0.0171141, 0.017146, 0.0172064, 0.0172875, 0.017379, 0.0174807, 0.0175612", \
-            "0.0213865, 0.0210107, 0.0207799, 0.0206708, 0.0206641, 0.0206971, 0.02076, 0.0208413, 0.0209197");
+          values ("0.0151859, 0.0154087, 0.0156096, 0.015747, 0.0157987, 0.0158337, 0.0158586, 0.0158773, 0.0158926", \
+            "0.0148085, 0.0149604, 0.0151383, 0.0153128, 0.0153965, 0.0154565, 0.0154993, 0.0155297, 0.0155525", \
+            "0.0146534, 0.0147604, 0.0149114, 0.0150876, 0.0151858, 0.0152646, 0.0153212, 0.0153618, 0.0153914", \
+            "0.0147176, 0.0147712, 0.0148795, 0.0150379, 0.0151421, 0.0152384, 0.0153278, 0.0153808, 0.0154196", \
+            "0.0154122, 0.0153883, 0.0154328, 0.0155462, 0.0156398, 0.0157381, 0.0158318, 0.0159, 0.0159942", \
+            "0.0173249, 0.0171699, 0.0171141, 0.017146, 0.0172065, 0.0172875, 0.017379, 0.0174808, 0.0175612", \
+            "0.0213864, 0.0210106, 0.0207798, 0.0206707, 0.020664, 0.0206971, 0.0207599, 0.0208412, 0.0209196");
         }
       }
     }
@@ -306,10 +306,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00132378, 0.00111711, 0.00118176, 0.00145246, 0.00217226, 0.0038521, 0.00752644");
+          values ("0.00132381, 0.00111717, 0.00118184, 0.00145253, 0.00217226, 0.00385213, 0.00752644");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00478017, 0.00467211, 0.00476846, 0.00506648, 0.00580914, 0.00750792, 0.0111977");
+          values ("0.00478013, 0.00467206, 0.00476844, 0.00506648, 0.00580923, 0.0075079, 0.0111977");
         }
       }
       timing () {
@@ -355,10 +355,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00498571, 0.00468584, 0.00473149, 0.0050378, 0.00590943, 0.00798612, 0.0125841");
+          values ("0.00498567, 0.00468581, 0.00473147, 0.00503773, 0.00590935, 0.00798609, 0.0125841");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0098246, 0.00958773, 0.0096705, 0.010018, 0.0109309, 0.0130435, 0.0176804");
+          values ("0.00982454, 0.00958778, 0.00967054, 0.010018, 0.0109309, 0.0130434, 0.0176804");
         }
       }
       timing () {
@@ -378,10 +378,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0026117;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00205336, -0.00205331, -0.00205327, -0.00205318, -0.002053, -0.00205265, -0.00205194");
+          values ("-0.00205333, -0.00205327, -0.00205324, -0.00205317, -0.00205301, -0.00205263, -0.00205193");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00212403, 0.00207387, 0.00206791, 0.0020643, 0.00206208, 0.00206114, 0.00206085");
+          values ("0.00212408, 0.00207382, 0.00206797, 0.00206434, 0.00206218, 0.00206111, 0.00206091");
         }
       }
       timing () {

@@ -162,22 +162,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00792721, 0.00808779, 0.00827706, 0.00843594, 0.00849642, 0.0085349, 0.0085583, 0.00857457, 0.00858857", \
-            "0.00773152, 0.0078606, 0.00802297, 0.00819085, 0.00827045, 0.00832493, 0.00836235, 0.00838765, 0.00840571", \
-            "0.00768161, 0.0077799, 0.00791938, 0.00808536, 0.00818277, 0.00825627, 0.00830571, 0.00834006, 0.00836418", \
-            "0.00774411, 0.00779749, 0.00789958, 0.00804839, 0.00814811, 0.00824865, 0.00837716, 0.00842261, 0.0084559", \
-            "0.00819479, 0.00818379, 0.0082314, 0.00833845, 0.00842772, 0.00852835, 0.008642, 0.00876568, 0.00883438", \
-            "0.00969778, 0.00958559, 0.00955915, 0.00960189, 0.00966188, 0.00974269, 0.00984565, 0.00998286, 0.00997242", \
-            "0.0134116, 0.0131245, 0.0129845, 0.0129362, 0.0129503, 0.0129955, 0.0130681, 0.0131684, 0.0132298");
+          values ("0.00792715, 0.00808773, 0.00827701, 0.00843588, 0.00849637, 0.00853484, 0.00855824, 0.00857451, 0.00858852", \
+            "0.00773151, 0.00786059, 0.00802297, 0.00819085, 0.00827045, 0.00832493, 0.00836235, 0.00838765, 0.0084057", \
+            "0.00768156, 0.00777984, 0.00791932, 0.00808531, 0.00818271, 0.00825621, 0.00830566, 0.00834, 0.00836412", \
+            "0.00774406, 0.00779745, 0.00789954, 0.00804834, 0.00814807, 0.00824861, 0.00837712, 0.00842257, 0.00845586", \
+            "0.00819478, 0.00818377, 0.00823138, 0.00833843, 0.00842771, 0.00852833, 0.00864198, 0.00876567, 0.00883436", \
+            "0.00969777, 0.00958559, 0.00955914, 0.00960188, 0.00966187, 0.00974268, 0.00984565, 0.00998285, 0.00997241", \
+            "0.0134116, 0.0131245, 0.0129845, 0.0129363, 0.0129503, 0.0129955, 0.0130681, 0.0131684, 0.0132298");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00557391, 0.00578531, 0.00597743, 0.0061091, 0.00615992, 0.00619467, 0.00622266, 0.0062443, 0.00626262", \
-            "0.00540994, 0.00555414, 0.00572677, 0.00589977, 0.00598362, 0.00604441, 0.00608848, 0.00612124, 0.00614778", \
-            "0.00545925, 0.00556156, 0.00570939, 0.00588542, 0.0059875, 0.00607434, 0.0061325, 0.00617539, 0.00620716", \
-            "0.00574575, 0.00579357, 0.00590023, 0.0060592, 0.00616645, 0.00627239, 0.00637772, 0.0064319, 0.00647413", \
-            "0.00654693, 0.00651958, 0.00656669, 0.00668467, 0.00678173, 0.00688788, 0.00700754, 0.00710729, 0.00715146", \
-            "0.00842097, 0.00827606, 0.00823756, 0.00828556, 0.00835577, 0.00844632, 0.00855068, 0.00867256, 0.00893466", \
-            "0.0124712, 0.0121365, 0.0119599, 0.0118979, 0.0119136, 0.011967, 0.0120467, 0.0121509, 0.0122498");
+          values ("0.00557393, 0.00578533, 0.00597745, 0.00610912, 0.00615994, 0.00619469, 0.00622268, 0.00624432, 0.00626264", \
+            "0.0054099, 0.0055541, 0.00572673, 0.00589972, 0.00598358, 0.00604437, 0.00608844, 0.0061212, 0.00614774", \
+            "0.00545925, 0.00556156, 0.0057094, 0.00588542, 0.0059875, 0.00607435, 0.0061325, 0.0061754, 0.00620717", \
+            "0.00574573, 0.00579355, 0.00590021, 0.00605918, 0.00616642, 0.00627237, 0.00637769, 0.00643188, 0.00647411", \
+            "0.00654696, 0.0065196, 0.00656671, 0.00668469, 0.00678176, 0.0068879, 0.00700757, 0.00710731, 0.00715149", \
+            "0.00842102, 0.00827611, 0.00823762, 0.00828561, 0.00835582, 0.00844638, 0.00855073, 0.00867261, 0.00893472", \
+            "0.0124712, 0.0121364, 0.0119598, 0.0118979, 0.0119136, 0.0119669, 0.0120467, 0.0121509, 0.0122498");
         }
       }
     }
@@ -192,10 +192,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00544614;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00307556, 0.0027556, 0.00280635, 0.00312215, 0.00400788, 0.00609947, 0.0107048");
+          values ("0.00307562, 0.0027556, 0.0028064, 0.0031222, 0.0040079, 0.00609948, 0.0107047");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0120124, 0.0117249, 0.0117991, 0.0121405, 0.0130488, 0.015158, 0.0197888");
+          values ("0.0120124, 0.0117249, 0.0117991, 0.0121405, 0.0130488, 0.0151579, 0.0197888");
         }
       }
       timing () {
@@ -219,10 +219,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00238468;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00798835, 0.00778029, 0.00770724, 0.00773054, 0.00811356, 0.00948543, 0.0129469");
+          values ("0.00798844, 0.00778036, 0.00770729, 0.00773057, 0.00811356, 0.00948546, 0.0129469");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0136891, 0.0135357, 0.0134863, 0.0135311, 0.0139542, 0.0154069, 0.0189424");
+          values ("0.013689, 0.0135357, 0.0134863, 0.0135311, 0.0139542, 0.0154068, 0.0189425");
         }
       }
       timing () {

@@ -151,21 +151,21 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00223735, 0.00243712, 0.00259295, 0.00269374, 0.00273083, 0.00275494, 0.00277007, 0.00277889, 0.00278513", \
-            "0.00208448, 0.00214825, 0.00227859, 0.00245988, 0.00256298, 0.0026439, 0.00270305, 0.0027419, 0.0027672", \
-            "0.00223133, 0.00221199, 0.00224873, 0.00237023, 0.00247184, 0.00256887, 0.00264804, 0.00270592, 0.00274427", \
-            "0.00266881, 0.00254168, 0.00244222, 0.00241253, 0.00244875, 0.00251681, 0.00259601, 0.00266296, 0.00271342", \
-            "0.00373451, 0.00345238, 0.00315394, 0.00287008, 0.00274273, 0.00267373, 0.00266101, 0.00268508, 0.00271776", \
-            "0.00611282, 0.00561801, 0.0050146, 0.00431971, 0.00389953, 0.00352764, 0.00323607, 0.0030424, 0.0029345", \
-            "0.0111692, 0.0104149, 0.00938564, 0.00802981, 0.00710719, 0.00618066, 0.00530447, 0.00455234, 0.00396929");
+          values ("0.00223735, 0.00243711, 0.00259294, 0.00269373, 0.00273082, 0.00275493, 0.00277006, 0.00277888, 0.00278513", \
+            "0.00208449, 0.00214825, 0.00227859, 0.00245988, 0.00256298, 0.0026439, 0.00270305, 0.0027419, 0.0027672", \
+            "0.00223132, 0.00221199, 0.00224873, 0.00237023, 0.00247183, 0.00256887, 0.00264803, 0.00270592, 0.00274427", \
+            "0.00266881, 0.00254167, 0.00244222, 0.00241253, 0.00244875, 0.0025168, 0.00259601, 0.00266296, 0.00271341", \
+            "0.00373451, 0.00345238, 0.00315394, 0.00287008, 0.00274273, 0.00267373, 0.00266101, 0.00268508, 0.00271775", \
+            "0.00611281, 0.005618, 0.0050146, 0.0043197, 0.00389952, 0.00352763, 0.00323607, 0.00304239, 0.00293449", \
+            "0.0111692, 0.0104149, 0.00938564, 0.00802981, 0.0071072, 0.00618066, 0.00530447, 0.00455234, 0.00396929");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00156973, 0.00174092, 0.00187414, 0.00196197, 0.00199492, 0.00201644, 0.00203023, 0.00203888, 0.00204434", \
+          values ("0.00156973, 0.00174092, 0.00187414, 0.00196198, 0.00199492, 0.00201644, 0.00203023, 0.00203888, 0.00204434", \
             "0.00137866, 0.00144454, 0.00156685, 0.00173225, 0.00182616, 0.0019006, 0.00195467, 0.00199111, 0.00201471", \
-            "0.00150483, 0.00149581, 0.00153511, 0.00164783, 0.00174061, 0.00182962, 0.00190221, 0.00195531, 0.00199146", \
-            "0.00190831, 0.00179942, 0.00171356, 0.00168816, 0.00172052, 0.00178171, 0.00185312, 0.00191475, 0.00196213", \
-            "0.00292164, 0.00265946, 0.00238594, 0.00212253, 0.00200185, 0.00193371, 0.00191782, 0.00193698, 0.00196587", \
-            "0.00523598, 0.00474237, 0.00416204, 0.00350642, 0.00310792, 0.00275173, 0.00246948, 0.00228009, 0.00217232", \
+            "0.00150483, 0.00149581, 0.00153512, 0.00164783, 0.00174062, 0.00182962, 0.00190221, 0.00195532, 0.00199146", \
+            "0.00190831, 0.00179942, 0.00171355, 0.00168816, 0.00172052, 0.0017817, 0.00185311, 0.00191475, 0.00196213", \
+            "0.00292164, 0.00265946, 0.00238594, 0.00212253, 0.00200185, 0.00193371, 0.00191782, 0.00193699, 0.00196587", \
+            "0.00523599, 0.00474237, 0.00416205, 0.00350642, 0.00310793, 0.00275173, 0.00246948, 0.00228009, 0.00217232", \
             "0.0102282, 0.00943548, 0.00838876, 0.00706482, 0.00618279, 0.00529696, 0.00445477, 0.0037276, 0.00316217");
         }
       }
@@ -213,21 +213,21 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "B";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00462851, 0.00470717, 0.00477331, 0.0048252, 0.00485079, 0.00487341, 0.00489656, 0.00491839, 0.00494168", \
+          values ("0.00462852, 0.00470718, 0.00477331, 0.0048252, 0.0048508, 0.00487342, 0.00489656, 0.0049184, 0.00494168", \
             "0.00450089, 0.00454305, 0.00462029, 0.00472579, 0.00478889, 0.00484382, 0.00488999, 0.00492886, 0.00496219", \
-            "0.00461869, 0.00460705, 0.00462559, 0.00469329, 0.0047529, 0.00481385, 0.00486803, 0.00491493, 0.00495432", \
-            "0.00500718, 0.00491755, 0.00483229, 0.00478521, 0.00479183, 0.0048227, 0.00486692, 0.00490988, 0.00495038", \
+            "0.00461868, 0.00460705, 0.00462559, 0.00469329, 0.0047529, 0.00481384, 0.00486802, 0.00491492, 0.00495431", \
+            "0.00500718, 0.00491755, 0.0048323, 0.00478521, 0.00479183, 0.0048227, 0.00486692, 0.00490988, 0.00495038", \
             "0.00598717, 0.00578775, 0.00553991, 0.00527265, 0.0051373, 0.00504521, 0.00499951, 0.0049896, 0.00499731", \
-            "0.00819649, 0.00785948, 0.00738038, 0.00674719, 0.00633592, 0.00595713, 0.00564558, 0.00541993, 0.00527806", \
-            "0.0128936, 0.0124027, 0.0116433, 0.0104877, 0.00961239, 0.00869015, 0.00779798, 0.00701687, 0.00639786");
+            "0.00819649, 0.00785948, 0.00738038, 0.00674719, 0.00633591, 0.00595712, 0.00564558, 0.00541992, 0.00527806", \
+            "0.0128936, 0.0124026, 0.0116433, 0.0104877, 0.00961238, 0.00869015, 0.00779798, 0.00701687, 0.00639786");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00180529, 0.00192432, 0.00201479, 0.00207483, 0.0020976, 0.0021126, 0.00212226, 0.00212838, 0.00213229", \
+          values ("0.00180528, 0.00192431, 0.00201478, 0.00207482, 0.0020976, 0.00211259, 0.00212226, 0.00212837, 0.00213228", \
             "0.00154354, 0.00163246, 0.00175206, 0.00189069, 0.001965, 0.00202271, 0.00206409, 0.0020918, 0.00210972", \
-            "0.00151857, 0.00157433, 0.00166136, 0.00179024, 0.00187707, 0.0019547, 0.00201598, 0.00205981, 0.00208927", \
-            "0.00163793, 0.00163615, 0.0016617, 0.00173125, 0.00179907, 0.00187708, 0.00195232, 0.00201291, 0.00205735", \
-            "0.00226136, 0.00211559, 0.00199381, 0.00191129, 0.00189309, 0.00190503, 0.00194249, 0.00199169, 0.00203602", \
-            "0.00418925, 0.00377261, 0.00331179, 0.00285353, 0.00260969, 0.00241172, 0.00226971, 0.00218664, 0.00214988", \
+            "0.00151858, 0.00157433, 0.00166137, 0.00179025, 0.00187707, 0.00195471, 0.00201599, 0.00205982, 0.00208927", \
+            "0.00163793, 0.00163614, 0.0016617, 0.00173125, 0.00179906, 0.00187708, 0.00195231, 0.00201291, 0.00205735", \
+            "0.00226136, 0.00211559, 0.00199382, 0.0019113, 0.00189309, 0.00190503, 0.0019425, 0.00199169, 0.00203602", \
+            "0.00418925, 0.00377261, 0.00331179, 0.00285353, 0.00260969, 0.00241173, 0.00226971, 0.00218664, 0.00214988", \
             "0.00866733, 0.00794115, 0.00698375, 0.00580426, 0.00506418, 0.00436943, 0.00375042, 0.00324275, 0.00286245");
         }
       }
@@ -241,10 +241,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374913;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00221829, -0.0022181, -0.00221793, -0.00221767, -0.00221723, -0.00221647, -0.00221513");
+          values ("-0.00221829, -0.0022181, -0.00221794, -0.00221767, -0.00221723, -0.00221647, -0.00221513");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00290883, 0.00290891, 0.00290899, 0.00290915, 0.00290944, 0.00291003, 0.00291118");
+          values ("0.00290884, 0.00290891, 0.00290899, 0.00290915, 0.00290944, 0.00291003, 0.00291118");
         }
       }
     }
@@ -257,10 +257,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00361485;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00230389, -0.00230389, -0.0023039, -0.00230389, -0.00230387, -0.00230382, -0.00230374");
+          values ("-0.00230389, -0.00230389, -0.00230391, -0.00230389, -0.00230387, -0.00230382, -0.00230374");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00237439, 0.00232202, 0.00231605, 0.0023123, 0.00231, 0.00230858, 0.00230774");
+          values ("0.00237438, 0.00232203, 0.00231605, 0.0023123, 0.00231, 0.00230859, 0.00230774");
         }
       }
     }

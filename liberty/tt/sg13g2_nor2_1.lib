@@ -151,22 +151,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00536801, 0.00546426, 0.00554699, 0.00560673, 0.00563015, 0.00564009, 0.0056098, 0.00546451, 0.0050818", \
-            "0.0051647, 0.00522456, 0.00530449, 0.00540864, 0.00547227, 0.00552092, 0.00552465, 0.0054084, 0.00504975", \
+          values ("0.00536802, 0.00546427, 0.00554699, 0.00560674, 0.00563016, 0.0056401, 0.00560981, 0.00546452, 0.00508181", \
+            "0.00516469, 0.00522455, 0.00530448, 0.00540863, 0.00547226, 0.00552091, 0.00552464, 0.00540839, 0.00504975", \
             "0.00512554, 0.0051666, 0.00522563, 0.00531399, 0.00538013, 0.0054421, 0.00546485, 0.00537064, 0.00503407", \
             "0.00519109, 0.00518885, 0.00520669, 0.00525316, 0.00529972, 0.00535552, 0.00539232, 0.00532519, 0.00502175", \
-            "0.00572207, 0.00558524, 0.00547289, 0.0053943, 0.00537089, 0.00536885, 0.00537475, 0.00531578, 0.00504762", \
-            "0.00756704, 0.00715923, 0.00671381, 0.00627249, 0.00603655, 0.00584173, 0.00568683, 0.00553319, 0.00524758", \
-            "0.0119726, 0.0112595, 0.0103263, 0.0091813, 0.00845713, 0.00777037, 0.00715188, 0.0066159, 0.00608139");
+            "0.00572207, 0.00558523, 0.00547289, 0.00539429, 0.00537088, 0.00536884, 0.00537474, 0.00531578, 0.00504761", \
+            "0.00756704, 0.00715923, 0.00671381, 0.00627248, 0.00603655, 0.00584173, 0.00568683, 0.00553319, 0.00524758", \
+            "0.0119726, 0.0112595, 0.0103263, 0.0091813, 0.00845713, 0.00777037, 0.00715188, 0.00661591, 0.0060814");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00164521, 0.00170064, 0.00174311, 0.00177446, 0.00178944, 0.00180264, 0.00181514, 0.00182737, 0.00183962", \
+          values ("0.0016452, 0.00170063, 0.00174311, 0.00177445, 0.00178943, 0.00180263, 0.00181513, 0.00182736, 0.00183961", \
             "0.00152783, 0.00158805, 0.00167437, 0.00176923, 0.00181843, 0.00185774, 0.00188873, 0.00191323, 0.00193326", \
-            "0.00162063, 0.00162921, 0.00167279, 0.00175335, 0.00180766, 0.00185586, 0.00189485, 0.00192567, 0.00195016", \
+            "0.00162063, 0.00162921, 0.00167279, 0.00175335, 0.00180766, 0.00185586, 0.00189485, 0.00192567, 0.00195017", \
             "0.00197536, 0.00190178, 0.00184332, 0.00183113, 0.00185136, 0.00188317, 0.00191753, 0.00194619, 0.00197044", \
             "0.00290667, 0.00271713, 0.00248898, 0.00225978, 0.0021547, 0.00208803, 0.0020537, 0.00204121, 0.00203765", \
-            "0.00504618, 0.00470908, 0.00423568, 0.00362673, 0.00324602, 0.00290952, 0.00264088, 0.00244652, 0.00231544", \
-            "0.00963945, 0.00913655, 0.00836074, 0.00719635, 0.00633316, 0.0054448, 0.00461137, 0.00390414, 0.00334965");
+            "0.00504618, 0.00470908, 0.00423568, 0.00362673, 0.00324601, 0.00290952, 0.00264088, 0.00244652, 0.00231544", \
+            "0.00963945, 0.00913654, 0.00836074, 0.00719634, 0.00633315, 0.00544479, 0.00461136, 0.00390413, 0.00334965");
         }
       }
       timing () {
@@ -213,22 +213,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "B";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00484431, 0.00500946, 0.00515189, 0.00525364, 0.00529306, 0.00531372, 0.00529044, 0.00515117, 0.00477251", \
-            "0.00474482, 0.00478428, 0.00487051, 0.00501096, 0.0051034, 0.00517877, 0.00520351, 0.00510328, 0.00475568", \
+          values ("0.00484431, 0.00500947, 0.00515189, 0.00525364, 0.00529307, 0.00531372, 0.00529044, 0.00515118, 0.00477252", \
+            "0.00474482, 0.00478428, 0.00487051, 0.00501096, 0.0051034, 0.00517876, 0.00520351, 0.00510328, 0.00475568", \
             "0.00489043, 0.00486459, 0.00487392, 0.00494588, 0.00502213, 0.00510281, 0.00514657, 0.00507038, 0.00474585", \
-            "0.00530046, 0.00518482, 0.00508326, 0.00502314, 0.00502769, 0.0050649, 0.00509971, 0.00503959, 0.00474418", \
-            "0.0062911, 0.00603517, 0.00576522, 0.00548992, 0.00534861, 0.00525007, 0.00518797, 0.005092, 0.00480484", \
-            "0.00852454, 0.00804772, 0.00749941, 0.00687168, 0.00647653, 0.0061075, 0.00578857, 0.0055009, 0.00511923", \
+            "0.00530046, 0.00518482, 0.00508325, 0.00502313, 0.00502769, 0.00506489, 0.0050997, 0.00503959, 0.00474418", \
+            "0.0062911, 0.00603517, 0.00576522, 0.00548993, 0.00534861, 0.00525007, 0.00518797, 0.005092, 0.00480484", \
+            "0.00852454, 0.00804772, 0.0074994, 0.00687167, 0.00647653, 0.00610749, 0.00578857, 0.0055009, 0.00511923", \
             "0.0133252, 0.0125533, 0.0115609, 0.0103297, 0.0095008, 0.0086485, 0.00781194, 0.00703686, 0.00627818");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("-0.000546739, -0.000330381, -0.000180468, -9.15419e-5, -6.0332e-5, -4.05628e-5, -2.81606e-5, -2.04837e-5, -1.56857e-5", \
-            "-0.000791498, -0.000672071, -0.000486428, -0.000282011, -0.0001816, -0.00010801, -5.73172e-5, -2.43294e-5, -3.44012e-6", \
-            "-0.000687713, -0.000665717, -0.000565045, -0.000385528, -0.000269708, -0.000172548, -0.000100524, -5.10265e-5, -1.8667e-5", \
-            "-0.00029533, -0.000399046, -0.000449356, -0.000400491, -0.00032178, -0.000230441, -0.000146458, -8.38095e-5, -3.98399e-5", \
-            "0.000711752, 0.000438634, 0.000167951, -4.93572e-5, -0.000116929, -0.000128691, -0.000102999, -6.35409e-5, -2.99313e-5", \
-            "0.00298835, 0.00249624, 0.00190212, 0.00124689, 0.000879614, 0.000581538, 0.000370057, 0.000239453, 0.000165392", \
-            "0.00784275, 0.00709073, 0.00606572, 0.00472172, 0.00382913, 0.00296706, 0.00219143, 0.00155728, 0.00107934");
+          values ("-0.000546739, -0.000330381, -0.000180468, -9.15419e-5, -6.03319e-5, -4.05627e-5, -2.81605e-5, -2.04836e-5, -1.56856e-5", \
+            "-0.000791495, -0.000672068, -0.000486425, -0.000282008, -0.000181597, -0.000108007, -5.73143e-5, -2.43265e-5, -3.43718e-6", \
+            "-0.000687708, -0.000665712, -0.00056504, -0.000385524, -0.000269703, -0.000172543, -0.00010052, -5.10217e-5, -1.86622e-5", \
+            "-0.000295319, -0.000399035, -0.000449345, -0.00040048, -0.00032177, -0.00023043, -0.000146447, -8.3799e-5, -3.98294e-5", \
+            "0.000711754, 0.000438636, 0.000167953, -4.93552e-5, -0.000116927, -0.000128689, -0.000102997, -6.35389e-5, -2.99294e-5", \
+            "0.00298836, 0.00249625, 0.00190212, 0.0012469, 0.000879623, 0.000581547, 0.000370066, 0.000239462, 0.000165401", \
+            "0.00784275, 0.00709074, 0.00606573, 0.00472172, 0.00382914, 0.00296707, 0.00219144, 0.00155729, 0.00107934");
         }
       }
     }
@@ -244,7 +244,7 @@ library (impulse_typ_1p20V_25C) {
           values ("-0.00191659, -0.00206036, -0.00208943, -0.0021137, -0.00213356, -0.00214992, -0.00216376");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00207149, 0.0020997, 0.00211457, 0.00213025, 0.00214512, 0.00215867, 0.00217104");
+          values ("0.00207148, 0.00209971, 0.00211457, 0.00213025, 0.00214512, 0.00215868, 0.00217104");
         }
       }
     }
@@ -257,10 +257,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374908;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.000460566, -0.00046056, -0.000460555, -0.000460544, -0.000460531, -0.000460497, -0.000460458");
+          values ("-0.000460566, -0.000460563, -0.00046056, -0.000460554, -0.000460533, -0.000460506, -0.000460465");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.000460832, 0.000460828, 0.000460833, 0.000460835, 0.000460867, 0.000460891, 0.000460941");
+          values ("0.000460826, 0.00046083, 0.000460832, 0.00046084, 0.000460864, 0.000460894, 0.000460939");
         }
       }
     }

@@ -504,22 +504,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0133522, 0.0134538, 0.0135981, 0.0137682, 0.0138623, 0.0139354, 0.0139906, 0.0140295, 0.0140593", \
-            "0.0102502, 0.0103526, 0.0104992, 0.0106779, 0.0107755, 0.0108487, 0.0109028, 0.0109428, 0.0109726", \
-            "0.0123733, 0.0124747, 0.0126213, 0.012797, 0.0128995, 0.0129862, 0.01304, 0.0130801, 0.0131151", \
-            "0.0117074, 0.0118088, 0.0119544, 0.0121291, 0.0122307, 0.0123343, 0.0124141, 0.0124516, 0.0124811", \
-            "0.0104876, 0.0105881, 0.0107336, 0.0109074, 0.011013, 0.0111167, 0.0112436, 0.01128, 0.0112694", \
-            "0.0132586, 0.0133581, 0.0135017, 0.0136736, 0.0137753, 0.0138752, 0.0139873, 0.0139983, 0.0139986", \
-            "0.0140696, 0.0141681, 0.0143108, 0.01448, 0.0145779, 0.0146742, 0.014806, 0.01495, 0.0151531");
+          values ("0.0106164, 0.010718, 0.0108623, 0.0110323, 0.0111265, 0.0111996, 0.0112548, 0.0112936, 0.0113234", \
+            "0.0106392, 0.0107416, 0.0108881, 0.0110669, 0.0111645, 0.0112376, 0.0112918, 0.0113317, 0.0113616", \
+            "0.0106508, 0.0107522, 0.0108988, 0.0110745, 0.011177, 0.0112637, 0.0113175, 0.0113576, 0.0113926", \
+            "0.0106556, 0.010757, 0.0109026, 0.0110774, 0.0111789, 0.0112825, 0.0113623, 0.0113998, 0.0114293", \
+            "0.0106522, 0.0107526, 0.0108982, 0.011072, 0.0111776, 0.0112813, 0.0114081, 0.0114446, 0.0114339", \
+            "0.0106447, 0.0107441, 0.0108878, 0.0110597, 0.0111613, 0.0112613, 0.0113734, 0.0113843, 0.0113847", \
+            "0.0106393, 0.0107378, 0.0108805, 0.0110496, 0.0111475, 0.0112438, 0.0113756, 0.0115196, 0.0117228");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0125246, 0.0126927, 0.0128819, 0.0130479, 0.0131215, 0.0131755, 0.0132159, 0.0132468, 0.0132719", \
-            "0.00934351, 0.00951198, 0.00970442, 0.00988263, 0.00996089, 0.0100146, 0.0100547, 0.0100858, 0.0101109", \
-            "0.0114167, 0.011585, 0.0117767, 0.0119534, 0.0120502, 0.012129, 0.0121691, 0.0122001, 0.0122248", \
-            "0.0107046, 0.0108723, 0.011063, 0.0112366, 0.0113252, 0.0114144, 0.0116047, 0.0116369, 0.0116647", \
-            "0.0094554, 0.00962218, 0.00981162, 0.00998303, 0.0100704, 0.0101554, 0.0103331, 0.0102625, 0.0108308", \
-            "0.0122355, 0.0124007, 0.0125881, 0.0127567, 0.0128399, 0.0129177, 0.013087, 0.0135553, 0.0139346", \
-            "0.0131399, 0.0133022, 0.0134866, 0.0136535, 0.0137334, 0.0138077, 0.013956, 0.0140562, 0.0143711");
+          values ("0.00978879, 0.00995686, 0.0101461, 0.0103121, 0.0103857, 0.0104397, 0.0104801, 0.010511, 0.010536", \
+            "0.00973245, 0.00990092, 0.0100934, 0.0102716, 0.0103498, 0.0104035, 0.0104436, 0.0104747, 0.0104999", \
+            "0.00969421, 0.00986248, 0.0100542, 0.0102309, 0.0103277, 0.0104065, 0.0104466, 0.0104776, 0.0105023", \
+            "0.00965282, 0.00982049, 0.0100112, 0.0101848, 0.0102734, 0.0103626, 0.0105529, 0.0105851, 0.0106129", \
+            "0.00961995, 0.00978672, 0.00997616, 0.0101476, 0.0102349, 0.01032, 0.0104977, 0.0104271, 0.0109953", \
+            "0.0096216, 0.00978678, 0.00997422, 0.0101427, 0.010226, 0.0103037, 0.0104731, 0.0109413, 0.0113207", \
+            "0.0097095, 0.00987188, 0.0100562, 0.0102231, 0.0103031, 0.0103773, 0.0105256, 0.0106259, 0.0109408");
         }
       }
       timing () {
@@ -551,13 +551,13 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "RESET_B";
         when : "SET_B";
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0110285, 0.0111956, 0.0113861, 0.0115564, 0.0116347, 0.011696, 0.0117468, 0.0117918, 0.0118344", \
+          values ("0.0110285, 0.0111956, 0.0113862, 0.0115564, 0.0116347, 0.011696, 0.0117469, 0.0117918, 0.0118345", \
             "0.0109958, 0.0111629, 0.0113548, 0.0115313, 0.0116124, 0.0116724, 0.0117218, 0.0117658, 0.0118073", \
-            "0.0109707, 0.0111372, 0.0113278, 0.0115007, 0.0115838, 0.0116465, 0.0116939, 0.0117357, 0.0117755", \
+            "0.0109707, 0.0111372, 0.0113278, 0.0115007, 0.0115837, 0.0116465, 0.0116939, 0.0117357, 0.0117755", \
             "0.0109324, 0.0110966, 0.0112853, 0.0114582, 0.0115451, 0.0116283, 0.0116728, 0.0117121, 0.0117501", \
-            "0.0108977, 0.0110576, 0.011243, 0.0114141, 0.0115, 0.0115842, 0.0116524, 0.0117518, 0.0120363", \
-            "0.0108853, 0.0110363, 0.011216, 0.011387, 0.0114727, 0.0115483, 0.0116868, 0.011828, 0.0124218", \
-            "0.0109392, 0.0110735, 0.0112435, 0.0114158, 0.0115043, 0.0115844, 0.0116552, 0.0117964, 0.0124546");
+            "0.0108978, 0.0110576, 0.011243, 0.0114141, 0.0115001, 0.0115843, 0.0116524, 0.0117519, 0.0120363", \
+            "0.0108852, 0.0110363, 0.011216, 0.011387, 0.0114726, 0.0115483, 0.0116868, 0.011828, 0.0124218", \
+            "0.0109392, 0.0110735, 0.0112435, 0.0114157, 0.0115043, 0.0115843, 0.0116552, 0.0117964, 0.0124545");
         }
       }
       timing () {
@@ -586,11 +586,11 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "SET_B";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0146942, 0.0148403, 0.0150166, 0.0151932, 0.01528, 0.0153498, 0.0154088, 0.0154619, 0.0155144", \
+          values ("0.0146943, 0.0148404, 0.0150166, 0.0151933, 0.0152801, 0.0153499, 0.0154089, 0.015462, 0.0155144", \
             "0.0144413, 0.0145863, 0.0147622, 0.0149465, 0.0150367, 0.0151055, 0.0151644, 0.0152176, 0.015269", \
-            "0.014358, 0.0144942, 0.0146611, 0.0148374, 0.0149361, 0.0150194, 0.0150819, 0.0151372, 0.0151896", \
-            "0.0144555, 0.0145685, 0.0147185, 0.0148938, 0.0149995, 0.0151024, 0.0152345, 0.0152897, 0.0153414", \
-            "0.0150944, 0.0151755, 0.0153025, 0.0154688, 0.0155755, 0.0156826, 0.0158045, 0.0159244, 0.0159723", \
+            "0.0143579, 0.0144942, 0.0146611, 0.0148374, 0.0149361, 0.0150194, 0.0150819, 0.0151372, 0.0151896", \
+            "0.0144555, 0.0145685, 0.0147185, 0.0148938, 0.0149995, 0.0151025, 0.0152345, 0.0152898, 0.0153415", \
+            "0.0150945, 0.0151755, 0.0153025, 0.0154688, 0.0155756, 0.0156826, 0.0158045, 0.0159245, 0.0159723", \
             "0.0168562, 0.0168992, 0.0169942, 0.0171416, 0.0172465, 0.0173537, 0.0174669, 0.0175864, 0.0178734", \
             "0.0207283, 0.0207284, 0.0207875, 0.0209061, 0.0210023, 0.0211059, 0.0212117, 0.0213293, 0.0214721");
         }
@@ -646,22 +646,22 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0125246, 0.0126129, 0.0127526, 0.0129317, 0.0130329, 0.0131121, 0.0131693, 0.0132099, 0.013241", \
-            "0.00934351, 0.00943232, 0.00957475, 0.00976786, 0.00987611, 0.00995545, 0.0100116, 0.0100525, 0.0100837", \
-            "0.0114167, 0.011505, 0.0116467, 0.0118388, 0.0119702, 0.0120841, 0.0121408, 0.0121819, 0.0122114", \
-            "0.0107046, 0.0107918, 0.010932, 0.0111181, 0.0112366, 0.0113171, 0.0114933, 0.0115335, 0.0115644", \
-            "0.0094554, 0.00954033, 0.0096756, 0.00985877, 0.0099783, 0.0100769, 0.010242, 0.0103018, 0.0106439", \
-            "0.0122355, 0.0123149, 0.0124434, 0.0126176, 0.0127263, 0.012874, 0.0130205, 0.0132348, 0.0135513", \
-            "0.0131399, 0.0132104, 0.013327, 0.0134884, 0.0136013, 0.0136874, 0.0138355, 0.0140289, 0.0139701");
+          values ("0.00978879, 0.0098771, 0.0100167, 0.0101958, 0.0102971, 0.0103763, 0.0104334, 0.0104741, 0.0105052", \
+            "0.00973245, 0.00982126, 0.0099637, 0.0101568, 0.0102651, 0.0103444, 0.0104005, 0.0104414, 0.0104726", \
+            "0.00969421, 0.00978252, 0.00992416, 0.0101163, 0.0102477, 0.0103616, 0.0104183, 0.0104594, 0.010489", \
+            "0.00965282, 0.00974004, 0.00988019, 0.0100663, 0.0101848, 0.0102653, 0.0104415, 0.0104817, 0.0105126", \
+            "0.00961995, 0.00970488, 0.00984014, 0.0100233, 0.0101428, 0.0102414, 0.0104066, 0.0104663, 0.0108085", \
+            "0.0096216, 0.00970095, 0.00982946, 0.0100037, 0.0101124, 0.0102601, 0.0104066, 0.0106208, 0.0109373", \
+            "0.0097095, 0.00977999, 0.00989659, 0.0100581, 0.0101709, 0.0102571, 0.0104052, 0.0105985, 0.0105397");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0133522, 0.0134138, 0.013558, 0.0137458, 0.0138465, 0.0139256, 0.0139839, 0.0140265, 0.0140581", \
-            "0.0102502, 0.0103116, 0.0104601, 0.0106595, 0.0107646, 0.0108427, 0.0109011, 0.0109438, 0.0109763", \
-            "0.0123733, 0.0124347, 0.0125811, 0.0127776, 0.0128926, 0.0129912, 0.0130492, 0.013092, 0.0131297", \
-            "0.0117074, 0.0117688, 0.0119152, 0.0121107, 0.0122267, 0.0123282, 0.0124991, 0.0125463, 0.0125842", \
-            "0.0104876, 0.010548, 0.0106935, 0.0108889, 0.0110029, 0.0111074, 0.0112783, 0.0115971, 0.0113107", \
-            "0.0132586, 0.013318, 0.0134625, 0.0136549, 0.013772, 0.0138855, 0.0139953, 0.0143732, 0.0141834", \
-            "0.0140696, 0.014128, 0.0142715, 0.014461, 0.01457, 0.0146716, 0.0149465, 0.0149605, 0.0149668");
+          values ("0.0106164, 0.0106779, 0.0108222, 0.0110099, 0.0111107, 0.0111897, 0.0112481, 0.0112907, 0.0113223", \
+            "0.0106392, 0.0107006, 0.010849, 0.0110485, 0.0111536, 0.0112317, 0.01129, 0.0113328, 0.0113653", \
+            "0.0106508, 0.0107122, 0.0108586, 0.0110551, 0.0111701, 0.0112687, 0.0113267, 0.0113695, 0.0114072", \
+            "0.0106556, 0.010717, 0.0108635, 0.0110589, 0.0111749, 0.0112764, 0.0114474, 0.0114946, 0.0115324", \
+            "0.0106522, 0.0107126, 0.010858, 0.0110535, 0.0111675, 0.011272, 0.0114428, 0.0117617, 0.0114753", \
+            "0.0106447, 0.0107041, 0.0108485, 0.011041, 0.011158, 0.0112715, 0.0113814, 0.0117593, 0.0115695", \
+            "0.0106393, 0.0106977, 0.0108411, 0.0110306, 0.0111397, 0.0112412, 0.0115162, 0.0115301, 0.0115365");
         }
       }
       timing () {
@@ -693,13 +693,13 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "RESET_B";
         when : "SET_B";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0110285, 0.0111279, 0.0112743, 0.0114554, 0.0115576, 0.0116429, 0.011713, 0.0117708, 0.0118209", \
+          values ("0.0110285, 0.011128, 0.0112743, 0.0114554, 0.0115577, 0.0116429, 0.0117131, 0.0117708, 0.0118209", \
             "0.0109958, 0.011095, 0.0112416, 0.0114307, 0.011538, 0.0116224, 0.0116905, 0.0117475, 0.0117968", \
             "0.0109707, 0.0110667, 0.011208, 0.0113891, 0.0114996, 0.0115975, 0.0116683, 0.0117254, 0.011775", \
-            "0.0109324, 0.0110178, 0.0111476, 0.0113237, 0.0114452, 0.0115887, 0.0117189, 0.0117712, 0.0118171", \
-            "0.0108977, 0.0109652, 0.011076, 0.0112342, 0.0113437, 0.0114463, 0.0116425, 0.0117703, 0.0118445", \
-            "0.0108853, 0.0109241, 0.011008, 0.0111453, 0.0112549, 0.0113497, 0.0114401, 0.0117724, 0.0119429", \
-            "0.0109392, 0.010935, 0.0109796, 0.011085, 0.0111799, 0.011275, 0.0113741, 0.0114933, 0.0116805");
+            "0.0109324, 0.0110178, 0.0111476, 0.0113237, 0.0114452, 0.0115887, 0.011719, 0.0117712, 0.0118171", \
+            "0.0108978, 0.0109652, 0.0110761, 0.0112343, 0.0113438, 0.0114464, 0.0116425, 0.0117703, 0.0118445", \
+            "0.0108852, 0.0109241, 0.011008, 0.0111453, 0.0112549, 0.0113496, 0.0114401, 0.0117724, 0.0119428", \
+            "0.0109392, 0.010935, 0.0109796, 0.011085, 0.0111799, 0.011275, 0.011374, 0.0114933, 0.0116805");
         }
       }
       timing () {
@@ -728,13 +728,13 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "SET_B";
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0146942, 0.0148853, 0.0150974, 0.0152798, 0.0153632, 0.0154317, 0.0154918, 0.0155475, 0.0156015", \
-            "0.0144413, 0.0145872, 0.0147701, 0.014973, 0.0150807, 0.0151664, 0.0152385, 0.0153032, 0.015362", \
-            "0.014358, 0.0144561, 0.014604, 0.0147909, 0.0149041, 0.0150023, 0.0150868, 0.0151596, 0.0152255", \
-            "0.0144555, 0.0144895, 0.0145853, 0.0147513, 0.0148775, 0.0150442, 0.0153203, 0.015403, 0.0154759", \
-            "0.0150944, 0.0150294, 0.0150453, 0.0151472, 0.0152504, 0.0153992, 0.015571, 0.0160223, 0.0157509", \
+          values ("0.0146943, 0.0148853, 0.0150975, 0.0152798, 0.0153632, 0.0154318, 0.0154919, 0.0155476, 0.0156015", \
+            "0.0144413, 0.0145872, 0.0147701, 0.014973, 0.0150807, 0.0151664, 0.0152384, 0.0153032, 0.015362", \
+            "0.0143579, 0.0144561, 0.014604, 0.0147909, 0.0149041, 0.0150022, 0.0150868, 0.0151596, 0.0152254", \
+            "0.0144555, 0.0144895, 0.0145853, 0.0147513, 0.0148775, 0.0150442, 0.0153203, 0.015403, 0.015476", \
+            "0.0150945, 0.0150295, 0.0150453, 0.0151473, 0.0152505, 0.0153992, 0.015571, 0.0160224, 0.015751", \
             "0.0168562, 0.0166271, 0.016512, 0.0165059, 0.0165601, 0.0166679, 0.0167617, 0.0172112, 0.0175402", \
-            "0.0207283, 0.0202503, 0.0199142, 0.0197271, 0.0196904, 0.0197172, 0.0197921, 0.0199536, 0.0205159");
+            "0.0207283, 0.0202503, 0.0199141, 0.0197271, 0.0196903, 0.0197172, 0.0197921, 0.0199536, 0.0205159");
         }
       }
     }
@@ -748,10 +748,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374912;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.002211, 0.008087, 0.003918, 0.005625, 0.009085, 0.005958, 0.009703");
+          values ("0.00768265, 0.00730911, 0.00736299, 0.00772856, 0.00875591, 0.0111858, 0.0165637");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.012161, 0.008036, 0.013865, 0.015567, 0.009019, 0.015879, 0.019593");
+          values ("0.0119507, 0.0116581, 0.0117273, 0.012097, 0.0131173, 0.0155303, 0.0208879");
         }
       }
       timing () {
@@ -775,10 +775,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00213268;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.002211, 0.008087, 0.003918, 0.005625, 0.009085, 0.005958, 0.009703");
+          values ("0.00962442, 0.00946489, 0.00940656, 0.00945312, 0.00978554, 0.010733, 0.0129859");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.012161, 0.008036, 0.013865, 0.015567, 0.009019, 0.015879, 0.019593");
+          values ("0.0115856, 0.0114212, 0.0113805, 0.0114544, 0.0118143, 0.0127856, 0.015053");
         }
       }
       timing () {
@@ -823,10 +823,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0021327;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00331395, 0.00314345, 0.00314856, 0.00328208, 0.00370563, 0.00476956, 0.00722255");
+          values ("0.00331392, 0.00314344, 0.00314847, 0.00328212, 0.00370565, 0.00476952, 0.00722252");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00589138, 0.00573389, 0.0057277, 0.00585164, 0.00626823, 0.00732657, 0.0097729");
+          values ("0.00589135, 0.00573387, 0.0057277, 0.00585158, 0.00626815, 0.00732664, 0.00977297");
         }
       }
       timing () {
@@ -867,10 +867,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.001974;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.007789, -0.001913, -0.006082, -0.004375, -0.000916, -0.004043, -0.000298");
+          values ("-0.001176, -0.00118763, -0.00119215, -0.00119611, -0.00119842, -0.00119845, -0.00119531");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00216, -0.001965, 0.003864, 0.005566, -0.000981, 0.005877, -0.000409");
+          values ("0.00128635, 0.00127013, 0.0012723, 0.00127574, 0.00127963, 0.0012837, 0.00128834");
         }
       }
       timing () {
@@ -916,10 +916,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00418557;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.007789, -0.001913, -0.006082, -0.004375, -0.000916, -0.004042, -0.000297");
+          values ("-0.00046177, -0.000609805, -0.000556631, -0.00035108, 0.000185831, 0.00142927, 0.0041361");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.01216, -0.001965, 0.003865, 0.005566, 0.009019, 0.005878, 0.009592");
+          values ("0.00512374, 0.0050538, 0.00513328, 0.00536195, 0.005916, 0.00716905, 0.0098777");
         }
       }
       timing () {
@@ -964,10 +964,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00532389;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00377436, -0.00377425, -0.00377414, -0.00377402, -0.00377368, -0.003773, -0.00377164");
+          values ("-0.00377427, -0.00377424, -0.00377412, -0.00377397, -0.00377358, -0.003773, -0.00377164");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0038418, 0.0037948, 0.00379031, 0.00378763, 0.00378617, 0.00378565, 0.0037863");
+          values ("0.00384169, 0.00379481, 0.00379033, 0.00378758, 0.00378607, 0.00378565, 0.00378631");
         }
       }
       timing () {

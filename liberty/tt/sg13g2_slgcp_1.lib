@@ -178,21 +178,21 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00780613, 0.00796681, 0.00815598, 0.00831486, 0.00837526, 0.00841374, 0.00843716, 0.00845446, 0.00846751", \
-            "0.00761413, 0.00774321, 0.00790559, 0.00807308, 0.00815258, 0.00820707, 0.00824451, 0.00826984, 0.00828794", \
-            "0.00756703, 0.00766541, 0.0078048, 0.00797069, 0.0080678, 0.00813931, 0.00818877, 0.00822314, 0.00824831", \
-            "0.00763062, 0.00768401, 0.0077861, 0.00793501, 0.00803494, 0.00813749, 0.00826502, 0.00831149, 0.00834383", \
-            "0.008081, 0.00807, 0.00811771, 0.00822476, 0.00831495, 0.00841558, 0.00853325, 0.00862896, 0.0086917", \
-            "0.00958188, 0.00946969, 0.00944335, 0.0094861, 0.00954579, 0.00962661, 0.00972759, 0.00985583, 0.00987444", \
+          values ("0.00780611, 0.00796679, 0.00815597, 0.00831485, 0.00837524, 0.00841373, 0.00843715, 0.00845445, 0.00846749", \
+            "0.00761412, 0.0077432, 0.00790558, 0.00807306, 0.00815257, 0.00820706, 0.0082445, 0.00826983, 0.00828792", \
+            "0.00756703, 0.00766541, 0.00780479, 0.00797068, 0.00806779, 0.0081393, 0.00818877, 0.00822314, 0.00824831", \
+            "0.00763065, 0.00768404, 0.00778613, 0.00793504, 0.00803498, 0.00813752, 0.00826505, 0.00831153, 0.00834387", \
+            "0.00808097, 0.00806997, 0.00811768, 0.00822473, 0.00831492, 0.00841555, 0.00853322, 0.00862893, 0.00869167", \
+            "0.00958187, 0.00946969, 0.00944334, 0.00948609, 0.00954579, 0.00962661, 0.00972759, 0.00985582, 0.00987443", \
             "0.0132888, 0.0130015, 0.0128616, 0.0128133, 0.0128274, 0.0128726, 0.0129462, 0.0130506, 0.013109");
         }
         fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00578875, 0.00600015, 0.00619227, 0.00632384, 0.00637387, 0.00641063, 0.00643663, 0.00645828, 0.00647764", \
-            "0.00561808, 0.00576229, 0.00593491, 0.00610821, 0.00619237, 0.00625217, 0.00629725, 0.00633103, 0.0063566", \
-            "0.00566539, 0.0057676, 0.00591554, 0.00609156, 0.00619465, 0.0062795, 0.00633766, 0.00637958, 0.00641338", \
-            "0.00594958, 0.00599731, 0.00610417, 0.00626315, 0.00637109, 0.00647704, 0.00657538, 0.00663158, 0.00667384", \
-            "0.00674856, 0.00672131, 0.00676852, 0.0068864, 0.00698437, 0.00708853, 0.0072102, 0.00731697, 0.00741118", \
-            "0.00862039, 0.00847548, 0.00843719, 0.00848608, 0.008555, 0.00864556, 0.00875093, 0.00886683, 0.00912196", \
+          values ("0.00578871, 0.00600011, 0.00619223, 0.0063238, 0.00637383, 0.00641058, 0.00643659, 0.00645824, 0.00647759", \
+            "0.00561814, 0.00576234, 0.00593497, 0.00610827, 0.00619243, 0.00625223, 0.00629731, 0.00633109, 0.00635665", \
+            "0.00566543, 0.00576764, 0.00591558, 0.00609161, 0.00619469, 0.00627954, 0.00633771, 0.00637963, 0.00641342", \
+            "0.00594959, 0.00599731, 0.00610417, 0.00626315, 0.0063711, 0.00647705, 0.00657538, 0.00663159, 0.00667385", \
+            "0.00674853, 0.00672127, 0.00676848, 0.00688636, 0.00698433, 0.00708849, 0.00721016, 0.00731693, 0.00741114", \
+            "0.00862031, 0.00847541, 0.00843711, 0.00848601, 0.00855493, 0.00864549, 0.00875085, 0.00886675, 0.00912189", \
             "0.0126666, 0.0123319, 0.0121554, 0.0120934, 0.0121099, 0.0121622, 0.012241, 0.0123442, 0.0124451");
         }
       }
@@ -208,10 +208,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00544614;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00342176, 0.0030995, 0.00315235, 0.00347336, 0.00436771, 0.00647262, 0.0110997");
+          values ("0.00342177, 0.00309951, 0.00315235, 0.00347333, 0.00436774, 0.00647263, 0.0110998");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0112825, 0.0110051, 0.011084, 0.0114309, 0.0123462, 0.0144658, 0.0191136");
+          values ("0.0112826, 0.0110051, 0.011084, 0.0114309, 0.0123462, 0.0144659, 0.0191136");
         }
       }
       timing () {
@@ -235,10 +235,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279862;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00825085, 0.00804459, 0.00799854, 0.00812665, 0.00869169, 0.0101942, 0.0136727");
+          values ("0.00825087, 0.00804462, 0.00799856, 0.00812664, 0.00869172, 0.0101942, 0.0136726");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0140574, 0.0139047, 0.01393, 0.0141578, 0.0148127, 0.0163766, 0.0198716");
+          values ("0.0140573, 0.0139046, 0.01393, 0.0141577, 0.0148126, 0.0163766, 0.0198717");
         }
       }
       timing () {
@@ -284,10 +284,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0026941;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00868407, 0.00851631, 0.00849566, 0.00863707, 0.00919781, 0.0106798, 0.0140832");
+          values ("0.00868407, 0.00851629, 0.00849566, 0.00863707, 0.00919783, 0.0106798, 0.0140832");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0154186, 0.0152858, 0.0152529, 0.0153175, 0.015692, 0.0169272, 0.020039");
+          values ("0.0154185, 0.0152858, 0.015253, 0.0153175, 0.0156919, 0.0169272, 0.0200389");
         }
       }
       timing () {
