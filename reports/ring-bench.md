@@ -19,7 +19,7 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 | tap rise -> div1 (clock-to-Q) (ps) | 219.82 | 225.24 |  | -2.41% |  |  | 10.0% | yes |
 | tap rise -> div4 (four flops) (ps) | 854.60 | 870.90 |  | -1.87% |  |  | 10.0% | yes |
 | ring supply power (uW) | 164.00 | 162.34 | 213.30 | +1.02% | -23.11% | -23.89% | 0.1% | **no** |
-| divider supply power (uW) | 148.41 | 149.81 | 50.40 | -0.94% | +194.46% | +197.24% | 0.1% | **no** |
+| divider supply power (uW) | 148.40 | 149.81 | 50.40 | -0.94% | +194.45% | +197.24% | 0.1% | **no** |
 
 ## STA prediction
 
@@ -62,7 +62,7 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 99.91 | 231.409 |  |
+| ngspice wall time (s) | 155.974 | 262.512 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
