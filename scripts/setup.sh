@@ -4,13 +4,20 @@
 # ngspice 45, OpenSTA (sta), Yosys and the IHP kit are the machine's own and are only checked.
 set -e
 missing=""
-echo 'package require sha256' | tclsh >/dev/null 2>&1 || missing="$missing tcllib"
-/usr/bin/python3 -c 'import matplotlib' >/dev/null 2>&1 || missing="$missing python3-matplotlib"
+# Each check must print "ok": a silent or failing interpreter counts as missing (once, on a fresh
+# machine, a check that tested only tclsh's exit code passed without tcllib, and every test
+# file then failed on `package require sha256`).
+have_tcllib() { [ "$(echo 'puts [expr {[catch {package require sha256}] ? "no" : "ok"}]' | tclsh 2>/dev/null)" = ok ]; }
+have_mpl() { [ "$(/usr/bin/python3 -c 'import matplotlib; print("ok")' 2>/dev/null)" = ok ]; }
+have_tcllib || missing="$missing tcllib"
+have_mpl || missing="$missing python3-matplotlib"
 if [ -n "$missing" ]; then
     echo "setup: installing from Debian:$missing" >&2
     if [ "$(id -u)" != 0 ]; then SUDO=sudo; else SUDO=; fi
     $SUDO apt-get update -qq >/dev/null
     DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq $missing >/dev/null
+    have_tcllib || { echo "setup: tcllib installed but tclsh still cannot load sha256" >&2; exit 1; }
+    have_mpl || { echo "setup: python3-matplotlib installed but /usr/bin/python3 cannot import it" >&2; exit 1; }
 else
     echo "setup: tcllib and python3-matplotlib present" >&2
 fi
