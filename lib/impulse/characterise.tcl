@@ -25,6 +25,8 @@ namespace eval ::impulse::char {
     variable CAP_SLEW_INDEX 1
     # Loads added to the kit's load axis (see delay_grid).
     variable EXTRA_LOADS {4e-15 10e-15}
+    # A slew added to the kit's slew axis (see delay_grid): 57.6 ps, the middle of 18.6-96.6 ps.
+    variable EXTRA_SLEWS {57.6e-12}
 }
 
 proc ::impulse::char::num {x} { return [format %.6g $x] }
@@ -223,17 +225,32 @@ proc ::impulse::char::cap_job {desc corner pin} {
         label [list [dict get $desc name] "capacitance $pin"] points 2 vdd $vdd]
 }
 
-# delay_grid CORNER -- {slews loads} of our delay, transition and power tables: the kit's
-# TIMING_DELAY_7x7ds1 grid (read from its header) with EXTRA_LOADS added to the load axis.
-# Why: between the kit's first two loads (1 and 23.4 fF) delay is strongly concave in load
-# at moderate input slews (inv_1 A->Y fall at a 114.5 ps slew: 41.8, 53.7, 67.7, 79.9 and
-# 111.7 ps at 1, 3, 6.27, 10 and 23.4 fF), so bilinear interpolation across that interval
-# missed direct runs by up to 15% (reports/accuracy.md). The tables keep the kit's template
-# and carry their own index_2 where it differs; the kit's grid points are all still there.
-proc ::impulse::char::delay_grid {corner} {
-    variable EXTRA_LOADS
+# delay_grid CORNER ?CELL? -- {slews loads} of our delay, transition and power tables: the
+# kit's TIMING_DELAY_7x7ds1 grid (read from its header) with EXTRA_SLEWS added to the slew
+# axis and EXTRA_LOADS to the load axis. For a CELL whose shipped tables carry a load axis of
+# their own (the kit scales it with drive strength: sg13g2_dfrbp_2 runs to 0.6 pF), that axis
+# replaces the template's and the extra loads scale with its second point.
+# Why the extra points: between the kit's first two loads (1 and 23.4 fF) delay is strongly
+# concave in load at moderate input slews (inv_1 A->Y fall at a 114.5 ps slew: 41.8, 53.7,
+# 67.7, 79.9 and 111.7 ps at 1, 3, 6.27, 10 and 23.4 fF), so bilinear interpolation across
+# that interval missed direct runs by up to 15%; between the first two slews (18.6 and
+# 96.6 ps) the fast gates' transition is curved in slew (nor2_1 Y<-B fall at 4 fF: 18.8,
+# 23.4, 32.8 ps at 18.6, 57, 96.6 ps), which missed a direct run by 9.7% (reports/accuracy.md).
+# Every kit grid point is still in our tables.
+proc ::impulse::char::delay_grid {corner {cell {}}} {
+    variable EXTRA_LOADS; variable EXTRA_SLEWS
     lassign [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] slews loads
-    set loads [lsort -real -unique [concat $loads $EXTRA_LOADS]]
+    set extra $EXTRA_LOADS
+    if {$cell ne ""} {
+        set own [::impulse::kit::cell_loads $corner $cell]
+        if {[llength $own]} {
+            set f [expr {[lindex $own 1] / [lindex $loads 1]}]
+            set extra [lmap x $EXTRA_LOADS { expr {$x * $f} }]
+            set loads $own
+        }
+    }
+    set slews [lsort -real -unique [concat $slews $EXTRA_SLEWS]]
+    set loads [lsort -real -unique [concat $loads $extra]]
     return [list $slews $loads]
 }
 
@@ -249,18 +266,57 @@ proc ::impulse::char::pin_caps {job res} {
     return [dict create rise_capacitance [expr {-$qr / $vdd}] fall_capacitance [expr {$qf / $vdd}]]
 }
 
+# stimuli ARC DIR -- the arc's stimuli in direction DIR: the described one first, then its
+# `also` states (cells/*.tcl, schema in lib/impulse/cell.tcl).
+proc ::impulse::char::stimuli {arc dir} {
+    set out [list [dict get $arc $dir]]
+    if {[dict exists $arc also $dir]} { lappend out {*}[dict get $arc also $dir] }
+    return $out
+}
+
+# variant DESC ARCIDX DIR K -- DESC with arc ARCIDX's DIR stimulus replaced by its K-th
+# stimulus (stimuli; K 0 is DESC itself), and the job tag of that stimulus ("" or .sK).
+proc ::impulse::char::variant {desc arcidx dir k} {
+    if {$k == 0} { return [list $desc {}] }
+    set arcs [dict get $desc arcs]
+    set arc [lindex $arcs $arcidx]
+    dict set arc $dir [lindex [stimuli $arc $dir] $k]
+    return [list [dict replace $desc arcs [lreplace $arcs $arcidx $arcidx $arc]] .s$k]
+}
+
+# worst VALUES ... -- point by point, the {delay tran energy} (point_values) of the stimulus
+# with the largest delay: an arc without `when` must hold for every state of the pins it does
+# not name, so its table takes the slowest. Measured on dfrbp_1 Q<-RESET_B clear at 39 fF:
+# CLK high is 3% faster than CLK low at an 18.6 ps slew and 20% slower at 2.5 ns
+# (bench/arc_state.tcl, reports/accuracy.md).
+proc ::impulse::char::worst {args} {
+    set out {}
+    foreach pts [lindex $args 0] i [lsearch -all [lindex $args 0] *] {
+        set best $pts
+        foreach v [lrange $args 1 end] {
+            set p [lindex $v $i]
+            if {[lindex $p 0] > [lindex $best 0]} { set best $p }
+        }
+        lappend out $best
+    }
+    return $out
+}
+
 # jobs CELL CORNER -- every session job of one cell.
 proc ::impulse::char::jobs {desc corner} {
-    lassign [delay_grid $corner] slews loads
+    lassign [delay_grid $corner [dict get $desc name]] slews loads
     set jobs {}
     set i 0
     foreach arc [dict get $desc arcs] {
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
-            set j 0
-            foreach load $loads {
-                lappend jobs [arc_job $desc $corner $i $dir [lmap slew $slews {list $slew $load}] .l$j]
-                incr j
+            for {set k 0} {$k < [llength [stimuli $arc $dir]]} {incr k} {
+                lassign [variant $desc $i $dir $k] d tag
+                set j 0
+                foreach load $loads {
+                    lappend jobs [arc_job $d $corner $i $dir [lmap slew $slews {list $slew $load}] $tag.l$j]
+                    incr j
+                }
             }
         }
         incr i
@@ -274,7 +330,7 @@ proc ::impulse::char::jobs {desc corner} {
 
 # assemble DESC CORNER JOBS RESULTS -- the measured dict for impulse::liberty::write_cell.
 proc ::impulse::char::assemble {desc corner jobs results} {
-    lassign [delay_grid $corner] slews loads
+    lassign [delay_grid $corner [dict get $desc name]] slews loads
     set out [dict create cell [dict get $desc name] corner $corner index_1 $slews index_2 $loads pins {} arcs {}]
     set byid {}
     foreach j $jobs { dict set byid [dict get $j id] $j }
@@ -285,10 +341,16 @@ proc ::impulse::char::assemble {desc corner jobs results} {
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
             # One session per load (column j); its points run over the slews (rows).
+            # Over the arc's stimuli, the worst point by point (worst).
             set cols {}
             for {set j 0} {$j < [llength $loads]} {incr j} {
-                set id [dict get $desc name].$corner.arc$i.$dir.l$j
-                lappend cols [point_values [dict get $byid $id] [dict get $results $id] $desc]
+                set vs {}
+                for {set k 0} {$k < [llength [stimuli $arc $dir]]} {incr k} {
+                    lassign [variant $desc $i $dir $k] d tag
+                    set id [dict get $desc name].$corner.arc$i.$dir$tag.l$j
+                    lappend vs [point_values [dict get $byid $id] [dict get $results $id] $d]
+                }
+                lappend cols [worst {*}$vs]
             }
             set delay {}; set tran {}; set supply {}
             for {set r 0} {$r < [llength $slews]} {incr r} {

@@ -157,7 +157,7 @@ proc ::impulse::compare::table_axes {h tmpl body family} {
     set unit [expr {$family eq "power" ? [dict get $sc energy] : [dict get $sc time]}]
     if {$tmpl eq "scalar"} { return [list {} {} $unit] }
     if {![dict exists $h templates $tmpl]} {
-        # Our own templates (impulse::liberty::derived): the kit's with a longer index_2.
+        # Our own templates (impulse::liberty::derived): the kit's with longer indices.
         set t {}
         foreach kind {delay power} {
             set d [::impulse::liberty::derived $kind [dict get $h kit_name]]
@@ -403,17 +403,21 @@ proc ::impulse::compare::kit_records {corner cell {dir {}}} {
 # off-grid points (tag .offgrid<SEED>). Returns the job list; each job also carries
 # arcidx and the arc dict.
 proc ::impulse::compare::direct_jobs {desc corner seed n} {
-    lassign [::impulse::char::delay_grid $corner] slews loads
+    lassign [::impulse::char::delay_grid $corner [dict get $desc name]] slews loads
     set jobs {}
     set i 0
     foreach arc [dict get $desc arcs] {
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
             set pts [offgrid_points "[dict get $desc name] arc$i $dir" $seed $slews $loads $n]
-            set job [::impulse::char::arc_job $desc $corner $i $dir $pts .offgrid$seed]
-            dict set job arcidx $i
-            dict set job arc $arc
-            lappend jobs $job
+            # One job per stimulus of the arc (its `also` states); direct_records takes the worst.
+            for {set k 0} {$k < [llength [::impulse::char::stimuli $arc $dir]]} {incr k} {
+                lassign [::impulse::char::variant $desc $i $dir $k] d tag
+                set job [::impulse::char::arc_job $d $corner $i $dir $pts $tag.offgrid$seed]
+                dict set job arcidx $i
+                dict set job arc $arc
+                lappend jobs $job
+            }
         }
         incr i
     }
@@ -444,11 +448,18 @@ proc ::impulse::compare::find_table {entries arc table where} {
 # value and ref the direct run.
 proc ::impulse::compare::direct_records {corner cell jobs results {dir {}}} {
     set entries [tables [our_cell $corner $cell $dir] $corner]
-    set recs {}
+    # The jobs of one arc and direction (its stimuli) are merged point by point, worst first.
+    set groups {}
     foreach job $jobs {
+        set g [expr {[dict exists $job arcidx] ? [dict get $job arcidx] : [dict get $job id]}]
+        dict lappend groups [list $g [dict get $job dir]] $job
+    }
+    set recs {}
+    dict for {key js} $groups {
+        set job [lindex $js 0]
         set arc [dict get $job arc]
         set d [dict get $job dir]
-        set vals [point_values $job [dict get $results [dict get $job id]] $cell]
+        set vals [::impulse::char::worst {*}[lmap j $js { point_values $j [dict get $results [dict get $j id]] $cell }]]
         foreach table [list cell_$d ${d}_transition] col {0 1} {
             set e [find_table $entries $arc $table "$cell.lib"]
             foreach pt [dict get $job pointlist] v $vals {

@@ -169,3 +169,30 @@ proc ::impulse::kit::template_index {corner template} {
     }
     return $out
 }
+
+# cell_loads CORNER CELL -- the load axis (F) of CELL's own delay tables in the corner's shipped
+# Liberty when it differs from the TIMING_DELAY_7x7ds1 template's (the kit scales the axis with
+# drive strength), else {}. Only the index is read (an index grid, like the header's); the kit's
+# values are never read here. Cached per corner and cell.
+proc ::impulse::kit::cell_loads {corner cell} {
+    variable cell_loads_cache
+    if {[info exists cell_loads_cache] && [dict exists $cell_loads_cache $corner $cell]} {
+        return [dict get $cell_loads_cache $corner $cell]
+    }
+    set lib [liberty [dict get [corner $corner] liberty]]
+    set text [::impulse::compare::slice [::impulse::util::read_file $lib] $cell $lib]
+    set out {}
+    # The first cell_rise/cell_fall table's index_2, when it writes one inline.
+    if {[regexp {cell_(?:rise|fall)\s*\(\s*"?TIMING_DELAY_7x7ds1"?\s*\)\s*\{([^\}]*)\}} $text -> body]
+        && [regexp {index_2\s*\(\s*"([^"]*)"} $body -> vals]} {
+        set s [dict get [units $lib] cap]
+        set out [lmap v [split $vals ,] { expr {[string trim $v] * $s} }]
+        lassign [template_index $corner TIMING_DELAY_7x7ds1] - tl
+        if {[llength $out] != [llength $tl]} { ::impulse::util::fail "$lib: $cell's load axis has [llength $out] points, the template [llength $tl]" }
+        set same 1
+        foreach a $out b $tl { if {abs($a - $b) > 1e-6 * abs($b)} { set same 0 } }
+        if {$same} { set out {} }
+    }
+    dict set cell_loads_cache $corner $cell $out
+    return $out
+}

@@ -294,9 +294,9 @@ proc ::impulse::liberty::library_nodes {corner} {
         if {[lindex $n 0] eq "g"} { lappend groups $n } else { lappend attrs $n }
     }
     lappend attrs [cattr voltage_map [list VDD [dict get $h nom_voltage]]] [cattr voltage_map {VSS 0}]
-    # Our delay and power tables carry more loads than the kit's grid (impulse::char::
+    # Our delay and power tables carry more slews and loads than the kit's grid (impulse::char::
     # delay_grid): they get templates of their own size, copies of the kit's with the longer
-    # index_2, since ABC (Yosys) rejects a table whose index differs in length from its template.
+    # indices, since ABC (Yosys) rejects a table whose index differs in length from its template.
     foreach kind {delay power} {
         set d [derived $kind $corner]
         if {$d eq ""} continue
@@ -305,8 +305,8 @@ proc ::impulse::liberty::library_nodes {corner} {
         foreach n $groups {
             if {[lindex $n 0] eq "g" && [unq [lindex $n 2 0]] eq $kit} {
                 set kids [lmap k [lindex $n 3] {
-                    if {[lindex $k 0] eq "c" && [lindex $k 1] eq "index_2"} {
-                        cattr index_2 [list [q [join [lmap x [dict get $idx index_2] {fmt $x}] {, }]]]
+                    if {[lindex $k 0] eq "c" && [lindex $k 1] in {index_1 index_2} && [dict exists $idx [lindex $k 1]]} {
+                        cattr [lindex $k 1] [list [q [join [lmap x [dict get $idx [lindex $k 1]] {fmt $x}] {, }]]]
                     } else { set k }
                 }]
                 lappend groups [group [lindex $n 1] [list $name] $kids]
@@ -317,12 +317,19 @@ proc ::impulse::liberty::library_nodes {corner} {
 }
 
 # template_for KIND CORNER KITNAME IDX -- {template idx} for a table: the kit's template when
-# IDX is empty, our derived template (and no inline index) when IDX is its grid, else the
-# kit's template with the index written inside the table.
+# IDX is empty, our derived template (and no inline index) when IDX is its grid, our derived
+# template with IDX inside the table when IDX has its size, else the kit's template with IDX.
 proc ::impulse::liberty::template_for {kind corner kitname idx} {
     if {![llength $idx]} { return [list $kitname {}] }
     set d [derived $kind $corner]
-    if {$d ne "" && [lindex $d 1] eq $idx} { return [list [lindex $d 0] {}] }
+    if {$d ne ""} {
+        if {[lindex $d 1] eq $idx} { return [list [lindex $d 0] {}] }
+        # A cell's own load axis (impulse::kit::cell_loads) of our template's size: our template
+        # with the index inside the table (ABC wants the sizes to agree).
+        set same 1
+        dict for {k l} [lindex $d 1] { if {![dict exists $idx $k] || [llength [dict get $idx $k]] != [llength $l]} { set same 0 } }
+        if {$same} { return [list [lindex $d 0] $idx] }
+    }
     return [list $kitname $idx]
 }
 
@@ -513,7 +520,7 @@ proc ::impulse::liberty::cell_node {cell corner results} {
         } else {
             lappend pk [attr direction output] [attr related_power_pin VDD] [attr related_ground_pin VSS] \
                 {*}[pin_attr_nodes [dict get $outs $p]] \
-                [attr max_capacitance [fmt [lindex [dict get $h templates [dict get $tk delay] index_2] end]]]
+                [attr max_capacitance [fmt [expr {[lindex $i2 end] / [dict get $sc cap]}]]]
             foreach arc [dict get $results arcs] {
                 if {[dict get $arc pin] ne $p} continue
                 set tag "$what: arc [dict get $arc related]->$p"
