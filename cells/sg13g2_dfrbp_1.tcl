@@ -10,6 +10,8 @@ impulse::cell::define sg13g2_dfrbp_1 {
     state {
         {ff {IQ IQN} {next_state D clocked_on CLK clear !RESET_B}}
     }
+    # The reset arcs run with CLK low (described) and CLK high (`also`): the table is the slower
+    # at each point (CLK high is up to 20% slower at slow RESET_B edges; bench/arc_state.tcl).
     arcs {
         {pin Q related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
          rise {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1} {D 1}} edge {CLK r}}
@@ -18,9 +20,11 @@ impulse::cell::define sg13g2_dfrbp_1 {
          rise {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0} {D 0}} edge {CLK r}}
          fall {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1} {D 1}} edge {CLK r}}}
         {pin Q related RESET_B timing_type clear timing_sense positive_unate when {} sdf_cond {}
-         fall {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} edge {RESET_B f}}}
+         fall {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} edge {RESET_B f}}
+         also {fall {{init {CLK 0 D 1 RESET_B 1} pre {{CLK 1}} edge {RESET_B f}}}}}
         {pin Q_N related RESET_B timing_type preset timing_sense negative_unate when {} sdf_cond {}
-         rise {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} edge {RESET_B f}}}
+         rise {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} edge {RESET_B f}}
+         also {rise {{init {CLK 0 D 1 RESET_B 1} pre {{CLK 1}} edge {RESET_B f}}}}}
     }
     # Constraint probes (schema and criterion in lib/impulse/constraint.tcl).
     constraints {

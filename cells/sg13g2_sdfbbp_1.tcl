@@ -28,6 +28,9 @@ impulse::cell::define sg13g2_sdfbbp_1 {
             Q_N {function IQN signal_type test_scan_out_inverted}
         }
     }
+    # The asynchronous arcs run with CLK low (described) and CLK high (`also`, D chosen so Q holds
+    # its level through the CLK edge); the table is the slower at each point (CLK high is 1-3%
+    # slower here; bench/arc_state.tcl).
     arcs {
         {pin Q related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
          rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {D 1}} edge {CLK r}}
@@ -37,14 +40,18 @@ impulse::cell::define sg13g2_sdfbbp_1 {
          fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {D 1}} edge {CLK r}}}
         {pin Q related RESET_B timing_type clear timing_sense positive_unate
          when SET_B sdf_cond {SET_B == 1'b1}
-         fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} edge {RESET_B f}}}
+         fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} edge {RESET_B f}}
+         also {fall {{init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1} {CLK 1}} edge {RESET_B f}}}}}
         {pin Q_N related RESET_B timing_type preset timing_sense negative_unate
          when SET_B sdf_cond {SET_B == 1'b1}
-         rise {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} edge {RESET_B f}}}
+         rise {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1}} edge {RESET_B f}}
+         also {rise {{init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{SET_B 1} {CLK 1}} edge {RESET_B f}}}}}
         {pin Q related SET_B timing_type preset timing_sense negative_unate when {} sdf_cond {}
-         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} edge {SET_B f}}}
+         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} edge {SET_B f}}
+         also {rise {{init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {CLK 1}} edge {SET_B f}}}}}
         {pin Q_N related SET_B timing_type clear timing_sense positive_unate when {} sdf_cond {}
-         fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} edge {SET_B f}}}
+         fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} edge {SET_B f}}
+         also {fall {{init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {CLK 1}} edge {SET_B f}}}}}
     }
     # Constraint probes (schema and criterion in lib/impulse/constraint.tcl).
     constraints {

@@ -66,6 +66,46 @@ test cells-3.6 {a pin that is not a port is refused} -body {
     }
 } -returnCodes error -match glob -result {*pin Z is not a port of bad_pin}
 
+test cells-3.7 {an `also` state whose edge differs from the arc's is refused} -body {
+    impulse::cell::define bad_also {
+        ports {Y A B VDD VSS} inputs {A {} B {}} outputs {Y {function !(A&B)}}
+        arcs {{pin Y related A timing_type combinational timing_sense negative_unate
+               rise {init {A 1 B 1} pre {} edge {A f}}
+               also {rise {{init {A 0 B 1} pre {} edge {A r}}}}}}
+        capacitance {A {init {B 1}} B {init {A 1}}}
+    }
+} -returnCodes error -match glob -result {*arc 1 (A->Y) also rise: edge {A r} differs from the arc's {A f}}
+
+test cells-3.8 {comment lines inside a description are not dict words} -body {
+    impulse::cell::define commented_inv {
+        ports {Y A VDD VSS} inputs {A {}} outputs {Y {function !A}}
+        # three words here
+        arcs {{pin Y related A timing_type combinational timing_sense negative_unate
+               # and inside the arcs list too
+               rise {init {A 1} pre {} edge {A f}}}}
+        capacitance {A {init {}}}
+    }
+    lsort [dict keys [impulse::cell::get commented_inv]]
+} -result {arcs capacitance inputs outputs ports}
+
+test cells-3.9 {worst: point by point, the stimulus with the larger delay, with its own transition and energy} -body {
+    impulse::char::worst {{1 10 100} {5 50 500}} {{2 20 200} {4 40 400}}
+} -result {{2 20 200} {5 50 500}}
+
+test cells-3.10 {the reset arcs of the flops carry a CLK-high state as well} -body {
+    lmap c {sg13g2_dfrbp_1 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1} {
+        set n 0
+        foreach arc [dict get [impulse::cell::get $c] arcs] {
+            if {[dict get $arc related] in {RESET_B SET_B}} {
+                foreach dir {rise fall} {
+                    if {[dict exists $arc $dir]} { incr n [expr {[llength [impulse::char::stimuli $arc $dir]] - 1}] }
+                }
+            }
+        }
+        set n
+    }
+} -result {2 1 4}
+
 # A logic model of a description, built only from its Liberty functions and state groups
 # (ff, latch, statetable), to check that every stimulus does what its arc says: the arc's
 # pin must switch in the stated direction on the edge, whatever the initial state.
@@ -143,14 +183,20 @@ foreach c [impulse::cell::names] {
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
             set pin [dict get $arc pin]
-            test cells-4.[incr i] "$c [dict get $arc related]->$pin $dir: stimulus makes $pin ${dir} from any initial state" -body {
-                set want [expr {$dir eq "rise" ? {0 1} : {1 0}}]
-                set res {}
-                foreach init {{IQ 0 int_GATE 0} {IQ 1 int_GATE 1}} {
-                    lappend res [expr {[run_stim $d $pin [dict get $arc $dir] $init] eq $want}]
-                }
-                set res
-            } -result {1 1}
+            # The described stimulus and every `also` state.
+            set k 0
+            foreach stim [impulse::char::stimuli $arc $dir] {
+                set label [expr {$k ? "also state $k" : "stimulus"}]
+                test cells-4.[incr i] "$c [dict get $arc related]->$pin $dir: $label makes $pin ${dir} from any initial state" -body {
+                    set want [expr {$dir eq "rise" ? {0 1} : {1 0}}]
+                    set res {}
+                    foreach init {{IQ 0 int_GATE 0} {IQ 1 int_GATE 1}} {
+                        lappend res [expr {[run_stim $d $pin $stim $init] eq $want}]
+                    }
+                    set res
+                } -result {1 1}
+                incr k
+            }
         }
     }
 }

@@ -7,7 +7,10 @@
 #   outputs      PIN -> attribute dict; `function` (Liberty syntax) plus other Liberty attributes
 #   arcs         list of timing arcs, one per Liberty timing group (keys: pin related
 #                timing_type timing_sense when sdf_cond rise fall; rise/fall are stimuli
-#                {init {PIN 0|1 ...} pre {{PIN level} ...} edge {RELATED r|f}})
+#                {init {PIN 0|1 ...} pre {{PIN level} ...} edge {RELATED r|f}}); optional
+#                `also {rise|fall {STIMULUS ...}}`: more states of the pins the arc does not
+#                name (e.g. CLK high as well as low under a reset edge). The arc's table is
+#                then the worst case over all its stimuli, point by point (impulse::char::worst)
 #   capacitance  PIN -> {init {OTHER_PIN level ...}}: the quiet state of the other inputs
 # Optional, for the Liberty writer only:
 #   state        list of Liberty state groups, each {KIND ARGS ATTRS}: KIND is ff, latch or
@@ -25,12 +28,15 @@ namespace eval ::impulse::cell {
 # dir -- the folder holding the cell description files.
 proc ::impulse::cell::dir {} { return [file join $::impulse::root cells] }
 
-# define NAME DICT -- check DICT against the schema above and store it under NAME.
+# define NAME DICT -- check DICT against the schema above and store it under NAME. Lines of
+# DICT's text starting with # are comments.
 # Returns NAME. Fails (naming the file being loaded) on any inconsistency.
 proc ::impulse::cell::define {name desc} {
     variable cells
     variable loading
     set where [expr {$loading ne "" ? $loading : "cell $name"}]
+    # Comment lines inside the description's text are comments, not dict words.
+    set desc [regsub -all -line {^\s*#.*$} $desc {}]
     foreach k {ports inputs outputs arcs capacitance} {
         if {![dict exists $desc $k]} { ::impulse::util::fail "$where: cell $name has no '$k'" }
     }
@@ -60,6 +66,17 @@ proc ::impulse::cell::define {name desc} {
             check_stimulus "$tag $dir" $ins [dict get $arc related] [dict get $arc $dir]
         }
         if {$n == 0} { ::impulse::util::fail "$tag has neither rise nor fall stimulus" }
+        if {[dict exists $arc also]} {
+            dict for {dir stims} [dict get $arc also] {
+                if {![dict exists $arc $dir]} { ::impulse::util::fail "$tag: 'also' has $dir stimuli but the arc has no $dir" }
+                foreach st $stims {
+                    check_stimulus "$tag also $dir" $ins [dict get $arc related] $st
+                    if {[dict get $st edge] ne [dict get $arc $dir edge]} {
+                        ::impulse::util::fail "$tag also $dir: edge {[dict get $st edge]} differs from the arc's {[dict get $arc $dir edge]}"
+                    }
+                }
+            }
+        }
     }
     foreach p $ins {
         if {![dict exists $desc capacitance $p init]} { ::impulse::util::fail "$where: no capacitance state for input $p" }
