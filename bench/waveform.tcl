@@ -32,11 +32,12 @@ proc shaped {dir cshape} {
     }
     lassign [impulse::kit::cell_netlist] npath
     set ie [expr {$edir eq "r" ? "rise" : "fall"}]
+    # LO/HI: the slew's first and second crossings (20% then 80% on a rising edge, 80% then 20% falling).
     set oe [expr {$dir eq "rise" ? "rise" : "fall"}]
     set deck [impulse::util::fill_template shaped_edge.sp [dict create CELL [dict get $desc name] \
         MODEL [dict get $c model] CELLS_NETLIST $npath TEMP [dict get $c temperature] OPTIONS reltol=1e-4 \
         VDD $vdd SOURCES $src PIN $epin CSHAPE [num $cshape] PORTS [impulse::char::ports $desc] LOADS $loadtext \
-        TSTEP 1e-12 TSTOP [num [expr {$te + 12e-9}]] TMAX 2e-12 LO [expr {0.2*$vdd}] HI [expr {0.8*$vdd}] \
+        TSTEP 1e-12 TSTOP [num [expr {$te + 12e-9}]] TMAX 2e-12 LO [expr {($edir eq "r" ? 0.2 : 0.8)*$vdd}] HI [expr {($edir eq "r" ? 0.8 : 0.2)*$vdd}] \
         MID [expr {0.5*$vdd}] IE $ie OE $oe TE [num $te] OUT [dict get $arc pin]]]
     set job [dict create id waveform.$dir.[num $cshape] deck $deck names {slew delay} label [list [dict get $desc name] "shaped $dir"] points 1]
     set r [impulse::engine::run_jobs [list $job] -j 1]
