@@ -1,12 +1,11 @@
-* Pulse of 50%-50% width s: a triangle (peak h < 1) below one ramp, else a flat top pw; a
-* flat top under 1 ps is not made (breakpoints femtoseconds apart stop the transient).
+* Pulse of 50%-50% width s. Below one ramp (plus the 1 ps top) it is a triangle of peak
+* h < 1 with a 1 ps flat top and the ramp's slope; else a full ramp with a flat top pw.
+* The top is never 0: ngspice reads pw = 0 as pw = tstop (the pulse never returns), and a
+* top under 1 ps puts breakpoints femtoseconds apart, which stops the transient.
   if s < {{RC}} + 1e-12
-    let a = (s + {{RC}}) / 2
+    let a = (s + {{RC}} - 1e-12) / 2
     let h = a / {{RC}}
-    if h > 1
-      let h = 1
-    end
-    let pw = 0
+    let pw = 1e-12
   else
     let a = {{RC}}
     let h = 1

@@ -89,6 +89,106 @@ test constraint-4.2 {the same direct check shifted 10 ps above the value fails (
     impulse::constraint::point_values $jb [dict get $rb [dict get $jb id]]
 } -returnCodes error -match glob -result {*point 0*no failing skew inside the bracket*}
 
+# ---- The pulse of min_pulse_width probes (templates/constraint_pulse.sp) in ngspice itself:
+# its 50%-50% width is s and it returns to its base level, for a triangle (s under one ramp),
+# at the switch-over and for a flat top. ngspice reads a pulse width of 0 as tstop (the
+# pulse never returns): a triangle made that way stayed at its peak, so every probe that
+# needs the pulse's end failed and the table came out as one ramp.
+proc con_pulse_run {rc s} {
+    set body [impulse::util::fill_template constraint_pulse.sp [dict create RC $rc CAMP 1.2 TC 1e-10 TFROM 0]]
+    set deck "* pulse template check\nvcon a 0 pulse(0 0 0 1e-11 1e-11 1 2)\nr1 a 0 1k\n.control\nlet s = $s\nlet a = 0\nlet h = 0\nlet pw = 0\nlet amp = 0\nlet tfrom = 0\n$body\ntran 1e-12 [expr {0.1e-9 + 2 * $rc + $s + 0.5e-9}] 0 1e-12\nmeas tran t1 when v(a)=0.6 rise=1\nmeas tran t2 when v(a)=0.6 fall=1\nmeas tran vend find v(a) at=[expr {0.1e-9 + 2 * $rc + $s + 0.4e-9}]\necho RESULT w \$&t2 \$&t1\necho RESULT vend \$&vend\nquit\n.endc\n.end\n"
+    set dir [impulse::util::workdir pulse-check]
+    impulse::util::write_atomic [file join $dir p.sp] $deck
+    set out [exec {*}[auto_execok ngspice] -b [file join $dir p.sp] 2>@1]
+    if {![regexp -line {^RESULT w (\S+) (\S+)} $out -> t2 t1] || ![regexp -line {^RESULT vend (\S+)} $out -> vend]} { error "pulse check: no result in\n$out" }
+    # The width relative to s, and whether the end sits within 1 mV of the base.
+    return [list [expr {($t2 - $t1) / $s}] [expr {abs($vend) < 1e-3}]]
+}
+
+test constraint-6.1 {a triangle pulse (s = 0.3 ramp) is s wide at 50% and returns to its base} -constraints ngspice -body {
+    con_pulse_run 860e-12 258e-12
+} -match numbers2pct -result {1.0 1}
+
+test constraint-6.2 {at one ramp and above (flat top) the pulse is s wide and returns} -constraints ngspice -body {
+    concat [con_pulse_run 860e-12 860e-12] [con_pulse_run 860e-12 1500e-12]
+} -match numbers2pct -result {1.0 1 1.0 1}
+
+# ---- OpenSTA on the case design (tests/cases/constraint): our dfrbp_1 file reads with no
+# warning, and report_checks / report_check_types name our setup, hold, recovery, removal and
+# pulse width checks with our table entries. The design's slews sit on the grid: constrained
+# pin 0.0186 ns (index_1 row 0), clock 0.51636 ns (index_2 column 1), so each check is one
+# entry, and an entry off the diagonal tells the axes apart.
+testConstraint sta [llength [auto_execok sta]]
+set con_case [file join $::impulse::root tests cases constraint]
+set con_lib [file join $::impulse::root liberty tt sg13g2_dfrbp_1.lib]
+
+# OpenSTA prints -digits 4: equal to half a unit of the fourth decimal (ns).
+proc con_within_digits {expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($a - $e) > 0.5e-4 + 1e-12} { return 0 }
+    }
+    return 1
+}
+::tcltest::customMatch digits4 con_within_digits
+
+# con_entry PIN TIMING_TYPE DIR ROW COL -- entry (ns, as written) of our table in $con_lib.
+proc con_entry {pin tt dir row col} {
+    set top [impulse::liberty::parse [impulse::util::read_file $::con_lib] $::con_lib]
+    set cell [lindex [impulse::liberty::find [lindex $top 0 3] g cell sg13g2_dfrbp_1] 0]
+    set p [lindex [impulse::liberty::find [lindex $cell 3] g pin $pin] 0]
+    foreach tg [impulse::liberty::find [lindex $p 3] g timing] {
+        if {[impulse::liberty::value [lindex $tg 3] timing_type] ne $tt} continue
+        set t [lindex [impulse::liberty::find [lindex $tg 3] g ${dir}_constraint] 0]
+        set rows [lindex [impulse::liberty::find [lindex $t 3] c values] 0 2]
+        return [lindex [impulse::liberty::numbers [lindex $rows $row]] $col]
+    }
+    error "$::con_lib: no $tt $dir table on $pin"
+}
+
+# con_report -- OpenSTA's output on the case design, split at the `impulse-check:` marks
+# into a dict "max rise D" -> text.
+proc con_report {} {
+    set ::env(IMPULSE_LIBERTY) $::con_lib
+    set out [exec {*}[auto_execok sta] -no_init -no_splash -exit [file join $::con_case report.tcl] 2>@1]
+    unset ::env(IMPULSE_LIBERTY)
+    set d [dict create all $out]
+    foreach part [lrange [split [string map [list "impulse-check: " \x01] $out] \x01] 1 end] {
+        set nl [string first \n $part]
+        dict set d [string range $part 0 [expr {$nl - 1}]] [string range $part $nl end]
+    }
+    return $d
+}
+
+# con_lib_line TEXT WHAT -- the Delay column of the `library WHAT time` line of a report.
+proc con_lib_line {text what} {
+    if {![regexp -line "^\\s*(\\S+)\\s+\\S+\\s+library $what time\\s*\$" $text -> v]} { return "no library $what time line" }
+    return $v
+}
+
+test constraint-5.1 {OpenSTA reads our dfrbp_1 file and the case design with no warning} -constraints sta -body {
+    set r [con_report]
+    list [regexp -all -line {Warning|Error} [dict get $r all]] [string match "*impulse-constraint-report: done*" [dict get $r all]]
+} -result {0 1}
+
+test constraint-5.2 {report_checks: setup and hold at ff1/D are our rise and fall entries (row 0, column 1)} -constraints sta -body {
+    # The setup time is subtracted from the required time, the hold time added.
+    list [expr {-[con_lib_line [dict get $r "max rise D"] setup]}] [expr {-[con_lib_line [dict get $r "max fall D"] setup]}] \
+         [con_lib_line [dict get $r "min rise D"] hold] [con_lib_line [dict get $r "min fall D"] hold]
+} -match digits4 -result [list [con_entry D setup_rising rise 0 1] [con_entry D setup_rising fall 0 1] \
+    [con_entry D hold_rising rise 0 1] [con_entry D hold_rising fall 0 1]]
+
+test constraint-5.3 {report_checks names the recovery and removal checks of RESET_B with our entries} -constraints sta -body {
+    set rec [dict get $r "max rise RESET_B"]; set rem [dict get $r "min rise RESET_B"]
+    list [regexp {recovery check against rising-edge clock clk} $rec] [regexp {removal check against rising-edge clock clk} $rem] \
+         [expr {-[con_lib_line $rec recovery]}] [con_lib_line $rem removal]
+} -match digits4 -result [list 1 1 [con_entry RESET_B recovery_rising rise 0 1] [con_entry RESET_B removal_rising rise 0 1]]
+
+test constraint-5.4 {report_check_types: the clock's low pulse width is our min_pulse_width fall entry at 0.51636 ns} -constraints sta -body {
+    if {![regexp -line {^\s*(\S+)\s+required pulse width \(low\)} [dict get $r "pulse CLK"] -> v]} { set v "no low pulse width line" }
+    set v
+} -match digits4 -result [con_entry CLK min_pulse_width fall 0 1]
+
 file delete -force $::env(IMPULSE_WORK)
 if {$con_saved_work eq ""} { unset ::env(IMPULSE_WORK) } else { set ::env(IMPULSE_WORK) $con_saved_work }
 cleanupTests
