@@ -12,7 +12,7 @@
 #   constrained edge s before the related edge; hold and removal take the constrained pin's
 #   OPPOSITE edge s after the related edge (the data was at its captured value before);
 #   min_pulse_width takes a pulse of 50%-to-50% width s (same ramp both edges; narrower than
-#   its ramp, the pulse is a triangle that no longer reaches the rail).
+#   its ramp, the pulse is a triangle with a 1 ps top that no longer reaches the rail).
 #   Search: in one ngspice session per table (templates/constraint_point.sp): relaxed run,
 #   a bracket around the previous point's value widened 4x until one end fails and the other
 #   passes (inside the global bracket [-SREL, SREL], [0, SREL] for pulses), then bisection to
@@ -235,8 +235,15 @@ proc ::impulse::constraint::point_values {job res} {
     return $out
 }
 
-# jobs DESC CORNER -- one table job per constraint and direction on the kit's grid.
-proc ::impulse::constraint::jobs {desc corner} {
+# selected CON ONLY -- whether constraint CON's timing_type matches one of the glob patterns ONLY.
+proc ::impulse::constraint::selected {con only} {
+    foreach pat $only { if {[string match $pat [dict get $con timing_type]]} { return 1 } }
+    return 0
+}
+
+# jobs DESC CORNER ?ONLY? -- one table job per constraint and direction on the kit's grid;
+# ONLY (glob patterns of timing_type, default all) keeps only the matching constraints.
+proc ::impulse::constraint::jobs {desc corner {only *}} {
     if {![dict exists $desc constraints]} { return {} }
     set lib [dict get [::impulse::kit::corner $corner] liberty]
     set g [::impulse::liberty::grid constraint $lib]
@@ -244,6 +251,7 @@ proc ::impulse::constraint::jobs {desc corner} {
     set jobs {}
     set i 0
     foreach con [dict get $desc constraints] {
+        if {![selected $con $only]} { incr i; continue }
         foreach dir {rise fall} {
             if {![dict exists $con $dir]} continue
             if {[side [dict get $con timing_type]] eq "pulse"} {
@@ -259,13 +267,15 @@ proc ::impulse::constraint::jobs {desc corner} {
     return $jobs
 }
 
-# assemble DESC CORNER JOBS RESULTS -- the `constraints` list for impulse::liberty::write_cell.
-proc ::impulse::constraint::assemble {desc corner jobs results} {
+# assemble DESC CORNER JOBS RESULTS ?ONLY? -- the `constraints` list for
+# impulse::liberty::write_cell (ONLY as for jobs).
+proc ::impulse::constraint::assemble {desc corner jobs results {only *}} {
     set byid {}
     foreach j $jobs { dict set byid [dict get $j id] $j }
     set out {}
     set i 0
     foreach con [dict get $desc constraints] {
+        if {![selected $con $only]} { incr i; continue }
         set c [dict create pin [dict get $con pin] related [dict get $con related] timing_type [dict get $con timing_type]]
         if {[dict exists $con when]} { dict set c when [dict get $con when] }
         foreach dir {rise fall} {
@@ -283,14 +293,18 @@ proc ::impulse::constraint::assemble {desc corner jobs results} {
     return $out
 }
 
-# measure CELLS CORNER ?-j N? -- run every constraint table of CELLS in one pool; returns
-# cell -> constraints list (cells without a `constraints` key are left out).
+# measure CELLS CORNER ?-j N? ?-only PATTERNS? -- run every constraint table of CELLS (only
+# those whose timing_type matches one of PATTERNS) in one pool; returns cell -> constraints
+# list (cells without a `constraints` key are left out).
 proc ::impulse::constraint::measure {cells corner args} {
+    set only *
+    if {[dict exists $args -only]} { set only [dict get $args -only]; set args [dict remove $args -only] }
     set all {}; set per {}
     foreach cell $cells {
         set desc [dict merge [::impulse::cell::get $cell] [list name $cell]]
         if {![dict exists $desc constraints]} continue
-        set js [jobs $desc $corner]
+        set js [jobs $desc $corner $only]
+        if {![llength $js]} continue
         dict set per $cell [list $desc $js]
         lappend all {*}$js
     }
@@ -299,7 +313,7 @@ proc ::impulse::constraint::measure {cells corner args} {
     set out {}
     dict for {cell dj} $per {
         lassign $dj desc js
-        dict set out $cell [assemble $desc $corner $js $results]
+        dict set out $cell [assemble $desc $corner $js $results $only]
     }
     return $out
 }
@@ -316,11 +330,14 @@ proc ::impulse::constraint::merge {measured corner args} {
     return $measured
 }
 
-# update_files CELLS CORNER DIR ?-j N? -- measure the constraints of CELLS and put them into
-# the existing DIR/<cell>.lib files (written by write_cell): every constraint timing group
-# (setup/hold/recovery/removal/min_pulse_width) is replaced by ours, the rest is kept as is.
-# Returns the paths written. Lets the constraints be refreshed without re-running the arcs.
+# update_files CELLS CORNER DIR ?-j N? ?-only PATTERNS? -- measure the constraints of CELLS
+# and put them into the existing DIR/<cell>.lib files (written by write_cell): every
+# constraint timing group (setup/hold/recovery/removal/min_pulse_width; with -only, those of
+# a matching timing_type) is replaced by ours, the rest is kept as is. Returns the paths
+# written. Lets the constraints be refreshed without re-running the arcs.
 proc ::impulse::constraint::update_files {cells corner dir args} {
+    set only *
+    if {[dict exists $args -only]} { set only [dict get $args -only] }
     set lib [dict get [::impulse::kit::corner $corner] liberty]
     set cons [measure $cells $corner {*}$args]
     set paths {}
@@ -337,7 +354,7 @@ proc ::impulse::constraint::update_files {cells corner dir args} {
                         set p [::impulse::liberty::unq [lindex $pn 2 0]]
                         set pk {}
                         foreach x [lindex $pn 3] {
-                            if {[lindex $x 0] eq "g" && [lindex $x 1] eq "timing" && [is_constraint_group $x]} continue
+                            if {[lindex $x 0] eq "g" && [lindex $x 1] eq "timing" && [is_constraint_group $x $only]} continue
                             lappend pk $x
                         }
                         foreach c $cl {
@@ -358,9 +375,11 @@ proc ::impulse::constraint::update_files {cells corner dir args} {
     return $paths
 }
 
-proc ::impulse::constraint::is_constraint_group {node} {
+# is_constraint_group NODE ?ONLY? -- whether a timing group is a constraint (of a timing_type
+# matching ONLY).
+proc ::impulse::constraint::is_constraint_group {node {only *}} {
     set tt [::impulse::liberty::value [lindex $node 3] timing_type]
-    return [regexp {^(setup|hold|recovery|removal)_|^min_pulse_width$} $tt]
+    return [expr {[regexp {^(setup|hold|recovery|removal)_|^min_pulse_width$} $tt] && [selected [dict create timing_type $tt] $only]}]
 }
 
 # search_model F LO HI ?RES? -- the bracketed bisection of the deck, in Tcl, for tests and
