@@ -67,6 +67,14 @@ test constraint-3.2 {a probe whose related pin already sits past its edge is an 
     impulse::constraint::jobs $d tt
 } -returnCodes error -match glob -result {*CLK is already at 1 before its edge*}
 
+test constraint-3.3 {-only keeps the matching timing_types, with their ids, and only their groups count as replaced} -body {
+    set d [dict merge [impulse::cell::get sg13g2_dfrbp_1] {name sg13g2_dfrbp_1}]
+    set ids [lmap j [impulse::constraint::jobs $d tt min_pulse_width] {dict get $j id}]
+    set g {g timing {} {{a related_pin CLK} {a timing_type setup_rising}}}
+    list $ids [impulse::constraint::is_constraint_group $g] [impulse::constraint::is_constraint_group $g min_pulse_width] \
+        [impulse::constraint::is_constraint_group $g {min_* setup_*}]
+} -result {{sg13g2_dfrbp_1.tt.con4.rise sg13g2_dfrbp_1.tt.con4.fall sg13g2_dfrbp_1.tt.con5.fall} 1 0 1}
+
 set con_desc [dict merge [impulse::cell::get sg13g2_dfrbp_1] {name sg13g2_dfrbp_1}]
 set con_pt {{1.86e-11 1.86e-11}}
 
