@@ -5,7 +5,9 @@
 # table, as OpenSTA does) and against the kit's shipped tables (compare only).
 # The figures come from impulse::conreport (lib/impulse/conreport.tcl).
 #
-#   tclsh bench/constraints.tcl ?-j 3? ?-lib DIR? ?-o reports/constraints.md? ?CELL ...?
+#   tclsh bench/constraints.tcl ?-j 3? ?-lib DIR? ?-o reports/constraints.md? ?-note TEXT? ?CELL ...?
+#
+# -note puts TEXT (e.g. where the files in -lib came from) under the report's title.
 #
 # Prints every figure on stdout and writes the report; exits 1 when a direct check misses.
 # Runs ngspice: one single-point session per arc and pushout (3 x 76) and one two-point
@@ -15,13 +17,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require impulse
 
-set j 3; set libdir [file join $root liberty tt]; set out [file join $root reports constraints.md]; set cells {}
+set j 3; set libdir [file join $root liberty tt]; set out [file join $root reports constraints.md]; set cells {}; set note {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         -j { set j [lindex $argv [incr i]] }
         -lib { set libdir [file normalize [lindex $argv [incr i]]] }
         -o { set out [lindex $argv [incr i]] }
+        -note { set note [lindex $argv [incr i]] }
         default { lappend cells $a }
     }
 }
@@ -30,13 +33,13 @@ if {![llength $cells]} { set cells $impulse::conreport::CELLS }
 set t0 [clock seconds]
 lassign [impulse::conreport::section tt $libdir -j $j -cells $cells] md sum
 set took [expr {[clock seconds] - $t0}]
+set rel [expr {[string first $root/ $libdir] == 0 ? [string range $libdir [string length $root/] end] : $libdir}]
 set text "# Constraint tables (setup, hold, recovery, removal, min_pulse_width)
 
-Written by `tclsh bench/constraints.tcl -j $j` from the per-cell files in
-`[file tail [file dirname $libdir]]/[file tail $libdir]/` ($took s, ngspice results cached in
-IMPULSE_WORK). Every number comes from our own ngspice runs; the kit's shipped tables are read
+Written by `tclsh bench/constraints.tcl -j $j[expr {$rel eq "liberty/tt" ? "" : " -lib $rel"}]` from the per-cell files in
+`$rel/` (this run: $took s; ngspice results are cached per deck in IMPULSE_WORK). Every number comes from our own ngspice runs; the kit's shipped tables are read
 only to compare against.
-
+[expr {$note eq "" ? "" : "\n$note\n"}]
 - setup / recovery: the constrained edge comes s before the related edge (50% to 50%); hold /
   removal: the data (or reset) was at its captured value, and its opposite edge comes s after
   the related edge. min_pulse_width: a pulse of 50%-to-50% width s with the index slew on both

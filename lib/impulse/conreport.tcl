@@ -151,10 +151,19 @@ proc ::impulse::conreport::kit_arcs {arcs corner libdir} {
             continue
         }
         lassign $hit - k note
-        set d {}; set ov {}; set kv {}
+        set d {}; set ov {}; set kv {}; set ratios {}
         foreach pt [::impulse::compare::point_errors $o $k] {
             lappend d [expr {[dict get $pt ours] - [dict get $pt ref]}]
             lappend ov [dict get $pt ours]; lappend kv [dict get $pt ref]
+            # Pulse widths against one full 0-100% ramp of the index slew (slew / 0.6), at
+            # the slews where the ramp is longer than the fastest pulse (all but the first).
+            if {[pulse $arc] && [dict get $pt x1] > [lindex [dict get $o index_1] 0]} {
+                lappend ratios [expr {[dict get $pt ref] / ([dict get $pt x1] / 0.6)}]
+            }
+        }
+        if {[llength $ratios]} {
+            set r [lsort -real $ratios]
+            set note [string trimleft "$note; kit = [format %.3f [lindex $r 0]]..[format %.3f [lindex $r end]] x one full ramp (slew/0.6) at the slower slews" "; "]
         }
         lassign [::impulse::compare::stats $d] n med - worst
         lappend out [dict create name [dict get $arc name] n $n median $med worst $worst \
@@ -288,12 +297,16 @@ proc ::impulse::conreport::section {corner libdir args} {
             puts "direct [dict get $d name] at $slews ps: direct [ps [dict get $d direct]] ps, table [ps [dict get $d table]] ps, error [ps [dict get $d err]] ps ($rs) [expr {[dict get $d ok] ? "ok" : "MISS"}]"
         }
         puts "direct checks: [llength $pts] points ($nnear near zero), $nmiss misses; worst |error| [ps $werr] ps; worst relative error away from zero [format %.1f%% [expr {100 * $wrel}]]"
-        set crows {}
+        set crows {}; set ncause {}
         foreach c [causes [lmap d $pts { if {[dict get $d ok]} continue; set d }] $arcs $corner $libdir {*}$run] {
             lassign [dict get $c pair] x1 x2
             set slews [expr {$x2 == 0 ? [ps $x1] : "[ps $x1]/[ps $x2]"}]
             set line [join [lmap l [dict get $c line] { format "%s: %+.1f" [ps [lindex $l 0]] [expr {[lindex $l 2] * 1e12}] }] ", "]
-            lappend crows "| [dict get $c name] | $slews | [ps [dict get $c err]] | $line | [ps [dict get $c step_move]] |"
+            set e [expr {abs([dict get $c err])}]; set sm [expr {abs([dict get $c step_move])}]
+            set cause [expr {abs([dict get $c line_worst]) >= 0.5 * $e && $sm < 0.5 * $e ? "grid spacing"
+                : ($sm >= 0.5 * $e ? "time step" : "not explained")}]
+            dict incr ncause $cause
+            lappend crows "| [dict get $c name] | $slews | [ps [dict get $c err]] | $line | [ps [dict get $c step_move]] | $cause |"
             puts "cause [dict get $c name] at $slews ps: error [ps [dict get $c err]] ps; along the grid line (table - direct) $line ps; 1 ps step moves the direct value by [ps [dict get $c step_move]] ps"
         }
     }
@@ -350,9 +363,14 @@ constrained slew: errors of the miss's size there put the cause on the grid's sp
 value is curved between two index values), not on the tables' entries. Step: how far the
 missed point's direct value moves when searched again with a 1 ps maximum time step.
 
-| arc | slews (ps) | error (ps) | grid line: slew (ps): table - direct (ps) | step move (ps) |
-|---|---|---|---|---|
+Cause: \"grid spacing\" when the grid line shows at least half the miss's error and the
+step moves it less than half; \"time step\" when the step moves it at least half.
+
+| arc | slews (ps) | error (ps) | grid line: slew (ps): table - direct (ps) | step move (ps) | cause |
+|---|---|---|---|---|---|
 [join $crows \n]
+
+[join [lmap {k v} $ncause { format "%s: %d" $k $v }] {; }].
 "
         }
     }
