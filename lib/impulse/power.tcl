@@ -160,8 +160,8 @@ proc ::impulse::power::deckfile {id} { file join [::impulse::util::workdir [list
 
 # ---------------------------------------------------------------- input-pin power
 
-# pin_job DESC CORNER PIN -- one session: the 7 slews of the passive template, each point a
-# rise then a fall of PIN in its held state; windows r (rise) and f (fall). Results also
+# pin_job DESC CORNER PIN -- one session: the slews of the passive template and of the delay
+# grid, each point a rise then a fall of PIN in its held state; windows r (rise) and f (fall). Results also
 # hold every output's level at the start and end (must not move).
 proc ::impulse::power::pin_job {desc corner pin} {
     variable held; variable PIN_HALF
@@ -171,7 +171,10 @@ proc ::impulse::power::pin_job {desc corner pin} {
     set init [dict get $h init]
     dict set init $pin 0
     lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $h pre] edge [list $pin r]] $vdd] src te
-    set slews [dict get [::impulse::liberty::grid passive [dict get $c liberty]] index_1]
+    # The passive template's slews (the Liberty table) and the delay grid's (the related-pin
+    # energy that arc_energy takes out of each arc point).
+    set slews [lsort -real -unique [concat [dict get [::impulse::liberty::grid passive [dict get $c liberty]] index_1] \
+        [lindex [::impulse::char::delay_grid $corner [dict get $desc name]] 0]]]
     set loadtext {}
     foreach o [dict keys [dict get $desc outputs]] { append loadtext "cload_$o $o 0 [num $::impulse::char::IDLE_LOAD]\n" }
     set pts {}; set names {}; set k 0
@@ -454,9 +457,19 @@ proc ::impulse::power::assemble {desc corner byid results out} {
         if {[string match $name.$corner.pinpower.* $id]} {
             set e [pin_energies $desc $job [dict get $results $id]]
             set pin [dict get $job pin]
-            dict set pins $pin r [dict get $e rise]
-            dict set pins $pin f [dict get $e fall]
-            dict set out pins $pin internal_power [list [dict create rise_power [dict get $e rise] fall_power [dict get $e fall]]]
+            # Per delay-grid slew for arc_energy, per passive-template slew for the pin's table.
+            set pick {apply {{job e slews} {
+                lmap s $slews {
+                    set i [lsearch -exact [lmap x [dict get $job slews] { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
+                    if {$i < 0} { ::impulse::util::fail "[dict get $job id]: no point at slew $s" }
+                    lindex $e $i
+                }
+            }}}
+            set passive [dict get [::impulse::liberty::grid passive [dict get [::impulse::kit::corner $corner] liberty]] index_1]
+            dict set pins $pin r [{*}$pick $job [dict get $e rise] [dict get $out index_1]]
+            dict set pins $pin f [{*}$pick $job [dict get $e fall] [dict get $out index_1]]
+            dict set out pins $pin internal_power [list [dict create rise_power [{*}$pick $job [dict get $e rise] $passive] \
+                fall_power [{*}$pick $job [dict get $e fall] $passive]]]
         }
         if {$vdd eq "" && [dict exists $job vdd]} { set vdd [dict get $job vdd] }
     }
