@@ -39,9 +39,9 @@ capacitance is the charge the pin's source delivers from the start of its ramp t
 its end, divided by VDD, per direction.
 
 ## Layout
-- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `detect`, `bench`, `silicon`)
+- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `constraint`, `conreport`, `detect`, `bench`, `silicon`)
 - `cells/` one description per cell (pins, state, arcs with their stimuli), checked against the kit netlist
-- `bench/` benchmark and study scripts that print figures (not tests)
+- `bench/` benchmark and study scripts that print figures (not tests); `tclsh bench/constraints.tcl -j 3` writes `reports/constraints.md` (constraint criterion, near-zero bounds, direct off-grid searches, kit comparison)
 - `bin/impulse` the command line
 - `templates/` SPICE deck templates with `{{NAME}}` placeholders
 - `tests/` tcltest suites (`tests/all.tcl`), `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere
