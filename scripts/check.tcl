@@ -112,8 +112,19 @@ proc main {argv} {
     }
     set pngs [split [string trim $out] \n]
     set misses [impulse::compare::bars $recs]
+    # Constraint tables (issue 5, lib/impulse/conreport.tcl): criterion, per-arc near-zero
+    # bounds, direct searches at two off-grid slew pairs per arc with the measured cause of
+    # each miss, and the per-arc comparison with the kit's tables.
+    set concells [lmap c $cells { if {$c ni $impulse::conreport::CELLS} continue; set c }]
+    set conmd {}
+    if {[llength $concells]} {
+        lassign [impulse::conreport::section $corner $libdir {*}$j -cells $concells -level 3] conmd consum
+        if {[dict get $consum misses]} {
+            lappend misses "constraints: [dict get $consum misses] of [dict get $consum points] direct points outside 5% and outside their arc's near-zero bound (measured causes in the constraint section)"
+        }
+    }
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set text [render $corner $cells $seed $n $recs $matches $capalt $misses $pngs $report]
+    set text [render $corner $cells $seed $n $recs $matches $capalt $misses $pngs $report $conmd]
     impulse::util::write_atomic $report $text
     puts stderr [format "check: %d cells at %s, %d kit points, %d direct points, %d jobs in %.1f s; wrote %s" \
         [llength $cells] $corner [llength [lsearch -all -index 1 $recs kit]] \
@@ -146,7 +157,7 @@ proc summary {recs source} {
     return $out
 }
 
-proc render {corner cells seed n recs matches capalt misses pngs report} {
+proc render {corner cells seed n recs matches capalt misses pngs report {conmd {}}} {
     set near $impulse::compare::NEAR
     set kb [expr {100 * $impulse::compare::KIT_BAR}]; set db [expr {100 * $impulse::compare::DIRECT_BAR}]
     set fl [expr {100 * $impulse::compare::FLAG}]
@@ -253,6 +264,7 @@ proc render {corner cells seed n recs matches capalt misses pngs report} {
             expr {$x < $y ? -1 : ($x > $y ? 1 : 0)} }}} [lmap r $drecs { if {[dict get $r mode] eq "rel"} { set r } else continue }]] 0 9] {
         append t "| [dict get $r arc] | [dict get $r table] | [errtext $r] | [point $r] | [si [dict get $r ours] [dict get $r family]] | [si [dict get $r ref] [dict get $r family]] |\n"
     }
+    if {$conmd ne ""} { append t "\n$conmd" }
     # Matching.
     append t "\n### Matching\n\n"
     set any 0
