@@ -50,7 +50,7 @@ test constraint-2.2 {a successful table yields each point's smallest passing ske
         p1_value -2e-11 p1_lo -2.1e-11 p1_err 0 p1_ref 1 p1_runs 9}
 } -result {1e-10 -2e-11}
 
-test constraint-3.1 {every sequential cell's probes build one session per table on the 4x4 grid} -body {
+test constraint-3.1 {every sequential cell's probes build one session per table on the 6x6 grid (the kit's 4x4 plus 100 and 250 ps)} -body {
     set out {}
     foreach c {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1} {
         set d [dict merge [impulse::cell::get $c] [list name $c]]
@@ -58,7 +58,7 @@ test constraint-3.1 {every sequential cell's probes build one session per table 
         lappend out [llength $js] [lsort -unique [lmap j $js {dict get $j points}]]
     }
     set out
-} -result {9 {16 4} 9 {16 4} 9 {16 4} 20 {16 4} 5 {16 4} 8 {16 4} 6 {16 4} 10 {16 4}}
+} -result {9 {36 6} 9 {36 6} 9 {36 6} 20 {36 6} 5 {36 6} 8 {36 6} 6 {36 6} 10 {36 6}}
 
 test constraint-3.2 {a probe whose related pin already sits past its edge is an error} -body {
     set d [dict merge [impulse::cell::get sg13g2_dfrbp_1] {name bad}]

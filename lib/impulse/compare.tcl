@@ -159,7 +159,7 @@ proc ::impulse::compare::table_axes {h tmpl body family} {
     if {![dict exists $h templates $tmpl]} {
         # Our own templates (impulse::liberty::derived): the kit's with longer indices.
         set t {}
-        foreach kind {delay power} {
+        foreach kind {delay power constraint mpw} {
             set d [::impulse::liberty::derived $kind [dict get $h kit_name]]
             if {$d ne "" && [lindex $d 0] eq $tmpl} {
                 set t [dict get $h templates [dict get $h kinds $kind]]

@@ -14,9 +14,10 @@ namespace eval ::impulse::conreport {
     namespace export sensitivity kit_arcs direct section
     variable REL 0.05
     variable PUSHOUTS {0.05 0.10 0.20}
-    # Two off-grid pairs {constrained related} (s) per arc: one inside the grid's first cell
-    # (0.0186..0.516 ns on both axes), one inside its last (1.263..2.507 ns and 0.516..1.263 ns).
-    variable OFFGRID {{0.25e-9 0.09e-9} {1.8e-9 0.8e-9}}
+    # Off-grid pairs {constrained related} (s) per arc, each in the middle of a grid cell of
+    # our axes (impulse::constraint::grid: 18.6, 100, 250, 516 ps, 1.263, 2.507 ns): two in the
+    # curved first part of the axis, one in its last cells.
+    variable OFFGRID {{0.17e-9 0.06e-9} {0.38e-9 0.17e-9} {1.8e-9 0.8e-9}}
     variable CELLS {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1}
 }
 
@@ -223,7 +224,7 @@ proc ::impulse::conreport::causes {misses arcs corner libdir args} {
         set arc [dict get $byname [dict get $m name]]
         lassign [dict get $m pair] x1 x2
         set kind [expr {[pulse $arc] ? "mpw" : "constraint"}]
-        set g [::impulse::liberty::grid $kind $lib]
+        set g [::impulse::constraint::grid $kind $lib]
         lassign [::impulse::compare::bracket [dict get $g index_1] $x1] a
         set lo [lindex [dict get $g index_1] $a]; set hi [lindex [dict get $g index_1] [expr {$a + 1}]]
         set r0 [expr {[pulse $arc] ? 0 : [lindex [dict get $g index_2] 0]}]

@@ -51,6 +51,21 @@ namespace eval ::impulse::constraint {
     variable STEP_FRACTION 0.1
     variable STEP_MIN 1e-12
     variable STEP_MAX 10e-12
+    # Slews added to the kit's constraint axes (both axes of CONSTRAINT_4x4, the one of
+    # mpw_CONSTRAINT_4x4): between 18.6 and 516 ps hold, removal and pulse-width values are
+    # curved in slew, so bilinear interpolation across that interval missed direct searches by
+    # up to 41 ps (16%) at 250 ps (reports/constraints.md); the kit's points all stay.
+    variable EXTRA_SLEWS {0.1e-9 0.25e-9}
+}
+
+# grid KIND LIB -- the index grid (SI, dict index_1 ?index_2?) of our constraint (KIND
+# constraint) or pulse-width (KIND mpw) tables: the kit's template for KIND (its header, LIB
+# the corner's Liberty name) with EXTRA_SLEWS added to every axis.
+proc ::impulse::constraint::grid {kind lib} {
+    variable EXTRA_SLEWS
+    set g [::impulse::liberty::grid $kind $lib]
+    dict for {k v} $g { dict set g $k [lsort -real -unique [concat $v $EXTRA_SLEWS]] }
+    return $g
 }
 
 proc ::impulse::constraint::num {x} { return [format %.6g $x] }
@@ -241,13 +256,13 @@ proc ::impulse::constraint::selected {con only} {
     return 0
 }
 
-# jobs DESC CORNER ?ONLY? -- one table job per constraint and direction on the kit's grid;
+# jobs DESC CORNER ?ONLY? -- one table job per constraint and direction on our grid (grid);
 # ONLY (glob patterns of timing_type, default all) keeps only the matching constraints.
 proc ::impulse::constraint::jobs {desc corner {only *}} {
     if {![dict exists $desc constraints]} { return {} }
     set lib [dict get [::impulse::kit::corner $corner] liberty]
-    set g [::impulse::liberty::grid constraint $lib]
-    set gm [::impulse::liberty::grid mpw $lib]
+    set g [grid constraint $lib]
+    set gm [grid mpw $lib]
     set jobs {}
     set i 0
     foreach con [dict get $desc constraints] {

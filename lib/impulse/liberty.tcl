@@ -297,7 +297,7 @@ proc ::impulse::liberty::library_nodes {corner} {
     # Our delay and power tables carry more slews and loads than the kit's grid (impulse::char::
     # delay_grid): they get templates of their own size, copies of the kit's with the longer
     # indices, since ABC (Yosys) rejects a table whose index differs in length from its template.
-    foreach kind {delay power} {
+    foreach kind {delay power constraint mpw} {
         set d [derived $kind $corner]
         if {$d eq ""} continue
         lassign $d name idx
@@ -333,17 +333,25 @@ proc ::impulse::liberty::template_for {kind corner kitname idx} {
     return [list $kitname $idx]
 }
 
-# derived KIND CORNER -- {name idx} of our own template for KIND (delay or power) when the
-# characterisation grid (impulse::char::delay_grid) differs from the kit's; {} otherwise.
+# derived KIND CORNER -- {name idx} of our own template for KIND (delay or power: the grid of
+# impulse::char::delay_grid; constraint or mpw: impulse::constraint::grid) when it differs
+# from the kit's; {} otherwise.
 proc ::impulse::liberty::derived {kind corner} {
     if {[info commands ::impulse::char::delay_grid] eq ""} { return {} }
     set h [header $corner]
     if {![dict exists $h kinds $kind]} { return {} }
-    set short [expr {[string match *_* $corner] ? [dict get {typ_1p20V_25C tt slow_1p08V_125C ss fast_1p32V_m40C ff} [regsub {^sg13g2_stdcell_} $corner {}]] : $corner}]
-    lassign [::impulse::char::delay_grid $short] i1 i2
+    if {$kind in {constraint mpw}} {
+        set g [::impulse::constraint::grid $kind $corner]
+        set i1 [dict get $g index_1]
+        set i2 [expr {[dict exists $g index_2] ? [dict get $g index_2] : {}}]
+    } else {
+        set short [expr {[string match *_* $corner] ? [dict get {typ_1p20V_25C tt slow_1p08V_125C ss fast_1p32V_m40C ff} [regsub {^sg13g2_stdcell_} $corner {}]] : $corner}]
+        lassign [::impulse::char::delay_grid $short] i1 i2
+    }
     set idx [grid_index $kind $corner $i1 $i2]
     if {![llength $idx]} { return {} }
-    return [list "[dict get $h kinds $kind]_impulse_[llength $i1]x[llength $i2]" $idx]
+    set size [expr {[llength $i2] ? "[llength $i1]x[llength $i2]" : [llength $i1]}]
+    return [list "[dict get $h kinds $kind]_impulse_$size" $idx]
 }
 
 # library_name CORNER -- the name of our library for CORNER.
@@ -566,7 +574,9 @@ proc ::impulse::liberty::constraint_node {what corner c} {
     set h [header $corner]
     set tag "$what: [dict get $c timing_type] [dict get $c related]->[dict get $c pin]"
     set kind [expr {[dict get $c timing_type] eq "min_pulse_width" ? "mpw" : "constraint"}]
-    set g [grid $kind $corner]
+    set g [::impulse::constraint::grid $kind $corner]
+    lassign [template_for $kind $corner [dict get $h kinds $kind] \
+        [grid_index $kind $corner [dict get $g index_1] [expr {[dict exists $g index_2] ? [dict get $g index_2] : {}}]]] tn ti
     set kids [list [attr related_pin [dict get $c related]] [attr timing_type [dict get $c timing_type]]]
     foreach k {when sdf_cond} {
         if {[dict exists $c $k] && [dict get $c $k] ne ""} { lappend kids [attr $k [dict get $c $k]] }
@@ -582,7 +592,7 @@ proc ::impulse::liberty::constraint_node {what corner c} {
         } else {
             check_table "$tag $t" $m [llength [dict get $g index_1]] [llength [dict get $g index_2]]
         }
-        lappend kids [table $t [dict get $h kinds $kind] $m [dict get $h scale time]]
+        lappend kids [table $t $tn $m [dict get $h scale time] $ti]
     }
     if {!$n} { ::impulse::util::fail "$tag: no rise_constraint or fall_constraint" }
     return [group timing {} $kids]

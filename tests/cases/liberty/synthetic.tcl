@@ -40,7 +40,7 @@ proc synthetic_results {cell {extra 0}} {
     }
     set res [dict create index_1 $s index_2 $l pins $pins arcs $arcs]
     if {$extra} {
-        set c [dict get [impulse::liberty::grid constraint] index_1]
+        set c [dict get [impulse::constraint::grid constraint typ_1p20V_25C] index_1]
         set m [lmap x $c { lmap y $c { expr {30e-12 + 0.1*$x - 0.05*$y} } }]
         set clk [lindex [dict keys [dict filter [dict get $d inputs] script {k v} {dict exists $v clock}]] 0]
         set data [lindex [dict keys [dict get $d inputs]] [expr {[dict keys [dict get $d inputs]] eq $clk ? 0 : 1}]]
