@@ -64,12 +64,10 @@ test landing-4.1 {vs the kit's tables: every arc's median delay/transition error
     list [expr {[llength $recs] > 500}] [impulse::compare::bars $recs]
 } -result {1 {}}
 
-# Known miss (measured, left open on issue 9): at seed 11, sg13g2_nor2_1 Y<-B fall_transition at
-# (56.98 ps, 6.767 fF) interpolates 32.5 ps against 29.6 ps direct (+9.7%): the transition is
-# strongly curved in slew between the kit's first two slews (18.6 and 96.6 ps: 18.8, 23.4, 32.8 ps
-# at 4 fF), the slew-axis twin of the load-axis miss the 4/10 fF columns fixed. Run with
-# `-constraints knownBug` until the slew axis gets its own extra point.
-test landing-4.2 {vs direct off-grid runs: worst delay/transition error within 5%} -constraints {landing knownBug} -body {
+# At seed 11 the 7-slew grid missed here once (sg13g2_nor2_1 Y<-B fall_transition at 56.98 ps,
+# 6.767 fF: +9.7%, transition curved in slew between 18.6 and 96.6 ps); the grid now carries a
+# 57.6 ps slew (impulse::char::delay_grid), and this runs as an ordinary test.
+test landing-4.2 {vs direct off-grid runs: worst delay/transition error within 5%} -constraints landing -body {
     set recs {}
     foreach cell $sample {
         set desc [dict merge [impulse::cell::get $cell] [list name $cell]]
@@ -79,5 +77,25 @@ test landing-4.2 {vs direct off-grid runs: worst delay/transition error within 5
     }
     list [expr {[llength $recs] > 50}] [impulse::compare::bars $recs]
 } -result {1 {}}
+
+# Whole timed paths (issue 9, item 4: within 10%): the bench's ring (11 stages on nand2_1 and
+# inv_1, divided by four dfrbp_1) mapped by Yosys onto the sample library just written, timed
+# by OpenSTA (loops cut, as `make bench` does) and run at transistor level in ngspice (kit
+# netlists, one run at the bench's coarse step). The ring period is an 11-stage path, div1's
+# clock-to-Q a stage plus a flop, div4's four flops in series.
+test landing-4.3 {whole timed paths: ring period and divider clock-to-Q, OpenSTA on the sample vs ngspice, within 10%} -constraints landing -body {
+    set lib [file join $::impulse::root build ci impulse_tt_sample.lib]
+    set m [impulse::bench::map_ring $lib 11 4]
+    set sta [impulse::bench::sta_predict [dict get $m mapped] $lib {STA_POWER 0}]
+    set spice [impulse::bench::run_ring [list LIBERTY $lib]]
+    set out {}
+    foreach r [impulse::bench::compare $sta $spice] {
+        if {[dict get $r key] ni {ring_period c2q_div1 c2q_div4}} continue
+        puts stderr [format "landing-4.3: %-32s STA %8.2f ps  ngspice %8.2f ps  %+.2f%%" [dict get $r name] \
+            [expr {[dict get $r sta] * 1e12}] [expr {[dict get $r spice] * 1e12}] [expr {100 * [dict get $r err_sta_spice]}]]
+        lappend out [dict get $r key] [dict get $r pass]
+    }
+    set out
+} -result {ring_period 1 c2q_div1 1 c2q_div4 1}
 
 cleanupTests
