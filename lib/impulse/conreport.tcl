@@ -53,7 +53,7 @@ proc ::impulse::conreport::pulse {arc} { expr {[dict get $arc con timing_type] e
 proc ::impulse::conreport::sensitivity {arcs corner args} {
     variable PUSHOUTS
     set lib [dict get [::impulse::kit::corner $corner] liberty]
-    set g [::impulse::liberty::grid constraint $lib]
+    set g [::impulse::constraint::grid constraint $lib]
     set p0 $::impulse::constraint::PUSHOUT
     set jobs {}; set per {}
     try {

@@ -287,6 +287,9 @@ proc ::impulse::constraint::jobs {desc corner {only *}} {
 proc ::impulse::constraint::assemble {desc corner jobs results {only *}} {
     set byid {}
     foreach j $jobs { dict set byid [dict get $j id] $j }
+    # Rows over the constrained slew, columns over the related slew (the job's point order).
+    set g [grid constraint [dict get [::impulse::kit::corner $corner] liberty]]
+    set n1 [llength [dict get $g index_1]]; set n2 [llength [dict get $g index_2]]
     set out {}
     set i 0
     foreach con [dict get $desc constraints] {
@@ -298,7 +301,7 @@ proc ::impulse::constraint::assemble {desc corner jobs results {only *}} {
             set id [dict get $desc name].$corner.con$i.$dir
             set v [point_values [dict get $byid $id] [dict get $results $id]]
             if {[side [dict get $con timing_type]] ne "pulse"} {
-                set v [lmap r {0 1 2 3} { lrange $v [expr {4 * $r}] [expr {4 * $r + 3}] }]
+                set v [lmap r [lsearch -all [lrepeat $n1 x] x] { lrange $v [expr {$n2 * $r}] [expr {$n2 * $r + $n2 - 1}] }]
             }
             dict set c ${dir}_constraint $v
         }

@@ -275,12 +275,13 @@ proc ::impulse::liberty::grid {kind {corner typ_1p20V_25C}} {
 
 # ---------------------------------------------------------------- writer
 
-# fmt X -- a number as written into tables and attributes (6 significant digits).
-proc ::impulse::liberty::fmt {x} {
+# fmt X ?DIGITS? -- a number as written into attributes and indices (6 significant digits,
+# as the kit writes) or table values (TABLE_DIGITS).
+proc ::impulse::liberty::fmt {x {digits 6}} {
     if {![string is double -strict $x] || $x != $x || abs($x) == Inf} {
         ::impulse::util::fail "liberty: '$x' is not a finite number"
     }
-    set s [format %.6g $x]
+    set s [format %.${digits}g $x]
     return [expr {$s eq "-0" ? 0 : $s}]
 }
 
@@ -363,13 +364,19 @@ proc ::impulse::liberty::render_library {corner cellnodes} {
     return "/* impulse-ledger: written from our own measurements; header from [file tail [dict get [header $corner] path]] */\n[render $lib]"
 }
 
+# Significant digits of table values: 5 (10 fs on a 1 ns delay, 0.001% of a value, against a
+# measured time-step spread of 0.3%) keeps sg13g2_sdfbbp_1, the largest cell (8x9 delay and
+# power tables, 6x6 constraints, 64 leakage states), under 50 KB in one file; at 6 digits it
+# was 51,177 bytes.
+namespace eval ::impulse::liberty { variable TABLE_DIGITS 5 }
+
 # table NAME TEMPLATE ROWS SCALE ?IDX? -- a NAME (TEMPLATE) group with values ROWS/SCALE.
 # ROWS is a list of rows (2-D) or a flat list when the template is 1-D. IDX, when not empty,
 # is an {index_1 L index_2 L} dict in library units written inside the table.
 proc ::impulse::liberty::table {name template rows scale {idx {}}} {
     set kids {}
     dict for {k l} $idx { lappend kids [cattr $k [list [q [join [lmap x $l {fmt $x}] {, }]]]] }
-    lappend kids [cattr values [lmap r $rows { q [join [lmap x $r { fmt [expr {$x / $scale}] }] {, }] }]]
+    lappend kids [cattr values [lmap r $rows { q [join [lmap x $r { fmt [expr {$x / $scale}] $::impulse::liberty::TABLE_DIGITS }] {, }] }]]
     return [group $name [list $template] $kids]
 }
 

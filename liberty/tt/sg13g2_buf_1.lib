@@ -62,17 +62,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_buf_1) {
     area : 7.2576;
@@ -103,62 +113,68 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0451471, 0.0550687, 0.0726159, 0.110069, 0.153179, 0.224279, 0.34322, 0.541396, 0.871658", \
-            "0.0771663, 0.0871185, 0.104547, 0.142149, 0.185394, 0.256606, 0.375629, 0.573862, 0.904159", \
-            "0.0995314, 0.110275, 0.12799, 0.165624, 0.208867, 0.280027, 0.399065, 0.597301, 0.927608", \
-            "0.131039, 0.14367, 0.162161, 0.199667, 0.24297, 0.314274, 0.432843, 0.630934, 0.961205", \
-            "0.173447, 0.189313, 0.210382, 0.248231, 0.291179, 0.362325, 0.481333, 0.678853, 1.00867", \
-            "0.229747, 0.249919, 0.276282, 0.317319, 0.360198, 0.430989, 0.549841, 0.747569, 1.07749", \
-            "0.304885, 0.330063, 0.364371, 0.414645, 0.460203, 0.531647, 0.651142, 0.849556, 1.17931");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.045147, 0.055069, 0.072616, 0.11007, 0.15318, 0.22428, 0.34322, 0.5414, 0.87166", \
+            "0.062122, 0.071874, 0.08936, 0.12689, 0.1701, 0.24128, 0.36028, 0.55849, 0.88877", \
+            "0.077166, 0.087119, 0.10455, 0.14215, 0.18539, 0.25661, 0.37563, 0.57386, 0.90416", \
+            "0.099531, 0.11027, 0.12799, 0.16562, 0.20887, 0.28003, 0.39907, 0.5973, 0.92761", \
+            "0.13104, 0.14367, 0.16216, 0.19967, 0.24297, 0.31427, 0.43284, 0.63093, 0.96121", \
+            "0.17345, 0.18931, 0.21038, 0.24823, 0.29118, 0.36232, 0.48133, 0.67885, 1.0087", \
+            "0.22975, 0.24992, 0.27628, 0.31732, 0.3602, 0.43099, 0.54984, 0.74757, 1.0775", \
+            "0.30488, 0.33006, 0.36437, 0.41464, 0.4602, 0.53165, 0.65114, 0.84956, 1.1793");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0141723, 0.0254282, 0.0489009, 0.102238, 0.164538, 0.26762, 0.440246, 0.727969, 1.20752", \
-            "0.0159943, 0.0263099, 0.0491628, 0.102301, 0.164599, 0.267671, 0.440276, 0.727988, 1.20752", \
-            "0.0195658, 0.0289356, 0.0506472, 0.102776, 0.164818, 0.267793, 0.440348, 0.728027, 1.20755", \
-            "0.0260671, 0.0344936, 0.0538204, 0.104321, 0.165826, 0.268465, 0.440632, 0.728122, 1.20763", \
-            "0.0361336, 0.0448549, 0.0614455, 0.107634, 0.167584, 0.269812, 0.441874, 0.729128, 1.20815", \
-            "0.0509966, 0.0614342, 0.0773423, 0.117112, 0.172803, 0.272472, 0.443659, 0.730342, 1.20917", \
-            "0.0736204, 0.0863948, 0.105134, 0.140547, 0.189436, 0.282942, 0.450536, 0.734849, 1.21186");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.014172, 0.025428, 0.048901, 0.10224, 0.16454, 0.26762, 0.44025, 0.72797, 1.2075", \
+            "0.014343, 0.025543, 0.048955, 0.10226, 0.16456, 0.26764, 0.44025, 0.72797, 1.2075", \
+            "0.015994, 0.02631, 0.049163, 0.1023, 0.1646, 0.26767, 0.44028, 0.72799, 1.2075", \
+            "0.019566, 0.028936, 0.050647, 0.10278, 0.16482, 0.26779, 0.44035, 0.72803, 1.2075", \
+            "0.026067, 0.034494, 0.05382, 0.10432, 0.16583, 0.26847, 0.44063, 0.72812, 1.2076", \
+            "0.036134, 0.044855, 0.061446, 0.10763, 0.16758, 0.26981, 0.44187, 0.72913, 1.2081", \
+            "0.050997, 0.061434, 0.077342, 0.11711, 0.1728, 0.27247, 0.44366, 0.73034, 1.2092", \
+            "0.07362, 0.086395, 0.10513, 0.14055, 0.18944, 0.28294, 0.45054, 0.73485, 1.2119");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0494151, 0.0586523, 0.073531, 0.103778, 0.13822, 0.194899, 0.289632, 0.447416, 0.710325", \
-            "0.080561, 0.0899448, 0.104953, 0.13541, 0.169941, 0.226692, 0.321478, 0.479293, 0.742227", \
-            "0.101948, 0.112202, 0.12795, 0.15893, 0.193474, 0.250284, 0.345041, 0.502839, 0.765766", \
-            "0.130946, 0.142801, 0.159642, 0.191021, 0.225903, 0.283142, 0.378066, 0.535654, 0.798513", \
-            "0.16769, 0.182255, 0.201532, 0.234113, 0.26894, 0.325866, 0.421101, 0.579638, 0.842427", \
-            "0.211991, 0.230321, 0.254144, 0.290487, 0.326144, 0.382983, 0.477826, 0.636041, 0.900625", \
-            "0.262318, 0.285231, 0.316017, 0.360735, 0.40021, 0.458976, 0.554902, 0.713826, 0.977518");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.049415, 0.058652, 0.073531, 0.10378, 0.13822, 0.1949, 0.28963, 0.44742, 0.71032", \
+            "0.06574, 0.074874, 0.089803, 0.12016, 0.15466, 0.21139, 0.30615, 0.46395, 0.72687", \
+            "0.080561, 0.089945, 0.10495, 0.13541, 0.16994, 0.22669, 0.32148, 0.47929, 0.74223", \
+            "0.10195, 0.1122, 0.12795, 0.15893, 0.19347, 0.25028, 0.34504, 0.50284, 0.76577", \
+            "0.13095, 0.1428, 0.15964, 0.19102, 0.2259, 0.28314, 0.37807, 0.53565, 0.79851", \
+            "0.16769, 0.18226, 0.20153, 0.23411, 0.26894, 0.32587, 0.4211, 0.57964, 0.84243", \
+            "0.21199, 0.23032, 0.25414, 0.29049, 0.32614, 0.38298, 0.47783, 0.63604, 0.90062", \
+            "0.26232, 0.28523, 0.31602, 0.36073, 0.40021, 0.45898, 0.5549, 0.71383, 0.97752");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0136714, 0.0221762, 0.0392236, 0.0782388, 0.124296, 0.200774, 0.32896, 0.542639, 0.898792", \
-            "0.0153443, 0.0232228, 0.0396976, 0.078435, 0.124343, 0.200832, 0.328991, 0.54265, 0.898804", \
-            "0.0188511, 0.0263453, 0.0421416, 0.0796298, 0.125013, 0.201042, 0.329084, 0.542715, 0.898831", \
-            "0.0250593, 0.0319577, 0.0462136, 0.0822322, 0.127151, 0.202569, 0.33001, 0.542878, 0.898969", \
-            "0.0348456, 0.0418749, 0.0545221, 0.0871387, 0.130014, 0.204466, 0.331838, 0.544599, 0.900151", \
-            "0.0495449, 0.0577575, 0.0700654, 0.0984685, 0.137628, 0.209136, 0.334607, 0.547262, 0.901902", \
-            "0.0720051, 0.0820949, 0.096433, 0.122718, 0.157006, 0.223226, 0.344407, 0.553169, 0.907009");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.013671, 0.022176, 0.039224, 0.078239, 0.1243, 0.20077, 0.32896, 0.54264, 0.89879", \
+            "0.013823, 0.022323, 0.039333, 0.078297, 0.12432, 0.2008, 0.32897, 0.54264, 0.8988", \
+            "0.015344, 0.023223, 0.039698, 0.078435, 0.12434, 0.20083, 0.32899, 0.54265, 0.8988", \
+            "0.018851, 0.026345, 0.042142, 0.07963, 0.12501, 0.20104, 0.32908, 0.54271, 0.89883", \
+            "0.025059, 0.031958, 0.046214, 0.082232, 0.12715, 0.20257, 0.33001, 0.54288, 0.89897", \
+            "0.034846, 0.041875, 0.054522, 0.087139, 0.13001, 0.20447, 0.33184, 0.5446, 0.90015", \
+            "0.049545, 0.057757, 0.070065, 0.098468, 0.13763, 0.20914, 0.33461, 0.54726, 0.9019", \
+            "0.072005, 0.082095, 0.096433, 0.12272, 0.15701, 0.22323, 0.34441, 0.55317, 0.90701");
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00352906, 0.00374142, 0.00391356, 0.00401393, 0.00404171, 0.00405491, 0.00406, 0.00406277, 0.00406392", \
-            "0.00324298, 0.00337124, 0.00352007, 0.00367055, 0.00374364, 0.00379594, 0.00382906, 0.00384985, 0.00386206", \
-            "0.00329739, 0.00338835, 0.00351389, 0.00366218, 0.00374748, 0.003817, 0.00386614, 0.00389798, 0.00391726", \
-            "0.00359133, 0.00363449, 0.00372424, 0.00385475, 0.00394187, 0.00402312, 0.00409633, 0.00414027, 0.00416973", \
-            "0.0043944, 0.00437068, 0.00440974, 0.0045044, 0.00458187, 0.0046634, 0.00474175, 0.00481492, 0.00485977", \
-            "0.00627988, 0.00613887, 0.00610438, 0.00614102, 0.0061948, 0.00626401, 0.00634066, 0.00641733, 0.006484", \
-            "0.010428, 0.0100662, 0.00989672, 0.00983745, 0.00984595, 0.00988334, 0.0099416, 0.0100113, 0.0100867");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0035291, 0.0037414, 0.0039136, 0.0040139, 0.0040417, 0.0040549, 0.00406, 0.0040628, 0.0040639", \
+            "0.0032963, 0.0034533, 0.0036151, 0.0037554, 0.0038134, 0.0038499, 0.003872, 0.0038838, 0.003891", \
+            "0.003243, 0.0033712, 0.0035201, 0.0036706, 0.0037436, 0.0037959, 0.0038291, 0.0038499, 0.0038621", \
+            "0.0032974, 0.0033884, 0.0035139, 0.0036622, 0.0037475, 0.003817, 0.0038661, 0.003898, 0.0039173", \
+            "0.0035913, 0.0036345, 0.0037242, 0.0038547, 0.0039419, 0.0040231, 0.0040963, 0.0041403, 0.0041697", \
+            "0.0043944, 0.0043707, 0.0044097, 0.0045044, 0.0045819, 0.0046634, 0.0047417, 0.0048149, 0.0048598", \
+            "0.0062799, 0.0061389, 0.0061044, 0.006141, 0.0061948, 0.006264, 0.0063407, 0.0064173, 0.006484", \
+            "0.010428, 0.010066, 0.0098967, 0.0098375, 0.009846, 0.0098833, 0.0099416, 0.010011, 0.010087");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00748451, 0.00772103, 0.00789215, 0.00798541, 0.00801387, 0.00803008, 0.00803945, 0.00804484, 0.00804813", \
-            "0.00724022, 0.00739624, 0.00757056, 0.00772762, 0.00779638, 0.00784309, 0.00787356, 0.00789255, 0.00790433", \
-            "0.00730474, 0.00741895, 0.00757378, 0.00774073, 0.0078269, 0.0078923, 0.00793538, 0.00796347, 0.00798125", \
-            "0.00761047, 0.00766899, 0.00778691, 0.00794547, 0.00804103, 0.00812274, 0.00818832, 0.00822791, 0.00825391", \
-            "0.00843165, 0.00840896, 0.00847048, 0.00859724, 0.00869031, 0.00877992, 0.00885791, 0.00892612, 0.00896743", \
-            "0.0103419, 0.0101823, 0.0101573, 0.0102242, 0.0102986, 0.0103836, 0.0104674, 0.010542, 0.010606", \
-            "0.01451, 0.0141244, 0.0139401, 0.0138998, 0.0139299, 0.013989, 0.0140636, 0.0141403, 0.0142126");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0074845, 0.007721, 0.0078922, 0.0079854, 0.0080139, 0.0080301, 0.0080395, 0.0080448, 0.0080481", \
+            "0.0072826, 0.0074696, 0.0076496, 0.0077859, 0.007838, 0.0078713, 0.007892, 0.0079044, 0.007912", \
+            "0.0072402, 0.0073962, 0.0075706, 0.0077276, 0.0077964, 0.0078431, 0.0078736, 0.0078925, 0.0079043", \
+            "0.0073047, 0.007419, 0.0075738, 0.0077407, 0.0078269, 0.0078923, 0.0079354, 0.0079635, 0.0079813", \
+            "0.0076105, 0.007669, 0.0077869, 0.0079455, 0.008041, 0.0081227, 0.0081883, 0.0082279, 0.0082539", \
+            "0.0084316, 0.008409, 0.0084705, 0.0085972, 0.0086903, 0.0087799, 0.0088579, 0.0089261, 0.0089674", \
+            "0.010342, 0.010182, 0.010157, 0.010224, 0.010299, 0.010384, 0.010467, 0.010542, 0.010606", \
+            "0.01451, 0.014124, 0.01394, 0.0139, 0.01393, 0.013989, 0.014064, 0.01414, 0.014213");
         }
       }
     }

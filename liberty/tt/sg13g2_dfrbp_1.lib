@@ -63,17 +63,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
@@ -149,97 +159,106 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.178967, 0.189738, 0.207411, 0.245013, 0.288247, 0.359407, 0.47835, 0.676502, 1.00673", \
-            "0.212243, 0.223027, 0.240729, 0.278404, 0.321624, 0.392768, 0.5117, 0.709853, 1.04008", \
-            "0.238981, 0.249768, 0.267485, 0.305189, 0.34866, 0.420018, 0.538923, 0.737084, 1.0673", \
-            "0.278987, 0.289782, 0.30748, 0.345133, 0.388377, 0.459552, 0.578921, 0.777034, 1.10727", \
-            "0.336175, 0.346978, 0.364691, 0.402396, 0.445806, 0.51715, 0.636493, 0.835499, 1.16611", \
-            "0.41644, 0.42728, 0.444983, 0.482663, 0.526081, 0.597319, 0.716474, 0.91443, 1.24628", \
-            "0.527032, 0.53809, 0.555811, 0.593454, 0.636823, 0.708062, 0.826841, 1.02532, 1.35532");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.17897, 0.18974, 0.20741, 0.24501, 0.28825, 0.35941, 0.47835, 0.6765, 1.0067", \
+            "0.19596, 0.20674, 0.22443, 0.26206, 0.30529, 0.37644, 0.49538, 0.69354, 1.0238", \
+            "0.21224, 0.22303, 0.24073, 0.2784, 0.32162, 0.39277, 0.5117, 0.70985, 1.0401", \
+            "0.23898, 0.24977, 0.26748, 0.30519, 0.34866, 0.42002, 0.53892, 0.73708, 1.0673", \
+            "0.27899, 0.28978, 0.30748, 0.34513, 0.38838, 0.45955, 0.57892, 0.77703, 1.1073", \
+            "0.33617, 0.34698, 0.36469, 0.4024, 0.44581, 0.51715, 0.63649, 0.8355, 1.1661", \
+            "0.41644, 0.42728, 0.44498, 0.48266, 0.52608, 0.59732, 0.71647, 0.91443, 1.2463", \
+            "0.52703, 0.53809, 0.55581, 0.59345, 0.63682, 0.70806, 0.82684, 1.0253, 1.3553");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0192355, 0.0284964, 0.0501266, 0.102499, 0.164494, 0.267329, 0.439794, 0.727455, 1.20699", \
-            "0.0192552, 0.0285156, 0.0501777, 0.102574, 0.164539, 0.267376, 0.439822, 0.727475, 1.207", \
-            "0.0192557, 0.0285272, 0.0501941, 0.102593, 0.164601, 0.267487, 0.439896, 0.727514, 1.20701", \
-            "0.0192847, 0.0285457, 0.0501833, 0.102591, 0.164581, 0.26745, 0.440055, 0.727481, 1.20704", \
-            "0.0193119, 0.0285595, 0.0502116, 0.102559, 0.164545, 0.267563, 0.44001, 0.7278, 1.2074", \
-            "0.0195404, 0.0287179, 0.05027, 0.102608, 0.16462, 0.267584, 0.439966, 0.728064, 1.20756", \
-            "0.0205316, 0.0293982, 0.0505591, 0.102644, 0.164615, 0.267405, 0.439865, 0.728026, 1.20777");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.019235, 0.028496, 0.050127, 0.1025, 0.16449, 0.26733, 0.43979, 0.72745, 1.207", \
+            "0.01925, 0.028522, 0.050164, 0.10254, 0.16452, 0.26734, 0.4398, 0.72746, 1.207", \
+            "0.019255, 0.028516, 0.050178, 0.10257, 0.16454, 0.26738, 0.43982, 0.72747, 1.207", \
+            "0.019256, 0.028527, 0.050194, 0.10259, 0.1646, 0.26749, 0.4399, 0.72751, 1.207", \
+            "0.019285, 0.028546, 0.050183, 0.10259, 0.16458, 0.26745, 0.44005, 0.72748, 1.207", \
+            "0.019312, 0.028559, 0.050212, 0.10256, 0.16454, 0.26756, 0.44001, 0.7278, 1.2074", \
+            "0.01954, 0.028718, 0.05027, 0.10261, 0.16462, 0.26758, 0.43997, 0.72806, 1.2076", \
+            "0.020532, 0.029398, 0.050559, 0.10264, 0.16461, 0.26741, 0.43987, 0.72803, 1.2078");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.158931, 0.16842, 0.183548, 0.214033, 0.248537, 0.305206, 0.399905, 0.557652, 0.820522", \
-            "0.192422, 0.201924, 0.217094, 0.247719, 0.282241, 0.338896, 0.433588, 0.591327, 0.8542", \
-            "0.218861, 0.228365, 0.243542, 0.274213, 0.309078, 0.366202, 0.460884, 0.618615, 0.881492", \
-            "0.257316, 0.266818, 0.281989, 0.312613, 0.347404, 0.404729, 0.500845, 0.658603, 0.921456", \
-            "0.310225, 0.319729, 0.334892, 0.365503, 0.400271, 0.457528, 0.553353, 0.711501, 0.977242", \
-            "0.379713, 0.389215, 0.404379, 0.434978, 0.469706, 0.526947, 0.622569, 0.781316, 1.04378", \
-            "0.469248, 0.478739, 0.493893, 0.524486, 0.559178, 0.616314, 0.712079, 0.871014, 1.12837");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.15893, 0.16842, 0.18355, 0.21403, 0.24854, 0.30521, 0.3999, 0.55765, 0.82052", \
+            "0.17602, 0.18551, 0.20068, 0.2312, 0.2657, 0.32237, 0.41706, 0.57481, 0.83768", \
+            "0.19242, 0.20192, 0.21709, 0.24772, 0.28224, 0.3389, 0.43359, 0.59133, 0.8542", \
+            "0.21886, 0.22836, 0.24354, 0.27421, 0.30908, 0.3662, 0.46088, 0.61862, 0.88149", \
+            "0.25732, 0.26682, 0.28199, 0.31261, 0.3474, 0.40473, 0.50084, 0.6586, 0.92146", \
+            "0.31022, 0.31973, 0.33489, 0.3655, 0.40027, 0.45753, 0.55335, 0.7115, 0.97724", \
+            "0.37971, 0.38921, 0.40438, 0.43498, 0.46971, 0.52695, 0.62257, 0.78132, 1.0438", \
+            "0.46925, 0.47874, 0.49389, 0.52449, 0.55918, 0.61631, 0.71208, 0.87101, 1.1284");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0152008, 0.0231452, 0.0395808, 0.0780478, 0.123817, 0.200073, 0.328144, 0.541801, 0.897954", \
-            "0.015187, 0.0231624, 0.039649, 0.0781152, 0.123853, 0.20012, 0.328181, 0.541818, 0.897966", \
-            "0.0152045, 0.023157, 0.0396495, 0.0781676, 0.123884, 0.200266, 0.328271, 0.541879, 0.897991", \
-            "0.0152006, 0.0231747, 0.0396509, 0.0781464, 0.124012, 0.200387, 0.328616, 0.542093, 0.898072", \
-            "0.0152131, 0.0231683, 0.0396193, 0.0781263, 0.123959, 0.200369, 0.328607, 0.542365, 0.898167", \
-            "0.0152009, 0.0231566, 0.0396241, 0.0780978, 0.124007, 0.200316, 0.32861, 0.542139, 0.898803", \
-            "0.0151699, 0.0231337, 0.0396046, 0.0781459, 0.123995, 0.200357, 0.328642, 0.542521, 0.899099");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.015201, 0.023145, 0.039581, 0.078048, 0.12382, 0.20007, 0.32814, 0.5418, 0.89795", \
+            "0.015193, 0.023168, 0.039627, 0.078108, 0.12383, 0.2001, 0.32815, 0.5418, 0.89796", \
+            "0.015187, 0.023162, 0.039649, 0.078115, 0.12385, 0.20012, 0.32818, 0.54182, 0.89797", \
+            "0.015204, 0.023157, 0.039649, 0.078168, 0.12388, 0.20027, 0.32827, 0.54188, 0.89799", \
+            "0.015201, 0.023175, 0.039651, 0.078146, 0.12401, 0.20039, 0.32862, 0.54209, 0.89807", \
+            "0.015213, 0.023168, 0.039619, 0.078126, 0.12396, 0.20037, 0.32861, 0.54236, 0.89817", \
+            "0.015201, 0.023157, 0.039624, 0.078098, 0.12401, 0.20032, 0.32861, 0.54214, 0.8988", \
+            "0.01517, 0.023134, 0.039605, 0.078146, 0.12399, 0.20036, 0.32864, 0.54252, 0.8991");
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00895505, 0.00906385, 0.00921036, 0.00937322, 0.0094567, 0.00951774, 0.00955932, 0.00958743, 0.00960726", \
-            "0.00890951, 0.00901851, 0.00916743, 0.00934119, 0.00942858, 0.00948973, 0.00953042, 0.00955866, 0.00957753", \
-            "0.00887542, 0.00898412, 0.00913234, 0.00930291, 0.00939891, 0.00947237, 0.00951329, 0.00954077, 0.0095639", \
-            "0.00884054, 0.00894865, 0.00909577, 0.00926446, 0.00936248, 0.00946058, 0.00958755, 0.00961533, 0.00963573", \
-            "0.00882022, 0.00892684, 0.00907158, 0.00923721, 0.00933329, 0.00942946, 0.00957857, 0.00972738, 0.00970546", \
-            "0.00885894, 0.00895977, 0.00909806, 0.00925888, 0.00935207, 0.00944042, 0.00956283, 0.00970814, 0.0104993", \
-            "0.00903532, 0.0091211, 0.00924608, 0.0093996, 0.00949201, 0.00957875, 0.00968779, 0.00976015, 0.00992805");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.008955, 0.0090638, 0.0092104, 0.0093732, 0.0094567, 0.0095177, 0.0095593, 0.0095874, 0.0096073", \
+            "0.0089341, 0.0090436, 0.0091943, 0.0093622, 0.0094458, 0.0095069, 0.0095485, 0.0095757, 0.0095955", \
+            "0.0089095, 0.0090185, 0.0091674, 0.0093412, 0.0094286, 0.0094897, 0.0095304, 0.0095587, 0.0095775", \
+            "0.0088754, 0.0089841, 0.0091323, 0.0093029, 0.0093989, 0.0094724, 0.0095133, 0.0095408, 0.0095639", \
+            "0.0088405, 0.0089486, 0.0090958, 0.0092645, 0.0093625, 0.0094606, 0.0095876, 0.0096153, 0.0096357", \
+            "0.0088202, 0.0089268, 0.0090716, 0.0092372, 0.0093333, 0.0094295, 0.0095786, 0.0097274, 0.0097055", \
+            "0.0088589, 0.0089598, 0.0090981, 0.0092589, 0.0093521, 0.0094404, 0.0095628, 0.0097081, 0.010499", \
+            "0.0090353, 0.0091211, 0.0092461, 0.0093996, 0.009492, 0.0095787, 0.0096878, 0.0097602, 0.009928");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00921573, 0.00939388, 0.0095832, 0.009739, 0.00980508, 0.00985227, 0.00988599, 0.00991183, 0.00993414", \
-            "0.00923863, 0.00941679, 0.00961012, 0.00977994, 0.00985206, 0.00989828, 0.00993208, 0.00995905, 0.00997958", \
-            "0.00927398, 0.00945114, 0.00964348, 0.00980733, 0.00989047, 0.00995575, 0.00998964, 0.0100147, 0.0100415", \
-            "0.00932437, 0.00950154, 0.0096929, 0.0098548, 0.00993801, 0.0100374, 0.00999244, 0.0100178, 0.010039", \
-            "0.00939069, 0.00956689, 0.0097563, 0.0099153, 0.00999363, 0.0100912, 0.0101046, 0.0102386, 0.0106187", \
-            "0.00947808, 0.00965333, 0.00984084, 0.00999705, 0.0100746, 0.0101586, 0.0101787, 0.0102527, 0.0105248", \
-            "0.00960002, 0.00977336, 0.00995806, 0.0101097, 0.0101848, 0.0102556, 0.010292, 0.0106303, 0.0103971");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0092157, 0.0093939, 0.0095832, 0.009739, 0.0098051, 0.0098523, 0.009886, 0.0099118, 0.0099341", \
+            "0.0092186, 0.0093967, 0.009593, 0.0097548, 0.0098199, 0.0098672, 0.0099009, 0.0099268, 0.0099482", \
+            "0.0092386, 0.0094168, 0.0096101, 0.0097799, 0.0098521, 0.0098983, 0.0099321, 0.0099591, 0.0099796", \
+            "0.009274, 0.0094511, 0.0096435, 0.0098073, 0.0098905, 0.0099558, 0.0099896, 0.010015, 0.010042", \
+            "0.0093244, 0.0095015, 0.0096929, 0.0098548, 0.009938, 0.010037, 0.0099924, 0.010018, 0.010039", \
+            "0.0093907, 0.0095669, 0.0097563, 0.0099153, 0.0099936, 0.010091, 0.010105, 0.010239, 0.010619", \
+            "0.0094781, 0.0096533, 0.0098408, 0.0099971, 0.010075, 0.010159, 0.010179, 0.010253, 0.010525", \
+            "0.0096, 0.0097734, 0.0099581, 0.01011, 0.010185, 0.010256, 0.010292, 0.01063, 0.010397");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.236254, 0.246474, 0.262155, 0.293068, 0.327813, 0.384673, 0.479514, 0.637398, 0.900418", \
-            "0.269459, 0.279664, 0.29535, 0.326358, 0.361119, 0.417961, 0.512787, 0.670663, 0.933681", \
-            "0.298143, 0.308339, 0.324019, 0.355011, 0.389933, 0.447016, 0.541808, 0.699695, 0.962729", \
-            "0.340875, 0.351065, 0.366734, 0.397718, 0.432603, 0.489784, 0.585798, 0.743696, 1.00671", \
-            "0.401372, 0.411558, 0.427224, 0.458196, 0.493071, 0.550282, 0.6461, 0.802998, 1.06684", \
-            "0.485419, 0.495605, 0.511262, 0.542222, 0.577093, 0.634294, 0.729968, 0.886854, 1.15419", \
-            "0.602187, 0.612383, 0.628035, 0.658968, 0.693829, 0.75099, 0.846729, 1.00301, 1.26744");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.23625, 0.24647, 0.26215, 0.29307, 0.32781, 0.38467, 0.47951, 0.6374, 0.90042", \
+            "0.25279, 0.263, 0.2787, 0.30962, 0.34436, 0.40121, 0.49604, 0.65392, 0.91694", \
+            "0.26946, 0.27966, 0.29535, 0.32636, 0.36112, 0.41796, 0.51279, 0.67066, 0.93368", \
+            "0.29814, 0.30834, 0.32402, 0.35501, 0.38993, 0.44702, 0.54181, 0.69969, 0.96273", \
+            "0.35544, 0.36492, 0.38012, 0.4108, 0.44557, 0.50278, 0.59764, 0.75555, 1.0186", \
+            "0.44671, 0.4562, 0.4714, 0.5021, 0.53688, 0.59413, 0.68942, 0.84736, 1.111", \
+            "0.5722, 0.5817, 0.59691, 0.6276, 0.6624, 0.71966, 0.81478, 0.97282, 1.2349", \
+            "0.73933, 0.74885, 0.76407, 0.79475, 0.82954, 0.8867, 0.98176, 1.138, 1.403");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0178741, 0.0253538, 0.04108, 0.0789031, 0.124375, 0.200393, 0.328272, 0.541827, 0.897958", \
-            "0.0178851, 0.0253809, 0.0411232, 0.0790413, 0.124458, 0.200414, 0.328312, 0.541849, 0.897969", \
-            "0.0178803, 0.0253794, 0.0411307, 0.079044, 0.124559, 0.200453, 0.328401, 0.541905, 0.897984", \
-            "0.017886, 0.0253636, 0.0411247, 0.0790251, 0.124573, 0.200699, 0.328743, 0.542114, 0.898059", \
-            "0.0178999, 0.0253749, 0.0411805, 0.0790301, 0.12444, 0.20062, 0.3285, 0.542461, 0.898567", \
-            "0.0179494, 0.0254294, 0.0411625, 0.079036, 0.124579, 0.200681, 0.328754, 0.542546, 0.899165", \
-            "0.018052, 0.0254894, 0.0412101, 0.0790807, 0.124473, 0.200611, 0.328557, 0.542335, 0.898754");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.017874, 0.025354, 0.04108, 0.078903, 0.12437, 0.20039, 0.32827, 0.54183, 0.89796", \
+            "0.017878, 0.025381, 0.041164, 0.078947, 0.12441, 0.2004, 0.32828, 0.54183, 0.89796", \
+            "0.017885, 0.025381, 0.041123, 0.079041, 0.12446, 0.20041, 0.32831, 0.54185, 0.89797", \
+            "0.01788, 0.025379, 0.041131, 0.079044, 0.12456, 0.20045, 0.3284, 0.5419, 0.89798", \
+            "0.014987, 0.022988, 0.039502, 0.078045, 0.12388, 0.20021, 0.3286, 0.54209, 0.89808", \
+            "0.015061, 0.023032, 0.039494, 0.077972, 0.12379, 0.20033, 0.32866, 0.54241, 0.89851", \
+            "0.015203, 0.023153, 0.03958, 0.078063, 0.12394, 0.20012, 0.32838, 0.54239, 0.89935", \
+            "0.015423, 0.023307, 0.03971, 0.078105, 0.12395, 0.20017, 0.32831, 0.54261, 0.89923");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0155956, 0.0157443, 0.0159371, 0.0161409, 0.016248, 0.0163402, 0.0164199, 0.0164917, 0.016559", \
-            "0.0154055, 0.0155505, 0.015743, 0.0159539, 0.016065, 0.0161552, 0.016235, 0.0163059, 0.0163724", \
-            "0.0153551, 0.0154981, 0.0156877, 0.0158935, 0.0160106, 0.0161179, 0.0161958, 0.0162658, 0.0163335", \
-            "0.0153615, 0.0155026, 0.0156882, 0.015888, 0.0160012, 0.0161156, 0.0162906, 0.016361, 0.0164271", \
-            "0.0156729, 0.015811, 0.0159916, 0.0161826, 0.0162899, 0.0163984, 0.0165508, 0.0166927, 0.0166738", \
-            "0.0166339, 0.016768, 0.0169437, 0.0171269, 0.0172285, 0.0173285, 0.0174215, 0.0177595, 0.0180615", \
-            "0.0188221, 0.0189514, 0.0191203, 0.0192979, 0.0193929, 0.0194857, 0.019596, 0.0198193, 0.020223");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.015596, 0.015744, 0.015937, 0.016141, 0.016248, 0.01634, 0.01642, 0.016492, 0.016559", \
+            "0.015477, 0.015624, 0.015817, 0.016019, 0.016126, 0.016217, 0.016297, 0.016368, 0.016435", \
+            "0.015405, 0.015551, 0.015743, 0.015954, 0.016065, 0.016155, 0.016235, 0.016306, 0.016372", \
+            "0.015355, 0.015498, 0.015688, 0.015894, 0.016011, 0.016118, 0.016196, 0.016266, 0.016334", \
+            "0.015524, 0.015699, 0.015889, 0.016057, 0.016137, 0.016209, 0.016318, 0.016362, 0.016405", \
+            "0.015941, 0.016111, 0.016297, 0.016465, 0.016553, 0.016649, 0.016798, 0.016826, 0.01682", \
+            "0.017136, 0.017298, 0.017477, 0.017642, 0.017727, 0.017818, 0.017968, 0.018035, 0.018902", \
+            "0.019812, 0.019965, 0.020137, 0.020298, 0.02038, 0.020466, 0.020603, 0.0206, 0.020767");
         }
       }
     }
@@ -253,97 +272,106 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.122672, 0.138246, 0.162052, 0.204567, 0.248949, 0.320487, 0.439641, 0.637945, 0.968281", \
-            "0.156171, 0.171752, 0.195578, 0.238189, 0.282561, 0.35408, 0.473224, 0.671521, 1.00186", \
-            "0.182609, 0.198195, 0.222029, 0.264659, 0.309328, 0.381214, 0.50037, 0.698652, 1.029", \
-            "0.221051, 0.236645, 0.260478, 0.30307, 0.347639, 0.419609, 0.539993, 0.738251, 1.06857", \
-            "0.27395, 0.289543, 0.313381, 0.355975, 0.400519, 0.472417, 0.592378, 0.79056, 1.12407", \
-            "0.343509, 0.359031, 0.382829, 0.425402, 0.469922, 0.541753, 0.661337, 0.861012, 1.18683", \
-            "0.433145, 0.448581, 0.472233, 0.51464, 0.559113, 0.630911, 0.750179, 0.947703, 1.27315");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.12267, 0.13825, 0.16205, 0.20457, 0.24895, 0.32049, 0.43964, 0.63794, 0.96828", \
+            "0.13976, 0.15534, 0.17917, 0.2217, 0.26608, 0.33761, 0.45676, 0.65507, 0.9854", \
+            "0.15617, 0.17175, 0.19558, 0.23819, 0.28256, 0.35408, 0.47322, 0.67152, 1.0019", \
+            "0.18261, 0.19819, 0.22203, 0.26466, 0.30933, 0.38121, 0.50037, 0.69865, 1.029", \
+            "0.22105, 0.23664, 0.26048, 0.30307, 0.34764, 0.41961, 0.53999, 0.73825, 1.0686", \
+            "0.27395, 0.28954, 0.31338, 0.35597, 0.40052, 0.47242, 0.59238, 0.79056, 1.1241", \
+            "0.34351, 0.35903, 0.38283, 0.4254, 0.46992, 0.54175, 0.66134, 0.86101, 1.1868", \
+            "0.43315, 0.44858, 0.47223, 0.51464, 0.55911, 0.63091, 0.75018, 0.9477, 1.2732");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0246619, 0.0382858, 0.0616473, 0.110462, 0.169304, 0.269714, 0.441368, 0.728932, 1.20846", \
-            "0.0246441, 0.0382706, 0.0616823, 0.110535, 0.169407, 0.269761, 0.441392, 0.728944, 1.20846", \
-            "0.0246493, 0.0382694, 0.0616704, 0.110602, 0.169476, 0.269854, 0.441441, 0.728972, 1.20849", \
-            "0.0246511, 0.0382718, 0.0616803, 0.110621, 0.169403, 0.26988, 0.441682, 0.729053, 1.20852", \
-            "0.0246464, 0.0383103, 0.0617016, 0.110634, 0.169525, 0.2699, 0.441703, 0.729245, 1.20897", \
-            "0.0245423, 0.0382317, 0.061678, 0.110622, 0.169466, 0.269964, 0.441533, 0.729517, 1.20945", \
-            "0.0246042, 0.0381335, 0.0614501, 0.110459, 0.169345, 0.269898, 0.441424, 0.729455, 1.20931");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.024662, 0.038286, 0.061647, 0.11046, 0.1693, 0.26971, 0.44137, 0.72893, 1.2085", \
+            "0.024656, 0.038278, 0.061685, 0.11051, 0.16933, 0.26972, 0.44138, 0.72893, 1.2085", \
+            "0.024644, 0.038271, 0.061682, 0.11053, 0.16941, 0.26976, 0.44139, 0.72894, 1.2085", \
+            "0.024649, 0.038269, 0.06167, 0.1106, 0.16948, 0.26985, 0.44144, 0.72897, 1.2085", \
+            "0.024651, 0.038272, 0.06168, 0.11062, 0.1694, 0.26988, 0.44168, 0.72905, 1.2085", \
+            "0.024646, 0.03831, 0.061702, 0.11063, 0.16952, 0.2699, 0.4417, 0.72924, 1.209", \
+            "0.024542, 0.038232, 0.061678, 0.11062, 0.16947, 0.26996, 0.44153, 0.72952, 1.2094", \
+            "0.024604, 0.038133, 0.06145, 0.11046, 0.16934, 0.2699, 0.44142, 0.72945, 1.2093");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.136546, 0.155645, 0.183085, 0.226023, 0.265526, 0.324843, 0.420509, 0.578535, 0.841532", \
-            "0.1698, 0.188907, 0.216354, 0.259333, 0.298835, 0.358152, 0.453819, 0.611849, 0.874846", \
-            "0.196561, 0.215636, 0.243069, 0.286116, 0.325807, 0.385312, 0.480986, 0.639017, 0.902013", \
-            "0.23655, 0.255595, 0.283021, 0.326112, 0.365789, 0.425401, 0.521826, 0.679821, 0.942837", \
-            "0.293728, 0.312719, 0.340094, 0.383198, 0.422926, 0.482582, 0.578889, 0.737294, 1.00113", \
-            "0.373359, 0.392668, 0.420226, 0.46348, 0.503252, 0.562937, 0.65921, 0.818235, 1.08124", \
-            "0.481076, 0.502078, 0.530908, 0.574965, 0.614963, 0.674767, 0.770956, 0.929688, 1.1922");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.13655, 0.15565, 0.18308, 0.22602, 0.26553, 0.32484, 0.42051, 0.57854, 0.84153", \
+            "0.15353, 0.17263, 0.20009, 0.24304, 0.28255, 0.34187, 0.43753, 0.59556, 0.85856", \
+            "0.1698, 0.18891, 0.21635, 0.25933, 0.29883, 0.35815, 0.45382, 0.61185, 0.87485", \
+            "0.19656, 0.21564, 0.24307, 0.28612, 0.32581, 0.38531, 0.48099, 0.63902, 0.90201", \
+            "0.23655, 0.25559, 0.28302, 0.32611, 0.36579, 0.4254, 0.52183, 0.67982, 0.94284", \
+            "0.29373, 0.31272, 0.34009, 0.3832, 0.42293, 0.48258, 0.57889, 0.73729, 1.0011", \
+            "0.37336, 0.39267, 0.42023, 0.46348, 0.50325, 0.56294, 0.65921, 0.81823, 1.0812", \
+            "0.48108, 0.50208, 0.53091, 0.57496, 0.61496, 0.67477, 0.77096, 0.92969, 1.1922");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.031414, 0.0454791, 0.0659412, 0.101026, 0.141062, 0.210937, 0.334443, 0.545875, 0.901418", \
-            "0.0314612, 0.045544, 0.0660346, 0.101237, 0.141228, 0.21102, 0.334487, 0.545898, 0.901431", \
-            "0.0314637, 0.0455642, 0.0660842, 0.10126, 0.141269, 0.211203, 0.334539, 0.54592, 0.901453", \
-            "0.0316, 0.0457128, 0.0662331, 0.10132, 0.141484, 0.211389, 0.334698, 0.545965, 0.901566", \
-            "0.0319615, 0.0459986, 0.0664583, 0.101478, 0.141478, 0.211168, 0.335073, 0.546714, 0.901946", \
-            "0.0338515, 0.047461, 0.0674374, 0.101968, 0.141686, 0.211491, 0.334807, 0.546263, 0.902681", \
-            "0.0396215, 0.0526488, 0.0712957, 0.104089, 0.142997, 0.212213, 0.335253, 0.54684, 0.902795");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.031414, 0.045479, 0.065941, 0.10103, 0.14106, 0.21094, 0.33444, 0.54587, 0.90142", \
+            "0.03144, 0.045513, 0.065987, 0.10112, 0.14112, 0.21095, 0.33446, 0.54588, 0.90142", \
+            "0.031461, 0.045544, 0.066035, 0.10124, 0.14123, 0.21102, 0.33449, 0.5459, 0.90143", \
+            "0.031464, 0.045564, 0.066084, 0.10126, 0.14127, 0.2112, 0.33454, 0.54592, 0.90145", \
+            "0.0316, 0.045713, 0.066233, 0.10132, 0.14148, 0.21139, 0.3347, 0.54596, 0.90157", \
+            "0.031961, 0.045999, 0.066458, 0.10148, 0.14148, 0.21117, 0.33507, 0.54671, 0.90195", \
+            "0.033851, 0.047461, 0.067437, 0.10197, 0.14169, 0.21149, 0.33481, 0.54626, 0.90268", \
+            "0.039621, 0.052649, 0.071296, 0.10409, 0.143, 0.21221, 0.33525, 0.54684, 0.90279");
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00921573, 0.00930387, 0.00942617, 0.00957592, 0.00966793, 0.00974793, 0.00981121, 0.00986093, 0.00989733", \
-            "0.00923863, 0.00932977, 0.00945508, 0.00961883, 0.00971684, 0.00979285, 0.00985715, 0.0099069, 0.00994434", \
-            "0.00927398, 0.00936512, 0.00948943, 0.00964519, 0.00974921, 0.00987124, 0.00993556, 0.00998635, 0.0100299", \
-            "0.00932437, 0.00941551, 0.00953883, 0.00968961, 0.00979865, 0.00993072, 0.0100191, 0.010063, 0.0100997", \
-            "0.00939069, 0.00947985, 0.00960018, 0.00974501, 0.00984711, 0.00992826, 0.0101328, 0.0101839, 0.01061", \
-            "0.00947808, 0.00956327, 0.00967865, 0.00981757, 0.00991478, 0.00998111, 0.0101979, 0.0103676, 0.0104186", \
-            "0.00960002, 0.00967725, 0.00978573, 0.00991685, 0.0100093, 0.010138, 0.0102805, 0.0103922, 0.010477");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0092157, 0.0093039, 0.0094262, 0.0095759, 0.0096679, 0.0097479, 0.0098112, 0.0098609, 0.0098973", \
+            "0.0092186, 0.0093097, 0.009437, 0.0095937, 0.0096838, 0.0097618, 0.0098271, 0.0098758, 0.0099132", \
+            "0.0092386, 0.0093298, 0.0094551, 0.0096188, 0.0097168, 0.0097929, 0.0098571, 0.0099069, 0.0099443", \
+            "0.009274, 0.0093651, 0.0094894, 0.0096452, 0.0097492, 0.0098712, 0.0099356, 0.0099864, 0.01003", \
+            "0.0093244, 0.0094155, 0.0095388, 0.0096896, 0.0097987, 0.0099307, 0.010019, 0.010063, 0.0101", \
+            "0.0093907, 0.0094798, 0.0096002, 0.009745, 0.0098471, 0.0099283, 0.010133, 0.010184, 0.01061", \
+            "0.0094781, 0.0095633, 0.0096786, 0.0098176, 0.0099148, 0.0099811, 0.010198, 0.010368, 0.010419", \
+            "0.0096, 0.0096773, 0.0097857, 0.0099169, 0.010009, 0.010138, 0.010281, 0.010392, 0.010477");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00895505, 0.00902991, 0.00919032, 0.00936348, 0.00944329, 0.00950009, 0.00953943, 0.00956693, 0.00958766", \
-            "0.00890951, 0.00898187, 0.00914179, 0.00932845, 0.00941525, 0.00947295, 0.00951268, 0.00954017, 0.00956079", \
-            "0.00887542, 0.00894138, 0.0090931, 0.00927736, 0.00937746, 0.00947056, 0.00951289, 0.00954218, 0.0095665", \
-            "0.00884054, 0.0088936, 0.00903102, 0.00921218, 0.00931928, 0.00945888, 0.00949012, 0.00952372, 0.00954844", \
-            "0.00882022, 0.00885028, 0.0089642, 0.00913646, 0.00925187, 0.00935018, 0.00941393, 0.00971235, 0.00974162", \
-            "0.00885894, 0.0088474, 0.00892262, 0.00907299, 0.00918091, 0.00931213, 0.00956072, 0.00977399, 0.0104622", \
-            "0.00903532, 0.00895238, 0.00896681, 0.0090712, 0.00917114, 0.0092935, 0.00946314, 0.0095624, 0.0101661");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.008955, 0.0090299, 0.0091903, 0.0093635, 0.0094433, 0.0095001, 0.0095394, 0.0095669, 0.0095877", \
+            "0.0089341, 0.0090085, 0.0091727, 0.0093527, 0.0094328, 0.0094895, 0.0095287, 0.009556, 0.0095765", \
+            "0.0089095, 0.0089819, 0.0091418, 0.0093284, 0.0094152, 0.0094729, 0.0095127, 0.0095402, 0.0095608", \
+            "0.0088754, 0.0089414, 0.0090931, 0.0092774, 0.0093775, 0.0094706, 0.0095129, 0.0095422, 0.0095665", \
+            "0.0088405, 0.0088936, 0.009031, 0.0092122, 0.0093193, 0.0094589, 0.0094901, 0.0095237, 0.0095484", \
+            "0.0088202, 0.0088503, 0.0089642, 0.0091365, 0.0092519, 0.0093502, 0.0094139, 0.0097124, 0.0097416", \
+            "0.0088589, 0.0088474, 0.0089226, 0.009073, 0.0091809, 0.0093121, 0.0095607, 0.009774, 0.010462", \
+            "0.0090353, 0.0089524, 0.0089668, 0.0090712, 0.0091711, 0.0092935, 0.0094631, 0.0095624, 0.010166");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.191855, 0.212215, 0.241157, 0.288528, 0.334964, 0.407574, 0.527209, 0.725836, 1.05645", \
-            "0.22506, 0.245404, 0.274337, 0.321771, 0.36822, 0.440814, 0.560435, 0.759053, 1.08966", \
-            "0.253744, 0.274078, 0.302998, 0.350417, 0.396967, 0.469718, 0.589358, 0.787963, 1.11859", \
-            "0.29646, 0.316794, 0.345705, 0.393097, 0.439638, 0.512518, 0.632654, 0.83129, 1.16192", \
-            "0.356912, 0.37726, 0.406168, 0.453532, 0.500048, 0.572854, 0.692917, 0.89228, 1.22349", \
-            "0.440813, 0.461232, 0.490168, 0.537536, 0.584044, 0.656824, 0.776889, 0.975795, 1.30764", \
-            "0.557218, 0.577835, 0.606862, 0.654241, 0.700734, 0.773465, 0.893438, 1.09173, 1.42194");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.19185, 0.21221, 0.24116, 0.28853, 0.33496, 0.40757, 0.52721, 0.72584, 1.0564", \
+            "0.20839, 0.22874, 0.25768, 0.30506, 0.35149, 0.42409, 0.54372, 0.74235, 1.073", \
+            "0.22531, 0.2454, 0.27434, 0.32177, 0.36822, 0.44081, 0.56044, 0.75905, 1.0897", \
+            "0.25891, 0.27418, 0.303, 0.35042, 0.39697, 0.46972, 0.58936, 0.78796, 1.1186", \
+            "0.31968, 0.33494, 0.35803, 0.3997, 0.44409, 0.51595, 0.63533, 0.83373, 1.1642", \
+            "0.4107, 0.4261, 0.44926, 0.49096, 0.53531, 0.60724, 0.72665, 0.92439, 1.2547", \
+            "0.53566, 0.55137, 0.57472, 0.6165, 0.66084, 0.73272, 0.85189, 1.0488, 1.378", \
+            "0.70193, 0.71815, 0.74184, 0.78373, 0.82807, 0.89986, 1.0189, 1.2156, 1.5463");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.035486, 0.0506297, 0.0739323, 0.120312, 0.176678, 0.274697, 0.444684, 0.731591, 1.211", \
-            "0.035488, 0.0506361, 0.0739858, 0.120449, 0.176805, 0.274764, 0.444708, 0.731602, 1.211", \
-            "0.0354835, 0.0506358, 0.0739646, 0.120453, 0.17684, 0.274878, 0.444738, 0.731616, 1.21103", \
-            "0.0355415, 0.0506824, 0.0740139, 0.120447, 0.176882, 0.275007, 0.444887, 0.731784, 1.21112", \
-            "0.0356686, 0.0508011, 0.0741107, 0.120478, 0.176907, 0.274898, 0.444956, 0.7322, 1.21148", \
-            "0.0360662, 0.0511411, 0.0743506, 0.120652, 0.176967, 0.274795, 0.444822, 0.731678, 1.21109", \
-            "0.0370719, 0.0519256, 0.0748747, 0.120921, 0.177132, 0.274908, 0.445022, 0.731625, 1.21098");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.035486, 0.05063, 0.073932, 0.12031, 0.17668, 0.2747, 0.44468, 0.73159, 1.211", \
+            "0.035485, 0.050635, 0.073976, 0.12037, 0.1767, 0.27471, 0.44469, 0.7316, 1.211", \
+            "0.024764, 0.050636, 0.073986, 0.12045, 0.1768, 0.27476, 0.44471, 0.7316, 1.211", \
+            "0.024781, 0.037597, 0.073965, 0.12045, 0.17684, 0.27488, 0.44474, 0.73162, 1.211", \
+            "0.024897, 0.037691, 0.06009, 0.10905, 0.1684, 0.26955, 0.44149, 0.72898, 1.2085", \
+            "0.02553, 0.038227, 0.060456, 0.10909, 0.16851, 0.26959, 0.44166, 0.72934, 1.2085", \
+            "0.026778, 0.039259, 0.061166, 0.10946, 0.1686, 0.26962, 0.44154, 0.72938, 1.2089", \
+            "0.028786, 0.040944, 0.062335, 0.10998, 0.16881, 0.26972, 0.44144, 0.72939, 1.2093");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0155956, 0.0156125, 0.0157103, 0.0158943, 0.0160255, 0.0161454, 0.0162484, 0.0163334, 0.0164079", \
-            "0.0154055, 0.0154196, 0.0155166, 0.015711, 0.0158476, 0.0159671, 0.0160694, 0.0161537, 0.0162284", \
-            "0.0153551, 0.0153672, 0.0154602, 0.0156476, 0.0157935, 0.0159328, 0.0160346, 0.0161188, 0.0161929", \
-            "0.0153615, 0.0153697, 0.0154577, 0.0156351, 0.015778, 0.0159205, 0.0161584, 0.0162437, 0.0163191", \
-            "0.0156729, 0.015675, 0.015752, 0.0159125, 0.0160475, 0.016214, 0.0164345, 0.0164839, 0.0166812", \
-            "0.0166339, 0.0166251, 0.0166871, 0.0168277, 0.0169498, 0.0171085, 0.0171573, 0.0173911, 0.017689", \
-            "0.0188221, 0.0187943, 0.0188345, 0.0189503, 0.0190556, 0.0191996, 0.019327, 0.0194669, 0.0198336");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.015596, 0.015612, 0.01571, 0.015894, 0.016025, 0.016145, 0.016248, 0.016333, 0.016408", \
+            "0.015477, 0.015493, 0.015591, 0.015775, 0.015906, 0.016025, 0.016127, 0.016212, 0.016286", \
+            "0.015543, 0.015283, 0.01538, 0.015574, 0.015711, 0.01583, 0.015932, 0.016017, 0.016091", \
+            "0.015475, 0.015544, 0.015341, 0.015528, 0.015674, 0.015813, 0.015915, 0.015999, 0.016073", \
+            "0.015524, 0.015584, 0.015694, 0.015866, 0.015999, 0.016171, 0.016222, 0.01629, 0.016349", \
+            "0.015941, 0.015983, 0.016072, 0.016225, 0.016354, 0.016487, 0.016624, 0.01681, 0.016931", \
+            "0.017136, 0.017151, 0.01721, 0.017335, 0.017448, 0.017579, 0.017679, 0.017999, 0.018029", \
+            "0.019812, 0.019795, 0.019819, 0.019908, 0.020005, 0.02013, 0.020219, 0.020409, 0.02049");
         }
       }
     }
@@ -357,20 +385,20 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00739988, 0.00703322, 0.00707868, 0.0074292, 0.00843416, 0.0108346, 0.0161764");
+          values ("0.0073999, 0.0070332, 0.0070787, 0.0074292, 0.0084342, 0.010835, 0.016176");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0124802, 0.0121702, 0.0122329, 0.0125954, 0.0136077, 0.0160101, 0.0213505");
+          values ("0.01248, 0.01217, 0.012233, 0.012595, 0.013608, 0.01601, 0.021351");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.109, 0.222, 0.354, 0.487");
+        rise_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.109, 0.137, 0.209, 0.298, 0.455, 0.613");
         }
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.134, 0.862099, 2.10648, 4.18008");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.134, 0.146, 0.199, 0.26, 0.356, 0.443");
         }
       }
     }
@@ -384,42 +412,50 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00811031, 0.00803146, 0.00803341, 0.00814122, 0.00851316, 0.00946515, 0.0116558");
+          values ("0.0081103, 0.0080315, 0.0080334, 0.0081412, 0.0085132, 0.0094652, 0.011656");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0102773, 0.0101445, 0.0101243, 0.0102407, 0.0106494, 0.0116667, 0.013947");
+          values ("0.010277, 0.010144, 0.010124, 0.010241, 0.010649, 0.011667, 0.013947");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.121, 0.0465, 0.0055, -0.0365", \
-            "0.2825, 0.1935, 0.1455, 0.1005", \
-            "0.4205, 0.3145, 0.2575, 0.2065", \
-            "0.5655, 0.4455, 0.3785, 0.3215");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.121, 0.092, 0.07, 0.047, 0.006, -0.036", \
+            "0.15138, 0.12338, 0.10038, 0.077376, 0.035376, -0.0066241", \
+            "0.20619, 0.17819, 0.15319, 0.12819, 0.084195, 0.041195", \
+            "0.28219, 0.25219, 0.22319, 0.19319, 0.14619, 0.10019", \
+            "0.42019, 0.38619, 0.35119, 0.3152, 0.2572, 0.20619", \
+            "0.5652, 0.52819, 0.48819, 0.44519, 0.3782, 0.32119");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("0.12, -0.007, -0.086, -0.167", \
-            "0.298, 0.173, 0.09, 0.006", \
-            "0.453, 0.33, 0.249, 0.164", \
-            "0.625, 0.498, 0.421, 0.34");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.12, 0.083, 0.04, -0.007, -0.086, -0.167", \
+            "0.15391, 0.11791, 0.075906, 0.027906, -0.052094, -0.13309", \
+            "0.21422, 0.17822, 0.13622, 0.088224, 0.0062245, -0.076775", \
+            "0.29822, 0.26322, 0.22122, 0.17322, 0.090224, 0.0057245", \
+            "0.45272, 0.41672, 0.37572, 0.32972, 0.24872, 0.16472", \
+            "0.62572, 0.58672, 0.54272, 0.49772, 0.42172, 0.33972");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.042, 0.001, 0.031, 0.066", \
-            "-0.153, -0.13, -0.1, -0.065", \
-            "-0.214, -0.223, -0.196, -0.162", \
-            "-0.263, -0.312, -0.294, -0.263");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.042, -0.026, -0.014, 0.001, 0.031, 0.066", \
+            "-0.072, -0.0575, -0.0445, -0.0285, 0.0015, 0.0365", \
+            "-0.1125, -0.101, -0.09, -0.075, -0.045, -0.009", \
+            "-0.153, -0.148, -0.143, -0.13, -0.1, -0.065", \
+            "-0.214, -0.214, -0.228, -0.223, -0.196, -0.162", \
+            "-0.263, -0.269, -0.296, -0.3125, -0.2945, -0.2625");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("-0.02, 0.078, 0.143, 0.213", \
-            "-0.157, -0.079, -0.016, 0.0545", \
-            "-0.2355, -0.2005, -0.1475, -0.0815", \
-            "-0.3105, -0.3275, -0.2915, -0.2335");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.02, 0.0065, 0.0395, 0.0775, 0.1425, 0.2125", \
+            "-0.055044, -0.028044, 0.0059558, 0.042956, 0.10896, 0.17896", \
+            "-0.10504, -0.080044, -0.048044, -0.011044, 0.054456, 0.12596", \
+            "-0.15704, -0.14004, -0.11304, -0.079044, -0.016044, 0.054456", \
+            "-0.23554, -0.23554, -0.22354, -0.20004, -0.14804, -0.081044", \
+            "-0.31104, -0.32404, -0.33604, -0.32704, -0.29204, -0.23404");
         }
       }
     }
@@ -432,37 +468,41 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379932;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00254711, -0.00254699, -0.00254697, -0.00254682, -0.00254662, -0.00254624, -0.00254526");
+          values ("-0.0025471, -0.002547, -0.002547, -0.0025468, -0.0025466, -0.0025462, -0.0025453");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00262509, 0.00256841, 0.00256234, 0.00255868, 0.00255658, 0.00255567, 0.00255564");
+          values ("0.0026251, 0.0025684, 0.0025623, 0.0025587, 0.0025566, 0.0025557, 0.0025556");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.13, 0.056, 0.015, -0.027", \
-            "0.284, 0.2, 0.156, 0.112", \
-            "0.43, 0.334, 0.283, 0.235", \
-            "0.608, 0.502, 0.445, 0.392");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.13, 0.101, 0.079, 0.056, 0.015, -0.027", \
+            "0.15896, 0.13096, 0.10796, 0.08496, 0.04396, 0.0019602", \
+            "0.21002, 0.18102, 0.15752, 0.13302, 0.092021, 0.049022", \
+            "0.28402, 0.25402, 0.22702, 0.20002, 0.15602, 0.11202", \
+            "0.43002, 0.39702, 0.36602, 0.33402, 0.28302, 0.23502", \
+            "0.60802, 0.57402, 0.53902, 0.50202, 0.44502, 0.39202");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.1015, -0.0415, -0.007, 0.0315", \
-            "-0.2495, -0.1815, -0.1455, -0.1065", \
-            "-0.3825, -0.3075, -0.2685, -0.2285", \
-            "-0.5395, -0.4635, -0.4225, -0.3815");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.1015, -0.0795, -0.0615, -0.0415, -0.007, 0.0315", \
+            "-0.13114, -0.10914, -0.09014, -0.07114, -0.03564, 0.00286", \
+            "-0.18149, -0.15849, -0.13849, -0.11849, -0.082991, -0.043991", \
+            "-0.24999, -0.22599, -0.20399, -0.18199, -0.14499, -0.10699", \
+            "-0.38199, -0.35699, -0.33199, -0.30799, -0.26799, -0.22849", \
+            "-0.53949, -0.51349, -0.48849, -0.46349, -0.42249, -0.38149");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.096, 0.225, 0.355, 0.501");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.096, 0.141, 0.218, 0.308, 0.466, 0.638");
         }
       }
     }

@@ -63,17 +63,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_dfrbp_2) {
     area : 54.432;
@@ -144,102 +154,129 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       function : "IQ";
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.220412, 0.228104, 0.239189, 0.259218, 0.281135, 0.31693, 0.37656, 0.47572, 0.640867", \
-            "0.253832, 0.261535, 0.272643, 0.292785, 0.314683, 0.350434, 0.410069, 0.509216, 0.674363", \
-            "0.28056, 0.288264, 0.299385, 0.319539, 0.341705, 0.377686, 0.437278, 0.536399, 0.701523", \
-            "0.320496, 0.328205, 0.33933, 0.359486, 0.381658, 0.417667, 0.478063, 0.577147, 0.742263", \
-            "0.377255, 0.38497, 0.396105, 0.416291, 0.438358, 0.474403, 0.534312, 0.633626, 0.800619", \
-            "0.457281, 0.465015, 0.476159, 0.496331, 0.518441, 0.554307, 0.614405, 0.71451, 0.881612", \
-            "0.569652, 0.577457, 0.588666, 0.608842, 0.630911, 0.666777, 0.726634, 0.826521, 0.992514");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.22041, 0.23581, 0.25434, 0.29199, 0.33517, 0.40632, 0.52527, 0.72343, 1.0537", \
+            "0.23748, 0.2529, 0.27147, 0.3091, 0.35228, 0.42343, 0.54238, 0.74053, 1.0708", \
+            "0.25383, 0.26926, 0.28785, 0.32549, 0.36869, 0.43982, 0.55876, 0.75692, 1.0871", \
+            "0.28056, 0.29599, 0.31464, 0.35265, 0.39593, 0.46702, 0.58593, 0.78409, 1.1143", \
+            "0.3205, 0.33594, 0.35458, 0.39254, 0.43603, 0.50776, 0.62663, 0.82482, 1.155", \
+            "0.37726, 0.39271, 0.41137, 0.44933, 0.49256, 0.5644, 0.68508, 0.88294, 1.2133", \
+            "0.45728, 0.47276, 0.49141, 0.52941, 0.5727, 0.64437, 0.76342, 0.96646, 1.2921", \
+            "0.56965, 0.58525, 0.60393, 0.64181, 0.6851, 0.75615, 0.87684, 1.0746, 1.4056");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0205665, 0.0252859, 0.034561, 0.057966, 0.0876108, 0.138281, 0.224163, 0.367792, 0.607448", \
-            "0.020574, 0.0253208, 0.034711, 0.0581445, 0.0877743, 0.138342, 0.224217, 0.367805, 0.607472", \
-            "0.0205739, 0.0253273, 0.0346824, 0.0582213, 0.0879625, 0.138551, 0.224312, 0.367848, 0.607502", \
-            "0.0206022, 0.0253398, 0.0346729, 0.0582199, 0.0877906, 0.138669, 0.224841, 0.367887, 0.607496", \
-            "0.0206249, 0.0253586, 0.0347444, 0.0581709, 0.0879926, 0.138607, 0.22451, 0.368801, 0.607681", \
-            "0.0207097, 0.0254419, 0.0347656, 0.0582439, 0.0879749, 0.138763, 0.224456, 0.368645, 0.608615", \
-            "0.0211056, 0.0258308, 0.0351012, 0.058414, 0.0880702, 0.138714, 0.224692, 0.368843, 0.608952");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.020566, 0.031379, 0.051755, 0.10281, 0.16446, 0.26722, 0.43967, 0.72731, 1.2068", \
+            "0.020569, 0.031473, 0.051834, 0.10284, 0.16449, 0.26724, 0.43967, 0.72732, 1.2068", \
+            "0.020574, 0.031479, 0.051947, 0.10293, 0.16448, 0.26725, 0.43969, 0.72733, 1.2068", \
+            "0.020574, 0.031481, 0.052012, 0.1032, 0.16451, 0.26728, 0.43973, 0.72736, 1.2068", \
+            "0.020602, 0.031503, 0.052001, 0.10321, 0.16471, 0.26775, 0.43997, 0.72755, 1.207", \
+            "0.020625, 0.031492, 0.051953, 0.10315, 0.16465, 0.26739, 0.43999, 0.72789, 1.2071", \
+            "0.02071, 0.031583, 0.052005, 0.10304, 0.16481, 0.26807, 0.44092, 0.7284, 1.2087", \
+            "0.021106, 0.031922, 0.052241, 0.10329, 0.16488, 0.2681, 0.44085, 0.72936, 1.2075");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.187273, 0.193988, 0.203923, 0.221485, 0.239745, 0.268691, 0.316366, 0.395401, 0.526918", \
-            "0.22077, 0.227499, 0.237463, 0.255166, 0.273449, 0.302362, 0.350023, 0.429059, 0.560573", \
-            "0.247266, 0.253997, 0.263969, 0.281718, 0.300287, 0.329709, 0.37735, 0.456332, 0.587857", \
-            "0.285846, 0.292572, 0.302538, 0.320236, 0.338721, 0.368038, 0.41687, 0.495818, 0.627356", \
-            "0.339029, 0.345757, 0.355725, 0.373422, 0.391925, 0.421382, 0.470182, 0.549399, 0.684424", \
-            "0.408931, 0.415658, 0.425626, 0.443314, 0.461811, 0.491272, 0.539819, 0.620613, 0.750117", \
-            "0.498686, 0.505405, 0.515364, 0.533046, 0.551526, 0.580869, 0.629339, 0.709362, 0.83636");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.18727, 0.20089, 0.2173, 0.24858, 0.28331, 0.3401, 0.43487, 0.59265, 0.85553", \
+            "0.20436, 0.218, 0.23447, 0.26574, 0.30046, 0.35725, 0.45202, 0.6098, 0.87268", \
+            "0.22077, 0.23441, 0.25093, 0.28228, 0.31697, 0.37376, 0.46853, 0.62631, 0.88919", \
+            "0.24727, 0.26092, 0.27747, 0.30939, 0.34431, 0.40106, 0.49582, 0.65359, 0.91647", \
+            "0.28585, 0.29949, 0.31601, 0.34767, 0.3829, 0.44055, 0.53536, 0.69308, 0.95595", \
+            "0.33903, 0.35267, 0.3692, 0.40091, 0.43638, 0.49393, 0.59236, 0.75014, 1.013", \
+            "0.40893, 0.42257, 0.4391, 0.47078, 0.50621, 0.56427, 0.65773, 0.81782, 1.0777", \
+            "0.49869, 0.51231, 0.52883, 0.56049, 0.59584, 0.65353, 0.74995, 0.90364, 1.1659");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0170486, 0.0213039, 0.0292616, 0.0472707, 0.0690583, 0.106197, 0.169586, 0.276111, 0.454084", \
-            "0.0170503, 0.0213218, 0.0293635, 0.0475891, 0.069204, 0.106285, 0.169659, 0.276158, 0.45409", \
-            "0.0170406, 0.0213197, 0.029366, 0.0474185, 0.0694408, 0.106536, 0.169691, 0.276259, 0.454151", \
-            "0.0170444, 0.021305, 0.0293651, 0.0474958, 0.0693455, 0.106691, 0.170494, 0.276663, 0.454318", \
-            "0.0170508, 0.0213077, 0.0293482, 0.0475456, 0.0694101, 0.106786, 0.170193, 0.277073, 0.454503", \
-            "0.0170588, 0.0213312, 0.0293512, 0.0475562, 0.0693395, 0.106759, 0.170227, 0.277644, 0.455108", \
-            "0.0170133, 0.0212981, 0.0293463, 0.0475585, 0.069378, 0.106654, 0.169993, 0.277162, 0.456722");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.017049, 0.026622, 0.042626, 0.080184, 0.12547, 0.20149, 0.32948, 0.54311, 0.89925", \
+            "0.017051, 0.02671, 0.042688, 0.080221, 0.1255, 0.2015, 0.32949, 0.54311, 0.89925", \
+            "0.01705, 0.026697, 0.042897, 0.080262, 0.12557, 0.20155, 0.3295, 0.54313, 0.89925", \
+            "0.017041, 0.026712, 0.042835, 0.08055, 0.12559, 0.20165, 0.32955, 0.54314, 0.89929", \
+            "0.017044, 0.026693, 0.042753, 0.080635, 0.12594, 0.20173, 0.32965, 0.54319, 0.89941", \
+            "0.017051, 0.026693, 0.042833, 0.080648, 0.12614, 0.20249, 0.3301, 0.54375, 0.89986", \
+            "0.017059, 0.026663, 0.042743, 0.080467, 0.12575, 0.20219, 0.33121, 0.54387, 0.90187", \
+            "0.017013, 0.026619, 0.042734, 0.0806, 0.12566, 0.20244, 0.33104, 0.54567, 0.90462");
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0118289, 0.0118636, 0.0119697, 0.01217, 0.0123327, 0.0125029, 0.0126568, 0.0127747, 0.0128573", \
-            "0.0117904, 0.0118255, 0.0119352, 0.0121471, 0.0123136, 0.0124829, 0.0126349, 0.0127529, 0.0128355", \
-            "0.0117593, 0.0117941, 0.0119031, 0.01211, 0.0122821, 0.0124527, 0.012603, 0.0127182, 0.0128021", \
-            "0.0117295, 0.0117633, 0.0118704, 0.0120764, 0.0122505, 0.0124526, 0.012659, 0.0127765, 0.0128607", \
-            "0.0117131, 0.0117463, 0.0118528, 0.0120588, 0.012234, 0.0124422, 0.0126787, 0.0128363, 0.0130121", \
-            "0.011771, 0.0118017, 0.0119047, 0.0121048, 0.012275, 0.0124804, 0.0126793, 0.0131183, 0.0138803", \
-            "0.0120203, 0.0120415, 0.0121316, 0.0123139, 0.0124714, 0.0126582, 0.0128556, 0.0131158, 0.0136625");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.011829, 0.011935, 0.012126, 0.012395, 0.012562, 0.012703, 0.012808, 0.01288, 0.012932", \
+            "0.011812, 0.011921, 0.01212, 0.012388, 0.012555, 0.012696, 0.012801, 0.012872, 0.012923", \
+            "0.01179, 0.011899, 0.012098, 0.012375, 0.012542, 0.012682, 0.012786, 0.012859, 0.012908", \
+            "0.011759, 0.011867, 0.012063, 0.01235, 0.012511, 0.012648, 0.01275, 0.012822, 0.012872", \
+            "0.011729, 0.011835, 0.01203, 0.012319, 0.012526, 0.012706, 0.01281, 0.012884, 0.012936", \
+            "0.011713, 0.011818, 0.012012, 0.012306, 0.012527, 0.012767, 0.012966, 0.013037, 0.01309", \
+            "0.011771, 0.01187, 0.012059, 0.012344, 0.012564, 0.012772, 0.01309, 0.014382, 0.013124", \
+            "0.01202, 0.012101, 0.012273, 0.012535, 0.012734, 0.012943, 0.013143, 0.013141, 0.015214");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.011875, 0.0119882, 0.0122065, 0.0125234, 0.0127206, 0.0128879, 0.0130149, 0.0131041, 0.0131672", \
-            "0.0118964, 0.0120106, 0.012233, 0.0125669, 0.0127711, 0.0129364, 0.0130615, 0.0131509, 0.0132131", \
-            "0.0119309, 0.0120441, 0.0122644, 0.0125894, 0.0128006, 0.012976, 0.0130992, 0.0131867, 0.0132522", \
-            "0.0119817, 0.0120939, 0.0123143, 0.0126412, 0.0128605, 0.0131111, 0.0132424, 0.0133282, 0.0133881", \
-            "0.0120489, 0.0121611, 0.0123785, 0.0127016, 0.012916, 0.0131308, 0.0132044, 0.0136368, 0.0136457", \
-            "0.0121395, 0.0122498, 0.0124653, 0.0127856, 0.0129963, 0.0131884, 0.0133017, 0.0133892, 0.014384", \
-            "0.0122672, 0.0123775, 0.0125922, 0.012909, 0.0131151, 0.0133401, 0.0136328, 0.0142815, 0.013721");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.011875, 0.012139, 0.012461, 0.012785, 0.012938, 0.013051, 0.01313, 0.013185, 0.013225", \
+            "0.011877, 0.012148, 0.012479, 0.012802, 0.012954, 0.013066, 0.013144, 0.013199, 0.013238", \
+            "0.011896, 0.012165, 0.012499, 0.012836, 0.012987, 0.013098, 0.013176, 0.013231, 0.013276", \
+            "0.011931, 0.012197, 0.012524, 0.012869, 0.013024, 0.013133, 0.013211, 0.013265, 0.013304", \
+            "0.011982, 0.012246, 0.012574, 0.012941, 0.013139, 0.013276, 0.013351, 0.013405, 0.013441", \
+            "0.012049, 0.012311, 0.012636, 0.012989, 0.013222, 0.013765, 0.013605, 0.013665, 0.01371", \
+            "0.01214, 0.012399, 0.012721, 0.013075, 0.013252, 0.013378, 0.01366, 0.013795, 0.013546", \
+            "0.012267, 0.012526, 0.012845, 0.013188, 0.013371, 0.01342, 0.014582, 0.01376, 0.014204");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.283215, 0.290578, 0.301161, 0.319308, 0.337859, 0.367051, 0.414934, 0.494133, 0.625793", \
-            "0.316531, 0.32387, 0.334448, 0.352691, 0.371267, 0.400436, 0.4483, 0.527484, 0.659143", \
-            "0.345315, 0.35264, 0.363207, 0.381436, 0.400184, 0.429589, 0.477438, 0.556589, 0.688266", \
-            "0.388093, 0.395414, 0.405966, 0.424185, 0.442907, 0.472447, 0.521527, 0.60065, 0.732263", \
-            "0.448557, 0.455869, 0.466407, 0.484619, 0.503311, 0.532808, 0.581648, 0.662241, 0.793897", \
-            "0.532542, 0.539847, 0.550388, 0.568581, 0.587274, 0.616817, 0.665515, 0.74588, 0.878421", \
-            "0.649612, 0.656919, 0.667452, 0.68562, 0.704301, 0.73382, 0.782417, 0.862722, 0.993868");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.28321, 0.29796, 0.31502, 0.34679, 0.38175, 0.43873, 0.53365, 0.69158, 0.95463", \
+            "0.2998, 0.31452, 0.33161, 0.36337, 0.39832, 0.4553, 0.55021, 0.70814, 0.97118", \
+            "0.31653, 0.33124, 0.34837, 0.38019, 0.41512, 0.47209, 0.567, 0.72493, 0.98797", \
+            "0.34531, 0.36, 0.37712, 0.40924, 0.44427, 0.50121, 0.59612, 0.75405, 1.0171", \
+            "0.38809, 0.40276, 0.41987, 0.45196, 0.48743, 0.5453, 0.64009, 0.79805, 1.0611", \
+            "0.47592, 0.48956, 0.50613, 0.53788, 0.5734, 0.63086, 0.72684, 0.88475, 1.1478", \
+            "0.60199, 0.61563, 0.63221, 0.66398, 0.69943, 0.75675, 0.85213, 1.0094, 1.2651", \
+            "0.77031, 0.78396, 0.80052, 0.83225, 0.86753, 0.92477, 1.0188, 1.1734, 1.4311");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0201327, 0.0241927, 0.0317136, 0.0490096, 0.0703122, 0.10701, 0.170042, 0.276328, 0.454153", \
-            "0.02012, 0.0241924, 0.0318493, 0.0493222, 0.0705815, 0.10714, 0.170111, 0.276361, 0.454177", \
-            "0.0201336, 0.0241908, 0.0318278, 0.0493342, 0.0707012, 0.107421, 0.170139, 0.276481, 0.454231", \
-            "0.0201252, 0.0242223, 0.031851, 0.0491936, 0.0707024, 0.107612, 0.170399, 0.276528, 0.454466", \
-            "0.0201411, 0.0242337, 0.031769, 0.0491898, 0.070471, 0.107512, 0.170998, 0.277949, 0.454585", \
-            "0.0201705, 0.024233, 0.0318621, 0.0492206, 0.0707165, 0.107661, 0.170937, 0.277921, 0.455965", \
-            "0.0202227, 0.0242973, 0.0319073, 0.0493845, 0.0707311, 0.107557, 0.170971, 0.277897, 0.455205");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.020133, 0.029205, 0.044524, 0.081268, 0.12614, 0.20185, 0.32964, 0.54315, 0.89925", \
+            "0.020134, 0.029283, 0.044653, 0.081334, 0.12617, 0.20187, 0.32965, 0.54315, 0.89926", \
+            "0.02012, 0.029264, 0.044724, 0.081383, 0.12625, 0.20189, 0.32967, 0.54317, 0.89926", \
+            "0.020134, 0.029264, 0.04471, 0.081749, 0.12627, 0.202, 0.32972, 0.54319, 0.89929", \
+            "0.020125, 0.029263, 0.044754, 0.081667, 0.12669, 0.20258, 0.3301, 0.54344, 0.89937", \
+            "0.016751, 0.026435, 0.042657, 0.080339, 0.12593, 0.20191, 0.33086, 0.54361, 0.89991", \
+            "0.016834, 0.026503, 0.042637, 0.080434, 0.12604, 0.20243, 0.33024, 0.54602, 0.90112", \
+            "0.016972, 0.026597, 0.042749, 0.080471, 0.12606, 0.20255, 0.33021, 0.54429, 0.90159");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0184924, 0.0185446, 0.0187069, 0.0189988, 0.01922, 0.0194383, 0.0196303, 0.0197855, 0.0199095", \
-            "0.0183074, 0.0183566, 0.0185189, 0.0188198, 0.019045, 0.0192594, 0.0194494, 0.0196038, 0.019727", \
-            "0.018262, 0.0183091, 0.0184675, 0.0187634, 0.0189966, 0.0192311, 0.0194172, 0.0195697, 0.0196941", \
-            "0.0182729, 0.0183171, 0.0184725, 0.0187645, 0.0189998, 0.0192563, 0.0195776, 0.0197234, 0.0198402", \
-            "0.0185883, 0.0186285, 0.018778, 0.019059, 0.0192815, 0.0195152, 0.0197418, 0.0198841, 0.0203329", \
-            "0.0195554, 0.0195927, 0.0197362, 0.0200095, 0.0202241, 0.0204493, 0.0207125, 0.020873, 0.0215297", \
-            "0.0217592, 0.0217926, 0.0219313, 0.022195, 0.0224022, 0.0226211, 0.0228637, 0.0229794, 0.0242159");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.018492, 0.018654, 0.018937, 0.019301, 0.019512, 0.019689, 0.019834, 0.019948, 0.020047", \
+            "0.018376, 0.018535, 0.018819, 0.019181, 0.019391, 0.019569, 0.019711, 0.019826, 0.019924", \
+            "0.018307, 0.018464, 0.018754, 0.019124, 0.019333, 0.019508, 0.019652, 0.019765, 0.019864", \
+            "0.018262, 0.018414, 0.018699, 0.019087, 0.019302, 0.019475, 0.019617, 0.019731, 0.019828", \
+            "0.018273, 0.01842, 0.0187, 0.019089, 0.019372, 0.019633, 0.019768, 0.019878, 0.01997", \
+            "0.018677, 0.018926, 0.019254, 0.01962, 0.019826, 0.020215, 0.020401, 0.020497, 0.020582", \
+            "0.019882, 0.020119, 0.020435, 0.020795, 0.021027, 0.021198, 0.021915, 0.022395, 0.021761", \
+            "0.02258, 0.022802, 0.023105, 0.023448, 0.023644, 0.023835, 0.024124, 0.025164, 0.024213");
         }
       }
     }
@@ -248,102 +285,129 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       function : "IQN";
-      max_capacitance : 0.3;
+      max_capacitance : 0.6;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.124243, 0.134321, 0.149412, 0.175523, 0.201087, 0.23976, 0.300537, 0.400058, 0.565398", \
-            "0.157758, 0.167841, 0.182952, 0.209157, 0.234723, 0.273379, 0.334127, 0.43365, 0.59898", \
-            "0.184255, 0.194339, 0.209459, 0.235698, 0.261564, 0.300597, 0.361349, 0.46083, 0.626166", \
-            "0.222817, 0.232903, 0.248026, 0.274233, 0.299967, 0.339082, 0.401035, 0.500603, 0.665906", \
-            "0.275971, 0.286058, 0.301183, 0.327394, 0.35312, 0.392177, 0.453921, 0.55299, 0.721698", \
-            "0.345954, 0.355993, 0.371078, 0.397261, 0.422961, 0.461974, 0.523366, 0.624033, 0.784766", \
-            "0.435973, 0.445955, 0.460939, 0.486971, 0.512598, 0.551513, 0.612495, 0.711269, 0.872672");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.12424, 0.1448, 0.16944, 0.21315, 0.25859, 0.33047, 0.44969, 0.64801, 0.97835", \
+            "0.14133, 0.16191, 0.18659, 0.23028, 0.27571, 0.34759, 0.46681, 0.66513, 0.99547", \
+            "0.15776, 0.17833, 0.20303, 0.24677, 0.2922, 0.36406, 0.48328, 0.6816, 1.0119", \
+            "0.18426, 0.20483, 0.22958, 0.27378, 0.31943, 0.39126, 0.51045, 0.70877, 1.0391", \
+            "0.22282, 0.2434, 0.26813, 0.31215, 0.35827, 0.43099, 0.55022, 0.74851, 1.0788", \
+            "0.27597, 0.29655, 0.32128, 0.36529, 0.41117, 0.48368, 0.60611, 0.80454, 1.1348", \
+            "0.34595, 0.36646, 0.39116, 0.43511, 0.48098, 0.55352, 0.67141, 0.86872, 1.1966", \
+            "0.43597, 0.45635, 0.4809, 0.52473, 0.57046, 0.64273, 0.76315, 0.95718, 1.2877");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0233298, 0.0306479, 0.0435631, 0.0695239, 0.0986421, 0.146622, 0.22943, 0.370676, 0.609644", \
-            "0.023316, 0.0306606, 0.043613, 0.0697307, 0.098788, 0.146755, 0.229463, 0.370711, 0.609659", \
-            "0.0233044, 0.0306575, 0.0436216, 0.0696104, 0.0989285, 0.146997, 0.229638, 0.370741, 0.609692", \
-            "0.0233161, 0.0306556, 0.0436372, 0.0696961, 0.098957, 0.147179, 0.230058, 0.371124, 0.609864", \
-            "0.0233113, 0.0306801, 0.0436717, 0.0697911, 0.0988797, 0.146981, 0.230095, 0.371931, 0.610635", \
-            "0.0232019, 0.0305833, 0.043609, 0.0697914, 0.0990446, 0.14725, 0.230044, 0.371994, 0.61114", \
-            "0.0231946, 0.0305026, 0.0434557, 0.0695347, 0.0989204, 0.147245, 0.230224, 0.371742, 0.611411");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.02333, 0.039414, 0.063039, 0.11304, 0.17165, 0.27145, 0.44216, 0.72947, 1.209", \
+            "0.023325, 0.039433, 0.063109, 0.11309, 0.17167, 0.27146, 0.44217, 0.72947, 1.209", \
+            "0.023316, 0.03946, 0.063214, 0.1132, 0.17175, 0.27149, 0.44216, 0.72947, 1.209", \
+            "0.023304, 0.039413, 0.063144, 0.11354, 0.17186, 0.27158, 0.44221, 0.7295, 1.209", \
+            "0.023316, 0.039449, 0.063139, 0.11353, 0.17222, 0.27202, 0.4425, 0.7296, 1.209", \
+            "0.023311, 0.039474, 0.063242, 0.11347, 0.17234, 0.27241, 0.44352, 0.73027, 1.2094", \
+            "0.023202, 0.039451, 0.063225, 0.11362, 0.17209, 0.27237, 0.44308, 0.73035, 1.2108", \
+            "0.023195, 0.039309, 0.063019, 0.11347, 0.17214, 0.27225, 0.44369, 0.73186, 1.2127");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.143462, 0.155608, 0.173649, 0.20318, 0.229953, 0.266934, 0.319769, 0.401239, 0.53358", \
-            "0.176853, 0.18901, 0.207058, 0.236617, 0.263366, 0.300364, 0.353219, 0.434691, 0.567025", \
-            "0.203609, 0.215761, 0.233806, 0.263384, 0.290319, 0.327504, 0.380384, 0.461867, 0.594207", \
-            "0.243504, 0.255655, 0.273691, 0.30326, 0.330164, 0.367447, 0.421095, 0.502614, 0.634957", \
-            "0.300395, 0.312512, 0.330495, 0.360025, 0.386928, 0.424221, 0.477865, 0.559577, 0.69354", \
-            "0.380013, 0.392225, 0.410292, 0.439862, 0.46682, 0.504138, 0.557745, 0.640358, 0.774326", \
-            "0.488823, 0.501865, 0.520847, 0.551193, 0.578481, 0.616018, 0.669629, 0.752237, 0.884928");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.14346, 0.16819, 0.19652, 0.24192, 0.28378, 0.34464, 0.44112, 0.59945, 0.86257", \
+            "0.16051, 0.18525, 0.21359, 0.259, 0.30087, 0.36173, 0.45821, 0.61654, 0.87966", \
+            "0.17685, 0.2016, 0.22992, 0.27533, 0.31722, 0.37809, 0.47457, 0.63289, 0.89602", \
+            "0.20361, 0.22834, 0.2567, 0.30238, 0.34437, 0.40527, 0.50173, 0.66007, 0.9232", \
+            "0.2435, 0.26823, 0.29658, 0.3422, 0.38445, 0.44601, 0.54247, 0.70079, 0.96395", \
+            "0.30039, 0.32505, 0.35333, 0.39897, 0.44129, 0.50302, 0.60095, 0.75933, 1.0224", \
+            "0.38001, 0.40483, 0.43318, 0.47885, 0.52121, 0.58294, 0.68003, 0.84177, 1.1007", \
+            "0.48882, 0.51515, 0.5444, 0.5906, 0.63311, 0.69471, 0.79233, 0.95026, 1.2139");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0313764, 0.0393549, 0.0522459, 0.0751676, 0.0977877, 0.131689, 0.188712, 0.288143, 0.461639", \
-            "0.0314192, 0.0394058, 0.0523325, 0.0753997, 0.0979471, 0.131846, 0.188814, 0.288205, 0.461658", \
-            "0.0314041, 0.0394096, 0.0523165, 0.0753092, 0.0982439, 0.132327, 0.189116, 0.288218, 0.461699", \
-            "0.0314929, 0.0395065, 0.0524958, 0.0754496, 0.0981655, 0.132208, 0.189837, 0.288847, 0.461974", \
-            "0.0316302, 0.0396474, 0.0525946, 0.0756721, 0.098451, 0.132663, 0.189582, 0.289989, 0.462836", \
-            "0.0329182, 0.0407592, 0.0534856, 0.0762304, 0.0988739, 0.132751, 0.189509, 0.289922, 0.46416", \
-            "0.0379959, 0.0455227, 0.0575768, 0.0791733, 0.100944, 0.133971, 0.190409, 0.289595, 0.464223");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.031376, 0.04824, 0.069705, 0.10819, 0.14894, 0.21791, 0.33957, 0.54976, 0.90476", \
+            "0.031399, 0.048288, 0.06979, 0.10827, 0.14899, 0.21794, 0.33958, 0.54977, 0.90476", \
+            "0.031419, 0.04833, 0.069844, 0.1084, 0.14908, 0.21802, 0.3396, 0.54978, 0.90477", \
+            "0.031404, 0.048316, 0.069878, 0.10861, 0.14939, 0.21825, 0.33971, 0.54982, 0.9048", \
+            "0.031493, 0.048431, 0.070047, 0.10861, 0.14991, 0.2186, 0.34002, 0.54995, 0.9049", \
+            "0.03163, 0.048582, 0.070146, 0.10891, 0.15008, 0.21862, 0.34132, 0.55094, 0.90504", \
+            "0.032918, 0.049529, 0.070773, 0.10934, 0.1503, 0.21958, 0.34076, 0.55197, 0.90696", \
+            "0.037996, 0.053844, 0.074013, 0.11102, 0.15151, 0.22037, 0.34184, 0.55327, 0.90977");
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.011875, 0.0119152, 0.0120275, 0.0122233, 0.0123784, 0.0125406, 0.0126883, 0.0128089, 0.0129003", \
-            "0.0118964, 0.0119376, 0.0120559, 0.0122738, 0.0124329, 0.0125901, 0.0127338, 0.0128534, 0.0129459", \
-            "0.0119309, 0.011972, 0.0120884, 0.0122982, 0.0124644, 0.0126386, 0.0127803, 0.012899, 0.0129965", \
-            "0.0119817, 0.0120218, 0.0121382, 0.0123461, 0.0125232, 0.0127545, 0.0127893, 0.0128991, 0.0129877", \
-            "0.0120489, 0.012088, 0.0122004, 0.0124023, 0.0125695, 0.0128049, 0.0129228, 0.0131088, 0.0133869", \
-            "0.0121395, 0.0121737, 0.0122791, 0.0124721, 0.0126364, 0.012807, 0.0129502, 0.0130858, 0.0131377", \
-            "0.0122672, 0.0122944, 0.0123889, 0.0125701, 0.0127257, 0.0129306, 0.0129885, 0.0132571, 0.0132049");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.011875, 0.011991, 0.012181, 0.012437, 0.012597, 0.012735, 0.012845, 0.012926, 0.012989", \
+            "0.011877, 0.012, 0.0122, 0.012455, 0.012612, 0.012751, 0.01286, 0.012942, 0.012999", \
+            "0.011896, 0.012018, 0.012225, 0.012489, 0.012644, 0.012781, 0.012889, 0.012972, 0.01303", \
+            "0.011931, 0.012051, 0.012253, 0.012528, 0.012693, 0.012825, 0.012936, 0.01302, 0.013086", \
+            "0.011982, 0.012101, 0.012301, 0.012575, 0.012736, 0.012831, 0.012934, 0.013014, 0.013073", \
+            "0.012049, 0.012164, 0.012359, 0.012646, 0.012866, 0.013108, 0.013335, 0.01342, 0.013485", \
+            "0.01214, 0.012245, 0.01243, 0.012682, 0.012813, 0.012984, 0.013238, 0.013377, 0.013215", \
+            "0.012267, 0.012358, 0.01253, 0.012782, 0.012925, 0.013121, 0.013563, 0.013356, 0.013854");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0118289, 0.0117446, 0.0117763, 0.0119886, 0.0121647, 0.0123236, 0.0124471, 0.0125345, 0.0125949", \
-            "0.0117904, 0.0117048, 0.0117367, 0.0119608, 0.012144, 0.0123048, 0.0124301, 0.0125186, 0.012579", \
-            "0.0117593, 0.0116715, 0.0116958, 0.0119064, 0.0120979, 0.0122986, 0.0124317, 0.0125262, 0.0125926", \
-            "0.0117295, 0.0116343, 0.0116428, 0.0118334, 0.0120318, 0.0122648, 0.0124676, 0.0125695, 0.0126411", \
-            "0.0117131, 0.0116026, 0.0115843, 0.0117384, 0.011918, 0.0121534, 0.0122451, 0.0129244, 0.012526", \
-            "0.011771, 0.0116178, 0.0115443, 0.0116367, 0.0117853, 0.0120274, 0.0124486, 0.0124959, 0.0134498", \
-            "0.0120203, 0.0117704, 0.0115902, 0.0115729, 0.0116685, 0.0118414, 0.0122499, 0.0122134, 0.0129585");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.011829, 0.011753, 0.011938, 0.012225, 0.012373, 0.012482, 0.012559, 0.012612, 0.012651", \
+            "0.011812, 0.011738, 0.011931, 0.012219, 0.012367, 0.012476, 0.012552, 0.012605, 0.012644", \
+            "0.01179, 0.011713, 0.011905, 0.012205, 0.012355, 0.012466, 0.012543, 0.012596, 0.012634", \
+            "0.011759, 0.011675, 0.011853, 0.012186, 0.012352, 0.01247, 0.012552, 0.012609, 0.012649", \
+            "0.011729, 0.011627, 0.011784, 0.012115, 0.012365, 0.012508, 0.012598, 0.012661, 0.012706", \
+            "0.011713, 0.011576, 0.011695, 0.011997, 0.012291, 0.012313, 0.012482, 0.012549, 0.012601", \
+            "0.011771, 0.011552, 0.011604, 0.011853, 0.012114, 0.012107, 0.012834, 0.013522, 0.012803", \
+            "0.01202, 0.011625, 0.011559, 0.011725, 0.011942, 0.012346, 0.01236, 0.012505, 0.014157");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
         timing_type : preset;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.201498, 0.214823, 0.234369, 0.266051, 0.29509, 0.337266, 0.400467, 0.50111, 0.666979", \
-            "0.234816, 0.248114, 0.267648, 0.299374, 0.328437, 0.370601, 0.433801, 0.534425, 0.700292", \
-            "0.263598, 0.276885, 0.296404, 0.328118, 0.357302, 0.399629, 0.462845, 0.563465, 0.729315", \
-            "0.306368, 0.319649, 0.33916, 0.370851, 0.400017, 0.442482, 0.506412, 0.607096, 0.772923", \
-            "0.366772, 0.380063, 0.399574, 0.431262, 0.460392, 0.502774, 0.566434, 0.668033, 0.834405", \
-            "0.450618, 0.463932, 0.483474, 0.515173, 0.544307, 0.586663, 0.650253, 0.751624, 0.918643", \
-            "0.567353, 0.580752, 0.600365, 0.632097, 0.661213, 0.703516, 0.767116, 0.868019, 1.03324");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.2015, 0.22848, 0.2589, 0.30847, 0.35714, 0.43092, 0.55096, 0.74974, 1.0804", \
+            "0.21808, 0.24505, 0.27546, 0.32503, 0.3737, 0.44747, 0.56751, 0.76628, 1.097", \
+            "0.23482, 0.26176, 0.29219, 0.3418, 0.39047, 0.46424, 0.58427, 0.78304, 1.1137", \
+            "0.2636, 0.29053, 0.32095, 0.37074, 0.41952, 0.49328, 0.61329, 0.81207, 1.1428", \
+            "0.32271, 0.34295, 0.36693, 0.41345, 0.46252, 0.53686, 0.65694, 0.85568, 1.1864", \
+            "0.41388, 0.43427, 0.45831, 0.50129, 0.54675, 0.61908, 0.73795, 0.93639, 1.2669", \
+            "0.53925, 0.55995, 0.58415, 0.62717, 0.67267, 0.74436, 0.86295, 1.0617, 1.3842", \
+            "0.70636, 0.72761, 0.75208, 0.79518, 0.84063, 0.91192, 1.0295, 1.2302, 1.5575");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0353925, 0.0441782, 0.0583344, 0.0843485, 0.112889, 0.159081, 0.239218, 0.377492, 0.614597", \
-            "0.0353934, 0.0441889, 0.0583835, 0.0845319, 0.113134, 0.15919, 0.23927, 0.37754, 0.614606", \
-            "0.0353916, 0.0441801, 0.058385, 0.0845215, 0.113248, 0.159291, 0.239444, 0.377606, 0.614631", \
-            "0.0354338, 0.044229, 0.0584008, 0.0845778, 0.113249, 0.159665, 0.239875, 0.37806, 0.614835", \
-            "0.0355314, 0.0443284, 0.0585246, 0.0846468, 0.113276, 0.15972, 0.240039, 0.378729, 0.615197", \
-            "0.0358179, 0.0445844, 0.0587328, 0.0848353, 0.113445, 0.159844, 0.239942, 0.378657, 0.616362", \
-            "0.0365938, 0.0452755, 0.0592814, 0.0851804, 0.11367, 0.159949, 0.239861, 0.3778, 0.616547");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.035393, 0.053935, 0.077898, 0.12679, 0.18323, 0.28013, 0.44814, 0.7341, 1.2133", \
+            "0.035391, 0.053968, 0.077985, 0.12683, 0.18325, 0.28015, 0.44814, 0.73411, 1.2133", \
+            "0.035393, 0.053991, 0.078048, 0.12697, 0.18335, 0.2802, 0.44816, 0.73411, 1.2133", \
+            "0.035392, 0.053987, 0.078061, 0.12736, 0.18365, 0.28035, 0.44825, 0.73416, 1.2133", \
+            "0.02353, 0.038788, 0.061515, 0.12732, 0.18391, 0.28072, 0.44845, 0.73412, 1.2133", \
+            "0.024084, 0.039199, 0.061847, 0.11179, 0.17096, 0.27188, 0.44315, 0.73, 1.2094", \
+            "0.025187, 0.040146, 0.0625, 0.11221, 0.17098, 0.27184, 0.44306, 0.73107, 1.2102", \
+            "0.026994, 0.041665, 0.063535, 0.11278, 0.17159, 0.2716, 0.44355, 0.7318, 1.2116");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0184924, 0.0183536, 0.0182999, 0.0183927, 0.0185438, 0.0187399, 0.0189416, 0.019115, 0.0192542", \
-            "0.0183074, 0.0181655, 0.0181119, 0.0182167, 0.0183738, 0.0185689, 0.0187716, 0.0189461, 0.0190833", \
-            "0.018262, 0.0181171, 0.0180604, 0.0181592, 0.0183254, 0.0185475, 0.0187462, 0.0189197, 0.01906", \
-            "0.0182729, 0.0181251, 0.0180624, 0.0181543, 0.0183164, 0.0185726, 0.0188133, 0.0189809, 0.0191154", \
-            "0.0185883, 0.0184345, 0.0183628, 0.0184367, 0.0185809, 0.0188332, 0.019195, 0.0192619, 0.0194667", \
-            "0.0195554, 0.0193916, 0.019305, 0.019356, 0.0194812, 0.0197097, 0.0198048, 0.0201742, 0.0203768", \
-            "0.0217592, 0.0215745, 0.0214619, 0.0214781, 0.0215836, 0.0217635, 0.0219042, 0.0221566, 0.02246");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ("0.018492, 0.018304, 0.01836, 0.01861, 0.018814, 0.019008, 0.019169, 0.019296, 0.019394", \
+            "0.018376, 0.018186, 0.018245, 0.018493, 0.018697, 0.018891, 0.019051, 0.019178, 0.019278", \
+            "0.018307, 0.018116, 0.01818, 0.018441, 0.018644, 0.018838, 0.019, 0.019126, 0.019231", \
+            "0.018262, 0.018065, 0.018125, 0.018412, 0.01862, 0.018812, 0.018973, 0.019101, 0.019202", \
+            "0.018254, 0.018303, 0.018472, 0.018414, 0.018733, 0.018896, 0.019052, 0.019175, 0.019274", \
+            "0.018677, 0.018684, 0.018817, 0.019109, 0.019276, 0.01964, 0.019862, 0.019931, 0.020006", \
+            "0.019882, 0.019827, 0.019907, 0.020133, 0.02029, 0.020616, 0.020791, 0.021063, 0.021318", \
+            "0.02258, 0.022444, 0.022459, 0.022615, 0.022766, 0.023002, 0.023263, 0.023336, 0.023356");
         }
       }
     }
@@ -357,20 +421,20 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00739258, 0.00702189, 0.00706412, 0.00740989, 0.00840825, 0.0108004, 0.0161321");
+          values ("0.0073926, 0.0070219, 0.0070641, 0.0074099, 0.0084083, 0.0108, 0.016132");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0124342, 0.0121241, 0.0121883, 0.0125537, 0.0135708, 0.0159785, 0.0213245");
+          values ("0.012434, 0.012124, 0.012188, 0.012554, 0.013571, 0.015979, 0.021324");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.143, 0.215, 0.355, 0.501");
+        rise_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.143, 0.159, 0.218, 0.306, 0.469, 0.64");
         }
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.131, 0.861669, 2.10633, 4.18005");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.131, 0.145, 0.199, 0.26, 0.356, 0.444");
         }
       }
     }
@@ -384,42 +448,50 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0080615, 0.00798203, 0.00798355, 0.00809052, 0.00846075, 0.00940973, 0.0115959");
+          values ("0.0080615, 0.007982, 0.0079836, 0.0080905, 0.0084607, 0.0094097, 0.011596");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0102663, 0.0101335, 0.0101135, 0.0102297, 0.0106385, 0.0116559, 0.0139362");
+          values ("0.010266, 0.010134, 0.010113, 0.01023, 0.010638, 0.011656, 0.013936");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.117, 0.046, 0.006, -0.035", \
-            "0.278, 0.193, 0.146, 0.1015", \
-            "0.4155, 0.3135, 0.2585, 0.2075", \
-            "0.5575, 0.4425, 0.3785, 0.3225");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.117, 0.0895, 0.0685, 0.046, 0.006, -0.0355", \
+            "0.14807, 0.12107, 0.099075, 0.077075, 0.036075, -0.0059245", \
+            "0.20318, 0.17518, 0.15118, 0.12718, 0.085184, 0.042184", \
+            "0.27818, 0.24918, 0.22118, 0.19318, 0.14618, 0.10118", \
+            "0.41518, 0.38318, 0.34918, 0.31318, 0.25818, 0.20818", \
+            "0.55718, 0.52318, 0.48418, 0.44318, 0.37918, 0.32318");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("0.12, -0.007, -0.086, -0.167", \
-            "0.298, 0.174, 0.0905, 0.0065", \
-            "0.4525, 0.3305, 0.2495, 0.1655", \
-            "0.6255, 0.4985, 0.4225, 0.3405");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.12, 0.083, 0.0405, -0.0065, -0.0865, -0.1665", \
+            "0.15421, 0.11821, 0.076208, 0.028208, -0.051792, -0.13279", \
+            "0.21441, 0.17841, 0.13641, 0.088413, 0.0064125, -0.076587", \
+            "0.29841, 0.26341, 0.22141, 0.17341, 0.090412, 0.0064125", \
+            "0.45341, 0.41741, 0.37641, 0.33041, 0.24941, 0.16541", \
+            "0.62541, 0.58741, 0.54341, 0.49841, 0.42241, 0.34041");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.0415, 0.002, 0.032, 0.067", \
-            "-0.152, -0.128, -0.098, -0.064", \
-            "-0.213, -0.221, -0.194, -0.16", \
-            "-0.262, -0.308, -0.2925, -0.2605");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.0415, -0.0255, -0.0125, 0.0025, 0.032, 0.067", \
+            "-0.072, -0.056, -0.043, -0.028, 0.0025, 0.038", \
+            "-0.112, -0.0995, -0.0885, -0.0735, -0.0435, -0.0075", \
+            "-0.1525, -0.1455, -0.1405, -0.1275, -0.0985, -0.0635", \
+            "-0.2125, -0.2105, -0.2235, -0.2205, -0.1945, -0.1595", \
+            "-0.2625, -0.2645, -0.2885, -0.3085, -0.2925, -0.261");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("-0.022, 0.077, 0.142, 0.212", \
-            "-0.1645, -0.08, -0.016, 0.0545", \
-            "-0.2485, -0.2015, -0.1475, -0.0805", \
-            "-0.3295, -0.3295, -0.2915, -0.2325");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.022, 0.005, 0.039, 0.077, 0.142, 0.212", \
+            "-0.057186, -0.029186, 0.0048139, 0.042814, 0.10881, 0.17881", \
+            "-0.10869, -0.081686, -0.049686, -0.011686, 0.054314, 0.12531", \
+            "-0.16369, -0.14369, -0.11519, -0.080186, -0.016186, 0.054314", \
+            "-0.24869, -0.24169, -0.22769, -0.20169, -0.14769, -0.080686", \
+            "-0.32969, -0.33569, -0.34169, -0.32969, -0.29069, -0.23269");
         }
       }
     }
@@ -432,37 +504,41 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379932;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00254671, -0.00254659, -0.00254657, -0.00254642, -0.00254612, -0.00254554, -0.00254436");
+          values ("-0.0025467, -0.0025466, -0.0025466, -0.0025464, -0.0025461, -0.0025455, -0.0025444");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00262569, 0.00256891, 0.00256294, 0.00255928, 0.00255718, 0.00255637, 0.00255654");
+          values ("0.0026257, 0.0025689, 0.0025629, 0.0025593, 0.0025572, 0.0025564, 0.0025565");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.126, 0.0555, 0.0155, -0.0255", \
-            "0.2795, 0.1995, 0.1565, 0.113", \
-            "0.426, 0.333, 0.283, 0.236", \
-            "0.604, 0.501, 0.445, 0.393");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.126, 0.0985, 0.0775, 0.0555, 0.0155, -0.026", \
+            "0.15572, 0.12872, 0.10672, 0.084725, 0.044725, 0.0027246", \
+            "0.20645, 0.17945, 0.15595, 0.13245, 0.092453, 0.049453", \
+            "0.27945, 0.25145, 0.22545, 0.19945, 0.15645, 0.11295", \
+            "0.42545, 0.39545, 0.36445, 0.33245, 0.28345, 0.23595", \
+            "0.60395, 0.57195, 0.53795, 0.50095, 0.44495, 0.39295");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.1025, -0.0435, -0.0085, 0.03", \
-            "-0.251, -0.184, -0.147, -0.109", \
-            "-0.384, -0.31, -0.27, -0.23", \
-            "-0.543, -0.466, -0.425, -0.384");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.1025, -0.0805, -0.0625, -0.0435, -0.0085, 0.03", \
+            "-0.1321, -0.1101, -0.0921, -0.0721, -0.0371, 0.0018997", \
+            "-0.18239, -0.16039, -0.14039, -0.11939, -0.084387, -0.045887", \
+            "-0.25089, -0.22739, -0.20539, -0.18339, -0.14739, -0.10839", \
+            "-0.38439, -0.35939, -0.33439, -0.30939, -0.27039, -0.23039", \
+            "-0.54239, -0.51739, -0.49239, -0.46639, -0.42539, -0.38439");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.1065, 0.2165, 0.3475, 0.4985");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.1065, 0.1445, 0.2205, 0.3095, 0.4685, 0.6445");
         }
       }
     }

@@ -63,17 +63,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_dfrbpq_1) {
     area : 48.9888;
@@ -149,97 +159,106 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.146528, 0.156701, 0.174291, 0.211918, 0.255115, 0.326241, 0.445172, 0.643323, 0.973549", \
-            "0.17951, 0.1897, 0.207324, 0.245053, 0.288243, 0.359352, 0.478275, 0.67643, 1.00665", \
-            "0.20623, 0.216423, 0.234046, 0.271798, 0.315267, 0.386444, 0.50534, 0.703488, 1.0337", \
-            "0.246219, 0.256416, 0.274035, 0.311775, 0.355189, 0.426488, 0.545698, 0.743804, 1.07403", \
-            "0.30334, 0.313548, 0.331155, 0.368904, 0.412316, 0.483484, 0.602545, 0.800622, 1.13167", \
-            "0.381936, 0.392216, 0.409821, 0.447532, 0.490911, 0.561951, 0.680501, 0.879037, 1.20694", \
-            "0.486903, 0.497441, 0.515081, 0.552758, 0.596113, 0.667217, 0.785762, 0.982719, 1.31214");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.14653, 0.1567, 0.17429, 0.21192, 0.25511, 0.32624, 0.44517, 0.64332, 0.97355", \
+            "0.16337, 0.17356, 0.19118, 0.22882, 0.27201, 0.34313, 0.46206, 0.66021, 0.99044", \
+            "0.17951, 0.1897, 0.20732, 0.24505, 0.28824, 0.35935, 0.47827, 0.67643, 1.0067", \
+            "0.20623, 0.21642, 0.23405, 0.2718, 0.31527, 0.38644, 0.50534, 0.70349, 1.0337", \
+            "0.24622, 0.25642, 0.27403, 0.31177, 0.35519, 0.42649, 0.5457, 0.7438, 1.074", \
+            "0.30334, 0.31355, 0.33115, 0.3689, 0.41232, 0.48348, 0.60254, 0.80062, 1.1317", \
+            "0.38194, 0.39222, 0.40982, 0.44753, 0.49091, 0.56195, 0.6805, 0.87904, 1.2069", \
+            "0.4869, 0.49744, 0.51508, 0.55276, 0.59611, 0.66722, 0.78576, 0.98272, 1.3121");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0164193, 0.0266726, 0.0493287, 0.102199, 0.164299, 0.267213, 0.439747, 0.727446, 1.20699", \
-            "0.0164447, 0.0267076, 0.0493871, 0.102252, 0.164311, 0.267245, 0.439767, 0.727462, 1.207", \
-            "0.016445, 0.0267171, 0.0493633, 0.102292, 0.16436, 0.267263, 0.439797, 0.72749, 1.207", \
-            "0.0164833, 0.0267415, 0.0493982, 0.102297, 0.164419, 0.267413, 0.44003, 0.727505, 1.20703", \
-            "0.0166063, 0.0268033, 0.0494118, 0.102244, 0.16445, 0.267442, 0.439855, 0.728008, 1.2075", \
-            "0.017066, 0.0270987, 0.0495639, 0.102319, 0.164369, 0.267294, 0.44006, 0.72786, 1.20771", \
-            "0.0182745, 0.0279245, 0.0499336, 0.102437, 0.164544, 0.267486, 0.439946, 0.72761, 1.20732");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.016419, 0.026673, 0.049329, 0.1022, 0.1643, 0.26721, 0.43975, 0.72745, 1.207", \
+            "0.016438, 0.026711, 0.04939, 0.10224, 0.16432, 0.26722, 0.43975, 0.72745, 1.207", \
+            "0.016445, 0.026708, 0.049387, 0.10225, 0.16431, 0.26724, 0.43977, 0.72746, 1.207", \
+            "0.016445, 0.026717, 0.049363, 0.10229, 0.16436, 0.26726, 0.4398, 0.72749, 1.207", \
+            "0.016483, 0.026741, 0.049398, 0.1023, 0.16442, 0.26741, 0.44003, 0.7275, 1.207", \
+            "0.016606, 0.026803, 0.049412, 0.10224, 0.16445, 0.26744, 0.43985, 0.72801, 1.2075", \
+            "0.017066, 0.027099, 0.049564, 0.10232, 0.16437, 0.26729, 0.44006, 0.72786, 1.2077", \
+            "0.018274, 0.027924, 0.049934, 0.10244, 0.16454, 0.26749, 0.43995, 0.72761, 1.2073");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.141431, 0.150619, 0.165517, 0.195838, 0.230285, 0.286937, 0.381639, 0.539394, 0.802274", \
-            "0.174893, 0.184097, 0.199046, 0.22954, 0.264026, 0.320667, 0.41536, 0.573113, 0.835993", \
-            "0.2012, 0.210406, 0.225364, 0.2559, 0.290751, 0.347943, 0.4426, 0.600348, 0.863235", \
-            "0.239398, 0.248603, 0.263554, 0.294065, 0.328867, 0.386372, 0.482582, 0.640264, 0.903171", \
-            "0.291806, 0.301011, 0.315955, 0.346434, 0.381191, 0.438513, 0.534122, 0.692647, 0.960811", \
-            "0.360638, 0.369836, 0.384771, 0.415219, 0.449957, 0.507216, 0.602519, 0.76323, 1.02522", \
-            "0.449578, 0.458765, 0.47369, 0.504137, 0.538823, 0.596123, 0.69118, 0.848556, 1.11044");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.14143, 0.15062, 0.16552, 0.19584, 0.23028, 0.28694, 0.38164, 0.53939, 0.80227", \
+            "0.15851, 0.16771, 0.18265, 0.21302, 0.24747, 0.30412, 0.39882, 0.55657, 0.81945", \
+            "0.17489, 0.1841, 0.19905, 0.22954, 0.26403, 0.32067, 0.41536, 0.57311, 0.83599", \
+            "0.2012, 0.21041, 0.22536, 0.2559, 0.29075, 0.34794, 0.4426, 0.60035, 0.86323", \
+            "0.2394, 0.2486, 0.26355, 0.29406, 0.32887, 0.38637, 0.48258, 0.64026, 0.90317", \
+            "0.29181, 0.30101, 0.31595, 0.34643, 0.38119, 0.43851, 0.53412, 0.69265, 0.96081", \
+            "0.36064, 0.36984, 0.38477, 0.41522, 0.44996, 0.50722, 0.60252, 0.76323, 1.0252", \
+            "0.44958, 0.45876, 0.47369, 0.50414, 0.53882, 0.59612, 0.69118, 0.84856, 1.1104");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0138976, 0.022136, 0.0389295, 0.0777077, 0.123623, 0.199987, 0.328123, 0.541799, 0.897955", \
-            "0.0139067, 0.0221349, 0.0389839, 0.0778045, 0.123711, 0.200017, 0.328161, 0.541824, 0.897965", \
-            "0.0138865, 0.0221452, 0.0389912, 0.07778, 0.123798, 0.200064, 0.328253, 0.54188, 0.897981", \
-            "0.0139099, 0.0221364, 0.0389773, 0.0778279, 0.123744, 0.200287, 0.328494, 0.542037, 0.898132", \
-            "0.0139073, 0.0221435, 0.038997, 0.0778129, 0.123669, 0.200118, 0.328345, 0.542584, 0.898585", \
-            "0.0138891, 0.0221227, 0.0389838, 0.0777757, 0.123787, 0.200281, 0.32856, 0.542071, 0.899205", \
-            "0.0138765, 0.0221435, 0.0389638, 0.0777884, 0.123796, 0.200217, 0.328556, 0.542485, 0.899262");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.013898, 0.022136, 0.038929, 0.077708, 0.12362, 0.19999, 0.32812, 0.5418, 0.89795", \
+            "0.013909, 0.022141, 0.03896, 0.077759, 0.12364, 0.20001, 0.32812, 0.5418, 0.89796", \
+            "0.013907, 0.022135, 0.038984, 0.077804, 0.12371, 0.20002, 0.32816, 0.54182, 0.89796", \
+            "0.013886, 0.022145, 0.038991, 0.07778, 0.1238, 0.20006, 0.32825, 0.54188, 0.89798", \
+            "0.01391, 0.022136, 0.038977, 0.077828, 0.12374, 0.20029, 0.32849, 0.54204, 0.89813", \
+            "0.013907, 0.022143, 0.038997, 0.077813, 0.12367, 0.20012, 0.32834, 0.54258, 0.89858", \
+            "0.013889, 0.022123, 0.038984, 0.077776, 0.12379, 0.20028, 0.32856, 0.54207, 0.8992", \
+            "0.013876, 0.022143, 0.038964, 0.077788, 0.1238, 0.20022, 0.32856, 0.54248, 0.89926");
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0138349, 0.0139781, 0.0141446, 0.0143022, 0.0143717, 0.0144187, 0.0144482, 0.0144682, 0.0144839", \
-            "0.0137257, 0.0138691, 0.014038, 0.0142056, 0.014279, 0.0143251, 0.0143547, 0.0143748, 0.0143895", \
-            "0.0136469, 0.0137897, 0.0139577, 0.0141253, 0.0142203, 0.0142917, 0.0143206, 0.01434, 0.0143569", \
-            "0.0135657, 0.0137064, 0.0138711, 0.0140342, 0.0141162, 0.0141922, 0.0142932, 0.0143158, 0.0143321", \
-            "0.0135162, 0.0136515, 0.0138106, 0.0139701, 0.0140522, 0.0141312, 0.0142454, 0.0142761, 0.0147009", \
-            "0.013564, 0.0136874, 0.0138371, 0.0139938, 0.014078, 0.0141532, 0.0142356, 0.0144699, 0.0146052", \
-            "0.0138375, 0.0139415, 0.0140779, 0.0142326, 0.014319, 0.0143976, 0.0144817, 0.014654, 0.0146071");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.013835, 0.013978, 0.014145, 0.014302, 0.014372, 0.014419, 0.014448, 0.014468, 0.014484", \
+            "0.013782, 0.013926, 0.014097, 0.01426, 0.01433, 0.014376, 0.014406, 0.014425, 0.014441", \
+            "0.013726, 0.013869, 0.014038, 0.014206, 0.014279, 0.014325, 0.014355, 0.014375, 0.01439", \
+            "0.013647, 0.01379, 0.013958, 0.014125, 0.01422, 0.014292, 0.014321, 0.01434, 0.014357", \
+            "0.013566, 0.013706, 0.013871, 0.014034, 0.014116, 0.014192, 0.014293, 0.014316, 0.014332", \
+            "0.013516, 0.013652, 0.013811, 0.01397, 0.014052, 0.014131, 0.014245, 0.014276, 0.014701", \
+            "0.013564, 0.013687, 0.013837, 0.013994, 0.014078, 0.014153, 0.014236, 0.01447, 0.014605", \
+            "0.013837, 0.013942, 0.014078, 0.014233, 0.014319, 0.014398, 0.014482, 0.014654, 0.014607");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0143682, 0.0145697, 0.014758, 0.0148947, 0.0149498, 0.0149889, 0.0150184, 0.01504, 0.0150599", \
-            "0.0144238, 0.0146254, 0.0148157, 0.0149635, 0.0150235, 0.0150617, 0.0150903, 0.0151141, 0.0151332", \
-            "0.0145016, 0.0147032, 0.0148925, 0.0150413, 0.0151194, 0.0151846, 0.0152123, 0.0152332, 0.0152585", \
-            "0.0146086, 0.0148092, 0.0149975, 0.0151384, 0.0152025, 0.0152738, 0.0152657, 0.0152899, 0.0153097", \
-            "0.0147437, 0.0149433, 0.0151297, 0.0152677, 0.0153289, 0.0153764, 0.0155637, 0.0155334, 0.0161552", \
-            "0.0149188, 0.0151174, 0.0153009, 0.0154351, 0.0154946, 0.0155365, 0.0157254, 0.0159472, 0.0159418", \
-            "0.0151552, 0.015351, 0.0155316, 0.0156632, 0.0157202, 0.015782, 0.0158182, 0.0158273, 0.0163717");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.014368, 0.01457, 0.014758, 0.014895, 0.01495, 0.014989, 0.015018, 0.01504, 0.01506", \
+            "0.014378, 0.01458, 0.014771, 0.014916, 0.01497, 0.015009, 0.015037, 0.015061, 0.01508", \
+            "0.014424, 0.014625, 0.014816, 0.014963, 0.015024, 0.015062, 0.01509, 0.015114, 0.015133", \
+            "0.014502, 0.014703, 0.014893, 0.015041, 0.015119, 0.015185, 0.015212, 0.015233, 0.015259", \
+            "0.014609, 0.014809, 0.014998, 0.015138, 0.015203, 0.015274, 0.015266, 0.01529, 0.01531", \
+            "0.014744, 0.014943, 0.01513, 0.015268, 0.015329, 0.015376, 0.015564, 0.015533, 0.016155", \
+            "0.014919, 0.015117, 0.015301, 0.015435, 0.015495, 0.015536, 0.015725, 0.015947, 0.015942", \
+            "0.015155, 0.015351, 0.015532, 0.015663, 0.01572, 0.015782, 0.015818, 0.015827, 0.016372");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.199175, 0.208701, 0.223938, 0.254592, 0.289219, 0.346019, 0.440857, 0.598753, 0.86178", \
-            "0.232168, 0.24169, 0.256944, 0.287724, 0.322376, 0.379157, 0.473985, 0.63187, 0.894896", \
-            "0.260676, 0.270193, 0.285447, 0.316212, 0.351058, 0.40812, 0.502946, 0.660831, 0.923873", \
-            "0.303341, 0.312855, 0.328102, 0.358867, 0.393749, 0.451109, 0.546657, 0.704567, 0.967589", \
-            "0.363922, 0.373433, 0.388677, 0.419414, 0.45425, 0.511475, 0.607008, 0.766066, 1.03022", \
-            "0.447944, 0.457458, 0.472696, 0.503421, 0.538241, 0.59543, 0.690891, 0.848657, 1.11358", \
-            "0.563626, 0.573157, 0.588398, 0.619116, 0.653867, 0.711009, 0.806026, 0.96354, 1.22668");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.20731, 0.21649, 0.23145, 0.26187, 0.29642, 0.3532, 0.44805, 0.60595, 0.86899", \
+            "0.22408, 0.23327, 0.24824, 0.27868, 0.31321, 0.36999, 0.46483, 0.62274, 0.88577", \
+            "0.24108, 0.25027, 0.26525, 0.29575, 0.33034, 0.38711, 0.48194, 0.63984, 0.90287", \
+            "0.27469, 0.28387, 0.29884, 0.32937, 0.36411, 0.42118, 0.51599, 0.67387, 0.93691", \
+            "0.33549, 0.34467, 0.35964, 0.39019, 0.42496, 0.48216, 0.57724, 0.73513, 0.99807", \
+            "0.42634, 0.43552, 0.4505, 0.48106, 0.51584, 0.57317, 0.66909, 0.82733, 1.0905", \
+            "0.55075, 0.55995, 0.57495, 0.60551, 0.64026, 0.6975, 0.79293, 0.95151, 1.2126", \
+            "0.71587, 0.7251, 0.74012, 0.77068, 0.80539, 0.86254, 0.95771, 1.1153, 1.3706");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0151296, 0.0231554, 0.0396497, 0.0781183, 0.123864, 0.200102, 0.328157, 0.541805, 0.897957", \
-            "0.0151189, 0.0231674, 0.0396925, 0.0782203, 0.123904, 0.200149, 0.328193, 0.54182, 0.897969", \
-            "0.015109, 0.0231654, 0.0397196, 0.0782311, 0.12393, 0.200296, 0.32828, 0.54188, 0.897997", \
-            "0.0151395, 0.0231861, 0.0397141, 0.0781619, 0.123966, 0.200281, 0.328598, 0.542078, 0.898026", \
-            "0.0151642, 0.0232083, 0.0397212, 0.0781711, 0.124002, 0.200398, 0.328634, 0.542087, 0.898153", \
-            "0.0152194, 0.0232595, 0.0397708, 0.0781948, 0.123972, 0.200414, 0.328656, 0.542625, 0.898957", \
-            "0.0153728, 0.0233661, 0.0398304, 0.0782928, 0.124044, 0.200425, 0.328573, 0.542592, 0.898993");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.013749, 0.022005, 0.038791, 0.077596, 0.12355, 0.19995, 0.32812, 0.5418, 0.89795", \
+            "0.013725, 0.022005, 0.038857, 0.077648, 0.12357, 0.19998, 0.32813, 0.5418, 0.89796", \
+            "0.01375, 0.022006, 0.038839, 0.077651, 0.12358, 0.2, 0.32815, 0.54181, 0.89796", \
+            "0.013739, 0.022027, 0.038858, 0.077709, 0.12367, 0.20006, 0.32825, 0.54188, 0.89797", \
+            "0.013755, 0.022035, 0.038858, 0.077713, 0.12368, 0.20011, 0.32854, 0.54207, 0.89813", \
+            "0.013825, 0.022106, 0.038862, 0.077652, 0.12363, 0.20013, 0.32853, 0.54247, 0.8985", \
+            "0.013991, 0.022214, 0.038964, 0.077701, 0.12375, 0.20024, 0.32862, 0.54244, 0.8986", \
+            "0.014247, 0.022401, 0.039108, 0.077817, 0.12377, 0.20026, 0.32856, 0.54256, 0.8993");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0268563, 0.0270395, 0.0272428, 0.0274286, 0.0275226, 0.0276007, 0.0276712, 0.0277358, 0.0277986", \
-            "0.0264549, 0.0266364, 0.0268386, 0.0270322, 0.0271283, 0.0272054, 0.027275, 0.0273387, 0.0274018", \
-            "0.0263342, 0.0265147, 0.0267149, 0.0269025, 0.0270016, 0.0270888, 0.0271575, 0.0272213, 0.0272846", \
-            "0.0263341, 0.0265116, 0.0267089, 0.0268915, 0.0269867, 0.0270909, 0.0272238, 0.0272889, 0.0273496", \
-            "0.0269466, 0.0271202, 0.0273115, 0.0274862, 0.0275755, 0.0276609, 0.0277761, 0.0278388, 0.0282255", \
-            "0.0288527, 0.0290203, 0.0292057, 0.0293746, 0.0294591, 0.029536, 0.0296149, 0.0296846, 0.0298131", \
-            "0.033193, 0.0333537, 0.0335323, 0.0336967, 0.0337777, 0.0338483, 0.0339415, 0.0339885, 0.0341317");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.027156, 0.02736, 0.027554, 0.027708, 0.027778, 0.027835, 0.027886, 0.027933, 0.02798", \
+            "0.026908, 0.027111, 0.027306, 0.027461, 0.027531, 0.027587, 0.027637, 0.027684, 0.02773", \
+            "0.026768, 0.026971, 0.027164, 0.027322, 0.027392, 0.027447, 0.027497, 0.027543, 0.027589", \
+            "0.026628, 0.02683, 0.027022, 0.027178, 0.027258, 0.027327, 0.027376, 0.027423, 0.027468", \
+            "0.02673, 0.026928, 0.027118, 0.02727, 0.027347, 0.02743, 0.027512, 0.027554, 0.027598", \
+            "0.027574, 0.027764, 0.027949, 0.028099, 0.028172, 0.028245, 0.028328, 0.028586, 0.028438", \
+            "0.029966, 0.030147, 0.030326, 0.030475, 0.030547, 0.03061, 0.030677, 0.0309, 0.031003", \
+            "0.035301, 0.03547, 0.035643, 0.035791, 0.035864, 0.035927, 0.035985, 0.03615, 0.03639");
         }
       }
     }
@@ -253,20 +272,20 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00738566, 0.00702409, 0.00707144, 0.00742375, 0.00843018, 0.0108323, 0.0161762");
+          values ("0.0073857, 0.0070241, 0.0070714, 0.0074237, 0.0084302, 0.010832, 0.016176");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0124696, 0.0121664, 0.0122312, 0.0125948, 0.0136079, 0.0160107, 0.0213513");
+          values ("0.01247, 0.012166, 0.012231, 0.012595, 0.013608, 0.016011, 0.021351");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.082, 0.223, 0.342, 0.462");
+        rise_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.082, 0.126, 0.202, 0.288, 0.432, 0.579");
         }
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.137, 0.861877, 2.1064, 4.18007");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.137, 0.147, 0.199, 0.259, 0.355, 0.442");
         }
       }
     }
@@ -280,42 +299,50 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00810978, 0.00803083, 0.00803277, 0.00814067, 0.00851248, 0.00946442, 0.011655");
+          values ("0.0081098, 0.0080308, 0.0080328, 0.0081407, 0.0085125, 0.0094644, 0.011655");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0102771, 0.0101442, 0.0101242, 0.0102403, 0.0106492, 0.0116665, 0.0139465");
+          values ("0.010277, 0.010144, 0.010124, 0.01024, 0.010649, 0.011666, 0.013947");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.124, 0.0475, 0.0065, -0.0365", \
-            "0.2855, 0.1945, 0.1475, 0.1005", \
-            "0.4245, 0.3165, 0.2595, 0.2075", \
-            "0.5695, 0.4465, 0.3815, 0.3225");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.124, 0.094, 0.07, 0.0475, 0.0065, -0.037", \
+            "0.15478, 0.12478, 0.10078, 0.077785, 0.035785, -0.0072146", \
+            "0.20931, 0.17931, 0.15331, 0.12831, 0.084812, 0.040812", \
+            "0.28581, 0.25381, 0.22381, 0.19481, 0.14681, 0.10081", \
+            "0.42381, 0.38881, 0.35181, 0.31581, 0.25981, 0.20681", \
+            "0.56981, 0.52981, 0.48781, 0.44681, 0.38181, 0.32281");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("0.118, -0.008, -0.088, -0.169", \
-            "0.296, 0.171, 0.089, 0.004", \
-            "0.45, 0.327, 0.2465, 0.1625", \
-            "0.6205, 0.4955, 0.4185, 0.3365");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.118, 0.081, 0.0385, -0.0085, -0.0875, -0.1685", \
+            "0.153, 0.116, 0.074001, 0.026001, -0.053499, -0.1345", \
+            "0.21238, 0.17638, 0.13438, 0.086376, 0.0043756, -0.077624", \
+            "0.29638, 0.26138, 0.21938, 0.17138, 0.088376, 0.0043756", \
+            "0.45038, 0.41438, 0.37338, 0.32738, 0.24638, 0.16238", \
+            "0.62038, 0.58238, 0.53938, 0.49538, 0.41838, 0.33738");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.046, -0.0025, 0.0285, 0.0635", \
-            "-0.1645, -0.1345, -0.1035, -0.0685", \
-            "-0.2295, -0.2295, -0.2005, -0.1655", \
-            "-0.2845, -0.3215, -0.2995, -0.2675");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.046, -0.031, -0.018, -0.002, 0.028, 0.063", \
+            "-0.0765, -0.0615, -0.0485, -0.0325, -0.0015, 0.034", \
+            "-0.12, -0.1075, -0.095, -0.079, -0.048, -0.012", \
+            "-0.1645, -0.1585, -0.1485, -0.1345, -0.1035, -0.0685", \
+            "-0.2295, -0.2335, -0.2385, -0.2295, -0.2005, -0.1655", \
+            "-0.2845, -0.2945, -0.3155, -0.3215, -0.2995, -0.2675");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("-0.02, 0.078, 0.145, 0.217", \
-            "-0.153, -0.079, -0.013, 0.061", \
-            "-0.229, -0.2, -0.144, -0.074", \
-            "-0.301, -0.327, -0.287, -0.226");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.02, 0.0065, 0.0395, 0.0775, 0.1445, 0.217", \
+            "-0.054287, -0.027787, 0.0052126, 0.043213, 0.11021, 0.18421", \
+            "-0.10329, -0.080287, -0.048787, -0.010787, 0.057213, 0.13121", \
+            "-0.15379, -0.13879, -0.11379, -0.078787, -0.012787, 0.061213", \
+            "-0.22879, -0.23279, -0.22529, -0.20029, -0.14379, -0.073787", \
+            "-0.30179, -0.32179, -0.33729, -0.32729, -0.28729, -0.22629");
         }
       }
     }
@@ -328,37 +355,41 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379933;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00254721, -0.00254719, -0.00254707, -0.00254702, -0.00254683, -0.00254644, -0.00254556");
+          values ("-0.0025472, -0.0025472, -0.0025471, -0.002547, -0.0025468, -0.0025464, -0.0025456");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00262479, 0.00256831, 0.00256213, 0.00255848, 0.00255648, 0.00255546, 0.00255534");
+          values ("0.0026248, 0.0025683, 0.0025621, 0.0025585, 0.0025565, 0.0025555, 0.0025553");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.133, 0.0565, 0.0155, -0.0275", \
-            "0.2865, 0.2005, 0.1565, 0.112", \
-            "0.431, 0.334, 0.284, 0.236", \
-            "0.607, 0.5, 0.446, 0.395");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.133, 0.103, 0.08, 0.057, 0.016, -0.027", \
+            "0.16259, 0.13259, 0.10859, 0.085595, 0.044595, 0.0015947", \
+            "0.21324, 0.18324, 0.15824, 0.13424, 0.092242, 0.048242", \
+            "0.28624, 0.25524, 0.22724, 0.20124, 0.15624, 0.11174", \
+            "0.43074, 0.39774, 0.36474, 0.33374, 0.28374, 0.23574", \
+            "0.60774, 0.57174, 0.53574, 0.50074, 0.44574, 0.39474");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.099, -0.04, -0.004, 0.0335", \
-            "-0.2475, -0.1795, -0.1425, -0.1045", \
-            "-0.3785, -0.3045, -0.2645, -0.2255", \
-            "-0.5335, -0.4585, -0.4185, -0.3785");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.099, -0.078, -0.06, -0.04, -0.004, 0.0335", \
+            "-0.12916, -0.10716, -0.089159, -0.069159, -0.033659, 0.0053405", \
+            "-0.17918, -0.15717, -0.13717, -0.11618, -0.080675, -0.042175", \
+            "-0.24717, -0.22367, -0.20167, -0.17968, -0.14267, -0.10467", \
+            "-0.37867, -0.35368, -0.32867, -0.30467, -0.26467, -0.22517", \
+            "-0.53417, -0.50817, -0.48418, -0.45917, -0.41817, -0.37817");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.0825, 0.2305, 0.3575, 0.4955");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.0825, 0.1365, 0.2165, 0.3065, 0.4585, 0.6235");
         }
       }
     }

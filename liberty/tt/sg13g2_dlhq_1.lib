@@ -63,17 +63,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_dlhq_1) {
     area : 30.8448;
@@ -124,124 +134,136 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.166442, 0.17682, 0.194528, 0.232147, 0.275353, 0.346521, 0.465507, 0.663712, 0.993992", \
-            "0.197823, 0.208219, 0.225971, 0.263748, 0.307019, 0.378173, 0.497148, 0.695344, 1.02562", \
-            "0.220306, 0.230702, 0.248451, 0.286227, 0.329736, 0.401116, 0.520066, 0.718246, 1.0485", \
-            "0.252823, 0.263216, 0.280969, 0.318701, 0.362183, 0.433445, 0.553106, 0.751236, 1.08147", \
-            "0.298618, 0.309015, 0.326761, 0.364493, 0.407921, 0.479128, 0.59897, 0.796918, 1.12809", \
-            "0.362605, 0.373017, 0.390761, 0.428472, 0.471901, 0.543176, 0.662786, 0.86116, 1.19052", \
-            "0.451301, 0.461787, 0.479542, 0.517263, 0.560647, 0.631828, 0.751057, 0.949699, 1.27928");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.16644, 0.17682, 0.19453, 0.23215, 0.27535, 0.34652, 0.46551, 0.66371, 0.99399", \
+            "0.18308, 0.19347, 0.21121, 0.24885, 0.29205, 0.36321, 0.48219, 0.68039, 1.0107", \
+            "0.19782, 0.20822, 0.22597, 0.26375, 0.30702, 0.37817, 0.49715, 0.69534, 1.0256", \
+            "0.22031, 0.2307, 0.24845, 0.28623, 0.32974, 0.40112, 0.52007, 0.71825, 1.0485", \
+            "0.25282, 0.26322, 0.28097, 0.3187, 0.36218, 0.43344, 0.55311, 0.75124, 1.0815", \
+            "0.29862, 0.30901, 0.32676, 0.36449, 0.40792, 0.47913, 0.59897, 0.79692, 1.1281", \
+            "0.36261, 0.37302, 0.39076, 0.42847, 0.4719, 0.54318, 0.66279, 0.86116, 1.1905", \
+            "0.4513, 0.46179, 0.47954, 0.51726, 0.56065, 0.63183, 0.75106, 0.9497, 1.2793");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0163347, 0.0266804, 0.0492274, 0.102001, 0.164138, 0.267135, 0.439731, 0.72745, 1.207", \
-            "0.0163425, 0.0267169, 0.0492434, 0.10209, 0.164213, 0.267184, 0.439761, 0.727466, 1.207", \
-            "0.0163602, 0.026718, 0.0492418, 0.102088, 0.164283, 0.267207, 0.439755, 0.727462, 1.20702", \
-            "0.0163721, 0.0267088, 0.0492828, 0.102099, 0.164285, 0.267209, 0.440065, 0.727611, 1.20709", \
-            "0.0163697, 0.0267281, 0.0493034, 0.102082, 0.164184, 0.267282, 0.439972, 0.727933, 1.20752", \
-            "0.0164873, 0.0267959, 0.0493094, 0.102104, 0.164242, 0.267228, 0.440103, 0.72805, 1.20799", \
-            "0.0168295, 0.0270307, 0.0494224, 0.102091, 0.164184, 0.267395, 0.439889, 0.727677, 1.20747");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.016335, 0.02668, 0.049227, 0.102, 0.16414, 0.26713, 0.43973, 0.72745, 1.207", \
+            "0.016356, 0.026715, 0.049252, 0.10204, 0.16414, 0.26714, 0.43974, 0.72745, 1.207", \
+            "0.016342, 0.026717, 0.049243, 0.10209, 0.16421, 0.26718, 0.43976, 0.72747, 1.207", \
+            "0.01636, 0.026718, 0.049242, 0.10209, 0.16428, 0.26721, 0.43975, 0.72746, 1.207", \
+            "0.016372, 0.026709, 0.049283, 0.1021, 0.16428, 0.26721, 0.44006, 0.72761, 1.2071", \
+            "0.01637, 0.026728, 0.049303, 0.10208, 0.16418, 0.26728, 0.43997, 0.72793, 1.2075", \
+            "0.016487, 0.026796, 0.049309, 0.1021, 0.16424, 0.26723, 0.4401, 0.72805, 1.208", \
+            "0.01683, 0.027031, 0.049422, 0.10209, 0.16418, 0.26739, 0.43989, 0.72768, 1.2075");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.145744, 0.155417, 0.170706, 0.201189, 0.235669, 0.29236, 0.3871, 0.544889, 0.807806", \
-            "0.17658, 0.186267, 0.201597, 0.232245, 0.266705, 0.323383, 0.418118, 0.5759, 0.838816", \
-            "0.198472, 0.208159, 0.223486, 0.25411, 0.288786, 0.34584, 0.440541, 0.598326, 0.86123", \
-            "0.228786, 0.238474, 0.253807, 0.284414, 0.319159, 0.376476, 0.472584, 0.630342, 0.893203", \
-            "0.269221, 0.278914, 0.294249, 0.324845, 0.359563, 0.416812, 0.512554, 0.669641, 0.932302", \
-            "0.321098, 0.33081, 0.346162, 0.376781, 0.411449, 0.468605, 0.563975, 0.722959, 0.987093", \
-            "0.383944, 0.393715, 0.409117, 0.439763, 0.474435, 0.531488, 0.62695, 0.785196, 1.04896");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.14574, 0.15542, 0.17071, 0.20119, 0.23567, 0.29236, 0.3871, 0.54489, 0.80781", \
+            "0.16198, 0.17167, 0.187, 0.21752, 0.25199, 0.30868, 0.40342, 0.56121, 0.82412", \
+            "0.17658, 0.18627, 0.2016, 0.23225, 0.2667, 0.32338, 0.41812, 0.5759, 0.83882", \
+            "0.19847, 0.20816, 0.22349, 0.25411, 0.28879, 0.34584, 0.44054, 0.59833, 0.86123", \
+            "0.22879, 0.23847, 0.25381, 0.28441, 0.31916, 0.37648, 0.47258, 0.63034, 0.8932", \
+            "0.26922, 0.27891, 0.29425, 0.32484, 0.35956, 0.41681, 0.51255, 0.66964, 0.9323", \
+            "0.3211, 0.33081, 0.34616, 0.37678, 0.41145, 0.4686, 0.56398, 0.72296, 0.98709", \
+            "0.38394, 0.39371, 0.40912, 0.43976, 0.47443, 0.53149, 0.62695, 0.7852, 1.049");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.014552, 0.0228039, 0.0393608, 0.0778122, 0.123614, 0.199975, 0.328133, 0.541815, 0.897973", \
-            "0.0145488, 0.022818, 0.0393971, 0.0779237, 0.123639, 0.200027, 0.328167, 0.541828, 0.897979", \
-            "0.0145479, 0.0228205, 0.0394188, 0.0779277, 0.123732, 0.200083, 0.328243, 0.541877, 0.898009", \
-            "0.0145796, 0.0228416, 0.0393992, 0.07787, 0.123689, 0.200209, 0.328535, 0.542053, 0.898045", \
-            "0.0146226, 0.0228742, 0.0394517, 0.0779091, 0.12367, 0.200118, 0.328441, 0.542268, 0.89847", \
-            "0.0147397, 0.022967, 0.0395307, 0.0779705, 0.123717, 0.200267, 0.328554, 0.542579, 0.898639", \
-            "0.0150237, 0.0232251, 0.0396653, 0.0780347, 0.123847, 0.200284, 0.328599, 0.542249, 0.898979");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.014552, 0.022804, 0.039361, 0.077812, 0.12361, 0.19997, 0.32813, 0.54181, 0.89797", \
+            "0.014553, 0.022816, 0.039409, 0.077867, 0.12363, 0.2, 0.32814, 0.54182, 0.89798", \
+            "0.014549, 0.022818, 0.039397, 0.077924, 0.12364, 0.20003, 0.32817, 0.54183, 0.89798", \
+            "0.014548, 0.02282, 0.039419, 0.077928, 0.12373, 0.20008, 0.32824, 0.54188, 0.89801", \
+            "0.01458, 0.022842, 0.039399, 0.07787, 0.12369, 0.20021, 0.32853, 0.54205, 0.89804", \
+            "0.014623, 0.022874, 0.039452, 0.077909, 0.12367, 0.20012, 0.32844, 0.54227, 0.89847", \
+            "0.01474, 0.022967, 0.039531, 0.07797, 0.12372, 0.20027, 0.32855, 0.54258, 0.89864", \
+            "0.015024, 0.023225, 0.039665, 0.078035, 0.12385, 0.20028, 0.3286, 0.54225, 0.89898");
         }
       }
       internal_power () {
         related_pin : "D";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0140244, 0.0141675, 0.0143351, 0.0144992, 0.0145776, 0.014636, 0.0146794, 0.0147157, 0.0147477", \
-            "0.0139644, 0.0141078, 0.0142761, 0.0144425, 0.0145208, 0.0145793, 0.0146227, 0.014658, 0.0146901", \
-            "0.0139373, 0.0140802, 0.014248, 0.0144133, 0.0144939, 0.0145584, 0.0145999, 0.0146342, 0.0146653", \
-            "0.0139058, 0.0140483, 0.0142155, 0.0143804, 0.0144624, 0.0145309, 0.0145824, 0.0146139, 0.0146442", \
-            "0.013868, 0.0140094, 0.014175, 0.0143381, 0.0144177, 0.0144834, 0.014582, 0.0145117, 0.0148024", \
-            "0.0138273, 0.0139652, 0.0141273, 0.0142883, 0.0143688, 0.0144396, 0.0145126, 0.0147098, 0.0145753", \
-            "0.0138181, 0.0139476, 0.014103, 0.0142624, 0.0143443, 0.0144175, 0.0145031, 0.0145703, 0.0149616");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.014024, 0.014168, 0.014335, 0.014499, 0.014578, 0.014636, 0.014679, 0.014716, 0.014748", \
+            "0.013985, 0.014129, 0.014297, 0.014463, 0.014541, 0.014599, 0.014642, 0.014679, 0.014711", \
+            "0.013964, 0.014108, 0.014276, 0.014443, 0.014521, 0.014579, 0.014623, 0.014658, 0.01469", \
+            "0.013937, 0.01408, 0.014248, 0.014413, 0.014494, 0.014558, 0.0146, 0.014634, 0.014665", \
+            "0.013906, 0.014048, 0.014215, 0.01438, 0.014462, 0.014531, 0.014582, 0.014614, 0.014644", \
+            "0.013868, 0.014009, 0.014175, 0.014338, 0.014418, 0.014483, 0.014582, 0.014512, 0.014802", \
+            "0.013827, 0.013965, 0.014127, 0.014288, 0.014369, 0.01444, 0.014513, 0.01471, 0.014575", \
+            "0.013818, 0.013948, 0.014103, 0.014262, 0.014344, 0.014418, 0.014503, 0.01457, 0.014962");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.01451, 0.0147109, 0.0149058, 0.0150538, 0.0151158, 0.015163, 0.0152022, 0.0152371, 0.0152704", \
-            "0.0144055, 0.0146064, 0.0148019, 0.0149521, 0.0150144, 0.0150614, 0.0151004, 0.0151352, 0.0151684", \
-            "0.01435, 0.0145502, 0.0147452, 0.0148964, 0.0149685, 0.0150295, 0.0150681, 0.0151025, 0.0151354", \
-            "0.0142901, 0.014489, 0.0146827, 0.0148325, 0.0148997, 0.014951, 0.014983, 0.0150182, 0.0150514", \
-            "0.0142292, 0.0144249, 0.0146169, 0.0147666, 0.0148333, 0.014889, 0.0150294, 0.014961, 0.0149392", \
-            "0.0141765, 0.0143656, 0.0145549, 0.0147061, 0.014774, 0.014834, 0.0148889, 0.0151404, 0.0153781", \
-            "0.0141711, 0.0143487, 0.0145337, 0.0146887, 0.0147594, 0.0148148, 0.0148546, 0.0150012, 0.0151999");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.01451, 0.014711, 0.014906, 0.015054, 0.015116, 0.015163, 0.015202, 0.015237, 0.01527", \
+            "0.01445, 0.014651, 0.014847, 0.014997, 0.015058, 0.015106, 0.015145, 0.015179, 0.015213", \
+            "0.014405, 0.014606, 0.014802, 0.014952, 0.015014, 0.015061, 0.0151, 0.015135, 0.015168", \
+            "0.01435, 0.01455, 0.014745, 0.014896, 0.014968, 0.01503, 0.015068, 0.015102, 0.015135", \
+            "0.01429, 0.014489, 0.014683, 0.014833, 0.0149, 0.014951, 0.014983, 0.015018, 0.015051", \
+            "0.014229, 0.014425, 0.014617, 0.014767, 0.014833, 0.014889, 0.015029, 0.014961, 0.014939", \
+            "0.014176, 0.014366, 0.014555, 0.014706, 0.014774, 0.014834, 0.014889, 0.01514, 0.015378", \
+            "0.014171, 0.014349, 0.014534, 0.014689, 0.014759, 0.014815, 0.014855, 0.015001, 0.0152");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.145081, 0.15555, 0.173275, 0.21086, 0.254019, 0.325113, 0.443992, 0.642057, 0.972167", \
-            "0.176016, 0.186503, 0.20426, 0.241979, 0.285179, 0.356271, 0.475146, 0.673204, 1.00331", \
-            "0.199189, 0.209674, 0.227429, 0.265133, 0.308559, 0.37975, 0.498596, 0.696693, 1.02679", \
-            "0.23335, 0.24384, 0.261596, 0.299297, 0.342729, 0.413931, 0.5337, 0.731672, 1.0617", \
-            "0.281361, 0.291867, 0.309613, 0.347303, 0.390711, 0.461787, 0.580628, 0.778564, 1.10854", \
-            "0.344404, 0.354979, 0.37272, 0.410383, 0.453745, 0.524815, 0.64377, 0.841471, 1.16686", \
-            "0.420259, 0.431055, 0.448847, 0.486459, 0.529813, 0.600849, 0.71972, 0.916556, 1.24421");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.14508, 0.15555, 0.17327, 0.21086, 0.25402, 0.32511, 0.44399, 0.64206, 0.97217", \
+            "0.16146, 0.17194, 0.18968, 0.22727, 0.27043, 0.34152, 0.4604, 0.65846, 0.98857", \
+            "0.17602, 0.1865, 0.20426, 0.24198, 0.28518, 0.35627, 0.47515, 0.6732, 1.0033", \
+            "0.19919, 0.20967, 0.22743, 0.26513, 0.30856, 0.37975, 0.4986, 0.69669, 1.0268", \
+            "0.23335, 0.24384, 0.2616, 0.2993, 0.34273, 0.41393, 0.5337, 0.73167, 1.0617", \
+            "0.28136, 0.29187, 0.30961, 0.3473, 0.39071, 0.46179, 0.58063, 0.77856, 1.1085", \
+            "0.3444, 0.35498, 0.37272, 0.41038, 0.45375, 0.52482, 0.64377, 0.84147, 1.1669", \
+            "0.42026, 0.43105, 0.44885, 0.48646, 0.52981, 0.60085, 0.71972, 0.91656, 1.2442");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0165238, 0.0268389, 0.0492871, 0.102007, 0.164137, 0.267135, 0.439731, 0.72745, 1.207", \
-            "0.0165415, 0.0268651, 0.0493287, 0.102094, 0.164214, 0.267169, 0.43975, 0.727456, 1.207", \
-            "0.0165566, 0.0268656, 0.0492998, 0.102098, 0.164283, 0.267238, 0.439834, 0.727509, 1.20702", \
-            "0.0165813, 0.0268975, 0.0493534, 0.102098, 0.164285, 0.267191, 0.440071, 0.727625, 1.20709", \
-            "0.0167, 0.0269659, 0.0493911, 0.102086, 0.164283, 0.267283, 0.439933, 0.727735, 1.20744", \
-            "0.017084, 0.0272346, 0.0494694, 0.102124, 0.164303, 0.267224, 0.439904, 0.727592, 1.20741", \
-            "0.0180477, 0.0279047, 0.049824, 0.102254, 0.164291, 0.267408, 0.440035, 0.727991, 1.20793");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.016524, 0.026839, 0.049287, 0.10201, 0.16414, 0.26713, 0.43973, 0.72745, 1.207", \
+            "0.016528, 0.026864, 0.049306, 0.10201, 0.16416, 0.26715, 0.43973, 0.72746, 1.207", \
+            "0.016541, 0.026865, 0.049329, 0.10209, 0.16421, 0.26717, 0.43975, 0.72746, 1.207", \
+            "0.016557, 0.026866, 0.0493, 0.1021, 0.16428, 0.26724, 0.43983, 0.72751, 1.207", \
+            "0.016581, 0.026897, 0.049353, 0.1021, 0.16428, 0.26719, 0.44007, 0.72762, 1.2071", \
+            "0.0167, 0.026966, 0.049391, 0.10209, 0.16428, 0.26728, 0.43993, 0.72773, 1.2074", \
+            "0.017084, 0.027235, 0.049469, 0.10212, 0.1643, 0.26722, 0.4399, 0.72759, 1.2074", \
+            "0.018048, 0.027905, 0.049824, 0.10225, 0.16429, 0.26741, 0.44004, 0.72799, 1.2079");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.149797, 0.159586, 0.174897, 0.205347, 0.239787, 0.296418, 0.39108, 0.548773, 0.811578", \
-            "0.181953, 0.191763, 0.207137, 0.23779, 0.272352, 0.328981, 0.423643, 0.581345, 0.84416", \
-            "0.204864, 0.214675, 0.230045, 0.260708, 0.29551, 0.35254, 0.447156, 0.604856, 0.86768", \
-            "0.23735, 0.247162, 0.26253, 0.293167, 0.327933, 0.385361, 0.481148, 0.638909, 0.901765", \
-            "0.280062, 0.289879, 0.305255, 0.335887, 0.370598, 0.427868, 0.523368, 0.684002, 0.941599", \
-            "0.332164, 0.34199, 0.357373, 0.387991, 0.422697, 0.479887, 0.575232, 0.733596, 0.993035", \
-            "0.39109, 0.400927, 0.416313, 0.446944, 0.481623, 0.538752, 0.633894, 0.792336, 1.04551");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.1498, 0.15959, 0.1749, 0.20535, 0.23979, 0.29642, 0.39108, 0.54877, 0.81158", \
+            "0.16682, 0.17662, 0.19197, 0.22244, 0.25688, 0.31351, 0.40817, 0.56587, 0.82868", \
+            "0.18195, 0.19176, 0.20714, 0.23779, 0.27235, 0.32898, 0.42364, 0.58135, 0.84416", \
+            "0.20486, 0.21468, 0.23004, 0.26071, 0.29551, 0.35254, 0.44716, 0.60486, 0.86768", \
+            "0.23735, 0.24716, 0.26253, 0.29317, 0.32793, 0.38536, 0.48115, 0.63891, 0.90176", \
+            "0.28006, 0.28988, 0.30525, 0.33589, 0.3706, 0.42787, 0.52337, 0.684, 0.9416", \
+            "0.33216, 0.34199, 0.35737, 0.38799, 0.4227, 0.47989, 0.57523, 0.7336, 0.99303", \
+            "0.39109, 0.40093, 0.41631, 0.44694, 0.48162, 0.53875, 0.63389, 0.79234, 1.0455");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0148643, 0.0230054, 0.0394567, 0.0778337, 0.12362, 0.199976, 0.328133, 0.541815, 0.897973", \
-            "0.0148795, 0.0230266, 0.0395301, 0.077947, 0.123701, 0.199997, 0.328172, 0.54184, 0.897987", \
-            "0.0148767, 0.0230407, 0.0395247, 0.0779511, 0.123747, 0.200171, 0.32825, 0.541888, 0.898011", \
-            "0.0148753, 0.0230451, 0.0394827, 0.0779501, 0.123761, 0.200251, 0.328595, 0.542106, 0.898116", \
-            "0.0148814, 0.0230436, 0.0395269, 0.0779338, 0.123656, 0.200051, 0.328611, 0.542459, 0.89865", \
-            "0.0148944, 0.0230584, 0.0395382, 0.0779234, 0.12373, 0.200081, 0.328564, 0.542403, 0.898881", \
-            "0.014921, 0.0230721, 0.0395168, 0.0779524, 0.123757, 0.200189, 0.328411, 0.542459, 0.898736");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.014864, 0.023005, 0.039457, 0.077834, 0.12362, 0.19998, 0.32813, 0.54181, 0.89797", \
+            "0.014879, 0.02304, 0.039531, 0.07789, 0.12363, 0.2, 0.32814, 0.54182, 0.89798", \
+            "0.014879, 0.023027, 0.03953, 0.077947, 0.1237, 0.2, 0.32817, 0.54184, 0.89799", \
+            "0.014877, 0.023041, 0.039525, 0.077951, 0.12375, 0.20017, 0.32825, 0.54189, 0.89801", \
+            "0.014875, 0.023045, 0.039483, 0.07795, 0.12376, 0.20025, 0.32859, 0.54211, 0.89812", \
+            "0.014881, 0.023044, 0.039527, 0.077934, 0.12366, 0.20005, 0.32861, 0.54246, 0.89865", \
+            "0.014894, 0.023058, 0.039538, 0.077923, 0.12373, 0.20008, 0.32856, 0.5424, 0.89888", \
+            "0.014921, 0.023072, 0.039517, 0.077952, 0.12376, 0.20019, 0.32841, 0.54246, 0.89874");
         }
       }
       internal_power () {
         related_pin : "GATE";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0119256, 0.0120696, 0.0122387, 0.0124038, 0.0124797, 0.0125339, 0.0125707, 0.0125979, 0.0126195", \
-            "0.0117931, 0.0119372, 0.0121081, 0.0122809, 0.0123598, 0.0124127, 0.0124495, 0.0124767, 0.0124984", \
-            "0.0117241, 0.011867, 0.0120361, 0.0122068, 0.0123015, 0.0123806, 0.0124156, 0.0124439, 0.0124653", \
-            "0.0116627, 0.0118035, 0.0119695, 0.0121367, 0.0122265, 0.0123024, 0.0124282, 0.0124516, 0.0124696", \
-            "0.0116405, 0.0117761, 0.0119358, 0.0120977, 0.0121845, 0.0122625, 0.0123734, 0.0125764, 0.0126036", \
-            "0.0117277, 0.0118518, 0.0120011, 0.0121583, 0.0122442, 0.0123244, 0.0124306, 0.0125771, 0.0127227", \
-            "0.0120695, 0.0121753, 0.0123102, 0.0124611, 0.0125483, 0.0126269, 0.0127107, 0.0127873, 0.0128127");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.011926, 0.01207, 0.012239, 0.012404, 0.01248, 0.012534, 0.012571, 0.012598, 0.01262", \
+            "0.011851, 0.011996, 0.012168, 0.012339, 0.012415, 0.012468, 0.012506, 0.012533, 0.012554", \
+            "0.011793, 0.011937, 0.012108, 0.012281, 0.01236, 0.012413, 0.012449, 0.012477, 0.012498", \
+            "0.011724, 0.011867, 0.012036, 0.012207, 0.012302, 0.012381, 0.012416, 0.012444, 0.012465", \
+            "0.011663, 0.011803, 0.01197, 0.012137, 0.012226, 0.012302, 0.012428, 0.012452, 0.01247", \
+            "0.01164, 0.011776, 0.011936, 0.012098, 0.012184, 0.012263, 0.012373, 0.012576, 0.012604", \
+            "0.011728, 0.011852, 0.012001, 0.012158, 0.012244, 0.012324, 0.012431, 0.012577, 0.012723", \
+            "0.012069, 0.012175, 0.01231, 0.012461, 0.012548, 0.012627, 0.012711, 0.012787, 0.012813");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0125524, 0.0127531, 0.0129462, 0.0130907, 0.0131497, 0.0131916, 0.0132228, 0.0132469, 0.013269", \
-            "0.0125869, 0.0127877, 0.0129819, 0.0131314, 0.0131894, 0.0132324, 0.0132647, 0.0132909, 0.0133142", \
-            "0.0126128, 0.0128137, 0.0130088, 0.0131624, 0.0132404, 0.0133094, 0.0133309, 0.0133582, 0.0133827", \
-            "0.0126309, 0.0128314, 0.0130258, 0.0131754, 0.0132425, 0.0133146, 0.0135152, 0.0135478, 0.0135778", \
-            "0.0126407, 0.0128404, 0.0130338, 0.0131825, 0.0132507, 0.013303, 0.013306, 0.0137362, 0.0134991", \
-            "0.0126558, 0.0128547, 0.0130465, 0.0131925, 0.0132589, 0.0133056, 0.0134542, 0.0133815, 0.0133072", \
-            "0.0126893, 0.0128872, 0.0130765, 0.0132169, 0.0132797, 0.0133233, 0.0134972, 0.0135637, 0.0134112");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.012552, 0.012753, 0.012946, 0.013091, 0.01315, 0.013192, 0.013223, 0.013247, 0.013269", \
+            "0.012564, 0.012765, 0.012961, 0.01311, 0.013168, 0.01321, 0.013241, 0.013266, 0.013289", \
+            "0.012587, 0.012788, 0.012982, 0.013131, 0.013189, 0.013232, 0.013265, 0.013291, 0.013314", \
+            "0.012613, 0.012814, 0.013009, 0.013162, 0.01324, 0.013309, 0.013331, 0.013358, 0.013383", \
+            "0.012631, 0.012831, 0.013026, 0.013175, 0.013242, 0.013315, 0.013515, 0.013548, 0.013578", \
+            "0.012641, 0.01284, 0.013034, 0.013183, 0.013251, 0.013303, 0.013306, 0.013736, 0.013499", \
+            "0.012656, 0.012855, 0.013046, 0.013192, 0.013259, 0.013306, 0.013454, 0.013381, 0.013307", \
+            "0.012689, 0.012887, 0.013076, 0.013217, 0.01328, 0.013323, 0.013497, 0.013564, 0.013411");
         }
       }
     }
@@ -254,42 +276,50 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00134385, 0.00112763, 0.00118564, 0.00144832, 0.00215731, 0.00382295, 0.00747998");
+          values ("0.0013439, 0.0011276, 0.0011856, 0.0014483, 0.0021573, 0.0038229, 0.00748");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0050139, 0.00490175, 0.00499609, 0.00529108, 0.00602866, 0.0077189, 0.0113972");
+          values ("0.0050139, 0.0049018, 0.0049961, 0.0052911, 0.0060287, 0.0077189, 0.011397");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.096, 0.104, 0.164, 0.271", \
-            "0.211, 0.195, 0.222, 0.2785", \
-            "0.2905, 0.2595, 0.2725, 0.3065", \
-            "0.3775, 0.3345, 0.3345, 0.3535");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.096, 0.083, 0.086, 0.104, 0.164, 0.271", \
+            "0.128, 0.115, 0.116, 0.129, 0.179, 0.268", \
+            "0.166, 0.152, 0.15, 0.159, 0.197, 0.269", \
+            "0.211, 0.195, 0.19, 0.195, 0.222, 0.2785", \
+            "0.2905, 0.2735, 0.2625, 0.2595, 0.2725, 0.3065", \
+            "0.3775, 0.3585, 0.3445, 0.3345, 0.3345, 0.3535");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("0.045, -0.071, -0.139, -0.206", \
-            "0.152, 0.031, -0.041, -0.116", \
-            "0.218, 0.0905, 0.014, -0.064", \
-            "0.28, 0.147, 0.066, -0.015");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.045, 0.013, -0.028, -0.071, -0.139, -0.206", \
+            "0.075634, 0.044134, 0.003134, -0.039866, -0.10887, -0.17787", \
+            "0.11213, 0.080134, 0.038134, -0.005866, -0.075866, -0.14837", \
+            "0.15263, 0.11863, 0.076634, 0.031634, -0.041866, -0.11587", \
+            "0.21813, 0.18313, 0.13813, 0.091134, 0.013634, -0.063366", \
+            "0.27963, 0.24363, 0.19663, 0.14663, 0.065634, -0.015366");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.09, -0.06, -0.0415, -0.0195", \
-            "-0.2055, -0.1715, -0.1545, -0.1335", \
-            "-0.2855, -0.2445, -0.2275, -0.2075", \
-            "-0.3735, -0.3245, -0.3055, -0.2855");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.09, -0.075, -0.068, -0.06, -0.0415, -0.0195", \
+            "-0.123, -0.108, -0.101, -0.093, -0.074, -0.0525", \
+            "-0.1615, -0.1465, -0.138, -0.13, -0.112, -0.09", \
+            "-0.206, -0.19, -0.18, -0.1715, -0.1545, -0.1335", \
+            "-0.2855, -0.2685, -0.2555, -0.2445, -0.2275, -0.2075", \
+            "-0.3735, -0.3535, -0.3385, -0.3245, -0.3055, -0.2855");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("-0.036, 0.078, 0.15, 0.226", \
-            "-0.146, -0.026, 0.048, 0.126", \
-            "-0.212, -0.086, -0.009, 0.0705", \
-            "-0.2735, -0.1425, -0.0615, 0.0215");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.036, -0.005, 0.036, 0.078, 0.15, 0.226", \
+            "-0.068366, -0.037366, 0.0031342, 0.046134, 0.11813, 0.19413", \
+            "-0.10587, -0.073866, -0.031866, 0.011134, 0.084134, 0.16113", \
+            "-0.14587, -0.11287, -0.070866, -0.025866, 0.048134, 0.12513", \
+            "-0.21187, -0.17687, -0.13287, -0.085866, -0.0088658, 0.070634", \
+            "-0.27337, -0.23737, -0.19137, -0.14237, -0.061366, 0.020634");
         }
       }
     }
@@ -303,17 +333,17 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00560122, 0.00529964, 0.00534778, 0.00565907, 0.00653856, 0.00862588, 0.013237");
+          values ("0.0056012, 0.0052996, 0.0053478, 0.0056591, 0.0065386, 0.0086259, 0.013237");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0093796, 0.00913702, 0.00921147, 0.00954619, 0.0104406, 0.0125284, 0.0171349");
+          values ("0.0093796, 0.009137, 0.0092115, 0.0095462, 0.010441, 0.012528, 0.017135");
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.076, 0.193, 0.283, 0.356");
+        rise_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.076, 0.115, 0.181, 0.254, 0.3665, 0.4635");
         }
       }
     }

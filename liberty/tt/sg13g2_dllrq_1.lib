@@ -63,17 +63,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_dllrq_1) {
     area : 29.0304;
@@ -141,159 +151,174 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "D";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.179725, 0.192134, 0.211602, 0.250215, 0.293687, 0.364998, 0.48407, 0.682328, 1.01264", \
-            "0.210882, 0.223305, 0.242815, 0.281601, 0.325109, 0.396414, 0.515481, 0.713732, 1.04404", \
-            "0.232912, 0.245335, 0.264845, 0.303606, 0.347372, 0.418954, 0.537985, 0.736223, 1.06652", \
-            "0.264699, 0.277121, 0.296624, 0.335359, 0.379013, 0.450693, 0.570711, 0.768916, 1.09918", \
-            "0.3094, 0.321825, 0.341325, 0.380032, 0.423705, 0.495342, 0.615041, 0.815249, 1.14441", \
-            "0.371687, 0.384123, 0.403623, 0.442321, 0.485967, 0.557596, 0.677214, 0.875397, 1.20706", \
-            "0.457707, 0.4702, 0.48973, 0.528433, 0.572073, 0.643596, 0.762975, 0.962513, 1.28993");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.17972, 0.19213, 0.2116, 0.25021, 0.29369, 0.365, 0.48407, 0.68233, 1.0126", \
+            "0.19636, 0.20878, 0.22828, 0.26689, 0.31036, 0.38166, 0.50073, 0.69899, 1.0293", \
+            "0.21088, 0.22331, 0.24281, 0.2816, 0.32511, 0.39641, 0.51548, 0.71373, 1.044", \
+            "0.23291, 0.24533, 0.26484, 0.30361, 0.34737, 0.41895, 0.53798, 0.73622, 1.0665", \
+            "0.2647, 0.27712, 0.29662, 0.33536, 0.37901, 0.45069, 0.57071, 0.76892, 1.0992", \
+            "0.3094, 0.32183, 0.34132, 0.38003, 0.4237, 0.49534, 0.61504, 0.81525, 1.1444", \
+            "0.37169, 0.38412, 0.40362, 0.44232, 0.48597, 0.5576, 0.67721, 0.8754, 1.2071", \
+            "0.45771, 0.4702, 0.48973, 0.52843, 0.57207, 0.6436, 0.76297, 0.96251, 1.2899");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0205854, 0.0313392, 0.0531957, 0.104542, 0.166012, 0.268686, 0.441172, 0.728864, 1.2084", \
-            "0.0205821, 0.0313612, 0.0532335, 0.104624, 0.16608, 0.268709, 0.441184, 0.728867, 1.20841", \
-            "0.0205835, 0.0313597, 0.0532274, 0.10462, 0.166089, 0.268719, 0.441206, 0.728895, 1.20842", \
-            "0.0205814, 0.0313624, 0.0532339, 0.104583, 0.166052, 0.268775, 0.441364, 0.729069, 1.20853", \
-            "0.0206093, 0.0313911, 0.0532463, 0.104644, 0.166151, 0.26882, 0.441531, 0.729365, 1.20863", \
-            "0.0206873, 0.0314332, 0.0532887, 0.104669, 0.166158, 0.268912, 0.441432, 0.729356, 1.20935", \
-            "0.0209547, 0.0316375, 0.0534494, 0.104732, 0.166136, 0.268758, 0.441538, 0.729198, 1.20936");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.020585, 0.031339, 0.053196, 0.10454, 0.16601, 0.26869, 0.44117, 0.72886, 1.2084", \
+            "0.020584, 0.031361, 0.053252, 0.10459, 0.16602, 0.26869, 0.44118, 0.72887, 1.2084", \
+            "0.020582, 0.031361, 0.053233, 0.10462, 0.16608, 0.26871, 0.44118, 0.72887, 1.2084", \
+            "0.020583, 0.03136, 0.053227, 0.10462, 0.16609, 0.26872, 0.44121, 0.72889, 1.2084", \
+            "0.020581, 0.031362, 0.053234, 0.10458, 0.16605, 0.26877, 0.44136, 0.72907, 1.2085", \
+            "0.020609, 0.031391, 0.053246, 0.10464, 0.16615, 0.26882, 0.44153, 0.72936, 1.2086", \
+            "0.020687, 0.031433, 0.053289, 0.10467, 0.16616, 0.26891, 0.44143, 0.72936, 1.2093", \
+            "0.020955, 0.031637, 0.053449, 0.10473, 0.16614, 0.26876, 0.44154, 0.7292, 1.2094");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.157984, 0.16834, 0.184287, 0.215221, 0.24981, 0.306545, 0.401306, 0.559108, 0.82203", \
-            "0.18851, 0.198877, 0.214864, 0.245961, 0.280548, 0.33727, 0.432022, 0.589819, 0.852741", \
-            "0.209865, 0.220234, 0.236223, 0.267305, 0.302134, 0.359198, 0.453929, 0.611722, 0.874633", \
-            "0.239323, 0.249691, 0.265673, 0.296738, 0.331559, 0.388878, 0.484784, 0.64251, 0.905442", \
-            "0.278618, 0.288988, 0.304974, 0.336031, 0.370828, 0.428103, 0.523999, 0.682062, 0.944924", \
-            "0.329281, 0.339664, 0.355659, 0.386712, 0.421491, 0.4787, 0.574339, 0.732915, 0.997777", \
-            "0.391172, 0.401603, 0.417639, 0.448727, 0.483475, 0.540613, 0.636084, 0.794891, 1.05919");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.15798, 0.16834, 0.18429, 0.21522, 0.24981, 0.30654, 0.40131, 0.55911, 0.82203", \
+            "0.17414, 0.18451, 0.2005, 0.23147, 0.26605, 0.32279, 0.41755, 0.57535, 0.83827", \
+            "0.18851, 0.19888, 0.21486, 0.24596, 0.28055, 0.33727, 0.43202, 0.58982, 0.85274", \
+            "0.20986, 0.22023, 0.23622, 0.2673, 0.30213, 0.3592, 0.45393, 0.61172, 0.87463", \
+            "0.23932, 0.24969, 0.26567, 0.29674, 0.33156, 0.38888, 0.48478, 0.64251, 0.90544", \
+            "0.27862, 0.28899, 0.30497, 0.33603, 0.37083, 0.4281, 0.524, 0.68206, 0.94492", \
+            "0.32928, 0.33966, 0.35566, 0.38671, 0.42149, 0.4787, 0.57434, 0.73291, 0.99778", \
+            "0.39117, 0.4016, 0.41764, 0.44873, 0.48347, 0.54061, 0.63608, 0.79489, 1.0592");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0159264, 0.024268, 0.0406683, 0.0786491, 0.124164, 0.200349, 0.328452, 0.542124, 0.898278", \
-            "0.0159332, 0.0242985, 0.0407098, 0.0787619, 0.12424, 0.200364, 0.328491, 0.542147, 0.898293", \
-            "0.0159412, 0.0242935, 0.0407311, 0.0787653, 0.124344, 0.200485, 0.328545, 0.542174, 0.898319", \
-            "0.015953, 0.024301, 0.0407167, 0.0787244, 0.124249, 0.20066, 0.32877, 0.542321, 0.898454", \
-            "0.0159899, 0.0243476, 0.0407755, 0.0787571, 0.12423, 0.200413, 0.328923, 0.542703, 0.89898", \
-            "0.016076, 0.0244274, 0.0408301, 0.0787373, 0.124241, 0.200432, 0.328917, 0.542799, 0.89936", \
-            "0.0163195, 0.0246319, 0.0409665, 0.0788724, 0.124395, 0.200481, 0.328917, 0.542598, 0.898835");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.015926, 0.024268, 0.040668, 0.078649, 0.12416, 0.20035, 0.32845, 0.54212, 0.89828", \
+            "0.015932, 0.024291, 0.040734, 0.078708, 0.12417, 0.20037, 0.32846, 0.54213, 0.89828", \
+            "0.015933, 0.024298, 0.04071, 0.078762, 0.12424, 0.20036, 0.32849, 0.54215, 0.89829", \
+            "0.015941, 0.024293, 0.040731, 0.078765, 0.12434, 0.20048, 0.32854, 0.54217, 0.89832", \
+            "0.015953, 0.024301, 0.040717, 0.078724, 0.12425, 0.20066, 0.32877, 0.54232, 0.89845", \
+            "0.01599, 0.024348, 0.040775, 0.078757, 0.12423, 0.20041, 0.32892, 0.5427, 0.89898", \
+            "0.016076, 0.024427, 0.04083, 0.078737, 0.12424, 0.20043, 0.32892, 0.5428, 0.89936", \
+            "0.01632, 0.024632, 0.040966, 0.078872, 0.12439, 0.20048, 0.32892, 0.5426, 0.89883");
         }
       }
       internal_power () {
         related_pin : "D";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0140848, 0.0141973, 0.0143517, 0.014524, 0.0146125, 0.01468, 0.0147294, 0.0147687, 0.0148017", \
-            "0.0140321, 0.0141447, 0.0142998, 0.0144742, 0.0145632, 0.0146297, 0.0146791, 0.0147184, 0.0147505", \
-            "0.0140069, 0.0141193, 0.014274, 0.0144486, 0.0145426, 0.0146181, 0.0146666, 0.0147039, 0.014736", \
-            "0.013976, 0.014088, 0.014242, 0.0144148, 0.0145051, 0.0145786, 0.0146482, 0.0146836, 0.0147149", \
-            "0.0139359, 0.0140469, 0.0141995, 0.0143706, 0.0144607, 0.0145384, 0.014599, 0.0147647, 0.0148004", \
-            "0.0138884, 0.0139969, 0.0141462, 0.0143144, 0.0144046, 0.0144794, 0.0145354, 0.0145985, 0.0145751", \
-            "0.013864, 0.0139662, 0.0141087, 0.0142732, 0.0143629, 0.014441, 0.0145036, 0.0146759, 0.0148022");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.014085, 0.014197, 0.014352, 0.014524, 0.014613, 0.01468, 0.014729, 0.014769, 0.014802", \
+            "0.014051, 0.014163, 0.014319, 0.014492, 0.014581, 0.014647, 0.014697, 0.014736, 0.014769", \
+            "0.014032, 0.014145, 0.0143, 0.014474, 0.014563, 0.01463, 0.014679, 0.014718, 0.01475", \
+            "0.014007, 0.014119, 0.014274, 0.014449, 0.014543, 0.014618, 0.014667, 0.014704, 0.014736", \
+            "0.013976, 0.014088, 0.014242, 0.014415, 0.014505, 0.014579, 0.014648, 0.014684, 0.014715", \
+            "0.013936, 0.014047, 0.0142, 0.014371, 0.014461, 0.014538, 0.014599, 0.014765, 0.0148", \
+            "0.013888, 0.013997, 0.014146, 0.014314, 0.014405, 0.014479, 0.014535, 0.014599, 0.014575", \
+            "0.013864, 0.013966, 0.014109, 0.014273, 0.014363, 0.014441, 0.014504, 0.014676, 0.014802");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0146292, 0.0148168, 0.0150175, 0.0151801, 0.0152483, 0.0152988, 0.0153393, 0.0153746, 0.0154079", \
-            "0.0145203, 0.0147078, 0.0149091, 0.0150742, 0.0151434, 0.0151936, 0.0152338, 0.015269, 0.0153022", \
-            "0.0144631, 0.0146501, 0.0148511, 0.0150177, 0.0150971, 0.0151595, 0.015199, 0.0152336, 0.0152664", \
-            "0.0144004, 0.0145862, 0.0147856, 0.0149495, 0.0150218, 0.0150753, 0.0151485, 0.0151869, 0.0152221", \
-            "0.0143328, 0.0145161, 0.0147133, 0.0148765, 0.014949, 0.0150126, 0.015126, 0.0151244, 0.0150918", \
-            "0.0142663, 0.0144442, 0.0146375, 0.0148008, 0.0148737, 0.0149386, 0.0149768, 0.0152082, 0.0153325", \
-            "0.0142357, 0.0144034, 0.0145907, 0.0147554, 0.0148304, 0.01489, 0.0149255, 0.0150656, 0.0152404");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.014629, 0.014817, 0.015017, 0.01518, 0.015248, 0.015299, 0.015339, 0.015375, 0.015408", \
+            "0.014566, 0.014754, 0.014955, 0.01512, 0.015188, 0.015238, 0.015278, 0.015314, 0.015347", \
+            "0.01452, 0.014708, 0.014909, 0.015074, 0.015143, 0.015194, 0.015234, 0.015269, 0.015302", \
+            "0.014463, 0.01465, 0.014851, 0.015018, 0.015097, 0.015159, 0.015199, 0.015234, 0.015266", \
+            "0.0144, 0.014586, 0.014786, 0.01495, 0.015022, 0.015075, 0.015148, 0.015187, 0.015222", \
+            "0.014333, 0.014516, 0.014713, 0.014876, 0.014949, 0.015013, 0.015126, 0.015124, 0.015092", \
+            "0.014266, 0.014444, 0.014638, 0.014801, 0.014874, 0.014939, 0.014977, 0.015208, 0.015333", \
+            "0.014236, 0.014403, 0.014591, 0.014755, 0.01483, 0.01489, 0.014926, 0.015066, 0.01524");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_sense : non_unate;
         timing_type : falling_edge;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.197506, 0.210089, 0.229628, 0.268252, 0.311714, 0.38301, 0.502059, 0.700284, 1.03055", \
-            "0.229815, 0.242413, 0.262004, 0.300826, 0.344363, 0.415645, 0.534691, 0.732929, 1.06321", \
-            "0.254863, 0.267462, 0.287051, 0.325826, 0.369605, 0.441119, 0.560184, 0.758426, 1.08873", \
-            "0.290033, 0.302633, 0.322216, 0.36096, 0.404603, 0.476191, 0.596875, 0.793088, 1.12548", \
-            "0.337474, 0.350079, 0.369666, 0.408432, 0.452099, 0.523721, 0.642786, 0.841344, 1.17503", \
-            "0.400744, 0.413357, 0.432954, 0.471708, 0.515356, 0.586889, 0.706355, 0.907229, 1.23779", \
-            "0.485774, 0.498397, 0.517994, 0.556739, 0.600335, 0.671954, 0.791418, 0.989212, 1.31359");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.19751, 0.21009, 0.22963, 0.26825, 0.31171, 0.38301, 0.50206, 0.70028, 1.0305", \
+            "0.21388, 0.22648, 0.24606, 0.28473, 0.32819, 0.39949, 0.51853, 0.71676, 1.047", \
+            "0.22981, 0.24241, 0.262, 0.30083, 0.34436, 0.41564, 0.53469, 0.73293, 1.0632", \
+            "0.25486, 0.26746, 0.28705, 0.32583, 0.3696, 0.44112, 0.56018, 0.75843, 1.0887", \
+            "0.29003, 0.30263, 0.32222, 0.36096, 0.4046, 0.47619, 0.59687, 0.79309, 1.1255", \
+            "0.33747, 0.35008, 0.36967, 0.40843, 0.4521, 0.52372, 0.64279, 0.84134, 1.175", \
+            "0.40074, 0.41336, 0.43295, 0.47171, 0.51536, 0.58689, 0.70635, 0.90723, 1.2378", \
+            "0.48577, 0.4984, 0.51799, 0.55674, 0.60033, 0.67195, 0.79142, 0.98921, 1.3136");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0208852, 0.031643, 0.0533427, 0.10458, 0.166023, 0.268687, 0.441173, 0.728864, 1.2084", \
-            "0.020888, 0.0316592, 0.0534086, 0.104638, 0.166045, 0.268724, 0.441197, 0.728881, 1.20841", \
-            "0.0208783, 0.0316424, 0.0534043, 0.104682, 0.166123, 0.26885, 0.441272, 0.72892, 1.20844", \
-            "0.0208874, 0.0316551, 0.0534032, 0.104665, 0.166155, 0.268903, 0.441468, 0.729081, 1.20853", \
-            "0.0208881, 0.0316628, 0.0533878, 0.104654, 0.166121, 0.268796, 0.441528, 0.729387, 1.2089", \
-            "0.0209041, 0.0316843, 0.0534192, 0.104655, 0.166147, 0.268843, 0.441457, 0.729444, 1.20863", \
-            "0.0209054, 0.0316707, 0.0534234, 0.104665, 0.16613, 0.268918, 0.441538, 0.729448, 1.20863");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.020885, 0.031643, 0.053343, 0.10458, 0.16602, 0.26869, 0.44117, 0.72886, 1.2084", \
+            "0.020882, 0.03164, 0.053406, 0.10461, 0.16605, 0.2687, 0.44118, 0.72887, 1.2084", \
+            "0.020888, 0.031659, 0.053409, 0.10464, 0.16604, 0.26872, 0.4412, 0.72888, 1.2084", \
+            "0.020878, 0.031642, 0.053404, 0.10468, 0.16612, 0.26885, 0.44127, 0.72892, 1.2084", \
+            "0.020887, 0.031655, 0.053403, 0.10466, 0.16615, 0.2689, 0.44147, 0.72908, 1.2085", \
+            "0.020888, 0.031663, 0.053388, 0.10465, 0.16612, 0.2688, 0.44153, 0.72939, 1.2089", \
+            "0.020904, 0.031684, 0.053419, 0.10465, 0.16615, 0.26884, 0.44146, 0.72944, 1.2086", \
+            "0.020905, 0.031671, 0.053423, 0.10466, 0.16613, 0.26892, 0.44154, 0.72945, 1.2086");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.152258, 0.16286, 0.178866, 0.209744, 0.24425, 0.300866, 0.395478, 0.553102, 0.815825", \
-            "0.184548, 0.195163, 0.211198, 0.242173, 0.276699, 0.333309, 0.427925, 0.585547, 0.848267", \
-            "0.211834, 0.222447, 0.238487, 0.269482, 0.304158, 0.360961, 0.455527, 0.613142, 0.875846", \
-            "0.25212, 0.262739, 0.278777, 0.30978, 0.344464, 0.401572, 0.497067, 0.654658, 0.91731", \
-            "0.308504, 0.319136, 0.335186, 0.366181, 0.400883, 0.457894, 0.553161, 0.710537, 0.973394", \
-            "0.385706, 0.396386, 0.412473, 0.443495, 0.478157, 0.535092, 0.630556, 0.789062, 1.05", \
-            "0.490853, 0.501672, 0.517861, 0.548947, 0.583646, 0.640528, 0.735789, 0.893283, 1.15623");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.15226, 0.16286, 0.17887, 0.20974, 0.24425, 0.30087, 0.39548, 0.5531, 0.81583", \
+            "0.16855, 0.17916, 0.1952, 0.2261, 0.26059, 0.31721, 0.41182, 0.56945, 0.83217", \
+            "0.18455, 0.19516, 0.2112, 0.24217, 0.2767, 0.33331, 0.42792, 0.58555, 0.84827", \
+            "0.21183, 0.22245, 0.23849, 0.26948, 0.30416, 0.36096, 0.45553, 0.61314, 0.87585", \
+            "0.25212, 0.26274, 0.27878, 0.30978, 0.34446, 0.40157, 0.49707, 0.65466, 0.91731", \
+            "0.3085, 0.31914, 0.33519, 0.36618, 0.40088, 0.45789, 0.55316, 0.71054, 0.97339", \
+            "0.38571, 0.39639, 0.41247, 0.44349, 0.47816, 0.53509, 0.63056, 0.78906, 1.05", \
+            "0.49085, 0.50167, 0.51786, 0.54895, 0.58365, 0.64053, 0.73579, 0.89328, 1.1562");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0164995, 0.0247508, 0.0408884, 0.0787124, 0.124183, 0.200354, 0.328452, 0.542123, 0.898278", \
-            "0.0164936, 0.0247526, 0.0409304, 0.0788047, 0.12427, 0.200415, 0.328463, 0.542135, 0.898284", \
-            "0.0165146, 0.0247752, 0.0409764, 0.0788006, 0.124345, 0.20042, 0.328568, 0.54219, 0.898313", \
-            "0.0165772, 0.0248057, 0.0409787, 0.0788107, 0.124373, 0.200612, 0.3289, 0.542396, 0.898339", \
-            "0.0167003, 0.0249397, 0.0410654, 0.0788762, 0.124314, 0.200634, 0.328756, 0.542783, 0.898603", \
-            "0.0169775, 0.0251707, 0.0412418, 0.0789577, 0.124409, 0.200637, 0.328795, 0.542333, 0.898844", \
-            "0.0176357, 0.0257107, 0.0415926, 0.0791175, 0.124462, 0.200589, 0.328707, 0.542935, 0.899288");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.0165, 0.024751, 0.040888, 0.078712, 0.12418, 0.20035, 0.32845, 0.54212, 0.89828", \
+            "0.016501, 0.024763, 0.040948, 0.078766, 0.12419, 0.20037, 0.32846, 0.54213, 0.89828", \
+            "0.016494, 0.024753, 0.04093, 0.078805, 0.12427, 0.20041, 0.32846, 0.54213, 0.89828", \
+            "0.016515, 0.024775, 0.040976, 0.078801, 0.12434, 0.20042, 0.32857, 0.54219, 0.89831", \
+            "0.016577, 0.024806, 0.040979, 0.078811, 0.12437, 0.20061, 0.3289, 0.5424, 0.89834", \
+            "0.0167, 0.02494, 0.041065, 0.078876, 0.12431, 0.20063, 0.32876, 0.54278, 0.8986", \
+            "0.016977, 0.025171, 0.041242, 0.078958, 0.12441, 0.20064, 0.3288, 0.54233, 0.89884", \
+            "0.017636, 0.025711, 0.041593, 0.079117, 0.12446, 0.20059, 0.32871, 0.54294, 0.89929");
         }
       }
       internal_power () {
         related_pin : "GATE_N";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0129981, 0.0131115, 0.0132672, 0.0134412, 0.0135306, 0.0135996, 0.0136503, 0.0136884, 0.0137214", \
-            "0.0129819, 0.0130954, 0.0132527, 0.0134311, 0.013523, 0.0135915, 0.0136419, 0.0136817, 0.0137147", \
-            "0.0129437, 0.0130571, 0.0132143, 0.0133924, 0.0134869, 0.013552, 0.0136036, 0.0136448, 0.013679", \
-            "0.0128897, 0.0130028, 0.0131596, 0.0133391, 0.0134386, 0.0135326, 0.013649, 0.0136616, 0.0137236", \
-            "0.0128299, 0.0129426, 0.0130985, 0.0132756, 0.0133712, 0.0134592, 0.0135311, 0.0136462, 0.013679", \
-            "0.0127769, 0.0128888, 0.0130433, 0.0132169, 0.0133096, 0.0133878, 0.013442, 0.0134766, 0.0137946", \
-            "0.01273, 0.012841, 0.0129935, 0.0131628, 0.0132517, 0.0133283, 0.0133801, 0.0135338, 0.0134416");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.012998, 0.013111, 0.013267, 0.013441, 0.013531, 0.0136, 0.01365, 0.013688, 0.013721", \
+            "0.012995, 0.013109, 0.013267, 0.013444, 0.013533, 0.013601, 0.013653, 0.013692, 0.013724", \
+            "0.012982, 0.013095, 0.013253, 0.013431, 0.013523, 0.013591, 0.013642, 0.013682, 0.013715", \
+            "0.012944, 0.013057, 0.013214, 0.013392, 0.013487, 0.013552, 0.013604, 0.013645, 0.013679", \
+            "0.01289, 0.013003, 0.01316, 0.013339, 0.013439, 0.013533, 0.013649, 0.013662, 0.013724", \
+            "0.01283, 0.012943, 0.013099, 0.013276, 0.013371, 0.013459, 0.013531, 0.013646, 0.013679", \
+            "0.012777, 0.012889, 0.013043, 0.013217, 0.01331, 0.013388, 0.013442, 0.013477, 0.013795", \
+            "0.01273, 0.012841, 0.012994, 0.013163, 0.013252, 0.013328, 0.01338, 0.013534, 0.013442");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0125906, 0.0127749, 0.0129727, 0.0131294, 0.0131899, 0.0132294, 0.0132555, 0.013274, 0.0132884", \
-            "0.0125114, 0.0126958, 0.0128955, 0.0130609, 0.0131254, 0.0131651, 0.0131916, 0.0132103, 0.0132249", \
-            "0.0124412, 0.0126236, 0.0128213, 0.0129875, 0.0130695, 0.0131351, 0.0131611, 0.0131795, 0.0131935", \
-            "0.0123737, 0.0125514, 0.0127445, 0.0129084, 0.0129837, 0.0130532, 0.0131889, 0.0132072, 0.0132213", \
-            "0.0123479, 0.0125176, 0.0127047, 0.0128689, 0.0129446, 0.0130067, 0.013117, 0.0132808, 0.0132849", \
-            "0.0124236, 0.0125801, 0.0127588, 0.012925, 0.013004, 0.013069, 0.0131429, 0.0133073, 0.0134795", \
-            "0.0126903, 0.0128266, 0.0129933, 0.0131624, 0.0132479, 0.0133155, 0.0133767, 0.0134327, 0.0136444");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.012591, 0.012775, 0.012973, 0.013129, 0.01319, 0.013229, 0.013256, 0.013274, 0.013288", \
+            "0.012554, 0.012738, 0.012938, 0.013097, 0.013158, 0.013197, 0.013224, 0.013242, 0.013257", \
+            "0.012511, 0.012696, 0.012896, 0.013061, 0.013125, 0.013165, 0.013192, 0.01321, 0.013225", \
+            "0.012441, 0.012624, 0.012821, 0.012988, 0.01307, 0.013135, 0.013161, 0.013179, 0.013194", \
+            "0.012374, 0.012551, 0.012745, 0.012908, 0.012984, 0.013053, 0.013189, 0.013207, 0.013221", \
+            "0.012348, 0.012518, 0.012705, 0.012869, 0.012945, 0.013007, 0.013117, 0.013281, 0.013285", \
+            "0.012424, 0.01258, 0.012759, 0.012925, 0.013004, 0.013069, 0.013143, 0.013307, 0.01348", \
+            "0.01269, 0.012827, 0.012993, 0.013162, 0.013248, 0.013315, 0.013377, 0.013433, 0.013644");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0624545, 0.0733882, 0.0902379, 0.123241, 0.159627, 0.216823, 0.311362, 0.468987, 0.7318", \
-            "0.0953526, 0.106139, 0.122983, 0.156105, 0.192487, 0.249713, 0.344295, 0.501951, 0.764788", \
-            "0.122526, 0.134253, 0.151735, 0.185028, 0.221361, 0.2786, 0.373192, 0.530861, 0.793712", \
-            "0.160617, 0.174398, 0.19369, 0.228479, 0.2649, 0.322024, 0.416865, 0.574463, 0.837243", \
-            "0.210756, 0.227885, 0.250667, 0.288251, 0.324611, 0.381424, 0.476268, 0.634651, 0.897407", \
-            "0.274281, 0.295834, 0.324229, 0.366883, 0.402828, 0.458931, 0.553176, 0.710475, 0.972084", \
-            "0.352747, 0.379376, 0.415179, 0.463911, 0.498971, 0.554068, 0.647501, 0.805169, 1.06319");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.062454, 0.073388, 0.090238, 0.12324, 0.15963, 0.21682, 0.31136, 0.46899, 0.7318", \
+            "0.078909, 0.089735, 0.10657, 0.13962, 0.17602, 0.23323, 0.32779, 0.48543, 0.74826", \
+            "0.095353, 0.10614, 0.12298, 0.1561, 0.19249, 0.24971, 0.34429, 0.50195, 0.76479", \
+            "0.12253, 0.13425, 0.15173, 0.18503, 0.22136, 0.2786, 0.37319, 0.53086, 0.79371", \
+            "0.16062, 0.1744, 0.19369, 0.22848, 0.2649, 0.32202, 0.41686, 0.57446, 0.83724", \
+            "0.21076, 0.22789, 0.25067, 0.28825, 0.32461, 0.38142, 0.47627, 0.63465, 0.89741", \
+            "0.27428, 0.29583, 0.32423, 0.36688, 0.40283, 0.45893, 0.55318, 0.71047, 0.97208", \
+            "0.35275, 0.37938, 0.41518, 0.46391, 0.49897, 0.55407, 0.6475, 0.80517, 1.0632");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0163564, 0.0253535, 0.0430269, 0.0829002, 0.127679, 0.201949, 0.327806, 0.540697, 0.896807", \
-            "0.0167175, 0.025667, 0.043213, 0.0829419, 0.127626, 0.201856, 0.327805, 0.540717, 0.896823", \
-            "0.0200096, 0.0283395, 0.0448225, 0.0832957, 0.127588, 0.201857, 0.327834, 0.540769, 0.896832", \
-            "0.0261314, 0.0343073, 0.050087, 0.0863764, 0.129038, 0.202331, 0.328099, 0.540899, 0.896909", \
-            "0.0357368, 0.0446451, 0.059904, 0.0921761, 0.132026, 0.203175, 0.328525, 0.541457, 0.897616", \
-            "0.0494793, 0.0602248, 0.0763853, 0.101958, 0.136492, 0.20386, 0.328839, 0.542133, 0.898092", \
-            "0.0686893, 0.0818298, 0.0993509, 0.11483, 0.141708, 0.204735, 0.328644, 0.54181, 0.898965");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.016356, 0.025353, 0.043027, 0.0829, 0.12768, 0.20195, 0.32781, 0.5407, 0.89681", \
+            "0.016387, 0.025434, 0.043129, 0.082918, 0.12766, 0.20192, 0.32779, 0.5407, 0.89681", \
+            "0.016717, 0.025667, 0.043213, 0.082942, 0.12763, 0.20186, 0.3278, 0.54072, 0.89682", \
+            "0.02001, 0.02834, 0.044823, 0.083296, 0.12759, 0.20186, 0.32783, 0.54077, 0.89683", \
+            "0.026131, 0.034307, 0.050087, 0.086376, 0.12904, 0.20233, 0.3281, 0.5409, 0.89691", \
+            "0.035737, 0.044645, 0.059904, 0.092176, 0.13203, 0.20317, 0.32853, 0.54146, 0.89762", \
+            "0.049479, 0.060225, 0.076385, 0.10196, 0.13649, 0.20386, 0.32884, 0.54213, 0.89809", \
+            "0.068689, 0.08183, 0.099351, 0.11483, 0.14171, 0.20473, 0.32864, 0.54181, 0.89896");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.0151859, 0.0154087, 0.0156096, 0.015747, 0.0157987, 0.0158337, 0.0158586, 0.0158773, 0.0158926", \
-            "0.0148085, 0.0149604, 0.0151383, 0.0153128, 0.0153965, 0.0154565, 0.0154993, 0.0155297, 0.0155525", \
-            "0.0146534, 0.0147604, 0.0149114, 0.0150876, 0.0151858, 0.0152646, 0.0153212, 0.0153618, 0.0153914", \
-            "0.0147176, 0.0147712, 0.0148795, 0.0150379, 0.0151421, 0.0152384, 0.0153278, 0.0153808, 0.0154196", \
-            "0.0154122, 0.0153883, 0.0154328, 0.0155462, 0.0156398, 0.0157381, 0.0158318, 0.0159, 0.0159942", \
-            "0.0173249, 0.0171699, 0.0171141, 0.017146, 0.0172065, 0.0172875, 0.017379, 0.0174808, 0.0175612", \
-            "0.0213864, 0.0210106, 0.0207798, 0.0206707, 0.020664, 0.0206971, 0.0207599, 0.0208412, 0.0209196");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.015186, 0.015409, 0.01561, 0.015747, 0.015799, 0.015834, 0.015859, 0.015877, 0.015893", \
+            "0.014972, 0.015157, 0.015347, 0.015504, 0.015571, 0.015618, 0.015651, 0.015675, 0.015694", \
+            "0.014809, 0.01496, 0.015138, 0.015313, 0.015397, 0.015456, 0.015499, 0.01553, 0.015552", \
+            "0.014653, 0.01476, 0.014911, 0.015088, 0.015186, 0.015265, 0.015321, 0.015362, 0.015391", \
+            "0.014718, 0.014771, 0.01488, 0.015038, 0.015142, 0.015238, 0.015328, 0.015381, 0.01542", \
+            "0.015412, 0.015388, 0.015433, 0.015546, 0.01564, 0.015738, 0.015832, 0.0159, 0.015994", \
+            "0.017325, 0.01717, 0.017114, 0.017146, 0.017206, 0.017288, 0.017379, 0.017481, 0.017561", \
+            "0.021386, 0.021011, 0.02078, 0.020671, 0.020664, 0.020697, 0.02076, 0.020841, 0.02092");
         }
       }
     }
@@ -306,42 +331,50 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00132381, 0.00111717, 0.00118184, 0.00145253, 0.00217226, 0.00385213, 0.00752644");
+          values ("0.0013238, 0.0011172, 0.0011818, 0.0014525, 0.0021723, 0.0038521, 0.0075264");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00478013, 0.00467206, 0.00476844, 0.00506648, 0.00580923, 0.0075079, 0.0111977");
+          values ("0.0047801, 0.0046721, 0.0047684, 0.0050665, 0.0058092, 0.0075079, 0.011198");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.083, -0.03, -0.083, -0.121", \
-            "0.193, 0.081, 0.026, -0.017", \
-            "0.271, 0.157, 0.098, 0.052", \
-            "0.356, 0.239, 0.177, 0.128");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.083, 0.0475, 0.0095, -0.0305, -0.083, -0.121", \
+            "0.1142, 0.079199, 0.040699, 0.0016995, -0.0513, -0.090301", \
+            "0.15041, 0.11642, 0.078415, 0.038415, -0.015585, -0.055585", \
+            "0.19291, 0.15891, 0.11991, 0.080915, 0.025915, -0.017085", \
+            "0.27041, 0.23541, 0.19742, 0.15641, 0.098415, 0.051915", \
+            "0.35591, 0.32092, 0.28091, 0.23891, 0.17691, 0.12791");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("0.092, 0.103, 0.172, 0.298", \
-            "0.197, 0.188, 0.227, 0.305", \
-            "0.261, 0.241, 0.267, 0.328", \
-            "0.321, 0.292, 0.3075, 0.3555");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.092, 0.08, 0.084, 0.103, 0.172, 0.298", \
+            "0.1225, 0.1115, 0.1135, 0.1285, 0.1875, 0.2965", \
+            "0.1585, 0.1465, 0.1455, 0.1565, 0.2055, 0.2975", \
+            "0.1965, 0.1835, 0.1805, 0.188, 0.227, 0.305", \
+            "0.261, 0.2455, 0.2385, 0.2405, 0.2675, 0.3285", \
+            "0.3215, 0.3045, 0.2945, 0.2915, 0.3075, 0.3555");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.072, 0.0375, 0.09, 0.132", \
-            "-0.186, -0.076, -0.02, 0.024", \
-            "-0.265, -0.152, -0.094, -0.047", \
-            "-0.3515, -0.2355, -0.1735, -0.1235");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.072, -0.038, 6.0584e-19, 0.0375, 0.09, 0.132", \
+            "-0.10405, -0.07105, -0.03305, 0.0049503, 0.05795, 0.09995", \
+            "-0.14248, -0.10848, -0.07148, -0.03248, 0.02152, 0.06452", \
+            "-0.18548, -0.15148, -0.11448, -0.07548, -0.02048, 0.02352", \
+            "-0.26448, -0.23048, -0.19148, -0.15248, -0.09348, -0.04698", \
+            "-0.35148, -0.31648, -0.27648, -0.23548, -0.17348, -0.12348");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("-0.085, -0.0645, -0.0645, -0.0755", \
-            "-0.1915, -0.1675, -0.168, -0.178", \
-            "-0.256, -0.226, -0.225, -0.236", \
-            "-0.317, -0.28, -0.278, -0.288");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.085, -0.073, -0.068, -0.0645, -0.0645, -0.0755", \
+            "-0.1165, -0.1045, -0.0995, -0.0965, -0.0965, -0.1065", \
+            "-0.1525, -0.1395, -0.1345, -0.1305, -0.1315, -0.1415", \
+            "-0.1915, -0.1785, -0.1715, -0.1675, -0.1675, -0.1785", \
+            "-0.2555, -0.2405, -0.2315, -0.2255, -0.2255, -0.2355", \
+            "-0.3165, -0.2995, -0.2875, -0.2795, -0.2775, -0.2875");
         }
       }
     }
@@ -355,17 +388,17 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00498567, 0.00468581, 0.00473147, 0.00503773, 0.00590935, 0.00798609, 0.0125841");
+          values ("0.0049857, 0.0046858, 0.0047315, 0.0050377, 0.0059094, 0.0079861, 0.012584");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00982454, 0.00958778, 0.00967054, 0.010018, 0.0109309, 0.0130434, 0.0176804");
+          values ("0.0098245, 0.0095878, 0.0096705, 0.010018, 0.010931, 0.013043, 0.01768");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : min_pulse_width;
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.105, 0.171, 0.265, 0.37");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.105, 0.12, 0.171, 0.235, 0.351, 0.476");
         }
       }
     }
@@ -378,37 +411,41 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0026117;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00205333, -0.00205327, -0.00205324, -0.00205317, -0.00205301, -0.00205263, -0.00205193");
+          values ("-0.0020533, -0.0020533, -0.0020532, -0.0020532, -0.002053, -0.0020526, -0.0020519");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00212408, 0.00207382, 0.00206797, 0.00206434, 0.00206218, 0.00206111, 0.00206091");
+          values ("0.0021241, 0.0020738, 0.002068, 0.0020643, 0.0020622, 0.0020611, 0.0020609");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : recovery_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.02, -0.129, -0.19, -0.242", \
-            "0.046, -0.0625, -0.1235, -0.179", \
-            "0.087, -0.02, -0.081, -0.136", \
-            "0.141, 0.034, -0.027, -0.08");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.02, -0.053, -0.0895, -0.129, -0.19, -0.242", \
+            "0.00064317, -0.031357, -0.067857, -0.10686, -0.16886, -0.22086", \
+            "0.023143, -0.0088568, -0.045857, -0.084857, -0.14686, -0.20086", \
+            "0.045643, 0.013643, -0.023357, -0.062357, -0.12436, -0.17936", \
+            "0.087643, 0.054643, 0.018643, -0.020357, -0.081357, -0.13636", \
+            "0.14064, 0.10864, 0.072143, 0.033143, -0.026857, -0.080857");
         }
       }
       timing () {
         related_pin : "GATE_N";
         timing_type : removal_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.039, 0.149, 0.213, 0.268", \
-            "-0.031, 0.0775, 0.1405, 0.1955", \
-            "-0.0745, 0.0335, 0.0955, 0.1505", \
-            "-0.1275, -0.0195, 0.0415, 0.0955");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.039, 0.072, 0.1085, 0.1495, 0.2125, 0.268", \
+            "0.016928, 0.048928, 0.085928, 0.12593, 0.18893, 0.24393", \
+            "-0.0070715, 0.025928, 0.062428, 0.10243, 0.16543, 0.22043", \
+            "-0.030572, 0.0014284, 0.038428, 0.077428, 0.14043, 0.19543", \
+            "-0.074572, -0.042072, -0.0050715, 0.033928, 0.095928, 0.14993", \
+            "-0.12707, -0.095072, -0.058072, -0.019572, 0.040928, 0.094928");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.078, 0.2145, 0.3055, 0.3945");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.078, 0.131, 0.198, 0.268, 0.377, 0.486");
         }
       }
     }

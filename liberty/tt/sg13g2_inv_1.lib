@@ -62,17 +62,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
@@ -103,62 +113,68 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0194075, 0.0282996, 0.0453758, 0.0826477, 0.125732, 0.196834, 0.315787, 0.513975, 0.844247", \
-            "0.039317, 0.0563887, 0.0784817, 0.115934, 0.159132, 0.230381, 0.349467, 0.547762, 0.878102", \
-            "0.0492878, 0.0732153, 0.104538, 0.149535, 0.192701, 0.263936, 0.383021, 0.581363, 0.911737", \
-            "0.0618571, 0.0953561, 0.140585, 0.206239, 0.259768, 0.331748, 0.450685, 0.648991, 0.979365", \
-            "0.076545, 0.12284, 0.187193, 0.283599, 0.362933, 0.461241, 0.587084, 0.785059, 1.1153", \
-            "0.0916673, 0.154822, 0.244459, 0.382884, 0.49997, 0.646661, 0.830094, 1.05763, 1.38782", \
-            "0.103205, 0.188194, 0.311075, 0.504936, 0.672987, 0.888568, 1.16256, 1.50318, 1.92433");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.019407, 0.0283, 0.045376, 0.082648, 0.12573, 0.19683, 0.31579, 0.51397, 0.84425", \
+            "0.031839, 0.044393, 0.061777, 0.099147, 0.14235, 0.21357, 0.33261, 0.53086, 0.86117", \
+            "0.039317, 0.056389, 0.078482, 0.11593, 0.15913, 0.23038, 0.34947, 0.54776, 0.8781", \
+            "0.049288, 0.073215, 0.10454, 0.14953, 0.1927, 0.26394, 0.38302, 0.58136, 0.91174", \
+            "0.061857, 0.095356, 0.14059, 0.20624, 0.25977, 0.33175, 0.45068, 0.64899, 0.97936", \
+            "0.076545, 0.12284, 0.18719, 0.2836, 0.36293, 0.46124, 0.58708, 0.78506, 1.1153", \
+            "0.091667, 0.15482, 0.24446, 0.38288, 0.49997, 0.64666, 0.83009, 1.0576, 1.3878", \
+            "0.1032, 0.18819, 0.31107, 0.50494, 0.67299, 0.88857, 1.1626, 1.5032, 1.9243");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0109771, 0.0227213, 0.0466876, 0.100234, 0.162575, 0.265678, 0.438316, 0.726047, 1.2056", \
-            "0.0280449, 0.0384188, 0.0545892, 0.101232, 0.162622, 0.265695, 0.43833, 0.726062, 1.20561", \
-            "0.0402665, 0.0549171, 0.0741618, 0.111982, 0.166089, 0.265807, 0.438401, 0.726099, 1.20561", \
-            "0.0593965, 0.0808517, 0.108605, 0.14915, 0.191831, 0.277187, 0.439013, 0.726237, 1.20571", \
-            "0.0897887, 0.120691, 0.161987, 0.221156, 0.269862, 0.337773, 0.472273, 0.732152, 1.20605", \
-            "0.13961, 0.183142, 0.243082, 0.331782, 0.403906, 0.493339, 0.609684, 0.819032, 1.23278", \
-            "0.225386, 0.284828, 0.369703, 0.499201, 0.607625, 0.742175, 0.909228, 1.12009, 1.44597");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.010977, 0.022721, 0.046688, 0.10023, 0.16257, 0.26568, 0.43832, 0.72605, 1.2056", \
+            "0.020356, 0.028282, 0.047948, 0.10026, 0.1626, 0.26569, 0.43832, 0.72605, 1.2056", \
+            "0.028045, 0.038419, 0.054589, 0.10123, 0.16262, 0.26569, 0.43833, 0.72606, 1.2056", \
+            "0.040266, 0.054917, 0.074162, 0.11198, 0.16609, 0.26581, 0.4384, 0.7261, 1.2056", \
+            "0.059397, 0.080852, 0.1086, 0.14915, 0.19183, 0.27719, 0.43901, 0.72624, 1.2057", \
+            "0.089789, 0.12069, 0.16199, 0.22116, 0.26986, 0.33777, 0.47227, 0.73215, 1.206", \
+            "0.13961, 0.18314, 0.24308, 0.33178, 0.40391, 0.49334, 0.60968, 0.81903, 1.2328", \
+            "0.22539, 0.28483, 0.3697, 0.4992, 0.60762, 0.74217, 0.90923, 1.1201, 1.446");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0180556, 0.0252359, 0.0388416, 0.0684833, 0.102761, 0.159346, 0.254024, 0.411775, 0.674665", \
-            "0.0387458, 0.0537958, 0.0731012, 0.103552, 0.137932, 0.194629, 0.289399, 0.447212, 0.710148", \
-            "0.0501106, 0.0715126, 0.099191, 0.138578, 0.173211, 0.229857, 0.324607, 0.482445, 0.745391", \
-            "0.0655229, 0.0961348, 0.136708, 0.19478, 0.24164, 0.301065, 0.395591, 0.553371, 0.816269", \
-            "0.0857685, 0.129017, 0.187952, 0.274466, 0.344762, 0.431197, 0.53886, 0.696077, 0.958709", \
-            "0.111722, 0.171843, 0.255697, 0.382463, 0.487847, 0.618415, 0.780279, 0.979248, 1.24461", \
-            "0.144561, 0.226669, 0.343739, 0.525042, 0.679438, 0.874676, 1.11964, 1.4212, 1.79073");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.018056, 0.025236, 0.038842, 0.068483, 0.10276, 0.15935, 0.25402, 0.41178, 0.67466", \
+            "0.030655, 0.04162, 0.056132, 0.085912, 0.12029, 0.17696, 0.27169, 0.42948, 0.6924", \
+            "0.038746, 0.053796, 0.073101, 0.10355, 0.13793, 0.19463, 0.2894, 0.44721, 0.71015", \
+            "0.050111, 0.071513, 0.099191, 0.13858, 0.17321, 0.22986, 0.32461, 0.48244, 0.74539", \
+            "0.065523, 0.096135, 0.13671, 0.19478, 0.24164, 0.30106, 0.39559, 0.55337, 0.81627", \
+            "0.085768, 0.12902, 0.18795, 0.27447, 0.34476, 0.4312, 0.53886, 0.69608, 0.95871", \
+            "0.11172, 0.17184, 0.2557, 0.38246, 0.48785, 0.61841, 0.78028, 0.97925, 1.2446", \
+            "0.14456, 0.22667, 0.34374, 0.52504, 0.67944, 0.87468, 1.1196, 1.4212, 1.7907");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.00821739, 0.0167891, 0.0345808, 0.0743444, 0.120647, 0.197219, 0.325439, 0.539138, 0.895303", \
-            "0.0237384, 0.03189, 0.0434245, 0.0762252, 0.120723, 0.197251, 0.325481, 0.539159, 0.895318", \
-            "0.0354261, 0.0471979, 0.0621748, 0.0881903, 0.126104, 0.197658, 0.325531, 0.539188, 0.895348", \
-            "0.0542085, 0.071967, 0.0941235, 0.125551, 0.154373, 0.212798, 0.328726, 0.539434, 0.895388", \
-            "0.0844852, 0.111096, 0.145024, 0.192063, 0.229851, 0.278353, 0.367849, 0.551964, 0.89598", \
-            "0.134456, 0.173443, 0.224671, 0.297199, 0.354588, 0.424573, 0.513001, 0.650357, 0.938172", \
-            "0.220532, 0.275744, 0.351179, 0.461268, 0.550192, 0.65799, 0.78947, 0.952092, 1.1723");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.0082174, 0.016789, 0.034581, 0.074344, 0.12065, 0.19722, 0.32544, 0.53914, 0.8953", \
+            "0.016616, 0.022708, 0.036389, 0.07438, 0.12068, 0.19723, 0.32545, 0.53915, 0.89531", \
+            "0.023738, 0.03189, 0.043424, 0.076225, 0.12072, 0.19725, 0.32548, 0.53916, 0.89532", \
+            "0.035426, 0.047198, 0.062175, 0.08819, 0.1261, 0.19766, 0.32553, 0.53919, 0.89535", \
+            "0.054208, 0.071967, 0.094123, 0.12555, 0.15437, 0.2128, 0.32873, 0.53943, 0.89539", \
+            "0.084485, 0.1111, 0.14502, 0.19206, 0.22985, 0.27835, 0.36785, 0.55196, 0.89598", \
+            "0.13446, 0.17344, 0.22467, 0.2972, 0.35459, 0.42457, 0.513, 0.65036, 0.93817", \
+            "0.22053, 0.27574, 0.35118, 0.46127, 0.55019, 0.65799, 0.78947, 0.95209, 1.1723");
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00427935, 0.0044669, 0.00462573, 0.0047344, 0.00477567, 0.00480304, 0.0048201, 0.00483081, 0.00483688", \
-            "0.00426526, 0.00428761, 0.00436354, 0.00449941, 0.00459079, 0.00467007, 0.00473116, 0.0047729, 0.00480102", \
-            "0.00446207, 0.00440553, 0.00439336, 0.00444993, 0.00452012, 0.00460111, 0.00467422, 0.00473299, 0.00477416", \
-            "0.00496969, 0.00479946, 0.00465739, 0.00456528, 0.00455448, 0.00458219, 0.00463634, 0.00469317, 0.00474245", \
-            "0.00615036, 0.00580712, 0.00546088, 0.0051214, 0.00494762, 0.00482338, 0.0047576, 0.00474456, 0.00475805", \
-            "0.0087287, 0.00814609, 0.00747367, 0.00671736, 0.00625316, 0.00582482, 0.0054632, 0.00519841, 0.00503333", \
-            "0.0141483, 0.0132728, 0.0121359, 0.0106892, 0.00971646, 0.00873189, 0.00777964, 0.0069314, 0.00624317");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0042793, 0.0044669, 0.0046257, 0.0047344, 0.0047757, 0.004803, 0.0048201, 0.0048308, 0.0048369", \
+            "0.0042069, 0.0042901, 0.0044234, 0.0045818, 0.0046643, 0.0047271, 0.0047711, 0.0047999, 0.0048179", \
+            "0.0042653, 0.0042876, 0.0043635, 0.0044994, 0.0045908, 0.0046701, 0.0047312, 0.0047729, 0.004801", \
+            "0.0044621, 0.0044055, 0.0043934, 0.0044499, 0.0045201, 0.0046011, 0.0046742, 0.004733, 0.0047742", \
+            "0.0049697, 0.0047995, 0.0046574, 0.0045653, 0.0045545, 0.0045822, 0.0046363, 0.0046932, 0.0047425", \
+            "0.0061504, 0.0058071, 0.0054609, 0.0051214, 0.0049476, 0.0048234, 0.0047576, 0.0047446, 0.0047581", \
+            "0.0087287, 0.0081461, 0.0074737, 0.0067174, 0.0062532, 0.0058248, 0.0054632, 0.0051984, 0.0050333", \
+            "0.014148, 0.013273, 0.012136, 0.010689, 0.0097165, 0.0087319, 0.0077796, 0.0069314, 0.0062432");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("-0.00124592, -0.00102939, -0.000871579, -0.000774927, -0.000740274, -0.000718122, -0.000704146, -0.000695506, -0.000690146", \
-            "-0.00134608, -0.00129172, -0.00117127, -0.00100239, -0.000907013, -0.000832171, -0.000778264, -0.000742204, -0.000719004", \
-            "-0.00117116, -0.0012065, -0.00118247, -0.00107685, -0.00098591, -0.000898398, -0.000827442, -0.000775751, -0.000740761", \
-            "-0.000684397, -0.000843946, -0.000962994, -0.00101054, -0.000987162, -0.000932561, -0.000866215, -0.000809155, -0.000765245", \
-            "0.000477879, 0.000133737, -0.000205573, -0.000516927, -0.000659007, -0.000744078, -0.000773663, -0.000765474, -0.000745985", \
-            "0.00304079, 0.00244587, 0.00175995, 0.00100424, 0.000558135, 0.00016406, -0.00014938, -0.000364994, -0.000494786", \
-            "0.00844938, 0.00754906, 0.00637884, 0.00489152, 0.00390538, 0.00293111, 0.00201733, 0.00123124, 0.000615192");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("-0.0012459, -0.0010294, -0.00087158, -0.00077493, -0.00074027, -0.00071812, -0.00070415, -0.00069551, -0.00069015", \
+            "-0.0013815, -0.0012565, -0.0010845, -0.00091509, -0.00083733, -0.00078192, -0.00074455, -0.00072055, -0.00070548", \
+            "-0.0013461, -0.0012917, -0.0011713, -0.0010024, -0.00090701, -0.00083217, -0.00077826, -0.0007422, -0.000719", \
+            "-0.0011712, -0.0012065, -0.0011825, -0.0010769, -0.00098591, -0.0008984, -0.00082744, -0.00077575, -0.00074076", \
+            "-0.0006844, -0.00084395, -0.00096299, -0.0010105, -0.00098716, -0.00093256, -0.00086621, -0.00080915, -0.00076524", \
+            "0.00047788, 0.00013374, -0.00020557, -0.00051693, -0.00065901, -0.00074408, -0.00077366, -0.00076547, -0.00074598", \
+            "0.0030408, 0.0024459, 0.0017599, 0.0010042, 0.00055813, 0.00016406, -0.00014938, -0.00036499, -0.00049479", \
+            "0.0084494, 0.0075491, 0.0063788, 0.0048915, 0.0039054, 0.0029311, 0.0020173, 0.0012312, 0.00061519");
         }
       }
     }

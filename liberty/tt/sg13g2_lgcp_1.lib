@@ -63,17 +63,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_lgcp_1) {
     area : 27.216;
@@ -122,62 +132,68 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.071921, 0.0835766, 0.102512, 0.140754, 0.184093, 0.255328, 0.374351, 0.572575, 0.902866", \
-            "0.0993055, 0.110881, 0.129746, 0.168008, 0.211397, 0.282683, 0.401745, 0.599991, 0.930298", \
-            "0.121954, 0.134184, 0.153483, 0.19188, 0.23532, 0.306718, 0.425776, 0.624056, 0.95437", \
-            "0.155378, 0.169084, 0.189456, 0.228505, 0.272235, 0.343738, 0.462338, 0.660541, 0.990822", \
-            "0.200202, 0.216876, 0.239835, 0.280179, 0.323937, 0.395502, 0.514857, 0.712649, 1.04256", \
-            "0.259072, 0.280175, 0.308439, 0.352806, 0.397377, 0.46887, 0.588129, 0.786249, 1.11512", \
-            "0.338881, 0.365173, 0.401328, 0.455053, 0.503356, 0.576603, 0.696743, 0.895845, 1.22612");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.071921, 0.083577, 0.10251, 0.14075, 0.18409, 0.25533, 0.37435, 0.57257, 0.90287", \
+            "0.085988, 0.097608, 0.1165, 0.15475, 0.19811, 0.26937, 0.38841, 0.58665, 0.91694", \
+            "0.099306, 0.11088, 0.12975, 0.16801, 0.2114, 0.28268, 0.40174, 0.59999, 0.9303", \
+            "0.12195, 0.13418, 0.15348, 0.19188, 0.23532, 0.30672, 0.42578, 0.62406, 0.95437", \
+            "0.15538, 0.16908, 0.18946, 0.2285, 0.27223, 0.34374, 0.46234, 0.66054, 0.99082", \
+            "0.2002, 0.21688, 0.23983, 0.28018, 0.32394, 0.3955, 0.51486, 0.71265, 1.0426", \
+            "0.25907, 0.28018, 0.30844, 0.35281, 0.39738, 0.46887, 0.58813, 0.78625, 1.1151", \
+            "0.33888, 0.36517, 0.40133, 0.45505, 0.50336, 0.5766, 0.69674, 0.89585, 1.2261");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0185695, 0.0296671, 0.0521585, 0.104292, 0.166145, 0.269047, 0.441623, 0.72933, 1.20887", \
-            "0.0187902, 0.0298316, 0.0522606, 0.104386, 0.166228, 0.269086, 0.441645, 0.729337, 1.20887", \
-            "0.0210697, 0.031722, 0.0534111, 0.104683, 0.166356, 0.269186, 0.44171, 0.72939, 1.20888", \
-            "0.0257202, 0.0359703, 0.0566667, 0.106745, 0.167473, 0.269833, 0.442121, 0.729492, 1.20895", \
-            "0.0344056, 0.0448237, 0.0637718, 0.110534, 0.169799, 0.271243, 0.44301, 0.730547, 1.20908", \
-            "0.0477954, 0.0600202, 0.0786244, 0.120417, 0.175794, 0.274137, 0.444771, 0.731758, 1.21101", \
-            "0.0670723, 0.0820634, 0.103662, 0.142747, 0.192465, 0.285098, 0.451292, 0.735547, 1.21325");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.018569, 0.029667, 0.052158, 0.10429, 0.16614, 0.26905, 0.44162, 0.72933, 1.2089", \
+            "0.018585, 0.029693, 0.052222, 0.10431, 0.16617, 0.26906, 0.44163, 0.72933, 1.2089", \
+            "0.01879, 0.029832, 0.052261, 0.10439, 0.16623, 0.26909, 0.44164, 0.72934, 1.2089", \
+            "0.02107, 0.031722, 0.053411, 0.10468, 0.16636, 0.26919, 0.44171, 0.72939, 1.2089", \
+            "0.02572, 0.03597, 0.056667, 0.10674, 0.16747, 0.26983, 0.44212, 0.72949, 1.2089", \
+            "0.034406, 0.044824, 0.063772, 0.11053, 0.1698, 0.27124, 0.44301, 0.73055, 1.2091", \
+            "0.047795, 0.06002, 0.078624, 0.12042, 0.17579, 0.27414, 0.44477, 0.73176, 1.211", \
+            "0.067072, 0.082063, 0.10366, 0.14275, 0.19246, 0.2851, 0.45129, 0.73555, 1.2132");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0600495, 0.0699695, 0.0855507, 0.116383, 0.151053, 0.207902, 0.302777, 0.460685, 0.723705", \
-            "0.0928178, 0.102632, 0.118233, 0.149206, 0.183933, 0.240845, 0.335764, 0.4937, 0.756742", \
-            "0.119243, 0.129821, 0.145973, 0.177206, 0.212059, 0.26905, 0.364006, 0.521954, 0.785", \
-            "0.156091, 0.168234, 0.185544, 0.217524, 0.252683, 0.309967, 0.405153, 0.562978, 0.826014", \
-            "0.204288, 0.219098, 0.238807, 0.272189, 0.307457, 0.36468, 0.460096, 0.61848, 0.881237", \
-            "0.264705, 0.283226, 0.307182, 0.344072, 0.380234, 0.437493, 0.53264, 0.691258, 0.953625", \
-            "0.338505, 0.36155, 0.391884, 0.436027, 0.475375, 0.534068, 0.629779, 0.788519, 1.05162");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.060049, 0.069969, 0.085551, 0.11638, 0.15105, 0.2079, 0.30278, 0.46068, 0.72371", \
+            "0.076487, 0.08632, 0.10189, 0.13278, 0.16749, 0.22437, 0.31926, 0.47719, 0.74021", \
+            "0.092818, 0.10263, 0.11823, 0.14921, 0.18393, 0.24085, 0.33576, 0.4937, 0.75674", \
+            "0.11924, 0.12982, 0.14597, 0.17721, 0.21206, 0.26905, 0.36401, 0.52195, 0.785", \
+            "0.15609, 0.16823, 0.18554, 0.21752, 0.25268, 0.30997, 0.40515, 0.56298, 0.82601", \
+            "0.20429, 0.2191, 0.23881, 0.27219, 0.30746, 0.36468, 0.4601, 0.61848, 0.88124", \
+            "0.26471, 0.28323, 0.30718, 0.34407, 0.38023, 0.43749, 0.53264, 0.69126, 0.95362", \
+            "0.33851, 0.36155, 0.39188, 0.43603, 0.47537, 0.53407, 0.62978, 0.78852, 1.0516");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0151695, 0.023662, 0.0404883, 0.0790875, 0.12489, 0.201203, 0.329313, 0.54296, 0.899092", \
-            "0.0155845, 0.0240125, 0.040739, 0.0792484, 0.124981, 0.201237, 0.329356, 0.542983, 0.899107", \
-            "0.0186444, 0.0265038, 0.0423472, 0.0799631, 0.12527, 0.201501, 0.329389, 0.543002, 0.899148", \
-            "0.0242335, 0.0316155, 0.046386, 0.0825805, 0.127128, 0.202472, 0.33017, 0.543296, 0.899323", \
-            "0.0331839, 0.0406431, 0.0540166, 0.0872147, 0.130195, 0.204749, 0.331986, 0.544952, 0.900251", \
-            "0.0462265, 0.0547755, 0.0677348, 0.097327, 0.136985, 0.208731, 0.334404, 0.546906, 0.9028", \
-            "0.065236, 0.075661, 0.0902192, 0.117503, 0.152675, 0.219415, 0.34136, 0.551877, 0.906146");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.015169, 0.023662, 0.040488, 0.079087, 0.12489, 0.2012, 0.32931, 0.54296, 0.89909", \
+            "0.015223, 0.02375, 0.040551, 0.079121, 0.12493, 0.20121, 0.32933, 0.54297, 0.89909", \
+            "0.015584, 0.024012, 0.040739, 0.079248, 0.12498, 0.20124, 0.32936, 0.54298, 0.89911", \
+            "0.018644, 0.026504, 0.042347, 0.079963, 0.12527, 0.2015, 0.32939, 0.543, 0.89915", \
+            "0.024233, 0.031615, 0.046386, 0.082581, 0.12713, 0.20247, 0.33017, 0.5433, 0.89932", \
+            "0.033184, 0.040643, 0.054017, 0.087215, 0.1302, 0.20475, 0.33199, 0.54495, 0.90025", \
+            "0.046226, 0.054775, 0.067735, 0.097327, 0.13698, 0.20873, 0.3344, 0.54691, 0.9028", \
+            "0.065236, 0.075661, 0.090219, 0.1175, 0.15267, 0.21941, 0.34136, 0.55188, 0.90615");
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00792715, 0.00808773, 0.00827701, 0.00843588, 0.00849637, 0.00853484, 0.00855824, 0.00857451, 0.00858852", \
-            "0.00773151, 0.00786059, 0.00802297, 0.00819085, 0.00827045, 0.00832493, 0.00836235, 0.00838765, 0.0084057", \
-            "0.00768156, 0.00777984, 0.00791932, 0.00808531, 0.00818271, 0.00825621, 0.00830566, 0.00834, 0.00836412", \
-            "0.00774406, 0.00779745, 0.00789954, 0.00804834, 0.00814807, 0.00824861, 0.00837712, 0.00842257, 0.00845586", \
-            "0.00819478, 0.00818377, 0.00823138, 0.00833843, 0.00842771, 0.00852833, 0.00864198, 0.00876567, 0.00883436", \
-            "0.00969777, 0.00958559, 0.00955914, 0.00960188, 0.00966187, 0.00974268, 0.00984565, 0.00998285, 0.00997241", \
-            "0.0134116, 0.0131245, 0.0129845, 0.0129363, 0.0129503, 0.0129955, 0.0130681, 0.0131684, 0.0132298");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0079271, 0.0080877, 0.008277, 0.0084359, 0.0084964, 0.0085348, 0.0085582, 0.0085745, 0.0085885", \
+            "0.0078027, 0.0079517, 0.0081266, 0.008288, 0.0083569, 0.0084024, 0.0084318, 0.0084521, 0.0084671", \
+            "0.0077315, 0.0078606, 0.008023, 0.0081908, 0.0082704, 0.0083249, 0.0083624, 0.0083877, 0.0084057", \
+            "0.0076816, 0.0077798, 0.0079193, 0.0080853, 0.0081827, 0.0082562, 0.0083057, 0.00834, 0.0083641", \
+            "0.0077441, 0.0077975, 0.0078995, 0.0080483, 0.0081481, 0.0082486, 0.0083771, 0.0084226, 0.0084559", \
+            "0.0081948, 0.0081838, 0.0082314, 0.0083384, 0.0084277, 0.0085283, 0.008642, 0.0087657, 0.0088344", \
+            "0.0096978, 0.0095856, 0.0095591, 0.0096019, 0.0096619, 0.0097427, 0.0098456, 0.0099829, 0.0099724", \
+            "0.013412, 0.013124, 0.012985, 0.012936, 0.01295, 0.012995, 0.013068, 0.013168, 0.01323");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00557393, 0.00578533, 0.00597745, 0.00610912, 0.00615994, 0.00619469, 0.00622268, 0.00624432, 0.00626264", \
-            "0.0054099, 0.0055541, 0.00572673, 0.00589972, 0.00598358, 0.00604437, 0.00608844, 0.0061212, 0.00614774", \
-            "0.00545925, 0.00556156, 0.0057094, 0.00588542, 0.0059875, 0.00607435, 0.0061325, 0.0061754, 0.00620717", \
-            "0.00574573, 0.00579355, 0.00590021, 0.00605918, 0.00616642, 0.00627237, 0.00637769, 0.00643188, 0.00647411", \
-            "0.00654696, 0.0065196, 0.00656671, 0.00668469, 0.00678176, 0.0068879, 0.00700757, 0.00710731, 0.00715149", \
-            "0.00842102, 0.00827611, 0.00823762, 0.00828561, 0.00835582, 0.00844638, 0.00855073, 0.00867261, 0.00893472", \
-            "0.0124712, 0.0121364, 0.0119598, 0.0118979, 0.0119136, 0.0119669, 0.0120467, 0.0121509, 0.0122498");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0055739, 0.0057853, 0.0059774, 0.0061091, 0.0061599, 0.0061947, 0.0062227, 0.0062443, 0.0062626", \
+            "0.0054555, 0.0056302, 0.0058133, 0.005967, 0.0060323, 0.0060801, 0.0061151, 0.0061418, 0.0061643", \
+            "0.0054099, 0.0055541, 0.0057267, 0.0058997, 0.0059836, 0.0060444, 0.0060884, 0.0061212, 0.0061477", \
+            "0.0054593, 0.0055616, 0.0057094, 0.0058854, 0.0059875, 0.0060743, 0.0061325, 0.0061754, 0.0062072", \
+            "0.0057457, 0.0057935, 0.0059002, 0.0060592, 0.0061664, 0.0062724, 0.0063777, 0.0064319, 0.0064741", \
+            "0.006547, 0.0065196, 0.0065667, 0.0066847, 0.0067818, 0.0068879, 0.0070076, 0.0071073, 0.0071515", \
+            "0.008421, 0.0082761, 0.0082376, 0.0082856, 0.0083558, 0.0084464, 0.0085507, 0.0086726, 0.0089347", \
+            "0.012471, 0.012136, 0.01196, 0.011898, 0.011914, 0.011967, 0.012047, 0.012151, 0.01225");
         }
       }
     }
@@ -192,20 +208,20 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00544614;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00307562, 0.0027556, 0.0028064, 0.0031222, 0.0040079, 0.00609948, 0.0107047");
+          values ("0.0030756, 0.0027556, 0.0028064, 0.0031222, 0.0040079, 0.0060995, 0.010705");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0120124, 0.0117249, 0.0117991, 0.0121405, 0.0130488, 0.0151579, 0.0197888");
+          values ("0.012012, 0.011725, 0.011799, 0.01214, 0.013049, 0.015158, 0.019789");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.0580781, 0.862094, 2.10648, 4.18008");
+        rise_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.058078, 0.11508, 0.17708, 0.24108, 0.34808, 0.46608");
         }
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.117, 0.862304, 2.10655, 4.18009");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.117, 0.137, 0.198, 0.269, 0.396, 0.533");
         }
       }
     }
@@ -219,42 +235,50 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00238468;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00798844, 0.00778036, 0.00770729, 0.00773057, 0.00811356, 0.00948546, 0.0129469");
+          values ("0.0079884, 0.0077804, 0.0077073, 0.0077306, 0.0081136, 0.0094855, 0.012947");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.013689, 0.0135357, 0.0134863, 0.0135311, 0.0139542, 0.0154068, 0.0189425");
+          values ("0.013689, 0.013536, 0.013486, 0.013531, 0.013954, 0.015407, 0.018942");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.0955, 0.0635, 0.0785, 0.1005", \
-            "0.2285, 0.1775, 0.186, 0.203", \
-            "0.335, 0.273, 0.28, 0.293", \
-            "0.453, 0.382, 0.388, 0.402");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.0955, 0.068, 0.06, 0.063, 0.079, 0.101", \
+            "0.125, 0.097, 0.087, 0.089, 0.104, 0.126", \
+            "0.171, 0.142, 0.128, 0.127, 0.14, 0.16", \
+            "0.229, 0.199, 0.182, 0.178, 0.186, 0.203", \
+            "0.335, 0.303, 0.28, 0.273, 0.28, 0.293", \
+            "0.453, 0.419, 0.392, 0.382, 0.388, 0.402");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("0.052, -0.0375, -0.09, -0.14", \
-            "0.163, 0.074, 0.017, -0.046", \
-            "0.234, 0.1465, 0.087, 0.02", \
-            "0.309, 0.215, 0.155, 0.083");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.052, 0.026, -0.004, -0.037, -0.09, -0.14", \
+            "0.079193, 0.052693, 0.022693, -0.011307, -0.066307, -0.11731", \
+            "0.11881, 0.091811, 0.062811, 0.029811, -0.028189, -0.086189", \
+            "0.16231, 0.13631, 0.10781, 0.074811, 0.016811, -0.046189", \
+            "0.23381, 0.20681, 0.17881, 0.14681, 0.086811, 0.019811", \
+            "0.30881, 0.27681, 0.24781, 0.21481, 0.15481, 0.082811");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.052, -0.034, -0.034, -0.045", \
-            "-0.1805, -0.1335, -0.1265, -0.134", \
-            "-0.2775, -0.2205, -0.2065, -0.2065", \
-            "-0.3845, -0.3245, -0.3095, -0.3095");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.052, -0.0415, -0.0365, -0.034, -0.034, -0.045", \
+            "-0.0815, -0.069, -0.062, -0.0585, -0.0585, -0.0685", \
+            "-0.1265, -0.1095, -0.0985, -0.0915, -0.0895, -0.0995", \
+            "-0.1805, -0.1605, -0.1455, -0.1335, -0.1265, -0.134", \
+            "-0.2775, -0.2545, -0.2355, -0.2205, -0.2065, -0.2065", \
+            "-0.3845, -0.3605, -0.3405, -0.3245, -0.3095, -0.3095");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("-0.039, 0.066, 0.116, 0.158", \
-            "-0.142, -0.0435, 0.0215, 0.0775", \
-            "-0.1995, -0.1175, -0.0495, 0.0155", \
-            "-0.2525, -0.1895, -0.1195, -0.0495");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.039, -0.006, 0.029, 0.0655, 0.1165, 0.1585", \
+            "-0.065911, -0.034911, 0.0010886, 0.038089, 0.092089, 0.13609", \
+            "-0.103, -0.076001, -0.039001, 0.00099944, 0.060499, 0.1105", \
+            "-0.1425, -0.1205, -0.085501, -0.043501, 0.021499, 0.077499", \
+            "-0.1995, -0.1835, -0.1605, -0.1175, -0.049501, 0.015499", \
+            "-0.2525, -0.2435, -0.2235, -0.1895, -0.1195, -0.049501");
         }
       }
     }

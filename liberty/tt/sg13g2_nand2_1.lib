@@ -62,17 +62,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_nand2_1) {
     area : 7.2576;
@@ -111,124 +121,136 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0221395, 0.0310963, 0.0481716, 0.0854223, 0.128494, 0.199587, 0.318534, 0.516718, 0.846987", \
-            "0.0448284, 0.0602456, 0.0812252, 0.118688, 0.161953, 0.233218, 0.352297, 0.550571, 0.880904", \
-            "0.0566837, 0.0783926, 0.108205, 0.152191, 0.195466, 0.26672, 0.385855, 0.584184, 0.914555", \
-            "0.0715609, 0.102289, 0.145493, 0.209667, 0.262521, 0.334404, 0.453444, 0.651821, 0.982196", \
-            "0.0885206, 0.131533, 0.193494, 0.288016, 0.366479, 0.464135, 0.589674, 0.787762, 1.11808", \
-            "0.104656, 0.164159, 0.251354, 0.387944, 0.504112, 0.650099, 0.832982, 1.06002, 1.39036", \
-            "0.113054, 0.194385, 0.315333, 0.508305, 0.676061, 0.891402, 1.16518, 1.50561, 1.92652");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.022139, 0.031096, 0.048172, 0.085422, 0.12849, 0.19959, 0.31853, 0.51672, 0.84699", \
+            "0.036018, 0.047363, 0.064511, 0.10197, 0.14518, 0.21639, 0.33542, 0.53365, 0.86396", \
+            "0.044828, 0.060246, 0.081225, 0.11869, 0.16195, 0.23322, 0.3523, 0.55057, 0.8809", \
+            "0.056684, 0.078393, 0.1082, 0.15219, 0.19547, 0.26672, 0.38586, 0.58418, 0.91455", \
+            "0.071561, 0.10229, 0.14549, 0.20967, 0.26252, 0.3344, 0.45344, 0.65182, 0.9822", \
+            "0.088521, 0.13153, 0.19349, 0.28802, 0.36648, 0.46414, 0.58967, 0.78776, 1.1181", \
+            "0.10466, 0.16416, 0.25135, 0.38794, 0.50411, 0.6501, 0.83298, 1.06, 1.3904", \
+            "0.11305, 0.19438, 0.31533, 0.50831, 0.67606, 0.8914, 1.1652, 1.5056, 1.9265");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0141008, 0.0260773, 0.0500444, 0.103588, 0.16593, 0.269033, 0.441672, 0.729403, 1.20895", \
-            "0.0313369, 0.0405469, 0.0568689, 0.104325, 0.166012, 0.26908, 0.441697, 0.729414, 1.20896", \
-            "0.0452701, 0.0580773, 0.0761031, 0.114341, 0.168982, 0.269206, 0.441774, 0.729458, 1.20899", \
-            "0.0672296, 0.0860244, 0.111827, 0.150979, 0.194165, 0.279809, 0.442446, 0.729625, 1.20908", \
-            "0.101913, 0.129318, 0.167714, 0.224512, 0.27223, 0.339927, 0.474867, 0.73548, 1.20944", \
-            "0.157869, 0.197221, 0.253411, 0.338446, 0.40857, 0.496629, 0.61194, 0.821472, 1.23593", \
-            "0.251609, 0.306893, 0.387738, 0.512639, 0.617987, 0.749567, 0.914309, 1.12326, 1.4487");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.014101, 0.026077, 0.050044, 0.10359, 0.16593, 0.26903, 0.44167, 0.7294, 1.2089", \
+            "0.022749, 0.030436, 0.050921, 0.10361, 0.16596, 0.26905, 0.44168, 0.72941, 1.209", \
+            "0.031337, 0.040547, 0.056869, 0.10432, 0.16601, 0.26908, 0.4417, 0.72941, 1.209", \
+            "0.04527, 0.058077, 0.076103, 0.11434, 0.16898, 0.26921, 0.44177, 0.72946, 1.209", \
+            "0.06723, 0.086024, 0.11183, 0.15098, 0.19416, 0.27981, 0.44245, 0.72962, 1.2091", \
+            "0.10191, 0.12932, 0.16771, 0.22451, 0.27223, 0.33993, 0.47487, 0.73548, 1.2094", \
+            "0.15787, 0.19722, 0.25341, 0.33845, 0.40857, 0.49663, 0.61194, 0.82147, 1.2359", \
+            "0.25161, 0.30689, 0.38774, 0.51264, 0.61799, 0.74957, 0.91431, 1.1233, 1.4487");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0291274, 0.0422627, 0.0673739, 0.122277, 0.185798, 0.290664, 0.466125, 0.758477, 1.24568", \
-            "0.0536168, 0.0711066, 0.097069, 0.152244, 0.21604, 0.321166, 0.496829, 0.789323, 1.27662", \
-            "0.0685816, 0.0924049, 0.126485, 0.182985, 0.246664, 0.351773, 0.527491, 0.820052, 1.3074", \
-            "0.0894454, 0.122398, 0.170065, 0.243877, 0.309278, 0.414035, 0.589474, 0.882009, 1.36936", \
-            "0.118224, 0.163412, 0.230102, 0.33482, 0.424622, 0.540651, 0.715252, 1.00708, 1.49403", \
-            "0.157907, 0.219398, 0.311236, 0.458657, 0.586995, 0.752113, 0.965872, 1.25975, 1.74518", \
-            "0.213265, 0.296363, 0.421647, 0.62536, 0.805963, 1.04197, 1.34856, 1.74121, 2.25278");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.029127, 0.042263, 0.067374, 0.12228, 0.1858, 0.29066, 0.46612, 0.75848, 1.2457", \
+            "0.043212, 0.056667, 0.081844, 0.13708, 0.20082, 0.30586, 0.48144, 0.77387, 1.2611", \
+            "0.053617, 0.071107, 0.097069, 0.15224, 0.21604, 0.32117, 0.49683, 0.78932, 1.2766", \
+            "0.068582, 0.092405, 0.12648, 0.18298, 0.24666, 0.35177, 0.52749, 0.82005, 1.3074", \
+            "0.089445, 0.1224, 0.17006, 0.24388, 0.30928, 0.41403, 0.58947, 0.88201, 1.3694", \
+            "0.11822, 0.16341, 0.2301, 0.33482, 0.42462, 0.54065, 0.71525, 1.0071, 1.494", \
+            "0.15791, 0.2194, 0.31124, 0.45866, 0.58699, 0.75211, 0.96587, 1.2597, 1.7452", \
+            "0.21327, 0.29636, 0.42165, 0.62536, 0.80596, 1.042, 1.3486, 1.7412, 2.2528");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0194682, 0.0357517, 0.0682221, 0.14073, 0.225129, 0.364707, 0.598419, 0.987937, 1.63713", \
-            "0.0332338, 0.0449014, 0.0710834, 0.140757, 0.225198, 0.364723, 0.598445, 0.98795, 1.63714", \
-            "0.0467401, 0.0620853, 0.0852432, 0.144978, 0.225312, 0.36485, 0.598502, 0.987965, 1.63714", \
-            "0.0682325, 0.0896152, 0.120016, 0.171511, 0.239034, 0.366974, 0.598648, 0.988079, 1.63722", \
-            "0.102138, 0.132387, 0.175507, 0.242028, 0.301497, 0.405425, 0.609751, 0.988488, 1.6374", \
-            "0.157129, 0.199413, 0.260625, 0.35565, 0.436728, 0.543228, 0.70659, 1.02927, 1.64052", \
-            "0.249706, 0.30824, 0.393954, 0.52923, 0.64604, 0.795587, 0.990314, 1.25914, 1.76452");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.019468, 0.035752, 0.068222, 0.14073, 0.22513, 0.36471, 0.59842, 0.98794, 1.6371", \
+            "0.024634, 0.037496, 0.06825, 0.14074, 0.22514, 0.36472, 0.59843, 0.98794, 1.6371", \
+            "0.033234, 0.044901, 0.071083, 0.14076, 0.2252, 0.36472, 0.59845, 0.98795, 1.6371", \
+            "0.04674, 0.062085, 0.085243, 0.14498, 0.22531, 0.36485, 0.5985, 0.98796, 1.6371", \
+            "0.068233, 0.089615, 0.12002, 0.17151, 0.23903, 0.36697, 0.59865, 0.98808, 1.6372", \
+            "0.10214, 0.13239, 0.17551, 0.24203, 0.3015, 0.40542, 0.60975, 0.98849, 1.6374", \
+            "0.15713, 0.19941, 0.26062, 0.35565, 0.43673, 0.54323, 0.70659, 1.0293, 1.6405", \
+            "0.24971, 0.30824, 0.39395, 0.52923, 0.64604, 0.79559, 0.99031, 1.2591, 1.7645");
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00223735, 0.00243711, 0.00259294, 0.00269373, 0.00273082, 0.00275493, 0.00277006, 0.00277888, 0.00278513", \
-            "0.00208449, 0.00214825, 0.00227859, 0.00245988, 0.00256298, 0.0026439, 0.00270305, 0.0027419, 0.0027672", \
-            "0.00223132, 0.00221199, 0.00224873, 0.00237023, 0.00247183, 0.00256887, 0.00264803, 0.00270592, 0.00274427", \
-            "0.00266881, 0.00254167, 0.00244222, 0.00241253, 0.00244875, 0.0025168, 0.00259601, 0.00266296, 0.00271341", \
-            "0.00373451, 0.00345238, 0.00315394, 0.00287008, 0.00274273, 0.00267373, 0.00266101, 0.00268508, 0.00271775", \
-            "0.00611281, 0.005618, 0.0050146, 0.0043197, 0.00389952, 0.00352763, 0.00323607, 0.00304239, 0.00293449", \
-            "0.0111692, 0.0104149, 0.00938564, 0.00802981, 0.0071072, 0.00618066, 0.00530447, 0.00455234, 0.00396929");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0022373, 0.0024371, 0.0025929, 0.0026937, 0.0027308, 0.0027549, 0.0027701, 0.0027789, 0.0027851", \
+            "0.0020697, 0.0021992, 0.0023766, 0.0025547, 0.0026378, 0.0026979, 0.0027381, 0.0027639, 0.0027802", \
+            "0.0020845, 0.0021482, 0.0022786, 0.0024599, 0.002563, 0.0026439, 0.0027031, 0.0027419, 0.0027672", \
+            "0.0022313, 0.002212, 0.0022487, 0.0023702, 0.0024718, 0.0025689, 0.002648, 0.0027059, 0.0027443", \
+            "0.0026688, 0.0025417, 0.0024422, 0.0024125, 0.0024487, 0.0025168, 0.002596, 0.002663, 0.0027134", \
+            "0.0037345, 0.0034524, 0.0031539, 0.0028701, 0.0027427, 0.0026737, 0.002661, 0.0026851, 0.0027178", \
+            "0.0061128, 0.005618, 0.0050146, 0.0043197, 0.0038995, 0.0035276, 0.0032361, 0.0030424, 0.0029345", \
+            "0.011169, 0.010415, 0.0093856, 0.0080298, 0.0071072, 0.0061807, 0.0053045, 0.0045523, 0.0039693");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00156973, 0.00174092, 0.00187414, 0.00196198, 0.00199492, 0.00201644, 0.00203023, 0.00203888, 0.00204434", \
-            "0.00137866, 0.00144454, 0.00156685, 0.00173225, 0.00182616, 0.0019006, 0.00195467, 0.00199111, 0.00201471", \
-            "0.00150483, 0.00149581, 0.00153512, 0.00164783, 0.00174062, 0.00182962, 0.00190221, 0.00195532, 0.00199146", \
-            "0.00190831, 0.00179942, 0.00171355, 0.00168816, 0.00172052, 0.0017817, 0.00185311, 0.00191475, 0.00196213", \
-            "0.00292164, 0.00265946, 0.00238594, 0.00212253, 0.00200185, 0.00193371, 0.00191782, 0.00193699, 0.00196587", \
-            "0.00523599, 0.00474237, 0.00416205, 0.00350642, 0.00310793, 0.00275173, 0.00246948, 0.00228009, 0.00217232", \
-            "0.0102282, 0.00943548, 0.00838876, 0.00706482, 0.00618279, 0.00529696, 0.00445477, 0.0037276, 0.00316217");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0015697, 0.0017409, 0.0018741, 0.001962, 0.0019949, 0.0020164, 0.0020302, 0.0020389, 0.0020443", \
+            "0.0013778, 0.0015005, 0.0016619, 0.0018224, 0.0018978, 0.0019522, 0.0019894, 0.0020135, 0.0020287", \
+            "0.0013787, 0.0014445, 0.0015669, 0.0017322, 0.0018262, 0.0019006, 0.0019547, 0.0019911, 0.0020147", \
+            "0.0015048, 0.0014958, 0.0015351, 0.0016478, 0.0017406, 0.0018296, 0.0019022, 0.0019553, 0.0019915", \
+            "0.0019083, 0.0017994, 0.0017136, 0.0016882, 0.0017205, 0.0017817, 0.0018531, 0.0019148, 0.0019621", \
+            "0.0029216, 0.0026595, 0.0023859, 0.0021225, 0.0020019, 0.0019337, 0.0019178, 0.001937, 0.0019659", \
+            "0.005236, 0.0047424, 0.004162, 0.0035064, 0.0031079, 0.0027517, 0.0024695, 0.0022801, 0.0021723", \
+            "0.010228, 0.0094355, 0.0083888, 0.0070648, 0.0061828, 0.005297, 0.0044548, 0.0037276, 0.0031622");
         }
       }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0261003, 0.0350103, 0.0520894, 0.0894231, 0.132566, 0.203731, 0.322742, 0.520978, 0.851287", \
-            "0.0532347, 0.0663502, 0.0854806, 0.122976, 0.166196, 0.237444, 0.35653, 0.554817, 0.885157", \
-            "0.0691703, 0.0876323, 0.114631, 0.156635, 0.199894, 0.271106, 0.390199, 0.588481, 0.918833", \
-            "0.0899766, 0.116317, 0.15549, 0.216197, 0.267431, 0.339021, 0.457987, 0.656251, 0.986563", \
-            "0.115279, 0.152401, 0.208867, 0.298327, 0.374246, 0.469888, 0.594378, 0.792429, 1.12258", \
-            "0.143477, 0.194953, 0.27457, 0.404036, 0.516416, 0.659264, 0.839633, 1.06489, 1.39504", \
-            "0.17024, 0.240728, 0.350975, 0.533591, 0.69571, 0.906184, 1.17597, 1.51342, 1.93205");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.0261, 0.03501, 0.052089, 0.089423, 0.13257, 0.20373, 0.32274, 0.52098, 0.85129", \
+            "0.041829, 0.051499, 0.068657, 0.10611, 0.14933, 0.22055, 0.33961, 0.53787, 0.8682", \
+            "0.053235, 0.06635, 0.085481, 0.12298, 0.1662, 0.23744, 0.35653, 0.55482, 0.88516", \
+            "0.06917, 0.087632, 0.11463, 0.15663, 0.19989, 0.27111, 0.3902, 0.58848, 0.91883", \
+            "0.089977, 0.11632, 0.15549, 0.2162, 0.26743, 0.33902, 0.45799, 0.65625, 0.98656", \
+            "0.11528, 0.1524, 0.20887, 0.29833, 0.37425, 0.46989, 0.59438, 0.79243, 1.1226", \
+            "0.14348, 0.19495, 0.27457, 0.40404, 0.51642, 0.65926, 0.83963, 1.0649, 1.395", \
+            "0.17024, 0.24073, 0.35097, 0.53359, 0.69571, 0.90618, 1.176, 1.5134, 1.9321");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0182323, 0.0302952, 0.0543582, 0.108022, 0.170444, 0.273635, 0.446366, 0.734196, 1.21385", \
-            "0.0330298, 0.0419015, 0.0599365, 0.108619, 0.170497, 0.273679, 0.446398, 0.734214, 1.21386", \
-            "0.0475788, 0.0598237, 0.0775876, 0.117663, 0.173224, 0.273703, 0.446392, 0.734207, 1.21388", \
-            "0.0705683, 0.0885354, 0.113701, 0.152625, 0.197124, 0.283867, 0.447164, 0.734395, 1.21395", \
-            "0.105785, 0.132659, 0.170324, 0.22649, 0.273966, 0.342529, 0.478481, 0.740239, 1.21435", \
-            "0.160057, 0.199748, 0.256161, 0.34089, 0.410692, 0.498398, 0.614057, 0.824734, 1.24059", \
-            "0.246892, 0.304406, 0.387165, 0.513855, 0.619772, 0.751451, 0.916169, 1.12501, 1.45177");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.018232, 0.030295, 0.054358, 0.10802, 0.17044, 0.27364, 0.44637, 0.7342, 1.2138", \
+            "0.024014, 0.033265, 0.054856, 0.10806, 0.17046, 0.27364, 0.44638, 0.7342, 1.2138", \
+            "0.03303, 0.041901, 0.059936, 0.10862, 0.1705, 0.27368, 0.4464, 0.73421, 1.2139", \
+            "0.047579, 0.059824, 0.077588, 0.11766, 0.17322, 0.2737, 0.44639, 0.73421, 1.2139", \
+            "0.070568, 0.088535, 0.1137, 0.15262, 0.19712, 0.28387, 0.44716, 0.7344, 1.2139", \
+            "0.10578, 0.13266, 0.17032, 0.22649, 0.27397, 0.34253, 0.47848, 0.74024, 1.2144", \
+            "0.16006, 0.19975, 0.25616, 0.34089, 0.41069, 0.4984, 0.61406, 0.82473, 1.2406", \
+            "0.24689, 0.30441, 0.38716, 0.51385, 0.61977, 0.75145, 0.91617, 1.125, 1.4518");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0350588, 0.0479089, 0.0727785, 0.127519, 0.190981, 0.295808, 0.471244, 0.763581, 1.25077", \
-            "0.0609404, 0.0761632, 0.101637, 0.15682, 0.22055, 0.325608, 0.501218, 0.793672, 1.28094", \
-            "0.0776024, 0.0974911, 0.128378, 0.184866, 0.248731, 0.353911, 0.529646, 0.822203, 1.30954", \
-            "0.0997883, 0.128381, 0.170252, 0.23926, 0.305347, 0.410771, 0.586646, 0.879365, 1.36681", \
-            "0.127865, 0.169718, 0.230148, 0.324643, 0.408643, 0.524503, 0.701063, 0.994014, 1.4816", \
-            "0.167555, 0.226035, 0.31208, 0.44706, 0.563531, 0.716131, 0.924157, 1.22314, 1.71123", \
-            "0.225941, 0.30626, 0.42587, 0.616693, 0.782672, 0.997294, 1.27813, 1.65179, 2.16996");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.035059, 0.047909, 0.072778, 0.12752, 0.19098, 0.29581, 0.47124, 0.76358, 1.2508", \
+            "0.049621, 0.062483, 0.087558, 0.14262, 0.20625, 0.31121, 0.48674, 0.77914, 1.2664", \
+            "0.06094, 0.076163, 0.10164, 0.15682, 0.22055, 0.32561, 0.50122, 0.79367, 1.2809", \
+            "0.077602, 0.097491, 0.12838, 0.18487, 0.24873, 0.35391, 0.52965, 0.8222, 1.3095", \
+            "0.099788, 0.12838, 0.17025, 0.23926, 0.30535, 0.41077, 0.58665, 0.87936, 1.3668", \
+            "0.12787, 0.16972, 0.23015, 0.32464, 0.40864, 0.5245, 0.70106, 0.99401, 1.4816", \
+            "0.16755, 0.22603, 0.31208, 0.44706, 0.56353, 0.71613, 0.92416, 1.2231, 1.7112", \
+            "0.22594, 0.30626, 0.42587, 0.61669, 0.78267, 0.99729, 1.2781, 1.6518, 2.17");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0194836, 0.0357422, 0.068228, 0.14073, 0.225129, 0.364708, 0.59842, 0.987937, 1.63713", \
-            "0.0264576, 0.0400748, 0.0695351, 0.140806, 0.22517, 0.364751, 0.598438, 0.98795, 1.63714", \
-            "0.0368184, 0.0518193, 0.0783479, 0.14338, 0.225287, 0.364846, 0.598508, 0.987981, 1.63716", \
-            "0.056857, 0.0745903, 0.10372, 0.161521, 0.234865, 0.366625, 0.598694, 0.988044, 1.63724", \
-            "0.0925198, 0.115228, 0.15074, 0.214223, 0.280183, 0.394533, 0.607699, 0.988333, 1.63736", \
-            "0.149173, 0.180879, 0.229239, 0.309261, 0.384902, 0.496749, 0.679098, 1.02066, 1.64057", \
-            "0.23605, 0.281685, 0.351697, 0.463899, 0.563199, 0.698119, 0.893027, 1.192, 1.73604");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.019484, 0.035742, 0.068228, 0.14073, 0.22513, 0.36471, 0.59842, 0.98794, 1.6371", \
+            "0.021127, 0.036141, 0.068265, 0.14076, 0.22514, 0.36472, 0.59843, 0.98794, 1.6371", \
+            "0.026458, 0.040075, 0.069535, 0.14081, 0.22517, 0.36475, 0.59844, 0.98795, 1.6371", \
+            "0.036818, 0.051819, 0.078348, 0.14338, 0.22529, 0.36485, 0.59851, 0.98798, 1.6372", \
+            "0.056857, 0.07459, 0.10372, 0.16152, 0.23486, 0.36662, 0.59869, 0.98804, 1.6372", \
+            "0.09252, 0.11523, 0.15074, 0.21422, 0.28018, 0.39453, 0.6077, 0.98833, 1.6374", \
+            "0.14917, 0.18088, 0.22924, 0.30926, 0.3849, 0.49675, 0.6791, 1.0207, 1.6406", \
+            "0.23605, 0.28168, 0.3517, 0.4639, 0.5632, 0.69812, 0.89303, 1.192, 1.736");
         }
       }
       internal_power () {
         related_pin : "B";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00462852, 0.00470718, 0.00477331, 0.0048252, 0.0048508, 0.00487342, 0.00489656, 0.0049184, 0.00494168", \
-            "0.00450089, 0.00454305, 0.00462029, 0.00472579, 0.00478889, 0.00484382, 0.00488999, 0.00492886, 0.00496219", \
-            "0.00461868, 0.00460705, 0.00462559, 0.00469329, 0.0047529, 0.00481384, 0.00486802, 0.00491492, 0.00495431", \
-            "0.00500718, 0.00491755, 0.0048323, 0.00478521, 0.00479183, 0.0048227, 0.00486692, 0.00490988, 0.00495038", \
-            "0.00598717, 0.00578775, 0.00553991, 0.00527265, 0.0051373, 0.00504521, 0.00499951, 0.0049896, 0.00499731", \
-            "0.00819649, 0.00785948, 0.00738038, 0.00674719, 0.00633591, 0.00595712, 0.00564558, 0.00541992, 0.00527806", \
-            "0.0128936, 0.0124026, 0.0116433, 0.0104877, 0.00961238, 0.00869015, 0.00779798, 0.00701687, 0.00639786");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0046285, 0.0047072, 0.0047733, 0.0048252, 0.0048508, 0.0048734, 0.0048966, 0.0049184, 0.0049417", \
+            "0.0044995, 0.0045746, 0.0046717, 0.0047718, 0.0048236, 0.0048669, 0.0049031, 0.0049349, 0.0049633", \
+            "0.0045009, 0.0045431, 0.0046203, 0.0047258, 0.0047889, 0.0048438, 0.00489, 0.0049289, 0.0049622", \
+            "0.0046187, 0.004607, 0.0046256, 0.0046933, 0.0047529, 0.0048138, 0.004868, 0.0049149, 0.0049543", \
+            "0.0050072, 0.0049175, 0.0048323, 0.0047852, 0.0047918, 0.0048227, 0.0048669, 0.0049099, 0.0049504", \
+            "0.0059872, 0.0057877, 0.0055399, 0.0052727, 0.0051373, 0.0050452, 0.0049995, 0.0049896, 0.0049973", \
+            "0.0081965, 0.0078595, 0.0073804, 0.0067472, 0.0063359, 0.0059571, 0.0056456, 0.0054199, 0.0052781", \
+            "0.012894, 0.012403, 0.011643, 0.010488, 0.0096124, 0.0086902, 0.007798, 0.0070169, 0.0063979");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00180528, 0.00192431, 0.00201478, 0.00207482, 0.0020976, 0.00211259, 0.00212226, 0.00212837, 0.00213228", \
-            "0.00154354, 0.00163246, 0.00175206, 0.00189069, 0.001965, 0.00202271, 0.00206409, 0.0020918, 0.00210972", \
-            "0.00151858, 0.00157433, 0.00166137, 0.00179025, 0.00187707, 0.00195471, 0.00201599, 0.00205982, 0.00208927", \
-            "0.00163793, 0.00163614, 0.0016617, 0.00173125, 0.00179906, 0.00187708, 0.00195231, 0.00201291, 0.00205735", \
-            "0.00226136, 0.00211559, 0.00199382, 0.0019113, 0.00189309, 0.00190503, 0.0019425, 0.00199169, 0.00203602", \
-            "0.00418925, 0.00377261, 0.00331179, 0.00285353, 0.00260969, 0.00241173, 0.00226971, 0.00218664, 0.00214988", \
-            "0.00866733, 0.00794115, 0.00698375, 0.00580426, 0.00506418, 0.00436943, 0.00375042, 0.00324275, 0.00286245");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0018053, 0.0019243, 0.0020148, 0.0020748, 0.0020976, 0.0021126, 0.0021223, 0.0021284, 0.0021323", \
+            "0.0016064, 0.0017193, 0.0018487, 0.0019696, 0.0020251, 0.002065, 0.0020921, 0.0021097, 0.0021208", \
+            "0.0015435, 0.0016325, 0.0017521, 0.0018907, 0.001965, 0.0020227, 0.0020641, 0.0020918, 0.0021097", \
+            "0.0015186, 0.0015743, 0.0016614, 0.0017902, 0.0018771, 0.0019547, 0.002016, 0.0020598, 0.0020893", \
+            "0.0016379, 0.0016361, 0.0016617, 0.0017313, 0.0017991, 0.0018771, 0.0019523, 0.0020129, 0.0020574", \
+            "0.0022614, 0.0021156, 0.0019938, 0.0019113, 0.0018931, 0.001905, 0.0019425, 0.0019917, 0.002036", \
+            "0.0041893, 0.0037726, 0.0033118, 0.0028535, 0.0026097, 0.0024117, 0.0022697, 0.0021866, 0.0021499", \
+            "0.0086673, 0.0079411, 0.0069838, 0.0058043, 0.0050642, 0.0043694, 0.0037504, 0.0032428, 0.0028625");
         }
       }
     }
@@ -241,10 +263,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374913;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00221829, -0.0022181, -0.00221794, -0.00221767, -0.00221723, -0.00221647, -0.00221513");
+          values ("-0.0022183, -0.0022181, -0.0022179, -0.0022177, -0.0022172, -0.0022165, -0.0022151");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00290884, 0.00290891, 0.00290899, 0.00290915, 0.00290944, 0.00291003, 0.00291118");
+          values ("0.0029088, 0.0029089, 0.002909, 0.0029091, 0.0029094, 0.00291, 0.0029112");
         }
       }
     }
@@ -257,10 +279,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00361485;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00230389, -0.00230389, -0.00230391, -0.00230389, -0.00230387, -0.00230382, -0.00230374");
+          values ("-0.0023039, -0.0023039, -0.0023039, -0.0023039, -0.0023039, -0.0023038, -0.0023037");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00237438, 0.00232203, 0.00231605, 0.0023123, 0.00231, 0.00230859, 0.00230774");
+          values ("0.0023744, 0.002322, 0.0023161, 0.0023123, 0.00231, 0.0023086, 0.0023077");
         }
       }
     }

@@ -63,17 +63,27 @@ library (impulse_typ_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
-  lu_table_template (TIMING_DELAY_7x7ds1_impulse_7x9) {
+  lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
-  power_lut_template (POWER_7x7ds1_impulse_7x9) {
+  power_lut_template (POWER_7x7ds1_impulse_8x9) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_slgcp_1) {
     area : 30.8448;
@@ -138,62 +148,68 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0719105, 0.0835713, 0.10251, 0.140753, 0.184091, 0.255327, 0.374349, 0.572573, 0.902864", \
-            "0.0992914, 0.110871, 0.12974, 0.168003, 0.211391, 0.282677, 0.401738, 0.599984, 0.930292", \
-            "0.121942, 0.134176, 0.153481, 0.191878, 0.235317, 0.306715, 0.425773, 0.624052, 0.954367", \
-            "0.155367, 0.169077, 0.189457, 0.228505, 0.272234, 0.343736, 0.462337, 0.660541, 0.990821", \
-            "0.200187, 0.216868, 0.239836, 0.280179, 0.323935, 0.3955, 0.514855, 0.712645, 1.04256", \
-            "0.259052, 0.280169, 0.308444, 0.352809, 0.397379, 0.468871, 0.58813, 0.786251, 1.11514", \
-            "0.338875, 0.36518, 0.401338, 0.45506, 0.503361, 0.576608, 0.696747, 0.895852, 1.22612");
+        cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.071911, 0.083571, 0.10251, 0.14075, 0.18409, 0.25533, 0.37435, 0.57257, 0.90286", \
+            "0.085973, 0.097598, 0.11649, 0.15475, 0.1981, 0.26936, 0.38841, 0.58664, 0.91694", \
+            "0.099291, 0.11087, 0.12974, 0.168, 0.21139, 0.28268, 0.40174, 0.59998, 0.93029", \
+            "0.12194, 0.13418, 0.15348, 0.19188, 0.23532, 0.30672, 0.42577, 0.62405, 0.95437", \
+            "0.15537, 0.16908, 0.18946, 0.2285, 0.27223, 0.34374, 0.46234, 0.66054, 0.99082", \
+            "0.20019, 0.21687, 0.23984, 0.28018, 0.32393, 0.3955, 0.51485, 0.71264, 1.0426", \
+            "0.25905, 0.28017, 0.30844, 0.35281, 0.39738, 0.46887, 0.58813, 0.78625, 1.1151", \
+            "0.33887, 0.36518, 0.40134, 0.45506, 0.50336, 0.57661, 0.69675, 0.89585, 1.2261");
         }
-        rise_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0185775, 0.0296777, 0.052166, 0.104294, 0.166145, 0.269047, 0.441623, 0.72933, 1.20887", \
-            "0.0187907, 0.0298399, 0.0522688, 0.104388, 0.166227, 0.269085, 0.441644, 0.729337, 1.20887", \
-            "0.0210682, 0.0317309, 0.0534202, 0.104685, 0.166355, 0.269185, 0.44171, 0.72939, 1.20888", \
-            "0.0257158, 0.0359797, 0.0566771, 0.106746, 0.167471, 0.269831, 0.442121, 0.729492, 1.20895", \
-            "0.0344001, 0.0448362, 0.0637859, 0.110535, 0.169796, 0.271241, 0.44301, 0.730547, 1.20908", \
-            "0.0478016, 0.0600436, 0.0786454, 0.120417, 0.175792, 0.274136, 0.444771, 0.731759, 1.21101", \
-            "0.0671078, 0.0820947, 0.103676, 0.142744, 0.192462, 0.285096, 0.451292, 0.735549, 1.21329");
+        rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.018578, 0.029678, 0.052166, 0.10429, 0.16614, 0.26905, 0.44162, 0.72933, 1.2089", \
+            "0.018589, 0.029702, 0.05223, 0.10431, 0.16617, 0.26906, 0.44163, 0.72933, 1.2089", \
+            "0.018791, 0.02984, 0.052269, 0.10439, 0.16623, 0.26908, 0.44164, 0.72934, 1.2089", \
+            "0.021068, 0.031731, 0.05342, 0.10468, 0.16635, 0.26918, 0.44171, 0.72939, 1.2089", \
+            "0.025716, 0.03598, 0.056677, 0.10675, 0.16747, 0.26983, 0.44212, 0.72949, 1.2089", \
+            "0.0344, 0.044836, 0.063786, 0.11053, 0.1698, 0.27124, 0.44301, 0.73055, 1.2091", \
+            "0.047802, 0.060044, 0.078645, 0.12042, 0.17579, 0.27414, 0.44477, 0.73176, 1.211", \
+            "0.067108, 0.082095, 0.10368, 0.14274, 0.19246, 0.2851, 0.45129, 0.73555, 1.2133");
         }
-        cell_fall (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.0600519, 0.0699702, 0.0855492, 0.116381, 0.151052, 0.207903, 0.302778, 0.460685, 0.723706", \
-            "0.0928203, 0.102633, 0.118232, 0.149204, 0.183933, 0.240845, 0.335764, 0.4937, 0.756742", \
-            "0.119246, 0.129822, 0.145972, 0.177206, 0.21206, 0.269051, 0.364007, 0.521955, 0.785001", \
-            "0.156094, 0.168234, 0.185543, 0.217523, 0.252683, 0.309968, 0.405154, 0.562978, 0.826015", \
-            "0.204292, 0.219098, 0.238804, 0.272187, 0.307457, 0.36468, 0.460096, 0.618548, 0.881933", \
-            "0.264708, 0.283226, 0.307179, 0.344071, 0.380232, 0.437492, 0.532639, 0.691256, 0.953666", \
-            "0.338507, 0.361551, 0.39188, 0.436026, 0.475373, 0.534067, 0.629778, 0.788518, 1.0517");
+        cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.060052, 0.06997, 0.085549, 0.11638, 0.15105, 0.2079, 0.30278, 0.46068, 0.72371", \
+            "0.07649, 0.086321, 0.10189, 0.13278, 0.16749, 0.22437, 0.31926, 0.47719, 0.74021", \
+            "0.09282, 0.10263, 0.11823, 0.1492, 0.18393, 0.24085, 0.33576, 0.4937, 0.75674", \
+            "0.11925, 0.12982, 0.14597, 0.17721, 0.21206, 0.26905, 0.36401, 0.52195, 0.785", \
+            "0.15609, 0.16823, 0.18554, 0.21752, 0.25268, 0.30997, 0.40515, 0.56298, 0.82601", \
+            "0.20429, 0.2191, 0.2388, 0.27219, 0.30746, 0.36468, 0.4601, 0.61855, 0.88193", \
+            "0.26471, 0.28323, 0.30718, 0.34407, 0.38023, 0.43749, 0.53264, 0.69126, 0.95367", \
+            "0.33851, 0.36155, 0.39188, 0.43603, 0.47537, 0.53407, 0.62978, 0.78852, 1.0517");
         }
-        fall_transition (TIMING_DELAY_7x7ds1_impulse_7x9) {
-          values ("0.015168, 0.023658, 0.0404843, 0.0790883, 0.124892, 0.201205, 0.329313, 0.54296, 0.899092", \
-            "0.015583, 0.0240086, 0.0407353, 0.0792491, 0.124983, 0.201239, 0.329356, 0.542983, 0.899107", \
-            "0.0186425, 0.0264996, 0.042344, 0.0799643, 0.125271, 0.201502, 0.329389, 0.543002, 0.899148", \
-            "0.0242299, 0.0316101, 0.0463824, 0.0825817, 0.127129, 0.202473, 0.33017, 0.543296, 0.899323", \
-            "0.0331787, 0.0406362, 0.0540123, 0.0872164, 0.130196, 0.204749, 0.331986, 0.544948, 0.900246", \
-            "0.0462216, 0.0547677, 0.0677302, 0.0973286, 0.136986, 0.208731, 0.334404, 0.546906, 0.902812", \
-            "0.0652337, 0.0756531, 0.0902153, 0.117502, 0.152678, 0.219416, 0.34136, 0.551877, 0.906204");
+        fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
+          values ("0.015168, 0.023658, 0.040484, 0.079088, 0.12489, 0.2012, 0.32931, 0.54296, 0.89909", \
+            "0.015221, 0.023746, 0.040548, 0.079122, 0.12493, 0.20122, 0.32933, 0.54297, 0.89909", \
+            "0.015583, 0.024009, 0.040735, 0.079249, 0.12498, 0.20124, 0.32936, 0.54298, 0.89911", \
+            "0.018642, 0.0265, 0.042344, 0.079964, 0.12527, 0.2015, 0.32939, 0.543, 0.89915", \
+            "0.02423, 0.03161, 0.046382, 0.082582, 0.12713, 0.20247, 0.33017, 0.5433, 0.89932", \
+            "0.033179, 0.040636, 0.054012, 0.087216, 0.1302, 0.20475, 0.33199, 0.54495, 0.90025", \
+            "0.046222, 0.054768, 0.06773, 0.097329, 0.13699, 0.20873, 0.3344, 0.54691, 0.90281", \
+            "0.065234, 0.075653, 0.090215, 0.1175, 0.15268, 0.21942, 0.34136, 0.55188, 0.9062");
         }
       }
       internal_power () {
         related_pin : "CLK";
-        rise_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00780611, 0.00796679, 0.00815597, 0.00831485, 0.00837524, 0.00841373, 0.00843715, 0.00845445, 0.00846749", \
-            "0.00761412, 0.0077432, 0.00790558, 0.00807306, 0.00815257, 0.00820706, 0.0082445, 0.00826983, 0.00828792", \
-            "0.00756703, 0.00766541, 0.00780479, 0.00797068, 0.00806779, 0.0081393, 0.00818877, 0.00822314, 0.00824831", \
-            "0.00763065, 0.00768404, 0.00778613, 0.00793504, 0.00803498, 0.00813752, 0.00826505, 0.00831153, 0.00834387", \
-            "0.00808097, 0.00806997, 0.00811768, 0.00822473, 0.00831492, 0.00841555, 0.00853322, 0.00862893, 0.00869167", \
-            "0.00958187, 0.00946969, 0.00944334, 0.00948609, 0.00954579, 0.00962661, 0.00972759, 0.00985582, 0.00987443", \
-            "0.0132888, 0.0130015, 0.0128616, 0.0128133, 0.0128274, 0.0128726, 0.0129462, 0.0130506, 0.013109");
+        rise_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0078061, 0.0079668, 0.008156, 0.0083148, 0.0083752, 0.0084137, 0.0084371, 0.0084544, 0.0084675", \
+            "0.0076818, 0.0078308, 0.0080058, 0.0081666, 0.0082349, 0.0082814, 0.0083108, 0.0083311, 0.0083462", \
+            "0.0076141, 0.0077432, 0.0079056, 0.0080731, 0.0081526, 0.0082071, 0.0082445, 0.0082698, 0.0082879", \
+            "0.007567, 0.0076654, 0.0078048, 0.0079707, 0.0080678, 0.0081393, 0.0081888, 0.0082231, 0.0082483", \
+            "0.0076307, 0.007684, 0.0077861, 0.007935, 0.008035, 0.0081375, 0.0082651, 0.0083115, 0.0083439", \
+            "0.008081, 0.00807, 0.0081177, 0.0082247, 0.0083149, 0.0084156, 0.0085332, 0.0086289, 0.0086917", \
+            "0.0095819, 0.0094697, 0.0094433, 0.0094861, 0.0095458, 0.0096266, 0.0097276, 0.0098558, 0.0098744", \
+            "0.013289, 0.013002, 0.012862, 0.012813, 0.012827, 0.012873, 0.012946, 0.013051, 0.013109");
         }
-        fall_power (POWER_7x7ds1_impulse_7x9) {
-          values ("0.00578871, 0.00600011, 0.00619223, 0.0063238, 0.00637383, 0.00641058, 0.00643659, 0.00645824, 0.00647759", \
-            "0.00561814, 0.00576234, 0.00593497, 0.00610827, 0.00619243, 0.00625223, 0.00629731, 0.00633109, 0.00635665", \
-            "0.00566543, 0.00576764, 0.00591558, 0.00609161, 0.00619469, 0.00627954, 0.00633771, 0.00637963, 0.00641342", \
-            "0.00594959, 0.00599731, 0.00610417, 0.00626315, 0.0063711, 0.00647705, 0.00657538, 0.00663159, 0.00667385", \
-            "0.00674853, 0.00672127, 0.00676848, 0.00688636, 0.00698433, 0.00708849, 0.00721016, 0.00731693, 0.00741114", \
-            "0.00862031, 0.00847541, 0.00843711, 0.00848601, 0.00855493, 0.00864549, 0.00875085, 0.00886675, 0.00912189", \
-            "0.0126666, 0.0123319, 0.0121554, 0.0120934, 0.0121099, 0.0121622, 0.012241, 0.0123442, 0.0124451");
+        fall_power (POWER_7x7ds1_impulse_8x9) {
+          values ("0.0057887, 0.0060001, 0.0061922, 0.0063238, 0.0063738, 0.0064106, 0.0064366, 0.0064582, 0.0064776", \
+            "0.0056656, 0.0058402, 0.0060236, 0.0061776, 0.0062432, 0.00629, 0.006325, 0.0063527, 0.0063752", \
+            "0.0056181, 0.0057623, 0.005935, 0.0061083, 0.0061924, 0.0062522, 0.0062973, 0.0063311, 0.0063567", \
+            "0.0056654, 0.0057676, 0.0059156, 0.0060916, 0.0061947, 0.0062795, 0.0063377, 0.0063796, 0.0064134", \
+            "0.0059496, 0.0059973, 0.0061042, 0.0062631, 0.0063711, 0.006477, 0.0065754, 0.0066316, 0.0066738", \
+            "0.0067485, 0.0067213, 0.0067685, 0.0068864, 0.0069843, 0.0070885, 0.0072102, 0.0073169, 0.0074111", \
+            "0.0086203, 0.0084754, 0.0084371, 0.008486, 0.0085549, 0.0086455, 0.0087509, 0.0088668, 0.0091219", \
+            "0.012667, 0.012332, 0.012155, 0.012093, 0.01211, 0.012162, 0.012241, 0.012344, 0.012445");
         }
       }
     }
@@ -208,20 +224,20 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00544614;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00342177, 0.00309951, 0.00315235, 0.00347333, 0.00436774, 0.00647263, 0.0110998");
+          values ("0.0034218, 0.0030995, 0.0031524, 0.0034733, 0.0043677, 0.0064726, 0.0111");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0112826, 0.0110051, 0.011084, 0.0114309, 0.0123462, 0.0144659, 0.0191136");
+          values ("0.011283, 0.011005, 0.011084, 0.011431, 0.012346, 0.014466, 0.019114");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.0580781, 0.862094, 2.10648, 4.18008");
+        rise_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.058078, 0.11508, 0.17708, 0.24108, 0.34808, 0.46608");
         }
-        fall_constraint (mpw_CONSTRAINT_4x4) {
-          values ("0.114, 0.862091, 2.10648, 4.18008");
+        fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
+          values ("0.114, 0.134, 0.193, 0.263, 0.387, 0.523");
         }
       }
     }
@@ -235,42 +251,50 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279862;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00825087, 0.00804462, 0.00799856, 0.00812664, 0.00869172, 0.0101942, 0.0136726");
+          values ("0.0082509, 0.0080446, 0.0079986, 0.0081266, 0.0086917, 0.010194, 0.013673");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0140573, 0.0139046, 0.01393, 0.0141577, 0.0148126, 0.0163766, 0.0198717");
+          values ("0.014057, 0.013905, 0.01393, 0.014158, 0.014813, 0.016377, 0.019872");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.094, 0.055, 0.064, 0.078", \
-            "0.246926, 0.196926, 0.203926, 0.216926", \
-            "0.361426, 0.302426, 0.308426, 0.320426", \
-            "0.479426, 0.411426, 0.417426, 0.430426");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.094, 0.0665, 0.056, 0.055, 0.064, 0.078", \
+            "0.129, 0.1015, 0.09, 0.089, 0.098, 0.112", \
+            "0.181, 0.154, 0.139, 0.137, 0.1455, 0.1595", \
+            "0.2465, 0.2175, 0.2005, 0.1965, 0.2035, 0.2165", \
+            "0.3615, 0.3305, 0.3085, 0.3025, 0.3085, 0.3205", \
+            "0.4795, 0.4455, 0.4205, 0.4115, 0.4165, 0.4305");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("0.093, 0.0135, -0.0375, -0.0935", \
-            "0.2395, 0.1585, 0.106, 0.048", \
-            "0.353, 0.27, 0.219, 0.161", \
-            "0.469, 0.384, 0.335, 0.279");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.093, 0.068, 0.043, 0.014, -0.038, -0.093", \
+            "0.12144, 0.096441, 0.071441, 0.041441, -0.010559, -0.065559", \
+            "0.17327, 0.14877, 0.12377, 0.093775, 0.041775, -0.015225", \
+            "0.23977, 0.21277, 0.18777, 0.15877, 0.10577, 0.048275", \
+            "0.35328, 0.32427, 0.29727, 0.27027, 0.21927, 0.16127", \
+            "0.46827, 0.44127, 0.41228, 0.38427, 0.33527, 0.27827");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.05, -0.019, -0.0075, -0.0055", \
-            "-0.1965, -0.1525, -0.1395, -0.1365", \
-            "-0.3005, -0.253, -0.237, -0.232", \
-            "-0.404, -0.358, -0.3425, -0.3375");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.05, -0.038, -0.029, -0.019, -0.0075, -0.0055", \
+            "-0.0845, -0.0725, -0.0615, -0.0525, -0.0405, -0.038", \
+            "-0.136, -0.121, -0.1085, -0.0975, -0.086, -0.083", \
+            "-0.197, -0.179, -0.165, -0.153, -0.139, -0.136", \
+            "-0.301, -0.282, -0.267, -0.253, -0.237, -0.232", \
+            "-0.404, -0.385, -0.371, -0.358, -0.3425, -0.3375");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("-0.073, 0.013, 0.071, 0.122", \
-            "-0.207, -0.138, -0.077, -0.02", \
-            "-0.294, -0.253, -0.196, -0.136", \
-            "-0.379, -0.365, -0.315, -0.26");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.073, -0.055, -0.025, 0.013, 0.071, 0.122", \
+            "-0.10213, -0.083132, -0.054632, -0.016632, 0.041368, 0.092868", \
+            "-0.15098, -0.13398, -0.10798, -0.06998, -0.0099798, 0.04402", \
+            "-0.20698, -0.19398, -0.17298, -0.13798, -0.07698, -0.01998", \
+            "-0.29398, -0.29098, -0.27898, -0.25298, -0.19598, -0.13598", \
+            "-0.37898, -0.38698, -0.38298, -0.36498, -0.31498, -0.25998");
         }
       }
     }
@@ -284,42 +308,50 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0026941;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00868407, 0.00851629, 0.00849566, 0.00863707, 0.00919783, 0.0106798, 0.0140832");
+          values ("0.0086841, 0.0085163, 0.0084957, 0.0086371, 0.0091978, 0.01068, 0.014083");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0154185, 0.0152858, 0.015253, 0.0153175, 0.0156919, 0.0169272, 0.0200389");
+          values ("0.015419, 0.015286, 0.015253, 0.015318, 0.015692, 0.016927, 0.020039");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("0.099, 0.06, 0.069, 0.083", \
-            "0.261659, 0.212659, 0.219659, 0.232659", \
-            "0.388659, 0.329659, 0.336659, 0.348659", \
-            "0.520659, 0.454659, 0.460659, 0.473659");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.099, 0.0715, 0.0605, 0.0605, 0.0695, 0.0835", \
+            "0.1345, 0.1075, 0.0955, 0.0945, 0.1035, 0.1175", \
+            "0.1905, 0.1635, 0.1495, 0.1475, 0.1555, 0.1695", \
+            "0.2615, 0.2325, 0.2165, 0.2125, 0.2195, 0.2325", \
+            "0.3885, 0.3575, 0.3365, 0.3305, 0.3365, 0.3485", \
+            "0.5205, 0.4875, 0.463, 0.454, 0.46, 0.473");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("0.101, 0.022, -0.029, -0.085", \
-            "0.231, 0.151, 0.099, 0.042", \
-            "0.333, 0.251, 0.2, 0.143", \
-            "0.439, 0.356, 0.307, 0.251");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("0.101, 0.076, 0.051, 0.022, -0.029, -0.085", \
+            "0.12876, 0.10476, 0.078761, 0.049261, -0.0017387, -0.058739", \
+            "0.17307, 0.14907, 0.12407, 0.094065, 0.042065, -0.014934", \
+            "0.23107, 0.20507, 0.18007, 0.15107, 0.099066, 0.041565", \
+            "0.33257, 0.30357, 0.27857, 0.25057, 0.20057, 0.14257", \
+            "0.43957, 0.41157, 0.38157, 0.35657, 0.30757, 0.25157");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (CONSTRAINT_4x4) {
-          values ("-0.055, -0.024, -0.012, -0.01", \
-            "-0.213, -0.169, -0.156, -0.153", \
-            "-0.3295, -0.282, -0.2655, -0.2605", \
-            "-0.4485, -0.4025, -0.386, -0.38");
+        rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.055, -0.043, -0.0335, -0.0235, -0.0125, -0.0105", \
+            "-0.0905, -0.078, -0.067, -0.058, -0.046, -0.044", \
+            "-0.146, -0.131, -0.119, -0.108, -0.096, -0.093", \
+            "-0.213, -0.196, -0.182, -0.169, -0.156, -0.153", \
+            "-0.3295, -0.3105, -0.2955, -0.2815, -0.2655, -0.2605", \
+            "-0.4485, -0.4305, -0.4155, -0.4025, -0.386, -0.38");
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          values ("-0.081, 0.005, 0.063, 0.114", \
-            "-0.202, -0.13, -0.069, -0.014", \
-            "-0.283, -0.235, -0.177, -0.118", \
-            "-0.362, -0.338, -0.287, -0.233");
+        fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
+          values ("-0.081, -0.063, -0.0335, 0.0045, 0.0625, 0.1135", \
+            "-0.10981, -0.09081, -0.06181, -0.02381, 0.03369, 0.08469", \
+            "-0.1524, -0.1344, -0.1074, -0.0694, -0.0104, 0.0416", \
+            "-0.2024, -0.1874, -0.1664, -0.1294, -0.0689, -0.0139", \
+            "-0.2829, -0.2769, -0.2619, -0.2349, -0.1769, -0.1189", \
+            "-0.3619, -0.3659, -0.3589, -0.3379, -0.2869, -0.2329");
         }
       }
     }
