@@ -36,9 +36,9 @@ test compare-1.1 {interpolation gives back every grid value of a real table exac
         }
         incr i
     }
-    # 7 slews; 9 loads: the kit's 7 plus impulse::char::EXTRA_LOADS.
+    # 8 slews: the kit's 7 plus impulse::char::EXTRA_SLEWS; 9 loads: the kit's 7 plus EXTRA_LOADS.
     list [llength [dict get $e index_1]] [llength [dict get $e index_2]] $bad
-} -result {7 9 0}
+} -result {8 9 0}
 
 test compare-1.2 {bilinear value inside a cell, and linear extrapolation outside the grid} -body {
     set rows {{1 2} {3 4}}

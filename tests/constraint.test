@@ -124,7 +124,7 @@ test constraint-6.2 {at one ramp and above (flat top) the pulse is s wide and re
 # ---- OpenSTA on the case design (tests/cases/constraint): our dfrbp_1 file reads with no
 # warning, and report_checks / report_check_types name our setup, hold, recovery, removal and
 # pulse width checks with our table entries. The design's slews sit on the grid: constrained
-# pin 0.0186 ns (index_1 row 0), clock 0.51636 ns (index_2 column 1), so each check is one
+# pin 0.0186 ns (index_1 row 0), clock 0.51636 ns (index_2 column con_col), so each check is one
 # entry, and an entry off the diagonal tells the axes apart.
 testConstraint sta [llength [auto_execok sta]]
 set con_case [file join $::impulse::root tests cases constraint]
@@ -139,6 +139,11 @@ proc con_within_digits {expected actual} {
     return 1
 }
 ::tcltest::customMatch digits4 con_within_digits
+
+# The column of the clock's slew (0.51636 ns) on our constraint axes (impulse::constraint::grid).
+set con_col [lsearch -exact [lmap x [dict get [impulse::constraint::grid constraint typ_1p20V_25C] index_2] {
+    expr {abs($x - 0.51636e-9) < 1e-15}
+}] 1]
 
 # con_entry PIN TIMING_TYPE DIR ROW COL -- entry (ns, as written) of our table in $con_lib.
 proc con_entry {pin tt dir row col} {
@@ -179,23 +184,30 @@ test constraint-5.1 {OpenSTA reads our dfrbp_1 file and the case design with no 
     list [regexp -all -line {Warning|Error} [dict get $r all]] [string match "*impulse-constraint-report: done*" [dict get $r all]]
 } -result {0 1}
 
-test constraint-5.2 {report_checks: setup and hold at ff1/D are our rise and fall entries (row 0, column 1)} -constraints sta -body {
+test constraint-5.2 {report_checks: setup and hold at ff1/D are our rise and fall entries (row 0, the 0.51636 ns column)} -constraints sta -body {
     # The setup time is subtracted from the required time, the hold time added.
     list [expr {-[con_lib_line [dict get $r "max rise D"] setup]}] [expr {-[con_lib_line [dict get $r "max fall D"] setup]}] \
          [con_lib_line [dict get $r "min rise D"] hold] [con_lib_line [dict get $r "min fall D"] hold]
-} -match digits4 -result [list [con_entry D setup_rising rise 0 1] [con_entry D setup_rising fall 0 1] \
-    [con_entry D hold_rising rise 0 1] [con_entry D hold_rising fall 0 1]]
+} -match digits4 -result [list [con_entry D setup_rising rise 0 $con_col] [con_entry D setup_rising fall 0 $con_col] \
+    [con_entry D hold_rising rise 0 $con_col] [con_entry D hold_rising fall 0 $con_col]]
 
 test constraint-5.3 {report_checks names the recovery and removal checks of RESET_B with our entries} -constraints sta -body {
     set rec [dict get $r "max rise RESET_B"]; set rem [dict get $r "min rise RESET_B"]
     list [regexp {recovery check against rising-edge clock clk} $rec] [regexp {removal check against rising-edge clock clk} $rem] \
          [expr {-[con_lib_line $rec recovery]}] [con_lib_line $rem removal]
-} -match digits4 -result [list 1 1 [con_entry RESET_B recovery_rising rise 0 1] [con_entry RESET_B removal_rising rise 0 1]]
+} -match digits4 -result [list 1 1 [con_entry RESET_B recovery_rising rise 0 $con_col] [con_entry RESET_B removal_rising rise 0 $con_col]]
 
-test constraint-5.4 {report_check_types: the clock's low pulse width is our min_pulse_width fall entry at 0.51636 ns} -constraints sta -body {
-    if {![regexp -line {^\s*(\S+)\s+required pulse width \(low\)} [dict get $r "pulse CLK"] -> v]} { set v "no low pulse width line" }
+# OpenSTA reports the clock's worst pulse width check: the high or the low pulse, whichever
+# our table makes the larger at the clock's slew (rise_constraint high, fall_constraint low).
+set con_mpw_high [con_entry CLK min_pulse_width rise 0 $con_col]
+set con_mpw_low [con_entry CLK min_pulse_width fall 0 $con_col]
+test constraint-5.4 {report_check_types: the clock's worst pulse width check is our min_pulse_width entry at 0.51636 ns} -constraints sta -body {
+    set v {}
+    foreach {sense dir} {high 1 low 0} {
+        if {[regexp -line "^\\s*(\\S+)\\s+required pulse width \\($sense\\)" [dict get $r "pulse CLK"] -> x]} { lappend v $dir $x }
+    }
     set v
-} -match digits4 -result [con_entry CLK min_pulse_width fall 0 1]
+} -match digits4 -result [expr {$con_mpw_high >= $con_mpw_low ? [list 1 $con_mpw_high] : [list 0 $con_mpw_low]}]
 
 file delete -force $::env(IMPULSE_WORK)
 if {$con_saved_work eq ""} { unset ::env(IMPULSE_WORK) } else { set ::env(IMPULSE_WORK) $con_saved_work }
