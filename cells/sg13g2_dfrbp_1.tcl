@@ -10,8 +10,8 @@ impulse::cell::define sg13g2_dfrbp_1 {
     state {
         {ff {IQ IQN} {next_state D clocked_on CLK clear !RESET_B}}
     }
-    # The reset arcs run with CLK low (described) and CLK high (`also`): the table is the slower
-    # at each point (CLK high is up to 20% slower at slow RESET_B edges; bench/arc_state.tcl).
+    # The reset arcs run with CLK low (described) and CLK high (`also`): each table takes the
+    # worse of the two at each point (impulse::char::worst; CLK high is up to 20% slower at slow RESET_B edges; bench/arc_state.tcl).
     arcs {
         {pin Q related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
          rise {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1} {D 1}} edge {CLK r}}

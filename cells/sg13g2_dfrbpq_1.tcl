@@ -7,7 +7,7 @@ impulse::cell::define sg13g2_dfrbpq_1 {
     state {
         {ff {IQ IQN} {next_state D clocked_on CLK clear !RESET_B}}
     }
-    # The reset arc runs with CLK low and CLK high, the slower at each point (as sg13g2_dfrbp_1).
+    # The reset arc runs with CLK low and CLK high, the worse at each point (as sg13g2_dfrbp_1).
     arcs {
         {pin Q related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
          rise {init {CLK 0 D 0 RESET_B 0} pre {{RESET_B 1} {D 1}} edge {CLK r}}

@@ -29,8 +29,8 @@ impulse::cell::define sg13g2_sdfbbp_1 {
         }
     }
     # The asynchronous arcs run with CLK low (described) and CLK high (`also`, D chosen so Q holds
-    # its level through the CLK edge); the table is the slower at each point (CLK high is 1-3%
-    # slower here; bench/arc_state.tcl).
+    # its level through the CLK edge); each table takes the worse at each point (CLK high is
+    # 1-3% slower here; bench/arc_state.tcl).
     arcs {
         {pin Q related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
          rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {D 1}} edge {CLK r}}

@@ -88,9 +88,9 @@ test cells-3.8 {comment lines inside a description are not dict words} -body {
     lsort [dict keys [impulse::cell::get commented_inv]]
 } -result {arcs capacitance inputs outputs ports}
 
-test cells-3.9 {worst: point by point, the stimulus with the larger delay, with its own transition and energy} -body {
-    impulse::char::worst {{1 10 100} {5 50 500}} {{2 20 200} {4 40 400}}
-} -result {{2 20 200} {5 50 500}}
+test cells-3.9 {worst: point by point, the largest delay, transition and energy, each on its own} -body {
+    impulse::char::worst {{1 30 {100 {} 1}} {5 50 {500 {} 1}}} {{2 20 {200 Q 1}} {4 60 {400 {} 1}}}
+} -result {{2 30 {200 Q 1}} {5 60 {500 {} 1}}}
 
 test cells-3.10 {the reset arcs of the flops carry a CLK-high state as well} -body {
     lmap c {sg13g2_dfrbp_1 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1} {

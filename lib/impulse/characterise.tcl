@@ -284,20 +284,26 @@ proc ::impulse::char::variant {desc arcidx dir k} {
     return [list [dict replace $desc arcs [lreplace $arcs $arcidx $arcidx $arc]] .s$k]
 }
 
-# worst VALUES ... -- point by point, the {delay tran energy} (point_values) of the stimulus
-# with the largest delay: an arc without `when` must hold for every state of the pins it does
-# not name, so its table takes the slowest. Measured on dfrbp_1 Q<-RESET_B clear at 39 fF:
-# CLK high is 3% faster than CLK low at an 18.6 ps slew and 20% slower at 2.5 ns
-# (bench/arc_state.tcl, reports/accuracy.md).
+# worst VALUES ... -- point by point, the worst case over an arc's stimuli: the largest delay,
+# the largest transition and the largest supply energy, each taken on its own (point_values
+# triples {delay tran {E rose n}}). An arc without `when` must hold for every state of the pins
+# it does not name. Each quantity takes its own maximum so that every table stays a continuous
+# function of slew and load: where two states have nearly equal delays but different
+# transitions (sdfbbp_1 Q<-SET_B at 1.263 ns, 1 fF: 397.1/25.9 ps with CLK low, 397.6/20.5 ps
+# with CLK high), taking the slower run's transition made the table jump between states and
+# missed a direct run by 5.6%. Measured on dfrbp_1 Q<-RESET_B clear at 39 fF: CLK high is 3%
+# faster than CLK low at an 18.6 ps slew and 20% slower at 2.5 ns (bench/arc_state.tcl).
 proc ::impulse::char::worst {args} {
     set out {}
-    foreach pts [lindex $args 0] i [lsearch -all [lindex $args 0] *] {
-        set best $pts
+    foreach pt [lindex $args 0] i [lsearch -all [lindex $args 0] *] {
+        lassign $pt d t e
         foreach v [lrange $args 1 end] {
-            set p [lindex $v $i]
-            if {[lindex $p 0] > [lindex $best 0]} { set best $p }
+            lassign [lindex $v $i] d2 t2 e2
+            set d [expr {max($d, $d2)}]
+            set t [expr {max($t, $t2)}]
+            if {[lindex $e2 0] > [lindex $e 0]} { set e $e2 }
         }
-        lappend out $best
+        lappend out [list $d $t $e]
     }
     return $out
 }

@@ -241,20 +241,20 @@ library (impulse_typ_1p20V_25C) {
           values ("0.017874, 0.025354, 0.04108, 0.078903, 0.12437, 0.20039, 0.32827, 0.54183, 0.89796", \
             "0.017878, 0.025381, 0.041164, 0.078947, 0.12441, 0.2004, 0.32828, 0.54183, 0.89796", \
             "0.017885, 0.025381, 0.041123, 0.079041, 0.12446, 0.20041, 0.32831, 0.54185, 0.89797", \
-            "0.01788, 0.025379, 0.041131, 0.079044, 0.12456, 0.20045, 0.3284, 0.5419, 0.89798", \
-            "0.014987, 0.022988, 0.039502, 0.078045, 0.12388, 0.20021, 0.3286, 0.54209, 0.89808", \
-            "0.015061, 0.023032, 0.039494, 0.077972, 0.12379, 0.20033, 0.32866, 0.54241, 0.89851", \
-            "0.015203, 0.023153, 0.03958, 0.078063, 0.12394, 0.20012, 0.32838, 0.54239, 0.89935", \
-            "0.015423, 0.023307, 0.03971, 0.078105, 0.12395, 0.20017, 0.32831, 0.54261, 0.89923");
+            "0.01788, 0.025379, 0.041131, 0.079044, 0.12456, 0.20045, 0.3284, 0.5419, 0.898", \
+            "0.017886, 0.025364, 0.041125, 0.079025, 0.12457, 0.2007, 0.32874, 0.54211, 0.89808", \
+            "0.0179, 0.025375, 0.04118, 0.07903, 0.12444, 0.20062, 0.32866, 0.54246, 0.89857", \
+            "0.017949, 0.025429, 0.041162, 0.079036, 0.12458, 0.20068, 0.32875, 0.54255, 0.89935", \
+            "0.018052, 0.025489, 0.04121, 0.079081, 0.12447, 0.20061, 0.32856, 0.54261, 0.89923");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.015596, 0.015744, 0.015937, 0.016141, 0.016248, 0.01634, 0.01642, 0.016492, 0.016559", \
-            "0.015477, 0.015624, 0.015817, 0.016019, 0.016126, 0.016217, 0.016297, 0.016368, 0.016435", \
-            "0.015405, 0.015551, 0.015743, 0.015954, 0.016065, 0.016155, 0.016235, 0.016306, 0.016372", \
-            "0.015355, 0.015498, 0.015688, 0.015894, 0.016011, 0.016118, 0.016196, 0.016266, 0.016334", \
+          values ("0.015735, 0.015918, 0.016115, 0.016286, 0.016366, 0.016432, 0.016489, 0.016539, 0.016588", \
+            "0.015612, 0.015794, 0.015991, 0.016164, 0.016243, 0.016309, 0.016364, 0.016414, 0.016463", \
+            "0.015543, 0.015723, 0.015919, 0.016098, 0.016178, 0.016242, 0.016296, 0.016346, 0.016394", \
+            "0.015475, 0.015653, 0.015847, 0.016024, 0.016118, 0.0162, 0.016253, 0.016301, 0.016349", \
             "0.015524, 0.015699, 0.015889, 0.016057, 0.016137, 0.016209, 0.016318, 0.016362, 0.016405", \
             "0.015941, 0.016111, 0.016297, 0.016465, 0.016553, 0.016649, 0.016798, 0.016826, 0.01682", \
             "0.017136, 0.017298, 0.017477, 0.017642, 0.017727, 0.017818, 0.017968, 0.018035, 0.018902", \
@@ -353,21 +353,21 @@ library (impulse_typ_1p20V_25C) {
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           values ("0.035486, 0.05063, 0.073932, 0.12031, 0.17668, 0.2747, 0.44468, 0.73159, 1.211", \
             "0.035485, 0.050635, 0.073976, 0.12037, 0.1767, 0.27471, 0.44469, 0.7316, 1.211", \
-            "0.024764, 0.050636, 0.073986, 0.12045, 0.1768, 0.27476, 0.44471, 0.7316, 1.211", \
-            "0.024781, 0.037597, 0.073965, 0.12045, 0.17684, 0.27488, 0.44474, 0.73162, 1.211", \
-            "0.024897, 0.037691, 0.06009, 0.10905, 0.1684, 0.26955, 0.44149, 0.72898, 1.2085", \
-            "0.02553, 0.038227, 0.060456, 0.10909, 0.16851, 0.26959, 0.44166, 0.72934, 1.2085", \
-            "0.026778, 0.039259, 0.061166, 0.10946, 0.1686, 0.26962, 0.44154, 0.72938, 1.2089", \
-            "0.028786, 0.040944, 0.062335, 0.10998, 0.16881, 0.26972, 0.44144, 0.72939, 1.2093");
+            "0.035488, 0.050636, 0.073986, 0.12045, 0.1768, 0.27476, 0.44471, 0.7316, 1.211", \
+            "0.035484, 0.050636, 0.073965, 0.12045, 0.17684, 0.27488, 0.44474, 0.73162, 1.211", \
+            "0.035541, 0.050682, 0.074014, 0.12045, 0.17688, 0.27501, 0.44489, 0.73178, 1.2111", \
+            "0.035669, 0.050801, 0.074111, 0.12048, 0.17691, 0.2749, 0.44496, 0.7322, 1.2115", \
+            "0.036066, 0.051141, 0.074351, 0.12065, 0.17697, 0.27479, 0.44482, 0.73168, 1.2111", \
+            "0.037072, 0.051926, 0.074875, 0.12092, 0.17713, 0.27491, 0.44502, 0.73162, 1.211");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.015596, 0.015612, 0.01571, 0.015894, 0.016025, 0.016145, 0.016248, 0.016333, 0.016408", \
-            "0.015477, 0.015493, 0.015591, 0.015775, 0.015906, 0.016025, 0.016127, 0.016212, 0.016286", \
-            "0.015543, 0.015283, 0.01538, 0.015574, 0.015711, 0.01583, 0.015932, 0.016017, 0.016091", \
-            "0.015475, 0.015544, 0.015341, 0.015528, 0.015674, 0.015813, 0.015915, 0.015999, 0.016073", \
+          values ("0.015735, 0.01581, 0.015937, 0.016123, 0.016246, 0.016352, 0.016438, 0.016506, 0.016564", \
+            "0.015612, 0.015686, 0.015813, 0.016001, 0.016123, 0.016229, 0.016314, 0.016382, 0.01644", \
+            "0.015543, 0.015615, 0.01574, 0.015934, 0.016057, 0.016162, 0.016247, 0.016315, 0.016373", \
+            "0.015475, 0.015544, 0.015666, 0.015854, 0.015989, 0.016117, 0.016201, 0.016268, 0.016324", \
             "0.015524, 0.015584, 0.015694, 0.015866, 0.015999, 0.016171, 0.016222, 0.01629, 0.016349", \
             "0.015941, 0.015983, 0.016072, 0.016225, 0.016354, 0.016487, 0.016624, 0.01681, 0.016931", \
             "0.017136, 0.017151, 0.01721, 0.017335, 0.017448, 0.017579, 0.017679, 0.017999, 0.018029", \

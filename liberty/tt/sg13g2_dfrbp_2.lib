@@ -258,10 +258,10 @@ library (impulse_typ_1p20V_25C) {
             "0.020134, 0.029283, 0.044653, 0.081334, 0.12617, 0.20187, 0.32965, 0.54315, 0.89926", \
             "0.02012, 0.029264, 0.044724, 0.081383, 0.12625, 0.20189, 0.32967, 0.54317, 0.89926", \
             "0.020134, 0.029264, 0.04471, 0.081749, 0.12627, 0.202, 0.32972, 0.54319, 0.89929", \
-            "0.020125, 0.029263, 0.044754, 0.081667, 0.12669, 0.20258, 0.3301, 0.54344, 0.89937", \
-            "0.016751, 0.026435, 0.042657, 0.080339, 0.12593, 0.20191, 0.33086, 0.54361, 0.89991", \
-            "0.016834, 0.026503, 0.042637, 0.080434, 0.12604, 0.20243, 0.33024, 0.54602, 0.90112", \
-            "0.016972, 0.026597, 0.042749, 0.080471, 0.12606, 0.20255, 0.33021, 0.54429, 0.90159");
+            "0.020125, 0.029263, 0.044754, 0.081667, 0.12669, 0.20258, 0.3301, 0.54344, 0.89942", \
+            "0.020141, 0.029273, 0.04475, 0.081606, 0.12691, 0.20222, 0.33086, 0.54397, 0.89991", \
+            "0.020171, 0.029295, 0.044731, 0.0817, 0.12652, 0.20294, 0.33165, 0.54602, 0.90115", \
+            "0.020223, 0.029331, 0.044804, 0.081739, 0.12688, 0.20263, 0.33101, 0.54639, 0.90371");
         }
       }
       internal_power () {
@@ -269,13 +269,13 @@ library (impulse_typ_1p20V_25C) {
         fall_power (POWER_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-          values ("0.018492, 0.018654, 0.018937, 0.019301, 0.019512, 0.019689, 0.019834, 0.019948, 0.020047", \
-            "0.018376, 0.018535, 0.018819, 0.019181, 0.019391, 0.019569, 0.019711, 0.019826, 0.019924", \
-            "0.018307, 0.018464, 0.018754, 0.019124, 0.019333, 0.019508, 0.019652, 0.019765, 0.019864", \
-            "0.018262, 0.018414, 0.018699, 0.019087, 0.019302, 0.019475, 0.019617, 0.019731, 0.019828", \
-            "0.018273, 0.01842, 0.0187, 0.019089, 0.019372, 0.019633, 0.019768, 0.019878, 0.01997", \
+          values ("0.018492, 0.018697, 0.019033, 0.019379, 0.019551, 0.019689, 0.019834, 0.019948, 0.020047", \
+            "0.018376, 0.018569, 0.01891, 0.019253, 0.019424, 0.019569, 0.019711, 0.019826, 0.019924", \
+            "0.018307, 0.018499, 0.018841, 0.019191, 0.01936, 0.019508, 0.019652, 0.019765, 0.019864", \
+            "0.018262, 0.018414, 0.01875, 0.019134, 0.019321, 0.019475, 0.019617, 0.019731, 0.019828", \
+            "0.018273, 0.018494, 0.018827, 0.019172, 0.019372, 0.019633, 0.019768, 0.019878, 0.01997", \
             "0.018677, 0.018926, 0.019254, 0.01962, 0.019826, 0.020215, 0.020401, 0.020497, 0.020582", \
-            "0.019882, 0.020119, 0.020435, 0.020795, 0.021027, 0.021198, 0.021915, 0.022395, 0.021761", \
+            "0.019882, 0.020119, 0.020435, 0.020795, 0.021027, 0.021198, 0.021915, 0.022395, 0.021769", \
             "0.02258, 0.022802, 0.023105, 0.023448, 0.023644, 0.023835, 0.024124, 0.025164, 0.024213");
         }
       }
@@ -389,10 +389,10 @@ library (impulse_typ_1p20V_25C) {
             "0.035391, 0.053968, 0.077985, 0.12683, 0.18325, 0.28015, 0.44814, 0.73411, 1.2133", \
             "0.035393, 0.053991, 0.078048, 0.12697, 0.18335, 0.2802, 0.44816, 0.73411, 1.2133", \
             "0.035392, 0.053987, 0.078061, 0.12736, 0.18365, 0.28035, 0.44825, 0.73416, 1.2133", \
-            "0.02353, 0.038788, 0.061515, 0.12732, 0.18391, 0.28072, 0.44845, 0.73412, 1.2133", \
-            "0.024084, 0.039199, 0.061847, 0.11179, 0.17096, 0.27188, 0.44315, 0.73, 1.2094", \
-            "0.025187, 0.040146, 0.0625, 0.11221, 0.17098, 0.27184, 0.44306, 0.73107, 1.2102", \
-            "0.026994, 0.041665, 0.063535, 0.11278, 0.17159, 0.2716, 0.44355, 0.7318, 1.2116");
+            "0.035434, 0.054008, 0.078084, 0.12732, 0.18391, 0.28072, 0.44845, 0.73412, 1.2133", \
+            "0.035531, 0.054112, 0.078169, 0.12709, 0.18376, 0.28066, 0.44901, 0.73433, 1.2137", \
+            "0.035818, 0.05436, 0.078351, 0.12752, 0.18418, 0.28119, 0.44845, 0.7364, 1.2146", \
+            "0.036594, 0.054948, 0.078773, 0.12776, 0.18401, 0.2812, 0.44913, 0.73612, 1.2142");
         }
       }
       internal_power () {
@@ -400,11 +400,11 @@ library (impulse_typ_1p20V_25C) {
         rise_power (POWER_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-          values ("0.018492, 0.018304, 0.01836, 0.01861, 0.018814, 0.019008, 0.019169, 0.019296, 0.019394", \
-            "0.018376, 0.018186, 0.018245, 0.018493, 0.018697, 0.018891, 0.019051, 0.019178, 0.019278", \
-            "0.018307, 0.018116, 0.01818, 0.018441, 0.018644, 0.018838, 0.019, 0.019126, 0.019231", \
-            "0.018262, 0.018065, 0.018125, 0.018412, 0.01862, 0.018812, 0.018973, 0.019101, 0.019202", \
-            "0.018254, 0.018303, 0.018472, 0.018414, 0.018733, 0.018896, 0.019052, 0.019175, 0.019274", \
+          values ("0.018492, 0.018499, 0.018684, 0.01899, 0.019196, 0.019376, 0.019516, 0.019619, 0.019702", \
+            "0.018376, 0.018371, 0.018561, 0.018863, 0.019069, 0.019248, 0.019388, 0.019491, 0.019576", \
+            "0.018307, 0.018301, 0.018493, 0.018801, 0.019005, 0.019184, 0.019322, 0.019426, 0.019512", \
+            "0.018262, 0.01821, 0.018399, 0.018728, 0.018978, 0.019155, 0.019296, 0.0194, 0.019478", \
+            "0.018273, 0.018284, 0.018453, 0.018773, 0.018991, 0.019183, 0.019345, 0.019467, 0.019564", \
             "0.018677, 0.018684, 0.018817, 0.019109, 0.019276, 0.01964, 0.019862, 0.019931, 0.020006", \
             "0.019882, 0.019827, 0.019907, 0.020133, 0.02029, 0.020616, 0.020791, 0.021063, 0.021318", \
             "0.02258, 0.022444, 0.022459, 0.022615, 0.022766, 0.023002, 0.023263, 0.023336, 0.023356");

@@ -238,14 +238,14 @@ library (impulse_typ_1p20V_25C) {
             "0.71587, 0.7251, 0.74012, 0.77068, 0.80539, 0.86254, 0.95771, 1.1153, 1.3706");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.013749, 0.022005, 0.038791, 0.077596, 0.12355, 0.19995, 0.32812, 0.5418, 0.89795", \
-            "0.013725, 0.022005, 0.038857, 0.077648, 0.12357, 0.19998, 0.32813, 0.5418, 0.89796", \
-            "0.01375, 0.022006, 0.038839, 0.077651, 0.12358, 0.2, 0.32815, 0.54181, 0.89796", \
-            "0.013739, 0.022027, 0.038858, 0.077709, 0.12367, 0.20006, 0.32825, 0.54188, 0.89797", \
-            "0.013755, 0.022035, 0.038858, 0.077713, 0.12368, 0.20011, 0.32854, 0.54207, 0.89813", \
-            "0.013825, 0.022106, 0.038862, 0.077652, 0.12363, 0.20013, 0.32853, 0.54247, 0.8985", \
-            "0.013991, 0.022214, 0.038964, 0.077701, 0.12375, 0.20024, 0.32862, 0.54244, 0.8986", \
-            "0.014247, 0.022401, 0.039108, 0.077817, 0.12377, 0.20026, 0.32856, 0.54256, 0.8993");
+          values ("0.01513, 0.023155, 0.03965, 0.078118, 0.12386, 0.2001, 0.32816, 0.5418, 0.89796", \
+            "0.015128, 0.023166, 0.039717, 0.078163, 0.12389, 0.20012, 0.32817, 0.54181, 0.89796", \
+            "0.015119, 0.023167, 0.039692, 0.07822, 0.1239, 0.20015, 0.32819, 0.54182, 0.89797", \
+            "0.015109, 0.023165, 0.03972, 0.078231, 0.12393, 0.2003, 0.32828, 0.54188, 0.898", \
+            "0.01514, 0.023186, 0.039714, 0.078162, 0.12397, 0.20028, 0.3286, 0.54208, 0.89813", \
+            "0.015164, 0.023208, 0.039721, 0.078171, 0.124, 0.2004, 0.32863, 0.54247, 0.8985", \
+            "0.015219, 0.023259, 0.039771, 0.078195, 0.12397, 0.20041, 0.32866, 0.54262, 0.89896", \
+            "0.015373, 0.023366, 0.03983, 0.078293, 0.12404, 0.20042, 0.32857, 0.54259, 0.8993");
         }
       }
       internal_power () {

@@ -555,14 +555,14 @@ library (impulse_typ_1p20V_25C) {
             "0.55523, 0.56535, 0.581, 0.61185, 0.64655, 0.70344, 0.79868, 0.95541, 1.2177");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.016738, 0.024631, 0.040867, 0.079118, 0.1248, 0.20101, 0.32903, 0.54265, 0.89879", \
-            "0.016732, 0.024648, 0.040911, 0.079168, 0.12481, 0.20103, 0.32903, 0.54265, 0.8988", \
-            "0.016737, 0.024648, 0.04095, 0.079168, 0.12488, 0.20108, 0.32904, 0.54266, 0.8988", \
-            "0.016738, 0.024649, 0.04095, 0.079186, 0.12498, 0.20113, 0.32914, 0.54271, 0.89883", \
-            "0.016801, 0.024693, 0.040979, 0.079209, 0.12493, 0.20111, 0.32935, 0.54283, 0.89892", \
-            "0.016952, 0.024816, 0.041026, 0.079268, 0.12489, 0.2013, 0.32952, 0.5429, 0.89899", \
-            "0.01732, 0.02511, 0.04122, 0.079359, 0.12489, 0.20122, 0.32953, 0.54341, 0.89984", \
-            "0.018308, 0.025883, 0.041749, 0.079579, 0.12511, 0.20133, 0.32937, 0.54313, 0.90009");
+          values ("0.016738, 0.024631, 0.040867, 0.079118, 0.1248, 0.20101, 0.3291, 0.54272, 0.8988", \
+            "0.016732, 0.024648, 0.040911, 0.079168, 0.12481, 0.20103, 0.32912, 0.54273, 0.89881", \
+            "0.016737, 0.024648, 0.04095, 0.079168, 0.12488, 0.20108, 0.32914, 0.54274, 0.89882", \
+            "0.016738, 0.024649, 0.04095, 0.079186, 0.12498, 0.2012, 0.32915, 0.54274, 0.89885", \
+            "0.016801, 0.024693, 0.040979, 0.079209, 0.12493, 0.20123, 0.32935, 0.54285, 0.89898", \
+            "0.016952, 0.024816, 0.041026, 0.079268, 0.12489, 0.2013, 0.3296, 0.54321, 0.89919", \
+            "0.01732, 0.02511, 0.04122, 0.079359, 0.12489, 0.20122, 0.32953, 0.54342, 0.90002", \
+            "0.018308, 0.025883, 0.041749, 0.079579, 0.12511, 0.20133, 0.32959, 0.54313, 0.90009");
         }
       }
       internal_power () {
@@ -594,14 +594,14 @@ library (impulse_typ_1p20V_25C) {
             "0.51171, 0.52628, 0.54599, 0.58355, 0.62663, 0.69769, 0.81648, 1.0142, 1.3443");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.016773, 0.027036, 0.049651, 0.1025, 0.16466, 0.26765, 0.44025, 0.72797, 1.2075", \
-            "0.01678, 0.027053, 0.049675, 0.10254, 0.16468, 0.26766, 0.44026, 0.72797, 1.2075", \
-            "0.01679, 0.027063, 0.049703, 0.10257, 0.16474, 0.2677, 0.44028, 0.72798, 1.2075", \
-            "0.016873, 0.027091, 0.049704, 0.10254, 0.16468, 0.2678, 0.44035, 0.72803, 1.2075", \
-            "0.018119, 0.027821, 0.049963, 0.10254, 0.16475, 0.2677, 0.44053, 0.7282, 1.2076", \
-            "0.019814, 0.028765, 0.050308, 0.10267, 0.16475, 0.26783, 0.44043, 0.72855, 1.208", \
-            "0.0205, 0.033937, 0.053282, 0.10385, 0.16542, 0.2681, 0.44068, 0.72831, 1.2081", \
-            "0.032641, 0.040383, 0.057476, 0.10544, 0.16607, 0.26841, 0.44067, 0.72852, 1.2081");
+          values ("0.016773, 0.027036, 0.049651, 0.10254, 0.16471, 0.26771, 0.44027, 0.72797, 1.2075", \
+            "0.01678, 0.027053, 0.049675, 0.10256, 0.16473, 0.26772, 0.44027, 0.72797, 1.2075", \
+            "0.01679, 0.027063, 0.049703, 0.10262, 0.16479, 0.26776, 0.44029, 0.72798, 1.2075", \
+            "0.016873, 0.027091, 0.049704, 0.10256, 0.16477, 0.26785, 0.44036, 0.72803, 1.2075", \
+            "0.018136, 0.027926, 0.050067, 0.10273, 0.16489, 0.26778, 0.44053, 0.7282, 1.2076", \
+            "0.020974, 0.029925, 0.051079, 0.10309, 0.16505, 0.26799, 0.44043, 0.72855, 1.208", \
+            "0.025852, 0.033937, 0.053282, 0.10385, 0.16542, 0.2681, 0.44068, 0.72831, 1.2083", \
+            "0.032641, 0.040383, 0.057476, 0.10544, 0.16607, 0.26841, 0.44067, 0.72852, 1.2082");
         }
       }
       internal_power () {
@@ -613,8 +613,8 @@ library (impulse_typ_1p20V_25C) {
             "0.017552, 0.01769, 0.017861, 0.018048, 0.018155, 0.018249, 0.018322, 0.018387, 0.018449", \
             "0.017561, 0.017671, 0.01782, 0.018001, 0.018114, 0.018233, 0.018376, 0.01844, 0.0185", \
             "0.018144, 0.018217, 0.018337, 0.0185, 0.01861, 0.018726, 0.01886, 0.01897, 0.018975", \
-            "0.019803, 0.013952, 0.014047, 0.014194, 0.014299, 0.014406, 0.01452, 0.014639, 0.014926", \
-            "0.020728, 0.020728, 0.020788, 0.020906, 0.021002, 0.021106, 0.021212, 0.021329, 0.021472");
+            "0.019803, 0.019846, 0.019932, 0.020069, 0.02017, 0.020276, 0.020396, 0.020507, 0.020947", \
+            "0.023182, 0.023218, 0.023289, 0.023402, 0.023488, 0.023583, 0.023683, 0.023791, 0.02381");
         }
       }
     }
@@ -709,14 +709,14 @@ library (impulse_typ_1p20V_25C) {
             "0.50359, 0.52346, 0.55028, 0.59534, 0.64084, 0.71273, 0.83184, 1.0298, 1.3595");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.026336, 0.039406, 0.062724, 0.11314, 0.17187, 0.27109, 0.44114, 0.72821, 1.2077", \
-            "0.026342, 0.039413, 0.06278, 0.1132, 0.1719, 0.2711, 0.44115, 0.72822, 1.2077", \
-            "0.026344, 0.039413, 0.062773, 0.11328, 0.17191, 0.27114, 0.44117, 0.72823, 1.2077", \
-            "0.026353, 0.039442, 0.062798, 0.11329, 0.17205, 0.27131, 0.44124, 0.72826, 1.2077", \
-            "0.026864, 0.039887, 0.063103, 0.11335, 0.17201, 0.27133, 0.44137, 0.72842, 1.2078", \
-            "0.028087, 0.04096, 0.063884, 0.11366, 0.17205, 0.27121, 0.4415, 0.72868, 1.2081", \
-            "0.031027, 0.043631, 0.065739, 0.11439, 0.17217, 0.27125, 0.4413, 0.72867, 1.2084", \
-            "0.037137, 0.049729, 0.070349, 0.11625, 0.17301, 0.27137, 0.44129, 0.72872, 1.2087");
+          values ("0.026336, 0.039406, 0.062724, 0.11314, 0.17387, 0.27465, 0.44449, 0.7293, 1.2078", \
+            "0.026342, 0.039413, 0.06278, 0.1132, 0.17389, 0.27467, 0.4445, 0.72931, 1.2078", \
+            "0.026344, 0.039413, 0.062773, 0.11328, 0.17393, 0.27467, 0.44451, 0.72932, 1.2078", \
+            "0.026353, 0.039442, 0.062798, 0.11329, 0.17402, 0.27481, 0.44457, 0.72935, 1.2079", \
+            "0.026864, 0.039887, 0.063103, 0.11335, 0.17406, 0.27488, 0.44471, 0.72953, 1.2079", \
+            "0.028087, 0.04096, 0.063884, 0.11366, 0.17406, 0.27488, 0.4447, 0.72971, 1.2082", \
+            "0.031027, 0.043631, 0.065739, 0.11439, 0.17441, 0.2749, 0.44453, 0.72939, 1.2084", \
+            "0.037137, 0.049729, 0.070349, 0.11625, 0.17531, 0.27515, 0.44445, 0.72943, 1.2087");
         }
       }
       internal_power () {
@@ -748,27 +748,27 @@ library (impulse_typ_1p20V_25C) {
             "0.43475, 0.46112, 0.50272, 0.5602, 0.5997, 0.65664, 0.7507, 0.9071, 1.1693");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.020419, 0.030466, 0.048301, 0.085116, 0.13053, 0.20366, 0.32879, 0.54125, 0.89731", \
-            "0.020404, 0.030504, 0.048389, 0.085187, 0.13054, 0.20365, 0.32879, 0.54126, 0.89732", \
-            "0.020437, 0.030578, 0.048443, 0.085186, 0.13054, 0.20364, 0.3288, 0.54127, 0.89733", \
-            "0.022536, 0.031893, 0.048934, 0.085004, 0.13062, 0.20372, 0.32881, 0.54131, 0.89735", \
-            "0.029606, 0.039225, 0.054176, 0.090294, 0.13182, 0.20386, 0.32901, 0.54145, 0.89749", \
-            "0.041289, 0.051432, 0.062587, 0.098263, 0.13629, 0.20553, 0.32979, 0.54224, 0.89805", \
-            "0.05758, 0.064999, 0.086898, 0.11176, 0.14359, 0.20808, 0.33065, 0.54255, 0.89883", \
-            "0.071137, 0.072785, 0.11398, 0.12986, 0.15312, 0.21095, 0.33134, 0.54338, 0.89983");
+          values ("0.020419, 0.030466, 0.048432, 0.086963, 0.13053, 0.20366, 0.32879, 0.54125, 0.89731", \
+            "0.020404, 0.030504, 0.048484, 0.087026, 0.13054, 0.20365, 0.32879, 0.54126, 0.89732", \
+            "0.020437, 0.030578, 0.048586, 0.087104, 0.13054, 0.20364, 0.3288, 0.54127, 0.89733", \
+            "0.022536, 0.031893, 0.049174, 0.087162, 0.13062, 0.20372, 0.32881, 0.54131, 0.89735", \
+            "0.029606, 0.039225, 0.055115, 0.090294, 0.13182, 0.20386, 0.32901, 0.54145, 0.89749", \
+            "0.041289, 0.051432, 0.067055, 0.098263, 0.13629, 0.20553, 0.32979, 0.54224, 0.89805", \
+            "0.05758, 0.068333, 0.086898, 0.11176, 0.14359, 0.20808, 0.33065, 0.54255, 0.89926", \
+            "0.075028, 0.092662, 0.11398, 0.12986, 0.15312, 0.21095, 0.33134, 0.54338, 0.89983");
         }
       }
       internal_power () {
         related_pin : "SET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.018089, 0.018278, 0.018498, 0.018695, 0.011968, 0.012037, 0.012097, 0.012152, 0.012206", \
-            "0.017901, 0.01807, 0.018276, 0.018479, 0.01184, 0.011915, 0.01198, 0.012039, 0.012095", \
-            "0.017738, 0.017883, 0.01807, 0.018286, 0.011784, 0.011869, 0.011941, 0.012006, 0.012065", \
-            "0.017552, 0.017648, 0.017798, 0.017995, 0.01171, 0.011808, 0.011893, 0.011965, 0.012031", \
-            "0.017561, 0.017584, 0.017677, 0.011646, 0.011772, 0.011939, 0.012215, 0.012298, 0.012371", \
-            "0.018144, 0.018056, 0.018057, 0.012098, 0.012201, 0.012349, 0.012521, 0.012973, 0.012701", \
-            "0.019803, 0.019569, 0.013565, 0.013559, 0.013613, 0.013721, 0.013814, 0.014264, 0.014593", \
-            "0.023182, 0.022838, 0.01746, 0.017273, 0.017236, 0.017263, 0.017338, 0.0175, 0.018062");
+          values ("0.018089, 0.018278, 0.018498, 0.018695, 0.01879, 0.018871, 0.018941, 0.019008, 0.019072", \
+            "0.017901, 0.01807, 0.018276, 0.018479, 0.018581, 0.018667, 0.018742, 0.018812, 0.018877", \
+            "0.017738, 0.017883, 0.01807, 0.018286, 0.018404, 0.018501, 0.018584, 0.018658, 0.018728", \
+            "0.017552, 0.017648, 0.017798, 0.017995, 0.018117, 0.01822, 0.018316, 0.018398, 0.018472", \
+            "0.017561, 0.017584, 0.017677, 0.017846, 0.017975, 0.018106, 0.018436, 0.018529, 0.018611", \
+            "0.018144, 0.018056, 0.018057, 0.018151, 0.018256, 0.018382, 0.018541, 0.01904, 0.018757", \
+            "0.019803, 0.019569, 0.019443, 0.019419, 0.019468, 0.019551, 0.019717, 0.020091, 0.020301", \
+            "0.023182, 0.022838, 0.022584, 0.022415, 0.022379, 0.022399, 0.02246, 0.022663, 0.023096");
         }
       }
     }

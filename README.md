@@ -31,10 +31,11 @@ before the measured edge, `pre` events of the cell description put the cell in a
 every point checks that the output was settled before the edge and switched after it. An arc
 without `when` takes the worst case over the states of the pins it does not name: the reset
 and set arcs of the flops run with CLK low and CLK high (`also` in the cell description) and
-keep, point by point, the slower run. Grid: the kit's 7x7 (slews from its header, loads from
-the cell's own tables where the kit scales them with drive strength, as for dfrbp_2) plus a
-57.6 ps slew and two light loads (4 and 10 fF on the 1x axis), so 8x9 tables in templates of
-our own (`impulse::char::delay_grid`). Pin
+keep, point by point, the largest delay, transition and energy of the two. Grid: the kit's
+7x7 (slews from its header, loads from the cell's own tables where the kit scales them with
+drive strength, as for dfrbp_2) plus a 57.6 ps slew and two light loads (4 and 10 fF on the 1x
+axis), so 8x9 tables in templates of our own (`impulse::char::delay_grid`); constraints on the
+kit's 4x4 plus 100 and 250 ps on each axis (`impulse::constraint::grid`). Pin
 capacitance is the charge the pin's source delivers from the start of its ramp to 1 ns after
 its end, divided by VDD, per direction.
 
