@@ -32,25 +32,25 @@ Cells (12): sg13g2_buf_1, sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g
 
 **1 bar(s) missed** (`make check` exits 1):
 
-- vs kit: sg13g2_dfrbp_2 Q_N<-RESET_B preset rise_transition median |error| 34.5% > 25%
+- constraints: 3 of 228 direct points outside 5% and outside their arc's near-zero bound (measured causes in the constraint section)
 
 ### vs kit (shared grid points)
 
 | kind | n | median | 90th pct | worst | near-zero n | near-zero worst |
 |---|---|---|---|---|---|---|
-| delay | 2100 | 2.68% | 8.07% | 23.26% | 0 | - |
-| transition | 2100 | 1.14% | 8.33% | 35.38% | 0 | - |
-| constraint | 960 | 5.81% | 52.91% | 505.71% | 16 | 51.43 ps |
+| delay | 2352 | 2.55% | 6.58% | 12.33% | 0 | - |
+| transition | 2352 | 1.23% | 7.57% | 35.39% | 0 | - |
+| constraint | 960 | 6.43% | 64.72% | 505.71% | 16 | 51.43 ps |
 | capacitance | 93 | 22.63% | 41.21% | 91.04% | 0 | - |
-| power | 2399 | 51.94% | 134.02% | 13233.80% | 23 | 15.26 fJ |
+| power | 2651 | 61.70% | 125.88% | 13233.45% | 23 | 15.26 fJ |
 | leakage | 80 | 13.95% | 20.19% | 34.92% | 0 | - |
 
 ### vs direct off-grid runs
 
 | kind | n | median | 90th pct | worst | near-zero n | near-zero worst |
 |---|---|---|---|---|---|---|
-| delay | 192 | 0.49% | 1.58% | 2.88% | 0 | - |
-| transition | 192 | 0.09% | 1.21% | 3.07% | 0 | - |
+| delay | 192 | 0.45% | 1.51% | 2.62% | 0 | - |
+| transition | 192 | 0.09% | 1.33% | 2.27% | 0 | - |
 
 Histograms (signed error, the bars as vertical lines):
 
@@ -65,7 +65,7 @@ Histograms (signed error, the bars as vertical lines):
 
 | arc | table | n | median \|error\| | signed median | |
 |---|---|---|---|---|---|
-| sg13g2_buf_1 X<-A combinational | cell_fall | 49 | 1.39% | -1.39% |  |
+| sg13g2_buf_1 X<-A combinational | cell_fall | 49 | 1.40% | -1.40% |  |
 | sg13g2_buf_1 X<-A combinational | cell_rise | 49 | 1.47% | -1.14% |  |
 | sg13g2_buf_1 X<-A combinational | fall_transition | 49 | 1.54% | -1.54% |  |
 | sg13g2_buf_1 X<-A combinational | rise_transition | 49 | 1.18% | -1.18% |  |
@@ -73,32 +73,32 @@ Histograms (signed error, the bars as vertical lines):
 | sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_rise | 49 | 0.99% | -0.99% |  |
 | sg13g2_dfrbp_1 Q<-CLK rising_edge | fall_transition | 49 | 1.03% | -1.03% |  |
 | sg13g2_dfrbp_1 Q<-CLK rising_edge | rise_transition | 49 | 0.75% | -0.75% |  |
-| sg13g2_dfrbp_1 Q<-RESET_B clear | cell_fall | 49 | 6.14% | -6.14% |  |
-| sg13g2_dfrbp_1 Q<-RESET_B clear | fall_transition | 49 | 0.92% | -0.82% |  |
+| sg13g2_dfrbp_1 Q<-RESET_B clear | cell_fall | 49 | 2.33% | -2.33% |  |
+| sg13g2_dfrbp_1 Q<-RESET_B clear | fall_transition | 49 | 0.91% | -0.82% |  |
 | sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_fall | 49 | 3.06% | -3.06% |  |
 | sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_rise | 49 | 3.08% | -3.08% |  |
-| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | fall_transition | 49 | 1.99% | -1.99% |  |
+| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | fall_transition | 49 | 2.00% | -2.00% |  |
 | sg13g2_dfrbp_1 Q_N<-CLK rising_edge | rise_transition | 49 | 1.02% | -1.02% |  |
-| sg13g2_dfrbp_1 Q_N<-RESET_B preset | cell_rise | 49 | 5.97% | -5.97% |  |
+| sg13g2_dfrbp_1 Q_N<-RESET_B preset | cell_rise | 49 | 2.34% | -2.34% |  |
 | sg13g2_dfrbp_1 Q_N<-RESET_B preset | rise_transition | 49 | 1.06% | +1.06% |  |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_fall | 7 | 7.79% | -7.79% |  |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_rise | 7 | 7.29% | -7.29% |  |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | fall_transition | 7 | 11.68% | -11.68% | over 10.0%: see notes |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | rise_transition | 7 | 10.71% | -10.71% | over 10.0%: see notes |
-| sg13g2_dfrbp_2 Q<-RESET_B clear | cell_fall | 7 | 6.80% | -6.80% |  |
-| sg13g2_dfrbp_2 Q<-RESET_B clear | fall_transition | 7 | 5.68% | +5.68% |  |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_fall | 7 | 6.41% | -6.41% |  |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_rise | 7 | 6.98% | -6.98% |  |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | fall_transition | 7 | 10.06% | -10.06% | over 10.0%: see notes |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | rise_transition | 7 | 10.51% | -10.51% | over 10.0%: see notes |
-| sg13g2_dfrbp_2 Q_N<-RESET_B preset | cell_rise | 7 | 11.80% | -11.80% | over 10.0%: see notes |
-| sg13g2_dfrbp_2 Q_N<-RESET_B preset | rise_transition | 7 | 34.51% | +34.51% | **over the bar** |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_fall | 49 | 2.85% | -2.85% |  |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_rise | 49 | 1.33% | -1.33% |  |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | fall_transition | 49 | 2.34% | -2.34% |  |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | rise_transition | 49 | 1.81% | -1.81% |  |
+| sg13g2_dfrbp_2 Q<-RESET_B clear | cell_fall | 49 | 2.11% | -2.03% |  |
+| sg13g2_dfrbp_2 Q<-RESET_B clear | fall_transition | 49 | 1.97% | -1.89% |  |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_fall | 49 | 4.16% | -4.16% |  |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_rise | 49 | 3.73% | -3.73% |  |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | fall_transition | 49 | 2.87% | -2.87% |  |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | rise_transition | 49 | 1.44% | -1.44% |  |
+| sg13g2_dfrbp_2 Q_N<-RESET_B preset | cell_rise | 49 | 2.63% | -2.55% |  |
+| sg13g2_dfrbp_2 Q_N<-RESET_B preset | rise_transition | 49 | 1.96% | +1.96% |  |
 | sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_fall | 49 | 3.02% | -3.02% |  |
 | sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_rise | 49 | 2.13% | -2.13% |  |
 | sg13g2_dfrbpq_1 Q<-CLK rising_edge | fall_transition | 49 | 1.00% | -1.00% |  |
 | sg13g2_dfrbpq_1 Q<-CLK rising_edge | rise_transition | 49 | 0.70% | -0.70% |  |
-| sg13g2_dfrbpq_1 Q<-RESET_B clear | cell_fall | 49 | 10.64% | -10.64% | over 10.0%: see notes |
-| sg13g2_dfrbpq_1 Q<-RESET_B clear | fall_transition | 49 | 0.86% | -0.83% |  |
+| sg13g2_dfrbpq_1 Q<-RESET_B clear | cell_fall | 49 | 3.43% | -3.43% |  |
+| sg13g2_dfrbpq_1 Q<-RESET_B clear | fall_transition | 49 | 0.85% | -0.81% |  |
 | sg13g2_dlhq_1 Q<-D combinational | cell_fall | 49 | 3.06% | -3.06% |  |
 | sg13g2_dlhq_1 Q<-D combinational | cell_rise | 49 | 1.96% | -1.96% |  |
 | sg13g2_dlhq_1 Q<-D combinational | fall_transition | 49 | 0.35% | -0.35% |  |
@@ -106,7 +106,7 @@ Histograms (signed error, the bars as vertical lines):
 | sg13g2_dlhq_1 Q<-GATE rising_edge | cell_fall | 49 | 2.47% | -2.47% |  |
 | sg13g2_dlhq_1 Q<-GATE rising_edge | cell_rise | 49 | 1.18% | -1.17% |  |
 | sg13g2_dlhq_1 Q<-GATE rising_edge | fall_transition | 49 | 0.36% | -0.36% |  |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | rise_transition | 49 | 0.66% | -0.66% |  |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | rise_transition | 49 | 0.67% | -0.67% |  |
 | sg13g2_dllrq_1 Q<-D combinational | cell_fall | 49 | 2.18% | -2.18% |  |
 | sg13g2_dllrq_1 Q<-D combinational | cell_rise | 49 | 1.34% | -1.34% |  |
 | sg13g2_dllrq_1 Q<-D combinational | fall_transition | 49 | 1.21% | -1.21% |  |
@@ -114,12 +114,12 @@ Histograms (signed error, the bars as vertical lines):
 | sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_fall | 49 | 1.70% | -1.70% |  |
 | sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_rise | 49 | 3.15% | -3.15% |  |
 | sg13g2_dllrq_1 Q<-GATE_N falling_edge | fall_transition | 49 | 1.12% | -1.12% |  |
-| sg13g2_dllrq_1 Q<-GATE_N falling_edge | rise_transition | 49 | 1.15% | -1.15% |  |
+| sg13g2_dllrq_1 Q<-GATE_N falling_edge | rise_transition | 49 | 1.16% | -1.16% |  |
 | sg13g2_dllrq_1 Q<-RESET_B clear | cell_fall | 49 | 0.82% | +0.04% |  |
 | sg13g2_dllrq_1 Q<-RESET_B clear | fall_transition | 49 | 1.51% | -1.29% |  |
 | sg13g2_inv_1 Y<-A combinational | cell_fall | 49 | 4.60% | -4.60% |  |
 | sg13g2_inv_1 Y<-A combinational | cell_rise | 49 | 3.21% | -3.21% |  |
-| sg13g2_inv_1 Y<-A combinational | fall_transition | 49 | 6.25% | -5.43% |  |
+| sg13g2_inv_1 Y<-A combinational | fall_transition | 49 | 6.25% | -5.44% |  |
 | sg13g2_inv_1 Y<-A combinational | rise_transition | 49 | 4.07% | -3.98% |  |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | cell_fall | 49 | 1.15% | +0.22% |  |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | cell_rise | 49 | 1.42% | -0.50% |  |
@@ -130,36 +130,36 @@ Histograms (signed error, the bars as vertical lines):
 | sg13g2_nand2_1 Y<-A combinational | fall_transition | 49 | 3.42% | -2.45% |  |
 | sg13g2_nand2_1 Y<-A combinational | rise_transition | 49 | 3.83% | -2.53% |  |
 | sg13g2_nand2_1 Y<-B combinational | cell_fall | 49 | 3.28% | -2.29% |  |
-| sg13g2_nand2_1 Y<-B combinational | cell_rise | 49 | 4.27% | -2.62% |  |
+| sg13g2_nand2_1 Y<-B combinational | cell_rise | 49 | 4.27% | -2.61% |  |
 | sg13g2_nand2_1 Y<-B combinational | fall_transition | 49 | 3.76% | -2.09% |  |
 | sg13g2_nand2_1 Y<-B combinational | rise_transition | 49 | 3.80% | -2.78% |  |
 | sg13g2_nor2_1 Y<-A combinational | cell_fall | 49 | 5.79% | -4.06% |  |
 | sg13g2_nor2_1 Y<-A combinational | cell_rise | 49 | 1.77% | -1.06% |  |
-| sg13g2_nor2_1 Y<-A combinational | fall_transition | 49 | 5.87% | -4.44% |  |
+| sg13g2_nor2_1 Y<-A combinational | fall_transition | 49 | 5.88% | -4.44% |  |
 | sg13g2_nor2_1 Y<-A combinational | rise_transition | 49 | 1.85% | -0.45% |  |
 | sg13g2_nor2_1 Y<-B combinational | cell_fall | 49 | 5.76% | -4.36% |  |
 | sg13g2_nor2_1 Y<-B combinational | cell_rise | 49 | 3.32% | -2.10% |  |
 | sg13g2_nor2_1 Y<-B combinational | fall_transition | 49 | 6.77% | -4.36% |  |
-| sg13g2_nor2_1 Y<-B combinational | rise_transition | 49 | 2.01% | -0.56% |  |
+| sg13g2_nor2_1 Y<-B combinational | rise_transition | 49 | 2.00% | -0.56% |  |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_fall | 49 | 2.89% | -2.89% |  |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_rise | 49 | 3.80% | -3.80% |  |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | fall_transition | 49 | 1.01% | -1.01% |  |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | rise_transition | 49 | 0.82% | -0.82% |  |
-| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | cell_fall | 49 | 5.03% | -5.03% |  |
-| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | fall_transition | 49 | 1.07% | -1.07% |  |
-| sg13g2_sdfbbp_1 Q<-SET_B preset | cell_rise | 49 | 1.49% | -0.84% |  |
+| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | cell_fall | 49 | 3.94% | -3.94% |  |
+| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | fall_transition | 49 | 0.98% | -0.98% |  |
+| sg13g2_sdfbbp_1 Q<-SET_B preset | cell_rise | 49 | 1.39% | -0.64% |  |
 | sg13g2_sdfbbp_1 Q<-SET_B preset | rise_transition | 49 | 0.77% | -0.77% |  |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_fall | 49 | 5.43% | -5.43% |  |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_rise | 49 | 3.28% | -3.28% |  |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | fall_transition | 49 | 1.65% | -1.65% |  |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | rise_transition | 49 | 1.28% | -1.28% |  |
-| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | cell_rise | 49 | 5.87% | -5.87% |  |
-| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | rise_transition | 49 | 1.27% | -1.27% |  |
-| sg13g2_sdfbbp_1 Q_N<-SET_B clear | cell_fall | 49 | 2.30% | -2.30% |  |
-| sg13g2_sdfbbp_1 Q_N<-SET_B clear | fall_transition | 49 | 1.66% | -1.66% |  |
+| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | cell_rise | 49 | 5.02% | -5.02% |  |
+| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | rise_transition | 49 | 1.28% | -1.28% |  |
+| sg13g2_sdfbbp_1 Q_N<-SET_B clear | cell_fall | 49 | 2.28% | -2.28% |  |
+| sg13g2_sdfbbp_1 Q_N<-SET_B clear | fall_transition | 49 | 1.64% | -1.64% |  |
 | sg13g2_slgcp_1 GCLK<-CLK combinational | cell_fall | 49 | 1.09% | +0.07% |  |
 | sg13g2_slgcp_1 GCLK<-CLK combinational | cell_rise | 49 | 1.49% | -1.01% |  |
-| sg13g2_slgcp_1 GCLK<-CLK combinational | fall_transition | 49 | 1.03% | -1.03% |  |
+| sg13g2_slgcp_1 GCLK<-CLK combinational | fall_transition | 49 | 1.02% | -1.02% |  |
 | sg13g2_slgcp_1 GCLK<-CLK combinational | rise_transition | 49 | 0.74% | -0.74% |  |
 
 ### Pin capacitance vs kit
@@ -213,129 +213,561 @@ Alternative measured beside ours: charge integrated only while the input crosses
 | arc | table | worst error | at (slew, load) | interpolated | direct |
 |---|---|---|---|---|---|
 | sg13g2_buf_1 X<-A combinational | cell_fall | -1.76% | 1021 ps, 5.972 fF | 218.9 ps | 222.8 ps |
-| sg13g2_buf_1 X<-A combinational | cell_rise | -0.85% | 155.4 ps, 3.07 fF | 101.4 ps | 102.3 ps |
+| sg13g2_buf_1 X<-A combinational | cell_rise | -0.86% | 155.4 ps, 3.07 fF | 101.4 ps | 102.3 ps |
 | sg13g2_buf_1 X<-A combinational | fall_transition | -0.92% | 1021 ps, 5.972 fF | 55.68 ps | 56.19 ps |
 | sg13g2_buf_1 X<-A combinational | rise_transition | +0.60% | 155.4 ps, 3.07 fF | 25.33 ps | 25.18 ps |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_fall | -0.61% | 2214 ps, 32.41 fF | 523.4 ps | 526.7 ps |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_rise | -1.02% | 913.4 ps, 3.145 fF | 379.1 ps | 383 ps |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_fall | -0.59% | 370.2 ps, 2.504 fF | 269 ps | 270.6 ps |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | cell_rise | -0.87% | 465.8 ps, 3.145 fF | 311.8 ps | 314.5 ps |
 | sg13g2_dfrbp_1 Q<-CLK rising_edge | fall_transition | +0.12% | 370.2 ps, 2.504 fF | 19.2 ps | 19.18 ps |
-| sg13g2_dfrbp_1 Q<-CLK rising_edge | rise_transition | +0.68% | 41.44 ps, 2.689 fF | 24.45 ps | 24.29 ps |
-| sg13g2_dfrbp_1 Q<-RESET_B clear | cell_fall | -1.05% | 1615 ps, 6.342 fF | 534.7 ps | 540.4 ps |
+| sg13g2_dfrbp_1 Q<-CLK rising_edge | rise_transition | +0.73% | 69.02 ps, 2.689 fF | 24.47 ps | 24.29 ps |
+| sg13g2_dfrbp_1 Q<-RESET_B clear | cell_fall | -1.39% | 1615 ps, 6.342 fF | 634.9 ps | 643.8 ps |
 | sg13g2_dfrbp_1 Q<-RESET_B clear | fall_transition | +0.49% | 1002 ps, 16.06 fF | 58.31 ps | 58.02 ps |
-| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_fall | -1.00% | 242.7 ps, 2.79 fF | 225.6 ps | 227.9 ps |
+| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_fall | -0.99% | 1417 ps, 16.48 fF | 454.9 ps | 459.4 ps |
 | sg13g2_dfrbp_1 Q_N<-CLK rising_edge | cell_rise | -0.72% | 1067 ps, 34.63 fF | 435.6 ps | 438.7 ps |
-| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | fall_transition | -1.21% | 242.7 ps, 2.79 fF | 39.94 ps | 40.43 ps |
+| sg13g2_dfrbp_1 Q_N<-CLK rising_edge | fall_transition | -1.14% | 130.8 ps, 2.79 fF | 39.87 ps | 40.33 ps |
 | sg13g2_dfrbp_1 Q_N<-CLK rising_edge | rise_transition | +0.16% | 1067 ps, 34.63 fF | 153 ps | 152.7 ps |
-| sg13g2_dfrbp_1 Q_N<-RESET_B preset | cell_rise | -0.88% | 1024 ps, 28.62 fF | 520.9 ps | 525.5 ps |
+| sg13g2_dfrbp_1 Q_N<-RESET_B preset | cell_rise | -1.13% | 1024 ps, 28.62 fF | 583.2 ps | 589.9 ps |
 | sg13g2_dfrbp_1 Q_N<-RESET_B preset | rise_transition | +0.24% | 1024 ps, 28.62 fF | 139.4 ps | 139.1 ps |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_fall | -0.30% | 135.3 ps, 48.62 fF | 297.7 ps | 298.6 ps |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_rise | -0.58% | 462.2 ps, 44.67 fF | 413.8 ps | 416.2 ps |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | fall_transition | +0.23% | 50.89 ps, 31.95 fF | 59.3 ps | 59.17 ps |
-| sg13g2_dfrbp_2 Q<-CLK rising_edge | rise_transition | +0.13% | 37.8 ps, 50.58 fF | 110.4 ps | 110.3 ps |
-| sg13g2_dfrbp_2 Q<-RESET_B clear | cell_fall | -0.73% | 265.2 ps, 7.171 fF | 383.3 ps | 386.1 ps |
-| sg13g2_dfrbp_2 Q<-RESET_B clear | fall_transition | +0.16% | 31.64 ps, 43.58 fF | 76.87 ps | 76.75 ps |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_fall | -0.75% | 1037 ps, 74.68 fF | 487.4 ps | 491.1 ps |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_rise | -1.10% | 1850 ps, 36.16 fF | 460.6 ps | 465.7 ps |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | fall_transition | +0.31% | 703.3 ps, 118 fF | 203.5 ps | 202.8 ps |
-| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | rise_transition | -0.44% | 87.26 ps, 2.055 fF | 25.9 ps | 26.01 ps |
-| sg13g2_dfrbp_2 Q_N<-RESET_B preset | cell_rise | -1.01% | 504.5 ps, 6.486 fF | 361.7 ps | 365.4 ps |
-| sg13g2_dfrbp_2 Q_N<-RESET_B preset | rise_transition | -0.72% | 504.5 ps, 6.486 fF | 50.16 ps | 50.53 ps |
-| sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_fall | -0.55% | 388.3 ps, 29.79 fF | 318.2 ps | 320 ps |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_fall | -0.19% | 135.3 ps, 97.24 fF | 351.8 ps | 352.5 ps |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | cell_rise | -0.60% | 2273 ps, 6.958 fF | 561.7 ps | 565.1 ps |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | fall_transition | +0.12% | 34.74 ps, 63.9 fF | 105 ps | 104.9 ps |
+| sg13g2_dfrbp_2 Q<-CLK rising_edge | rise_transition | +0.06% | 1103 ps, 287.4 fF | 583.2 ps | 582.9 ps |
+| sg13g2_dfrbp_2 Q<-RESET_B clear | cell_fall | -0.77% | 265.2 ps, 14.34 fF | 394.1 ps | 397.2 ps |
+| sg13g2_dfrbp_2 Q<-RESET_B clear | fall_transition | +0.36% | 265.2 ps, 14.34 fF | 37.44 ps | 37.31 ps |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_fall | -0.60% | 527.9 ps, 149.3 fF | 504.6 ps | 507.7 ps |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | cell_rise | -0.99% | 1850 ps, 72.32 fF | 514.8 ps | 520 ps |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | fall_transition | +0.27% | 716.7 ps, 162.4 fF | 265.2 ps | 264.5 ps |
+| sg13g2_dfrbp_2 Q_N<-CLK rising_edge | rise_transition | -1.38% | 52.93 ps, 3.461 fF | 28.99 ps | 29.39 ps |
+| sg13g2_dfrbp_2 Q_N<-RESET_B preset | cell_rise | -1.27% | 504.5 ps, 12.97 fF | 404.2 ps | 409.4 ps |
+| sg13g2_dfrbp_2 Q_N<-RESET_B preset | rise_transition | -1.41% | 85.82 ps, 2.177 fF | 38.52 ps | 39.07 ps |
+| sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_fall | -0.36% | 203.4 ps, 29.79 fF | 277.4 ps | 278.4 ps |
 | sg13g2_dfrbpq_1 Q<-CLK rising_edge | cell_rise | -1.02% | 841.2 ps, 8.468 fF | 352 ps | 355.6 ps |
-| sg13g2_dfrbpq_1 Q<-CLK rising_edge | fall_transition | +0.04% | 388.3 ps, 29.79 fF | 96.64 ps | 96.6 ps |
-| sg13g2_dfrbpq_1 Q<-CLK rising_edge | rise_transition | +0.74% | 277 ps, 2.642 fF | 22.09 ps | 21.92 ps |
-| sg13g2_dfrbpq_1 Q<-RESET_B clear | cell_fall | -1.01% | 444.6 ps, 6.802 fF | 342.4 ps | 345.9 ps |
+| sg13g2_dfrbpq_1 Q<-CLK rising_edge | fall_transition | +0.03% | 203.4 ps, 29.79 fF | 96.64 ps | 96.61 ps |
+| sg13g2_dfrbpq_1 Q<-CLK rising_edge | rise_transition | +0.75% | 147.9 ps, 2.642 fF | 22.06 ps | 21.9 ps |
+| sg13g2_dfrbpq_1 Q<-RESET_B clear | cell_fall | -1.12% | 437.9 ps, 14.24 fF | 401 ps | 405.5 ps |
 | sg13g2_dfrbpq_1 Q<-RESET_B clear | fall_transition | +0.35% | 437.9 ps, 14.24 fF | 51.88 ps | 51.7 ps |
 | sg13g2_dlhq_1 Q<-D combinational | cell_fall | -0.99% | 1000 ps, 6.712 fF | 315.8 ps | 319 ps |
 | sg13g2_dlhq_1 Q<-D combinational | cell_rise | -0.95% | 2032 ps, 2.369 fF | 422.2 ps | 426.3 ps |
 | sg13g2_dlhq_1 Q<-D combinational | fall_transition | +0.23% | 1000 ps, 6.712 fF | 30.42 ps | 30.35 ps |
-| sg13g2_dlhq_1 Q<-D combinational | rise_transition | +0.58% | 2032 ps, 2.369 fF | 21.37 ps | 21.25 ps |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_fall | -1.00% | 2162 ps, 3.484 fF | 382.9 ps | 386.7 ps |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_rise | -0.66% | 887.5 ps, 71.95 fF | 506.4 ps | 509.8 ps |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | fall_transition | -0.59% | 144.8 ps, 1.751 fF | 16.92 ps | 17.02 ps |
-| sg13g2_dlhq_1 Q<-GATE rising_edge | rise_transition | +0.07% | 424.4 ps, 36.6 fF | 154.7 ps | 154.6 ps |
+| sg13g2_dlhq_1 Q<-D combinational | rise_transition | +0.59% | 2032 ps, 2.369 fF | 21.37 ps | 21.25 ps |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_fall | -0.89% | 1090 ps, 3.484 fF | 325.8 ps | 328.8 ps |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | cell_rise | -0.45% | 452.9 ps, 71.95 fF | 452.7 ps | 454.7 ps |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | fall_transition | -0.62% | 81.9 ps, 1.751 fF | 16.92 ps | 17.02 ps |
+| sg13g2_dlhq_1 Q<-GATE rising_edge | rise_transition | +0.06% | 221.4 ps, 36.6 fF | 154.7 ps | 154.6 ps |
 | sg13g2_dllrq_1 Q<-D combinational | cell_fall | -0.71% | 238.5 ps, 8.018 fF | 243.2 ps | 244.9 ps |
 | sg13g2_dllrq_1 Q<-D combinational | cell_rise | -0.74% | 994.5 ps, 17.23 fF | 397.6 ps | 400.6 ps |
-| sg13g2_dllrq_1 Q<-D combinational | fall_transition | -0.27% | 142.8 ps, 2.819 fF | 21.01 ps | 21.06 ps |
+| sg13g2_dllrq_1 Q<-D combinational | fall_transition | -0.28% | 80.9 ps, 2.819 fF | 21 ps | 21.06 ps |
 | sg13g2_dllrq_1 Q<-D combinational | rise_transition | +0.37% | 994.5 ps, 17.23 fF | 81 ps | 80.7 ps |
 | sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_fall | -0.77% | 1579 ps, 46.96 fF | 522.5 ps | 526.5 ps |
 | sg13g2_dllrq_1 Q<-GATE_N falling_edge | cell_rise | -0.91% | 1884 ps, 17.54 fF | 497.2 ps | 501.8 ps |
 | sg13g2_dllrq_1 Q<-GATE_N falling_edge | fall_transition | +0.40% | 558.5 ps, 16.19 fF | 58.52 ps | 58.29 ps |
-| sg13g2_dllrq_1 Q<-GATE_N falling_edge | rise_transition | +0.40% | 1884 ps, 17.54 fF | 82.27 ps | 81.94 ps |
+| sg13g2_dllrq_1 Q<-GATE_N falling_edge | rise_transition | +0.39% | 1884 ps, 17.54 fF | 82.26 ps | 81.94 ps |
 | sg13g2_dllrq_1 Q<-RESET_B clear | cell_fall | -1.71% | 1007 ps, 2.95 fF | 260.9 ps | 265.5 ps |
 | sg13g2_dllrq_1 Q<-RESET_B clear | fall_transition | -1.87% | 1007 ps, 2.95 fF | 50.31 ps | 51.27 ps |
-| sg13g2_inv_1 Y<-A combinational | cell_fall | -2.54% | 114.5 ps, 1.706 fF | 45.26 ps | 46.44 ps |
-| sg13g2_inv_1 Y<-A combinational | cell_rise | -2.88% | 111.5 ps, 2.212 fF | 48.66 ps | 50.11 ps |
-| sg13g2_inv_1 Y<-A combinational | fall_transition | -2.25% | 114.5 ps, 1.706 fF | 28.56 ps | 29.22 ps |
-| sg13g2_inv_1 Y<-A combinational | rise_transition | -2.35% | 111.5 ps, 2.212 fF | 34.92 ps | 35.76 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_fall | -2.21% | 972.8 ps, 91.35 fF | 615 ps | 628.9 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_rise | -2.52% | 65.09 ps, 2.212 fF | 38.7 ps | 39.7 ps |
+| sg13g2_inv_1 Y<-A combinational | fall_transition | -1.88% | 66.62 ps, 1.706 fF | 19.81 ps | 20.19 ps |
+| sg13g2_inv_1 Y<-A combinational | rise_transition | -2.09% | 65.09 ps, 2.212 fF | 25.22 ps | 25.76 ps |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | cell_fall | -0.83% | 880.8 ps, 83.03 fF | 433 ps | 436.6 ps |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | cell_rise | -0.64% | 597.1 ps, 17.49 fF | 255.2 ps | 256.9 ps |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | fall_transition | +0.17% | 880.8 ps, 83.03 fF | 259.7 ps | 259.3 ps |
 | sg13g2_lgcp_1 GCLK<-CLK combinational | rise_transition | +0.84% | 597.1 ps, 17.49 fF | 89.19 ps | 88.44 ps |
 | sg13g2_nand2_1 Y<-A combinational | cell_fall | -2.62% | 251.9 ps, 6.394 fF | 123.7 ps | 127.1 ps |
-| sg13g2_nand2_1 Y<-A combinational | cell_rise | -1.58% | 360.7 ps, 1.382 fF | 77.34 ps | 78.58 ps |
-| sg13g2_nand2_1 Y<-A combinational | fall_transition | -2.16% | 243.3 ps, 1.836 fF | 61.35 ps | 62.71 ps |
-| sg13g2_nand2_1 Y<-A combinational | rise_transition | -1.17% | 360.7 ps, 1.382 fF | 73.22 ps | 74.09 ps |
-| sg13g2_nand2_1 Y<-B combinational | cell_fall | -2.20% | 1943 ps, 5.183 fF | 290.4 ps | 297 ps |
-| sg13g2_nand2_1 Y<-B combinational | cell_rise | -2.53% | 1707 ps, 138.1 fF | 1071 ps | 1098 ps |
-| sg13g2_nand2_1 Y<-B combinational | fall_transition | +3.07% | 77.81 ps, 4.692 fF | 42.52 ps | 41.25 ps |
+| sg13g2_nand2_1 Y<-A combinational | cell_rise | -1.47% | 189.6 ps, 1.382 fF | 61.06 ps | 61.97 ps |
+| sg13g2_nand2_1 Y<-A combinational | fall_transition | -2.03% | 251.9 ps, 6.394 fF | 86.57 ps | 88.36 ps |
+| sg13g2_nand2_1 Y<-A combinational | rise_transition | -1.21% | 189.6 ps, 1.382 fF | 49.19 ps | 49.79 ps |
+| sg13g2_nand2_1 Y<-B combinational | cell_fall | -2.16% | 980.7 ps, 5.183 fF | 215.2 ps | 219.9 ps |
+| sg13g2_nand2_1 Y<-B combinational | cell_rise | -2.39% | 1560 ps, 20.49 fF | 404.1 ps | 414 ps |
+| sg13g2_nand2_1 Y<-B combinational | fall_transition | -1.89% | 980.7 ps, 5.183 fF | 159.5 ps | 162.6 ps |
 | sg13g2_nand2_1 Y<-B combinational | rise_transition | -2.04% | 1560 ps, 20.49 fF | 361.6 ps | 369.2 ps |
 | sg13g2_nor2_1 Y<-A combinational | cell_fall | -2.39% | 1796 ps, 75.28 fF | 790.1 ps | 809.4 ps |
 | sg13g2_nor2_1 Y<-A combinational | cell_rise | -1.51% | 804.9 ps, 1.485 fF | 139 ps | 141.1 ps |
 | sg13g2_nor2_1 Y<-A combinational | fall_transition | -1.79% | 887.3 ps, 31.58 fF | 262.6 ps | 267.4 ps |
 | sg13g2_nor2_1 Y<-A combinational | rise_transition | -1.74% | 804.9 ps, 1.485 fF | 123.9 ps | 126.1 ps |
-| sg13g2_nor2_1 Y<-B combinational | cell_fall | -2.44% | 144.8 ps, 5.945 fF | 76.27 ps | 78.18 ps |
-| sg13g2_nor2_1 Y<-B combinational | cell_rise | -1.97% | 571.4 ps, 2.509 fF | 136.4 ps | 139.1 ps |
-| sg13g2_nor2_1 Y<-B combinational | fall_transition | -1.47% | 144.8 ps, 5.945 fF | 47 ps | 47.71 ps |
-| sg13g2_nor2_1 Y<-B combinational | rise_transition | -1.66% | 571.4 ps, 2.509 fF | 123.5 ps | 125.6 ps |
-| sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_fall | -0.31% | 596.1 ps, 2.102 fF | 383.1 ps | 384.3 ps |
+| sg13g2_nor2_1 Y<-B combinational | cell_fall | -2.26% | 2195 ps, 8.385 fF | 290.2 ps | 296.9 ps |
+| sg13g2_nor2_1 Y<-B combinational | cell_rise | -2.00% | 294.8 ps, 2.509 fF | 106.5 ps | 108.6 ps |
+| sg13g2_nor2_1 Y<-B combinational | fall_transition | -1.46% | 2195 ps, 8.385 fF | 317.5 ps | 322.2 ps |
+| sg13g2_nor2_1 Y<-B combinational | rise_transition | -1.75% | 294.8 ps, 2.509 fF | 87.71 ps | 89.27 ps |
+| sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_fall | -0.24% | 307.1 ps, 2.102 fF | 329.7 ps | 330.5 ps |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | cell_rise | -0.40% | 238.1 ps, 15.9 fF | 400.1 ps | 401.7 ps |
-| sg13g2_sdfbbp_1 Q<-CLK rising_edge | fall_transition | -0.04% | 596.1 ps, 2.102 fF | 19.14 ps | 19.14 ps |
+| sg13g2_sdfbbp_1 Q<-CLK rising_edge | fall_transition | -0.06% | 307.1 ps, 2.102 fF | 19.13 ps | 19.14 ps |
 | sg13g2_sdfbbp_1 Q<-CLK rising_edge | rise_transition | +0.37% | 238.1 ps, 15.9 fF | 73.67 ps | 73.4 ps |
-| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | cell_fall | -0.91% | 918.1 ps, 36.33 fF | 479.1 ps | 483.5 ps |
-| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | fall_transition | +0.05% | 918.1 ps, 36.33 fF | 117 ps | 117 ps |
-| sg13g2_sdfbbp_1 Q<-SET_B preset | cell_rise | -1.48% | 1003 ps, 2.391 fF | 364.1 ps | 369.5 ps |
+| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | cell_fall | -0.90% | 918.1 ps, 36.33 fF | 486.6 ps | 491 ps |
+| sg13g2_sdfbbp_1 Q<-RESET_B clear when SET_B | fall_transition | -0.05% | 918.1 ps, 36.33 fF | 117.1 ps | 117.1 ps |
+| sg13g2_sdfbbp_1 Q<-SET_B preset | cell_rise | -1.53% | 1003 ps, 2.391 fF | 365.4 ps | 371.1 ps |
 | sg13g2_sdfbbp_1 Q<-SET_B preset | rise_transition | -0.86% | 2283 ps, 2.126 fF | 34.35 ps | 34.64 ps |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_fall | -0.68% | 1390 ps, 199.9 fF | 935.3 ps | 941.7 ps |
 | sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | cell_rise | -0.80% | 1948 ps, 46.63 fF | 624.4 ps | 629.4 ps |
-| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | fall_transition | -0.89% | 62.46 ps, 7.009 fF | 51.45 ps | 51.91 ps |
-| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | rise_transition | +0.10% | 361.9 ps, 35.01 fF | 153.1 ps | 152.9 ps |
-| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | cell_rise | -1.20% | 461.1 ps, 7.343 fF | 308.5 ps | 312.3 ps |
-| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | rise_transition | -0.14% | 461.1 ps, 7.343 fF | 51.46 ps | 51.53 ps |
+| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | fall_transition | -0.88% | 40.53 ps, 7.009 fF | 51.45 ps | 51.91 ps |
+| sg13g2_sdfbbp_1 Q_N<-CLK rising_edge | rise_transition | +0.16% | 190.2 ps, 35.01 fF | 153.1 ps | 152.9 ps |
+| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | cell_rise | -1.17% | 461.1 ps, 7.343 fF | 312.9 ps | 316.6 ps |
+| sg13g2_sdfbbp_1 Q_N<-RESET_B preset when SET_B | rise_transition | -0.05% | 461.1 ps, 7.343 fF | 53.21 ps | 53.23 ps |
 | sg13g2_sdfbbp_1 Q_N<-SET_B clear | cell_fall | -2.02% | 1596 ps, 13.12 fF | 431.1 ps | 440 ps |
 | sg13g2_sdfbbp_1 Q_N<-SET_B clear | fall_transition | -2.27% | 1596 ps, 13.12 fF | 99.36 ps | 101.7 ps |
 | sg13g2_slgcp_1 GCLK<-CLK combinational | cell_fall | -1.28% | 256.9 ps, 8.471 fF | 162.8 ps | 164.9 ps |
 | sg13g2_slgcp_1 GCLK<-CLK combinational | cell_rise | -1.07% | 400.9 ps, 9.044 fF | 197.7 ps | 199.8 ps |
-| sg13g2_slgcp_1 GCLK<-CLK combinational | fall_transition | +0.19% | 129.3 ps, 32.56 fF | 106.3 ps | 106.1 ps |
+| sg13g2_slgcp_1 GCLK<-CLK combinational | fall_transition | +0.09% | 304.9 ps, 28.67 fF | 97.26 ps | 97.17 ps |
 | sg13g2_slgcp_1 GCLK<-CLK combinational | rise_transition | +0.55% | 130.7 ps, 2.923 fF | 26.77 ps | 26.62 ps |
 
 vs direct by load interval of the grid (delay and transition points):
 
 | load interval | points | worst \|error\| | points over 5.0% |
 |---|---|---|---|
-| 1 - 4 fF | 58 | 2.88% | 0 |
-| 4 - 10 fF | 44 | 3.07% | 0 |
-| 10 - 23.4 fF | 32 | 2.39% | 0 |
-| 23.4 - 39 fF | 60 | 2.36% | 0 |
-| 39 - 64.8 fF | 38 | 1.42% | 0 |
-| 64.8 - 108 fF | 42 | 2.39% | 0 |
-| 108 - 180 fF | 62 | 2.53% | 0 |
-| 180 - 300 fF | 48 | 1.03% | 0 |
+| 1 - 4 fF | 56 | 2.52% | 0 |
+| 4 - 10 fF | 42 | 2.62% | 0 |
+| 10 - 23.4 fF | 34 | 2.39% | 0 |
+| 23.4 - 39 fF | 54 | 2.36% | 0 |
+| 39 - 64.8 fF | 32 | 1.16% | 0 |
+| 64.8 - 108 fF | 50 | 2.39% | 0 |
+| 108 - 180 fF | 60 | 2.03% | 0 |
+| 180 - 300 fF | 52 | 1.03% | 0 |
 
 The worst ten points:
 
 | arc | table | error | at (slew, load) | interpolated | direct |
 |---|---|---|---|---|---|
-| sg13g2_nand2_1 Y<-B combinational | fall_transition | +3.07% | 77.81 ps, 4.692 fF | 42.52 ps | 41.25 ps |
-| sg13g2_inv_1 Y<-A combinational | cell_rise | -2.88% | 111.5 ps, 2.212 fF | 48.66 ps | 50.11 ps |
 | sg13g2_nand2_1 Y<-A combinational | cell_fall | -2.62% | 251.9 ps, 6.394 fF | 123.7 ps | 127.1 ps |
-| sg13g2_inv_1 Y<-A combinational | cell_fall | -2.54% | 114.5 ps, 1.706 fF | 45.26 ps | 46.44 ps |
-| sg13g2_nand2_1 Y<-B combinational | cell_rise | -2.53% | 1707 ps, 138.1 fF | 1071 ps | 1098 ps |
-| sg13g2_nor2_1 Y<-B combinational | cell_fall | -2.44% | 144.8 ps, 5.945 fF | 76.27 ps | 78.18 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_rise | -2.52% | 65.09 ps, 2.212 fF | 38.7 ps | 39.7 ps |
 | sg13g2_nand2_1 Y<-B combinational | cell_rise | -2.39% | 1560 ps, 20.49 fF | 404.1 ps | 414 ps |
 | sg13g2_nor2_1 Y<-A combinational | cell_fall | -2.39% | 1796 ps, 75.28 fF | 790.1 ps | 809.4 ps |
 | sg13g2_nor2_1 Y<-A combinational | cell_fall | -2.36% | 887.3 ps, 31.58 fF | 376.6 ps | 385.7 ps |
-| sg13g2_inv_1 Y<-A combinational | rise_transition | -2.35% | 111.5 ps, 2.212 fF | 34.92 ps | 35.76 ps |
+| sg13g2_sdfbbp_1 Q_N<-SET_B clear | fall_transition | -2.27% | 1596 ps, 13.12 fF | 99.36 ps | 101.7 ps |
+| sg13g2_nor2_1 Y<-B combinational | cell_fall | -2.26% | 2195 ps, 8.385 fF | 290.2 ps | 296.9 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_fall | -2.21% | 972.8 ps, 91.35 fF | 615 ps | 628.9 ps |
+| sg13g2_inv_1 Y<-A combinational | cell_fall | -2.20% | 66.62 ps, 1.706 fF | 35.33 ps | 36.12 ps |
+| sg13g2_nand2_1 Y<-B combinational | cell_fall | -2.16% | 980.7 ps, 5.183 fF | 215.2 ps | 219.9 ps |
+
+### Constraints: criterion and bounds
+
+Criterion (also in each Liberty file's comment): constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+10%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than 10% VDD; hold/removal with the opposite edge after the related edge; bisection inside ngspice to 1 ps.
+
+Near zero, a relative error means nothing: each arc has an absolute bound, measured at the
+grid's smallest slew pair (18.6 ps on both axes): the bisection resolution (1.0 ps) plus the
+largest move of the value when the pushout criterion goes from 10% to 5% or to 20%. A value v
+is near zero when 5% of |v| is under its arc's bound.
+
+| arc | 5% (ps) | 10% (ps) | 20% (ps) | our table (ps) | bound (ps) |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 136.0 | 121.0 | 107.0 | 121.0 | 16.0 |
+| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 127.5 | 120.0 | 112.0 | 120.0 | 9.0 |
+| sg13g2_dfrbp_1 D<-CLK hold_rising rise | -18.0 | -42.0 | -55.0 | -42.0 | 25.0 |
+| sg13g2_dfrbp_1 D<-CLK hold_rising fall | -10.0 | -20.0 | -32.0 | -20.0 | 13.0 |
+| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 146.0 | 130.0 | 116.0 | 130.0 | 17.0 |
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | -101.5 | -101.5 | -101.5 | -101.5 | 1.0 |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 112.0 | 109.0 | 109.0 | 109.0 | 4.0 |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 150.0 | 134.0 | 121.0 | 134.0 | 17.0 |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 100.0 | 96.0 | 93.0 | 96.0 | 5.0 |
+| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 133.0 | 117.0 | 105.0 | 117.0 | 17.0 |
+| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 127.5 | 120.0 | 112.0 | 120.0 | 9.0 |
+| sg13g2_dfrbp_2 D<-CLK hold_rising rise | -17.0 | -41.5 | -55.0 | -41.5 | 25.5 |
+| sg13g2_dfrbp_2 D<-CLK hold_rising fall | -12.0 | -22.0 | -33.0 | -22.0 | 12.0 |
+| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 142.0 | 126.0 | 114.0 | 126.0 | 17.0 |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | -102.5 | -102.5 | -102.5 | -102.5 | 1.0 |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 147.0 | 143.0 | 139.0 | 143.0 | 5.0 |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 146.0 | 131.0 | 119.0 | 131.0 | 16.0 |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 112.0 | 106.5 | 102.0 | 106.5 | 6.5 |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 139.0 | 124.0 | 109.0 | 124.0 | 16.0 |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 125.0 | 118.0 | 111.0 | 118.0 | 8.0 |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | -26.0 | -46.0 | -57.5 | -46.0 | 21.0 |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | -9.0 | -20.0 | -31.5 | -20.0 | 12.5 |
+| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 149.0 | 133.0 | 119.0 | 133.0 | 17.0 |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | -99.0 | -99.0 | -99.0 | -99.0 | 1.0 |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 82.0 | 82.0 | 82.0 | 82.0 | 1.0 |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 153.0 | 137.0 | 123.0 | 137.0 | 17.0 |
+| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 86.0 | 82.5 | 80.0 | 82.5 | 4.5 |
+| sg13g2_dlhq_1 D<-GATE setup_falling rise | 98.0 | 96.0 | 94.0 | 96.0 | 3.0 |
+| sg13g2_dlhq_1 D<-GATE setup_falling fall | 48.0 | 45.0 | 41.5 | 45.0 | 4.5 |
+| sg13g2_dlhq_1 D<-GATE hold_falling rise | -89.0 | -90.0 | -91.0 | -90.0 | 2.0 |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | -36.0 | -36.0 | -36.0 | -36.0 | 1.0 |
+| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 78.0 | 76.0 | 74.5 | 76.0 | 3.0 |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 91.0 | 83.0 | 78.0 | 83.0 | 9.0 |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 94.0 | 92.0 | 89.0 | 92.0 | 4.0 |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | -71.5 | -72.0 | -72.5 | -72.0 | 1.5 |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | -84.0 | -85.0 | -85.0 | -85.0 | 2.0 |
+| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 19.0 | -20.0 | -27.0 | -20.0 | 40.0 |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 40.0 | 39.0 | 38.5 | 39.0 | 2.0 |
+| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 114.0 | 105.0 | 98.5 | 105.0 | 10.0 |
+| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 78.0 | 78.0 | 78.0 | 78.0 | 1.0 |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 105.0 | 95.5 | 83.0 | 95.5 | 13.5 |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 54.5 | 52.0 | 49.0 | 52.0 | 4.0 |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | -52.0 | -52.0 | -52.0 | -52.0 | 1.0 |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | -35.5 | -39.0 | -39.0 | -39.0 | 4.5 |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 59.1 | 58.1 | 58.1 | 58.1 | 2.0 |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 124.0 | 117.0 | 106.5 | 117.0 | 11.5 |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 141.0 | 128.5 | 117.0 | 128.5 | 13.5 |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 182.7 | 169.4 | 151.0 | 169.4 | 19.4 |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | -83.0 | -89.0 | -95.0 | -89.0 | 7.0 |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | -91.0 | -99.0 | -107.0 | -99.0 | 9.0 |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 168.7 | 156.0 | 144.5 | 156.0 | 13.7 |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 219.4 | 205.4 | 186.7 | 205.4 | 19.7 |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | -110.0 | -116.0 | -122.0 | -116.0 | 7.0 |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | -123.0 | -133.0 | -141.0 | -133.0 | 11.0 |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 150.0 | 138.0 | 127.0 | 138.0 | 13.0 |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 173.4 | 160.7 | 150.0 | 160.7 | 13.7 |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | -128.5 | -137.0 | -145.0 | -137.0 | 9.5 |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | -93.0 | -102.0 | -109.0 | -102.0 | 10.0 |
+| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 87.0 | 73.0 | 60.0 | 73.0 | 15.0 |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | -41.5 | -41.5 | -41.5 | -41.5 | 1.0 |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 45.5 | 32.5 | 14.0 | 32.5 | 19.5 |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 28.0 | 28.0 | 28.0 | 28.0 | 1.0 |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 122.0 | 105.0 | 93.0 | 105.0 | 18.0 |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 140.0 | 127.0 | 115.0 | 127.0 | 14.0 |
+| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 148.0 | 148.0 | 148.0 | 148.0 | 1.0 |
+| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 93.0 | 93.0 | 93.0 | 93.0 | 1.0 |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 103.0 | 94.0 | 81.0 | 94.0 | 14.0 |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 95.0 | 93.0 | 91.0 | 93.0 | 3.0 |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | -50.0 | -50.0 | -50.0 | -50.0 | 1.0 |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | -67.0 | -73.0 | -80.0 | -73.0 | 8.0 |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 108.5 | 99.0 | 87.0 | 99.0 | 13.0 |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 102.5 | 101.0 | 99.0 | 101.0 | 3.0 |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | -55.0 | -55.0 | -55.0 | -55.0 | 1.0 |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | -75.0 | -81.0 | -88.0 | -81.0 | 8.0 |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 59.1 | 58.1 | 58.1 | 58.1 | 2.0 |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 121.0 | 114.0 | 103.0 | 114.0 | 12.0 |
+
+Largest bound: 40.0 ps (sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise).
+
+### Constraints vs direct searches at off-grid slew pairs
+
+Two pairs per arc (constrained/related slew; min_pulse_width: the pulse's slew), searched
+directly with the table's own probe and criterion, against OpenSTA-style bilinear
+interpolation of our table. Bar: error within 5% of the direct value, or within the arc's
+bound where the value is near zero.
+
+| arc | slews (ps) | direct (ps) | table (ps) | error (ps) | rel | bar | |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 170.0/60.0 | 160.6 | 162.7 | 2.1 | 1.3% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 380.0/170.0 | 202.6 | 201.7 | -0.9 | 0.5% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 1800.0/800.0 | 349.6 | 347.8 | -1.9 | 0.5% | 5% | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 170.0/60.0 | 163.9 | 163.7 | -0.1 | 0.1% | near zero, 9.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 380.0/170.0 | 200.9 | 200.1 | -0.8 | 0.4% | 5% | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 1800.0/800.0 | 375.9 | 372.3 | -3.6 | 1.0% | 5% | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 170.0/60.0 | -86.0 | -84.2 | 1.8 | 2.0% | near zero, 25.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 380.0/170.0 | -124.0 | -120.2 | 3.8 | 3.1% | near zero, 25.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 1800.0/800.0 | -260.0 | -252.8 | 7.2 | 2.8% | near zero, 25.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 170.0/60.0 | -67.0 | -65.1 | 1.9 | 2.8% | near zero, 13.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 380.0/170.0 | -98.0 | -95.5 | 2.5 | 2.5% | near zero, 13.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 1800.0/800.0 | -244.0 | -237.9 | 6.1 | 2.5% | near zero, 13.0 | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 170.0/60.0 | 166.5 | 168.3 | 1.8 | 1.1% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 380.0/170.0 | 205.5 | 204.9 | -0.6 | 0.3% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 1800.0/800.0 | 386.5 | 386.2 | -0.3 | 0.1% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 170.0/60.0 | -142.0 | -143.2 | -1.2 | 0.9% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 380.0/170.0 | -183.0 | -181.6 | 1.4 | 0.7% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 1800.0/800.0 | -362.0 | -359.7 | 2.3 | 0.6% | 5% | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 170.0 | 173.3 | 170.6 | -2.7 | 1.6% | 5% | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 380.0 | 256.3 | 252.4 | -3.9 | 1.5% | 5% | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 1800.0 | 531.3 | 523.2 | -8.2 | 1.5% | 5% | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 170.0 | 173.3 | 170.7 | -2.6 | 1.5% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 380.0 | 232.3 | 228.8 | -3.6 | 1.5% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 1800.0 | 399.3 | 393.5 | -5.8 | 1.4% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 181.3 | 176.9 | -4.4 | 2.4% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 266.3 | 261.9 | -4.4 | 1.7% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 548.3 | 540.2 | -8.1 | 1.5% | 5% | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 170.0/60.0 | 158.0 | 159.8 | 1.8 | 1.2% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 380.0/170.0 | 200.0 | 199.2 | -0.8 | 0.4% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 1800.0/800.0 | 349.0 | 346.9 | -2.1 | 0.6% | 5% | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 170.0/60.0 | 163.9 | 164.0 | 0.1 | 0.1% | near zero, 9.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 380.0/170.0 | 200.9 | 200.3 | -0.6 | 0.3% | 5% | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 1800.0/800.0 | 375.9 | 373.0 | -2.9 | 0.8% | 5% | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 170.0/60.0 | -85.0 | -83.4 | 1.6 | 1.9% | near zero, 25.5 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 380.0/170.0 | -122.0 | -118.2 | 3.8 | 3.1% | near zero, 25.5 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 1800.0/800.0 | -257.0 | -250.2 | 6.8 | 2.6% | near zero, 25.5 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 170.0/60.0 | -69.0 | -67.2 | 1.8 | 2.6% | near zero, 12.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 380.0/170.0 | -100.0 | -97.8 | 2.2 | 2.2% | near zero, 12.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 1800.0/800.0 | -244.0 | -238.9 | 5.1 | 2.1% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 170.0/60.0 | 163.2 | 165.7 | 2.4 | 1.5% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 380.0/170.0 | 203.2 | 203.1 | -0.2 | 0.1% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 1800.0/800.0 | 386.2 | 385.4 | -0.8 | 0.2% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 170.0/60.0 | -143.0 | -144.4 | -1.4 | 1.0% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 380.0/170.0 | -184.0 | -183.3 | 0.7 | 0.4% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 1800.0/800.0 | -364.0 | -362.0 | 2.0 | 0.6% | 5% | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 170.0 | 185.3 | 186.5 | 1.2 | 0.6% | 5% | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 380.0 | 264.3 | 260.9 | -3.4 | 1.3% | 5% | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 1800.0 | 552.3 | 542.8 | -9.5 | 1.7% | 5% | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 170.0 | 172.3 | 170.2 | -2.1 | 1.2% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 380.0 | 232.3 | 228.8 | -3.6 | 1.5% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 1800.0 | 400.3 | 394.0 | -6.4 | 1.6% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 184.3 | 180.0 | -4.4 | 2.4% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 268.3 | 263.9 | -4.4 | 1.6% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 552.3 | 544.4 | -7.9 | 1.4% | 5% | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 170.0/60.0 | 163.2 | 165.0 | 1.7 | 1.1% | near zero, 16.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 380.0/170.0 | 203.2 | 202.6 | -0.6 | 0.3% | near zero, 16.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 1800.0/800.0 | 351.2 | 349.6 | -1.6 | 0.5% | 5% | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 170.0/60.0 | 161.9 | 162.1 | 0.2 | 0.1% | 5% | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 380.0/170.0 | 198.9 | 198.3 | -0.7 | 0.3% | 5% | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 1800.0/800.0 | 372.9 | 369.8 | -3.2 | 0.9% | 5% | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 170.0/60.0 | -91.0 | -89.8 | 1.2 | 1.4% | near zero, 21.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 380.0/170.0 | -130.5 | -127.1 | 3.4 | 2.6% | near zero, 21.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 1800.0/800.0 | -265.5 | -259.3 | 6.2 | 2.3% | near zero, 21.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 170.0/60.0 | -66.0 | -64.5 | 1.5 | 2.3% | near zero, 12.5 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 380.0/170.0 | -98.0 | -95.6 | 2.4 | 2.4% | near zero, 12.5 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 1800.0/800.0 | -242.0 | -236.3 | 5.7 | 2.3% | near zero, 12.5 | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 170.0/60.0 | 168.4 | 171.0 | 2.5 | 1.5% | near zero, 17.0 | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 380.0/170.0 | 206.4 | 206.0 | -0.4 | 0.2% | near zero, 17.0 | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 1800.0/800.0 | 387.4 | 386.0 | -1.4 | 0.4% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 170.0/60.0 | -140.0 | -141.3 | -1.3 | 0.9% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 380.0/170.0 | -181.0 | -179.8 | 1.2 | 0.6% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 1800.0/800.0 | -358.0 | -356.0 | 2.0 | 0.6% | 5% | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 170.0 | 165.3 | 161.5 | -3.9 | 2.3% | 5% | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 380.0 | 248.3 | 244.0 | -4.4 | 1.8% | 5% | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 1800.0 | 503.3 | 495.4 | -7.9 | 1.6% | 5% | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 170.0 | 173.3 | 171.3 | -2.1 | 1.2% | near zero, 17.0 | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 380.0 | 231.8 | 228.3 | -3.5 | 1.5% | near zero, 17.0 | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 1800.0 | 398.8 | 392.5 | -6.3 | 1.6% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 178.3 | 173.8 | -4.5 | 2.5% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 265.3 | 260.4 | -4.9 | 1.8% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 537.3 | 529.7 | -7.6 | 1.4% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling rise | 170.0/60.0 | 138.0 | 138.9 | 0.9 | 0.6% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling rise | 380.0/170.0 | 172.0 | 171.4 | -0.6 | 0.4% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling rise | 1800.0/800.0 | 296.0 | 294.7 | -1.3 | 0.4% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling fall | 170.0/60.0 | 79.0 | 76.5 | -2.5 | 3.1% | near zero, 4.5 | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling fall | 380.0/170.0 | 79.0 | 79.3 | 0.3 | 0.4% | near zero, 4.5 | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling fall | 1800.0/800.0 | 83.0 | 85.1 | 2.1 | 2.5% | near zero, 4.5 | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling rise | 170.0/60.0 | -133.0 | -133.3 | -0.3 | 0.3% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling rise | 380.0/170.0 | -164.0 | -163.4 | 0.6 | 0.4% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling rise | 1800.0/800.0 | -275.0 | -272.2 | 2.8 | 1.0% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | 170.0/60.0 | -72.5 | -69.9 | 2.6 | 3.6% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | 380.0/170.0 | -72.5 | -73.3 | -0.8 | 1.1% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | 1800.0/800.0 | -78.5 | -80.3 | -1.8 | 2.3% | 5% | ok |
+| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 170.0 | 149.3 | 145.8 | -3.5 | 2.4% | 5% | ok |
+| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 380.0 | 220.8 | 216.6 | -4.2 | 1.9% | 5% | ok |
+| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 1800.0 | 416.8 | 408.4 | -8.5 | 2.0% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 170.0/60.0 | 114.0 | 113.5 | -0.5 | 0.4% | near zero, 9.0 | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 380.0/170.0 | 118.0 | 119.2 | 1.2 | 1.0% | near zero, 9.0 | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 1800.0/800.0 | 168.0 | 169.3 | 1.3 | 0.8% | near zero, 9.0 | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 170.0/60.0 | 132.0 | 133.5 | 1.5 | 1.1% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 380.0/170.0 | 165.0 | 163.6 | -1.4 | 0.8% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 1800.0/800.0 | 272.0 | 271.0 | -1.0 | 0.4% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 170.0/60.0 | -106.0 | -105.0 | 1.0 | 1.0% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 380.0/170.0 | -112.0 | -112.2 | -0.2 | 0.2% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 1800.0/800.0 | -163.0 | -165.4 | -2.4 | 1.5% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 170.0/60.0 | -127.0 | -127.0 | 0.0 | 0.0% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 380.0/170.0 | -157.0 | -155.7 | 1.3 | 0.8% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 1800.0/800.0 | -251.0 | -248.5 | 2.5 | 1.0% | 5% | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 170.0/60.0 | -5.0 | -5.1 | -0.1 | 2.6% | near zero, 40.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 380.0/170.0 | -16.0 | -15.1 | 0.9 | 5.4% | near zero, 40.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 1800.0/800.0 | -23.0 | -20.3 | 2.7 | 11.8% | near zero, 40.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 170.0/60.0 | 22.0 | 22.2 | 0.2 | 1.1% | near zero, 2.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 380.0/170.0 | 32.0 | 31.1 | -0.9 | 2.8% | near zero, 2.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 1800.0/800.0 | 37.0 | 34.1 | -2.9 | 7.7% | near zero, 2.0 | **MISS** |
+| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 170.0 | 146.3 | 143.8 | -2.5 | 1.7% | near zero, 10.0 | ok |
+| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 380.0 | 205.3 | 202.2 | -3.1 | 1.5% | 5% | ok |
+| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 1800.0 | 410.3 | 404.9 | -5.4 | 1.3% | 5% | ok |
+| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 167.3 | 162.3 | -5.1 | 3.0% | 5% | ok |
+| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 236.3 | 232.2 | -4.2 | 1.8% | 5% | ok |
+| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 429.3 | 424.0 | -5.3 | 1.2% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 170.0/60.0 | 130.0 | 132.0 | 2.0 | 1.5% | near zero, 13.5 | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 380.0/170.0 | 162.0 | 162.6 | 0.6 | 0.4% | near zero, 13.5 | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 1800.0/800.0 | 326.0 | 322.5 | -3.5 | 1.1% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 170.0/60.0 | 85.0 | 84.1 | -0.9 | 1.1% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 380.0/170.0 | 101.0 | 100.1 | -0.9 | 0.9% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 1800.0/800.0 | 155.0 | 153.4 | -1.6 | 1.1% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 170.0/60.0 | -95.0 | -95.1 | -0.1 | 0.1% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 380.0/170.0 | -129.0 | -128.3 | 0.7 | 0.5% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 1800.0/800.0 | -261.0 | -259.9 | 1.1 | 0.4% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 170.0/60.0 | -70.0 | -68.4 | 1.6 | 2.3% | near zero, 4.5 | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 380.0/170.0 | -81.5 | -80.9 | 0.6 | 0.7% | near zero, 4.5 | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 1800.0/800.0 | -122.0 | -122.4 | -0.4 | 0.3% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 170.0 | 148.3 | 144.0 | -4.3 | 2.9% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 380.0 | 212.3 | 208.3 | -4.0 | 1.9% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 1800.0 | 404.3 | 399.0 | -5.3 | 1.3% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 170.0 | 168.3 | 165.5 | -2.9 | 1.7% | near zero, 11.5 | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 380.0 | 236.3 | 232.7 | -3.7 | 1.6% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 1800.0 | 460.8 | 455.1 | -5.7 | 1.2% | 5% | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 170.0/60.0 | 167.8 | 169.2 | 1.4 | 0.9% | near zero, 13.5 | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 380.0/170.0 | 207.8 | 207.1 | -0.7 | 0.3% | near zero, 13.5 | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 1800.0/800.0 | 378.8 | 375.4 | -3.4 | 0.9% | 5% | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 170.0/60.0 | 204.1 | 203.9 | -0.2 | 0.1% | near zero, 19.4 | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 380.0/170.0 | 229.1 | 228.2 | -0.8 | 0.4% | near zero, 19.4 | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 1800.0/800.0 | 344.1 | 342.1 | -1.9 | 0.6% | near zero, 19.4 | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 170.0/60.0 | -135.0 | -135.8 | -0.8 | 0.6% | near zero, 7.0 | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 380.0/170.0 | -181.0 | -179.6 | 1.4 | 0.8% | 5% | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 1800.0/800.0 | -353.0 | -348.7 | 4.3 | 1.2% | 5% | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 170.0/60.0 | -136.0 | -136.3 | -0.3 | 0.2% | near zero, 9.0 | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 380.0/170.0 | -167.0 | -165.5 | 1.5 | 0.9% | near zero, 9.0 | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 1800.0/800.0 | -285.0 | -282.6 | 2.4 | 0.8% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 170.0/60.0 | 195.0 | 196.5 | 1.5 | 0.8% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 380.0/170.0 | 237.0 | 237.0 | 0.0 | 0.0% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 1800.0/800.0 | 450.0 | 445.9 | -4.1 | 0.9% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 170.0/60.0 | 237.1 | 237.5 | 0.5 | 0.2% | near zero, 19.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 380.0/170.0 | 256.1 | 257.0 | 0.9 | 0.3% | near zero, 19.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 1800.0/800.0 | 377.1 | 375.6 | -1.5 | 0.4% | near zero, 19.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 170.0/60.0 | -161.3 | -162.4 | -1.1 | 0.7% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 380.0/170.0 | -212.8 | -210.6 | 2.2 | 1.0% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 1800.0/800.0 | -427.8 | -423.0 | 4.8 | 1.1% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 170.0/60.0 | -167.1 | -167.1 | 0.0 | 0.0% | near zero, 11.0 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 380.0/170.0 | -193.1 | -192.0 | 1.2 | 0.6% | near zero, 11.0 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 1800.0/800.0 | -322.1 | -319.5 | 2.7 | 0.8% | 5% | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 170.0/60.0 | 178.8 | 180.4 | 1.6 | 0.9% | near zero, 13.0 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 380.0/170.0 | 223.3 | 222.5 | -0.8 | 0.3% | near zero, 13.0 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 1800.0/800.0 | 420.3 | 416.3 | -4.0 | 1.0% | 5% | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 170.0/60.0 | 193.0 | 193.2 | 0.2 | 0.1% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 380.0/170.0 | 204.0 | 204.1 | 0.0 | 0.0% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 1800.0/800.0 | 266.0 | 264.5 | -1.5 | 0.6% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 170.0/60.0 | -170.4 | -169.0 | 1.4 | 0.8% | near zero, 9.5 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 380.0/170.0 | -172.4 | -172.7 | -0.4 | 0.2% | near zero, 9.5 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 1800.0/800.0 | -208.4 | -209.9 | -1.5 | 0.7% | 5% | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 170.0/60.0 | -135.0 | -134.9 | 0.1 | 0.1% | near zero, 10.0 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 380.0/170.0 | -155.0 | -154.5 | 0.5 | 0.3% | near zero, 10.0 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 1800.0/800.0 | -248.0 | -245.8 | 2.2 | 0.9% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 170.0/60.0 | 116.5 | 115.3 | -1.2 | 1.0% | near zero, 15.0 | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 380.0/170.0 | 137.5 | 137.0 | -0.5 | 0.4% | near zero, 15.0 | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 1800.0/800.0 | 227.5 | 227.9 | 0.4 | 0.2% | near zero, 15.0 | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 170.0/60.0 | -87.0 | -85.2 | 1.8 | 2.1% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 380.0/170.0 | -109.0 | -108.8 | 0.2 | 0.2% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 1800.0/800.0 | -196.0 | -195.5 | 0.5 | 0.3% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 170.0/60.0 | 63.5 | 63.0 | -0.5 | 0.8% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 380.0/170.0 | 73.5 | 77.1 | 3.6 | 4.9% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 1800.0/800.0 | 389.5 | 408.2 | 18.7 | 4.8% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 170.0/60.0 | 4.0 | 5.6 | 1.6 | 39.3% | near zero, 1.0 | **MISS** |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 380.0/170.0 | 11.0 | 10.2 | -0.8 | 7.1% | near zero, 1.0 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 1800.0/800.0 | 8.0 | 4.3 | -3.7 | 46.4% | near zero, 1.0 | **MISS** |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 170.0 | 146.3 | 143.7 | -2.6 | 1.8% | near zero, 18.0 | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 380.0 | 206.3 | 203.7 | -2.6 | 1.3% | near zero, 18.0 | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 1800.0 | 410.3 | 403.6 | -6.7 | 1.6% | 5% | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 170.0 | 167.3 | 164.7 | -2.7 | 1.6% | near zero, 14.0 | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 380.0 | 228.3 | 224.3 | -4.1 | 1.8% | near zero, 14.0 | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 1800.0 | 397.3 | 391.0 | -6.4 | 1.6% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 201.3 | 202.5 | 1.2 | 0.6% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 294.3 | 289.3 | -5.0 | 1.7% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 568.3 | 558.6 | -9.8 | 1.7% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 170.0 | 211.8 | 204.7 | -7.1 | 3.4% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 380.0 | 310.8 | 305.3 | -5.5 | 1.8% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 1800.0 | 579.8 | 571.4 | -8.4 | 1.4% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 170.0/60.0 | 138.0 | 139.4 | 1.4 | 1.0% | near zero, 14.0 | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 380.0/170.0 | 177.5 | 177.5 | 0.0 | 0.0% | near zero, 14.0 | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 1800.0/800.0 | 356.5 | 351.7 | -4.8 | 1.4% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 170.0/60.0 | 133.0 | 133.0 | 0.0 | 0.0% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 380.0/170.0 | 170.0 | 168.3 | -1.7 | 1.0% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 1800.0/800.0 | 304.0 | 300.4 | -3.6 | 1.2% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 170.0/60.0 | -103.0 | -101.7 | 1.3 | 1.2% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 380.0/170.0 | -145.0 | -143.1 | 1.9 | 1.3% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 1800.0/800.0 | -296.0 | -292.3 | 3.7 | 1.2% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 170.0/60.0 | -117.0 | -115.7 | 1.3 | 1.1% | near zero, 8.0 | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 380.0/170.0 | -156.0 | -152.3 | 3.7 | 2.4% | near zero, 8.0 | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 1800.0/800.0 | -285.0 | -280.8 | 4.2 | 1.5% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 170.0/60.0 | 144.5 | 146.9 | 2.4 | 1.7% | near zero, 13.0 | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 380.0/170.0 | 190.5 | 190.2 | -0.3 | 0.2% | near zero, 13.0 | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 1800.0/800.0 | 391.5 | 386.1 | -5.4 | 1.4% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 170.0/60.0 | 137.0 | 137.2 | 0.2 | 0.2% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 380.0/170.0 | 166.0 | 164.7 | -1.3 | 0.8% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 1800.0/800.0 | 281.0 | 277.5 | -3.5 | 1.3% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 170.0/60.0 | -110.0 | -109.4 | 0.6 | 0.5% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 380.0/170.0 | -158.0 | -156.7 | 1.3 | 0.8% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 1800.0/800.0 | -331.0 | -327.6 | 3.4 | 1.0% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 170.0/60.0 | -121.0 | -120.3 | 0.7 | 0.6% | near zero, 8.0 | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 380.0/170.0 | -152.0 | -149.0 | 3.0 | 2.0% | near zero, 8.0 | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 1800.0/800.0 | -262.0 | -258.5 | 3.5 | 1.4% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 170.0 | 148.3 | 144.0 | -4.3 | 2.9% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 380.0 | 212.3 | 208.3 | -4.0 | 1.9% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 1800.0 | 404.3 | 399.0 | -5.3 | 1.3% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 170.0 | 165.3 | 161.5 | -3.8 | 2.3% | near zero, 12.0 | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 380.0 | 230.3 | 227.2 | -3.2 | 1.4% | near zero, 12.0 | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 1800.0 | 452.3 | 445.7 | -6.6 | 1.5% | 5% | ok |
+
+228 points (102 near zero): 3 misses; worst |error| 18.7 ps; worst relative error away from zero 3.6%.
+
+Measured causes of the misses. Grid line: the same arc searched directly at 1/4, 1/2 and 3/4
+of the grid interval of the constrained slew that holds the miss, with the related slew on the
+grid's first index (only the constrained axis interpolated), table - direct in ps at each
+constrained slew: errors of the miss's size there put the cause on the grid's spacing (the
+value is curved between two index values), not on the tables' entries. Step: how far the
+missed point's direct value moves when searched again with a 1 ps maximum time step.
+
+Cause: "grid spacing" when the grid line shows at least half the miss's error and the
+step moves it less than half; "time step" when the step moves it at least half.
+
+| arc | slews (ps) | error (ps) | grid line: slew (ps): table - direct (ps) | step move (ps) | cause |
+|---|---|---|---|---|---|
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 1800.0/800.0 | -2.9 | 1574.1: +1.3, 1885.2: +2.2, 2196.3: +1.6 | 0.0 | grid spacing |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 170.0/60.0 | 1.6 | 137.5: +1.0, 175.0: +1.5, 212.5: +2.0 | 0.0 | grid spacing |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 1800.0/800.0 | -3.7 | 1574.1: +1.7, 1885.2: +2.0, 2196.3: +1.2 | 0.0 | grid spacing |
+
+grid spacing: 3.
+
+### Constraints vs the kit's shipped tables (compare only)
+
+Per arc, over the grid points both tables share: median and worst |ours - kit|, the signed
+median of ours - kit, and each table's median value. The kit's criterion is not published.
+
+| arc | n | median \|diff\| (ps) | worst \|diff\| (ps) | signed median (ps) | our median (ps) | kit median (ps) | note |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 16 | 8.7 | 50.6 | 8.7 | 231.7 | 223.8 |  |
+| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 16 | 3.8 | 19.4 | 3.8 | 211.0 | 208.1 |  |
+| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 16 | 5.0 | 76.2 | 4.1 | -157.5 | -174.6 |  |
+| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 16 | 12.8 | 103.7 | 12.8 | -114.5 | -128.1 |  |
+| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 16 | 11.2 | 42.2 | 11.2 | 259.0 | 248.7 |  |
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 16 | 5.1 | 18.5 | -5.1 | -239.2 | -235.4 |  |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 4 | 1092.0 | 3525.2 | -1092.0 | 376.5 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 4 | 1160.5 | 3695.2 | -1160.5 | 308.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 4 | 1081.5 | 3500.2 | -1081.5 | 387.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 16 | 8.1 | 45.3 | 8.1 | 233.2 | 223.8 |  |
+| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 16 | 4.2 | 16.4 | 4.2 | 211.4 | 208.1 |  |
+| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 16 | 6.2 | 74.0 | 4.0 | -156.0 | -171.9 |  |
+| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 16 | 10.7 | 90.4 | 10.7 | -114.2 | -126.7 |  |
+| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 16 | 8.5 | 38.1 | 8.5 | 257.7 | 249.7 |  |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 16 | 4.4 | 18.4 | -4.4 | -240.6 | -235.4 |  |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 4 | 1081.0 | 3498.2 | -1081.0 | 387.5 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 4 | 1160.5 | 3694.2 | -1160.5 | 308.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 4 | 1079.5 | 3493.7 | -1079.5 | 389.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 16 | 11.5 | 52.6 | 11.5 | 233.3 | 223.8 |  |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 16 | 3.9 | 16.8 | 3.9 | 208.9 | 205.5 |  |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 16 | 5.7 | 70.9 | 3.1 | -165.0 | -177.1 |  |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 16 | 14.8 | 115.6 | 14.8 | -111.3 | -128.1 |  |
+| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 16 | 12.6 | 41.9 | 12.6 | 259.7 | 248.7 |  |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 16 | 4.2 | 15.1 | -4.2 | -236.2 | -232.8 |  |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 4 | 1108.5 | 3559.2 | -1108.5 | 360.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 4 | 1161.5 | 3696.2 | -1161.5 | 307.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 4 | 1086.0 | 3514.7 | -1086.0 | 382.5 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dlhq_1 D<-GATE setup_falling rise | 16 | 12.2 | 132.6 | 12.2 | 271.8 | 235.4 |  |
+| sg13g2_dlhq_1 D<-GATE setup_falling fall | 16 | 1.6 | 9.0 | -1.5 | 22.6 | 24.6 |  |
+| sg13g2_dlhq_1 D<-GATE hold_falling rise | 16 | 2.5 | 8.1 | -0.3 | -206.8 | -205.8 |  |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | 16 | 0.9 | 2.5 | -0.3 | -17.4 | -16.8 |  |
+| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 4 | 1158.3 | 3674.7 | -1158.3 | 310.3 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 16 | 2.3 | 6.9 | 2.3 | 90.7 | 88.0 |  |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 16 | 13.0 | 135.3 | 13.0 | 264.2 | 239.0 |  |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 16 | 9.4 | 17.2 | -9.4 | -84.5 | -77.5 |  |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 16 | 4.3 | 18.0 | -3.3 | -208.5 | -205.3 |  |
+| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 16 | 18.2 | 28.3 | 18.2 | -71.6 | -90.7 |  |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 16 | 17.1 | 23.1 | -17.1 | 86.2 | 102.5 |  |
+| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 4 | 1175.5 | 3662.2 | -1175.5 | 293.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 4 | 1146.0 | 3652.2 | -1146.0 | 322.5 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 16 | 39.6 | 75.4 | 39.6 | 251.0 | 219.0 |  |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 16 | 20.7 | 30.8 | 20.7 | 78.8 | 55.5 |  |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 16 | 45.8 | 73.6 | -45.8 | -193.5 | -152.5 |  |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 16 | 27.8 | 58.3 | -27.8 | -46.5 | -11.4 |  |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 4 | 1173.9 | 3672.1 | -1173.9 | 294.6 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 4 | 1136.0 | 3605.2 | -1136.0 | 332.5 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 16 | 5.6 | 13.3 | 5.6 | 268.8 | 262.4 |  |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 16 | 3.2 | 23.1 | 0.9 | 210.3 | 207.7 |  |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 16 | 6.8 | 18.2 | -3.8 | -237.5 | -236.7 |  |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 16 | 6.7 | 22.2 | 0.3 | -158.8 | -159.1 |  |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 16 | 8.2 | 19.4 | 8.2 | 315.9 | 308.7 |  |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 16 | 7.6 | 17.4 | 5.8 | 239.0 | 231.3 |  |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 16 | 7.7 | 21.9 | -5.8 | -285.7 | -282.6 |  |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 16 | 9.9 | 16.8 | -6.8 | -189.5 | -184.1 |  |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 16 | 7.0 | 17.0 | 7.0 | 294.6 | 288.3 |  |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 16 | 51.5 | 138.9 | 8.0 | 202.4 | 180.3 |  |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 16 | 107.1 | 239.8 | 107.1 | -131.0 | -247.5 |  |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 16 | 7.7 | 16.3 | -3.5 | -135.2 | -130.1 |  |
+| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 16 | 2.6 | 8.2 | -1.9 | 116.6 | 118.4 |  |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 16 | 3.8 | 14.6 | 2.9 | -91.4 | -94.7 |  |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 16 | 15.9 | 152.6 | 15.1 | 72.8 | 54.3 |  |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 16 | 18.0 | 28.5 | -18.0 | 76.2 | 92.1 |  |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 4 | 1174.5 | 3665.2 | -1174.5 | 294.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 4 | 1164.0 | 3697.2 | -1164.0 | 304.5 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 4 | 1051.0 | 3497.2 | -1051.0 | 417.5 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 4 | 1036.5 | 3483.2 | -1036.5 | 432.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 16 | 40.9 | 127.0 | 32.6 | 274.5 | 237.3 |  |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 16 | 10.6 | 27.2 | -8.7 | 190.3 | 193.0 |  |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 16 | 42.6 | 77.2 | -42.6 | -214.5 | -174.8 |  |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 16 | 16.0 | 35.4 | -15.4 | -167.0 | -146.0 |  |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 16 | 41.7 | 124.1 | 32.6 | 296.0 | 258.8 |  |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 16 | 9.5 | 25.8 | -4.3 | 175.8 | 172.2 |  |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 16 | 42.3 | 80.5 | -42.3 | -236.8 | -196.2 |  |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 16 | 17.7 | 35.2 | -16.1 | -153.1 | -129.5 |  |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 4 | 1173.9 | 3672.1 | -1173.9 | 294.6 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 4 | 1143.5 | 3615.2 | -1143.5 | 325.0 | 1468.5 | kit = 0.990..0.990 x one full ramp (slew/0.6) at the slower slews |
 
 ### Matching
 
@@ -479,33 +911,53 @@ Ring period and divider clock-to-Q against OpenSTA on our library (bar 10%) are 
 <!-- notes:begin -->
 ### Measured causes (hand-written from this run's tables; `make check` keeps this section)
 
-**vs direct: the first load interval, and the 9-load grid.** On the kit's 7-load axis, 17 off-grid
-points missed 5%, all between the grid's first two loads (1 - 23.4 fF); direct runs at grid points
-gave back the table exactly, so the error was bilinear interpolation across a 23x load step where
-delay is strongly concave in load at light load (inv_1 A->Y fall at a 114.5 ps slew: 41.8, 53.7,
-67.7, 79.9 and 111.7 ps at 1, 3, 6.27, 10 and 23.4 fF; interpolated at 6.27 fF: 57.9 ps). Our delay,
-transition and power tables now carry two more loads, 4 fF and 10 fF (impulse::char::delay_grid;
-templates TIMING_DELAY_7x7ds1_impulse_7x9 and POWER_7x7ds1_impulse_7x9, copies of the kit's with
-the longer index_2, since ABC rejects a table longer than its template). Every kit grid point is
-still in our tables, so the vs-kit comparison is unchanged; vs direct, the worst point is now 2.9%
-(delay) and 3.1% (transition).
+State of this run: every per-arc median vs the kit is within 10% (largest: nor2_1 Y<-B
+fall_transition 6.8%); vs direct, the worst delay point is 2.6% and the worst transition 2.3% over
+192 + 192 seeded off-grid points; the one bar missed is three near-zero constraint points (below).
 
-**vs kit, sg13g2_dfrbp_2 (one over the bar, five over 10%).** The kit characterised dfrbp_2 on its
-own load axis (0.001 ... 0.6 pF), ours is the template's (0.001 ... 0.3 pF), so only the 1 fF column
-(7 points) is shared and the median is a light-load value. The same arc of dfrbp_1 shows the same
-light-load error in its 1 fF column (Q_N<-RESET_B rise_transition: ours 35.5 ps vs kit 26.4 ps,
-+34.6%) while its whole-table median is 1.1%; the error is nearly independent of the input slew
-(+34.6% at 18.6 ps, +23.2% at 2.5 ns), so it is not the input ramp shape but the cell's own internal
-edge at light load. dfrbp_2's other CLK transitions (-10 to -12%) are likewise 1 fF values only.
+**Grid (impulse::char::delay_grid).** Our delay, transition and power tables are 8x9: the kit's 7x7
+plus two light loads (4 and 10 fF on the 1x axis: delay is concave in load between 1 and 23.4 fF, where
+bilinear interpolation across the kit's step missed direct runs by up to 15%) and one slew, 57.6 ps
+(between 18.6 and 96.6 ps the fast gates' transition is curved in slew: at seed 11 the 7-slew grid
+missed a direct run of nor2_1 Y<-B fall_transition by 9.7%). Every kit grid point is still in our
+tables. Where the kit gives a cell its own load axis (it scales it with drive strength), we use it:
+sg13g2_dfrbp_2 runs 1 fF ... 0.6 pF (extra loads 8 and 20 fF). Before this, dfrbp_2 shared only its
+1 fF column with the kit and showed a 34.5% median on Q_N<-RESET_B rise_transition, a light-load
+value of one column; on the full 49 shared points that median is now 2.0% (the 1 fF column itself is
+still +34% there and on dfrbp_1: a light-load internal edge, slew-independent, left as measured).
 
-**vs kit, sg13g2_dfrbpq_1 Q<-RESET_B cell_fall (median 10.6%).** The error grows with the input
-slew at every load (at 1 fF: -10.1% at 18.6 ps to -23.3% at 2.5 ns; at 300 fF: -2.9% to -12.4%),
-i.e. it depends on the shape of the slow RESET_B edge, not on the load: the reset path switches
-late on a falling input, where a linear ramp and a buffer-shaped edge of the same 20-80% slew differ
-most. The comparison with a kit-buffer-shaped input on this arc was not run in this session.
+**Asynchronous arcs: worst case over CLK (cells/*.tcl `also`, impulse::char::worst).** The reset
+and set arcs of the flops had been measured with CLK low only. `tclsh bench/arc_state.tcl` (dfrbpq_1
+Q<-RESET_B cell_fall at 39 fF) showed the cause of its 10.6% median: the kit's table follows CLK
+**high** (ours with CLK low: -7.0% at 18.6 ps to -20.7% at 2.5 ns; with CLK high: -4.7% to -2.3%),
+while an input edge shaped by a kit buffer instead of a ramp moves the same arc by only +1.9 to -0.3%
+(`tclsh bench/waveform.tcl sg13g2_dfrbpq_1 1`), so the ramp shape is not the cause. On dfrbp_1 CLK
+high is 3% faster at 18.6 ps and 20% slower at 2.5 ns, so neither state is the worst everywhere: an
+arc without `when` now runs both states and keeps, point by point, the largest delay, transition and
+energy (each on its own, so tables stay continuous: taking the slower run's transition made
+sdfbbp_1 Q<-SET_B jump between states and missed a direct run by 5.6%). Medians vs the kit:
+dfrbp_1 clear 6.1% -> 2.3%, preset 6.0% -> 2.3%; dfrbpq_1 clear 10.6% -> 3.4%; sdfbbp_1 clear 5.0%
+-> 3.9%, preset 5.9% -> 5.0%.
+
+**Constraints.** The constraint axes carry 100 and 250 ps besides the kit's four slews (6x6 and
+6-point pulse-width tables): with the kit's 4x4, 24 of 152 direct checks missed, all in the 18.6 -
+516 ps cell where hold, removal and pulse width are curved in slew (up to 41 ps, 16%, on sdfbbp_1
+SET_B pulse width; reports/constraints.md of the first run). Now 3 of 228 miss, all near zero,
+removal values of 4 to 37 ps: sdfbbp_1 SET_B removal at 170/60 ps (+1.6 ps against a 1.0 ps bound)
+and at 1800/800 ps (-3.7 ps against 1.0 ps), dllrq_1 RESET_B removal at 1800/800 ps (-2.9 ps against
+2.0 ps). The constraint section files all three under grid spacing: searches along the constrained
+axis (related slew at its first index) show 1-2 ps interpolation errors there, and a 1 ps maximum step
+does not move the direct values (0.0 ps). That is only part of it: at 1800/800 ps the misses are
+negative while the grid line is positive (+1.2 to +2.2 ps), so the related axis (interpolated between
+516 and 1263 ps at that pair) and the 1 ps resolution carry the rest; not measured further. The bound
+is the issue's (bisection resolution + the 5/10/20% pushout move) and is not widened, although
+comparing two bisected values carries the 1 ps resolution twice.
 
 **Pin capacitance.** Ours is 10-90% above the kit on most pins (median 22.6%), and the 20-80% window
 is not better overall (inv_1 A +42.6% vs +30.8%; dfrbp_1 CLK +20.2% vs +34.1%, D -11.6% vs +11.0%,
 RESET_B -20.5% vs -23.3%): neither method reproduces the kit's numbers, whose method the kit does not
 state. Capacitance has no bar in issue 7; it is reported, not gated.
+
+**Power vs the kit** (median 62%, no bar): the kit splits clock-pin and arc energy differently
+(reports/power.md); our figures are checked by the energy balance there, not against the kit.
 <!-- notes:end -->
