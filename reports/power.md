@@ -51,7 +51,7 @@ Written by `tclsh scripts/power_report.tcl` from ngspice runs (session cache of
 
 ## Meter against the current integral in the characterisation sessions
 
-Worst relative difference over every arc and pin window above 2 fJ at the sessions' own step: 2.163%, at sg13g2_sdfbbp_1.tt.arc2.fall.l7 p5e (3.14799e-14 J vs 3.08134e-14 J) (reported, not a pass mark: the trapezoidal integral of the sampled current is the coarser of the two there; see the fine-step table below).
+Worst relative difference over every arc and pin window above 2 fJ at the sessions' own step: 2.870%, at sg13g2_dfrbp_1.tt.arc2.fall.s1.l8 p7e (4.45743e-14 J vs 4.33306e-14 J) (reported, not a pass mark: the trapezoidal integral of the sampled current is the coarser of the two there; see the fine-step table below).
 
 ## Two points per table (fine step)
 
@@ -166,7 +166,7 @@ periods after 3; OpenSTA `report_power` on the one-cell netlist with liberty/tt/
 | period (ns) | load (fF) | ngspice meter (uW) | integral (uW) | STA internal | STA switching | STA leakage | STA total (uW) | STA vs meter |
 |---|---|---|---|---|---|---|---|---|
 | 4.0 | 10 | 13.948 | 13.936 | 11.931 | 2.110 | 0.00050 | 14.041 | +0.67% |
-| 2.0 | 30 | 35.168 | 35.144 | 23.955 | 11.419 | 0.00050 | 35.375 | +0.59% |
+| 2.0 | 30 | 35.168 | 35.144 | 23.956 | 11.419 | 0.00050 | 35.376 | +0.59% |
 
 ## Window phase
 
@@ -187,54 +187,54 @@ settling history, at another absolute time): worst relative change of the supply
 |---|---|---|---|---|---|
 | sg13g2_dfrbp_1 | Q<-CLK | rise_power | 0.121 | 0.036 | 0.323 |
 | sg13g2_dfrbp_1 | Q<-CLK | fall_power | 0.126 | 0.038 | 0.325 |
-| sg13g2_dfrbp_1 | Q_N<-CLK | rise_power | 0.123 | 0.038 | 0.323 |
-| sg13g2_dfrbp_1 | Q_N<-CLK | fall_power | 0.120 | 0.036 | 0.323 |
-| sg13g2_dfrbp_1 | Q<-RESET_B | fall_power | 0.234 | 0.065 | 0.775 |
-| sg13g2_dfrbp_1 | Q_N<-RESET_B | rise_power | 0.231 | 0.065 | 0.768 |
-| sg13g2_dfrbp_2 | Q<-CLK | rise_power | 0.093 | 0.025 | 0.347 |
-| sg13g2_dfrbp_2 | Q<-CLK | fall_power | 0.095 | 0.026 | 0.350 |
-| sg13g2_dfrbp_2 | Q_N<-CLK | rise_power | 0.093 | 0.026 | 0.342 |
-| sg13g2_dfrbp_2 | Q_N<-CLK | fall_power | 0.091 | 0.024 | 0.340 |
-| sg13g2_dfrbp_2 | Q<-RESET_B | fall_power | 0.156 | 0.040 | 0.700 |
-| sg13g2_dfrbp_2 | Q_N<-RESET_B | rise_power | 0.150 | 0.039 | 0.675 |
-| sg13g2_dfrbpq_1 | Q<-CLK | rise_power | 0.551 | 0.406 | 0.587 |
-| sg13g2_dfrbpq_1 | Q<-CLK | fall_power | 0.558 | 0.425 | 0.591 |
-| sg13g2_dfrbpq_1 | Q<-RESET_B | fall_power | 1.611 | 1.340 | 1.715 |
-| sg13g2_sdfbbp_1 | Q<-CLK | rise_power | 0.645 | 0.508 | 0.692 |
-| sg13g2_sdfbbp_1 | Q<-CLK | fall_power | 0.610 | 0.470 | 0.667 |
-| sg13g2_sdfbbp_1 | Q_N<-CLK | rise_power | 0.599 | 0.468 | 0.654 |
-| sg13g2_sdfbbp_1 | Q_N<-CLK | fall_power | 0.646 | 0.512 | 0.709 |
-| sg13g2_sdfbbp_1 | Q<-RESET_B | fall_power | 0.141 | 0.044 | 0.339 |
-| sg13g2_sdfbbp_1 | Q_N<-RESET_B | rise_power | 0.140 | 0.044 | 0.338 |
-| sg13g2_sdfbbp_1 | Q<-SET_B | rise_power | 0.193 | 0.059 | 0.508 |
-| sg13g2_sdfbbp_1 | Q_N<-SET_B | fall_power | 0.194 | 0.059 | 0.511 |
-| sg13g2_dlhq_1 | Q<-D | rise_power | 0.981 | 0.935 | 1.028 |
-| sg13g2_dlhq_1 | Q<-D | fall_power | 0.958 | 0.915 | 1.011 |
-| sg13g2_dlhq_1 | Q<-GATE | rise_power | 0.980 | 0.916 | 1.033 |
-| sg13g2_dlhq_1 | Q<-GATE | fall_power | 0.940 | 0.885 | 0.992 |
-| sg13g2_dllrq_1 | Q<-D | rise_power | 2.176 | 2.046 | 2.370 |
-| sg13g2_dllrq_1 | Q<-D | fall_power | 38.248 | -97.013 | 131.745 |
-| sg13g2_dllrq_1 | Q<-GATE_N | rise_power | 2.001 | 1.851 | 2.230 |
-| sg13g2_dllrq_1 | Q<-GATE_N | fall_power | 2.379 | 2.132 | 2.667 |
-| sg13g2_dllrq_1 | Q<-RESET_B | fall_power | 1.860 | 1.035 | 2.126 |
-| sg13g2_lgcp_1 | GCLK<-CLK | rise_power | 0.914 | 0.642 | 1.020 |
-| sg13g2_lgcp_1 | GCLK<-CLK | fall_power | 1.021 | 0.591 | 1.239 |
-| sg13g2_slgcp_1 | GCLK<-CLK | rise_power | 0.891 | 0.634 | 0.995 |
-| sg13g2_slgcp_1 | GCLK<-CLK | fall_power | 0.994 | 0.590 | 1.190 |
-| sg13g2_inv_1 | Y<-A | rise_power | 2.499 | 0.435 | 3.517 |
-| sg13g2_inv_1 | Y<-A | fall_power | -0.450 | -0.916 | 0.571 |
-| sg13g2_nand2_1 | Y<-A | rise_power | 1.318 | 0.258 | 2.046 |
-| sg13g2_nand2_1 | Y<-A | fall_power | 0.729 | 0.181 | 1.047 |
-| sg13g2_nand2_1 | Y<-B | rise_power | 2.387 | 0.513 | 4.195 |
-| sg13g2_nand2_1 | Y<-B | fall_power | 0.463 | 0.181 | 0.650 |
-| sg13g2_nor2_1 | Y<-A | rise_power | 1.233 | 0.488 | 1.336 |
-| sg13g2_nor2_1 | Y<-A | fall_power | 0.921 | 0.222 | 1.290 |
-| sg13g2_nor2_1 | Y<-B | rise_power | 2.101 | 0.500 | 2.492 |
-| sg13g2_nor2_1 | Y<-B | fall_power | -0.046 | -0.371 | 0.594 |
-| sg13g2_buf_1 | X<-A | rise_power | 0.624 | 0.391 | 0.746 |
-| sg13g2_buf_1 | X<-A | fall_power | 1.269 | 0.718 | 1.496 |
+| sg13g2_dfrbp_1 | Q_N<-CLK | rise_power | 0.123 | 0.037 | 0.323 |
+| sg13g2_dfrbp_1 | Q_N<-CLK | fall_power | 0.121 | 0.036 | 0.323 |
+| sg13g2_dfrbp_1 | Q<-RESET_B | fall_power | 0.235 | 0.066 | 0.777 |
+| sg13g2_dfrbp_1 | Q_N<-RESET_B | rise_power | 0.233 | 0.065 | 0.776 |
+| sg13g2_dfrbp_2 | Q<-CLK | rise_power | 0.094 | 0.025 | 0.350 |
+| sg13g2_dfrbp_2 | Q<-CLK | fall_power | 0.097 | 0.026 | 0.353 |
+| sg13g2_dfrbp_2 | Q_N<-CLK | rise_power | 0.094 | 0.025 | 0.346 |
+| sg13g2_dfrbp_2 | Q_N<-CLK | fall_power | 0.094 | 0.025 | 0.342 |
+| sg13g2_dfrbp_2 | Q<-RESET_B | fall_power | 0.157 | 0.040 | 0.706 |
+| sg13g2_dfrbp_2 | Q_N<-RESET_B | rise_power | 0.154 | 0.040 | 0.693 |
+| sg13g2_dfrbpq_1 | Q<-CLK | rise_power | 0.551 | 0.404 | 0.587 |
+| sg13g2_dfrbpq_1 | Q<-CLK | fall_power | 0.557 | 0.420 | 0.589 |
+| sg13g2_dfrbpq_1 | Q<-RESET_B | fall_power | 1.635 | 1.326 | 1.728 |
+| sg13g2_sdfbbp_1 | Q<-CLK | rise_power | 0.645 | 0.509 | 0.692 |
+| sg13g2_sdfbbp_1 | Q<-CLK | fall_power | 0.610 | 0.470 | 0.668 |
+| sg13g2_sdfbbp_1 | Q_N<-CLK | rise_power | 0.602 | 0.467 | 0.654 |
+| sg13g2_sdfbbp_1 | Q_N<-CLK | fall_power | 0.645 | 0.513 | 0.708 |
+| sg13g2_sdfbbp_1 | Q<-RESET_B | fall_power | 0.212 | 0.067 | 0.509 |
+| sg13g2_sdfbbp_1 | Q_N<-RESET_B | rise_power | 0.211 | 0.066 | 0.507 |
+| sg13g2_sdfbbp_1 | Q<-SET_B | rise_power | 0.234 | 0.071 | 0.622 |
+| sg13g2_sdfbbp_1 | Q_N<-SET_B | fall_power | 0.234 | 0.071 | 0.625 |
+| sg13g2_dlhq_1 | Q<-D | rise_power | 0.983 | 0.937 | 1.028 |
+| sg13g2_dlhq_1 | Q<-D | fall_power | 0.962 | 0.918 | 1.007 |
+| sg13g2_dlhq_1 | Q<-GATE | rise_power | 0.981 | 0.909 | 1.033 |
+| sg13g2_dlhq_1 | Q<-GATE | fall_power | 0.936 | 0.884 | 0.992 |
+| sg13g2_dllrq_1 | Q<-D | rise_power | 2.185 | 2.051 | 2.378 |
+| sg13g2_dllrq_1 | Q<-D | fall_power | 38.380 | -97.378 | 131.745 |
+| sg13g2_dllrq_1 | Q<-GATE_N | rise_power | 2.001 | 1.851 | 2.250 |
+| sg13g2_dllrq_1 | Q<-GATE_N | fall_power | 2.393 | 2.132 | 2.674 |
+| sg13g2_dllrq_1 | Q<-RESET_B | fall_power | 1.882 | 1.002 | 2.135 |
+| sg13g2_lgcp_1 | GCLK<-CLK | rise_power | 0.912 | 0.622 | 1.020 |
+| sg13g2_lgcp_1 | GCLK<-CLK | fall_power | 1.010 | 0.538 | 1.239 |
+| sg13g2_slgcp_1 | GCLK<-CLK | rise_power | 0.888 | 0.614 | 0.995 |
+| sg13g2_slgcp_1 | GCLK<-CLK | fall_power | 0.976 | 0.538 | 1.190 |
+| sg13g2_inv_1 | Y<-A | rise_power | 2.480 | 0.424 | 3.213 |
+| sg13g2_inv_1 | Y<-A | fall_power | -0.449 | -0.912 | 0.090 |
+| sg13g2_nand2_1 | Y<-A | rise_power | 1.274 | 0.252 | 1.966 |
+| sg13g2_nand2_1 | Y<-A | fall_power | 0.673 | 0.175 | 0.992 |
+| sg13g2_nand2_1 | Y<-B | rise_power | 2.392 | 0.499 | 3.887 |
+| sg13g2_nand2_1 | Y<-B | fall_power | 0.448 | 0.182 | 0.584 |
+| sg13g2_nor2_1 | Y<-A | rise_power | 1.225 | 0.490 | 1.349 |
+| sg13g2_nor2_1 | Y<-A | fall_power | 0.841 | 0.207 | 1.290 |
+| sg13g2_nor2_1 | Y<-B | rise_power | 2.070 | 0.491 | 2.492 |
+| sg13g2_nor2_1 | Y<-B | fall_power | -0.069 | -0.359 | 0.142 |
+| sg13g2_buf_1 | X<-A | rise_power | 0.611 | 0.338 | 0.746 |
+| sg13g2_buf_1 | X<-A | fall_power | 1.269 | 0.664 | 1.496 |
 
-All arc entries: median ratio 0.634, 2343 entries.
+All arc entries: median ratio 0.621, 2343 entries.
 
 ## Input-pin power against the kit (median over the 7 slews, pJ; the kit's groups by when)
 

@@ -11,15 +11,15 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 
 | quantity | STA prediction | ngspice | silicon | STA vs ngspice | STA vs silicon | ngspice vs silicon | bound | within |
 |---|---|---|---|---|---|---|---|---|
-| ring period (ps) | 686.70 | 685.85 | 2041.50 | +0.12% | -66.36% | -66.40% | 10.0% | yes |
-| div1 period (ps) | 1373.39 | 1371.69 | 4000.00 | +0.12% | -65.67% | -65.71% | 10.0% | yes |
-| div2 period (ps) | 2746.79 | 2743.39 | 8000.00 | +0.12% | -65.67% | -65.71% | 10.0% | yes |
-| div3 period (ps) | 5493.58 | 5486.77 | 16000.00 | +0.12% | -65.67% | -65.71% | 10.0% | yes |
-| div4 period (ps) | 10987.15 | 10973.55 | 32000.00 | +0.12% | -65.67% | -65.71% | 10.0% | yes |
-| tap rise -> div1 (clock-to-Q) (ps) | 219.82 | 225.24 |  | -2.41% |  |  | 10.0% | yes |
-| tap rise -> div4 (four flops) (ps) | 854.60 | 870.90 |  | -1.87% |  |  | 10.0% | yes |
-| ring supply power (uW) | 164.00 | 162.34 | 213.30 | +1.02% | -23.11% | -23.89% | 0.1% | **no** |
-| divider supply power (uW) | 148.40 | 149.81 | 50.40 | -0.94% | +194.45% | +197.24% | 0.1% | **no** |
+| ring period (ps) | 687.79 | 685.85 | 2041.50 | +0.28% | -66.31% | -66.40% | 10.0% | yes |
+| div1 period (ps) | 1375.59 | 1371.69 | 4000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
+| div2 period (ps) | 2751.18 | 2743.39 | 8000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
+| div3 period (ps) | 5502.35 | 5486.77 | 16000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
+| div4 period (ps) | 11004.70 | 10973.55 | 32000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
+| tap rise -> div1 (clock-to-Q) (ps) | 220.22 | 225.24 |  | -2.23% |  |  | 10.0% | yes |
+| tap rise -> div4 (four flops) (ps) | 855.76 | 870.90 |  | -1.74% |  |  | 10.0% | yes |
+| ring supply power (uW) | 163.50 | 162.34 | 213.30 | +0.72% | -23.35% | -23.89% | 0.3% | **no** |
+| divider supply power (uW) | 148.20 | 149.81 | 50.40 | -1.07% | +194.05% | +197.24% | 0.3% | **no** |
 
 ## STA prediction
 
@@ -33,13 +33,13 @@ iterated until it equals the tap's transition of the same direction (moved < 1e-
 
 | | value |
 |---|---|
-| chain, rising start (ps) | 351.25 |
-| chain, falling start (ps) | 335.45 |
-| tap rise / fall transition, 20-80% (ps) | 56.28 / 41.87 |
-| flop 1 CLK rise -> Q rise (ps) | 219.82 |
-| flop 2 CLK rise -> Q rise (ps) | 215.28 |
-| flop 3 CLK rise -> Q rise (ps) | 215.28 |
-| flop 4 CLK rise -> Q rise (ps) | 204.23 |
+| chain, rising start (ps) | 351.86 |
+| chain, falling start (ps) | 335.93 |
+| tap rise / fall transition, 20-80% (ps) | 56.40 / 41.71 |
+| flop 1 CLK rise -> Q rise (ps) | 220.22 |
+| flop 2 CLK rise -> Q rise (ps) | 215.53 |
+| flop 3 CLK rise -> Q rise (ps) | 215.53 |
+| flop 4 CLK rise -> Q rise (ps) | 204.48 |
 
 The divider path: each flop's CLK is a cut port clocked by an ideal clock whose transition is
 the rising transition of the net it was cut from (the tap's for div1); the stages' CLK->Q
@@ -62,11 +62,11 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 155.974 | 262.512 |  |
+| ngspice wall time (s) | 166.144 | 348.83 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
 
 ## Bounds
 
-Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: 0.14% = |STA period error| (0.12%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference). No allowance is added for the internal_power tables themselves, so a miss measures them.
+Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: 0.30% = |STA period error| (0.28%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference). No allowance is added for the internal_power tables themselves, so a miss measures them.
