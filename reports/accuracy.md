@@ -945,13 +945,16 @@ dfrbp_1 clear 6.1% -> 2.3%, preset 6.0% -> 2.3%; dfrbpq_1 clear 10.6% -> 3.4%; s
 SET_B pulse width; reports/constraints.md of the first run). Now 3 of 228 miss, all near zero,
 removal values of 4 to 37 ps: sdfbbp_1 SET_B removal at 170/60 ps (+1.6 ps against a 1.0 ps bound)
 and at 1800/800 ps (-3.7 ps against 1.0 ps), dllrq_1 RESET_B removal at 1800/800 ps (-2.9 ps against
-2.0 ps). The constraint section files all three under grid spacing: searches along the constrained
-axis (related slew at its first index) show 1-2 ps interpolation errors there, and a 1 ps maximum step
-does not move the direct values (0.0 ps). That is only part of it: at 1800/800 ps the misses are
-negative while the grid line is positive (+1.2 to +2.2 ps), so the related axis (interpolated between
-516 and 1263 ps at that pair) and the 1 ps resolution carry the rest; not measured further. The bound
-is the issue's (bisection resolution + the 5/10/20% pushout move) and is not widened, although
-comparing two bisected values carries the 1 ps resolution twice.
+2.0 ps). Measured cause, the related axis between 516 and 1263 ps: `tclsh bench/constraint_cell.tcl
+sg13g2_sdfbbp_1 "* SET_B<-CLK removal_rising rise" 1.263e-9 2.5074e-9 0.51636e-9 1.263e-9` (and the
+same for dllrq_1 RESET_B<-GATE_N) searches the grid cell's corners and edge midpoints directly: the
+corners give back the table within the 1 ps bisection (-0.6 to +0.5 ps), the midpoints of the
+constrained edges miss by +1.0 to +2.5 ps, those of the related edges (890 ps) by -4.6 to -5.8 ps,
+so the values are curved along the related axis in that cell; a 1 ps maximum step does not move the
+direct values (0.0 ps, constraint section). Where the values are tens of ps, those 5 ps are within
+5%; at these removal values of 4 to 37 ps they are not. A 0.85 ns point on both axes would take the
+curvature out but grow sdfbbp_1 past 50 KB in one file; left as measured. The bound is the issue's
+(bisection resolution + the 5/10/20% pushout move) and is not widened.
 
 **Pin capacitance.** Ours is 10-90% above the kit on most pins (median 22.6%), and the 20-80% window
 is not better overall (inv_1 A +42.6% vs +30.8%; dfrbp_1 CLK +20.2% vs +34.1%, D -11.6% vs +11.0%,
