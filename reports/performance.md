@@ -146,7 +146,8 @@ arcs) took 804 s, followed by its direct off-grid runs and one transistor-level 
 bench (landing-4.3). Bar: 60 minutes on 2 cores. The previous landing (7x9 grid, 268 sessions,
 no whole-path run) took 8 min 14 s.
 
-The full `make characterise` of the twelve cells with constraint tables, from an empty cache,
-on 8 cores at -j 7: 621 arc, pin, capacitance and leakage sessions, then 76 constraint tables
-(6x6 and 6-point) in **about 45 minutes** (the constraint searches are most of it: 250-510 s per
-6x6 flop table). With the cache, a re-run writes all twelve files in about 55 s.
+The full `make characterise` of the twelve cells with constraint tables, on 8 cores: the 621
+arc, pin, capacitance and leakage sessions took about 10 minutes at -j 4-5 (measured over two
+runs that were stopped and resumed from the cache, so not one clean figure), and the 76 constraint
+tables (6x6 and 6-point) **40 min 21 s at -j 7** in one run (250-510 s per 6x6 flop table). With
+the cache, a re-run writes all twelve files in about 55 s.
