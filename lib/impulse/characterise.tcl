@@ -284,6 +284,23 @@ proc ::impulse::char::variant {desc arcidx dir k} {
     return [list [dict replace $desc arcs [lreplace $arcs $arcidx $arcidx $arc]] .s$k]
 }
 
+# arc_jobs DESC CORNER ARCIDX DIR POINTS TAG -- one arc_job per stimulus of the arc (stimuli),
+# the `also` states tagged .sK before TAG; worst_values merges their results.
+proc ::impulse::char::arc_jobs {desc corner arcidx dir points tag} {
+    set arc [lindex [dict get $desc arcs] $arcidx]
+    set jobs {}
+    for {set k 0} {$k < [llength [stimuli $arc $dir]]} {incr k} {
+        lassign [variant $desc $arcidx $dir $k] d vt
+        lappend jobs [arc_job $d $corner $arcidx $dir $points $vt$tag]
+    }
+    return $jobs
+}
+
+# worst_values JOBS RESULTS DESC -- worst (below) of the point_values of one arc's JOBS.
+proc ::impulse::char::worst_values {jobs results desc} {
+    return [worst {*}[lmap j $jobs { point_values $j [dict get $results [dict get $j id]] $desc }]]
+}
+
 # worst VALUES ... -- point by point, the worst case over an arc's stimuli: the largest delay,
 # the largest transition and the largest supply energy, each taken on its own (point_values
 # triples {delay tran {E rose n}}). An arc without `when` must hold for every state of the pins
@@ -316,13 +333,10 @@ proc ::impulse::char::jobs {desc corner} {
     foreach arc [dict get $desc arcs] {
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
-            for {set k 0} {$k < [llength [stimuli $arc $dir]]} {incr k} {
-                lassign [variant $desc $i $dir $k] d tag
-                set j 0
-                foreach load $loads {
-                    lappend jobs [arc_job $d $corner $i $dir [lmap slew $slews {list $slew $load}] $tag.l$j]
-                    incr j
-                }
+            set j 0
+            foreach load $loads {
+                lappend jobs {*}[arc_jobs $desc $corner $i $dir [lmap slew $slews {list $slew $load}] .l$j]
+                incr j
             }
         }
         incr i
@@ -350,13 +364,11 @@ proc ::impulse::char::assemble {desc corner jobs results} {
             # Over the arc's stimuli, the worst point by point (worst).
             set cols {}
             for {set j 0} {$j < [llength $loads]} {incr j} {
-                set vs {}
+                set js {}
                 for {set k 0} {$k < [llength [stimuli $arc $dir]]} {incr k} {
-                    lassign [variant $desc $i $dir $k] d tag
-                    set id [dict get $desc name].$corner.arc$i.$dir$tag.l$j
-                    lappend vs [point_values [dict get $byid $id] [dict get $results $id] $d]
+                    lappend js [dict get $byid [dict get $desc name].$corner.arc$i.$dir[lindex [variant $desc $i $dir $k] 1].l$j]
                 }
-                lappend cols [worst {*}$vs]
+                lappend cols [worst_values $js $results $desc]
             }
             set delay {}; set tran {}; set supply {}
             for {set r 0} {$r < [llength $slews]} {incr r} {

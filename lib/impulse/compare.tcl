@@ -411,9 +411,7 @@ proc ::impulse::compare::direct_jobs {desc corner seed n} {
             if {![dict exists $arc $dir]} continue
             set pts [offgrid_points "[dict get $desc name] arc$i $dir" $seed $slews $loads $n]
             # One job per stimulus of the arc (its `also` states); direct_records takes the worst.
-            for {set k 0} {$k < [llength [::impulse::char::stimuli $arc $dir]]} {incr k} {
-                lassign [::impulse::char::variant $desc $i $dir $k] d tag
-                set job [::impulse::char::arc_job $d $corner $i $dir $pts $tag.offgrid$seed]
+            foreach job [::impulse::char::arc_jobs $desc $corner $i $dir $pts .offgrid$seed] {
                 dict set job arcidx $i
                 dict set job arc $arc
                 lappend jobs $job

@@ -57,15 +57,8 @@ proc ::impulse::detect::table_vs_direct {libdir cell arcidx dir points} {
     set arc [lindex [dict get $d arcs] $arcidx]
     set entries [::impulse::compare::tables [::impulse::compare::our_cell tt $cell $libdir] tt]
     # One job per stimulus of the arc, merged as the tables are (impulse::char::worst).
-    set tag .detect[clock clicks]
-    set jobs {}; set descs {}
-    for {set k 0} {$k < [llength [::impulse::char::stimuli $arc $dir]]} {incr k} {
-        lassign [::impulse::char::variant $d $arcidx $dir $k] dk sk
-        lappend jobs [::impulse::char::arc_job $dk tt $arcidx $dir $points $sk$tag]
-        lappend descs $dk
-    }
-    set res [::impulse::engine::run_jobs $jobs]
-    set vals [::impulse::char::worst {*}[lmap job $jobs dk $descs { ::impulse::char::point_values $job [dict get $res [dict get $job id]] $dk }]]
+    set jobs [::impulse::char::arc_jobs $d tt $arcidx $dir $points .detect[clock clicks]]
+    set vals [::impulse::char::worst_values $jobs [::impulse::engine::run_jobs $jobs] $d]
     set out {}
     foreach {kind table} [list delay cell_$dir transition ${dir}_transition] {
         set e [::impulse::compare::find_table $entries $arc $table $libdir/$cell.lib]
