@@ -281,8 +281,11 @@ proc ::impulse::char::variant {desc arcidx dir k} {
     set arcs [dict get $desc arcs]
     set arc [lindex $arcs $arcidx]
     dict set arc $dir [lindex [stimuli $arc $dir] $k]
-    return [list [dict replace $desc arcs [lreplace $arcs $arcidx $arcidx $arc]] .s$k]
+    return [list [dict replace $desc arcs [lreplace $arcs $arcidx $arcidx $arc]] [stimulus_tag $k]]
 }
+
+# stimulus_tag K -- the job tag of an arc's K-th stimulus: "" for the described one, .sK after.
+proc ::impulse::char::stimulus_tag {k} { expr {$k ? ".s$k" : ""} }
 
 # arc_jobs DESC CORNER ARCIDX DIR POINTS TAG -- one arc_job per stimulus of the arc (stimuli),
 # the `also` states tagged .sK before TAG; worst_values merges their results.
@@ -366,7 +369,7 @@ proc ::impulse::char::assemble {desc corner jobs results} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set js {}
                 for {set k 0} {$k < [llength [stimuli $arc $dir]]} {incr k} {
-                    lappend js [dict get $byid [dict get $desc name].$corner.arc$i.$dir[lindex [variant $desc $i $dir $k] 1].l$j]
+                    lappend js [dict get $byid [dict get $desc name].$corner.arc$i.$dir[stimulus_tag $k].l$j]
                 }
                 lappend cols [worst_values $js $results $desc]
             }

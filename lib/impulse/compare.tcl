@@ -59,11 +59,17 @@ proc ::impulse::compare::slice {text cell where} {
 
 # kit_cell CORNER CELL -- the parsed `cell` group of CELL in the corner's shipped Liberty.
 proc ::impulse::compare::kit_cell {corner cell} {
+    lassign [kit_slice $corner $cell] path text
+    return [lindex [::impulse::liberty::parse $text "$path ($cell)"] 0]
+}
+
+# kit_slice CORNER CELL -- {path text}: the text of CELL's group in the corner's shipped
+# Liberty (the file is read once per process).
+proc ::impulse::compare::kit_slice {corner cell} {
     variable kittext
     set path [::impulse::kit::liberty [dict get [::impulse::kit::corner $corner] liberty]]
     if {![dict exists $kittext $path]} { dict set kittext $path [::impulse::util::read_file $path] }
-    set node [lindex [::impulse::liberty::parse [slice [dict get $kittext $path] $cell $path] "$path ($cell)"] 0]
-    return $node
+    return [list $path [slice [dict get $kittext $path] $cell $path]]
 }
 
 # our_cell CORNER CELL ?DIR? -- the parsed `cell` group of DIR/CELL.lib (default liberty/CORNER).

@@ -179,8 +179,7 @@ proc ::impulse::kit::cell_loads {corner cell} {
     if {[info exists cell_loads_cache] && [dict exists $cell_loads_cache $corner $cell]} {
         return [dict get $cell_loads_cache $corner $cell]
     }
-    set lib [liberty [dict get [corner $corner] liberty]]
-    set text [::impulse::compare::slice [::impulse::util::read_file $lib] $cell $lib]
+    lassign [::impulse::compare::kit_slice $corner $cell] lib text
     set out {}
     # The first cell_rise/cell_fall table's index_2, when it writes one inline.
     if {[regexp {cell_(?:rise|fall)\s*\(\s*"?TIMING_DELAY_7x7ds1"?\s*\)\s*\{([^\}]*)\}} $text -> body]
