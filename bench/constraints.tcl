@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # bench/constraints.tcl -- reports/constraints.md: the constraint criterion, its sensitivity
 # near zero (5%, 10%, 20% pushout) and the absolute bound per arc, our constraint tables
-# against direct searches at two off-grid slew pairs per arc (bilinear interpolation of our
+# against direct searches at three off-grid slew pairs per arc (bilinear interpolation of our
 # table, as OpenSTA does) and against the kit's shipped tables (compare only).
 # The figures come from impulse::conreport (lib/impulse/conreport.tcl).
 #

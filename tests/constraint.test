@@ -75,6 +75,98 @@ test constraint-3.3 {-only keeps the matching timing_types, with their ids, and 
         [impulse::constraint::is_constraint_group $g {min_* setup_*}]
 } -result {{sg13g2_dfrbp_1.tt.con4.rise sg13g2_dfrbp_1.tt.con4.fall sg13g2_dfrbp_1.tt.con5.fall} 1 0 1}
 
+# ---- Refinement (impulse::constraint::refine_axes): grid-cell centres where bilinear
+# interpolation misses by more than max(1 ps, 5%) add a row and a column through them.
+# con_map F I1 I2 -- a point map of the function F (x1 x2 -> s) on I1 x I2.
+proc con_map {f i1 i2} {
+    set m {}
+    foreach pt [impulse::constraint::axis_points $i1 $i2] { dict set m [impulse::constraint::pkey $pt] [{*}$f {*}$pt] }
+    return $m
+}
+# A bilinear function (exact under interpolation) and one curved along x2 (a removal-like
+# 6 ps parabolic bow between 0.516 and 1.263 ns on 20 ps, flat elsewhere).
+proc con_bilin {x1 x2} { expr {10e-12 + 0.02 * $x1 - 0.03 * $x2 + 5e6 * $x1 * $x2} }
+proc con_bow {x1 x2} {
+    set a 0.51636e-9; set b 1.263e-9
+    expr {$x2 > $a && $x2 < $b ? 20e-12 + 6e-12 * 4 * ($x2 - $a) * ($b - $x2) / (($b - $a) ** 2) : 20e-12}
+}
+set con_i1 {1.86e-11 1e-10 2.5e-10 5.1636e-10 1.263e-09 2.5074e-09}
+set con_i2 $con_i1
+
+test constraint-7.1 {refinement: a bilinear table misses no centre and keeps its axes} -body {
+    set m [con_map con_bilin $con_i1 $con_i2]
+    set c [impulse::constraint::centres $con_i1 $con_i2]
+    lassign [impulse::constraint::refine_axes $con_i1 $con_i2 $m $c [lmap p $c {con_bilin {*}$p}]] n1 n2 missed
+    list [llength $c] [expr {$n1 eq $con_i1}] [expr {$n2 eq $con_i2}] [llength $missed]
+} -result {25 1 1 0}
+
+test constraint-7.2 {refinement: a bow along the related axis adds the centre column and leaves index_1 alone where it is flat} -body {
+    # The bow is the same for every x1: interpolation along x1 stays exact, so only the
+    # related axis gets a point (889.7 ps); 5 centres (one per row of cells) miss by 6 ps.
+    set m [con_map con_bow $con_i1 $con_i2]
+    set c [impulse::constraint::centres $con_i1 $con_i2]
+    lassign [impulse::constraint::refine_axes $con_i1 $con_i2 $m $c [lmap p $c {con_bow {*}$p}]] n1 n2 missed
+    list [llength $missed] [llength [lsort -unique [lmap x $n1 {format %.4g $x}]]] [lmap x [lrange $n2 3 5] {format %.4g $x}]
+} -result {5 11 {5.164e-10 8.897e-10 1.263e-09}}
+
+test constraint-7.2b {refinement uses the checks' bar: under an absolute bound of 7 ps the 6 ps bow is left alone} -body {
+    set m [con_map con_bow $con_i1 $con_i2]
+    set c [impulse::constraint::centres $con_i1 $con_i2]
+    lassign [impulse::constraint::refine_axes $con_i1 $con_i2 $m $c [lmap p $c {con_bow {*}$p}] 7e-12] n1 n2 missed
+    list [llength $missed] [expr {$n2 eq $con_i2}]
+} -result {0 1}
+
+test constraint-7.3 {refinement (fault planted): the bow misses a quarter point by 4.5 ps unrefined, a quarter of that after} -body {
+    set m [con_map con_bow $con_i1 $con_i2]
+    set c [impulse::constraint::centres $con_i1 $con_i2]
+    lassign [impulse::constraint::refine_axes $con_i1 $con_i2 $m $c [lmap p $c {con_bow {*}$p}]] n1 n2
+    set q {0.3e-9 0.70e-9}
+    set before [expr {[impulse::constraint::table_at $con_i1 $con_i2 $m {*}$q] - [con_bow {*}$q]}]
+    set after [expr {[impulse::constraint::table_at $n1 $n2 [con_map con_bow $n1 $n2] {*}$q] - [con_bow {*}$q]}]
+    # A parabola's interpolation error scales with the interval squared: halving it leaves a
+    # quarter (1.5 ps at most in the half interval).
+    list [format %.1f [expr {$before * 1e12}]] [expr {abs($after) <= 1.5e-12 + 1e-16}] [expr {abs($after) < abs($before) / 2.5}]
+} -result {-4.5 1 1}
+
+test constraint-7.4 {refinement of a pulse-width axis (1-D): the curved interval gets its centre} -body {
+    proc con_pw {x1 x2} { expr {100e-12 + ($x1 < 2.5e-10 ? 0 : 40e-12 * sin(3.14159 * ($x1 - 2.5e-10) / (5.1636e-10 - 2.5e-10)) * ($x1 < 5.1636e-10))} }
+    set m [con_map con_pw $con_i1 {}]
+    set c [impulse::constraint::centres $con_i1 {}]
+    lassign [impulse::constraint::refine_axes $con_i1 {} $m $c [lmap p $c {con_pw {*}$p}]] n1 n2 missed
+    list [llength $c] [llength $missed] [lmap x $n1 {format %.4g $x}] $n2
+} -result {5 1 {1.86e-11 1e-10 2.5e-10 3.832e-10 5.164e-10 1.263e-09 2.507e-09} {}}
+
+test constraint-7.5 {a refined table is written with its own index_1/index_2 and reads back on them} -body {
+    set n2 [lsort -real [concat $con_i2 0.88968e-9]]
+    set m [con_map con_bow $con_i1 $n2]
+    set rows [lmap a $con_i1 { lmap b $n2 { dict get $m [impulse::constraint::pkey [list $a $b]] } }]
+    set c [dict create pin RESET_B related CLK timing_type removal_rising rise_constraint $rows rise_index [list $con_i1 $n2]]
+    set node [impulse::liberty::constraint_node test typ_1p20V_25C $c]
+    set cellnode [list g cell sg13g2_x [list [list g pin RESET_B [list $node]]]]
+    set e [lindex [impulse::conreport::constraint_tables $cellnode tt] 0]
+    list [llength [dict get $e index_2]] [expr {abs([impulse::conreport::at $e 0.3e-9 0.88968e-9] - [con_bow 0.3e-9 0.88968e-9]) < 1e-16}]
+} -result {7 1}
+
+test constraint-7.6 {fit: over the size limit, refined tables go back to their grid table, smallest centre miss first} -body {
+    # A render whose "file" is one byte per table value: 2 refined tables (8x8, 7x7) and one
+    # grid table (6x6) make 64 + 49 + 36 = 149 bytes; under a limit of 140 the one that
+    # missed its centres least (gain 1.5) goes back to its 6x6 grid table.
+    proc con_render {cons} {
+        set n 0
+        foreach c $cons { foreach t {rise_constraint fall_constraint} { if {[dict exists $c $t]} { foreach r [dict get $c $t] { incr n [llength $r] } } } }
+        string repeat x $n
+    }
+    set g6 [lrepeat 6 [lrepeat 6 1e-11]]
+    set cons [list \
+        [dict create pin D related CLK timing_type setup_rising rise_constraint [lrepeat 8 [lrepeat 8 2e-11]] rise_index {a b} rise_base $g6 rise_gain 4.0] \
+        [dict create pin D related CLK timing_type hold_rising rise_constraint [lrepeat 7 [lrepeat 7 3e-11]] rise_index {a b} rise_base $g6 rise_gain 1.5 \
+            fall_constraint $g6]]
+    set saved $impulse::constraint::FILE_LIMIT
+    set impulse::constraint::FILE_LIMIT 140
+    try { lassign [impulse::constraint::fit $cons con_render] text out dropped } finally { set impulse::constraint::FILE_LIMIT $saved }
+    list [string length $text] $dropped [dict exists [lindex $out 1] rise_index] [llength [dict get [lindex $out 1] rise_constraint]] [dict exists [lindex $out 0] rise_index]
+} -result {136 {{D<-CLK hold_rising rise}} 0 6 1}
+
 set con_desc [dict merge [impulse::cell::get sg13g2_dfrbp_1] {name sg13g2_dfrbp_1}]
 set con_pt {{1.86e-11 1.86e-11}}
 
@@ -124,7 +216,8 @@ test constraint-6.2 {at one ramp and above (flat top) the pulse is s wide and re
 # ---- OpenSTA on the case design (tests/cases/constraint): our dfrbp_1 file reads with no
 # warning, and report_checks / report_check_types name our setup, hold, recovery, removal and
 # pulse width checks with our table entries. The design's slews sit on the grid: constrained
-# pin 0.0186 ns (index_1 row 0), clock 0.51636 ns (index_2 column con_col), so each check is one
+# pin 0.0186 ns, clock 1.263 ns (points of every table's axes, behind the points a refined
+# table adds), so each check is one
 # entry, and an entry off the diagonal tells the axes apart.
 testConstraint sta [llength [auto_execok sta]]
 set con_case [file join $::impulse::root tests cases constraint]
@@ -140,21 +233,18 @@ proc con_within_digits {expected actual} {
 }
 ::tcltest::customMatch digits4 con_within_digits
 
-# The column of the clock's slew (0.51636 ns) on our constraint axes (impulse::constraint::grid).
-set con_col [lsearch -exact [lmap x [dict get [impulse::constraint::grid constraint typ_1p20V_25C] index_2] {
-    expr {abs($x - 0.51636e-9) < 1e-15}
-}] 1]
-
-# con_entry PIN TIMING_TYPE DIR ROW COL -- entry (ns, as written) of our table in $con_lib.
-proc con_entry {pin tt dir row col} {
-    set top [impulse::liberty::parse [impulse::util::read_file $::con_lib] $::con_lib]
-    set cell [lindex [impulse::liberty::find [lindex $top 0 3] g cell sg13g2_dfrbp_1] 0]
-    set p [lindex [impulse::liberty::find [lindex $cell 3] g pin $pin] 0]
-    foreach tg [impulse::liberty::find [lindex $p 3] g timing] {
-        if {[impulse::liberty::value [lindex $tg 3] timing_type] ne $tt} continue
-        set t [lindex [impulse::liberty::find [lindex $tg 3] g ${dir}_constraint] 0]
-        set rows [lindex [impulse::liberty::find [lindex $t 3] c values] 0 2]
-        return [lindex [impulse::liberty::numbers [lindex $rows $row]] $col]
+# con_entry PIN TIMING_TYPE DIR X1 X2 -- our table in $con_lib at the slews X1 (constrained)
+# and X2 (related; s), in ns, read on the table's own axes (a refined table has its own
+# index_1/index_2, impulse::constraint::refine_axes). On grid points this is the entry itself.
+set con_c1 0.0186e-9; set con_c2 1.263e-9
+proc con_entry {pin tt dir x1 x2} {
+    set cellnode [impulse::compare::our_cell tt sg13g2_dfrbp_1 [file dirname $::con_lib]]
+    foreach e [impulse::conreport::constraint_tables $cellnode tt] {
+        if {[dict get $e pin] ne $pin || [dict get $e timing_type] ne $tt || [dict get $e table] ne "${dir}_constraint"} continue
+        set i1 [dict get $e index_1]; set i2 [dict get $e index_2]
+        if {[lsearch -exact [lmap x $i1 {expr {abs($x - $x1) < 1e-15}}] 1] < 0} { error "$::con_lib: $tt $dir on $pin has no index_1 point at $x1 s" }
+        if {[llength $i2] && [lsearch -exact [lmap x $i2 {expr {abs($x - $x2) < 1e-15}}] 1] < 0} { error "$::con_lib: $tt $dir on $pin has no index_2 point at $x2 s" }
+        return [expr {[impulse::conreport::at $e $x1 $x2] * 1e9}]
     }
     error "$::con_lib: no $tt $dir table on $pin"
 }
@@ -184,24 +274,24 @@ test constraint-5.1 {OpenSTA reads our dfrbp_1 file and the case design with no 
     list [regexp -all -line {Warning|Error} [dict get $r all]] [string match "*impulse-constraint-report: done*" [dict get $r all]]
 } -result {0 1}
 
-test constraint-5.2 {report_checks: setup and hold at ff1/D are our rise and fall entries (row 0, the 0.51636 ns column)} -constraints sta -body {
+test constraint-5.2 {report_checks: setup and hold at ff1/D are our rise and fall entries (at 0.0186 ns / 1.263 ns)} -constraints sta -body {
     # The setup time is subtracted from the required time, the hold time added.
     list [expr {-[con_lib_line [dict get $r "max rise D"] setup]}] [expr {-[con_lib_line [dict get $r "max fall D"] setup]}] \
          [con_lib_line [dict get $r "min rise D"] hold] [con_lib_line [dict get $r "min fall D"] hold]
-} -match digits4 -result [list [con_entry D setup_rising rise 0 $con_col] [con_entry D setup_rising fall 0 $con_col] \
-    [con_entry D hold_rising rise 0 $con_col] [con_entry D hold_rising fall 0 $con_col]]
+} -match digits4 -result [list [con_entry D setup_rising rise $con_c1 $con_c2] [con_entry D setup_rising fall $con_c1 $con_c2] \
+    [con_entry D hold_rising rise $con_c1 $con_c2] [con_entry D hold_rising fall $con_c1 $con_c2]]
 
 test constraint-5.3 {report_checks names the recovery and removal checks of RESET_B with our entries} -constraints sta -body {
     set rec [dict get $r "max rise RESET_B"]; set rem [dict get $r "min rise RESET_B"]
     list [regexp {recovery check against rising-edge clock clk} $rec] [regexp {removal check against rising-edge clock clk} $rem] \
          [expr {-[con_lib_line $rec recovery]}] [con_lib_line $rem removal]
-} -match digits4 -result [list 1 1 [con_entry RESET_B recovery_rising rise 0 $con_col] [con_entry RESET_B removal_rising rise 0 $con_col]]
+} -match digits4 -result [list 1 1 [con_entry RESET_B recovery_rising rise $con_c1 $con_c2] [con_entry RESET_B removal_rising rise $con_c1 $con_c2]]
 
 # OpenSTA reports the clock's worst pulse width check: the high or the low pulse, whichever
 # our table makes the larger at the clock's slew (rise_constraint high, fall_constraint low).
-set con_mpw_high [con_entry CLK min_pulse_width rise 0 $con_col]
-set con_mpw_low [con_entry CLK min_pulse_width fall 0 $con_col]
-test constraint-5.4 {report_check_types: the clock's worst pulse width check is our min_pulse_width entry at 0.51636 ns} -constraints sta -body {
+set con_mpw_high [con_entry CLK min_pulse_width rise $con_c2 0]
+set con_mpw_low [con_entry CLK min_pulse_width fall $con_c2 0]
+test constraint-5.4 {report_check_types: the clock's worst pulse width check is our min_pulse_width entry at 1.263 ns} -constraints sta -body {
     set v {}
     foreach {sense dir} {high 1 low 0} {
         if {[regexp -line "^\\s*(\\S+)\\s+required pulse width \\($sense\\)" [dict get $r "pulse CLK"] -> x]} { lappend v $dir $x }

@@ -14,10 +14,12 @@ namespace eval ::impulse::conreport {
     namespace export sensitivity kit_arcs direct section
     variable REL 0.05
     variable PUSHOUTS {0.05 0.10 0.20}
-    # Off-grid pairs {constrained related} (s) per arc, each in the middle of a grid cell of
-    # our axes (impulse::constraint::grid: 18.6, 100, 250, 516 ps, 1.263, 2.507 ns): two in the
-    # curved first part of the axis, one in its last cells.
-    variable OFFGRID {{0.17e-9 0.06e-9} {0.38e-9 0.17e-9} {1.8e-9 0.8e-9}}
+    # Off-grid pairs {constrained related} (s) per arc, in grid cells of our axes
+    # (impulse::constraint::grid: 18.6, 100, 250, 516 ps, 1.263, 2.507 ns), two in the curved
+    # first part of the axes, one in their last cells; near a quarter or three quarters of
+    # each interval, so also off the lines a refined table adds through cell centres
+    # (impulse::constraint::refine_axes).
+    variable OFFGRID {{0.14e-9 0.04e-9} {0.45e-9 0.21e-9} {1.6e-9 1.08e-9}}
     variable CELLS {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1}
 }
 
@@ -202,6 +204,41 @@ proc ::impulse::conreport::direct {arcs corner libdir bounds args} {
     return $out
 }
 
+# centre_check ARCS CORNER LIBDIR BOUNDS ?-j N? -- every grid cell's centre (the searches
+# of impulse::constraint::measure's refinement, the same decks) against our table, with
+# `direct`'s bar. A refined table has the centres among its points; a table that `fit` took
+# back to the grid shows its interpolation error where it is largest. Returns one dict per
+# table: {name n misses worst worst_pair worst_rel refined}.
+proc ::impulse::conreport::centre_check {arcs corner libdir bounds args} {
+    variable REL
+    set lib [dict get [::impulse::kit::corner $corner] liberty]
+    set jobs {}
+    foreach arc $arcs {
+        set g [::impulse::constraint::grid [expr {[pulse $arc] ? "mpw" : "constraint"}] $lib]
+        set i2 [expr {[pulse $arc] ? {} : [dict get $g index_2]}]
+        lappend jobs [::impulse::constraint::table_job [dict get $arc desc] $corner [dict get $arc ci] [dict get $arc dir] \
+            [::impulse::constraint::centres [dict get $g index_1] $i2] .centre]
+    }
+    set res [::impulse::engine::run_jobs $jobs {*}$args]
+    set out {}
+    foreach arc $arcs job $jobs {
+        set e [our_table $arc $corner $libdir]
+        set g [::impulse::constraint::grid [expr {[pulse $arc] ? "mpw" : "constraint"}] $lib]
+        set b [dict get $bounds [dict get $arc name]]
+        set n 0; set miss 0; set worst 0.0; set wp {}; set wr 0.0
+        foreach pt [dict get $job pointlist] v [::impulse::constraint::point_values $job [dict get $res [dict get $job id]]] {
+            set err [expr {[at $e {*}$pt] - $v}]
+            set near [expr {$REL * abs($v) < $b}]
+            if {!($near ? abs($err) <= $b : abs($err) <= $REL * abs($v))} { incr miss }
+            if {abs($err) > abs($worst)} { set worst $err; set wp $pt; set wr [expr {$v != 0 ? abs($err) / abs($v) : 0}] }
+            incr n
+        }
+        lappend out [dict create name [dict get $arc name] n $n misses $miss worst $worst worst_pair $wp worst_rel $wr \
+            refined [expr {[llength [dict get $e index_1]] != [llength [dict get $g index_1]] || ([dict exists $g index_2] && [llength [dict get $e index_2]] != [llength [dict get $g index_2]])}]]
+    }
+    return $out
+}
+
 # causes MISSES ARCS CORNER LIBDIR ?-j N? -- measured causes of direct-check misses (points
 # of `direct` with ok 0). Per missed point, two runs:
 #  - grid line: the arc searched directly at three constrained slews (1/4, 1/2, 3/4) across
@@ -214,7 +251,6 @@ proc ::impulse::conreport::direct {arcs corner libdir bounds args} {
 #    moves the value.
 # Returns one dict per miss: {name pair err line_worst line fine step_move}.
 proc ::impulse::conreport::causes {misses arcs corner libdir args} {
-    set lib [dict get [::impulse::kit::corner $corner] liberty]
     set byname {}
     foreach arc $arcs { dict set byname [dict get $arc name] $arc }
     set jobs {}; set per {}
@@ -223,11 +259,11 @@ proc ::impulse::conreport::causes {misses arcs corner libdir args} {
     foreach m $misses {
         set arc [dict get $byname [dict get $m name]]
         lassign [dict get $m pair] x1 x2
-        set kind [expr {[pulse $arc] ? "mpw" : "constraint"}]
-        set g [::impulse::constraint::grid $kind $lib]
-        lassign [::impulse::compare::bracket [dict get $g index_1] $x1] a
-        set lo [lindex [dict get $g index_1] $a]; set hi [lindex [dict get $g index_1] [expr {$a + 1}]]
-        set r0 [expr {[pulse $arc] ? 0 : [lindex [dict get $g index_2] 0]}]
+        # The table's own axes (a refined table has more points than the grid).
+        set e [our_table $arc $corner $libdir]
+        lassign [::impulse::compare::bracket [dict get $e index_1] $x1] a
+        set lo [lindex [dict get $e index_1] $a]; set hi [lindex [dict get $e index_1] [expr {$a + 1}]]
+        set r0 [expr {[pulse $arc] ? 0 : [lindex [dict get $e index_2] 0]}]
         set line [lmap f {0.25 0.5 0.75} { list [expr {$lo + $f * ($hi - $lo)}] $r0 }]
         set lj [::impulse::constraint::table_job [dict get $arc desc] $corner [dict get $arc ci] [dict get $arc dir] $line .line$k]
         try {
@@ -312,6 +348,18 @@ proc ::impulse::conreport::section {corner libdir args} {
         }
     }
 
+    # Grid-cell centres of every table (no bar of the issue's; the hardest points).
+    set zrows {}; set zn 0; set zmiss 0; set ztab 0
+    foreach z [centre_check $arcs $corner $libdir $bounds {*}$run] {
+        incr zn [dict get $z n]; incr zmiss [dict get $z misses]
+        if {![dict get $z misses]} continue
+        incr ztab
+        lassign [dict get $z worst_pair] x1 x2
+        lappend zrows "| [dict get $z name] | [expr {[dict get $z refined] ? "refined" : "grid"}] | [dict get $z misses] of [dict get $z n] | [expr {$x2 == 0 ? [ps $x1] : "[ps $x1]/[ps $x2]"}] | [ps [dict get $z worst]] | [format %.1f%% [expr {100 * [dict get $z worst_rel]}]] |"
+        puts "centres [dict get $z name]: [dict get $z misses] of [dict get $z n] miss, worst [ps [dict get $z worst]] ps at [join [lmap x [dict get $z worst_pair] {ps $x}] /] ps"
+    }
+    puts "centres: $zn points, $zmiss misses in $ztab tables"
+
     set krows {}
     set kit [kit_arcs $arcs $corner $libdir]
     foreach k $kit {
@@ -323,6 +371,26 @@ proc ::impulse::conreport::section {corner libdir args} {
         lappend krows "| [dict get $k name] | [dict get $k n] | [ps [dict get $k median]] | [ps [dict get $k worst]] | [ps [dict get $k signed]] | [ps [dict get $k ours_median]] | [ps [dict get $k kit_median]] | [dict get $k note] |"
         puts "kit [dict get $k name]: |ours-kit| median [ps [dict get $k median]] ps, worst [ps [dict get $k worst]] ps, signed median [ps [dict get $k signed]] ps"
     }
+
+    # Tables whose axes the refinement grew (impulse::constraint::refine_axes).
+    set lib [dict get [::impulse::kit::corner $corner] liberty]
+    set frows {}; set nref 0
+    foreach arc $arcs {
+        set e [our_table $arc $corner $libdir]
+        set g [::impulse::constraint::grid [expr {[pulse $arc] ? "mpw" : "constraint"}] $lib]
+        set add {}
+        foreach k {index_1 index_2} {
+            if {![dict exists $g $k]} continue
+            set base [dict get $g $k]
+            lappend add [join [lmap x [dict get $e $k] { if {[lsearch -exact [lmap b $base { expr {abs($b - $x) < 1e-15} }] 1] >= 0} continue; ps $x }] ", "]
+        }
+        if {[join $add ""] eq ""} continue
+        incr nref
+        set size [expr {[pulse $arc] ? [llength [dict get $e index_1]] : "[llength [dict get $e index_1]]x[llength [dict get $e index_2]]"}]
+        lappend frows "| [dict get $arc name] | $size | [lindex $add 0] | [lindex $add 1] |"
+        puts "refined [dict get $arc name]: $size, index_1 + {[lindex $add 0]}, index_2 + {[lindex $add 1]} ps"
+    }
+    puts "refined tables: $nref of [llength $arcs]"
 
     set res [ps $::impulse::constraint::RESOLUTION]
     set md "$h Constraints: criterion and bounds
@@ -339,13 +407,28 @@ is near zero when [expr {round(100 * $REL)}]% of |v| is under its arc's bound.
 [join $srows \n]
 
 Largest bound: [ps $wb] ps ($wbn).
+
+$h Constraints: grid and refinement
+
+Every table is first searched on our grid (the kit's 4x4 slews plus 100 and 250 ps on each
+axis), then at the centre of each of its grid cells. Where bilinear interpolation misses a
+centre by more than the direct checks' bar (max(the arc's bound above, [expr {round(100 * $::impulse::constraint::REFINE_REL)}]% of the
+centre's value)), the centre's slews join
+that table's own axes (a row and a column through it; index_1/index_2 inside the table) and
+the new points are searched; then the refined table is checked against all its centres
+again, in rounds, until none misses. [llength $frows] of [llength $arcs] tables were refined:
+
+| arc | size | index_1 added (ps) | index_2 added (ps) |
+|---|---|---|---|
+[join $frows \n]
 "
     if {[dict get $opts -direct]} {
         append md "
 $h Constraints vs direct searches at off-grid slew pairs
 
-Two pairs per arc (constrained/related slew; min_pulse_width: the pulse's slew), searched
-directly with the table's own probe and criterion, against OpenSTA-style bilinear
+Three pairs per arc (the issue asks for two; constrained/related slew; min_pulse_width: the
+pulse's slew), near a quarter or three quarters of a grid interval so off the lines a
+refinement adds through cell centres, searched directly with the table's own probe and criterion, against OpenSTA-style bilinear
 interpolation of our table. Bar: error within [expr {round(100 * $REL)}]% of the direct value, or within the arc's
 bound where the value is near zero.
 
@@ -358,8 +441,8 @@ bound where the value is near zero.
         if {[llength $crows]} {
             append md "
 Measured causes of the misses. Grid line: the same arc searched directly at 1/4, 1/2 and 3/4
-of the grid interval of the constrained slew that holds the miss, with the related slew on the
-grid's first index (only the constrained axis interpolated), table - direct in ps at each
+of the table's interval of the constrained slew that holds the miss, with the related slew on the
+table's first index (only the constrained axis interpolated), table - direct in ps at each
 constrained slew: errors of the miss's size there put the cause on the grid's spacing (the
 value is curved between two index values), not on the tables' entries. Step: how far the
 missed point's direct value moves when searched again with a 1 ps maximum time step.
@@ -376,6 +459,18 @@ step moves it less than half; \"time step\" when the step moves it at least half
         }
     }
     append md "
+$h Constraints vs direct searches at every grid-cell centre
+
+The refinement's centre searches (one per grid cell and table, $zn points) against our tables
+with the same bar: the hardest points for bilinear interpolation. A refined table holds its
+centres as grid points; a table the 50 KB rule took back to the grid keeps its misses here.
+$zmiss misses in $ztab tables:
+
+| arc | table | misses | worst at (ps) | error (ps) | rel |
+|---|---|---|---|---|---|
+[join $zrows \n]
+"
+    append md "
 $h Constraints vs the kit's shipped tables (compare only)
 
 Per arc, over the grid points both tables share: median and worst |ours - kit|, the signed
@@ -385,5 +480,5 @@ median of ours - kit, and each table's median value. The kit's criterion is not 
 |---|---|---|---|---|---|---|---|
 [join $krows \n]
 "
-    return [list $md [dict create points [llength $pts] misses $nmiss near $nnear worst_err $werr worst_rel $wrel worst_bound $wb kit_arcs [llength $kit]]]
+    return [list $md [dict create points [llength $pts] misses $nmiss near $nnear worst_err $werr worst_rel $wrel worst_bound $wb kit_arcs [llength $kit] refined $nref centres $zn centre_misses $zmiss]]
 }

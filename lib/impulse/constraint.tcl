@@ -56,6 +56,24 @@ namespace eval ::impulse::constraint {
     # curved in slew, so bilinear interpolation across that interval missed direct searches by
     # up to 41 ps (16%) at 250 ps (reports/constraints.md); the kit's points all stay.
     variable EXTRA_SLEWS {0.1e-9 0.25e-9}
+    # Refinement (refine_axes): after a table's grid, its grid cells' centres are searched
+    # too; where bilinear interpolation misses a centre by more than the direct checks' bar,
+    # max(the arc's bound near zero, REFINE_REL x |value|), the centre's coordinates join the table's own axes (a row and a
+    # column through it) and the new points are searched; then again against the refined
+    # table, in rounds, until no centre misses. Measured reason: the 6x6 tables missed 32 of
+    # their 1,500 centres (17 tables) at the checks' bar, by up to 25.8 ps = 11.8% (sdfbbp_1
+    # SET_B recovery at 889.7/175 ps: 243.8 vs 218.0 ps) and by 2-6 ps on near-zero removal
+    # values (bound 1 ps), while the three check pairs per arc saw none of it; a denser grid
+    # for every table would put sdfbbp_1 past 50 KB (reports/constraints.md). REFINE 0
+    # leaves the grid as it is.
+    variable REFINE 1
+    variable REFINE_REL 0.05
+    # Rounds of refinement: after the first, the centres are checked against the refined
+    # table (no new centre searches) and those it now misses add their lines too.
+    variable REFINE_ROUNDS 4
+    # One cell per file under 50 KB: `fit` takes refinements back, least needed first, until
+    # the file is under FILE_LIMIT bytes (reported on stderr and in reports/constraints.md).
+    variable FILE_LIMIT 50000
 }
 
 # grid KIND LIB -- the index grid (SI, dict index_1 ?index_2?) of our constraint (KIND
@@ -282,28 +300,33 @@ proc ::impulse::constraint::jobs {desc corner {only *}} {
     return $jobs
 }
 
-# assemble DESC CORNER JOBS RESULTS ?ONLY? -- the `constraints` list for
-# impulse::liberty::write_cell (ONLY as for jobs).
-proc ::impulse::constraint::assemble {desc corner jobs results {only *}} {
-    set byid {}
-    foreach j $jobs { dict set byid [dict get $j id] $j }
-    # Rows over the constrained slew, columns over the related slew (the job's point order).
-    set g [grid constraint [dict get [::impulse::kit::corner $corner] liberty]]
-    set n1 [llength [dict get $g index_1]]; set n2 [llength [dict get $g index_2]]
+# assemble DESC CORNER TABLES ?ONLY? -- the `constraints` list for
+# impulse::liberty::write_cell (ONLY as for jobs). TABLES: table job id -> {desc ci dir I1
+# I2 map} as measure builds it; a table whose axes are not the grid's gets {dir}_index.
+proc ::impulse::constraint::assemble {desc corner tables {only *}} {
+    set lib [dict get [::impulse::kit::corner $corner] liberty]
     set out {}
     set i 0
     foreach con [dict get $desc constraints] {
         if {![selected $con $only]} { incr i; continue }
         set c [dict create pin [dict get $con pin] related [dict get $con related] timing_type [dict get $con timing_type]]
         if {[dict exists $con when]} { dict set c when [dict get $con when] }
+        set mpw [expr {[side [dict get $con timing_type]] eq "pulse"}]
+        set g [grid [expr {$mpw ? "mpw" : "constraint"}] $lib]
         foreach dir {rise fall} {
             if {![dict exists $con $dir]} continue
             set id [dict get $desc name].$corner.con$i.$dir
-            set v [point_values [dict get $byid $id] [dict get $results $id]]
-            if {[side [dict get $con timing_type]] ne "pulse"} {
-                set v [lmap r [lsearch -all [lrepeat $n1 x] x] { lrange $v [expr {$n2 * $r}] [expr {$n2 * $r + $n2 - 1}] }]
+            lassign [dict get $tables $id] - - - i1 i2 map gain
+            # Rows over the constrained slew, columns over the related slew.
+            set b1 [dict get $g index_1]; set b2 [expr {$mpw ? {} : [dict get $g index_2]}]
+            dict set c ${dir}_constraint [axis_rows $i1 $i2 $map]
+            if {$i1 ne $b1 || $i2 ne $b2} {
+                # Refined: its own axes, and the grid table with the centres' worst miss
+                # (in tolerances) for `fit`.
+                dict set c ${dir}_index [list $i1 $i2]
+                dict set c ${dir}_base [axis_rows $b1 $b2 $map]
+                dict set c ${dir}_gain $gain
             }
-            dict set c ${dir}_constraint $v
         }
         lappend out $c
         incr i
@@ -311,10 +334,116 @@ proc ::impulse::constraint::assemble {desc corner jobs results {only *}} {
     return $out
 }
 
+# ---------------------------------------------------------------- refinement
+
+# pkey PT -- the key of a slew pair {x1 x2} (s) in a table's point map.
+proc ::impulse::constraint::pkey {pt} { return [join [lmap x $pt { format %.6g $x }] /] }
+
+# centres I1 I2 -- the centre {x1 x2} of every grid cell (I2 {}: the 1-D pulse-width axis,
+# {x1 0}), row by row.
+proc ::impulse::constraint::centres {i1 i2} {
+    set out {}
+    foreach a [lrange $i1 0 end-1] a2 [lrange $i1 1 end] {
+        set m1 [expr {($a + $a2) / 2.0}]
+        if {![llength $i2]} { lappend out [list $m1 0]; continue }
+        foreach b [lrange $i2 0 end-1] b2 [lrange $i2 1 end] { lappend out [list $m1 [expr {($b + $b2) / 2.0}]] }
+    }
+    return $out
+}
+
+# table_at I1 I2 MAP X1 X2 -- bilinear interpolation (as OpenSTA does; linear for I2 {}) of
+# the table held in MAP (pkey -> value) on axes I1 x I2.
+proc ::impulse::constraint::table_at {i1 i2 map x1 x2} {
+    if {![llength $i2]} {
+        set rows [lmap a $i1 { set v [dict get $map [pkey [list $a 0]]]; list $v $v }]
+        return [::impulse::compare::interp $i1 {0 1} $rows $x1 0]
+    }
+    set rows [lmap a $i1 { lmap b $i2 { dict get $map [pkey [list $a $b]] } }]
+    return [::impulse::compare::interp $i1 $i2 $rows $x1 $x2]
+}
+
+# refine_axes I1 I2 MAP CENTRES CVALUES ?BOUND? -- the table's refined axes {I1' I2' missed}:
+# every centre (of `centres`, searched values CVALUES) that bilinear interpolation of MAP
+# misses by more than tol = max(BOUND, REFINE_REL x |value|) -- the direct checks' bar; BOUND
+# is the table's absolute bound near zero, default RESOLUTION -- adds its coordinates to the axes;
+# missed lists those centres as {x1 x2 table direct |table - direct|/tol}.
+proc ::impulse::constraint::refine_axes {i1 i2 map cpts cvals {bound {}}} {
+    variable RESOLUTION; variable REFINE_REL
+    if {$bound eq ""} { set bound $RESOLUTION }
+    set n1 $i1; set n2 $i2; set missed {}
+    foreach pt $cpts v $cvals {
+        lassign $pt x1 x2
+        set t [table_at $i1 $i2 $map $x1 $x2]
+        set tol [expr {max($bound, $REFINE_REL * abs($v))}]
+        if {abs($t - $v) > $tol + 1e-15} {
+            lappend missed [list $x1 $x2 $t $v [expr {abs($t - $v) / $tol}]]
+            lappend n1 $x1
+            if {[llength $i2]} { lappend n2 $x2 }
+        }
+    }
+    set n1 [lsort -real -unique $n1]
+    if {[llength $i2]} { set n2 [lsort -real -unique $n2] }
+    return [list $n1 $n2 $missed]
+}
+
+# axis_points I1 I2 -- every point of the grid I1 x I2 ({x1 0} for I2 {}), row by row.
+proc ::impulse::constraint::axis_points {i1 i2} {
+    set out {}
+    foreach a $i1 {
+        if {![llength $i2]} { lappend out [list $a 0]; continue }
+        foreach b $i2 { lappend out [list $a $b] }
+    }
+    return $out
+}
+
+# axis_rows I1 I2 MAP -- the table on I1 x I2 from MAP: rows over I1 of values over I2, or
+# (I2 {}) one value per I1.
+proc ::impulse::constraint::axis_rows {i1 i2 map} {
+    if {![llength $i2]} { return [lmap a $i1 { dict get $map [pkey [list $a 0]] }] }
+    return [lmap a $i1 { lmap b $i2 { dict get $map [pkey [list $a $b]] } }]
+}
+
+# fit CONS RENDER -- {text cons dropped}: RENDER (a command prefix, called with a constraints
+# list) gives a cell file's text; while it is FILE_LIMIT bytes or more, the refined table
+# whose centres missed least (smallest gain) goes back to its grid table. dropped names
+# those tables ("pin<-related timing_type dir").
+proc ::impulse::constraint::fit {cons render} {
+    variable FILE_LIMIT
+    set dropped {}
+    while 1 {
+        set text [{*}$render $cons]
+        if {[string length $text] < $FILE_LIMIT} break
+        set best {}; set bg Inf
+        for {set i 0} {$i < [llength $cons]} {incr i} {
+            foreach dir {rise fall} {
+                set c [lindex $cons $i]
+                if {[dict exists $c ${dir}_base] && [dict get $c ${dir}_gain] < $bg} { set best [list $i $dir]; set bg [dict get $c ${dir}_gain] }
+            }
+        }
+        if {![llength $best]} break
+        lassign $best i dir
+        set c [lindex $cons $i]
+        dict set c ${dir}_constraint [dict get $c ${dir}_base]
+        set c [dict remove $c ${dir}_index ${dir}_base ${dir}_gain]
+        lset cons $i $c
+        lappend dropped "[dict get $c pin]<-[dict get $c related] [dict get $c timing_type] $dir"
+    }
+    return [list $text $cons $dropped]
+}
+
+# add_points MAP JOB VALUES -- MAP with the job's points (pkey) set to VALUES.
+proc ::impulse::constraint::add_points {map job values} {
+    foreach pt [dict get $job pointlist] v $values { dict set map [pkey $pt] $v }
+    return $map
+}
+
 # measure CELLS CORNER ?-j N? ?-only PATTERNS? -- run every constraint table of CELLS (only
-# those whose timing_type matches one of PATTERNS) in one pool; returns cell -> constraints
-# list (cells without a `constraints` key are left out).
+# those whose timing_type matches one of PATTERNS); with REFINE, then the centres of every
+# table's grid cells, then the points its refined axes add (three pools, one session per
+# table in each). Returns cell -> constraints list (cells without a `constraints` key are left
+# out); a refined table carries its own axes ({dir}_index {I1 I2}).
 proc ::impulse::constraint::measure {cells corner args} {
+    variable REFINE; variable REFINE_ROUNDS
     set only *
     if {[dict exists $args -only]} { set only [dict get $args -only]; set args [dict remove $args -only] }
     set all {}; set per {}
@@ -328,12 +457,89 @@ proc ::impulse::constraint::measure {cells corner args} {
     }
     if {![llength $all]} { return {} }
     set results [::impulse::engine::run_jobs $all {*}$args]
+    set lib [dict get [::impulse::kit::corner $corner] liberty]
+    # Per table id: {desc ci dir i1 i2 map}.
+    set tabs {}
+    dict for {cell dj} $per {
+        lassign $dj desc js
+        foreach j $js {
+            lassign [job_table $j] ci dir
+            set mpw [expr {[side [dict get [lindex [dict get $desc constraints] $ci] timing_type]] eq "pulse"}]
+            set g [grid [expr {$mpw ? "mpw" : "constraint"}] $lib]
+            set i2 [expr {$mpw ? {} : [dict get $g index_2]}]
+            set map [add_points {} $j [point_values $j [dict get $results [dict get $j id]]]]
+            dict set tabs [dict get $j id] [list $desc $ci $dir [dict get $g index_1] $i2 $map 0.0]
+        }
+    }
+    if {$REFINE} {
+        # Each table's absolute bound near zero, as the checks use it (impulse::conreport::
+        # sensitivity: RESOLUTION + the 5/10/20% pushout move at the smallest slew pair).
+        set bounds {}
+        set arcs [lmap a [::impulse::conreport::arcs [dict keys $per]] {
+            if {![dict exists $tabs [dict get $a cell].$corner.con[dict get $a ci].[dict get $a dir]]} continue
+            set a
+        }]
+        dict for {name sv} [::impulse::conreport::sensitivity $arcs $corner {*}$args] {
+            foreach a $arcs {
+                if {[dict get $a name] eq $name} { dict set bounds [dict get $a cell].$corner.con[dict get $a ci].[dict get $a dir] [dict get $sv bound] }
+            }
+        }
+        set cj {}
+        dict for {id t} $tabs {
+            lassign $t desc ci dir i1 i2
+            lappend cj [table_job $desc $corner $ci $dir [centres $i1 $i2] .centre]
+        }
+        set cres [::impulse::engine::run_jobs $cj {*}$args]
+        # Per table id: the centres {points values}.
+        set cents {}
+        foreach j $cj {
+            set id [string range [dict get $j id] 0 end-7]
+            set cv [point_values $j [dict get $cres [dict get $j id]]]
+            dict set cents $id [list [dict get $j pointlist] $cv]
+        }
+        # Rounds: a row or column added through one centre changes the interpolation at the
+        # other centres on it (errors that cancelled across the two axes no longer do), so the
+        # refined table is checked against every centre again until none misses.
+        for {set round 1} {$round <= $REFINE_ROUNDS} {incr round} {
+            set rj {}
+            dict for {id t} $tabs {
+                lassign $t desc ci dir i1 i2 map gain
+                lassign [dict get $cents $id] cp cv
+                lassign [refine_axes $i1 $i2 $map $cp $cv [dict get $bounds $id]] n1 n2 missed
+                if {$round == 1} { set map [add_points $map [dict create pointlist $cp] $cv] }
+                foreach m $missed {
+                    lassign $m x1 x2 tv dv r
+                    if {$round == 1} { set gain [expr {max($gain, $r)}] }
+                    puts stderr [format "constraints: refine %s (round %d) at %.1f/%.1f ps: table %.1f ps, centre %.1f ps" $id $round [expr {$x1 * 1e12}] [expr {$x2 * 1e12}] [expr {$tv * 1e12}] [expr {$dv * 1e12}]]
+                }
+                dict set tabs $id [list $desc $ci $dir $n1 $n2 $map $gain]
+                set new [lmap pt [axis_points $n1 $n2] { if {[dict exists $map [pkey $pt]]} continue; set pt }]
+                if {[llength $new]} { lappend rj [table_job $desc $corner $ci $dir $new [expr {$round == 1 ? ".refine" : ".refine$round"}]] }
+            }
+            if {![llength $rj]} break
+            set rres [::impulse::engine::run_jobs $rj {*}$args]
+            foreach j $rj {
+                regexp {^(.*)\.refine\d*$} [dict get $j id] - id
+                lassign [dict get $tabs $id] desc ci dir n1 n2 map gain
+                set map [add_points $map $j [point_values $j [dict get $rres [dict get $j id]]]]
+                dict set tabs $id [list $desc $ci $dir $n1 $n2 $map $gain]
+            }
+        }
+    }
     set out {}
     dict for {cell dj} $per {
         lassign $dj desc js
-        dict set out $cell [assemble $desc $corner $js $results $only]
+        dict set out $cell [assemble $desc $corner $tabs $only]
     }
     return $out
+}
+
+# job_table JOB -- {ci dir} of a table job's id (<cell>.<corner>.con<ci>.<dir>).
+proc ::impulse::constraint::job_table {job} {
+    if {![regexp {\.con(\d+)\.(rise|fall)$} [dict get $job id] - ci dir]} {
+        ::impulse::util::fail "constraint: [dict get $job id] is not a table job id"
+    }
+    return [list $ci $dir]
 }
 
 # merge MEASURED CORNER ?-j N? -- MEASURED (cell -> measured dict, as impulse::char::characterise
@@ -363,34 +569,41 @@ proc ::impulse::constraint::update_files {cells corner dir args} {
         set path [file join $dir $cell.lib]
         set top [::impulse::liberty::parse [::impulse::util::read_file $path] $path]
         lassign [lindex $top 0] - - libargs libkids
-        set newkids {}
-        foreach n $libkids {
-            if {[lindex $n 0] eq "g" && [lindex $n 1] eq "cell"} {
-                set ck {}
-                foreach pn [lindex $n 3] {
-                    if {[lindex $pn 0] eq "g" && [lindex $pn 1] eq "pin"} {
-                        set p [::impulse::liberty::unq [lindex $pn 2 0]]
-                        set pk {}
-                        foreach x [lindex $pn 3] {
-                            if {[lindex $x 0] eq "g" && [lindex $x 1] eq "timing" && [is_constraint_group $x $only]} continue
-                            lappend pk $x
-                        }
-                        foreach c $cl {
-                            if {[dict get $c pin] eq $p} { lappend pk [::impulse::liberty::constraint_node "liberty: $cell" $lib $c] }
-                        }
-                        set pn [list g pin [lindex $pn 2] $pk]
-                    }
-                    lappend ck $pn
-                }
-                set n [list g cell [lindex $n 2] $ck]
-            }
-            lappend newkids $n
-        }
-        set text "/* impulse-ledger: written from our own measurements; header from [file tail [dict get [::impulse::liberty::header $lib] path]] */\n/* [criterion] */\n[::impulse::liberty::render [list g library $libargs $newkids]]"
+        set cnodes [lmap n $libkids { if {[lindex $n 0] ne "g" || [lindex $n 1] ne "cell"} continue; set n }]
+        lassign [fit $cl [list ::impulse::constraint::file_text $cell $lib $libargs $cnodes $only]] text - dropped
+        if {[llength $dropped]} { puts stderr "constraints: $cell: [llength $dropped] refined tables back on the grid for the 50 KB rule: [join $dropped {; }]" }
         ::impulse::util::write_atomic $path $text
         lappend paths $path
     }
     return $paths
+}
+
+# file_text CELL LIB LIBARGS CELLNODES ONLY CL -- the text of CELL's file: the corner's header
+# (impulse::liberty::library_nodes) and CELLNODES with their constraint timing groups (those
+# matching ONLY) replaced by the constraints list CL.
+proc ::impulse::constraint::file_text {cell lib libargs cellnodes only cl} {
+    set newkids [::impulse::liberty::library_nodes $lib]
+    foreach n $cellnodes {
+        set ck {}
+        foreach pn [lindex $n 3] {
+            if {[lindex $pn 0] eq "g" && [lindex $pn 1] eq "pin"} {
+                set p [::impulse::liberty::unq [lindex $pn 2 0]]
+                set pk {}
+                foreach x [lindex $pn 3] {
+                    if {[lindex $x 0] eq "g" && [lindex $x 1] eq "timing" && [is_constraint_group $x $only]} continue
+                    lappend pk $x
+                }
+                foreach c $cl {
+                    if {[dict get $c pin] eq $p} { lappend pk [::impulse::liberty::constraint_node "liberty: $cell" $lib $c] }
+                }
+                set pn [list g pin [lindex $pn 2] $pk]
+            }
+            lappend ck $pn
+        }
+        lappend newkids [list g cell [lindex $n 2] $ck]
+    }
+    # As impulse::liberty::write_cell writes it: the criterion on top, then our header line.
+    return "/* [criterion] */\n/* impulse-ledger: written from our own measurements; header from [file tail [dict get [::impulse::liberty::header $lib] path]] */\n[::impulse::liberty::render [list g library $libargs $newkids]]"
 }
 
 # is_constraint_group NODE ?ONLY? -- whether a timing group is a constraint (of a timing_type

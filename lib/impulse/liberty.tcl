@@ -366,8 +366,8 @@ proc ::impulse::liberty::render_library {corner cellnodes} {
 
 # Significant digits of table values: 5 (10 fs on a 1 ns delay, 0.001% of a value, against a
 # measured time-step spread of 0.3%) keeps sg13g2_sdfbbp_1, the largest cell (8x9 delay and
-# power tables, 6x6 constraints, 64 leakage states), under 50 KB in one file; at 6 digits it
-# was 51,177 bytes.
+# power tables, 6x6 constraints, 81 leakage states), under 50 KB in one file; at 6 digits it
+# was 51,177 bytes. Refined constraint tables (impulse::constraint::fit) fill what is left.
 namespace eval ::impulse::liberty { variable TABLE_DIGITS 5 }
 
 # table NAME TEMPLATE ROWS SCALE ?IDX? -- a NAME (TEMPLATE) group with values ROWS/SCALE.
@@ -593,13 +593,22 @@ proc ::impulse::liberty::constraint_node {what corner c} {
         if {![dict exists $c $t]} continue
         incr n
         set m [dict get $c $t]
+        # A refined table (impulse::constraint::refine_axes) carries its own axes {I1 I2}.
+        set ik [string map {_constraint _index} $t]
+        set i1 [dict get $g index_1]; set i2 [expr {[dict exists $g index_2] ? [dict get $g index_2] : {}}]
+        set tti $ti
+        if {[dict exists $c $ik]} {
+            lassign [dict get $c $ik] i1 i2
+            set tti [grid_index $kind $corner $i1 $i2]
+            if {![llength $tti]} { set tti $ti }
+        }
         if {$kind eq "mpw"} {
-            check_table "$tag $t" $m [llength [dict get $g index_1]] 0
+            check_table "$tag $t" $m [llength $i1] 0
             set m [list $m]
         } else {
-            check_table "$tag $t" $m [llength [dict get $g index_1]] [llength [dict get $g index_2]]
+            check_table "$tag $t" $m [llength $i1] [llength $i2]
         }
-        lappend kids [table $t $tn $m [dict get $h scale time] $ti]
+        lappend kids [table $t $tn $m [dict get $h scale time] $tti]
     }
     if {!$n} { ::impulse::util::fail "$tag: no rise_constraint or fall_constraint" }
     return [group timing {} $kids]
@@ -614,12 +623,27 @@ proc ::impulse::liberty::constraint_node {what corner c} {
 #   ?leakage {{when EXPR value W} ..}? ?cell_leakage_power W?
 # Returns PATH.
 proc ::impulse::liberty::write_cell {cell corner results path} {
+    if {[dict exists $results constraints] && [info commands ::impulse::constraint::fit] ne ""} {
+        # Refined constraint tables go back to the grid, least needed first, while the file
+        # is over the 50 KB rule (impulse::constraint::fit).
+        lassign [::impulse::constraint::fit [dict get $results constraints] [list ::impulse::liberty::cell_text $cell $corner $results]] text - dropped
+        if {[llength $dropped]} { puts stderr "liberty: $cell: [llength $dropped] refined constraint tables back on the grid for the 50 KB rule: [join $dropped {; }]" }
+    } else {
+        set text [cell_text $cell $corner $results]
+    }
+    return [::impulse::util::write_atomic $path $text]
+}
+
+# cell_text CELL CORNER RESULTS ?CONS? -- the text of write_cell's file (CONS, when given,
+# replaces RESULTS' constraints).
+proc ::impulse::liberty::cell_text {cell corner results args} {
+    if {[llength $args]} { dict set results constraints [lindex $args 0] }
     set text [render_library $corner [list [cell_node $cell $corner $results]]]
     # A `comment` in RESULTS (e.g. the constraint criterion) goes in a comment on top.
     if {[dict exists $results comment] && [dict get $results comment] ne ""} {
         set text "/* [string map {*/ {* /}} [dict get $results comment]] */\n$text"
     }
-    return [::impulse::util::write_atomic $path $text]
+    return $text
 }
 
 # merge CORNER FILES OUT -- one library from per-cell files written by write_cell for CORNER:

@@ -35,7 +35,10 @@ keep, point by point, the largest delay, transition and energy of the two. Grid:
 7x7 (slews from its header, loads from the cell's own tables where the kit scales them with
 drive strength, as for dfrbp_2) plus a 57.6 ps slew and two light loads (4 and 10 fF on the 1x
 axis), so 8x9 tables in templates of our own (`impulse::char::delay_grid`); constraints on the
-kit's 4x4 plus 100 and 250 ps on each axis (`impulse::constraint::grid`). Pin
+kit's 4x4 plus 100 and 250 ps on each axis (`impulse::constraint::grid`), then every grid
+cell's centre is searched and, where interpolation misses it by more than the direct checks'
+bar, the table gets its own finer axes (`impulse::constraint::refine_axes`; `fit` takes
+refinements back, least needed first, where a file would reach 50 KB). Pin
 capacitance is the charge the pin's source delivers from the start of its ramp to 1 ns after
 its end, divided by VDD, per direction.
 
