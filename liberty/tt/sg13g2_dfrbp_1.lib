@@ -395,7 +395,8 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
-          values ("0.109, 0.137, 0.209, 0.298, 0.455, 0.613");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          values ("0.109, 0.11683, 0.137, 0.209, 0.298, 0.455, 0.613");
         }
         fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
           values ("0.134, 0.146, 0.199, 0.26, 0.356, 0.443");
@@ -490,19 +491,23 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("-0.1015, -0.0795, -0.0615, -0.0415, -0.007, 0.0315", \
-            "-0.13114, -0.10914, -0.09014, -0.07114, -0.03564, 0.00286", \
-            "-0.18149, -0.15849, -0.13849, -0.11849, -0.082991, -0.043991", \
-            "-0.24999, -0.22599, -0.20399, -0.18199, -0.14499, -0.10699", \
-            "-0.38199, -0.35699, -0.33199, -0.30799, -0.26799, -0.22849", \
-            "-0.53949, -0.51349, -0.48849, -0.46349, -0.42249, -0.38149");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.25, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("-0.1015, -0.0795, -0.0615, -0.0415, -0.022, -0.007, 0.014, 0.0315", \
+            "-0.1165, -0.0945, -0.0765, -0.057, -0.037, -0.021, -0.0005, 0.017", \
+            "-0.13114, -0.10914, -0.09014, -0.07114, -0.0515, -0.03564, -0.014, 0.00286", \
+            "-0.18149, -0.15849, -0.13849, -0.11849, -0.0985, -0.082991, -0.061, -0.043991", \
+            "-0.24999, -0.22599, -0.20399, -0.18199, -0.1615, -0.14499, -0.124, -0.10699", \
+            "-0.38199, -0.35699, -0.33199, -0.30799, -0.2845, -0.26799, -0.246, -0.22849", \
+            "-0.53949, -0.51349, -0.48849, -0.46349, -0.4395, -0.42249, -0.4, -0.38149");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
-          values ("0.096, 0.141, 0.218, 0.308, 0.466, 0.638");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          values ("0.096, 0.11183, 0.141, 0.218, 0.308, 0.466, 0.638");
         }
       }
     }

@@ -526,19 +526,23 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("-0.1025, -0.0805, -0.0625, -0.0435, -0.0085, 0.03", \
-            "-0.1321, -0.1101, -0.0921, -0.0721, -0.0371, 0.0018997", \
-            "-0.18239, -0.16039, -0.14039, -0.11939, -0.084387, -0.045887", \
-            "-0.25089, -0.22739, -0.20539, -0.18339, -0.14739, -0.10839", \
-            "-0.38439, -0.35939, -0.33439, -0.30939, -0.27039, -0.23039", \
-            "-0.54239, -0.51739, -0.49239, -0.46639, -0.42539, -0.38439");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.25, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("-0.1025, -0.0805, -0.0625, -0.0435, -0.024, -0.0085, 0.013, 0.03", \
+            "-0.118, -0.096, -0.077, -0.058, -0.0385, -0.023, -0.002, 0.015", \
+            "-0.1321, -0.1101, -0.0921, -0.0721, -0.052, -0.0371, -0.016, 0.0018997", \
+            "-0.18239, -0.16039, -0.14039, -0.11939, -0.1, -0.084387, -0.063, -0.045887", \
+            "-0.25089, -0.22739, -0.20539, -0.18339, -0.163, -0.14739, -0.126, -0.10839", \
+            "-0.38439, -0.35939, -0.33439, -0.30939, -0.287, -0.27039, -0.248, -0.23039", \
+            "-0.54239, -0.51739, -0.49239, -0.46639, -0.443, -0.42539, -0.402, -0.38439");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
-          values ("0.1065, 0.1445, 0.2205, 0.3095, 0.4685, 0.6445");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          values ("0.1065, 0.11883, 0.1445, 0.2205, 0.3095, 0.4685, 0.6445");
         }
       }
     }

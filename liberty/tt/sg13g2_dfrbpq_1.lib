@@ -282,7 +282,8 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
-          values ("0.082, 0.126, 0.202, 0.288, 0.432, 0.579");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          values ("0.082, 0.098833, 0.126, 0.202, 0.288, 0.432, 0.579");
         }
         fall_constraint (mpw_CONSTRAINT_4x4_impulse_6) {
           values ("0.137, 0.147, 0.199, 0.259, 0.355, 0.442");
@@ -377,12 +378,15 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("-0.099, -0.078, -0.06, -0.04, -0.004, 0.0335", \
-            "-0.12916, -0.10716, -0.089159, -0.069159, -0.033659, 0.0053405", \
-            "-0.17918, -0.15717, -0.13717, -0.11618, -0.080675, -0.042175", \
-            "-0.24717, -0.22367, -0.20167, -0.17968, -0.14267, -0.10467", \
-            "-0.37867, -0.35368, -0.32867, -0.30467, -0.26467, -0.22517", \
-            "-0.53417, -0.50817, -0.48418, -0.45917, -0.41817, -0.37817");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.25, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("-0.099, -0.078, -0.06, -0.04, -0.02, -0.004, 0.017, 0.0335", \
+            "-0.1145, -0.0935, -0.0745, -0.0545, -0.035, -0.0195, 0.0015, 0.0185", \
+            "-0.12916, -0.10716, -0.089159, -0.069159, -0.049, -0.033659, -0.0125, 0.0053405", \
+            "-0.17918, -0.15717, -0.13717, -0.11618, -0.096, -0.080675, -0.0595, -0.042175", \
+            "-0.24717, -0.22367, -0.20167, -0.17968, -0.159, -0.14267, -0.1215, -0.10467", \
+            "-0.37867, -0.35368, -0.32867, -0.30467, -0.282, -0.26467, -0.2425, -0.22517", \
+            "-0.53417, -0.50817, -0.48418, -0.45917, -0.436, -0.41817, -0.3965, -0.37817");
         }
       }
       timing () {

@@ -314,12 +314,19 @@ library (impulse_typ_1p20V_25C) {
             "-0.3735, -0.3535, -0.3385, -0.3245, -0.3055, -0.2855");
         }
         fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("-0.036, -0.005, 0.036, 0.078, 0.15, 0.226", \
-            "-0.068366, -0.037366, 0.0031342, 0.046134, 0.11813, 0.19413", \
-            "-0.10587, -0.073866, -0.031866, 0.011134, 0.084134, 0.16113", \
-            "-0.14587, -0.11287, -0.070866, -0.025866, 0.048134, 0.12513", \
-            "-0.21187, -0.17687, -0.13287, -0.085866, -0.0088658, 0.070634", \
-            "-0.27337, -0.23737, -0.19137, -0.14237, -0.061366, 0.020634");
+          index_1 ("0.0186, 0.0593, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("-0.036, -0.005, 0.018, 0.036, 0.059, 0.078, 0.119, 0.15, 0.192, 0.226", \
+            "-0.053653, -0.021653, 0.0005, 0.018347, 0.042, 0.061347, 0.1015, 0.13285, 0.1745, 0.20885", \
+            "-0.068366, -0.037366, -0.014153, 0.0031342, 0.027, 0.046134, 0.086847, 0.11813, 0.16, 0.19413", \
+            "-0.089203, -0.058203, -0.034113, -0.017203, 0.0068867, 0.026797, 0.067387, 0.098797, 0.14039, 0.1748", \
+            "-0.10587, -0.073866, -0.050153, -0.031866, -0.0082031, 0.011134, 0.052847, 0.084134, 0.1258, 0.16113", \
+            "-0.12815, -0.095153, -0.071613, -0.053653, -0.028613, -0.009653, 0.031887, 0.064347, 0.10589, 0.14135", \
+            "-0.14587, -0.11287, -0.089153, -0.070866, -0.045203, -0.025866, 0.015847, 0.048134, 0.090797, 0.12513", \
+            "-0.18415, -0.15015, -0.12561, -0.10665, -0.081113, -0.060653, -0.017113, 0.015347, 0.058887, 0.093347", \
+            "-0.21187, -0.17687, -0.15265, -0.13287, -0.1067, -0.085866, -0.042153, -0.0088658, 0.034797, 0.070634", \
+            "-0.2472, -0.2112, -0.18611, -0.1662, -0.13911, -0.1182, -0.073113, -0.038203, 0.0058867, 0.042297", \
+            "-0.27337, -0.23737, -0.21215, -0.19137, -0.1637, -0.14237, -0.096153, -0.061366, -0.015703, 0.020634");
         }
       }
     }

@@ -361,12 +361,18 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "GATE_N";
         timing_type : hold_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("-0.072, -0.038, 6.0584e-19, 0.0375, 0.09, 0.132", \
-            "-0.10405, -0.07105, -0.03305, 0.0049503, 0.05795, 0.09995", \
-            "-0.14248, -0.10848, -0.07148, -0.03248, 0.02152, 0.06452", \
-            "-0.18548, -0.15148, -0.11448, -0.07548, -0.02048, 0.02352", \
-            "-0.26448, -0.23048, -0.19148, -0.15248, -0.09348, -0.04698", \
-            "-0.35148, -0.31648, -0.27648, -0.23548, -0.17348, -0.12348");
+          index_1 ("0.0186, 0.0593, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("-0.072, -0.038, -0.017, 6.0584e-19, 0.021, 0.0375, 0.069, 0.09, 0.115, 0.132", \
+            "-0.089, -0.055, -0.0345, -0.018, 0.0035, 0.02, 0.0515, 0.0725, 0.0975, 0.1145", \
+            "-0.10405, -0.07105, -0.049728, -0.03305, -0.011728, 0.0049503, 0.036, 0.05795, 0.082272, 0.09995", \
+            "-0.12532, -0.091318, -0.070796, -0.054318, -0.032796, -0.016318, 0.015204, 0.036682, 0.062204, 0.079682", \
+            "-0.14248, -0.10848, -0.086728, -0.07148, -0.049728, -0.03248, -0.00031771, 0.02152, 0.046272, 0.06452", \
+            "-0.16588, -0.13188, -0.1113, -0.094878, -0.073296, -0.056378, -0.023296, -0.0013782, 0.023704, 0.041622", \
+            "-0.18548, -0.15148, -0.13073, -0.11448, -0.092728, -0.07548, -0.042378, -0.02048, 0.0052718, 0.02352", \
+            "-0.22973, -0.19573, -0.1743, -0.15773, -0.1353, -0.11873, -0.084296, -0.061728, -0.034796, -0.015728", \
+            "-0.26448, -0.23048, -0.20873, -0.19148, -0.16973, -0.15248, -0.11738, -0.09348, -0.066228, -0.04698", \
+            "-0.35148, -0.31648, -0.29423, -0.27648, -0.25323, -0.23548, -0.19838, -0.17348, -0.14423, -0.12348");
         }
         fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
           values ("-0.085, -0.073, -0.068, -0.0645, -0.0645, -0.0755", \
@@ -433,12 +439,16 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "GATE_N";
         timing_type : removal_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("0.039, 0.072, 0.1085, 0.1495, 0.2125, 0.268", \
-            "0.016928, 0.048928, 0.085928, 0.12593, 0.18893, 0.24393", \
-            "-0.0070715, 0.025928, 0.062428, 0.10243, 0.16543, 0.22043", \
-            "-0.030572, 0.0014284, 0.038428, 0.077428, 0.14043, 0.19543", \
-            "-0.074572, -0.042072, -0.0050715, 0.033928, 0.095928, 0.14993", \
-            "-0.12707, -0.095072, -0.058072, -0.019572, 0.040928, 0.094928");
+          index_1 ("0.0186, 0.1, 0.25, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 2.5074");
+          values ("0.039, 0.072, 0.093, 0.1085, 0.132, 0.1495, 0.186, 0.2125, 0.268", \
+            "0.016928, 0.048928, 0.07, 0.085928, 0.108, 0.12593, 0.1625, 0.18893, 0.24393", \
+            "-0.0070715, 0.025928, 0.047, 0.062428, 0.085, 0.10243, 0.1385, 0.16543, 0.22043", \
+            "-0.030572, 0.0014284, 0.022, 0.038428, 0.06, 0.077428, 0.1145, 0.14043, 0.19543", \
+            "-0.055, -0.022, -0.001, 0.014, 0.036, 0.054, 0.09, 0.116, 0.171", \
+            "-0.074572, -0.042072, -0.021, -0.0050715, 0.017, 0.033928, 0.0695, 0.095928, 0.14993", \
+            "-0.1025, -0.0705, -0.05, -0.034, -0.012, 0.005, 0.041, 0.066, 0.121", \
+            "-0.12707, -0.095072, -0.074, -0.058072, -0.037, -0.019572, 0.016, 0.040928, 0.094928");
         }
       }
       timing () {

@@ -1048,12 +1048,18 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("0.028, 0.063, 0.1075, 0.1575, 0.2425, 0.3285", \
-            "0.0015, 0.0375, 0.0805, 0.1305, 0.2145, 0.3005", \
-            "-0.0285, 0.0065, 0.0495, 0.0995, 0.1825, 0.2685", \
-            "-0.063, -0.027, 0.016, 0.065, 0.148, 0.2325", \
-            "-0.1215, -0.0865, -0.0425, 0.0055, 0.0875, 0.1715", \
-            "-0.1965, -0.1615, -0.1175, -0.0695, 0.0125, 0.0955");
+          index_1 ("0.0186, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0593, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("0.028, 0.046, 0.063, 0.088, 0.1075, 0.135, 0.1575, 0.206, 0.2425, 0.29, 0.3285", \
+            "0.0015, 0.019818, 0.0375, 0.0615, 0.0805, 0.108, 0.1305, 0.17882, 0.2145, 0.2625, 0.3005", \
+            "-0.01588, 0.0025, 0.02012, 0.044, 0.06312, 0.091, 0.11312, 0.161, 0.19662, 0.244, 0.28262", \
+            "-0.0285, -0.01038, 0.0065, 0.0305, 0.0495, 0.077, 0.0995, 0.14662, 0.1825, 0.23, 0.2685", \
+            "-0.04788, -0.03, -0.01288, 0.012, 0.03112, 0.058, 0.08012, 0.127, 0.16312, 0.21, 0.24812", \
+            "-0.063, -0.04488, -0.027, -0.0035, 0.016, 0.043, 0.065, 0.11162, 0.148, 0.1945, 0.2325", \
+            "-0.095, -0.077, -0.06, -0.035, -0.016, 0.011, 0.033, 0.079, 0.115, 0.161, 0.199", \
+            "-0.1215, -0.10338, -0.0865, -0.0615, -0.0425, -0.016, 0.0055, 0.05262, 0.0875, 0.1345, 0.1715", \
+            "-0.16138, -0.143, -0.12538, -0.101, -0.08238, -0.0555, -0.03338, 0.0125, 0.04762, 0.0945, 0.13162", \
+            "-0.1965, -0.17838, -0.1615, -0.1365, -0.1175, -0.091, -0.0695, -0.02238, 0.0125, 0.058, 0.0955");
         }
       }
       timing () {

@@ -269,24 +269,32 @@ library (impulse_typ_1p20V_25C) {
             "0.4795, 0.4455, 0.4205, 0.4115, 0.4165, 0.4305");
         }
         fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("0.093, 0.068, 0.043, 0.014, -0.038, -0.093", \
-            "0.12144, 0.096441, 0.071441, 0.041441, -0.010559, -0.065559", \
-            "0.17327, 0.14877, 0.12377, 0.093775, 0.041775, -0.015225", \
-            "0.23977, 0.21277, 0.18777, 0.15877, 0.10577, 0.048275", \
-            "0.35328, 0.32427, 0.29727, 0.27027, 0.21927, 0.16127", \
-            "0.46827, 0.44127, 0.41228, 0.38427, 0.33527, 0.27827");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.25, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("0.093, 0.068, 0.043, 0.014, -0.015, -0.038, -0.068, -0.093", \
+            "0.10639, 0.082392, 0.055892, 0.025892, -0.003, -0.026108, -0.057, -0.081108", \
+            "0.12144, 0.096441, 0.071441, 0.041441, 0.011892, -0.010559, -0.042108, -0.065559", \
+            "0.17327, 0.14877, 0.12377, 0.093775, 0.064892, 0.041775, 0.0098921, -0.015225", \
+            "0.21008, 0.18408, 0.15908, 0.12908, 0.099911, 0.076078, 0.044911, 0.019078", \
+            "0.23977, 0.21277, 0.18777, 0.15877, 0.12989, 0.10577, 0.073892, 0.048275", \
+            "0.30408, 0.27508, 0.25008, 0.22208, 0.19291, 0.17008, 0.13741, 0.11208", \
+            "0.35328, 0.32427, 0.29727, 0.27027, 0.24189, 0.21927, 0.18689, 0.16127", \
+            "0.46827, 0.44127, 0.41228, 0.38427, 0.35789, 0.33527, 0.30389, 0.27827");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("-0.05, -0.038, -0.029, -0.019, -0.0075, -0.0055", \
-            "-0.0845, -0.0725, -0.0615, -0.0525, -0.0405, -0.038", \
-            "-0.136, -0.121, -0.1085, -0.0975, -0.086, -0.083", \
-            "-0.197, -0.179, -0.165, -0.153, -0.139, -0.136", \
-            "-0.301, -0.282, -0.267, -0.253, -0.237, -0.232", \
-            "-0.404, -0.385, -0.371, -0.358, -0.3425, -0.3375");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.25, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("-0.05, -0.038, -0.029, -0.019, -0.012, -0.0075, -0.005, -0.0055", \
+            "-0.067, -0.055, -0.046, -0.036, -0.0285, -0.024, -0.0215, -0.022", \
+            "-0.0845, -0.0725, -0.0615, -0.0525, -0.045, -0.0405, -0.038, -0.038", \
+            "-0.136, -0.121, -0.1085, -0.0975, -0.09, -0.086, -0.083, -0.083", \
+            "-0.197, -0.179, -0.165, -0.153, -0.144, -0.139, -0.136, -0.136", \
+            "-0.301, -0.282, -0.267, -0.253, -0.243, -0.237, -0.233, -0.232", \
+            "-0.404, -0.385, -0.371, -0.358, -0.348, -0.3425, -0.338, -0.3375");
         }
         fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
           values ("-0.073, -0.055, -0.025, 0.013, 0.071, 0.122", \
@@ -326,24 +334,30 @@ library (impulse_typ_1p20V_25C) {
             "0.5205, 0.4875, 0.463, 0.454, 0.46, 0.473");
         }
         fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("0.101, 0.076, 0.051, 0.022, -0.029, -0.085", \
-            "0.12876, 0.10476, 0.078761, 0.049261, -0.0017387, -0.058739", \
-            "0.17307, 0.14907, 0.12407, 0.094065, 0.042065, -0.014934", \
-            "0.23107, 0.20507, 0.18007, 0.15107, 0.099066, 0.041565", \
-            "0.33257, 0.30357, 0.27857, 0.25057, 0.20057, 0.14257", \
-            "0.43957, 0.41157, 0.38157, 0.35657, 0.30757, 0.25157");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.25, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("0.101, 0.076, 0.051, 0.022, -0.007, -0.029, -0.06, -0.085", \
+            "0.11552, 0.091523, 0.065522, 0.035522, 0.0065, -0.016477, -0.047, -0.071477", \
+            "0.12876, 0.10476, 0.078761, 0.049261, 0.020522, -0.0017387, -0.033478, -0.058739", \
+            "0.17307, 0.14907, 0.12407, 0.094065, 0.065522, 0.042065, 0.010522, -0.014934", \
+            "0.23107, 0.20507, 0.18007, 0.15107, 0.12252, 0.099066, 0.067522, 0.041565", \
+            "0.33257, 0.30357, 0.27857, 0.25057, 0.22252, 0.20057, 0.16852, 0.14257", \
+            "0.43957, 0.41157, 0.38157, 0.35657, 0.32952, 0.30757, 0.27652, 0.25157");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("-0.055, -0.043, -0.0335, -0.0235, -0.0125, -0.0105", \
-            "-0.0905, -0.078, -0.067, -0.058, -0.046, -0.044", \
-            "-0.146, -0.131, -0.119, -0.108, -0.096, -0.093", \
-            "-0.213, -0.196, -0.182, -0.169, -0.156, -0.153", \
-            "-0.3295, -0.3105, -0.2955, -0.2815, -0.2655, -0.2605", \
-            "-0.4485, -0.4305, -0.4155, -0.4025, -0.386, -0.38");
+          index_1 ("0.0186, 0.0593, 0.1, 0.25, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 1.8852, 2.5074");
+          values ("-0.055, -0.043, -0.0335, -0.0235, -0.0125, -0.01, -0.0105", \
+            "-0.073, -0.0605, -0.0505, -0.041, -0.029, -0.0265, -0.027", \
+            "-0.0905, -0.078, -0.067, -0.058, -0.046, -0.044, -0.044", \
+            "-0.146, -0.131, -0.119, -0.108, -0.096, -0.093, -0.093", \
+            "-0.213, -0.196, -0.182, -0.169, -0.156, -0.153, -0.153", \
+            "-0.3295, -0.3105, -0.2955, -0.2815, -0.2655, -0.261, -0.2605", \
+            "-0.4485, -0.4305, -0.4155, -0.4025, -0.386, -0.381, -0.38");
         }
         fall_constraint (CONSTRAINT_4x4_impulse_6x6) {
           values ("-0.081, -0.063, -0.0335, 0.0045, 0.0625, 0.1135", \

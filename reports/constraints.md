@@ -1,10 +1,8 @@
 # Constraint tables (setup, hold, recovery, removal, min_pulse_width)
 
-Written by `tclsh bench/constraints.tcl -j 4` from the per-cell files in
-`liberty/tt/` (this run: 29 s; ngspice results are cached per deck in IMPULSE_WORK). Every number comes from our own ngspice runs; the kit's shipped tables are read
+Written by `tclsh bench/constraints.tcl -j 6` from the per-cell files in
+`liberty/tt/` (this run: 57 s; ngspice results are cached per deck in IMPULSE_WORK). Every number comes from our own ngspice runs; the kit's shipped tables are read
 only to compare against.
-
-The files checked are the committed liberty/tt files: 6x6 constraint and 6-point pulse-width tables (the kit's 4x4 axes plus 100 and 250 ps), the pulse fix included.
 
 - setup / recovery: the constrained edge comes s before the related edge (50% to 50%); hold /
   removal: the data (or reset) was at its captured value, and its opposite edge comes s after
@@ -110,263 +108,286 @@ is near zero when 5% of |v| is under its arc's bound.
 
 Largest bound: 40.0 ps (sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise).
 
+## Constraints: grid and refinement
+
+Every table is first searched on our grid (the kit's 4x4 slews plus 100 and 250 ps on each
+axis), then at the centre of each of its grid cells. Where bilinear interpolation misses a
+centre by more than the direct checks' bar (max(the arc's bound above, 5% of the
+centre's value)), the centre's slews join
+that table's own axes (a row and a column through it; index_1/index_2 inside the table) and
+the new points are searched; then the refined table is checked against all its centres
+again, in rounds, until none misses. 15 of 76 tables were refined:
+
+| arc | size | index_1 added (ps) | index_2 added (ps) |
+|---|---|---|---|
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 7x8 | 59.3 | 889.7, 1885.2 |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 7 | 59.3 |  |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 7 | 59.3 |  |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 7x8 | 59.3 | 889.7, 1885.2 |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 7 | 59.3 |  |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 7x8 | 59.3 | 889.7, 1885.2 |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 7 | 59.3 |  |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 10x11 | 175.0, 383.2, 889.7, 1885.2 | 59.3, 175.0, 383.2, 889.7, 1885.2 |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | 11x10 | 59.3, 175.0, 383.2, 889.7, 1885.2 | 175.0, 383.2, 889.7, 1885.2 |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 10x10 | 59.3, 175.0, 383.2, 889.7 | 175.0, 383.2, 889.7, 1885.2 |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 8x9 | 889.7, 1885.2 | 175.0, 383.2, 889.7 |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 9x8 | 59.3, 383.2, 889.7 | 889.7, 1885.2 |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 7x8 | 59.3 | 889.7, 1885.2 |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 7x8 | 59.3 | 889.7, 1885.2 |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 7x7 | 59.3 | 1885.2 |
+
 ## Constraints vs direct searches at off-grid slew pairs
 
-Two pairs per arc (constrained/related slew; min_pulse_width: the pulse's slew), searched
-directly with the table's own probe and criterion, against OpenSTA-style bilinear
+Three pairs per arc (the issue asks for two; constrained/related slew; min_pulse_width: the
+pulse's slew), near a quarter or three quarters of a grid interval so off the lines a
+refinement adds through cell centres, searched directly with the table's own probe and criterion, against OpenSTA-style bilinear
 interpolation of our table. Bar: error within 5% of the direct value, or within the arc's
 bound where the value is near zero.
 
 | arc | slews (ps) | direct (ps) | table (ps) | error (ps) | rel | bar | |
 |---|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 170.0/60.0 | 160.6 | 162.7 | 2.1 | 1.3% | near zero, 16.0 | ok |
-| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 380.0/170.0 | 202.6 | 201.7 | -0.9 | 0.5% | near zero, 16.0 | ok |
-| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 1800.0/800.0 | 349.6 | 347.8 | -1.9 | 0.5% | 5% | ok |
-| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 170.0/60.0 | 163.9 | 163.7 | -0.1 | 0.1% | near zero, 9.0 | ok |
-| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 380.0/170.0 | 200.9 | 200.1 | -0.8 | 0.4% | 5% | ok |
-| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 1800.0/800.0 | 375.9 | 372.3 | -3.6 | 1.0% | 5% | ok |
-| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 170.0/60.0 | -86.0 | -84.2 | 1.8 | 2.0% | near zero, 25.0 | ok |
-| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 380.0/170.0 | -124.0 | -120.2 | 3.8 | 3.1% | near zero, 25.0 | ok |
-| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 1800.0/800.0 | -260.0 | -252.8 | 7.2 | 2.8% | near zero, 25.0 | ok |
-| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 170.0/60.0 | -67.0 | -65.1 | 1.9 | 2.8% | near zero, 13.0 | ok |
-| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 380.0/170.0 | -98.0 | -95.5 | 2.5 | 2.5% | near zero, 13.0 | ok |
-| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 1800.0/800.0 | -244.0 | -237.9 | 6.1 | 2.5% | near zero, 13.0 | ok |
-| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 170.0/60.0 | 166.5 | 168.3 | 1.8 | 1.1% | near zero, 17.0 | ok |
-| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 380.0/170.0 | 205.5 | 204.9 | -0.6 | 0.3% | near zero, 17.0 | ok |
-| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 1800.0/800.0 | 386.5 | 386.2 | -0.3 | 0.1% | 5% | ok |
-| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 170.0/60.0 | -142.0 | -143.2 | -1.2 | 0.9% | 5% | ok |
-| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 380.0/170.0 | -183.0 | -181.6 | 1.4 | 0.7% | 5% | ok |
-| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 1800.0/800.0 | -362.0 | -359.7 | 2.3 | 0.6% | 5% | ok |
-| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 170.0 | 173.3 | 170.6 | -2.7 | 1.6% | 5% | ok |
-| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 380.0 | 256.3 | 252.4 | -3.9 | 1.5% | 5% | ok |
-| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 1800.0 | 531.3 | 523.2 | -8.2 | 1.5% | 5% | ok |
-| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 170.0 | 173.3 | 170.7 | -2.6 | 1.5% | near zero, 17.0 | ok |
-| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 380.0 | 232.3 | 228.8 | -3.6 | 1.5% | near zero, 17.0 | ok |
-| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 1800.0 | 399.3 | 393.5 | -5.8 | 1.4% | 5% | ok |
-| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 181.3 | 176.9 | -4.4 | 2.4% | 5% | ok |
-| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 266.3 | 261.9 | -4.4 | 1.7% | 5% | ok |
-| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 548.3 | 540.2 | -8.1 | 1.5% | 5% | ok |
-| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 170.0/60.0 | 158.0 | 159.8 | 1.8 | 1.2% | near zero, 17.0 | ok |
-| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 380.0/170.0 | 200.0 | 199.2 | -0.8 | 0.4% | near zero, 17.0 | ok |
-| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 1800.0/800.0 | 349.0 | 346.9 | -2.1 | 0.6% | 5% | ok |
-| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 170.0/60.0 | 163.9 | 164.0 | 0.1 | 0.1% | near zero, 9.0 | ok |
-| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 380.0/170.0 | 200.9 | 200.3 | -0.6 | 0.3% | 5% | ok |
-| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 1800.0/800.0 | 375.9 | 373.0 | -2.9 | 0.8% | 5% | ok |
-| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 170.0/60.0 | -85.0 | -83.4 | 1.6 | 1.9% | near zero, 25.5 | ok |
-| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 380.0/170.0 | -122.0 | -118.2 | 3.8 | 3.1% | near zero, 25.5 | ok |
-| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 1800.0/800.0 | -257.0 | -250.2 | 6.8 | 2.6% | near zero, 25.5 | ok |
-| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 170.0/60.0 | -69.0 | -67.2 | 1.8 | 2.6% | near zero, 12.0 | ok |
-| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 380.0/170.0 | -100.0 | -97.8 | 2.2 | 2.2% | near zero, 12.0 | ok |
-| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 1800.0/800.0 | -244.0 | -238.9 | 5.1 | 2.1% | 5% | ok |
-| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 170.0/60.0 | 163.2 | 165.7 | 2.4 | 1.5% | near zero, 17.0 | ok |
-| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 380.0/170.0 | 203.2 | 203.1 | -0.2 | 0.1% | near zero, 17.0 | ok |
-| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 1800.0/800.0 | 386.2 | 385.4 | -0.8 | 0.2% | 5% | ok |
-| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 170.0/60.0 | -143.0 | -144.4 | -1.4 | 1.0% | 5% | ok |
-| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 380.0/170.0 | -184.0 | -183.3 | 0.7 | 0.4% | 5% | ok |
-| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 1800.0/800.0 | -364.0 | -362.0 | 2.0 | 0.6% | 5% | ok |
-| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 170.0 | 185.3 | 186.5 | 1.2 | 0.6% | 5% | ok |
-| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 380.0 | 264.3 | 260.9 | -3.4 | 1.3% | 5% | ok |
-| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 1800.0 | 552.3 | 542.8 | -9.5 | 1.7% | 5% | ok |
-| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 170.0 | 172.3 | 170.2 | -2.1 | 1.2% | near zero, 16.0 | ok |
-| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 380.0 | 232.3 | 228.8 | -3.6 | 1.5% | near zero, 16.0 | ok |
-| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 1800.0 | 400.3 | 394.0 | -6.4 | 1.6% | 5% | ok |
-| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 184.3 | 180.0 | -4.4 | 2.4% | 5% | ok |
-| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 268.3 | 263.9 | -4.4 | 1.6% | 5% | ok |
-| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 552.3 | 544.4 | -7.9 | 1.4% | 5% | ok |
-| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 170.0/60.0 | 163.2 | 165.0 | 1.7 | 1.1% | near zero, 16.0 | ok |
-| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 380.0/170.0 | 203.2 | 202.6 | -0.6 | 0.3% | near zero, 16.0 | ok |
-| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 1800.0/800.0 | 351.2 | 349.6 | -1.6 | 0.5% | 5% | ok |
-| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 170.0/60.0 | 161.9 | 162.1 | 0.2 | 0.1% | 5% | ok |
-| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 380.0/170.0 | 198.9 | 198.3 | -0.7 | 0.3% | 5% | ok |
-| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 1800.0/800.0 | 372.9 | 369.8 | -3.2 | 0.9% | 5% | ok |
-| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 170.0/60.0 | -91.0 | -89.8 | 1.2 | 1.4% | near zero, 21.0 | ok |
-| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 380.0/170.0 | -130.5 | -127.1 | 3.4 | 2.6% | near zero, 21.0 | ok |
-| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 1800.0/800.0 | -265.5 | -259.3 | 6.2 | 2.3% | near zero, 21.0 | ok |
-| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 170.0/60.0 | -66.0 | -64.5 | 1.5 | 2.3% | near zero, 12.5 | ok |
-| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 380.0/170.0 | -98.0 | -95.6 | 2.4 | 2.4% | near zero, 12.5 | ok |
-| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 1800.0/800.0 | -242.0 | -236.3 | 5.7 | 2.3% | near zero, 12.5 | ok |
-| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 170.0/60.0 | 168.4 | 171.0 | 2.5 | 1.5% | near zero, 17.0 | ok |
-| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 380.0/170.0 | 206.4 | 206.0 | -0.4 | 0.2% | near zero, 17.0 | ok |
-| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 1800.0/800.0 | 387.4 | 386.0 | -1.4 | 0.4% | 5% | ok |
-| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 170.0/60.0 | -140.0 | -141.3 | -1.3 | 0.9% | 5% | ok |
-| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 380.0/170.0 | -181.0 | -179.8 | 1.2 | 0.6% | 5% | ok |
-| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 1800.0/800.0 | -358.0 | -356.0 | 2.0 | 0.6% | 5% | ok |
-| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 170.0 | 165.3 | 161.5 | -3.9 | 2.3% | 5% | ok |
-| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 380.0 | 248.3 | 244.0 | -4.4 | 1.8% | 5% | ok |
-| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 1800.0 | 503.3 | 495.4 | -7.9 | 1.6% | 5% | ok |
-| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 170.0 | 173.3 | 171.3 | -2.1 | 1.2% | near zero, 17.0 | ok |
-| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 380.0 | 231.8 | 228.3 | -3.5 | 1.5% | near zero, 17.0 | ok |
-| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 1800.0 | 398.8 | 392.5 | -6.3 | 1.6% | 5% | ok |
-| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 178.3 | 173.8 | -4.5 | 2.5% | 5% | ok |
-| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 265.3 | 260.4 | -4.9 | 1.8% | 5% | ok |
-| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 537.3 | 529.7 | -7.6 | 1.4% | 5% | ok |
-| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 170.0/60.0 | 167.8 | 169.2 | 1.4 | 0.9% | near zero, 13.5 | ok |
-| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 380.0/170.0 | 207.8 | 207.1 | -0.7 | 0.3% | near zero, 13.5 | ok |
-| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 1800.0/800.0 | 378.8 | 375.4 | -3.4 | 0.9% | 5% | ok |
-| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 170.0/60.0 | 204.1 | 203.9 | -0.2 | 0.1% | near zero, 19.4 | ok |
-| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 380.0/170.0 | 229.1 | 228.2 | -0.8 | 0.4% | near zero, 19.4 | ok |
-| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 1800.0/800.0 | 344.1 | 342.1 | -1.9 | 0.6% | near zero, 19.4 | ok |
-| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 170.0/60.0 | -135.0 | -135.8 | -0.8 | 0.6% | near zero, 7.0 | ok |
-| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 380.0/170.0 | -181.0 | -179.6 | 1.4 | 0.8% | 5% | ok |
-| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 1800.0/800.0 | -353.0 | -348.7 | 4.3 | 1.2% | 5% | ok |
-| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 170.0/60.0 | -136.0 | -136.3 | -0.3 | 0.2% | near zero, 9.0 | ok |
-| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 380.0/170.0 | -167.0 | -165.5 | 1.5 | 0.9% | near zero, 9.0 | ok |
-| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 1800.0/800.0 | -285.0 | -282.6 | 2.4 | 0.8% | 5% | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 170.0/60.0 | 195.0 | 196.5 | 1.5 | 0.8% | near zero, 13.7 | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 380.0/170.0 | 237.0 | 237.0 | 0.0 | 0.0% | near zero, 13.7 | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 1800.0/800.0 | 450.0 | 445.9 | -4.1 | 0.9% | 5% | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 170.0/60.0 | 237.1 | 237.5 | 0.5 | 0.2% | near zero, 19.7 | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 380.0/170.0 | 256.1 | 257.0 | 0.9 | 0.3% | near zero, 19.7 | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 1800.0/800.0 | 377.1 | 375.6 | -1.5 | 0.4% | near zero, 19.7 | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 170.0/60.0 | -161.3 | -162.4 | -1.1 | 0.7% | 5% | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 380.0/170.0 | -212.8 | -210.6 | 2.2 | 1.0% | 5% | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 1800.0/800.0 | -427.8 | -423.0 | 4.8 | 1.1% | 5% | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 170.0/60.0 | -167.1 | -167.1 | 0.0 | 0.0% | near zero, 11.0 | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 380.0/170.0 | -193.1 | -192.0 | 1.2 | 0.6% | near zero, 11.0 | ok |
-| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 1800.0/800.0 | -322.1 | -319.5 | 2.7 | 0.8% | 5% | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 170.0/60.0 | 178.8 | 180.4 | 1.6 | 0.9% | near zero, 13.0 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 380.0/170.0 | 223.3 | 222.5 | -0.8 | 0.3% | near zero, 13.0 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 1800.0/800.0 | 420.3 | 416.3 | -4.0 | 1.0% | 5% | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 170.0/60.0 | 193.0 | 193.2 | 0.2 | 0.1% | near zero, 13.7 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 380.0/170.0 | 204.0 | 204.1 | 0.0 | 0.0% | near zero, 13.7 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 1800.0/800.0 | 266.0 | 264.5 | -1.5 | 0.6% | near zero, 13.7 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 170.0/60.0 | -170.4 | -169.0 | 1.4 | 0.8% | near zero, 9.5 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 380.0/170.0 | -172.4 | -172.7 | -0.4 | 0.2% | near zero, 9.5 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 1800.0/800.0 | -208.4 | -209.9 | -1.5 | 0.7% | 5% | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 170.0/60.0 | -135.0 | -134.9 | 0.1 | 0.1% | near zero, 10.0 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 380.0/170.0 | -155.0 | -154.5 | 0.5 | 0.3% | near zero, 10.0 | ok |
-| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 1800.0/800.0 | -248.0 | -245.8 | 2.2 | 0.9% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 170.0/60.0 | 116.5 | 115.3 | -1.2 | 1.0% | near zero, 15.0 | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 380.0/170.0 | 137.5 | 137.0 | -0.5 | 0.4% | near zero, 15.0 | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 1800.0/800.0 | 227.5 | 227.9 | 0.4 | 0.2% | near zero, 15.0 | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 170.0/60.0 | -87.0 | -85.2 | 1.8 | 2.1% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 380.0/170.0 | -109.0 | -108.8 | 0.2 | 0.2% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 1800.0/800.0 | -196.0 | -195.5 | 0.5 | 0.3% | 5% | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 170.0/60.0 | 63.5 | 63.0 | -0.5 | 0.8% | near zero, 19.5 | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 380.0/170.0 | 73.5 | 77.1 | 3.6 | 4.9% | near zero, 19.5 | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 1800.0/800.0 | 389.5 | 408.2 | 18.7 | 4.8% | near zero, 19.5 | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 170.0/60.0 | 4.0 | 5.6 | 1.6 | 39.3% | near zero, 1.0 | **MISS** |
-| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 380.0/170.0 | 11.0 | 10.2 | -0.8 | 7.1% | near zero, 1.0 | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 1800.0/800.0 | 8.0 | 4.3 | -3.7 | 46.4% | near zero, 1.0 | **MISS** |
-| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 170.0 | 146.3 | 143.7 | -2.6 | 1.8% | near zero, 18.0 | ok |
-| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 380.0 | 206.3 | 203.7 | -2.6 | 1.3% | near zero, 18.0 | ok |
-| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 1800.0 | 410.3 | 403.6 | -6.7 | 1.6% | 5% | ok |
-| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 170.0 | 167.3 | 164.7 | -2.7 | 1.6% | near zero, 14.0 | ok |
-| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 380.0 | 228.3 | 224.3 | -4.1 | 1.8% | near zero, 14.0 | ok |
-| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 1800.0 | 397.3 | 391.0 | -6.4 | 1.6% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 201.3 | 202.5 | 1.2 | 0.6% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 294.3 | 289.3 | -5.0 | 1.7% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 568.3 | 558.6 | -9.8 | 1.7% | 5% | ok |
-| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 170.0 | 211.8 | 204.7 | -7.1 | 3.4% | 5% | ok |
-| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 380.0 | 310.8 | 305.3 | -5.5 | 1.8% | 5% | ok |
-| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 1800.0 | 579.8 | 571.4 | -8.4 | 1.4% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE setup_falling rise | 170.0/60.0 | 138.0 | 138.9 | 0.9 | 0.6% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE setup_falling rise | 380.0/170.0 | 172.0 | 171.4 | -0.6 | 0.4% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE setup_falling rise | 1800.0/800.0 | 296.0 | 294.7 | -1.3 | 0.4% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE setup_falling fall | 170.0/60.0 | 79.0 | 76.5 | -2.5 | 3.1% | near zero, 4.5 | ok |
-| sg13g2_dlhq_1 D<-GATE setup_falling fall | 380.0/170.0 | 79.0 | 79.3 | 0.3 | 0.4% | near zero, 4.5 | ok |
-| sg13g2_dlhq_1 D<-GATE setup_falling fall | 1800.0/800.0 | 83.0 | 85.1 | 2.1 | 2.5% | near zero, 4.5 | ok |
-| sg13g2_dlhq_1 D<-GATE hold_falling rise | 170.0/60.0 | -133.0 | -133.3 | -0.3 | 0.3% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE hold_falling rise | 380.0/170.0 | -164.0 | -163.4 | 0.6 | 0.4% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE hold_falling rise | 1800.0/800.0 | -275.0 | -272.2 | 2.8 | 1.0% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE hold_falling fall | 170.0/60.0 | -72.5 | -69.9 | 2.6 | 3.6% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE hold_falling fall | 380.0/170.0 | -72.5 | -73.3 | -0.8 | 1.1% | 5% | ok |
-| sg13g2_dlhq_1 D<-GATE hold_falling fall | 1800.0/800.0 | -78.5 | -80.3 | -1.8 | 2.3% | 5% | ok |
-| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 170.0 | 149.3 | 145.8 | -3.5 | 2.4% | 5% | ok |
-| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 380.0 | 220.8 | 216.6 | -4.2 | 1.9% | 5% | ok |
-| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 1800.0 | 416.8 | 408.4 | -8.5 | 2.0% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 170.0/60.0 | 114.0 | 113.5 | -0.5 | 0.4% | near zero, 9.0 | ok |
-| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 380.0/170.0 | 118.0 | 119.2 | 1.2 | 1.0% | near zero, 9.0 | ok |
-| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 1800.0/800.0 | 168.0 | 169.3 | 1.3 | 0.8% | near zero, 9.0 | ok |
-| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 170.0/60.0 | 132.0 | 133.5 | 1.5 | 1.1% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 380.0/170.0 | 165.0 | 163.6 | -1.4 | 0.8% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 1800.0/800.0 | 272.0 | 271.0 | -1.0 | 0.4% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 170.0/60.0 | -106.0 | -105.0 | 1.0 | 1.0% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 380.0/170.0 | -112.0 | -112.2 | -0.2 | 0.2% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 1800.0/800.0 | -163.0 | -165.4 | -2.4 | 1.5% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 170.0/60.0 | -127.0 | -127.0 | 0.0 | 0.0% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 380.0/170.0 | -157.0 | -155.7 | 1.3 | 0.8% | 5% | ok |
-| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 1800.0/800.0 | -251.0 | -248.5 | 2.5 | 1.0% | 5% | ok |
-| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 170.0/60.0 | -5.0 | -5.1 | -0.1 | 2.6% | near zero, 40.0 | ok |
-| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 380.0/170.0 | -16.0 | -15.1 | 0.9 | 5.4% | near zero, 40.0 | ok |
-| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 1800.0/800.0 | -23.0 | -20.3 | 2.7 | 11.8% | near zero, 40.0 | ok |
-| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 170.0/60.0 | 22.0 | 22.2 | 0.2 | 1.1% | near zero, 2.0 | ok |
-| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 380.0/170.0 | 32.0 | 31.1 | -0.9 | 2.8% | near zero, 2.0 | ok |
-| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 1800.0/800.0 | 37.0 | 34.1 | -2.9 | 7.7% | near zero, 2.0 | **MISS** |
-| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 170.0 | 146.3 | 143.8 | -2.5 | 1.7% | near zero, 10.0 | ok |
-| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 380.0 | 205.3 | 202.2 | -3.1 | 1.5% | 5% | ok |
-| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 1800.0 | 410.3 | 404.9 | -5.4 | 1.3% | 5% | ok |
-| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 170.0 | 167.3 | 162.3 | -5.1 | 3.0% | 5% | ok |
-| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 380.0 | 236.3 | 232.2 | -4.2 | 1.8% | 5% | ok |
-| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 1800.0 | 429.3 | 424.0 | -5.3 | 1.2% | 5% | ok |
-| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 170.0/60.0 | 130.0 | 132.0 | 2.0 | 1.5% | near zero, 13.5 | ok |
-| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 380.0/170.0 | 162.0 | 162.6 | 0.6 | 0.4% | near zero, 13.5 | ok |
-| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 1800.0/800.0 | 326.0 | 322.5 | -3.5 | 1.1% | 5% | ok |
-| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 170.0/60.0 | 85.0 | 84.1 | -0.9 | 1.1% | 5% | ok |
-| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 380.0/170.0 | 101.0 | 100.1 | -0.9 | 0.9% | 5% | ok |
-| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 1800.0/800.0 | 155.0 | 153.4 | -1.6 | 1.1% | 5% | ok |
-| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 170.0/60.0 | -95.0 | -95.1 | -0.1 | 0.1% | 5% | ok |
-| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 380.0/170.0 | -129.0 | -128.3 | 0.7 | 0.5% | 5% | ok |
-| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 1800.0/800.0 | -261.0 | -259.9 | 1.1 | 0.4% | 5% | ok |
-| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 170.0/60.0 | -70.0 | -68.4 | 1.6 | 2.3% | near zero, 4.5 | ok |
-| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 380.0/170.0 | -81.5 | -80.9 | 0.6 | 0.7% | near zero, 4.5 | ok |
-| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 1800.0/800.0 | -122.0 | -122.4 | -0.4 | 0.3% | 5% | ok |
-| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 170.0 | 148.3 | 144.0 | -4.3 | 2.9% | 5% | ok |
-| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 380.0 | 212.3 | 208.3 | -4.0 | 1.9% | 5% | ok |
-| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 1800.0 | 404.3 | 399.0 | -5.3 | 1.3% | 5% | ok |
-| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 170.0 | 168.3 | 165.5 | -2.9 | 1.7% | near zero, 11.5 | ok |
-| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 380.0 | 236.3 | 232.7 | -3.7 | 1.6% | 5% | ok |
-| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 1800.0 | 460.8 | 455.1 | -5.7 | 1.2% | 5% | ok |
-| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 170.0/60.0 | 138.0 | 139.4 | 1.4 | 1.0% | near zero, 14.0 | ok |
-| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 380.0/170.0 | 177.5 | 177.5 | 0.0 | 0.0% | near zero, 14.0 | ok |
-| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 1800.0/800.0 | 356.5 | 351.7 | -4.8 | 1.4% | 5% | ok |
-| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 170.0/60.0 | 133.0 | 133.0 | 0.0 | 0.0% | 5% | ok |
-| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 380.0/170.0 | 170.0 | 168.3 | -1.7 | 1.0% | 5% | ok |
-| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 1800.0/800.0 | 304.0 | 300.4 | -3.6 | 1.2% | 5% | ok |
-| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 170.0/60.0 | -103.0 | -101.7 | 1.3 | 1.2% | 5% | ok |
-| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 380.0/170.0 | -145.0 | -143.1 | 1.9 | 1.3% | 5% | ok |
-| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 1800.0/800.0 | -296.0 | -292.3 | 3.7 | 1.2% | 5% | ok |
-| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 170.0/60.0 | -117.0 | -115.7 | 1.3 | 1.1% | near zero, 8.0 | ok |
-| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 380.0/170.0 | -156.0 | -152.3 | 3.7 | 2.4% | near zero, 8.0 | ok |
-| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 1800.0/800.0 | -285.0 | -280.8 | 4.2 | 1.5% | 5% | ok |
-| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 170.0/60.0 | 144.5 | 146.9 | 2.4 | 1.7% | near zero, 13.0 | ok |
-| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 380.0/170.0 | 190.5 | 190.2 | -0.3 | 0.2% | near zero, 13.0 | ok |
-| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 1800.0/800.0 | 391.5 | 386.1 | -5.4 | 1.4% | 5% | ok |
-| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 170.0/60.0 | 137.0 | 137.2 | 0.2 | 0.2% | 5% | ok |
-| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 380.0/170.0 | 166.0 | 164.7 | -1.3 | 0.8% | 5% | ok |
-| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 1800.0/800.0 | 281.0 | 277.5 | -3.5 | 1.3% | 5% | ok |
-| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 170.0/60.0 | -110.0 | -109.4 | 0.6 | 0.5% | 5% | ok |
-| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 380.0/170.0 | -158.0 | -156.7 | 1.3 | 0.8% | 5% | ok |
-| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 1800.0/800.0 | -331.0 | -327.6 | 3.4 | 1.0% | 5% | ok |
-| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 170.0/60.0 | -121.0 | -120.3 | 0.7 | 0.6% | near zero, 8.0 | ok |
-| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 380.0/170.0 | -152.0 | -149.0 | 3.0 | 2.0% | near zero, 8.0 | ok |
-| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 1800.0/800.0 | -262.0 | -258.5 | 3.5 | 1.4% | 5% | ok |
-| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 170.0 | 148.3 | 144.0 | -4.3 | 2.9% | 5% | ok |
-| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 380.0 | 212.3 | 208.3 | -4.0 | 1.9% | 5% | ok |
-| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 1800.0 | 404.3 | 399.0 | -5.3 | 1.3% | 5% | ok |
-| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 170.0 | 165.3 | 161.5 | -3.8 | 2.3% | near zero, 12.0 | ok |
-| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 380.0 | 230.3 | 227.2 | -3.2 | 1.4% | near zero, 12.0 | ok |
-| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 1800.0 | 452.3 | 445.7 | -6.6 | 1.5% | 5% | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 140.0/40.0 | 157.0 | 158.6 | 1.6 | 1.0% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 450.0/210.0 | 213.0 | 213.2 | 0.2 | 0.1% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising rise | 1600.0/1080.0 | 307.0 | 304.8 | -2.2 | 0.7% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 140.0/40.0 | 161.1 | 160.5 | -0.6 | 0.4% | near zero, 9.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 450.0/210.0 | 212.1 | 211.2 | -0.9 | 0.4% | 5% | ok |
+| sg13g2_dfrbp_1 D<-CLK setup_rising fall | 1600.0/1080.0 | 319.1 | 315.1 | -4.0 | 1.3% | 5% | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 140.0/40.0 | -80.5 | -79.2 | 1.3 | 1.6% | near zero, 25.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 450.0/210.0 | -134.5 | -131.5 | 3.0 | 2.2% | near zero, 25.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising rise | 1600.0/1080.0 | -233.5 | -228.7 | 4.8 | 2.1% | near zero, 25.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 140.0/40.0 | -63.5 | -61.4 | 2.1 | 3.3% | near zero, 13.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 450.0/210.0 | -105.5 | -104.4 | 1.1 | 1.1% | near zero, 13.0 | ok |
+| sg13g2_dfrbp_1 D<-CLK hold_rising fall | 1600.0/1080.0 | -203.5 | -198.7 | 4.8 | 2.4% | near zero, 13.0 | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 140.0/40.0 | 163.4 | 165.1 | 1.7 | 1.1% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 450.0/210.0 | 216.4 | 216.7 | 0.3 | 0.1% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 340.4 | 339.8 | -0.6 | 0.2% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 140.0/40.0 | -137.0 | -138.7 | -1.7 | 1.3% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 450.0/210.0 | -194.0 | -193.4 | 0.6 | 0.3% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-CLK removal_rising rise | 1600.0/1080.0 | -322.0 | -318.0 | 4.0 | 1.2% | 5% | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 140.0 | 158.3 | 156.2 | -2.1 | 1.3% | 5% | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 450.0 | 279.3 | 275.8 | -3.5 | 1.3% | 5% | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width rise | 1600.0 | 505.3 | 497.8 | -7.5 | 1.5% | 5% | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 140.0 | 161.3 | 160.1 | -1.2 | 0.7% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 450.0 | 247.3 | 244.8 | -2.5 | 1.0% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_1 CLK<-CLK min_pulse_width fall | 1600.0 | 384.3 | 379.6 | -4.8 | 1.2% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 140.0 | 165.3 | 161.5 | -3.8 | 2.3% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 450.0 | 288.3 | 285.6 | -2.8 | 1.0% | 5% | ok |
+| sg13g2_dfrbp_1 RESET_B<-RESET_B min_pulse_width fall | 1600.0 | 519.3 | 512.6 | -6.8 | 1.3% | 5% | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 140.0/40.0 | 154.0 | 155.6 | 1.6 | 1.0% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 450.0/210.0 | 212.0 | 210.9 | -1.1 | 0.5% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising rise | 1600.0/1080.0 | 307.0 | 305.0 | -2.0 | 0.6% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 140.0/40.0 | 161.1 | 160.8 | -0.3 | 0.2% | near zero, 9.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 450.0/210.0 | 212.1 | 211.4 | -0.7 | 0.3% | 5% | ok |
+| sg13g2_dfrbp_2 D<-CLK setup_rising fall | 1600.0/1080.0 | 319.1 | 315.8 | -3.4 | 1.1% | 5% | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 140.0/40.0 | -80.0 | -78.7 | 1.3 | 1.6% | near zero, 25.5 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 450.0/210.0 | -132.0 | -129.3 | 2.7 | 2.1% | near zero, 25.5 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising rise | 1600.0/1080.0 | -231.0 | -226.7 | 4.3 | 1.8% | near zero, 25.5 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 140.0/40.0 | -66.0 | -63.6 | 2.4 | 3.6% | near zero, 12.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 450.0/210.0 | -108.0 | -106.7 | 1.3 | 1.2% | near zero, 12.0 | ok |
+| sg13g2_dfrbp_2 D<-CLK hold_rising fall | 1600.0/1080.0 | -204.0 | -198.7 | 5.3 | 2.6% | near zero, 12.0 | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 140.0/40.0 | 160.0 | 162.1 | 2.1 | 1.3% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 450.0/210.0 | 215.0 | 214.9 | -0.1 | 0.0% | near zero, 17.0 | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 341.0 | 339.7 | -1.3 | 0.4% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 140.0/40.0 | -138.0 | -139.7 | -1.7 | 1.3% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 450.0/210.0 | -196.0 | -194.9 | 1.1 | 0.5% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-CLK removal_rising rise | 1600.0/1080.0 | -324.0 | -320.6 | 3.4 | 1.0% | 5% | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 140.0 | 173.3 | 174.7 | 1.4 | 0.8% | 5% | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 450.0 | 285.8 | 284.1 | -1.8 | 0.6% | 5% | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width rise | 1600.0 | 523.8 | 515.3 | -8.5 | 1.6% | 5% | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 140.0 | 160.8 | 159.4 | -1.4 | 0.9% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 450.0 | 247.8 | 244.8 | -3.0 | 1.2% | near zero, 16.0 | ok |
+| sg13g2_dfrbp_2 CLK<-CLK min_pulse_width fall | 1600.0 | 384.8 | 379.8 | -5.0 | 1.3% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 140.0 | 168.3 | 164.8 | -3.6 | 2.1% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 450.0 | 290.3 | 287.3 | -3.0 | 1.0% | 5% | ok |
+| sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 1600.0 | 522.3 | 516.2 | -6.2 | 1.2% | 5% | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 140.0/40.0 | 160.0 | 161.4 | 1.4 | 0.9% | near zero, 16.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 450.0/210.0 | 215.0 | 214.0 | -1.0 | 0.5% | near zero, 16.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising rise | 1600.0/1080.0 | 310.0 | 307.2 | -2.8 | 0.9% | near zero, 16.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 140.0/40.0 | 159.5 | 159.2 | -0.3 | 0.2% | near zero, 8.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 450.0/210.0 | 209.5 | 209.4 | -0.1 | 0.0% | 5% | ok |
+| sg13g2_dfrbpq_1 D<-CLK setup_rising fall | 1600.0/1080.0 | 316.5 | 312.5 | -4.0 | 1.2% | 5% | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 140.0/40.0 | -86.0 | -84.3 | 1.7 | 1.9% | near zero, 21.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 450.0/210.0 | -141.0 | -138.0 | 3.0 | 2.1% | near zero, 21.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising rise | 1600.0/1080.0 | -238.0 | -234.0 | 4.0 | 1.7% | near zero, 21.0 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 140.0/40.0 | -62.0 | -60.6 | 1.4 | 2.2% | near zero, 12.5 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 450.0/210.0 | -106.0 | -104.7 | 1.3 | 1.2% | near zero, 12.5 | ok |
+| sg13g2_dfrbpq_1 D<-CLK hold_rising fall | 1600.0/1080.0 | -200.0 | -195.4 | 4.6 | 2.3% | near zero, 12.5 | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 140.0/40.0 | 166.2 | 168.2 | 2.0 | 1.2% | near zero, 17.0 | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 450.0/210.0 | 217.2 | 217.3 | 0.1 | 0.0% | near zero, 17.0 | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 342.2 | 340.2 | -2.0 | 0.6% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 140.0/40.0 | -135.0 | -136.7 | -1.7 | 1.3% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 450.0/210.0 | -192.0 | -191.3 | 0.7 | 0.3% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 1600.0/1080.0 | -318.0 | -314.8 | 3.2 | 1.0% | 5% | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 140.0 | 150.3 | 146.3 | -4.1 | 2.7% | 5% | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 450.0 | 269.3 | 266.6 | -2.8 | 1.0% | 5% | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 1600.0 | 478.3 | 471.8 | -6.5 | 1.4% | 5% | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 140.0 | 161.8 | 160.9 | -1.0 | 0.6% | near zero, 17.0 | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 450.0 | 246.8 | 244.1 | -2.8 | 1.1% | near zero, 17.0 | ok |
+| sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width fall | 1600.0 | 383.8 | 378.6 | -5.3 | 1.4% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 140.0 | 161.3 | 157.8 | -3.5 | 2.2% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 450.0 | 287.3 | 284.1 | -3.3 | 1.1% | 5% | ok |
+| sg13g2_dfrbpq_1 RESET_B<-RESET_B min_pulse_width fall | 1600.0 | 509.3 | 503.2 | -6.1 | 1.2% | 5% | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 140.0/40.0 | 165.1 | 165.8 | 0.7 | 0.4% | near zero, 13.5 | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 450.0/210.0 | 219.1 | 218.9 | -0.2 | 0.1% | near zero, 13.5 | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising rise | 1600.0/1080.0 | 340.1 | 337.2 | -2.9 | 0.9% | 5% | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 140.0/40.0 | 201.9 | 202.2 | 0.3 | 0.2% | near zero, 19.4 | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 450.0/210.0 | 235.9 | 235.2 | -0.7 | 0.3% | near zero, 19.4 | ok |
+| sg13g2_sdfbbp_1 D<-CLK setup_rising fall | 1600.0/1080.0 | 290.9 | 288.5 | -2.4 | 0.8% | near zero, 19.4 | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 140.0/40.0 | -129.0 | -129.4 | -0.4 | 0.3% | near zero, 7.0 | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 450.0/210.0 | -193.0 | -192.2 | 0.8 | 0.4% | 5% | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising rise | 1600.0/1080.0 | -318.0 | -314.2 | 3.8 | 1.2% | 5% | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 140.0/40.0 | -133.0 | -133.5 | -0.5 | 0.3% | near zero, 9.0 | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 450.0/210.0 | -175.0 | -173.8 | 1.2 | 0.7% | near zero, 9.0 | ok |
+| sg13g2_sdfbbp_1 D<-CLK hold_rising fall | 1600.0/1080.0 | -237.0 | -234.3 | 2.7 | 1.1% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 140.0/40.0 | 192.3 | 193.4 | 1.2 | 0.6% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 450.0/210.0 | 251.3 | 250.9 | -0.4 | 0.2% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising rise | 1600.0/1080.0 | 408.3 | 404.4 | -3.9 | 1.0% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 140.0/40.0 | 237.0 | 237.3 | 0.3 | 0.1% | near zero, 19.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 450.0/210.0 | 263.0 | 263.1 | 0.1 | 0.0% | near zero, 19.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK setup_rising fall | 1600.0/1080.0 | 323.0 | 321.1 | -1.9 | 0.6% | near zero, 19.7 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 140.0/40.0 | -155.0 | -156.3 | -1.3 | 0.9% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 450.0/210.0 | -227.5 | -225.8 | 1.7 | 0.8% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising rise | 1600.0/1080.0 | -388.5 | -384.3 | 4.2 | 1.1% | 5% | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 140.0/40.0 | -165.7 | -165.6 | 0.0 | 0.0% | near zero, 11.0 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 450.0/210.0 | -200.7 | -199.9 | 0.8 | 0.4% | near zero, 11.0 | ok |
+| sg13g2_sdfbbp_1 SCD<-CLK hold_rising fall | 1600.0/1080.0 | -273.7 | -270.8 | 2.9 | 1.0% | 5% | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 140.0/40.0 | 175.3 | 176.6 | 1.3 | 0.7% | near zero, 13.0 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 450.0/210.0 | 236.3 | 236.0 | -0.3 | 0.1% | near zero, 13.0 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising rise | 1600.0/1080.0 | 379.3 | 375.4 | -3.9 | 1.0% | 5% | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 140.0/40.0 | 194.0 | 193.9 | -0.1 | 0.0% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 450.0/210.0 | 208.0 | 207.7 | -0.3 | 0.1% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK setup_rising fall | 1600.0/1080.0 | 243.0 | 241.2 | -1.8 | 0.7% | near zero, 13.7 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 140.0/40.0 | -171.3 | -170.0 | 1.4 | 0.8% | near zero, 9.5 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 450.0/210.0 | -172.3 | -172.7 | -0.3 | 0.2% | near zero, 9.5 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising rise | 1600.0/1080.0 | -167.3 | -167.7 | -0.4 | 0.3% | near zero, 9.5 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 140.0/40.0 | -133.0 | -133.7 | -0.7 | 0.5% | near zero, 10.0 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 450.0/210.0 | -161.0 | -160.2 | 0.8 | 0.5% | near zero, 10.0 | ok |
+| sg13g2_sdfbbp_1 SCE<-CLK hold_rising fall | 1600.0/1080.0 | -202.0 | -199.9 | 2.1 | 1.0% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 140.0/40.0 | 115.0 | 113.5 | -1.5 | 1.3% | near zero, 15.0 | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 450.0/210.0 | 143.0 | 142.2 | -0.8 | 0.6% | near zero, 15.0 | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 181.0 | 180.5 | -0.5 | 0.3% | near zero, 15.0 | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 140.0/40.0 | -84.0 | -82.5 | 1.5 | 1.8% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 450.0/210.0 | -115.0 | -114.1 | 0.9 | 0.8% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 1600.0/1080.0 | -153.0 | -151.4 | 1.6 | 1.1% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 140.0/40.0 | 64.0 | 63.4 | -0.6 | 0.9% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 450.0/210.0 | 79.0 | 81.5 | 2.5 | 3.2% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 255.0 | 270.8 | 15.8 | 6.2% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 140.0/40.0 | 2.0 | 1.9 | -0.1 | 6.0% | near zero, 1.0 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 450.0/210.0 | 13.0 | 13.2 | 0.2 | 1.8% | near zero, 1.0 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 1600.0/1080.0 | 49.0 | 48.7 | -0.3 | 0.5% | 5% | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 140.0 | 135.3 | 133.1 | -2.2 | 1.6% | near zero, 18.0 | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 450.0 | 222.3 | 220.8 | -1.5 | 0.7% | near zero, 18.0 | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width rise | 1600.0 | 389.3 | 384.0 | -5.3 | 1.4% | 5% | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 140.0 | 155.3 | 153.7 | -1.7 | 1.1% | near zero, 14.0 | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 450.0 | 243.3 | 240.6 | -2.8 | 1.1% | near zero, 14.0 | ok |
+| sg13g2_sdfbbp_1 CLK<-CLK min_pulse_width fall | 1600.0 | 382.3 | 376.8 | -5.5 | 1.4% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 140.0 | 187.3 | 187.7 | 0.4 | 0.2% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 450.0 | 318.3 | 314.8 | -3.5 | 1.1% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-RESET_B min_pulse_width fall | 1600.0 | 544.3 | 535.3 | -9.1 | 1.7% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 140.0 | 192.3 | 185.1 | -7.2 | 3.7% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 450.0 | 335.3 | 331.3 | -4.0 | 1.2% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-SET_B min_pulse_width fall | 1600.0 | 555.3 | 547.8 | -7.5 | 1.4% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling rise | 140.0/40.0 | 134.0 | 134.6 | 0.6 | 0.5% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling rise | 450.0/210.0 | 182.0 | 181.2 | -0.8 | 0.5% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling rise | 1600.0/1080.0 | 288.0 | 287.0 | -1.0 | 0.4% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling fall | 140.0/40.0 | 79.5 | 77.1 | -2.4 | 3.1% | near zero, 4.5 | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling fall | 450.0/210.0 | 77.5 | 78.2 | 0.7 | 1.0% | near zero, 4.5 | ok |
+| sg13g2_dlhq_1 D<-GATE setup_falling fall | 1600.0/1080.0 | 46.5 | 46.9 | 0.4 | 1.0% | near zero, 4.5 | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling rise | 140.0/40.0 | -129.0 | -129.3 | -0.3 | 0.3% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling rise | 450.0/210.0 | -173.0 | -172.1 | 0.9 | 0.5% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling rise | 1600.0/1080.0 | -256.0 | -252.9 | 3.1 | 1.2% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | 140.0/40.0 | -72.5 | -71.3 | 1.2 | 1.6% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | 450.0/210.0 | -71.5 | -72.0 | -0.5 | 0.6% | 5% | ok |
+| sg13g2_dlhq_1 D<-GATE hold_falling fall | 1600.0/1080.0 | -42.0 | -41.5 | 0.5 | 1.2% | 5% | ok |
+| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 140.0 | 135.3 | 132.6 | -2.7 | 2.0% | 5% | ok |
+| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 450.0 | 239.3 | 235.8 | -3.5 | 1.5% | 5% | ok |
+| sg13g2_dlhq_1 GATE<-GATE min_pulse_width rise | 1600.0 | 399.3 | 392.8 | -6.6 | 1.6% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 140.0/40.0 | 115.0 | 114.7 | -0.3 | 0.2% | near zero, 9.0 | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 450.0/210.0 | 119.0 | 119.9 | 0.9 | 0.8% | near zero, 9.0 | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising rise | 1600.0/1080.0 | 134.0 | 134.2 | 0.2 | 0.1% | near zero, 9.0 | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 140.0/40.0 | 128.0 | 129.1 | 1.1 | 0.9% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 450.0/210.0 | 173.0 | 172.4 | -0.6 | 0.3% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N setup_rising fall | 1600.0/1080.0 | 273.0 | 272.4 | -0.6 | 0.2% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 140.0/40.0 | -106.0 | -106.6 | -0.6 | 0.5% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 450.0/210.0 | -113.0 | -113.4 | -0.4 | 0.4% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 1600.0/1080.0 | -129.5 | -127.0 | 2.5 | 1.9% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 140.0/40.0 | -122.0 | -122.9 | -0.9 | 0.7% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 450.0/210.0 | -165.0 | -164.0 | 1.0 | 0.6% | 5% | ok |
+| sg13g2_dllrq_1 D<-GATE_N hold_rising fall | 1600.0/1080.0 | -242.0 | -239.7 | 2.3 | 0.9% | 5% | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 140.0/40.0 | -1.0 | -1.8 | -0.8 | 77.0% | near zero, 40.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 450.0/210.0 | -20.0 | -19.1 | 0.9 | 4.5% | near zero, 40.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N recovery_rising rise | 1600.0/1080.0 | -54.0 | -51.7 | 2.3 | 4.2% | near zero, 40.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 140.0/40.0 | 19.0 | 19.0 | 0.0 | 0.1% | near zero, 2.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 450.0/210.0 | 35.0 | 35.8 | 0.8 | 2.2% | near zero, 2.0 | ok |
+| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 1600.0/1080.0 | 67.0 | 67.1 | 0.1 | 0.2% | 5% | ok |
+| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 140.0 | 136.3 | 133.6 | -2.7 | 2.0% | near zero, 10.0 | ok |
+| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 450.0 | 221.3 | 219.1 | -2.3 | 1.0% | 5% | ok |
+| sg13g2_dllrq_1 GATE_N<-GATE_N min_pulse_width fall | 1600.0 | 389.3 | 384.9 | -4.5 | 1.2% | 5% | ok |
+| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 140.0 | 153.3 | 148.9 | -4.5 | 2.9% | 5% | ok |
+| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 450.0 | 253.3 | 250.6 | -2.8 | 1.1% | 5% | ok |
+| sg13g2_dllrq_1 RESET_B<-RESET_B min_pulse_width fall | 1600.0 | 410.3 | 406.5 | -3.8 | 0.9% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 140.0/40.0 | 127.5 | 129.8 | 2.3 | 1.8% | near zero, 13.5 | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 450.0/210.0 | 172.5 | 172.9 | 0.4 | 0.2% | near zero, 13.5 | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising rise | 1600.0/1080.0 | 310.5 | 307.6 | -2.9 | 0.9% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 140.0/40.0 | 84.0 | 82.8 | -1.2 | 1.5% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 450.0/210.0 | 105.0 | 104.2 | -0.8 | 0.7% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK setup_rising fall | 1600.0/1080.0 | 122.0 | 119.9 | -2.1 | 1.7% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 140.0/40.0 | -89.0 | -89.9 | -0.9 | 1.0% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 450.0/210.0 | -138.0 | -137.5 | 0.5 | 0.3% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising rise | 1600.0/1080.0 | -239.0 | -237.9 | 1.1 | 0.5% | 5% | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 140.0/40.0 | -70.0 | -67.9 | 2.1 | 3.0% | near zero, 4.5 | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 450.0/210.0 | -84.0 | -83.4 | 0.6 | 0.7% | near zero, 4.5 | ok |
+| sg13g2_lgcp_1 GATE<-CLK hold_rising fall | 1600.0/1080.0 | -86.0 | -85.3 | 0.7 | 0.9% | near zero, 4.5 | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 140.0 | 135.3 | 131.6 | -3.7 | 2.7% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 450.0 | 228.3 | 225.1 | -3.2 | 1.4% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width rise | 1600.0 | 384.3 | 380.0 | -4.3 | 1.1% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 140.0 | 155.3 | 153.3 | -2.1 | 1.3% | near zero, 11.5 | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 450.0 | 253.3 | 251.3 | -2.0 | 0.8% | 5% | ok |
+| sg13g2_lgcp_1 CLK<-CLK min_pulse_width fall | 1600.0 | 438.3 | 433.1 | -5.2 | 1.2% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 140.0/40.0 | 134.0 | 135.7 | 1.7 | 1.2% | near zero, 14.0 | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 450.0/210.0 | 189.5 | 189.6 | 0.1 | 0.0% | near zero, 14.0 | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising rise | 1600.0/1080.0 | 340.5 | 336.3 | -4.2 | 1.2% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 140.0/40.0 | 127.5 | 128.7 | 1.2 | 1.0% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 450.0/210.0 | 179.5 | 180.1 | 0.6 | 0.4% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 1600.0/1080.0 | 266.5 | 261.8 | -4.7 | 1.8% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 140.0/40.0 | -95.5 | -94.9 | 0.6 | 0.7% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 450.0/210.0 | -155.5 | -154.6 | 0.9 | 0.6% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 1600.0/1080.0 | -272.5 | -268.4 | 4.1 | 1.5% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 140.0/40.0 | -111.0 | -110.3 | 0.7 | 0.6% | near zero, 8.0 | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 450.0/210.0 | -165.0 | -162.7 | 2.3 | 1.4% | 5% | ok |
+| sg13g2_slgcp_1 GATE<-CLK hold_rising fall | 1600.0/1080.0 | -245.5 | -241.7 | 3.8 | 1.5% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 140.0/40.0 | 141.0 | 142.3 | 1.3 | 0.9% | near zero, 13.0 | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 450.0/210.0 | 204.0 | 203.9 | -0.1 | 0.0% | near zero, 13.0 | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising rise | 1600.0/1080.0 | 373.0 | 368.5 | -4.5 | 1.2% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 140.0/40.0 | 134.0 | 134.3 | 0.3 | 0.2% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 450.0/210.0 | 173.5 | 172.8 | -0.7 | 0.4% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK setup_rising fall | 1600.0/1080.0 | 244.5 | 240.3 | -4.2 | 1.7% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 140.0/40.0 | -102.0 | -101.8 | 0.2 | 0.2% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 450.0/210.0 | -171.0 | -169.9 | 1.1 | 0.6% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising rise | 1600.0/1080.0 | -305.0 | -302.1 | 2.9 | 1.0% | 5% | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 140.0/40.0 | -116.5 | -116.2 | 0.3 | 0.2% | near zero, 8.0 | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 450.0/210.0 | -159.5 | -157.7 | 1.8 | 1.1% | near zero, 8.0 | ok |
+| sg13g2_slgcp_1 SCE<-CLK hold_rising fall | 1600.0/1080.0 | -223.5 | -220.4 | 3.1 | 1.4% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 140.0 | 135.3 | 131.6 | -3.7 | 2.7% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 450.0 | 228.3 | 225.1 | -3.2 | 1.4% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width rise | 1600.0 | 384.3 | 380.0 | -4.3 | 1.1% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 140.0 | 152.3 | 149.7 | -2.6 | 1.7% | near zero, 12.0 | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 450.0 | 248.3 | 245.6 | -2.8 | 1.1% | 5% | ok |
+| sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 1600.0 | 429.3 | 423.8 | -5.5 | 1.3% | 5% | ok |
 
-228 points (102 near zero): 3 misses; worst |error| 18.7 ps; worst relative error away from zero 3.6%.
+228 points (105 near zero): 0 misses; worst |error| 15.8 ps; worst relative error away from zero 3.7%.
 
-Measured causes of the misses. Grid line: the same arc searched directly at 1/4, 1/2 and 3/4
-of the grid interval of the constrained slew that holds the miss, with the related slew on the
-grid's first index (only the constrained axis interpolated), table - direct in ps at each
-constrained slew: errors of the miss's size there put the cause on the grid's spacing (the
-value is curved between two index values), not on the tables' entries. Step: how far the
-missed point's direct value moves when searched again with a 1 ps maximum time step.
+## Constraints vs direct searches at every grid-cell centre
 
-Cause: "grid spacing" when the grid line shows at least half the miss's error and the
-step moves it less than half; "time step" when the step moves it at least half.
+The refinement's centre searches (one per grid cell and table, 1500 points) against our tables
+with the same bar: the hardest points for bilinear interpolation. A refined table holds its
+centres as grid points; a table the 50 KB rule took back to the grid keeps its misses here.
+9 misses in 2 tables:
 
-| arc | slews (ps) | error (ps) | grid line: slew (ps): table - direct (ps) | step move (ps) | cause |
+| arc | table | misses | worst at (ps) | error (ps) | rel |
 |---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 170.0/60.0 | 1.6 | 137.5: +1.0, 175.0: +1.5, 212.5: +2.0 | 0.0 | grid spacing |
-| sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 1800.0/800.0 | -3.7 | 1574.1: +1.7, 1885.2: +2.0, 2196.3: +1.2 | 0.0 | grid spacing |
-| sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 1800.0/800.0 | -2.9 | 1574.1: +1.3, 1885.2: +2.2, 2196.3: +1.6 | 0.0 | grid spacing |
-
-grid spacing: 3.
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | grid | 5 of 25 | 889.7/59.3 | 5.7 | 2.5% |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | grid | 4 of 25 | 889.7/175.0 | 25.8 | 11.8% |
 
 ## Constraints vs the kit's shipped tables (compare only)
 

@@ -149,5 +149,10 @@ no whole-path run) took 8 min 14 s.
 The full `make characterise` of the twelve cells with constraint tables, on 8 cores: the 621
 arc, pin, capacitance and leakage sessions took about 10 minutes at -j 4-5 (measured over two
 runs that were stopped and resumed from the cache, so not one clean figure), and the 76 constraint
-tables (6x6 and 6-point) **40 min 21 s at -j 7** in one run (250-510 s per 6x6 flop table). With
-the cache, a re-run writes all twelve files in about 55 s.
+tables (6x6 and 6-point) **40 min 21 s at -j 7** in one run (250-510 s per 6x6 flop table). The
+refinement (impulse::constraint::refine_axes) adds one session of the 25 grid-cell centres per
+table (5 for pulse widths) and a few refinement sessions: measured on top of the cached grid
+tables at -j 8, centres plus a first refinement pass 30 min 40 s (the 6x6 searches' cache hit),
+the refinement at the checks' bar (13 tables in round 1, 4 rounds) 6 min 54 s; so from an empty
+cache about 75 min for the constraints on 8 cores. With the cache, a re-run writes all twelve
+files in about 80 s (`make characterise J=8`, 1 min 23 s with the OpenSTA/Yosys lint).
