@@ -187,6 +187,24 @@ test liberty-4.3 {merge refuses a file of another corner} -body {
     impulse::liberty::merge slow_1p08V_125C [lrange $files 0 0] [file join $tmp slow.lib]
 } -returnCodes error -match glob -result {*library impulse_typ_1p20V_25C is not impulse_slow_1p08V_125C}
 
+test liberty-4.4 {a per-cell file carries only the templates its tables use; merge puts the kit's set back} -body {
+    set used {}
+    foreach f [lrange $files 0 0] {
+        set lib [lindex [impulse::liberty::parse [impulse::util::read_file $f]] 0]
+        set used [lsort [lmap n [lindex $lib 3] { if {[lindex $n 1] in {lu_table_template power_lut_template}} { lindex $n 2 0 } else continue }]]
+    }
+    set m [impulse::liberty::merge $corner $files [file join $tmp merged4.lib]]
+    set all [lmap n [lindex [impulse::liberty::parse [impulse::util::read_file $m]] 0 3] { if {[lindex $n 1] in {lu_table_template power_lut_template}} { lindex $n 2 0 } else continue }]
+    list [expr {[llength $used] < [llength $all]}] [expr {[llength [lmap u $used { if {$u in $all} { set u } else continue }]] == [llength $used]}] \
+        [llength [lsearch -all $all TIMING_DELAY_7x7ds1]]
+} -result {1 1 1}
+
+test liberty-4.5 {merge still refuses a file whose header differs in anything but left-out templates} -body {
+    set bad [file join $tmp hdr_bad.lib]
+    impulse::util::write_atomic $bad [string map {"slew_upper_threshold_pct_rise : 80" "slew_upper_threshold_pct_rise : 90"} [impulse::util::read_file [lindex $files 0]]]
+    impulse::liberty::merge $corner [list $bad] [file join $tmp hdr_bad_merged.lib]
+} -returnCodes error -match glob -result {*hdr_bad.lib: header differs from the * kit header*}
+
 test liberty-5.1 {Yosys maps the flop, latch and inverter onto dfrbp_1, dlhq_1 and inv_1} -constraints yosys -body {
     set cells {sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1}
     set m [impulse::liberty::merge $corner [lmap c $cells { file join $tmp $c.lib }] [file join $tmp ymap.lib]]

@@ -582,7 +582,7 @@ proc ::impulse::constraint::update_files {cells corner dir args} {
 # (impulse::liberty::library_nodes) and CELLNODES with their constraint timing groups (those
 # matching ONLY) replaced by the constraints list CL.
 proc ::impulse::constraint::file_text {cell lib libargs cellnodes only cl} {
-    set newkids [::impulse::liberty::library_nodes $lib]
+    set newcells {}
     foreach n $cellnodes {
         set ck {}
         foreach pn [lindex $n 3] {
@@ -600,8 +600,9 @@ proc ::impulse::constraint::file_text {cell lib libargs cellnodes only cl} {
             }
             lappend ck $pn
         }
-        lappend newkids [list g cell [lindex $n 2] $ck]
+        lappend newcells [list g cell [lindex $n 2] $ck]
     }
+    set newkids [concat [::impulse::liberty::used_nodes [::impulse::liberty::library_nodes $lib] $newcells] $newcells]
     # As impulse::liberty::write_cell writes it: the criterion on top, then our header line.
     return "/* [criterion] */\n/* impulse-ledger: written from our own measurements; header from [file tail [dict get [::impulse::liberty::header $lib] path]] */\n[::impulse::liberty::render [list g library $libargs $newkids]]"
 }

@@ -358,9 +358,23 @@ proc ::impulse::liberty::derived {kind corner} {
 # library_name CORNER -- the name of our library for CORNER.
 proc ::impulse::liberty::library_name {corner} { return impulse_$corner }
 
-# render_library CORNER CELLNODES -- the text of a whole library holding CELLNODES.
-proc ::impulse::liberty::render_library {corner cellnodes} {
-    set lib [group library [list [library_name $corner]] [concat [library_nodes $corner] $cellnodes]]
+# used_nodes HEADERNODES CELLNODES -- HEADERNODES without the table templates that no table
+# of CELLNODES names (a per-cell file carries the templates it uses; merge puts them all back).
+proc ::impulse::liberty::used_nodes {nodes cellnodes} {
+    set text [join [lmap c $cellnodes { render $c }] \n]
+    return [lmap n $nodes {
+        if {[lindex $n 0] eq "g" && [lindex $n 1] in {lu_table_template power_lut_template}
+            && [string first "([unq [lindex $n 2 0]])" $text] < 0} continue
+        set n
+    }]
+}
+
+# render_library CORNER CELLNODES ?PRUNE? -- the text of a whole library holding CELLNODES
+# (PRUNE 1: only the templates they use, as in the per-cell files).
+proc ::impulse::liberty::render_library {corner cellnodes {prune 0}} {
+    set nodes [library_nodes $corner]
+    if {$prune} { set nodes [used_nodes $nodes $cellnodes] }
+    set lib [group library [list [library_name $corner]] [concat $nodes $cellnodes]]
     return "/* impulse-ledger: written from our own measurements; header from [file tail [dict get [header $corner] path]] */\n[render $lib]"
 }
 
@@ -368,7 +382,10 @@ proc ::impulse::liberty::render_library {corner cellnodes} {
 # measured time-step spread of 0.3%) keeps sg13g2_sdfbbp_1, the largest cell (8x9 delay and
 # power tables, 6x6 constraints, 81 leakage states), under 50 KB in one file; at 6 digits it
 # was 51,177 bytes. Refined constraint tables (impulse::constraint::fit) fill what is left.
-namespace eval ::impulse::liberty { variable TABLE_DIGITS 5 }
+# Power tables (rise_power/fall_power) at 4: 0.05% of an entry at most, against the 1% bound
+# of reports/power.md and its measured 0.77% time-step spread; the 660 bytes go to refined
+# constraint tables of sg13g2_sdfbbp_1 (impulse::constraint::fit).
+namespace eval ::impulse::liberty { variable TABLE_DIGITS 5; variable POWER_DIGITS 4 }
 
 # table NAME TEMPLATE ROWS SCALE ?IDX? -- a NAME (TEMPLATE) group with values ROWS/SCALE.
 # ROWS is a list of rows (2-D) or a flat list when the template is 1-D. IDX, when not empty,
@@ -376,7 +393,8 @@ namespace eval ::impulse::liberty { variable TABLE_DIGITS 5 }
 proc ::impulse::liberty::table {name template rows scale {idx {}}} {
     set kids {}
     dict for {k l} $idx { lappend kids [cattr $k [list [q [join [lmap x $l {fmt $x}] {, }]]]] }
-    lappend kids [cattr values [lmap r $rows { q [join [lmap x $r { fmt [expr {$x / $scale}] $::impulse::liberty::TABLE_DIGITS }] {, }] }]]
+    set dg [expr {$name in {rise_power fall_power} ? $::impulse::liberty::POWER_DIGITS : $::impulse::liberty::TABLE_DIGITS}]
+    lappend kids [cattr values [lmap r $rows { q [join [lmap x $r { fmt [expr {$x / $scale}] $dg }] {, }] }]]
     return [group $name [list $template] $kids]
 }
 
@@ -638,7 +656,7 @@ proc ::impulse::liberty::write_cell {cell corner results path} {
 # replaces RESULTS' constraints).
 proc ::impulse::liberty::cell_text {cell corner results args} {
     if {[llength $args]} { dict set results constraints [lindex $args 0] }
-    set text [render_library $corner [list [cell_node $cell $corner $results]]]
+    set text [render_library $corner [list [cell_node $cell $corner $results]] 1]
     # A `comment` in RESULTS (e.g. the constraint criterion) goes in a comment on top.
     if {[dict exists $results comment] && [dict get $results comment] ne ""} {
         set text "/* [string map {*/ {* /}} [dict get $results comment]] */\n$text"
@@ -670,7 +688,15 @@ proc ::impulse::liberty::merge {corner files out} {
                 lappend cells $n
             } else { lappend have [render $n] }
         }
-        if {$have ne $want} { ::impulse::util::fail "$f: header differs from the $corner kit header (written from another kit?)" }
+        # A per-cell file leaves out the templates its tables do not use (used_nodes).
+        set wi 0
+        foreach x $have {
+            while {$wi < [llength $want] && [lindex $want $wi] ne $x && [regexp {^\s*(lu_table_template|power_lut_template) } [lindex $want $wi]]} { incr wi }
+            if {$wi >= [llength $want] || [lindex $want $wi] ne $x} { ::impulse::util::fail "$f: header differs from the $corner kit header (written from another kit?)" }
+            incr wi
+        }
+        while {$wi < [llength $want] && [regexp {^\s*(lu_table_template|power_lut_template) } [lindex $want $wi]]} { incr wi }
+        if {$wi != [llength $want]} { ::impulse::util::fail "$f: header differs from the $corner kit header (written from another kit?)" }
     }
     return [::impulse::util::write_atomic $out [render_library $corner $cells]]
 }
