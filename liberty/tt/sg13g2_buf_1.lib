@@ -36,32 +36,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (passive_POWER_7x1ds1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-  }
   lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -73,16 +47,6 @@ library (impulse_typ_1p20V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_buf_1) {
     area : 7.2576;
@@ -157,24 +121,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0035291, 0.0037414, 0.0039136, 0.0040139, 0.0040417, 0.0040549, 0.00406, 0.0040628, 0.0040639", \
-            "0.0032963, 0.0034533, 0.0036151, 0.0037554, 0.0038134, 0.0038499, 0.003872, 0.0038838, 0.003891", \
-            "0.003243, 0.0033712, 0.0035201, 0.0036706, 0.0037436, 0.0037959, 0.0038291, 0.0038499, 0.0038621", \
-            "0.0032974, 0.0033884, 0.0035139, 0.0036622, 0.0037475, 0.003817, 0.0038661, 0.003898, 0.0039173", \
-            "0.0035913, 0.0036345, 0.0037242, 0.0038547, 0.0039419, 0.0040231, 0.0040963, 0.0041403, 0.0041697", \
-            "0.0043944, 0.0043707, 0.0044097, 0.0045044, 0.0045819, 0.0046634, 0.0047417, 0.0048149, 0.0048598", \
-            "0.0062799, 0.0061389, 0.0061044, 0.006141, 0.0061948, 0.006264, 0.0063407, 0.0064173, 0.006484", \
-            "0.010428, 0.010066, 0.0098967, 0.0098375, 0.009846, 0.0098833, 0.0099416, 0.010011, 0.010087");
+          values ("0.003529, 0.003741, 0.003914, 0.004014, 0.004042, 0.004055, 0.00406, 0.004063, 0.004064", \
+            "0.003296, 0.003453, 0.003615, 0.003755, 0.003813, 0.00385, 0.003872, 0.003884, 0.003891", \
+            "0.003243, 0.003371, 0.00352, 0.003671, 0.003744, 0.003796, 0.003829, 0.00385, 0.003862", \
+            "0.003297, 0.003388, 0.003514, 0.003662, 0.003747, 0.003817, 0.003866, 0.003898, 0.003917", \
+            "0.003591, 0.003634, 0.003724, 0.003855, 0.003942, 0.004023, 0.004096, 0.00414, 0.00417", \
+            "0.004394, 0.004371, 0.00441, 0.004504, 0.004582, 0.004663, 0.004742, 0.004815, 0.00486", \
+            "0.00628, 0.006139, 0.006104, 0.006141, 0.006195, 0.006264, 0.006341, 0.006417, 0.006484", \
+            "0.01043, 0.01007, 0.009897, 0.009837, 0.009846, 0.009883, 0.009942, 0.01001, 0.01009");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0074845, 0.007721, 0.0078922, 0.0079854, 0.0080139, 0.0080301, 0.0080395, 0.0080448, 0.0080481", \
-            "0.0072826, 0.0074696, 0.0076496, 0.0077859, 0.007838, 0.0078713, 0.007892, 0.0079044, 0.007912", \
-            "0.0072402, 0.0073962, 0.0075706, 0.0077276, 0.0077964, 0.0078431, 0.0078736, 0.0078925, 0.0079043", \
-            "0.0073047, 0.007419, 0.0075738, 0.0077407, 0.0078269, 0.0078923, 0.0079354, 0.0079635, 0.0079813", \
-            "0.0076105, 0.007669, 0.0077869, 0.0079455, 0.008041, 0.0081227, 0.0081883, 0.0082279, 0.0082539", \
-            "0.0084316, 0.008409, 0.0084705, 0.0085972, 0.0086903, 0.0087799, 0.0088579, 0.0089261, 0.0089674", \
-            "0.010342, 0.010182, 0.010157, 0.010224, 0.010299, 0.010384, 0.010467, 0.010542, 0.010606", \
-            "0.01451, 0.014124, 0.01394, 0.0139, 0.01393, 0.013989, 0.014064, 0.01414, 0.014213");
+          values ("0.007485, 0.007721, 0.007892, 0.007985, 0.008014, 0.00803, 0.008039, 0.008045, 0.008048", \
+            "0.007283, 0.00747, 0.00765, 0.007786, 0.007838, 0.007871, 0.007892, 0.007904, 0.007912", \
+            "0.00724, 0.007396, 0.007571, 0.007728, 0.007796, 0.007843, 0.007874, 0.007893, 0.007904", \
+            "0.007305, 0.007419, 0.007574, 0.007741, 0.007827, 0.007892, 0.007935, 0.007963, 0.007981", \
+            "0.00761, 0.007669, 0.007787, 0.007945, 0.008041, 0.008123, 0.008188, 0.008228, 0.008254", \
+            "0.008432, 0.008409, 0.00847, 0.008597, 0.00869, 0.00878, 0.008858, 0.008926, 0.008967", \
+            "0.01034, 0.01018, 0.01016, 0.01022, 0.0103, 0.01038, 0.01047, 0.01054, 0.01061", \
+            "0.01451, 0.01412, 0.01394, 0.0139, 0.01393, 0.01399, 0.01406, 0.01414, 0.01421");
         }
       }
     }

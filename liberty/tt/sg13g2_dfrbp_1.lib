@@ -37,28 +37,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -203,24 +181,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.008955, 0.0090638, 0.0092104, 0.0093732, 0.0094567, 0.0095177, 0.0095593, 0.0095874, 0.0096073", \
-            "0.0089341, 0.0090436, 0.0091943, 0.0093622, 0.0094458, 0.0095069, 0.0095485, 0.0095757, 0.0095955", \
-            "0.0089095, 0.0090185, 0.0091674, 0.0093412, 0.0094286, 0.0094897, 0.0095304, 0.0095587, 0.0095775", \
-            "0.0088754, 0.0089841, 0.0091323, 0.0093029, 0.0093989, 0.0094724, 0.0095133, 0.0095408, 0.0095639", \
-            "0.0088405, 0.0089486, 0.0090958, 0.0092645, 0.0093625, 0.0094606, 0.0095876, 0.0096153, 0.0096357", \
-            "0.0088202, 0.0089268, 0.0090716, 0.0092372, 0.0093333, 0.0094295, 0.0095786, 0.0097274, 0.0097055", \
-            "0.0088589, 0.0089598, 0.0090981, 0.0092589, 0.0093521, 0.0094404, 0.0095628, 0.0097081, 0.010499", \
-            "0.0090353, 0.0091211, 0.0092461, 0.0093996, 0.009492, 0.0095787, 0.0096878, 0.0097602, 0.009928");
+          values ("0.008955, 0.009064, 0.00921, 0.009373, 0.009457, 0.009518, 0.009559, 0.009587, 0.009607", \
+            "0.008934, 0.009044, 0.009194, 0.009362, 0.009446, 0.009507, 0.009549, 0.009576, 0.009596", \
+            "0.00891, 0.009019, 0.009167, 0.009341, 0.009429, 0.00949, 0.00953, 0.009559, 0.009578", \
+            "0.008875, 0.008984, 0.009132, 0.009303, 0.009399, 0.009472, 0.009513, 0.009541, 0.009564", \
+            "0.008841, 0.008949, 0.009096, 0.009264, 0.009362, 0.009461, 0.009588, 0.009615, 0.009636", \
+            "0.00882, 0.008927, 0.009072, 0.009237, 0.009333, 0.009429, 0.009579, 0.009727, 0.009705", \
+            "0.008859, 0.00896, 0.009098, 0.009259, 0.009352, 0.00944, 0.009563, 0.009708, 0.0105", \
+            "0.009035, 0.009121, 0.009246, 0.0094, 0.009492, 0.009579, 0.009688, 0.00976, 0.009928");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0092157, 0.0093939, 0.0095832, 0.009739, 0.0098051, 0.0098523, 0.009886, 0.0099118, 0.0099341", \
-            "0.0092186, 0.0093967, 0.009593, 0.0097548, 0.0098199, 0.0098672, 0.0099009, 0.0099268, 0.0099482", \
-            "0.0092386, 0.0094168, 0.0096101, 0.0097799, 0.0098521, 0.0098983, 0.0099321, 0.0099591, 0.0099796", \
-            "0.009274, 0.0094511, 0.0096435, 0.0098073, 0.0098905, 0.0099558, 0.0099896, 0.010015, 0.010042", \
-            "0.0093244, 0.0095015, 0.0096929, 0.0098548, 0.009938, 0.010037, 0.0099924, 0.010018, 0.010039", \
-            "0.0093907, 0.0095669, 0.0097563, 0.0099153, 0.0099936, 0.010091, 0.010105, 0.010239, 0.010619", \
-            "0.0094781, 0.0096533, 0.0098408, 0.0099971, 0.010075, 0.010159, 0.010179, 0.010253, 0.010525", \
-            "0.0096, 0.0097734, 0.0099581, 0.01011, 0.010185, 0.010256, 0.010292, 0.01063, 0.010397");
+          values ("0.009216, 0.009394, 0.009583, 0.009739, 0.009805, 0.009852, 0.009886, 0.009912, 0.009934", \
+            "0.009219, 0.009397, 0.009593, 0.009755, 0.00982, 0.009867, 0.009901, 0.009927, 0.009948", \
+            "0.009239, 0.009417, 0.00961, 0.00978, 0.009852, 0.009898, 0.009932, 0.009959, 0.00998", \
+            "0.009274, 0.009451, 0.009643, 0.009807, 0.00989, 0.009956, 0.00999, 0.01001, 0.01004", \
+            "0.009324, 0.009502, 0.009693, 0.009855, 0.009938, 0.01004, 0.009992, 0.01002, 0.01004", \
+            "0.009391, 0.009567, 0.009756, 0.009915, 0.009994, 0.01009, 0.0101, 0.01024, 0.01062", \
+            "0.009478, 0.009653, 0.009841, 0.009997, 0.01007, 0.01016, 0.01018, 0.01025, 0.01052", \
+            "0.0096, 0.009773, 0.009958, 0.01011, 0.01018, 0.01026, 0.01029, 0.01063, 0.0104");
         }
       }
       timing () {
@@ -251,14 +229,14 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.015735, 0.015918, 0.016115, 0.016286, 0.016366, 0.016432, 0.016489, 0.016539, 0.016588", \
-            "0.015612, 0.015794, 0.015991, 0.016164, 0.016243, 0.016309, 0.016364, 0.016414, 0.016463", \
-            "0.015543, 0.015723, 0.015919, 0.016098, 0.016178, 0.016242, 0.016296, 0.016346, 0.016394", \
-            "0.015475, 0.015653, 0.015847, 0.016024, 0.016118, 0.0162, 0.016253, 0.016301, 0.016349", \
-            "0.015524, 0.015699, 0.015889, 0.016057, 0.016137, 0.016209, 0.016318, 0.016362, 0.016405", \
-            "0.015941, 0.016111, 0.016297, 0.016465, 0.016553, 0.016649, 0.016798, 0.016826, 0.01682", \
-            "0.017136, 0.017298, 0.017477, 0.017642, 0.017727, 0.017818, 0.017968, 0.018035, 0.018902", \
-            "0.019812, 0.019965, 0.020137, 0.020298, 0.02038, 0.020466, 0.020603, 0.0206, 0.020767");
+          values ("0.01574, 0.01592, 0.01612, 0.01629, 0.01637, 0.01643, 0.01649, 0.01654, 0.01659", \
+            "0.01561, 0.01579, 0.01599, 0.01616, 0.01624, 0.01631, 0.01636, 0.01641, 0.01646", \
+            "0.01554, 0.01572, 0.01592, 0.0161, 0.01618, 0.01624, 0.0163, 0.01635, 0.01639", \
+            "0.01547, 0.01565, 0.01585, 0.01602, 0.01612, 0.0162, 0.01625, 0.0163, 0.01635", \
+            "0.01552, 0.0157, 0.01589, 0.01606, 0.01614, 0.01621, 0.01632, 0.01636, 0.01641", \
+            "0.01594, 0.01611, 0.0163, 0.01646, 0.01655, 0.01665, 0.0168, 0.01683, 0.01682", \
+            "0.01714, 0.0173, 0.01748, 0.01764, 0.01773, 0.01782, 0.01797, 0.01804, 0.0189", \
+            "0.01981, 0.01997, 0.02014, 0.0203, 0.02038, 0.02047, 0.0206, 0.0206, 0.02077");
         }
       }
     }
@@ -316,24 +294,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0092157, 0.0093039, 0.0094262, 0.0095759, 0.0096679, 0.0097479, 0.0098112, 0.0098609, 0.0098973", \
-            "0.0092186, 0.0093097, 0.009437, 0.0095937, 0.0096838, 0.0097618, 0.0098271, 0.0098758, 0.0099132", \
-            "0.0092386, 0.0093298, 0.0094551, 0.0096188, 0.0097168, 0.0097929, 0.0098571, 0.0099069, 0.0099443", \
-            "0.009274, 0.0093651, 0.0094894, 0.0096452, 0.0097492, 0.0098712, 0.0099356, 0.0099864, 0.01003", \
-            "0.0093244, 0.0094155, 0.0095388, 0.0096896, 0.0097987, 0.0099307, 0.010019, 0.010063, 0.0101", \
-            "0.0093907, 0.0094798, 0.0096002, 0.009745, 0.0098471, 0.0099283, 0.010133, 0.010184, 0.01061", \
-            "0.0094781, 0.0095633, 0.0096786, 0.0098176, 0.0099148, 0.0099811, 0.010198, 0.010368, 0.010419", \
-            "0.0096, 0.0096773, 0.0097857, 0.0099169, 0.010009, 0.010138, 0.010281, 0.010392, 0.010477");
+          values ("0.009216, 0.009304, 0.009426, 0.009576, 0.009668, 0.009748, 0.009811, 0.009861, 0.009897", \
+            "0.009219, 0.00931, 0.009437, 0.009594, 0.009684, 0.009762, 0.009827, 0.009876, 0.009913", \
+            "0.009239, 0.00933, 0.009455, 0.009619, 0.009717, 0.009793, 0.009857, 0.009907, 0.009944", \
+            "0.009274, 0.009365, 0.009489, 0.009645, 0.009749, 0.009871, 0.009936, 0.009986, 0.01003", \
+            "0.009324, 0.009416, 0.009539, 0.00969, 0.009799, 0.009931, 0.01002, 0.01006, 0.0101", \
+            "0.009391, 0.00948, 0.0096, 0.009745, 0.009847, 0.009928, 0.01013, 0.01018, 0.01061", \
+            "0.009478, 0.009563, 0.009679, 0.009818, 0.009915, 0.009981, 0.0102, 0.01037, 0.01042", \
+            "0.0096, 0.009677, 0.009786, 0.009917, 0.01001, 0.01014, 0.01028, 0.01039, 0.01048");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.008955, 0.0090299, 0.0091903, 0.0093635, 0.0094433, 0.0095001, 0.0095394, 0.0095669, 0.0095877", \
-            "0.0089341, 0.0090085, 0.0091727, 0.0093527, 0.0094328, 0.0094895, 0.0095287, 0.009556, 0.0095765", \
-            "0.0089095, 0.0089819, 0.0091418, 0.0093284, 0.0094152, 0.0094729, 0.0095127, 0.0095402, 0.0095608", \
-            "0.0088754, 0.0089414, 0.0090931, 0.0092774, 0.0093775, 0.0094706, 0.0095129, 0.0095422, 0.0095665", \
-            "0.0088405, 0.0088936, 0.009031, 0.0092122, 0.0093193, 0.0094589, 0.0094901, 0.0095237, 0.0095484", \
-            "0.0088202, 0.0088503, 0.0089642, 0.0091365, 0.0092519, 0.0093502, 0.0094139, 0.0097124, 0.0097416", \
-            "0.0088589, 0.0088474, 0.0089226, 0.009073, 0.0091809, 0.0093121, 0.0095607, 0.009774, 0.010462", \
-            "0.0090353, 0.0089524, 0.0089668, 0.0090712, 0.0091711, 0.0092935, 0.0094631, 0.0095624, 0.010166");
+          values ("0.008955, 0.00903, 0.00919, 0.009363, 0.009443, 0.0095, 0.009539, 0.009567, 0.009588", \
+            "0.008934, 0.009009, 0.009173, 0.009353, 0.009433, 0.009489, 0.009529, 0.009556, 0.009577", \
+            "0.00891, 0.008982, 0.009142, 0.009328, 0.009415, 0.009473, 0.009513, 0.00954, 0.009561", \
+            "0.008875, 0.008941, 0.009093, 0.009277, 0.009377, 0.009471, 0.009513, 0.009542, 0.009567", \
+            "0.008841, 0.008894, 0.009031, 0.009212, 0.009319, 0.009459, 0.00949, 0.009524, 0.009548", \
+            "0.00882, 0.00885, 0.008964, 0.009136, 0.009252, 0.00935, 0.009414, 0.009712, 0.009742", \
+            "0.008859, 0.008847, 0.008923, 0.009073, 0.009181, 0.009312, 0.009561, 0.009774, 0.01046", \
+            "0.009035, 0.008952, 0.008967, 0.009071, 0.009171, 0.009294, 0.009463, 0.009562, 0.01017");
         }
       }
       timing () {
@@ -364,14 +342,14 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.015735, 0.01581, 0.015937, 0.016123, 0.016246, 0.016352, 0.016438, 0.016506, 0.016564", \
-            "0.015612, 0.015686, 0.015813, 0.016001, 0.016123, 0.016229, 0.016314, 0.016382, 0.01644", \
-            "0.015543, 0.015615, 0.01574, 0.015934, 0.016057, 0.016162, 0.016247, 0.016315, 0.016373", \
-            "0.015475, 0.015544, 0.015666, 0.015854, 0.015989, 0.016117, 0.016201, 0.016268, 0.016324", \
-            "0.015524, 0.015584, 0.015694, 0.015866, 0.015999, 0.016171, 0.016222, 0.01629, 0.016349", \
-            "0.015941, 0.015983, 0.016072, 0.016225, 0.016354, 0.016487, 0.016624, 0.01681, 0.016931", \
-            "0.017136, 0.017151, 0.01721, 0.017335, 0.017448, 0.017579, 0.017679, 0.017999, 0.018029", \
-            "0.019812, 0.019795, 0.019819, 0.019908, 0.020005, 0.02013, 0.020219, 0.020409, 0.02049");
+          values ("0.01574, 0.01581, 0.01594, 0.01612, 0.01625, 0.01635, 0.01644, 0.01651, 0.01656", \
+            "0.01561, 0.01569, 0.01581, 0.016, 0.01612, 0.01623, 0.01631, 0.01638, 0.01644", \
+            "0.01554, 0.01562, 0.01574, 0.01593, 0.01606, 0.01616, 0.01625, 0.01631, 0.01637", \
+            "0.01547, 0.01554, 0.01567, 0.01585, 0.01599, 0.01612, 0.0162, 0.01627, 0.01632", \
+            "0.01552, 0.01558, 0.01569, 0.01587, 0.016, 0.01617, 0.01622, 0.01629, 0.01635", \
+            "0.01594, 0.01598, 0.01607, 0.01622, 0.01635, 0.01649, 0.01662, 0.01681, 0.01693", \
+            "0.01714, 0.01715, 0.01721, 0.01733, 0.01745, 0.01758, 0.01768, 0.018, 0.01803", \
+            "0.01981, 0.01979, 0.01982, 0.01991, 0.02001, 0.02013, 0.02022, 0.02041, 0.02049");
         }
       }
     }
@@ -385,10 +363,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0073999, 0.0070332, 0.0070787, 0.0074292, 0.0084342, 0.010835, 0.016176");
+          values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.01248, 0.01217, 0.012233, 0.012595, 0.013608, 0.01601, 0.021351");
+          values ("0.01248, 0.01217, 0.01223, 0.0126, 0.01361, 0.01601, 0.02135");
         }
       }
       timing () {
@@ -413,10 +391,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0081103, 0.0080315, 0.0080334, 0.0081412, 0.0085132, 0.0094652, 0.011656");
+          values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008513, 0.009465, 0.01166");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.010277, 0.010144, 0.010124, 0.010241, 0.010649, 0.011667, 0.013947");
+          values ("0.01028, 0.01014, 0.01012, 0.01024, 0.01065, 0.01167, 0.01395");
         }
       }
       timing () {
@@ -469,10 +447,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379932;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0025471, -0.002547, -0.002547, -0.0025468, -0.0025466, -0.0025462, -0.0025453");
+          values ("-0.002547, -0.002547, -0.002547, -0.002547, -0.002547, -0.002546, -0.002545");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0026251, 0.0025684, 0.0025623, 0.0025587, 0.0025566, 0.0025557, 0.0025556");
+          values ("0.002625, 0.002568, 0.002562, 0.002559, 0.002557, 0.002556, 0.002556");
         }
       }
       timing () {

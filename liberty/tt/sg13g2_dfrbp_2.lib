@@ -37,28 +37,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -213,26 +191,26 @@ library (impulse_typ_1p20V_25C) {
         rise_power (POWER_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-          values ("0.011829, 0.011935, 0.012126, 0.012395, 0.012562, 0.012703, 0.012808, 0.01288, 0.012932", \
-            "0.011812, 0.011921, 0.01212, 0.012388, 0.012555, 0.012696, 0.012801, 0.012872, 0.012923", \
-            "0.01179, 0.011899, 0.012098, 0.012375, 0.012542, 0.012682, 0.012786, 0.012859, 0.012908", \
-            "0.011759, 0.011867, 0.012063, 0.01235, 0.012511, 0.012648, 0.01275, 0.012822, 0.012872", \
-            "0.011729, 0.011835, 0.01203, 0.012319, 0.012526, 0.012706, 0.01281, 0.012884, 0.012936", \
-            "0.011713, 0.011818, 0.012012, 0.012306, 0.012527, 0.012767, 0.012966, 0.013037, 0.01309", \
-            "0.011771, 0.01187, 0.012059, 0.012344, 0.012564, 0.012772, 0.01309, 0.014382, 0.013124", \
-            "0.01202, 0.012101, 0.012273, 0.012535, 0.012734, 0.012943, 0.013143, 0.013141, 0.015214");
+          values ("0.01183, 0.01194, 0.01213, 0.01239, 0.01256, 0.0127, 0.01281, 0.01288, 0.01293", \
+            "0.01181, 0.01192, 0.01212, 0.01239, 0.01256, 0.0127, 0.0128, 0.01287, 0.01292", \
+            "0.01179, 0.0119, 0.0121, 0.01237, 0.01254, 0.01268, 0.01279, 0.01286, 0.01291", \
+            "0.01176, 0.01187, 0.01206, 0.01235, 0.01251, 0.01265, 0.01275, 0.01282, 0.01287", \
+            "0.01173, 0.01184, 0.01203, 0.01232, 0.01253, 0.01271, 0.01281, 0.01288, 0.01294", \
+            "0.01171, 0.01182, 0.01201, 0.01231, 0.01253, 0.01277, 0.01297, 0.01304, 0.01309", \
+            "0.01177, 0.01187, 0.01206, 0.01234, 0.01256, 0.01277, 0.01309, 0.01438, 0.01312", \
+            "0.01202, 0.0121, 0.01227, 0.01254, 0.01273, 0.01294, 0.01314, 0.01314, 0.01521");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-          values ("0.011875, 0.012139, 0.012461, 0.012785, 0.012938, 0.013051, 0.01313, 0.013185, 0.013225", \
-            "0.011877, 0.012148, 0.012479, 0.012802, 0.012954, 0.013066, 0.013144, 0.013199, 0.013238", \
-            "0.011896, 0.012165, 0.012499, 0.012836, 0.012987, 0.013098, 0.013176, 0.013231, 0.013276", \
-            "0.011931, 0.012197, 0.012524, 0.012869, 0.013024, 0.013133, 0.013211, 0.013265, 0.013304", \
-            "0.011982, 0.012246, 0.012574, 0.012941, 0.013139, 0.013276, 0.013351, 0.013405, 0.013441", \
-            "0.012049, 0.012311, 0.012636, 0.012989, 0.013222, 0.013765, 0.013605, 0.013665, 0.01371", \
-            "0.01214, 0.012399, 0.012721, 0.013075, 0.013252, 0.013378, 0.01366, 0.013795, 0.013546", \
-            "0.012267, 0.012526, 0.012845, 0.013188, 0.013371, 0.01342, 0.014582, 0.01376, 0.014204");
+          values ("0.01187, 0.01214, 0.01246, 0.01279, 0.01294, 0.01305, 0.01313, 0.01318, 0.01322", \
+            "0.01188, 0.01215, 0.01248, 0.0128, 0.01295, 0.01307, 0.01314, 0.0132, 0.01324", \
+            "0.0119, 0.01216, 0.0125, 0.01284, 0.01299, 0.0131, 0.01318, 0.01323, 0.01328", \
+            "0.01193, 0.0122, 0.01252, 0.01287, 0.01302, 0.01313, 0.01321, 0.01326, 0.0133", \
+            "0.01198, 0.01225, 0.01257, 0.01294, 0.01314, 0.01328, 0.01335, 0.0134, 0.01344", \
+            "0.01205, 0.01231, 0.01264, 0.01299, 0.01322, 0.01376, 0.01361, 0.01366, 0.01371", \
+            "0.01214, 0.0124, 0.01272, 0.01308, 0.01325, 0.01338, 0.01366, 0.0138, 0.01355", \
+            "0.01227, 0.01253, 0.01284, 0.01319, 0.01337, 0.01342, 0.01458, 0.01376, 0.0142");
         }
       }
       timing () {
@@ -269,14 +247,14 @@ library (impulse_typ_1p20V_25C) {
         fall_power (POWER_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-          values ("0.018492, 0.018697, 0.019033, 0.019379, 0.019551, 0.019689, 0.019834, 0.019948, 0.020047", \
-            "0.018376, 0.018569, 0.01891, 0.019253, 0.019424, 0.019569, 0.019711, 0.019826, 0.019924", \
-            "0.018307, 0.018499, 0.018841, 0.019191, 0.01936, 0.019508, 0.019652, 0.019765, 0.019864", \
-            "0.018262, 0.018414, 0.01875, 0.019134, 0.019321, 0.019475, 0.019617, 0.019731, 0.019828", \
-            "0.018273, 0.018494, 0.018827, 0.019172, 0.019372, 0.019633, 0.019768, 0.019878, 0.01997", \
-            "0.018677, 0.018926, 0.019254, 0.01962, 0.019826, 0.020215, 0.020401, 0.020497, 0.020582", \
-            "0.019882, 0.020119, 0.020435, 0.020795, 0.021027, 0.021198, 0.021915, 0.022395, 0.021769", \
-            "0.02258, 0.022802, 0.023105, 0.023448, 0.023644, 0.023835, 0.024124, 0.025164, 0.024213");
+          values ("0.01849, 0.0187, 0.01903, 0.01938, 0.01955, 0.01969, 0.01983, 0.01995, 0.02005", \
+            "0.01838, 0.01857, 0.01891, 0.01925, 0.01942, 0.01957, 0.01971, 0.01983, 0.01992", \
+            "0.01831, 0.0185, 0.01884, 0.01919, 0.01936, 0.01951, 0.01965, 0.01977, 0.01986", \
+            "0.01826, 0.01841, 0.01875, 0.01913, 0.01932, 0.01948, 0.01962, 0.01973, 0.01983", \
+            "0.01827, 0.01849, 0.01883, 0.01917, 0.01937, 0.01963, 0.01977, 0.01988, 0.01997", \
+            "0.01868, 0.01893, 0.01925, 0.01962, 0.01983, 0.02021, 0.0204, 0.0205, 0.02058", \
+            "0.01988, 0.02012, 0.02044, 0.0208, 0.02103, 0.0212, 0.02191, 0.0224, 0.02177", \
+            "0.02258, 0.0228, 0.0231, 0.02345, 0.02364, 0.02383, 0.02412, 0.02516, 0.02421");
         }
       }
     }
@@ -344,26 +322,26 @@ library (impulse_typ_1p20V_25C) {
         rise_power (POWER_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-          values ("0.011875, 0.011991, 0.012181, 0.012437, 0.012597, 0.012735, 0.012845, 0.012926, 0.012989", \
-            "0.011877, 0.012, 0.0122, 0.012455, 0.012612, 0.012751, 0.01286, 0.012942, 0.012999", \
-            "0.011896, 0.012018, 0.012225, 0.012489, 0.012644, 0.012781, 0.012889, 0.012972, 0.01303", \
-            "0.011931, 0.012051, 0.012253, 0.012528, 0.012693, 0.012825, 0.012936, 0.01302, 0.013086", \
-            "0.011982, 0.012101, 0.012301, 0.012575, 0.012736, 0.012831, 0.012934, 0.013014, 0.013073", \
-            "0.012049, 0.012164, 0.012359, 0.012646, 0.012866, 0.013108, 0.013335, 0.01342, 0.013485", \
-            "0.01214, 0.012245, 0.01243, 0.012682, 0.012813, 0.012984, 0.013238, 0.013377, 0.013215", \
-            "0.012267, 0.012358, 0.01253, 0.012782, 0.012925, 0.013121, 0.013563, 0.013356, 0.013854");
+          values ("0.01187, 0.01199, 0.01218, 0.01244, 0.0126, 0.01274, 0.01284, 0.01293, 0.01299", \
+            "0.01188, 0.012, 0.0122, 0.01246, 0.01261, 0.01275, 0.01286, 0.01294, 0.013", \
+            "0.0119, 0.01202, 0.01222, 0.01249, 0.01264, 0.01278, 0.01289, 0.01297, 0.01303", \
+            "0.01193, 0.01205, 0.01225, 0.01253, 0.01269, 0.01283, 0.01294, 0.01302, 0.01309", \
+            "0.01198, 0.0121, 0.0123, 0.01257, 0.01274, 0.01283, 0.01293, 0.01301, 0.01307", \
+            "0.01205, 0.01216, 0.01236, 0.01265, 0.01287, 0.01311, 0.01333, 0.01342, 0.01349", \
+            "0.01214, 0.01224, 0.01243, 0.01268, 0.01281, 0.01298, 0.01324, 0.01338, 0.01322", \
+            "0.01227, 0.01236, 0.01253, 0.01278, 0.01293, 0.01312, 0.01356, 0.01336, 0.01385");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-          values ("0.011829, 0.011753, 0.011938, 0.012225, 0.012373, 0.012482, 0.012559, 0.012612, 0.012651", \
-            "0.011812, 0.011738, 0.011931, 0.012219, 0.012367, 0.012476, 0.012552, 0.012605, 0.012644", \
-            "0.01179, 0.011713, 0.011905, 0.012205, 0.012355, 0.012466, 0.012543, 0.012596, 0.012634", \
-            "0.011759, 0.011675, 0.011853, 0.012186, 0.012352, 0.01247, 0.012552, 0.012609, 0.012649", \
-            "0.011729, 0.011627, 0.011784, 0.012115, 0.012365, 0.012508, 0.012598, 0.012661, 0.012706", \
-            "0.011713, 0.011576, 0.011695, 0.011997, 0.012291, 0.012313, 0.012482, 0.012549, 0.012601", \
-            "0.011771, 0.011552, 0.011604, 0.011853, 0.012114, 0.012107, 0.012834, 0.013522, 0.012803", \
-            "0.01202, 0.011625, 0.011559, 0.011725, 0.011942, 0.012346, 0.01236, 0.012505, 0.014157");
+          values ("0.01183, 0.01175, 0.01194, 0.01223, 0.01237, 0.01248, 0.01256, 0.01261, 0.01265", \
+            "0.01181, 0.01174, 0.01193, 0.01222, 0.01237, 0.01248, 0.01255, 0.01261, 0.01264", \
+            "0.01179, 0.01171, 0.01191, 0.01221, 0.01235, 0.01247, 0.01254, 0.0126, 0.01263", \
+            "0.01176, 0.01167, 0.01185, 0.01219, 0.01235, 0.01247, 0.01255, 0.01261, 0.01265", \
+            "0.01173, 0.01163, 0.01178, 0.01211, 0.01237, 0.01251, 0.0126, 0.01266, 0.01271", \
+            "0.01171, 0.01158, 0.01169, 0.012, 0.01229, 0.01231, 0.01248, 0.01255, 0.0126", \
+            "0.01177, 0.01155, 0.0116, 0.01185, 0.01211, 0.01211, 0.01283, 0.01352, 0.0128", \
+            "0.01202, 0.01162, 0.01156, 0.01172, 0.01194, 0.01235, 0.01236, 0.0125, 0.01416");
         }
       }
       timing () {
@@ -400,14 +378,14 @@ library (impulse_typ_1p20V_25C) {
         rise_power (POWER_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.008, 0.02, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
-          values ("0.018492, 0.018499, 0.018684, 0.01899, 0.019196, 0.019376, 0.019516, 0.019619, 0.019702", \
-            "0.018376, 0.018371, 0.018561, 0.018863, 0.019069, 0.019248, 0.019388, 0.019491, 0.019576", \
-            "0.018307, 0.018301, 0.018493, 0.018801, 0.019005, 0.019184, 0.019322, 0.019426, 0.019512", \
-            "0.018262, 0.01821, 0.018399, 0.018728, 0.018978, 0.019155, 0.019296, 0.0194, 0.019478", \
-            "0.018273, 0.018284, 0.018453, 0.018773, 0.018991, 0.019183, 0.019345, 0.019467, 0.019564", \
-            "0.018677, 0.018684, 0.018817, 0.019109, 0.019276, 0.01964, 0.019862, 0.019931, 0.020006", \
-            "0.019882, 0.019827, 0.019907, 0.020133, 0.02029, 0.020616, 0.020791, 0.021063, 0.021318", \
-            "0.02258, 0.022444, 0.022459, 0.022615, 0.022766, 0.023002, 0.023263, 0.023336, 0.023356");
+          values ("0.01849, 0.0185, 0.01868, 0.01899, 0.0192, 0.01938, 0.01952, 0.01962, 0.0197", \
+            "0.01838, 0.01837, 0.01856, 0.01886, 0.01907, 0.01925, 0.01939, 0.01949, 0.01958", \
+            "0.01831, 0.0183, 0.01849, 0.0188, 0.01901, 0.01918, 0.01932, 0.01943, 0.01951", \
+            "0.01826, 0.01821, 0.0184, 0.01873, 0.01898, 0.01916, 0.0193, 0.0194, 0.01948", \
+            "0.01827, 0.01828, 0.01845, 0.01877, 0.01899, 0.01918, 0.01934, 0.01947, 0.01956", \
+            "0.01868, 0.01868, 0.01882, 0.01911, 0.01928, 0.01964, 0.01986, 0.01993, 0.02001", \
+            "0.01988, 0.01983, 0.01991, 0.02013, 0.02029, 0.02062, 0.02079, 0.02106, 0.02132", \
+            "0.02258, 0.02244, 0.02246, 0.02261, 0.02277, 0.023, 0.02326, 0.02334, 0.02336");
         }
       }
     }
@@ -421,10 +399,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0073926, 0.0070219, 0.0070641, 0.0074099, 0.0084083, 0.0108, 0.016132");
+          values ("0.007393, 0.007022, 0.007064, 0.00741, 0.008408, 0.0108, 0.01613");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.012434, 0.012124, 0.012188, 0.012554, 0.013571, 0.015979, 0.021324");
+          values ("0.01243, 0.01212, 0.01219, 0.01255, 0.01357, 0.01598, 0.02132");
         }
       }
       timing () {
@@ -448,10 +426,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0080615, 0.007982, 0.0079836, 0.0080905, 0.0084607, 0.0094097, 0.011596");
+          values ("0.008062, 0.007982, 0.007984, 0.008091, 0.008461, 0.00941, 0.0116");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.010266, 0.010134, 0.010113, 0.01023, 0.010638, 0.011656, 0.013936");
+          values ("0.01027, 0.01013, 0.01011, 0.01023, 0.01064, 0.01166, 0.01394");
         }
       }
       timing () {
@@ -504,10 +482,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379932;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0025467, -0.0025466, -0.0025466, -0.0025464, -0.0025461, -0.0025455, -0.0025444");
+          values ("-0.002547, -0.002547, -0.002547, -0.002546, -0.002546, -0.002546, -0.002544");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0026257, 0.0025689, 0.0025629, 0.0025593, 0.0025572, 0.0025564, 0.0025565");
+          values ("0.002626, 0.002569, 0.002563, 0.002559, 0.002557, 0.002556, 0.002557");
         }
       }
       timing () {

@@ -37,28 +37,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -203,24 +181,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.013835, 0.013978, 0.014145, 0.014302, 0.014372, 0.014419, 0.014448, 0.014468, 0.014484", \
-            "0.013782, 0.013926, 0.014097, 0.01426, 0.01433, 0.014376, 0.014406, 0.014425, 0.014441", \
-            "0.013726, 0.013869, 0.014038, 0.014206, 0.014279, 0.014325, 0.014355, 0.014375, 0.01439", \
-            "0.013647, 0.01379, 0.013958, 0.014125, 0.01422, 0.014292, 0.014321, 0.01434, 0.014357", \
-            "0.013566, 0.013706, 0.013871, 0.014034, 0.014116, 0.014192, 0.014293, 0.014316, 0.014332", \
-            "0.013516, 0.013652, 0.013811, 0.01397, 0.014052, 0.014131, 0.014245, 0.014276, 0.014701", \
-            "0.013564, 0.013687, 0.013837, 0.013994, 0.014078, 0.014153, 0.014236, 0.01447, 0.014605", \
-            "0.013837, 0.013942, 0.014078, 0.014233, 0.014319, 0.014398, 0.014482, 0.014654, 0.014607");
+          values ("0.01383, 0.01398, 0.01414, 0.0143, 0.01437, 0.01442, 0.01445, 0.01447, 0.01448", \
+            "0.01378, 0.01393, 0.0141, 0.01426, 0.01433, 0.01438, 0.01441, 0.01443, 0.01444", \
+            "0.01373, 0.01387, 0.01404, 0.01421, 0.01428, 0.01433, 0.01435, 0.01437, 0.01439", \
+            "0.01365, 0.01379, 0.01396, 0.01413, 0.01422, 0.01429, 0.01432, 0.01434, 0.01436", \
+            "0.01357, 0.01371, 0.01387, 0.01403, 0.01412, 0.01419, 0.01429, 0.01432, 0.01433", \
+            "0.01352, 0.01365, 0.01381, 0.01397, 0.01405, 0.01413, 0.01425, 0.01428, 0.0147", \
+            "0.01356, 0.01369, 0.01384, 0.01399, 0.01408, 0.01415, 0.01424, 0.01447, 0.01461", \
+            "0.01384, 0.01394, 0.01408, 0.01423, 0.01432, 0.0144, 0.01448, 0.01465, 0.01461");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.014368, 0.01457, 0.014758, 0.014895, 0.01495, 0.014989, 0.015018, 0.01504, 0.01506", \
-            "0.014378, 0.01458, 0.014771, 0.014916, 0.01497, 0.015009, 0.015037, 0.015061, 0.01508", \
-            "0.014424, 0.014625, 0.014816, 0.014963, 0.015024, 0.015062, 0.01509, 0.015114, 0.015133", \
-            "0.014502, 0.014703, 0.014893, 0.015041, 0.015119, 0.015185, 0.015212, 0.015233, 0.015259", \
-            "0.014609, 0.014809, 0.014998, 0.015138, 0.015203, 0.015274, 0.015266, 0.01529, 0.01531", \
-            "0.014744, 0.014943, 0.01513, 0.015268, 0.015329, 0.015376, 0.015564, 0.015533, 0.016155", \
-            "0.014919, 0.015117, 0.015301, 0.015435, 0.015495, 0.015536, 0.015725, 0.015947, 0.015942", \
-            "0.015155, 0.015351, 0.015532, 0.015663, 0.01572, 0.015782, 0.015818, 0.015827, 0.016372");
+          values ("0.01437, 0.01457, 0.01476, 0.01489, 0.01495, 0.01499, 0.01502, 0.01504, 0.01506", \
+            "0.01438, 0.01458, 0.01477, 0.01492, 0.01497, 0.01501, 0.01504, 0.01506, 0.01508", \
+            "0.01442, 0.01463, 0.01482, 0.01496, 0.01502, 0.01506, 0.01509, 0.01511, 0.01513", \
+            "0.0145, 0.0147, 0.01489, 0.01504, 0.01512, 0.01518, 0.01521, 0.01523, 0.01526", \
+            "0.01461, 0.01481, 0.015, 0.01514, 0.0152, 0.01527, 0.01527, 0.01529, 0.01531", \
+            "0.01474, 0.01494, 0.01513, 0.01527, 0.01533, 0.01538, 0.01556, 0.01553, 0.01616", \
+            "0.01492, 0.01512, 0.0153, 0.01544, 0.01549, 0.01554, 0.01573, 0.01595, 0.01594", \
+            "0.01516, 0.01535, 0.01553, 0.01566, 0.01572, 0.01578, 0.01582, 0.01583, 0.01637");
         }
       }
       timing () {
@@ -251,14 +229,14 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.027156, 0.02736, 0.027554, 0.027708, 0.027778, 0.027835, 0.027886, 0.027933, 0.02798", \
-            "0.026908, 0.027111, 0.027306, 0.027461, 0.027531, 0.027587, 0.027637, 0.027684, 0.02773", \
-            "0.026768, 0.026971, 0.027164, 0.027322, 0.027392, 0.027447, 0.027497, 0.027543, 0.027589", \
-            "0.026628, 0.02683, 0.027022, 0.027178, 0.027258, 0.027327, 0.027376, 0.027423, 0.027468", \
-            "0.02673, 0.026928, 0.027118, 0.02727, 0.027347, 0.02743, 0.027512, 0.027554, 0.027598", \
-            "0.027574, 0.027764, 0.027949, 0.028099, 0.028172, 0.028245, 0.028328, 0.028586, 0.028438", \
-            "0.029966, 0.030147, 0.030326, 0.030475, 0.030547, 0.03061, 0.030677, 0.0309, 0.031003", \
-            "0.035301, 0.03547, 0.035643, 0.035791, 0.035864, 0.035927, 0.035985, 0.03615, 0.03639");
+          values ("0.02716, 0.02736, 0.02755, 0.02771, 0.02778, 0.02784, 0.02789, 0.02793, 0.02798", \
+            "0.02691, 0.02711, 0.02731, 0.02746, 0.02753, 0.02759, 0.02764, 0.02768, 0.02773", \
+            "0.02677, 0.02697, 0.02716, 0.02732, 0.02739, 0.02745, 0.0275, 0.02754, 0.02759", \
+            "0.02663, 0.02683, 0.02702, 0.02718, 0.02726, 0.02733, 0.02738, 0.02742, 0.02747", \
+            "0.02673, 0.02693, 0.02712, 0.02727, 0.02735, 0.02743, 0.02751, 0.02755, 0.0276", \
+            "0.02757, 0.02776, 0.02795, 0.0281, 0.02817, 0.02825, 0.02833, 0.02859, 0.02844", \
+            "0.02997, 0.03015, 0.03033, 0.03048, 0.03055, 0.03061, 0.03068, 0.0309, 0.031", \
+            "0.0353, 0.03547, 0.03564, 0.03579, 0.03586, 0.03593, 0.03598, 0.03615, 0.03639");
         }
       }
     }
@@ -272,10 +250,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0073857, 0.0070241, 0.0070714, 0.0074237, 0.0084302, 0.010832, 0.016176");
+          values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.01247, 0.012166, 0.012231, 0.012595, 0.013608, 0.016011, 0.021351");
+          values ("0.01247, 0.01217, 0.01223, 0.01259, 0.01361, 0.01601, 0.02135");
         }
       }
       timing () {
@@ -300,10 +278,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0081098, 0.0080308, 0.0080328, 0.0081407, 0.0085125, 0.0094644, 0.011655");
+          values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008512, 0.009464, 0.01166");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.010277, 0.010144, 0.010124, 0.01024, 0.010649, 0.011666, 0.013947");
+          values ("0.01028, 0.01014, 0.01012, 0.01024, 0.01065, 0.01167, 0.01395");
         }
       }
       timing () {
@@ -356,10 +334,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00379933;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0025472, -0.0025472, -0.0025471, -0.002547, -0.0025468, -0.0025464, -0.0025456");
+          values ("-0.002547, -0.002547, -0.002547, -0.002547, -0.002547, -0.002546, -0.002546");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0026248, 0.0025683, 0.0025621, 0.0025585, 0.0025565, 0.0025555, 0.0025553");
+          values ("0.002625, 0.002568, 0.002562, 0.002558, 0.002556, 0.002555, 0.002555");
         }
       }
       timing () {

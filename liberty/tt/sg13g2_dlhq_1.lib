@@ -37,28 +37,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -178,24 +156,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "D";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.014024, 0.014168, 0.014335, 0.014499, 0.014578, 0.014636, 0.014679, 0.014716, 0.014748", \
-            "0.013985, 0.014129, 0.014297, 0.014463, 0.014541, 0.014599, 0.014642, 0.014679, 0.014711", \
-            "0.013964, 0.014108, 0.014276, 0.014443, 0.014521, 0.014579, 0.014623, 0.014658, 0.01469", \
-            "0.013937, 0.01408, 0.014248, 0.014413, 0.014494, 0.014558, 0.0146, 0.014634, 0.014665", \
-            "0.013906, 0.014048, 0.014215, 0.01438, 0.014462, 0.014531, 0.014582, 0.014614, 0.014644", \
-            "0.013868, 0.014009, 0.014175, 0.014338, 0.014418, 0.014483, 0.014582, 0.014512, 0.014802", \
-            "0.013827, 0.013965, 0.014127, 0.014288, 0.014369, 0.01444, 0.014513, 0.01471, 0.014575", \
-            "0.013818, 0.013948, 0.014103, 0.014262, 0.014344, 0.014418, 0.014503, 0.01457, 0.014962");
+          values ("0.01402, 0.01417, 0.01434, 0.0145, 0.01458, 0.01464, 0.01468, 0.01472, 0.01475", \
+            "0.01399, 0.01413, 0.0143, 0.01446, 0.01454, 0.0146, 0.01464, 0.01468, 0.01471", \
+            "0.01396, 0.01411, 0.01428, 0.01444, 0.01452, 0.01458, 0.01462, 0.01466, 0.01469", \
+            "0.01394, 0.01408, 0.01425, 0.01441, 0.01449, 0.01456, 0.0146, 0.01463, 0.01467", \
+            "0.01391, 0.01405, 0.01422, 0.01438, 0.01446, 0.01453, 0.01458, 0.01461, 0.01464", \
+            "0.01387, 0.01401, 0.01418, 0.01434, 0.01442, 0.01448, 0.01458, 0.01451, 0.0148", \
+            "0.01383, 0.01397, 0.01413, 0.01429, 0.01437, 0.01444, 0.01451, 0.01471, 0.01458", \
+            "0.01382, 0.01395, 0.0141, 0.01426, 0.01434, 0.01442, 0.0145, 0.01457, 0.01496");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.01451, 0.014711, 0.014906, 0.015054, 0.015116, 0.015163, 0.015202, 0.015237, 0.01527", \
-            "0.01445, 0.014651, 0.014847, 0.014997, 0.015058, 0.015106, 0.015145, 0.015179, 0.015213", \
-            "0.014405, 0.014606, 0.014802, 0.014952, 0.015014, 0.015061, 0.0151, 0.015135, 0.015168", \
-            "0.01435, 0.01455, 0.014745, 0.014896, 0.014968, 0.01503, 0.015068, 0.015102, 0.015135", \
-            "0.01429, 0.014489, 0.014683, 0.014833, 0.0149, 0.014951, 0.014983, 0.015018, 0.015051", \
-            "0.014229, 0.014425, 0.014617, 0.014767, 0.014833, 0.014889, 0.015029, 0.014961, 0.014939", \
-            "0.014176, 0.014366, 0.014555, 0.014706, 0.014774, 0.014834, 0.014889, 0.01514, 0.015378", \
-            "0.014171, 0.014349, 0.014534, 0.014689, 0.014759, 0.014815, 0.014855, 0.015001, 0.0152");
+          values ("0.01451, 0.01471, 0.01491, 0.01505, 0.01512, 0.01516, 0.0152, 0.01524, 0.01527", \
+            "0.01445, 0.01465, 0.01485, 0.015, 0.01506, 0.01511, 0.01514, 0.01518, 0.01521", \
+            "0.01441, 0.01461, 0.0148, 0.01495, 0.01501, 0.01506, 0.0151, 0.01514, 0.01517", \
+            "0.01435, 0.01455, 0.01475, 0.0149, 0.01497, 0.01503, 0.01507, 0.0151, 0.01514", \
+            "0.01429, 0.01449, 0.01468, 0.01483, 0.0149, 0.01495, 0.01498, 0.01502, 0.01505", \
+            "0.01423, 0.01442, 0.01462, 0.01477, 0.01483, 0.01489, 0.01503, 0.01496, 0.01494", \
+            "0.01418, 0.01437, 0.01455, 0.01471, 0.01477, 0.01483, 0.01489, 0.01514, 0.01538", \
+            "0.01417, 0.01435, 0.01453, 0.01469, 0.01476, 0.01481, 0.01485, 0.015, 0.0152");
         }
       }
       timing () {
@@ -246,24 +224,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "GATE";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.011926, 0.01207, 0.012239, 0.012404, 0.01248, 0.012534, 0.012571, 0.012598, 0.01262", \
-            "0.011851, 0.011996, 0.012168, 0.012339, 0.012415, 0.012468, 0.012506, 0.012533, 0.012554", \
-            "0.011793, 0.011937, 0.012108, 0.012281, 0.01236, 0.012413, 0.012449, 0.012477, 0.012498", \
-            "0.011724, 0.011867, 0.012036, 0.012207, 0.012302, 0.012381, 0.012416, 0.012444, 0.012465", \
-            "0.011663, 0.011803, 0.01197, 0.012137, 0.012226, 0.012302, 0.012428, 0.012452, 0.01247", \
-            "0.01164, 0.011776, 0.011936, 0.012098, 0.012184, 0.012263, 0.012373, 0.012576, 0.012604", \
-            "0.011728, 0.011852, 0.012001, 0.012158, 0.012244, 0.012324, 0.012431, 0.012577, 0.012723", \
-            "0.012069, 0.012175, 0.01231, 0.012461, 0.012548, 0.012627, 0.012711, 0.012787, 0.012813");
+          values ("0.01193, 0.01207, 0.01224, 0.0124, 0.01248, 0.01253, 0.01257, 0.0126, 0.01262", \
+            "0.01185, 0.012, 0.01217, 0.01234, 0.01241, 0.01247, 0.01251, 0.01253, 0.01255", \
+            "0.01179, 0.01194, 0.01211, 0.01228, 0.01236, 0.01241, 0.01245, 0.01248, 0.0125", \
+            "0.01172, 0.01187, 0.01204, 0.01221, 0.0123, 0.01238, 0.01242, 0.01244, 0.01247", \
+            "0.01166, 0.0118, 0.01197, 0.01214, 0.01223, 0.0123, 0.01243, 0.01245, 0.01247", \
+            "0.01164, 0.01178, 0.01194, 0.0121, 0.01218, 0.01226, 0.01237, 0.01258, 0.0126", \
+            "0.01173, 0.01185, 0.012, 0.01216, 0.01224, 0.01232, 0.01243, 0.01258, 0.01272", \
+            "0.01207, 0.01218, 0.01231, 0.01246, 0.01255, 0.01263, 0.01271, 0.01279, 0.01281");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.012552, 0.012753, 0.012946, 0.013091, 0.01315, 0.013192, 0.013223, 0.013247, 0.013269", \
-            "0.012564, 0.012765, 0.012961, 0.01311, 0.013168, 0.01321, 0.013241, 0.013266, 0.013289", \
-            "0.012587, 0.012788, 0.012982, 0.013131, 0.013189, 0.013232, 0.013265, 0.013291, 0.013314", \
-            "0.012613, 0.012814, 0.013009, 0.013162, 0.01324, 0.013309, 0.013331, 0.013358, 0.013383", \
-            "0.012631, 0.012831, 0.013026, 0.013175, 0.013242, 0.013315, 0.013515, 0.013548, 0.013578", \
-            "0.012641, 0.01284, 0.013034, 0.013183, 0.013251, 0.013303, 0.013306, 0.013736, 0.013499", \
-            "0.012656, 0.012855, 0.013046, 0.013192, 0.013259, 0.013306, 0.013454, 0.013381, 0.013307", \
-            "0.012689, 0.012887, 0.013076, 0.013217, 0.01328, 0.013323, 0.013497, 0.013564, 0.013411");
+          values ("0.01255, 0.01275, 0.01295, 0.01309, 0.01315, 0.01319, 0.01322, 0.01325, 0.01327", \
+            "0.01256, 0.01277, 0.01296, 0.01311, 0.01317, 0.01321, 0.01324, 0.01327, 0.01329", \
+            "0.01259, 0.01279, 0.01298, 0.01313, 0.01319, 0.01323, 0.01326, 0.01329, 0.01331", \
+            "0.01261, 0.01281, 0.01301, 0.01316, 0.01324, 0.01331, 0.01333, 0.01336, 0.01338", \
+            "0.01263, 0.01283, 0.01303, 0.01318, 0.01324, 0.01331, 0.01352, 0.01355, 0.01358", \
+            "0.01264, 0.01284, 0.01303, 0.01318, 0.01325, 0.0133, 0.01331, 0.01374, 0.0135", \
+            "0.01266, 0.01285, 0.01305, 0.01319, 0.01326, 0.01331, 0.01345, 0.01338, 0.01331", \
+            "0.01269, 0.01289, 0.01308, 0.01322, 0.01328, 0.01332, 0.0135, 0.01356, 0.01341");
         }
       }
     }
@@ -276,10 +254,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0013439, 0.0011276, 0.0011856, 0.0014483, 0.0021573, 0.0038229, 0.00748");
+          values ("0.001344, 0.001128, 0.001186, 0.001448, 0.002157, 0.003823, 0.00748");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0050139, 0.0049018, 0.0049961, 0.0052911, 0.0060287, 0.0077189, 0.011397");
+          values ("0.005014, 0.004902, 0.004996, 0.005291, 0.006029, 0.007719, 0.0114");
         }
       }
       timing () {
@@ -340,10 +318,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0056012, 0.0052996, 0.0053478, 0.0056591, 0.0065386, 0.0086259, 0.013237");
+          values ("0.005601, 0.0053, 0.005348, 0.005659, 0.006539, 0.008626, 0.01324");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0093796, 0.009137, 0.0092115, 0.0095462, 0.010441, 0.012528, 0.017135");
+          values ("0.00938, 0.009137, 0.009211, 0.009546, 0.01044, 0.01253, 0.01713");
         }
       }
       timing () {

@@ -37,28 +37,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -195,24 +173,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "D";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.014085, 0.014197, 0.014352, 0.014524, 0.014613, 0.01468, 0.014729, 0.014769, 0.014802", \
-            "0.014051, 0.014163, 0.014319, 0.014492, 0.014581, 0.014647, 0.014697, 0.014736, 0.014769", \
-            "0.014032, 0.014145, 0.0143, 0.014474, 0.014563, 0.01463, 0.014679, 0.014718, 0.01475", \
-            "0.014007, 0.014119, 0.014274, 0.014449, 0.014543, 0.014618, 0.014667, 0.014704, 0.014736", \
-            "0.013976, 0.014088, 0.014242, 0.014415, 0.014505, 0.014579, 0.014648, 0.014684, 0.014715", \
-            "0.013936, 0.014047, 0.0142, 0.014371, 0.014461, 0.014538, 0.014599, 0.014765, 0.0148", \
-            "0.013888, 0.013997, 0.014146, 0.014314, 0.014405, 0.014479, 0.014535, 0.014599, 0.014575", \
-            "0.013864, 0.013966, 0.014109, 0.014273, 0.014363, 0.014441, 0.014504, 0.014676, 0.014802");
+          values ("0.01408, 0.0142, 0.01435, 0.01452, 0.01461, 0.01468, 0.01473, 0.01477, 0.0148", \
+            "0.01405, 0.01416, 0.01432, 0.01449, 0.01458, 0.01465, 0.0147, 0.01474, 0.01477", \
+            "0.01403, 0.01414, 0.0143, 0.01447, 0.01456, 0.01463, 0.01468, 0.01472, 0.01475", \
+            "0.01401, 0.01412, 0.01427, 0.01445, 0.01454, 0.01462, 0.01467, 0.0147, 0.01474", \
+            "0.01398, 0.01409, 0.01424, 0.01441, 0.01451, 0.01458, 0.01465, 0.01468, 0.01471", \
+            "0.01394, 0.01405, 0.0142, 0.01437, 0.01446, 0.01454, 0.0146, 0.01476, 0.0148", \
+            "0.01389, 0.014, 0.01415, 0.01431, 0.0144, 0.01448, 0.01454, 0.0146, 0.01458", \
+            "0.01386, 0.01397, 0.01411, 0.01427, 0.01436, 0.01444, 0.0145, 0.01468, 0.0148");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.014629, 0.014817, 0.015017, 0.01518, 0.015248, 0.015299, 0.015339, 0.015375, 0.015408", \
-            "0.014566, 0.014754, 0.014955, 0.01512, 0.015188, 0.015238, 0.015278, 0.015314, 0.015347", \
-            "0.01452, 0.014708, 0.014909, 0.015074, 0.015143, 0.015194, 0.015234, 0.015269, 0.015302", \
-            "0.014463, 0.01465, 0.014851, 0.015018, 0.015097, 0.015159, 0.015199, 0.015234, 0.015266", \
-            "0.0144, 0.014586, 0.014786, 0.01495, 0.015022, 0.015075, 0.015148, 0.015187, 0.015222", \
-            "0.014333, 0.014516, 0.014713, 0.014876, 0.014949, 0.015013, 0.015126, 0.015124, 0.015092", \
-            "0.014266, 0.014444, 0.014638, 0.014801, 0.014874, 0.014939, 0.014977, 0.015208, 0.015333", \
-            "0.014236, 0.014403, 0.014591, 0.014755, 0.01483, 0.01489, 0.014926, 0.015066, 0.01524");
+          values ("0.01463, 0.01482, 0.01502, 0.01518, 0.01525, 0.0153, 0.01534, 0.01537, 0.01541", \
+            "0.01457, 0.01475, 0.01496, 0.01512, 0.01519, 0.01524, 0.01528, 0.01531, 0.01535", \
+            "0.01452, 0.01471, 0.01491, 0.01507, 0.01514, 0.01519, 0.01523, 0.01527, 0.0153", \
+            "0.01446, 0.01465, 0.01485, 0.01502, 0.0151, 0.01516, 0.0152, 0.01523, 0.01527", \
+            "0.0144, 0.01459, 0.01479, 0.01495, 0.01502, 0.01508, 0.01515, 0.01519, 0.01522", \
+            "0.01433, 0.01452, 0.01471, 0.01488, 0.01495, 0.01501, 0.01513, 0.01512, 0.01509", \
+            "0.01427, 0.01444, 0.01464, 0.0148, 0.01487, 0.01494, 0.01498, 0.01521, 0.01533", \
+            "0.01424, 0.0144, 0.01459, 0.01476, 0.01483, 0.01489, 0.01493, 0.01507, 0.01524");
         }
       }
       timing () {
@@ -263,24 +241,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "GATE_N";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.012998, 0.013111, 0.013267, 0.013441, 0.013531, 0.0136, 0.01365, 0.013688, 0.013721", \
-            "0.012995, 0.013109, 0.013267, 0.013444, 0.013533, 0.013601, 0.013653, 0.013692, 0.013724", \
-            "0.012982, 0.013095, 0.013253, 0.013431, 0.013523, 0.013591, 0.013642, 0.013682, 0.013715", \
-            "0.012944, 0.013057, 0.013214, 0.013392, 0.013487, 0.013552, 0.013604, 0.013645, 0.013679", \
-            "0.01289, 0.013003, 0.01316, 0.013339, 0.013439, 0.013533, 0.013649, 0.013662, 0.013724", \
-            "0.01283, 0.012943, 0.013099, 0.013276, 0.013371, 0.013459, 0.013531, 0.013646, 0.013679", \
-            "0.012777, 0.012889, 0.013043, 0.013217, 0.01331, 0.013388, 0.013442, 0.013477, 0.013795", \
-            "0.01273, 0.012841, 0.012994, 0.013163, 0.013252, 0.013328, 0.01338, 0.013534, 0.013442");
+          values ("0.013, 0.01311, 0.01327, 0.01344, 0.01353, 0.0136, 0.01365, 0.01369, 0.01372", \
+            "0.013, 0.01311, 0.01327, 0.01344, 0.01353, 0.0136, 0.01365, 0.01369, 0.01372", \
+            "0.01298, 0.0131, 0.01325, 0.01343, 0.01352, 0.01359, 0.01364, 0.01368, 0.01371", \
+            "0.01294, 0.01306, 0.01321, 0.01339, 0.01349, 0.01355, 0.0136, 0.01364, 0.01368", \
+            "0.01289, 0.013, 0.01316, 0.01334, 0.01344, 0.01353, 0.01365, 0.01366, 0.01372", \
+            "0.01283, 0.01294, 0.0131, 0.01328, 0.01337, 0.01346, 0.01353, 0.01365, 0.01368", \
+            "0.01278, 0.01289, 0.01304, 0.01322, 0.01331, 0.01339, 0.01344, 0.01348, 0.01379", \
+            "0.01273, 0.01284, 0.01299, 0.01316, 0.01325, 0.01333, 0.01338, 0.01353, 0.01344");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.012591, 0.012775, 0.012973, 0.013129, 0.01319, 0.013229, 0.013256, 0.013274, 0.013288", \
-            "0.012554, 0.012738, 0.012938, 0.013097, 0.013158, 0.013197, 0.013224, 0.013242, 0.013257", \
-            "0.012511, 0.012696, 0.012896, 0.013061, 0.013125, 0.013165, 0.013192, 0.01321, 0.013225", \
-            "0.012441, 0.012624, 0.012821, 0.012988, 0.01307, 0.013135, 0.013161, 0.013179, 0.013194", \
-            "0.012374, 0.012551, 0.012745, 0.012908, 0.012984, 0.013053, 0.013189, 0.013207, 0.013221", \
-            "0.012348, 0.012518, 0.012705, 0.012869, 0.012945, 0.013007, 0.013117, 0.013281, 0.013285", \
-            "0.012424, 0.01258, 0.012759, 0.012925, 0.013004, 0.013069, 0.013143, 0.013307, 0.01348", \
-            "0.01269, 0.012827, 0.012993, 0.013162, 0.013248, 0.013315, 0.013377, 0.013433, 0.013644");
+          values ("0.01259, 0.01277, 0.01297, 0.01313, 0.01319, 0.01323, 0.01326, 0.01327, 0.01329", \
+            "0.01255, 0.01274, 0.01294, 0.0131, 0.01316, 0.0132, 0.01322, 0.01324, 0.01326", \
+            "0.01251, 0.0127, 0.0129, 0.01306, 0.01313, 0.01317, 0.01319, 0.01321, 0.01322", \
+            "0.01244, 0.01262, 0.01282, 0.01299, 0.01307, 0.01314, 0.01316, 0.01318, 0.01319", \
+            "0.01237, 0.01255, 0.01274, 0.01291, 0.01298, 0.01305, 0.01319, 0.01321, 0.01322", \
+            "0.01235, 0.01252, 0.0127, 0.01287, 0.01294, 0.01301, 0.01312, 0.01328, 0.01328", \
+            "0.01242, 0.01258, 0.01276, 0.01293, 0.013, 0.01307, 0.01314, 0.01331, 0.01348", \
+            "0.01269, 0.01283, 0.01299, 0.01316, 0.01325, 0.01332, 0.01338, 0.01343, 0.01364");
         }
       }
       timing () {
@@ -311,14 +289,14 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.015186, 0.015409, 0.01561, 0.015747, 0.015799, 0.015834, 0.015859, 0.015877, 0.015893", \
-            "0.014972, 0.015157, 0.015347, 0.015504, 0.015571, 0.015618, 0.015651, 0.015675, 0.015694", \
-            "0.014809, 0.01496, 0.015138, 0.015313, 0.015397, 0.015456, 0.015499, 0.01553, 0.015552", \
-            "0.014653, 0.01476, 0.014911, 0.015088, 0.015186, 0.015265, 0.015321, 0.015362, 0.015391", \
-            "0.014718, 0.014771, 0.01488, 0.015038, 0.015142, 0.015238, 0.015328, 0.015381, 0.01542", \
-            "0.015412, 0.015388, 0.015433, 0.015546, 0.01564, 0.015738, 0.015832, 0.0159, 0.015994", \
-            "0.017325, 0.01717, 0.017114, 0.017146, 0.017206, 0.017288, 0.017379, 0.017481, 0.017561", \
-            "0.021386, 0.021011, 0.02078, 0.020671, 0.020664, 0.020697, 0.02076, 0.020841, 0.02092");
+          values ("0.01519, 0.01541, 0.01561, 0.01575, 0.0158, 0.01583, 0.01586, 0.01588, 0.01589", \
+            "0.01497, 0.01516, 0.01535, 0.0155, 0.01557, 0.01562, 0.01565, 0.01568, 0.01569", \
+            "0.01481, 0.01496, 0.01514, 0.01531, 0.0154, 0.01546, 0.0155, 0.01553, 0.01555", \
+            "0.01465, 0.01476, 0.01491, 0.01509, 0.01519, 0.01526, 0.01532, 0.01536, 0.01539", \
+            "0.01472, 0.01477, 0.01488, 0.01504, 0.01514, 0.01524, 0.01533, 0.01538, 0.01542", \
+            "0.01541, 0.01539, 0.01543, 0.01555, 0.01564, 0.01574, 0.01583, 0.0159, 0.01599", \
+            "0.01732, 0.01717, 0.01711, 0.01715, 0.01721, 0.01729, 0.01738, 0.01748, 0.01756", \
+            "0.02139, 0.02101, 0.02078, 0.02067, 0.02066, 0.0207, 0.02076, 0.02084, 0.02092");
         }
       }
     }
@@ -331,10 +309,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0013238, 0.0011172, 0.0011818, 0.0014525, 0.0021723, 0.0038521, 0.0075264");
+          values ("0.001324, 0.001117, 0.001182, 0.001453, 0.002172, 0.003852, 0.007526");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0047801, 0.0046721, 0.0047684, 0.0050665, 0.0058092, 0.0075079, 0.011198");
+          values ("0.00478, 0.004672, 0.004768, 0.005066, 0.005809, 0.007508, 0.0112");
         }
       }
       timing () {
@@ -394,10 +372,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0049857, 0.0046858, 0.0047315, 0.0050377, 0.0059094, 0.0079861, 0.012584");
+          values ("0.004986, 0.004686, 0.004731, 0.005038, 0.005909, 0.007986, 0.01258");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0098245, 0.0095878, 0.0096705, 0.010018, 0.010931, 0.013043, 0.01768");
+          values ("0.009825, 0.009588, 0.009671, 0.01002, 0.01093, 0.01304, 0.01768");
         }
       }
       timing () {
@@ -417,10 +395,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0026117;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0020533, -0.0020533, -0.0020532, -0.0020532, -0.002053, -0.0020526, -0.0020519");
+          values ("-0.002053, -0.002053, -0.002053, -0.002053, -0.002053, -0.002053, -0.002052");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0021241, 0.0020738, 0.002068, 0.0020643, 0.0020622, 0.0020611, 0.0020609");
+          values ("0.002124, 0.002074, 0.002068, 0.002064, 0.002062, 0.002061, 0.002061");
         }
       }
       timing () {

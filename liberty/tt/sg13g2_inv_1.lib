@@ -36,32 +36,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (passive_POWER_7x1ds1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-  }
   lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -73,16 +47,6 @@ library (impulse_typ_1p20V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
@@ -157,24 +121,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0042793, 0.0044669, 0.0046257, 0.0047344, 0.0047757, 0.004803, 0.0048201, 0.0048308, 0.0048369", \
-            "0.0042069, 0.0042901, 0.0044234, 0.0045818, 0.0046643, 0.0047271, 0.0047711, 0.0047999, 0.0048179", \
-            "0.0042653, 0.0042876, 0.0043635, 0.0044994, 0.0045908, 0.0046701, 0.0047312, 0.0047729, 0.004801", \
-            "0.0044621, 0.0044055, 0.0043934, 0.0044499, 0.0045201, 0.0046011, 0.0046742, 0.004733, 0.0047742", \
-            "0.0049697, 0.0047995, 0.0046574, 0.0045653, 0.0045545, 0.0045822, 0.0046363, 0.0046932, 0.0047425", \
-            "0.0061504, 0.0058071, 0.0054609, 0.0051214, 0.0049476, 0.0048234, 0.0047576, 0.0047446, 0.0047581", \
-            "0.0087287, 0.0081461, 0.0074737, 0.0067174, 0.0062532, 0.0058248, 0.0054632, 0.0051984, 0.0050333", \
-            "0.014148, 0.013273, 0.012136, 0.010689, 0.0097165, 0.0087319, 0.0077796, 0.0069314, 0.0062432");
+          values ("0.004279, 0.004467, 0.004626, 0.004734, 0.004776, 0.004803, 0.00482, 0.004831, 0.004837", \
+            "0.004207, 0.00429, 0.004423, 0.004582, 0.004664, 0.004727, 0.004771, 0.0048, 0.004818", \
+            "0.004265, 0.004288, 0.004364, 0.004499, 0.004591, 0.00467, 0.004731, 0.004773, 0.004801", \
+            "0.004462, 0.004406, 0.004393, 0.00445, 0.00452, 0.004601, 0.004674, 0.004733, 0.004774", \
+            "0.00497, 0.004799, 0.004657, 0.004565, 0.004554, 0.004582, 0.004636, 0.004693, 0.004742", \
+            "0.00615, 0.005807, 0.005461, 0.005121, 0.004948, 0.004823, 0.004758, 0.004745, 0.004758", \
+            "0.008729, 0.008146, 0.007474, 0.006717, 0.006253, 0.005825, 0.005463, 0.005198, 0.005033", \
+            "0.01415, 0.01327, 0.01214, 0.01069, 0.009716, 0.008732, 0.00778, 0.006931, 0.006243");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("-0.0012459, -0.0010294, -0.00087158, -0.00077493, -0.00074027, -0.00071812, -0.00070415, -0.00069551, -0.00069015", \
-            "-0.0013815, -0.0012565, -0.0010845, -0.00091509, -0.00083733, -0.00078192, -0.00074455, -0.00072055, -0.00070548", \
-            "-0.0013461, -0.0012917, -0.0011713, -0.0010024, -0.00090701, -0.00083217, -0.00077826, -0.0007422, -0.000719", \
-            "-0.0011712, -0.0012065, -0.0011825, -0.0010769, -0.00098591, -0.0008984, -0.00082744, -0.00077575, -0.00074076", \
-            "-0.0006844, -0.00084395, -0.00096299, -0.0010105, -0.00098716, -0.00093256, -0.00086621, -0.00080915, -0.00076524", \
-            "0.00047788, 0.00013374, -0.00020557, -0.00051693, -0.00065901, -0.00074408, -0.00077366, -0.00076547, -0.00074598", \
-            "0.0030408, 0.0024459, 0.0017599, 0.0010042, 0.00055813, 0.00016406, -0.00014938, -0.00036499, -0.00049479", \
-            "0.0084494, 0.0075491, 0.0063788, 0.0048915, 0.0039054, 0.0029311, 0.0020173, 0.0012312, 0.00061519");
+          values ("-0.001246, -0.001029, -0.0008716, -0.0007749, -0.0007403, -0.0007181, -0.0007041, -0.0006955, -0.0006901", \
+            "-0.001381, -0.001257, -0.001085, -0.0009151, -0.0008373, -0.0007819, -0.0007445, -0.0007205, -0.0007055", \
+            "-0.001346, -0.001292, -0.001171, -0.001002, -0.000907, -0.0008322, -0.0007783, -0.0007422, -0.000719", \
+            "-0.001171, -0.001206, -0.001182, -0.001077, -0.0009859, -0.0008984, -0.0008274, -0.0007758, -0.0007408", \
+            "-0.0006844, -0.0008439, -0.000963, -0.001011, -0.0009872, -0.0009326, -0.0008662, -0.0008092, -0.0007652", \
+            "0.0004779, 0.0001337, -0.0002056, -0.0005169, -0.000659, -0.0007441, -0.0007737, -0.0007655, -0.000746", \
+            "0.003041, 0.002446, 0.00176, 0.001004, 0.0005581, 0.0001641, -0.0001494, -0.000365, -0.0004948", \
+            "0.008449, 0.007549, 0.006379, 0.004892, 0.003905, 0.002931, 0.002017, 0.001231, 0.0006152");
         }
       }
     }

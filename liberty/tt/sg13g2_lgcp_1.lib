@@ -37,28 +37,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -176,24 +154,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0079271, 0.0080877, 0.008277, 0.0084359, 0.0084964, 0.0085348, 0.0085582, 0.0085745, 0.0085885", \
-            "0.0078027, 0.0079517, 0.0081266, 0.008288, 0.0083569, 0.0084024, 0.0084318, 0.0084521, 0.0084671", \
-            "0.0077315, 0.0078606, 0.008023, 0.0081908, 0.0082704, 0.0083249, 0.0083624, 0.0083877, 0.0084057", \
-            "0.0076816, 0.0077798, 0.0079193, 0.0080853, 0.0081827, 0.0082562, 0.0083057, 0.00834, 0.0083641", \
-            "0.0077441, 0.0077975, 0.0078995, 0.0080483, 0.0081481, 0.0082486, 0.0083771, 0.0084226, 0.0084559", \
-            "0.0081948, 0.0081838, 0.0082314, 0.0083384, 0.0084277, 0.0085283, 0.008642, 0.0087657, 0.0088344", \
-            "0.0096978, 0.0095856, 0.0095591, 0.0096019, 0.0096619, 0.0097427, 0.0098456, 0.0099829, 0.0099724", \
-            "0.013412, 0.013124, 0.012985, 0.012936, 0.01295, 0.012995, 0.013068, 0.013168, 0.01323");
+          values ("0.007927, 0.008088, 0.008277, 0.008436, 0.008496, 0.008535, 0.008558, 0.008575, 0.008589", \
+            "0.007803, 0.007952, 0.008127, 0.008288, 0.008357, 0.008402, 0.008432, 0.008452, 0.008467", \
+            "0.007732, 0.007861, 0.008023, 0.008191, 0.00827, 0.008325, 0.008362, 0.008388, 0.008406", \
+            "0.007682, 0.00778, 0.007919, 0.008085, 0.008183, 0.008256, 0.008306, 0.00834, 0.008364", \
+            "0.007744, 0.007797, 0.0079, 0.008048, 0.008148, 0.008249, 0.008377, 0.008423, 0.008456", \
+            "0.008195, 0.008184, 0.008231, 0.008338, 0.008428, 0.008528, 0.008642, 0.008766, 0.008834", \
+            "0.009698, 0.009586, 0.009559, 0.009602, 0.009662, 0.009743, 0.009846, 0.009983, 0.009972", \
+            "0.01341, 0.01312, 0.01298, 0.01294, 0.01295, 0.013, 0.01307, 0.01317, 0.01323");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0055739, 0.0057853, 0.0059774, 0.0061091, 0.0061599, 0.0061947, 0.0062227, 0.0062443, 0.0062626", \
-            "0.0054555, 0.0056302, 0.0058133, 0.005967, 0.0060323, 0.0060801, 0.0061151, 0.0061418, 0.0061643", \
-            "0.0054099, 0.0055541, 0.0057267, 0.0058997, 0.0059836, 0.0060444, 0.0060884, 0.0061212, 0.0061477", \
-            "0.0054593, 0.0055616, 0.0057094, 0.0058854, 0.0059875, 0.0060743, 0.0061325, 0.0061754, 0.0062072", \
-            "0.0057457, 0.0057935, 0.0059002, 0.0060592, 0.0061664, 0.0062724, 0.0063777, 0.0064319, 0.0064741", \
-            "0.006547, 0.0065196, 0.0065667, 0.0066847, 0.0067818, 0.0068879, 0.0070076, 0.0071073, 0.0071515", \
-            "0.008421, 0.0082761, 0.0082376, 0.0082856, 0.0083558, 0.0084464, 0.0085507, 0.0086726, 0.0089347", \
-            "0.012471, 0.012136, 0.01196, 0.011898, 0.011914, 0.011967, 0.012047, 0.012151, 0.01225");
+          values ("0.005574, 0.005785, 0.005977, 0.006109, 0.00616, 0.006195, 0.006223, 0.006244, 0.006263", \
+            "0.005455, 0.00563, 0.005813, 0.005967, 0.006032, 0.00608, 0.006115, 0.006142, 0.006164", \
+            "0.00541, 0.005554, 0.005727, 0.0059, 0.005984, 0.006044, 0.006088, 0.006121, 0.006148", \
+            "0.005459, 0.005562, 0.005709, 0.005885, 0.005988, 0.006074, 0.006133, 0.006175, 0.006207", \
+            "0.005746, 0.005794, 0.0059, 0.006059, 0.006166, 0.006272, 0.006378, 0.006432, 0.006474", \
+            "0.006547, 0.00652, 0.006567, 0.006685, 0.006782, 0.006888, 0.007008, 0.007107, 0.007151", \
+            "0.008421, 0.008276, 0.008238, 0.008286, 0.008356, 0.008446, 0.008551, 0.008673, 0.008935", \
+            "0.01247, 0.01214, 0.01196, 0.0119, 0.01191, 0.01197, 0.01205, 0.01215, 0.01225");
         }
       }
     }
@@ -208,10 +186,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00544614;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0030756, 0.0027556, 0.0028064, 0.0031222, 0.0040079, 0.0060995, 0.010705");
+          values ("0.003076, 0.002756, 0.002806, 0.003122, 0.004008, 0.006099, 0.0107");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.012012, 0.011725, 0.011799, 0.01214, 0.013049, 0.015158, 0.019789");
+          values ("0.01201, 0.01172, 0.0118, 0.01214, 0.01305, 0.01516, 0.01979");
         }
       }
       timing () {
@@ -235,10 +213,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00238468;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0079884, 0.0077804, 0.0077073, 0.0077306, 0.0081136, 0.0094855, 0.012947");
+          values ("0.007988, 0.00778, 0.007707, 0.007731, 0.008114, 0.009485, 0.01295");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.013689, 0.013536, 0.013486, 0.013531, 0.013954, 0.015407, 0.018942");
+          values ("0.01369, 0.01354, 0.01349, 0.01353, 0.01395, 0.01541, 0.01894");
         }
       }
       timing () {

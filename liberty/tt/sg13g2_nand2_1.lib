@@ -36,28 +36,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -73,16 +51,6 @@ library (impulse_typ_1p20V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_nand2_1) {
     area : 7.2576;
@@ -165,24 +133,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0022373, 0.0024371, 0.0025929, 0.0026937, 0.0027308, 0.0027549, 0.0027701, 0.0027789, 0.0027851", \
-            "0.0020697, 0.0021992, 0.0023766, 0.0025547, 0.0026378, 0.0026979, 0.0027381, 0.0027639, 0.0027802", \
-            "0.0020845, 0.0021482, 0.0022786, 0.0024599, 0.002563, 0.0026439, 0.0027031, 0.0027419, 0.0027672", \
-            "0.0022313, 0.002212, 0.0022487, 0.0023702, 0.0024718, 0.0025689, 0.002648, 0.0027059, 0.0027443", \
-            "0.0026688, 0.0025417, 0.0024422, 0.0024125, 0.0024487, 0.0025168, 0.002596, 0.002663, 0.0027134", \
-            "0.0037345, 0.0034524, 0.0031539, 0.0028701, 0.0027427, 0.0026737, 0.002661, 0.0026851, 0.0027178", \
-            "0.0061128, 0.005618, 0.0050146, 0.0043197, 0.0038995, 0.0035276, 0.0032361, 0.0030424, 0.0029345", \
-            "0.011169, 0.010415, 0.0093856, 0.0080298, 0.0071072, 0.0061807, 0.0053045, 0.0045523, 0.0039693");
+          values ("0.002237, 0.002437, 0.002593, 0.002694, 0.002731, 0.002755, 0.00277, 0.002779, 0.002785", \
+            "0.00207, 0.002199, 0.002377, 0.002555, 0.002638, 0.002698, 0.002738, 0.002764, 0.00278", \
+            "0.002084, 0.002148, 0.002279, 0.00246, 0.002563, 0.002644, 0.002703, 0.002742, 0.002767", \
+            "0.002231, 0.002212, 0.002249, 0.00237, 0.002472, 0.002569, 0.002648, 0.002706, 0.002744", \
+            "0.002669, 0.002542, 0.002442, 0.002413, 0.002449, 0.002517, 0.002596, 0.002663, 0.002713", \
+            "0.003735, 0.003452, 0.003154, 0.00287, 0.002743, 0.002674, 0.002661, 0.002685, 0.002718", \
+            "0.006113, 0.005618, 0.005015, 0.00432, 0.0039, 0.003528, 0.003236, 0.003042, 0.002934", \
+            "0.01117, 0.01041, 0.009386, 0.00803, 0.007107, 0.006181, 0.005304, 0.004552, 0.003969");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0015697, 0.0017409, 0.0018741, 0.001962, 0.0019949, 0.0020164, 0.0020302, 0.0020389, 0.0020443", \
-            "0.0013778, 0.0015005, 0.0016619, 0.0018224, 0.0018978, 0.0019522, 0.0019894, 0.0020135, 0.0020287", \
-            "0.0013787, 0.0014445, 0.0015669, 0.0017322, 0.0018262, 0.0019006, 0.0019547, 0.0019911, 0.0020147", \
-            "0.0015048, 0.0014958, 0.0015351, 0.0016478, 0.0017406, 0.0018296, 0.0019022, 0.0019553, 0.0019915", \
-            "0.0019083, 0.0017994, 0.0017136, 0.0016882, 0.0017205, 0.0017817, 0.0018531, 0.0019148, 0.0019621", \
-            "0.0029216, 0.0026595, 0.0023859, 0.0021225, 0.0020019, 0.0019337, 0.0019178, 0.001937, 0.0019659", \
-            "0.005236, 0.0047424, 0.004162, 0.0035064, 0.0031079, 0.0027517, 0.0024695, 0.0022801, 0.0021723", \
-            "0.010228, 0.0094355, 0.0083888, 0.0070648, 0.0061828, 0.005297, 0.0044548, 0.0037276, 0.0031622");
+          values ("0.00157, 0.001741, 0.001874, 0.001962, 0.001995, 0.002016, 0.00203, 0.002039, 0.002044", \
+            "0.001378, 0.001501, 0.001662, 0.001822, 0.001898, 0.001952, 0.001989, 0.002013, 0.002029", \
+            "0.001379, 0.001445, 0.001567, 0.001732, 0.001826, 0.001901, 0.001955, 0.001991, 0.002015", \
+            "0.001505, 0.001496, 0.001535, 0.001648, 0.001741, 0.00183, 0.001902, 0.001955, 0.001991", \
+            "0.001908, 0.001799, 0.001714, 0.001688, 0.001721, 0.001782, 0.001853, 0.001915, 0.001962", \
+            "0.002922, 0.002659, 0.002386, 0.002123, 0.002002, 0.001934, 0.001918, 0.001937, 0.001966", \
+            "0.005236, 0.004742, 0.004162, 0.003506, 0.003108, 0.002752, 0.002469, 0.00228, 0.002172", \
+            "0.01023, 0.009435, 0.008389, 0.007065, 0.006183, 0.005297, 0.004455, 0.003728, 0.003162");
         }
       }
       timing () {
@@ -233,24 +201,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "B";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0046285, 0.0047072, 0.0047733, 0.0048252, 0.0048508, 0.0048734, 0.0048966, 0.0049184, 0.0049417", \
-            "0.0044995, 0.0045746, 0.0046717, 0.0047718, 0.0048236, 0.0048669, 0.0049031, 0.0049349, 0.0049633", \
-            "0.0045009, 0.0045431, 0.0046203, 0.0047258, 0.0047889, 0.0048438, 0.00489, 0.0049289, 0.0049622", \
-            "0.0046187, 0.004607, 0.0046256, 0.0046933, 0.0047529, 0.0048138, 0.004868, 0.0049149, 0.0049543", \
-            "0.0050072, 0.0049175, 0.0048323, 0.0047852, 0.0047918, 0.0048227, 0.0048669, 0.0049099, 0.0049504", \
-            "0.0059872, 0.0057877, 0.0055399, 0.0052727, 0.0051373, 0.0050452, 0.0049995, 0.0049896, 0.0049973", \
-            "0.0081965, 0.0078595, 0.0073804, 0.0067472, 0.0063359, 0.0059571, 0.0056456, 0.0054199, 0.0052781", \
-            "0.012894, 0.012403, 0.011643, 0.010488, 0.0096124, 0.0086902, 0.007798, 0.0070169, 0.0063979");
+          values ("0.004629, 0.004707, 0.004773, 0.004825, 0.004851, 0.004873, 0.004897, 0.004918, 0.004942", \
+            "0.0045, 0.004575, 0.004672, 0.004772, 0.004824, 0.004867, 0.004903, 0.004935, 0.004963", \
+            "0.004501, 0.004543, 0.00462, 0.004726, 0.004789, 0.004844, 0.00489, 0.004929, 0.004962", \
+            "0.004619, 0.004607, 0.004626, 0.004693, 0.004753, 0.004814, 0.004868, 0.004915, 0.004954", \
+            "0.005007, 0.004918, 0.004832, 0.004785, 0.004792, 0.004823, 0.004867, 0.00491, 0.00495", \
+            "0.005987, 0.005788, 0.00554, 0.005273, 0.005137, 0.005045, 0.005, 0.00499, 0.004997", \
+            "0.008196, 0.007859, 0.00738, 0.006747, 0.006336, 0.005957, 0.005646, 0.00542, 0.005278", \
+            "0.01289, 0.0124, 0.01164, 0.01049, 0.009612, 0.00869, 0.007798, 0.007017, 0.006398");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0018053, 0.0019243, 0.0020148, 0.0020748, 0.0020976, 0.0021126, 0.0021223, 0.0021284, 0.0021323", \
-            "0.0016064, 0.0017193, 0.0018487, 0.0019696, 0.0020251, 0.002065, 0.0020921, 0.0021097, 0.0021208", \
-            "0.0015435, 0.0016325, 0.0017521, 0.0018907, 0.001965, 0.0020227, 0.0020641, 0.0020918, 0.0021097", \
-            "0.0015186, 0.0015743, 0.0016614, 0.0017902, 0.0018771, 0.0019547, 0.002016, 0.0020598, 0.0020893", \
-            "0.0016379, 0.0016361, 0.0016617, 0.0017313, 0.0017991, 0.0018771, 0.0019523, 0.0020129, 0.0020574", \
-            "0.0022614, 0.0021156, 0.0019938, 0.0019113, 0.0018931, 0.001905, 0.0019425, 0.0019917, 0.002036", \
-            "0.0041893, 0.0037726, 0.0033118, 0.0028535, 0.0026097, 0.0024117, 0.0022697, 0.0021866, 0.0021499", \
-            "0.0086673, 0.0079411, 0.0069838, 0.0058043, 0.0050642, 0.0043694, 0.0037504, 0.0032428, 0.0028625");
+          values ("0.001805, 0.001924, 0.002015, 0.002075, 0.002098, 0.002113, 0.002122, 0.002128, 0.002132", \
+            "0.001606, 0.001719, 0.001849, 0.00197, 0.002025, 0.002065, 0.002092, 0.00211, 0.002121", \
+            "0.001544, 0.001632, 0.001752, 0.001891, 0.001965, 0.002023, 0.002064, 0.002092, 0.00211", \
+            "0.001519, 0.001574, 0.001661, 0.00179, 0.001877, 0.001955, 0.002016, 0.00206, 0.002089", \
+            "0.001638, 0.001636, 0.001662, 0.001731, 0.001799, 0.001877, 0.001952, 0.002013, 0.002057", \
+            "0.002261, 0.002116, 0.001994, 0.001911, 0.001893, 0.001905, 0.001942, 0.001992, 0.002036", \
+            "0.004189, 0.003773, 0.003312, 0.002854, 0.00261, 0.002412, 0.00227, 0.002187, 0.00215", \
+            "0.008667, 0.007941, 0.006984, 0.005804, 0.005064, 0.004369, 0.00375, 0.003243, 0.002862");
         }
       }
     }
@@ -263,10 +231,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374913;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0022183, -0.0022181, -0.0022179, -0.0022177, -0.0022172, -0.0022165, -0.0022151");
+          values ("-0.002218, -0.002218, -0.002218, -0.002218, -0.002217, -0.002216, -0.002215");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0029088, 0.0029089, 0.002909, 0.0029091, 0.0029094, 0.00291, 0.0029112");
+          values ("0.002909, 0.002909, 0.002909, 0.002909, 0.002909, 0.00291, 0.002911");
         }
       }
     }
@@ -279,10 +247,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00361485;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0023039, -0.0023039, -0.0023039, -0.0023039, -0.0023039, -0.0023038, -0.0023037");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0023744, 0.002322, 0.0023161, 0.0023123, 0.00231, 0.0023086, 0.0023077");
+          values ("0.002374, 0.002322, 0.002316, 0.002312, 0.00231, 0.002309, 0.002308");
         }
       }
     }

@@ -36,28 +36,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -73,16 +51,6 @@ library (impulse_typ_1p20V_25C) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.004, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (CONSTRAINT_4x4_impulse_6x6) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4_impulse_6) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.1, 0.25, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_nor2_1) {
     area : 7.2576;
@@ -165,24 +133,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "A";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.005368, 0.0054643, 0.005547, 0.0056067, 0.0056302, 0.0056401, 0.0056098, 0.0054645, 0.0050818", \
-            "0.0052191, 0.005294, 0.0053874, 0.005489, 0.0055407, 0.0055749, 0.0055637, 0.0054334, 0.0050627", \
-            "0.0051647, 0.0052246, 0.0053045, 0.0054086, 0.0054723, 0.0055209, 0.0055246, 0.0054084, 0.0050497", \
-            "0.0051255, 0.0051666, 0.0052256, 0.005314, 0.0053801, 0.0054421, 0.0054649, 0.0053706, 0.0050341", \
-            "0.0051911, 0.0051889, 0.0052067, 0.0052532, 0.0052997, 0.0053555, 0.0053923, 0.0053252, 0.0050218", \
-            "0.0057221, 0.0055852, 0.0054729, 0.0053943, 0.0053709, 0.0053688, 0.0053747, 0.0053158, 0.0050476", \
-            "0.007567, 0.0071592, 0.0067138, 0.0062725, 0.0060365, 0.0058417, 0.0056868, 0.0055332, 0.0052476", \
-            "0.011973, 0.01126, 0.010326, 0.0091813, 0.0084571, 0.0077704, 0.0071519, 0.0066159, 0.0060814");
+          values ("0.005368, 0.005464, 0.005547, 0.005607, 0.00563, 0.00564, 0.00561, 0.005465, 0.005082", \
+            "0.005219, 0.005294, 0.005387, 0.005489, 0.005541, 0.005575, 0.005564, 0.005433, 0.005063", \
+            "0.005165, 0.005225, 0.005304, 0.005409, 0.005472, 0.005521, 0.005525, 0.005408, 0.00505", \
+            "0.005126, 0.005167, 0.005226, 0.005314, 0.00538, 0.005442, 0.005465, 0.005371, 0.005034", \
+            "0.005191, 0.005189, 0.005207, 0.005253, 0.0053, 0.005356, 0.005392, 0.005325, 0.005022", \
+            "0.005722, 0.005585, 0.005473, 0.005394, 0.005371, 0.005369, 0.005375, 0.005316, 0.005048", \
+            "0.007567, 0.007159, 0.006714, 0.006272, 0.006037, 0.005842, 0.005687, 0.005533, 0.005248", \
+            "0.01197, 0.01126, 0.01033, 0.009181, 0.008457, 0.00777, 0.007152, 0.006616, 0.006081");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0016452, 0.0017006, 0.0017431, 0.0017745, 0.0017894, 0.0018026, 0.0018151, 0.0018274, 0.0018396", \
-            "0.0015413, 0.0016222, 0.0017102, 0.0017882, 0.0018249, 0.0018537, 0.0018768, 0.0018958, 0.0019123", \
-            "0.0015278, 0.001588, 0.0016744, 0.0017692, 0.0018184, 0.0018577, 0.0018887, 0.0019132, 0.0019333", \
-            "0.0016206, 0.0016292, 0.0016728, 0.0017533, 0.0018077, 0.0018559, 0.0018948, 0.0019257, 0.0019502", \
-            "0.0019754, 0.0019018, 0.0018433, 0.0018311, 0.0018514, 0.0018832, 0.0019175, 0.0019462, 0.0019704", \
-            "0.0029067, 0.0027171, 0.002489, 0.0022598, 0.0021547, 0.002088, 0.0020537, 0.0020412, 0.0020376", \
-            "0.0050462, 0.0047091, 0.0042357, 0.0036267, 0.003246, 0.0029095, 0.0026409, 0.0024465, 0.0023154", \
-            "0.0096394, 0.0091365, 0.0083607, 0.0071963, 0.0063332, 0.0054448, 0.0046114, 0.0039041, 0.0033496");
+          values ("0.001645, 0.001701, 0.001743, 0.001774, 0.001789, 0.001803, 0.001815, 0.001827, 0.00184", \
+            "0.001541, 0.001622, 0.00171, 0.001788, 0.001825, 0.001854, 0.001877, 0.001896, 0.001912", \
+            "0.001528, 0.001588, 0.001674, 0.001769, 0.001818, 0.001858, 0.001889, 0.001913, 0.001933", \
+            "0.001621, 0.001629, 0.001673, 0.001753, 0.001808, 0.001856, 0.001895, 0.001926, 0.00195", \
+            "0.001975, 0.001902, 0.001843, 0.001831, 0.001851, 0.001883, 0.001918, 0.001946, 0.00197", \
+            "0.002907, 0.002717, 0.002489, 0.00226, 0.002155, 0.002088, 0.002054, 0.002041, 0.002038", \
+            "0.005046, 0.004709, 0.004236, 0.003627, 0.003246, 0.00291, 0.002641, 0.002447, 0.002315", \
+            "0.009639, 0.009137, 0.008361, 0.007196, 0.006333, 0.005445, 0.004611, 0.003904, 0.00335");
         }
       }
       timing () {
@@ -233,24 +201,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "B";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0048443, 0.0050095, 0.0051519, 0.0052536, 0.0052931, 0.0053137, 0.0052904, 0.0051512, 0.0047725", \
-            "0.004718, 0.004809, 0.0049431, 0.0050992, 0.0051804, 0.0052377, 0.0052435, 0.0051252, 0.0047636", \
-            "0.0047448, 0.0047843, 0.0048705, 0.005011, 0.0051034, 0.0051788, 0.0052035, 0.0051033, 0.0047557", \
-            "0.0048904, 0.0048646, 0.0048739, 0.0049459, 0.0050221, 0.0051028, 0.0051466, 0.0050704, 0.0047458", \
-            "0.0053005, 0.0051848, 0.0050833, 0.0050231, 0.0050277, 0.0050649, 0.0050997, 0.0050396, 0.0047442", \
-            "0.0062911, 0.0060352, 0.0057652, 0.0054899, 0.0053486, 0.0052501, 0.005188, 0.005092, 0.0048048", \
-            "0.0085245, 0.0080477, 0.0074994, 0.0068717, 0.0064765, 0.0061075, 0.0057886, 0.0055009, 0.0051192", \
-            "0.013325, 0.012553, 0.011561, 0.01033, 0.0095008, 0.0086485, 0.0078119, 0.0070369, 0.0062782");
+          values ("0.004844, 0.005009, 0.005152, 0.005254, 0.005293, 0.005314, 0.00529, 0.005151, 0.004773", \
+            "0.004718, 0.004809, 0.004943, 0.005099, 0.00518, 0.005238, 0.005243, 0.005125, 0.004764", \
+            "0.004745, 0.004784, 0.004871, 0.005011, 0.005103, 0.005179, 0.005204, 0.005103, 0.004756", \
+            "0.00489, 0.004865, 0.004874, 0.004946, 0.005022, 0.005103, 0.005147, 0.00507, 0.004746", \
+            "0.0053, 0.005185, 0.005083, 0.005023, 0.005028, 0.005065, 0.0051, 0.00504, 0.004744", \
+            "0.006291, 0.006035, 0.005765, 0.00549, 0.005349, 0.00525, 0.005188, 0.005092, 0.004805", \
+            "0.008525, 0.008048, 0.007499, 0.006872, 0.006477, 0.006107, 0.005789, 0.005501, 0.005119", \
+            "0.01333, 0.01255, 0.01156, 0.01033, 0.009501, 0.008649, 0.007812, 0.007037, 0.006278");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("-0.00054674, -0.00033038, -0.00018047, -9.1542e-5, -6.0332e-5, -4.0563e-5, -2.8161e-5, -2.0484e-5, -1.5686e-5", \
-            "-0.00076632, -0.00058188, -0.00037233, -0.00019412, -0.00011878, -6.708e-5, -3.3058e-5, -1.151e-5, 1.9491e-6", \
-            "-0.00079149, -0.00067207, -0.00048643, -0.00028201, -0.0001816, -0.00010801, -5.7314e-5, -2.4326e-5, -3.4372e-6", \
-            "-0.00068771, -0.00066571, -0.00056504, -0.00038552, -0.0002697, -0.00017254, -0.00010052, -5.1022e-5, -1.8662e-5", \
-            "-0.00029532, -0.00039904, -0.00044935, -0.00040048, -0.00032177, -0.00023043, -0.00014645, -8.3799e-5, -3.9829e-5", \
-            "0.00071175, 0.00043864, 0.00016795, -4.9355e-5, -0.00011693, -0.00012869, -0.000103, -6.3539e-5, -2.9929e-5", \
-            "0.0029884, 0.0024963, 0.0019021, 0.0012469, 0.00087962, 0.00058155, 0.00037007, 0.00023946, 0.0001654", \
-            "0.0078428, 0.0070907, 0.0060657, 0.0047217, 0.0038291, 0.0029671, 0.0021914, 0.0015573, 0.0010793");
+          values ("-0.0005467, -0.0003304, -0.0001805, -9.154e-5, -6.033e-5, -4.056e-5, -2.816e-5, -2.048e-5, -1.569e-5", \
+            "-0.0007663, -0.0005819, -0.0003723, -0.0001941, -0.0001188, -6.708e-5, -3.306e-5, -1.151e-5, 1.949e-6", \
+            "-0.0007915, -0.0006721, -0.0004864, -0.000282, -0.0001816, -0.000108, -5.731e-5, -2.433e-5, -3.437e-6", \
+            "-0.0006877, -0.0006657, -0.000565, -0.0003855, -0.0002697, -0.0001725, -0.0001005, -5.102e-5, -1.866e-5", \
+            "-0.0002953, -0.000399, -0.0004493, -0.0004005, -0.0003218, -0.0002304, -0.0001464, -8.38e-5, -3.983e-5", \
+            "0.0007118, 0.0004386, 0.000168, -4.936e-5, -0.0001169, -0.0001287, -0.000103, -6.354e-5, -2.993e-5", \
+            "0.002988, 0.002496, 0.001902, 0.001247, 0.0008796, 0.0005815, 0.0003701, 0.0002395, 0.0001654", \
+            "0.007843, 0.007091, 0.006066, 0.004722, 0.003829, 0.002967, 0.002191, 0.001557, 0.001079");
         }
       }
     }
@@ -263,10 +231,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0036097;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0019166, -0.0020604, -0.0020894, -0.0021137, -0.0021336, -0.0021499, -0.0021638");
+          values ("-0.001917, -0.00206, -0.002089, -0.002114, -0.002134, -0.00215, -0.002164");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0020715, 0.0020997, 0.0021146, 0.0021302, 0.0021451, 0.0021587, 0.002171");
+          values ("0.002071, 0.0021, 0.002115, 0.00213, 0.002145, 0.002159, 0.002171");
         }
       }
     }
@@ -279,10 +247,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374908;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00046057, -0.00046056, -0.00046056, -0.00046055, -0.00046053, -0.00046051, -0.00046046");
+          values ("-0.0004606, -0.0004606, -0.0004606, -0.0004606, -0.0004605, -0.0004605, -0.0004605");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.00046083, 0.00046083, 0.00046083, 0.00046084, 0.00046086, 0.00046089, 0.00046094");
+          values ("0.0004608, 0.0004608, 0.0004608, 0.0004608, 0.0004609, 0.0004609, 0.0004609");
         }
       }
     }

@@ -37,28 +37,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -518,24 +496,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.010616, 0.010718, 0.010862, 0.011032, 0.011127, 0.0112, 0.011255, 0.011294, 0.011323", \
-            "0.010627, 0.01073, 0.010879, 0.011055, 0.011148, 0.011221, 0.011276, 0.011316, 0.011345", \
-            "0.010639, 0.010742, 0.010888, 0.011067, 0.011164, 0.011238, 0.011292, 0.011332, 0.011362", \
-            "0.010651, 0.010752, 0.010899, 0.011075, 0.011177, 0.011264, 0.011318, 0.011358, 0.011393", \
-            "0.010656, 0.010757, 0.010903, 0.011077, 0.011179, 0.011283, 0.011362, 0.0114, 0.011429", \
-            "0.010652, 0.010753, 0.010898, 0.011072, 0.011178, 0.011281, 0.011408, 0.011445, 0.011434", \
-            "0.010645, 0.010744, 0.010888, 0.01106, 0.011161, 0.011261, 0.011373, 0.011384, 0.011385", \
-            "0.010639, 0.010738, 0.01088, 0.01105, 0.011147, 0.011244, 0.011376, 0.01152, 0.011723");
+          values ("0.01062, 0.01072, 0.01086, 0.01103, 0.01113, 0.0112, 0.01125, 0.01129, 0.01132", \
+            "0.01063, 0.01073, 0.01088, 0.01106, 0.01115, 0.01122, 0.01128, 0.01132, 0.01135", \
+            "0.01064, 0.01074, 0.01089, 0.01107, 0.01116, 0.01124, 0.01129, 0.01133, 0.01136", \
+            "0.01065, 0.01075, 0.0109, 0.01107, 0.01118, 0.01126, 0.01132, 0.01136, 0.01139", \
+            "0.01066, 0.01076, 0.0109, 0.01108, 0.01118, 0.01128, 0.01136, 0.0114, 0.01143", \
+            "0.01065, 0.01075, 0.0109, 0.01107, 0.01118, 0.01128, 0.01141, 0.01144, 0.01143", \
+            "0.01064, 0.01074, 0.01089, 0.01106, 0.01116, 0.01126, 0.01137, 0.01138, 0.01138", \
+            "0.01064, 0.01074, 0.01088, 0.01105, 0.01115, 0.01124, 0.01138, 0.01152, 0.01172");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0097888, 0.0099569, 0.010146, 0.010312, 0.010386, 0.01044, 0.01048, 0.010511, 0.010536", \
-            "0.0097606, 0.0099297, 0.010124, 0.010298, 0.010371, 0.010425, 0.010465, 0.010496, 0.010521", \
-            "0.0097325, 0.0099009, 0.010093, 0.010272, 0.01035, 0.010404, 0.010444, 0.010475, 0.0105", \
-            "0.0096942, 0.0098625, 0.010054, 0.010231, 0.010328, 0.010406, 0.010447, 0.010478, 0.010502", \
-            "0.0096528, 0.0098205, 0.010011, 0.010185, 0.010273, 0.010363, 0.010553, 0.010585, 0.010613", \
-            "0.00962, 0.0097867, 0.0099762, 0.010148, 0.010235, 0.01032, 0.010498, 0.010427, 0.010995", \
-            "0.0096216, 0.0097868, 0.0099742, 0.010143, 0.010226, 0.010304, 0.010473, 0.010941, 0.011321", \
-            "0.0097095, 0.0098719, 0.010056, 0.010223, 0.010303, 0.010377, 0.010526, 0.010626, 0.010941");
+          values ("0.009789, 0.009957, 0.01015, 0.01031, 0.01039, 0.01044, 0.01048, 0.01051, 0.01054", \
+            "0.009761, 0.00993, 0.01012, 0.0103, 0.01037, 0.01042, 0.01047, 0.0105, 0.01052", \
+            "0.009732, 0.009901, 0.01009, 0.01027, 0.01035, 0.0104, 0.01044, 0.01047, 0.0105", \
+            "0.009694, 0.009862, 0.01005, 0.01023, 0.01033, 0.01041, 0.01045, 0.01048, 0.0105", \
+            "0.009653, 0.00982, 0.01001, 0.01018, 0.01027, 0.01036, 0.01055, 0.01059, 0.01061", \
+            "0.00962, 0.009787, 0.009976, 0.01015, 0.01023, 0.01032, 0.0105, 0.01043, 0.011", \
+            "0.009622, 0.009787, 0.009974, 0.01014, 0.01023, 0.0103, 0.01047, 0.01094, 0.01132", \
+            "0.00971, 0.009872, 0.01006, 0.01022, 0.0103, 0.01038, 0.01053, 0.01063, 0.01094");
         }
       }
       timing () {
@@ -569,14 +547,14 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "RESET_B";
         when : "SET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.016833, 0.017002, 0.017202, 0.017393, 0.017488, 0.017566, 0.017634, 0.017696, 0.017755", \
-            "0.01681, 0.016978, 0.017177, 0.017367, 0.017459, 0.017536, 0.017603, 0.017664, 0.017724", \
-            "0.016778, 0.016945, 0.017143, 0.017338, 0.017435, 0.017511, 0.017577, 0.017638, 0.017696", \
-            "0.016733, 0.016898, 0.017093, 0.01728, 0.017378, 0.017459, 0.017522, 0.017582, 0.01764", \
-            "0.016662, 0.016822, 0.017011, 0.017194, 0.017291, 0.017384, 0.017466, 0.017523, 0.017579", \
-            "0.016597, 0.016748, 0.01693, 0.017105, 0.017199, 0.017291, 0.017423, 0.017361, 0.018055", \
-            "0.016574, 0.016711, 0.016881, 0.01705, 0.01714, 0.017232, 0.017355, 0.017428, 0.01786", \
-            "0.016689, 0.016803, 0.016957, 0.017121, 0.017208, 0.017294, 0.01739, 0.017595, 0.018105");
+          values ("0.01683, 0.017, 0.0172, 0.01739, 0.01749, 0.01757, 0.01763, 0.0177, 0.01776", \
+            "0.01681, 0.01698, 0.01718, 0.01737, 0.01746, 0.01754, 0.0176, 0.01766, 0.01772", \
+            "0.01678, 0.01694, 0.01714, 0.01734, 0.01744, 0.01751, 0.01758, 0.01764, 0.0177", \
+            "0.01673, 0.0169, 0.01709, 0.01728, 0.01738, 0.01746, 0.01752, 0.01758, 0.01764", \
+            "0.01666, 0.01682, 0.01701, 0.01719, 0.01729, 0.01738, 0.01747, 0.01752, 0.01758", \
+            "0.0166, 0.01675, 0.01693, 0.0171, 0.0172, 0.01729, 0.01742, 0.01736, 0.01806", \
+            "0.01657, 0.01671, 0.01688, 0.01705, 0.01714, 0.01723, 0.01736, 0.01743, 0.01786", \
+            "0.01669, 0.0168, 0.01696, 0.01712, 0.01721, 0.01729, 0.01739, 0.01759, 0.01811");
         }
       }
       timing () {
@@ -607,14 +585,14 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "SET_B";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.018089, 0.018241, 0.018427, 0.01862, 0.018719, 0.018801, 0.01887, 0.018934, 0.018995", \
-            "0.017901, 0.01805, 0.018237, 0.018428, 0.018525, 0.018606, 0.018675, 0.018738, 0.0188", \
-            "0.017738, 0.017887, 0.01807, 0.018269, 0.018371, 0.018451, 0.018521, 0.018583, 0.018645", \
-            "0.017552, 0.01769, 0.017861, 0.018048, 0.018155, 0.018249, 0.018322, 0.018387, 0.018449", \
-            "0.017561, 0.017671, 0.01782, 0.018001, 0.018114, 0.018233, 0.018376, 0.01844, 0.0185", \
-            "0.018144, 0.018217, 0.018337, 0.0185, 0.01861, 0.018726, 0.01886, 0.01897, 0.018975", \
-            "0.019803, 0.019846, 0.019932, 0.020069, 0.02017, 0.020276, 0.020396, 0.020507, 0.020947", \
-            "0.023182, 0.023218, 0.023289, 0.023402, 0.023488, 0.023583, 0.023683, 0.023791, 0.02381");
+          values ("0.01809, 0.01824, 0.01843, 0.01862, 0.01872, 0.0188, 0.01887, 0.01893, 0.019", \
+            "0.0179, 0.01805, 0.01824, 0.01843, 0.01853, 0.01861, 0.01868, 0.01874, 0.0188", \
+            "0.01774, 0.01789, 0.01807, 0.01827, 0.01837, 0.01845, 0.01852, 0.01858, 0.01864", \
+            "0.01755, 0.01769, 0.01786, 0.01805, 0.01816, 0.01825, 0.01832, 0.01839, 0.01845", \
+            "0.01756, 0.01767, 0.01782, 0.018, 0.01811, 0.01823, 0.01838, 0.01844, 0.0185", \
+            "0.01814, 0.01822, 0.01834, 0.0185, 0.01861, 0.01873, 0.01886, 0.01897, 0.01897", \
+            "0.0198, 0.01985, 0.01993, 0.02007, 0.02017, 0.02028, 0.0204, 0.02051, 0.02095", \
+            "0.02318, 0.02322, 0.02329, 0.0234, 0.02349, 0.02358, 0.02368, 0.02379, 0.02381");
         }
       }
     }
@@ -672,24 +650,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0097888, 0.0098771, 0.010017, 0.010196, 0.010297, 0.010376, 0.010433, 0.010474, 0.010505", \
-            "0.0097606, 0.0098501, 0.0099954, 0.010182, 0.010284, 0.010363, 0.01042, 0.010461, 0.010491", \
-            "0.0097325, 0.0098213, 0.0099637, 0.010157, 0.010265, 0.010344, 0.010401, 0.010441, 0.010473", \
-            "0.0096942, 0.0097825, 0.0099242, 0.010116, 0.010248, 0.010362, 0.010418, 0.010459, 0.010489", \
-            "0.0096528, 0.00974, 0.0098802, 0.010066, 0.010185, 0.010265, 0.010442, 0.010482, 0.010513", \
-            "0.00962, 0.0097049, 0.0098401, 0.010023, 0.010143, 0.010241, 0.010407, 0.010466, 0.010808", \
-            "0.0096216, 0.0097009, 0.0098295, 0.010004, 0.010112, 0.01026, 0.010407, 0.010621, 0.010937", \
-            "0.0097095, 0.00978, 0.0098966, 0.010058, 0.010171, 0.010257, 0.010405, 0.010599, 0.01054");
+          values ("0.009789, 0.009877, 0.01002, 0.0102, 0.0103, 0.01038, 0.01043, 0.01047, 0.01051", \
+            "0.009761, 0.00985, 0.009995, 0.01018, 0.01028, 0.01036, 0.01042, 0.01046, 0.01049", \
+            "0.009732, 0.009821, 0.009964, 0.01016, 0.01027, 0.01034, 0.0104, 0.01044, 0.01047", \
+            "0.009694, 0.009783, 0.009924, 0.01012, 0.01025, 0.01036, 0.01042, 0.01046, 0.01049", \
+            "0.009653, 0.00974, 0.00988, 0.01007, 0.01018, 0.01027, 0.01044, 0.01048, 0.01051", \
+            "0.00962, 0.009705, 0.00984, 0.01002, 0.01014, 0.01024, 0.01041, 0.01047, 0.01081", \
+            "0.009622, 0.009701, 0.009829, 0.01, 0.01011, 0.01026, 0.01041, 0.01062, 0.01094", \
+            "0.00971, 0.00978, 0.009897, 0.01006, 0.01017, 0.01026, 0.01041, 0.0106, 0.01054");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.010616, 0.010678, 0.010822, 0.01101, 0.011111, 0.01119, 0.011248, 0.011291, 0.011322", \
-            "0.010627, 0.010689, 0.010839, 0.011035, 0.011134, 0.011213, 0.011271, 0.011313, 0.011346", \
-            "0.010639, 0.010701, 0.010849, 0.011048, 0.011154, 0.011232, 0.01129, 0.011333, 0.011365", \
-            "0.010651, 0.010712, 0.010859, 0.011055, 0.01117, 0.011269, 0.011327, 0.01137, 0.011407", \
-            "0.010656, 0.010717, 0.010863, 0.011059, 0.011175, 0.011276, 0.011447, 0.011495, 0.011532", \
-            "0.010652, 0.010713, 0.010858, 0.011053, 0.011167, 0.011272, 0.011443, 0.011762, 0.011475", \
-            "0.010645, 0.010704, 0.010849, 0.011041, 0.011158, 0.011272, 0.011381, 0.011759, 0.011569", \
-            "0.010639, 0.010698, 0.010841, 0.011031, 0.01114, 0.011241, 0.011516, 0.01153, 0.011536");
+          values ("0.01062, 0.01068, 0.01082, 0.01101, 0.01111, 0.01119, 0.01125, 0.01129, 0.01132", \
+            "0.01063, 0.01069, 0.01084, 0.01103, 0.01113, 0.01121, 0.01127, 0.01131, 0.01135", \
+            "0.01064, 0.0107, 0.01085, 0.01105, 0.01115, 0.01123, 0.01129, 0.01133, 0.01137", \
+            "0.01065, 0.01071, 0.01086, 0.01106, 0.01117, 0.01127, 0.01133, 0.01137, 0.01141", \
+            "0.01066, 0.01072, 0.01086, 0.01106, 0.01117, 0.01128, 0.01145, 0.01149, 0.01153", \
+            "0.01065, 0.01071, 0.01086, 0.01105, 0.01117, 0.01127, 0.01144, 0.01176, 0.01148", \
+            "0.01064, 0.0107, 0.01085, 0.01104, 0.01116, 0.01127, 0.01138, 0.01176, 0.01157", \
+            "0.01064, 0.0107, 0.01084, 0.01103, 0.01114, 0.01124, 0.01152, 0.01153, 0.01154");
         }
       }
       timing () {
@@ -723,14 +701,14 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "RESET_B";
         when : "SET_B";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.016833, 0.016924, 0.017072, 0.017268, 0.017386, 0.017488, 0.017574, 0.017649, 0.017718", \
-            "0.01681, 0.016899, 0.017046, 0.017242, 0.017358, 0.017458, 0.017545, 0.01762, 0.017686", \
-            "0.016778, 0.016866, 0.017012, 0.017215, 0.017335, 0.017435, 0.01752, 0.017594, 0.017661", \
-            "0.016733, 0.016817, 0.016955, 0.017146, 0.017266, 0.017374, 0.017461, 0.017536, 0.017604", \
-            "0.016662, 0.016733, 0.016856, 0.017036, 0.017166, 0.017311, 0.01752, 0.017593, 0.01766", \
-            "0.016597, 0.016646, 0.016743, 0.016898, 0.017018, 0.017149, 0.017325, 0.017495, 0.017722", \
-            "0.016574, 0.016587, 0.01665, 0.016773, 0.016879, 0.017009, 0.01712, 0.017453, 0.017801", \
-            "0.016689, 0.016647, 0.016659, 0.016736, 0.016821, 0.016926, 0.017159, 0.017186, 0.017687");
+          values ("0.01683, 0.01692, 0.01707, 0.01727, 0.01739, 0.01749, 0.01757, 0.01765, 0.01772", \
+            "0.01681, 0.0169, 0.01705, 0.01724, 0.01736, 0.01746, 0.01754, 0.01762, 0.01769", \
+            "0.01678, 0.01687, 0.01701, 0.01721, 0.01734, 0.01744, 0.01752, 0.01759, 0.01766", \
+            "0.01673, 0.01682, 0.01695, 0.01715, 0.01727, 0.01737, 0.01746, 0.01754, 0.0176", \
+            "0.01666, 0.01673, 0.01686, 0.01704, 0.01717, 0.01731, 0.01752, 0.01759, 0.01766", \
+            "0.0166, 0.01665, 0.01674, 0.0169, 0.01702, 0.01715, 0.01733, 0.01749, 0.01772", \
+            "0.01657, 0.01659, 0.01665, 0.01677, 0.01688, 0.01701, 0.01712, 0.01745, 0.0178", \
+            "0.01669, 0.01665, 0.01666, 0.01674, 0.01682, 0.01693, 0.01716, 0.01719, 0.01769");
         }
       }
       timing () {
@@ -761,14 +739,14 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "SET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.018089, 0.018278, 0.018498, 0.018695, 0.01879, 0.018871, 0.018941, 0.019008, 0.019072", \
-            "0.017901, 0.01807, 0.018276, 0.018479, 0.018581, 0.018667, 0.018742, 0.018812, 0.018877", \
-            "0.017738, 0.017883, 0.01807, 0.018286, 0.018404, 0.018501, 0.018584, 0.018658, 0.018728", \
-            "0.017552, 0.017648, 0.017798, 0.017995, 0.018117, 0.01822, 0.018316, 0.018398, 0.018472", \
-            "0.017561, 0.017584, 0.017677, 0.017846, 0.017975, 0.018106, 0.018436, 0.018529, 0.018611", \
-            "0.018144, 0.018056, 0.018057, 0.018151, 0.018256, 0.018382, 0.018541, 0.01904, 0.018757", \
-            "0.019803, 0.019569, 0.019443, 0.019419, 0.019468, 0.019551, 0.019717, 0.020091, 0.020301", \
-            "0.023182, 0.022838, 0.022584, 0.022415, 0.022379, 0.022399, 0.02246, 0.022663, 0.023096");
+          values ("0.01809, 0.01828, 0.0185, 0.0187, 0.01879, 0.01887, 0.01894, 0.01901, 0.01907", \
+            "0.0179, 0.01807, 0.01828, 0.01848, 0.01858, 0.01867, 0.01874, 0.01881, 0.01888", \
+            "0.01774, 0.01788, 0.01807, 0.01829, 0.0184, 0.0185, 0.01858, 0.01866, 0.01873", \
+            "0.01755, 0.01765, 0.0178, 0.018, 0.01812, 0.01822, 0.01832, 0.0184, 0.01847", \
+            "0.01756, 0.01758, 0.01768, 0.01785, 0.01797, 0.01811, 0.01844, 0.01853, 0.01861", \
+            "0.01814, 0.01806, 0.01806, 0.01815, 0.01826, 0.01838, 0.01854, 0.01904, 0.01876", \
+            "0.0198, 0.01957, 0.01944, 0.01942, 0.01947, 0.01955, 0.01972, 0.02009, 0.0203", \
+            "0.02318, 0.02284, 0.02258, 0.02242, 0.02238, 0.0224, 0.02246, 0.02266, 0.0231");
         }
       }
     }
@@ -782,10 +760,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00374912;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0076827, 0.0073091, 0.007363, 0.0077286, 0.0087559, 0.011186, 0.016564");
+          values ("0.007683, 0.007309, 0.007363, 0.007729, 0.008756, 0.01119, 0.01656");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.011951, 0.011658, 0.011727, 0.012097, 0.013117, 0.01553, 0.020888");
+          values ("0.01195, 0.01166, 0.01173, 0.0121, 0.01312, 0.01553, 0.02089");
         }
       }
       timing () {
@@ -809,10 +787,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00213268;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0096244, 0.0094649, 0.0094066, 0.0094531, 0.0097855, 0.010733, 0.012986");
+          values ("0.009624, 0.009465, 0.009407, 0.009453, 0.009786, 0.01073, 0.01299");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.011586, 0.011421, 0.011381, 0.011454, 0.011814, 0.012786, 0.015053");
+          values ("0.01159, 0.01142, 0.01138, 0.01145, 0.01181, 0.01279, 0.01505");
         }
       }
       timing () {
@@ -865,10 +843,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0021327;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0033139, 0.0031434, 0.0031485, 0.0032821, 0.0037056, 0.0047695, 0.0072225");
+          values ("0.003314, 0.003143, 0.003148, 0.003282, 0.003706, 0.00477, 0.007223");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0058914, 0.0057339, 0.0057277, 0.0058516, 0.0062682, 0.0073266, 0.009773");
+          values ("0.005891, 0.005734, 0.005728, 0.005852, 0.006268, 0.007327, 0.009773");
         }
       }
       timing () {
@@ -887,12 +865,18 @@ library (impulse_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("-0.0415, -0.0105, 0.0255, 0.0655, 0.1365, 0.2115", \
-            "-0.076915, -0.045915, -0.010415, 0.030585, 0.10058, 0.17658", \
-            "-0.12841, -0.097415, -0.060915, -0.019915, 0.050585, 0.12559", \
-            "-0.18741, -0.15641, -0.11841, -0.077415, -0.0064153, 0.068585", \
-            "-0.29042, -0.25841, -0.22041, -0.17741, -0.10541, -0.030415", \
-            "-0.39742, -0.36541, -0.32741, -0.28341, -0.20941, -0.13242");
+          index_1 ("0.0186, 0.0593, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 2.5074");
+          index_2 ("0.0186, 0.1, 0.175, 0.25, 0.38318, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ("-0.0415, -0.0105, 0.01, 0.0255, 0.0475, 0.0655, 0.1055, 0.1365, 0.177, 0.2115", \
+            "-0.059085, -0.029085, -0.008, 0.006915, 0.03, 0.047915, 0.088, 0.11791, 0.159, 0.19391", \
+            "-0.076915, -0.045915, -0.026085, -0.010415, 0.011915, 0.030585, 0.069915, 0.10058, 0.14191, 0.17658", \
+            "-0.105, -0.075, -0.054345, -0.0385, -0.015845, 0.0025, 0.042155, 0.0735, 0.11415, 0.1485", \
+            "-0.12841, -0.097415, -0.076085, -0.060915, -0.038085, -0.019915, 0.019915, 0.050585, 0.091915, 0.12559", \
+            "-0.16108, -0.13008, -0.10884, -0.093085, -0.069845, -0.051585, -0.011845, 0.019415, 0.060155, 0.094415", \
+            "-0.18741, -0.15641, -0.13558, -0.11841, -0.095585, -0.077415, -0.037585, -0.0064153, 0.034415, 0.068585", \
+            "-0.24558, -0.21458, -0.19284, -0.17658, -0.15334, -0.13359, -0.093845, -0.062585, -0.020845, 0.012415", \
+            "-0.29042, -0.25841, -0.23758, -0.22041, -0.19708, -0.17741, -0.13708, -0.10541, -0.064085, -0.030415", \
+            "-0.39742, -0.36541, -0.34408, -0.32741, -0.30308, -0.28341, -0.24208, -0.20941, -0.16708, -0.13242");
         }
       }
       timing () {
@@ -913,10 +897,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.001974;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001176, -0.0011876, -0.0011922, -0.0011961, -0.0011984, -0.0011985, -0.0011953");
+          values ("-0.001176, -0.001188, -0.001192, -0.001196, -0.001198, -0.001198, -0.001195");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0012864, 0.0012701, 0.0012723, 0.0012757, 0.0012796, 0.0012837, 0.0012883");
+          values ("0.001286, 0.00127, 0.001272, 0.001276, 0.00128, 0.001284, 0.001288");
         }
       }
       timing () {
@@ -970,10 +954,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00418557;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00046177, -0.0006098, -0.00055663, -0.00035108, 0.00018583, 0.0014293, 0.0041361");
+          values ("-0.0004618, -0.0006098, -0.0005566, -0.0003511, 0.0001858, 0.001429, 0.004136");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0051237, 0.0050538, 0.0051333, 0.005362, 0.005916, 0.0071691, 0.0098777");
+          values ("0.005124, 0.005054, 0.005133, 0.005362, 0.005916, 0.007169, 0.009878");
         }
       }
       timing () {
@@ -1026,22 +1010,26 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00532389;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0037743, -0.0037742, -0.0037741, -0.003774, -0.0037736, -0.003773, -0.0037716");
+          values ("-0.003774, -0.003774, -0.003774, -0.003774, -0.003774, -0.003773, -0.003772");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0038417, 0.0037948, 0.0037903, 0.0037876, 0.0037861, 0.0037856, 0.0037863");
+          values ("0.003842, 0.003795, 0.00379, 0.003788, 0.003786, 0.003786, 0.003786");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (CONSTRAINT_4x4_impulse_6x6) {
-          values ("0.0325, -0.004, -0.0525, -0.1095, -0.2075, -0.3005", \
-            "0.0615, 0.0245, -0.0245, -0.0815, -0.1785, -0.2715", \
-            "0.1055, 0.0675, 0.0185, -0.0385, -0.1355, -0.2295", \
-            "0.1735, 0.134, 0.085, 0.028, -0.071, -0.168", \
-            "0.482, 0.417, 0.339, 0.251, 0.113, 0.001", \
-            "1.1043, 1.0093, 0.89731, 0.76531, 0.55231, 0.35431");
+          index_1 ("0.0186, 0.1, 0.25, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.0593, 0.1, 0.175, 0.25, 0.38318, 0.51636, 1.263, 1.8852, 2.5074");
+          values ("0.0325, 0.014, -0.004, -0.031, -0.0525, -0.084, -0.1095, -0.2075, -0.26, -0.3005", \
+            "0.0615, 0.043, 0.0245, -0.003, -0.0245, -0.056, -0.0815, -0.1785, -0.23, -0.2715", \
+            "0.1055, 0.0855, 0.0675, 0.04, 0.0185, -0.013, -0.0385, -0.1355, -0.188, -0.2295", \
+            "0.1735, 0.153, 0.134, 0.106, 0.085, 0.053, 0.028, -0.071, -0.125, -0.168", \
+            "0.304, 0.276, 0.252, 0.218, 0.19, 0.152, 0.122, 0.019, -0.037, -0.081", \
+            "0.482, 0.447, 0.417, 0.373, 0.339, 0.291, 0.251, 0.113, 0.0495, 0.001", \
+            "0.79261, 0.74986, 0.71261, 0.65886, 0.61661, 0.55686, 0.50461, 0.32561, 0.22986, 0.15561", \
+            "1.1043, 1.0534, 1.0093, 0.94641, 0.89731, 0.82641, 0.76531, 0.55231, 0.44141, 0.35431");
         }
       }
       timing () {

@@ -37,28 +37,6 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
-  lu_table_template (CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
-  power_lut_template (POWER_7x7ds1) {
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (TIMING_DELAY_7x7ds1) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-  }
-  lu_table_template (mpw_CONSTRAINT_4x4) {
-    variable_1 : constrained_pin_transition;
-    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-  }
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -192,24 +170,24 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0078061, 0.0079668, 0.008156, 0.0083148, 0.0083752, 0.0084137, 0.0084371, 0.0084544, 0.0084675", \
-            "0.0076818, 0.0078308, 0.0080058, 0.0081666, 0.0082349, 0.0082814, 0.0083108, 0.0083311, 0.0083462", \
-            "0.0076141, 0.0077432, 0.0079056, 0.0080731, 0.0081526, 0.0082071, 0.0082445, 0.0082698, 0.0082879", \
-            "0.007567, 0.0076654, 0.0078048, 0.0079707, 0.0080678, 0.0081393, 0.0081888, 0.0082231, 0.0082483", \
-            "0.0076307, 0.007684, 0.0077861, 0.007935, 0.008035, 0.0081375, 0.0082651, 0.0083115, 0.0083439", \
-            "0.008081, 0.00807, 0.0081177, 0.0082247, 0.0083149, 0.0084156, 0.0085332, 0.0086289, 0.0086917", \
-            "0.0095819, 0.0094697, 0.0094433, 0.0094861, 0.0095458, 0.0096266, 0.0097276, 0.0098558, 0.0098744", \
-            "0.013289, 0.013002, 0.012862, 0.012813, 0.012827, 0.012873, 0.012946, 0.013051, 0.013109");
+          values ("0.007806, 0.007967, 0.008156, 0.008315, 0.008375, 0.008414, 0.008437, 0.008454, 0.008467", \
+            "0.007682, 0.007831, 0.008006, 0.008167, 0.008235, 0.008281, 0.008311, 0.008331, 0.008346", \
+            "0.007614, 0.007743, 0.007906, 0.008073, 0.008153, 0.008207, 0.008244, 0.00827, 0.008288", \
+            "0.007567, 0.007665, 0.007805, 0.007971, 0.008068, 0.008139, 0.008189, 0.008223, 0.008248", \
+            "0.007631, 0.007684, 0.007786, 0.007935, 0.008035, 0.008138, 0.008265, 0.008312, 0.008344", \
+            "0.008081, 0.00807, 0.008118, 0.008225, 0.008315, 0.008416, 0.008533, 0.008629, 0.008692", \
+            "0.009582, 0.00947, 0.009443, 0.009486, 0.009546, 0.009627, 0.009728, 0.009856, 0.009874", \
+            "0.01329, 0.013, 0.01286, 0.01281, 0.01283, 0.01287, 0.01295, 0.01305, 0.01311");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.0057887, 0.0060001, 0.0061922, 0.0063238, 0.0063738, 0.0064106, 0.0064366, 0.0064582, 0.0064776", \
-            "0.0056656, 0.0058402, 0.0060236, 0.0061776, 0.0062432, 0.00629, 0.006325, 0.0063527, 0.0063752", \
-            "0.0056181, 0.0057623, 0.005935, 0.0061083, 0.0061924, 0.0062522, 0.0062973, 0.0063311, 0.0063567", \
-            "0.0056654, 0.0057676, 0.0059156, 0.0060916, 0.0061947, 0.0062795, 0.0063377, 0.0063796, 0.0064134", \
-            "0.0059496, 0.0059973, 0.0061042, 0.0062631, 0.0063711, 0.006477, 0.0065754, 0.0066316, 0.0066738", \
-            "0.0067485, 0.0067213, 0.0067685, 0.0068864, 0.0069843, 0.0070885, 0.0072102, 0.0073169, 0.0074111", \
-            "0.0086203, 0.0084754, 0.0084371, 0.008486, 0.0085549, 0.0086455, 0.0087509, 0.0088668, 0.0091219", \
-            "0.012667, 0.012332, 0.012155, 0.012093, 0.01211, 0.012162, 0.012241, 0.012344, 0.012445");
+          values ("0.005789, 0.006, 0.006192, 0.006324, 0.006374, 0.006411, 0.006437, 0.006458, 0.006478", \
+            "0.005666, 0.00584, 0.006024, 0.006178, 0.006243, 0.00629, 0.006325, 0.006353, 0.006375", \
+            "0.005618, 0.005762, 0.005935, 0.006108, 0.006192, 0.006252, 0.006297, 0.006331, 0.006357", \
+            "0.005665, 0.005768, 0.005916, 0.006092, 0.006195, 0.00628, 0.006338, 0.00638, 0.006413", \
+            "0.00595, 0.005997, 0.006104, 0.006263, 0.006371, 0.006477, 0.006575, 0.006632, 0.006674", \
+            "0.006749, 0.006721, 0.006768, 0.006886, 0.006984, 0.007088, 0.00721, 0.007317, 0.007411", \
+            "0.00862, 0.008475, 0.008437, 0.008486, 0.008555, 0.008645, 0.008751, 0.008867, 0.009122", \
+            "0.01267, 0.01233, 0.01216, 0.01209, 0.01211, 0.01216, 0.01224, 0.01234, 0.01245");
         }
       }
     }
@@ -224,10 +202,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00544614;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0034218, 0.0030995, 0.0031524, 0.0034733, 0.0043677, 0.0064726, 0.0111");
+          values ("0.003422, 0.0031, 0.003152, 0.003473, 0.004368, 0.006473, 0.0111");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.011283, 0.011005, 0.011084, 0.011431, 0.012346, 0.014466, 0.019114");
+          values ("0.01128, 0.01101, 0.01108, 0.01143, 0.01235, 0.01447, 0.01911");
         }
       }
       timing () {
@@ -251,10 +229,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.00279862;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0082509, 0.0080446, 0.0079986, 0.0081266, 0.0086917, 0.010194, 0.013673");
+          values ("0.008251, 0.008045, 0.007999, 0.008127, 0.008692, 0.01019, 0.01367");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.014057, 0.013905, 0.01393, 0.014158, 0.014813, 0.016377, 0.019872");
+          values ("0.01406, 0.0139, 0.01393, 0.01416, 0.01481, 0.01638, 0.01987");
         }
       }
       timing () {
@@ -316,10 +294,10 @@ library (impulse_typ_1p20V_25C) {
       fall_capacitance : 0.0026941;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0086841, 0.0085163, 0.0084957, 0.0086371, 0.0091978, 0.01068, 0.014083");
+          values ("0.008684, 0.008516, 0.008496, 0.008637, 0.009198, 0.01068, 0.01408");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.015419, 0.015286, 0.015253, 0.015318, 0.015692, 0.016927, 0.020039");
+          values ("0.01542, 0.01529, 0.01525, 0.01532, 0.01569, 0.01693, 0.02004");
         }
       }
       timing () {

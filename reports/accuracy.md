@@ -40,7 +40,7 @@ Every bar met.
 | transition | 2352 | 1.23% | 7.57% | 35.39% | 0 | - |
 | constraint | 960 | 6.43% | 64.72% | 505.71% | 16 | 51.43 ps |
 | capacitance | 93 | 22.63% | 41.21% | 91.04% | 0 | - |
-| power | 2651 | 61.70% | 125.88% | 13233.45% | 23 | 15.26 fJ |
+| power | 2651 | 61.69% | 125.89% | 13233.45% | 23 | 15.26 fJ |
 | leakage | 80 | 13.95% | 20.19% | 34.92% | 0 | - |
 
 ### vs direct off-grid runs
@@ -433,7 +433,7 @@ centre by more than the direct checks' bar (max(the arc's bound above, 5% of the
 centre's value)), the centre's slews join
 that table's own axes (a row and a column through it; index_1/index_2 inside the table) and
 the new points are searched; then the refined table is checked against all its centres
-again, in rounds, until none misses. 15 of 76 tables were refined:
+again, in rounds, until none misses. 17 of 76 tables were refined:
 
 | arc | size | index_1 added (ps) | index_2 added (ps) |
 |---|---|---|---|
@@ -447,6 +447,8 @@ again, in rounds, until none misses. 15 of 76 tables were refined:
 | sg13g2_dlhq_1 D<-GATE hold_falling fall | 11x10 | 59.3, 175.0, 383.2, 889.7, 1885.2 | 175.0, 383.2, 889.7, 1885.2 |
 | sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 10x10 | 59.3, 175.0, 383.2, 889.7 | 175.0, 383.2, 889.7, 1885.2 |
 | sg13g2_dllrq_1 RESET_B<-GATE_N removal_rising rise | 8x9 | 889.7, 1885.2 | 175.0, 383.2, 889.7 |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 10x10 | 59.3, 175.0, 383.2, 889.7 | 175.0, 383.2, 889.7, 1885.2 |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 8x10 | 889.7, 1885.2 | 59.3, 175.0, 383.2, 1885.2 |
 | sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 10x11 | 175.0, 383.2, 889.7, 1885.2 | 59.3, 175.0, 383.2, 889.7, 1885.2 |
 | sg13g2_slgcp_1 GATE<-CLK setup_rising fall | 9x8 | 59.3, 383.2, 889.7 | 889.7, 1885.2 |
 | sg13g2_slgcp_1 GATE<-CLK hold_rising rise | 7x8 | 59.3 | 889.7, 1885.2 |
@@ -640,12 +642,12 @@ bound where the value is near zero.
 | sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 140.0/40.0 | 115.0 | 113.5 | -1.5 | 1.3% | near zero, 15.0 | ok |
 | sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 450.0/210.0 | 143.0 | 142.2 | -0.8 | 0.6% | near zero, 15.0 | ok |
 | sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 181.0 | 180.5 | -0.5 | 0.3% | near zero, 15.0 | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 140.0/40.0 | -84.0 | -82.5 | 1.5 | 1.8% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 450.0/210.0 | -115.0 | -114.1 | 0.9 | 0.8% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 1600.0/1080.0 | -153.0 | -151.4 | 1.6 | 1.1% | 5% | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 140.0/40.0 | 64.0 | 63.4 | -0.6 | 0.9% | near zero, 19.5 | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 450.0/210.0 | 79.0 | 81.5 | 2.5 | 3.2% | near zero, 19.5 | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 255.0 | 270.8 | 15.8 | 6.2% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 140.0/40.0 | -84.0 | -83.9 | 0.1 | 0.1% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 450.0/210.0 | -115.0 | -114.6 | 0.4 | 0.4% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 1600.0/1080.0 | -153.0 | -149.2 | 3.8 | 2.5% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 140.0/40.0 | 64.0 | 63.3 | -0.7 | 1.1% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 450.0/210.0 | 79.0 | 79.7 | 0.7 | 0.9% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 255.0 | 267.4 | 12.4 | 4.9% | near zero, 19.5 | ok |
 | sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 140.0/40.0 | 2.0 | 1.9 | -0.1 | 6.0% | near zero, 1.0 | ok |
 | sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 450.0/210.0 | 13.0 | 13.2 | 0.2 | 1.8% | near zero, 1.0 | ok |
 | sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 1600.0/1080.0 | 49.0 | 48.7 | -0.3 | 0.5% | 5% | ok |
@@ -692,19 +694,18 @@ bound where the value is near zero.
 | sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 450.0 | 248.3 | 245.6 | -2.8 | 1.1% | 5% | ok |
 | sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 1600.0 | 429.3 | 423.8 | -5.5 | 1.3% | 5% | ok |
 
-228 points (105 near zero): 0 misses; worst |error| 15.8 ps; worst relative error away from zero 3.7%.
+228 points (105 near zero): 0 misses; worst |error| 12.4 ps; worst relative error away from zero 3.7%.
 
 ### Constraints vs direct searches at every grid-cell centre
 
 The refinement's centre searches (one per grid cell and table, 1500 points) against our tables
 with the same bar: the hardest points for bilinear interpolation. A refined table holds its
 centres as grid points; a table the 50 KB rule took back to the grid keeps its misses here.
-9 misses in 2 tables:
+0 misses in 0 tables:
 
 | arc | table | misses | worst at (ps) | error (ps) | rel |
 |---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | grid | 5 of 25 | 889.7/59.3 | 5.7 | 2.5% |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | grid | 4 of 25 | 889.7/175.0 | 25.8 | 11.8% |
+
 
 ### Constraints vs the kit's shipped tables (compare only)
 
@@ -973,14 +974,18 @@ of them in 17 tables, worst sdfbbp_1 SET_B recovery at 889.7/175 ps, 243.8 ps in
 ps searched (25.8 ps, 11.8%). Where a centre misses, its slews join that table's own axes
 (index_1/index_2 inside the table, as Liberty allows; OpenSTA reads them, tests constraint-5.x put
 the clock at 1.263 ns, behind the added 889.7 ps, so a reader using the template's index would pick
-another entry) and the new points are searched, in rounds until no centre misses (4 rounds, 15
-tables refined). Figures now (`make check`): direct pairs 0 of 228 missed (worst relative error away
-from zero 3.7%); the earlier middle pairs 1 of 228 (sdfbbp_1 SET_B removal at 1800/800 ps, -1.1 ps
-against 1.0 ps, was -3.7 ps); centres 9 of 1,500 in two tables, both sdfbbp_1, whose refinements
-`impulse::constraint::fit` took back so the file stays under 50 KB (SET_B recovery, 4 centres, worst
-25.8 ps = 11.8%; RESET_B removal, 5 centres, worst 5.7 ps against 5% of ~100 ps). fit takes back
-first the table whose centres missed least in units of the bar; with both refined, sdfbbp_1 is
-51,255 bytes. The bound is the issue's (bisection resolution + the 5/10/20% pushout move), not widened.
+another entry) and the new points are searched, in rounds until no centre misses (4 rounds; 17 of 76
+tables refined, up to 11x10). Figures now (`make check`): direct pairs 0 of 228 missed (worst
+relative error away from zero 3.7%); centres 0 of 1,500; the earlier middle-of-cell pairs (not in
+the report; `conreport::OFFGRID` set back to them) 1 of 228: sdfbbp_1 SET_B removal at 1800/800 ps,
+-1.1 ps against its 1.0 ps bound (was -3.7 ps), 8.0 ps searched vs 6.9 ps interpolated, where the
+two 1 ps bisections alone can differ by up to 1 ps. To keep sg13g2_sdfbbp_1 under 50 KB with its
+refined tables (51,255 bytes otherwise): a per-cell file carries only the table templates its tables
+use (the merged library has them all), and power tables are written at 4 significant digits (0.05%,
+against the 1% power bound; the divider energy balance in reports/power.md did not move); it is now
+49,698 bytes. `impulse::constraint::fit` would take refinements back, least needed first, if a file
+still reached 50 KB. The bound is the issue's (bisection resolution + the 5/10/20% pushout move), not
+widened.
 
 **Pin capacitance.** Ours is 10-90% above the kit on most pins (median 22.6%), and the 20-80% window
 is not better overall (inv_1 A +42.6% vs +30.8%; dfrbp_1 CLK +20.2% vs +34.1%, D -11.6% vs +11.0%,

@@ -1,7 +1,7 @@
 # Constraint tables (setup, hold, recovery, removal, min_pulse_width)
 
 Written by `tclsh bench/constraints.tcl -j 6` from the per-cell files in
-`liberty/tt/` (this run: 57 s; ngspice results are cached per deck in IMPULSE_WORK). Every number comes from our own ngspice runs; the kit's shipped tables are read
+`liberty/tt/` (this run: 58 s; ngspice results are cached per deck in IMPULSE_WORK). Every number comes from our own ngspice runs; the kit's shipped tables are read
 only to compare against.
 
 - setup / recovery: the constrained edge comes s before the related edge (50% to 50%); hold /
@@ -116,7 +116,7 @@ centre by more than the direct checks' bar (max(the arc's bound above, 5% of the
 centre's value)), the centre's slews join
 that table's own axes (a row and a column through it; index_1/index_2 inside the table) and
 the new points are searched; then the refined table is checked against all its centres
-again, in rounds, until none misses. 15 of 76 tables were refined:
+again, in rounds, until none misses. 17 of 76 tables were refined:
 
 | arc | size | index_1 added (ps) | index_2 added (ps) |
 |---|---|---|---|
@@ -127,6 +127,8 @@ again, in rounds, until none misses. 15 of 76 tables were refined:
 | sg13g2_dfrbp_2 RESET_B<-RESET_B min_pulse_width fall | 7 | 59.3 |  |
 | sg13g2_dfrbpq_1 RESET_B<-CLK removal_rising rise | 7x8 | 59.3 | 889.7, 1885.2 |
 | sg13g2_dfrbpq_1 CLK<-CLK min_pulse_width rise | 7 | 59.3 |  |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 10x10 | 59.3, 175.0, 383.2, 889.7 | 175.0, 383.2, 889.7, 1885.2 |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 8x10 | 889.7, 1885.2 | 59.3, 175.0, 383.2, 1885.2 |
 | sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 10x11 | 175.0, 383.2, 889.7, 1885.2 | 59.3, 175.0, 383.2, 889.7, 1885.2 |
 | sg13g2_dlhq_1 D<-GATE hold_falling fall | 11x10 | 59.3, 175.0, 383.2, 889.7, 1885.2 | 175.0, 383.2, 889.7, 1885.2 |
 | sg13g2_dllrq_1 D<-GATE_N hold_rising rise | 10x10 | 59.3, 175.0, 383.2, 889.7 | 175.0, 383.2, 889.7, 1885.2 |
@@ -266,12 +268,12 @@ bound where the value is near zero.
 | sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 140.0/40.0 | 115.0 | 113.5 | -1.5 | 1.3% | near zero, 15.0 | ok |
 | sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 450.0/210.0 | 143.0 | 142.2 | -0.8 | 0.6% | near zero, 15.0 | ok |
 | sg13g2_sdfbbp_1 RESET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 181.0 | 180.5 | -0.5 | 0.3% | near zero, 15.0 | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 140.0/40.0 | -84.0 | -82.5 | 1.5 | 1.8% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 450.0/210.0 | -115.0 | -114.1 | 0.9 | 0.8% | 5% | ok |
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 1600.0/1080.0 | -153.0 | -151.4 | 1.6 | 1.1% | 5% | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 140.0/40.0 | 64.0 | 63.4 | -0.6 | 0.9% | near zero, 19.5 | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 450.0/210.0 | 79.0 | 81.5 | 2.5 | 3.2% | near zero, 19.5 | ok |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 255.0 | 270.8 | 15.8 | 6.2% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 140.0/40.0 | -84.0 | -83.9 | 0.1 | 0.1% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 450.0/210.0 | -115.0 | -114.6 | 0.4 | 0.4% | 5% | ok |
+| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | 1600.0/1080.0 | -153.0 | -149.2 | 3.8 | 2.5% | 5% | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 140.0/40.0 | 64.0 | 63.3 | -0.7 | 1.1% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 450.0/210.0 | 79.0 | 79.7 | 0.7 | 0.9% | near zero, 19.5 | ok |
+| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | 1600.0/1080.0 | 255.0 | 267.4 | 12.4 | 4.9% | near zero, 19.5 | ok |
 | sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 140.0/40.0 | 2.0 | 1.9 | -0.1 | 6.0% | near zero, 1.0 | ok |
 | sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 450.0/210.0 | 13.0 | 13.2 | 0.2 | 1.8% | near zero, 1.0 | ok |
 | sg13g2_sdfbbp_1 SET_B<-CLK removal_rising rise | 1600.0/1080.0 | 49.0 | 48.7 | -0.3 | 0.5% | 5% | ok |
@@ -375,19 +377,18 @@ bound where the value is near zero.
 | sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 450.0 | 248.3 | 245.6 | -2.8 | 1.1% | 5% | ok |
 | sg13g2_slgcp_1 CLK<-CLK min_pulse_width fall | 1600.0 | 429.3 | 423.8 | -5.5 | 1.3% | 5% | ok |
 
-228 points (105 near zero): 0 misses; worst |error| 15.8 ps; worst relative error away from zero 3.7%.
+228 points (105 near zero): 0 misses; worst |error| 12.4 ps; worst relative error away from zero 3.7%.
 
 ## Constraints vs direct searches at every grid-cell centre
 
 The refinement's centre searches (one per grid cell and table, 1500 points) against our tables
 with the same bar: the hardest points for bilinear interpolation. A refined table holds its
 centres as grid points; a table the 50 KB rule took back to the grid keeps its misses here.
-9 misses in 2 tables:
+0 misses in 0 tables:
 
 | arc | table | misses | worst at (ps) | error (ps) | rel |
 |---|---|---|---|---|---|
-| sg13g2_sdfbbp_1 RESET_B<-CLK removal_rising rise | grid | 5 of 25 | 889.7/59.3 | 5.7 | 2.5% |
-| sg13g2_sdfbbp_1 SET_B<-CLK recovery_rising rise | grid | 4 of 25 | 889.7/175.0 | 25.8 | 11.8% |
+
 
 ## Constraints vs the kit's shipped tables (compare only)
 

@@ -166,7 +166,7 @@ periods after 3; OpenSTA `report_power` on the one-cell netlist with liberty/tt/
 | period (ns) | load (fF) | ngspice meter (uW) | integral (uW) | STA internal | STA switching | STA leakage | STA total (uW) | STA vs meter |
 |---|---|---|---|---|---|---|---|---|
 | 4.0 | 10 | 13.948 | 13.936 | 11.931 | 2.110 | 0.00050 | 14.041 | +0.67% |
-| 2.0 | 30 | 35.168 | 35.144 | 23.956 | 11.419 | 0.00050 | 35.376 | +0.59% |
+| 2.0 | 30 | 35.168 | 35.144 | 23.957 | 11.419 | 0.00050 | 35.376 | +0.59% |
 
 ## Window phase
 

@@ -19,7 +19,7 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 | tap rise -> div1 (clock-to-Q) (ps) | 220.22 | 225.24 |  | -2.23% |  |  | 10.0% | yes |
 | tap rise -> div4 (four flops) (ps) | 855.76 | 870.90 |  | -1.74% |  |  | 10.0% | yes |
 | ring supply power (uW) | 163.50 | 162.34 | 213.30 | +0.72% | -23.35% | -23.89% | 0.3% | **no** |
-| divider supply power (uW) | 148.20 | 149.81 | 50.40 | -1.07% | +194.05% | +197.24% | 0.3% | **no** |
+| divider supply power (uW) | 148.21 | 149.81 | 50.40 | -1.07% | +194.06% | +197.24% | 0.3% | **no** |
 
 ## STA prediction
 
@@ -62,7 +62,7 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 166.144 | 348.83 |  |
+| ngspice wall time (s) | 130.657 | 332.547 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
