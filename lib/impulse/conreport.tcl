@@ -48,6 +48,9 @@ proc ::impulse::conreport::arcs {cells} {
 # pulse ARC -- whether the arc is a min_pulse_width table (1-D over the constrained slew).
 proc ::impulse::conreport::pulse {arc} { expr {[dict get $arc con timing_type] eq "min_pulse_width"} }
 
+# arc_grid ARC LIB -- the grid (impulse::constraint::grid) of the arc's kind of table.
+proc ::impulse::conreport::arc_grid {arc lib} { ::impulse::constraint::grid [expr {[pulse $arc] ? "mpw" : "constraint"}] $lib }
+
 # sensitivity ARCS CORNER ?-j N? -- the value of each arc at the grid's smallest slew pair
 # under every pushout of PUSHOUTS (one single-point session each). Returns a dict
 # name -> {pushouts {P value ..} move M bound B}: move is the largest distance from the 10%
@@ -214,7 +217,7 @@ proc ::impulse::conreport::centre_check {arcs corner libdir bounds args} {
     set lib [dict get [::impulse::kit::corner $corner] liberty]
     set jobs {}
     foreach arc $arcs {
-        set g [::impulse::constraint::grid [expr {[pulse $arc] ? "mpw" : "constraint"}] $lib]
+        set g [arc_grid $arc $lib]
         set i2 [expr {[pulse $arc] ? {} : [dict get $g index_2]}]
         lappend jobs [::impulse::constraint::table_job [dict get $arc desc] $corner [dict get $arc ci] [dict get $arc dir] \
             [::impulse::constraint::centres [dict get $g index_1] $i2] .centre]
@@ -223,7 +226,7 @@ proc ::impulse::conreport::centre_check {arcs corner libdir bounds args} {
     set out {}
     foreach arc $arcs job $jobs {
         set e [our_table $arc $corner $libdir]
-        set g [::impulse::constraint::grid [expr {[pulse $arc] ? "mpw" : "constraint"}] $lib]
+        set g [arc_grid $arc $lib]
         set b [dict get $bounds [dict get $arc name]]
         set n 0; set miss 0; set worst 0.0; set wp {}; set wr 0.0
         foreach pt [dict get $job pointlist] v [::impulse::constraint::point_values $job [dict get $res [dict get $job id]]] {
@@ -377,7 +380,7 @@ proc ::impulse::conreport::section {corner libdir args} {
     set frows {}; set nref 0
     foreach arc $arcs {
         set e [our_table $arc $corner $libdir]
-        set g [::impulse::constraint::grid [expr {[pulse $arc] ? "mpw" : "constraint"}] $lib]
+        set g [arc_grid $arc $lib]
         set add {}
         foreach k {index_1 index_2} {
             if {![dict exists $g $k]} continue

@@ -288,10 +288,9 @@ proc ::impulse::constraint::jobs {desc corner {only *}} {
         foreach dir {rise fall} {
             if {![dict exists $con $dir]} continue
             if {[side [dict get $con timing_type]] eq "pulse"} {
-                set pts [lmap a [dict get $gm index_1] {list $a 0}]
+                set pts [axis_points [dict get $gm index_1] {}]
             } else {
-                set pts {}
-                foreach a [dict get $g index_1] { foreach b [dict get $g index_2] { lappend pts [list $a $b] } }
+                set pts [axis_points [dict get $g index_1] [dict get $g index_2]]
             }
             lappend jobs [table_job $desc $corner $i $dir $pts]
         }
@@ -354,11 +353,8 @@ proc ::impulse::constraint::centres {i1 i2} {
 # table_at I1 I2 MAP X1 X2 -- bilinear interpolation (as OpenSTA does; linear for I2 {}) of
 # the table held in MAP (pkey -> value) on axes I1 x I2.
 proc ::impulse::constraint::table_at {i1 i2 map x1 x2} {
-    if {![llength $i2]} {
-        set rows [lmap a $i1 { set v [dict get $map [pkey [list $a 0]]]; list $v $v }]
-        return [::impulse::compare::interp $i1 {0 1} $rows $x1 0]
-    }
-    set rows [lmap a $i1 { lmap b $i2 { dict get $map [pkey [list $a $b]] } }]
+    set rows [axis_rows $i1 $i2 $map]
+    if {![llength $i2]} { return [::impulse::compare::interp $i1 {0 1} [lmap v $rows { list $v $v }] $x1 0] }
     return [::impulse::compare::interp $i1 $i2 $rows $x1 $x2]
 }
 
@@ -439,8 +435,8 @@ proc ::impulse::constraint::add_points {map job values} {
 
 # measure CELLS CORNER ?-j N? ?-only PATTERNS? -- run every constraint table of CELLS (only
 # those whose timing_type matches one of PATTERNS); with REFINE, then the centres of every
-# table's grid cells, then the points its refined axes add (three pools, one session per
-# table in each). Returns cell -> constraints list (cells without a `constraints` key are left
+# table's grid cells, then the points its refined axes add, in rounds (one pool per step,
+# one session per table in each). Returns cell -> constraints list (cells without a `constraints` key are left
 # out); a refined table carries its own axes ({dir}_index {I1 I2}).
 proc ::impulse::constraint::measure {cells corner args} {
     variable REFINE; variable REFINE_ROUNDS
@@ -568,9 +564,8 @@ proc ::impulse::constraint::update_files {cells corner dir args} {
     dict for {cell cl} $cons {
         set path [file join $dir $cell.lib]
         set top [::impulse::liberty::parse [::impulse::util::read_file $path] $path]
-        lassign [lindex $top 0] - - libargs libkids
-        set cnodes [lmap n $libkids { if {[lindex $n 0] ne "g" || [lindex $n 1] ne "cell"} continue; set n }]
-        lassign [fit $cl [list ::impulse::constraint::file_text $cell $lib $libargs $cnodes $only]] text - dropped
+        set cnodes [lmap n [lindex $top 0 3] { if {[lindex $n 0] ne "g" || [lindex $n 1] ne "cell"} continue; set n }]
+        lassign [fit $cl [list ::impulse::constraint::file_text $cell $lib $cnodes $only]] text - dropped
         if {[llength $dropped]} { puts stderr "constraints: $cell: [llength $dropped] refined tables back on the grid for the 50 KB rule: [join $dropped {; }]" }
         ::impulse::util::write_atomic $path $text
         lappend paths $path
@@ -578,10 +573,10 @@ proc ::impulse::constraint::update_files {cells corner dir args} {
     return $paths
 }
 
-# file_text CELL LIB LIBARGS CELLNODES ONLY CL -- the text of CELL's file: the corner's header
-# (impulse::liberty::library_nodes) and CELLNODES with their constraint timing groups (those
-# matching ONLY) replaced by the constraints list CL.
-proc ::impulse::constraint::file_text {cell lib libargs cellnodes only cl} {
+# file_text CELL LIB CELLNODES ONLY CL -- the text of CELL's file as impulse::liberty::
+# write_cell writes it: CELLNODES with their constraint timing groups (those matching ONLY)
+# replaced by the constraints list CL, the criterion on top.
+proc ::impulse::constraint::file_text {cell lib cellnodes only cl} {
     set newcells {}
     foreach n $cellnodes {
         set ck {}
@@ -602,9 +597,7 @@ proc ::impulse::constraint::file_text {cell lib libargs cellnodes only cl} {
         }
         lappend newcells [list g cell [lindex $n 2] $ck]
     }
-    set newkids [concat [::impulse::liberty::used_nodes [::impulse::liberty::library_nodes $lib] $newcells] $newcells]
-    # As impulse::liberty::write_cell writes it: the criterion on top, then our header line.
-    return "/* [criterion] */\n/* impulse-ledger: written from our own measurements; header from [file tail [dict get [::impulse::liberty::header $lib] path]] */\n[::impulse::liberty::render [list g library $libargs $newkids]]"
+    return "/* [criterion] */\n[::impulse::liberty::render_library $lib $newcells 1]"
 }
 
 # is_constraint_group NODE ?ONLY? -- whether a timing group is a constraint (of a timing_type
