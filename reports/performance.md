@@ -137,12 +137,13 @@ p48 by 1.6 %). Defaults left unchanged.
     rm -rf /tmp/ci && mkdir /tmp/ci && git clone -q . /tmp/ci/main && cp -r ../shared /tmp/ci/shared
     cd /tmp/ci/main && time taskset -c 0,1 env CI=true bash .ci/run
 
-On this machine, pinned to 2 cores with `taskset -c 0,1` (`nproc` then gives 2 workers) while
-the ring bench and the power report ran on other cores: **17 min 14 s** wall (30.2 min user) for
-the whole `.ci/run`: set-up, the full tcltest suite (285 passed, 0 failed, 0 skipped) and the
-landing check, whose fresh characterisation of seven cells without constraint tables (286
-sessions: the 8x9 grid, pin power at eight slews, CLK-low and CLK-high runs of dfrbp_1's reset
-arcs) took 804 s, followed by its direct off-grid runs and one transistor-level run of the ring
+On this machine, pinned to 2 cores with `taskset -c 0,1` (`nproc` then gives 2 workers), the
+other cores idle: **14 min 51 s** wall (26.6 min user) for the whole `.ci/run`: set-up, the full
+tcltest suite (294 passed, 0 failed, 0 skipped) and the landing check, whose fresh
+characterisation of seven cells without constraint tables (286 sessions: the 8x9 grid, pin power
+at eight slews, CLK-low and CLK-high runs of dfrbp_1's reset arcs) took 722 s (the previous
+measurement, 17 min 14 s with 804 s for the landing, had the ring bench and power report on the
+other cores), followed by its direct off-grid runs and one transistor-level run of the ring
 bench (landing-4.3). Bar: 60 minutes on 2 cores. The previous landing (7x9 grid, 268 sessions,
 no whole-path run) took 8 min 14 s.
 
