@@ -244,7 +244,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
         MODEL [dict get $c model] TEMP [dict get $c temperature] VDD $vdd OPTIONS $OPTIONS \
         {*}[::impulse::char::netlist_values] SOURCES $src PORTS [::impulse::char::ports $desc] LOADS $loads \
         PUSHOUT [num $PUSHOUT] RESOLUTION [num $RESOLUTION] POINTS $pts]]
-    return [dict create id [dict get $desc name].$corner.con$ci.$dir$tag deck $deck names $names \
+    return [dict create id [table_id [dict get $desc name] $corner $ci $dir]$tag deck $deck names $names \
         label [list [dict get $desc name] "$tt $pin<-$rel $dir"] points $k pointlist $points]
 }
 
@@ -314,7 +314,7 @@ proc ::impulse::constraint::assemble {desc corner tables {only *}} {
         set g [grid [expr {$mpw ? "mpw" : "constraint"}] $lib]
         foreach dir {rise fall} {
             if {![dict exists $con $dir]} continue
-            set id [dict get $desc name].$corner.con$i.$dir
+            set id [table_id [dict get $desc name] $corner $i $dir]
             lassign [dict get $tables $id] - - - i1 i2 map gain
             # Rows over the constrained slew, columns over the related slew.
             set b1 [dict get $g index_1]; set b2 [expr {$mpw ? {} : [dict get $g index_2]}]
@@ -470,28 +470,27 @@ proc ::impulse::constraint::measure {cells corner args} {
     if {$REFINE} {
         # Each table's absolute bound near zero, as the checks use it (impulse::conreport::
         # sensitivity: RESOLUTION + the 5/10/20% pushout move at the smallest slew pair).
-        set bounds {}
+        set bounds {}; set byname {}
         set arcs [lmap a [::impulse::conreport::arcs [dict keys $per]] {
-            if {![dict exists $tabs [dict get $a cell].$corner.con[dict get $a ci].[dict get $a dir]]} continue
+            set id [table_id [dict get $a cell] $corner [dict get $a ci] [dict get $a dir]]
+            if {![dict exists $tabs $id]} continue
+            dict set byname [dict get $a name] $id
             set a
         }]
         dict for {name sv} [::impulse::conreport::sensitivity $arcs $corner {*}$args] {
-            foreach a $arcs {
-                if {[dict get $a name] eq $name} { dict set bounds [dict get $a cell].$corner.con[dict get $a ci].[dict get $a dir] [dict get $sv bound] }
-            }
+            dict set bounds [dict get $byname $name] [dict get $sv bound]
         }
+        # Jobs are kept per table id (id -> job), so no id is parsed back.
         set cj {}
         dict for {id t} $tabs {
             lassign $t desc ci dir i1 i2
-            lappend cj [table_job $desc $corner $ci $dir [centres $i1 $i2] .centre]
+            dict set cj $id [table_job $desc $corner $ci $dir [centres $i1 $i2] .centre]
         }
-        set cres [::impulse::engine::run_jobs $cj {*}$args]
+        set cres [::impulse::engine::run_jobs [dict values $cj] {*}$args]
         # Per table id: the centres {points values}.
         set cents {}
-        foreach j $cj {
-            set id [string range [dict get $j id] 0 end-7]
-            set cv [point_values $j [dict get $cres [dict get $j id]]]
-            dict set cents $id [list [dict get $j pointlist] $cv]
+        dict for {id j} $cj {
+            dict set cents $id [list [dict get $j pointlist] [point_values $j [dict get $cres [dict get $j id]]]]
         }
         # Rounds: a row or column added through one centre changes the interpolation at the
         # other centres on it (errors that cancelled across the two axes no longer do), so the
@@ -510,12 +509,11 @@ proc ::impulse::constraint::measure {cells corner args} {
                 }
                 dict set tabs $id [list $desc $ci $dir $n1 $n2 $map $gain]
                 set new [lmap pt [axis_points $n1 $n2] { if {[dict exists $map [pkey $pt]]} continue; set pt }]
-                if {[llength $new]} { lappend rj [table_job $desc $corner $ci $dir $new [expr {$round == 1 ? ".refine" : ".refine$round"}]] }
+                if {[llength $new]} { dict set rj $id [table_job $desc $corner $ci $dir $new [expr {$round == 1 ? ".refine" : ".refine$round"}]] }
             }
-            if {![llength $rj]} break
-            set rres [::impulse::engine::run_jobs $rj {*}$args]
-            foreach j $rj {
-                regexp {^(.*)\.refine\d*$} [dict get $j id] - id
+            if {![dict size $rj]} break
+            set rres [::impulse::engine::run_jobs [dict values $rj] {*}$args]
+            dict for {id j} $rj {
                 lassign [dict get $tabs $id] desc ci dir n1 n2 map gain
                 set map [add_points $map $j [point_values $j [dict get $rres [dict get $j id]]]]
                 dict set tabs $id [list $desc $ci $dir $n1 $n2 $map $gain]
@@ -529,6 +527,9 @@ proc ::impulse::constraint::measure {cells corner args} {
     }
     return $out
 }
+
+# table_id CELL CORNER CI DIR -- the id of a constraint table (and of its grid job).
+proc ::impulse::constraint::table_id {cell corner ci dir} { return $cell.$corner.con$ci.$dir }
 
 # job_table JOB -- {ci dir} of a table job's id (<cell>.<corner>.con<ci>.<dir>).
 proc ::impulse::constraint::job_table {job} {
