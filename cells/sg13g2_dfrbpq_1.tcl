@@ -34,6 +34,13 @@ impulse::cell::define sg13g2_dfrbpq_1 {
         {pin RESET_B related RESET_B timing_type min_pulse_width
          fall {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q f start}}}
     }
+    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
+    # {events}}; the pin rises then falls with every output held (checked).
+    held {
+        CLK {init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+        D {init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+        RESET_B {init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}
+    }
     capacitance {
         CLK     {init {D 0 RESET_B 1}}
         D       {init {CLK 0 RESET_B 1}}

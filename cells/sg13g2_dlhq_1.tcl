@@ -28,6 +28,12 @@ impulse::cell::define sg13g2_dlhq_1 {
         {pin GATE related GATE timing_type min_pulse_width
          rise {init {D 0 GATE 0} pre {{GATE 1} {GATE 0} {D 1}} expect {switch Q r start}}}
     }
+    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
+    # {events}}; the pin rises then falls with every output held (checked).
+    held {
+        D {init {GATE 0} pre {}}
+        GATE {init {D 0} pre {{GATE 1} {GATE 0}}}
+    }
     capacitance {
         D    {init {GATE 0}}
         GATE {init {D 0}}

@@ -37,6 +37,13 @@ impulse::cell::define sg13g2_dllrq_1 {
         {pin RESET_B related RESET_B timing_type min_pulse_width
          fall {init {D 1 GATE_N 1 RESET_B 1} pre {{GATE_N 0} {GATE_N 1}} expect {switch Q f start}}}
     }
+    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
+    # {events}}; the pin rises then falls with every output held (checked).
+    held {
+        D {init {GATE_N 1 RESET_B 1} pre {}}
+        GATE_N {init {D 0 RESET_B 1} pre {}}
+        RESET_B {init {D 0 GATE_N 0} pre {}}
+    }
     capacitance {
         D       {init {GATE_N 1 RESET_B 1}}
         GATE_N  {init {D 0 RESET_B 1}}

@@ -31,6 +31,12 @@ impulse::cell::define sg13g2_lgcp_1 {
          rise {init {CLK 0 GATE 1} pre {} expect {switch GCLK r start 0}}
          fall {init {CLK 0 GATE 0} pre {{CLK 1} {GATE 1}} expect {switch GCLK r end}}}
     }
+    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
+    # {events}}; the pin rises then falls with every output held (checked).
+    held {
+        CLK {init {GATE 0} pre {}}
+        GATE {init {CLK 0} pre {}}
+    }
     capacitance {
         CLK  {init {GATE 0}}
         GATE {init {CLK 1}}

@@ -13,6 +13,12 @@ impulse::cell::define sg13g2_nor2_1 {
          rise {init {A 0 B 1} pre {} edge {B f}}
          fall {init {A 0 B 0} pre {} edge {B r}}}
     }
+    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
+    # {events}}; the pin rises then falls with every output held (checked).
+    held {
+        A {init {B 1} pre {}}
+        B {init {A 1} pre {}}
+    }
     capacitance {
         A {init {B 0}}
         B {init {A 0}}

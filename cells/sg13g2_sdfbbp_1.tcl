@@ -89,6 +89,16 @@ impulse::cell::define sg13g2_sdfbbp_1 {
         {pin SET_B related SET_B timing_type min_pulse_width
          fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q r start}}}
     }
+    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
+    # {events}}; the pin rises then falls with every output held (checked).
+    held {
+        CLK {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        D {init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        SCD {init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        SCE {init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        RESET_B {init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        SET_B {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
+    }
     capacitance {
         CLK     {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1}}
         D       {init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1}}

@@ -39,6 +39,13 @@ impulse::cell::define sg13g2_slgcp_1 {
          rise {init {CLK 0 GATE 1 SCE 0} pre {} expect {switch GCLK r start 0}}
          fall {init {CLK 0 GATE 0 SCE 0} pre {{CLK 1} {GATE 1}} expect {switch GCLK r end}}}
     }
+    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
+    # {events}}; the pin rises then falls with every output held (checked).
+    held {
+        CLK {init {GATE 0 SCE 0} pre {}}
+        GATE {init {CLK 0 SCE 0} pre {}}
+        SCE {init {CLK 0 GATE 0} pre {}}
+    }
     capacitance {
         CLK  {init {GATE 0 SCE 0}}
         GATE {init {CLK 1 SCE 0}}

@@ -214,7 +214,7 @@ append md {## Method and convention
 - **Input pins** (`passive_POWER_7x1ds1`): the energy drawn from VDD when the pin rises, and
   when it falls, with every output held (the clock toggling with D = Q, D toggling with the
   master transparent, resets toggling with the flop already cleared, ...;
-  `held` in lib/impulse/power.tcl; an output that swings 40% of VDD or ends 3% from where it
+  `held` in the cell descriptions (cells/*.tcl); an output that swings 40% of VDD or ends 3% from where it
   started is an error). inv_1 and buf_1 have no held state: their whole energy is in the arcs.
 - **Why this sums to the supply energy in OpenSTA** (power/Power.cc): per output transition it
   adds the average of rise_power/fall_power (weighted over the pin's arcs by the related pins'

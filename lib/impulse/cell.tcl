@@ -12,6 +12,9 @@
 #                name (e.g. CLK high as well as low under a reset edge). The arc's table is
 #                then the worst case over all its stimuli, point by point (impulse::char::worst)
 #   capacitance  PIN -> {init {OTHER_PIN level ...}}: the quiet state of the other inputs
+#   held         (optional) PIN -> {init {OTHER_PIN level ...} pre {{PIN level} ...}}: a state
+#                in which PIN toggles with every output held, for input-pin power
+#                (impulse::power::pin_job); a pin without one has no input-pin power
 # Optional, for the Liberty writer only:
 #   state        list of Liberty state groups, each {KIND ARGS ATTRS}: KIND is ff, latch or
 #                statetable; ARGS its group arguments; ATTRS an ordered attribute dict
@@ -84,6 +87,14 @@ proc ::impulse::cell::define {name desc} {
         set others [lsearch -all -inline -not -exact $ins $p]
         if {[lsort [dict keys $init]] ne [lsort $others]} {
             ::impulse::util::fail "$where: capacitance state of $p must set exactly {$others}, got {[dict keys $init]}"
+        }
+    }
+    if {[dict exists $desc held]} {
+        dict for {p h} [dict get $desc held] {
+            if {$p ni $ins} { ::impulse::util::fail "$where: held state for $p, which is not an input" }
+            set init [dict get $h init]
+            dict set init $p 0
+            check_stimulus "$where: held state of $p" $ins $p [dict create init $init pre [dict get $h pre] edge [list $p r]]
         }
     }
     dict set cells $name $desc

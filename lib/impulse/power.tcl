@@ -15,7 +15,7 @@
 #   E_event     energy drawn from VDD over the window of one output transition (from the
 #               start of the related input's edge until the output has settled);
 #   pin energy  input-pin internal_power: energy drawn from VDD when the pin toggles with
-#               every output held (a `held` state below), charged on every toggle of the pin;
+#               every output held (the description's `held` state, cells/*.tcl), charged on every toggle of the pin;
 #   arc energy  E_event - pin energy of the related pin's edge at the same slew
 #               - C*VDD^2 for every output that rises in the event (its load, or the idle load),
 #               and for an event in which n outputs switch (Q and Q_N) the cell's own part at
@@ -44,47 +44,6 @@ namespace eval ::impulse::power {
     variable LEAK_STEP 1e-9
     variable LEAK_TSTOP 400e-6
     variable LEAK_SETTLE_TOL 0.02
-    # Held states for input-pin power: cell -> pin -> {init {other inputs} pre {events}}.
-    # The pin starts at 0, rises, then falls PIN_HALF later; no output may move (checked).
-    # A pin without a held state (inv, buf: every toggle moves the output) has no
-    # input-pin power: its whole energy is in the output arcs.
-    variable held {
-        sg13g2_nand2_1 {A {init {B 0} pre {}} B {init {A 0} pre {}}}
-        sg13g2_nor2_1  {A {init {B 1} pre {}} B {init {A 1} pre {}}}
-        sg13g2_dfrbp_1 {
-            CLK     {init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            D       {init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            RESET_B {init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}}
-        sg13g2_dfrbp_2 {
-            CLK     {init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            D       {init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            RESET_B {init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}}
-        sg13g2_dfrbpq_1 {
-            CLK     {init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            D       {init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            RESET_B {init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}}
-        sg13g2_sdfbbp_1 {
-            CLK     {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            D       {init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            SCD     {init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            SCE     {init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            RESET_B {init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            SET_B   {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}}
-        sg13g2_dlhq_1 {
-            D    {init {GATE 0} pre {}}
-            GATE {init {D 0} pre {{GATE 1} {GATE 0}}}}
-        sg13g2_dllrq_1 {
-            D       {init {GATE_N 1 RESET_B 1} pre {}}
-            GATE_N  {init {D 0 RESET_B 1} pre {}}
-            RESET_B {init {D 0 GATE_N 0} pre {}}}
-        sg13g2_lgcp_1 {
-            CLK  {init {GATE 0} pre {}}
-            GATE {init {CLK 0} pre {}}}
-        sg13g2_slgcp_1 {
-            CLK  {init {GATE 0 SCE 0} pre {}}
-            GATE {init {CLK 0 SCE 0} pre {}}
-            SCE  {init {CLK 0 GATE 0} pre {}}}
-    }
 }
 
 proc ::impulse::power::num {x} { return [format %.6g $x] }
@@ -164,10 +123,10 @@ proc ::impulse::power::deckfile {id} { file join [::impulse::util::workdir [list
 # grid, each point a rise then a fall of PIN in its held state; windows r (rise) and f (fall). Results also
 # hold every output's level at the start and end (must not move).
 proc ::impulse::power::pin_job {desc corner pin} {
-    variable held; variable PIN_HALF
+    variable PIN_HALF
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
-    set h [dict get $held [dict get $desc name] $pin]
+    set h [dict get $desc held $pin]
     set init [dict get $h init]
     dict set init $pin 0
     lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $h pre] edge [list $pin r]] $vdd] src te
@@ -207,12 +166,11 @@ proc ::impulse::power::pin_job {desc corner pin} {
         label [list [dict get $desc name] "pin power $pin"] points $k vdd $vdd slews $slews pin $pin]
 }
 
-# pin_jobs DESC CORNER -- the pin power jobs of a cell (pins with a held state).
+# pin_jobs DESC CORNER -- the pin power jobs of a cell (the pins of its description's `held`).
 proc ::impulse::power::pin_jobs {desc corner} {
-    variable held
     set jobs {}
-    if {![dict exists $held [dict get $desc name]]} { return {} }
-    foreach pin [dict keys [dict get $held [dict get $desc name]]] {
+    if {![dict exists $desc held]} { return {} }
+    foreach pin [dict keys [dict get $desc held]] {
         lappend jobs [pin_job $desc $corner $pin]
     }
     return $jobs
