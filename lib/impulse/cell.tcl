@@ -74,7 +74,9 @@ proc ::impulse::cell::define {name desc} {
                 if {![dict exists $arc $dir]} { ::impulse::util::fail "$tag: 'also' has $dir stimuli but the arc has no $dir" }
                 foreach st $stims {
                     check_stimulus "$tag also $dir" $ins [dict get $arc related] $st
-                    if {[dict get $st edge] ne [dict get $arc $dir edge]} {
+                    # A non_unate arc's output edge comes from either edge of the related pin.
+                    set same [expr {[dict get $arc timing_sense] eq "non_unate" ? [lindex [dict get $st edge] 0] eq [lindex [dict get $arc $dir edge] 0] : [dict get $st edge] eq [dict get $arc $dir edge]}]
+                    if {!$same} {
                         ::impulse::util::fail "$tag also $dir: edge {[dict get $st edge]} differs from the arc's {[dict get $arc $dir edge]}"
                     }
                 }

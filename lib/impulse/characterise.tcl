@@ -27,6 +27,10 @@ namespace eval ::impulse::char {
     variable EXTRA_LOADS {4e-15 10e-15}
     # A slew added to the kit's slew axis (see delay_grid): 57.6 ps, the middle of 18.6-96.6 ps.
     variable EXTRA_SLEWS {57.6e-12}
+    # A derived cell's optional when arc is kept where it differs from the arc without when
+    # by more than this (select_when): the flag bound of the vs-kit comparison is 10%, the
+    # vs-direct bar 5%; a when table within 5% of the default adds nothing a reader can use.
+    variable WHEN_BAR 0.05
 }
 
 proc ::impulse::char::num {x} { return [format %.6g $x] }
@@ -187,7 +191,10 @@ proc ::impulse::char::point_values {job res desc} {
         if {!$settled || !$switched} {
             ::impulse::util::fail "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output [expr {$settled ? "did not $dir" : "not settled before the edge"}] (v before [num $v0] V, after [num $v1] V)"
         }
-        lappend out [list [dict get $res p${k}_delay] [dict get $res p${k}_tran] [::impulse::power::arc_point $job $res $k $desc]]
+        # The energy element carries the measured edge's direction: a non_unate arc's points
+        # come from rising and falling edges of the related pin (impulse::power::arc_energy).
+        lappend out [list [dict get $res p${k}_delay] [dict get $res p${k}_tran] \
+            [linsert [::impulse::power::arc_point $job $res $k $desc] end [dict get $job edir]]]
         incr k
     }
     return $out
@@ -306,7 +313,7 @@ proc ::impulse::char::worst_values {jobs results desc} {
 
 # worst VALUES ... -- point by point, the worst case over an arc's stimuli: the largest delay,
 # the largest transition and the largest supply energy, each taken on its own (point_values
-# triples {delay tran {E rose n}}). An arc without `when` must hold for every state of the pins
+# triples {delay tran {E rose n edge}}). An arc without `when` must hold for every state of the pins
 # it does not name. Each quantity takes its own maximum so that every table stays a continuous
 # function of slew and load: where two states have nearly equal delays but different
 # transitions (sdfbbp_1 Q<-SET_B at 1.263 ns, 1 fF: 397.1/25.9 ps with CLK low, 397.6/20.5 ps
@@ -396,6 +403,48 @@ proc ::impulse::char::assemble {desc corner jobs results} {
     return [::impulse::power::assemble $desc $corner $byid $results $out]
 }
 
+# select_when MEASURED -- the measured dict with its `optional` when arcs (derived cells,
+# impulse::derive) kept or dropped by the rule WHEN_RULE: a when arc stays where the arc
+# without `when` is non_unate (the when arcs then give the sense under each condition), or
+# where its cell_rise/cell_fall/rise_transition/fall_transition differ from that arc's by
+# more than WHEN_BAR at some grid point. Each kept arc carries `spread` (that largest
+# relative difference), which write_library uses to drop the least different first where a
+# file would pass 50 KB.
+proc ::impulse::char::select_when {m} {
+    variable WHEN_BAR
+    set arcs [dict get $m arcs]
+    if {![llength [lsearch -all -index 1 -exact [lmap a $arcs { list x [expr {[dict exists $a optional] && [dict get $a optional]}] }] 1]]} { return $m }
+    set keep {}
+    foreach a $arcs {
+        if {![dict exists $a optional] || ![dict get $a optional]} { lappend keep $a; continue }
+        set def {}
+        foreach b $arcs {
+            if {[dict get $b pin] eq [dict get $a pin] && [dict get $b related] eq [dict get $a related] && [dict get $b when] eq ""} { set def $b }
+        }
+        if {$def eq ""} { ::impulse::util::fail "[dict get $m cell]: when arc [dict get $a related]->[dict get $a pin] ([dict get $a when]) has no arc without when" }
+        set spread 0.0
+        foreach t {cell_rise cell_fall rise_transition fall_transition} {
+            if {![dict exists $a $t]} continue
+            foreach ra [dict get $a $t] rd [dict get $def $t] {
+                foreach x $ra y $rd { set spread [expr {max($spread, abs($x - $y) / $y)}] }
+            }
+        }
+        dict set a spread $spread
+        if {[dict get $def timing_sense] eq "non_unate"} { dict set a spread Inf }
+        if {[dict get $a spread] > $WHEN_BAR} { lappend keep $a }
+    }
+    dict set m arcs $keep
+    set note "when rule: [when_rule]"
+    dict set m comment [expr {[dict exists $m comment] && [dict get $m comment] ne "" ? "[dict get $m comment]\n$note" : $note}]
+    return $m
+}
+
+# when_rule -- the rule select_when applies, in words (written into each file's comment).
+proc ::impulse::char::when_rule {} {
+    variable WHEN_BAR
+    return "every sensitising vector of an arc is simulated; the table without `when` is the worst over them, point by point; a `when` table (one per cube of a disjoint cover of one sense's vectors, the worst over its vectors) is written where the arc is non_unate, or where it differs from the table without `when` by more than [expr {$WHEN_BAR * 100}]% at some grid point (delay or transition); where a file would pass 50 KB, the least different unate when tables are left out first"
+}
+
 # characterise CELLS CORNER ?-j N? -- run every job of the cells (one pool) and return a dict
 # cell -> measured dict.
 proc ::impulse::char::characterise {cells corner args} {
@@ -407,13 +456,39 @@ proc ::impulse::char::characterise {cells corner args} {
         dict set per $cell [list $desc $js]
         lappend all {*}$js
     }
-    set results [::impulse::engine::run_jobs $all {*}$args]
+    # Identical decks run once: a derived cell's `when` arc repeats sessions of its arc
+    # without `when` (the same stimulus, load and slews give the same deck text).
+    set uniq {}; set alias {}
+    foreach j $all {
+        set deck [dict get $j deck]
+        if {[dict exists $uniq $deck]} { dict set alias [dict get $j id] [lindex [dict get $uniq $deck] 0]; continue }
+        dict set uniq $deck [list [dict get $j id] $j]
+    }
+    set results [::impulse::engine::run_jobs [lmap {k v} $uniq { lindex $v 1 }] {*}$args]
+    dict for {id first} $alias { dict set results $id [dict get $results $first] }
     set out {}
     dict for {cell dj} $per {
         lassign $dj desc js
-        dict set out $cell [assemble $desc $corner $js $results]
+        dict set out $cell [select_when [assemble $desc $corner $js $results]]
     }
     return $out
+}
+
+# fit_when CELL LIBCORNER MEASURED -- MEASURED without its least different unate when arcs
+# (select_when's spread) while the cell's Liberty text is 50 KB or more.
+proc ::impulse::char::fit_when {cell libcorner m} {
+    while {[string length [::impulse::liberty::cell_text $cell $libcorner $m]] >= 51200} {
+        set best -1; set bs Inf; set i 0
+        foreach a [dict get $m arcs] {
+            if {[dict exists $a spread] && [dict get $a spread] < $bs} { set best $i; set bs [dict get $a spread] }
+            incr i
+        }
+        if {$best < 0} break
+        set a [lindex [dict get $m arcs] $best]
+        puts stderr "characterise: $cell: when arc [dict get $a related]->[dict get $a pin] ([dict get $a when], [format %.1f%% [expr {100 * $bs}]] from the default) left out for the 50 KB rule"
+        dict set m arcs [lreplace [dict get $m arcs] $best $best]
+    }
+    return $m
 }
 
 # write_library CELLS CORNER OUTDIR ?-j N? ?-constraints 0|1? -- characterise CELLS and write
@@ -432,6 +507,7 @@ proc ::impulse::char::write_library {cells corner outdir args} {
     if {$withcons} { set measured [::impulse::constraint::merge $measured $corner {*}$args] }
     set paths {}
     dict for {cell m} $measured {
+        set m [fit_when $cell [dict get $c liberty] $m]
         set path [::impulse::liberty::write_cell $cell [dict get $c liberty] $m [file join $outdir $cell.lib]]
         puts stderr "characterise: wrote $path ([file size $path] bytes)"
         lappend paths $path

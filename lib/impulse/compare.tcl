@@ -191,6 +191,27 @@ proc ::impulse::compare::key {e} {
     return [list [dict get $e pin] [dict get $e related] [dict get $e timing_type] [dict get $e when] [dict get $e table]]
 }
 
+# same_key A B -- 1 when two entries have the same key, `when` compared as Boolean functions
+# (the kit writes "(!A0 * A1)" where we write "!A0&A1").
+proc ::impulse::compare::same_key {a b} {
+    if {[lreplace [key $a] 3 3] ne [lreplace [key $b] 3 3]} { return 0 }
+    return [when_equal [dict get $a when] [dict get $b when]]
+}
+
+# when_equal W1 W2 -- 1 when two Liberty conditions are the same function of their pins.
+proc ::impulse::compare::when_equal {w1 w2} {
+    if {$w1 eq $w2} { return 1 }
+    if {$w1 eq "" || $w2 eq ""} { return 0 }
+    set names [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} "$w1 $w2"]]
+    set n [llength $names]
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set lv {}
+        foreach nm $names b [::impulse::derive::bits $m $n] { dict set lv $nm $b }
+        if {[::impulse::derive::eval_function $w1 $lv] != [::impulse::derive::eval_function $w2 $lv]} { return 0 }
+    }
+    return 1
+}
+
 # arcname E -- a short readable name of an entry's arc (without the table).
 proc ::impulse::compare::arcname {e} {
     set s "[dict get $e cell] [dict get $e pin]"
@@ -214,7 +235,7 @@ proc ::impulse::compare::match {ours kit} {
     foreach o $ours {
         set hit {}
         dict for {i e} $kitleft {
-            if {[key $e] eq [key $o]} { set hit $i; break }
+            if {[same_key $e $o]} { set hit $i; break }
         }
         if {$hit eq ""} { lappend rest $o; continue }
         set note {}
@@ -412,7 +433,17 @@ proc ::impulse::compare::direct_jobs {desc corner seed n} {
     lassign [::impulse::char::delay_grid $corner [dict get $desc name]] slews loads
     set jobs {}
     set i 0
+    set ours {}
     foreach arc [dict get $desc arcs] {
+        # A derived cell's optional when arc is checked where our file kept it.
+        if {[dict exists $arc optional] && [dict get $arc optional]} {
+            if {$ours eq ""} { set ours [tables [our_cell $corner [dict get $desc name]] $corner] }
+            set kept 0
+            foreach e $ours {
+                if {[dict get $e pin] eq [dict get $arc pin] && [dict get $e related] eq [dict get $arc related] && [dict get $e when] eq [dict get $arc when]} { set kept 1; break }
+            }
+            if {!$kept} { incr i; continue }
+        }
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
             set pts [offgrid_points "[dict get $desc name] arc$i $dir" $seed $slews $loads $n]

@@ -195,3 +195,45 @@ proc ::impulse::kit::cell_loads {corner cell} {
     dict set cell_loads_cache $corner $cell $out
     return $out
 }
+
+# subckt_devices CELL -- the devices of `.subckt CELL` in the kit's cell netlist, each
+# {NAME {NODE ...} MODEL}: subcircuit instances (X...) with their nodes and model name
+# (parameters dropped, continuation lines joined). Fails if the subckt is missing.
+proc ::impulse::kit::subckt_devices {cell} {
+    variable subckt_text
+    if {![info exists subckt_text]} {
+        set subckt_text [string map {"\n+" " "} [::impulse::util::read_file [stdcell_spice]]]
+    }
+    set start [regexp -inline -indices -line -nocase "^\\s*\\.subckt\\s+[list $cell]\\s.*\$" $subckt_text]
+    if {![llength $start]} { ::impulse::util::fail "[stdcell_spice]: no .subckt $cell" }
+    set from [expr {[lindex $start 0 1] + 1}]
+    set end [regexp -inline -indices -start $from -line -nocase {^\s*\.ends} $subckt_text]
+    set body [string range $subckt_text $from [expr {[lindex $end 0 0] - 1}]]
+    set out {}
+    foreach line [split $body \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w] || [string match {[*$]*} [lindex $w 0]]} continue
+        set w [lsearch -all -inline -not -glob $w *=*]
+        lappend out [list [lindex $w 0] [lrange $w 1 end-1] [lindex $w end]]
+    }
+    return $out
+}
+
+# cell_policy CORNER CELL -- the kit's policy attributes of CELL (dont_touch, dont_use: those
+# set true in the corner's shipped Liberty), an ordered dict {ATTR true ...}. Policy, not a
+# measurement: the issue asks for them as the kit marks them.
+proc ::impulse::kit::cell_policy {corner cell} {
+    set lib [liberty [dict get [corner $corner] liberty]]
+    variable policy_text
+    if {![info exists policy_text($lib)]} { set policy_text($lib) [::impulse::util::read_file $lib] }
+    set i [string first "cell ($cell)" $policy_text($lib)]
+    if {$i < 0} { ::impulse::util::fail "$lib: no cell ($cell)" }
+    # The cell's own attributes come before its first group (pin, leakage_power, ...).
+    set head [string range $policy_text($lib) $i [expr {$i + 600}]]
+    regexp {^[^\{]*\{([^\{]*)} $head -> attrs
+    set out {}
+    foreach k {dont_touch dont_use} {
+        if {[regexp "(?:^|\\s)$k\\s*:\\s*true\\s*;" $attrs]} { dict set out $k true }
+    }
+    return $out
+}

@@ -243,10 +243,13 @@ proc ::impulse::power::arc_energy {arc loads pins vdd} {
         set rows {}
         set i 0
         foreach row [dict get $arc supply_$dir] {
-            set pe [expr {[dict exists $pins $rel $edir] ? [lindex [dict get $pins $rel $edir] $i] : 0.0}]
             set x {}
             foreach pt $row load $loads {
-                lassign $pt e rose n
+                # The point's own edge where it carries one (a non_unate arc's worst point may
+                # come from either edge of the related pin).
+                lassign $pt e rose n pedge
+                if {$pedge eq ""} { set pedge $edir }
+                set pe [expr {[dict exists $pins $rel $pedge] ? [lindex [dict get $pins $rel $pedge] $i] : 0.0}]
                 set cl [expr {$dir eq "rise" ? $load : 0.0}]
                 lappend x [expr {$e - $pe - ($cl + [llength $rose] * $idle) * $vdd * $vdd}]
                 set nsw $n
@@ -286,11 +289,11 @@ proc ::impulse::power::leak_job {desc corner hist order tag} {
     for {set m 0} {$m < (1 << $n)} {incr m} {
         set s _$m
         set target {}
-        foreach p $ins b [lrange [split [format %0${n}b $m] {}] 0 end] { dict set target $p $b }
+        foreach p $ins b [lrange [split [format %0${n}b $m] {}] end-[expr {$n - 1}] end] { if {$p ne ""} { dict set target $p $b } }
         lappend combos $target
         append body [supply_text $vdd $s]
         set events [dict get $hist pre]
-        lappend events [dict get $hist edge]
+        if {[llength [dict get $hist edge]]} { lappend events [dict get $hist edge] }
         foreach p $seq { lappend events [list $p [dict get $target $p]] }
         foreach p $ins {
             set lv [dict get $hist init $p]
@@ -342,9 +345,19 @@ proc ::impulse::power::leak_job {desc corner hist order tag} {
 proc ::impulse::power::leak_jobs {desc corner} {
     set arc [lindex [dict get $desc arcs] 0]
     set jobs {}
-    foreach dir {rise fall} {
+    # A derived (combinational) cell holds no state: one history and one order reach every
+    # state there is.
+    set derived [expr {[dict exists $desc derived] && [dict get $desc derived]}]
+    # A cell without arcs (tie, decap): one deck from its quiet state; one without devices
+    # (fill) has no leakage to measure.
+    if {![llength [dict get $desc arcs]]} {
+        if {![llength [::impulse::kit::subckt_devices [dict get $desc name]]]} { return {} }
+        set init [dict map {p a} [dict get $desc inputs] { expr 0 }]
+        return [list [leak_job $desc $corner [dict create init $init pre {} edge {}] data rise]]
+    }
+    foreach dir [expr {$derived ? "rise" : {rise fall}}] {
         if {![dict exists $arc $dir]} continue
-        foreach order {clock data} {
+        foreach order [expr {$derived ? "data" : {clock data}}] {
             lappend jobs [leak_job $desc $corner [dict get $arc $dir] $order $dir]
         }
     }
@@ -434,6 +447,7 @@ proc ::impulse::power::assemble {desc corner byid results out} {
     set loads [dict get $out index_2]
     dict set out arcs [lmap a [dict get $out arcs] { arc_energy $a $loads $pins $vdd }]
     set ljobs [lmap j [dict values $byid] { expr {[string match $name.$corner.leak.* [dict get $j id]] ? $j : [continue]} }]
+    if {![llength $ljobs]} { return $out }
     set l [leak_states $desc $ljobs $results]
     dict set out leakage [dict get $l leakage]
     dict set out cell_leakage_power [dict get $l cell_leakage_power]

@@ -1,0 +1,15 @@
+# sg13g2_tiehi: derived from the kit netlist by `impulse derive` (lib/impulse/derive.tcl); do not
+# edit, re-derive. Inputs/outputs from the transistor netlist, the function from a DC solve
+# of every input vector, arcs from the Boolean difference (the arc without `when` is the
+# worst over its sensitising vectors; `optional` when arcs are kept where they differ).
+# Truth table of L_HI over vectors 0..0 (inputs MSB first): 1
+impulse::cell::define sg13g2_tiehi {
+    derived 1
+    ports   {L_HI VDD VSS}
+    inputs  {}
+    outputs {L_HI {function 1}}
+    arcs {
+    }
+    capacitance {
+    }
+}

@@ -1,0 +1,1 @@
+alter vin_{{PIN}} dc = {{LEVEL}}

@@ -1,0 +1,1 @@
+vin_{{PIN}} {{PIN}} 0 dc 0

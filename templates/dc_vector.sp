@@ -1,0 +1,3 @@
+* vector {{M}}
+{{ALTERS}}op
+{{ECHOS}}
