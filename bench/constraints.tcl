@@ -28,7 +28,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         default { lappend cells $a }
     }
 }
-if {![llength $cells]} { set cells $impulse::conreport::CELLS }
+if {![llength $cells]} { set cells [impulse::cell::sequential] }
 
 set t0 [clock seconds]
 lassign [impulse::conreport::section tt $libdir -j $j -cells $cells] md sum

@@ -115,7 +115,7 @@ proc main {argv} {
     # Constraint tables (issue 5, lib/impulse/conreport.tcl): criterion, per-arc near-zero
     # bounds, direct searches at two off-grid slew pairs per arc with the measured cause of
     # each miss, and the per-arc comparison with the kit's tables.
-    set concells [lmap c $cells { if {$c ni $impulse::conreport::CELLS} continue; set c }]
+    set concells [lmap c $cells { if {$c ni [impulse::cell::sequential]} continue; set c }]
     set conmd {}
     if {[llength $concells]} {
         lassign [impulse::conreport::section $corner $libdir {*}$j -cells $concells -level 3] conmd consum

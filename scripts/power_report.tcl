@@ -10,8 +10,8 @@ package require impulse
 
 set jobs {-j 3}
 if {[lindex $argv 0] eq "-j"} { set jobs [list -j [lindex $argv 1]] }
-set cells {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1
-    sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1}
+# Every described cell that has a Liberty file at the corner (fill cells have no power).
+set cells [lmap c [impulse::cell::names] { expr {[file exists [file join $root liberty tt $c.lib]] ? $c : [continue]} }]
 set corner tt
 set kitname [dict get [impulse::kit::corner $corner] liberty]
 set h [impulse::liberty::header $kitname]

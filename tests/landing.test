@@ -11,7 +11,8 @@ source [file join $here helpers.tcl]
 testConstraint landing [expr {[info exists ::env(IMPULSE_LANDING)] && $::env(IMPULSE_LANDING) eq "1"}]
 
 # The sample of issue 9, plus the gates Yosys' abc needs to accept the library.
-set sample {sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_lgcp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1}
+# sg13g2_mux2_1: a derived complex cell (non_unate S with its when arcs, issue 16).
+set sample {sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_lgcp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1 sg13g2_mux2_1}
 set landing_out [file join $::impulse::root build ci liberty tt]
 
 if {[testConstraint landing]} {
@@ -71,7 +72,7 @@ test landing-4.2 {vs direct off-grid runs: worst delay/transition error within 5
     set recs {}
     foreach cell $sample {
         set desc [dict merge [impulse::cell::get $cell] [list name $cell]]
-        set jobs [impulse::compare::direct_jobs $desc tt 11 2]
+        set jobs [impulse::compare::direct_jobs $desc tt 11 2 $landing_out]
         set res [impulse::engine::run_jobs $jobs]
         lappend recs {*}[impulse::compare::direct_records tt $cell $jobs $res $landing_out]
     }

@@ -151,6 +151,11 @@ proc ::impulse::cell::names {} {
     lsort [lmap f [glob -nocomplain -directory [dir] *.tcl] { file rootname [file tail $f] }]
 }
 
+# sequential -- the described cells with constraint probes (flops, latches, clock gates).
+proc ::impulse::cell::sequential {} {
+    lmap c [names] { expr {[dict exists [get $c] constraints] ? $c : [continue]} }
+}
+
 # subckt_ports NAME ?SPICE? -- the port list of `.subckt NAME` in the kit's netlist
 # (continuation lines joined). Fails if the subckt is missing.
 proc ::impulse::cell::subckt_ports {name {spice {}}} {

@@ -426,10 +426,11 @@ proc ::impulse::compare::kit_records {corner cell {dir {}}} {
     return [list $recs $m]
 }
 
-# direct_jobs DESC CORNER SEED N -- one arc_job per arc and direction of DESC at N seeded
-# off-grid points (tag .offgrid<SEED>). Returns the job list; each job also carries
+# direct_jobs DESC CORNER SEED N ?DIR? -- one arc_job per arc and direction of DESC at N seeded
+# off-grid points (tag .offgrid<SEED>); a derived cell's optional when arcs only where our file
+# (DIR/<cell>.lib, default liberty/CORNER) kept them. Returns the job list; each job also carries
 # arcidx and the arc dict.
-proc ::impulse::compare::direct_jobs {desc corner seed n} {
+proc ::impulse::compare::direct_jobs {desc corner seed n {dir {}}} {
     lassign [::impulse::char::delay_grid $corner [dict get $desc name]] slews loads
     set jobs {}
     set i 0
@@ -437,7 +438,7 @@ proc ::impulse::compare::direct_jobs {desc corner seed n} {
     foreach arc [dict get $desc arcs] {
         # A derived cell's optional when arc is checked where our file kept it.
         if {[dict exists $arc optional] && [dict get $arc optional]} {
-            if {$ours eq ""} { set ours [tables [our_cell $corner [dict get $desc name]] $corner] }
+            if {$ours eq ""} { set ours [tables [our_cell $corner [dict get $desc name] $dir] $corner] }
             set kept 0
             foreach e $ours {
                 if {[dict get $e pin] eq [dict get $arc pin] && [dict get $e related] eq [dict get $arc related] && [dict get $e when] eq [dict get $arc when]} { set kept 1; break }

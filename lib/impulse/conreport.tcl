@@ -20,7 +20,6 @@ namespace eval ::impulse::conreport {
     # each interval, so also off the lines a refined table adds through cell centres
     # (impulse::constraint::refine_axes).
     variable OFFGRID {{0.14e-9 0.04e-9} {0.45e-9 0.21e-9} {1.6e-9 1.08e-9}}
-    variable CELLS {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1}
 }
 
 proc ::impulse::conreport::ps {x} { return [format %.1f [expr {$x * 1e12}]] }
@@ -302,8 +301,8 @@ proc ::impulse::conreport::causes {misses arcs corner libdir args} {
 # summary is a dict {points misses worst_err worst_bound kit_arcs direct_ok}.
 # Every figure is also printed on stdout.
 proc ::impulse::conreport::section {corner libdir args} {
-    variable CELLS; variable REL
-    set opts [dict merge [dict create -cells $CELLS -direct 1 -level 2] $args]
+    variable REL
+    set opts [dict merge [dict create -cells [::impulse::cell::sequential] -direct 1 -level 2] $args]
     set run {}
     if {[dict exists $opts -j]} { set run [list -j [dict get $opts -j]] }
     set h [string repeat # [dict get $opts -level]]
