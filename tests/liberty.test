@@ -181,7 +181,7 @@ test liberty-4.1 {merge: one header, every cell, reads clean in OpenSTA} -constr
 test liberty-4.2 {merge refuses a cell found twice} -body {
     impulse::liberty::merge $corner [lrange $files 0 1] [file join $tmp twice.lib]
     impulse::liberty::merge $corner [concat [lrange $files 0 1] [lindex $files 0]] [file join $tmp twice.lib]
-} -returnCodes error -match glob -result {*: cell sg13g2_buf_1 is already in another file}
+} -returnCodes error -match glob -result "*: cell [file rootname [file tail [lindex $files 0]]] is already in another file"
 
 test liberty-4.3 {merge refuses a file of another corner} -body {
     impulse::liberty::merge slow_1p08V_125C [lrange $files 0 0] [file join $tmp slow.lib]

@@ -64,24 +64,64 @@ proc ::impulse::kit::corners {} {
     return $names
 }
 
-# The characterised corners: our short name -> kit model section and shipped Liberty.
-namespace eval ::impulse::kit {
-    variable corner_map {
-        tt {model mos_tt liberty typ_1p20V_25C}
-        ss {model mos_ss liberty slow_1p08V_125C}
-        ff {model mos_ff liberty fast_1p32V_m40C}
+# corner_map -- the characterised corners, read from the kit: one per shipped Liberty file
+# sg13g2_stdcell_<KIND>_<V>V_<T>C.lib (typ, slow, fast). Short names: tt, ss, ff for the family
+# of the lowest typical voltage (1.2 V), tt_<V>, ss_<V>, ff_<V> (e.g. ss_1p35V) for the others.
+# Each corner's model section of cornerMOSlv.lib is a measured fact, not a name match: the
+# section whose inv_1 delays relative to tt match the kit's own ratios best
+# (bench/corners.tcl, which writes corners/sections.tcl; reports/corners.md holds the
+# evidence). Extra entries (e.g. the bench's candidates) may be added to `extra`, each
+# {liberty NAME model SECTION}.
+namespace eval ::impulse::kit { variable extra {} }
+proc ::impulse::kit::corner_map {} {
+    variable corner_map_cache
+    variable extra
+    if {![info exists corner_map_cache]} {
+        set dir [file join [root] libs.ref sg13g2_stdcell lib]
+        set found {}
+        foreach f [lsort [glob -nocomplain -directory $dir sg13g2_stdcell_*.lib]] {
+            if {![regexp {^sg13g2_stdcell_((typ|slow|fast)_(\d+p\d+)V_(m?\d+)C)\.lib$} [file tail $f] -> lib kind v t]} continue
+            lappend found [list $lib [dict get {typ tt slow ss fast ff} $kind] $kind $v]
+        }
+        if {![llength $found]} { ::impulse::util::fail "$dir: no sg13g2_stdcell_<typ|slow|fast>_<V>V_<T>C.lib files" }
+        # The base family: the typical file of lowest voltage, and its slow and fast files of the
+        # same ratio (0.9 and 1.1 of nominal).
+        set typs [lsort -command {apply {{a b} { expr {[string map {p .} [lindex $a 3]] < [string map {p .} [lindex $b 3]] ? -1 : 1} }}} \
+            [lsearch -all -inline -index 2 $found typ]]
+        set vnom [string map {p .} [lindex $typs 0 3]]
+        set map {}
+        foreach e $found {
+            lassign $e lib short kind v
+            set ratio [expr {[string map {p .} $v] / $vnom}]
+            set base [expr {abs($ratio - [dict get {typ 1.0 slow 0.9 fast 1.1} $kind]) < 0.01}]
+            dict set map [expr {$base ? $short : "${short}_${v}V"}] [dict create liberty $lib]
+        }
+        set sections [file join $::impulse::root corners sections.tcl]
+        if {[file exists $sections]} {
+            set measured [regsub -all -line {^\s*#.*$} [::impulse::util::read_file $sections] {}]
+            if {[catch {dict size $measured}]} { ::impulse::util::fail "$sections: not a list of corner/section pairs" }
+            dict for {name model} $measured {
+                if {[dict exists $map $name]} { dict set map $name model $model }
+            }
+        }
+        set corner_map_cache $map
     }
+    return [dict merge $corner_map_cache $extra]
 }
 
 # corner NAME -- dict {name model liberty process voltage temperature} for a characterised
 # corner; process, voltage and temperature are read from the shipped Liberty's
-# operating_conditions group (its header only). Unknown corners are an error.
+# operating_conditions group (its header only). Unknown corners are an error, as is a corner
+# whose model section has not been measured (bench/corners.tcl).
 proc ::impulse::kit::corner {name} {
-    variable corner_map
-    if {![dict exists $corner_map $name]} {
-        ::impulse::util::fail "unknown corner '$name' (known: [join [dict keys $corner_map] {, }])"
+    set cm [corner_map]
+    if {![dict exists $cm $name]} {
+        ::impulse::util::fail "unknown corner '$name' (known: [join [dict keys $cm] {, }])"
     }
-    set c [dict get $corner_map $name]
+    set c [dict get $cm $name]
+    if {![dict exists $c model]} {
+        ::impulse::util::fail "corner '$name': no model section measured for it in [file join $::impulse::root corners sections.tcl] (run tclsh bench/corners.tcl)"
+    }
     if {[dict get $c model] ni [corners]} {
         ::impulse::util::fail "corner '$name': section [dict get $c model] not in cornerMOSlv.lib"
     }
