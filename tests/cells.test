@@ -153,9 +153,10 @@ proc settle {d vals state {edge {}}} {
     if {[dict exists $state IQ]} { dict set state IQN [expr {![dict get $state IQ]}] }
     return $state
 }
-# output DESC PIN VALS STATE -- the level of output PIN.
+# output DESC PIN VALS STATE -- the level of output PIN (Z where its three_state holds).
 proc output {d pin vals state} {
     set a [dict get $d outputs $pin]
+    if {[dict exists $a three_state] && [lexpr [dict get $a three_state] [dict merge $vals $state]]} { return Z }
     set f [expr {[dict exists $a function] ? [dict get $a function] : [dict get $a state_function]}]
     lexpr $f [dict merge $vals $state]
 }
@@ -188,7 +189,12 @@ foreach c [impulse::cell::names] {
             foreach stim [impulse::char::stimuli $arc $dir] {
                 set label [expr {$k ? "also state $k" : "stimulus"}]
                 test cells-4.[incr i] "$c [dict get $arc related]->$pin $dir: $label makes $pin ${dir} from any initial state" -body {
-                    set want [expr {$dir eq "rise" ? {0 1} : {1 0}}]
+                    # Three-state arcs: enable leaves Z, disable ends in Z (rise is 0->Z).
+                    set want [dict get {rise {0 1} fall {1 0}} $dir]
+                    switch -- [dict get $arc timing_type] {
+                        three_state_enable  { set want [list Z [lindex $want 1]] }
+                        three_state_disable { set want [list [lindex $want 0] Z] }
+                    }
                     set res {}
                     foreach init {{IQ 0 int_GATE 0} {IQ 1 int_GATE 1}} {
                         lappend res [expr {[run_stim $d $pin $stim $init] eq $want}]
@@ -217,6 +223,11 @@ foreach c [impulse::cell::names] {
             foreach dir {rise fall} {
                 if {![dict exists $arc $dir]} continue
                 set e [lindex [dict get $arc $dir edge] 1]
+                # A three-state arc's sense is the related edge that makes it (rising: positive).
+                if {[string match three_state_* [dict get $arc timing_type]]} {
+                    if {($sense eq "positive_unate") != ($e eq "r")} { lappend bad $dir }
+                    continue
+                }
                 if {($sense eq "positive_unate") != (($e eq "r") == ($dir eq "rise"))} { lappend bad $dir }
             }
             set bad

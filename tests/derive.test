@@ -83,10 +83,18 @@ test derive-arcs-3.2 {every stimulus of a derived arc sensitises it: the DC trut
                 foreach st [impulse::char::stimuli $arc $dir] {
                     lassign [dict get $st edge] p e
                     set lv [dict get $st init]
-                    set before [impulse::derive::eval_function $f $lv]
+                    set ts [expr {[dict exists $d outputs [dict get $arc pin] three_state] ? [dict get $d outputs [dict get $arc pin] three_state] : 0}]
+                    set level {apply {{f ts lv} { expr {[impulse::derive::eval_function $ts $lv] ? "Z" : [impulse::derive::eval_function $f $lv]} }}}
+                    set before [{*}$level $f $ts $lv]
                     dict set lv $p [expr {$e eq "r" ? 1 : 0}]
-                    set after [impulse::derive::eval_function $f $lv]
-                    if {$before == $after || ($dir eq "rise") != ($after == 1)} { lappend bad "$c [dict get $arc related] $dir $st" }
+                    set after [{*}$level $f $ts $lv]
+                    # Enable: Z -> the level; disable: 0 -> Z is rise, 1 -> Z fall.
+                    set want [dict get {rise {0 1} fall {1 0}} $dir]
+                    switch -- [dict get $arc timing_type] {
+                        three_state_enable  { set want [list Z [lindex $want 1]] }
+                        three_state_disable { set want [list [lindex $want 0] Z] }
+                    }
+                    if {[list $before $after] ne $want} { lappend bad "$c [dict get $arc related] $dir $st" }
                 }
             }
         }

@@ -112,6 +112,12 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     foreach o [dict keys [dict get $desc outputs]] {
         append loadtext "cload_$o $o 0 [num $::impulse::char::IDLE_LOAD]\n"
     }
+    set ports [ports $desc]
+    set tt [dict get $arc timing_type]
+    if {[string match three_state_* $tt]} {
+        lassign [tristate_setup $tt $dir $out $vdd $ports] extra ports
+        append loadtext $extra
+    }
     set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
     set ie [expr {$edir eq "r" ? "rise" : "fall"}]
     set oe [expr {$dir eq "rise" ? "rise" : "fall"}]
@@ -132,7 +138,11 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
         append pts "alter @vedge\[pulse\] = \[ 0 [expr {$edir eq "r" ? $vdd : -$vdd}] [num $te] [num $r] [num $r] 1 2 \]\n"
         append pts "alter cload_$out c = [num $load]\n"
         append pts "tran [num [expr {$tmax/2}]] [num $tstop] 0 [num $tmax]\n"
-        append pts "meas tran ${p}_delay trig v($epin) val=$mid $ie=1 td=[num $te] targ v($out) val=$mid $oe=1 td=[num $te]\n"
+        if {$tt eq "three_state_disable"} {
+            append pts [::impulse::util::fill_template tristate_release.sp [dict create P $p PIN $out TE [num $te] EPIN $epin MID $mid IE $ie]]
+        } else {
+            append pts "meas tran ${p}_delay trig v($epin) val=$mid $ie=1 td=[num $te] targ v($out) val=$mid $oe=1 td=[num $te]\n"
+        }
         if {$dir eq "rise"} {
             append pts "meas tran ${p}_tran trig v($out) val=$lo rise=1 td=[num $te] targ v($out) val=$hi rise=1 td=[num $te]\n"
         } else {
@@ -144,18 +154,51 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
             append pts "echo RESULT ${p}_$q \$&${p}_$q\n"
             lappend names ${p}_$q
         }
-        lassign [::impulse::power::arc_point_meas $p $te [expr {$tstop * 0.999}] [dict keys [dict get $desc outputs]]] mt mn
-        append pts $mt; lappend names {*}$mn
+        if {![string match three_state_* $tt]} {
+            lassign [::impulse::power::arc_point_meas $p $te [expr {$tstop * 0.999}] [dict keys [dict get $desc outputs]]] mt mn
+            append pts $mt; lappend names {*}$mn
+        }
         incr k
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] $out<-[dict get $arc related] [dict get $arc timing_type] $dir" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
-        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts \
+        VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS $ports LOADS $loadtext POINTS $pts \
         {*}[netlist_values] {*}[::impulse::power::meter_values $vdd]]]
     return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir$tag deck $deck names $names \
         label [list [dict get $desc name] "$out<-[dict get $arc related] $dir"] points $k \
-        pointlist $points vdd $vdd dir $dir out $out edir $edir]
+        pointlist $points vdd $vdd dir $dir out $out edir $edir release [expr {$tt eq "three_state_disable"}] timing_type $tt]
+}
+
+# Three-state arcs (derived ebufn/einvn). Enable: the output starts high-impedance, held at
+# the rail opposite to the level it will drive by TRI_ENABLE_R (weak: it costs the driver
+# 1.2 V / 100 kOhm = 12 uA against its mA), and is measured as any arc (50%-50% delay, 20-80%
+# transition) at every load. Disable (release): the output starts driven, with TRI_DISABLE_R
+# to the opposite rail; the delay runs from the related pin's 50% to the driver's own current
+# (through a 0 V source in series with the pin) falling to a tenth of its value before the
+# edge (at half, a weak driver fading against the pull read negative delays at slow slews:
+# ebufn_2 1->Z, -95 ps at 2.5 ns):
+# when the cell lets go, whatever the load then does. Measured at the idle load, written
+# for every load (impulse::char::jobs/assemble); its transition is the output's 20-80% under
+# the pull at the idle load. Neither carries internal power (the pull's DC current would be
+# booked as the cell's).
+namespace eval ::impulse::char {
+    variable TRI_ENABLE_R 1e5
+    variable TRI_DISABLE_R 1e4
+}
+
+# tristate_setup TIMING_TYPE DIR OUT VDD PORTS -- {extra_netlist_text ports} for a three-state arc.
+proc ::impulse::char::tristate_setup {tt dir out vdd ports} {
+    variable TRI_ENABLE_R; variable TRI_DISABLE_R
+    # Enable rise: from Z held low; disable rise (0->Z): driven low, pulled up.
+    set up [expr {($tt eq "three_state_enable") != ($dir eq "rise")}]
+    set r [expr {$tt eq "three_state_enable" ? $TRI_ENABLE_R : $TRI_DISABLE_R}]
+    set text [::impulse::util::fill_template tristate_pull.sp [dict create PIN $out R [num $r] RAIL [expr {$up ? $vdd : 0}]]]
+    if {$tt eq "three_state_disable"} {
+        append text [::impulse::util::fill_template tristate_sense.sp [dict create PIN $out]]
+        set ports [lmap p $ports { expr {$p eq $out ? "${out}_cell" : $p} }]
+    }
+    return [list $text $ports]
 }
 
 # netlist_values -- the template values naming the cell netlist and its hash.
@@ -183,18 +226,22 @@ proc ::impulse::char::point_values {job res desc} {
     foreach pt [dict get $job pointlist] {
         lassign $pt slew load
         set v0 [dict get $res p${k}_v0]; set v1 [dict get $res p${k}_v1]
+        # A released three-state output is held by its driver against TRI_DISABLE_R before the
+        # edge: within 20% of the rail there (the driver's own drop), not 3%.
+        set near [expr {[dict exists $job release] && [dict get $job release] ? 0.2 : 0.03}]
         if {$dir eq "rise"} {
-            set settled [expr {$v0 < 0.03 * $vdd}]; set switched [expr {$v1 > 0.9 * $vdd}]
+            set settled [expr {$v0 < $near * $vdd}]; set switched [expr {$v1 > 0.9 * $vdd}]
         } else {
-            set settled [expr {$v0 > 0.97 * $vdd}]; set switched [expr {$v1 < 0.1 * $vdd}]
+            set settled [expr {$v0 > (1 - $near) * $vdd}]; set switched [expr {$v1 < 0.1 * $vdd}]
         }
         if {!$settled || !$switched} {
             ::impulse::util::fail "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output [expr {$settled ? "did not $dir" : "not settled before the edge"}] (v before [num $v0] V, after [num $v1] V)"
         }
         # The energy element carries the measured edge's direction: a non_unate arc's points
         # come from rising and falling edges of the related pin (impulse::power::arc_energy).
-        lappend out [list [dict get $res p${k}_delay] [dict get $res p${k}_tran] \
-            [linsert [::impulse::power::arc_point $job $res $k $desc] end [dict get $job edir]]]
+        # (Three-state arcs measure no energy: tristate_setup.)
+        set e [expr {[string match three_state_* [dict get $job timing_type]] ? {} : [linsert [::impulse::power::arc_point $job $res $k $desc] end [dict get $job edir]]}]
+        lappend out [list [dict get $res p${k}_delay] [dict get $res p${k}_tran] $e]
         incr k
     }
     return $out
@@ -328,7 +375,7 @@ proc ::impulse::char::worst {args} {
             lassign [lindex $v $i] d2 t2 e2
             set d [expr {max($d, $d2)}]
             set t [expr {max($t, $t2)}]
-            if {[lindex $e2 0] > [lindex $e 0]} { set e $e2 }
+            if {[llength $e2] && [lindex $e2 0] > [lindex $e 0]} { set e $e2 }
         }
         lappend out [list $d $t $e]
     }
@@ -343,6 +390,11 @@ proc ::impulse::char::jobs {desc corner} {
     foreach arc [dict get $desc arcs] {
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
+            # A three-state release is measured once, at the idle load (tristate_setup).
+            if {[dict get $arc timing_type] eq "three_state_disable"} {
+                lappend jobs {*}[arc_jobs $desc $corner $i $dir [lmap slew $slews {list $slew $::impulse::char::IDLE_LOAD}] .l0]
+                continue
+            }
             set j 0
             foreach load $loads {
                 lappend jobs {*}[arc_jobs $desc $corner $i $dir [lmap slew $slews {list $slew $load}] .l$j]
@@ -373,10 +425,11 @@ proc ::impulse::char::assemble {desc corner jobs results} {
             # One session per load (column j); its points run over the slews (rows).
             # Over the arc's stimuli, the worst point by point (worst).
             set cols {}
+            set release [expr {[dict get $arc timing_type] eq "three_state_disable"}]
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set js {}
                 for {set k 0} {$k < [llength [stimuli $arc $dir]]} {incr k} {
-                    lappend js [dict get $byid [dict get $desc name].$corner.arc$i.$dir[stimulus_tag $k].l$j]
+                    lappend js [dict get $byid [dict get $desc name].$corner.arc$i.$dir[stimulus_tag $k].l[expr {$release ? 0 : $j}]]
                 }
                 lappend cols [worst_values $js $results $desc]
             }
@@ -386,8 +439,9 @@ proc ::impulse::char::assemble {desc corner jobs results} {
                 lappend tran  [lmap col $cols {lindex $col $r 1}]
                 lappend supply [lmap col $cols {lindex $col $r 2}]
             }
-            # Supply energies per point, turned into rise_power/fall_power by impulse::power.
-            dict set a supply_$dir $supply
+            # Supply energies per point, turned into rise_power/fall_power by impulse::power
+            # (none for three-state arcs: see tristate_setup).
+            if {![string match three_state_* [dict get $arc timing_type]]} { dict set a supply_$dir $supply }
             dict set a edge_$dir [lindex [dict get $arc $dir edge] 1]
             dict set a cell_$dir $delay
             dict set a ${dir}_transition $tran

@@ -292,10 +292,11 @@ proc ::impulse::derive::describe {cell job tt} {
             set lv [bits $v [expr {$n - 1}]]
             set m0 [vector_index $ins $others $lv $p 0]
             set m1 [vector_index $ins $others $lv $p 1]
+            # A held state needs driven outputs (a high-impedance one floats and couples).
             set moved 0
             foreach o $outs {
                 set f0 [lindex [dict get $tt $o] $m0]; set f1 [lindex [dict get $tt $o] $m1]
-                if {$f0 ne $f1} { set moved 1 }
+                if {$f0 ne $f1 || $f0 eq "Z"} { set moved 1 }
                 if {$f0 ne $f1 && "Z" ni [list $f0 $f1]} {
                     dict lappend sens $o [list $v [expr {$f1 == 1 ? "positive_unate" : "negative_unate"}] $lv]
                 }
@@ -304,6 +305,22 @@ proc ::impulse::derive::describe {cell job tt} {
         }
         if {[llength $quiet]} {
             dict set held $p [dict create init [zip $others $quiet] pre {}]
+        }
+        # Three-state arcs: the pin's edge moves an output between high impedance and a level.
+        foreach o $outs {
+            set en {}
+            for {set v 0} {$v < (1 << ($n - 1))} {incr v} {
+                set lv [bits $v [expr {$n - 1}]]
+                set m0 [vector_index $ins $others $lv $p 0]
+                set m1 [vector_index $ins $others $lv $p 1]
+                set f0 [lindex [dict get $tt $o] $m0]; set f1 [lindex [dict get $tt $o] $m1]
+                if {($f0 eq "Z") == ($f1 eq "Z")} continue
+                # b: the pin's level where the output is driven; val: the level driven.
+                set b [expr {$f0 eq "Z" ? 1 : 0}]
+                set val [expr {$b ? $f1 : $f0}]
+                lappend en [list $lv $b $val]
+            }
+            if {[llength $en]} { lappend arcs {*}[tristate_arcs $p $o $others $en] }
         }
         set first {}
         foreach o $outs {
@@ -381,6 +398,35 @@ proc ::impulse::derive::arcs_for {pin out others vectors} {
             }
             lappend arcs $w
         }
+    }
+    return $arcs
+}
+
+# tristate_arcs PIN OUT OTHERS VECTORS -- the three_state_enable and three_state_disable arcs of
+# PIN->OUT, VECTORS {{LEVELS B VAL} ...}: OTHERS at LEVELS, OUT drives VAL while PIN is at B
+# and is high-impedance at !B. Enable (PIN leaves !B): cell_rise/cell_fall for VAL 1/0.
+# Disable (PIN leaves B): cell_rise is 0->Z, cell_fall 1->Z (Liberty's convention). The sense
+# is positive_unate where PIN's rising edge makes the transition.
+proc ::impulse::derive::tristate_arcs {pin out others vectors} {
+    set arcs {}
+    foreach tt {three_state_enable three_state_disable} {
+        set arc [dict create pin $out related $pin timing_type $tt]
+        foreach v $vectors {
+            lassign $v lv b val
+            # The pin's level before the edge, and the table direction.
+            set from [expr {$tt eq "three_state_enable" ? !$b : $b}]
+            set dir [expr {$tt eq "three_state_enable" ? ($val ? "rise" : "fall") : ($val ? "fall" : "rise")}]
+            set init [zip $others $lv]
+            dict set init $pin $from
+            set st [dict create init $init pre {} edge [list $pin [expr {$from ? "f" : "r"}]]]
+            if {![dict exists $arc $dir]} { dict set arc $dir $st } else { dict lappend arc also_$dir $st }
+            dict set arc timing_sense [expr {$from ? "negative_unate" : "positive_unate"}]
+        }
+        foreach dir {rise fall} {
+            if {[dict exists $arc also_$dir]} { dict set arc also $dir [dict get $arc also_$dir]; dict unset arc also_$dir }
+        }
+        dict set arc when {}; dict set arc sdf_cond {}
+        lappend arcs $arc
     }
     return $arcs
 }

@@ -381,6 +381,9 @@ proc ::impulse::power::leak_states {desc jobs results} {
             dict for {p v} $combo { lappend terms [expr {$v ? $p : "!$p"}] }
             foreach o $outs {
                 set v [dict get $res o${m}_$o]
+                # A three-state output in its high-impedance state floats: no term for it.
+                if {[dict exists $desc outputs $o three_state]
+                    && [::impulse::derive::eval_function [dict get $desc outputs $o three_state] $combo]} continue
                 if {$v > 0.97 * $vdd} { lappend terms $o } elseif {$v < 0.03 * $vdd} { lappend terms !$o } else {
                     ::impulse::util::fail "$deck: state $m: output $o at [num $v] V is not at a rail after [num $LEAK_TSTOP] s"
                 }
