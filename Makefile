@@ -62,5 +62,11 @@ lint-liberty: merge
 ci: setup
 	IMPULSE_LANDING=1 $(MAKE) --no-print-directory test
 
+# Verilog cell models (issue 21): verilog/<cell>.v from cells/*.tcl, each proved equal to its
+# Liberty cell (liberty/tt/<cell>.lib) in Yosys. CELLS restricts the cells (default: all).
+.PHONY: verilog
+verilog:
+	$(TCLSH) bin/impulse verilog -check $(CELLS)
+
 clean:
 	rm -rf work build

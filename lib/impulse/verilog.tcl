@@ -1,0 +1,767 @@
+# impulse::verilog -- Verilog cell models written from the cell descriptions (cells/*.tcl), and
+# the proof, in Yosys, that each model computes its Liberty cell's function (issue 21).
+#
+# A model (verilog/<cell>.v, one per cell, corner-independent) holds:
+#   - the outputs' Liberty functions as gate primitives (not/and/or/xor/nand/nor/xnor/buf), a
+#     `three_state` output through bufif0 (high impedance while the three_state expression is 1);
+#   - each state group (ff, latch, statetable) as a user-defined primitive of its own, named
+#     <cell>_<variable>, with a `notifier` input when the cell has timing checks (a change of the
+#     notifier makes the state x, as the kit's models do);
+#   - a specify block: one path per Liberty timing arc, `if (COND)` with the arc's sdf_cond (else
+#     its when, translated); $setuphold / $setup / $hold, $recrem / $recovery / $removal and
+#     $width per constraint group, all with zero values (SDF supplies the numbers).
+#
+# The check (check_cell): Yosys reads the cell's Liberty file and the model and proves, with
+# `sat`, that every output agrees: for all inputs when the cell has no state; for sequential
+# cells over every sequence of DEPTH input changes (one input at a time) from the all-zero
+# state, the UDPs executed by their table semantics (udp_rtl) and the Liberty ff/latch groups by
+# Yosys' own reading (read_liberty, clk2fflogic). Yosys cannot read a statetable, so for such a
+# cell the reference is our own direct reading of the Liberty statetable (statetable_rtl: the
+# table evaluated level by level), independent of the UDP route.
+namespace eval ::impulse::verilog {
+    namespace export parse_expr vexpr model write_models udp_rtl check_cell
+    # parser state (parse_expr)
+    variable toks {}
+    variable pos 0
+    variable where {}
+}
+
+# dir -- the folder of the committed models.
+proc ::impulse::verilog::dir {} { return [file join $::impulse::root verilog] }
+
+# ---------------------------------------------------------------------------------------------
+# Liberty Boolean expressions. Tree nodes: {id NAME} {const 0|1} {not T} {and T T ..}
+# {or T T ..} {xor T T ..}. Precedence (Liberty): ! and postfix ' highest, then ^, then & * and
+# juxtaposition, then | +.
+
+# parse_expr TEXT ?WHERE? -- the tree of a Liberty function string. Errors name WHERE.
+proc ::impulse::verilog::parse_expr {text {w expression}} {
+    variable toks
+    variable pos
+    variable where
+    set where "$w: '$text'"
+    set toks {}
+    set s [string trim $text]
+    while {$s ne ""} {
+        if {[regexp {^\s+(.*)$} $s -> s]} continue
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_\[\]]*)(.*)$} $s -> t s]} { lappend toks [list id $t]; continue }
+        if {[regexp {^([01])(.*)$} $s -> t s]} { lappend toks [list const $t]; continue }
+        if {[regexp {^([!'&*|+^()])(.*)$} $s -> t s]} { lappend toks [list op $t]; continue }
+        ::impulse::util::fail "$where: unexpected character '[string index $s 0]'"
+    }
+    set pos 0
+    if {![llength $toks]} { ::impulse::util::fail "$where: empty expression" }
+    set t [p_or]
+    if {$pos < [llength $toks]} { ::impulse::util::fail "$where: unexpected '[lindex $toks $pos 1]'" }
+    return $t
+}
+
+proc ::impulse::verilog::peek {} {
+    variable toks
+    variable pos
+    return [lindex $toks $pos]
+}
+proc ::impulse::verilog::p_or {} {
+    variable pos
+    set kids [list [p_and]]
+    while {[peek] in {{op |} {op +}}} { incr pos; lappend kids [p_and] }
+    return [expr {[llength $kids] == 1 ? [lindex $kids 0] : [list or {*}$kids]}]
+}
+proc ::impulse::verilog::p_and {} {
+    variable pos
+    set kids [list [p_xor]]
+    while 1 {
+        set t [peek]
+        if {$t in {{op &} {op *}}} { incr pos; lappend kids [p_xor]; continue }
+        # Juxtaposition is AND.
+        if {[lindex $t 0] in {id const} || $t in {{op (} {op !}}} { lappend kids [p_xor]; continue }
+        break
+    }
+    return [expr {[llength $kids] == 1 ? [lindex $kids 0] : [list and {*}$kids]}]
+}
+proc ::impulse::verilog::p_xor {} {
+    variable pos
+    set kids [list [p_unary]]
+    while {[peek] eq {op ^}} { incr pos; lappend kids [p_unary] }
+    return [expr {[llength $kids] == 1 ? [lindex $kids 0] : [list xor {*}$kids]}]
+}
+proc ::impulse::verilog::p_unary {} {
+    variable pos
+    variable where
+    set t [peek]
+    if {$t eq {op !}} { incr pos; return [list not [p_unary]] }
+    if {[lindex $t 0] in {id const}} {
+        incr pos
+        set node $t
+    } elseif {$t eq {op (}} {
+        incr pos
+        set node [p_or]
+        if {[peek] ne {op )}} { ::impulse::util::fail "$where: missing ')'" }
+        incr pos
+    } else {
+        ::impulse::util::fail "$where: expected a pin, 0, 1, '!' or '(' [expr {$t eq "" ? "at the end" : "at '[lindex $t 1]'"}]"
+    }
+    while {[peek] eq {op '}} { incr pos; set node [list not $node] }
+    return $node
+}
+
+# ids TREE -- the names a tree reads, sorted, unique.
+proc ::impulse::verilog::ids {t} {
+    switch -- [lindex $t 0] {
+        id { return [list [lindex $t 1]] }
+        const { return {} }
+        default { return [lsort -unique [concat {*}[lmap k [lrange $t 1 end] { ids $k }]]] }
+    }
+}
+
+# vexpr TREE -- a Verilog expression (~ & | ^, every compound operand in parentheses).
+proc ::impulse::verilog::vexpr {t} {
+    switch -- [lindex $t 0] {
+        id { return [lindex $t 1] }
+        const { return "1'b[lindex $t 1]" }
+        not {
+            set k [lindex $t 1]
+            return [expr {[lindex $k 0] in {id const} ? "~[vexpr $k]" : "~([vexpr $k])"}]
+        }
+        and - or - xor {
+            set op [dict get {and & or | xor ^} [lindex $t 0]]
+            return [join [lmap k [lrange $t 1 end] {
+                expr {[lindex $k 0] in {id const not} ? [vexpr $k] : "([vexpr $k])"}
+            }] " $op "]
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Gate netlists. A context is a dict: n (wire counter), wires (declared), lines (primitives).
+
+# net CTXVAR TREE -- the net carrying TREE: a pin or constant as is, otherwise a new wire _wN
+# driven by gates appended to the context.
+proc ::impulse::verilog::net {cv t} {
+    upvar 1 $cv ctx
+    switch -- [lindex $t 0] {
+        id { return [lindex $t 1] }
+        const { return "1'b[lindex $t 1]" }
+    }
+    dict incr ctx n
+    set w _w[dict get $ctx n]
+    dict lappend ctx wires $w
+    drive ctx $t $w
+    return $w
+}
+
+# drive CTXVAR TREE OUT -- append the gate(s) that drive net OUT with TREE.
+proc ::impulse::verilog::drive {cv t out} {
+    upvar 1 $cv ctx
+    switch -- [lindex $t 0] {
+        id - const { dict lappend ctx lines "  buf ($out, [net ctx $t]);"; return }
+        not {
+            set k [lindex $t 1]
+            if {[lindex $k 0] in {and or xor}} {
+                set g [dict get {and nand or nor xor xnor} [lindex $k 0]]
+                set ins [lmap x [lrange $k 1 end] { net ctx $x }]
+            } else {
+                set g not
+                set ins [list [net ctx $k]]
+            }
+        }
+        default {
+            set g [lindex $t 0]
+            set ins [lmap x [lrange $t 1 end] { net ctx $x }]
+        }
+    }
+    dict lappend ctx lines "  $g ($out, [join $ins {, }]);"
+}
+
+# ---------------------------------------------------------------------------------------------
+# User-defined primitives for the state groups. A row is a list of input symbols, then the
+# current-state symbol and the next-state symbol.
+
+# value_symbol V -- a Liberty clear_preset_var (L H N X) as a UDP next-state symbol.
+proc ::impulse::verilog::value_symbol {v where} {
+    if {![dict exists {L 0 H 1 N - X x} $v]} { ::impulse::util::fail "$where: clear_preset_var '$v' is not L, H, N or X" }
+    return [dict get {L 0 H 1 N - X x} $v]
+}
+
+# seq_rows KIND HASR HASS HASN BOTH -- the table of an ff (columns d clk ?r? ?s? ?notifier?) or a
+# latch (columns d en ?r? ?s? ?notifier?), r forcing 0 and s forcing 1 while high, BOTH the
+# next-state symbol when both are high. Holding rows are edge rows, so a notifier change
+# (edge row, lower precedence than level rows) makes a holding state x.
+proc ::impulse::verilog::seq_rows {kind hasr hass hasn both} {
+    set rows {}
+    # row D C R S N CUR NEXT -- drop the absent columns.
+    set mk {{d c r s n cur next} {
+        upvar 1 hasr hasr hass hass hasn hasn
+        set l [list $d $c]
+        if {$hasr} { lappend l $r }
+        if {$hass} { lappend l $s }
+        if {$hasn} { lappend l $n }
+        return [concat $l [list $cur $next]]
+    }}
+    if {$hasr} { lappend rows [apply $mk ? ? 1 0 ? ? 0] }
+    if {$hass} { lappend rows [apply $mk ? ? 0 1 ? ? 1] }
+    if {$hasr && $hass} { lappend rows [apply $mk ? ? 1 1 ? ? $both] }
+    if {$kind eq "ff"} {
+        lappend rows [apply $mk 0 (01) 0 0 ? ? 0] [apply $mk 1 (01) 0 0 ? ? 1] \
+            [apply $mk 0 (x1) 0 0 ? 0 0] [apply $mk 1 (x1) 0 0 ? 1 1] \
+            [apply $mk 0 (0x) 0 0 ? 0 0] [apply $mk 1 (0x) 0 0 ? 1 1] \
+            [apply $mk ? (?0) 0 0 ? ? -] [apply $mk ? (1x) 0 0 ? ? -] \
+            [apply $mk * ? 0 0 ? ? -]
+        set closed ?
+    } else {
+        lappend rows [apply $mk 0 1 0 0 ? ? 0] [apply $mk 1 1 0 0 ? ? 1] \
+            [apply $mk 0 x 0 0 ? 0 0] [apply $mk 1 x 0 0 ? 1 1] \
+            [apply $mk * 0 0 0 ? ? -] [apply $mk ? (?0) 0 0 ? ? -]
+        set closed 0
+    }
+    if {$hasr} { lappend rows [apply $mk ? $closed (?0) 0 ? ? -] }
+    if {$hass} { lappend rows [apply $mk ? $closed 0 (?0) ? ? -] }
+    if {$hasn} { lappend rows [apply $mk ? ? ? ? * ? x] }
+    return $rows
+}
+
+# statetable_rows COLUMNS TABLE HASN WHERE -- UDP rows of a one-node Liberty statetable (rows
+# "in.. : cur : next", L H - for inputs, R F for edges; next L H N X). A holding (N) row
+# becomes one edge row per input (that input's change into the row's level), so the notifier
+# column (when HASN) can make a holding state x; the others stay level rows.
+proc ::impulse::verilog::statetable_rows {cols table hasn where} {
+    set rows {}
+    foreach r $table {
+        set parts [split [join $r " "] :]
+        if {[llength $parts] != 3} { ::impulse::util::fail "$where: statetable row '$r' is not 'inputs : state : next'" }
+        lassign [lmap p $parts { regexp -all -inline {\S+} $p }] ins cur next
+        if {[llength $ins] != [llength $cols] || [llength $cur] != 1 || [llength $next] != 1} {
+            ::impulse::util::fail "$where: statetable row '$r' does not fit columns {$cols} and one node"
+        }
+        set in [lmap v $ins {
+            if {![dict exists {L 0 H 1 - ? R r F f} $v]} { ::impulse::util::fail "$where: statetable input value '$v' in '$r'" }
+            dict get {L 0 H 1 - ? R r F f} $v
+        }]
+        if {![dict exists {L 0 H 1 - ?} $cur]} { ::impulse::util::fail "$where: statetable state value '$cur' in '$r'" }
+        if {![dict exists {L 0 H 1 N - X x - x} $next]} { ::impulse::util::fail "$where: statetable next value '$next' in '$r'" }
+        set cur [dict get {L 0 H 1 - ?} $cur]
+        set nx [dict get {L 0 H 1 N - X x} $next]
+        set edge [expr {[lsearch -regexp $in {^[rf]$}] >= 0}]
+        if {$nx eq "-" && !$edge && $hasn} {
+            for {set j 0} {$j < [llength $in]} {incr j} {
+                set e [dict get {0 (?0) 1 (?1) ? *} [lindex $in $j]]
+                lappend rows [concat [lreplace $in $j $j $e] ? $cur -]
+            }
+        } else {
+            lappend rows [concat $in [expr {$hasn ? "?" : {}}] $cur $nx]
+        }
+    }
+    if {$hasn} { lappend rows [concat [lrepeat [llength $cols] ?] * ? x] }
+    return $rows
+}
+
+# udp_text NAME OUT INPUTS ROWS NOTE -- the primitive's Verilog text (templates/verilog/udp.v).
+proc ::impulse::verilog::udp_text {name out inputs rows note} {
+    set w [expr {max(4, [tcl::mathfunc::max {*}[lmap r $rows { tcl::mathfunc::max {*}[lmap s $r { string length $s }] }]])}]
+    set fmt [lmap r $rows {
+        set n [llength $inputs]
+        set cells [lmap s [lrange $r 0 $n-1] { format %-*s $w $s }]
+        format "    %s : %s : %s;" [join $cells " "] [lindex $r $n] [lindex $r $n+1]
+    }]
+    return [::impulse::util::fill_template verilog/udp.v [dict create NAME $name NOTE $note OUT $out \
+        INPUTS [join $inputs {, }] HEAD "[join [lmap i $inputs { format %-*s $w $i }] " "] : $out : $out+" \
+        ROWS [join $fmt \n]]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# The model.
+
+# opt DICT KEY DEFAULT
+proc ::impulse::verilog::opt {d k def} { expr {[dict exists $d $k] ? [dict get $d $k] : $def} }
+
+# edge_of TYPE SENSE -- the specify edge of an arc's related pin ({} for a plain path) and the
+# data source of an edge path, from its timing_type and timing_sense.
+proc ::impulse::verilog::path_edge {type sense} {
+    switch -glob -- $type {
+        rising_edge { return posedge }
+        falling_edge { return negedge }
+        clear { return [dict get {positive_unate negedge negative_unate posedge non_unate {}} $sense] }
+        preset { return [dict get {positive_unate posedge negative_unate negedge non_unate {}} $sense] }
+        combinational* - three_state_* { return {} }
+    }
+    ::impulse::util::fail "timing_type '$type' has no Verilog path in impulse::verilog"
+}
+
+# model CELL ?DESC? -- the Verilog text of CELL's model (DESC: its description, default read
+# from cells/CELL.tcl). Fails naming the cell on anything it cannot express.
+proc ::impulse::verilog::model {cell {d {}}} {
+    if {$d eq ""} { set d [::impulse::cell::get $cell] }
+    set where "cells/$cell.tcl"
+    set ins [dict keys [dict get $d inputs]]
+    set outs [dict get $d outputs]
+    set ports [lsearch -all -inline -not -regexp [dict get $d ports] {^(VDD|VSS)$}]
+    set cons [opt $d constraints {}]
+    set hasn [expr {[llength $cons] > 0}]
+    set ctx [dict create n 0 wires {} lines {}]
+    set udps {}
+    set regs {}
+    set summary {}
+    # Variables the outputs read (IQN only needs its own primitive when read and not !IQ).
+    set used {}
+    dict for {p a} $outs {
+        foreach k {function state_function three_state} {
+            if {[dict exists $a $k]} { lappend used {*}[ids [parse_expr [dict get $a $k] "$where: $p $k"]] }
+        }
+    }
+    # Data source of the edge paths: the state group clocked by the related pin.
+    set data {}
+    foreach s [opt $d state {}] {
+        lassign $s kind vars attrs
+        set tag "$where: $kind ($vars)"
+        switch -- $kind {
+            ff - latch {
+                if {[llength $vars] != 2} { ::impulse::util::fail "$tag: expected two variables" }
+                lassign $vars v1 v2
+                set known [expr {$kind eq "ff" ? {next_state clocked_on clear preset clear_preset_var1 clear_preset_var2}
+                                               : {data_in enable clear preset clear_preset_var1 clear_preset_var2}}]
+                dict for {k v} $attrs {
+                    if {$k ni $known} { ::impulse::util::fail "$tag: attribute '$k' is not supported by the Verilog writer" }
+                }
+                lassign [expr {$kind eq "ff" ? {next_state clocked_on} : {data_in enable}}] dk ck
+                foreach k [list $dk $ck] { if {![dict exists $attrs $k]} { ::impulse::util::fail "$tag: no $k" } }
+                set dt [parse_expr [dict get $attrs $dk] "$tag $dk"]
+                set ct [parse_expr [dict get $attrs $ck] "$tag $ck"]
+                set hasr [dict exists $attrs clear]
+                set hass [dict exists $attrs preset]
+                set b1 [value_symbol [opt $attrs clear_preset_var1 X] $tag]
+                set b2 [value_symbol [opt $attrs clear_preset_var2 X] $tag]
+                set dn [net ctx $dt]
+                set cn [net ctx $ct]
+                foreach id [ids $ct] { dict set data $id [vexpr $dt] }
+                set rn [expr {$hasr ? [net ctx [parse_expr [dict get $attrs clear] "$tag clear"]] : {}}]
+                set sn [expr {$hass ? [net ctx [parse_expr [dict get $attrs preset] "$tag preset"]] : {}}]
+                set cols [list d [expr {$kind eq "ff" ? "clk" : "en"}]]
+                if {$hasr} { lappend cols r }
+                if {$hass} { lappend cols s }
+                if {$hasn} { lappend cols notifier }
+                set conn [concat [list $dn $cn] $rn $sn [expr {$hasn ? "notifier" : {}}]]
+                lappend regs $v1
+                set note [format "%s %s of %s: next %s on %s %s%s%s" $kind $v1 $cell [dict get $attrs $dk] \
+                    [expr {$kind eq "ff" ? "rising" : "high"}] [dict get $attrs $ck] \
+                    [expr {$hasr ? ", clear [dict get $attrs clear]" : ""}] [expr {$hass ? ", preset [dict get $attrs preset]" : ""}]]
+                lappend udps [udp_text ${cell}_$v1 q $cols [seq_rows $kind $hasr $hass $hasn $b1] $note]
+                dict lappend ctx lines "  ${cell}_$v1 u_$v1 ($v1, [join $conn {, }]);"
+                if {$v2 in $used} {
+                    lappend regs $v2
+                    set comp [dict get {0 1 1 0 - - x x} $b1]
+                    if {$hasr && $hass && $b2 ne $comp} {
+                        # Both forced: v2 is not !v1, so it gets its own primitive: data
+                        # inverted, preset in the forcing-0 column and clear in the forcing-1.
+                        set ni [net ctx [list not $dt]]
+                        set conn2 [concat [list $ni $cn] $sn $rn [expr {$hasn ? "notifier" : {}}]]
+                        lappend udps [udp_text ${cell}_$v2 q $cols [seq_rows $kind $hasr $hass $hasn $b2] \
+                            "$kind $v2 of $cell: the complement of $v1 except while clear and preset are both active"]
+                        dict lappend ctx lines "  ${cell}_$v2 u_$v2 ($v2, [join $conn2 {, }]);"
+                    } else {
+                        dict lappend ctx lines "  not ($v2, $v1);"
+                    }
+                }
+                lappend summary "$kind $v1"
+            }
+            statetable {
+                if {[llength $vars] != 2 || [llength [lindex $vars 1]] != 1} {
+                    ::impulse::util::fail "$tag: only a statetable of one internal node is supported"
+                }
+                lassign $vars cols node
+                foreach c $cols { if {$c ni $ins} { ::impulse::util::fail "$tag: column $c is not an input" } }
+                if {![dict exists $attrs table]} { ::impulse::util::fail "$tag: no table" }
+                set ucols $cols
+                if {$hasn} { lappend ucols notifier }
+                lappend udps [udp_text ${cell}_$node q $ucols [statetable_rows $cols [dict get $attrs table] $hasn $tag] \
+                    "statetable $node of $cell, columns $cols"]
+                lappend regs $node
+                dict lappend ctx lines "  ${cell}_$node u_$node ($node, [join $ucols {, }]);"
+                lappend summary "statetable $node"
+            }
+            default { ::impulse::util::fail "$tag: unknown state group kind '$kind'" }
+        }
+    }
+    dict for {p a} $outs {
+        set fk [expr {[dict exists $a function] ? "function" : "state_function"}]
+        if {![dict exists $a $fk]} { ::impulse::util::fail "$where: output $p has no function or state_function" }
+        set ft [parse_expr [dict get $a $fk] "$where: $p $fk"]
+        foreach id [ids $ft] {
+            if {$id ni $ins && $id ni $regs} { ::impulse::util::fail "$where: output $p reads '$id', neither an input nor a state variable" }
+        }
+        if {[dict exists $a three_state]} {
+            set zt [parse_expr [dict get $a three_state] "$where: $p three_state"]
+            set dn [net ctx $ft]
+            set zn [net ctx $zt]
+            dict lappend ctx lines "  bufif0 ($p, $dn, $zn);"
+        } else {
+            drive ctx $ft $p
+        }
+    }
+    # Specify paths, one per arc.
+    set spec {}
+    foreach arc [dict get $d arcs] {
+        set p [dict get $arc pin]; set r [dict get $arc related]
+        set e [path_edge [dict get $arc timing_type] [dict get $arc timing_sense]]
+        set cond [string trim [opt $arc sdf_cond {}]]
+        if {$cond eq "" && [string trim [opt $arc when {}]] ne ""} {
+            set cond [vexpr [parse_expr [dict get $arc when] "$where: arc $r->$p when"]]
+        }
+        if {$e eq ""} {
+            set path "($r => $p)"
+        } else {
+            set src [switch -- [dict get $arc timing_type] {
+                clear { expr {"1'b0"} } preset { expr {"1'b1"} }
+                default { expr {[dict exists $data $r] ? [dict get $data $r] : "1'b1"} }
+            }]
+            set path "($e $r => ($p : $src))"
+        }
+        lappend spec "    [expr {$cond ne "" ? "if ($cond) " : ""}]$path = (0, 0);"
+    }
+    # Timing checks, one per constraint group (setup with hold, recovery with removal).
+    set groups {}
+    foreach c $cons {
+        set tt [dict get $c timing_type]
+        set when [string trim [opt $c when {}]]
+        set key [list [dict get $c pin] [dict get $c related] $when]
+        if {[regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $tt -> kind edge]} {
+            set fam [expr {$kind in {setup hold} ? "sh" : "rr"}]
+            dict set groups [list $fam $edge {*}$key] $kind [expr {[dict exists $c rise] ? ([dict exists $c fall] ? "" : "posedge ") : "negedge "}]
+        } elseif {$tt eq "min_pulse_width"} {
+            foreach dir {rise fall} { if {[dict exists $c $dir]} { dict set groups [list mpw $dir {*}$key] $dir {} } }
+        } else {
+            ::impulse::util::fail "$where: constraint timing_type '$tt' has no Verilog timing check"
+        }
+    }
+    set checks {}
+    dict for {k kinds} $groups {
+        lassign $k fam edge pin rel when
+        set guard ""
+        if {$when ne ""} { set guard " &&& [net ctx [parse_expr $when "$where: constraint $rel->$pin when"]]" }
+        set ref "[dict get {rising posedge falling negedge rise posedge fall negedge} $edge] $rel$guard"
+        if {$fam eq "mpw"} {
+            lappend checks "    \$width ($ref, 0, 0, notifier);"
+            continue
+        }
+        set sig "[lindex [dict values $kinds] 0]$pin"
+        if {$fam eq "sh"} {
+            if {[dict exists $kinds setup] && [dict exists $kinds hold]} {
+                lappend checks "    \$setuphold ($ref, $sig, 0, 0, notifier);"
+            } elseif {[dict exists $kinds setup]} {
+                lappend checks "    \$setup ($sig, $ref, 0, notifier);"
+            } else {
+                lappend checks "    \$hold ($ref, $sig, 0, notifier);"
+            }
+        } else {
+            # The asynchronous pin's release is the reference event, the clock edge the data.
+            if {[dict exists $kinds recovery] && [dict exists $kinds removal]} {
+                lappend checks "    \$recrem ($sig, $ref, 0, 0, notifier);"
+            } elseif {[dict exists $kinds recovery]} {
+                lappend checks "    \$recovery ($sig, $ref, 0, notifier);"
+            } else {
+                lappend checks "    \$removal ($sig, $ref, 0, notifier);"
+            }
+        }
+    }
+    set decls {}
+    foreach p $ports {
+        lappend decls "  [expr {[dict exists $outs $p] ? "output" : "input"}] $p;"
+    }
+    if {$hasn} { lappend decls "  reg notifier;" }
+    if {[llength $regs]} { lappend decls "  wire [join $regs {, }];" }
+    if {[llength [dict get $ctx wires]]} { lappend decls "  wire [join [dict get $ctx wires] {, }];" }
+    set fn [join [lmap {p a} $outs { format "%s = %s%s" $p [expr {[dict exists $a function] ? [dict get $a function] : [dict get $a state_function]}] \
+        [expr {[dict exists $a three_state] ? " (Z while [dict get $a three_state])" : ""}] }] ", "]
+    if {[llength $summary]} { append fn "; [join $summary {, }]" }
+    return [::impulse::util::fill_template verilog/cell.v [dict create CELL $cell SUMMARY $fn \
+        UDPS [expr {[llength $udps] ? "\n[join $udps \n]" : ""}] PORTS [join $ports {, }] \
+        DECLS [join $decls \n] BODY [join [dict get $ctx lines] \n] SPECIFY [join [concat $spec $checks] \n]]]
+}
+
+# write_models CELLS ?DIR? -- write DIR/<cell>.v (default verilog/) for each of CELLS (default:
+# every cell with a description). Returns the paths written.
+proc ::impulse::verilog::write_models {{cells {}} {out {}}} {
+    if {![llength $cells]} { set cells [::impulse::cell::names] }
+    if {$out eq ""} { set out [dir] }
+    set paths {}
+    foreach c $cells { lappend paths [::impulse::util::write_atomic [file join $out $c.v] [model $c]] }
+    return $paths
+}
+
+# ---------------------------------------------------------------------------------------------
+# The check in Yosys.
+
+# udp_parse TEXT -- the primitives of a Verilog text: a list of dicts name, out, inputs, rows
+# (each row a list: input symbols, current state, next state). Edges are normalised to (vw).
+proc ::impulse::verilog::udp_parse {text {where model}} {
+    set out {}
+    foreach blk [udp_blocks $text] {
+        if {![regexp {^primitive\s+(\w+)\s*\(([^)]*)\)\s*;(.*)endprimitive$} $blk -> name ports body]} {
+            ::impulse::util::fail "$where: cannot read primitive '[string range $blk 0 40]...'"
+        }
+        set ports [lmap p [split $ports ,] { string trim $p }]
+        if {![regexp {table(.*?)endtable} $body -> tab]} { ::impulse::util::fail "$where: primitive $name has no table" }
+        if {![regexp {\mreg\s+(\w+)} $body]} { ::impulse::util::fail "$where: primitive $name is not sequential (no reg output)" }
+        set n [expr {[llength $ports] - 1}]
+        set rows {}
+        foreach line [split [regsub -all -line {//.*$} $tab {}] \;] {
+            set line [string trim $line]
+            if {$line eq ""} continue
+            set f [split $line :]
+            if {[llength $f] != 3} { ::impulse::util::fail "$where: primitive $name: row '$line' is not 'inputs : state : next'" }
+            set raw [regexp -all -inline {\([^)]*\)|[^\s()]} [lindex $f 0]]
+            if {[llength $raw] != $n} { ::impulse::util::fail "$where: primitive $name: row '$line' has [llength $raw] inputs, not $n" }
+            set ins [lmap s $raw {
+                if {[string index $s 0] eq "("} { string map {( "" ) "" " " ""} $s } else {
+                    expr {[dict exists {r 01 f 10 p 01 n 10 * ??} $s] ? [dict get {r 01 f 10 p 01 n 10 * ??} $s] : $s}
+                }
+            }]
+            lappend rows [concat $ins [string trim [lindex $f 1]] [string trim [lindex $f 2]]]
+        }
+        lappend out [dict create name $name out [lindex $ports 0] inputs [lrange $ports 1 end] rows $rows]
+    }
+    return $out
+}
+
+# udp_blocks TEXT -- each `primitive ... endprimitive` block of TEXT, in order.
+proc ::impulse::verilog::udp_blocks {text} {
+    set out {}
+    set i 0
+    while {[regexp -start $i -indices {\mprimitive\M} $text m]} {
+        set a [lindex $m 0]
+        set b [string first endprimitive $text $a]
+        if {$b < 0} { ::impulse::util::fail "primitive without endprimitive" }
+        set e [expr {$b + [string length endprimitive] - 1}]
+        lappend out [string range $text $a $e]
+        set i [expr {$e + 1}]
+    }
+    return $out
+}
+
+# sym_match SYM SIG -- Verilog condition that the 0/1 signal SIG matches level symbol SYM.
+proc ::impulse::verilog::sym_match {sym sig} {
+    switch -- $sym {
+        0 { return "~$sig" }
+        1 { return $sig }
+        ? - b { return "1'b1" }
+        x { return "1'b0" }
+    }
+    ::impulse::util::fail "unknown UDP symbol '$sym'"
+}
+
+# udp_rtl UDP -- a Verilog module (for `read_verilog -formal -sv`) executing the primitive UDP (a
+# udp_parse dict) by its table semantics on the global clock: at each step the inputs that
+# changed since the last step are applied one at a time in port order, as an event-driven
+# simulator would; for each change the first matching level row wins, else the first edge
+# row whose edge is on that input; `-` keeps the state. A change that no row covers, or one
+# that selects an x output, violates an assertion (the table would make the state x).
+proc ::impulse::verilog::udp_rtl {u} {
+    set name [dict get $u name]
+    set ins [dict get $u inputs]
+    set n [llength $ins]
+    set rows [dict get $u rows]
+    set L {}
+    lappend L "module $name ([dict get $u out], [join $ins {, }]);" "  output [dict get $u out];" "  input [join $ins {, }];"
+    lappend L "  reg st;" "  reg \[$n-1:0\] p;" "  wire \[$n-1:0\] c = {[join [lreverse $ins] {, }]};"
+    lappend L "  wire s0 = st;" "  wire \[$n-1:0\] a0 = p;"
+    for {set k 1} {$k <= $n} {incr k} {
+        set j [expr {$k - 1}]
+        lappend L "  wire \[$n-1:0\] a$k = {[join [lmap i [lreverse [lseq $n]] { expr {$i <= $j ? "c\[$i\]" : "p\[$i\]"} }] {, }]};"
+        set chain {}
+        set lvl {}; set edg {}
+        foreach r $rows {
+            set syms [lrange $r 0 $n-1]
+            set edges [lsearch -all -regexp $syms {^..$}]
+            if {![llength $edges]} { lappend lvl $r } elseif {$edges eq $j} { lappend edg $r }
+        }
+        foreach r [concat $lvl $edg] {
+            set m {}
+            for {set i 0} {$i < $n} {incr i} {
+                set s [lindex $r $i]
+                if {[string length $s] == 2} {
+                    lappend m [sym_match [string index $s 0] "a$j\[$i\]"] [sym_match [string index $s 1] "a$k\[$i\]"]
+                } else {
+                    lappend m [sym_match $s "a$k\[$i\]"]
+                }
+            }
+            lappend m [sym_match [lindex $r $n] "s$j"]
+            set m [lsearch -all -inline -not -exact $m "1'b1"]
+            if {![llength $m]} { set m [list "1'b1"] }
+            set nx [lindex $r $n+1]
+            set v [dict get [dict create 0 "2'b00" 1 "2'b01" - "{1'b0, s$j}" x "2'b10"] $nx]
+            lappend chain "([join $m { & }]) ? $v"
+        }
+        lappend chain "2'b10"
+        lappend L "  wire \[1:0\] t$k = [join $chain " :\n      "];"
+        lappend L "  wire ch$k = a$j\[$j\] != a$k\[$j\];"
+        lappend L "  wire s$k = ch$k ? t$k\[0\] : s$j;"
+        lappend L "  always @* if (ch$k) assert (!t$k\[1\]);"
+    }
+    lappend L "  assign [dict get $u out] = s$n;"
+    lappend L "  always @(\$global_clock) begin p <= c; st <= s$n; end"
+    lappend L "endmodule"
+    return [join $L \n]
+}
+
+# lseq N -- 0 .. N-1
+proc ::impulse::verilog::lseq {n} {
+    set l {}
+    for {set i 0} {$i < $n} {incr i} { lappend l $i }
+    return $l
+}
+
+# formal_model TEXT -- the model's text with each primitive replaced by its udp_rtl module.
+proc ::impulse::verilog::formal_model {text {where model}} {
+    set mods [lmap u [udp_parse $text $where] { udp_rtl $u }]
+    foreach blk [udp_blocks $text] { set text [string map [list $blk ""] $text] }
+    return "[join $mods \n\n]\n$text"
+}
+
+# liberty_cell PATH CELL -- dict of CELL in the Liberty file PATH: pins (PIN -> {direction
+# function state_function three_state}, only those present), statetables (list of {columns
+# node table-rows}), has_state (1 when any ff/latch/statetable group).
+proc ::impulse::verilog::liberty_cell {path cell} {
+    set nodes [::impulse::liberty::parse [::impulse::util::read_file $path] $path]
+    foreach l [::impulse::liberty::find $nodes g library] {
+        foreach c [::impulse::liberty::find [lindex $l 3] g cell] {
+            if {[::impulse::liberty::unq [lindex $c 2 0]] ne $cell} continue
+            set kids [lindex $c 3]
+            set pins {}
+            foreach p [::impulse::liberty::find $kids g pin] {
+                set a {}
+                foreach k {direction function state_function three_state} {
+                    set v [::impulse::liberty::value [lindex $p 3] $k]
+                    if {$v ne ""} { dict set a $k [::impulse::liberty::unq $v] }
+                }
+                dict set pins [::impulse::liberty::unq [lindex $p 2 0]] $a
+            }
+            set st {}
+            foreach g [::impulse::liberty::find $kids g statetable] {
+                set args [lmap a [lindex $g 2] { ::impulse::liberty::unq $a }]
+                set tab [::impulse::liberty::unq [::impulse::liberty::value [lindex $g 3] table]]
+                lappend st [list [split [lindex $args 0]] [lindex $args 1] [lmap r [split $tab ,] { string trim [string map {\\ ""} $r] }]]
+            }
+            set seq [expr {[llength $st] || [llength [::impulse::liberty::find $kids g ff]] || [llength [::impulse::liberty::find $kids g latch]]}]
+            return [dict create pins $pins statetables $st has_state $seq]
+        }
+    }
+    ::impulse::util::fail "$path: no cell $cell"
+}
+
+# statetable_rtl NAME CELLDICT -- the reference module NAME for a Liberty cell with statetable
+# groups (which Yosys' read_liberty cannot read): each internal node is the table evaluated
+# on the current inputs and the node's value at the previous step (first matching row; N
+# keeps it); the outputs are their function / state_function, translated with vexpr.
+proc ::impulse::verilog::statetable_rtl {name c where} {
+    set ins {}; set outs {}
+    dict for {p a} [dict get $c pins] {
+        if {[dict get $a direction] eq "input"} { lappend ins $p } else { lappend outs $p }
+    }
+    set L [list "module $name ([join [concat $ins $outs] {, }]);"]
+    foreach p $ins { lappend L "  input $p;" }
+    foreach p $outs { lappend L "  output $p;" }
+    foreach s [dict get $c statetables] {
+        lassign $s cols node table
+        lappend L "  reg ${node}_q;" "  wire $node;"
+        set chain {}
+        foreach r $table {
+            lassign [lmap p [split $r :] { regexp -all -inline {\S+} $p }] in cur nx
+            if {[llength $in] != [llength $cols]} { ::impulse::util::fail "$where: statetable row '$r' does not fit {$cols}" }
+            set m {}
+            foreach v $in col $cols {
+                switch -- $v { L { lappend m "~$col" } H { lappend m $col } - {} default { ::impulse::util::fail "$where: statetable value '$v' (level tables only)" } }
+            }
+            switch -- $cur { L { lappend m "~${node}_q" } H { lappend m "${node}_q" } - {} default { ::impulse::util::fail "$where: statetable state '$cur'" } }
+            set v [dict get {L "1'b0" H "1'b1" N "@"} $nx]
+            if {$v eq "@"} { set v ${node}_q }
+            lappend chain "([expr {[llength $m] ? [join $m { & }] : "1'b1"}]) ? $v"
+        }
+        lappend L "  assign $node = [join $chain { : }] : 1'bx;"
+        lappend L "  always @(\$global_clock) ${node}_q <= $node;"
+    }
+    foreach p $outs {
+        set a [dict get $c pins $p]
+        set fk [expr {[dict exists $a function] ? "function" : "state_function"}]
+        set f [vexpr [parse_expr [dict get $a $fk] "$where: $p"]]
+        if {[dict exists $a three_state]} {
+            lappend L "  assign $p = ([vexpr [parse_expr [dict get $a three_state] "$where: $p three_state"]]) ? 1'bz : $f;"
+        } else {
+            lappend L "  assign $p = $f;"
+        }
+    }
+    lappend L endmodule
+    return [join $L \n]
+}
+
+# check_cell CELL ?-liberty PATH? ?-model PATH? ?-depth N? -- prove in Yosys that the Verilog
+# model (default verilog/CELL.v) equals CELL in the Liberty file (default liberty/tt/CELL.lib).
+# Combinational: every output for all inputs. Sequential: every output at every step of every
+# sequence of DEPTH steps (default 2 x inputs + 4) from the all-zero state, one input changing
+# at a time. Returns a dict: cell kind (combinational|sequential) inputs outputs depth
+# reference (read_liberty|statetable) seconds dir. Fails naming the log when the proof fails.
+proc ::impulse::verilog::check_cell {cell args} {
+    set lib [file join $::impulse::root liberty tt $cell.lib]
+    set mod [file join [dir] $cell.v]
+    set depth {}
+    foreach {k v} $args {
+        switch -- $k {
+            -liberty { set lib $v } -model { set mod $v } -depth { set depth $v }
+            default { ::impulse::util::fail "check_cell: unknown option $k" }
+        }
+    }
+    set exe [auto_execok yosys]
+    if {$exe eq ""} { ::impulse::util::fail "yosys not found on PATH (needed to check the Verilog models)" }
+    set t0 [clock milliseconds]
+    set c [liberty_cell $lib $cell]
+    set ins {}; set outs {}
+    dict for {p a} [dict get $c pins] {
+        if {[dict get $a direction] eq "input"} { lappend ins $p } else { lappend outs $p }
+    }
+    set text [::impulse::util::read_file $mod]
+    if {![regexp "\\mmodule\\s+$cell\\M" $text]} { ::impulse::util::fail "$mod: no module $cell" }
+    set dir [::impulse::util::workdir [list verilog check $cell]]
+    set gate [file join $dir gate.sv]
+    ::impulse::util::write_atomic $gate [formal_model $text $mod]
+    set seq [expr {[dict get $c has_state] || [regexp {\mprimitive\M} $text]}]
+    if {$depth eq ""} { set depth [expr {$seq ? 2 * [llength $ins] + 4 : 1}] }
+    set reads [list "read_verilog -formal -sv [file normalize $gate]" "rename $cell impulse_gate"]
+    if {[llength [dict get $c statetables]]} {
+        set ref statetable
+        set gold [file join $dir gold.sv]
+        ::impulse::util::write_atomic $gold [statetable_rtl impulse_gold $c $lib]
+        lappend reads "read_verilog -formal -sv [file normalize $gold]"
+    } else {
+        set ref read_liberty
+        # Only this cell: a library of several is read whole.
+        lappend reads "read_liberty [file normalize $lib]" "rename $cell impulse_gold"
+    }
+    set conn [join [lmap p $ins { format ".%s(%s)" $p $p }] ", "]
+    set W [list "module impulse_check ([join $ins {, }]);"]
+    foreach p $ins { lappend W "  input $p;" }
+    foreach p $outs { lappend W "  wire g_$p, t_$p;" }
+    lappend W "  impulse_gold g ($conn, [join [lmap p $outs { format ".%s(g_%s)" $p $p }] {, }]);"
+    lappend W "  impulse_gate t ($conn, [join [lmap p $outs { format ".%s(t_%s)" $p $p }] {, }]);"
+    set asserts [join [lmap p $outs { format "assert (g_%s === t_%s);" $p $p }] " "]
+    if {$seq} {
+        set vec "{[join $ins {, }]}"
+        lappend W "  reg \[[llength $ins]-1:0\] past;" "  always @(\$global_clock) past <= $vec;"
+        lappend W "  always @* begin assume ((($vec ^ past) & (($vec ^ past) - 1)) == 0); $asserts end"
+    } else {
+        lappend W "  always @* begin $asserts end"
+    }
+    lappend W endmodule
+    set wrap [file join $dir check.sv]
+    ::impulse::util::write_atomic $wrap [join $W \n]
+    set ys [file join $dir check.ys]
+    set log [file join $dir yosys.log]
+    set sat "sat -prove-asserts -set-assumes -set-init-zero -enable_undef -set-def-inputs -seq $depth -verify -show-inputs -show-outputs"
+    ::impulse::util::write_atomic $ys [join [concat $reads [list \
+        "read_verilog -formal -sv [file normalize $wrap]" "hierarchy -check -top impulse_check" \
+        "proc" "flatten" "techmap -map [file normalize [::impulse::util::template_path verilog/tribuf_map.v]]" \
+        "setundef -undriven -zero" "clk2fflogic" "opt_clean" $sat]] \n]
+    if {[catch {exec {*}$exe -q -l $log -s $ys >& /dev/null} err]} {
+        set first [lsearch -inline -regexp [split [::impulse::util::read_file $log] \n] {ERROR}]
+        ::impulse::util::fail "$mod: not proved equal to $cell in $lib ([string trim $first]; $log)"
+    }
+    return [dict create cell $cell kind [expr {$seq ? "sequential" : "combinational"}] inputs $ins outputs $outs \
+        depth $depth reference $ref seconds [expr {([clock milliseconds] - $t0) / 1000.0}] dir $dir]
+}

@@ -1,0 +1,45 @@
+// sg13g2_dlhq_1: Q = IQ; latch IQ
+// Written by impulse::verilog::model from cells/sg13g2_dlhq_1.tcl (`make verilog`); do not edit.
+// Function as gate primitives (state in the UDPs below), one specify path per Liberty timing
+// arc (conditions as the arc's sdf_cond / when) and one timing check per constraint group.
+// Delays and limits are zero here; they come from SDF (OpenSTA write_sdf from our Liberty).
+`timescale 1ns/1fs
+
+// latch IQ of sg13g2_dlhq_1: next D on high GATE
+primitive sg13g2_dlhq_1_IQ (q, d, en, notifier);
+  output q;
+  reg q;
+  input d, en, notifier;
+  table
+  // d    en   notifier : q : q+
+    0    1    ?    : ? : 0;
+    1    1    ?    : ? : 1;
+    0    x    ?    : 0 : 0;
+    1    x    ?    : 1 : 1;
+    *    0    ?    : ? : -;
+    ?    (?0) ?    : ? : -;
+    ?    ?    *    : ? : x;
+  endtable
+endprimitive
+
+`celldefine
+module sg13g2_dlhq_1 (Q, D, GATE);
+  output Q;
+  input D;
+  input GATE;
+  reg notifier;
+  wire IQ;
+
+  // Function
+  sg13g2_dlhq_1_IQ u_IQ (IQ, D, GATE, notifier);
+  buf (Q, IQ);
+
+  // Timing
+  specify
+    (D => Q) = (0, 0);
+    (posedge GATE => (Q : D)) = (0, 0);
+    $setuphold (negedge GATE, D, 0, 0, notifier);
+    $width (posedge GATE, 0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
