@@ -110,3 +110,13 @@ if {[env POWER]} {
     }
 }
 close $reports
+
+# ---- optional (issue 21): the SDF of this prediction -- the iterated slews, the clocks and
+# the loads above -- written from the library and read back in the same session.
+if {[info exists ::env(IMPULSE_STA_SDF)]} {
+    # Preset/clear arcs are out of timing by default and would be written as 0.
+    set sta_preset_clear_arcs_enabled 1
+    write_sdf -digits 6 -no_timestamp -no_version [env SDF]
+    read_sdf [env SDF]
+    result sdf_written 1
+}

@@ -765,3 +765,221 @@ proc ::impulse::verilog::check_cell {cell args} {
     return [dict create cell $cell kind [expr {$seq ? "sequential" : "combinational"}] inputs $ins outputs $outs \
         depth $depth reference $ref seconds [expr {([clock milliseconds] - $t0) / 1000.0}] dir $dir]
 }
+
+# ---------------------------------------------------------------------------------------------
+# SDF: written by OpenSTA from our Liberty, read back, and simulated with our models in Icarus.
+
+# run_icarus DIR SOURCES ?TOP? -- compile SOURCES with iverilog (-Tmax: OpenSTA's SDF triples
+# carry min::max, the max being what its path reports time) and run vvp in DIR. Returns the
+# run's output. Errors: a tool missing or failing, an SDF ERROR line, a run past 300 s.
+proc ::impulse::verilog::run_icarus {dir sources} {
+    foreach t {iverilog vvp} {
+        if {[auto_execok $t] eq ""} { ::impulse::util::fail "$t (Icarus Verilog) not found on PATH" }
+    }
+    set vvp [file join $dir sim.vvp]
+    set clog [file join $dir iverilog.log]
+    if {[catch {exec iverilog -Tmax -gspecify -ginterconnect -o $vvp {*}$sources >& $clog}]} {
+        set lines [lsearch -all -inline -not -regexp [split [::impulse::util::read_file $clog] \n] {Timing checks are not supported|^\s*$}]
+        ::impulse::util::fail "iverilog failed ([lindex $lines 0]; $clog)"
+    }
+    set rlog [file join $dir vvp.log]
+    if {[catch {exec timeout 300 vvp -n $vvp >& $rlog}]} {
+        ::impulse::util::fail "vvp $vvp failed or ran past 300 s ($rlog)"
+    }
+    set out [::impulse::util::read_file $rlog]
+    if {[regexp -line {^(SDF ERROR.*|ERROR.*)$} $out line]} { ::impulse::util::fail "$rlog: $line" }
+    return $out
+}
+
+# ring_sim ?LIBERTY? -- the ring bench (impulse::bench: Yosys mapping, OpenSTA prediction with its
+# SDF written and read back by bench/ring/sta_ring.tcl) simulated in Icarus with our models
+# and that SDF (templates/verilog/ring_tb.v). Returns a dict (SI): sta (sta_predict's dict),
+# sim (ring_period c2q_div1 c2q_div4 div4_period), sdf, dir, sdf_warnings (SDF WARNING lines
+# of vvp: Icarus ignores TIMINGCHECK entries).
+proc ::impulse::verilog::ring_sim {{lib {}}} {
+    if {$lib eq ""} { set lib [::impulse::bench::our_liberty] }
+    set dir [::impulse::util::workdir {verilog ring}]
+    set m [::impulse::bench::map_ring $lib 11 4]
+    set sdf [file join $dir ring.sdf]
+    file delete -force $sdf
+    set ::env(IMPULSE_STA_SDF) $sdf
+    try {
+        set sta [::impulse::bench::sta_predict [dict get $m mapped] $lib]
+    } finally { unset ::env(IMPULSE_STA_SDF) }
+    if {![file exists $sdf]} { ::impulse::util::fail "bench/ring/sta_ring.tcl wrote no SDF ($sdf)" }
+    # The netlist OpenSTA timed (loops opened at the ports it names) and the wires that close it.
+    set cut [file join [dict get $sta dir] ring_cut.v]
+    set nl [::impulse::bench::parse_netlist $cut]
+    set ports [dict get $nl ports]
+    set ndiv [llength [lsearch -all -regexp $ports {^div\d+$}]]
+    set close [list "  assign ring_fb = ring_out;"]
+    for {set i 1} {$i <= $ndiv} {incr i} {
+        lappend close "  assign clk$i = [expr {$i == 1 ? "ring_out" : "div[expr {$i - 1}]"}];"
+    }
+    set wires [lmap p $ports { expr {$p in {en rst_n} ? [continue] : "  wire $p;"} }]
+    set cells [lsort -unique [lmap i [dict get $nl instances] { dict get $i cell }]]
+    set models [lmap c $cells { file join [dir] $c.v }]
+    set tb [file join $dir ring_tb.v]
+    ::impulse::util::write_atomic $tb [::impulse::util::fill_template verilog/ring_tb.v [dict create \
+        CUTS "ring_fb [join [lmap i [lseq $ndiv] { format clk%d [expr {$i + 1}] }] { }]" \
+        WIRES [join $wires \n] TOP [dict get $nl module] CONNS [join [lmap p $ports { format ".%s(%s)" $p $p }] ", "] \
+        CLOSE [join $close \n] SDF $sdf FIRST 20 LAST 84 N $ndiv J 3 \
+        TRST 1.0 TEN 0.3 TIMEOUT 1000]]
+    set out [run_icarus $dir [concat [list $tb $cut] $models]]
+    if {[catch {::impulse::run::parse_results $out} sim]} { ::impulse::util::fail "[file join $dir vvp.log]: $sim" }
+    foreach k [list ring_period c2q_div1 c2q_div$ndiv div${ndiv}_period] {
+        if {![dict exists $sim $k]} { ::impulse::util::fail "[file join $dir vvp.log]: result '$k' missing" }
+    }
+    return [dict create sta $sta sim $sim sdf $sdf dir $dir \
+        sdf_warnings [regexp -all -inline -line {^SDF WARNING.*$} $out]]
+}
+
+# sdf_roundtrip DIR LIBERTY NETLIST TOP ?SDC? -- OpenSTA writes DIR/TOP.sdf for the mapped NETLIST
+# from LIBERTY and reads it back (templates/verilog/sdf_roundtrip.tcl). Returns a dict: sdf,
+# iopaths (IOPATH entries), slack (worst setup slack, s; only with SDC). Errors: sta failing,
+# or any Warning or Error line in its log.
+proc ::impulse::verilog::sdf_roundtrip {dir lib netlist top {sdc {}}} {
+    if {[auto_execok sta] eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH" }
+    set sdf [file join $dir $top.sdf]
+    set tcl [file join $dir sdf_roundtrip.tcl]
+    ::impulse::util::write_atomic $tcl [::impulse::util::fill_template verilog/sdf_roundtrip.tcl [dict create \
+        LIBERTY [file normalize $lib] NETLIST $netlist TOP $top SDF $sdf \
+        CONSTRAINTS [expr {$sdc eq "" ? "# (no constraints: delays only)" : "read_sdc $sdc"}]]]
+    set slog [file join $dir sta.log]
+    file delete -force $sdf
+    set rc [catch {exec sta -no_init -no_splash -exit $tcl >& $slog}]
+    set out [::impulse::util::read_file $slog]
+    if {$rc || [regexp -line {^(ERROR|Error|Warning).*$} $out line]} {
+        if {![info exists line]} { set line [lindex [split [string trim $out] \n] end] }
+        ::impulse::util::fail "$tcl: sta failed ($slog): [string trim $line]"
+    }
+    if {[catch {::impulse::run::parse_results $out} res] || ![dict exists $res iopaths]} {
+        ::impulse::util::fail "$slog: no results"
+    }
+    if {$sdc ne "" && ![dict exists $res slack]} { ::impulse::util::fail "$slog: no slack result" }
+    return [dict merge $res [dict create sdf $sdf]]
+}
+
+# mismatch_lines OUT -- vvp's SDF warnings other than the TIMINGCHECK ones (Icarus ignores timing
+# checks): an IOPATH or COND that matched no specify path of our models shows here.
+proc ::impulse::verilog::mismatch_lines {out} {
+    lsearch -all -inline -not -regexp [regexp -all -inline -line {^SDF WARNING.*$} $out] {TIMINGCHECK not supported}
+}
+
+# gcd_sdf ?LIBERTY? -- the OpenROAD flow's gcd ($FLOW_HOME/designs/src/gcd) synthesized by Yosys
+# onto LIBERTY (templates/verilog/gcd_map.ys), timed by OpenSTA with the flow's constraints,
+# its SDF written and read back (sdf_roundtrip), and the netlist with our models annotated
+# and clocked in Icarus. Returns a dict: cells (cell -> count), sdf, sdf_bytes, iopaths,
+# slack (s), sdf_warnings (vvp SDF warnings other than TIMINGCHECK), dir.
+proc ::impulse::verilog::gcd_sdf {{lib {}}} {
+    if {$lib eq ""} { set lib [::impulse::bench::our_liberty] }
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set src [file join $flow designs src gcd gcd.v]
+    set sdc [file join $flow designs ihp-sg13g2 gcd constraint.sdc]
+    foreach f [list $src $sdc] { if {![file readable $f]} { ::impulse::util::fail "$f: not found (FLOW_HOME=$flow)" } }
+    if {[auto_execok yosys] eq ""} { ::impulse::util::fail "yosys not found on PATH" }
+    set dir [::impulse::util::workdir {verilog gcd}]
+    set mapped [file join $dir gcd_mapped.v]
+    set ys [file join $dir gcd_map.ys]
+    set log [file join $dir yosys.log]
+    ::impulse::util::write_atomic $ys [::impulse::util::fill_template verilog/gcd_map.ys [dict create \
+        LIBERTY [file normalize $lib] VERILOG $src TOP gcd OUT $mapped]]
+    file delete -force $mapped
+    if {[catch {exec yosys -q -l $log -s $ys >& /dev/null}]} {
+        set first [lsearch -inline -regexp [split [::impulse::util::read_file $log] \n] {ERROR}]
+        ::impulse::util::fail "$ys: yosys failed: [string trim $first]"
+    }
+    set rt [sdf_roundtrip $dir $lib $mapped gcd $sdc]
+    set nl [::impulse::bench::parse_netlist $mapped]
+    set cells {}
+    foreach i [dict get $nl instances] { dict incr cells [dict get $i cell] }
+    set tb [file join $dir gcd_tb.v]
+    ::impulse::util::write_atomic $tb [::impulse::util::fill_template verilog/gcd_tb.v [dict create SDF [dict get $rt sdf]]]
+    set vout [run_icarus $dir [concat [list $tb $mapped] [lmap c [lsort [dict keys $cells]] { file join [dir] $c.v }]]]
+    if {![regexp -line {^RESULT gcd_ran 1} $vout]} { ::impulse::util::fail "[file join $dir vvp.log]: the gcd run did not finish" }
+    return [dict merge $rt [dict create cells $cells sdf_bytes [file size [dict get $rt sdf]] \
+        sdf_warnings [mismatch_lines $vout] dir $dir]]
+}
+
+# cells_sdf ?CELLS? ?LIBERTY? ?MODELS? -- one instance of each of CELLS (default: every cell
+# with a description) in one netlist (each pin on a port of its own), its SDF written and
+# read back by OpenSTA (sdf_roundtrip), then annotated onto our models (MODELS folder, default
+# verilog/) in Icarus: every IOPATH (with its COND and edge) must find its specify path.
+# Returns a dict: sdf, iopaths, sdf_warnings, dir. Fails on an unmatched IOPATH.
+proc ::impulse::verilog::cells_sdf {{cells {}} {lib {}} {models {}}} {
+    if {![llength $cells]} { set cells [::impulse::cell::names] }
+    if {$lib eq ""} { set lib [::impulse::bench::our_liberty] }
+    if {$models eq ""} { set models [dir] }
+    set dir [::impulse::util::workdir {verilog cells}]
+    set ports {}; set decls {}; set body {}
+    foreach c $cells {
+        set d [::impulse::cell::get $c]
+        set conns {}
+        foreach p [dict get $d ports] {
+            if {$p in {VDD VSS}} continue
+            set n ${c}_$p
+            lappend ports $n
+            lappend decls "  [expr {[dict exists $d outputs $p] ? "output" : "input"}] $n;"
+            lappend conns ".$p\($n\)"
+        }
+        lappend body "  $c u_$c ([join $conns {, }]);"
+    }
+    set net [file join $dir impulse_cells.v]
+    ::impulse::util::write_atomic $net [::impulse::util::fill_template verilog/cells_top.v [dict create \
+        PORTS [join $ports {, }] DECLS [join $decls \n] BODY [join $body \n]]]
+    set rt [sdf_roundtrip $dir $lib $net impulse_cells]
+    set tb [file join $dir cells_tb.v]
+    ::impulse::util::write_atomic $tb [::impulse::util::fill_template verilog/annotate_tb.v [dict create \
+        TOP impulse_cells SDF [dict get $rt sdf] WIRES [join [lmap p $ports { format "  wire %s;" $p }] \n] \
+        CONNS [join [lmap p $ports { format ".%s(%s)" $p $p }] {, }]]]
+    set vout [run_icarus $dir [concat [list $tb $net] [lmap c $cells { file join $models $c.v }]]]
+    set bad [mismatch_lines $vout]
+    if {[llength $bad]} { ::impulse::util::fail "[file join $dir vvp.log]: [llength $bad] SDF entries matched no model path: [lindex $bad 0]" }
+    # Icarus does not compare COND text, so the conditional paths are matched here.
+    set conds [cond_mismatches [::impulse::util::read_file [dict get $rt sdf]] $models]
+    if {[llength $conds]} { ::impulse::util::fail "[dict get $rt sdf]: [lindex $conds 0]" }
+    return [dict merge $rt [dict create sdf_warnings $bad conds [regexp -all {\(COND } [::impulse::util::read_file [dict get $rt sdf]]] dir $dir]]
+}
+
+# cond_paths TEXT -- the conditional specify paths of a model: {COND FROM TO} each, the
+# condition without spaces (balanced parentheses read as part of it).
+proc ::impulse::verilog::cond_paths {text} {
+    set out {}
+    set i 0
+    while {[regexp -start $i -indices {\mif\s*\(} $text m]} {
+        set k [lindex $m 1]
+        set depth 1
+        for {set e [expr {$k + 1}]} {$e < [string length $text] && $depth > 0} {incr e} {
+            switch -- [string index $text $e] { ( { incr depth } ) { incr depth -1 } }
+        }
+        set cond [string range $text $k+1 $e-2]
+        if {[regexp {^\s*\((?:posedge\s+|negedge\s+)?(\w+)\s*=>\s*\(?\s*(\w+)} [string range $text $e end] -> f t]} {
+            lappend out [list [string map {" " ""} $cond] $f $t]
+        }
+        set i $e
+    }
+    return $out
+}
+
+# cond_mismatches SDF MODELS -- for each conditional IOPATH of the SDF text, a message unless the
+# model MODELS/<celltype>.v has a specify path from the same pin to the same pin under
+# `if (COND)` with the same condition text (spaces ignored). Returns the messages.
+proc ::impulse::verilog::cond_mismatches {text models} {
+    set out {}
+    foreach cell [lrange [split [regsub -all {\(CELL\s*\(CELLTYPE} $text \x01] \x01] 1 end] {
+        if {![regexp {^\s*"([^"]+)"} $cell -> type] || ![string match *(COND* $cell]} continue
+        set i 0
+        while {[set i [string first "(COND " $cell $i]] >= 0} {
+            set j [string first "(IOPATH " $cell $i]
+            if {$j < 0} break
+            set cond [string trim [string range $cell $i+6 $j-1]]
+            regexp -start $j {\(IOPATH\s+(\S+)\s+(\S+)} $cell -> from to
+            set i $j
+            set m [file join $models $type.v]
+            if {[list [string map {" " ""} $cond] $from $to] ni [cond_paths [::impulse::util::read_file $m]]} {
+                lappend out "COND $cond IOPATH $from $to of $type has no `if ($cond)` path $from -> $to in $m"
+            }
+        }
+    }
+    return $out
+}
