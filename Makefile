@@ -68,5 +68,12 @@ ci: setup
 verilog:
 	$(TCLSH) bin/impulse verilog -check $(CELLS)
 
+# Views beside Liberty (issue 21): models proved equal to their Liberty cells, SDF round trips
+# (every cell, the ring bench, gcd), the ring in Icarus with our models and SDF against OpenSTA
+# and the ngspice period of reports/ring-bench.md -> reports/views.md.
+.PHONY: views
+views: setup merge
+	$(TCLSH) scripts/views.tcl
+
 clean:
 	rm -rf work build

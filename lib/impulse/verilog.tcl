@@ -983,3 +983,33 @@ proc ::impulse::verilog::cond_mismatches {text models} {
     }
     return $out
 }
+
+# ---------------------------------------------------------------------------------------------
+# Report helpers.
+
+# stale CELLS ?DIR? -- the cells whose committed model (DIR/<cell>.v, default verilog/) differs
+# from what the generator writes now (or is missing).
+proc ::impulse::verilog::stale {cells {out {}}} {
+    if {$out eq ""} { set out [dir] }
+    set bad {}
+    foreach c $cells {
+        set p [file join $out $c.v]
+        if {![file exists $p] || [::impulse::util::read_file $p] ne [model $c]} { lappend bad $c }
+    }
+    return $bad
+}
+
+# spice_ring REPORT -- the transistor-level figures of the ring bench report (reports/ring-bench.md,
+# written by `make bench`): the ngspice table's finer time step column, in seconds: dict
+# ring_period c2q_div1 c2q_div4. Fails naming the file when a row is missing.
+proc ::impulse::verilog::spice_ring {path} {
+    set text [::impulse::util::read_file $path]
+    set out {}
+    foreach {key label} {ring_period {ring period} c2q_div1 {tap -> div1} c2q_div4 {tap -> div4}} {
+        if {![regexp -line "^\\| [string map {> \\>} $label] \\(ps\\) \\| (\[0-9.\]+) \\| (\[0-9.\]+) \\| \[-+0-9.\]+% \\|\$" $text -> coarse fine]} {
+            ::impulse::util::fail "$path: no ngspice row '$label (ps)' (two time steps) in the report"
+        }
+        dict set out $key [expr {$fine * 1e-12}]
+    }
+    return $out
+}

@@ -1,0 +1,63 @@
+# Views beside Liberty: Verilog models and SDF
+
+Written by `make views` (scripts/views.tcl); do not edit. Models: `verilog/<cell>.v`, written by
+`make verilog` (impulse::verilog) from `cells/*.tcl`; Liberty: `liberty/tt/<cell>.lib` and the
+merged `build/tt/impulse_tt.lib`.
+
+## Models equal to their Liberty cells (Yosys)
+
+Combinational cells: every output for all inputs (sat). Sequential cells: every output at
+every step of every sequence of N input changes, one input at a time, from the all-zero
+state (sat -seq N); the model's UDPs executed by their table semantics (each change applied
+in turn, level rows before edge rows, an uncovered change an error), the Liberty ff/latch
+groups by Yosys' read_liberty (clk2fflogic). Yosys cannot read a statetable: for those cells
+the reference is the Liberty statetable evaluated level by level by our own reader.
+
+| cell | kind | inputs | outputs | proof | reference | equal | seconds |
+|---|---|---|---|---|---|---|---|
+| sg13g2_buf_1 | combinational | A | X | all inputs | read_liberty | yes | 0.05 |
+| sg13g2_dfrbp_1 | sequential | CLK D RESET_B | Q Q_N | 10 steps | read_liberty | yes | 0.41 |
+| sg13g2_dfrbp_2 | sequential | CLK D RESET_B | Q Q_N | 10 steps | read_liberty | yes | 0.35 |
+| sg13g2_dfrbpq_1 | sequential | CLK D RESET_B | Q | 10 steps | read_liberty | yes | 0.31 |
+| sg13g2_dlhq_1 | sequential | D GATE | Q | 8 steps | read_liberty | yes | 0.28 |
+| sg13g2_dllrq_1 | sequential | D GATE_N RESET_B | Q | 10 steps | read_liberty | yes | 0.35 |
+| sg13g2_inv_1 | combinational | A | Y | all inputs | read_liberty | yes | 0.04 |
+| sg13g2_lgcp_1 | sequential | CLK GATE | GCLK | 8 steps | statetable | yes | 0.22 |
+| sg13g2_nand2_1 | combinational | A B | Y | all inputs | read_liberty | yes | 0.06 |
+| sg13g2_nor2_1 | combinational | A B | Y | all inputs | read_liberty | yes | 0.08 |
+| sg13g2_sdfbbp_1 | sequential | CLK D RESET_B SCD SCE SET_B | Q Q_N | 16 steps | read_liberty | yes | 0.84 |
+| sg13g2_slgcp_1 | sequential | CLK GATE SCE | GCLK | 10 steps | statetable | yes | 0.43 |
+
+## SDF round trips (OpenSTA write_sdf, read_sdf)
+
+| design | cells | IOPATH entries | COND entries | OpenSTA read_sdf | Icarus annotation |
+|---|---|---|---|---|---|
+| one instance of each cell | 12 | 29 | 2 | no warning | every IOPATH matched a model path; every COND an `if` of the same text |
+| ring bench (cut netlist OpenSTA timed) | 15 | 28 | 0 | no warning | every IOPATH matched |
+| gcd (35 sg13g2_dfrbpq_1, 63 sg13g2_inv_1, 203 sg13g2_nand2_1, 206 sg13g2_nor2_1) | 507 | 951 | 0 | no warning (worst setup slack -309.2 ps at the flow's 2.8 ns) | every IOPATH matched; reset and six clocks run |
+
+Icarus (v13) skips TIMINGCHECK entries with a warning (it does not run timing checks); the
+models' $setuphold/$recrem/$width checks are there for simulators that do. OpenSTA's
+preset/clear arcs are switched on (sta_preset_clear_arcs_enabled) before write_sdf, else it
+writes them as 0. gcd: Yosys synth, dfflibmap and abc onto the merged library, no tie cells
+(constants stay 1'b0/1'b1), the flow's constraint.sdc.
+
+## Ring bench: Icarus with our models and SDF vs OpenSTA vs ngspice
+
+The ring bench of reports/ring-bench.md (11-stage ring, four-flop divider, mapped by Yosys
+onto our library). OpenSTA: bench/ring/sta_ring.tcl (loops opened, input slews iterated,
+loads put back), which also writes the SDF of that state. Icarus: the same cut netlist with
+its loops closed by wires, our models, $sdf_annotate of that SDF (iverilog -Tmax: OpenSTA
+writes min::max, its paths use the max), the mean period over ring rises 20 to 84 after
+enable. ngspice: the transistor-level figures (1 ps maximum step) read from
+reports/ring-bench.md, not re-simulated here.
+
+| quantity | Icarus + SDF | OpenSTA | ngspice | Icarus vs STA | Icarus vs ngspice | bars (STA / ngspice) | within |
+|---|---|---|---|---|---|---|---|
+| ring period (ps) | 687.791 | 687.794 | 685.847 | -0.0004% | +0.2834% | 1.0% / 2.0% | yes |
+| tap rise -> div1 (clock-to-Q) (ps) | 220.219 | 220.219 | 225.241 | +0.0000% | -2.2296% | - | - |
+| tap rise -> div4 (four flops) (ps) | 855.758 | 855.758 | 870.902 | +0.0000% | -1.7389% | - | - |
+
+div4 period in Icarus: 11004.656 ps = 16 x 687.791 ps.
+
+Run time: 5 s.
