@@ -43,8 +43,9 @@ capacitance is the charge the pin's source delivers from the start of its ramp t
 its end, divided by VDD, per direction.
 
 ## Layout
-- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `constraint`, `conreport`, `detect`, `bench`, `silicon`)
+- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `constraint`, `conreport`, `detect`, `bench`, `silicon`, `verilog`)
 - `cells/` one description per cell (pins, state, arcs with their stimuli), checked against the kit netlist
+- `verilog/` one Verilog model per cell, written from `cells/` by `make verilog` (gate primitives, a UDP per state group, specify paths per Liberty arc, timing checks per constraint group), each proved equal to its Liberty cell in Yosys
 - `bench/` benchmark and study scripts that print figures (not tests); `tclsh bench/constraints.tcl -j 3` writes `reports/constraints.md` (constraint criterion, near-zero bounds, direct off-grid searches, kit comparison)
 - `bin/impulse` the command line
 - `templates/` SPICE deck templates with `{{NAME}}` placeholders
@@ -59,4 +60,6 @@ its end, divided by VDD, per direction.
 - `make check`: accuracy against the kit's tables and against direct off-grid runs -> `reports/accuracy.md`
 - `make bench`: the ring-oscillator correlation bench -> `reports/ring-bench.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
+- `make verilog`: write `verilog/<cell>.v` and prove each equal to `liberty/tt/<cell>.lib` (Yosys sat; sequential cells over every single-input-change sequence of 2n+4 steps)
+- `make views`: models proved, SDF written by OpenSTA from our Liberty and read back (every cell, the ring bench, gcd), the ring in Icarus with our models and SDF against OpenSTA and ngspice -> `reports/views.md`
 - `make reference`: copy the seed documents from `../shared/reference` into `docs/reference` (ignored)
