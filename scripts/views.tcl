@@ -31,14 +31,24 @@ proc main {argv} {
         "in turn, level rows before edge rows, an uncovered change an error), the Liberty ff/latch" \
         "groups by Yosys' read_liberty (clk2fflogic). Yosys cannot read a statetable: for those cells" \
         "the reference is the Liberty statetable evaluated level by level by our own reader." "" \
-        "| cell | kind | inputs | outputs | proof | reference | equal | seconds |" "|---|---|---|---|---|---|---|---|"]
+        "" "Last columns, for comparison only: the same proof of our model against the kit's Verilog" \
+        "model (\$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog, read at run time; its UDPs run" \
+        "by the same table semantics, its delayed_X nets taken as X), and the specify paths and" \
+        "timing checks of ours and of the kit's model (the kit writes one path per input edge and" \
+        "rise and fall data edges as separate checks)." "" \
+        "| cell | kind | inputs | outputs | proof | reference | equal to Liberty | seconds | equal to kit model | paths ours / kit | checks ours / kit |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
+    set kitdir [impulse::util::workdir {verilog kit}]
     foreach c $cells {
         set r [impulse::verilog::check_cell $c]
-        say [format "%-18s equal to its Liberty (%s, %.2f s)" $c [dict get $r kind] [dict get $r seconds]]
-        lappend L [format "| %s | %s | %s | %s | %s | %s | yes | %.2f |" $c [dict get $r kind] \
+        set k [impulse::verilog::check_cell $c -against [impulse::verilog::kit_model $c [file join $kitdir $c.v]]]
+        lassign [impulse::verilog::timing_counts [impulse::util::read_file [file join $::root verilog $c.v]]] op oc
+        lassign [impulse::verilog::timing_counts [impulse::verilog::kit_module $c]] kp kc
+        say [format "%-18s equal to its Liberty and to the kit's model (%s, %.2f s)" $c [dict get $r kind] [dict get $r seconds]]
+        lappend L [format "| %s | %s | %s | %s | %s | %s | yes | %.2f | yes | %d / %d | %d / %d |" $c [dict get $r kind] \
             [join [dict get $r inputs] " "] [join [dict get $r outputs] " "] \
             [expr {[dict get $r kind] eq "sequential" ? "[dict get $r depth] steps" : "all inputs"}] \
-            [dict get $r reference] [dict get $r seconds]]
+            [dict get $r reference] [dict get $r seconds] $op $kp $oc $kc]
     }
     set lib [impulse::bench::our_liberty]
     say "SDF of one instance of every cell"

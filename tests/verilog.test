@@ -105,6 +105,15 @@ test verilog-3.3 {generic cells: a tristate output (bufif0), Q_N not !Q while cl
     }
 } -result {1 3 1}
 
+test verilog-3.4 {for comparison: the sample equals the kit's own Verilog models (its UDPs run alike)} -constraints {yosys kit} -body {
+    in_tmp {
+        lmap c $::sample {
+            set k [impulse::verilog::kit_model $c [file join $::tmp kit $c.v]]
+            dict get [impulse::verilog::check_cell $c -model [fresh $c] -against $k] kind
+        }
+    }
+} -result {combinational sequential sequential sequential sequential}
+
 test verilog-4.1 {planted faults: an inverted function, a wrong UDP row, a wrong latch hold, a wrong gate output are not proved} -constraints yosys -body {
     in_tmp {
         lmap {cell from to} {

@@ -500,14 +500,15 @@ proc ::impulse::verilog::udp_parse {text {where model}} {
         }
         set ports [lmap p [split $ports ,] { string trim $p }]
         if {![regexp {table(.*?)endtable} $body -> tab]} { ::impulse::util::fail "$where: primitive $name has no table" }
-        if {![regexp {\mreg\s+(\w+)} $body]} { ::impulse::util::fail "$where: primitive $name is not sequential (no reg output)" }
+        set seq [regexp {\mreg\s+(\w+)} $body]
         set n [expr {[llength $ports] - 1}]
         set rows {}
         foreach line [split [regsub -all -line {//.*$} $tab {}] \;] {
             set line [string trim $line]
             if {$line eq ""} continue
             set f [split $line :]
-            if {[llength $f] != 3} { ::impulse::util::fail "$where: primitive $name: row '$line' is not 'inputs : state : next'" }
+            if {!$seq} { set f [linsert $f 1 ?] }
+            if {[llength $f] != 3} { ::impulse::util::fail "$where: primitive $name: row '$line' is not '[expr {$seq ? "inputs : state : next" : "inputs : output"}]'" }
             set raw [regexp -all -inline {\([^)]*\)|[^\s()]} [lindex $f 0]]
             if {[llength $raw] != $n} { ::impulse::util::fail "$where: primitive $name: row '$line' has [llength $raw] inputs, not $n" }
             set ins [lmap s $raw {
@@ -517,7 +518,7 @@ proc ::impulse::verilog::udp_parse {text {where model}} {
             }]
             lappend rows [concat $ins [string trim [lindex $f 1]] [string trim [lindex $f 2]]]
         }
-        lappend out [dict create name $name out [lindex $ports 0] inputs [lrange $ports 1 end] rows $rows]
+        lappend out [dict create name $name out [lindex $ports 0] inputs [lrange $ports 1 end] rows $rows seq $seq]
     }
     return $out
 }
@@ -560,6 +561,19 @@ proc ::impulse::verilog::udp_rtl {u} {
     set n [llength $ins]
     set rows [dict get $u rows]
     set L {}
+    if {![dict get $u seq]} {
+        # Combinational primitive: the first row matching the inputs; none is an assertion.
+        lappend L "module $name ([dict get $u out], [join $ins {, }]);" "  output [dict get $u out];" "  input [join $ins {, }];"
+        set chain {}
+        foreach r $rows {
+            set m [lsearch -all -inline -not -exact [lmap s [lrange $r 0 $n-1] i $ins { sym_match $s $i }] "1'b1"]
+            set v [dict get {0 "2'b00" 1 "2'b01" x "2'b10"} [lindex $r $n+1]]
+            lappend chain "([expr {[llength $m] ? [join $m { & }] : "1'b1"}]) ? $v"
+        }
+        lappend L "  wire \[1:0\] t = [join [concat $chain [list "2'b10"]] " :\n      "];" \
+            "  assign [dict get $u out] = t\[0\];" "  always @* assert (!t\[1\]);" endmodule
+        return [join $L \n]
+    }
     lappend L "module $name ([dict get $u out], [join $ins {, }]);" "  output [dict get $u out];" "  input [join $ins {, }];"
     lappend L "  reg st;" "  reg \[$n-1:0\] p;" "  wire \[$n-1:0\] c = {[join [lreverse $ins] {, }]};"
     lappend L "  wire s0 = st;" "  wire \[$n-1:0\] a0 = p;"
@@ -692,8 +706,10 @@ proc ::impulse::verilog::statetable_rtl {name c where} {
     return [join $L \n]
 }
 
-# check_cell CELL ?-liberty PATH? ?-model PATH? ?-depth N? -- prove in Yosys that the Verilog
-# model (default verilog/CELL.v) equals CELL in the Liberty file (default liberty/tt/CELL.lib).
+# check_cell CELL ?-liberty PATH? ?-model PATH? ?-depth N? ?-against VERILOG? -- prove in Yosys that
+# the Verilog model (default verilog/CELL.v) equals CELL in the Liberty file (default
+# liberty/tt/CELL.lib; its pins are read from there in any case), or with -against, equals the
+# module CELL of another Verilog text (UDPs translated alike: ours against the kit's).
 # Combinational: every output for all inputs. Sequential: every output at every step of every
 # sequence of DEPTH steps (default 2 x inputs + 4) from the all-zero state, one input changing
 # at a time. Returns a dict: cell kind (combinational|sequential) inputs outputs depth
@@ -702,9 +718,10 @@ proc ::impulse::verilog::check_cell {cell args} {
     set lib [file join $::impulse::root liberty tt $cell.lib]
     set mod [file join [dir] $cell.v]
     set depth {}
+    set against {}
     foreach {k v} $args {
         switch -- $k {
-            -liberty { set lib $v } -model { set mod $v } -depth { set depth $v }
+            -liberty { set lib $v } -model { set mod $v } -depth { set depth $v } -against { set against $v }
             default { ::impulse::util::fail "check_cell: unknown option $k" }
         }
     }
@@ -724,7 +741,13 @@ proc ::impulse::verilog::check_cell {cell args} {
     set seq [expr {[dict get $c has_state] || [regexp {\mprimitive\M} $text]}]
     if {$depth eq ""} { set depth [expr {$seq ? 2 * [llength $ins] + 4 : 1}] }
     set reads [list "read_verilog -formal -sv [file normalize $gate]" "rename $cell impulse_gate"]
-    if {[llength [dict get $c statetables]]} {
+    if {$against ne ""} {
+        # Model against model (e.g. ours against the kit's): the other text, UDPs run alike.
+        set ref [file tail $against]
+        set gold [file join $dir gold.sv]
+        ::impulse::util::write_atomic $gold [formal_model [::impulse::util::read_file $against] $against]
+        lappend reads "read_verilog -formal -sv [file normalize $gold]" "rename $cell impulse_gold"
+    } elseif {[llength [dict get $c statetables]]} {
         set ref statetable
         set gold [file join $dir gold.sv]
         ::impulse::util::write_atomic $gold [statetable_rtl impulse_gold $c $lib]
@@ -760,7 +783,7 @@ proc ::impulse::verilog::check_cell {cell args} {
         "setundef -undriven -zero" "clk2fflogic" "opt_clean" $sat]] \n]
     if {[catch {exec {*}$exe -q -l $log -s $ys >& /dev/null} err]} {
         set first [lsearch -inline -regexp [split [::impulse::util::read_file $log] \n] {ERROR}]
-        ::impulse::util::fail "$mod: not proved equal to $cell in $lib ([string trim $first]; $log)"
+        ::impulse::util::fail "$mod: not proved equal to $cell in [expr {$against ne "" ? $against : $lib}] ([string trim $first]; $log)"
     }
     return [dict create cell $cell kind [expr {$seq ? "sequential" : "combinational"}] inputs $ins outputs $outs \
         depth $depth reference $ref seconds [expr {([clock milliseconds] - $t0) / 1000.0}] dir $dir]
@@ -1012,4 +1035,43 @@ proc ::impulse::verilog::spice_ring {path} {
         dict set out $key [expr {$fine * 1e-12}]
     }
     return $out
+}
+
+# kit_module CELL -- the text of module CELL in the kit's Verilog (read at run time).
+proc ::impulse::verilog::kit_module {cell} {
+    set path [file join [::impulse::kit::root] libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]
+    set lib [::impulse::util::read_file $path]
+    set a [string first "module $cell (" $lib]
+    if {$a < 0} { ::impulse::util::fail "$path: no module $cell" }
+    set b [string first endmodule $lib $a]
+    return [string range $lib $a [expr {$b + [string length endmodule] - 1}]]
+}
+
+# kit_model CELL PATH -- write to PATH the kit's Verilog model of CELL ($PDK_ROOT/ihp-sg13g2
+# libs.ref/sg13g2_stdcell/verilog, read at run time, for comparison only) in a form Yosys reads
+# through formal_model: the module with the UDPs it uses, its delayed_X nets (driven only by
+# its timing checks) replaced by X, its unnamed UDP instances named. Returns PATH.
+proc ::impulse::verilog::kit_model {cell path} {
+    set vdir [file join [::impulse::kit::root] libs.ref sg13g2_stdcell verilog]
+    set udp [::impulse::util::read_file [file join $vdir sg13g2_udp.v]]
+    set mod [kit_module $cell]
+    set mod [regsub -all {\mdelayed_(\w+)} $mod {\1}]
+    # Its timing (empty timing-check arguments Yosys cannot parse) is not compared.
+    set mod [regsub {\mspecify\M.*\mendspecify\M} $mod {}]
+    set k 0
+    set lines {}
+    foreach line [split $mod \n] {
+        if {[regexp {^(\s*)(ihp_\w+)\s*\((.*)$} $line -> ind name rest]} { set line "$ind$name u_kit[incr k] ($rest" }
+        lappend lines $line
+    }
+    set used [lsort -unique [regexp -all -inline {\mihp_\w+} $mod]]
+    set prims [lsearch -all -inline -regexp [udp_blocks $udp] "^primitive\\s+([join $used |])\\s*\\("]
+    return [::impulse::util::write_atomic $path "[join $prims \n\n]\n[join $lines \n]\n"]
+}
+
+# timing_counts TEXT -- {paths checks} of a model's specify block: module paths (`=>` or `*>`)
+# and timing checks ($setuphold $setup $hold $recrem $recovery $removal $width ...).
+proc ::impulse::verilog::timing_counts {text} {
+    if {![regexp {\mspecify\M(.*)\mendspecify\M} $text -> spec]} { return {0 0} }
+    list [regexp -all {[=*]>} $spec] [regexp -all {\$(setuphold|setup|hold|recrem|recovery|removal|width|period|skew|nochange)\s*\(} $spec]
 }
