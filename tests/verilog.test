@@ -165,6 +165,15 @@ test verilog-6.1 {ring bench: SDF read back clean, Icarus ring period within 1% 
     }
 } -result {1 1 1}
 
+testConstraint gcd [file readable [file join [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}] designs src gcd gcd.v]]
+
+test verilog-6.2 {gcd onto our library: SDF read back by OpenSTA with no warning, annotated and run in Icarus} -constraints {yosys sta icarus kit gcd} -body {
+    in_tmp {
+        set r [impulse::verilog::gcd_sdf [ourlib]]
+        list [expr {[dict get $r iopaths] > 500}] [expr {[llength [dict keys [dict get $r cells]]] >= 2}] [dict get $r sdf_warnings]
+    }
+} -result {1 1 {}}
+
 test verilog-7.1 {spice_ring reads the ngspice rows of a bench report; a missing row is an error naming it} -body {
     set p [file join $::tmp rb.md]
     impulse::util::write_atomic $p "| ring period (ps) | 685.981 | 685.847 | +0.02% |\n| tap -> div1 (ps) | 225.251 | 225.241 | +0.00% |\n| tap -> div4 (ps) | 870.952 | 870.902 | +0.01% |\n"
