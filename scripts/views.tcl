@@ -39,20 +39,26 @@ proc main {argv} {
         "| cell | kind | inputs | outputs | proof | reference | equal to Liberty | seconds | equal to kit model | paths ours / kit | checks ours / kit |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"]
     set kitdir [impulse::util::workdir {verilog kit}]
+    set checked {}; set unchar {}
     foreach c $cells {
+        if {![file exists [file join $::root liberty tt $c.lib]]} { lappend unchar $c; continue }
+        lappend checked $c
         set r [impulse::verilog::check_cell $c]
         set k [impulse::verilog::check_cell $c -against [impulse::verilog::kit_model $c [file join $kitdir $c.v]]]
         lassign [impulse::verilog::timing_counts [impulse::util::read_file [file join $::root verilog $c.v]]] op oc
         lassign [impulse::verilog::timing_counts [impulse::verilog::kit_module $c]] kp kc
         say [format "%-18s equal to its Liberty and to the kit's model (%s, %.2f s)" $c [dict get $r kind] [dict get $r seconds]]
-        lappend L [format "| %s | %s | %s | %s | %s | %s | yes | %.2f | yes | %d / %d | %d / %d |" $c [dict get $r kind] \
+        lappend L [format "| %s | %s | %s | %s | %s | %s | %s | %.2f | yes | %d / %d | %d / %d |" $c [dict get $r kind] \
             [join [dict get $r inputs] " "] [join [dict get $r outputs] " "] \
-            [expr {[dict get $r kind] eq "sequential" ? "[dict get $r depth] steps" : "all inputs"}] \
-            [dict get $r reference] [dict get $r seconds] $op $kp $oc $kc]
+            [dict get {sequential "" combinational "all inputs" physical "no outputs"} [dict get $r kind]][expr {[dict get $r kind] eq "sequential" ? "[dict get $r depth] steps" : ""}] \
+            [dict get $r reference] [expr {[dict get $r kind] eq "physical" ? "-" : "yes"}] [dict get $r seconds] $op $kp $oc $kc]
+    }
+    if {[llength $unchar]} {
+        lappend L "" "Models written but not proved (no liberty/tt/<cell>.lib: not characterised): [join $unchar {, }]."
     }
     set lib [impulse::bench::our_liberty]
     say "SDF of one instance of every cell"
-    set cs [impulse::verilog::cells_sdf $cells $lib]
+    set cs [impulse::verilog::cells_sdf $checked $lib]
     say "SDF of the ring bench, Icarus run"
     set ring [impulse::verilog::ring_sim $lib]
     say "gcd: Yosys, SDF, Icarus"
@@ -63,7 +69,7 @@ proc main {argv} {
     lappend L "" "## SDF round trips (OpenSTA write_sdf, read_sdf)" "" \
         "| design | cells | IOPATH entries | COND entries | OpenSTA read_sdf | Icarus annotation |" "|---|---|---|---|---|---|" \
         [format "| one instance of each cell | %d | %d | %d | no warning | every IOPATH matched a model path; every COND an \`if\` of the same text |" \
-            [llength $cells] [dict get $cs iopaths] [dict get $cs conds]] \
+            [llength $checked] [dict get $cs iopaths] [dict get $cs conds]] \
         [format "| ring bench (cut netlist OpenSTA timed) | %d | %d | 0 | no warning | every IOPATH matched |" \
             [llength [dict get [impulse::bench::parse_netlist [file join [dict get $sta dir] ring_cut.v]] instances]] \
             [regexp -all {\(IOPATH } [impulse::util::read_file [dict get $ring sdf]]]] \

@@ -114,6 +114,17 @@ test verilog-3.4 {for comparison: the sample equals the kit's own Verilog models
     }
 } -result {combinational sequential sequential sequential sequential}
 
+test verilog-3.5 {a tie cell (no inputs) is proved; a fill cell (no pins) has nothing to prove unless its model drives something} -constraints yosys -body {
+    in_tmp {
+        set tie [impulse::util::write_atomic [file join $::tmp generic t_tie.v] [impulse::verilog::model t_tie {ports {HI VDD VSS} inputs {} outputs {HI {function 1}} arcs {}}]]
+        set fill [impulse::util::write_atomic [file join $::tmp generic t_fill.v] [impulse::verilog::model t_fill {ports {VDD VSS} inputs {} outputs {} arcs {}}]]
+        set bad [impulse::util::write_atomic [file join $::tmp generic t_fill_bad.v] [impulse::verilog::model t_fill {ports {X VDD VSS} inputs {} outputs {X {function 0}} arcs {}}]]
+        list [dict get [impulse::verilog::check_cell t_tie -liberty $::cases -model $tie] kind] \
+            [dict get [impulse::verilog::check_cell t_fill -liberty $::cases -model $fill] kind] \
+            [catch {impulse::verilog::check_cell t_fill -liberty $::cases -model $bad}]
+    }
+} -result {combinational physical 1}
+
 test verilog-4.1 {planted faults: an inverted function, a wrong UDP row, a wrong latch hold, a wrong gate output are not proved} -constraints yosys -body {
     in_tmp {
         lmap {cell from to} {

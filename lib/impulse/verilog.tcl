@@ -287,6 +287,23 @@ proc ::impulse::verilog::path_edge {type sense} {
     ::impulse::util::fail "timing_type '$type' has no Verilog path in impulse::verilog"
 }
 
+# unwrap COND -- COND without parentheses enclosing all of it (`((B == 1'b1))` -> `B == 1'b1`):
+# Yosys' reader, skipping a specify block, takes `if ((...))` for a syntax error.
+proc ::impulse::verilog::unwrap {c} {
+    set c [string trim $c]
+    while {[string index $c 0] eq "(" && [string index $c end] eq ")"} {
+        set depth 0
+        set whole 1
+        for {set i 0} {$i < [string length $c] - 1} {incr i} {
+            switch -- [string index $c $i] { ( { incr depth } ) { incr depth -1 } }
+            if {$depth == 0} { set whole 0; break }
+        }
+        if {!$whole} break
+        set c [string trim [string range $c 1 end-1]]
+    }
+    return $c
+}
+
 # model CELL ?DESC? -- the Verilog text of CELL's model (DESC: its description, default read
 # from cells/CELL.tcl). Fails naming the cell on anything it cannot express.
 proc ::impulse::verilog::model {cell {d {}}} {
@@ -415,7 +432,7 @@ proc ::impulse::verilog::model {cell {d {}}} {
             }]
             set path "($e $r => ($p : $src))"
         }
-        lappend spec "    [expr {$cond ne "" ? "if ($cond) " : ""}]$path = (0, 0);"
+        lappend spec "    [expr {$cond ne "" ? "if ([unwrap $cond]) " : ""}]$path = (0, 0);"
     }
     # Timing checks, one per constraint group (setup with hold, recovery with removal).
     set groups {}
@@ -757,12 +774,19 @@ proc ::impulse::verilog::check_cell {cell args} {
         # Only this cell: a library of several is read whole.
         lappend reads "read_liberty [file normalize $lib]" "rename $cell impulse_gold"
     }
-    set conn [join [lmap p $ins { format ".%s(%s)" $p $p }] ", "]
+    if {![llength $outs]} {
+        # A physical cell (fill, decap): no function to prove; its model must drive nothing.
+        if {[regexp {\moutput\M} [regsub -all -line {//.*$} $text {}]]} { ::impulse::util::fail "$mod: has outputs, but $cell in $lib has none" }
+        return [dict create cell $cell kind physical inputs $ins outputs {} depth 0 reference none \
+            seconds [expr {([clock milliseconds] - $t0) / 1000.0}] dir $dir]
+    }
     set W [list "module impulse_check ([join $ins {, }]);"]
     foreach p $ins { lappend W "  input $p;" }
     foreach p $outs { lappend W "  wire g_$p, t_$p;" }
-    lappend W "  impulse_gold g ($conn, [join [lmap p $outs { format ".%s(g_%s)" $p $p }] {, }]);"
-    lappend W "  impulse_gate t ($conn, [join [lmap p $outs { format ".%s(t_%s)" $p $p }] {, }]);"
+    foreach {inst side} {g gold t gate} {
+        set conn [concat [lmap p $ins { format ".%s(%s)" $p $p }] [lmap p $outs { format ".%s(%s_%s)" $p $inst $p }]]
+        lappend W "  impulse_$side $inst ([join $conn {, }]);"
+    }
     set asserts [join [lmap p $outs { format "assert (g_%s === t_%s);" $p $p }] " "]
     if {$seq} {
         set vec "{[join $ins {, }]}"
@@ -977,7 +1001,7 @@ proc ::impulse::verilog::cond_paths {text} {
         }
         set cond [string range $text $k+1 $e-2]
         if {[regexp {^\s*\((?:posedge\s+|negedge\s+)?(\w+)\s*=>\s*\(?\s*(\w+)} [string range $text $e end] -> f t]} {
-            lappend out [list [string map {" " ""} $cond] $f $t]
+            lappend out [list [string map {" " ""} [unwrap $cond]] $f $t]
         }
         set i $e
     }
@@ -999,7 +1023,7 @@ proc ::impulse::verilog::cond_mismatches {text models} {
             regexp -start $j {\(IOPATH\s+(\S+)\s+(\S+)} $cell -> from to
             set i $j
             set m [file join $models $type.v]
-            if {[list [string map {" " ""} $cond] $from $to] ni [cond_paths [::impulse::util::read_file $m]]} {
+            if {[list [string map {" " ""} [unwrap $cond]] $from $to] ni [cond_paths [::impulse::util::read_file $m]]} {
                 lappend out "COND $cond IOPATH $from $to of $type has no `if ($cond)` path $from -> $to in $m"
             }
         }
@@ -1058,6 +1082,9 @@ proc ::impulse::verilog::kit_model {cell path} {
     set mod [regsub -all {\mdelayed_(\w+)} $mod {\1}]
     # Its timing (empty timing-check arguments Yosys cannot parse) is not compared.
     set mod [regsub {\mspecify\M.*\mendspecify\M} $mod {}]
+    # Yosys 0.69 reads notif0 with notif1's enable (Icarus does not): the kit's inverting
+    # tristates are rewritten as bufif of the inverted input, which Yosys reads right.
+    set mod [regsub -all {\mnotif([01])\s*\(\s*(\w+)\s*,\s*(\w+)\s*,} $mod {bufif\1 (\2, ~\3,}]
     set k 0
     set lines {}
     foreach line [split $mod \n] {

@@ -1,6 +1,7 @@
 /* Hand-written Liberty cells for tests/verilog.test (not characterised): a tristate buffer,
    a flop whose Q and Q_N are both low while clear and preset are active, and a
-   combinational cell exercising the Liberty operator precedence. */
+   combinational cell exercising the Liberty operator precedence; a fill cell (no pins) and a tie
+   cell (no inputs). */
 library (tcases) {
   cell (t_ebufn) {
     pin (A) { direction : input; }
@@ -15,6 +16,11 @@ library (tcases) {
     pin (S_B) { direction : input; }
     pin (Q) { direction : output; function : "IQ"; }
     pin (Q_N) { direction : output; function : "IQN"; }
+  }
+  cell (t_fill) {
+  }
+  cell (t_tie) {
+    pin (HI) { direction : output; function : "1"; }
   }
   cell (t_mix) {
     pin (A) { direction : input; } pin (B) { direction : input; } pin (C) { direction : input; }

@@ -22,18 +22,18 @@ rise and fall data edges as separate checks).
 
 | cell | kind | inputs | outputs | proof | reference | equal to Liberty | seconds | equal to kit model | paths ours / kit | checks ours / kit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_buf_1 | combinational | A | X | all inputs | read_liberty | yes | 0.06 | yes | 1 / 2 | 0 / 0 |
-| sg13g2_dfrbp_1 | sequential | CLK D RESET_B | Q Q_N | 10 steps | read_liberty | yes | 0.34 | yes | 4 / 6 | 5 / 6 |
-| sg13g2_dfrbp_2 | sequential | CLK D RESET_B | Q Q_N | 10 steps | read_liberty | yes | 0.32 | yes | 4 / 6 | 5 / 6 |
-| sg13g2_dfrbpq_1 | sequential | CLK D RESET_B | Q | 10 steps | read_liberty | yes | 0.31 | yes | 2 / 3 | 5 / 6 |
-| sg13g2_dlhq_1 | sequential | D GATE | Q | 8 steps | read_liberty | yes | 0.32 | yes | 2 / 4 | 2 / 3 |
-| sg13g2_dllrq_1 | sequential | D GATE_N RESET_B | Q | 10 steps | read_liberty | yes | 0.37 | yes | 3 / 6 | 4 / 5 |
+| sg13g2_buf_1 | combinational | A | X | all inputs | read_liberty | yes | 0.05 | yes | 1 / 2 | 0 / 0 |
+| sg13g2_dfrbp_1 | sequential | CLK D RESET_B | Q Q_N | 10 steps | read_liberty | yes | 0.36 | yes | 4 / 6 | 5 / 6 |
+| sg13g2_dfrbp_2 | sequential | CLK D RESET_B | Q Q_N | 10 steps | read_liberty | yes | 0.35 | yes | 4 / 6 | 5 / 6 |
+| sg13g2_dfrbpq_1 | sequential | CLK D RESET_B | Q | 10 steps | read_liberty | yes | 0.39 | yes | 2 / 3 | 5 / 6 |
+| sg13g2_dlhq_1 | sequential | D GATE | Q | 8 steps | read_liberty | yes | 0.27 | yes | 2 / 4 | 2 / 3 |
+| sg13g2_dllrq_1 | sequential | D GATE_N RESET_B | Q | 10 steps | read_liberty | yes | 0.47 | yes | 3 / 6 | 4 / 5 |
 | sg13g2_inv_1 | combinational | A | Y | all inputs | read_liberty | yes | 0.05 | yes | 1 / 2 | 0 / 0 |
-| sg13g2_lgcp_1 | sequential | CLK GATE | GCLK | 8 steps | statetable | yes | 0.23 | yes | 1 / 2 | 3 / 4 |
-| sg13g2_nand2_1 | combinational | A B | Y | all inputs | read_liberty | yes | 0.06 | yes | 2 / 4 | 0 / 0 |
+| sg13g2_lgcp_1 | sequential | CLK GATE | GCLK | 8 steps | statetable | yes | 0.22 | yes | 1 / 2 | 3 / 4 |
+| sg13g2_nand2_1 | combinational | A B | Y | all inputs | read_liberty | yes | 0.09 | yes | 2 / 4 | 0 / 0 |
 | sg13g2_nor2_1 | combinational | A B | Y | all inputs | read_liberty | yes | 0.07 | yes | 2 / 4 | 0 / 0 |
-| sg13g2_sdfbbp_1 | sequential | CLK D RESET_B SCD SCE SET_B | Q Q_N | 16 steps | read_liberty | yes | 0.91 | yes | 6 / 12 | 9 / 13 |
-| sg13g2_slgcp_1 | sequential | CLK GATE SCE | GCLK | 10 steps | statetable | yes | 0.53 | yes | 1 / 2 | 4 / 6 |
+| sg13g2_sdfbbp_1 | sequential | CLK D RESET_B SCD SCE SET_B | Q Q_N | 16 steps | read_liberty | yes | 0.86 | yes | 6 / 12 | 9 / 13 |
+| sg13g2_slgcp_1 | sequential | CLK GATE SCE | GCLK | 10 steps | statetable | yes | 0.35 | yes | 1 / 2 | 4 / 6 |
 
 ## SDF round trips (OpenSTA write_sdf, read_sdf)
 
@@ -67,4 +67,4 @@ reports/ring-bench.md, not re-simulated here.
 
 div4 period in Icarus: 11004.656 ps = 16 x 687.791 ps.
 
-Run time: 10 s.
+Run time: 11 s.
