@@ -43,12 +43,12 @@ capacitance is the charge the pin's source delivers from the start of its ramp t
 its end, divided by VDD, per direction.
 
 ## Layout
-- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `constraint`, `conreport`, `detect`, `bench`, `silicon`, `verilog`)
+- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `constraint`, `conreport`, `detect`, `bench`, `silicon`)
 - `cells/` one description per cell (pins, state, arcs with their stimuli), checked against the kit netlist
-- `verilog/` one Verilog model per cell, written from `cells/` by `make verilog` (gate primitives, a UDP per state group, specify paths per Liberty arc, timing checks per constraint group), each proved equal to its Liberty cell in Yosys
 - `bench/` benchmark and study scripts that print figures (not tests); `tclsh bench/constraints.tcl -j 3` writes `reports/constraints.md` (constraint criterion, near-zero bounds, direct off-grid searches, kit comparison)
 - `bin/impulse` the command line
 - `templates/` SPICE deck templates with `{{NAME}}` placeholders
+- `verilog/` one Verilog model per cell, written from `cells/` by `make verilog` (gate primitives, a UDP per state group, specify paths per Liberty arc, timing checks per constraint group), each proved equal to its Liberty cell in Yosys (`lib/impulse/verilog.tcl`)
 - `tests/` tcltest suites (`tests/all.tcl`), `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere
 - `reports/` short reports written by make targets
 - `work/` (ignored) decks, logs, caches
