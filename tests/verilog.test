@@ -151,7 +151,7 @@ test verilog-4.2 {a sequential fault that only shows after several steps (clock 
 test verilog-5.1 {SDF of every cell: OpenSTA reads it back with no warning, Icarus matches every IOPATH and COND} -constraints {sta icarus kit} -body {
     in_tmp {
         set r [impulse::verilog::cells_sdf {} [ourlib]]
-        list [expr {[dict get $r iopaths] >= [llength [impulse::cell::names]]}] [dict get $r conds] [dict get $r sdf_warnings]
+        list [expr {[dict get $r iopaths] >= [llength [impulse::verilog::characterised]]}] [dict get $r conds] [dict get $r sdf_warnings]
     }
 } -result {1 2 {}}
 

@@ -948,13 +948,20 @@ proc ::impulse::verilog::gcd_sdf {{lib {}}} {
         sdf_warnings [mismatch_lines $vout] dir $dir]]
 }
 
+# characterised -- the described cells that have a Liberty file (liberty/tt/<cell>.lib).
+proc ::impulse::verilog::characterised {} {
+    lmap c [::impulse::cell::names] {
+        expr {[file exists [file join $::impulse::root liberty tt $c.lib]] ? $c : [continue]}
+    }
+}
+
 # cells_sdf ?CELLS? ?LIBERTY? ?MODELS? -- one instance of each of CELLS (default: every cell
-# with a description) in one netlist (each pin on a port of its own), its SDF written and
+# with a description and a Liberty file) in one netlist (each pin on a port of its own), its SDF written and
 # read back by OpenSTA (sdf_roundtrip), then annotated onto our models (MODELS folder, default
 # verilog/) in Icarus: every IOPATH (with its COND and edge) must find its specify path.
 # Returns a dict: sdf, iopaths, sdf_warnings, dir. Fails on an unmatched IOPATH.
 proc ::impulse::verilog::cells_sdf {{cells {}} {lib {}} {models {}}} {
-    if {![llength $cells]} { set cells [::impulse::cell::names] }
+    if {![llength $cells]} { set cells [characterised] }
     if {$lib eq ""} { set lib [::impulse::bench::our_liberty] }
     if {$models eq ""} { set models [dir] }
     set dir [::impulse::util::workdir {verilog cells}]
