@@ -62,5 +62,18 @@ lint-liberty: merge
 ci: setup
 	IMPULSE_LANDING=1 $(MAKE) --no-print-directory test
 
+# Verilog cell models (issue 21): verilog/<cell>.v from cells/*.tcl, each proved equal to its
+# Liberty cell (liberty/tt/<cell>.lib) in Yosys. CELLS restricts the cells (default: all).
+.PHONY: verilog
+verilog:
+	$(TCLSH) bin/impulse verilog -check $(CELLS)
+
+# Views beside Liberty (issue 21): models proved equal to their Liberty cells, SDF round trips
+# (every cell, the ring bench, gcd), the ring in Icarus with our models and SDF against OpenSTA
+# and the ngspice period of reports/ring-bench.md -> reports/views.md.
+.PHONY: views
+views: setup merge
+	$(TCLSH) scripts/views.tcl
+
 clean:
 	rm -rf work build

@@ -71,6 +71,7 @@ and stored in `corners/sections.tcl`.
 - `bench/` benchmark and study scripts that print figures (not tests); `tclsh bench/constraints.tcl -j 3` writes `reports/constraints.md` (constraint criterion, near-zero bounds, direct off-grid searches, kit comparison)
 - `bin/impulse` the command line
 - `templates/` SPICE deck templates with `{{NAME}}` placeholders
+- `verilog/` one Verilog model per cell, written from `cells/` by `make verilog` (gate primitives, a UDP per state group, specify paths per Liberty arc, timing checks per constraint group), each proved equal to its Liberty cell in Yosys (`lib/impulse/verilog.tcl`)
 - `tests/` tcltest suites (`tests/all.tcl`), `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere
 - `reports/` short reports written by make targets
 - `work/` (ignored) decks, logs, caches
@@ -83,4 +84,6 @@ and stored in `corners/sections.tcl`.
 - `make bench`: the ring-oscillator correlation bench -> `reports/ring-bench.md`
 - `tclsh bench/gcd.tcl` (after `make merge`): gcd synthesized onto our library and the kit's, cell mix, area, worst paths -> `reports/gcd.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
+- `make verilog`: write `verilog/<cell>.v` and prove each equal to `liberty/tt/<cell>.lib` (Yosys sat; sequential cells over every single-input-change sequence of 2n+4 steps)
+- `make views`: models proved, SDF written by OpenSTA from our Liberty and read back (every cell, the ring bench, gcd), the ring in Icarus with our models and SDF against OpenSTA and ngspice -> `reports/views.md`
 - `make reference`: copy the seed documents from `../shared/reference` into `docs/reference` (ignored)
