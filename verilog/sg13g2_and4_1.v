@@ -1,0 +1,27 @@
+// sg13g2_and4_1: X = A&B&C&D
+// Written by impulse::verilog::model from cells/sg13g2_and4_1.tcl (`make verilog`); do not edit.
+// Function as gate primitives (state in the UDPs below), one specify path per Liberty timing
+// arc (conditions as the arc's sdf_cond / when) and one timing check per constraint group.
+// Delays and limits are zero here; they come from SDF (OpenSTA write_sdf from our Liberty).
+`timescale 1ns/1fs
+
+`celldefine
+module sg13g2_and4_1 (X, A, B, C, D);
+  output X;
+  input A;
+  input B;
+  input C;
+  input D;
+
+  // Function
+  and (X, A, B, C, D);
+
+  // Timing
+  specify
+    (A => X) = (0, 0);
+    (B => X) = (0, 0);
+    (C => X) = (0, 0);
+    (D => X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,27 @@
+// sg13g2_nor4_2: Y = !(A|B|C|D)
+// Written by impulse::verilog::model from cells/sg13g2_nor4_2.tcl (`make verilog`); do not edit.
+// Function as gate primitives (state in the UDPs below), one specify path per Liberty timing
+// arc (conditions as the arc's sdf_cond / when) and one timing check per constraint group.
+// Delays and limits are zero here; they come from SDF (OpenSTA write_sdf from our Liberty).
+`timescale 1ns/1fs
+
+`celldefine
+module sg13g2_nor4_2 (Y, A, B, C, D);
+  output Y;
+  input A;
+  input B;
+  input C;
+  input D;
+
+  // Function
+  nor (Y, A, B, C, D);
+
+  // Timing
+  specify
+    (A => Y) = (0, 0);
+    (B => Y) = (0, 0);
+    (C => Y) = (0, 0);
+    (D => Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
