@@ -142,6 +142,19 @@ test engine-1.4 {the kit inputs hash follows the model files (one swapped in a f
 
 # --- cache -----------------------------------------------------------------------------
 
+# no_sessions SCRIPT -- run SCRIPT with the engine's session launcher replaced by one that
+# fails, so only the cache can answer (the cache key needs the ngspice binary on PATH).
+proc no_sessions {script} {
+    rename ::impulse::engine::start ::impulse::engine::start_real
+    proc ::impulse::engine::start {job} { ::impulse::util::fail "test: session started for [dict get $job deckfile]" }
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        rename ::impulse::engine::start {}
+        rename ::impulse::engine::start_real ::impulse::engine::start
+    }
+}
+
 test engine-2.1 {a cache hit runs no ngspice; a changed deck is simulated again} -constraints ngspice -setup {
     fresh_cache hit
     dict set impulse::engine::stats ran 0
@@ -149,14 +162,21 @@ test engine-2.1 {a cache hit runs no ngspice; a changed deck is simulated again}
 } -body {
     set job [inv_job {{1e-11 1e-15} {5e-11 5e-15}} cache]
     set r1 [impulse::engine::run_jobs [list $job] -j 1]
-    # second run with no ngspice anywhere on PATH: only the cache can answer
-    set r2 [without_ngspice { impulse::engine::run_jobs [list $job] -j 1 }]
-    # the same job with one character changed must go to ngspice (and so fail here)
+    # second run with no session allowed: only the cache can answer
+    set r2 [no_sessions { impulse::engine::run_jobs [list $job] -j 1 }]
+    # the same job with one character changed must start a session (and so fail here)
     set changed [set_deck $job "cload_Y Y 0 1e-15" "cload_Y Y 0 2e-15"]
-    set rc [without_ngspice { catch { impulse::engine::run_jobs [list $changed] -j 1 } msg }]
+    set rc [no_sessions { catch { impulse::engine::run_jobs [list $changed] -j 1 } msg }]
     list [string equal $r1 $r2] [dict get $impulse::engine::stats ran] [dict get $impulse::engine::stats cached] \
-        [expr {[dict size [dict get $r1 [dict get $job id]]] == [llength [dict get $job names]]}] $rc [string match "ngspice not found on PATH*" $msg]
+        [expr {[dict size [dict get $r1 [dict get $job id]]] == [llength [dict get $job names]]}] $rc [string match "test: session started*" $msg]
 } -match glob -errorOutput * -result {1 1 1 1 1 1}
+
+test engine-2.2 {without ngspice on PATH a run is one line, before any session} -constraints ngspice -setup {
+    fresh_cache nongspice
+} -body {
+    set job [inv_job {{1e-11 1e-15}} nongspice]
+    without_ngspice { impulse::engine::run_jobs [list $job] -j 1 }
+} -returnCodes error -result {ngspice not found on PATH}
 
 # --- errors ----------------------------------------------------------------------------
 
@@ -253,7 +273,8 @@ test engine-5.1 {the pool runs N>1 sessions at once, reports every job, one prog
         set ::peak [expr {max($::peak, $::impulse::engine::running)}]
     }
 } -body {
-    set jobs [lmap t {a b c} { inv_job {{1e-11 1e-15}} pool$t }]
+    # three different decks (jobs with equal decks run once: engine-6.1)
+    set jobs [lmap t {a b c} l {1e-15 2e-15 3e-15} { inv_job [list [list 1e-11 $l]] pool$t }]
     set res [impulse::engine::run_jobs $jobs -j 3]
     list $peak [lsort [dict keys $res]] [lmap j $jobs { string is double -strict [dict get $res [dict get $j id] p0_delay] }]
 } -cleanup {
@@ -271,7 +292,7 @@ test engine-5.2 {-j 1 never runs two sessions at once} -constraints ngspice -set
         set ::peak [expr {max($::peak, $::impulse::engine::running)}]
     }
 } -body {
-    set jobs [lmap t {a b} { inv_job {{1e-11 1e-15}} pool1$t }]
+    set jobs [lmap t {a b} l {1e-15 2e-15} { inv_job [list [list 1e-11 $l]] pool1$t }]
     set n [dict size [impulse::engine::run_jobs $jobs -j 1]]
     list $peak $n
 } -cleanup {
@@ -282,7 +303,7 @@ test engine-5.2 {-j 1 never runs two sessions at once} -constraints ngspice -set
 test engine-5.3 {progress: one stderr line per finished job with cell, job, points, status, elapsed} -constraints ngspice -setup {
     fresh_cache progress
 } -body {
-    set jobs [list [inv_job {{1e-11 1e-15} {5e-11 5e-15}} proga] [inv_job {{1e-11 1e-15}} progb]]
+    set jobs [list [inv_job {{1e-11 1e-15} {5e-11 5e-15}} proga] [inv_job {{1e-11 2e-15}} progb]]
     impulse::engine::run_jobs $jobs -j 2
     # the same jobs again: both answered from the cache, and still reported
     impulse::engine::run_jobs $jobs -j 2

@@ -114,18 +114,46 @@ proc ::impulse::kit::header_text {lib} {
 }
 
 # inputs_hash -- SHA-256 over what a deck pulls in that can change results: the ngspice
-# version line, .spiceinit, the OSDI models, the MOS model libraries and the cell netlists.
-# Computed once per process (sha256sum over a few MB).
+# binary itself (its SHA-256, not only its version line: a rebuilt or wrapped ngspice of the
+# same version is another simulator), its version line, .spiceinit, the OSDI models, the MOS
+# model libraries and the cell netlists. Computed once per process and ngspice binary
+# (sha256sum over a few MB); a file that is missing or a folder is a one-line error naming it.
 proc ::impulse::kit::inputs_hash {} {
     variable inputs_hash
-    if {[info exists inputs_hash]} { return $inputs_hash }
+    variable inputs_exe
+    set exe [ngspice_binary]
+    if {[info exists inputs_hash] && [info exists inputs_exe] && $inputs_exe eq $exe} { return $inputs_hash }
     set files [list [spiceinit] [stdcell_spice] [file join [models_dir] cornerMOSlv.lib]]
-    lappend files {*}[lsort [glob -directory [models_dir] sg13g2_moslv_*.lib]]
-    lappend files {*}[lsort [glob -directory [file join [root] libs.tech ngspice osdi] *.osdi]]
+    lappend files {*}[lsort [glob -nocomplain -directory [models_dir] sg13g2_moslv_*.lib]]
+    lappend files {*}[lsort [glob -nocomplain -directory [file join [root] libs.tech ngspice osdi] *.osdi]]
+    foreach f $files {
+        if {[file isdirectory $f]} { ::impulse::util::fail "$f: is a folder, expected a kit file" }
+        if {![file readable $f]} { ::impulse::util::fail "$f: kit file not found or not readable" }
+    }
     set sums [exec sha256sum {*}$files]
     set ver [ngspice_version]
-    set inputs_hash [::sha2::sha256 -hex "$ver\n$sums"]
+    set inputs_hash [::sha2::sha256 -hex "$ver\n[lindex $exe 3]\n$sums"]
+    set inputs_exe $exe
     return $inputs_hash
+}
+
+# ngspice_binary -- {path mtime size sha256} of the ngspice that PATH finds (symlinks
+# followed); the hash is computed once per path, mtime and size.
+proc ::impulse::kit::ngspice_binary {} {
+    variable binary_sums
+    set exe [auto_execok ngspice]
+    if {$exe eq ""} { ::impulse::util::fail "ngspice not found on PATH" }
+    set path [file normalize [lindex $exe 0]]
+    # file normalize resolves links in the folders only; follow the file's own link chain
+    for {set i 0} {$i < 16 && [file type $path] eq "link"} {incr i} {
+        set path [file normalize [file join [file dirname $path] [file readlink $path]]]
+    }
+    set id [list $path [file mtime $path] [file size $path]]
+    if {![info exists binary_sums($id)]} {
+        if {[catch {lindex [exec sha256sum $path] 0} sum]} { ::impulse::util::fail "$path: cannot hash the ngspice binary: $sum" }
+        set binary_sums($id) $sum
+    }
+    return [list {*}$id $binary_sums($id)]
 }
 
 # ngspice_version -- ngspice's own version line (part of every cache key).

@@ -1,6 +1,6 @@
 # impulse::run -- run one ngspice deck in batch mode and read its `RESULT name value` lines.
 namespace eval ::impulse::run {
-    namespace export ngspice parse_results
+    namespace export ngspice parse_results check_ranges
 }
 
 # ngspice DECK ?NAMES? -- run `ngspice -b DECK` in the deck's folder. Returns a dict of the
@@ -40,6 +40,7 @@ proc ::impulse::run::check {deck out rc err names} {
     foreach n $names {
         if {![dict exists $res $n]} { ::impulse::util::fail "$deck: result '$n' missing (meas failed?): [first_error $out {}]" }
     }
+    check_ranges $deck $res
     return $res
 }
 
@@ -77,16 +78,101 @@ proc ::impulse::run::spice_number {text} {
     return [expr {$n * $scale}]
 }
 
-# parse_results TEXT -- dict of `RESULT name value` lines; a non-numeric value is an error.
+# parse_results TEXT -- dict of `RESULT name value` lines. Errors: a value that is not a plain
+# decimal number as ngspice and Tcl print them (nan, inf, hex, an exponent cut short such as
+# `1.5E-1` of `1.5E-11`), a name printed twice, or text that ends inside a RESULT line (the
+# output was cut: every line a simulator prints ends with a newline).
 proc ::impulse::run::parse_results {text} {
+    variable NUMBER
     set res {}
-    foreach line [split $text \n] {
+    set where {}
+    set ln 0
+    set lines [split $text \n]
+    foreach line $lines {
+        incr ln
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> n v]} {
-            if {![string is double -strict $v]} { ::impulse::util::fail "result '$n' is not a number: '$v'" }
+            if {$ln == [llength $lines]} { ::impulse::util::fail "result '$n' is cut: the output ends inside its line ('$line')" }
+            if {![regexp $NUMBER $v] || ![string is double -strict $v]} { ::impulse::util::fail "result '$n' is not a number: '$v'" }
+            if {[dict exists $where $n]} {
+                ::impulse::util::fail "result '$n' printed twice (lines [dict get $where $n] and $ln)"
+            }
+            dict set where $n $ln
+            if {[catch {expr {double($v)}} x] || $x != $x || abs($x) > 1e300} {
+                ::impulse::util::fail "result '$n' is not finite: '$v'"
+            }
             dict set res $n $v
         }
     }
     return $res
+}
+
+# Range checks on every result before it is accepted (and so before it is cached): a value
+# outside the bounds below is a measurement gone wrong (a lying or broken simulator, a wrong
+# deck, a damaged file), never a table entry. The bounds are physical, not accuracy bars;
+# the result names are the ones our deck writers print (lib/impulse/characterise.tcl,
+# power.tcl, constraint.tcl):
+#   p<k>_delay, p<k>_tran     > 0 and below the session window (the largest tstop of the
+#                             deck's tran commands): a delay or transition that ends after
+#                             the transient does cannot have been measured in it
+#   P_qi with P_y1 P_y2 P_yi  the supply energy of a meter window, VDD * P_qi and the meter's
+#                             reading TM*(y2 - y1 + yi/(RY*CY)), each |E| <= MAX_ENERGY
+#                             (10 pJ: ~10x the largest event we measure, sg13g2_dfrbp_2 into
+#                             its 0.6 pF top load, C*VDD^2 = 0.86 pJ at 1.2 V)
+#   qrise, qfall              pin charge: MIN_CAP <= |q|/VDD <= MAX_CAP (0.01 fF .. 1 pF;
+#                             standard-cell pins are 0.5-20 fF)
+#   p<k>_value _lo _ref       a constraint skew (_ref: the relaxed delay): |v| below the window
+#   p<k>_err, p<k>_runs       small non-negative integers (status code, number of runs)
+namespace eval ::impulse::run {
+    variable NUMBER {^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]{2,3})?$}
+    variable MAX_ENERGY 10e-12
+    variable MIN_CAP 1e-17
+    variable MAX_CAP 1e-12
+}
+
+# check_ranges DECK RESULTS -- fail (naming DECK, the result and the bound) unless every
+# result is within the bounds stated above. DECK's text gives the session window and VDD.
+proc ::impulse::run::check_ranges {deck res} {
+    variable MAX_ENERGY; variable MIN_CAP; variable MAX_CAP
+    set window {}
+    set vdd 1.2
+    if {[file readable $deck] && ![file isdirectory $deck]} {
+        set text [::impulse::util::read_file $deck]
+        foreach {- t} [regexp -all -inline -line {^\s*tran\s+\S+\s+(\S+)} $text] {
+            if {![catch {spice_number $t} v] && ($window eq "" || $v > $window)} { set window $v }
+        }
+        if {[regexp -line {^vvdd\s+\S+\s+0\s+(\S+)} $text -> v] && ![catch {spice_number $v} v]} { set vdd $v }
+    }
+    set wtext [expr {$window eq "" ? "" : " (session window [format %.6g $window] s)"}]
+    dict for {n v} $res {
+        if {[regexp {^p[0-9]+_(delay|tran)$} $n -> what]} {
+            if {$v <= 0 || ($window ne "" && $v >= $window)} {
+                ::impulse::util::fail "$deck: result $n = $v s: a [expr {$what eq "tran" ? "transition" : "delay"}] must be positive and below the session window$wtext"
+            }
+        } elseif {[regexp {^p[0-9]+_(value|lo|ref)$} $n]} {
+            if {$window ne "" && abs($v) >= $window} {
+                ::impulse::util::fail "$deck: result $n = $v s: a constraint skew must lie inside the session window$wtext"
+            }
+        } elseif {[regexp {^p[0-9]+_(err|runs)$} $n -> what]} {
+            if {$v != round($v) || $v < ($what eq "runs" ? 1 : 0) || $v > 1e5} {
+                ::impulse::util::fail "$deck: result $n = $v: must be a [expr {$what eq "runs" ? "positive" : "non-negative"}] integer"
+            }
+        } elseif {$n in {qrise qfall}} {
+            set c [expr {abs($v) / $vdd}]
+            if {$c < $MIN_CAP || $c > $MAX_CAP} {
+                ::impulse::util::fail "$deck: result $n = $v C: pin capacitance [format %.4g $c] F outside \[$MIN_CAP, $MAX_CAP\] F"
+            }
+        } elseif {[regexp {^(.*)_qi$} $n -> p] && [dict exists $res ${p}_y1] && [dict exists $res ${p}_y2] && [dict exists $res ${p}_yi]} {
+            set e [expr {$vdd * $v}]
+            if {abs($e) > $MAX_ENERGY} {
+                ::impulse::util::fail "$deck: result $n = $v C: window energy [format %.4g $e] J beyond +-$MAX_ENERGY J"
+            }
+            set tm $::impulse::power::TM; set ry $::impulse::power::RY; set cy $::impulse::power::CY
+            set em [expr {$tm * ([dict get $res ${p}_y2] - [dict get $res ${p}_y1] + [dict get $res ${p}_yi] / ($ry * $cy))}]
+            if {abs($em) > $MAX_ENERGY} {
+                ::impulse::util::fail "$deck: results ${p}_y1/y2/yi: meter energy [format %.4g $em] J beyond +-$MAX_ENERGY J"
+            }
+        }
+    }
 }
 
 # first_error LOG FALLBACK -- the first line of an ngspice log that reads as an error.

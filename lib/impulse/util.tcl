@@ -3,7 +3,7 @@ namespace eval ::impulse {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 namespace eval ::impulse::util {
-    namespace export fail write_atomic read_file fill_template template_path workdir
+    namespace export fail write_atomic read_file fill_template template_path workdir check_writable
 }
 
 # fail MSG -- raise a one-line error under the IMPULSE error code.
@@ -12,28 +12,56 @@ proc ::impulse::util::fail {msg} {
     return -code error -errorcode IMPULSE [string map {\n { }} $msg]
 }
 
-# read_file PATH -- the whole file, or a one-line error naming it.
+# read_file PATH -- the whole file, or a one-line error naming it (missing, a folder, unreadable).
 proc ::impulse::util::read_file {path} {
+    if {[file isdirectory $path]} { fail "$path: is a folder, expected a file" }
     if {![file readable $path]} { fail "$path: file not found or not readable" }
-    set f [open $path r]
-    try { return [read $f] } finally { close $f }
+    if {[catch {
+        set f [open $path r]
+        try { read $f } finally { close $f }
+    } text]} { fail "$path: cannot read: $text" }
+    return $text
 }
 
 # write_atomic PATH TEXT -- write to PATH.tmp.<pid>, then rename over PATH,
-# so a reader never sees a half-written file and a failed write loses nothing.
+# so a reader never sees a half-written file and a failed write loses nothing. Any failure
+# (folder not writable, disk full at write or close, rename refused) removes the tmp file and
+# is a one-line error naming PATH; PATH itself is then unchanged.
 proc ::impulse::util::write_atomic {path text} {
-    file mkdir [file dirname $path]
     set tmp $path.tmp.[pid]
-    set f [open $tmp w]
-    try {
-        puts -nonewline $f $text
-    } on error {msg opts} {
-        close $f; file delete -force $tmp
-        return -options $opts $msg
+    if {[catch {
+        file mkdir [file dirname $path]
+        set f [open $tmp w]
+        try {
+            puts -nonewline $f $text
+        } finally {
+            # close flushes: a full disk shows here, not at puts
+            close $f
+        }
+        file rename -force $tmp $path
+    } msg]} {
+        catch { file delete -force $tmp }
+        fail "$path: cannot write: $msg"
     }
-    close $f
-    file rename -force $tmp $path
     return $path
+}
+
+# check_writable DIR -- create DIR if needed and write, flush and remove a small probe file in
+# it; a folder that is read-only or full is a one-line error naming DIR. Called before the
+# first session of a run, so a bad output folder costs no simulation. Returns DIR.
+proc ::impulse::util::check_writable {dir} {
+    if {[file exists $dir] && ![file isdirectory $dir]} { fail "$dir: output folder is a file" }
+    set probe [file join $dir .impulse-probe.[pid]]
+    if {[catch {
+        file mkdir $dir
+        set f [open $probe w]
+        try { puts -nonewline $f [string repeat x 4096] } finally { close $f }
+        file delete $probe
+    } msg]} {
+        catch { file delete -force $probe }
+        fail "$dir: output folder not writable: $msg"
+    }
+    return $dir
 }
 
 # template_path NAME -- a deck template shipped under templates/.
@@ -63,6 +91,6 @@ proc ::impulse::util::fill_template {name values} {
 proc ::impulse::util::workdir {{sub {}}} {
     if {[info exists ::env(IMPULSE_WORK)]} { set w $::env(IMPULSE_WORK) } else { set w [file join $::impulse::root work] }
     set d [file join $w {*}$sub]
-    file mkdir $d
+    if {[catch {file mkdir $d} msg]} { fail "$d: cannot create work folder: $msg" }
     return $d
 }
