@@ -62,5 +62,13 @@ lint-liberty: merge
 ci: setup
 	IMPULSE_LANDING=1 $(MAKE) --no-print-directory test
 
+# A release: refused (one line, non-zero) while UNMET.md holds a row; otherwise the notes
+# (cells, arcs, corners, formats and their measured errors, read from reports/) go to the top
+# of CHANGELOG.md, committed and tagged vVERSION (scripts/release.tcl).
+VERSION ?=
+.PHONY: release
+release:
+	$(TCLSH) scripts/release.tcl $(VERSION)
+
 clean:
 	rm -rf work build

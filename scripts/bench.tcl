@@ -11,15 +11,24 @@ package require impulse
 proc say {msg} { puts stderr "bench: $msg" }
 
 proc main {argv} {
+    set opts {}
     set out [file join $::root reports ring-bench.md]
     set silicon {}
     foreach {k v} $argv {
         switch -- $k {
-            -silicon { set silicon $v }
-            -o { set out $v }
-            default { impulse::util::fail "bench: unknown option $k" }
+            -silicon - -o {}
+            default { impulse::util::fail "unknown option $k" }
         }
+        if {$v eq ""} { impulse::util::fail "option $k needs a value" }
+        dict set opts $k $v
     }
+    if {[dict exists $opts -silicon]} { set silicon [dict get $opts -silicon] }
+    if {[dict exists $opts -o]} { set out [dict get $opts -o] }
+    # Everything that can be refused is refused before the two ~2-minute ngspice runs: the
+    # silicon CSV is read and checked, the report's folder must take a file.
+    set si_rows {}
+    if {$silicon ne ""} { set si_rows [impulse::silicon::read $silicon] }
+    impulse::util::check_writable [file dirname [file normalize $out]]
     set t0 [clock milliseconds]
     set lib [impulse::bench::our_liberty]
     say "mapping the ring bench with Yosys onto [file tail $lib]"
@@ -64,7 +73,7 @@ proc main {argv} {
     set si {}
     set si_label "no silicon CSV given (make bench SILICON=path); the column is empty."
     if {$silicon ne ""} {
-        set rows [impulse::silicon::read $silicon]
+        set rows $si_rows
         set si [impulse::bench::silicon_summary $rows [dict get [impulse::bench::ring_defaults] VDD] 25]
         set src [file normalize $silicon]
         if {$src eq [file normalize [file join $::root tests cases silicon example.csv]]} {

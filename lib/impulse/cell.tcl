@@ -138,9 +138,23 @@ proc ::impulse::cell::get {name} {
     }
     set loading $path
     try {
-        namespace eval ::impulse::cell [list source $path]
+        set code [catch { namespace eval ::impulse::cell [list source $path] } msg opts]
     } finally { set loading {} }
+    if {$code == 1} {
+        if {[dict get $opts -errorcode] eq "IMPULSE"} { return -options $opts $msg }
+        # A Tcl error in the description (unbalanced braces, an unknown command): one line
+        # with the file and the line Tcl reports, not a stack trace.
+        set line ?
+        regexp {\(file "[^"]*" line ([0-9]+)\)} [dict get $opts -errorinfo] -> line
+        ::impulse::util::fail "$path:$line: Tcl error in the cell description: $msg"
+    }
     if {![dict exists $cells $name]} { ::impulse::util::fail "$path: does not define cell $name" }
+    # A description whose ports differ from the kit's .subckt would wire every deck wrongly:
+    # checked here, so before any simulation of the cell.
+    if {[catch {check_netlist $name} msg opts]} {
+        dict unset cells $name
+        return -options $opts $msg
+    }
     return [dict get $cells $name]
 }
 
@@ -152,13 +166,24 @@ proc ::impulse::cell::names {} {
 # subckt_ports NAME ?SPICE? -- the port list of `.subckt NAME` in the kit's netlist
 # (continuation lines joined). Fails if the subckt is missing.
 proc ::impulse::cell::subckt_ports {name {spice {}}} {
+    variable subckts
     if {$spice eq ""} { set spice [::impulse::kit::stdcell_spice] }
-    set text [string map {"\n+" " "} [::impulse::util::read_file $spice]]
-    if {![regexp -line -nocase "^\\s*\\.subckt\\s+[list $name]\\s+(.*)\$" $text -> rest]} {
+    # Every .subckt line of the file, read once per file version (the kit netlist is ~1 MB).
+    if {![file readable $spice] || [file isdirectory $spice]} { ::impulse::util::read_file $spice }
+    set id [list $spice [file mtime $spice] [file size $spice]]
+    if {![info exists subckts($id)]} {
+        set text [string map {"\n+" " "} [::impulse::util::read_file $spice]]
+        set table {}
+        foreach {- n rest} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $text] {
+            if {![dict exists $table $n]} { dict set table $n $rest }
+        }
+        set subckts($id) $table
+    }
+    if {![dict exists $subckts($id) $name]} {
         ::impulse::util::fail "$spice: no .subckt $name"
     }
     # Parameters (name=value) are not ports.
-    return [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $rest] *=*]
+    return [lsearch -all -inline -not -glob [regexp -all -inline {\S+} [dict get $subckts($id) $name]] *=*]
 }
 
 # check_netlist NAME -- fail unless the description's ports equal the kit's .subckt ports,
@@ -167,7 +192,7 @@ proc ::impulse::cell::check_netlist {name} {
     set ports [dict get [get $name] ports]
     set kit [subckt_ports $name]
     if {$ports ne $kit} {
-        ::impulse::util::fail "cells/$name.tcl: ports {$ports} differ from the kit netlist's {$kit}"
+        ::impulse::util::fail "[file join [dir] $name.tcl]: ports {$ports} differ from the kit netlist's {$kit}"
     }
     return $ports
 }

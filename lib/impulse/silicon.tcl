@@ -43,7 +43,15 @@ proc ::impulse::silicon::read {path} {
     variable columns
     variable versions
     variable tol_period_freq
-    set lines [split [::impulse::util::read_file $path] \n]
+    set text [::impulse::util::read_file $path]
+    # A byte-order mark (spreadsheets write one) is not part of the version line. read_file
+    # decodes UTF-8, so the mark is U+FEFF; undecoded it is the three bytes EF BB BF.
+    if {[string index $text 0] eq "\ufeff"} {
+        set text [string range $text 1 end]
+    } elseif {[string range $text 0 2] eq "\xef\xbb\xbf"} {
+        set text [string range $text 3 end]
+    }
+    set lines [split $text \n]
     set n [llength $lines]
     set i 0
     # Version line: the first line, exactly `# impulse-ledger silicon vN`.
@@ -83,8 +91,17 @@ proc ::impulse::silicon::read {path} {
                 if {$kind in {vdd temp}} { ::impulse::util::fail "$path:$ln: field $col: empty (required)" }
                 continue
             }
-            if {![string is double -strict $val] || [string tolower $val] in {nan inf -inf +inf infinity}} {
+            # Plain decimal numbers only: Tcl would also read 0x10 (hex), 1_000, nan and inf.
+            if {![string is double -strict $val]} {
                 ::impulse::util::fail "$path:$ln: field $col: '$val' is not a number"
+            }
+            if {![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $val]} {
+                ::impulse::util::fail "$path:$ln: field $col: '$val' is not a decimal number"
+            }
+            # 1e400 reads as Inf, 1e-400 as 0: out of the range of a double
+            set x [expr {double($val)}]
+            if {$x != $x || abs($x) > 1e300 || ($x == 0 && [regexp {[1-9]} [lindex [split [string tolower $val] e] 0]])} {
+                ::impulse::util::fail "$path:$ln: field $col: '$val' is out of range"
             }
             switch -- $kind {
                 vdd - pos {
