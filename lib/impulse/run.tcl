@@ -88,10 +88,12 @@ proc ::impulse::run::parse_results {text} {
     set where {}
     set ln 0
     set lines [split $text \n]
+    if {[string match RESULT* [lindex $lines end]]} {
+        ::impulse::util::fail "output cut inside a RESULT line: '[lindex $lines end]'"
+    }
     foreach line $lines {
         incr ln
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> n v]} {
-            if {$ln == [llength $lines]} { ::impulse::util::fail "result '$n' is cut: the output ends inside its line ('$line')" }
             if {![regexp $NUMBER $v] || ![string is double -strict $v]} { ::impulse::util::fail "result '$n' is not a number: '$v'" }
             if {[dict exists $where $n]} {
                 ::impulse::util::fail "result '$n' printed twice (lines [dict get $where $n] and $ln)"
@@ -164,12 +166,12 @@ proc ::impulse::run::check_ranges {deck res} {
         } elseif {[regexp {^(.*)_qi$} $n -> p] && [dict exists $res ${p}_y1] && [dict exists $res ${p}_y2] && [dict exists $res ${p}_yi]} {
             set e [expr {$vdd * $v}]
             if {abs($e) > $MAX_ENERGY} {
-                ::impulse::util::fail "$deck: result $n = $v C: window energy [format %.4g $e] J beyond +-$MAX_ENERGY J"
+                ::impulse::util::fail "$deck: result $n = $v C: window energy [format %.4g $e] J beyond +-[format %g $MAX_ENERGY] J"
             }
             set tm $::impulse::power::TM; set ry $::impulse::power::RY; set cy $::impulse::power::CY
             set em [expr {$tm * ([dict get $res ${p}_y2] - [dict get $res ${p}_y1] + [dict get $res ${p}_yi] / ($ry * $cy))}]
             if {abs($em) > $MAX_ENERGY} {
-                ::impulse::util::fail "$deck: results ${p}_y1/y2/yi: meter energy [format %.4g $em] J beyond +-$MAX_ENERGY J"
+                ::impulse::util::fail "$deck: results ${p}_y1/y2/yi: meter energy [format %.4g $em] J beyond +-[format %g $MAX_ENERGY] J"
             }
         }
     }
