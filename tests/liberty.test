@@ -232,8 +232,8 @@ test liberty-6.2 {write_atomic failing while writing leaves the old file intact}
     set rc [catch {impulse::util::write_atomic $path "new\n"} msg]
     rename ::puts {}
     rename ::puts_ok ::puts
-    list $rc $msg [impulse::util::read_file $path] [glob -nocomplain $path.tmp*]
-} -result [list 1 {disk full} "old\n" {}]
+    list $rc [string equal $msg "$path: cannot write: disk full"] [impulse::util::read_file $path] [glob -nocomplain $path.tmp*]
+} -result [list 1 1 "old\n" {}]
 
 test liberty-6.3 {results missing an input's capacitance are refused, naming the pin} -body {
     set r [synthetic_results sg13g2_nand2_1]

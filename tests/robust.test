@@ -86,6 +86,24 @@ proc cli {args} { run_tool [info nameofexecutable] [file join $::rb_repo bin imp
 
 # --- hung simulator ------------------------------------------------------------------------
 
+# alive_fakes DIR -- the fake hung session's processes (ids written in DIR) still running.
+proc alive_fakes {dir} {
+    set alive {}
+    foreach f {ngspice.pid sleep.pid} {
+        set p [string trim [impulse::util::read_file [file join $dir $f]]]
+        # gone, or a zombie waiting for its parent to reap it; the id may already belong to
+        # another process on a busy machine, so the command line must be the fake's
+        if {![catch {
+            set cmd [string map {"\0" " "} [impulse::util::read_file /proc/$p/cmdline]]
+            set stat [impulse::util::read_file /proc/$p/stat]
+        }] && [regexp {robust/sleep/ngspice|sleep 600} $cmd]} {
+            set state [lindex [string range $stat [expr {[string last ) $stat] + 2}] end] 0]
+            if {$state ni {Z X}} { lappend alive "$f $p $state $cmd" }
+        }
+    }
+    return $alive
+}
+
 test robust-1.1 {a hung ngspice is killed at its time limit with everything it started, reported with its deck, not cached} -constraints ngspice -setup {
     set saved [list $impulse::engine::LIMIT_BASE $impulse::engine::LIMIT_PER_POINT]
     set impulse::engine::LIMIT_BASE 1
@@ -95,18 +113,14 @@ test robust-1.1 {a hung ngspice is killed at its time limit with everything it s
     set job [inv_job {{1e-11 1e-15}} hang]
     lassign [with_fake sleep { run1 $job }] rc msg
     set dir [file dirname [deckfile $job]]
-    set alive {}
-    foreach f {ngspice.pid sleep.pid} {
-        set p [string trim [impulse::util::read_file [file join $dir $f]]]
-        # gone, or a zombie waiting for its parent to reap it
-        if {[file exists /proc/$p/stat]} {
-            set stat [impulse::util::read_file /proc/$p/stat]
-            set state [lindex [string range $stat [expr {[string last ) $stat] + 2}] end] 0]
-            if {$state ni {Z X}} { lappend alive "$f $p $state" }
-        }
+    # SIGKILL is delivered asynchronously: on a loaded machine a killed process can take a
+    # moment to be scheduled and die, so look for up to 5 s
+    for {set try 0} {$try < 50} {incr try} {
+        if {![llength [alive_fakes $dir]]} break
+        after 100
     }
     list $rc [lines $msg] [string match "[deckfile $job]: ngspice session ran past its time limit of 1.5 s (1 points); killed*" $msg] \
-        $alive [string equal $before [snapshot $::env(IMPULSE_CACHE)]] \
+        [alive_fakes $dir] [string equal $before [snapshot $::env(IMPULSE_CACHE)]] \
         [regexp {killed after 1.5 s} [impulse::util::read_file [file join $dir deck.log]]]
 } -cleanup {
     lassign $saved impulse::engine::LIMIT_BASE impulse::engine::LIMIT_PER_POINT

@@ -22,7 +22,14 @@ corner (mos_tt, 1.2 V, 25 C, read from the kit's typ_1p20V_25C header):
   (`templates/arc_session.sp`, `lib/impulse/characterise.tcl`);
 - sessions run in a pool of `-j` ngspice processes (default: the number of cores; `make
   characterise J=4`), each with one OpenMP thread, with a results cache keyed on SHA-256 of
-  the deck, the kit's model files, the cell netlist and the ngspice version (`work/cache`);
+  the deck, the kit's model files, the cell netlist, the ngspice version line and the ngspice
+  binary's own SHA-256 (`work/cache`); each entry carries a checksum of its content, and a
+  damaged entry is re-run with a one-line note; jobs of one run with the same deck run once;
+- every result is checked before it is accepted or cached (`impulse::run::check_ranges`: plain
+  finite numbers, no name printed twice, delays and transitions positive and inside the
+  session's window, energies within 10 pJ, pin capacitances within 0.01 fF .. 1 pF); a session
+  running past 120 s + 100 s per point is killed with every process it started and reported
+  with its deck (`impulse::engine::LIMIT_BASE`, `LIMIT_PER_POINT`);
 - one Liberty file per cell in `liberty/tt/` (committed samples), merged into
   `build/tt/impulse_tt.lib` and checked in OpenSTA (no warning allowed) and Yosys.
 
@@ -59,4 +66,8 @@ its end, divided by VDD, per direction.
 - `make check`: accuracy against the kit's tables and against direct off-grid runs -> `reports/accuracy.md`
 - `make bench`: the ring-oscillator correlation bench -> `reports/ring-bench.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
+- `make release VERSION=x.y`: refused while `UNMET.md` (the figures not met yet: figure, bar,
+  measured, cause, command; printed at the end of every `.ci/run`) holds a row; otherwise writes
+  the release notes (cells, arcs, corners, formats, measured errors from `reports/`) into
+  `CHANGELOG.md`, commits them and tags `vX.Y`
 - `make reference`: copy the seed documents from `../shared/reference` into `docs/reference` (ignored)
