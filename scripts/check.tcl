@@ -38,12 +38,16 @@ proc main {argv} {
     set cells {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
+        if {$a in {-corner -j -seed -n -report}} {
+            set v [lindex $argv [incr i]]
+            if {$i >= [llength $argv] || $v eq "" || $v in {-corner -j -seed -n -report}} { impulse::util::fail "option $a needs a value" }
+        }
         switch -- $a {
-            -corner { set corner [lindex $argv [incr i]] }
-            -j      { set j [list -j [lindex $argv [incr i]]] }
-            -seed   { set seed [lindex $argv [incr i]] }
-            -n      { set n [lindex $argv [incr i]] }
-            -report { set report [lindex $argv [incr i]] }
+            -corner { set corner $v }
+            -j      { set j [list -j $v] }
+            -seed   { set seed $v }
+            -n      { set n $v }
+            -report { set report $v }
             default {
                 if {[string match -* $a]} { impulse::util::fail "check: unknown option $a" }
                 lappend cells $a
@@ -55,6 +59,8 @@ proc main {argv} {
         set cells [lsort [lmap f [glob -nocomplain -directory $libdir *.lib] { file rootname [file tail $f] }]]
     }
     if {![llength $cells]} { impulse::util::fail "check: no liberty/$corner/*.lib to check" }
+    # Before any session: the report's folder takes a file.
+    impulse::util::check_writable [file dirname [file normalize $report]]
     set t0 [clock milliseconds]
 
     # 1. Against the kit.
