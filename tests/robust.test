@@ -74,10 +74,11 @@ foreach d {bin lib cells templates liberty scripts reports UNMET.md Makefile} {
     file copy [file join $::impulse::root $d] [file join $rb_repo $d]
 }
 
-# run_tool ARGS -- exec ARGS with stderr merged; returns {rc output} (without the line Tcl's
-# exec adds for a non-zero exit).
+# run_tool ARGS -- exec ARGS with stderr merged; returns {exit-status output} (without the
+# line Tcl's exec adds for a non-zero exit).
 proc run_tool {args} {
-    set rc [catch { exec {*}$args 2>@1 } out]
+    set rc [catch { exec {*}$args 2>@1 } out opts]
+    if {$rc && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} { set rc [lindex [dict get $opts -errorcode] 2] }
     return [list $rc [string trim [regsub {\n?child process exited abnormally$} $out {}]]]
 }
 
@@ -358,10 +359,25 @@ test robust-7.1 {UNMET.md at the root parses: today's rows carry figure, bar, me
     list [expr {[llength $rows] >= 1}] [lsort -unique [lmap r $rows { expr {[dict get $r figure] ne "" && [dict get $r bar] ne "" && [dict get $r measured] ne "" && [dict get $r cause] ne "" && [dict get $r command] ne ""} }]]
 } -result {1 1}
 
-test robust-7.2 {.ci/run prints UNMET.md after make ci, also when the tests fail, keeping make's exit code} -body {
-    set ci [impulse::util::read_file [file join $::impulse::root .ci run]]
-    list [regexp {make ci\nrc=\$\?\n} $ci] [regexp {cat UNMET.md} $ci] [regexp {exit \$rc\s*$} $ci] [regexp {set -e} $ci]
-} -result {1 1 1 0}
+test robust-7.2 {.ci/run prints UNMET.md after make ci, also when the tests fail, keeping make's exit code} -setup {
+    set r [file join $rb_work ci]
+    file delete -force $r
+    file mkdir [file join $r .ci]
+    file copy [file join $::impulse::root .ci run] [file join $r .ci run]
+    file copy [file join $::impulse::root UNMET.md] [file join $r UNMET.md]
+} -body {
+    set out {}
+    # a make ci that fails (as failing tests do), then one that passes
+    foreach recipe {{@echo "0 passed, 1 failed"; exit 1} {@echo "1 passed, 0 failed"}} {
+        impulse::util::write_atomic [file join $r Makefile] "ci:\n\t$recipe\n"
+        lassign [run_tool bash [file join $r .ci run]] rc text
+        set unmet [string trim [impulse::util::read_file [file join $r UNMET.md]]]
+        # the make output first, the list last
+        lappend out $rc [expr {[string first "failed\n" $text] < [string first "==== UNMET.md" $text]
+            && [string range $text end-[expr {[string length $unmet] - 1}] end] eq $unmet}]
+    }
+    set out
+} -result {2 1 0 1}
 
 # release_repo NAME -- a fresh git repository holding a copy of the files a release reads.
 proc release_repo {name} {
@@ -394,7 +410,7 @@ test robust-7.3 {make release refuses while UNMET.md holds a row; with the list 
         [string trim [exec git -C $r status --porcelain]] {*}[lassign [run_tool make -s -C $r release VERSION=9.9] rc3 out3] $rc3 [lindex [split $out3 \n] 0]
 } -cleanup {
     foreach v {GIT_AUTHOR_NAME GIT_AUTHOR_EMAIL GIT_COMMITTER_NAME GIT_COMMITTER_EMAIL} { unset -nocomplain ::env($v) }
-} -match glob -result {{1 {release: refused: */UNMET.md holds 2 unmet figure(s): ring bench: ring supply power*} {} 1} 0 v9.9 1 1 1 1 1 {} 1 {release: refused: tag v9.9 exists}}
+} -match glob -result {{2 {release: refused: */UNMET.md holds 2 unmet figure(s): ring bench: ring supply power*} {} 1} 0 v9.9 1 1 1 1 1 {} 2 {release: refused: tag v9.9 exists}}
 
 # --- clean-up -----------------------------------------------------------------------------------
 foreach v {IMPULSE_WORK IMPULSE_CACHE PATH PDK_ROOT IMPULSE_REAL_NGSPICE IMPULSE_FAKE_MARK} {
