@@ -75,5 +75,13 @@ verilog:
 views: setup merge
 	$(TCLSH) scripts/views.tcl
 
+# A release: refused (one line, non-zero) while UNMET.md holds a row; otherwise the notes
+# (cells, arcs, corners, formats and their measured errors, read from reports/) go to the top
+# of CHANGELOG.md, committed and tagged vVERSION (scripts/release.tcl).
+VERSION ?=
+.PHONY: release
+release:
+	$(TCLSH) scripts/release.tcl $(VERSION)
+
 clean:
 	rm -rf work build
