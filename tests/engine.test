@@ -224,7 +224,7 @@ test engine-3.5 {unknown corner: one-line error} -body {
 test engine-3.6 {the CLI prints an unknown corner as one line and exits 1} -body {
     set rc [catch {exec [info nameofexecutable] [file join $::impulse::root bin impulse] characterise -corner zz sg13g2_inv_1} msg opts]
     list $rc [lindex [dict get $opts -errorcode] 0] [lindex [dict get $opts -errorcode] end] [llength [split [string trim $msg] \n]] $msg
-} -result {1 CHILDSTATUS 1 1 {impulse: unknown corner 'zz' (known: tt, ss, ff)}}
+} -result {1 CHILDSTATUS 1 1 {impulse: unknown corner 'zz' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}}
 
 # --- corners -----------------------------------------------------------------------------
 

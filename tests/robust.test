@@ -66,11 +66,11 @@ proc lines {text} { llength [split [string trim $text] \n] }
 # deckfile JOB -- where the engine writes JOB's deck.
 proc deckfile {job} { file join $::rb_work jobs [dict get $job id] deck.sp }
 
-# A repository copy for the command-line probes (bin, lib, cells, templates, liberty,
+# A repository copy for the command-line probes (bin, lib, cells, corners, templates, liberty,
 # scripts, reports): its liberty/ and reports/ are what "written before" means there.
 set rb_repo [file join $rb_work repo]
 file mkdir $rb_repo
-foreach d {bin lib cells templates liberty scripts reports UNMET.md Makefile} {
+foreach d {bin lib cells corners templates liberty scripts reports UNMET.md Makefile} {
     file copy [file join $::impulse::root $d] [file join $rb_repo $d]
 }
 
