@@ -219,7 +219,7 @@ test engine-3.4 {unknown cell: one-line error from the characteriser, before any
 
 test engine-3.5 {unknown corner: one-line error} -body {
     impulse::kit::corner xx
-} -returnCodes error -result {unknown corner 'xx' (known: tt, ss, ff)}
+} -returnCodes error -result {unknown corner 'xx' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}
 
 test engine-3.6 {the CLI prints an unknown corner as one line and exits 1} -body {
     set rc [catch {exec [info nameofexecutable] [file join $::impulse::root bin impulse] characterise -corner zz sg13g2_inv_1} msg opts]
