@@ -16,16 +16,24 @@ setup:
 
 # The main job: measure every cell at $(CORNER) (liberty/$(CORNER)/<cell>.lib, one cell per
 # file), merge them (build/$(CORNER)/impulse_$(CORNER).lib) and check the result in OpenSTA
-# and Yosys. J sets the number of parallel ngspice sessions (default: the number of cores).
+# and Yosys. J sets the number of parallel ngspice sessions (default: the number of cores;
+# with EXECUTOR=slurm, how many run at once in Slurm, default: as many as Slurm gives).
+# EXECUTOR=slurm hands the sessions to Slurm as job arrays (README, "Clusters").
 J ?=
+EXECUTOR ?= local
 characterise: setup
-	$(TCLSH) bin/impulse characterise -corner $(CORNER) $(if $(J),-j $(J))
+	$(TCLSH) bin/impulse characterise -corner $(CORNER) $(if $(J),-j $(J)) -executor $(EXECUTOR)
 	$(MAKE) --no-print-directory lint-liberty
 
 meter-report: setup
 	$(TCLSH) bin/impulse meter-report
 
-test: setup
+# tests/slurm.test starts a one-node Slurm cluster: slurm-wlm and munge from Debian.
+.PHONY: setup-slurm
+setup-slurm:
+	@sh scripts/slurm-install.sh
+
+test: setup setup-slurm
 	$(TCLSH) tests/all.tcl
 
 # The seed documents, copied unchanged (never retyped) with their index.

@@ -25,6 +25,15 @@ namespace eval ::impulse::engine {
     # ngspice start-up and model loading (0.23 s measured) on a loaded machine.
     variable LIMIT_BASE 120
     variable LIMIT_PER_POINT 100
+    # Where sessions run: local (this machine's pool) or slurm (lib/impulse/slurm.tcl).
+    variable executor local
+}
+
+# use_executor NAME -- run the sessions of later run_jobs calls with NAME (local or slurm).
+proc ::impulse::engine::use_executor {name} {
+    variable executor
+    if {$name ni {local slurm}} { ::impulse::util::fail "executor must be local or slurm, got '$name'" }
+    set executor $name
 }
 
 # ncores -- cores on this machine (the default worker count).
@@ -85,12 +94,13 @@ proc ::impulse::engine::limit {job} {
 # deck and what was wrong; results of the jobs that passed are cached all the same.
 # The work and cache folders are checked writable before the first session.
 proc ::impulse::engine::run_jobs {jobs args} {
-    variable stats
+    variable stats; variable executor
     set nworkers [ncores]
+    set jgiven 0
     foreach {k v} $args {
         switch -- $k {
             -j { if {![string is integer -strict $v] || $v < 1} { ::impulse::util::fail "-j must be a positive integer, got '$v'" }
-                 set nworkers $v }
+                 set nworkers $v; set jgiven 1 }
             default { ::impulse::util::fail "run_jobs: unknown option $k" }
         }
     }
@@ -139,6 +149,11 @@ proc ::impulse::engine::run_jobs {jobs args} {
         }
         ::impulse::kit::prepare_dir $dir
         lappend queue $job
+    }
+    if {$executor eq "slurm"} {
+        # Sessions go to Slurm; -j (when given) caps how many run at once there.
+        ::impulse::slurm::run_queue $queue [expr {$jgiven ? $nworkers : ""}]
+        set queue {}
     }
     if {[llength $queue] && [auto_execok ngspice] eq ""} {
         ::impulse::util::fail "ngspice not found on PATH (needed for [dict get [lindex $queue 0] deckfile])"
