@@ -116,8 +116,13 @@ proc cancel_running {} {
             if {[catch {exec scontrol -o show job $t} st] || ![regexp {JobState=(\S+)} $st -> state]} break
             if {$state ni {RUNNING COMPLETING}} break
         }
-        if {$state eq "CANCELLED"} { set ::cancelled $t; return }
-        puts stderr "slurm.test: task $t ended $state before scancel took it; trying the next one" 
+        # Cancelled while ngspice ran: no slurm.rc in its folder (a task cancelled after writing
+        # it has a complete result, which is accepted as any other).
+        set rcs [lmap d [glob -nocomplain -directory [file join $::env(IMPULSE_WORK) jobs] *] {
+            expr {[file exists $d/slurm.job] && [string trim [impulse::util::read_file $d/slurm.job]] eq $t && [file exists $d/slurm.rc] ? $d : [continue]}
+        }]
+        if {$state eq "CANCELLED" && ![llength $rcs]} { set ::cancelled $t; return }
+        puts stderr "slurm.test: task $t ended ($state[expr {[llength $rcs] ? ", with its result" : ""}]) before scancel took it; trying the next one" 
     }
     after 50 cancel_running
 }
@@ -143,7 +148,7 @@ test slurm-2.1 {a task cancelled mid-run: one-line error naming its deck, nothin
         set hits [expr {[dict get $after cached] - [dict get $before cached]}]
         set same [expr {[bykey $inv_jobs $res] eq [bykey $inv_jobs $local_res]}]
     }
-    puts stderr "slurm-2.1: $msg"
+    if {$rc} { puts stderr "slurm-2.1: $msg" }
     list $rc [expr {$::cancelled ne ""}] [regexp {\n} $msg] $named $cached $reran $hits $same
 } -result [list 1 1 0 1 0 1 [expr {[llength $inv_jobs] - 1}] 1]
 
