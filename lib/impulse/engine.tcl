@@ -14,6 +14,8 @@
 # match (or fails the checks) is re-run with a one-line note; a session past its time limit
 # is killed (ngspice and anything it started) and is an error naming its deck; nothing that
 # failed is cached. Jobs of one call with the same cache key run once.
+# Executor: sessions run in this pool (local, the default) or go to Slurm as job arrays
+# (use_executor slurm, lib/impulse/slurm.tcl); cache, checks and progress lines are shared.
 package require sha256
 namespace eval ::impulse::engine {
     namespace export run_jobs key ncores
