@@ -135,7 +135,7 @@ test robust-1.2 {the time limit follows the points of the session: base + per po
 
 foreach {n fake what} {
     2.1 nan      {result 'p0_tran' is not a number: 'nan'}
-    2.2 negative {result p0_delay = -* s: a delay must be positive and below the session window*}
+    2.2 negative {result p0_delay = -1.0E-10 s: a delay must be above -8.33333e-12 s (half the input ramp before its 50% point) and below the session window*}
     2.3 repeat   {result 'p0_delay' printed twice (lines * and *)}
     2.4 cut      {output cut inside a RESULT line: 'RESULT p1_*'}
     2.5 exponent {result 'p0_delay' is not a number: '*E-?'}
@@ -158,6 +158,15 @@ test robust-2.6 {after a lying run, the real ngspice simulates the deck afresh (
     list [string equal $kfake $kreal] [expr {[dict get $impulse::engine::stats ran] - $ran}] \
         [string is double -strict [dict get $res p0_tran]] [expr {[dict get $res p0_delay] > 0}]
 } -match glob -errorOutput * -result {0 1 1 1}
+
+test robust-2.8 {range checks: a delay may be negative at a slow edge, down to half the input ramp before its 50% point} -setup {
+    set deck [file join $rb_work ranges2 deck.sp]
+    impulse::util::write_atomic $deck "vvdd vsup 0 1.2\n.control\n* point 0: slew 2.5074e-09 load 5.4993e-15\ntran 1e-12 9e-09\n.endc\n"
+} -body {
+    lmap res {{p0_delay -3.8e-13 p0_tran 3.8e-10} {p0_delay -2.2e-09 p0_tran 3.8e-10} {p0_delay 1e-10 p0_tran -1e-12}} {
+        if {[catch {impulse::run::check_ranges $deck $res} msg]} { string map [list $deck DECK] $msg } else { string cat ok }
+    }
+} -result {ok {DECK: result p0_delay = -2.2e-09 s: a delay must be above -2.0895e-09 s (half the input ramp before its 50% point) and below the session window (session window 9e-09 s)} {DECK: result p0_tran = -1e-12 s: a transition must be positive and below the session window (session window 9e-09 s)}}
 
 test robust-2.7 {range checks: a delay beyond the session window, a pin charge of 1 uF, a window energy of 1 J} -setup {
     set deck [file join $rb_work ranges deck.sp]

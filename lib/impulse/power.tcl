@@ -43,6 +43,10 @@ namespace eval ::impulse::power {
     # node still settling (6% between the two windows); 400 us agrees to 0.02%.
     variable LEAK_STEP 1e-9
     variable LEAK_TSTOP 400e-6
+    # Derived (combinational) cells run 2 ms: sg13g2_a221oi_1 with every input high (stacked
+    # PMOS nodes isolated) still moved 4.6% between the third quarter and the second half of
+    # 400 us, and 0.008% over 2 ms (the decks of the hand-written cells are left as they were).
+    variable LEAK_TSTOP_DERIVED 2e-3
     variable LEAK_SETTLE_TOL 0.02
 }
 
@@ -273,7 +277,8 @@ proc ::impulse::power::arc_energy {arc loads pins vdd} {
 # clock, last when data), then a transient to LEAK_TSTOP. Windows: l (the second half) and
 # s (the quarter before it), and every output's final level.
 proc ::impulse::power::leak_job {desc corner hist order tag} {
-    variable LEAK_STEP; variable LEAK_TSTOP
+    variable LEAK_STEP; variable LEAK_TSTOP; variable LEAK_TSTOP_DERIVED
+    set tstop [expr {[dict exists $desc derived] && [dict get $desc derived] ? $LEAK_TSTOP_DERIVED : $LEAK_TSTOP}]
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
     set ins [dict keys [dict get $desc inputs]]
@@ -318,25 +323,25 @@ proc ::impulse::power::leak_job {desc corner hist order tag} {
         append body "xdut$s $ports [dict get $desc name]\n"
         foreach o $outs { append body "cload_$o$s $o$s 0 [num $::impulse::char::IDLE_LOAD]\n" }
         # e: the 20-50 ns after the last edge (reported only: what a short run would read).
-        foreach {w t1 t2} [list l$m [expr {$LEAK_TSTOP / 2}] $LEAK_TSTOP s$m [expr {$LEAK_TSTOP / 4}] [expr {$LEAK_TSTOP / 2}] \
+        foreach {w t1 t2} [list l$m [expr {$tstop / 2}] $tstop s$m [expr {$tstop / 4}] [expr {$tstop / 2}] \
                                e$m [expr {$tev + 20e-9}] [expr {$tev + 50e-9}]] {
             lassign [window_meas $w $t1 $t2 $s] tx nx
             append meas $tx; lappend names {*}$nx
         }
         foreach o $outs {
-            append meas "meas tran o${m}_$o find v($o$s) at=[num $LEAK_TSTOP]\necho RESULT o${m}_$o \$&o${m}_$o\n"
+            append meas "meas tran o${m}_$o find v($o$s) at=[num $tstop]\necho RESULT o${m}_$o \$&o${m}_$o\n"
             lappend names o${m}_$o
         }
     }
     # Small steps through the events, then ngspice's own step (nothing moves).
-    set ctrl "tran 2e-12 [num $LEAK_TSTOP] 0 [num [expr {$LEAK_TSTOP / 200}]]\n$meas"
+    set ctrl "tran 2e-12 [num $tstop] 0 [num [expr {$tstop / 200}]]\n$meas"
     set deck [::impulse::util::fill_template leakage_session.sp [dict create \
         TITLE "[dict get $desc name] leakage by state, history $tag, $order pins first" \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
         OPTIONS $::impulse::char::OPTIONS METER [::impulse::util::template_path powermeter.sp] \
         BODY $body CONTROL $ctrl {*}[::impulse::char::netlist_values]]]
     return [dict create id [dict get $desc name].$corner.leak.$tag.$order deck $deck names $names \
-        label [list [dict get $desc name] "leakage $tag $order"] points [llength $combos] vdd $vdd combos $combos]
+        label [list [dict get $desc name] "leakage $tag $order"] points [llength $combos] vdd $vdd combos $combos tstop $tstop]
 }
 
 # leak_jobs DESC CORNER -- leakage decks of a cell: the first arc's rise and fall stimuli
@@ -368,11 +373,12 @@ proc ::impulse::power::leak_jobs {desc corner} {
 # settle MAXREL}: one entry per distinct (inputs, outputs) state seen, the mean where several
 # runs reach it (they can differ in hidden nodes); the cell figure is the mean over states.
 proc ::impulse::power::leak_states {desc jobs results} {
-    variable LEAK_TSTOP; variable LEAK_SETTLE_TOL
+    variable LEAK_SETTLE_TOL
     set outs [dict keys [dict get $desc outputs]]
     set seen {}; set settle 0.0; set spread 0.0; set early 0.0
     foreach job $jobs {
         set res [dict get $results [dict get $job id]]
+        set tstop [dict get $job tstop]
         set vdd [dict get $job vdd]
         set deck [deckfile [dict get $job id]]
         set m 0
@@ -385,12 +391,12 @@ proc ::impulse::power::leak_states {desc jobs results} {
                 if {[dict exists $desc outputs $o three_state]
                     && [::impulse::derive::eval_function [dict get $desc outputs $o three_state] $combo]} continue
                 if {$v > 0.97 * $vdd} { lappend terms $o } elseif {$v < 0.03 * $vdd} { lappend terms !$o } else {
-                    ::impulse::util::fail "$deck: state $m: output $o at [num $v] V is not at a rail after [num $LEAK_TSTOP] s"
+                    ::impulse::util::fail "$deck: state $m: output $o at [num $v] V is not at a rail after [num $tstop] s"
                 }
             }
             set w [join $terms &]
-            set pl [expr {[lindex [energy $res l$m $vdd $deck] 0] / ($LEAK_TSTOP / 2)}]
-            set ps [expr {[lindex [energy $res s$m $vdd $deck] 0] / ($LEAK_TSTOP / 4)}]
+            set pl [expr {[lindex [energy $res l$m $vdd $deck] 0] / ($tstop / 2)}]
+            set ps [expr {[lindex [energy $res s$m $vdd $deck] 0] / ($tstop / 4)}]
             set settle [expr {max($settle, abs($ps - $pl) / $pl)}]
             if {abs($ps - $pl) > $LEAK_SETTLE_TOL * $pl} {
                 ::impulse::util::fail "$deck: state $m ([join [dict values $combo] {}]): leakage not settled ([num $ps] W over the third quarter, [num $pl] W over the second half)"

@@ -143,12 +143,22 @@ proc ::impulse::run::check_ranges {deck res} {
             if {![catch {spice_number $t} v] && ($window eq "" || $v > $window)} { set window $v }
         }
         if {[regexp -line {^vvdd\s+\S+\s+0\s+(\S+)} $text -> v] && ![catch {spice_number $v} v]} { set vdd $v }
+        foreach {- k s} [regexp -all -inline -line {^\* point (\d+): slew (\S+)} $text] {
+            if {![catch {spice_number $s} v]} { set slew($k) $v }
+        }
     }
     set wtext [expr {$window eq "" ? "" : " (session window [format %.6g $window] s)"}]
     dict for {n v} $res {
-        if {[regexp {^p[0-9]+_(delay|tran)$} $n -> what]} {
-            if {$v <= 0 || ($window ne "" && $v >= $window)} {
-                ::impulse::util::fail "$deck: result $n = $v s: a [expr {$what eq "tran" ? "transition" : "delay"}] must be positive and below the session window$wtext"
+        if {[regexp {^p([0-9]+)_(delay|tran)$} $n -> k what]} {
+            # A delay may be negative at a slow input edge (the output crosses 50% before the
+            # input does: sg13g2_ebufn_2's enable at 2.5 ns, -0.4 ps; the kit's own tables
+            # carry 331 negative entries), but never before the input edge starts: half its
+            # 0-100% ramp (slew / 0.6) before the 50% point. Where the deck names no slew
+            # for the point, a delay must be positive.
+            set floor [expr {$what eq "delay" && [info exists slew($k)] ? -0.5 * $slew($k) / 0.6 : 0.0}]
+            if {$v <= $floor || ($window ne "" && $v >= $window)} {
+                set lo [expr {$floor < 0 ? "above [format %.6g $floor] s (half the input ramp before its 50% point)" : "positive"}]
+                ::impulse::util::fail "$deck: result $n = $v s: a [expr {$what eq "tran" ? "transition" : "delay"}] must be $lo and below the session window$wtext"
             }
         } elseif {[regexp {^p[0-9]+_(value|lo|ref)$} $n]} {
             if {$window ne "" && abs($v) >= $window} {
