@@ -38,8 +38,8 @@ proc run_sta {lib net top sdc} {
     regexp {wns max ([-0-9.]+)} $out -> wns
     regexp {tns max ([-0-9.]+)} $out -> tns
     regexp {Startpoint: (\S+).*?Endpoint: (\S+)} $out -> sp ep
-    set stages [llength [regexp -all -inline -line {^\s.*\(sg13g2_\w+\)\s*$} [lindex [split $out "\x0c"] 0]]]
-    return [dict create max [lindex $arr 0] min [lindex $arr 1] wns $wns tns $tns warnings $warn path "$sp -> $ep" report $out]
+    # Each path prints its arrival twice (in the path, then negated in the slack sum).
+    return [dict create max [lindex $arr 0] min [lindex $arr 2] wns $wns tns $tns warnings $warn path "$sp -> $ep" report $out]
 }
 
 proc main {argv} {

@@ -484,8 +484,10 @@ proc ::impulse::char::select_when {m} {
             }
         }
         dict set a spread $spread
-        if {[dict get $def timing_sense] eq "non_unate"} { dict set a spread Inf }
-        if {[dict get $a spread] > $WHEN_BAR} { lappend keep $a }
+        # Under a non_unate arc the when arcs carry the sense: kept whatever their spread.
+        set nonunate [expr {[dict get $def timing_sense] eq "non_unate"}]
+        dict set a sense_needed $nonunate
+        if {$nonunate || $spread > $WHEN_BAR} { lappend keep $a }
     }
     dict set m arcs $keep
     set note "when rule: [when_rule]"
@@ -496,7 +498,7 @@ proc ::impulse::char::select_when {m} {
 # when_rule -- the rule select_when applies, in words (written into each file's comment).
 proc ::impulse::char::when_rule {} {
     variable WHEN_BAR
-    return "every sensitising vector of an arc is simulated; the table without `when` is the worst over them, point by point; a `when` table (one per cube of a disjoint cover of one sense's vectors, the worst over its vectors) is written where the arc is non_unate, or where it differs from the table without `when` by more than [expr {$WHEN_BAR * 100}]% at some grid point (delay or transition); where a file would pass 50 KB, the least different unate when tables are left out first"
+    return "every sensitising vector of an arc is simulated; the table without `when` is the worst over them, point by point; a `when` table (one per cube of a disjoint cover of one sense's vectors, the worst over its vectors) is written where the arc is non_unate, or where it differs from the table without `when` by more than [expr {$WHEN_BAR * 100}]% at some grid point (delay or transition); where a file would pass 50 KB, when tables are left out, the least different first, unate ones before those under a non_unate arc"
 }
 
 # characterise CELLS CORNER ?-j N? -- run every job of the cells (one pool) and return a dict
@@ -528,13 +530,18 @@ proc ::impulse::char::characterise {cells corner args} {
     return $out
 }
 
-# fit_when CELL LIBCORNER MEASURED -- MEASURED without its least different unate when arcs
-# (select_when's spread) while the cell's Liberty text is 50 KB or more.
+# fit_when CELL LIBCORNER MEASURED -- MEASURED without its least different when arcs (select_when's
+# spread; unate ones first, then those under a non_unate arc) while the cell's Liberty text is
+# 50 KB or more.
 proc ::impulse::char::fit_when {cell libcorner m} {
     while {[string length [::impulse::liberty::cell_text $cell $libcorner $m]] >= 51200} {
-        set best -1; set bs Inf; set i 0
+        # Unate when arcs first, then those under a non_unate arc; the least different first.
+        set best -1; set bs Inf; set bn 2; set i 0
         foreach a [dict get $m arcs] {
-            if {[dict exists $a spread] && [dict get $a spread] < $bs} { set best $i; set bs [dict get $a spread] }
+            if {[dict exists $a spread]} {
+                set n [dict get $a sense_needed]
+                if {$n < $bn || ($n == $bn && [dict get $a spread] < $bs)} { set best $i; set bs [dict get $a spread]; set bn $n }
+            }
             incr i
         }
         if {$best < 0} break

@@ -50,14 +50,14 @@ library (impulse_typ_1p20V_25C) {
   }
   cell (sg13g2_buf_1) {
     area : 7.2576;
-    cell_leakage_power : 95.9536;
+    cell_leakage_power : 95.9545;
     leakage_power () {
       when : "!A&!X";
-      value : 108.236;
+      value : 108.237;
     }
     leakage_power () {
       when : "A&X";
-      value : 83.6714;
+      value : 83.6725;
     }
     pg_pin (VDD) {
       voltage_name : "VDD";

@@ -50,14 +50,14 @@ library (impulse_typ_1p20V_25C) {
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
-    cell_leakage_power : 47.3764;
+    cell_leakage_power : 47.3768;
     leakage_power () {
       when : "!A&Y";
-      value : 40.6582;
+      value : 40.6588;
     }
     leakage_power () {
       when : "A&!Y";
-      value : 54.0945;
+      value : 54.0947;
     }
     pg_pin (VDD) {
       voltage_name : "VDD";

@@ -54,18 +54,18 @@ library (impulse_typ_1p20V_25C) {
   }
   cell (sg13g2_nand2_1) {
     area : 7.2576;
-    cell_leakage_power : 58.5836;
+    cell_leakage_power : 58.5845;
     leakage_power () {
       when : "!A&!B&Y";
-      value : 47.1797;
+      value : 47.1807;
     }
     leakage_power () {
       when : "!A&B&Y";
-      value : 40.6578;
+      value : 40.6587;
     }
     leakage_power () {
       when : "A&!B&Y";
-      value : 38.3073;
+      value : 38.3088;
     }
     leakage_power () {
       when : "A&B&!Y";

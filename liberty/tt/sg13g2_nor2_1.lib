@@ -54,22 +54,22 @@ library (impulse_typ_1p20V_25C) {
   }
   cell (sg13g2_nor2_1) {
     area : 7.2576;
-    cell_leakage_power : 53.963;
+    cell_leakage_power : 53.9638;
     leakage_power () {
       when : "!A&!B&Y";
-      value : 81.3167;
+      value : 81.3175;
     }
     leakage_power () {
       when : "!A&B&!Y";
-      value : 75.2774;
+      value : 75.2781;
     }
     leakage_power () {
       when : "A&!B&!Y";
-      value : 45.2567;
+      value : 45.2574;
     }
     leakage_power () {
       when : "A&B&!Y";
-      value : 14.0011;
+      value : 14.002;
     }
     pg_pin (VDD) {
       voltage_name : "VDD";
