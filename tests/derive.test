@@ -153,4 +153,20 @@ test derive-fault-6.1 {planted fault: a nand2 netlist wired as a nor2 derives a 
     removeDirectory derive-fault
 } -result {!(A|B) 0}
 
+test derive-when-7.1 {select_when: a unate when within 5% goes, one beyond stays, one under a non_unate arc stays} -body {
+    set t1 {{1.0 2.0} {3.0 4.0}}
+    set t2 {{0.97 2.0} {3.0 4.0}}
+    set t3 {{0.90 2.0} {3.0 4.0}}
+    set mk {apply {{rel when sense tab opt} {
+        dict create pin Y related $rel timing_type combinational timing_sense $sense when $when sdf_cond {} \
+            cell_rise $tab cell_fall $tab rise_transition $tab fall_transition $tab optional $opt
+    }}}
+    set m [dict create cell x arcs [list \
+        [{*}$mk A {} negative_unate $t1 0] [{*}$mk A B negative_unate $t2 1] [{*}$mk A !B negative_unate $t3 1] \
+        [{*}$mk S {} non_unate $t1 0] [{*}$mk S A positive_unate $t2 1]]]
+    set out [impulse::char::select_when $m]
+    list [lmap a [dict get $out arcs] { list [dict get $a related] [dict get $a when] }] \
+        [string match "when rule: *5.0%*" [dict get $out comment]]
+} -result {{{A {}} {A !B} {S {}} {S A}} 1}
+
 cleanupTests

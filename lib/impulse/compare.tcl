@@ -426,11 +426,11 @@ proc ::impulse::compare::kit_records {corner cell {dir {}}} {
     return [list $recs $m]
 }
 
-# direct_jobs DESC CORNER SEED N ?DIR? -- one arc_job per arc and direction of DESC at N seeded
+# direct_jobs DESC CORNER SEED N ?LIBDIR? -- one arc_job per arc and direction of DESC at N seeded
 # off-grid points (tag .offgrid<SEED>); a derived cell's optional when arcs only where our file
-# (DIR/<cell>.lib, default liberty/CORNER) kept them. Returns the job list; each job also carries
+# (LIBDIR/<cell>.lib, default liberty/CORNER) kept them. Returns the job list; each job also carries
 # arcidx and the arc dict.
-proc ::impulse::compare::direct_jobs {desc corner seed n {dir {}}} {
+proc ::impulse::compare::direct_jobs {desc corner seed n {libdir {}}} {
     lassign [::impulse::char::delay_grid $corner [dict get $desc name]] slews loads
     set jobs {}
     set i 0
@@ -438,7 +438,7 @@ proc ::impulse::compare::direct_jobs {desc corner seed n {dir {}}} {
     foreach arc [dict get $desc arcs] {
         # A derived cell's optional when arc is checked where our file kept it.
         if {[dict exists $arc optional] && [dict get $arc optional]} {
-            if {$ours eq ""} { set ours [tables [our_cell $corner [dict get $desc name] $dir] $corner] }
+            if {$ours eq ""} { set ours [tables [our_cell $corner [dict get $desc name] $libdir] $corner] }
             set kept 0
             foreach e $ours {
                 if {[dict get $e pin] eq [dict get $arc pin] && [dict get $e related] eq [dict get $arc related] && [dict get $e when] eq [dict get $arc when]} { set kept 1; break }
