@@ -178,10 +178,11 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
 # (through a 0 V source in series with the pin) falling to a tenth of its value before the
 # edge (at half, a weak driver fading against the pull read negative delays at slow slews:
 # ebufn_2 1->Z, -95 ps at 2.5 ns):
-# when the cell lets go, whatever the load then does. Measured at the idle load, written
-# for every load (impulse::char::jobs/assemble); its transition is the output's 20-80% under
-# the pull at the idle load. Neither carries internal power (the pull's DC current would be
-# booked as the cell's).
+# when the cell lets go. Measured at every load like any arc: at the idle load only, written
+# for every load, it missed direct runs at 6-1000 fF by up to 5x (the load holds the output
+# near its rail, so the driver's current falls later); its transition is the output's 20-80%
+# under the pull. Neither carries internal power (the pull's DC current would be booked as
+# the cell's).
 namespace eval ::impulse::char {
     variable TRI_ENABLE_R 1e5
     variable TRI_DISABLE_R 1e4
@@ -390,11 +391,6 @@ proc ::impulse::char::jobs {desc corner} {
     foreach arc [dict get $desc arcs] {
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
-            # A three-state release is measured once, at the idle load (tristate_setup).
-            if {[dict get $arc timing_type] eq "three_state_disable"} {
-                lappend jobs {*}[arc_jobs $desc $corner $i $dir [lmap slew $slews {list $slew $::impulse::char::IDLE_LOAD}] .l0]
-                continue
-            }
             set j 0
             foreach load $loads {
                 lappend jobs {*}[arc_jobs $desc $corner $i $dir [lmap slew $slews {list $slew $load}] .l$j]
@@ -425,11 +421,10 @@ proc ::impulse::char::assemble {desc corner jobs results} {
             # One session per load (column j); its points run over the slews (rows).
             # Over the arc's stimuli, the worst point by point (worst).
             set cols {}
-            set release [expr {[dict get $arc timing_type] eq "three_state_disable"}]
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set js {}
                 for {set k 0} {$k < [llength [stimuli $arc $dir]]} {incr k} {
-                    lappend js [dict get $byid [dict get $desc name].$corner.arc$i.$dir[stimulus_tag $k].l[expr {$release ? 0 : $j}]]
+                    lappend js [dict get $byid [dict get $desc name].$corner.arc$i.$dir[stimulus_tag $k].l$j]
                 }
                 lappend cols [worst_values $js $results $desc]
             }

@@ -222,50 +222,50 @@ library (impulse_typ_1p20V_25C) {
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0054993, 0.00876911, 0.0219228, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
-          values ("0.13078, 0.13078, 0.13078, 0.13078, 0.13078, 0.13078, 0.13078, 0.13078, 0.13078", \
-            "0.14451, 0.14451, 0.14451, 0.14451, 0.14451, 0.14451, 0.14451, 0.14451, 0.14451", \
-            "0.15436, 0.15436, 0.15436, 0.15436, 0.15436, 0.15436, 0.15436, 0.15436, 0.15436", \
-            "0.16935, 0.16935, 0.16935, 0.16935, 0.16935, 0.16935, 0.16935, 0.16935, 0.16935", \
-            "0.19112, 0.19112, 0.19112, 0.19112, 0.19112, 0.19112, 0.19112, 0.19112, 0.19112", \
-            "0.22314, 0.22314, 0.22314, 0.22314, 0.22314, 0.22314, 0.22314, 0.22314, 0.22314", \
-            "0.26729, 0.26729, 0.26729, 0.26729, 0.26729, 0.26729, 0.26729, 0.26729, 0.26729", \
-            "0.32282, 0.32282, 0.32282, 0.32282, 0.32282, 0.32282, 0.32282, 0.32282, 0.32282");
+          values ("0.15767, 0.16637, 0.19455, 0.052844, 0.042346, 0.040397, 0.039498, 0.039074, 0.038819", \
+            "0.17087, 0.17934, 0.20768, 0.071516, 0.059694, 0.058344, 0.057501, 0.056986, 0.056674", \
+            "0.18008, 0.18831, 0.21613, 0.091914, 0.074993, 0.073617, 0.072742, 0.071985, 0.071871", \
+            "0.19386, 0.20164, 0.22844, 0.10706, 0.10154, 0.098145, 0.095947, 0.094576, 0.093715", \
+            "0.21367, 0.2207, 0.24615, 0.14382, 0.13524, 0.12424, 0.12081, 0.11907, 0.11754", \
+            "0.24247, 0.24777, 0.26999, 0.19128, 0.1782, 0.16292, 0.15895, 0.15472, 0.15203", \
+            "0.28599, 0.28974, 0.30462, 0.25611, 0.22358, 0.19934, 0.20139, 0.18859, 0.22526", \
+            "0.34306, 0.34762, 0.3637, 0.31828, 0.26534, 0.25536, 0.25115, 0.24964, 0.2556");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0054993, 0.00876911, 0.0219228, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
-          values ("0.072998, 0.072998, 0.072998, 0.072998, 0.072998, 0.072998, 0.072998, 0.072998, 0.072998", \
-            "0.074431, 0.074431, 0.074431, 0.074431, 0.074431, 0.074431, 0.074431, 0.074431, 0.074431", \
-            "0.076459, 0.076459, 0.076459, 0.076459, 0.076459, 0.076459, 0.076459, 0.076459, 0.076459", \
-            "0.078902, 0.078902, 0.078902, 0.078902, 0.078902, 0.078902, 0.078902, 0.078902, 0.078902", \
-            "0.083727, 0.083727, 0.083727, 0.083727, 0.083727, 0.083727, 0.083727, 0.083727, 0.083727", \
-            "0.092727, 0.092727, 0.092727, 0.092727, 0.092727, 0.092727, 0.092727, 0.092727, 0.092727", \
-            "0.10687, 0.10687, 0.10687, 0.10687, 0.10687, 0.10687, 0.10687, 0.10687, 0.10687", \
-            "0.13561, 0.13561, 0.13561, 0.13561, 0.13561, 0.13561, 0.13561, 0.13561, 0.13561");
+          values ("0.13412, 0.17898, 0.36048, 0.76726, 1.1997, 1.9152, 3.1132, 5.1098, 8.4374", \
+            "0.1346, 0.17938, 0.36111, 0.76821, 1.2008, 1.9163, 3.1143, 5.1108, 8.4382", \
+            "0.13612, 0.18022, 0.36131, 0.76835, 1.201, 1.9166, 3.1146, 5.1112, 8.4386", \
+            "0.13837, 0.18238, 0.36174, 0.76854, 1.2011, 1.9167, 3.1149, 5.1115, 8.439", \
+            "0.14124, 0.1848, 0.36378, 0.7686, 1.2012, 1.9169, 3.115, 5.1117, 8.4392", \
+            "0.14767, 0.18962, 0.3662, 0.76991, 1.2013, 1.9169, 3.115, 5.1119, 8.4394", \
+            "0.16099, 0.20085, 0.37155, 0.77238, 1.2029, 1.917, 3.1152, 5.1117, 8.4395", \
+            "0.18508, 0.22361, 0.38605, 0.77739, 1.2055, 1.9188, 3.1153, 5.1118, 8.4388");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0054993, 0.00876911, 0.0219228, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
-          values ("0.12127, 0.12127, 0.12127, 0.12127, 0.12127, 0.12127, 0.12127, 0.12127, 0.12127", \
-            "0.11648, 0.11648, 0.11648, 0.11648, 0.11648, 0.11648, 0.11648, 0.11648, 0.11648", \
-            "0.11734, 0.11734, 0.11734, 0.11734, 0.11734, 0.11734, 0.11734, 0.11734, 0.11734", \
-            "0.11579, 0.11579, 0.11579, 0.11579, 0.11579, 0.11579, 0.11579, 0.11579, 0.11579", \
-            "0.11651, 0.11651, 0.11651, 0.11651, 0.11651, 0.11651, 0.11651, 0.11651, 0.11651", \
-            "0.14621, 0.14621, 0.14621, 0.14621, 0.14621, 0.14621, 0.14621, 0.14621, 0.14621", \
-            "0.22325, 0.22325, 0.22325, 0.22325, 0.22325, 0.22325, 0.22325, 0.22325, 0.22325", \
-            "0.38263, 0.38263, 0.38263, 0.38263, 0.38263, 0.38263, 0.38263, 0.38263, 0.38263");
+          values ("0.14992, 0.1595, 0.19036, 0.10703, 0.02402, 0.022732, 0.022002, 0.021578, 0.021324", \
+            "0.14289, 0.152, 0.18193, 0.10082, 0.059806, 0.052788, 0.049794, 0.048743, 0.048413", \
+            "0.13999, 0.14746, 0.17502, 0.10375, 0.084958, 0.08157, 0.044379, 0.037056, 0.034073", \
+            "0.14521, 0.15464, 0.1712, 0.1514, 0.075844, 0.0532, 0.044558, 0.039662, 0.036567", \
+            "0.13691, 0.14249, 0.16065, 0.15423, 0.091359, 0.072836, 0.062617, 0.056928, 0.053159", \
+            "0.15907, 0.16395, 0.16902, 0.17235, 0.13993, 0.11877, 0.10522, 0.093838, 0.085909", \
+            "0.22995, 0.23394, 0.23973, 0.24329, 0.23952, 0.21212, 0.18799, 0.17101, 0.15525", \
+            "0.38535, 0.38742, 0.39371, 0.39523, 0.39483, 0.39339, 0.36714, 0.33319, 0.30736");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0054993, 0.00876911, 0.0219228, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
-          values ("0.084221, 0.084221, 0.084221, 0.084221, 0.084221, 0.084221, 0.084221, 0.084221, 0.084221", \
-            "0.098152, 0.098152, 0.098152, 0.098152, 0.098152, 0.098152, 0.098152, 0.098152, 0.098152", \
-            "0.11432, 0.11432, 0.11432, 0.11432, 0.11432, 0.11432, 0.11432, 0.11432, 0.11432", \
-            "0.14422, 0.14422, 0.14422, 0.14422, 0.14422, 0.14422, 0.14422, 0.14422, 0.14422", \
-            "0.22094, 0.22094, 0.22094, 0.22094, 0.22094, 0.22094, 0.22094, 0.22094, 0.22094", \
-            "0.3838, 0.3838, 0.3838, 0.3838, 0.3838, 0.3838, 0.3838, 0.3838, 0.3838", \
-            "0.7173, 0.7173, 0.7173, 0.7173, 0.7173, 0.7173, 0.7173, 0.7173, 0.7173", \
-            "1.3904, 1.3904, 1.3904, 1.3904, 1.3904, 1.3904, 1.3904, 1.3904, 1.3904");
+          values ("0.14458, 0.18902, 0.37054, 0.77755, 1.2099, 1.9254, 3.1235, 5.1203, 8.448", \
+            "0.15573, 0.19906, 0.37724, 0.78122, 1.212, 1.926, 3.1239, 5.1207, 8.4484", \
+            "0.16936, 0.21065, 0.3844, 0.785, 1.2151, 1.9287, 3.1244, 5.121, 8.4487", \
+            "0.20001, 0.24038, 0.40551, 0.79668, 1.2221, 1.9327, 3.128, 5.122, 8.449", \
+            "0.26902, 0.3054, 0.46326, 0.8357, 1.2497, 1.9488, 3.1353, 5.1263, 8.4513", \
+            "0.42857, 0.46095, 0.59844, 0.94649, 1.3386, 2.0136, 3.1759, 5.1444, 8.457", \
+            "0.759, 0.79005, 0.91489, 1.2176, 1.5786, 2.2118, 3.3248, 5.2429, 8.5049", \
+            "1.4282, 1.4573, 1.5784, 1.8508, 2.1594, 2.7258, 3.7575, 5.5794, 8.7378");
         }
       }
     }

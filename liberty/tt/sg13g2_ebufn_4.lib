@@ -222,50 +222,50 @@ library (impulse_typ_1p20V_25C) {
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00984142, 0.0175113, 0.0437782, 0.102441, 0.164841, 0.268041, 0.440841, 0.728841, 1.20884");
-          values ("0.21896, 0.21896, 0.21896, 0.21896, 0.21896, 0.21896, 0.21896, 0.21896, 0.21896", \
-            "0.23484, 0.23484, 0.23484, 0.23484, 0.23484, 0.23484, 0.23484, 0.23484, 0.23484", \
-            "0.24673, 0.24673, 0.24673, 0.24673, 0.24673, 0.24673, 0.24673, 0.24673, 0.24673", \
-            "0.26482, 0.26482, 0.26482, 0.26482, 0.26482, 0.26482, 0.26482, 0.26482, 0.26482", \
-            "0.29151, 0.29151, 0.29151, 0.29151, 0.29151, 0.29151, 0.29151, 0.29151, 0.29151", \
-            "0.32819, 0.32819, 0.32819, 0.32819, 0.32819, 0.32819, 0.32819, 0.32819, 0.32819", \
-            "0.38126, 0.38126, 0.38126, 0.38126, 0.38126, 0.38126, 0.38126, 0.38126, 0.38126", \
-            "0.45563, 0.45563, 0.45563, 0.45563, 0.45563, 0.45563, 0.45563, 0.45563, 0.45563");
+          values ("0.27608, 0.30063, 0.35949, 0.058884, 0.051727, 0.049678, 0.048849, 0.048351, 0.048052", \
+            "0.29241, 0.31661, 0.37822, 0.078416, 0.06913, 0.067396, 0.066339, 0.065703, 0.065321", \
+            "0.30345, 0.32758, 0.38831, 0.099471, 0.089303, 0.086246, 0.08524, 0.084658, 0.084304", \
+            "0.32051, 0.344, 0.40438, 0.12105, 0.11605, 0.11372, 0.11155, 0.1111, 0.11106", \
+            "0.34519, 0.36785, 0.42608, 0.17045, 0.15893, 0.15261, 0.14863, 0.14665, 0.14524", \
+            "0.37961, 0.40102, 0.45714, 0.22091, 0.21383, 0.20349, 0.19909, 0.19575, 0.19369", \
+            "0.42703, 0.44609, 0.49815, 0.30568, 0.28686, 0.25588, 0.24643, 0.25967, 0.25826", \
+            "0.49523, 0.50877, 0.55457, 0.40927, 0.34682, 0.31697, 0.3202, 0.30352, 0.33273");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00984142, 0.0175113, 0.0437782, 0.102441, 0.164841, 0.268041, 0.440841, 0.728841, 1.20884");
-          values ("0.12441, 0.12441, 0.12441, 0.12441, 0.12441, 0.12441, 0.12441, 0.12441, 0.12441", \
-            "0.1246, 0.1246, 0.1246, 0.1246, 0.1246, 0.1246, 0.1246, 0.1246, 0.1246", \
-            "0.12495, 0.12495, 0.12495, 0.12495, 0.12495, 0.12495, 0.12495, 0.12495, 0.12495", \
-            "0.12693, 0.12693, 0.12693, 0.12693, 0.12693, 0.12693, 0.12693, 0.12693, 0.12693", \
-            "0.13035, 0.13035, 0.13035, 0.13035, 0.13035, 0.13035, 0.13035, 0.13035, 0.13035", \
-            "0.13425, 0.13425, 0.13425, 0.13425, 0.13425, 0.13425, 0.13425, 0.13425, 0.13425", \
-            "0.14255, 0.14255, 0.14255, 0.14255, 0.14255, 0.14255, 0.14255, 0.14255, 0.14255", \
-            "0.15677, 0.15677, 0.15677, 0.15677, 0.15677, 0.15677, 0.15677, 0.15677, 0.15677");
+          values ("0.24459, 0.34978, 0.71241, 1.5253, 2.3906, 3.8217, 6.218, 10.212, 16.867", \
+            "0.24534, 0.35082, 0.71396, 1.527, 2.3922, 3.8232, 6.2193, 10.212, 16.867", \
+            "0.24542, 0.35098, 0.71425, 1.5275, 2.3928, 3.8239, 6.2199, 10.213, 16.868", \
+            "0.24577, 0.35132, 0.71447, 1.5278, 2.3932, 3.8244, 6.2205, 10.214, 16.868", \
+            "0.24776, 0.35173, 0.71475, 1.528, 2.3935, 3.8247, 6.2209, 10.214, 16.869", \
+            "0.25128, 0.35488, 0.7149, 1.5282, 2.3936, 3.8249, 6.2211, 10.214, 16.869", \
+            "0.25558, 0.35848, 0.7173, 1.5283, 2.3938, 3.825, 6.2212, 10.215, 16.87", \
+            "0.2662, 0.36528, 0.72123, 1.5294, 2.3941, 3.8252, 6.2216, 10.214, 16.87");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00984142, 0.0175113, 0.0437782, 0.102441, 0.164841, 0.268041, 0.440841, 0.728841, 1.20884");
-          values ("0.2197, 0.2197, 0.2197, 0.2197, 0.2197, 0.2197, 0.2197, 0.2197, 0.2197", \
-            "0.21469, 0.21469, 0.21469, 0.21469, 0.21469, 0.21469, 0.21469, 0.21469, 0.21469", \
-            "0.21347, 0.21347, 0.21347, 0.21347, 0.21347, 0.21347, 0.21347, 0.21347, 0.21347", \
-            "0.2181, 0.2181, 0.2181, 0.2181, 0.2181, 0.2181, 0.2181, 0.2181, 0.2181", \
-            "0.22543, 0.22543, 0.22543, 0.22543, 0.22543, 0.22543, 0.22543, 0.22543, 0.22543", \
-            "0.24683, 0.24683, 0.24683, 0.24683, 0.24683, 0.24683, 0.24683, 0.24683, 0.24683", \
-            "0.34029, 0.34029, 0.34029, 0.34029, 0.34029, 0.34029, 0.34029, 0.34029, 0.34029", \
-            "0.56346, 0.56346, 0.56346, 0.56346, 0.56346, 0.56346, 0.56346, 0.56346, 0.56346");
+          values ("0.2828, 0.31085, 0.39759, 0.026935, 0.024484, 0.023336, 0.022779, 0.022452, 0.022264", \
+            "0.27549, 0.30358, 0.39022, 0.16309, 0.050276, 0.049164, 0.048765, 0.048517, 0.048442", \
+            "0.2721, 0.29896, 0.38364, 0.15805, 0.090295, 0.085088, 0.083383, 0.082622, 0.082303", \
+            "0.26993, 0.29406, 0.37512, 0.16492, 0.14708, 0.079272, 0.067839, 0.059458, 0.055868", \
+            "0.28855, 0.30539, 0.36556, 0.27853, 0.11647, 0.094616, 0.084051, 0.077006, 0.073056", \
+            "0.29232, 0.31041, 0.38621, 0.30456, 0.19493, 0.15235, 0.13227, 0.12436, 0.11886", \
+            "0.36967, 0.37939, 0.41209, 0.37782, 0.32074, 0.27017, 0.24416, 0.22857, 0.21683", \
+            "0.57979, 0.58967, 0.59831, 0.62114, 0.57584, 0.51698, 0.47678, 0.44431, 0.41317");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00984142, 0.0175113, 0.0437782, 0.102441, 0.164841, 0.268041, 0.440841, 0.728841, 1.20884");
-          values ("0.1416, 0.1416, 0.1416, 0.1416, 0.1416, 0.1416, 0.1416, 0.1416, 0.1416", \
-            "0.14631, 0.14631, 0.14631, 0.14631, 0.14631, 0.14631, 0.14631, 0.14631, 0.14631", \
-            "0.15201, 0.15201, 0.15201, 0.15201, 0.15201, 0.15201, 0.15201, 0.15201, 0.15201", \
-            "0.16491, 0.16491, 0.16491, 0.16491, 0.16491, 0.16491, 0.16491, 0.16491, 0.16491", \
-            "0.18466, 0.18466, 0.18466, 0.18466, 0.18466, 0.18466, 0.18466, 0.18466, 0.18466", \
-            "0.24847, 0.24847, 0.24847, 0.24847, 0.24847, 0.24847, 0.24847, 0.24847, 0.24847", \
-            "0.40019, 0.40019, 0.40019, 0.40019, 0.40019, 0.40019, 0.40019, 0.40019, 0.40019", \
-            "0.72727, 0.72727, 0.72727, 0.72727, 0.72727, 0.72727, 0.72727, 0.72727, 0.72727");
+          values ("0.26264, 0.36821, 0.73187, 1.5455, 2.4112, 3.8427, 6.2392, 10.233, 16.889", \
+            "0.26446, 0.36911, 0.73207, 1.5457, 2.4114, 3.8428, 6.2394, 10.233, 16.889", \
+            "0.27022, 0.37417, 0.73298, 1.5462, 2.4118, 3.8433, 6.2398, 10.233, 16.889", \
+            "0.27845, 0.38072, 0.73921, 1.5466, 2.4123, 3.8438, 6.2402, 10.234, 16.889", \
+            "0.30133, 0.39945, 0.74811, 1.5538, 2.4151, 3.8439, 6.2405, 10.234, 16.89", \
+            "0.35106, 0.44516, 0.78218, 1.5659, 2.4227, 3.8496, 6.2413, 10.235, 16.89", \
+            "0.49372, 0.57509, 0.87923, 1.6267, 2.4557, 3.8629, 6.2483, 10.237, 16.89", \
+            "0.81138, 0.88651, 1.1509, 1.8216, 2.6045, 3.9526, 6.2853, 10.246, 16.895");
         }
       }
     }

@@ -222,50 +222,50 @@ library (impulse_typ_1p20V_25C) {
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.018552, 0.0350003, 0.0875009, 0.204752, 0.329552, 0.535952, 0.881552, 1.45755, 2.41755");
-          values ("0.38898, 0.38898, 0.38898, 0.38898, 0.38898, 0.38898, 0.38898, 0.38898, 0.38898", \
-            "0.40868, 0.40868, 0.40868, 0.40868, 0.40868, 0.40868, 0.40868, 0.40868, 0.40868", \
-            "0.42441, 0.42441, 0.42441, 0.42441, 0.42441, 0.42441, 0.42441, 0.42441, 0.42441", \
-            "0.44895, 0.44895, 0.44895, 0.44895, 0.44895, 0.44895, 0.44895, 0.44895, 0.44895", \
-            "0.48555, 0.48555, 0.48555, 0.48555, 0.48555, 0.48555, 0.48555, 0.48555, 0.48555", \
-            "0.53813, 0.53813, 0.53813, 0.53813, 0.53813, 0.53813, 0.53813, 0.53813, 0.53813", \
-            "0.60957, 0.60957, 0.60957, 0.60957, 0.60957, 0.60957, 0.60957, 0.60957, 0.60957", \
-            "0.71154, 0.71154, 0.71154, 0.71154, 0.71154, 0.71154, 0.71154, 0.71154, 0.71154");
+          values ("0.50955, 0.56836, 0.67662, 0.080996, 0.074191, 0.071646, 0.070669, 0.069989, 0.069554", \
+            "0.52497, 0.58971, 0.68752, 0.10195, 0.092594, 0.090227, 0.088823, 0.088191, 0.087836", \
+            "0.54591, 0.60402, 0.71737, 0.12132, 0.11069, 0.1073, 0.10688, 0.10632, 0.10598", \
+            "0.56944, 0.62715, 0.74114, 0.16546, 0.14307, 0.14155, 0.14059, 0.14, 0.13964", \
+            "0.6039, 0.66068, 0.77315, 0.20861, 0.20141, 0.19672, 0.19376, 0.19252, 0.19177", \
+            "0.65339, 0.70828, 0.81758, 0.28916, 0.27507, 0.27114, 0.26593, 0.26235, 0.26168", \
+            "0.72119, 0.77396, 0.88065, 0.4011, 0.37906, 0.3646, 0.35675, 0.35137, 0.34705", \
+            "0.81426, 0.86332, 0.96318, 0.53883, 0.51551, 0.47607, 0.44838, 0.45039, 0.43706");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.018552, 0.0350003, 0.0875009, 0.204752, 0.329552, 0.535952, 0.881552, 1.45755, 2.41755");
-          values ("0.22067, 0.22067, 0.22067, 0.22067, 0.22067, 0.22067, 0.22067, 0.22067, 0.22067", \
-            "0.22198, 0.22198, 0.22198, 0.22198, 0.22198, 0.22198, 0.22198, 0.22198, 0.22198", \
-            "0.22212, 0.22212, 0.22212, 0.22212, 0.22212, 0.22212, 0.22212, 0.22212, 0.22212", \
-            "0.2223, 0.2223, 0.2223, 0.2223, 0.2223, 0.2223, 0.2223, 0.2223, 0.2223", \
-            "0.22338, 0.22338, 0.22338, 0.22338, 0.22338, 0.22338, 0.22338, 0.22338, 0.22338", \
-            "0.22906, 0.22906, 0.22906, 0.22906, 0.22906, 0.22906, 0.22906, 0.22906, 0.22906", \
-            "0.23532, 0.23532, 0.23532, 0.23532, 0.23532, 0.23532, 0.23532, 0.23532, 0.23532", \
-            "0.2454, 0.2454, 0.2454, 0.2454, 0.2454, 0.2454, 0.2454, 0.2454, 0.2454");
+          values ("0.46128, 0.68832, 1.4157, 3.0422, 4.7735, 7.6365, 12.429, 20.417, 33.727", \
+            "0.46356, 0.69101, 1.4186, 3.0448, 4.7757, 7.6382, 12.431, 20.418, 33.728", \
+            "0.46396, 0.69159, 1.4195, 3.0459, 4.7769, 7.6392, 12.431, 20.418, 33.728", \
+            "0.46422, 0.69195, 1.4202, 3.0469, 4.7779, 7.6403, 12.432, 20.419, 33.729", \
+            "0.46473, 0.69251, 1.4205, 3.0474, 4.7787, 7.6412, 12.433, 20.42, 33.73", \
+            "0.46557, 0.69267, 1.4209, 3.0478, 4.7792, 7.6417, 12.434, 20.421, 33.73", \
+            "0.47091, 0.69465, 1.4211, 3.0482, 4.7794, 7.6421, 12.435, 20.421, 33.731", \
+            "0.47734, 0.70114, 1.4222, 3.0485, 4.7797, 7.642, 12.435, 20.422, 33.731");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.018552, 0.0350003, 0.0875009, 0.204752, 0.329552, 0.535952, 0.881552, 1.45755, 2.41755");
-          values ("0.41337, 0.41337, 0.41337, 0.41337, 0.41337, 0.41337, 0.41337, 0.41337, 0.41337", \
-            "0.40678, 0.40678, 0.40678, 0.40678, 0.40678, 0.40678, 0.40678, 0.40678, 0.40678", \
-            "0.40587, 0.40587, 0.40587, 0.40587, 0.40587, 0.40587, 0.40587, 0.40587, 0.40587", \
-            "0.40902, 0.40902, 0.40902, 0.40902, 0.40902, 0.40902, 0.40902, 0.40902, 0.40902", \
-            "0.42602, 0.42602, 0.42602, 0.42602, 0.42602, 0.42602, 0.42602, 0.42602, 0.42602", \
-            "0.46443, 0.46443, 0.46443, 0.46443, 0.46443, 0.46443, 0.46443, 0.46443, 0.46443", \
-            "0.54093, 0.54093, 0.54093, 0.54093, 0.54093, 0.54093, 0.54093, 0.54093, 0.54093", \
-            "0.78564, 0.78564, 0.78564, 0.78564, 0.78564, 0.78564, 0.78564, 0.78564, 0.78564");
+          values ("0.54646, 0.61578, 0.80711, 0.035432, 0.029443, 0.026786, 0.02613, 0.025754, 0.025517", \
+            "0.53451, 0.60821, 0.79261, 0.054916, 0.053252, 0.052216, 0.051709, 0.051279, 0.051171", \
+            "0.53431, 0.60205, 0.79082, 0.27312, 0.082874, 0.082018, 0.081622, 0.08132, 0.081248", \
+            "0.53368, 0.59952, 0.78597, 0.26969, 0.15119, 0.14835, 0.1474, 0.14681, 0.10736", \
+            "0.54093, 0.60253, 0.78135, 0.29153, 0.27668, 0.14222, 0.12496, 0.11421, 0.10742", \
+            "0.58591, 0.62849, 0.78843, 0.53841, 0.23283, 0.19433, 0.17329, 0.1605, 0.15687", \
+            "0.64683, 0.69734, 0.88862, 0.62981, 0.40787, 0.33115, 0.30101, 0.28519, 0.26794", \
+            "0.85746, 0.8813, 0.9983, 0.84603, 0.71363, 0.62802, 0.58389, 0.55182, 0.52468");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.018552, 0.0350003, 0.0875009, 0.204752, 0.329552, 0.535952, 0.881552, 1.45755, 2.41755");
-          values ("0.25406, 0.25406, 0.25406, 0.25406, 0.25406, 0.25406, 0.25406, 0.25406, 0.25406", \
-            "0.25534, 0.25534, 0.25534, 0.25534, 0.25534, 0.25534, 0.25534, 0.25534, 0.25534", \
-            "0.25729, 0.25729, 0.25729, 0.25729, 0.25729, 0.25729, 0.25729, 0.25729, 0.25729", \
-            "0.26869, 0.26869, 0.26869, 0.26869, 0.26869, 0.26869, 0.26869, 0.26869, 0.26869", \
-            "0.28473, 0.28473, 0.28473, 0.28473, 0.28473, 0.28473, 0.28473, 0.28473, 0.28473", \
-            "0.30416, 0.30416, 0.30416, 0.30416, 0.30416, 0.30416, 0.30416, 0.30416, 0.30416", \
-            "0.38135, 0.38135, 0.38135, 0.38135, 0.38135, 0.38135, 0.38135, 0.38135, 0.38135", \
-            "0.58384, 0.58384, 0.58384, 0.58384, 0.58384, 0.58384, 0.58384, 0.58384, 0.58384");
+          values ("0.49847, 0.72707, 1.4564, 3.0842, 4.8161, 7.6795, 12.473, 20.461, 33.772", \
+            "0.49853, 0.72709, 1.4564, 3.0842, 4.8161, 7.6795, 12.473, 20.461, 33.772", \
+            "0.49915, 0.72722, 1.4566, 3.0844, 4.8163, 7.6797, 12.473, 20.461, 33.772", \
+            "0.50711, 0.73151, 1.4571, 3.0851, 4.817, 7.6804, 12.474, 20.461, 33.773", \
+            "0.51806, 0.74222, 1.4629, 3.0855, 4.8175, 7.6809, 12.474, 20.462, 33.773", \
+            "0.5437, 0.76006, 1.4745, 3.0913, 4.8185, 7.682, 12.475, 20.462, 33.773", \
+            "0.5963, 0.80943, 1.5033, 3.104, 4.8282, 7.6845, 12.476, 20.462, 33.774", \
+            "0.77607, 0.96047, 1.6056, 3.1511, 4.8493, 7.6961, 12.482, 20.463, 33.774");
         }
       }
     }

@@ -222,50 +222,50 @@ library (impulse_typ_1p20V_25C) {
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00556376, 0.00878014, 0.0219503, 0.0513638, 0.0825638, 0.134164, 0.220564, 0.364564, 0.604564");
-          values ("0.13041, 0.13041, 0.13041, 0.13041, 0.13041, 0.13041, 0.13041, 0.13041, 0.13041", \
-            "0.1461, 0.1461, 0.1461, 0.1461, 0.1461, 0.1461, 0.1461, 0.1461, 0.1461", \
-            "0.15804, 0.15804, 0.15804, 0.15804, 0.15804, 0.15804, 0.15804, 0.15804, 0.15804", \
-            "0.17654, 0.17654, 0.17654, 0.17654, 0.17654, 0.17654, 0.17654, 0.17654, 0.17654", \
-            "0.20421, 0.20421, 0.20421, 0.20421, 0.20421, 0.20421, 0.20421, 0.20421, 0.20421", \
-            "0.24455, 0.24455, 0.24455, 0.24455, 0.24455, 0.24455, 0.24455, 0.24455, 0.24455", \
-            "0.29867, 0.29867, 0.29867, 0.29867, 0.29867, 0.29867, 0.29867, 0.29867, 0.29867", \
-            "0.36763, 0.36763, 0.36763, 0.36763, 0.36763, 0.36763, 0.36763, 0.36763, 0.36763");
+          values ("0.15755, 0.1652, 0.19148, 0.05915, 0.049382, 0.047002, 0.045766, 0.045197, 0.044863", \
+            "0.17303, 0.1805, 0.20703, 0.077168, 0.067182, 0.064442, 0.063562, 0.063019, 0.062687", \
+            "0.18423, 0.19161, 0.21765, 0.094605, 0.085682, 0.08258, 0.080772, 0.080041, 0.07968", \
+            "0.2013, 0.2081, 0.23301, 0.12131, 0.11505, 0.1113, 0.10884, 0.10667, 0.10523", \
+            "0.22632, 0.23215, 0.25514, 0.16228, 0.15484, 0.14393, 0.13507, 0.13524, 0.13312", \
+            "0.26339, 0.26731, 0.28586, 0.21915, 0.20266, 0.17764, 0.18287, 0.18104, 0.17984", \
+            "0.31872, 0.3221, 0.33323, 0.29273, 0.24775, 0.23137, 0.23094, 0.25209, 0.24992", \
+            "0.38661, 0.39021, 0.4039, 0.35166, 0.31081, 0.29913, 0.29013, 0.31309, 0.32253");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00556376, 0.00878014, 0.0219503, 0.0513638, 0.0825638, 0.134164, 0.220564, 0.364564, 0.604564");
-          values ("0.070122, 0.070122, 0.070122, 0.070122, 0.070122, 0.070122, 0.070122, 0.070122, 0.070122", \
-            "0.071298, 0.071298, 0.071298, 0.071298, 0.071298, 0.071298, 0.071298, 0.071298, 0.071298", \
-            "0.073481, 0.073481, 0.073481, 0.073481, 0.073481, 0.073481, 0.073481, 0.073481, 0.073481", \
-            "0.07666, 0.07666, 0.07666, 0.07666, 0.07666, 0.07666, 0.07666, 0.07666, 0.07666", \
-            "0.082918, 0.082918, 0.082918, 0.082918, 0.082918, 0.082918, 0.082918, 0.082918, 0.082918", \
-            "0.093385, 0.093385, 0.093385, 0.093385, 0.093385, 0.093385, 0.093385, 0.093385, 0.093385", \
-            "0.11037, 0.11037, 0.11037, 0.11037, 0.11037, 0.11037, 0.11037, 0.11037, 0.11037", \
-            "0.14433, 0.14433, 0.14433, 0.14433, 0.14433, 0.14433, 0.14433, 0.14433, 0.14433");
+          values ("0.13258, 0.17699, 0.3595, 0.76746, 1.2002, 1.9158, 3.1139, 5.1106, 8.4383", \
+            "0.13336, 0.17764, 0.36024, 0.76846, 1.2013, 1.9169, 3.115, 5.1116, 8.4391", \
+            "0.13505, 0.17875, 0.3604, 0.76863, 1.2015, 1.9172, 3.1153, 5.112, 8.4395", \
+            "0.13745, 0.18106, 0.36123, 0.76877, 1.2016, 1.9174, 3.1156, 5.1123, 8.4398", \
+            "0.14122, 0.184, 0.36354, 0.76894, 1.2017, 1.9175, 3.1157, 5.1125, 8.4401", \
+            "0.14944, 0.19036, 0.36639, 0.77074, 1.202, 1.9175, 3.1157, 5.1126, 8.4402", \
+            "0.1654, 0.20425, 0.37338, 0.77336, 1.204, 1.9178, 3.1158, 5.1123, 8.4401", \
+            "0.19322, 0.23074, 0.39115, 0.77993, 1.2069, 1.9199, 3.1161, 5.1126, 8.4399");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00556376, 0.00878014, 0.0219503, 0.0513638, 0.0825638, 0.134164, 0.220564, 0.364564, 0.604564");
-          values ("0.11946, 0.11946, 0.11946, 0.11946, 0.11946, 0.11946, 0.11946, 0.11946, 0.11946", \
-            "0.11471, 0.11471, 0.11471, 0.11471, 0.11471, 0.11471, 0.11471, 0.11471, 0.11471", \
-            "0.11586, 0.11586, 0.11586, 0.11586, 0.11586, 0.11586, 0.11586, 0.11586, 0.11586", \
-            "0.11412, 0.11412, 0.11412, 0.11412, 0.11412, 0.11412, 0.11412, 0.11412, 0.11412", \
-            "0.11533, 0.11533, 0.11533, 0.11533, 0.11533, 0.11533, 0.11533, 0.11533, 0.11533", \
-            "0.14608, 0.14608, 0.14608, 0.14608, 0.14608, 0.14608, 0.14608, 0.14608, 0.14608", \
-            "0.22271, 0.22271, 0.22271, 0.22271, 0.22271, 0.22271, 0.22271, 0.22271, 0.22271", \
-            "0.38225, 0.38225, 0.38225, 0.38225, 0.38225, 0.38225, 0.38225, 0.38225, 0.38225");
+          values ("0.14862, 0.1579, 0.18738, 0.10543, 0.02719, 0.024041, 0.022658, 0.022159, 0.021916", \
+            "0.14156, 0.15016, 0.17931, 0.096507, 0.054717, 0.051684, 0.050521, 0.049895, 0.049511", \
+            "0.13867, 0.14567, 0.1717, 0.099068, 0.084729, 0.081849, 0.055164, 0.036731, 0.033627", \
+            "0.14772, 0.15397, 0.16886, 0.15199, 0.12413, 0.053955, 0.044453, 0.039475, 0.036313", \
+            "0.13508, 0.14101, 0.15801, 0.14731, 0.095313, 0.073582, 0.063136, 0.056935, 0.053174", \
+            "0.15802, 0.1623, 0.16632, 0.16835, 0.14288, 0.12038, 0.10602, 0.094314, 0.086132", \
+            "0.22909, 0.23281, 0.23831, 0.24105, 0.23747, 0.21363, 0.18974, 0.172, 0.15549", \
+            "0.38518, 0.38725, 0.3936, 0.39508, 0.39446, 0.39245, 0.36525, 0.33268, 0.30936");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00556376, 0.00878014, 0.0219503, 0.0513638, 0.0825638, 0.134164, 0.220564, 0.364564, 0.604564");
-          values ("0.080907, 0.080907, 0.080907, 0.080907, 0.080907, 0.080907, 0.080907, 0.080907, 0.080907", \
-            "0.095591, 0.095591, 0.095591, 0.095591, 0.095591, 0.095591, 0.095591, 0.095591, 0.095591", \
-            "0.11211, 0.11211, 0.11211, 0.11211, 0.11211, 0.11211, 0.11211, 0.11211, 0.11211", \
-            "0.14304, 0.14304, 0.14304, 0.14304, 0.14304, 0.14304, 0.14304, 0.14304, 0.14304", \
-            "0.22016, 0.22016, 0.22016, 0.22016, 0.22016, 0.22016, 0.22016, 0.22016, 0.22016", \
-            "0.38354, 0.38354, 0.38354, 0.38354, 0.38354, 0.38354, 0.38354, 0.38354, 0.38354", \
-            "0.7174, 0.7174, 0.7174, 0.7174, 0.7174, 0.7174, 0.7174, 0.7174, 0.7174", \
-            "1.3907, 1.3907, 1.3907, 1.3907, 1.3907, 1.3907, 1.3907, 1.3907, 1.3907");
+          values ("0.14313, 0.18728, 0.36964, 0.77772, 1.2106, 1.9263, 3.1246, 5.1214, 8.4491", \
+            "0.15471, 0.1976, 0.37656, 0.7815, 1.2124, 1.9265, 3.1247, 5.1216, 8.4493", \
+            "0.16861, 0.20944, 0.38385, 0.78532, 1.2156, 1.9293, 3.1251, 5.1219, 8.4496", \
+            "0.19958, 0.23952, 0.40513, 0.79704, 1.2227, 1.9334, 3.1288, 5.1229, 8.4499", \
+            "0.26896, 0.30484, 0.46313, 0.83621, 1.2503, 1.9494, 3.1359, 5.1268, 8.4519", \
+            "0.42904, 0.46086, 0.59856, 0.94712, 1.3394, 2.0144, 3.1766, 5.1451, 8.4576", \
+            "0.75965, 0.79022, 0.91515, 1.2183, 1.5794, 2.2126, 3.3256, 5.244, 8.5053", \
+            "1.429, 1.4576, 1.5787, 1.8516, 2.1603, 2.7267, 3.7585, 5.5803, 8.7391");
         }
       }
     }

@@ -222,50 +222,50 @@ library (impulse_typ_1p20V_25C) {
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0100239, 0.0175426, 0.0438564, 0.102624, 0.165024, 0.268224, 0.441024, 0.729024, 1.20902");
-          values ("0.21196, 0.21196, 0.21196, 0.21196, 0.21196, 0.21196, 0.21196, 0.21196, 0.21196", \
-            "0.22849, 0.22849, 0.22849, 0.22849, 0.22849, 0.22849, 0.22849, 0.22849, 0.22849", \
-            "0.24043, 0.24043, 0.24043, 0.24043, 0.24043, 0.24043, 0.24043, 0.24043, 0.24043", \
-            "0.25853, 0.25853, 0.25853, 0.25853, 0.25853, 0.25853, 0.25853, 0.25853, 0.25853", \
-            "0.2849, 0.2849, 0.2849, 0.2849, 0.2849, 0.2849, 0.2849, 0.2849, 0.2849", \
-            "0.32219, 0.32219, 0.32219, 0.32219, 0.32219, 0.32219, 0.32219, 0.32219, 0.32219", \
-            "0.3757, 0.3757, 0.3757, 0.3757, 0.3757, 0.3757, 0.3757, 0.3757, 0.3757", \
-            "0.45063, 0.45063, 0.45063, 0.45063, 0.45063, 0.45063, 0.45063, 0.45063, 0.45063");
+          values ("0.27182, 0.29374, 0.35011, 0.057192, 0.050638, 0.048649, 0.047802, 0.047281, 0.047016", \
+            "0.28835, 0.31052, 0.36943, 0.075593, 0.068447, 0.066353, 0.065047, 0.064582, 0.0644", \
+            "0.29947, 0.32126, 0.38061, 0.093738, 0.08755, 0.085012, 0.083787, 0.083032, 0.082605", \
+            "0.31645, 0.33772, 0.39639, 0.12014, 0.11725, 0.11398, 0.1125, 0.11169, 0.11134", \
+            "0.34121, 0.36155, 0.41852, 0.17206, 0.15934, 0.15278, 0.15059, 0.14661, 0.1455", \
+            "0.37553, 0.39467, 0.44919, 0.2219, 0.21266, 0.20379, 0.19907, 0.19553, 0.19334", \
+            "0.42301, 0.43992, 0.49062, 0.30557, 0.28774, 0.25521, 0.24662, 0.25965, 0.25819", \
+            "0.49166, 0.50321, 0.54703, 0.40931, 0.34453, 0.31789, 0.31809, 0.31373, 0.33233");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0100239, 0.0175426, 0.0438564, 0.102624, 0.165024, 0.268224, 0.441024, 0.729024, 1.20902");
-          values ("0.11568, 0.11568, 0.11568, 0.11568, 0.11568, 0.11568, 0.11568, 0.11568, 0.11568", \
-            "0.11642, 0.11642, 0.11642, 0.11642, 0.11642, 0.11642, 0.11642, 0.11642, 0.11642", \
-            "0.11676, 0.11676, 0.11676, 0.11676, 0.11676, 0.11676, 0.11676, 0.11676, 0.11676", \
-            "0.11871, 0.11871, 0.11871, 0.11871, 0.11871, 0.11871, 0.11871, 0.11871, 0.11871", \
-            "0.12273, 0.12273, 0.12273, 0.12273, 0.12273, 0.12273, 0.12273, 0.12273, 0.12273", \
-            "0.12732, 0.12732, 0.12732, 0.12732, 0.12732, 0.12732, 0.12732, 0.12732, 0.12732", \
-            "0.13614, 0.13614, 0.13614, 0.13614, 0.13614, 0.13614, 0.13614, 0.13614, 0.13614", \
-            "0.15007, 0.15007, 0.15007, 0.15007, 0.15007, 0.15007, 0.15007, 0.15007, 0.15007");
+          values ("0.24145, 0.3459, 0.71118, 1.5267, 2.3923, 3.8238, 6.2203, 10.214, 16.869", \
+            "0.24258, 0.34726, 0.7129, 1.5285, 2.3941, 3.8253, 6.2215, 10.215, 16.87", \
+            "0.24274, 0.34745, 0.71322, 1.529, 2.3947, 3.8259, 6.2221, 10.215, 16.87", \
+            "0.2431, 0.34767, 0.71345, 1.5293, 2.3951, 3.8265, 6.2227, 10.216, 16.871", \
+            "0.24513, 0.3483, 0.71363, 1.5295, 2.3954, 3.8268, 6.2232, 10.216, 16.871", \
+            "0.24903, 0.35157, 0.71388, 1.5296, 2.3955, 3.827, 6.2234, 10.217, 16.872", \
+            "0.25363, 0.35542, 0.7164, 1.5298, 2.3956, 3.8271, 6.2235, 10.217, 16.872", \
+            "0.26443, 0.36245, 0.72033, 1.5309, 2.396, 3.8272, 6.2239, 10.217, 16.872");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0100239, 0.0175426, 0.0438564, 0.102624, 0.165024, 0.268224, 0.441024, 0.729024, 1.20902");
-          values ("0.21631, 0.21631, 0.21631, 0.21631, 0.21631, 0.21631, 0.21631, 0.21631, 0.21631", \
-            "0.21057, 0.21057, 0.21057, 0.21057, 0.21057, 0.21057, 0.21057, 0.21057, 0.21057", \
-            "0.20931, 0.20931, 0.20931, 0.20931, 0.20931, 0.20931, 0.20931, 0.20931, 0.20931", \
-            "0.2147, 0.2147, 0.2147, 0.2147, 0.2147, 0.2147, 0.2147, 0.2147, 0.2147", \
-            "0.22217, 0.22217, 0.22217, 0.22217, 0.22217, 0.22217, 0.22217, 0.22217, 0.22217", \
-            "0.24429, 0.24429, 0.24429, 0.24429, 0.24429, 0.24429, 0.24429, 0.24429, 0.24429", \
-            "0.33917, 0.33917, 0.33917, 0.33917, 0.33917, 0.33917, 0.33917, 0.33917, 0.33917", \
-            "0.56296, 0.56296, 0.56296, 0.56296, 0.56296, 0.56296, 0.56296, 0.56296, 0.56296");
+          values ("0.28028, 0.30762, 0.39178, 0.16262, 0.025425, 0.02396, 0.022853, 0.022381, 0.022235", \
+            "0.27294, 0.29865, 0.38374, 0.14601, 0.0548, 0.052982, 0.051831, 0.051255, 0.051069", \
+            "0.26966, 0.29516, 0.37828, 0.15365, 0.085561, 0.08358, 0.082585, 0.082159, 0.081897", \
+            "0.26742, 0.29036, 0.36957, 0.16033, 0.14813, 0.14575, 0.075723, 0.060751, 0.055872", \
+            "0.28745, 0.30279, 0.36018, 0.27994, 0.17092, 0.095795, 0.082408, 0.077364, 0.072993", \
+            "0.29088, 0.30782, 0.38081, 0.29568, 0.18905, 0.15593, 0.1328, 0.12482, 0.11927", \
+            "0.36898, 0.37837, 0.40874, 0.37639, 0.31469, 0.2716, 0.24699, 0.23105, 0.21904", \
+            "0.57939, 0.58899, 0.59746, 0.6197, 0.57525, 0.51857, 0.47448, 0.43952, 0.41226");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0100239, 0.0175426, 0.0438564, 0.102624, 0.165024, 0.268224, 0.441024, 0.729024, 1.20902");
-          values ("0.13397, 0.13397, 0.13397, 0.13397, 0.13397, 0.13397, 0.13397, 0.13397, 0.13397", \
-            "0.14011, 0.14011, 0.14011, 0.14011, 0.14011, 0.14011, 0.14011, 0.14011, 0.14011", \
-            "0.14639, 0.14639, 0.14639, 0.14639, 0.14639, 0.14639, 0.14639, 0.14639, 0.14639", \
-            "0.1602, 0.1602, 0.1602, 0.1602, 0.1602, 0.1602, 0.1602, 0.1602, 0.1602", \
-            "0.17978, 0.17978, 0.17978, 0.17978, 0.17978, 0.17978, 0.17978, 0.17978, 0.17978", \
-            "0.24537, 0.24537, 0.24537, 0.24537, 0.24537, 0.24537, 0.24537, 0.24537, 0.24537", \
-            "0.39836, 0.39836, 0.39836, 0.39836, 0.39836, 0.39836, 0.39836, 0.39836, 0.39836", \
-            "0.72608, 0.72608, 0.72608, 0.72608, 0.72608, 0.72608, 0.72608, 0.72608, 0.72608");
+          values ("0.26052, 0.36528, 0.73112, 1.5471, 2.413, 3.8448, 6.2415, 10.235, 16.891", \
+            "0.26261, 0.36551, 0.73132, 1.5474, 2.4133, 3.845, 6.2417, 10.236, 16.891", \
+            "0.26881, 0.37149, 0.73184, 1.5478, 2.4138, 3.8455, 6.2421, 10.236, 16.891", \
+            "0.27737, 0.37827, 0.73849, 1.5482, 2.4142, 3.8459, 6.2426, 10.236, 16.892", \
+            "0.30075, 0.39736, 0.74755, 1.5551, 2.4171, 3.8461, 6.2432, 10.236, 16.892", \
+            "0.35073, 0.44344, 0.78181, 1.5675, 2.4244, 3.8518, 6.2436, 10.237, 16.893", \
+            "0.49382, 0.57389, 0.87907, 1.6284, 2.4576, 3.865, 6.2506, 10.24, 16.892", \
+            "0.81195, 0.88575, 1.151, 1.8233, 2.6065, 3.9549, 6.2875, 10.249, 16.897");
         }
       }
     }

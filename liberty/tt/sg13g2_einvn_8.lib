@@ -222,50 +222,50 @@ library (impulse_typ_1p20V_25C) {
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0189916, 0.0350756, 0.0876889, 0.205192, 0.329992, 0.536392, 0.881992, 1.45799, 2.41799");
-          values ("0.38093, 0.38093, 0.38093, 0.38093, 0.38093, 0.38093, 0.38093, 0.38093, 0.38093", \
-            "0.40163, 0.40163, 0.40163, 0.40163, 0.40163, 0.40163, 0.40163, 0.40163, 0.40163", \
-            "0.41749, 0.41749, 0.41749, 0.41749, 0.41749, 0.41749, 0.41749, 0.41749, 0.41749", \
-            "0.4421, 0.4421, 0.4421, 0.4421, 0.4421, 0.4421, 0.4421, 0.4421, 0.4421", \
-            "0.47866, 0.47866, 0.47866, 0.47866, 0.47866, 0.47866, 0.47866, 0.47866, 0.47866", \
-            "0.53057, 0.53057, 0.53057, 0.53057, 0.53057, 0.53057, 0.53057, 0.53057, 0.53057", \
-            "0.6028, 0.6028, 0.6028, 0.6028, 0.6028, 0.6028, 0.6028, 0.6028, 0.6028", \
-            "0.70503, 0.70503, 0.70503, 0.70503, 0.70503, 0.70503, 0.70503, 0.70503, 0.70503");
+          values ("0.50473, 0.56032, 0.66613, 0.081481, 0.073428, 0.071008, 0.069779, 0.069169, 0.068784", \
+            "0.52377, 0.58076, 0.67787, 0.10191, 0.092251, 0.089447, 0.088084, 0.087407, 0.086996", \
+            "0.54307, 0.59884, 0.71323, 0.12028, 0.10897, 0.10706, 0.10601, 0.10537, 0.10498", \
+            "0.56609, 0.62065, 0.73387, 0.15819, 0.1434, 0.14178, 0.14075, 0.14012, 0.13973", \
+            "0.6008, 0.65433, 0.766, 0.20556, 0.20199, 0.19736, 0.19597, 0.19402, 0.19206", \
+            "0.65011, 0.70196, 0.81044, 0.29006, 0.27562, 0.27202, 0.26685, 0.26424, 0.26265", \
+            "0.71787, 0.76761, 0.87236, 0.40246, 0.38028, 0.3644, 0.35491, 0.34901, 0.34721", \
+            "0.81088, 0.85716, 0.95591, 0.54086, 0.51717, 0.47574, 0.4484, 0.44998, 0.43652");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0189916, 0.0350756, 0.0876889, 0.205192, 0.329992, 0.536392, 0.881992, 1.45799, 2.41799");
-          values ("0.21041, 0.21041, 0.21041, 0.21041, 0.21041, 0.21041, 0.21041, 0.21041, 0.21041", \
-            "0.21228, 0.21228, 0.21228, 0.21228, 0.21228, 0.21228, 0.21228, 0.21228, 0.21228", \
-            "0.21256, 0.21256, 0.21256, 0.21256, 0.21256, 0.21256, 0.21256, 0.21256, 0.21256", \
-            "0.21281, 0.21281, 0.21281, 0.21281, 0.21281, 0.21281, 0.21281, 0.21281, 0.21281", \
-            "0.21421, 0.21421, 0.21421, 0.21421, 0.21421, 0.21421, 0.21421, 0.21421, 0.21421", \
-            "0.22, 0.22, 0.22, 0.22, 0.22, 0.22, 0.22, 0.22, 0.22", \
-            "0.22681, 0.22681, 0.22681, 0.22681, 0.22681, 0.22681, 0.22681, 0.22681, 0.22681", \
-            "0.23757, 0.23757, 0.23757, 0.23757, 0.23757, 0.23757, 0.23757, 0.23757, 0.23757");
+          values ("0.46148, 0.68515, 1.4161, 3.0473, 4.779, 7.6421, 12.435, 20.422, 33.733", \
+            "0.46415, 0.68812, 1.4192, 3.0499, 4.7811, 7.6438, 12.436, 20.423, 33.734", \
+            "0.46466, 0.68876, 1.4201, 3.051, 4.7823, 7.6449, 12.437, 20.424, 33.734", \
+            "0.46495, 0.68915, 1.4208, 3.052, 4.7833, 7.6459, 12.438, 20.425, 33.735", \
+            "0.46527, 0.68948, 1.4211, 3.0526, 4.7841, 7.6468, 12.439, 20.426, 33.736", \
+            "0.46635, 0.6898, 1.4214, 3.0529, 4.7846, 7.6474, 12.44, 20.427, 33.736", \
+            "0.47182, 0.69197, 1.4217, 3.0532, 4.7848, 7.6476, 12.44, 20.427, 33.737", \
+            "0.47838, 0.69855, 1.4229, 3.0537, 4.7851, 7.6477, 12.44, 20.427, 33.737");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0189916, 0.0350756, 0.0876889, 0.205192, 0.329992, 0.536392, 0.881992, 1.45799, 2.41799");
-          values ("0.41039, 0.41039, 0.41039, 0.41039, 0.41039, 0.41039, 0.41039, 0.41039, 0.41039", \
-            "0.4022, 0.4022, 0.4022, 0.4022, 0.4022, 0.4022, 0.4022, 0.4022, 0.4022", \
-            "0.40111, 0.40111, 0.40111, 0.40111, 0.40111, 0.40111, 0.40111, 0.40111, 0.40111", \
-            "0.40431, 0.40431, 0.40431, 0.40431, 0.40431, 0.40431, 0.40431, 0.40431, 0.40431", \
-            "0.42188, 0.42188, 0.42188, 0.42188, 0.42188, 0.42188, 0.42188, 0.42188, 0.42188", \
-            "0.46041, 0.46041, 0.46041, 0.46041, 0.46041, 0.46041, 0.46041, 0.46041, 0.46041", \
-            "0.53792, 0.53792, 0.53792, 0.53792, 0.53792, 0.53792, 0.53792, 0.53792, 0.53792", \
-            "0.78421, 0.78421, 0.78421, 0.78421, 0.78421, 0.78421, 0.78421, 0.78421, 0.78421");
+          values ("0.54633, 0.6121, 0.80125, 0.25319, 0.027242, 0.024747, 0.02425, 0.023474, 0.023679", \
+            "0.53531, 0.60142, 0.79166, 0.26492, 0.055167, 0.054174, 0.053559, 0.053186, 0.05296", \
+            "0.53109, 0.59735, 0.78753, 0.25867, 0.086678, 0.085192, 0.084525, 0.084114, 0.083863", \
+            "0.5318, 0.59538, 0.78052, 0.26063, 0.14951, 0.14811, 0.1473, 0.14679, 0.14647", \
+            "0.53924, 0.59877, 0.77589, 0.28783, 0.27765, 0.27512, 0.13896, 0.11433, 0.10851", \
+            "0.58456, 0.62531, 0.78304, 0.53968, 0.29855, 0.20165, 0.17706, 0.1659, 0.15799", \
+            "0.64566, 0.69417, 0.88357, 0.62123, 0.40067, 0.33709, 0.31117, 0.29022, 0.26982", \
+            "0.85685, 0.87957, 0.99426, 0.84407, 0.71223, 0.63059, 0.58211, 0.54535, 0.51808");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.0189916, 0.0350756, 0.0876889, 0.205192, 0.329992, 0.536392, 0.881992, 1.45799, 2.41799");
-          values ("0.24701, 0.24701, 0.24701, 0.24701, 0.24701, 0.24701, 0.24701, 0.24701, 0.24701", \
-            "0.24701, 0.24701, 0.24701, 0.24701, 0.24701, 0.24701, 0.24701, 0.24701, 0.24701", \
-            "0.25029, 0.25029, 0.25029, 0.25029, 0.25029, 0.25029, 0.25029, 0.25029, 0.25029", \
-            "0.26219, 0.26219, 0.26219, 0.26219, 0.26219, 0.26219, 0.26219, 0.26219, 0.26219", \
-            "0.27892, 0.27892, 0.27892, 0.27892, 0.27892, 0.27892, 0.27892, 0.27892, 0.27892", \
-            "0.29847, 0.29847, 0.29847, 0.29847, 0.29847, 0.29847, 0.29847, 0.29847, 0.29847", \
-            "0.3767, 0.3767, 0.3767, 0.3767, 0.3767, 0.3767, 0.3767, 0.3767, 0.3767", \
-            "0.58055, 0.58055, 0.58055, 0.58055, 0.58055, 0.58055, 0.58055, 0.58055, 0.58055");
+          values ("0.50037, 0.72497, 1.4572, 3.0894, 4.8215, 7.6852, 12.479, 20.467, 33.778", \
+            "0.50039, 0.72499, 1.4573, 3.0894, 4.8216, 7.6852, 12.479, 20.467, 33.778", \
+            "0.50051, 0.72513, 1.4575, 3.0896, 4.8218, 7.6854, 12.479, 20.467, 33.778", \
+            "0.50883, 0.72853, 1.458, 3.0904, 4.8225, 7.6861, 12.48, 20.467, 33.779", \
+            "0.52011, 0.74022, 1.4638, 3.0912, 4.823, 7.6866, 12.481, 20.468, 33.779", \
+            "0.54594, 0.75829, 1.4752, 3.0966, 4.824, 7.6877, 12.481, 20.469, 33.78", \
+            "0.59865, 0.8079, 1.5042, 3.1091, 4.8338, 7.6901, 12.481, 20.468, 33.78", \
+            "0.7784, 0.95928, 1.6066, 3.1561, 4.8549, 7.7017, 12.488, 20.469, 33.78");
         }
       }
     }
