@@ -151,9 +151,14 @@ test verilog-4.2 {a sequential fault that only shows after several steps (clock 
 test verilog-5.1 {SDF of every cell: OpenSTA reads it back with no warning, Icarus matches every IOPATH and COND} -constraints {sta icarus kit} -body {
     in_tmp {
         set r [impulse::verilog::cells_sdf {} [ourlib]]
-        list [expr {[dict get $r iopaths] >= [llength [impulse::verilog::characterised]]}] [dict get $r conds] [dict get $r sdf_warnings]
+        # Every conditional arc of our files (their sdf_cond lines) comes back as a COND.
+        set nc 0
+        foreach c [impulse::verilog::characterised] {
+            incr nc [regexp -all {\ssdf_cond\s*:} [impulse::util::read_file [file join $::impulse::root liberty tt $c.lib]]]
+        }
+        list [expr {[dict get $r iopaths] >= [llength [impulse::verilog::characterised]]}] [expr {[dict get $r conds] == $nc && $nc >= 2}] [dict get $r sdf_warnings]
     }
-} -result {1 2 {}}
+} -result {1 1 {}}
 
 test verilog-5.2 {planted faults: a model missing a path, or with another condition, fails the SDF match} -constraints {sta icarus kit} -body {
     in_tmp {

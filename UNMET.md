@@ -9,7 +9,7 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 |---|---|---|---|---|
 | ring bench: ring supply power, OpenSTA vs ngspice | within 0.30% (STA period error 0.28% + ngspice power spread 0.016%) | +0.72% (163.50 vs 162.34 uW) | the bound carries no allowance for the internal_power tables' own error (1% of an entry, reports/power.md), so it measures the tables: a 0.3% bar against tables bounded at 1% | `make bench` (reports/ring-bench.md) |
 | ring bench: divider supply power, OpenSTA vs ngspice | within 0.30% (same bound) | -1.07% (148.21 vs 149.81 uW) | as above: the bound leaves out the tables' own error (1% of an entry); the dfrbp_1 divide-by-two energy balance closes to +0.67%/+0.59% (reports/power.md) | `make bench` (reports/ring-bench.md) |
-| three-state disable transition vs kit (ebufn_2/4/8 Z<-TE_B rise_transition) | median \|error\| <= 25% | 1621% / 2772% / 4416% | different quantity: the kit's disable transition tables repeat its delay tables; ours is the released output's 20-80% under the 10 kOhm pull (R x load), which is what the net does once the driver lets go | `tclsh scripts/check.tcl -j 4 -report /tmp/acc/accuracy.md sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8` |
-| three-state arcs vs direct off-grid runs (ebufn_4/8, einvn_2/4/8) | worst \|error\| <= 5% | 10 points over: ebufn_8 enable cell_rise +121.7% at 2264 ps / 25.9 fF, ebufn_8 disable cell_fall +345% at 72 ps / 176 fF, 5.2-30% elsewhere | enable: the delay crosses zero between the 1.263 and 2.507 ns slews (the output rises before TE_B's 50% point), so bilinear interpolation over that interval misses; disable: the driver-current criterion bends sharply with load where the load holds the output at its rail; both need finer axes for these arcs (not built) | same command, all six cells |
-| combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2) | worst \|error\| <= 5% | 6 points: inv_8 cell_rise 7.05% at 86 ps / 9.65 fF, cell_fall 6.76% at 499 ps / 17.3 fF, inv_4 5.22%, nand2b_2 6.38% | light loads on the kit's load axis scaled for drive strength: the two extra light loads scale with it (4 and 10 fF x 2.2-4.4), leaving the concave first interval too wide for these strong drivers | `tclsh scripts/check.tcl -j 6 -report reports/derived/accuracy.md $(grep -l '^    derived 1' cells/*.tcl \| xargs -n1 basename \| sed 's/.tcl$//')` |
+| three-state disable transition vs kit (ebufn_2/4/8 Z<-TE_B rise_transition) | median abs error <= 25% | 1621% / 2772% / 4416% | different quantity: the kit's disable transition tables repeat its delay tables; ours is the released output's 20-80% under the 10 kOhm pull (R x load), which is what the net does once the driver lets go | `tclsh scripts/check.tcl -j 4 -report /tmp/acc/accuracy.md sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8` |
+| three-state arcs vs direct off-grid runs (ebufn_4/8, einvn_2/4/8) | worst abs error <= 5% | 10 points over: ebufn_8 enable cell_rise +121.7% at 2264 ps / 25.9 fF, ebufn_8 disable cell_fall +345% at 72 ps / 176 fF, 5.2-30% elsewhere | enable: the delay crosses zero between the 1.263 and 2.507 ns slews (the output rises before TE_B's 50% point), so bilinear interpolation over that interval misses; disable: the driver-current criterion bends sharply with load where the load holds the output at its rail; both need finer axes for these arcs (not built) | same command, all six cells |
+| combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2) | worst abs error <= 5% | 6 points: inv_8 cell_rise 7.05% at 86 ps / 9.65 fF, cell_fall 6.76% at 499 ps / 17.3 fF, inv_4 5.22%, nand2b_2 6.38% | light loads on the kit's load axis scaled for drive strength: the two extra light loads scale with it (4 and 10 fF x 2.2-4.4), leaving the concave first interval too wide for these strong drivers | `tclsh scripts/check.tcl -j 6 -report reports/derived/accuracy.md CELL ...` (the 66 cells with `derived 1`) |
 | corners ss, ff and the 1.5 V family: liberty/<corner> for every cell | every cell liberty/tt holds | none written (corners and their model sections are measured: reports/corners.md) | compute: at this session's rate the 66 derived cells took ~95 min per corner on the shared machine, the sequential ones with constraints longer; left for a run after the speed work | `make characterise CORNER=ss` |
