@@ -1,4 +1,4 @@
-# Constraint tables: the bracketed bisection (as specified by search_model, which the deck's
+# Constraint tables: the bracketed search (as specified by search_model, which the deck's
 # control loop implements), its failure paths, every cell's probes, and one real search on
 # sg13g2_dfrbp_1 setup_rising (rise) at the smallest slew pair, checked by two direct runs:
 # the value + 2 ps passes and the value - 2 ps fails.
@@ -19,15 +19,35 @@ proc step_at {x s} { expr {$s >= $x} }
 
 test constraint-1.1 {bisection converges to a known boundary within the resolution} -body {
     set x 123.4567e-12
-    set v [impulse::constraint::search_model [list step_at $x] -1e-9 2e-9]
+    set v [lindex [impulse::constraint::search_model [list step_at $x] -1e-9 2e-9] 0]
     list [expr {$v >= $x}] [expr {$v - $x <= 1e-12}]
 } -result {1 1}
 
 test constraint-1.2 {bisection: boundary at a negative skew, finer resolution} -body {
     set x -0.2718281e-9
-    set v [impulse::constraint::search_model [list step_at $x] -3e-9 3e-9 0.1e-12]
+    set v [lindex [impulse::constraint::search_model [list step_at $x] -3e-9 3e-9 0.1e-12] 0]
     list [expr {$v >= $x}] [expr {$v - $x <= 0.1e-12}]
 } -result {1 1}
+
+# margin_at X S -- pass at and above X, with a margin that rises below X as a delay pushed
+# out towards metastability does: m = 0.1 (exp((X - s) / 10 ps) - 1), unknown (no switch)
+# more than 30 ps below X.
+proc margin_at {x s} {
+    if {$s < $x - 30e-12} { return {0 {}} }
+    set m [expr {0.1 * (exp(($x - $s) / 10e-12) - 1)}]
+    list [expr {$m <= 0}] $m
+}
+
+test constraint-1.5 {with margins: every boundary within the resolution, in fewer probes than bisection} -body {
+    set ok {}; set n 0; set nb 0
+    foreach x {100.37e-12 102.91e-12 97.55e-12 99.9e-12 96.5e-12 101.3e-12} {
+        lassign [impulse::constraint::search_model [list margin_at $x] 96e-12 104e-12] v k
+        lassign [impulse::constraint::search_model [list step_at $x] 96e-12 104e-12] - kb
+        lappend ok [expr {$v >= $x && $v - $x <= 1e-12}]
+        incr n $k; incr nb $kb
+    }
+    list $ok [expr {$n < $nb}]
+} -result {{1 1 1 1 1 1} 1}
 
 test constraint-1.3 {a bracket whose low end passes is an error, never a clipped value} -body {
     impulse::constraint::search_model [list step_at -5e-9] -1e-9 1e-9

@@ -5,11 +5,16 @@
 #  - input edges are linear ramps; 0-100% time = index slew / 0.6 (20-80% = index slew);
 #  - delay is 50% input to 50% output, transition is the output's 20-80% time
 #    (the kit's thresholds, slew_derate_from_library 1);
-#  - before the measured edge the stimulus' `pre` events are applied one per
-#    TSET + SETTLE_R * load seconds with fast (PRE_SLEW) edges, which puts the cell in a known
-#    state without relying on initial conditions of internal nodes, and lets the loaded output
-#    settle; so one session runs the slews at one load, and every point checks that the
-#    output sat within 3% of its rail when the measured edge started;
+#  - before the measured edge the stimulus' `pre` events are applied one per TSET seconds
+#    with fast (PRE_SLEW) edges, which puts the cell in a known state without relying on
+#    initial conditions of internal nodes, and the measured edge follows the last of them
+#    after TSET + SETTLE_R * load, which lets the loaded output settle; so one session runs
+#    the slews at one load, and every point checks that the output sat within 3% of its
+#    rail when the measured edge started;
+#  - time step (arc_job): the point's fine step (`step`) applies over its measured edge only
+#    (COMB_R), enforced by breakpoints every 2 fine steps (templates/arc_comb.sp); the rest
+#    (pre events, settling) runs at a coarse maximum step COARSE_STEP under ngspice's own
+#    truncation-error control (reports/performance.md: the same values, 3-10x fewer steps);
 #  - every point checks that the output really switched (its level before the edge on one
 #    side of 50%, after the event beyond 90%/10% of VDD); otherwise the point is an error.
 namespace eval ::impulse::char {
@@ -19,6 +24,12 @@ namespace eval ::impulse::char {
     # Maximum time step: a fraction of the fastest edge in the point (see reports/performance.md).
     variable STEP_FRACTION 0.05
     variable MIN_STEP 1e-12
+    # Outside the measured edge: maximum step COARSE_STEP; the fine step holds over
+    # [te, te + ramp + COMB_T + COMB_R * load], with breakpoints every COMB_H fine steps.
+    variable COARSE_STEP 20e-12
+    variable COMB_T 1e-9
+    variable COMB_R 1e4
+    variable COMB_H 2.0
     variable OPTIONS {reltol=1e-4}
     # Load on outputs that are not measured, and the method of pin capacitance.
     variable IDLE_LOAD 1e-15
@@ -34,11 +45,13 @@ proc ::impulse::char::num {x} { return [format %.6g $x] }
 # ramp SLEW -- 0-100% time of a linear ramp whose 20-80% time is SLEW.
 proc ::impulse::char::ramp {slew} { return [expr {$slew / 0.6}] }
 
-# sources CELL STIM VDD -- SPICE source lines for a stimulus {init pre edge}; returns
-# {text te edge_pin edge_dir} with te the start of the measured edge.
-proc ::impulse::char::sources {desc stim vdd {tset {}}} {
+# sources CELL STIM VDD ?TSET? ?LAST? -- SPICE source lines for a stimulus {init pre edge};
+# returns {text te edge_pin edge_dir} with te the start of the measured edge. Pre events
+# come every TSET (default TSET), the measured edge LAST (default TSET) after the last one.
+proc ::impulse::char::sources {desc stim vdd {tset {}} {last {}}} {
     variable TSET; variable PRE_SLEW
     if {$tset eq ""} { set tset $TSET }
+    if {$last eq ""} { set last $tset }
     set init [dict get $stim init]
     set pre [expr {[dict exists $stim pre] ? [dict get $stim pre] : {}}]
     lassign [dict get $stim edge] epin edir
@@ -58,7 +71,7 @@ proc ::impulse::char::sources {desc stim vdd {tset {}}} {
             set level($pin) $v
         }
     }
-    set te [expr {$t + $tset}]
+    set te [expr {$t + $last}]
     if {![info exists level($epin)]} { ::impulse::util::fail "[dict get $desc name]: measured edge on unknown input $epin" }
     if {($edir eq "r") != ($level($epin) == 0)} {
         ::impulse::util::fail "[dict get $desc name]: measured edge $epin $edir but $epin is already at $level($epin)"
@@ -92,7 +105,9 @@ proc ::impulse::char::settle {slew load} {
 
 # arc_job DESC CORNER ARC DIR POINTS ?TAG? -- the session job measuring one arc in one
 # direction at POINTS, a list of {slew load}; TAG is appended to the job id. Result names
-# p<k>_delay, p<k>_tran, p<k>_v0, p<k>_v1 for the k-th point.
+# p<k>_delay, p<k>_tran, p<k>_v0, p<k>_v1 for the k-th point. Per point (templates/
+# arc_point.sp): the measured edge and load altered, the step comb set over the edge (comb),
+# one transient, the measures.
 proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     variable TSET; variable SETTLE_R
     set c [::impulse::kit::corner $corner]
@@ -100,48 +115,30 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     set arc [lindex [dict get $desc arcs] $arcidx]
     set out [dict get $arc pin]
     set maxload [tcl::mathfunc::max {*}[lmap p $points {lindex $p 1}]]
-    lassign [sources $desc [dict get $arc $dir] $vdd [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
+    lassign [sources $desc [dict get $arc $dir] $vdd $TSET [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
     if {$epin ne [dict get $arc related]} {
         ::impulse::util::fail "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
     }
+    append src [::impulse::util::fill_template arc_comb.sp {}]
     set loadtext {}
     foreach o [dict keys [dict get $desc outputs]] {
         append loadtext "cload_$o $o 0 [num $::impulse::char::IDLE_LOAD]\n"
     }
     set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
-    set ie [expr {$edir eq "r" ? "rise" : "fall"}]
-    set oe [expr {$dir eq "rise" ? "rise" : "fall"}]
     set pts {}
     set names {}
     set k 0
     foreach pt $points {
         lassign $pt slew load
-        set r [ramp $slew]
         set tstop [expr {$te + [settle $slew $load]}]
-        # The maximum step is kept off round values: with exactly 2 ps (the 4 fF column)
-        # ngspice 45 stopped with "Timestep too small" at tstop (dfrbp_1 CLK->Q, 7.679 ns and,
-        # with tstop rounded to whole steps, 5.006 ns), ending on a residue step of ~1e-24 s;
-        # 0.999 of it ran both failing decks clean, delays unchanged to 5 digits.
-        set tmax [expr {0.999 * [step $slew $load]}]
-        set p p$k
-        append pts "* point $k: slew [num $slew] load [num $load]\n"
-        append pts "alter @vedge\[pulse\] = \[ 0 [expr {$edir eq "r" ? $vdd : -$vdd}] [num $te] [num $r] [num $r] 1 2 \]\n"
-        append pts "alter cload_$out c = [num $load]\n"
-        append pts "tran [num [expr {$tmax/2}]] [num $tstop] 0 [num $tmax]\n"
-        append pts "meas tran ${p}_delay trig v($epin) val=$mid $ie=1 td=[num $te] targ v($out) val=$mid $oe=1 td=[num $te]\n"
-        if {$dir eq "rise"} {
-            append pts "meas tran ${p}_tran trig v($out) val=$lo rise=1 td=[num $te] targ v($out) val=$hi rise=1 td=[num $te]\n"
-        } else {
-            append pts "meas tran ${p}_tran trig v($out) val=$hi fall=1 td=[num $te] targ v($out) val=$lo fall=1 td=[num $te]\n"
-        }
-        append pts "meas tran ${p}_v0 find v($out) at=[num $te]\n"
-        append pts "meas tran ${p}_v1 find v($out) at=[num [expr {$tstop * 0.999}]]\n"
-        foreach q {delay tran v0 v1} {
-            append pts "echo RESULT ${p}_$q \$&${p}_$q\n"
-            lappend names ${p}_$q
-        }
-        lassign [::impulse::power::arc_point_meas $p $te [expr {$tstop * 0.999}] [dict keys [dict get $desc outputs]]] mt mn
-        append pts $mt; lappend names {*}$mn
+        set tend [expr {$tstop * 0.999}]
+        lassign [::impulse::power::arc_point_meas p$k $te $tend [dict keys [dict get $desc outputs]]] mt mn
+        append pts [::impulse::util::fill_template arc_point.sp [dict create K $k SLEW [num $slew] LOAD [num $load] \
+            AMP [expr {$edir eq "r" ? $vdd : -$vdd}] TE [num $te] RAMP [num [ramp $slew]] OUT $out EPIN $epin \
+            {*}[comb $te $slew $load $tstop] TSTOP [num $tstop] TEND [num $tend] MID $mid \
+            IE [expr {$edir eq "r" ? "rise" : "fall"}] OE $dir T1 [expr {$dir eq "rise" ? $lo : $hi}] T2 [expr {$dir eq "rise" ? $hi : $lo}] \
+            POWER [string trimright $mt]]]
+        lappend names {*}[lmap q {delay tran v0 v1} { set x p${k}_$q }] {*}$mn
         incr k
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
@@ -152,6 +149,31 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir$tag deck $deck names $names \
         label [list [dict get $desc name] "$out<-[dict get $arc related] $dir"] points $k \
         pointlist $points vdd $vdd dir $dir out $out edir $edir]
+}
+
+# comb TE SLEW LOAD TSTOP -- template values of one arc point's time step: {TSTEP TMAX COMB_T
+# COMB_H COMB_PER COMB_N}. The fine step f (0.999 x `step`) holds over [TE, TE + ramp +
+# COMB_T + COMB_R * load] through breakpoints every COMB_H x f (the comb's pulse corners;
+# ngspice cuts the step to 0.1 of the gap after each and lets it grow back by at most 2x
+# per step, so it stays at or below f); elsewhere tmax is COARSE_STEP. A point whose fine
+# step is already coarser, or whose comb would cover half its transient or more (light
+# loads: the comb's steps after each breakpoint cost about twice the fine step's, for
+# nothing saved), runs at f throughout (comb parked beyond tstop).
+# The fine step is kept off round values: with exactly 2 ps (the 4 fF column) ngspice 45
+# stopped with "Timestep too small" at tstop (dfrbp_1 CLK->Q, 7.679 ns and, with tstop
+# rounded to whole steps, 5.006 ns), ending on a residue step of ~1e-24 s; 0.999 of it ran
+# both failing decks clean, delays unchanged to 5 digits.
+proc ::impulse::char::comb {te slew load tstop} {
+    variable COARSE_STEP; variable COMB_T; variable COMB_R; variable COMB_H
+    set f [expr {0.999 * [step $slew $load]}]
+    set tmax [expr {0.999 * $COARSE_STEP}]
+    set len [expr {min([ramp $slew] + $COMB_T + $COMB_R * $load, $tstop - $te)}]
+    if {$f >= $tmax || 2 * $len >= $tstop} {
+        return [list TSTEP [num [expr {$f / 2}]] TMAX [num $f] COMB_T 1 COMB_H [num $f] COMB_PER [num [expr {4 * $f}]] COMB_N 1]
+    }
+    set h [expr {$COMB_H * $f}]
+    return [list TSTEP [num [expr {$f / 2}]] TMAX [num $tmax] COMB_T [num $te] COMB_H [num $h] \
+        COMB_PER [num [expr {4 * $h}]] COMB_N [expr {int(ceil($len / (4 * $h)))}]]
 }
 
 # netlist_values -- the template values naming the cell netlist and its hash.

@@ -14,9 +14,12 @@
 #   min_pulse_width takes a pulse of 50%-to-50% width s (same ramp both edges; narrower than
 #   its ramp, the pulse is a triangle with a 1 ps top that no longer reaches the rail).
 #   Search: in one ngspice session per table (templates/constraint_point.sp): relaxed run,
-#   a bracket around the previous point's value widened 4x until one end fails and the other
-#   passes (inside the global bracket [-SREL, SREL], [0, SREL] for pulses), then bisection to
-#   RESOLUTION. A bracket that cannot be closed is an error naming the deck and point.
+#   a bracket around a seed (seed_expr: the plane through the neighbours already searched;
+#   interp_seeds: the table's interpolation for centres and refinement points) widened 4x
+#   until one end fails and the other passes (inside the global bracket [-SREL, SREL], [0,
+#   SREL] for pulses), then closed to RESOLUTION by interpolating the probes' margins, with
+#   bisection as the fallback (search_model specifies it). A bracket that cannot be closed is
+#   an error naming the deck and point.
 #
 # Cell description key (cells/<cell>.tcl), one entry per Liberty timing group:
 #   constraints {
@@ -38,8 +41,14 @@ namespace eval ::impulse::constraint {
     variable RESOLUTION 1e-12
     # Relaxed skew / global bracket half width beyond the two ramps.
     variable RELAX 0.3e-9
-    # First bracket half width around the seed.
+    # First bracket half width around the seed: W0 where the seed is a neighbour's value or
+    # a default; W_NEAR where it is the plane through three searched neighbours (left, up,
+    # diagonal: on the committed tables 1 ps median, 3 ps at the 80th percentile of 1,400
+    # grid points); a seed given by the caller (centres, refinement: the table's
+    # interpolation) brings its own.
     variable W0 32e-12
+    variable W_NEAR 4e-12
+    variable SEED_REL 0.02
     # Settling of the pre events (fast edges, light loads) and after the last edge.
     variable TSET 0.3e-9
     variable SETTLE 0.5e-9
@@ -92,7 +101,7 @@ proc ::impulse::constraint::num {x} { return [format %.6g $x] }
 proc ::impulse::constraint::criterion {} {
     variable PUSHOUT; variable RESOLUTION
     set p [expr {round($PUSHOUT * 100)}]
-    return "constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+$p%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than $p% VDD; hold/removal with the opposite edge after the related edge; bisection inside ngspice to [num [expr {$RESOLUTION * 1e12}]] ps"
+    return "constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+$p%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than $p% VDD; hold/removal with the opposite edge after the related edge; search inside ngspice closed to [num [expr {$RESOLUTION * 1e12}]] ps"
 }
 
 # side TIMING_TYPE -- before (setup, recovery), after (hold, removal) or pulse.
@@ -140,12 +149,14 @@ proc ::impulse::constraint::probe_sources {desc con dir vdd} {
     return [list $text $t0 $pin $edir $rel $rdir]
 }
 
-# table_job DESC CORNER CI DIR POINTS ?TAG? -- the session job searching constraint CI's DIR
-# table at POINTS, a list of {constrained_slew related_slew} (pulses: related_slew unused).
-# Result names p<k>_value/_lo/_err/_ref/_runs. BRACKET {LO HI}, when given, replaces every
-# point's global bracket and seeds the search in its middle (direct checks: a search in
-# [v-2ps, v+2ps] succeeds only if v-2ps fails and v+2ps passes).
-proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {bracket {}}} {
+# table_job DESC CORNER CI DIR POINTS ?TAG? ?BRACKET? ?SEEDS? -- the session job searching
+# constraint CI's DIR table at POINTS, a list of {constrained_slew related_slew} (pulses:
+# related_slew unused). Result names p<k>_value/_lo/_err/_ref/_runs. BRACKET {LO HI}, when
+# given, replaces every point's global bracket and seeds the search in its middle (direct
+# checks: a search in [v-2ps, v+2ps] succeeds only if v-2ps fails and v+2ps passes). SEEDS,
+# when given, holds per point {} or {SEED W}: a first bracket [SEED-W, SEED+W]; a point
+# without one is seeded from the points searched before it in the session (seed_expr).
+proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {bracket {}} {seeds {}}} {
     variable PUSHOUT; variable RESOLUTION; variable RELAX; variable W0; variable SETTLE; variable LOAD; variable OPTIONS
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
@@ -179,7 +190,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
             set setsrc [::impulse::util::fill_template constraint_pulse.sp [dict create RC [num $rc] CAMP $camp TC [num $tc] TFROM $tfrom]]
             set tstop [expr {$tc + $srel + 2 * $rc + $SETTLE}]
             set prepare "* pulse ramp [num $rc] s"
-            set seed [expr {$k == 0 ? [num $rc] : "last"}]
+            set dflt [num $rc]
         } else {
             set glo [expr {-$srel}]
             # Related edge start such that the constrained edge never starts before t0.
@@ -197,14 +208,20 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
             set setsrc [::impulse::util::fill_template constraint_edge.sp [dict create TBASE [num $tbase] SGN $sgn CAMP $camp RC [num $rc] TFROM $tfrom]]
             set tstop [expr {$tr + $rr + $srel + $rc + $SETTLE}]
             set prepare "alter @vrel\[pulse\] = \[ 0 [expr {$rdir eq "r" ? $vdd : -$vdd}] [num $tr] [num $rr] [num $rr] 1 2 \]"
-            set seed [expr {$k == 0 ? 0 : "last"}]
+            set dflt 0
+        }
+        if {[llength [lindex $seeds $k]]} {
+            lassign [lindex $seeds $k] seed w0
+            set seed [num $seed]
+        } else {
+            lassign [seed_expr $points $k $dflt] seed w0
         }
         if {[llength $bracket]} {
             lassign $bracket glo ghi
             if {$glo < -$srel || $ghi > $srel} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: bracket {$bracket} outside the window \[[num [expr {-$srel}]], [num $srel]\]" }
             set seed [num [expr {($glo + $ghi) / 2.0}]]
         }
-        set w0 [expr {[llength $bracket] ? ($ghi - $glo) / 2.0 : $W0}]
+        if {[llength $bracket]} { set w0 [expr {($ghi - $glo) / 2.0}] }
         set st [step $rc $rr]
         # Open problem (measured): a session sometimes stops with "Timestep too small" (step
         # ~1e-23 s, node vvss#branch) exactly at tstop: 2 of ~55 tables with this window
@@ -246,6 +263,29 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
         PUSHOUT [num $PUSHOUT] RESOLUTION [num $RESOLUTION] POINTS $pts]]
     return [dict create id [table_id [dict get $desc name] $corner $ci $dir]$tag deck $deck names $names \
         label [list [dict get $desc name] "$tt $pin<-$rel $dir"] points $k pointlist $points]
+}
+
+# seed_expr POINTS K DEFAULT -- {SEED W} for point K of a table session: SEED an expression
+# of the values v<i> of points searched before it in the same session: the plane through its
+# left (same constrained slew, next smaller related slew), upper (same related slew, next
+# smaller constrained slew) and diagonal neighbours, W_NEAR; else the left or upper value,
+# W0; else DEFAULT, W0.
+proc ::impulse::constraint::seed_expr {points k dflt} {
+    variable W0; variable W_NEAR
+    lassign [lindex $points $k] x1 x2
+    set left {}; set up {}; set lx -Inf; set ux -Inf; set at {}
+    for {set i 0} {$i < $k} {incr i} {
+        lassign [lindex $points $i] a b
+        dict set at [pkey [list $a $b]] $i
+        if {[pkey $a] eq [pkey $x1] && $b < $x2 && $b > $lx} { set left $i; set lx $b }
+        if {[pkey $b] eq [pkey $x2] && $a < $x1 && $a > $ux} { set up $i; set ux $a }
+    }
+    if {$left ne "" && $up ne "" && [dict exists $at [pkey [list $ux $lx]]]} {
+        return [list "v$left + v$up - v[dict get $at [pkey [list $ux $lx]]]" $W_NEAR]
+    }
+    if {$left ne ""} { return [list v$left $W0] }
+    if {$up ne ""} { return [list v$up $W0] }
+    return [list $dflt $W0]
 }
 
 # point_values JOB RESULTS -- the constraint of every point of a finished table job (s);
@@ -427,6 +467,17 @@ proc ::impulse::constraint::fit {cons render} {
     return [list $text $cons $dropped]
 }
 
+# interp_seeds I1 I2 MAP POINTS -- search seeds (table_job SEEDS) for POINTS inside a table
+# already searched on I1 x I2 (MAP): its interpolation there (table_at), with a first half
+# width of max(W_NEAR, SEED_REL x |value|).
+proc ::impulse::constraint::interp_seeds {i1 i2 map pts} {
+    variable W_NEAR; variable SEED_REL
+    return [lmap pt $pts {
+        set t [table_at $i1 $i2 $map {*}$pt]
+        list $t [expr {max($W_NEAR, $SEED_REL * abs($t))}]
+    }]
+}
+
 # add_points MAP JOB VALUES -- MAP with the job's points (pkey) set to VALUES.
 proc ::impulse::constraint::add_points {map job values} {
     foreach pt [dict get $job pointlist] v $values { dict set map [pkey $pt] $v }
@@ -483,8 +534,9 @@ proc ::impulse::constraint::measure {cells corner args} {
         # Jobs are kept per table id (id -> job), so no id is parsed back.
         set cj {}
         dict for {id t} $tabs {
-            lassign $t desc ci dir i1 i2
-            dict set cj $id [table_job $desc $corner $ci $dir [centres $i1 $i2] .centre]
+            lassign $t desc ci dir i1 i2 map
+            set cp [centres $i1 $i2]
+            dict set cj $id [table_job $desc $corner $ci $dir $cp .centre {} [interp_seeds $i1 $i2 $map $cp]]
         }
         set cres [::impulse::engine::run_jobs [dict values $cj] {*}$args]
         # Per table id: the centres {points values}.
@@ -501,6 +553,7 @@ proc ::impulse::constraint::measure {cells corner args} {
                 lassign $t desc ci dir i1 i2 map gain
                 lassign [dict get $cents $id] cp cv
                 lassign [refine_axes $i1 $i2 $map $cp $cv [dict get $bounds $id]] n1 n2 missed
+                set o1 $i1; set o2 $i2
                 if {$round == 1} { set map [add_points $map [dict create pointlist $cp] $cv] }
                 foreach m $missed {
                     lassign $m x1 x2 tv dv r
@@ -509,7 +562,7 @@ proc ::impulse::constraint::measure {cells corner args} {
                 }
                 dict set tabs $id [list $desc $ci $dir $n1 $n2 $map $gain]
                 set new [lmap pt [axis_points $n1 $n2] { if {[dict exists $map [pkey $pt]]} continue; set pt }]
-                if {[llength $new]} { dict set rj $id [table_job $desc $corner $ci $dir $new [expr {$round == 1 ? ".refine" : ".refine$round"}]] }
+                if {[llength $new]} { dict set rj $id [table_job $desc $corner $ci $dir $new [expr {$round == 1 ? ".refine" : ".refine$round"}] {} [interp_seeds $o1 $o2 $map $new]] }
             }
             if {![dict size $rj]} break
             set rres [::impulse::engine::run_jobs [dict values $rj] {*}$args]
@@ -608,18 +661,42 @@ proc ::impulse::constraint::is_constraint_group {node {only *}} {
     return [expr {[regexp {^(setup|hold|recovery|removal)_|^min_pulse_width$} $tt] && [selected [dict create timing_type $tt] $only]}]
 }
 
-# search_model F LO HI ?RES? -- the bracketed bisection of the deck, in Tcl, for tests and
-# as its specification: F is a command prefix returning 1 (pass) or 0 (fail) for skew s,
-# pass above the answer. LO must fail and HI pass; else an error naming the bracket.
-# Returns the smallest passing s found (within RES of the boundary).
+# search_model F LO HI ?RES? -- the closing of the bracket as the deck does it
+# (templates/constraint_point.sp), in Tcl, for tests and as its specification: F is a command
+# prefix returning, for skew s, 1 (pass) or 0 (fail), or {PASS MARGIN} with MARGIN <= 0 exactly
+# when it passes ({} when unknown); pass above the answer. LO must fail and HI pass; else an
+# error naming the bracket. Each next skew is the linear interpolation of the margins of the
+# two ends, placed 0.4 RES past it towards the end that did not move last and kept 0.25 RES
+# inside the bracket, once the bracket is within 16 RES; bisection while it is wider, while
+# an end's margin is unknown, and (one step) after two steps that did not halve it. Returns {value runs}: the smallest passing s found
+# (within RES of the boundary) and the number of calls of F.
 proc ::impulse::constraint::search_model {f lo hi {res {}}} {
     variable RESOLUTION
     if {$res eq ""} { set res $RESOLUTION }
-    if {[{*}$f $lo]} { ::impulse::util::fail "constraint search: no failing skew inside the bracket \[[num $lo], [num $hi]\]" }
-    if {![{*}$f $hi]} { ::impulse::util::fail "constraint search: no passing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    lassign [probe $f $lo] pass mlo
+    if {$pass} { ::impulse::util::fail "constraint search: no failing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    lassign [probe $f $hi] pass mhi
+    if {!$pass} { ::impulse::util::fail "constraint search: no passing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    set n 2; set side 0; set stall 0
     while {$hi - $lo > $res} {
         set s [expr {($lo + $hi) / 2.0}]
-        if {[{*}$f $s]} { set hi $s } else { set lo $s }
+        if {$mlo ne "" && $mhi ne "" && $mlo > $mhi && $stall < 2 && $hi - $lo <= 16 * $res} {
+            set x [expr {$hi - $mhi * ($hi - $lo) / ($mhi - $mlo)}]
+            set s [expr {$side < 0 ? $x + 0.4 * $res : $x - 0.4 * $res}]
+            set s [expr {min(max($s, $lo + 0.25 * $res), $hi - 0.25 * $res)}]
+        }
+        if {$stall >= 2} { set stall 0 }
+        set wold [expr {$hi - $lo}]
+        lassign [probe $f $s] pass m
+        incr n
+        if {$pass} { set hi $s; set mhi $m; set side 1 } else { set lo $s; set mlo $m; set side -1 }
+        set stall [expr {$hi - $lo > 0.5 * $wold ? $stall + 1 : 0}]
     }
-    return $hi
+    return [list $hi $n]
+}
+
+# probe F S -- {pass margin} of F at S (margin {} when F gives none).
+proc ::impulse::constraint::probe {f s} {
+    set r [{*}$f $s]
+    return [list [lindex $r 0] [lindex $r 1]]
 }
