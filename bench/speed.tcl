@@ -22,8 +22,9 @@
 # elsewhere) precedes it: then only the comb's extent counts as fine. Measured window: an arc
 # point's from the start of its measured edge (vedge) to tstop; a constraint probe's from the
 # first of its two edges (constrained, related) to tstop, with the constrained edge placed at
-# the point's final value (every run of the search counted, p<k>_runs). Other sessions
-# (capacitance, pin power, leakage) are listed apart.
+# the point's final value (every run of the search counted, p<k>_runs). Rows: arc,
+# constraint, timing (both), other (capacitance, pin power, leakage: ngspice time only),
+# sessions (all: ngspice time).
 set here [file dirname [file dirname [file normalize [info script]]]]
 set root $here; set j 4; set pool {1 2 4 8}; set skip {}
 foreach {k v} $argv {
@@ -133,16 +134,23 @@ if {"sample" ni $skip} {
         lassign [fine_split $x [dict get $res [dict get $x id]]] kind fi fo tot
         set t [trantime $x]
         foreach {key v} [list n 1 tran $t in $fi out $fo tot $tot] { dict set bykind $kind $key [expr {([dict exists $bykind $kind $key] ? [dict get $bykind $kind $key] : 0) + $v}] }
-        dict set bykind all _ 0
-        foreach {key v} [list n 1 tran $t in $fi out $fo tot $tot] { dict set bykind all $key [expr {([dict exists $bykind all $key] ? [dict get $bykind all $key] : 0) + $v}] }
+        # "timing": arcs and constraints, the sessions a fine step is about; the others
+        # (capacitance, pin power, leakage at 400 us) are listed for their ngspice time only.
+        foreach g [expr {$kind eq "other" ? {sessions} : {timing sessions}}] {
+            foreach {key v} [list n 1 tran $t in $fi out $fo tot $tot] { dict set bykind $g $key [expr {([dict exists $bykind $g $key] ? [dict get $bykind $g $key] : 0) + $v}] }
+        }
     }
     puts ""
     puts "sample (inv_1, nand2_1, dfrbp_1, sdfbbp_1 all sessions + dfrbp_1 setup_rising rise table), -j $j, empty cache:"
     puts [format "  wall %.1f s; load average at the end %s" $wall [load]]
     puts [format "  %-11s %8s %12s %14s %14s %14s %9s" kind sessions "ngspice tran s" "simulated ns" "fine in ns" "fine out ns" "out %"]
-    foreach kind {arc constraint other all} {
+    foreach kind {arc constraint timing other sessions} {
         if {![dict exists $bykind $kind n]} continue
         set d [dict get $bykind $kind]
+        if {$kind in {other sessions}} {
+            puts [format "  %-11s %8d %12.1f" $kind [dict get $d n] [dict get $d tran]]
+            continue
+        }
         set f [expr {[dict get $d in] + [dict get $d out]}]
         puts [format "  %-11s %8d %12.1f %14.1f %14.1f %14.1f %8.1f%%" $kind [dict get $d n] [dict get $d tran] \
             [expr {[dict get $d tot] * 1e9}] [expr {[dict get $d in] * 1e9}] [expr {[dict get $d out] * 1e9}] \

@@ -1,5 +1,6 @@
 # Time-step study (not a test): sg13g2_dfrbp_1 CLK->Q, rise and fall, at the four corners
-# of the delay grid, for several maximum-step fractions and tolerances. Prints, per setting,
+# of the delay grid, for several maximum-step fractions and tolerances (the coarse step
+# outside the measured edge scales with the fraction: 20 ps at 0.05). Prints, per setting,
 # the session wall time and the worst change of delay and transition when the step is halved.
 #   tclsh bench/timestep.tcl ?-cell CELL? ?FRACTION:RELTOL ...?
 # CELL defaults to sg13g2_dfrbp_1; its first arc is measured (CLK->Q for the flop, A->Y for
@@ -17,6 +18,9 @@ set ::env(IMPULSE_CACHE) [impulse::util::workdir [list bench timestep-cache-[pid
 
 proc measure {frac reltol} {
     set ::impulse::char::STEP_FRACTION $frac
+    # Halving the step halves every step limit: the fine step (and its comb) and, where the
+    # method has one (issue 18), the coarse maximum step outside the measured edge.
+    if {[info exists ::impulse::char::COARSE_STEP]} { set ::impulse::char::COARSE_STEP [expr {20e-12 * $frac / 0.05}] }
     set ::impulse::char::OPTIONS "reltol=$reltol"
     set jobs {}
     foreach dir {rise fall} {

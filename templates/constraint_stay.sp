@@ -2,7 +2,7 @@
   let dly = 0
   let pass = 0
   let mk = 1
-  let mg = abs(vx - {{LEVEL}}) / (pushout * vdd) - 1
+  let mg = abs(vx - {{LEVEL}}) / (pushout * {{VDD}}) - 1
   if abs(vx - {{LEVEL}}) <= pushout * vdd
     let pass = 1
   end

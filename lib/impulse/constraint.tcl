@@ -244,7 +244,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
             stay {
                 set lvl [lindex $expect 2]
                 set meas [::impulse::util::fill_template constraint_stay.sp [dict create OUT $out TD [num $t0] TFIN [num $tfin] \
-                    MAXMIN [expr {$lvl ? "min" : "max"}] LEVEL [num [expr {$lvl * $vdd}]]]]
+                    MAXMIN [expr {$lvl ? "min" : "max"}] LEVEL [num [expr {$lvl * $vdd}]] VDD [num $vdd]]]
             }
             default { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: expect must be switch or stay, got '$kind'" }
         }
