@@ -5,12 +5,14 @@
 #  - input edges are linear ramps; 0-100% time = index slew / 0.6 (20-80% = index slew);
 #  - delay is 50% input to 50% output, transition is the output's 20-80% time
 #    (the kit's thresholds, slew_derate_from_library 1);
-#  - before the measured edge the stimulus' `pre` events are applied one per TSET seconds
-#    with fast (PRE_SLEW) edges, which puts the cell in a known state without relying on
-#    initial conditions of internal nodes, and the measured edge follows the last of them
-#    after TSET + SETTLE_R * load, which lets the loaded output settle; so one session runs
-#    the slews at one load, and every point checks that the output sat within 3% of its
-#    rail when the measured edge started;
+#  - before the measured edge the stimulus' `pre` events are applied one per
+#    TSET + SETTLE_R * load seconds with fast (PRE_SLEW) edges, which puts the cell in a known
+#    state without relying on initial conditions of internal nodes, and lets the loaded output
+#    settle; so one session runs the slews at one load, and every point checks that the
+#    output sat within 3% of its rail when the measured edge started. (Every gap counts, not
+#    only the last: with the earlier events TSET apart, dfrbp_2 Q<-CLK fall at 0.6 pF, whose
+#    first event raises Q, read 1.5% more energy and 0.25% less delay: Q's tail was still
+#    settling. Measured for issue 18, reports/performance.md);
 #  - time step (arc_job): the point's fine step (`step`) applies over its measured edge only
 #    (COMB_R), enforced by breakpoints every 2 fine steps (templates/arc_comb.sp); the rest
 #    (pre events, settling) runs at a coarse maximum step COARSE_STEP under ngspice's own
@@ -115,7 +117,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     set arc [lindex [dict get $desc arcs] $arcidx]
     set out [dict get $arc pin]
     set maxload [tcl::mathfunc::max {*}[lmap p $points {lindex $p 1}]]
-    lassign [sources $desc [dict get $arc $dir] $vdd $TSET [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
+    lassign [sources $desc [dict get $arc $dir] $vdd [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
     if {$epin ne [dict get $arc related]} {
         ::impulse::util::fail "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
     }
