@@ -11,6 +11,10 @@
 #   -j N        workers for the sample (default 4)
 #   -pool LIST  worker counts for the scaling table (default {1 2 4 8})
 #   -skip LIST  sections to skip: sample pool
+#   -logs WORK PROGRESS ...  no run: the sample's fine-step figures from the decks and logs
+#               a finished run left in WORK/jobs (decks must equal the ones this tree writes),
+#               and the summed session wall times of the sample's progress lines in the
+#               PROGRESS files (engine's stderr), for a run that was not instrumented
 #
 # Sample: every session job of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_dfrbp_1 and
 # sg13g2_sdfbbp_1 (arcs on the 8x9 grid, pin capacitance, input-pin power, leakage) plus one
@@ -26,7 +30,8 @@
 # constraint, timing (both), other (capacitance, pin power, leakage: ngspice time only),
 # sessions (all: ngspice time).
 set here [file dirname [file dirname [file normalize [info script]]]]
-set root $here; set j 4; set pool {1 2 4 8}; set skip {}
+set root $here; set j 4; set pool {1 2 4 8}; set skip {}; set logs {}
+if {[lindex $argv 0] eq "-logs"} { set logs [lrange $argv 1 end]; set argv {} }
 foreach {k v} $argv {
     switch -- $k {
         -root { set root [file normalize $v] } -j { set j $v } -pool { set pool $v } -skip { set skip $v }
@@ -121,6 +126,52 @@ proc sample_jobs {} {
         if {[string match *.rise [dict get $cj id]]} { lappend jobs $cj }
     }
     return [lmap x $jobs { instrument $x }]
+}
+
+# session_walls FILES -- summed session wall (s) of the sample's progress lines in FILES:
+# {arc+other seconds, sessions, constraint-table seconds}.
+proc session_walls {files} {
+    set sum 0.0; set n 0; set con 0.0
+    foreach f $files {
+        foreach line [split [impulse::util::read_file $f] \n] {
+            if {![regexp {^(sg13g2_\S+)\s+(.*?)\s+\d+ points\s+([0-9.]+)s\s} $line -> cell what t]} continue
+            if {$cell ni {sg13g2_inv_1 sg13g2_nand2_1 sg13g2_dfrbp_1 sg13g2_sdfbbp_1}} continue
+            if {[regexp {^(setup|hold|recovery|removal|min_pulse)} $what]} {
+                if {$cell eq "sg13g2_dfrbp_1" && [string match "setup_rising D<-CLK rise" $what]} { set con [expr {$con + $t}] }
+                continue
+            }
+            set sum [expr {$sum + $t}]; incr n
+        }
+    }
+    return [list $sum $n $con]
+}
+
+if {[llength $logs]} {
+    set logs [lassign $logs work]
+    puts [info_line]
+    set bykind {}; set differ 0
+    foreach x [sample_jobs] {
+        set dir [file join $work jobs [dict get $x id]]
+        set deck [impulse::util::read_file [file join $dir deck.sp]]
+        if {$deck ne [string map [list "\nrusage trantime\nquit\n" "\nquit\n"] [dict get $x deck]]} { incr differ; continue }
+        set res [impulse::run::parse_results [impulse::util::read_file [file join $dir deck.log]]]
+        lassign [fine_split $x $res] kind fi fo tot
+        foreach g [list $kind {*}[expr {$kind eq "other" ? {} : {timing}}]] {
+            foreach {key v} [list n 1 in $fi out $fo tot $tot] { dict set bykind $g $key [expr {([dict exists $bykind $g $key] ? [dict get $bykind $g $key] : 0) + $v}] }
+        }
+    }
+    puts "sample from the logs of $work ([expr {$differ ? "$differ decks differ from this tree's, left out" : "every deck as this tree writes it"}]):"
+    puts [format "  %-11s %8s %14s %14s %14s %9s" kind sessions "simulated ns" "fine in ns" "fine out ns" "out %"]
+    foreach kind {arc constraint timing} {
+        if {![dict exists $bykind $kind n]} continue
+        set d [dict get $bykind $kind]
+        set f [expr {[dict get $d in] + [dict get $d out]}]
+        puts [format "  %-11s %8d %14.1f %14.1f %14.1f %8.1f%%" $kind [dict get $d n] [expr {[dict get $d tot] * 1e9}] \
+            [expr {[dict get $d in] * 1e9}] [expr {[dict get $d out] * 1e9}] [expr {$f > 0 ? 100.0 * [dict get $d out] / $f : 0}]]
+    }
+    lassign [session_walls $logs] sum n con
+    puts [format "  summed session wall in %s: %d arc/capacitance/power/leakage sessions %.1f s, setup_rising rise table %.1f s" [join $logs {, }] $n $sum $con]
+    exit 0
 }
 
 puts [info_line]
