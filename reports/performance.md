@@ -157,3 +157,99 @@ tables at -j 8, centres plus a first refinement pass 30 min 40 s (the 6x6 search
 the refinement at the checks' bar (13 tables in round 1, 4 rounds) 6 min 54 s; so from an empty
 cache about 75 min for the constraints on 8 cores. With the cache, a re-run writes all twelve
 files in about 80 s (`make characterise J=8`, 1 min 23 s with the OpenSTA/Yosys lint).
+
+## Issue 18: what is simulated at the fine step, and the constraint search
+
+Method change (branch speed):
+- Arc points (`impulse::char::comb`, templates `arc_point.sp`, `arc_comb.sp`): the point's fine
+  step (`step`, unchanged) holds only over its measured edge, [te, te + ramp + 1 ns + 1e4 x
+  load], through breakpoints every 2 fine steps (a pulse source on its own resistor, outside the
+  cell; ngspice cuts the step to 0.1 of the gap after each breakpoint, so steps stay at or below
+  the fine one); the pre events and the settling tail run at a coarse tmax of 20 ps under
+  ngspice's truncation-error control. A point whose comb would cover half its transient or
+  more (light loads), or whose fine step is already coarser than 20 ps, runs as before.
+  ngspice 45 cannot change tmax inside one `tran` (TRANinit re-reads it on `resume`), and a
+  split transient needs the state carried over, which `.ic` on every node would do only
+  approximately; the comb does not.
+- Pre events keep their spacing: tried with the earlier events TSET apart (only the last gap
+  TSET + SETTLE_R x load), dfrbp_2 Q<-CLK fall at 0.6 pF read 1.5% more energy and 0.25% less
+  delay (Q, raised by the first event, was still settling), so that change was taken back.
+- Constraint search (`templates/constraint_point.sp`, `impulse::constraint::search_model`):
+  seeds from the neighbours already searched in the session (the plane through left, upper and
+  diagonal values, half width 4 ps: 1 ps median, 3 ps at the 80th percentile on the committed
+  tables), from the table's interpolation for centres and refinement points (half width
+  max(4 ps, 2%)); the bracket is closed by interpolating the probes' margins (delay/limit - 1,
+  excursion/limit - 1) once it is within 16 ps, by bisection before (interpolating across
+  wider brackets took more probes than bisection in a model of the pushout).
+
+### Before and after (same machine, same sample, same script)
+
+    git archive ea45348 | tar -x -C /tmp/before && tclsh bench/speed.tcl -root /tmp/before -j 4 -skip pool
+    tclsh bench/speed.tcl -j 4
+
+Sample: every session of inv_1, nand2_1, dfrbp_1 and sdfbbp_1 (274) plus dfrbp_1 D
+setup_rising rise (one 6x6 table session), from an empty cache, -j 4. The machine was shared:
+load average 13-18 during both runs, so ngspice's own transient time (CPU, `rusage
+trantime`) is the better figure; wall is given as measured.
+
+| sample, -j 4 | before (ea45348) | after (speed) | ratio |
+|---|---|---|---|
+| wall | 2101.2 s | 1149.5 s | 1.83 |
+| ngspice transient time, all 274 sessions | 7230.4 s | 3938.5 s | 1.84 |
+| of which 234 arc sessions | 5242.0 s | 2389.2 s | 2.19 |
+| of which the constraint table | 297.5 s | 156.3 s | 1.90 |
+| of which capacitance, pin power, leakage (method unchanged) | 1690.9 s | 1393.0 s | (load) |
+| transients per constraint point | 10.3 | 7.1 | 1.45 |
+| arcs: fine-step ns inside / outside the measured windows | 7653 / 10922 (58.8% out) | 2404 / 0 (0%) | |
+| constraint table: fine-step ns inside / outside | 1950 / 608 (23.8% out) | 1359 / 417 (23.5% out) | |
+| arcs + table: fine-step time outside the windows | 54.6% | **10.0%** | bar <= 30% |
+
+(Window: an arc point's from its measured edge to tstop; a constraint probe's from the first of
+its two edges. The constraint probes keep a fine step over their whole window: the step there
+is already capped at 10 ps, and their idle time before the edges is what remains "outside".)
+
+Pool scaling on the same work (dfrbp_1 Q<-CLK rise+fall, 18 sessions of 8 points, new
+method, empty cache each time; briefly -j 8, load average 8-12 from other users):
+
+| -j | 1 | 2 | 4 | 8 |
+|---|---|---|---|---|
+| wall (s) | 125.3 | 68.5 | 54.3 | 26.5 |
+| speed-up | 1.00 | 1.83 | 2.31 | 4.73 |
+
+Throughput still grows from 4 to 8 workers (the -j 4 figure is held back by the longest
+sessions, 18 sessions over 4 workers), so the default of one session per core stays.
+
+### Accuracy
+
+    tclsh bench/libdiff.tcl liberty/tt work/arcs-tt      # arcs, capacitance, power, leakage of the 12 cells
+    tclsh bench/timestep.tcl 0.05:1e-4; tclsh bench/timestep.tcl -cell sg13g2_inv_1 0.05:1e-4
+
+All 465 non-constraint tables of the 12 cells re-run with the new method against liberty/tt:
+delay worst 0.245% (dlhq_1 Q<-D cell_fall), capacitance and leakage 0 (unchanged decks);
+transition worst 0.456% (4 tables over 0.3%), power worst 1.08% (13 tables over 0.3%, all
+flop/latch internal power at loads of 23-108 fF on the 1x axis). These tables carry today's own
+step error: dfrbp_2 Q<-CLK fall_transition at (4,3) is 80.635 ps today, 80.267 ps new and
+80.240 ps with today's method at half the step; dfrbp_1 Q_N<-CLK rise_power at (7,5) is
+E - C V^2 - pin energy of ~10 fJ out of a 129 fJ event, and today's method at half the step
+moves E by 0.072 fJ (0.7% of the table), the new one by 0.11 fJ (1.08%). Step-halving check
+with the coarse step halved too: dfrbp_1 0.335% (p48 fall delay, a point without comb, as
+before: 0.320% in the earlier run), inv_1 0.105%: both under 0.5%.
+Constraints: the 37 of 76 grid tables that finished in the full run below are all within 1 ps
+of liberty/tt at every grid point (worst 0.971 ps, dfrbp_1 setup_rising fall), at 7.30
+transients per point (`tclsh work/congrid.tcl`-style comparison of the run's logs).
+
+### Full library and the bars
+
+Twelve cells with constraints at -j 4 (the brief's cap), load average 15-22 from other users:
+the 621 arc/capacitance/power/leakage sessions took 2077 s from an empty cache (with the
+pre-event change since taken back; re-run with it taken back 602 s for the flop sessions
+that changed); the constraint grid tables ran at ~12 minutes per 10 tables; the run was stopped
+after 37 of 76 grid tables for lack of time, so liberty/tt is **not** re-characterised on this
+branch. A cached start of the same run passed all 621 arc sessions in 16.8 s.
+
+| bar | measured | |
+|---|---|---|
+| 12 cells with constraints, empty cache, 8 cores: <= 10 min | not measured in one run; ngspice time of the sample 1.84x less than before, so ~50 min from the ~90 | UNMET |
+| fine-step time outside measured windows <= 30% | 10.0% (arcs 0%, constraint probes 23.5%) | met |
+| cached re-run of the library <= 60 s | arc stage of the 12 cells 16.8 s; whole library not measured | open |
+| CI on 2 cores <= 60 min | not re-measured (the landing runs arcs only, 2.2x less ngspice time) | open |
