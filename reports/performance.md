@@ -236,7 +236,7 @@ with the coarse step halved too: dfrbp_1 0.335% (p48 fall delay, a point without
 before: 0.320% in the earlier run), inv_1 0.105%: both under 0.5%.
 Constraints: the 37 of 76 grid tables that finished in the full run below are all within 1 ps
 of liberty/tt at every grid point (worst 0.971 ps, dfrbp_1 setup_rising fall), at 7.30
-transients per point (`tclsh work/congrid.tcl`-style comparison of the run's logs).
+transients per point (`tclsh bench/congrid.tcl work/full liberty/tt`).
 
 ### Full library and the bars
 
