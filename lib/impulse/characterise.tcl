@@ -47,13 +47,11 @@ proc ::impulse::char::num {x} { return [format %.6g $x] }
 # ramp SLEW -- 0-100% time of a linear ramp whose 20-80% time is SLEW.
 proc ::impulse::char::ramp {slew} { return [expr {$slew / 0.6}] }
 
-# sources CELL STIM VDD ?TSET? ?LAST? -- SPICE source lines for a stimulus {init pre edge};
-# returns {text te edge_pin edge_dir} with te the start of the measured edge. Pre events
-# come every TSET (default TSET), the measured edge LAST (default TSET) after the last one.
-proc ::impulse::char::sources {desc stim vdd {tset {}} {last {}}} {
+# sources CELL STIM VDD -- SPICE source lines for a stimulus {init pre edge}; returns
+# {text te edge_pin edge_dir} with te the start of the measured edge.
+proc ::impulse::char::sources {desc stim vdd {tset {}}} {
     variable TSET; variable PRE_SLEW
     if {$tset eq ""} { set tset $TSET }
-    if {$last eq ""} { set last $tset }
     set init [dict get $stim init]
     set pre [expr {[dict exists $stim pre] ? [dict get $stim pre] : {}}]
     lassign [dict get $stim edge] epin edir
@@ -73,7 +71,7 @@ proc ::impulse::char::sources {desc stim vdd {tset {}} {last {}}} {
             set level($pin) $v
         }
     }
-    set te [expr {$t + $last}]
+    set te [expr {$t + $tset}]
     if {![info exists level($epin)]} { ::impulse::util::fail "[dict get $desc name]: measured edge on unknown input $epin" }
     if {($edir eq "r") != ($level($epin) == 0)} {
         ::impulse::util::fail "[dict get $desc name]: measured edge $epin $edir but $epin is already at $level($epin)"
