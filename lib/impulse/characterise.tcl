@@ -156,7 +156,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
         }
         append pts [::impulse::util::fill_template arc_point.sp [dict create K $k SLEW [num $slew] LOAD [num $load] \
             AMP [expr {$edir eq "r" ? $vdd : -$vdd}] TE [num $te] RAMP [num [ramp $slew]] OUT $out \
-            {*}[comb $te $slew $load $tstop] TSTOP [num $tstop] TEND [num $tend] DELAY [string trimright $delay] \
+            {*}[comb $te $slew $load $tstop [expr {$tt eq "three_state_disable"}]] TSTOP [num $tstop] TEND [num $tend] DELAY [string trimright $delay] \
             OE $dir T1 [expr {$dir eq "rise" ? $lo : $hi}] T2 [expr {$dir eq "rise" ? $hi : $lo}] \
             POWER [string trimright $mt]]]
         lappend names {*}[lmap q {delay tran v0 v1} { set x p${k}_$q }] {*}$mn
@@ -204,24 +204,26 @@ proc ::impulse::char::tristate_setup {tt dir out vdd ports} {
     return [list $text $ports]
 }
 
-# comb TE SLEW LOAD TSTOP -- template values of one arc point's time step: {TSTEP TMAX COMB_T
+# comb TE SLEW LOAD TSTOP ?WHOLE? -- template values of one arc point's time step: {TSTEP TMAX COMB_T
 # COMB_H COMB_PER COMB_N}. The fine step f (0.999 x `step`) holds over [TE, TE + ramp +
 # COMB_T + COMB_R * load] through breakpoints every COMB_H x f (the comb's pulse corners;
 # ngspice cuts the step to 0.1 of the gap after each and lets it grow back by at most 2x
 # per step, so it stays at or below f); elsewhere tmax is COARSE_STEP. A point whose fine
 # step is already coarser, or whose comb would cover half its transient or more (light
 # loads: the comb's steps after each breakpoint cost about twice the fine step's, for
-# nothing saved), runs at f throughout (comb parked beyond tstop).
+# nothing saved), runs at f throughout (comb parked beyond tstop), as does a point with WHOLE
+# (a three-state release: the driver's current can fall after the comb's window, and at the
+# coarse step ebufn_2's 1->Z delay moved 34%).
 # The fine step is kept off round values: with exactly 2 ps (the 4 fF column) ngspice 45
 # stopped with "Timestep too small" at tstop (dfrbp_1 CLK->Q, 7.679 ns and, with tstop
 # rounded to whole steps, 5.006 ns), ending on a residue step of ~1e-24 s; 0.999 of it ran
 # both failing decks clean, delays unchanged to 5 digits.
-proc ::impulse::char::comb {te slew load tstop} {
+proc ::impulse::char::comb {te slew load tstop {whole 0}} {
     variable COARSE_STEP; variable COMB_T; variable COMB_R; variable COMB_H
     set f [expr {0.999 * [step $slew $load]}]
     set tmax [expr {0.999 * $COARSE_STEP}]
     set len [expr {min([ramp $slew] + $COMB_T + $COMB_R * $load, $tstop - $te)}]
-    if {$f >= $tmax || 2 * $len >= $tstop} {
+    if {$whole || $f >= $tmax || 2 * $len >= $tstop} {
         return [list TSTEP [num [expr {$f / 2}]] TMAX [num $f] COMB_T 1 COMB_H [num $f] COMB_PER [num [expr {4 * $f}]] COMB_N 1]
     }
     set h [expr {$COMB_H * $f}]
