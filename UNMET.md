@@ -13,3 +13,7 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 | three-state arcs vs direct off-grid runs (ebufn_4/8, einvn_2/4/8) | worst abs error <= 5% | 10 points over: ebufn_8 enable cell_rise +121.7% at 2264 ps / 25.9 fF, ebufn_8 disable cell_fall +345% at 72 ps / 176 fF, 5.2-30% elsewhere | enable: the delay crosses zero between the 1.263 and 2.507 ns slews (the output rises before TE_B's 50% point), so bilinear interpolation over that interval misses; disable: the driver-current criterion bends sharply with load where the load holds the output at its rail; both need finer axes for these arcs (not built) | same command, all six cells |
 | combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2) | worst abs error <= 5% | 6 points: inv_8 cell_rise 7.05% at 86 ps / 9.65 fF, cell_fall 6.76% at 499 ps / 17.3 fF, inv_4 5.22%, nand2b_2 6.38% | light loads on the kit's load axis scaled for drive strength: the two extra light loads scale with it (4 and 10 fF x 2.2-4.4), leaving the concave first interval too wide for these strong drivers | `tclsh scripts/check.tcl -j 6 -report reports/derived/accuracy.md CELL ...` (the 66 cells with `derived 1`) |
 | corners ss, ff and the 1.5 V family: liberty/<corner> for every cell | every cell liberty/tt holds | none written (corners and their model sections are measured: reports/corners.md) | compute: at this session's rate the 66 derived cells took ~95 min per corner on the shared machine, the sequential ones with constraints longer; left for a run after the speed work | `make characterise CORNER=ss` |
+| speed: transition and power tables within 0.3% of the previous method's | 0.3% | 0.456% (transition) / 1.08% (power) on the 12 first cells | the previous values carry their own step error, as large as the change (dfrbp_2 Q<-CLK fall_transition: 80.635 ps before, 80.267 ps now, 80.240 ps before at half the step); power at medium loads is ~10 fJ left after subtracting ~120 fJ | `tclsh bench/libdiff.tcl liberty/tt DIR` after `tclsh bin/impulse characterise -o DIR` |
+| speed: 12 cells with constraints from an empty cache on 8 cores | 10 min | about 50 min (estimated from the measured 1.84x) | arcs gained 2.19x; the constraint search 1.45x in transients per point | `make characterise J=8` on an empty work/ |
+| speed: cached re-run of the whole library | 60 s | 148 s for the 66 derived cells (4,701 sessions, all cached) | the cache key hashes every deck in pure-Tcl SHA-256 (tcllib without its C accelerator), ~30 ms a deck | `time tclsh bin/impulse characterise` with a warm work/ |
+| committed liberty/tt from the current arc method | every file | the 74 files were written by the previous arc method (all sessions before the comb); a fresh run moves delay by <= 0.25%, transition <= 0.46%, power <= 1.08% | session time: the re-run did not fit | `tclsh bench/libdiff.tcl liberty/tt DIR` |
