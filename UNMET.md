@@ -17,3 +17,4 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 | speed: 12 cells with constraints from an empty cache on 8 cores | 10 min | about 50 min (estimated from the measured 1.84x) | arcs gained 2.19x; the constraint search 1.45x in transients per point | `make characterise J=8` on an empty work/ |
 | speed: cached re-run of the whole library | 60 s | 148 s for the 66 derived cells (4,701 sessions, all cached) | the cache key hashes every deck in pure-Tcl SHA-256 (tcllib without its C accelerator), ~30 ms a deck | `time tclsh bin/impulse characterise` with a warm work/ |
 | committed liberty/tt from the current arc method | every file | the 74 files were written by the previous arc method (all sessions before the comb); a fresh run moves delay by <= 0.25%, transition <= 0.46%, power <= 1.08% | session time: the re-run did not fit | `tclsh bench/libdiff.tcl liberty/tt DIR` |
+| whole library: sg13g2_antennanp and sg13g2_sighold | all 84 cells in liberty/tt | 74 + 8 sequential from the seqcells work = 82 (antennanp, sighold missing) | antennanp: with `.lib cornerDIO.lib dio_tt` beside the MOS models its leakage deck stopped with "Timestep too small" at 1.05 ns on the diode's internal node and its capacitance session ran 320 s then failed (tried, taken back); sighold: SH is inout with driver_type bus_hold, which the description schema and writer do not carry yet | `tclsh bin/impulse characterise sg13g2_antennanp` with a description |
