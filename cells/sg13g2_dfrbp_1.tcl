@@ -44,12 +44,29 @@ impulse::cell::define sg13g2_dfrbp_1 {
         {pin RESET_B related RESET_B timing_type min_pulse_width
          fall {init {CLK 0 D 1 RESET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q f start}}}
     }
-    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
-    # {events}}; the pin rises then falls with every output held (checked).
+    # Held states for input-pin power (impulse::power::pin_job), by class: the pin rises then
+    # falls with every output held (checked), or falls alone (`edges f`). The master latch
+    # flips where D has changed while it was open: D edges with CLK low and RESET_B high; the
+    # CLK fall after D moved while CLK was high (D != Q); the RESET_B edges with CLK low and
+    # D = 1, Q = 0 (release lets the master take D, assert clears it). The first state of each
+    # pin is the one the arcs take out of their events; classes within the bound merge
+    # (impulse::power::pin_classes).
     held {
-        CLK {init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-        D {init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-        RESET_B {init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}
+        CLK {
+            {when {RESET_B&D&Q | RESET_B&!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&D&!Q | RESET_B&!D&Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
+            {when {!RESET_B} init {D 0 RESET_B 0} pre {}}
+        }
+        D {
+            {when {!CLK&RESET_B} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {!CLK&!RESET_B} init {CLK 0 RESET_B 0} pre {}}
+        }
+        RESET_B {
+            {when {!CLK&!D | !CLK&Q} init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}
+            {when {!CLK&D&!Q} init {CLK 0 D 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK} init {CLK 0 D 0} pre {{CLK 1}}}
+        }
     }
     capacitance {
         CLK     {init {D 0 RESET_B 1}}

@@ -31,11 +31,18 @@ impulse::cell::define sg13g2_lgcp_1 {
          rise {init {CLK 0 GATE 1} pre {} expect {switch GCLK r start 0}}
          fall {init {CLK 0 GATE 0} pre {{CLK 1} {GATE 1}} expect {switch GCLK r end}}}
     }
-    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
-    # {events}}; the pin rises then falls with every output held (checked).
+    # Held states for input-pin power (impulse::power::pin_job) by class: the latch flips where GATE moves while CLK is low, or at the CLK
+    # fall after GATE moved while CLK was high (GATE != GCLK then); the first state of each pin
+    # is the one the arcs take out of their events.
     held {
-        CLK {init {GATE 0} pre {}}
-        GATE {init {CLK 0} pre {}}
+        CLK {
+            {when {GATE&GCLK | !GATE&!GCLK} init {GATE 0} pre {}}
+            {when {GATE&!GCLK | !GATE&GCLK} init {GATE 0} pre {{CLK 1} {GATE 1}} edges f}
+        }
+        GATE {
+            {when {!CLK} init {CLK 0} pre {}}
+            {when {CLK} init {CLK 0} pre {{CLK 1}}}
+        }
     }
     capacitance {
         CLK  {init {GATE 0}}

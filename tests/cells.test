@@ -66,6 +66,31 @@ test cells-3.6 {a pin that is not a port is refused} -body {
     }
 } -returnCodes error -match glob -result {*pin Z is not a port of bad_pin}
 
+test cells-3.6a {held states by class whose whens overlap are refused (OpenSTA would count the state twice)} -body {
+    impulse::cell::define bad_held {
+        ports {Y A B VDD VSS} inputs {A {} B {}} outputs {Y {function !(A&B)}}
+        arcs {{pin Y related A timing_type combinational timing_sense negative_unate
+               rise {init {A 1 B 1} pre {} edge {A f}}}}
+        capacitance {A {init {B 1}} B {init {A 1}}}
+        held {A {{when {!B} init {B 0} pre {}} {when {!B|Y} init {B 0} pre {}}}}
+    }
+} -returnCodes error -match glob -result {*held states of A: 2 of the whens {!B; !B|Y} hold at {B 0 Y 0}*}
+
+test cells-3.6b {a fall-only held state whose pin is not high before its edge is refused} -body {
+    impulse::cell::define bad_held2 {
+        ports {Y A B VDD VSS} inputs {A {} B {}} outputs {Y {function !(A&B)}}
+        arcs {{pin Y related A timing_type combinational timing_sense negative_unate
+               rise {init {A 1 B 1} pre {} edge {A f}}}}
+        capacitance {A {init {B 1}} B {init {A 1}}}
+        held {A {{when {!B} init {B 0} pre {}} {when {B} init {B 1} pre {} edges f}}}
+    }
+} -returnCodes error -match glob -result {*held state of A B*A is already 0 before its 'f' edge}
+
+test cells-3.6c {the flops' held states partition their states, the old form still reads} -body {
+    list [llength [impulse::cell::held_states t [dict get [impulse::cell::get sg13g2_dfrbp_1] held CLK]]] \
+        [impulse::cell::held_states t {init {A 0} pre {}}]
+} -result {3 {{when {} init {A 0} pre {} edges rf}}}
+
 test cells-3.7 {an `also` state whose edge differs from the arc's is refused} -body {
     impulse::cell::define bad_also {
         ports {Y A B VDD VSS} inputs {A {} B {}} outputs {Y {function !(A&B)}}

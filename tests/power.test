@@ -36,6 +36,27 @@ test power-1.3 {arc energy: rise subtracts pin energy and C*V^2, a shared event 
     concat {*}[dict get $a rise_power] {*}[dict get $a fall_power]
 } -match numbers -result {4e-15 14e-15 3e-15 4e-15}
 
+test power-1.4 {pin classes: states within the bound merge (mean, whens ORed), beyond it stay apart} -body {
+    # Base 10 fJ; a state 1% off (merges); one 20% off (its own class).
+    set s [list [dict create when {A} rise {10e-15 10e-15} fall {10e-15 10e-15}] \
+        [dict create when {!A&B} rise {10.1e-15 10e-15} fall {10e-15 10e-15}] \
+        [dict create when {!A&!B} rise {10e-15 10e-15} fall {12e-15 12e-15}]]
+    set c [impulse::power::pin_classes $s]
+    list [llength $c] [dict get [lindex $c 0] when] [format %.4g [lindex [dict get [lindex $c 0] rise_power] 0]] \
+        [dict get [lindex $c 1] when] [format %.4g [lindex [dict get [lindex $c 1] fall_power] 0]]
+} -result {2 {(A) | (!A&B)} 1.005e-14 !A&!B 1.2e-14}
+
+test power-1.5 {pin classes: one class has no when and the state's own values (old descriptions unchanged)} -body {
+    set c [impulse::power::pin_classes [list [dict create when {} rise {1e-15 2e-15} fall {3e-15 4e-15}]]]
+    list [dict exists [lindex $c 0] when] [dict get [lindex $c 0] rise_power] [dict get [lindex $c 0] fall_power]
+} -result {0 {1e-15 2e-15} {3e-15 4e-15}}
+
+test power-1.6 {fault: two states 3% apart at one slew are not merged (2% bound)} -body {
+    set s [list [dict create when {A} rise {10e-15 10e-15} fall {10e-15 10e-15}] \
+        [dict create when {!A} rise {10e-15 10.3e-15} fall {10e-15 10e-15}]]
+    llength [impulse::power::pin_classes $s]
+} -result 2
+
 test power-2.1 {leakage by state of nand2_1: four states, positive, settled, meter = integral} -constraints ngspice -body {
     set desc [dict merge [impulse::cell::get sg13g2_nand2_1] {name sg13g2_nand2_1}]
     set js [list [impulse::power::leak_job $desc tt [dict get [lindex [dict get $desc arcs] 0] rise] clock rise]]

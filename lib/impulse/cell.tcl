@@ -14,7 +14,14 @@
 #   capacitance  PIN -> {init {OTHER_PIN level ...}}: the quiet state of the other inputs
 #   held         (optional) PIN -> {init {OTHER_PIN level ...} pre {{PIN level} ...}}: a state
 #                in which PIN toggles with every output held, for input-pin power
-#                (impulse::power::pin_job); a pin without one has no input-pin power
+#                (impulse::power::pin_job); a pin without one has no input-pin power.
+#                Or PIN -> a list of states by class, {{when W init .. pre .. ?edges rf|f?} ..}:
+#                the first is the base state (the pin energy the arcs take out of their events),
+#                `edges f` measures the fall alone (pre leaves PIN at 1; its rise is the base
+#                state's: the rise in that state is an arc's event). The whens (Liberty syntax over
+#                pins and outputs) must cover every state exactly once (checked): OpenSTA adds
+#                every internal_power group of a pin weighted by the probability of its when
+#                (a group without when at weight 1), so classes must partition (held_states)
 # Optional, for the Liberty writer only:
 #   state        list of Liberty state groups, each {KIND ARGS ATTRS}: KIND is ff, latch or
 #                statetable; ARGS its group arguments; ATTRS an ordered attribute dict
@@ -94,13 +101,61 @@ proc ::impulse::cell::define {name desc} {
     if {[dict exists $desc held]} {
         dict for {p h} [dict get $desc held] {
             if {$p ni $ins} { ::impulse::util::fail "$where: held state for $p, which is not an input" }
-            set init [dict get $h init]
-            dict set init $p 0
-            check_stimulus "$where: held state of $p" $ins $p [dict create init $init pre [dict get $h pre] edge [list $p r]]
+            set states [held_states "$where: held state of $p" $h]
+            foreach st $states {
+                set init [dict get $st init]
+                dict set init $p 0
+                set edir [expr {[dict get $st edges] eq "f" ? "f" : "r"}]
+                check_stimulus "$where: held state of $p [dict get $st when]" $ins $p [dict create init $init pre [dict get $st pre] edge [list $p $edir]]
+            }
+            if {[llength $states] > 1} { check_partition "$where: held states of $p" [lmap st $states { dict get $st when }] [concat $ins $outs] }
         }
     }
     dict set cells $name $desc
     return $name
+}
+
+# held_states TAG H -- a `held` entry (either form) as a list of states {when W init I pre P
+# edges rf|f}; the old form {init .. pre ..} is one state with no when. Fails naming TAG on a
+# malformed entry.
+proc ::impulse::cell::held_states {tag h} {
+    if {[lindex $h 0] in {init pre}} {
+        if {[catch {dict get $h init}] || [catch {dict get $h pre}]} { ::impulse::util::fail "$tag: needs init and pre" }
+        return [list [dict create when {} init [dict get $h init] pre [dict get $h pre] edges rf]]
+    }
+    set out {}
+    foreach st $h {
+        if {[catch {dict size $st}] || ![dict exists $st when] || ![dict exists $st init] || ![dict exists $st pre]} {
+            ::impulse::util::fail "$tag: each state needs when, init and pre, got {$st}"
+        }
+        set e [opt $st edges rf]
+        if {$e ni {rf f}} { ::impulse::util::fail "$tag: edges must be rf or f, got '$e'" }
+        if {$e eq "f" && ![llength $out]} { ::impulse::util::fail "$tag: the first (base) state must measure both edges" }
+        lappend out [dict create when [dict get $st when] init [dict get $st init] pre [dict get $st pre] edges $e]
+    }
+    if {![llength $out]} { ::impulse::util::fail "$tag: no state" }
+    return $out
+}
+
+# check_partition TAG WHENS PINS -- every assignment of the PINS named in WHENS makes exactly
+# one of WHENS true (else OpenSTA, which sums the groups weighted by their whens' duty, would
+# count a state twice or not at all). Fails naming TAG and the assignment.
+proc ::impulse::cell::check_partition {tag whens pins} {
+    set vars [lmap p $pins { expr {[lsearch -regexp $whens "(^|\\W)${p}(\\W|\$)"] >= 0 ? $p : [continue]} }]
+    set n [llength $vars]
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set lv {}
+        foreach v $vars b [split [format %0${n}b $m] {}] { if {$v ne ""} { dict set lv $v $b } }
+        if {$n == 0} { set lv {} }
+        set hits 0
+        foreach w $whens {
+            if {[catch {::impulse::derive::eval_function $w $lv} r]} { ::impulse::util::fail "$tag: cannot read when '$w'" }
+            incr hits $r
+        }
+        if {$hits != 1} {
+            ::impulse::util::fail "$tag: $hits of the whens {[join $whens {; }]} hold at {$lv} (they must partition the states)"
+        }
+    }
 }
 
 # check_stimulus TAG INPUTS RELATED STIM -- init sets every input to 0/1, pre events name

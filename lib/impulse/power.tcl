@@ -37,6 +37,12 @@ namespace eval ::impulse::power {
     variable worst_where {}
     # Input-pin power: time from the rising to the falling edge, and after the falling edge.
     variable PIN_HALF 4e-9
+    # Held states of one pin (cells/*.tcl `held` by class) are one class when their tables
+    # agree within CLASS_REL of the larger or CLASS_ABS (J) at every slew, rise and fall: the
+    # class then books their mean, so each state is booked within half the bound. The bound is
+    # well inside the event bench's per-edge bar (5%, or 0.5 fJ under 10 fJ: bench/events.tcl).
+    variable CLASS_REL 0.02
+    variable CLASS_ABS 0.2e-15
     # Leakage: events every LEAK_STEP, then a transient to LEAK_TSTOP; leakage is the mean
     # power over [LEAK_TSTOP/2, LEAK_TSTOP] and the settle check compares it with the mean over
     # [LEAK_TSTOP/4, LEAK_TSTOP/2] (must agree within LEAK_SETTLE_TOL). 20 us left a nand2_1 stack
@@ -119,35 +125,44 @@ proc ::impulse::power::deckfile {id} { file join [::impulse::util::workdir [list
 
 # ---------------------------------------------------------------- input-pin power
 
-# pin_job DESC CORNER PIN -- one session: the slews of the passive template and of the delay
-# grid, each point a rise then a fall of PIN in its held state; windows r (rise) and f (fall). Results also
-# hold every output's level at the start and end (must not move).
-proc ::impulse::power::pin_job {desc corner pin} {
+# pin_job DESC CORNER PIN ?K? -- one session for held state K (0: the base state) of PIN: the
+# slews of the passive template and of the delay grid, each point a rise then a fall of PIN
+# (windows r and f), or with the state's `edges f` the fall alone (window f). Results also hold
+# every output's level at the start and end (must not move).
+proc ::impulse::power::pin_job {desc corner pin {k 0}} {
     variable PIN_HALF
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
-    set h [dict get $desc held $pin]
-    set init [dict get $h init]
+    set st [lindex [::impulse::cell::held_states "[dict get $desc name] $pin" [dict get $desc held $pin]] $k]
+    set init [dict get $st init]
     dict set init $pin 0
-    lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $h pre] edge [list $pin r]] $vdd] src te
+    set fonly [expr {[dict get $st edges] eq "f"}]
+    lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $st pre] edge [list $pin [expr {$fonly ? "f" : "r"}]]] $vdd] src te
     # The passive template's slews (the Liberty table) and the delay grid's (the related-pin
     # energy that arc_energy takes out of each arc point).
     set slews [lsort -real -unique [concat [dict get [::impulse::liberty::grid passive [dict get $c liberty]] index_1] \
         [lindex [::impulse::char::delay_grid $corner [dict get $desc name]] 0]]]
     set loadtext {}
     foreach o [dict keys [dict get $desc outputs]] { append loadtext "cload_$o $o 0 [num $::impulse::char::IDLE_LOAD]\n" }
-    set pts {}; set names {}; set k 0
+    set pts {}; set names {}; set n 0
     foreach slew $slews {
         set r [::impulse::char::ramp $slew]
         set tf [expr {$te + $PIN_HALF + $r}]
         set tstop [expr {$tf + $r + $PIN_HALF}]
-        set p p$k
-        append pts "* point $k: slew [num $slew]\n"
-        append pts "alter @vedge\[pulse\] = \[ 0 $vdd [num $te] [num $r] [num $r] [num [expr {$tf - $te - $r}]] 1 \]\n"
+        if {$fonly} { set tstop [expr {$te + $r + $PIN_HALF}] }
+        set p p$n
+        append pts "* point $n: slew [num $slew]\n"
+        if {$fonly} {
+            append pts "alter @vedge\[pulse\] = \[ 0 -$vdd [num $te] [num $r] [num $r] 1 2 \]\n"
+            set windows [list ${p}f $te [expr {$tstop * 0.9999}]]
+        } else {
+            append pts "alter @vedge\[pulse\] = \[ 0 $vdd [num $te] [num $r] [num $r] [num [expr {$tf - $te - $r}]] 1 \]\n"
+            set windows [list ${p}r $te $tf ${p}f $tf [expr {$tstop * 0.9999}]]
+        }
         append pts "tran [num [expr {[::impulse::char::step $slew 0]/2}]] [num $tstop] 0 [num [::impulse::char::step $slew 0]]\n"
-        foreach {w t1 t2} [list ${p}r $te $tf ${p}f $tf [expr {$tstop * 0.9999}]] {
-            lassign [window_meas $w $t1 $t2] t n
-            append pts $t; lappend names {*}$n
+        foreach {w t1 t2} $windows {
+            lassign [window_meas $w $t1 $t2] t nm
+            append pts $t; lappend names {*}$nm
         }
         foreach o [dict keys [dict get $desc outputs]] {
             append pts "meas tran ${p}_${o}_0 find v($o) at=[num $te]\nmeas tran ${p}_${o}_1 find v($o) at=[num [expr {$tstop * 0.9999}]]\n"
@@ -155,33 +170,45 @@ proc ::impulse::power::pin_job {desc corner pin} {
             append pts "meas tran ${p}_${o}_max max v($o) from=[num $te] to=[num [expr {$tstop * 0.9999}]]\n"
             foreach q {0 1 min max} { append pts "echo RESULT ${p}_${o}_$q \$&${p}_${o}_$q\n"; lappend names ${p}_${o}_$q }
         }
-        incr k
+        incr n
+    }
+    # The base state keeps its old title and id (same deck, same cache entry).
+    set title "[dict get $desc name] input-pin power of $pin (held state)"
+    set id [dict get $desc name].$corner.pinpower.$pin
+    if {$k > 0} {
+        append title " $k: [dict get $st when]"
+        append id .s$k
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
-        TITLE "[dict get $desc name] input-pin power of $pin (held state)" \
+        TITLE $title \
         CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [::impulse::char::ports $desc] LOADS $loadtext POINTS $pts \
         {*}[::impulse::char::netlist_values] {*}[meter_values $vdd 1]]]
-    return [dict create id [dict get $desc name].$corner.pinpower.$pin deck $deck names $names \
-        label [list [dict get $desc name] "pin power $pin"] points $k vdd $vdd slews $slews pin $pin]
+    return [dict create id $id deck $deck names $names \
+        label [list [dict get $desc name] "pin power $pin[expr {$k ? " s$k" : ""}]"] points $n vdd $vdd slews $slews pin $pin \
+        state $k when [dict get $st when] edges [dict get $st edges]]
 }
 
-# pin_jobs DESC CORNER -- the pin power jobs of a cell (the pins of its description's `held`).
+# pin_jobs DESC CORNER -- the pin power jobs of a cell: every held state of every pin of its
+# description's `held`.
 proc ::impulse::power::pin_jobs {desc corner} {
     set jobs {}
     if {![dict exists $desc held]} { return {} }
     foreach pin [dict keys [dict get $desc held]] {
-        lappend jobs [pin_job $desc $corner $pin]
+        set n [llength [::impulse::cell::held_states "[dict get $desc name] $pin" [dict get $desc held $pin]]]
+        for {set k 0} {$k < $n} {incr k} { lappend jobs [pin_job $desc $corner $pin $k] }
     }
     return $jobs
 }
 
-# pin_energies DESC JOB RES -- {rise {E ..} fall {E ..}} per slew; an output that swung by 40%
-# of VDD or ended 3% away from where it started is an error (the state was not a held one).
+# pin_energies DESC JOB RES -- {rise {E ..} fall {E ..}} per slew (rise empty for a fall-only
+# state); an output that swung by 40% of VDD or ended 3% away from where it started is an
+# error (the state was not a held one).
 proc ::impulse::power::pin_energies {desc job res} {
     set vdd [dict get $job vdd]
     set deck [deckfile [dict get $job id]]
     set rise {}; set fall {}
+    set fonly [expr {[dict exists $job edges] && [dict get $job edges] eq "f"}]
     for {set k 0} {$k < [dict get $job points]} {incr k} {
         foreach o [dict keys [dict get $desc outputs]] {
             # Coupling bumps a held output by ~0.1 V (nand2_1); a change of state would cross
@@ -192,10 +219,52 @@ proc ::impulse::power::pin_energies {desc job res} {
                 ::impulse::util::fail "$deck: point $k: output $o moved ([num $lo]..[num $hi] V) while [dict get $job pin] toggled in its held state"
             }
         }
-        lappend rise [lindex [energy $res p${k}r $vdd $deck 0] 0]
+        if {!$fonly} { lappend rise [lindex [energy $res p${k}r $vdd $deck 0] 0] }
         lappend fall [lindex [energy $res p${k}f $vdd $deck 0] 0]
     }
     return [dict create rise $rise fall $fall]
+}
+
+# pin_classes STATES -- STATES a list of {when W rise {E ..} fall {E ..}} (base first); returns
+# the internal_power entries: one per class of states within the bound, when the ORed whens
+# of its members, values their mean; a single class has no when (it covers every state).
+proc ::impulse::power::pin_classes {states} {
+    variable CLASS_REL; variable CLASS_ABS
+    set classes {}
+    foreach st $states {
+        set placed 0
+        for {set i 0} {$i < [llength $classes]} {incr i} {
+            set head [lindex $classes $i 0]
+            set same 1
+            foreach dir {rise fall} {
+                foreach a [dict get $head $dir] b [dict get $st $dir] {
+                    if {abs($a - $b) > max($CLASS_REL * max(abs($a), abs($b)), $CLASS_ABS)} { set same 0 }
+                }
+            }
+            if {$same} { lset classes $i [concat [lindex $classes $i] [list $st]]; set placed 1; break }
+        }
+        if {!$placed} { lappend classes [list $st] }
+    }
+    set out {}
+    foreach cl $classes {
+        set e {}
+        if {[llength $classes] > 1} {
+            set ws [lmap st $cl { dict get $st when }]
+            dict set e when [expr {[llength $ws] == 1 ? [lindex $ws 0] : [join [lmap w $ws { string cat ( $w ) }] { | }]}]
+        }
+        foreach dir {rise fall} {
+            set cols [lmap st $cl { dict get $st $dir }]
+            set m {}
+            for {set j 0} {$j < [llength [lindex $cols 0]]} {incr j} {
+                set s 0.0
+                foreach c $cols { set s [expr {$s + [lindex $c $j]}] }
+                lappend m [expr {$s / [llength $cols]}]
+            }
+            dict set e ${dir}_power $m
+        }
+        lappend out $e
+    }
+    return $out
 }
 
 # ---------------------------------------------------------------- arcs
@@ -427,6 +496,7 @@ proc ::impulse::power::assemble {desc corner byid results out} {
     set name [dict get $desc name]
     set pins {}
     set vdd {}
+    set states {}
     dict for {id job} $byid {
         if {[string match $name.$corner.pinpower.* $id]} {
             set e [pin_energies $desc $job [dict get $results $id]]
@@ -440,12 +510,29 @@ proc ::impulse::power::assemble {desc corner byid results out} {
                 }
             }}}
             set passive [dict get [::impulse::liberty::grid passive [dict get [::impulse::kit::corner $corner] liberty]] index_1]
-            dict set pins $pin r [{*}$pick $job [dict get $e rise] [dict get $out index_1]]
-            dict set pins $pin f [{*}$pick $job [dict get $e fall] [dict get $out index_1]]
-            dict set out pins $pin internal_power [list [dict create rise_power [{*}$pick $job [dict get $e rise] $passive] \
-                fall_power [{*}$pick $job [dict get $e fall] $passive]]]
+            set k [expr {[dict exists $job state] ? [dict get $job state] : 0}]
+            if {$k == 0} {
+                # The arcs take the base state's energy out of their events.
+                dict set pins $pin r [{*}$pick $job [dict get $e rise] [dict get $out index_1]]
+                dict set pins $pin f [{*}$pick $job [dict get $e fall] [dict get $out index_1]]
+            }
+            dict set states $pin $k [dict create when [expr {[dict exists $job when] ? [dict get $job when] : {}}] \
+                rise [expr {[llength [dict get $e rise]] ? [{*}$pick $job [dict get $e rise] $passive] : {}}] \
+                fall [{*}$pick $job [dict get $e fall] $passive]]
         }
         if {$vdd eq "" && [dict exists $job vdd]} { set vdd [dict get $job vdd] }
+    }
+    dict for {pin sts} $states {
+        set base [dict get $sts 0]
+        set list {}
+        foreach k [lsort -integer [dict keys $sts]] {
+            set st [dict get $sts $k]
+            # A fall-only state's rise is the base state's (in that state the rise is an arc's
+            # event, which the arc books less the base rise).
+            if {![llength [dict get $st rise]]} { dict set st rise [dict get $base rise] }
+            lappend list $st
+        }
+        dict set out pins $pin internal_power [pin_classes $list]
     }
     set loads [dict get $out index_2]
     dict set out arcs [lmap a [dict get $out arcs] { arc_energy $a $loads $pins $vdd }]
