@@ -39,12 +39,26 @@ impulse::cell::define sg13g2_slgcp_1 {
          rise {init {CLK 0 GATE 1 SCE 0} pre {} expect {switch GCLK r start 0}}
          fall {init {CLK 0 GATE 0 SCE 0} pre {{CLK 1} {GATE 1}} expect {switch GCLK r end}}}
     }
-    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
-    # {events}}; the pin rises then falls with every output held (checked).
+    # Held states for input-pin power (impulse::power::pin_job) by class, as sg13g2_lgcp_1's
+    # with GATE|SCE as the enable: the latch flips where the enable moves while CLK is low, or
+    # at the CLK fall after it moved while CLK was high (enable != GCLK then); GATE moves
+    # nothing while SCE is high, nor SCE while GATE is. The first state of each pin is the one
+    # the arcs take out of their events.
     held {
-        CLK {init {GATE 0 SCE 0} pre {}}
-        GATE {init {CLK 0 SCE 0} pre {}}
-        SCE {init {CLK 0 GATE 0} pre {}}
+        CLK {
+            {when {GATE&GCLK | SCE&GCLK | !GATE&!SCE&!GCLK} init {GATE 0 SCE 0} pre {}}
+            {when {GATE&!GCLK | SCE&!GCLK | !GATE&!SCE&GCLK} init {GATE 0 SCE 0} pre {{CLK 1} {GATE 1}} edges f}
+        }
+        GATE {
+            {when {!CLK&!SCE} init {CLK 0 SCE 0} pre {}}
+            {when {CLK} init {CLK 0 SCE 0} pre {{CLK 1}}}
+            {when {!CLK&SCE} init {CLK 0 SCE 1} pre {}}
+        }
+        SCE {
+            {when {!CLK&!GATE} init {CLK 0 GATE 0} pre {}}
+            {when {CLK} init {CLK 0 GATE 0} pre {{CLK 1}}}
+            {when {!CLK&GATE} init {CLK 0 GATE 1} pre {}}
+        }
     }
     capacitance {
         CLK  {init {GATE 0 SCE 0}}

@@ -16,6 +16,14 @@
 #               start of the related input's edge until the output has settled);
 #   pin energy  input-pin internal_power: energy drawn from VDD when the pin toggles with
 #               every output held (the description's `held` state, cells/*.tcl), charged on every toggle of the pin;
+#               a pin may have held states by class (a latch inside flipping or not), each
+#               with its `when`: one internal_power group per class, the whens a partition of
+#               the states and no group without `when` beside them, since OpenSTA's
+#               findInputInternalPower adds every group of the pin weighted by its when's
+#               duty (1 without when): a default group would be counted on top (measured:
+#               dfrbp_1's divider +16% with D's group written both ways). The arcs take the
+#               first (base) state's energy out of their events; a class measured on the fall
+#               alone books the base rise (its rise is an arc's event);
 #   arc energy  E_event - pin energy of the related pin's edge at the same slew
 #               - C*VDD^2 for every output that rises in the event (its load, or the idle load),
 #               and for an event in which n outputs switch (Q and Q_N) the cell's own part at
