@@ -362,11 +362,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
+        when : "RESET_B&D&Q | RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01248, 0.01217, 0.01223, 0.0126, 0.01361, 0.01601, 0.02135");
+        }
+      }
+      internal_power () {
+        when : "RESET_B&D&!Q | RESET_B&!D&Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.02007, 0.0197, 0.01973, 0.02005, 0.02104, 0.02347, 0.029");
+        }
+      }
+      internal_power () {
+        when : "!RESET_B";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.007625, 0.00726, 0.007302, 0.007645, 0.008639, 0.01103, 0.01635");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.01244, 0.01214, 0.0122, 0.01257, 0.01358, 0.01598, 0.02132");
         }
       }
       timing () {
@@ -390,11 +409,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
       internal_power () {
+        when : "!CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008513, 0.009465, 0.01166");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01028, 0.01014, 0.01012, 0.01024, 0.01065, 0.01167, 0.01395");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.0003168, 0.0002162, 0.0002564, 0.0004079, 0.0008035, 0.001719, 0.003709");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.002814, 0.00271, 0.002757, 0.002915, 0.003315, 0.004229, 0.006211");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.0007916, -0.0007915, -0.0007913, -0.0007911, -0.0007906, -0.0007897, -0.000788");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.001196, 0.001196, 0.001196, 0.001196, 0.001196, 0.001197, 0.001199");
         }
       }
       timing () {
@@ -446,11 +484,21 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379932;
       internal_power () {
+        when : "(!CLK&!D | !CLK&Q) | (CLK)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002547, -0.002547, -0.002547, -0.002547, -0.002547, -0.002546, -0.002545");
+          values ("-0.002521, -0.002521, -0.00252, -0.00252, -0.002519, -0.002517, -0.002513");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.002625, 0.002568, 0.002562, 0.002559, 0.002557, 0.002556, 0.002556");
+          values ("0.002641, 0.002576, 0.00257, 0.002566, 0.002563, 0.002562, 0.002562");
+        }
+      }
+      internal_power () {
+        when : "!CLK&D&!Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.006739, 0.006539, 0.006485, 0.00651, 0.006791, 0.007769, 0.01027");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01764");
         }
       }
       timing () {

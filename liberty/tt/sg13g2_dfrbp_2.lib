@@ -398,11 +398,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
+        when : "RESET_B&D&Q | RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007393, 0.007022, 0.007064, 0.00741, 0.008408, 0.0108, 0.01613");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01243, 0.01212, 0.01219, 0.01255, 0.01357, 0.01598, 0.02132");
+        }
+      }
+      internal_power () {
+        when : "RESET_B&D&!Q | RESET_B&!D&Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.007393, 0.007022, 0.007064, 0.00741, 0.008408, 0.0108, 0.01613");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.02002, 0.01966, 0.01968, 0.02, 0.02098, 0.02342, 0.02894");
+        }
+      }
+      internal_power () {
+        when : "!RESET_B";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.007631, 0.007264, 0.007305, 0.007647, 0.008641, 0.01103, 0.01635");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.01245, 0.01214, 0.0122, 0.01257, 0.01358, 0.01598, 0.02132");
         }
       }
       timing () {
@@ -425,11 +444,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
       internal_power () {
+        when : "!CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.008062, 0.007982, 0.007984, 0.008091, 0.008461, 0.00941, 0.0116");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01027, 0.01013, 0.01011, 0.01023, 0.01064, 0.01166, 0.01394");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.000316, 0.0002154, 0.0002556, 0.0004071, 0.0008028, 0.001719, 0.003709");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.002815, 0.002711, 0.002757, 0.002915, 0.003315, 0.004229, 0.006212");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.0007912, -0.000791, -0.0007908, -0.0007905, -0.00079, -0.000789, -0.0007871");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.001196, 0.001196, 0.001196, 0.001197, 0.001197, 0.001198, 0.0012");
         }
       }
       timing () {
@@ -481,11 +519,21 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379932;
       internal_power () {
+        when : "(!CLK&!D | !CLK&Q) | (CLK)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002547, -0.002547, -0.002547, -0.002546, -0.002546, -0.002546, -0.002544");
+          values ("-0.002521, -0.00252, -0.00252, -0.002519, -0.002518, -0.002516, -0.002512");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.002626, 0.002569, 0.002563, 0.002559, 0.002557, 0.002556, 0.002557");
+          values ("0.002641, 0.002577, 0.00257, 0.002566, 0.002564, 0.002563, 0.002563");
+        }
+      }
+      internal_power () {
+        when : "!CLK&D&!Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.00674, 0.00654, 0.006485, 0.00651, 0.006791, 0.00777, 0.01027");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01764");
         }
       }
       timing () {

@@ -249,11 +249,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
+        when : "RESET_B&D&Q | RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01247, 0.01217, 0.01223, 0.01259, 0.01361, 0.01601, 0.02135");
+        }
+      }
+      internal_power () {
+        when : "RESET_B&D&!Q | RESET_B&!D&Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.02006, 0.0197, 0.01973, 0.02005, 0.02104, 0.02348, 0.029");
+        }
+      }
+      internal_power () {
+        when : "!RESET_B";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.007613, 0.007253, 0.007296, 0.007641, 0.008637, 0.01103, 0.01635");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.01243, 0.01213, 0.0122, 0.01257, 0.01358, 0.01598, 0.02132");
         }
       }
       timing () {
@@ -277,11 +296,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
       internal_power () {
+        when : "!CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008512, 0.009464, 0.01166");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01028, 0.01014, 0.01012, 0.01024, 0.01065, 0.01167, 0.01395");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.0003162, 0.0002156, 0.0002558, 0.0004073, 0.0008028, 0.001719, 0.003708");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.002814, 0.00271, 0.002756, 0.002915, 0.003314, 0.004228, 0.006211");
+        }
+      }
+      internal_power () {
+        when : "!CLK&!RESET_B";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.0007918, -0.0007916, -0.0007915, -0.0007912, -0.0007908, -0.0007899, -0.0007883");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.001195, 0.001196, 0.001196, 0.001196, 0.001196, 0.001197, 0.001198");
         }
       }
       timing () {
@@ -333,11 +371,21 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379933;
       internal_power () {
+        when : "(!CLK&!D | !CLK&Q) | (CLK)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002547, -0.002547, -0.002547, -0.002547, -0.002547, -0.002546, -0.002546");
+          values ("-0.002521, -0.002521, -0.002521, -0.00252, -0.002519, -0.002517, -0.002513");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.002625, 0.002568, 0.002562, 0.002558, 0.002556, 0.002555, 0.002555");
+          values ("0.00264, 0.002576, 0.00257, 0.002565, 0.002563, 0.002562, 0.002562");
+        }
+      }
+      internal_power () {
+        when : "!CLK&D&!Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.006739, 0.006539, 0.006485, 0.00651, 0.00679, 0.007769, 0.01027");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01763");
         }
       }
       timing () {

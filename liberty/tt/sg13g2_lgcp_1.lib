@@ -185,11 +185,21 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00551844;
       fall_capacitance : 0.00544614;
       internal_power () {
+        when : "GATE&GCLK | !GATE&!GCLK";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.003076, 0.002756, 0.002806, 0.003122, 0.004008, 0.006099, 0.0107");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01201, 0.01172, 0.0118, 0.01214, 0.01305, 0.01516, 0.01979");
+        }
+      }
+      internal_power () {
+        when : "GATE&!GCLK | !GATE&GCLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.003076, 0.002756, 0.002806, 0.003122, 0.004008, 0.006099, 0.0107");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0202, 0.01981, 0.01984, 0.02016, 0.02109, 0.02338, 0.02873");
         }
       }
       timing () {
@@ -212,11 +222,21 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00245453;
       fall_capacitance : 0.00238468;
       internal_power () {
+        when : "!CLK";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007988, 0.00778, 0.007707, 0.007731, 0.008114, 0.009485, 0.01295");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01369, 0.01354, 0.01349, 0.01353, 0.01395, 0.01541, 0.01894");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.001885, -0.001903, -0.001911, -0.001918, -0.001923, -0.001926, -0.001926");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.002013, 0.001987, 0.00199, 0.001995, 0.002001, 0.002006, 0.002012");
         }
       }
       timing () {

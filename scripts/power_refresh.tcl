@@ -1,0 +1,48 @@
+# Re-characterise cells without re-measuring their constraints (issue 20: the power states
+# change nothing a constraint deck runs): characterise CELLS with -constraints 0 into a work
+# folder, then put into each file the constraint timing groups of the existing
+# liberty/CORNER/<cell>.lib (each input pin's, after its internal_power groups, where
+# impulse::liberty::write_cell puts them) and its criterion comment.
+#   tclsh scripts/power_refresh.tcl ?-j N? CELL ...
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require impulse
+
+set corner tt
+set jobs {}
+set cells {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {$a eq "-j"} { set jobs [list -j [lindex $argv [incr i]]] } else { lappend cells $a }
+}
+if {![llength $cells]} { impulse::util::fail "power_refresh: no cell given" }
+set lib [dict get [impulse::kit::corner $corner] liberty]
+set tmp [impulse::util::workdir [list power_refresh $corner]]
+impulse::char::write_library $cells $corner $tmp -constraints 0 {*}$jobs
+foreach cell $cells {
+    set old [file join $root liberty $corner $cell.lib]
+    set new [file join $tmp $cell.lib]
+    set otext [impulse::util::read_file $old]
+    if {![regexp {^/\* (.*?) \*/\n} $otext -> comment]} { impulse::util::fail "$old: no criterion comment on top" }
+    set ocell [lindex [impulse::liberty::parse $otext $old] 0 3]
+    set ocell [lindex [lmap n $ocell { expr {[lindex $n 0] eq "g" && [lindex $n 1] eq "cell" ? $n : [continue]} }] 0]
+    set cons {}
+    foreach pn [lindex $ocell 3] {
+        if {[lindex $pn 0] ne "g" || [lindex $pn 1] ne "pin"} continue
+        dict set cons [impulse::liberty::unq [lindex $pn 2 0]] [lmap x [lindex $pn 3] {
+            expr {[lindex $x 0] eq "g" && [lindex $x 1] eq "timing" && [impulse::constraint::is_constraint_group $x] ? $x : [continue]}
+        }]
+    }
+    set ncells {}
+    foreach n [lindex [impulse::liberty::parse [impulse::util::read_file $new] $new] 0 3] {
+        if {[lindex $n 0] ne "g" || [lindex $n 1] ne "cell"} continue
+        set ck [lmap pn [lindex $n 3] {
+            if {[lindex $pn 0] eq "g" && [lindex $pn 1] eq "pin" && [dict exists $cons [impulse::liberty::unq [lindex $pn 2 0]]]} {
+                list g pin [lindex $pn 2] [concat [lindex $pn 3] [dict get $cons [impulse::liberty::unq [lindex $pn 2 0]]]]
+            } else { set pn }
+        }]
+        lappend ncells [list g cell [lindex $n 2] $ck]
+    }
+    impulse::util::write_atomic $old "/* $comment */\n[impulse::liberty::render_library $lib $ncells 1]"
+    puts stderr "power_refresh: wrote $old ([file size $old] bytes)"
+}
