@@ -53,7 +53,8 @@ impulse::cell::define sg13g2_dfrbp_1 {
     # (impulse::power::pin_classes).
     held {
         CLK {
-            {when {RESET_B&D&Q | RESET_B&!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&D&Q} init {D 1 RESET_B 1} pre {{CLK 1} {CLK 0}}}
             {when {RESET_B&D&!Q | RESET_B&!D&Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
             {when {!RESET_B} init {D 0 RESET_B 0} pre {}}
         }
@@ -65,7 +66,8 @@ impulse::cell::define sg13g2_dfrbp_1 {
         RESET_B {
             {when {!CLK&!D | !CLK&Q} init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}
             {when {!CLK&D&!Q} init {CLK 0 D 1} pre {{CLK 1} {CLK 0}}}
-            {when {CLK} init {CLK 0 D 0} pre {{CLK 1}}}
+            {when {CLK&!D} init {CLK 0 D 0} pre {{CLK 1}}}
+            {when {CLK&D} init {CLK 0 D 1} pre {{CLK 1}}}
         }
     }
     capacitance {

@@ -32,12 +32,15 @@ impulse::cell::define sg13g2_lgcp_1 {
          fall {init {CLK 0 GATE 0} pre {{CLK 1} {GATE 1}} expect {switch GCLK r end}}}
     }
     # Held states for input-pin power (impulse::power::pin_job) by class: the latch flips where GATE moves while CLK is low, or at the CLK
-    # fall after GATE moved while CLK was high (GATE != GCLK then); the first state of each pin
-    # is the one the arcs take out of their events.
+    # fall after GATE moved while CLK was high (GATE != GCLK then: with GCLK low the latch
+    # flips 0 -> 1 and GCLK stays; with GCLK high it flips 1 -> 0 as GCLK falls, booked beyond
+    # the CLK->GCLK arc, `arc GCLK`); the first state of each pin is the one the arcs take out
+    # of their events.
     held {
         CLK {
             {when {GATE&GCLK | !GATE&!GCLK} init {GATE 0} pre {}}
-            {when {GATE&!GCLK | !GATE&GCLK} init {GATE 0} pre {{CLK 1} {GATE 1}} edges f}
+            {when {GATE&!GCLK} init {GATE 0} pre {{CLK 1} {GATE 1}} edges f}
+            {when {!GATE&GCLK} init {GATE 1} pre {{CLK 1} {GATE 0}} edges f arc GCLK}
         }
         GATE {
             {when {!CLK} init {CLK 0} pre {}}

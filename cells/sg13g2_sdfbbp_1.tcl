@@ -97,7 +97,8 @@ impulse::cell::define sg13g2_sdfbbp_1 {
     # their events; classes within the bound merge (impulse::power::pin_classes).
     held {
         CLK {
-            {when {!(RESET_B&SET_B&(!SCE&D&!Q | !SCE&!D&Q | SCE&SCD&!Q | SCE&!SCD&Q))} init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {!RESET_B | !SET_B | !Q&(!SCE&!D | SCE&!SCD)} init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&SET_B&Q&(!SCE&D | SCE&SCD)} init {D 1 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
             {when {RESET_B&SET_B&(!SCE&D&!Q | !SCE&!D&Q | SCE&SCD&!Q | SCE&!SCD&Q)} init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
         }
         D {
@@ -120,12 +121,14 @@ impulse::cell::define sg13g2_sdfbbp_1 {
         RESET_B {
             {when {!CLK&!(SET_B&!Q&(!SCE&D | SCE&SCD))} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
             {when {!CLK&SET_B&!Q&(!SCE&D | SCE&SCD)} init {CLK 0 D 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {CLK} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1}}}
+            {when {CLK&!D} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1}}}
+            {when {CLK&D} init {CLK 0 D 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1}}}
         }
         SET_B {
             {when {!CLK&!(RESET_B&Q&!(!SCE&D | SCE&SCD))} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
             {when {!CLK&RESET_B&Q&!(!SCE&D | SCE&SCD)} init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
-            {when {CLK} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1}}}
+            {when {CLK&D} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1}}}
+            {when {CLK&!D} init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1}}}
         }
     }
     capacitance {

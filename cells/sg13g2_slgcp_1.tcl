@@ -47,7 +47,8 @@ impulse::cell::define sg13g2_slgcp_1 {
     held {
         CLK {
             {when {GATE&GCLK | SCE&GCLK | !GATE&!SCE&!GCLK} init {GATE 0 SCE 0} pre {}}
-            {when {GATE&!GCLK | SCE&!GCLK | !GATE&!SCE&GCLK} init {GATE 0 SCE 0} pre {{CLK 1} {GATE 1}} edges f}
+            {when {GATE&!GCLK | SCE&!GCLK} init {GATE 0 SCE 0} pre {{CLK 1} {GATE 1}} edges f}
+            {when {!GATE&!SCE&GCLK} init {GATE 1 SCE 0} pre {{CLK 1} {GATE 0}} edges f arc GCLK}
         }
         GATE {
             {when {!CLK&!SCE} init {CLK 0 SCE 0} pre {}}

@@ -18,7 +18,10 @@
 #                Or PIN -> a list of states by class, {{when W init .. pre .. ?edges rf|f?} ..}:
 #                the first is the base state (the pin energy the arcs take out of their events),
 #                `edges f` measures the fall alone (pre leaves PIN at 1; its rise is the base
-#                state's: the rise in that state is an arc's event). The whens (Liberty syntax over
+#                state's: the rise in that state is an arc's event); `arc OUT` (with edges f)
+#                lets OUT switch through PIN's arc, and the class books the state's energy less
+#                that arc's table at the idle load (what the state costs beyond the arc's own
+#                stimulus, e.g. a clock gate's latch flipping as GCLK falls). The whens (Liberty syntax over
 #                pins and outputs) must cover every state exactly once (checked): OpenSTA adds
 #                every internal_power group of a pin weighted by the probability of its when
 #                (a group without when at weight 1), so classes must partition (held_states)
@@ -103,6 +106,7 @@ proc ::impulse::cell::define {name desc} {
             if {$p ni $ins} { ::impulse::util::fail "$where: held state for $p, which is not an input" }
             set states [held_states "$where: held state of $p" $h]
             foreach st $states {
+                if {[dict get $st arc] ne "" && [dict get $st arc] ni $outs} { ::impulse::util::fail "$where: held state of $p: arc [dict get $st arc] is not an output" }
                 set init [dict get $st init]
                 dict set init $p 0
                 set edir [expr {[dict get $st edges] eq "f" ? "f" : "r"}]
@@ -121,7 +125,7 @@ proc ::impulse::cell::define {name desc} {
 proc ::impulse::cell::held_states {tag h} {
     if {[lindex $h 0] in {init pre}} {
         if {[catch {dict get $h init}] || [catch {dict get $h pre}]} { ::impulse::util::fail "$tag: needs init and pre" }
-        return [list [dict create when {} init [dict get $h init] pre [dict get $h pre] edges rf]]
+        return [list [dict create when {} init [dict get $h init] pre [dict get $h pre] edges rf arc {}]]
     }
     set out {}
     foreach st $h {
@@ -131,7 +135,9 @@ proc ::impulse::cell::held_states {tag h} {
         set e [opt $st edges rf]
         if {$e ni {rf f}} { ::impulse::util::fail "$tag: edges must be rf or f, got '$e'" }
         if {$e eq "f" && ![llength $out]} { ::impulse::util::fail "$tag: the first (base) state must measure both edges" }
-        lappend out [dict create when [dict get $st when] init [dict get $st init] pre [dict get $st pre] edges $e]
+        set a [opt $st arc {}]
+        if {$a ne "" && $e ne "f"} { ::impulse::util::fail "$tag: a state with 'arc' must have 'edges f'" }
+        lappend out [dict create when [dict get $st when] init [dict get $st init] pre [dict get $st pre] edges $e arc $a]
     }
     if {![llength $out]} { ::impulse::util::fail "$tag: no state" }
     return $out

@@ -194,7 +194,7 @@ proc ::impulse::power::pin_job {desc corner pin {k 0}} {
         {*}[::impulse::char::netlist_values] {*}[meter_values $vdd 1]]]
     return [dict create id $id deck $deck names $names \
         label [list [dict get $desc name] "pin power $pin[expr {$k ? " s$k" : ""}]"] points $n vdd $vdd slews $slews pin $pin \
-        state $k when [dict get $st when] edges [dict get $st edges]]
+        state $k when [dict get $st when] edges [dict get $st edges] arc [dict get $st arc]]
 }
 
 # pin_jobs DESC CORNER -- the pin power jobs of a cell: every held state of every pin of its
@@ -217,12 +217,22 @@ proc ::impulse::power::pin_energies {desc job res} {
     set deck [deckfile [dict get $job id]]
     set rise {}; set fall {}
     set fonly [expr {[dict exists $job edges] && [dict get $job edges] eq "f"}]
+    set through [expr {[dict exists $job arc] ? [dict get $job arc] : ""}]
+    set odir {}
     for {set k 0} {$k < [dict get $job points]} {incr k} {
         foreach o [dict keys [dict get $desc outputs]] {
             # Coupling bumps a held output by ~0.1 V (nand2_1); a change of state would cross
             # mid-rail or end on the other rail.
             set lo [dict get $res p${k}_${o}_min]; set hi [dict get $res p${k}_${o}_max]
             set a [dict get $res p${k}_${o}_0]; set b [dict get $res p${k}_${o}_1]
+            if {$o eq $through} {
+                # The state's output: it must switch rail to rail, the same way at every point.
+                if {abs($b - $a) < 0.9 * $vdd} { ::impulse::util::fail "$deck: point $k: output $o did not switch (from [num $a] to [num $b] V) in a state that switches it" }
+                set d [expr {$b > $a ? "rise" : "fall"}]
+                if {$odir ne "" && $d ne $odir} { ::impulse::util::fail "$deck: point $k: output $o switched both ways" }
+                set odir $d
+                continue
+            }
             if {$hi - $lo > 0.4 * $vdd || abs($b - $a) > 0.03 * $vdd} {
                 ::impulse::util::fail "$deck: point $k: output $o moved ([num $lo]..[num $hi] V) while [dict get $job pin] toggled in its held state"
             }
@@ -230,7 +240,7 @@ proc ::impulse::power::pin_energies {desc job res} {
         if {!$fonly} { lappend rise [lindex [energy $res p${k}r $vdd $deck 0] 0] }
         lappend fall [lindex [energy $res p${k}f $vdd $deck 0] 0]
     }
-    return [dict create rise $rise fall $fall]
+    return [dict create rise $rise fall $fall odir $odir]
 }
 
 # pin_classes STATES -- STATES a list of {when W rise {E ..} fall {E ..}} (base first); returns
@@ -273,6 +283,28 @@ proc ::impulse::power::pin_classes {states} {
         lappend out $e
     }
     return $out
+}
+
+# through_arc OUT PIN ST VDD -- the fall energies (per passive slew) a held state with `arc O`
+# books on PIN: its measured energy (O switching into the idle load) less PIN's arc to O at
+# the idle load (the first load; for a rising O also its C*VDD^2), so that pin + arc at any
+# load is the state's energy at that load.
+proc ::impulse::power::through_arc {out pin st vdd} {
+    set o [dict get $st arc]
+    set dir [dict get $st odir]
+    set found {}
+    foreach a [dict get $out arcs] {
+        if {[dict get $a related] eq $pin && [dict get $a pin] eq $o && [dict exists $a ${dir}_power]
+            && (![dict exists $a when] || [dict get $a when] eq "")} { set found $a }
+    }
+    if {$found eq ""} { ::impulse::util::fail "pin power of $pin: a state switches $o (${dir}) but there is no $pin->$o ${dir}_power arc without when" }
+    set i1 [dict get $out index_1]
+    set cl [expr {$dir eq "rise" ? [lindex [dict get $out index_2] 0] * $vdd * $vdd : 0.0}]
+    lmap s [dict get $st passive] e [dict get $st fall] {
+        set i [lsearch -exact [lmap x $i1 { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
+        if {$i < 0} { ::impulse::util::fail "pin power of $pin: no arc row at slew $s" }
+        expr {$e - [lindex [dict get $found ${dir}_power] $i 0] - $cl}
+    }
 }
 
 # ---------------------------------------------------------------- arcs
@@ -526,10 +558,13 @@ proc ::impulse::power::assemble {desc corner byid results out} {
             }
             dict set states $pin $k [dict create when [expr {[dict exists $job when] ? [dict get $job when] : {}}] \
                 rise [expr {[llength [dict get $e rise]] ? [{*}$pick $job [dict get $e rise] $passive] : {}}] \
-                fall [{*}$pick $job [dict get $e fall] $passive]]
+                fall [{*}$pick $job [dict get $e fall] $passive] \
+                arc [expr {[dict exists $job arc] ? [dict get $job arc] : ""}] odir [dict get $e odir] passive $passive]
         }
         if {$vdd eq "" && [dict exists $job vdd]} { set vdd [dict get $job vdd] }
     }
+    set loads [dict get $out index_2]
+    dict set out arcs [lmap a [dict get $out arcs] { arc_energy $a $loads $pins $vdd }]
     dict for {pin sts} $states {
         set base [dict get $sts 0]
         set list {}
@@ -538,12 +573,11 @@ proc ::impulse::power::assemble {desc corner byid results out} {
             # A fall-only state's rise is the base state's (in that state the rise is an arc's
             # event, which the arc books less the base rise).
             if {![llength [dict get $st rise]]} { dict set st rise [dict get $base rise] }
+            if {[dict get $st arc] ne ""} { dict set st fall [through_arc $out $pin $st $vdd] }
             lappend list $st
         }
         dict set out pins $pin internal_power [pin_classes $list]
     }
-    set loads [dict get $out index_2]
-    dict set out arcs [lmap a [dict get $out arcs] { arc_energy $a $loads $pins $vdd }]
     set ljobs [lmap j [dict values $byid] { expr {[string match $name.$corner.leak.* [dict get $j id]] ? $j : [continue]} }]
     if {![llength $ljobs]} { return $out }
     set l [leak_states $desc $ljobs $results]
