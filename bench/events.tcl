@@ -30,8 +30,8 @@ set BAR_SMALL 10e-15
 set BAR_CYCLE 0.02
 # Off-grid points: {slew {output load ...}}; slews and loads between the grid's (8x9) values.
 set POINTS {
-    {0.137e-9 {Q 17.3e-15 Q_N 7.1e-15 GCLK 17.3e-15}}
-    {0.41e-9  {Q 43e-15 Q_N 3.3e-15 GCLK 43e-15}}
+    {0.137e-9 {Q 17.3e-15 Q_N 7.1e-15 GCLK 17.3e-15 Y 5.3e-15}}
+    {0.41e-9  {Q 43e-15 Q_N 3.3e-15 GCLK 43e-15 Y 12.7e-15}}
 }
 
 # Sequences: init levels, then edges {PIN LEVEL "kind"}; every sequence is closed.
@@ -147,6 +147,25 @@ dict set SEQ sg13g2_sdfbbp_1 {
         {RESET_B 0 "async reset, Q falls, CLK low"}
     }
 }
+# The ring bench's combinational cells (their tables' per-cycle spread enters its power bound).
+dict set SEQ sg13g2_inv_1 {
+    init {A 0}
+    edges {
+        {A 1 "A rise, Y falls"}
+        {A 0 "A fall, Y rises"}
+    }
+}
+dict set SEQ sg13g2_nand2_1 {
+    init {A 1 B 1}
+    edges {
+        {A 0 "A fall, Y rises"}
+        {A 1 "A rise, Y falls"}
+        {B 0 "B fall, Y rises"}
+        {A 0 "A fall, Y held (B low)"}
+        {B 1 "B rise, Y held (A low)"}
+        {A 1 "A rise, Y falls"}
+    }
+}
 
 set jobs_n 2
 set out [file join $root reports events.md]
@@ -229,6 +248,8 @@ proc pick {entries levels what} {
     foreach e $entries {
         if {[dict get $e when] eq "" || [impulse::derive::eval_function [dict get $e when] $levels]} { lappend hit $e }
     }
+    # An arc with a when that holds is taken before the arc without one beside it.
+    if {[llength $hit] > 1} { set hit [lmap e $hit { expr {[dict get $e when] ne "" ? $e : [continue]} }] }
     if {[llength $hit] != 1} { impulse::util::fail "events: $what: [llength $hit] groups hold at {$levels}" }
     return [lindex $hit 0]
 }
@@ -311,7 +332,7 @@ append md "rising output, 0 on a falling one: the convention the tables were mea
 append md "0.5*C*VDD^2 per transition, which is the same sum over a closed cycle (column `OpenSTA` per\n"
 append md "cycle). Bars: every edge within 5% (or 0.5 fJ where the metered energy is under 10 fJ);\n"
 append md "every cycle within 2%. Energies in fJ.\n\n"
-set nfail 0; set worst_edge 0.0; set worst_cycle 0.0
+set nfail 0; set worst_edge 0.0; set worst_cycle 0.0; set cycle_worst {}
 foreach job $jobs {
     set cell [dict get $job cell]
     set lib [file join $root liberty tt $cell.lib]
@@ -339,10 +360,13 @@ foreach job $jobs {
     set cok [expr {abs($cr) <= $BAR_CYCLE}]
     if {!$cok} { incr nfail }
     set worst_cycle [expr {max($worst_cycle, abs($cr))}]
+    if {![dict exists $cycle_worst $cell] || abs($cr) > [dict get $cycle_worst $cell]} { dict set cycle_worst $cell [expr {abs($cr)}] }
     append md "\nCycle: metered [fj $sm] fJ, booked per edge [fj $sb] fJ, OpenSTA convention [fj $ss] fJ: [format %+.2f [expr {100 * $cr}]]% ([expr {$cok ? "within" : "**outside**"}] 2%).\n\n"
     puts [format "%-16s slew %3.0f ps  cycle metered %8.3f fJ  booked %8.3f fJ  %+6.2f%%" $cell [expr {[dict get $job slew]*1e12}] [expr {$sm*1e15}] [expr {$ss*1e15}] [expr {100*$cr}]]
 }
-append md "Summary: [expr {$nfail ? "$nfail rows outside their bars" : "every edge and cycle within its bar"}]; worst edge above 10 fJ [format %.1f [expr {100 * $worst_edge}]]%, worst cycle [format %.2f [expr {100 * $worst_cycle}]]%.\n"
+append md "## Per-cycle spread of the tables\n\nThe largest per-cycle error of each cell over the points above (OpenSTA convention); the ring\nbench (scripts/bench.tcl) adds it to its power bound for the cells it maps.\n\n| cell | worst cycle error |\n|---|---|\n"
+dict for {c e} $cycle_worst { append md "| $c | [format %.2f%% [expr {100 * $e}]] |\n" }
+append md "\nSummary: [expr {$nfail ? "$nfail rows outside their bars" : "every edge and cycle within its bar"}]; worst edge above 10 fJ [format %.1f [expr {100 * $worst_edge}]]%, worst cycle [format %.2f [expr {100 * $worst_cycle}]]%.\n"
 impulse::util::write_atomic $out $md
 puts "events: wrote $out ($nfail rows outside their bars; worst edge over 10 fJ [format %.1f [expr {100*$worst_edge}]]%, worst cycle [format %.2f [expr {100*$worst_cycle}]]%)"
 exit [expr {$nfail ? 1 : 0}]

@@ -10,6 +10,16 @@ package require impulse
 
 proc say {msg} { puts stderr "bench: $msg" }
 
+# table_spread PATH -- {cell worst-cycle-error ...} from the per-cycle table of reports/events.md.
+proc table_spread {path} {
+    if {![file exists $path]} { impulse::util::fail "$path: missing (run tclsh bench/events.tcl first)" }
+    set out {}
+    foreach {- c e} [regexp -all -inline -line {^\| (sg13g2_\w+) \| ([0-9.]+)% \|$} [impulse::util::read_file $path]] {
+        dict set out $c [expr {$e / 100.0}]
+    }
+    return $out
+}
+
 proc main {argv} {
     set opts {}
     set out [file join $::root reports ring-bench.md]
@@ -69,6 +79,20 @@ proc main {argv} {
     set period_err [impulse::bench::relerr [dict get $sta ring_period] [dict get $fi ring_period]]
     set bound_power [expr {abs($period_err) + $spread}]
     dict set fi bound_power $bound_power
+    # The tables' own measured spread: the worst per-cycle error of each mapped cell's tables
+    # against metered ngspice at off-grid points (bench/events.tcl, reports/events.md), the
+    # ring's cells for the ring row, the divider's flop for the divider row.
+    set tspread [table_spread [file join $::root reports events.md]]
+    set tabs {}
+    foreach {row rcells} {p_ring {sg13g2_inv_1 sg13g2_nand2_1} p_div {sg13g2_dfrbp_1}} {
+        set w 0.0
+        foreach c $rcells {
+            if {![dict exists $tspread $c]} { impulse::util::fail "reports/events.md: no per-cycle spread for $c (run tclsh bench/events.tcl)" }
+            set w [expr {max($w, [dict get $tspread $c])}]
+        }
+        dict set fi bound_$row [expr {$bound_power + $w}]
+        dict set tabs $row $w
+    }
 
     set si {}
     set si_label "no silicon CSV given (make bench SILICON=path); the column is empty."
@@ -93,8 +117,9 @@ proc main {argv} {
     } else {
         set power_text "not yet: the library lacks internal_power groups for some bench cell, and switching power alone is not the tables' prediction. The script runs report_power as soon as every cell of the bench has them (`grep -l internal_power liberty/tt/*.lib`) (or with STA_POWER 1)."
     }
-    set bound_text [format "%.2f%% = |STA period error| (%.2f%%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (%.3f%%: the larger of its change when the time step is halved and the meter vs integral difference). No allowance is added for the internal_power tables themselves, so a miss measures them." \
-        [expr {100*$bound_power}] [expr {100*abs($period_err)}] [expr {100*$spread}]]
+    set bound_text [format "|STA period error| (%.2f%%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (%.3f%%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: %.2f%% for inv_1/nand2_1, the ring row, so %.2f%%; %.2f%% for dfrbp_1, the divider row, so %.2f%%)." \
+        [expr {100*abs($period_err)}] [expr {100*$spread}] [expr {100*[dict get $tabs p_ring]}] [expr {100*[dict get $fi bound_p_ring]}] \
+        [expr {100*[dict get $tabs p_div]}] [expr {100*[dict get $fi bound_p_div]}]]
     set info [dict create liberty [file join build tt [file tail $lib]] mapped_cells $cells sta $sta coarse $co fine $fi \
         step_rel [dict get $tc rel] meter_rel $meter_rel bound_power $bound_power power_note $power_note \
         power_text $power_text bound_text $bound_text silicon_label $si_label silicon $si \

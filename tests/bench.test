@@ -289,6 +289,11 @@ test bench-7.2 {compare: a power prediction is held to the measured bound} -body
     lmap r [lrange [impulse::bench::compare $s $fspice] end-1 end] { list [dict get $r key] [dict get $r bound] [dict get $r pass] }
 } -result {{p_ring 0.02 1} {p_div 0.02 0}}
 
+test bench-7.2a {compare: a power row's own bound (bound_p_div, the tables' spread added) replaces bound_power} -body {
+    set s [dict merge $fsta {power 1 p_ring 163e-6 p_div 140e-6}]
+    lmap r [lrange [impulse::bench::compare $s [dict merge $fspice {bound_p_div 0.08}]] end-1 end] { list [dict get $r key] [dict get $r bound] [dict get $r pass] }
+} -result {{p_ring 0.02 1} {p_div 0.08 1}}
+
 test bench-7.3 {silicon_summary: rows at 1.2 V and 25 C averaged; power from current when only that is given} -body {
     set si [impulse::bench::silicon_summary [impulse::silicon::read [file join $here cases silicon example.csv]] 1.2 25]
     list [dict get $si sites] [dict get $si ring_period_n] [numbers_within 1e-9 {2.0415e-9 213.3e-6 32e-9 50.4e-6} \

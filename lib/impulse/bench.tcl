@@ -574,7 +574,8 @@ proc ::impulse::bench::relerr {a b} {
 # compare STA NGSPICE ?SILICON? -- the report's rows: a list of dicts name unit scale sta spice
 # silicon (empty when not given) err_sta_spice err_sta_si err_spice_si bound pass (1, 0 or ""
 # when there is no bound or no prediction). STA is sta_predict's dict, NGSPICE the fine-step
-# run_ring dict plus bound_power (the power bound, relative; see bench_report), SILICON a
+# run_ring dict plus bound_power (the power bound, relative; see bench_report; bound_p_ring and
+# bound_p_div, where present, bound those two rows instead), SILICON a
 # silicon_summary dict. Timing rows are bounded by 10% (the statement).
 proc ::impulse::bench::compare {sta spice {si {}}} {
     set rows {}
@@ -597,7 +598,8 @@ proc ::impulse::bench::compare {sta spice {si {}}} {
         }
         set b [{*}$get $spice $kn]
         set c [expr {$ksi eq "" ? "" : [{*}$get $si $ksi]}]
-        if {$bound eq "power"} { set bound [{*}$get $spice bound_power] }
+        # A power row's own bound (bound_p_ring, bound_p_div) where given, else bound_power.
+        if {$bound eq "power"} { set bound [expr {[dict exists $spice bound_$key] ? [dict get $spice bound_$key] : [{*}$get $spice bound_power]}] }
         set e [relerr $a $b]
         set pass [expr {$e eq "" || $bound eq "" ? "" : (abs($e) <= $bound)}]
         lappend rows [dict create key $key name $name unit $unit scale $scale sta $a spice $b silicon $c \
