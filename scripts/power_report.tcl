@@ -216,15 +216,23 @@ append md {## Method and convention
   master transparent, resets toggling with the flop already cleared, ...;
   `held` in the cell descriptions (cells/*.tcl); an output that swings 40% of VDD or ends 3% from where it
   started is an error). inv_1 and buf_1 have no held state: their whole energy is in the arcs.
+  The sequential cells hold states by class (issue 20): D with CLK low (the master flips) and
+  with CLK high (it does not), the CLK fall with D != Q (the master flips then), resets with
+  the master taking or losing D, ...; one internal_power group per class with its `when`
+  (classes within 2% or 0.2 fJ merge), the whens a partition of the states and no group
+  without `when` beside them (OpenSTA adds every group weighted by its when's duty, 1 without
+  when). Per edge and per cycle against metered ngspice: reports/events.md.
 - **Why this sums to the supply energy in OpenSTA** (power/Power.cc): per output transition it
   adds the average of rise_power/fall_power (weighted over the pin's arcs by the related pins'
   densities), `0.5*C*V^2` of switching power, and per input transition the average of the
   pin's rise/fall power (no `when`: duty 1). A rise plus a fall of an output driven by an input
   edge then cost `(E_rise - pin - CV^2) + (E_fall - pin) + 2*pin + CV^2 = E_rise + E_fall`, the
-  two measured supply energies; a held toggle costs its measured pin energy. The pin groups carry
-  no `when`: the output arcs hold only the excess over the held toggle, so the decomposition holds
-  in every state (a `when` on the clock pin over D and Q is mis-weighted by OpenSTA, which treats
-  D and Q as independent, e.g. in a divider where D = !Q).
+  two measured supply energies; a held toggle costs its measured pin energy. The output arcs
+  hold only the excess over the base held toggle (the first state of each pin), so the
+  decomposition holds in every state. OpenSTA weights the pin's `when` classes by
+  probabilities it takes as independent (D and Q, e.g. in a divider where D = !Q, it sees
+  D != Q half the time instead of always); the master flip it then books half on D (CLK low
+  class) and half at the CLK fall (D != Q class), which still sums to one flip per cycle.
 - **Leakage by state**: one deck per history (the first arc's rise and fall stimuli) and pin
   order (clock pins first or last), with one instance per combination of input levels, each
   behind its own meter; the state is labelled by the inputs and the outputs as measured at the
