@@ -54,10 +54,10 @@ impulse::cell::define sg13g2_dfrbpq_1 {
             {when {!CLK&!RESET_B} init {CLK 0 RESET_B 0} pre {}}
         }
         RESET_B {
-            {when {!CLK&!D | !CLK&Q} init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}
+            {when {!CLK&!D | Q} init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}
             {when {!CLK&D&!Q} init {CLK 0 D 1} pre {{CLK 1} {CLK 0}}}
-            {when {CLK&!D} init {CLK 0 D 0} pre {{CLK 1}}}
-            {when {CLK&D} init {CLK 0 D 1} pre {{CLK 1}}}
+            {when {CLK&!D&!Q} init {CLK 0 D 0} pre {{CLK 1}}}
+            {when {CLK&D&!Q} init {CLK 0 D 1} pre {{CLK 1}}}
         }
     }
     capacitance {

@@ -89,47 +89,15 @@ impulse::cell::define sg13g2_sdfbbp_1 {
         {pin SET_B related SET_B timing_type min_pulse_width
          fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q r start}}}
     }
-    # Held states for input-pin power (impulse::power::pin_job) by class. The master latch
-    # (open while CLK is low) flips where its input, D or SCD as SCE selects, changes while it
-    # is open and no asynchronous pin holds it; at the CLK fall after the input moved while CLK
-    # was high (input != Q); on RESET_B release with the input at 1 (Q = 0), on SET_B release
-    # with the input at 0 (Q = 1). The first state of each pin is the one the arcs take out of
-    # their events; classes within the bound merge (impulse::power::pin_classes).
+    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
+    # {events}}; the pin rises then falls with every output held (checked).
     held {
-        CLK {
-            {when {!RESET_B | !SET_B | !Q&(!SCE&!D | SCE&!SCD)} init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {RESET_B&SET_B&Q&(!SCE&D | SCE&SCD)} init {D 1 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {RESET_B&SET_B&(!SCE&D&!Q | !SCE&!D&Q | SCE&SCD&!Q | SCE&!SCD&Q)} init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
-        }
-        D {
-            {when {!CLK&!SCE&RESET_B&SET_B} init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {CLK} init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
-            {when {!CLK&SCE} init {CLK 0 RESET_B 1 SCD 0 SCE 1 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {!CLK&!SCE&!RESET_B | !CLK&!SCE&RESET_B&!SET_B} init {CLK 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {}}
-        }
-        SCD {
-            {when {!CLK&!SCE} init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {CLK} init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
-            {when {!CLK&SCE&RESET_B&SET_B} init {CLK 0 D 0 RESET_B 1 SCE 1 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {!CLK&SCE&!RESET_B | !CLK&SCE&RESET_B&!SET_B} init {CLK 0 D 0 RESET_B 0 SCE 1 SET_B 1} pre {}}
-        }
-        SCE {
-            {when {!CLK&!(RESET_B&SET_B&(D&!SCD | !D&SCD))} init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {!CLK&RESET_B&SET_B&(D&!SCD | !D&SCD)} init {CLK 0 D 1 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {CLK} init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
-        }
-        RESET_B {
-            {when {!CLK&!(SET_B&!Q&(!SCE&D | SCE&SCD))} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {!CLK&SET_B&!Q&(!SCE&D | SCE&SCD)} init {CLK 0 D 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {CLK&!D} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1}}}
-            {when {CLK&D} init {CLK 0 D 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1}}}
-        }
-        SET_B {
-            {when {!CLK&!(RESET_B&Q&!(!SCE&D | SCE&SCD))} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
-            {when {!CLK&RESET_B&Q&!(!SCE&D | SCE&SCD)} init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
-            {when {CLK&D} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1}}}
-            {when {CLK&!D} init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1}}}
-        }
+        CLK {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        D {init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        SCD {init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        SCE {init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        RESET_B {init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+        SET_B {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
     }
     capacitance {
         CLK     {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1}}

@@ -42,7 +42,9 @@ impulse::cell::define sg13g2_slgcp_1 {
     # Held states for input-pin power (impulse::power::pin_job) by class, as sg13g2_lgcp_1's
     # with GATE|SCE as the enable: the latch flips where the enable moves while CLK is low, or
     # at the CLK fall after it moved while CLK was high (enable != GCLK then); GATE moves
-    # nothing while SCE is high, nor SCE while GATE is. The first state of each pin is the one
+    # nothing while SCE is high, nor SCE while GATE is (the SCE fall there costs 0.6 fJ more
+    # after GATE rose under SCE than after SCE rose under GATE, a node of the NOR's stack:
+    # both histories, booked as their mean). The first state of each pin is the one
     # the arcs take out of their events.
     held {
         CLK {
@@ -59,6 +61,7 @@ impulse::cell::define sg13g2_slgcp_1 {
             {when {!CLK&!GATE} init {CLK 0 GATE 0} pre {}}
             {when {CLK} init {CLK 0 GATE 0} pre {{CLK 1}}}
             {when {!CLK&GATE} init {CLK 0 GATE 1} pre {}}
+            {when {!CLK&GATE} init {CLK 0 GATE 0} pre {{SCE 1} {GATE 1}} edges f}
         }
     }
     capacitance {

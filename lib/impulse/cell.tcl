@@ -24,7 +24,9 @@
 #                stimulus, e.g. a clock gate's latch flipping as GCLK falls). The whens (Liberty syntax over
 #                pins and outputs) must cover every state exactly once (checked): OpenSTA adds
 #                every internal_power group of a pin weighted by the probability of its when
-#                (a group without when at weight 1), so classes must partition (held_states)
+#                (a group without when at weight 1), so classes must partition (held_states).
+#                States with the same when are histories of one state (a hidden node charged
+#                either way): the state books their mean
 # Optional, for the Liberty writer only:
 #   state        list of Liberty state groups, each {KIND ARGS ATTRS}: KIND is ff, latch or
 #                statetable; ARGS its group arguments; ATTRS an ordered attribute dict
@@ -112,7 +114,8 @@ proc ::impulse::cell::define {name desc} {
                 set edir [expr {[dict get $st edges] eq "f" ? "f" : "r"}]
                 check_stimulus "$where: held state of $p [dict get $st when]" $ins $p [dict create init $init pre [dict get $st pre] edge [list $p $edir]]
             }
-            if {[llength $states] > 1} { check_partition "$where: held states of $p" [lmap st $states { dict get $st when }] [concat $ins $outs] }
+            # States with one when are histories of one state (impulse::power::assemble).
+            if {[llength $states] > 1} { check_partition "$where: held states of $p" [lsort -unique [lmap st $states { dict get $st when }]] [concat $ins $outs] }
         }
     }
     dict set cells $name $desc

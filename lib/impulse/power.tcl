@@ -568,12 +568,29 @@ proc ::impulse::power::assemble {desc corner byid results out} {
     dict for {pin sts} $states {
         set base [dict get $sts 0]
         set list {}
+        # States with the same when are histories of one state (a hidden node left charged
+        # one way or the other): one state, the mean of their measurements.
+        set bywhen {}
         foreach k [lsort -integer [dict keys $sts]] {
             set st [dict get $sts $k]
-            # A fall-only state's rise is the base state's (in that state the rise is an arc's
-            # event, which the arc books less the base rise).
-            if {![llength [dict get $st rise]]} { dict set st rise [dict get $base rise] }
             if {[dict get $st arc] ne ""} { dict set st fall [through_arc $out $pin $st $vdd] }
+            dict lappend bywhen [dict get $st when] $st
+        }
+        dict for {w group} $bywhen {
+            set st [dict create when $w]
+            foreach dir {rise fall} {
+                set cols [lmap g $group { expr {[llength [dict get $g $dir]] ? [dict get $g $dir] : [continue]} }]
+                # A fall-only state's rise is the base state's (in that state the rise is an
+                # arc's event, which the arc books less the base rise).
+                if {![llength $cols]} { set cols [list [dict get $base rise]] }
+                set m {}
+                for {set j 0} {$j < [llength [lindex $cols 0]]} {incr j} {
+                    set s 0.0
+                    foreach c $cols { set s [expr {$s + [lindex $c $j]}] }
+                    lappend m [expr {$s / [llength $cols]}]
+                }
+                dict set st $dir $m
+            }
             lappend list $st
         }
         dict set out pins $pin internal_power [pin_classes $list]

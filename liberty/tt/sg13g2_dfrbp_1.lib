@@ -362,12 +362,21 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
-        when : "RESET_B&D&Q | RESET_B&!D&!Q";
+        when : "RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01248, 0.01217, 0.01223, 0.0126, 0.01361, 0.01601, 0.02135");
+        }
+      }
+      internal_power () {
+        when : "(RESET_B&D&Q) | (!RESET_B)";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.007635, 0.00727, 0.007314, 0.007662, 0.008664, 0.01106, 0.0164");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.01242, 0.01211, 0.01218, 0.01254, 0.01355, 0.01595, 0.02129");
         }
       }
       internal_power () {
@@ -377,15 +386,6 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02007, 0.0197, 0.01973, 0.02005, 0.02104, 0.02347, 0.029");
-        }
-      }
-      internal_power () {
-        when : "!RESET_B";
-        rise_power (passive_POWER_7x1ds1) {
-          values ("0.007625, 0.00726, 0.007302, 0.007645, 0.008639, 0.01103, 0.01635");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0.01244, 0.01214, 0.0122, 0.01257, 0.01358, 0.01598, 0.02132");
         }
       }
       timing () {
@@ -484,7 +484,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379932;
       internal_power () {
-        when : "(!CLK&!D | !CLK&Q) | (CLK)";
+        when : "(!CLK&!D | Q) | (CLK&!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
           values ("-0.002521, -0.002521, -0.00252, -0.00252, -0.002519, -0.002517, -0.002513");
         }
@@ -499,6 +499,15 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01764");
+        }
+      }
+      internal_power () {
+        when : "CLK&D&!Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.001296, -0.001397, -0.001413, -0.001383, -0.001186, -0.0004989, 0.001249");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.00567, 0.00552, 0.005546, 0.005677, 0.006036, 0.006876, 0.008708");
         }
       }
       timing () {

@@ -398,12 +398,21 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
-        when : "RESET_B&D&Q | RESET_B&!D&!Q";
+        when : "RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007393, 0.007022, 0.007064, 0.00741, 0.008408, 0.0108, 0.01613");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01243, 0.01212, 0.01219, 0.01255, 0.01357, 0.01598, 0.02132");
+        }
+      }
+      internal_power () {
+        when : "(RESET_B&D&Q) | (!RESET_B)";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.007644, 0.007278, 0.007321, 0.007668, 0.008668, 0.01106, 0.0164");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.01242, 0.01212, 0.01218, 0.01254, 0.01355, 0.01595, 0.02129");
         }
       }
       internal_power () {
@@ -413,15 +422,6 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02002, 0.01966, 0.01968, 0.02, 0.02098, 0.02342, 0.02894");
-        }
-      }
-      internal_power () {
-        when : "!RESET_B";
-        rise_power (passive_POWER_7x1ds1) {
-          values ("0.007631, 0.007264, 0.007305, 0.007647, 0.008641, 0.01103, 0.01635");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0.01245, 0.01214, 0.0122, 0.01257, 0.01358, 0.01598, 0.02132");
         }
       }
       timing () {
@@ -519,7 +519,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379932;
       internal_power () {
-        when : "(!CLK&!D | !CLK&Q) | (CLK)";
+        when : "(!CLK&!D | Q) | (CLK&!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
           values ("-0.002521, -0.00252, -0.00252, -0.002519, -0.002518, -0.002516, -0.002512");
         }
@@ -534,6 +534,15 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01764");
+        }
+      }
+      internal_power () {
+        when : "CLK&D&!Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.001295, -0.001397, -0.001413, -0.001383, -0.001185, -0.0004982, 0.00125");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.005671, 0.005521, 0.005546, 0.005677, 0.006036, 0.006877, 0.008709");
         }
       }
       timing () {

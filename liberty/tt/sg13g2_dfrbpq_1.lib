@@ -249,12 +249,21 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
-        when : "RESET_B&D&Q | RESET_B&!D&!Q";
+        when : "RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01247, 0.01217, 0.01223, 0.01259, 0.01361, 0.01601, 0.02135");
+        }
+      }
+      internal_power () {
+        when : "(RESET_B&D&Q) | (!RESET_B)";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.007617, 0.007257, 0.007304, 0.007654, 0.008658, 0.01106, 0.01639");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0124, 0.0121, 0.01217, 0.01254, 0.01355, 0.01595, 0.02129");
         }
       }
       internal_power () {
@@ -264,15 +273,6 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02006, 0.0197, 0.01973, 0.02005, 0.02104, 0.02348, 0.029");
-        }
-      }
-      internal_power () {
-        when : "!RESET_B";
-        rise_power (passive_POWER_7x1ds1) {
-          values ("0.007613, 0.007253, 0.007296, 0.007641, 0.008637, 0.01103, 0.01635");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0.01243, 0.01213, 0.0122, 0.01257, 0.01358, 0.01598, 0.02132");
         }
       }
       timing () {
@@ -371,7 +371,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379933;
       internal_power () {
-        when : "(!CLK&!D | !CLK&Q) | (CLK)";
+        when : "(!CLK&!D | Q) | (CLK&!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
           values ("-0.002521, -0.002521, -0.002521, -0.00252, -0.002519, -0.002517, -0.002513");
         }
@@ -386,6 +386,15 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01763");
+        }
+      }
+      internal_power () {
+        when : "CLK&D&!Q";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.001296, -0.001397, -0.001413, -0.001384, -0.001186, -0.0004992, 0.001248");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.00567, 0.00552, 0.005546, 0.005677, 0.006035, 0.006876, 0.008707");
         }
       }
       timing () {

@@ -194,12 +194,21 @@ library (impulse_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "GATE&!GCLK | !GATE&GCLK";
+        when : "GATE&!GCLK";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.003076, 0.002756, 0.002806, 0.003122, 0.004008, 0.006099, 0.0107");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0202, 0.01981, 0.01984, 0.02016, 0.02109, 0.02338, 0.02873");
+        }
+      }
+      internal_power () {
+        when : "!GATE&GCLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.003076, 0.002756, 0.002806, 0.003122, 0.004008, 0.006099, 0.0107");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.02297, 0.02265, 0.02269, 0.02295, 0.0238, 0.02583, 0.02997");
         }
       }
       timing () {

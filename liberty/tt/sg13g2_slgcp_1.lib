@@ -201,11 +201,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00551844;
       fall_capacitance : 0.00544614;
       internal_power () {
+        when : "GATE&GCLK | SCE&GCLK | !GATE&!SCE&!GCLK";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.003422, 0.0031, 0.003152, 0.003473, 0.004368, 0.006473, 0.0111");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01128, 0.01101, 0.01108, 0.01143, 0.01235, 0.01447, 0.01911");
+        }
+      }
+      internal_power () {
+        when : "GATE&!GCLK | SCE&!GCLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.003422, 0.0031, 0.003152, 0.003473, 0.004368, 0.006473, 0.0111");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.01897, 0.01859, 0.01862, 0.01894, 0.01987, 0.02216, 0.0275");
+        }
+      }
+      internal_power () {
+        when : "!GATE&!SCE&GCLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.003422, 0.0031, 0.003152, 0.003473, 0.004368, 0.006473, 0.0111");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.02143, 0.02116, 0.02127, 0.02163, 0.02261, 0.02479, 0.02916");
         }
       }
       timing () {
@@ -228,11 +247,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00279853;
       fall_capacitance : 0.00279862;
       internal_power () {
+        when : "!CLK&!SCE";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.008251, 0.008045, 0.007999, 0.008127, 0.008692, 0.01019, 0.01367");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01406, 0.0139, 0.01393, 0.01416, 0.01481, 0.01638, 0.01987");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.0002614, 4.836e-5, 0.0001026, 0.0003594, 0.001049, 0.002639, 0.00607");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.004749, 0.004645, 0.004736, 0.005013, 0.005695, 0.007252, 0.01063");
+        }
+      }
+      internal_power () {
+        when : "!CLK&SCE";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.0003471, -0.0003471, -0.000347, -0.0003469, -0.0003468, -0.0003465, -0.0003458");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.0003496, 0.0003497, 0.0003497, 0.0003498, 0.0003499, 0.0003503, 0.0003509");
         }
       }
       timing () {
@@ -293,11 +331,30 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00268352;
       fall_capacitance : 0.0026941;
       internal_power () {
+        when : "!CLK&!GATE";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.008684, 0.008516, 0.008496, 0.008637, 0.009198, 0.01068, 0.01408");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01542, 0.01529, 0.01525, 0.01532, 0.01569, 0.01693, 0.02004");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.0008196, 0.0006194, 0.0006518, 0.0008703, 0.001498, 0.002985, 0.006224");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.006165, 0.006028, 0.006013, 0.006089, 0.006512, 0.00784, 0.01094");
+        }
+      }
+      internal_power () {
+        when : "!CLK&GATE";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.001433, -0.00154, -0.001561, -0.001579, -0.001594, -0.001606, -0.001616");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.001853, 0.001865, 0.001871, 0.001878, 0.001886, 0.001895, 0.001907");
         }
       }
       timing () {
