@@ -50,18 +50,20 @@ impulse::cell::define sg13g2_dfrbp_1 {
     # CLK fall after D moved while CLK was high (D != Q); the RESET_B edges with CLK low and
     # D = 1, Q = 0 (release lets the master take D, assert clears it). The first state of each
     # pin is the one the arcs take out of their events; classes within the bound merge
-    # (impulse::power::pin_classes).
+    # (impulse::power::pin_classes). RESET_B is left out of the other pins' whens: OpenSTA
+    # gives a pin held by set_case_analysis duty 0 whatever its level (Power::findActivity),
+    # so a RESET_B term would weigh the normal classes 0 in any design with the reset tied
+    # high (the ring bench's divider read -7.8%); the clock and D toggling under reset are
+    # booked as outside it.
     held {
         CLK {
-            {when {RESET_B&!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {RESET_B&D&Q} init {D 1 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {RESET_B&D&!Q | RESET_B&!D&Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
-            {when {!RESET_B} init {D 0 RESET_B 0} pre {}}
+            {when {!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {D&Q} init {D 1 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {D&!Q | !D&Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
         }
         D {
-            {when {!CLK&RESET_B} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {!CLK} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
             {when {CLK} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
-            {when {!CLK&!RESET_B} init {CLK 0 RESET_B 0} pre {}}
         }
         RESET_B {
             {when {!CLK&!D | Q} init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}

@@ -43,15 +43,13 @@ impulse::cell::define sg13g2_dfrbpq_1 {
     # (impulse::power::pin_classes).
     held {
         CLK {
-            {when {RESET_B&!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {RESET_B&D&Q} init {D 1 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {RESET_B&D&!Q | RESET_B&!D&Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
-            {when {!RESET_B} init {D 0 RESET_B 0} pre {}}
+            {when {!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {D&Q} init {D 1 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {D&!Q | !D&Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
         }
         D {
-            {when {!CLK&RESET_B} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {!CLK} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
             {when {CLK} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
-            {when {!CLK&!RESET_B} init {CLK 0 RESET_B 0} pre {}}
         }
         RESET_B {
             {when {!CLK&!D | Q} init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}

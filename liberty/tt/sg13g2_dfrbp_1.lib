@@ -362,7 +362,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
-        when : "RESET_B&!D&!Q";
+        when : "!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
         }
@@ -371,16 +371,16 @@ library (impulse_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "(RESET_B&D&Q) | (!RESET_B)";
+        when : "D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007635, 0.00727, 0.007314, 0.007662, 0.008664, 0.01106, 0.0164");
+          values ("0.007644, 0.00728, 0.007327, 0.007679, 0.008688, 0.01109, 0.01644");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.01242, 0.01211, 0.01218, 0.01254, 0.01355, 0.01595, 0.02129");
+          values ("0.01239, 0.01209, 0.01215, 0.01251, 0.01352, 0.01592, 0.02125");
         }
       }
       internal_power () {
-        when : "RESET_B&D&!Q | RESET_B&!D&Q";
+        when : "D&!Q | !D&Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
         }
@@ -409,7 +409,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
       internal_power () {
-        when : "!CLK&RESET_B";
+        when : "!CLK";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008513, 0.009465, 0.01166");
         }
@@ -424,15 +424,6 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002814, 0.00271, 0.002757, 0.002915, 0.003315, 0.004229, 0.006211");
-        }
-      }
-      internal_power () {
-        when : "!CLK&!RESET_B";
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0007916, -0.0007915, -0.0007913, -0.0007911, -0.0007906, -0.0007897, -0.000788");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0.001196, 0.001196, 0.001196, 0.001196, 0.001196, 0.001197, 0.001199");
         }
       }
       timing () {

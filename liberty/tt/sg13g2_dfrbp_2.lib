@@ -398,7 +398,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
-        when : "RESET_B&!D&!Q";
+        when : "!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007393, 0.007022, 0.007064, 0.00741, 0.008408, 0.0108, 0.01613");
         }
@@ -407,16 +407,16 @@ library (impulse_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "(RESET_B&D&Q) | (!RESET_B)";
+        when : "D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007644, 0.007278, 0.007321, 0.007668, 0.008668, 0.01106, 0.0164");
+          values ("0.007657, 0.007292, 0.007338, 0.007689, 0.008696, 0.0111, 0.01645");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.01242, 0.01212, 0.01218, 0.01254, 0.01355, 0.01595, 0.02129");
+          values ("0.0124, 0.01209, 0.01215, 0.01252, 0.01353, 0.01592, 0.02125");
         }
       }
       internal_power () {
-        when : "RESET_B&D&!Q | RESET_B&!D&Q";
+        when : "D&!Q | !D&Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007393, 0.007022, 0.007064, 0.00741, 0.008408, 0.0108, 0.01613");
         }
@@ -444,7 +444,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
       internal_power () {
-        when : "!CLK&RESET_B";
+        when : "!CLK";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.008062, 0.007982, 0.007984, 0.008091, 0.008461, 0.00941, 0.0116");
         }
@@ -459,15 +459,6 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002815, 0.002711, 0.002757, 0.002915, 0.003315, 0.004229, 0.006212");
-        }
-      }
-      internal_power () {
-        when : "!CLK&!RESET_B";
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0007912, -0.000791, -0.0007908, -0.0007905, -0.00079, -0.000789, -0.0007871");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0.001196, 0.001196, 0.001196, 0.001197, 0.001197, 0.001198, 0.0012");
         }
       }
       timing () {

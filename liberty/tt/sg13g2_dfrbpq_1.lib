@@ -249,7 +249,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
-        when : "RESET_B&!D&!Q";
+        when : "!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
         }
@@ -258,16 +258,16 @@ library (impulse_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "(RESET_B&D&Q) | (!RESET_B)";
+        when : "D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007617, 0.007257, 0.007304, 0.007654, 0.008658, 0.01106, 0.01639");
+          values ("0.007622, 0.007262, 0.007311, 0.007667, 0.008678, 0.01109, 0.01644");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.0124, 0.0121, 0.01217, 0.01254, 0.01355, 0.01595, 0.02129");
+          values ("0.01237, 0.01208, 0.01214, 0.01251, 0.01352, 0.01592, 0.02126");
         }
       }
       internal_power () {
-        when : "RESET_B&D&!Q | RESET_B&!D&Q";
+        when : "D&!Q | !D&Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
         }
@@ -296,7 +296,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
       internal_power () {
-        when : "!CLK&RESET_B";
+        when : "!CLK";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008512, 0.009464, 0.01166");
         }
@@ -311,15 +311,6 @@ library (impulse_typ_1p20V_25C) {
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002814, 0.00271, 0.002756, 0.002915, 0.003314, 0.004228, 0.006211");
-        }
-      }
-      internal_power () {
-        when : "!CLK&!RESET_B";
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0007918, -0.0007916, -0.0007915, -0.0007912, -0.0007908, -0.0007899, -0.0007883");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0.001195, 0.001196, 0.001196, 0.001196, 0.001196, 0.001197, 0.001198");
         }
       }
       timing () {

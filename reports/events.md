@@ -19,10 +19,10 @@ every cycle within 2%. Energies in fJ.
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.519 | -2.520 | 0.000 | 0.000 | +0.028 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 7.875 | 8.034 | 8.032 | 0.000 | 0.000 | +0.159 fJ | yes |
 | 2 | CLK rise | CLK rise, Q rises | Q Q_N | 50.268 | 50.254 | 7.057 | 18.284 | 24.912 | -0.0% | yes |
-| 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.511 | 12.148 | 12.147 | 0.000 | 0.000 | -2.9% | yes |
+| 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.511 | 12.123 | 12.121 | 0.000 | 0.000 | -3.1% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.266 | 10.131 | 10.130 | 0.000 | 0.000 | -1.3% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 7.803 | 8.034 | 8.032 | 0.000 | 0.000 | +0.230 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 7.618 | 7.294 | 7.293 | 0.000 | 0.000 | -0.324 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 7.618 | 7.306 | 7.305 | 0.000 | 0.000 | -0.312 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.731 | 2.736 | 2.735 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.231 | 19.717 | 19.716 | 0.000 | 0.000 | -2.5% | yes |
 | 9 | CLK rise | CLK rise, Q falls | Q Q_N | 36.441 | 36.413 | 7.057 | 19.131 | 10.224 | -0.1% | yes |
@@ -37,13 +37,13 @@ every cycle within 2%. Energies in fJ.
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.238 | 13.270 | 13.269 | 0.000 | 0.000 | +0.2% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.323 | 6.512 | 6.511 | 0.000 | 0.000 | +0.189 fJ | yes |
 | 20 | CLK rise | CLK rise, Q rises | Q Q_N | 50.236 | 50.254 | 7.057 | 18.284 | 24.912 | +0.0% | yes |
-| 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.511 | 12.148 | 12.147 | 0.000 | 0.000 | -2.9% | yes |
+| 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.511 | 12.123 | 12.121 | 0.000 | 0.000 | -3.1% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 44.140 | 44.420 | 2.573 | 31.622 | 10.224 | +0.6% | yes |
-| 23 | D fall | D fall, CLK low, in reset |  | 1.243 | 1.197 | 1.196 | 0.000 | 0.000 | -0.045 fJ | yes |
+| 23 | D fall | D fall, CLK low, in reset |  | 1.243 | 10.131 | 10.130 | 0.000 | 0.000 | +8.889 fJ | **no** |
 | 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.524 | -2.519 | -2.520 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.576 | 2.574 | 2.573 | 0.000 | 0.000 | -0.001 fJ | yes |
 
-Cycle: metered 417.734 fJ, booked per edge 416.298 fJ, OpenSTA convention 416.298 fJ: -0.34% (within 2%).
+Cycle: metered 417.734 fJ, booked per edge 425.193 fJ, OpenSTA convention 425.193 fJ: +1.79% (within 2%).
 
 ## sg13g2_dfrbp_1, slew 410 ps, Q 43.0 fF, Q_N 3.3 fF
 
@@ -52,10 +52,10 @@ Cycle: metered 417.734 fJ, booked per edge 416.298 fJ, OpenSTA convention 416.29
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.518 | -2.520 | 0.000 | 0.000 | +0.029 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 8.070 | 8.239 | 8.237 | 0.000 | 0.000 | +0.169 fJ | yes |
 | 2 | CLK rise | CLK rise, Q rises | Q Q_N | 87.791 | 87.852 | 7.689 | 18.241 | 61.920 | +0.1% | yes |
-| 3 | CLK fall | CLK fall, master holds (D = Q) |  | 13.165 | 12.803 | 12.801 | 0.000 | 0.000 | -2.8% | yes |
+| 3 | CLK fall | CLK fall, master holds (D = Q) |  | 13.165 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.473 | 10.348 | 10.346 | 0.000 | 0.000 | -1.2% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 8.001 | 8.239 | 8.237 | 0.000 | 0.000 | +0.238 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 8.239 | 7.923 | 7.921 | 0.000 | 0.000 | -0.316 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 8.239 | 7.942 | 7.940 | 0.000 | 0.000 | -0.297 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 3.014 | 3.020 | 3.019 | 0.000 | 0.000 | +0.006 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.985 | 20.308 | 20.306 | 0.000 | 0.000 | -3.2% | yes |
 | 9 | CLK rise | CLK rise, Q falls | Q Q_N | 31.777 | 31.822 | 7.689 | 19.379 | 4.752 | +0.1% | yes |
@@ -70,13 +70,13 @@ Cycle: metered 417.734 fJ, booked per edge 416.298 fJ, OpenSTA convention 416.29
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.260 | 13.327 | 13.326 | 0.000 | 0.000 | +0.5% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.422 | 6.584 | 6.583 | 0.000 | 0.000 | +0.162 fJ | yes |
 | 20 | CLK rise | CLK rise, Q rises | Q Q_N | 87.759 | 87.852 | 7.689 | 18.241 | 61.920 | +0.1% | yes |
-| 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.165 | 12.803 | 12.801 | 0.000 | 0.000 | -2.8% | yes |
+| 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.165 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 38.794 | 39.248 | 2.565 | 31.929 | 4.752 | +1.2% | yes |
-| 23 | D fall | D fall, CLK low, in reset |  | 1.246 | 1.197 | 1.196 | 0.000 | 0.000 | -0.048 fJ | yes |
+| 23 | D fall | D fall, CLK low, in reset |  | 1.246 | 10.348 | 10.346 | 0.000 | 0.000 | +9.102 fJ | **no** |
 | 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.522 | -2.518 | -2.520 | 0.000 | 0.000 | +0.004 fJ | yes |
 | 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.571 | 2.567 | 2.565 | 0.000 | 0.000 | -0.004 fJ | yes |
 
-Cycle: metered 520.764 fJ, booked per edge 519.804 fJ, OpenSTA convention 519.804 fJ: -0.18% (within 2%).
+Cycle: metered 520.764 fJ, booked per edge 528.913 fJ, OpenSTA convention 528.913 fJ: +1.56% (within 2%).
 
 ## sg13g2_dfrbpq_1, slew 137 ps, Q 17.3 fF
 
@@ -85,10 +85,10 @@ Cycle: metered 520.764 fJ, booked per edge 519.804 fJ, OpenSTA convention 519.80
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.520 | -2.521 | 0.000 | 0.000 | +0.028 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 7.875 | 8.033 | 8.032 | 0.000 | 0.000 | +0.159 fJ | yes |
 | 2 | CLK rise | CLK rise, Q rises | Q | 46.044 | 46.053 | 7.049 | 14.091 | 24.912 | +0.0% | yes |
-| 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.508 | 12.138 | 12.137 | 0.000 | 0.000 | -3.0% | yes |
+| 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.508 | 12.113 | 12.111 | 0.000 | 0.000 | -3.2% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.266 | 10.131 | 10.130 | 0.000 | 0.000 | -1.3% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 7.803 | 8.033 | 8.032 | 0.000 | 0.000 | +0.230 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 7.608 | 7.283 | 7.282 | 0.000 | 0.000 | -0.325 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 7.608 | 7.289 | 7.288 | 0.000 | 0.000 | -0.319 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.731 | 2.735 | 2.734 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.227 | 19.717 | 19.716 | 0.000 | 0.000 | -2.5% | yes |
 | 9 | CLK rise | CLK rise, Q falls | Q | 22.009 | 21.985 | 7.049 | 14.936 | 0.000 | -0.1% | yes |
@@ -103,13 +103,13 @@ Cycle: metered 520.764 fJ, booked per edge 519.804 fJ, OpenSTA convention 519.80
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.239 | 13.270 | 13.269 | 0.000 | 0.000 | +0.2% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.322 | 6.512 | 6.511 | 0.000 | 0.000 | +0.190 fJ | yes |
 | 20 | CLK rise | CLK rise, Q rises | Q | 46.012 | 46.053 | 7.049 | 14.091 | 24.912 | +0.1% | yes |
-| 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.508 | 12.138 | 12.137 | 0.000 | 0.000 | -3.0% | yes |
+| 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.508 | 12.113 | 12.111 | 0.000 | 0.000 | -3.2% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.534 | 29.748 | 2.573 | 27.174 | 0.000 | +0.7% | yes |
-| 23 | D fall | D fall, CLK low, in reset |  | 1.243 | 1.197 | 1.196 | 0.000 | 0.000 | -0.046 fJ | yes |
+| 23 | D fall | D fall, CLK low, in reset |  | 1.243 | 10.131 | 10.130 | 0.000 | 0.000 | +8.888 fJ | **no** |
 | 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.524 | -2.520 | -2.521 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.576 | 2.574 | 2.573 | 0.000 | 0.000 | -0.002 fJ | yes |
 
-Cycle: metered 361.337 fJ, booked per edge 359.885 fJ, OpenSTA convention 359.885 fJ: -0.40% (within 2%).
+Cycle: metered 361.337 fJ, booked per edge 368.774 fJ, OpenSTA convention 368.774 fJ: +2.06% (**outside** 2%).
 
 ## sg13g2_dfrbpq_1, slew 410 ps, Q 43.0 fF
 
@@ -118,10 +118,10 @@ Cycle: metered 361.337 fJ, booked per edge 359.885 fJ, OpenSTA convention 359.88
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.518 | -2.520 | 0.000 | 0.000 | +0.029 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 8.070 | 8.238 | 8.237 | 0.000 | 0.000 | +0.168 fJ | yes |
 | 2 | CLK rise | CLK rise, Q rises | Q | 83.659 | 83.719 | 7.684 | 14.113 | 61.920 | +0.1% | yes |
-| 3 | CLK fall | CLK fall, master holds (D = Q) |  | 13.168 | 12.803 | 12.801 | 0.000 | 0.000 | -2.8% | yes |
+| 3 | CLK fall | CLK fall, master holds (D = Q) |  | 13.168 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.472 | 10.347 | 10.346 | 0.000 | 0.000 | -1.2% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 8.001 | 8.238 | 8.237 | 0.000 | 0.000 | +0.238 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 8.235 | 7.915 | 7.914 | 0.000 | 0.000 | -0.320 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 8.235 | 7.930 | 7.929 | 0.000 | 0.000 | -0.305 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 3.014 | 3.020 | 3.018 | 0.000 | 0.000 | +0.006 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.982 | 20.308 | 20.306 | 0.000 | 0.000 | -3.2% | yes |
 | 9 | CLK rise | CLK rise, Q falls | Q | 22.902 | 22.929 | 7.684 | 15.244 | 0.000 | +0.1% | yes |
@@ -136,13 +136,13 @@ Cycle: metered 361.337 fJ, booked per edge 359.885 fJ, OpenSTA convention 359.88
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.260 | 13.327 | 13.326 | 0.000 | 0.000 | +0.5% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.423 | 6.584 | 6.582 | 0.000 | 0.000 | +0.161 fJ | yes |
 | 20 | CLK rise | CLK rise, Q rises | Q | 83.628 | 83.719 | 7.684 | 14.113 | 61.920 | +0.1% | yes |
-| 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.168 | 12.803 | 12.801 | 0.000 | 0.000 | -2.8% | yes |
+| 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.168 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.665 | 30.140 | 2.564 | 27.575 | 0.000 | +1.6% | yes |
-| 23 | D fall | D fall, CLK low, in reset |  | 1.245 | 1.197 | 1.196 | 0.000 | 0.000 | -0.048 fJ | yes |
+| 23 | D fall | D fall, CLK low, in reset |  | 1.245 | 10.347 | 10.346 | 0.000 | 0.000 | +9.102 fJ | **no** |
 | 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.523 | -2.518 | -2.520 | 0.000 | 0.000 | +0.004 fJ | yes |
 | 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.569 | 2.566 | 2.564 | 0.000 | 0.000 | -0.004 fJ | yes |
 
-Cycle: metered 481.250 fJ, booked per edge 480.276 fJ, OpenSTA convention 480.276 fJ: -0.20% (within 2%).
+Cycle: metered 481.250 fJ, booked per edge 489.381 fJ, OpenSTA convention 489.381 fJ: +1.69% (within 2%).
 
 ## sg13g2_dlhq_1, slew 137 ps, Q 17.3 fF
 
@@ -367,8 +367,8 @@ bench (scripts/bench.tcl) adds it to its power bound for the cells it maps.
 
 | cell | worst cycle error |
 |---|---|
-| sg13g2_dfrbp_1 | 0.34% |
-| sg13g2_dfrbpq_1 | 0.40% |
+| sg13g2_dfrbp_1 | 1.79% |
+| sg13g2_dfrbpq_1 | 2.06% |
 | sg13g2_dlhq_1 | 0.30% |
 | sg13g2_lgcp_1 | 0.20% |
 | sg13g2_slgcp_1 | 0.09% |
@@ -376,4 +376,4 @@ bench (scripts/bench.tcl) adds it to its power bound for the cells it maps.
 | sg13g2_inv_1 | 0.40% |
 | sg13g2_nand2_1 | 0.28% |
 
-Summary: 20 rows outside their bars; worst edge above 10 fJ 104.9%, worst cycle 8.94%.
+Summary: 25 rows outside their bars; worst edge above 10 fJ 104.9%, worst cycle 8.94%.
