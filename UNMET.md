@@ -7,8 +7,7 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 
 | figure | bar | measured | cause | command |
 |---|---|---|---|---|
-| ring bench: ring supply power, OpenSTA vs ngspice | within 0.30% (STA period error 0.28% + ngspice power spread 0.016%) | +0.72% (163.50 vs 162.34 uW) | the bound carries no allowance for the internal_power tables' own error (1% of an entry, reports/power.md), so it measures the tables: a 0.3% bar against tables bounded at 1% | `make bench` (reports/ring-bench.md) |
-| ring bench: divider supply power, OpenSTA vs ngspice | within 0.30% (same bound) | -1.07% (148.21 vs 149.81 uW) | as above: the bound leaves out the tables' own error (1% of an entry); the dfrbp_1 divide-by-two energy balance closes to +0.67%/+0.59% (reports/power.md) | `make bench` (reports/ring-bench.md) |
+| ring bench: ring supply power, OpenSTA vs ngspice | within 0.70% (STA period error 0.28% + ngspice spread 0.016% + the inv_1/nand2_1 tables' measured per-cycle spread 0.40%, reports/events.md) | +0.72% (163.50 vs 162.34 uW) | the tables' spread measured at the event bench's off-grid points (0.40%) does not cover the remainder at the ring's own slews and loads | `make bench` (reports/ring-bench.md) |
 | three-state disable transition vs kit (ebufn_2/4/8 Z<-TE_B rise_transition) | median abs error <= 25% | 1621% / 2772% / 4416% | different quantity: the kit's disable transition tables repeat its delay tables; ours is the released output's 20-80% under the 10 kOhm pull (R x load), which is what the net does once the driver lets go | `tclsh scripts/check.tcl -j 4 -report /tmp/acc/accuracy.md sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8` |
 | three-state arcs vs direct off-grid runs (ebufn_4/8, einvn_2/4/8) | worst abs error <= 5% | 10 points over: ebufn_8 enable cell_rise +121.7% at 2264 ps / 25.9 fF, ebufn_8 disable cell_fall +345% at 72 ps / 176 fF, 5.2-30% elsewhere | enable: the delay crosses zero between the 1.263 and 2.507 ns slews (the output rises before TE_B's 50% point), so bilinear interpolation over that interval misses; disable: the driver-current criterion bends sharply with load where the load holds the output at its rail; both need finer axes for these arcs (not built) | same command, all six cells |
 | combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2) | worst abs error <= 5% | 6 points: inv_8 cell_rise 7.05% at 86 ps / 9.65 fF, cell_fall 6.76% at 499 ps / 17.3 fF, inv_4 5.22%, nand2b_2 6.38% | light loads on the kit's load axis scaled for drive strength: the two extra light loads scale with it (4 and 10 fF x 2.2-4.4), leaving the concave first interval too wide for these strong drivers | `tclsh scripts/check.tcl -j 6 -report reports/derived/accuracy.md CELL ...` (the 66 cells with `derived 1`) |
@@ -18,3 +17,6 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 | speed: cached re-run of the whole library | 60 s | 148 s for the 66 derived cells (4,701 sessions, all cached) | the cache key hashes every deck in pure-Tcl SHA-256 (tcllib without its C accelerator), ~30 ms a deck | `time tclsh bin/impulse characterise` with a warm work/ |
 | committed liberty/tt from the current arc method | every file | the 74 files were written by the previous arc method (all sessions before the comb); a fresh run moves delay by <= 0.25%, transition <= 0.46%, power <= 1.08% | session time: the re-run did not fit | `tclsh bench/libdiff.tcl liberty/tt DIR` |
 | whole library: sg13g2_antennanp and sg13g2_sighold | all 84 cells in liberty/tt | 74 + 8 sequential from the seqcells work = 82 (antennanp, sighold missing) | antennanp: with `.lib cornerDIO.lib dio_tt` beside the MOS models its leakage deck stopped with "Timestep too small" at 1.05 ns on the diode's internal node and its capacitance session ran 320 s then failed (tried, taken back); sighold: SH is inout with driver_type bus_hold, which the description schema and writer do not carry yet | `tclsh bin/impulse characterise sg13g2_antennanp` with a description |
+| power by state: dfrbp_1/dfrbpq_1 D edge while in reset | 0.5 fJ (edge under 10 fJ) | +8.9 / +9.1 fJ | RESET_B is kept out of the pin-power when conditions: OpenSTA treats a pin fixed by set_case_analysis as 0 in every when, which read the ring bench's divider -7.8% with RESET_B in them | `tclsh bench/events.tcl -j 3` (reports/events.md) |
+| power by state: dfrbpq_1 cycle at 137 ps | 2% | +2.06% | the reset D edge above | same |
+| power by state: sdfbbp_1 edges (scan enable/data, CLK fall, SET_B, reset with CLK low) and cycle | 5% per edge, 2% per cycle | up to -105% per edge; cycle -8.9% / -7.1% | one internal_power group per pin: its state classes are measured but the file would grow from 49.7 KB to 53.8 KB, over the 50 KB rule, and which constraint refinements to give back needs a full re-characterisation | same |
