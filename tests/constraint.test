@@ -52,13 +52,15 @@ test constraint-2.2 {a successful table yields each point's smallest passing ske
 
 test constraint-3.1 {every sequential cell's probes build one session per table on the 6x6 grid (the kit's 4x4 plus 100 and 250 ps)} -body {
     set out {}
-    foreach c {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1} {
+    foreach c {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1
+               sg13g2_dfrbpq_2 sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2 sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1} {
         set d [dict merge [impulse::cell::get $c] [list name $c]]
         set js [impulse::constraint::jobs $d tt]
         lappend out [llength $js] [lsort -unique [lmap j $js {dict get $j points}]]
     }
     set out
-} -result {9 {36 6} 9 {36 6} 9 {36 6} 20 {36 6} 5 {36 6} 8 {36 6} 6 {36 6} 10 {36 6}}
+} -result [list 9 {36 6} 9 {36 6} 9 {36 6} 20 {36 6} 5 {36 6} 8 {36 6} 6 {36 6} 10 {36 6} \
+    9 {36 6} 17 {36 6} 17 {36 6} 17 {36 6} 17 {36 6} 8 {36 6} 8 {36 6} 8 {36 6}]
 
 test constraint-3.2 {a probe whose related pin already sits past its edge is an error} -body {
     set d [dict merge [impulse::cell::get sg13g2_dfrbp_1] {name bad}]
