@@ -10,6 +10,15 @@ impulse::cell::define sg13g2_dllrq_1 {
     state {
         {latch {IQ IQN} {enable !GATE_N data_in D clear !RESET_B}}
     }
+    # Against the kit's arc list (typ 1.2 V): D->Q, GATE_N->Q, RESET_B->Q clear and the
+    # constraints are the same. The kit also has RESET_B->Q as `preset` (positive_unate, rise
+    # tables); we leave it out: Q rises on a RESET_B rise only while the latch is open and D is
+    # high (qint = D, then qint_b = !(qint & RESET_B) falls), which is D passing a transparent
+    # latch, not a preset: the latch group has no preset (RESET_B low can only clear), so a
+    # preset arc contradicts the cell's function, and the kit's own dllr_1, dlhr_1 and dlhrq_1
+    # (the same reset circuit) have no such arc. What we lose: no delay from RESET_B's release
+    # to Q through an open latch (the recovery_rising check still times the release against
+    # GATE_N).
     arcs {
         {pin Q related D timing_type combinational timing_sense positive_unate when {} sdf_cond {}
          rise {init {D 0 GATE_N 0 RESET_B 1} pre {} edge {D r}}
