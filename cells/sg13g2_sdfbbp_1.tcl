@@ -53,9 +53,7 @@ impulse::cell::define sg13g2_sdfbbp_1 {
          fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} edge {SET_B f}}
          also {fall {{init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {CLK 1}} edge {SET_B f}}}}}
     }
-    # Constraint probes (schema and criterion in lib/impulse/constraint.tcl). non_seq: with
-    # RESET_B and SET_B both low (SET wins, Q = 1), SET_B released s before RESET_B must let the
-    # reset take Q to 0 (setup), SET_B released s after RESET_B must leave Q at 1 (hold).
+    # Constraint probes (schema and criterion in lib/impulse/constraint.tcl).
     constraints {
         {pin D related CLK timing_type setup_rising
          rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1}} expect {switch Q r related}}
@@ -88,10 +86,6 @@ impulse::cell::define sg13g2_sdfbbp_1 {
          fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {CLK 1} {D 1}} expect {switch Q r end}}}
         {pin RESET_B related RESET_B timing_type min_pulse_width
          fall {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q f start}}}
-        {pin SET_B related RESET_B timing_type non_seq_setup_rising
-         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 0} pre {} expect {switch Q f constrained}}}
-        {pin SET_B related RESET_B timing_type non_seq_hold_rising
-         rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 0} pre {} expect {stay Q 1}}}
         {pin SET_B related SET_B timing_type min_pulse_width
          fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q r start}}}
     }

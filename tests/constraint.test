@@ -59,7 +59,7 @@ test constraint-3.1 {every sequential cell's probes build one session per table 
         lappend out [llength $js] [lsort -unique [lmap j $js {dict get $j points}]]
     }
     set out
-} -result [list 9 {36 6} 9 {36 6} 9 {36 6} 22 {36 6} 5 {36 6} 8 {36 6} 6 {36 6} 10 {36 6} \
+} -result [list 9 {36 6} 9 {36 6} 9 {36 6} 20 {36 6} 5 {36 6} 8 {36 6} 6 {36 6} 10 {36 6} \
     9 {36 6} 17 {36 6} 17 {36 6} 17 {36 6} 17 {36 6} 8 {36 6} 8 {36 6} 8 {36 6}]
 
 test constraint-3.2 {a probe whose related pin already sits past its edge is an error} -body {

@@ -21,8 +21,7 @@
 # Cell description key (cells/<cell>.tcl), one entry per Liberty timing group:
 #   constraints {
 #     {pin PIN related REL timing_type setup_rising|hold_rising|setup_falling|hold_falling|
-#                recovery_rising|removal_rising|recovery_falling|removal_falling|
-#                non_seq_setup_rising|non_seq_hold_rising|min_pulse_width ?when EXPR?
+#                recovery_rising|removal_rising|min_pulse_width ?when EXPR?
 #      rise PROBE ?fall PROBE?} ...}
 #   rise/fall name the constrained pin's transition (rise_constraint/fall_constraint); for
 #   min_pulse_width rise is the high pulse and fall the low pulse of PIN (REL = PIN).
@@ -33,8 +32,6 @@
 #              a pulse; FINAL: the level at the window's end, default the switched-to one)
 #              or {stay OUT 0|1}.
 #   The related pin's edge is told by timing_type: *_rising -> r, *_falling -> f.
-#   non_seq_setup/non_seq_hold (between two asynchronous pins, e.g. SET_B released before or
-#   after RESET_B) are searched as setup and hold are.
 namespace eval ::impulse::constraint {
     namespace export jobs assemble measure update_files search_model
     variable PUSHOUT 0.10
@@ -98,12 +95,11 @@ proc ::impulse::constraint::criterion {} {
     return "constraints: smallest 50%-50% skew (pulse width) at which the output still switches with delay <= (1+$p%) x relaxed and settles beyond 90%/10% VDD, or (nothing expected) moves less than $p% VDD; hold/removal with the opposite edge after the related edge; bisection inside ngspice to [num [expr {$RESOLUTION * 1e12}]] ps"
 }
 
-# side TIMING_TYPE -- before (setup, recovery, non_seq_setup), after (hold, removal,
-# non_seq_hold) or pulse.
+# side TIMING_TYPE -- before (setup, recovery), after (hold, removal) or pulse.
 proc ::impulse::constraint::side {tt} {
     switch -glob -- $tt {
-        setup_* - recovery_* - non_seq_setup_* { return before }
-        hold_* - removal_* - non_seq_hold_* { return after }
+        setup_* - recovery_* { return before }
+        hold_* - removal_* { return after }
         min_pulse_width { return pulse }
         default { ::impulse::util::fail "constraint: timing_type $tt is not supported" }
     }
@@ -609,7 +605,7 @@ proc ::impulse::constraint::file_text {cell lib cellnodes only cl} {
 # matching ONLY).
 proc ::impulse::constraint::is_constraint_group {node {only *}} {
     set tt [::impulse::liberty::value [lindex $node 3] timing_type]
-    return [expr {[regexp {^(non_seq_)?(setup|hold)_|^(recovery|removal)_|^min_pulse_width$} $tt] && [selected [dict create timing_type $tt] $only]}]
+    return [expr {[regexp {^(setup|hold|recovery|removal)_|^min_pulse_width$} $tt] && [selected [dict create timing_type $tt] $only]}]
 }
 
 # search_model F LO HI ?RES? -- the bracketed bisection of the deck, in Tcl, for tests and
