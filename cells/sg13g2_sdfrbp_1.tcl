@@ -56,6 +56,7 @@ impulse::cell::define sg13g2_sdfrbp_1 {
     }
     # Constraint probes (schema and criterion in lib/impulse/constraint.tcl). The kit's list,
     # plus the low pulse of CLK (the kit gives sdfrbp only the high one; its other flops both).
+    # SCD hold fall runs with D high, as in sg13g2_sdfrbpq_1 (why there).
     constraints {
         {pin D related CLK timing_type setup_rising
          rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0} pre {{RESET_B 1}} expect {switch Q r related}}
@@ -68,7 +69,7 @@ impulse::cell::define sg13g2_sdfrbp_1 {
          fall {init {CLK 0 D 0 RESET_B 1 SCD 1 SCE 1} pre {{CLK 1} {CLK 0}} expect {switch Q f related}}}
         {pin SCD related CLK timing_type hold_rising
          rise {init {CLK 0 D 0 RESET_B 1 SCD 1 SCE 1} pre {{CLK 1} {CLK 0} {SCD 0}} expect {switch Q f related}}
-         fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 1} pre {{RESET_B 1} {SCD 1}} expect {switch Q r related}}}
+         fall {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 1} pre {{RESET_B 1} {SCD 1}} expect {switch Q r related}}}
         {pin SCE related CLK timing_type setup_rising
          rise {init {CLK 0 D 0 RESET_B 0 SCD 1 SCE 0} pre {{RESET_B 1}} expect {switch Q r related}}
          fall {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 1} pre {{RESET_B 1}} expect {switch Q r related}}}

@@ -46,6 +46,9 @@ impulse::cell::define sg13g2_sdfrbpq_1 {
          also {fall {{init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1}} edge {RESET_B f}}}}}
     }
     # Constraint probes (schema and criterion in lib/impulse/constraint.tcl), the kit's list.
+    # SCD hold fall runs with D high (D is not selected while SCE is high): with D low its
+    # session stopped with "Timestep too small" at 3.477 ns, mid-window (trouble with node
+    # vvss#branch; work/jobs/sg13g2_sdfrbpq_1.tt.con3.fall), which is an error, never a value.
     constraints {
         {pin D related CLK timing_type setup_rising
          rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0} pre {{RESET_B 1}} expect {switch Q r related}}
@@ -58,7 +61,7 @@ impulse::cell::define sg13g2_sdfrbpq_1 {
          fall {init {CLK 0 D 0 RESET_B 1 SCD 1 SCE 1} pre {{CLK 1} {CLK 0}} expect {switch Q f related}}}
         {pin SCD related CLK timing_type hold_rising
          rise {init {CLK 0 D 0 RESET_B 1 SCD 1 SCE 1} pre {{CLK 1} {CLK 0} {SCD 0}} expect {switch Q f related}}
-         fall {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 1} pre {{RESET_B 1} {SCD 1}} expect {switch Q r related}}}
+         fall {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 1} pre {{RESET_B 1} {SCD 1}} expect {switch Q r related}}}
         {pin SCE related CLK timing_type setup_rising
          rise {init {CLK 0 D 0 RESET_B 0 SCD 1 SCE 0} pre {{RESET_B 1}} expect {switch Q r related}}
          fall {init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 1} pre {{RESET_B 1}} expect {switch Q r related}}}
