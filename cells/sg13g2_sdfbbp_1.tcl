@@ -31,6 +31,13 @@ impulse::cell::define sg13g2_sdfbbp_1 {
     # The asynchronous arcs run with CLK low (described) and CLK high (`also`, D chosen so Q holds
     # its level through the CLK edge); each table takes the worse at each point (CLK high is
     # 1-3% slower here; bench/arc_state.tcl).
+    # The kit also has CLK->Q and CLK->Q_N `when SCE` (sdf_cond SCE == 1'b1) and SET_B against
+    # RESET_B non_seq_setup/non_seq_hold_rising; we write neither. `when SCE`: on
+    # sg13g2_sdfrbpq_1 (the same mux and master) our `when SCE` and `when !SCE` CLK->Q tables
+    # differ by at most 0.20% (cell_fall; cell_rise 0.00%), under the accuracy bound, and the
+    # pair (~10 KB) would take this file (49,698 bytes) past 50 KB. non_seq: the setup search
+    # measures Q's fall before its window starts ("Error: measure dq ... out of interval"),
+    # which the run check refuses; open in the report.
     arcs {
         {pin Q related CLK timing_type rising_edge timing_sense non_unate when {} sdf_cond {}
          rise {init {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{RESET_B 1} {D 1}} edge {CLK r}}
