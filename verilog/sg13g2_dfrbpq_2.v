@@ -1,0 +1,56 @@
+// sg13g2_dfrbpq_2: Q = IQ; ff IQ
+// Written by impulse::verilog::model from cells/sg13g2_dfrbpq_2.tcl (`make verilog`); do not edit.
+// Function as gate primitives (state in the UDPs below), one specify path per Liberty timing
+// arc (conditions as the arc's sdf_cond / when) and one timing check per constraint group.
+// Delays and limits are zero here; they come from SDF (OpenSTA write_sdf from our Liberty).
+`timescale 1ns/1fs
+
+// ff IQ of sg13g2_dfrbpq_2: next D on rising CLK, clear !RESET_B
+primitive sg13g2_dfrbpq_2_IQ (q, d, clk, r, notifier);
+  output q;
+  reg q;
+  input d, clk, r, notifier;
+  table
+  // d    clk  r    notifier : q : q+
+    ?    ?    1    ?    : ? : 0;
+    0    (01) 0    ?    : ? : 0;
+    1    (01) 0    ?    : ? : 1;
+    0    (x1) 0    ?    : 0 : 0;
+    1    (x1) 0    ?    : 1 : 1;
+    0    (0x) 0    ?    : 0 : 0;
+    1    (0x) 0    ?    : 1 : 1;
+    ?    (?0) 0    ?    : ? : -;
+    ?    (1x) 0    ?    : ? : -;
+    *    ?    0    ?    : ? : -;
+    ?    ?    (?0) ?    : ? : -;
+    ?    ?    ?    *    : ? : x;
+  endtable
+endprimitive
+
+`celldefine
+module sg13g2_dfrbpq_2 (Q, CLK, D, RESET_B);
+  output Q;
+  input CLK;
+  input D;
+  input RESET_B;
+  reg notifier;
+  wire IQ;
+  wire _w1;
+
+  // Function
+  not (_w1, RESET_B);
+  sg13g2_dfrbpq_2_IQ u_IQ (IQ, D, CLK, _w1, notifier);
+  buf (Q, IQ);
+
+  // Timing
+  specify
+    (posedge CLK => (Q : D)) = (0, 0);
+    (negedge RESET_B => (Q : 1'b0)) = (0, 0);
+    $setuphold (posedge CLK, D, 0, 0, notifier);
+    $recrem (posedge RESET_B, posedge CLK, 0, 0, notifier);
+    $width (posedge CLK, 0, 0, notifier);
+    $width (negedge CLK, 0, 0, notifier);
+    $width (negedge RESET_B, 0, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
