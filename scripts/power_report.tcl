@@ -12,7 +12,7 @@ set jobs {-j 3}
 if {[lindex $argv 0] eq "-j"} { set jobs [list -j [lindex $argv 1]] }
 set cells {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1
     sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1
-    sg13g2_dfrbpq_2 sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1 sg13g2_sdfrbpq_1}
+    sg13g2_dfrbpq_2 sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1 sg13g2_sdfrbpq_1 sg13g2_sdfrbp_1}
 set corner tt
 set kitname [dict get [impulse::kit::corner $corner] liberty]
 set h [impulse::liberty::header $kitname]

@@ -21,7 +21,7 @@ namespace eval ::impulse::conreport {
     # (impulse::constraint::refine_axes).
     variable OFFGRID {{0.14e-9 0.04e-9} {0.45e-9 0.21e-9} {1.6e-9 1.08e-9}}
     variable CELLS {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1
-        sg13g2_dfrbpq_2 sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1 sg13g2_sdfrbpq_1}
+        sg13g2_dfrbpq_2 sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1 sg13g2_sdfrbpq_1 sg13g2_sdfrbp_1}
 }
 
 proc ::impulse::conreport::ps {x} { return [format %.1f [expr {$x * 1e12}]] }
