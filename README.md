@@ -14,9 +14,9 @@ ngspice 45, OpenSTA (`sta`), Yosys and the kit in `$PDK_ROOT/ihp-sg13g2` (PDK_RO
 /opt/pdk; PDK is set to ihp-sg13g2 by the Makefile, since the kit's .spiceinit needs it).
 
 ## What `make characterise` does
-For each cell (default: sg13g2_dfrbp_1, dfrbp_2, dfrbpq_1, sdfbbp_1, dlhq_1, dllrq_1, lgcp_1,
-slgcp_1, inv_1, nand2_1, plus nor2_1 and buf_1, which Yosys' abc needs in a library) at the tt
-corner (mos_tt, 1.2 V, 25 C, read from the kit's typ_1p20V_25C header):
+For each cell (default: every description in `cells/`, 82 of the kit's 84: 66 derived from the
+netlist, 16 sequential described by hand; `liberty/tt/` holds 80 of them, see UNMET.md) at the
+tt corner (mos_tt, 1.2 V, 25 C, read from the kit's typ_1p20V_25C header; `CORNER=` another):
 - one ngspice session per arc, direction and load: models and cell netlists loaded once, the
   seven slews run with `alter`, `tran`, `meas`, results printed as `RESULT name value`
   (`templates/arc_session.sp`, `lib/impulse/characterise.tcl`);
@@ -119,6 +119,7 @@ byte-identical to the local pool's), cancels a task mid-run and stops the daemon
 - `make merge`, `make lint-liberty`: merge `liberty/tt/*.lib` and check it in OpenSTA and Yosys
 - `make check`: accuracy against the kit's tables and against direct off-grid runs -> `reports/accuracy.md`
 - `make bench`: the ring-oscillator correlation bench -> `reports/ring-bench.md`
+- `tclsh bench/events.tcl -j 3`: every edge kind of the sequential cells metered against the energy the tables book (per edge and per cycle) -> `reports/events.md`
 - `tclsh bench/gcd.tcl` (after `make merge`): gcd synthesized onto our library and the kit's, cell mix, area, worst paths -> `reports/gcd.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
 - `make verilog`: write `verilog/<cell>.v` and prove each equal to `liberty/tt/<cell>.lib` (Yosys sat; sequential cells over every single-input-change sequence of 2n+4 steps)
