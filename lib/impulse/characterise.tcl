@@ -536,16 +536,9 @@ proc ::impulse::char::characterise {cells corner args} {
         dict set per $cell [list $desc $js]
         lappend all {*}$js
     }
-    # Identical decks run once: a derived cell's `when` arc repeats sessions of its arc
-    # without `when` (the same stimulus, load and slews give the same deck text).
-    set uniq {}; set alias {}
-    foreach j $all {
-        set deck [dict get $j deck]
-        if {[dict exists $uniq $deck]} { dict set alias [dict get $j id] [lindex [dict get $uniq $deck] 0]; continue }
-        dict set uniq $deck [list [dict get $j id] $j]
-    }
-    set results [::impulse::engine::run_jobs [lmap {k v} $uniq { lindex $v 1 }] {*}$args]
-    dict for {id first} $alias { dict set results $id [dict get $results $first] }
+    # A derived cell's `when` arc repeats sessions of its arc without `when` (the same deck
+    # text): the engine runs equal decks once.
+    set results [::impulse::engine::run_jobs $all {*}$args]
     set out {}
     dict for {cell dj} $per {
         lassign $dj desc js
