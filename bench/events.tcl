@@ -8,7 +8,8 @@
 # Metered: the supply energy of each window (templates/powermeter.sp through
 # impulse::power::window_meas/energy, cross-checked against the supply-current integral).
 # Booked, from liberty/tt/<cell>.lib, with the state before the edge read from the run:
-#   the edge pin's internal_power group whose `when` holds (1-D in the pin's slew), plus for
+#   the edge pin's internal_power group whose `when` holds (1-D in the pin's slew; on a rising
+#   edge less the charge it books for the pin's driver, impulse::captime), plus for
 #   every output that switched the internal_power of its arc from the edge pin (slew, load),
 #   plus the output's load energy, plus cell_leakage_power over the window.
 # Load energy per edge (supply convention): C*VDD^2 on a rising output, 0 on a falling one:
@@ -255,7 +256,7 @@ proc pick {entries levels what} {
 }
 
 # book CELL JOB RES TABLES LEAK -- per-edge rows {kind metered booked pin arc load} (J).
-proc book {cell job res tables leak} {
+proc book {cell job res tables leak caps} {
     global SEQ GAP
     set desc [impulse::cell::get $cell]
     set vdd [dict get $job vdd]
@@ -285,6 +286,10 @@ proc book {cell job res tables leak} {
             set g [pick $pg $levels "$cell $p ${dir}_power"]
             set epin [interp1 [dict get $g index_1] [lmap r [dict get $g values] { lindex $r 0 }] $slew]
         }
+        # The pin's rise_power also carries the charge it draws from its driver beyond its
+        # timing capacitance (impulse::captime::book): the driver's supply pays it, not this
+        # cell's, so it is taken back out here.
+        if {$dir eq "rise" && [dict exists $caps $cell $p]} { set epin [expr {$epin - [lindex [dict get $caps $cell $p] 2]}] }
         set earc 0.0; set eload 0.0; set esta 0.0
         dict for {o od} $sw {
             set ag [lmap t $tables { expr {[dict get $t pin] eq $o && [dict get $t related] eq $p && [dict get $t table] eq "${od}_power" ? $t : [continue]} }]
@@ -325,7 +330,8 @@ append md "Written by `tclsh bench/events.tcl` (issue 20). Each sequential cell 
 append md "input edges ([expr {$GAP * 1e9}] ns apart) at two off-grid points; each edge's window runs from its\n"
 append md "ramp's start to the next edge, metered in ngspice (power meter, cross-checked against the\n"
 append md "supply-current integral within 1%). Booked: our Liberty (`liberty/tt/<cell>.lib`): the edge\n"
-append md "pin's internal_power group whose `when` holds in the state before the edge (read from the run),\n"
+append md "pin's internal_power group whose `when` holds in the state before the edge (read from the run; on a\n"
+append md "rising edge less the charge it books for its driver beyond the timing capacitance, impulse::captime),\n"
 append md "plus each switching output's arc internal_power at (slew, load), plus load energy, plus\n"
 append md "cell_leakage_power over the window. Per edge the load energy is the supply's (C*VDD^2 on a\n"
 append md "rising output, 0 on a falling one: the convention the tables were measured in); OpenSTA books\n"
@@ -339,7 +345,7 @@ foreach job $jobs {
     set tables [impulse::compare::tables [impulse::compare::our_cell tt $cell] tt]
     set leak 0.0
     foreach t $tables { if {[dict get $t table] eq "cell_leakage_power"} { set leak [lindex [dict get $t values] 0 0] } }
-    set rows [book $cell $job [dict get $results [dict get $job id]] $tables $leak]
+    set rows [book $cell $job [dict get $results [dict get $job id]] $tables $leak [impulse::bench::lib_pin_caps $lib]]
     set ld [join [lmap {o c} [dict get $job loads] { format "%s %.1f fF" $o [expr {$c * 1e15}] }] ", "]
     append md "## $cell, slew [format %.0f [expr {[dict get $job slew] * 1e12}]] ps, $ld\n\n"
     append md "| # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |\n|---|---|---|---|---|---|---|---|---|---|---|\n"

@@ -10,24 +10,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require impulse
 
-proc run_yosys {lib rtl top dir tag} {
-    set net [file join $dir $tag.v]; set stat [file join $dir $tag.stat]
-    set ::env(IMPULSE_LIB) $lib; set ::env(IMPULSE_RTL) $rtl; set ::env(IMPULSE_TOP) $top
-    set ::env(IMPULSE_NETLIST) $net; set ::env(IMPULSE_STAT) $stat
-    # Yosys' abc hangs where TMPDIR is long; /tmp is short.
-    set ::env(TMPDIR) /tmp
-    if {[catch {exec yosys -q -c [file join $::root scripts gcd_yosys.tcl] 2>@1} out]} {
-        impulse::util::fail "yosys on $lib: [lindex [lsearch -all -inline -regexp [split $out \n] {ERROR}] 0]"
-    }
-    set cells {}; set area {}
-    foreach line [split [impulse::util::read_file $stat] \n] {
-        if {[regexp {^\s+(\d+)\s+\S+\s+(sg13g2_\w+)\s*$} $line -> n c]} { dict set cells $c $n }
-        regexp {Chip area for module '\\?\w+': ([0-9.]+)} $line -> area
-    }
-    if {$area eq ""} { impulse::util::fail "$stat: no chip area" }
-    return [dict create netlist $net cells $cells area $area]
-}
-
 proc run_sta {lib net top sdc} {
     set ::env(IMPULSE_LIB) $lib; set ::env(IMPULSE_NETLIST) $net; set ::env(IMPULSE_TOP) $top; set ::env(IMPULSE_SDC) $sdc
     set rc [catch {exec sta -no_init -no_splash -exit [file join $::root scripts gcd_sta.tcl] 2>@1} out]
@@ -55,8 +37,8 @@ proc main {argv} {
     if {![file exists $ours]} { impulse::util::fail "$ours: not found (make merge CORNER=$corner)" }
     set kit [impulse::kit::liberty [dict get [impulse::kit::corner $corner] liberty]]
     set dir [impulse::util::workdir [list gcd $corner]]
-    set y(ours) [run_yosys $ours $rtl gcd $dir ours]
-    set y(kit) [run_yosys $kit $rtl gcd $dir kit]
+    set y(ours) [impulse::bench::yosys_design $ours $rtl gcd $dir ours]
+    set y(kit) [impulse::bench::yosys_design $kit $rtl gcd $dir kit]
     set s(ours) [run_sta $ours [dict get $y(ours) netlist] gcd $sdc]
     set s(kit) [run_sta $kit [dict get $y(kit) netlist] gcd $sdc]
     set s(cross) [run_sta $ours [dict get $y(kit) netlist] gcd $sdc]

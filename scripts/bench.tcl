@@ -113,7 +113,7 @@ proc main {argv} {
     set rows [impulse::bench::compare $sta $fi $si]
     set power_note "not yet"
     if {[dict get $sta power]} {
-        set power_text "OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring)."
+        set power_text "OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring), and so does the charge a pin's internal_power books beyond its timing capacitance (impulse::captime; div1's CLK: [format %.3f [expr {[dict get $sta p_moved] * 1e6}]] uW moved from the divider's sum to the ring's)."
     } else {
         set power_text "not yet: the library lacks internal_power groups for some bench cell, and switching power alone is not the tables' prediction. The script runs report_power as soon as every cell of the bench has them (`grep -l internal_power liberty/tt/*.lib`) (or with STA_POWER 1)."
     }

@@ -250,12 +250,12 @@ test bench-6.4 {OpenSTA on a 3-stage cut ring: period = the two chains, converge
         [expr {abs($tapcap - $want) < 2e-6}] [dict get $r c2q_div1] [dict get $r power]
 } -match glob -result {1 1 1 1 *e-10 1}
 
-test bench-6.5 {OpenSTA on the 3-stage ring: inner nets carry exactly one inverter input (wire load Zero)} -constraints {sta kit} -body {
+test bench-6.5 {OpenSTA on the 3-stage ring: inner nets carry exactly one inverter input (wire load Zero), its rise or fall value by the edge} -constraints {sta kit} -body {
     lassign [sta3] r text
     set caps [impulse::bench::lib_pin_caps [ourlib]]
-    set inv_a [lindex [dict get $caps sg13g2_inv_1 A] 0]
+    lassign [dict get $caps sg13g2_inv_1 A] inv_r inv_f
     set inner [lsearch -all -inline -index 0 [impulse::sta::stages $text] u_ring_nand/Y]
-    list [expr {[llength $inner] > 0}] [lsort -unique [lmap s $inner { expr {abs([lindex $s 2] - $inv_a) < 2e-6} }]]
+    list [expr {[llength $inner] > 0}] [lsort -unique [lmap s $inner { expr {abs([lindex $s 2] - ([lindex $s 1] eq "^" ? $inv_r : $inv_f)) < 2e-6} }]]
 } -result {1 1}
 
 test bench-6.6 {OpenSTA power path (forced, switching only without internal_power): flop 1 drives its Q and Q_N nets at the ring rate} -constraints {sta kit} -body {

@@ -77,10 +77,12 @@ test compare-2.3 {matching: two kit candidates left (two whens) is not guessed} 
     list [llength [dict get $m pairs]] [dict get [lindex [dict get $m ours_unmatched] 0] why]
 } -result {0 {2 kit candidates}}
 
-test compare-2.4 {a kit table without timing_type is combinational; every inv_1 table of ours is matched exactly} -body {
+test compare-2.4 {a kit table without timing_type is combinational; every inv_1 table of ours is matched exactly, but for A's input-pin power where we have it (the charge beyond its timing capacitance, issue 22), which the kit's inv_1 has not} -body {
     set m [impulse::compare::match $inv_ours $inv_kit]
-    list [expr {[llength [dict get $m pairs]] == [llength $inv_ours]}] [llength [dict get $m ours_unmatched]] [lsort -unique [lmap p [dict get $m pairs] { lindex $p 2 }]]
-} -result {1 0 {{}}}
+    set un [lsort [lmap u [dict get $m ours_unmatched] { list [dict get $u pin] [dict get $u related] [dict get $u table] }]]
+    list [expr {[llength [dict get $m pairs]] + [llength $un] == [llength $inv_ours]}] [expr {$un in {{} {{A {} fall_power} {A {} rise_power}}}}] \
+        [lsort -unique [lmap p [dict get $m pairs] { lindex $p 2 }]]
+} -result {1 1 {{}}}
 
 test compare-3.1 {near-zero rule: absolute error under the family's threshold, relative above} -body {
     lmap {m e} [concat [impulse::compare::err delay 5e-12 4e-12] [impulse::compare::err delay 6.6e-12 6e-12] \

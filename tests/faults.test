@@ -93,10 +93,11 @@ test faults-4.1 {fault: inv_1 pin capacitance x1000 (fF under a pF header) is ca
     list [llength [impulse::detect::over [dict values $errs]]] [expr {[worst [dict values $errs]] > 100}]
 } -result {2 1}
 
-test faults-4.2 {companion: our inv_1 and dfrbp_1 pin capacitances agree with a direct run within 5%} -constraints ngspice -body {
+test faults-4.2 {companion: our inv_1 and dfrbp_1 pin capacitances (timing, its ranges, the charge) agree with a direct run within 5%} -constraints ngspice -body {
     set errs [concat [dict values [impulse::detect::cap_errors $lib sg13g2_inv_1]] [dict values [impulse::detect::cap_errors $lib sg13g2_dfrbp_1]]]
-    list [llength $errs] [impulse::detect::over $errs]
-} -result {8 {}}
+    # 7 entries a pin with the timing capacitance (timing, ranges, charge), 2 with the charge alone.
+    list [expr {[llength $errs] in {8 28}}] [impulse::detect::over $errs]
+} -result {1 {}}
 
 # --- 5. a wrong timing_sense on an arc ------------------------------------------------------
 test faults-5.1 {fault: inv_1 A->Y written positive_unate is caught by the measured output level} -constraints ngspice -body {

@@ -435,26 +435,48 @@ proc ::impulse::bench::vname {n} {
     return "\\$n "
 }
 
-# lib_pin_caps LIBERTY -- dict cell -> pin -> {rise fall} input capacitance in the library's
-# unit (rise/fall_capacitance, else capacitance), read with impulse::liberty::parse.
+# lib_pin_caps LIBERTY -- dict cell -> pin -> {rise fall booked charge}: input capacitance in
+# the library's unit as OpenSTA takes it on max paths (rise/fall_capacitance_range's upper
+# end, else rise/fall_capacitance, else capacitance), the energy (J per cycle of the pin) its
+# internal_power books beyond it for the charge (impulse::captime::booked, from the pin's
+# charge_capacitance; 0 without one), and the charge capacitance (charge_capacitance, else the
+# larger of rise and fall), read with impulse::liberty::parse.
 proc ::impulse::bench::lib_pin_caps {lib} {
     set caps {}
     set nodes [::impulse::liberty::parse [::impulse::util::read_file $lib] $lib]
     foreach l [::impulse::liberty::find $nodes g library] {
+        set unit [::impulse::liberty::unit_scale [lindex [::impulse::liberty::find [lindex $l 3] c capacitive_load_unit] 0 2]]
+        set vdd [::impulse::liberty::value [lindex $l 3] nom_voltage]
         foreach c [::impulse::liberty::find [lindex $l 3] g cell] {
             set cell [::impulse::liberty::unq [lindex $c 2 0]]
             foreach p [::impulse::liberty::find [lindex $c 3] g pin] {
                 set kids [lindex $p 3]
                 set cap [::impulse::liberty::value $kids capacitance]
                 if {$cap eq ""} continue
-                set r [::impulse::liberty::value $kids rise_capacitance]
-                set f [::impulse::liberty::value $kids fall_capacitance]
-                dict set caps $cell [::impulse::liberty::unq [lindex $p 2 0]] \
-                    [list [expr {$r eq "" ? $cap : $r}] [expr {$f eq "" ? $cap : $f}]]
+                set rf {}
+                foreach d {rise fall} {
+                    set v [::impulse::liberty::value $kids ${d}_capacitance]
+                    set range [lindex [::impulse::liberty::find $kids c ${d}_capacitance_range] 0 2]
+                    lappend rf [expr {[llength $range] == 2 ? [lindex $range 1] : ($v eq "" ? $cap : $v)}]
+                }
+                set q [::impulse::liberty::value $kids $::impulse::captime::ATTR]
+                set booked [expr {$q eq "" ? 0.0 : [::impulse::captime::booked [expr {$q * $unit}] [expr {[lindex $rf 0] * $unit}] [expr {[lindex $rf 1] * $unit}] $vdd]}]
+                dict set caps $cell [::impulse::liberty::unq [lindex $p 2 0]] [list {*}$rf $booked [expr {$q eq "" ? max([lindex $rf 0], [lindex $rf 1]) : $q}]]
             }
         }
     }
     return $caps
+}
+
+# driver_of NETLIST NET -- the instance driving NET (an output pin of its cell), or "".
+proc ::impulse::bench::driver_of {nl net} {
+    foreach i [dict get $nl instances] {
+        set outs [dict get [::impulse::cell::get [dict get $i cell]] outputs]
+        dict for {p n} [dict get $i pins] {
+            if {$n eq $net && [dict exists $outs $p]} { return [dict get $i name] }
+        }
+    }
+    return ""
 }
 
 # has_internal_power LIBERTY CELLS -- 1 when every one of CELLS has an internal_power group in
@@ -535,6 +557,22 @@ proc ::impulse::bench::sta_predict {mapped lib {overrides {}}} {
     if {$power} { lappend names p_ring p_div }
     if {[catch {::impulse::run::parse_results $out} res]} { ::impulse::util::fail "$log: $res" }
     foreach n $names { if {![dict exists $res $n]} { ::impulse::util::fail "$log: result '$n' missing" } }
+    if {$power} {
+        # A cut pin of a divider flop on a ring net (div1's CLK on the tap): the charge its
+        # internal_power books (impulse::captime) is drawn from the ring's supply, as the
+        # switching power of that net is the ring's: moved from the divider's sum to the ring's.
+        set moved 0.0
+        foreach r $removed {
+            lassign $r port net inst pin
+            if {![string match u_div* $inst] || ![regexp {^clk(\d+)$} $port -> i]} continue
+            if {![string match u_ring_* [driver_of $nl $net]]} continue
+            set e [lindex [dict get $caps [dict get $cells $inst] $pin] 2]
+            set moved [expr {$moved + $e / ([dict get $res ring_period] * (1 << ($i - 1)))}]
+        }
+        dict set res p_ring [expr {[dict get $res p_ring] + $moved}]
+        dict set res p_div [expr {[dict get $res p_div] - $moved}]
+        dict set res p_moved $moved
+    }
     return [dict merge $res [dict create power $power dir $dir]]
 }
 
@@ -670,4 +708,25 @@ proc ::impulse::bench::report_md {rows info} {
     append md "Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: [dict get $info bound_text]\n"
     if {[dict exists $info notes] && [dict get $info notes] ne ""} { append md "\n## Findings\n\n[dict get $info notes]\n" }
     return $md
+}
+
+# yosys_design LIB RTL TOP DIR TAG -- synthesize RTL (module TOP) onto LIB with
+# scripts/gcd_yosys.tcl (synth -flatten, dfflibmap, abc over every cell, tie cells): DIR/TAG.v
+# and DIR/TAG.stat. Returns {netlist PATH cells {CELL COUNT ..} area UM2}.
+proc ::impulse::bench::yosys_design {lib rtl top dir tag} {
+    set net [file join $dir $tag.v]; set stat [file join $dir $tag.stat]
+    set ::env(IMPULSE_LIB) $lib; set ::env(IMPULSE_RTL) $rtl; set ::env(IMPULSE_TOP) $top
+    set ::env(IMPULSE_NETLIST) $net; set ::env(IMPULSE_STAT) $stat
+    # Yosys' abc hangs where TMPDIR is long; /tmp is short.
+    set ::env(TMPDIR) /tmp
+    if {[catch {exec yosys -q -c [file join $::impulse::root scripts gcd_yosys.tcl] 2>@1} out]} {
+        impulse::util::fail "yosys on $lib: [lindex [lsearch -all -inline -regexp [split $out \n] {ERROR}] 0]"
+    }
+    set cells {}; set area {}
+    foreach line [split [impulse::util::read_file $stat] \n] {
+        if {[regexp {^\s+(\d+)\s+\S+\s+(sg13g2_\w+)\s*$} $line -> n c]} { dict set cells $c $n }
+        regexp {Chip area for module '\\?\w+': ([0-9.]+)} $line -> area
+    }
+    if {$area eq ""} { impulse::util::fail "$stat: no chip area" }
+    return [dict create netlist $net cells $cells area $area]
 }

@@ -429,7 +429,7 @@ proc ::impulse::char::jobs {desc corner} {
         incr i
     }
     foreach pin [dict keys [dict get $desc inputs]] {
-        lappend jobs [cap_job $desc $corner $pin]
+        lappend jobs [cap_job $desc $corner $pin] [::impulse::captime::job $desc $corner $pin]
     }
     lappend jobs {*}[::impulse::power::jobs $desc $corner]
     return $jobs
@@ -475,10 +475,29 @@ proc ::impulse::char::assemble {desc corner jobs results} {
     }
     dict set out arcs $arcs
     foreach pin [dict keys [dict get $desc inputs]] {
-        set id [dict get $desc name].$corner.cap.$pin
-        dict set out pins $pin [pin_caps [dict get $byid $id] [dict get $results $id]]
+        dict set out pins $pin [pin_timing_caps $desc $corner $pin $byid $results]
     }
-    return [::impulse::power::assemble $desc $corner $byid $results $out]
+    set out [::impulse::power::assemble $desc $corner $byid $results $out]
+    # Timing capacitance in place of the charge one, the rest of the charge booked as pin power.
+    return [book_caps $corner $out]
+}
+
+# pin_timing_caps DESC CORNER PIN BYID RESULTS -- the pin's charge capacitance (pin_caps) with its
+# timing capacitance (impulse::captime::values) under `timing`.
+proc ::impulse::char::pin_timing_caps {desc corner pin byid results} {
+    set id [dict get $desc name].$corner.cap.$pin
+    set v [pin_caps [dict get $byid $id] [dict get $results $id]]
+    set tid [dict get $desc name].$corner.captime.$pin
+    dict set v timing [::impulse::captime::values [dict get $byid $tid] [dict get $results $tid]]
+    return $v
+}
+
+# book_caps CORNER MEASURED -- MEASURED with impulse::captime::book applied to its pins.
+proc ::impulse::char::book_caps {corner m} {
+    set c [::impulse::kit::corner $corner]
+    set n [llength [dict get [::impulse::liberty::grid passive [dict get $c liberty]] index_1]]
+    dict set m pins [::impulse::captime::book [dict get $m pins] [dict get $c voltage] $n]
+    return $m
 }
 
 # select_when MEASURED -- the measured dict with its `optional` when arcs (derived cells,
@@ -525,20 +544,27 @@ proc ::impulse::char::when_rule {} {
     return "every sensitising vector of an arc is simulated; the table without `when` is the worst over them, point by point; a `when` table (one per cube of a disjoint cover of one sense's vectors, the worst over its vectors) is written where the arc is non_unate, or where it differs from the table without `when` by more than [expr {$WHEN_BAR * 100}]% at some grid point (delay or transition); where a file would pass 50 KB, when tables are left out, the least different first, unate ones before those under a non_unate arc"
 }
 
-# characterise CELLS CORNER ?-j N? -- run every job of the cells (one pool) and return a dict
-# cell -> measured dict.
-proc ::impulse::char::characterise {cells corner args} {
+# run_cells CELLS CORNER JOBSCMD ?-j N? -- the jobs JOBSCMD gives for each cell's description
+# (JOBSCMD DESC CORNER), all run in one pool. Returns {PER RESULTS}: PER cell -> {desc jobs},
+# RESULTS the engine's id -> results.
+proc ::impulse::char::run_cells {cells corner jobscmd args} {
     set all {}
     set per {}
     foreach cell $cells {
         set desc [dict merge [::impulse::cell::get $cell] [list name $cell]]
-        set js [jobs $desc $corner]
+        set js [{*}$jobscmd $desc $corner]
         dict set per $cell [list $desc $js]
         lappend all {*}$js
     }
+    return [list $per [::impulse::engine::run_jobs $all {*}$args]]
+}
+
+# characterise CELLS CORNER ?-j N? -- run every job of the cells (one pool) and return a dict
+# cell -> measured dict.
+proc ::impulse::char::characterise {cells corner args} {
     # A derived cell's `when` arc repeats sessions of its arc without `when` (the same deck
     # text): the engine runs equal decks once.
-    set results [::impulse::engine::run_jobs $all {*}$args]
+    lassign [run_cells $cells $corner ::impulse::char::jobs {*}$args] per results
     set out {}
     dict for {cell dj} $per {
         lassign $dj desc js

@@ -105,25 +105,48 @@ proc ::impulse::detect::sense_errors {libdir cell} {
     return $out
 }
 
-# cap_errors LIBDIR CELL -- relative errors of the Liberty rise/fall_capacitance of every
-# input against a direct run of the same method (impulse::char::cap_job).
-# Returns {PIN.rise e PIN.fall e ...}.
+# cap_errors LIBDIR CELL -- relative errors of the Liberty pin capacitances of every input
+# against direct runs of the same methods: rise/fall_capacitance and the ends of
+# rise/fall_capacitance_range against the timing capacitance (impulse::captime::job), and
+# charge_capacitance against the charge one (impulse::char::cap_job, rising). A file written
+# before the timing capacitance (no charge_capacitance) has its rise/fall_capacitance
+# compared with the charge. Returns {PIN.rise e PIN.fall e PIN.rise_min e .. PIN.charge e ...}.
 proc ::impulse::detect::cap_errors {libdir cell} {
     set d [desc $cell]
-    set entries [::impulse::compare::tables [::impulse::compare::our_cell tt $cell $libdir] tt]
-    set jobs [lmap pin [dict keys [dict get $d inputs]] { ::impulse::char::cap_job $d tt $pin }]
+    set path [file join $libdir $cell.lib]
+    set caps [::impulse::bench::lib_pin_caps $path]
+    set nodes [::impulse::liberty::parse [::impulse::util::read_file $path] $path]
+    set scale [::impulse::liberty::unit_scale [lindex [::impulse::liberty::find [lindex $nodes 0 3] c capacitive_load_unit] 0 2]]
+    set jobs {}
+    foreach pin [dict keys [dict get $d inputs]] {
+        lappend jobs [::impulse::char::cap_job $d tt $pin] [::impulse::captime::job $d tt $pin]
+    }
     set res [::impulse::engine::run_jobs $jobs]
     set out {}
-    foreach job $jobs pin [dict keys [dict get $d inputs]] {
-        set caps [::impulse::char::pin_caps $job [dict get $res [dict get $job id]]]
+    foreach {qj tj} $jobs pin [dict keys [dict get $d inputs]] {
+        set q [::impulse::char::pin_caps $qj [dict get $res [dict get $qj id]]]
+        set t [::impulse::captime::values $tj [dict get $res [dict get $tj id]]]
+        set kids {}
+        foreach c [::impulse::liberty::find [lindex $nodes 0 3] g cell] {
+            foreach p [::impulse::liberty::find [lindex $c 3] g pin] {
+                if {[::impulse::liberty::unq [lindex $p 2 0]] eq $pin} { set kids [lindex $p 3] }
+            }
+        }
+        set charge [::impulse::liberty::value $kids $::impulse::captime::ATTR]
         foreach dir {rise fall} {
-            set want [dict get $caps ${dir}_capacitance]
-            set e [lsearch -inline -glob [lmap x $entries {
-                expr {[dict get $x pin] eq $pin && [dict get $x table] eq "${dir}_capacitance" ? $x : ""}
-            }] ?*]
-            if {$e eq ""} { ::impulse::util::fail "$libdir/$cell.lib: pin $pin has no ${dir}_capacitance" }
-            set have [lindex [dict get $e values] 0 0]
-            dict set out $pin.$dir [expr {($have - $want) / $want}]
+            set have [::impulse::liberty::value $kids ${dir}_capacitance]
+            if {$have eq ""} { ::impulse::util::fail "$path: pin $pin has no ${dir}_capacitance" }
+            set want [expr {$charge eq "" ? [dict get $q ${dir}_capacitance] : [dict get $t $dir nominal]}]
+            dict set out $pin.$dir [expr {($have * $scale - $want) / $want}]
+            if {$charge eq ""} continue
+            set range [lindex [::impulse::liberty::find $kids c ${dir}_capacitance_range] 0 2]
+            if {[llength $range] != 2} { ::impulse::util::fail "$path: pin $pin has no ${dir}_capacitance_range" }
+            foreach end {min max} x $range {
+                dict set out $pin.${dir}_$end [expr {($x * $scale - [dict get $t $dir $end]) / [dict get $t $dir $end]}]
+            }
+        }
+        if {$charge ne ""} {
+            dict set out $pin.charge [expr {($charge * $scale - [dict get $q rise_capacitance]) / [dict get $q rise_capacitance]}]
         }
     }
     return $out

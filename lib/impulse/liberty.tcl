@@ -295,6 +295,8 @@ proc ::impulse::liberty::library_nodes {corner} {
         if {[lindex $n 0] eq "g"} { lappend groups $n } else { lappend attrs $n }
     }
     lappend attrs [cattr voltage_map [list VDD [dict get $h nom_voltage]]] [cattr voltage_map {VSS 0}]
+    # The charge capacitance of an input pin (impulse::captime), a user attribute.
+    lappend attrs [cattr define [list $::impulse::captime::ATTR pin float]]
     # Our delay and power tables carry more slews and loads than the kit's grid (impulse::char::
     # delay_grid): they get templates of their own size, copies of the kit's with the longer
     # indices, since ABC (Yosys) rejects a table whose index differs in length from its template.
@@ -365,6 +367,7 @@ proc ::impulse::liberty::used_nodes {nodes cellnodes} {
     return [lmap n $nodes {
         if {[lindex $n 0] eq "g" && [lindex $n 1] in {lu_table_template power_lut_template}
             && [string first "([unq [lindex $n 2 0]])" $text] < 0} continue
+        if {[lindex $n 0] eq "c" && [lindex $n 1] eq "define" && ![regexp "\\m[lindex $n 2 0] :" $text]} continue
         set n
     }]
 }
@@ -532,8 +535,18 @@ proc ::impulse::liberty::cell_node {cell corner results} {
             set fc [expr {[dict get $results pins $p fall_capacitance] / [dict get $sc cap]}]
             lappend pk [attr direction input] [attr related_power_pin VDD] [attr related_ground_pin VSS] \
                 {*}[pin_attr_nodes [dict get $ins $p]] \
-                [attr capacitance [fmt [expr {max($rc, $fc)}]]] \
-                [attr rise_capacitance [fmt $rc]] [attr fall_capacitance [fmt $fc]]
+                [attr capacitance [fmt [expr {max($rc, $fc)}]]]
+            # Timing capacitance (impulse::captime): its spread over the pin's states as ranges,
+            # and the charge capacitance that power books beside it.
+            foreach d {rise fall} v [list $rc $fc] {
+                lappend pk [attr ${d}_capacitance [fmt $v]]
+                if {[dict exists $results pins $p ${d}_capacitance_range]} {
+                    lappend pk [cattr ${d}_capacitance_range [lmap x [dict get $results pins $p ${d}_capacitance_range] { fmt [expr {$x / [dict get $sc cap]}] }]]
+                }
+            }
+            if {[dict exists $results pins $p charge_capacitance]} {
+                lappend pk [attr $::impulse::captime::ATTR [fmt [expr {[dict get $results pins $p charge_capacitance] / [dict get $sc cap]}]]]
+            }
             if {[dict exists $results pins $p internal_power]} {
                 set g [grid passive $corner]
                 foreach ip [dict get $results pins $p internal_power] {
@@ -691,11 +704,11 @@ proc ::impulse::liberty::merge {corner files out} {
         # A per-cell file leaves out the templates its tables do not use (used_nodes).
         set wi 0
         foreach x $have {
-            while {$wi < [llength $want] && [lindex $want $wi] ne $x && [regexp {^\s*(lu_table_template|power_lut_template) } [lindex $want $wi]]} { incr wi }
+            while {$wi < [llength $want] && [lindex $want $wi] ne $x && [regexp {^\s*(lu_table_template|power_lut_template|define) } [lindex $want $wi]]} { incr wi }
             if {$wi >= [llength $want] || [lindex $want $wi] ne $x} { ::impulse::util::fail "$f: header differs from the $corner kit header (written from another kit?)" }
             incr wi
         }
-        while {$wi < [llength $want] && [regexp {^\s*(lu_table_template|power_lut_template) } [lindex $want $wi]]} { incr wi }
+        while {$wi < [llength $want] && [regexp {^\s*(lu_table_template|power_lut_template|define) } [lindex $want $wi]]} { incr wi }
         if {$wi != [llength $want]} { ::impulse::util::fail "$f: header differs from the $corner kit header (written from another kit?)" }
     }
     return [::impulse::util::write_atomic $out [render_library $corner $cells]]

@@ -669,7 +669,14 @@ proc ::impulse::power::divider_balance {lib {opts {}}} {
         ::impulse::util::fail "sta report_power on $v: no instance power in its output"
     }
     set spice [expr {$em / $T}]
+    # CLK's rise_power carries the charge the pin draws from its driver beyond its timing
+    # capacitance (impulse::captime::book); here the ideal clock source pays it, not the
+    # metered supply: taken out of OpenSTA's total (W; report_power prints W).
+    set booked 0.0
+    set caps [::impulse::bench::lib_pin_caps $lib]
+    if {[dict exists $caps $cell CLK]} { set booked [expr {[lindex [dict get $caps $cell CLK] 2] / $period}] }
+    set pt [expr {$pt - $booked}]
     return [dict create spice $spice integral [expr {$ei / $T}] window $T deck $path \
-        sta [dict create internal $pi switching $ps leakage $pl total $pt] relerr [expr {($pt - $spice) / $spice}] \
+        sta [dict create internal $pi switching $ps leakage $pl total $pt clk_charge $booked] relerr [expr {($pt - $spice) / $spice}] \
         report $out]
 }

@@ -1,0 +1,2 @@
+* {{WHAT}}
+x{{NAME}} {{PORTS}} {{CELL}}

@@ -46,8 +46,17 @@ kit's 4x4 plus 100 and 250 ps on each axis (`impulse::constraint::grid`), then e
 cell's centre is searched and, where interpolation misses it by more than the direct checks'
 bar, the table gets its own finer axes (`impulse::constraint::refine_axes`; `fit` takes
 refinements back, least needed first, where a file would reach 50 KB). Pin
-capacitance is the charge the pin's source delivers from the start of its ramp to 1 ns after
-its end, divided by VDD, per direction.
+capacitance is transition-matched (issue 22, `lib/impulse/captime.tcl`): a kit inv_1 drives a
+net with a companion capacitor and either the pin (one instance per state of the cell's other
+inputs) or a ladder of plain capacitors, all in one transient; the pin's value is the
+capacitor that gives the net the same 20-80% transition. `rise/fall_capacitance` is the mean
+over the states, `rise/fall_capacitance_range` their smallest and largest (OpenSTA: largest on
+max paths, smallest on min paths). The whole charge the pin's source delivers (ramp start to
+1 ns after, per volt: the previous method, right for power) stays in the file as
+`charge_capacitance`, and the part of it beyond the timing capacitance goes into the pin's
+rise_power, so OpenSTA's power still books the whole charge (`reports/captime.md`,
+`tclsh bench/captime.tcl`). Re-measure the capacitance of an existing library folder, nothing
+else: `tclsh scripts/captime_refresh.tcl -corner CORNER -j N` (two sessions per input pin).
 
 Combinational cells are derived, not described by hand (`impulse derive CELL ...`,
 `lib/impulse/derive.tcl`, writes `cells/<cell>.tcl` with a header saying so): a port on gates
@@ -121,6 +130,8 @@ byte-identical to the local pool's), cancels a task mid-run and stops the daemon
 - `make bench`: the ring-oscillator correlation bench -> `reports/ring-bench.md`
 - `tclsh bench/events.tcl -j 3`: every edge kind of the sequential cells metered against the energy the tables book (per edge and per cycle) -> `reports/events.md`
 - `tclsh bench/gcd.tcl` (after `make merge`): gcd synthesized onto our library and the kit's, cell mix, area, worst paths -> `reports/gcd.md`
+- `tclsh bench/paths.tcl -j 2` (after `make merge`): gcd's worst setup and hold paths in OpenSTA, each simulated in ngspice with every fanout pin of every path net a real kit cell (other inputs sensitising, then holding), arrival per stage and end to end, and each stage alone on a ramp of its path input's transition -> `reports/paths.md`
+- `tclsh bench/captime.tcl`: the timing capacitance's method and spread per pin (states, conditions, delay- vs transition-matched, the charge, the kit's for comparison) -> `reports/captime.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
 - `make verilog`: write `verilog/<cell>.v` and prove each equal to `liberty/tt/<cell>.lib` (Yosys sat; sequential cells over every single-input-change sequence of 2n+4 steps)
 - `make views`: models proved, SDF written by OpenSTA from our Liberty and read back (every cell, the ring bench, gcd), the ring in Icarus with our models and SDF against OpenSTA and ngspice -> `reports/views.md`
