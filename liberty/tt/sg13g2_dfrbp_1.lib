@@ -23,6 +23,7 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
+  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -358,13 +359,16 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00374911;
-      rise_capacitance : 0.00374889;
-      fall_capacitance : 0.00374911;
+      capacitance : 0.00345372;
+      rise_capacitance : 0.00345372;
+      rise_capacitance_range (0.00343691, 0.0034639);
+      fall_capacitance : 0.00308187;
+      fall_capacitance_range (0.00307539, 0.00308633);
+      charge_capacitance : 0.00374889;
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
+          values ("0.00781, 0.007443, 0.007489, 0.007839, 0.008844, 0.01124, 0.01659");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01248, 0.01217, 0.01223, 0.0126, 0.01361, 0.01601, 0.02135");
@@ -373,7 +377,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007644, 0.00728, 0.007327, 0.007679, 0.008688, 0.01109, 0.01644");
+          values ("0.008054, 0.00769, 0.007737, 0.008089, 0.009098, 0.0115, 0.01685");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01239, 0.01209, 0.01215, 0.01251, 0.01352, 0.01592, 0.02125");
@@ -382,7 +386,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "D&!Q | !D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
+          values ("0.00781, 0.007443, 0.007489, 0.007839, 0.008844, 0.01124, 0.01659");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02007, 0.0197, 0.01973, 0.02005, 0.02104, 0.02347, 0.029");
@@ -405,13 +409,16 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : data;
-      capacitance : 0.00172045;
-      rise_capacitance : 0.00172038;
-      fall_capacitance : 0.00172045;
+      capacitance : 0.00130343;
+      rise_capacitance : 0.00130343;
+      rise_capacitance_range (0.00102424, 0.00153991);
+      fall_capacitance : 0.00130146;
+      fall_capacitance_range (0.00109135, 0.00146478);
+      charge_capacitance : 0.00172038;
       internal_power () {
         when : "!CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008513, 0.009465, 0.01166");
+          values ("0.00837, 0.008291, 0.008293, 0.008401, 0.008773, 0.009725, 0.01192");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01028, 0.01014, 0.01012, 0.01024, 0.01065, 0.01167, 0.01395");
@@ -420,7 +427,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0003168, 0.0002162, 0.0002564, 0.0004079, 0.0008035, 0.001719, 0.003709");
+          values ("0.0005767, 0.0004761, 0.0005163, 0.0006678, 0.001063, 0.001979, 0.003969");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002814, 0.00271, 0.002757, 0.002915, 0.003315, 0.004229, 0.006211");
@@ -471,13 +478,16 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00393539;
-      rise_capacitance : 0.00393539;
-      fall_capacitance : 0.00379932;
+      capacitance : 0.00429397;
+      rise_capacitance : 0.00429397;
+      rise_capacitance_range (0.00418819, 0.00449096);
+      fall_capacitance : 0.00386872;
+      fall_capacitance_range (0.00384088, 0.00392042);
+      charge_capacitance : 0.00393539;
       internal_power () {
         when : "(!CLK&!D | Q) | (CLK&!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002521, -0.002521, -0.00252, -0.00252, -0.002519, -0.002517, -0.002513");
+          values ("-0.003321, -0.003321, -0.00332, -0.00332, -0.003319, -0.003317, -0.003313");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002641, 0.002576, 0.00257, 0.002566, 0.002563, 0.002562, 0.002562");
@@ -486,7 +496,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.006739, 0.006539, 0.006485, 0.00651, 0.006791, 0.007769, 0.01027");
+          values ("0.005939, 0.005739, 0.005685, 0.00571, 0.005991, 0.006969, 0.00947");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01764");
@@ -495,7 +505,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001296, -0.001397, -0.001413, -0.001383, -0.001186, -0.0004989, 0.001249");
+          values ("-0.002096, -0.002197, -0.002213, -0.002183, -0.001986, -0.001299, 0.000449");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00567, 0.00552, 0.005546, 0.005677, 0.006036, 0.006876, 0.008708");

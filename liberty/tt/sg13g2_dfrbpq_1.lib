@@ -23,6 +23,7 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
+  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -245,13 +246,16 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00374911;
-      rise_capacitance : 0.00374889;
-      fall_capacitance : 0.00374911;
+      capacitance : 0.00345588;
+      rise_capacitance : 0.00345588;
+      rise_capacitance_range (0.00343865, 0.00346623);
+      fall_capacitance : 0.0030833;
+      fall_capacitance_range (0.00307788, 0.00308728);
+      charge_capacitance : 0.00374889;
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
+          values ("0.007793, 0.007431, 0.007478, 0.007831, 0.008837, 0.01124, 0.01659");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01247, 0.01217, 0.01223, 0.01259, 0.01361, 0.01601, 0.02135");
@@ -260,7 +264,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007622, 0.007262, 0.007311, 0.007667, 0.008678, 0.01109, 0.01644");
+          values ("0.008029, 0.007669, 0.007718, 0.008074, 0.009085, 0.0115, 0.01685");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01237, 0.01208, 0.01214, 0.01251, 0.01352, 0.01592, 0.02126");
@@ -269,7 +273,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "D&!Q | !D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
+          values ("0.007793, 0.007431, 0.007478, 0.007831, 0.008837, 0.01124, 0.01659");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02006, 0.0197, 0.01973, 0.02005, 0.02104, 0.02348, 0.029");
@@ -292,13 +296,16 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : data;
-      capacitance : 0.00172045;
-      rise_capacitance : 0.00172038;
-      fall_capacitance : 0.00172045;
+      capacitance : 0.00130343;
+      rise_capacitance : 0.00130343;
+      rise_capacitance_range (0.00102424, 0.00153991);
+      fall_capacitance : 0.00130146;
+      fall_capacitance_range (0.00109135, 0.00146475);
+      charge_capacitance : 0.00172038;
       internal_power () {
         when : "!CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008512, 0.009464, 0.01166");
+          values ("0.00837, 0.008291, 0.008293, 0.008401, 0.008772, 0.009724, 0.01192");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01028, 0.01014, 0.01012, 0.01024, 0.01065, 0.01167, 0.01395");
@@ -307,7 +314,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0003162, 0.0002156, 0.0002558, 0.0004073, 0.0008028, 0.001719, 0.003708");
+          values ("0.0005761, 0.0004755, 0.0005157, 0.0006672, 0.001063, 0.001979, 0.003968");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002814, 0.00271, 0.002756, 0.002915, 0.003314, 0.004228, 0.006211");
@@ -358,13 +365,16 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00393539;
-      rise_capacitance : 0.00393539;
-      fall_capacitance : 0.00379933;
+      capacitance : 0.004294;
+      rise_capacitance : 0.004294;
+      rise_capacitance_range (0.00418823, 0.00449101);
+      fall_capacitance : 0.00386877;
+      fall_capacitance_range (0.0038409, 0.00392051);
+      charge_capacitance : 0.00393539;
       internal_power () {
         when : "(!CLK&!D | Q) | (CLK&!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002521, -0.002521, -0.002521, -0.00252, -0.002519, -0.002517, -0.002513");
+          values ("-0.003321, -0.003321, -0.003321, -0.00332, -0.003319, -0.003317, -0.003313");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00264, 0.002576, 0.00257, 0.002565, 0.002563, 0.002562, 0.002562");
@@ -373,7 +383,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.006739, 0.006539, 0.006485, 0.00651, 0.00679, 0.007769, 0.01027");
+          values ("0.005939, 0.005739, 0.005685, 0.00571, 0.00599, 0.006969, 0.00947");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01763");
@@ -382,7 +392,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001296, -0.001397, -0.001413, -0.001384, -0.001186, -0.0004992, 0.001248");
+          values ("-0.002096, -0.002197, -0.002213, -0.002184, -0.001986, -0.001299, 0.0004479");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00567, 0.00552, 0.005546, 0.005677, 0.006035, 0.006876, 0.008707");

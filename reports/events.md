@@ -4,7 +4,8 @@ Written by `tclsh bench/events.tcl` (issue 20). Each sequential cell runs one cl
 input edges (3.0 ns apart) at two off-grid points; each edge's window runs from its
 ramp's start to the next edge, metered in ngspice (power meter, cross-checked against the
 supply-current integral within 1%). Booked: our Liberty (`liberty/tt/<cell>.lib`): the edge
-pin's internal_power group whose `when` holds in the state before the edge (read from the run),
+pin's internal_power group whose `when` holds in the state before the edge (read from the run; on a
+rising edge less the charge it books for its driver beyond the timing capacitance, impulse::captime),
 plus each switching output's arc internal_power at (slew, load), plus load energy, plus
 cell_leakage_power over the window. Per edge the load energy is the supply's (C*VDD^2 on a
 rising output, 0 on a falling one: the convention the tables were measured in); OpenSTA books
@@ -16,13 +17,13 @@ every cycle within 2%. Energies in fJ.
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.519 | -2.520 | 0.000 | 0.000 | +0.028 fJ | yes |
+| 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.519 | -2.520 | 0.000 | 0.000 | +0.029 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 7.875 | 8.034 | 8.032 | 0.000 | 0.000 | +0.159 fJ | yes |
 | 2 | CLK rise | CLK rise, Q rises | Q Q_N | 50.268 | 50.254 | 7.057 | 18.284 | 24.912 | -0.0% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.511 | 12.123 | 12.121 | 0.000 | 0.000 | -3.1% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.266 | 10.131 | 10.130 | 0.000 | 0.000 | -1.3% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 7.803 | 8.034 | 8.032 | 0.000 | 0.000 | +0.230 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 7.618 | 7.306 | 7.305 | 0.000 | 0.000 | -0.312 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 7.618 | 7.306 | 7.304 | 0.000 | 0.000 | -0.312 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.731 | 2.736 | 2.735 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.231 | 19.717 | 19.716 | 0.000 | 0.000 | -2.5% | yes |
 | 9 | CLK rise | CLK rise, Q falls | Q Q_N | 36.441 | 36.413 | 7.057 | 19.131 | 10.224 | -0.1% | yes |
@@ -43,7 +44,7 @@ every cycle within 2%. Energies in fJ.
 | 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.524 | -2.519 | -2.520 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.576 | 2.574 | 2.573 | 0.000 | 0.000 | -0.001 fJ | yes |
 
-Cycle: metered 417.734 fJ, booked per edge 425.193 fJ, OpenSTA convention 425.193 fJ: +1.79% (within 2%).
+Cycle: metered 417.734 fJ, booked per edge 425.191 fJ, OpenSTA convention 425.191 fJ: +1.79% (within 2%).
 
 ## sg13g2_dfrbp_1, slew 410 ps, Q 43.0 fF, Q_N 3.3 fF
 
@@ -55,14 +56,14 @@ Cycle: metered 417.734 fJ, booked per edge 425.193 fJ, OpenSTA convention 425.19
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 13.165 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.473 | 10.348 | 10.346 | 0.000 | 0.000 | -1.2% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 8.001 | 8.239 | 8.237 | 0.000 | 0.000 | +0.238 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 8.239 | 7.942 | 7.940 | 0.000 | 0.000 | -0.297 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 8.239 | 7.941 | 7.940 | 0.000 | 0.000 | -0.298 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 3.014 | 3.020 | 3.019 | 0.000 | 0.000 | +0.006 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.985 | 20.308 | 20.306 | 0.000 | 0.000 | -3.2% | yes |
 | 9 | CLK rise | CLK rise, Q falls | Q Q_N | 31.777 | 31.822 | 7.689 | 19.379 | 4.752 | +0.1% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.491 | 0.512 | 0.510 | 0.000 | 0.000 | +0.021 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 3.016 | 3.020 | 3.019 | 0.000 | 0.000 | +0.004 fJ | yes |
 | 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 13.177 | 12.863 | 12.861 | 0.000 | 0.000 | -2.4% | yes |
-| 13 | D rise | D rise, CLK low (master flips) |  | 8.206 | 8.239 | 8.237 | 0.000 | 0.000 | +0.032 fJ | yes |
+| 13 | D rise | D rise, CLK low (master flips) |  | 8.206 | 8.239 | 8.237 | 0.000 | 0.000 | +0.033 fJ | yes |
 | 14 | CLK rise | CLK rise, Q rises | Q Q_N | 87.755 | 87.852 | 7.689 | 18.241 | 61.920 | +0.1% | yes |
 | 15 | RESET_B fall | async assert, Q falls, CLK high | Q Q_N | 39.190 | 39.248 | 2.565 | 31.929 | 4.752 | +0.1% | yes |
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.341 | -1.331 | -1.332 | 0.000 | 0.000 | +0.010 fJ | yes |
@@ -76,7 +77,7 @@ Cycle: metered 417.734 fJ, booked per edge 425.193 fJ, OpenSTA convention 425.19
 | 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.522 | -2.518 | -2.520 | 0.000 | 0.000 | +0.004 fJ | yes |
 | 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.571 | 2.567 | 2.565 | 0.000 | 0.000 | -0.004 fJ | yes |
 
-Cycle: metered 520.764 fJ, booked per edge 528.913 fJ, OpenSTA convention 528.913 fJ: +1.56% (within 2%).
+Cycle: metered 520.764 fJ, booked per edge 528.911 fJ, OpenSTA convention 528.911 fJ: +1.56% (within 2%).
 
 ## sg13g2_dfrbpq_1, slew 137 ps, Q 17.3 fF
 
@@ -109,7 +110,7 @@ Cycle: metered 520.764 fJ, booked per edge 528.913 fJ, OpenSTA convention 528.91
 | 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.524 | -2.520 | -2.521 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.576 | 2.574 | 2.573 | 0.000 | 0.000 | -0.002 fJ | yes |
 
-Cycle: metered 361.337 fJ, booked per edge 368.774 fJ, OpenSTA convention 368.774 fJ: +2.06% (**outside** 2%).
+Cycle: metered 361.337 fJ, booked per edge 368.775 fJ, OpenSTA convention 368.775 fJ: +2.06% (**outside** 2%).
 
 ## sg13g2_dfrbpq_1, slew 410 ps, Q 43.0 fF
 
@@ -134,7 +135,7 @@ Cycle: metered 361.337 fJ, booked per edge 368.774 fJ, OpenSTA convention 368.77
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.341 | -1.331 | -1.333 | 0.000 | 0.000 | +0.009 fJ | yes |
 | 17 | CLK fall | CLK fall, master flips (D != Q) |  | 20.606 | 20.308 | 20.306 | 0.000 | 0.000 | -1.4% | yes |
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.260 | 13.327 | 13.326 | 0.000 | 0.000 | +0.5% | yes |
-| 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.423 | 6.584 | 6.582 | 0.000 | 0.000 | +0.161 fJ | yes |
+| 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.423 | 6.584 | 6.583 | 0.000 | 0.000 | +0.161 fJ | yes |
 | 20 | CLK rise | CLK rise, Q rises | Q | 83.628 | 83.719 | 7.684 | 14.113 | 61.920 | +0.1% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.168 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.665 | 30.140 | 2.564 | 27.575 | 0.000 | +1.6% | yes |
@@ -142,22 +143,22 @@ Cycle: metered 361.337 fJ, booked per edge 368.774 fJ, OpenSTA convention 368.77
 | 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.523 | -2.518 | -2.520 | 0.000 | 0.000 | +0.004 fJ | yes |
 | 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.569 | 2.566 | 2.564 | 0.000 | 0.000 | -0.004 fJ | yes |
 
-Cycle: metered 481.250 fJ, booked per edge 489.381 fJ, OpenSTA convention 489.381 fJ: +1.69% (within 2%).
+Cycle: metered 481.250 fJ, booked per edge 489.382 fJ, OpenSTA convention 489.382 fJ: +1.69% (within 2%).
 
 ## sg13g2_dlhq_1, slew 137 ps, Q 17.3 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | GATE fall | gate close, Q = D |  | 9.372 | 9.177 | 9.176 | 0.000 | 0.000 | -0.195 fJ | yes |
-| 1 | D rise | D rise, latch closed |  | 1.465 | 1.159 | 1.158 | 0.000 | 0.000 | -0.305 fJ | yes |
+| 1 | D rise | D rise, latch closed |  | 1.465 | 1.159 | 1.158 | 0.000 | 0.000 | -0.306 fJ | yes |
 | 2 | GATE rise | gate open, Q rises | Q | 42.395 | 42.404 | 5.325 | 12.166 | 24.912 | +0.0% | yes |
 | 3 | D fall | D fall, latch open, Q falls | Q | 19.569 | 19.808 | 4.951 | 14.856 | 0.000 | +1.2% | yes |
-| 4 | D rise | D rise, latch open, Q rises | Q | 40.199 | 40.423 | 1.158 | 14.352 | 24.912 | +0.6% | yes |
+| 4 | D rise | D rise, latch open, Q rises | Q | 40.199 | 40.422 | 1.158 | 14.352 | 24.912 | +0.6% | yes |
 | 5 | GATE fall | gate close, Q = D |  | 9.387 | 9.177 | 9.176 | 0.000 | 0.000 | -0.210 fJ | yes |
 | 6 | GATE rise | gate open, Q unchanged |  | 5.446 | 5.326 | 5.325 | 0.000 | 0.000 | -0.120 fJ | yes |
 | 7 | GATE fall | gate close, Q = D |  | 8.934 | 9.177 | 9.176 | 0.000 | 0.000 | +0.243 fJ | yes |
 | 8 | D fall | D fall, latch closed |  | 5.292 | 4.952 | 4.951 | 0.000 | 0.000 | -0.340 fJ | yes |
-| 9 | GATE rise | gate open, Q falls | Q | 18.423 | 18.403 | 5.325 | 13.077 | 0.000 | -0.1% | yes |
+| 9 | GATE rise | gate open, Q falls | Q | 18.423 | 18.404 | 5.325 | 13.077 | 0.000 | -0.1% | yes |
 
 Cycle: metered 160.482 fJ, booked per edge 160.005 fJ, OpenSTA convention 160.005 fJ: -0.30% (within 2%).
 
@@ -166,23 +167,23 @@ Cycle: metered 160.482 fJ, booked per edge 160.005 fJ, OpenSTA convention 160.00
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | GATE fall | gate close, Q = D |  | 9.971 | 9.778 | 9.777 | 0.000 | 0.000 | -0.192 fJ | yes |
-| 1 | D rise | D rise, latch closed |  | 1.953 | 1.633 | 1.632 | 0.000 | 0.000 | -0.321 fJ | yes |
+| 1 | D rise | D rise, latch closed |  | 1.953 | 1.632 | 1.631 | 0.000 | 0.000 | -0.321 fJ | yes |
 | 2 | GATE rise | gate open, Q rises | Q | 79.938 | 80.036 | 5.887 | 12.228 | 61.920 | +0.1% | yes |
 | 3 | D fall | D fall, latch open, Q falls | Q | 20.080 | 20.373 | 5.482 | 14.890 | 0.000 | +1.5% | yes |
-| 4 | D rise | D rise, latch open, Q rises | Q | 77.740 | 78.013 | 1.632 | 14.460 | 61.920 | +0.4% | yes |
+| 4 | D rise | D rise, latch open, Q rises | Q | 77.740 | 78.012 | 1.631 | 14.460 | 61.920 | +0.4% | yes |
 | 5 | GATE fall | gate close, Q = D |  | 9.991 | 9.778 | 9.777 | 0.000 | 0.000 | -0.213 fJ | yes |
 | 6 | GATE rise | gate open, Q unchanged |  | 6.012 | 5.888 | 5.887 | 0.000 | 0.000 | -0.124 fJ | yes |
 | 7 | GATE fall | gate close, Q = D |  | 9.536 | 9.778 | 9.777 | 0.000 | 0.000 | +0.242 fJ | yes |
 | 8 | D fall | D fall, latch closed |  | 5.811 | 5.483 | 5.482 | 0.000 | 0.000 | -0.328 fJ | yes |
-| 9 | GATE rise | gate open, Q falls | Q | 19.100 | 19.140 | 5.887 | 13.253 | 0.000 | +0.2% | yes |
+| 9 | GATE rise | gate open, Q falls | Q | 19.100 | 19.141 | 5.887 | 13.253 | 0.000 | +0.2% | yes |
 
-Cycle: metered 240.132 fJ, booked per edge 239.901 fJ, OpenSTA convention 239.901 fJ: -0.10% (within 2%).
+Cycle: metered 240.132 fJ, booked per edge 239.900 fJ, OpenSTA convention 239.900 fJ: -0.10% (within 2%).
 
 ## sg13g2_lgcp_1, slew 137 ps, GCLK 17.3 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | CLK rise | CLK rise, gated |  | 2.761 | 2.783 | 2.782 | 0.000 | 0.000 | +0.022 fJ | yes |
+| 0 | CLK rise | CLK rise, gated |  | 2.761 | 2.783 | 2.782 | 0.000 | 0.000 | +0.023 fJ | yes |
 | 1 | CLK fall | CLK fall, gated |  | 11.748 | 11.763 | 11.762 | 0.000 | 0.000 | +0.1% | yes |
 | 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.064 | 7.743 | 7.742 | 0.000 | 0.000 | -0.321 fJ | yes |
 | 3 | CLK rise | CLK rise, GCLK rises | GCLK | 35.820 | 35.755 | 2.782 | 8.060 | 24.912 | -0.2% | yes |
@@ -195,18 +196,18 @@ Cycle: metered 240.132 fJ, booked per edge 239.901 fJ, OpenSTA convention 239.90
 | 10 | CLK fall | CLK fall, latch flips, GCLK held |  | 19.754 | 19.827 | 19.826 | 0.000 | 0.000 | +0.4% | yes |
 | 11 | GATE fall | gate close, CLK low (latch flips) |  | 13.473 | 13.515 | 13.514 | 0.000 | 0.000 | +0.3% | yes |
 
-Cycle: metered 176.424 fJ, booked per edge 176.067 fJ, OpenSTA convention 176.067 fJ: -0.20% (within 2%).
+Cycle: metered 176.424 fJ, booked per edge 176.068 fJ, OpenSTA convention 176.068 fJ: -0.20% (within 2%).
 
 ## sg13g2_lgcp_1, slew 410 ps, GCLK 43.0 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | CLK rise | CLK rise, gated |  | 3.322 | 3.352 | 3.351 | 0.000 | 0.000 | +0.030 fJ | yes |
+| 0 | CLK rise | CLK rise, gated |  | 3.322 | 3.352 | 3.351 | 0.000 | 0.000 | +0.031 fJ | yes |
 | 1 | CLK fall | CLK fall, gated |  | 12.358 | 12.377 | 12.376 | 0.000 | 0.000 | +0.2% | yes |
 | 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.094 | 7.831 | 7.830 | 0.000 | 0.000 | -0.263 fJ | yes |
-| 3 | CLK rise | CLK rise, GCLK rises | GCLK | 73.569 | 73.508 | 3.351 | 8.236 | 61.920 | -0.1% | yes |
+| 3 | CLK rise | CLK rise, GCLK rises | GCLK | 73.569 | 73.509 | 3.351 | 8.236 | 61.920 | -0.1% | yes |
 | 4 | CLK fall | CLK fall, GCLK falls | GCLK | 18.698 | 18.718 | 12.376 | 6.342 | 0.000 | +0.1% | yes |
-| 5 | CLK rise | CLK rise, GCLK rises | GCLK | 73.172 | 73.508 | 3.351 | 8.236 | 61.920 | +0.5% | yes |
+| 5 | CLK rise | CLK rise, GCLK rises | GCLK | 73.172 | 73.509 | 3.351 | 8.236 | 61.920 | +0.5% | yes |
 | 6 | GATE fall | gate close, CLK high (latch holds) |  | 2.321 | 1.998 | 1.997 | 0.000 | 0.000 | -0.323 fJ | yes |
 | 7 | CLK fall | CLK fall, GCLK falls, latch flips | GCLK | 29.372 | 29.513 | 23.170 | 6.342 | 0.000 | +0.5% | yes |
 | 8 | CLK rise | CLK rise, gated |  | 3.516 | 3.352 | 3.351 | 0.000 | 0.000 | -0.163 fJ | yes |
@@ -214,13 +215,13 @@ Cycle: metered 176.424 fJ, booked per edge 176.067 fJ, OpenSTA convention 176.06
 | 10 | CLK fall | CLK fall, latch flips, GCLK held |  | 20.289 | 20.402 | 20.401 | 0.000 | 0.000 | +0.6% | yes |
 | 11 | GATE fall | gate close, CLK low (latch flips) |  | 13.573 | 13.640 | 13.639 | 0.000 | 0.000 | +0.5% | yes |
 
-Cycle: metered 256.324 fJ, booked per edge 256.281 fJ, OpenSTA convention 256.281 fJ: -0.02% (within 2%).
+Cycle: metered 256.324 fJ, booked per edge 256.283 fJ, OpenSTA convention 256.283 fJ: -0.02% (within 2%).
 
 ## sg13g2_slgcp_1, slew 137 ps, GCLK 17.3 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | CLK rise | CLK rise, gated |  | 3.106 | 3.128 | 3.127 | 0.000 | 0.000 | +0.023 fJ | yes |
+| 0 | CLK rise | CLK rise, gated |  | 3.106 | 3.128 | 3.127 | 0.000 | 0.000 | +0.022 fJ | yes |
 | 1 | CLK fall | CLK fall, gated |  | 11.031 | 11.048 | 11.047 | 0.000 | 0.000 | +0.1% | yes |
 | 2 | SCE rise | scan enable rise, CLK low (latch flips) |  | 8.828 | 8.507 | 8.506 | 0.000 | 0.000 | -0.321 fJ | yes |
 | 3 | CLK rise | CLK rise, GCLK rises | GCLK | 36.055 | 35.984 | 3.127 | 7.944 | 24.912 | -0.2% | yes |
@@ -237,7 +238,7 @@ Cycle: metered 256.324 fJ, booked per edge 256.281 fJ, OpenSTA convention 256.28
 | 14 | CLK fall | CLK fall, latch flips, GCLK held |  | 18.594 | 18.607 | 18.606 | 0.000 | 0.000 | +0.1% | yes |
 | 15 | SCE fall | scan enable fall, CLK low (latch flips) |  | 15.266 | 15.270 | 15.269 | 0.000 | 0.000 | +0.0% | yes |
 
-Cycle: metered 204.763 fJ, booked per edge 204.755 fJ, OpenSTA convention 204.755 fJ: -0.00% (within 2%).
+Cycle: metered 204.763 fJ, booked per edge 204.754 fJ, OpenSTA convention 204.754 fJ: -0.00% (within 2%).
 
 ## sg13g2_slgcp_1, slew 410 ps, GCLK 43.0 fF
 
@@ -260,19 +261,19 @@ Cycle: metered 204.763 fJ, booked per edge 204.755 fJ, OpenSTA convention 204.75
 | 14 | CLK fall | CLK fall, latch flips, GCLK held |  | 19.153 | 19.182 | 19.181 | 0.000 | 0.000 | +0.1% | yes |
 | 15 | SCE fall | scan enable fall, CLK low (latch flips) |  | 15.389 | 15.417 | 15.416 | 0.000 | 0.000 | +0.2% | yes |
 
-Cycle: metered 286.721 fJ, booked per edge 286.970 fJ, OpenSTA convention 286.970 fJ: +0.09% (within 2%).
+Cycle: metered 286.721 fJ, booked per edge 286.969 fJ, OpenSTA convention 286.969 fJ: +0.09% (within 2%).
 
 ## sg13g2_sdfbbp_1, slew 137 ps, Q 17.3 fF, Q_N 7.1 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | RESET_B rise | async release (RESET_B), CLK low, D 0 |  | 3.136 | 3.148 | 3.146 | 0.000 | 0.000 | +0.012 fJ | yes |
+| 0 | RESET_B rise | async release (RESET_B), CLK low, D 0 |  | 3.136 | 3.147 | 3.145 | 0.000 | 0.000 | +0.011 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 9.134 | 9.437 | 9.435 | 0.000 | 0.000 | +0.303 fJ | yes |
 | 2 | CLK rise | CLK rise, Q rises | Q Q_N | 54.061 | 54.024 | 7.337 | 21.773 | 24.912 | -0.1% | yes |
 | 3 | CLK fall | CLK fall, master holds |  | 11.969 | 11.699 | 11.697 | 0.000 | 0.000 | -2.3% | yes |
 | 4 | SCE rise | scan enable rise, CLK low, SCD != D (master flips) |  | 11.922 | -0.580 | -0.582 | 0.000 | 0.000 | -104.9% | **no** |
 | 5 | CLK rise | CLK rise, Q falls (scan data) | Q Q_N | 37.619 | 37.605 | 7.337 | 20.042 | 10.224 | -0.0% | yes |
-| 6 | SCD rise | scan data rise, CLK high |  | 0.847 | -1.188 | -1.190 | 0.000 | 0.000 | -2.035 fJ | **no** |
+| 6 | SCD rise | scan data rise, CLK high |  | 0.847 | -1.189 | -1.191 | 0.000 | 0.000 | -2.035 fJ | **no** |
 | 7 | CLK fall | CLK fall, master flips (SCD != Q) |  | 20.335 | 11.699 | 11.697 | 0.000 | 0.000 | -42.5% | **no** |
 | 8 | CLK rise | CLK rise, Q rises (scan data) | Q Q_N | 54.012 | 54.024 | 7.337 | 21.773 | 24.912 | +0.0% | yes |
 | 9 | CLK fall | CLK fall, master holds |  | 11.975 | 11.699 | 11.697 | 0.000 | 0.000 | -2.3% | yes |
@@ -287,21 +288,21 @@ Cycle: metered 286.721 fJ, booked per edge 286.970 fJ, OpenSTA convention 286.97
 | 18 | SET_B rise | async set release, CLK low, D 0 (master flips) |  | 1.546 | -3.772 | -3.774 | 0.000 | 0.000 | -5.318 fJ | **no** |
 | 19 | RESET_B fall | async reset, Q falls, CLK low | Q Q_N | 38.519 | 50.090 | 5.731 | 34.134 | 10.224 | +30.0% | **no** |
 
-Cycle: metered 405.909 fJ, booked per edge 369.601 fJ, OpenSTA convention 369.601 fJ: -8.94% (**outside** 2%).
+Cycle: metered 405.909 fJ, booked per edge 369.600 fJ, OpenSTA convention 369.600 fJ: -8.95% (**outside** 2%).
 
 ## sg13g2_sdfbbp_1, slew 410 ps, Q 43.0 fF, Q_N 3.3 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | RESET_B rise | async release (RESET_B), CLK low, D 0 |  | 3.377 | 3.394 | 3.392 | 0.000 | 0.000 | +0.016 fJ | yes |
-| 1 | D rise | D rise, CLK low (master flips) |  | 9.225 | 9.541 | 9.539 | 0.000 | 0.000 | +0.316 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 91.776 | 91.816 | 7.995 | 21.899 | 61.920 | +0.0% | yes |
+| 0 | RESET_B rise | async release (RESET_B), CLK low, D 0 |  | 3.377 | 3.393 | 3.391 | 0.000 | 0.000 | +0.016 fJ | yes |
+| 1 | D rise | D rise, CLK low (master flips) |  | 9.225 | 9.542 | 9.540 | 0.000 | 0.000 | +0.317 fJ | yes |
+| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 91.776 | 91.815 | 7.995 | 21.899 | 61.920 | +0.0% | yes |
 | 3 | CLK fall | CLK fall, master holds |  | 12.640 | 12.366 | 12.364 | 0.000 | 0.000 | -2.2% | yes |
 | 4 | SCE rise | scan enable rise, CLK low, SCD != D (master flips) |  | 12.250 | -0.210 | -0.212 | 0.000 | 0.000 | -101.7% | **no** |
 | 5 | CLK rise | CLK rise, Q falls (scan data) | Q Q_N | 32.677 | 32.733 | 7.995 | 19.984 | 4.752 | +0.2% | yes |
-| 6 | SCD rise | scan data rise, CLK high |  | 0.910 | -1.195 | -1.197 | 0.000 | 0.000 | -2.104 fJ | **no** |
+| 6 | SCD rise | scan data rise, CLK high |  | 0.910 | -1.195 | -1.197 | 0.000 | 0.000 | -2.105 fJ | **no** |
 | 7 | CLK fall | CLK fall, master flips (SCD != Q) |  | 20.891 | 12.366 | 12.364 | 0.000 | 0.000 | -40.8% | **no** |
-| 8 | CLK rise | CLK rise, Q rises (scan data) | Q Q_N | 91.728 | 91.816 | 7.995 | 21.899 | 61.920 | +0.1% | yes |
+| 8 | CLK rise | CLK rise, Q rises (scan data) | Q Q_N | 91.728 | 91.815 | 7.995 | 21.899 | 61.920 | +0.1% | yes |
 | 9 | CLK fall | CLK fall, master holds |  | 12.647 | 12.366 | 12.364 | 0.000 | 0.000 | -2.2% | yes |
 | 10 | SCD fall | scan data fall, CLK low (master flips) |  | 15.363 | 1.279 | 1.277 | 0.000 | 0.000 | -91.7% | **no** |
 | 11 | D fall | D fall, CLK low, scan selected |  | 1.610 | 11.545 | 11.543 | 0.000 | 0.000 | +9.935 fJ | **no** |
@@ -342,10 +343,10 @@ Cycle: metered 22.243 fJ, booked per edge 22.332 fJ, OpenSTA convention 22.332 f
 | 1 | A rise | A rise, Y falls | Y | -0.746 | -0.729 | -2.218 | 1.489 | 0.000 | +0.017 fJ | yes |
 | 2 | B fall | B fall, Y rises | Y | 14.569 | 14.538 | 2.319 | 4.587 | 7.632 | -0.2% | yes |
 | 3 | A fall | A fall, Y held (B low) |  | 2.909 | 2.909 | 2.909 | 0.000 | 0.000 | -0.000 fJ | yes |
-| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | +0.000 fJ | yes |
+| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | -0.000 fJ | yes |
 | 5 | A rise | A rise, Y falls | Y | -0.746 | -0.729 | -2.218 | 1.489 | 0.000 | +0.017 fJ | yes |
 
-Cycle: metered 26.404 fJ, booked per edge 26.425 fJ, OpenSTA convention 26.425 fJ: +0.08% (within 2%).
+Cycle: metered 26.404 fJ, booked per edge 26.424 fJ, OpenSTA convention 26.424 fJ: +0.08% (within 2%).
 
 ## sg13g2_nand2_1, slew 410 ps, Y 12.7 fF
 
@@ -355,7 +356,7 @@ Cycle: metered 26.404 fJ, booked per edge 26.425 fJ, OpenSTA convention 26.425 f
 | 1 | A rise | A rise, Y falls | Y | -0.389 | -0.347 | -2.218 | 1.870 | 0.000 | +0.042 fJ | yes |
 | 2 | B fall | B fall, Y rises | Y | 25.583 | 25.594 | 2.311 | 4.994 | 18.288 | +0.0% | yes |
 | 3 | A fall | A fall, Y held (B low) |  | 2.910 | 2.909 | 2.909 | 0.000 | 0.000 | -0.001 fJ | yes |
-| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | +0.000 fJ | yes |
+| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | -0.000 fJ | yes |
 | 5 | A rise | A rise, Y falls | Y | -0.389 | -0.347 | -2.218 | 1.870 | 0.000 | +0.042 fJ | yes |
 
 Cycle: metered 49.172 fJ, booked per edge 49.309 fJ, OpenSTA convention 49.309 fJ: +0.28% (within 2%).
@@ -372,8 +373,8 @@ bench (scripts/bench.tcl) adds it to its power bound for the cells it maps.
 | sg13g2_dlhq_1 | 0.30% |
 | sg13g2_lgcp_1 | 0.20% |
 | sg13g2_slgcp_1 | 0.09% |
-| sg13g2_sdfbbp_1 | 8.94% |
+| sg13g2_sdfbbp_1 | 8.95% |
 | sg13g2_inv_1 | 0.40% |
 | sg13g2_nand2_1 | 0.28% |
 
-Summary: 25 rows outside their bars; worst edge above 10 fJ 104.9%, worst cycle 8.94%.
+Summary: 25 rows outside their bars; worst edge above 10 fJ 104.9%, worst cycle 8.95%.

@@ -11,15 +11,15 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 
 | quantity | STA prediction | ngspice | silicon | STA vs ngspice | STA vs silicon | ngspice vs silicon | bound | within |
 |---|---|---|---|---|---|---|---|---|
-| ring period (ps) | 687.79 | 685.85 | 2041.50 | +0.28% | -66.31% | -66.40% | 10.0% | yes |
-| div1 period (ps) | 1375.59 | 1371.69 | 4000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
-| div2 period (ps) | 2751.18 | 2743.39 | 8000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
-| div3 period (ps) | 5502.35 | 5486.77 | 16000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
-| div4 period (ps) | 11004.70 | 10973.55 | 32000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
-| tap rise -> div1 (clock-to-Q) (ps) | 220.22 | 225.24 |  | -2.23% |  |  | 10.0% | yes |
-| tap rise -> div4 (four flops) (ps) | 855.76 | 870.90 |  | -1.74% |  |  | 10.0% | yes |
-| ring supply power (uW) | 163.50 | 162.34 | 213.30 | +0.72% | -23.35% | -23.89% | 0.7% | **no** |
-| divider supply power (uW) | 149.14 | 149.81 | 50.40 | -0.45% | +195.91% | +197.24% | 2.1% | yes |
+| ring period (ps) | 618.65 | 685.85 | 2041.50 | -9.80% | -69.70% | -66.40% | 10.0% | yes |
+| div1 period (ps) | 1237.29 | 1371.69 | 4000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
+| div2 period (ps) | 2474.59 | 2743.39 | 8000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
+| div3 period (ps) | 4949.18 | 5486.77 | 16000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
+| div4 period (ps) | 9898.35 | 10973.55 | 32000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
+| tap rise -> div1 (clock-to-Q) (ps) | 218.52 | 225.24 |  | -2.98% |  |  | 10.0% | yes |
+| tap rise -> div4 (four flops) (ps) | 851.03 | 870.90 |  | -2.28% |  |  | 10.0% | yes |
+| ring supply power (uW) | 181.11 | 162.34 | 213.30 | +11.57% | -15.09% | -23.89% | 10.2% | **no** |
+| divider supply power (uW) | 165.56 | 149.81 | 50.40 | +10.51% | +228.49% | +197.24% | 11.6% | yes |
 
 ## STA prediction
 
@@ -33,17 +33,17 @@ iterated until it equals the tap's transition of the same direction (moved < 1e-
 
 | | value |
 |---|---|
-| chain, rising start (ps) | 351.86 |
-| chain, falling start (ps) | 335.93 |
-| tap rise / fall transition, 20-80% (ps) | 56.40 / 41.71 |
-| flop 1 CLK rise -> Q rise (ps) | 220.22 |
-| flop 2 CLK rise -> Q rise (ps) | 215.53 |
-| flop 3 CLK rise -> Q rise (ps) | 215.53 |
-| flop 4 CLK rise -> Q rise (ps) | 204.48 |
+| chain, rising start (ps) | 315.79 |
+| chain, falling start (ps) | 302.86 |
+| tap rise / fall transition, 20-80% (ps) | 54.43 / 37.44 |
+| flop 1 CLK rise -> Q rise (ps) | 218.52 |
+| flop 2 CLK rise -> Q rise (ps) | 214.24 |
+| flop 3 CLK rise -> Q rise (ps) | 214.24 |
+| flop 4 CLK rise -> Q rise (ps) | 204.03 |
 
 The divider path: each flop's CLK is a cut port clocked by an ideal clock whose transition is
 the rising transition of the net it was cut from (the tap's for div1); the stages' CLK->Q
-delays add up to the tap -> div4 figure. Power: OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring).
+delays add up to the tap -> div4 figure. Power: OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring), and so does the charge a pin's internal_power books beyond its timing capacitance (impulse::captime; div1's CLK: 0.663 uW moved from the divider's sum to the ring's).
 
 ## ngspice
 
@@ -62,11 +62,11 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 105.692 | 170.699 |  |
+| ngspice wall time (s) | 121.796 | 278.865 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
 
 ## Bounds
 
-Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (0.28%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 0.70%; 1.79% for dfrbp_1, the divider row, so 2.09%).
+Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (9.80%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 10.21%; 1.79% for dfrbp_1, the divider row, so 11.60%).
