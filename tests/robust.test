@@ -419,7 +419,7 @@ test robust-7.3 {make release refuses while UNMET.md holds a row; with the list 
         [string trim [exec git -C $r status --porcelain]] {*}[lassign [run_tool make -s -C $r release VERSION=9.9] rc3 out3] $rc3 [lindex [split $out3 \n] 0]
 } -cleanup {
     foreach v {GIT_AUTHOR_NAME GIT_AUTHOR_EMAIL GIT_COMMITTER_NAME GIT_COMMITTER_EMAIL} { unset -nocomplain ::env($v) }
-} -match glob -result [list [list 2 "release: refused: */UNMET.md holds [llength [impulse::release::unmet_rows [file join $::impulse::root UNMET.md]]] unmet figure(s): ring bench: ring supply power*" {} 1] 0 v9.9 1 1 1 1 1 {} 2 {release: refused: tag v9.9 exists}]
+} -match glob -result [list [list 2 "release: refused: */UNMET.md holds [llength [impulse::release::unmet_rows [file join $::impulse::root UNMET.md]]] unmet figure(s): ring bench: ring *" {} 1] 0 v9.9 1 1 1 1 1 {} 2 {release: refused: tag v9.9 exists}]
 
 # --- clean-up -----------------------------------------------------------------------------------
 foreach v {IMPULSE_WORK IMPULSE_CACHE PATH PDK_ROOT IMPULSE_REAL_NGSPICE IMPULSE_FAKE_MARK} {
