@@ -7,7 +7,7 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 
 | figure | bar | measured | cause | command |
 |---|---|---|---|---|
-| ring bench: ring period, OpenSTA vs ngspice (issue 22: unchanged within 2%) | within 2% | -9.80% (618.65 vs 685.85 ps); the prediction moved -10.05% from 687.79 ps (+0.28% before). Clock-to-Q moved -0.77% (220.22 -> 218.52 ps; -2.98% vs ngspice, -2.23% before): within 2% | our delay tables are measured with linear-ramp inputs and are fast for an edge a gate drives: an inv_1 stage of the chain (inv_1 + 5 fF loads) runs 49.5 / 49.2 ps (fall / rise) on its real input edge, 43.6 / 45.9 ps on a ramp of the same 20-80% time, and our table at that transition and the timing-capacitance load gives 43.9-44.3 / 46.1-46.6 ps (the capacitance matches the ramp run within 1%); the charge capacitance, 28% above what an inv_1 input costs its driver, had made up for it. OpenSTA with the kit's own library: 675.6 ps (-1.5%); our tables with the kit's capacitances: 636.4 ps (-7.2%). Needs arcs measured with gate-shaped input edges | `make bench` (reports/ring-bench.md) |
+| ring bench: ring period, OpenSTA vs ngspice (issue 22: unchanged within 2%) | within 2% | -9.80% (618.65 vs 685.85 ps); the prediction moved -10.05% from 687.79 ps (+0.28% before). Clock-to-Q moved -0.77% (220.22 -> 218.52 ps; -2.98% vs ngspice, -2.23% before): within 2% | our delay tables are measured with linear-ramp inputs and are fast for an edge a gate drives: in a scratch deck of the chain (inv_1 stages, 5 fF on every node; not in the repo) a stage runs 49.5 / 49.2 ps (fall / rise) on its real input edge, 43.6 / 45.9 ps on a ramp of the same 20-80% time, and our table at that transition and the timing-capacitance load gives 43.9-44.3 / 46.1-46.6 ps (the capacitance matches the ramp run within 1%); the charge capacitance, 28% above what an inv_1 input costs its driver, had made up for it (the same split on gcd: bench/paths.tcl's waveform check). OpenSTA on the bench's netlist with the kit's own library: 675.6 ps (-1.5%); our tables with the kit's capacitances: 636.4 ps (-7.2%) (impulse::bench::sta_predict with each library). Needs arcs measured with gate-shaped input edges | `make bench` (reports/ring-bench.md) |
 | ring bench: ring and divider supply power, OpenSTA vs ngspice | within 2% (issue 22); the bench's own bounds 10.2% / 11.6% (STA period error 9.80% + ngspice spread 0.016% + the tables' per-cycle spread 0.40% / 1.79%, reports/events.md) | ring +11.57% (181.11 vs 162.34 uW, outside its bound), divider +10.51% (165.56 vs 149.81 uW); per cycle: ring +0.63% (112.04 vs 111.34 fJ per ring period), divider -0.32% | STA's activities come from its predicted period, 9.80% short (the row above); the energy per cycle, which the charge booked as pin power keeps whole, is within 0.7% | `make bench` (reports/ring-bench.md) |
 | gcd worst setup paths: every stage's delay within 10% of ngspice (issue 22) | 10% per stage | worst 21.2% (nor2_1 B->Y into 16 mux2_1 S pins +21.2%, mux2_1 S->X -16.6%, nor3_1 C->Y falling -15.5%); end to end -0.52% (met) | the same ramp-input tables: each stage alone on a ramp of its path input's 20-80% time with its real loads differs from the path run by up to 14.7% (the edge's shape), while our table at that transition and STA's load is within 1.9% of the ramp run on falling stages and +10.6% on rising nor3_1 stages (the transition-matched capacitance is ~12% above the delay-matched one); on the 0.9 ns net of 16 mux2_1 S pins the capacitance measured on 30-170 ps edges is 18% above what that net's ramp run sees. The stage errors alternate and cancel end to end | `tclsh bench/paths.tcl -j 2` (reports/paths.md) |
 | three-state disable transition vs kit (ebufn_2/4/8 Z<-TE_B rise_transition) | median abs error <= 25% | 1621% / 2772% / 4416% | different quantity: the kit's disable transition tables repeat its delay tables; ours is the released output's 20-80% under the 10 kOhm pull (R x load), which is what the net does once the driver lets go | `tclsh scripts/check.tcl -j 4 -report /tmp/acc/accuracy.md sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8` |
