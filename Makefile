@@ -1,5 +1,6 @@
 # impulse-ledger: characterise the IHP SG13G2 standard cells into Liberty.
 # `make characterise` is the main job, `make test` runs the tests; both install what is missing.
+# Every target's work goes through bin/impulse (`tclsh bin/impulse help` lists its commands).
 SHELL := /bin/bash
 TCLSH ?= tclsh
 SHARED ?= ../shared
@@ -46,7 +47,7 @@ reference:
 SILICON ?=
 .PHONY: bench
 bench: setup merge
-	$(TCLSH) scripts/bench.tcl $(if $(SILICON),-silicon $(SILICON))
+	$(TCLSH) bin/impulse bench $(if $(SILICON),-silicon $(SILICON))
 
 # Accuracy harness (issue 7): our tables vs the kit's and vs direct off-grid ngspice runs;
 # writes reports/accuracy.md and its histograms, exits non-zero when a bar is missed.
@@ -54,16 +55,16 @@ bench: setup merge
 CELLS ?=
 .PHONY: check
 check: setup
-	$(TCLSH) scripts/check.tcl -corner $(CORNER) $(if $(J),-j $(J)) $(CELLS)
+	$(TCLSH) bin/impulse check -corner $(CORNER) $(if $(J),-j $(J)) $(CELLS)
 
 # Liberty: merge liberty/$(CORNER)/*.lib (one cell each) into one library, then check it
 # reads clean in OpenSTA and that Yosys maps a flop, a latch and an inverter onto it.
 .PHONY: merge lint-liberty
 merge:
-	$(TCLSH) scripts/liberty.tcl merge $(CORNER)
+	$(TCLSH) bin/impulse merge -corner $(CORNER)
 
 lint-liberty: merge
-	$(TCLSH) scripts/liberty.tcl lint $(CORNER)
+	$(TCLSH) bin/impulse lint-liberty -corner $(CORNER)
 
 # The landing check: the README's test command with the landing tests switched on
 # (tests/landing.test: fresh characterisation of a cell sample, OpenSTA, Yosys, accuracy bars).
@@ -81,15 +82,15 @@ verilog:
 # and the ngspice period of reports/ring-bench.md -> reports/views.md.
 .PHONY: views
 views: setup merge
-	$(TCLSH) scripts/views.tcl
+	$(TCLSH) bin/impulse views
 
 # A release: refused (one line, non-zero) while UNMET.md holds a row; otherwise the notes
 # (cells, arcs, corners, formats and their measured errors, read from reports/) go to the top
-# of CHANGELOG.md, committed and tagged vVERSION (scripts/release.tcl).
+# of CHANGELOG.md, committed and tagged vVERSION (bin/impulse release).
 VERSION ?=
 .PHONY: release
 release:
-	$(TCLSH) scripts/release.tcl $(VERSION)
+	$(TCLSH) bin/impulse release $(VERSION)
 
 clean:
 	rm -rf work build

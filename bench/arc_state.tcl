@@ -34,7 +34,7 @@ proc kitval {slew} {
 
 set variants [list described [dict get $arc $dir]]
 foreach a $alts {
-    if {![regexp {^([^=]+)=(.*)$} $a -> label stim]} { impulse::util::fail "arc_state: '$a' is not LABEL=STIMULUS" }
+    if {![regexp {^([^=]+)=(.*)$} $a -> label stim]} { impulse::util::fail 1406 "arc_state: '$a' is not LABEL=STIMULUS" }
     if {[llength $stim] == 1} { set stim [lindex $stim 0] }
     lappend variants $label $stim
 }

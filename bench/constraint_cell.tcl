@@ -12,7 +12,7 @@ lassign $argv cell pattern c1 c2 r1 r2
 set arc [lsearch -inline -glob [lmap a [impulse::conreport::arcs $cell] {
     expr {[string match $pattern [dict get $a name]] ? $a : [continue]}
 }] *]
-if {$arc eq ""} { impulse::util::fail "constraint_cell: no constraint of $cell matches '$pattern'" }
+if {$arc eq ""} { impulse::util::fail 1411 "constraint_cell: no constraint of $cell matches '$pattern'" }
 set e [impulse::conreport::our_table $arc tt [file join $root liberty tt]]
 set cm [expr {($c1 + $c2) / 2}]; set rm [expr {($r1 + $r2) / 2}]
 set pts [list [list $c1 $r1] [list $c1 $r2] [list $c2 $r1] [list $c2 $r2] \

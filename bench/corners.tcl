@@ -13,7 +13,7 @@ package require impulse
 
 proc main {argv} {
     set jobsopt {}
-    foreach {k v} $argv { switch -- $k { -j { set jobsopt [list -j $v] } default { impulse::util::fail "corners: unknown option $k" } } }
+    foreach {k v} $argv { switch -- $k { -j { set jobsopt [list -j $v] } default { impulse::util::fail 0002 "corners: unknown option $k" } } }
     set cell sg13g2_inv_1
     set desc [dict merge [impulse::cell::get $cell] [list name $cell]]
     set sections {mos_tt mos_ss mos_ff mos_sf mos_fs}

@@ -176,7 +176,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -j { set jobs_n [lindex $argv [incr i]] }
         -o { set out [lindex $argv [incr i]] }
         default {
-            if {![dict exists $SEQ $a]} { impulse::util::fail "events: no sequence for cell '$a' (have: [dict keys $SEQ])" }
+            if {![dict exists $SEQ $a]} { impulse::util::fail 1413 "events: no sequence for cell '$a' (have: [dict keys $SEQ])" }
             lappend cells $a
         }
     }
@@ -204,7 +204,7 @@ proc seq_job {cell k slew loads} {
     set outs [dict keys [dict get $desc outputs]]
     foreach e [dict get $seq edges] {
         lassign $e p v
-        if {$v == $lv($p)} { impulse::util::fail "events: $cell edge $i: $p is already $v" }
+        if {$v == $lv($p)} { impulse::util::fail 1413 "events: $cell edge $i: $p is already $v" }
         lappend pwl($p) [num $t] [expr {$lv($p) * $vdd}] [num [expr {$t + $r}]] [expr {$v * $vdd}]
         set lv($p) $v
         set t2 [expr {$t + $GAP}]
@@ -218,7 +218,7 @@ proc seq_job {cell k slew loads} {
         incr i
     }
     foreach p $ins {
-        if {$lv($p) != [dict get $seq init $p]} { impulse::util::fail "events: $cell sequence leaves $p at $lv($p) (not closed)" }
+        if {$lv($p) != [dict get $seq init $p]} { impulse::util::fail 1413 "events: $cell sequence leaves $p at $lv($p) (not closed)" }
     }
     set src {}
     foreach p $ins { append src "vin_$p $p 0 pwl([join $pwl($p)])\n" }
@@ -250,7 +250,7 @@ proc pick {entries levels what} {
     }
     # An arc with a when that holds is taken before the arc without one beside it.
     if {[llength $hit] > 1} { set hit [lmap e $hit { expr {[dict get $e when] ne "" ? $e : [continue]} }] }
-    if {[llength $hit] != 1} { impulse::util::fail "events: $what: [llength $hit] groups hold at {$levels}" }
+    if {[llength $hit] != 1} { impulse::util::fail 1413 "events: $what: [llength $hit] groups hold at {$levels}" }
     return [lindex $hit 0]
 }
 
@@ -273,7 +273,7 @@ proc book {cell job res tables leak} {
         foreach o $outs {
             set a [dict get $res o${i}_${o}_a]; set b [dict get $res o${i}_${o}_b]
             foreach x [list $a $b] {
-                if {$x > 0.1 * $vdd && $x < 0.9 * $vdd} { impulse::util::fail "$deck: edge $i ($kind): $o at [num $x] V, not settled at a window end" }
+                if {$x > 0.1 * $vdd && $x < 0.9 * $vdd} { impulse::util::fail 1414 "$deck: edge $i ($kind): $o at [num $x] V, not settled at a window end" }
             }
             dict set levels $o [expr {$a > 0.5 * $vdd}]
             if {($a > 0.5 * $vdd) != ($b > 0.5 * $vdd)} { dict set sw $o [expr {$b > $a ? "rise" : "fall"}] }
@@ -288,7 +288,7 @@ proc book {cell job res tables leak} {
         set earc 0.0; set eload 0.0; set esta 0.0
         dict for {o od} $sw {
             set ag [lmap t $tables { expr {[dict get $t pin] eq $o && [dict get $t related] eq $p && [dict get $t table] eq "${od}_power" ? $t : [continue]} }]
-            if {![llength $ag]} { impulse::util::fail "events: $cell: $o ${od}s on a $p edge ($kind) but the library has no $p->$o ${od}_power" }
+            if {![llength $ag]} { impulse::util::fail 1413 "events: $cell: $o ${od}s on a $p edge ($kind) but the library has no $p->$o ${od}_power" }
             set g [pick $ag $levels "$cell $p->$o ${od}_power"]
             set earc [expr {$earc + [impulse::compare::interp [dict get $g index_1] [dict get $g index_2] [dict get $g values] $slew [dict get $job loads $o]]}]
             set cv2 [expr {[dict get $job loads $o] * $vdd * $vdd}]

@@ -17,14 +17,14 @@ proc run_yosys {lib rtl top dir tag} {
     # Yosys' abc hangs where TMPDIR is long; /tmp is short.
     set ::env(TMPDIR) /tmp
     if {[catch {exec yosys -q -c [file join $::root scripts gcd_yosys.tcl] 2>@1} out]} {
-        impulse::util::fail "yosys on $lib: [lindex [lsearch -all -inline -regexp [split $out \n] {ERROR}] 0]"
+        impulse::util::fail 1401 "yosys on $lib: [lindex [lsearch -all -inline -regexp [split $out \n] {ERROR}] 0]"
     }
     set cells {}; set area {}
     foreach line [split [impulse::util::read_file $stat] \n] {
         if {[regexp {^\s+(\d+)\s+\S+\s+(sg13g2_\w+)\s*$} $line -> n c]} { dict set cells $c $n }
         regexp {Chip area for module '\\?\w+': ([0-9.]+)} $line -> area
     }
-    if {$area eq ""} { impulse::util::fail "$stat: no chip area" }
+    if {$area eq ""} { impulse::util::fail 1402 "$stat: no chip area" }
     return [dict create netlist $net cells $cells area $area]
 }
 
@@ -32,7 +32,7 @@ proc run_sta {lib net top sdc} {
     set ::env(IMPULSE_LIB) $lib; set ::env(IMPULSE_NETLIST) $net; set ::env(IMPULSE_TOP) $top; set ::env(IMPULSE_SDC) $sdc
     set rc [catch {exec sta -no_init -no_splash -exit [file join $::root scripts gcd_sta.tcl] 2>@1} out]
     set warn [lsearch -all -inline -regexp [split $out \n] {Warning|Error}]
-    if {$rc || ![regexp {impulse-gcd-sta: done} $out]} { impulse::util::fail "sta on $net with $lib: [string range $out 0 300]" }
+    if {$rc || ![regexp {impulse-gcd-sta: done} $out]} { impulse::util::fail 1403 "sta on $net with $lib: [string range $out 0 300]" }
     set arr {}
     foreach {- t} [regexp -all -inline {\s([-0-9.]+)\s+data arrival time} $out] { lappend arr $t }
     regexp {wns max ([-0-9.]+)} $out -> wns
@@ -46,13 +46,13 @@ proc main {argv} {
     set corner tt
     set report [file join $::root reports gcd.md]
     foreach {k v} $argv {
-        switch -- $k { -corner { set corner $v } -report { set report $v } default { impulse::util::fail "gcd: unknown option $k" } }
+        switch -- $k { -corner { set corner $v } -report { set report $v } default { impulse::util::fail 0002 "gcd: unknown option $k" } }
     }
-    if {![info exists ::env(FLOW_HOME)]} { impulse::util::fail "gcd: FLOW_HOME is not set (the OpenROAD flow's folder)" }
+    if {![info exists ::env(FLOW_HOME)]} { impulse::util::fail 1404 "gcd: FLOW_HOME is not set (the OpenROAD flow's folder)" }
     set rtl [file join $::env(FLOW_HOME) designs src gcd gcd.v]
     set sdc [file join $::env(FLOW_HOME) designs ihp-sg13g2 gcd constraint.sdc]
     set ours [file join $::root build $corner impulse_$corner.lib]
-    if {![file exists $ours]} { impulse::util::fail "$ours: not found (make merge CORNER=$corner)" }
+    if {![file exists $ours]} { impulse::util::fail 0011 "$ours: not found (make merge CORNER=$corner)" }
     set kit [impulse::kit::liberty [dict get [impulse::kit::corner $corner] liberty]]
     set dir [impulse::util::workdir [list gcd $corner]]
     set y(ours) [run_yosys $ours $rtl gcd $dir ours]
@@ -61,7 +61,7 @@ proc main {argv} {
     set s(kit) [run_sta $kit [dict get $y(kit) netlist] gcd $sdc]
     set s(cross) [run_sta $ours [dict get $y(kit) netlist] gcd $sdc]
     if {[llength [dict get $s(ours) warnings]] || [llength [dict get $s(cross) warnings]]} {
-        impulse::util::fail "gcd: OpenSTA warns on our library: [lindex [concat [dict get $s(ours) warnings] [dict get $s(cross) warnings]] 0]"
+        impulse::util::fail 1405 "gcd: OpenSTA warns on our library: [lindex [concat [dict get $s(ours) warnings] [dict get $s(cross) warnings]] 0]"
     }
     set nours [tcl::mathop::+ {*}[dict values [dict get $y(ours) cells]]]
     set nkit [tcl::mathop::+ {*}[dict values [dict get $y(kit) cells]]]

@@ -67,14 +67,14 @@ proc run {jobs j} {
 proc trantime {job} {
     set log [impulse::util::read_file [file join [impulse::util::workdir [list jobs [dict get $job id]]] deck.log]]
     if {![regexp {Transient analysis time = ([0-9.eE+-]+)} $log -> t]} {
-        impulse::util::fail "[dict get $job id]: no 'Transient analysis time' in the log"
+        impulse::util::fail 1408 "[dict get $job id]: no 'Transient analysis time' in the log"
     }
     return $t
 }
 
 # instrument DECK -- the deck with `rusage trantime` before its `quit`.
 proc instrument {deck} {
-    if {[string first "\nquit\n" $deck] < 0} { impulse::util::fail "bench: deck has no quit line" }
+    if {[string first "\nquit\n" $deck] < 0} { impulse::util::fail 1407 "bench: deck has no quit line" }
     return [string map [list "\nquit\n" "\nrusage trantime\nquit\n"] $deck]
 }
 
@@ -123,7 +123,7 @@ if {"session" ni $skip} {
                 label [list $cell "Q<-CLK rise point $k"] points 1]
             incr k
         }
-        if {[llength $pjobs] != [llength $points]} { impulse::util::fail "bench: cut [llength $pjobs] decks from [llength $points] points" }
+        if {[llength $pjobs] != [llength $points]} { impulse::util::fail 1409 "bench: cut [llength $pjobs] decks from [llength $points] points" }
         lassign [run $pjobs 1] w pres
         lappend proc_wall $w
         lappend proc_tran [tcl::mathop::+ {*}[lmap j $pjobs { trantime $j }]]
@@ -204,7 +204,7 @@ if {"threads" ni $skip} {
         ::impulse::kit::prepare_dir_shipped $dir
         set f [file join $dir .spiceinit]
         set text [impulse::util::read_file $f]
-        if {![regsub -line {^set num_threads=1$} $text "set num_threads=$::omp" text]} { impulse::util::fail "$f: no num_threads line" }
+        if {![regsub -line {^set num_threads=1$} $text "set num_threads=$::omp" text]} { impulse::util::fail 1410 "$f: no num_threads line" }
         impulse::util::write_atomic $f $text
         return $dir
     }

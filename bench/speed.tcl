@@ -52,7 +52,7 @@ proc load {} { lrange [split [string trim [impulse::util::read_file /proc/loadav
 # instrument JOB -- the job with `rusage trantime` before its deck's `quit`.
 proc instrument {job} {
     set deck [dict get $job deck]
-    if {[string first "\nquit\n" $deck] < 0} { impulse::util::fail "bench: [dict get $job id] has no quit line" }
+    if {[string first "\nquit\n" $deck] < 0} { impulse::util::fail 1407 "bench: [dict get $job id] has no quit line" }
     dict set job deck [string map [list "\nquit\n" "\nrusage trantime\nquit\n"] $deck]
     return $job
 }
@@ -69,7 +69,7 @@ proc run {jobs n} {
 # trantime JOB -- ngspice's transient-analysis time (s) from the job's log.
 proc trantime {job} {
     set log [impulse::util::read_file [file join [impulse::util::workdir [list jobs [dict get $job id]]] deck.log]]
-    if {![regexp {Transient analysis time = ([0-9.eE+-]+)} $log -> t]} { impulse::util::fail "[dict get $job id]: no transient time in its log" }
+    if {![regexp {Transient analysis time = ([0-9.eE+-]+)} $log -> t]} { impulse::util::fail 1408 "[dict get $job id]: no transient time in its log" }
     return $t
 }
 

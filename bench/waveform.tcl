@@ -56,7 +56,7 @@ proc tune {dir target} {
         set c0 $c1; set s0 $s1; set c1 $c2; set s1 $s2; set d1 $d2
         if {abs($s2 - $target) / $target < 0.005} break
     }
-    if {abs($s1 - $target) / $target >= 0.005} { impulse::util::fail "waveform: could not tune the buffer load to a $target s slew (got $s1)" }
+    if {abs($s1 - $target) / $target >= 0.005} { impulse::util::fail 1412 "waveform: could not tune the buffer load to a $target s slew (got $s1)" }
     return [list $s1 $d1]
 }
 

@@ -1,18 +1,15 @@
 # The ring-oscillator correlation bench (`make bench`): map the generated design onto our
 # library, predict it with OpenSTA, run it in ngspice at two time steps, and write
-# reports/ring-bench.md. Progress lines go to stderr.
-#   tclsh scripts/bench.tcl ?-silicon CSV? ?-o REPORT?
+# reports/ring-bench.md. Progress lines go to stderr. The body of `impulse bench` (bin/impulse,
+# which checks the arguments and calls main; not run on its own).
 # Exits 1 (one line) when a run fails, the time step is too coarse, or the ring period or a
 # clock-to-Q prediction misses 10%; the report is written first in the last case.
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require impulse
 
 proc say {msg} { puts stderr "bench: $msg" }
 
 # table_spread PATH -- {cell worst-cycle-error ...} from the per-cycle table of reports/events.md.
 proc table_spread {path} {
-    if {![file exists $path]} { impulse::util::fail "$path: missing (run tclsh bench/events.tcl first)" }
+    if {![file exists $path]} { impulse::util::fail 0040 "$path: missing (run tclsh bench/events.tcl first)" }
     set out {}
     foreach {- c e} [regexp -all -inline -line {^\| (sg13g2_\w+) \| ([0-9.]+)% \|$} [impulse::util::read_file $path]] {
         dict set out $c [expr {$e / 100.0}]
@@ -20,20 +17,8 @@ proc table_spread {path} {
     return $out
 }
 
-proc main {argv} {
-    set opts {}
-    set out [file join $::root reports ring-bench.md]
-    set silicon {}
-    foreach {k v} $argv {
-        switch -- $k {
-            -silicon - -o {}
-            default { impulse::util::fail "unknown option $k" }
-        }
-        if {$v eq ""} { impulse::util::fail "option $k needs a value" }
-        dict set opts $k $v
-    }
-    if {[dict exists $opts -silicon]} { set silicon [dict get $opts -silicon] }
-    if {[dict exists $opts -o]} { set out [dict get $opts -o] }
+# main SILICON OUT -- the bench; SILICON is a silicon CSV or empty, OUT the report's path.
+proc main {silicon out} {
     # Everything that can be refused is refused before the two ~2-minute ngspice runs: the
     # silicon CSV is read and checked, the report's folder must take a file.
     set si_rows {}
@@ -71,7 +56,7 @@ proc main {argv} {
         set e [impulse::bench::relerr [dict get $fi p_$d] [dict get $fi p_${d}_int]]
         dict set meter_rel $d $e
         if {abs($e) > $::impulse::meter::tol_integral} {
-            impulse::util::fail [format "%s: %s meter %.4g W vs integral %.4g W (%+.2f%%, limit 1%%)" \
+            impulse::util::fail 0041 [format "%s: %s meter %.4g W vs integral %.4g W (%+.2f%%, limit 1%%)" \
                 [dict get $fi deck] $d [dict get $fi p_$d] [dict get $fi p_${d}_int] [expr {100*$e}]]
         }
         set spread [expr {max($spread, abs($e), abs([impulse::bench::relerr [dict get $co p_$d] [dict get $fi p_$d]]))}]
@@ -87,7 +72,7 @@ proc main {argv} {
     foreach {row rcells} {p_ring {sg13g2_inv_1 sg13g2_nand2_1} p_div {sg13g2_dfrbp_1}} {
         set w 0.0
         foreach c $rcells {
-            if {![dict exists $tspread $c]} { impulse::util::fail "reports/events.md: no per-cycle spread for $c (run tclsh bench/events.tcl)" }
+            if {![dict exists $tspread $c]} { impulse::util::fail 0042 "reports/events.md: no per-cycle spread for $c (run tclsh bench/events.tcl)" }
             set w [expr {max($w, [dict get $tspread $c])}]
         }
         dict set fi bound_$row [expr {$bound_power + $w}]
@@ -135,10 +120,5 @@ proc main {argv} {
             [expr {$pass eq "0" ? "  OUTSIDE [format %.1f%% [expr {100*$bound}]]" : ""}]]
         if {$pass eq "0" && ![string match p_* $key]} { lappend miss $name }
     }
-    if {[llength $miss]} { impulse::util::fail "STA misses 10% on: [join $miss {, }] (see $out)" }
-}
-
-if {[catch {main $argv} msg opts]} {
-    if {[dict get $opts -errorcode] eq "IMPULSE"} { puts stderr "bench: $msg"; exit 1 }
-    puts stderr "bench: internal error: $::errorInfo"; exit 3
+    if {[llength $miss]} { impulse::util::fail 0043 "STA misses 10% on: [join $miss {, }] (see $out)" }
 }

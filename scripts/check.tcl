@@ -1,5 +1,5 @@
-# make check: the accuracy harness (issue 7).
-#   tclsh scripts/check.tcl ?-corner tt? ?-j N? ?-seed S? ?-n N? ?-report FILE? ?CELL ...?
+# make check: the accuracy harness (issue 7), the body of `impulse check` (bin/impulse, which
+# checks the arguments and calls main; not run on its own).
 # For the cells (default: every liberty/CORNER/*.lib), compares our tables with the kit's
 # shipped ones on the shared grid, runs N seeded off-grid points per arc and direction
 # directly in ngspice and compares them with bilinear interpolation of our tables, measures
@@ -7,9 +7,6 @@
 # build/check/CORNER/errors.csv, the histograms (scripts/histograms.py) and the report
 # (default reports/accuracy.md; its hand-written notes section is kept), and exits 1 when a
 # bar is missed.
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require impulse
 
 proc pct {x} { expr {$x eq "" ? "-" : [format %.2f%% [expr {100.0 * $x}]]} }
 proc si {x family} {
@@ -32,33 +29,14 @@ proc errtext {r} {
     return "[si [dict get $r err] [dict get $r family]] (abs)"
 }
 
-proc main {argv} {
-    set corner tt; set j {}; set seed 7; set n 4
-    set report [file join $::root reports accuracy.md]
-    set cells {}
-    for {set i 0} {$i < [llength $argv]} {incr i} {
-        set a [lindex $argv $i]
-        if {$a in {-corner -j -seed -n -report}} {
-            set v [lindex $argv [incr i]]
-            if {$i >= [llength $argv] || $v eq "" || $v in {-corner -j -seed -n -report}} { impulse::util::fail "option $a needs a value" }
-        }
-        switch -- $a {
-            -corner { set corner $v }
-            -j      { set j [list -j $v] }
-            -seed   { set seed $v }
-            -n      { set n $v }
-            -report { set report $v }
-            default {
-                if {[string match -* $a]} { impulse::util::fail "check: unknown option $a" }
-                lappend cells $a
-            }
-        }
-    }
+# main CORNER J SEED N REPORT CELLS -- the harness; J is {} or {-j N}. Returns the exit status:
+# 1 when a bar is missed, else 0.
+proc main {corner j seed n report cells} {
     set libdir [file join $::root liberty $corner]
     if {![llength $cells]} {
         set cells [lsort [lmap f [glob -nocomplain -directory $libdir *.lib] { file rootname [file tail $f] }]]
     }
-    if {![llength $cells]} { impulse::util::fail "check: no liberty/$corner/*.lib to check" }
+    if {![llength $cells]} { impulse::util::fail 0030 "check: no liberty/$corner/*.lib to check" }
     # Before any session: the report's folder takes a file.
     impulse::util::check_writable [file dirname [file normalize $report]]
     set t0 [clock milliseconds]
@@ -114,7 +92,7 @@ proc main {argv} {
     set py [expr {[file executable /usr/bin/python3] ? "/usr/bin/python3" : "python3"}]
     if {[catch {exec $py [file join $::root scripts histograms.py] $csvpath $rdir $corner \
             $impulse::compare::KIT_BAR $impulse::compare::DIRECT_BAR 2>@1} out]} {
-        impulse::util::fail "scripts/histograms.py failed: [string map {\n { | }} $out]"
+        impulse::util::fail 0031 "scripts/histograms.py failed: [string map {\n { | }} $out]"
     }
     set pngs [split [string trim $out] \n]
     set misses [impulse::compare::bars $recs]
@@ -298,9 +276,3 @@ proc render {corner cells seed n recs matches capalt misses pngs report {conmd {
     append t "\n## Notes\n\n$notes\n"
     return $t
 }
-
-if {[catch {main $argv} rc opts]} {
-    if {[dict get $opts -errorcode] eq "IMPULSE"} { puts stderr "check: $rc"; exit 2 }
-    puts stderr "check: internal error: $::errorInfo"; exit 3
-}
-exit $rc

@@ -3,19 +3,9 @@
 # folder, then put into each file the constraint timing groups of the existing
 # liberty/CORNER/<cell>.lib (each input pin's, after its internal_power groups, where
 # impulse::liberty::write_cell puts them) and its criterion comment.
-#   tclsh scripts/power_refresh.tcl ?-j N? CELL ...
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require impulse
-
+# `impulse power-refresh ?-j N? CELL ...` (bin/impulse, which sets `jobs` and `cells` and sources
+# this file at the global level).
 set corner tt
-set jobs {}
-set cells {}
-for {set i 0} {$i < [llength $argv]} {incr i} {
-    set a [lindex $argv $i]
-    if {$a eq "-j"} { set jobs [list -j [lindex $argv [incr i]]] } else { lappend cells $a }
-}
-if {![llength $cells]} { impulse::util::fail "power_refresh: no cell given" }
 set lib [dict get [impulse::kit::corner $corner] liberty]
 set tmp [impulse::util::workdir [list power_refresh $corner]]
 impulse::char::write_library $cells $corner $tmp -constraints 0 {*}$jobs
@@ -23,7 +13,7 @@ foreach cell $cells {
     set old [file join $root liberty $corner $cell.lib]
     set new [file join $tmp $cell.lib]
     set otext [impulse::util::read_file $old]
-    if {![regexp {^/\* (.*?) \*/\n} $otext -> comment]} { impulse::util::fail "$old: no criterion comment on top" }
+    if {![regexp {^/\* (.*?) \*/\n} $otext -> comment]} { impulse::util::fail 0050 "$old: no criterion comment on top" }
     set ocell [lindex [impulse::liberty::parse $otext $old] 0 3]
     set ocell [lindex [lmap n $ocell { expr {[lindex $n 0] eq "g" && [lindex $n 1] eq "cell" ? $n : [continue]} }] 0]
     set cons {}

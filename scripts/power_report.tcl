@@ -1,15 +1,10 @@
-# Power report: `tclsh scripts/power_report.tcl ?-j N?` writes reports/power.md.
+# Power report: `impulse power-report ?-j N?` (bin/impulse, which sets `jobs` and sources this
+# file at the global level) writes reports/power.md.
 # Reads the characterisation through impulse::char::characterise (the session cache makes
 # this cheap after `bin/impulse characterise`), compares every power table with the kit's
 # shipped Liberty (tables read only to compare), re-runs a few arcs with the pre-events
 # spaced twice as far apart (another window phase), and runs the divide-by-two energy balance
 # against OpenSTA. Prints the figures it writes.
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require impulse
-
-set jobs {-j 3}
-if {[lindex $argv 0] eq "-j"} { set jobs [list -j [lindex $argv 1]] }
 # Every described cell that has a Liberty file at the corner (fill cells have no power).
 set cells [lmap c [impulse::cell::names] { expr {[file exists [file join $root liberty tt $c.lib]] ? $c : [continue]} }]
 set corner tt
@@ -190,7 +185,7 @@ foreach {period load} {4e-9 10e-15 2e-9 30e-15} {
 }
 
 # ------------------------------------------------------------ report
-set md "# Power tables\n\nWritten by `tclsh scripts/power_report.tcl` from ngspice runs (session cache of\n`bin/impulse characterise`); do not edit. Every number is from the SPICE power meter\n(`templates/powermeter.sp`) in series with the supply; kit tables are read only to compare.\n\n"
+set md "# Power tables\n\nWritten by `tclsh bin/impulse power-report` from ngspice runs (session cache of\n`bin/impulse characterise`); do not edit. Every number is from the SPICE power meter\n(`templates/powermeter.sp`) in series with the supply; kit tables are read only to compare.\n\n"
 append md {## Method and convention
 
 - **Meter as an energy meter.** Node y obeys `Cy dV/dt = beta*i - V/Ry` from V(0) = 0, so over any

@@ -3,24 +3,18 @@
 # with our models and the SDF against OpenSTA and the transistor-level ngspice period of
 # reports/ring-bench.md (read, not re-run). Writes reports/views.md; exits 1 (one line) when a
 # model is stale or unproved, a round trip warns, or a bar is missed (after writing the report).
-#   tclsh scripts/views.tcl ?-o REPORT?
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require impulse
+# The body of `impulse views` (bin/impulse, which checks the arguments and calls main).
 
 proc say {msg} { puts stderr "views: $msg" }
 proc pct {a b} { format %+.4f%% [expr {100.0 * ($a - $b) / $b}] }
 proc ps {x} { format %.3f [expr {$x * 1e12}] }
 
-proc main {argv} {
-    set out [file join $::root reports views.md]
-    foreach {k v} $argv {
-        switch -- $k { -o { set out $v } default { impulse::util::fail "views: unknown option $k" } }
-    }
+# main OUT -- the views report, written to OUT.
+proc main {out} {
     set t0 [clock milliseconds]
     set cells [impulse::cell::names]
     set stale [impulse::verilog::stale $cells]
-    if {[llength $stale]} { impulse::util::fail "verilog/: models out of date for [join $stale {, }] (run `make verilog`)" }
+    if {[llength $stale]} { impulse::util::fail 0060 "verilog/: models out of date for [join $stale {, }] (run `make verilog`)" }
     set L [list "# Views beside Liberty: Verilog models and SDF" "" \
         "Written by `make views` (scripts/views.tcl); do not edit. Models: `verilog/<cell>.v`, written by" \
         "`make verilog` (impulse::verilog) from `cells/*.tcl`; Liberty: `liberty/tt/<cell>.lib` and the" \
@@ -107,10 +101,5 @@ proc main {argv} {
     lappend L "" [format "Run time: %.0f s." [expr {([clock milliseconds] - $t0) / 1000.0}]]
     impulse::util::write_atomic $out "[join $L \n]\n"
     say "wrote $out"
-    if {[llength $miss]} { impulse::util::fail "outside the bars: [join $miss {, }] (see $out)" }
-}
-
-if {[catch {main $argv} msg opts]} {
-    if {[dict get $opts -errorcode] eq "IMPULSE"} { puts stderr "views: $msg"; exit 1 }
-    puts stderr "views: internal error: $::errorInfo"; exit 3
+    if {[llength $miss]} { impulse::util::fail 0061 "outside the bars: [join $miss {, }] (see $out)" }
 }

@@ -75,7 +75,7 @@ test bench-1.4 {every kit instance is marked keep} -body {
 
 test bench-1.5 {an even stage count is refused} -body {
     impulse::bench::ring_verilog 10 4
-} -returnCodes error -result {ring_verilog: STAGES must be an odd integer >= 3, got '10'}
+} -returnCodes error -result {IMPULSE-1101 ring_verilog: STAGES must be an odd integer >= 3, got '10'}
 
 test bench-1.6 {a fault in the wiring is seen by the connectivity check} -body {
     set v [string map {{.D(qn3)} {.D(qn2)}} [impulse::bench::ring_verilog 11 4]]
@@ -140,7 +140,7 @@ test bench-3.4 {spice_from_netlist: a cell the kit lacks} -constraints kit -body
     impulse::util::write_atomic $p "module t(a, y);\n  sg13g2_frob_1 u1 (.A(a), .Y(y));\nendmodule\n"
     catch {impulse::bench::spice_from_netlist $p} m
     string map [list $tmp/ {}] $m
-} -result {unknown.v:2: field instance u1: cell 'sg13g2_frob_1' not in the kit's SPICE}
+} -result {IMPULSE-1106 unknown.v:2: field instance u1: cell 'sg13g2_frob_1' not in the kit's SPICE}
 
 test bench-3.5 {spice_from_netlist: a pin the cell lacks, and a pin left open} -constraints kit -body {
     set p [file join $tmp badpin.v]
@@ -149,7 +149,7 @@ test bench-3.5 {spice_from_netlist: a pin the cell lacks, and a pin left open} -
     impulse::util::write_atomic $p "module t(a, y);\n  sg13g2_inv_1 u1 (.A(a));\nendmodule\n"
     catch {impulse::bench::spice_from_netlist $p} m2
     string map [list $tmp/ {}] [list $m1 $m2]
-} -result {{badpin.v:2: field instance u1: pin Z not a port of sg13g2_inv_1 (Y A VDD VSS)} {badpin.v:2: field instance u1: pin Y of sg13g2_inv_1 left unconnected}}
+} -result {{IMPULSE-1106 badpin.v:2: field instance u1: pin Z not a port of sg13g2_inv_1 (Y A VDD VSS)} {IMPULSE-1106 badpin.v:2: field instance u1: pin Y of sg13g2_inv_1 left unconnected}}
 
 test bench-3.6 {spice_from_netlist: assigns merge nets into the port; constants tie to the supplies} -constraints kit -body {
     set p [file join $tmp assign.v]
@@ -216,7 +216,7 @@ test bench-6.3 {cut_verilog: the cut pin moves to a new input port; the net it l
     set cut [netlist_of $text]
     list $removed [dict get $cut ports] [dict get $cut dirs ring_fb] [pins $cut u_ring_nand] [dict get [pins $cut u_div1] CLK] \
         [catch {impulse::bench::cut_verilog $nl {{u_ring_nand Z x}}} m] $m
-} -result {{{ring_fb ring_out u_ring_nand B} {clk1 ring_out u_div1 CLK}} {en rst_n ring_out div1 ring_fb clk1} input {A en B ring_fb Y n0} clk1 1 {cut_verilog: instance u_ring_nand has no connected pin Z}}
+} -result {{{ring_fb ring_out u_ring_nand B} {clk1 ring_out u_div1 CLK}} {en rst_n ring_out div1 ring_fb clk1} input {A en B ring_fb Y n0} clk1 1 {IMPULSE-1111 cut_verilog: instance u_ring_nand has no connected pin Z}}
 
 # sta3 -- sta_predict on a 3-stage ring with one flop (no Yosys: the generated Verilog is
 # already structural), once per test file; returns {results reports-text}.

@@ -25,11 +25,11 @@ foreach c [impulse::cell::names] {
 
 test cells-3.1 {unknown cell is a one-line error} -body {
     impulse::cell::get sg13g2_nosuch_1
-} -returnCodes error -result {unknown cell 'sg13g2_nosuch_1' (no cells/sg13g2_nosuch_1.tcl)}
+} -returnCodes error -result {IMPULSE-0306 unknown cell 'sg13g2_nosuch_1' (no cells/sg13g2_nosuch_1.tcl)}
 
 test cells-3.2 {a name with a path in it is refused the same way} -body {
     impulse::cell::get ../Makefile
-} -returnCodes error -result {unknown cell '../Makefile' (no cells/../Makefile.tcl)}
+} -returnCodes error -result {IMPULSE-0306 unknown cell '../Makefile' (no cells/../Makefile.tcl)}
 
 test cells-3.3 {check_netlist catches a wrong port order} -setup {
     set d [impulse::cell::get sg13g2_inv_1]

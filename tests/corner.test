@@ -18,7 +18,7 @@ test corner-1.2 {voltage and temperature come from the Liberty header, the secti
 
 test corner-1.3 {an unknown corner is a one-line error naming the known ones} -body {
     impulse::kit::corner xx
-} -returnCodes error -result {unknown corner 'xx' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}
+} -returnCodes error -result {IMPULSE-0206 unknown corner 'xx' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}
 
 test corner-1.4 {a corner without a measured section is refused, naming the file and the bench} -setup {
     dict set impulse::kit::extra probe_nomodel {liberty typ_1p20V_25C}
@@ -26,6 +26,6 @@ test corner-1.4 {a corner without a measured section is refused, naming the file
     impulse::kit::corner probe_nomodel
 } -cleanup {
     dict unset impulse::kit::extra probe_nomodel
-} -returnCodes error -match glob -result {corner 'probe_nomodel': no model section measured for it in */corners/sections.tcl (run tclsh bench/corners.tcl)}
+} -returnCodes error -match glob -result {IMPULSE-0207 corner 'probe_nomodel': no model section measured for it in */corners/sections.tcl (run tclsh bench/corners.tcl)}
 
 cleanupTests

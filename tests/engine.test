@@ -146,7 +146,7 @@ test engine-1.4 {the kit inputs hash follows the model files (one swapped in a f
 # fails, so only the cache can answer (the cache key needs the ngspice binary on PATH).
 proc no_sessions {script} {
     rename ::impulse::engine::start ::impulse::engine::start_real
-    proc ::impulse::engine::start {job} { ::impulse::util::fail "test: session started for [dict get $job deckfile]" }
+    proc ::impulse::engine::start {job} { ::impulse::util::fail 0506 "test: session started for [dict get $job deckfile]" }
     try {
         return [uplevel 1 $script]
     } finally {
@@ -168,7 +168,7 @@ test engine-2.1 {a cache hit runs no ngspice; a changed deck is simulated again}
     set changed [set_deck $job "cload_Y Y 0 1e-15" "cload_Y Y 0 2e-15"]
     set rc [no_sessions { catch { impulse::engine::run_jobs [list $changed] -j 1 } msg }]
     list [string equal $r1 $r2] [dict get $impulse::engine::stats ran] [dict get $impulse::engine::stats cached] \
-        [expr {[dict size [dict get $r1 [dict get $job id]]] == [llength [dict get $job names]]}] $rc [string match "test: session started*" $msg]
+        [expr {[dict size [dict get $r1 [dict get $job id]]] == [llength [dict get $job names]]}] $rc [string match "IMPULSE-0506 test: session started*" $msg]
 } -match glob -errorOutput * -result {1 1 1 1 1 1}
 
 test engine-2.2 {without ngspice on PATH a run is one line, before any session} -constraints ngspice -setup {
@@ -176,7 +176,7 @@ test engine-2.2 {without ngspice on PATH a run is one line, before any session} 
 } -body {
     set job [inv_job {{1e-11 1e-15}} nongspice]
     without_ngspice { impulse::engine::run_jobs [list $job] -j 1 }
-} -returnCodes error -result {ngspice not found on PATH}
+} -returnCodes error -result {IMPULSE-0113 ngspice not found on PATH}
 
 # --- errors ----------------------------------------------------------------------------
 
@@ -190,7 +190,7 @@ test engine-3.1 {a .meas that never triggers is an error naming the deck and the
     dict set job deck $deck
     set rc [catch { impulse::engine::run_jobs [list $job] -j 1 } msg]
     set deckfile [file join $engine_work jobs [dict get $job id] deck.sp]
-    list $rc [string first $deckfile $msg] [regexp {p1_tran} $msg] [regexp {measure} $msg] \
+    list $rc [string first $deckfile [regsub {^IMPULSE-[0-9]{4} } $msg {}]] [regexp {p1_tran} $msg] [regexp {measure} $msg] \
         [file exists [impulse::engine::cache_path [impulse::engine::key [dict get $job deck]]]]
 } -match glob -errorOutput * -result {1 0 1 1 0}
 
@@ -200,7 +200,7 @@ test engine-3.2 {a transient that aborts (singular matrix, timestep too small) i
     # a second supply in parallel with vvdd at another voltage: no operating point exists
     set job [set_deck [inv_job {{1e-11 1e-15}} abort] "vvss vss 0 0" "vvss vss 0 0\nvclash vdd 0 1.0"]
     set rc [catch { impulse::engine::run_jobs [list $job] -j 1 } msg]
-    list $rc [string match "[file join $engine_work jobs [dict get $job id] deck.sp]: ngspice*" $msg] \
+    list $rc [string match "IMPULSE-050? [file join $engine_work jobs [dict get $job id] deck.sp]: ngspice*" $msg] \
         [regexp -nocase {timestep too small|aborted} $msg]
 } -match glob -errorOutput * -result {1 1 1}
 
@@ -215,16 +215,16 @@ test engine-3.3 {a non-zero ngspice exit is an error even when every result line
 
 test engine-3.4 {unknown cell: one-line error from the characteriser, before any run} -body {
     impulse::char::characterise {sg13g2_nosuch_1} tt -j 1
-} -returnCodes error -result {unknown cell 'sg13g2_nosuch_1' (no cells/sg13g2_nosuch_1.tcl)}
+} -returnCodes error -result {IMPULSE-0306 unknown cell 'sg13g2_nosuch_1' (no cells/sg13g2_nosuch_1.tcl)}
 
 test engine-3.5 {unknown corner: one-line error} -body {
     impulse::kit::corner xx
-} -returnCodes error -result {unknown corner 'xx' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}
+} -returnCodes error -result {IMPULSE-0206 unknown corner 'xx' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}
 
 test engine-3.6 {the CLI prints an unknown corner as one line and exits 1} -body {
     set rc [catch {exec [info nameofexecutable] [file join $::impulse::root bin impulse] characterise -corner zz sg13g2_inv_1} msg opts]
     list $rc [lindex [dict get $opts -errorcode] 0] [lindex [dict get $opts -errorcode] end] [llength [split [string trim $msg] \n]] $msg
-} -result {1 CHILDSTATUS 1 1 {impulse: unknown corner 'zz' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}}
+} -result {1 CHILDSTATUS 1 1 {impulse: IMPULSE-0206 unknown corner 'zz' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}}
 
 # --- corners -----------------------------------------------------------------------------
 
@@ -316,7 +316,7 @@ $} -result ok
 
 test engine-5.4 {-j must be a positive integer} -body {
     impulse::engine::run_jobs {} -j 0
-} -returnCodes error -result {-j must be a positive integer, got '0'}
+} -returnCodes error -result {IMPULSE-0503 -j must be a positive integer, got '0'}
 
 # --- clean-up ---------------------------------------------------------------------------
 foreach v {IMPULSE_WORK IMPULSE_CACHE} {

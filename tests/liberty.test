@@ -160,14 +160,14 @@ test liberty-3.3 {a malformed file gets a one-line error from the sta check} -co
     set bad [file join $tmp bad.lib]
     impulse::util::write_atomic $bad [string map {"cell_rise (TIMING_DELAY_7x7ds1)" "cell_rise (NO_SUCH_TEMPLATE)"} $invtext]
     catch {impulse::liberty::sta_check [list $bad]} msg
-    list [string match "sta read_liberty: *NO_SUCH_TEMPLATE*" $msg] [string first \n $msg]
+    list [string match "IMPULSE-0813 sta read_liberty: *NO_SUCH_TEMPLATE*" $msg] [string first \n $msg]
 } -result {1 -1}
 
 test liberty-3.4 {a truncated file gets a one-line error from the sta check} -constraints sta -body {
     set bad [file join $tmp cut.lib]
     impulse::util::write_atomic $bad [string range $invtext 0 [expr {[string length $invtext] / 2}]]
     catch {impulse::liberty::sta_check [list $bad]} msg
-    list [regexp {^sta read_liberty: .*(Error|Warning)} $msg] [string first \n $msg]
+    list [regexp {^IMPULSE-0813 sta read_liberty: .*(Error|Warning)} $msg] [string first \n $msg]
 } -result {1 -1}
 
 test liberty-4.1 {merge: one header, every cell, reads clean in OpenSTA} -constraints sta -body {
@@ -221,7 +221,7 @@ test liberty-6.1 {a writer failing midway leaves the old file intact, with no te
     dict set r arcs [list $arc]
     set rc [catch {impulse::liberty::write_cell sg13g2_inv_1 $corner $r $path} msg]
     list $rc $msg [string equal $before [impulse::util::read_file $path]] [glob -nocomplain $path.tmp*]
-} -result {1 {liberty: 'NaN' is not a finite number} 1 {}}
+} -result {1 {IMPULSE-0806 liberty: 'NaN' is not a finite number} 1 {}}
 
 test liberty-6.2 {write_atomic failing while writing leaves the old file intact} -body {
     set path [file join $tmp keep old.txt]
@@ -232,14 +232,14 @@ test liberty-6.2 {write_atomic failing while writing leaves the old file intact}
     set rc [catch {impulse::util::write_atomic $path "new\n"} msg]
     rename ::puts {}
     rename ::puts_ok ::puts
-    list $rc [string equal $msg "$path: cannot write: disk full"] [impulse::util::read_file $path] [glob -nocomplain $path.tmp*]
+    list $rc [string equal $msg "IMPULSE-0104 $path: cannot write: disk full"] [impulse::util::read_file $path] [glob -nocomplain $path.tmp*]
 } -result [list 1 1 "old\n" {}]
 
 test liberty-6.3 {results missing an input's capacitance are refused, naming the pin} -body {
     set r [synthetic_results sg13g2_nand2_1]
     dict unset r pins B
     impulse::liberty::write_cell sg13g2_nand2_1 $corner $r [file join $tmp never.lib]
-} -returnCodes error -result {liberty: sg13g2_nand2_1: results have no rise/fall capacitance for input B}
+} -returnCodes error -result {IMPULSE-0808 liberty: sg13g2_nand2_1: results have no rise/fall capacitance for input B}
 
 test liberty-6.4 {a table of the wrong shape is refused} -body {
     set r [synthetic_results sg13g2_inv_1]
@@ -247,12 +247,12 @@ test liberty-6.4 {a table of the wrong shape is refused} -body {
     dict set arc cell_rise [lrange [dict get $arc cell_rise] 1 end]
     dict set r arcs [list $arc]
     impulse::liberty::write_cell sg13g2_inv_1 $corner $r [file join $tmp never.lib]
-} -returnCodes error -result {liberty: sg13g2_inv_1: arc A->Y cell_rise: 6 rows, expected 7}
+} -returnCodes error -result {IMPULSE-0807 liberty: sg13g2_inv_1: arc A->Y cell_rise: 6 rows, expected 7}
 
 test liberty-7.1 {the parser reports a malformed file on one line with its line number} -body {
     set f [file join $here cases liberty malformed.lib]
     impulse::liberty::parse [impulse::util::read_file $f] malformed.lib
-} -returnCodes error -result "malformed.lib:4: unexpected '\}' in the arguments of 'b'"
+} -returnCodes error -result "IMPULSE-0802 malformed.lib:4: unexpected '\}' in the arguments of 'b'"
 
 test liberty-7.2 {parse and render round-trip a written file} -body {
     string equal [join [lmap n [impulse::liberty::parse $invtext] {impulse::liberty::render $n}] ""] \

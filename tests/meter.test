@@ -11,7 +11,7 @@ test meter-1.1 {beta of Example 6.6 is 0.025} -body {
 
 test meter-1.2 {a zero period is an error, not a value} -body {
     impulse::meter::beta 5 100e-12 0
-} -returnCodes error -result {power meter: period T must be > 0, got '0'}
+} -returnCodes error -result {IMPULSE-0610 power meter: period T must be > 0, got '0'}
 
 test meter-1.3 {a negative period is an error} -body {
     impulse::meter::beta 5 100e-12 -1e-9

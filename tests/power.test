@@ -23,7 +23,7 @@ test power-1.1 {energy: the corrected meter reading over a window, leak term inc
 
 test power-1.2 {energy: a 2% disagreement with the current integral is an error naming the deck} -body {
     impulse::power::energy [synth 1e-14 1.02] w 1.2 deck.sp
-} -returnCodes error -match glob -result {deck.sp: window w: meter energy 1e-14 J and the supply-current integral 1.02e-14 J differ*}
+} -returnCodes error -match glob -result {IMPULSE-0602 deck.sp: window w: meter energy 1e-14 J and the supply-current integral 1.02e-14 J differ*}
 
 test power-1.3 {arc energy: rise subtracts pin energy and C*V^2, a shared event is split} -body {
     # Two loads (1 fF idle, 11 fF), one slew; both outputs switch (n = 2), no idle output rose.

@@ -120,7 +120,7 @@ test robust-1.1 {a hung ngspice is killed at its time limit with everything it s
         if {![llength [alive_fakes $dir]]} break
         after 100
     }
-    list $rc [lines $msg] [string match "[deckfile $job]: ngspice session ran past its time limit of 1.5 s (1 points); killed*" $msg] \
+    list $rc [lines $msg] [string match "IMPULSE-0507 [deckfile $job]: ngspice session ran past its time limit of 1.5 s (1 points); killed*" $msg] \
         [alive_fakes $dir] [string equal $before [snapshot $::env(IMPULSE_CACHE)]] \
         [regexp {killed after 1.5 s} [impulse::util::read_file [file join $dir deck.log]]]
 } -cleanup {
@@ -133,19 +133,19 @@ test robust-1.2 {the time limit follows the points of the session: base + per po
 
 # --- lying simulators: every result checked before acceptance, nothing failed cached ------
 
-foreach {n fake what} {
-    2.1 nan      {result 'p0_tran' is not a number: 'nan'}
-    2.2 negative {result p0_delay = -1.0E-10 s: a delay must be above -8.33333e-12 s (half the input ramp before its 50% point) and below the session window*}
-    2.3 repeat   {result 'p0_delay' printed twice (lines * and *)}
-    2.4 cut      {output cut inside a RESULT line: 'RESULT p1_*'}
-    2.5 exponent {result 'p0_delay' is not a number: '*E-?'}
+foreach {n fake num what} {
+    2.1 nan      0513 {result 'p0_tran' is not a number: 'nan'}
+    2.2 negative 0515 {result p0_delay = -1.0E-10 s: a delay must be above -8.33333e-12 s (half the input ramp before its 50% point) and below the session window*}
+    2.3 repeat   0514 {result 'p0_delay' printed twice (lines * and *)}
+    2.4 cut      0512 {output cut inside a RESULT line: 'RESULT p1_*'}
+    2.5 exponent 0513 {result 'p0_delay' is not a number: '*E-?'}
 } {
     test robust-$n "a $fake result is a one-line error naming the deck; nothing is cached" -constraints ngspice -setup {
         set before [snapshot $::env(IMPULSE_CACHE)]
     } -body {
         set job [inv_job {{1e-11 1e-15} {5e-11 5e-15}} $fake]
         lassign [with_fake $fake { run1 $job }] rc msg
-        list $rc [lines $msg] [string match "[deckfile $job]: $what" $msg] [string equal $before [snapshot $::env(IMPULSE_CACHE)]]
+        list $rc [lines $msg] [string match "IMPULSE-$num [deckfile $job]: $what" $msg] [string equal $before [snapshot $::env(IMPULSE_CACHE)]]
     } -match glob -errorOutput * -result {1 1 1 1}
 }
 
@@ -166,7 +166,7 @@ test robust-2.8 {range checks: a delay may be negative at a slow edge, down to h
     lmap res {{p0_delay -3.8e-13 p0_tran 3.8e-10} {p0_delay -2.2e-09 p0_tran 3.8e-10} {p0_delay 1e-10 p0_tran -1e-12}} {
         if {[catch {impulse::run::check_ranges $deck $res} msg]} { string map [list $deck DECK] $msg } else { string cat ok }
     }
-} -result {ok {DECK: result p0_delay = -2.2e-09 s: a delay must be above -2.0895e-09 s (half the input ramp before its 50% point) and below the session window (session window 9e-09 s)} {DECK: result p0_tran = -1e-12 s: a transition must be positive and below the session window (session window 9e-09 s)}}
+} -result {ok {IMPULSE-0515 DECK: result p0_delay = -2.2e-09 s: a delay must be above -2.0895e-09 s (half the input ramp before its 50% point) and below the session window (session window 9e-09 s)} {IMPULSE-0515 DECK: result p0_tran = -1e-12 s: a transition must be positive and below the session window (session window 9e-09 s)}}
 
 test robust-2.7 {range checks: a delay beyond the session window, a pin charge of 1 uF, a window energy of 1 J} -setup {
     set deck [file join $rb_work ranges deck.sp]
@@ -181,7 +181,7 @@ test robust-2.7 {range checks: a delay beyond the session window, a pin charge o
     } {
         if {[catch {impulse::run::check_ranges $deck $res} msg]} { string map [list $deck DECK] $msg } else { string cat ok }
     }
-} -result {{DECK: result p0_delay = 6e-09 s: a delay must be positive and below the session window (session window 5e-09 s)} {DECK: result p0_tran = 0 s: a transition must be positive and below the session window (session window 5e-09 s)} {DECK: result qrise = -1.2e-06 C: pin capacitance 1e-06 F outside [1e-17, 1e-12] F} {DECK: result w_qi = 1 C: window energy 1.2 J beyond +-1e-11 J} ok}
+} -result {{IMPULSE-0515 DECK: result p0_delay = 6e-09 s: a delay must be positive and below the session window (session window 5e-09 s)} {IMPULSE-0515 DECK: result p0_tran = 0 s: a transition must be positive and below the session window (session window 5e-09 s)} {IMPULSE-0516 DECK: result qrise = -1.2e-06 C: pin capacitance 1e-06 F outside [1e-17, 1e-12] F} {IMPULSE-0517 DECK: result w_qi = 1 C: window energy 1.2 J beyond +-1e-11 J} ok}
 
 # --- a cache that proves itself ---------------------------------------------------------------
 
@@ -232,7 +232,7 @@ test robust-4.1 {disk full writing a session's log: the pool ends with a one-lin
     # the log's tmp file is /dev/full: writing it fails with "no space left on device"
     file link -symbolic [file join $dir deck.log.tmp.[pid]] /dev/full
     set rc [catch { impulse::engine::run_jobs [list $full $other] -j 2 } msg]
-    list $rc [lines $msg] [string match "[file join $dir deck.log]: cannot write: *no space left on device*" [string tolower $msg]] \
+    list $rc [lines $msg] [string match "impulse-0104 [file join $dir deck.log]: cannot write: *no space left on device*" [string tolower $msg]] \
         [glob -nocomplain -directory $dir *.tmp.*] \
         [file exists [impulse::engine::cache_path [impulse::engine::key [dict get $full deck]]]] \
         [file exists [impulse::engine::cache_path [impulse::engine::key [dict get $other deck]]]]
@@ -246,7 +246,7 @@ test robust-4.2 {write_atomic on a full disk: one line, the old file unchanged, 
     file link -symbolic $f.tmp.[pid] /dev/full
 } -body {
     set rc [catch { impulse::util::write_atomic $f [string repeat x 100000] } msg]
-    list $rc [lines $msg] [string match "$f: cannot write:*" $msg] [impulse::util::read_file $f] [glob -nocomplain -directory $d *.tmp.*]
+    list $rc [lines $msg] [string match "IMPULSE-0104 $f: cannot write:*" $msg] [impulse::util::read_file $f] [glob -nocomplain -directory $d *.tmp.*]
 } -result [list 1 1 1 "old content\n" {}]
 
 test robust-4.3 {an output folder that is full: one line naming it, before any session} -setup {
@@ -255,7 +255,7 @@ test robust-4.3 {an output folder that is full: one line naming it, before any s
     file link -symbolic [file join $d .impulse-probe.[pid]] /dev/full
 } -body {
     set rc [catch { impulse::util::check_writable $d } msg]
-    list $rc [lines $msg] [string match "$d: output folder not writable: *" $msg] \
+    list $rc [lines $msg] [string match "IMPULSE-0106 $d: output folder not writable: *" $msg] \
         [lsearch -all -inline -not -regexp [glob -nocomplain -directory $d -tails .* *] {^\.\.?$}]
 } -result {1 1 1 {}}
 
@@ -264,7 +264,7 @@ test robust-4.4 {characterise into a read-only folder: one line naming it, no se
     file delete -force $::env(IMPULSE_FAKE_MARK)
     # /sys is read-only for files everywhere (even for root, which chmod would not stop)
     lassign [with_fake record { cli characterise -j 1 -o /sys/kernel sg13g2_inv_1 }] rc out
-    list $rc [lines $out] [string match "impulse: /sys/kernel: output folder not writable: *" $out] \
+    list $rc [lines $out] [string match "impulse: IMPULSE-0106 /sys/kernel: output folder not writable: *" $out] \
         [file exists $::env(IMPULSE_FAKE_MARK)] [string equal $before [snapshot [file join $rb_repo liberty]]]
 } -result {1 1 1 0 1}
 
@@ -286,14 +286,14 @@ test robust-5.1 {a description with swapped port order: one line, before any ses
     lassign [with_cell_file $text { with_fake record { cli characterise -j 1 sg13g2_inv_1 } }] rc out
     list $rc [lines $out] $out [file exists $::env(IMPULSE_FAKE_MARK)] \
         [string equal $before [snapshot [file join $rb_repo liberty]]] [string equal $cache [snapshot $::env(IMPULSE_CACHE)]]
-} -result [list 1 1 "impulse: [file join $rb_repo cells sg13g2_inv_1.tcl]: ports {A Y VDD VSS} differ from the kit netlist's {Y A VDD VSS}" 0 1 1]
+} -result [list 1 1 "impulse: IMPULSE-0309 [file join $rb_repo cells sg13g2_inv_1.tcl]: ports {A Y VDD VSS} differ from the kit netlist's {Y A VDD VSS}" 0 1 1]
 
 test robust-5.2 {a description with a Tcl syntax error: one line with file and line} -body {
     set before [snapshot [file join $rb_repo liberty]]
     set text "# inverter\n\nimpulse::cell::define sg13g2_inv_1 \{\n    ports \{Y A VDD VSS\n\}\n"
     lassign [with_cell_file $text { with_fake record { cli characterise -j 1 sg13g2_inv_1 } }] rc out
     list $rc [lines $out] $out [string equal $before [snapshot [file join $rb_repo liberty]]]
-} -result [list 1 1 "impulse: [file join $rb_repo cells sg13g2_inv_1.tcl]:3: Tcl error in the cell description: missing close-brace" 1]
+} -result [list 1 1 "impulse: IMPULSE-0307 [file join $rb_repo cells sg13g2_inv_1.tcl]:3: Tcl error in the cell description: missing close-brace" 1]
 
 test robust-5.3 {cornerMOSlv.lib a folder: one line naming the path} -setup {
     set real [impulse::kit::root]
@@ -313,7 +313,7 @@ test robust-5.3 {cornerMOSlv.lib a folder: one line naming the path} -setup {
     list $rc [lines $out] $out [string equal $before [snapshot [file join $rb_repo liberty]]]
 } -cleanup {
     set ::env(PDK_ROOT) $saved_pdk
-} -result [list 1 1 "impulse: [file join $rb_work kitdir ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]: is a folder, expected a file" 1]
+} -result [list 1 1 "impulse: IMPULSE-0101 [file join $rb_work kitdir ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]: is a folder, expected a file" 1]
 
 test robust-5.4 {a missing option value or a missing cell: one line, nothing run or written} -body {
     set before [snapshot [file join $rb_repo liberty]]
@@ -324,7 +324,7 @@ test robust-5.4 {a missing option value or a missing cell: one line, nothing run
         lappend out [list $rc [lines $text] $text]
     }
     lappend out [file exists $::env(IMPULSE_FAKE_MARK)] [string equal $before [snapshot [file join $rb_repo liberty]]]
-} -result {{1 1 {impulse: characterise: option -o needs a value}} {1 1 {impulse: characterise: option -o needs a value (got '-j')}} {1 1 {impulse: characterise: option -j needs a value}} {1 1 {impulse: constraints: no cell given (usage: constraints ?-corner tt? ?-j N? ?-o DIR? ?-only PATTERNS? CELL ...)}} {1 1 {impulse: constraints: no cell given (usage: constraints ?-corner tt? ?-j N? ?-o DIR? ?-only PATTERNS? CELL ...)}} {1 1 {impulse: meter-report: option -o needs a value}} 0 1}
+} -result {{1 1 {impulse: IMPULSE-0003 characterise: option -o needs a value}} {1 1 {impulse: IMPULSE-0003 characterise: option -o needs a value (got '-j')}} {1 1 {impulse: IMPULSE-0003 characterise: option -j needs a value}} {1 1 {impulse: IMPULSE-0004 constraints: no cell given (usage: constraints ?-corner tt? ?-j N? ?-o DIR? ?-only PATTERNS? CELL ...)}} {1 1 {impulse: IMPULSE-0004 constraints: no cell given (usage: constraints ?-corner tt? ?-j N? ?-o DIR? ?-only PATTERNS? CELL ...)}} {1 1 {impulse: IMPULSE-0003 meter-report: option -o needs a value}} 0 1}
 
 # --- silicon CSV ------------------------------------------------------------------------------
 
@@ -350,16 +350,16 @@ foreach {n val what} {
         impulse::util::write_atomic $f [string map [list ",2.0," ",$val,"] $sil_ok]
     } -body {
         impulse::silicon::read $f
-    } -returnCodes error -result "[file join $rb_work sil bad$n.csv]:3: field ring_period_ns: $what"
+    } -returnCodes error -result "IMPULSE-1122 [file join $rb_work sil bad$n.csv]:3: field ring_period_ns: $what"
 }
 
 test robust-6.5 {the bench refuses a bad silicon CSV before any simulation, its report unchanged} -body {
     set f [file join $rb_work sil bad6.2.csv]
     set before [snapshot [file join $rb_repo reports]]
     file delete -force $::env(IMPULSE_FAKE_MARK)
-    lassign [with_fake record { run_tool [info nameofexecutable] [file join $rb_repo scripts bench.tcl] -silicon $f }] rc out
+    lassign [with_fake record { cli bench -silicon $f }] rc out
     list $rc [lines $out] $out [file exists $::env(IMPULSE_FAKE_MARK)] [string equal $before [snapshot [file join $rb_repo reports]]]
-} -result [list 1 1 "bench: [file join $rb_work sil bad6.2.csv]:3: field ring_period_ns: '0x10' is not a decimal number" 0 1]
+} -result [list 1 1 "impulse: IMPULSE-1122 [file join $rb_work sil bad6.2.csv]:3: field ring_period_ns: '0x10' is not a decimal number" 0 1]
 
 # --- unmet figures and releases ----------------------------------------------------------------
 
@@ -393,7 +393,7 @@ proc release_repo {name} {
     set r [file join $::rb_work $name]
     file delete -force $r
     file mkdir $r
-    foreach d {lib scripts liberty reports UNMET.md Makefile} { file copy [file join $::rb_repo $d] [file join $r $d] }
+    foreach d {bin lib scripts liberty reports UNMET.md Makefile} { file copy [file join $::rb_repo $d] [file join $r $d] }
     exec git -C $r init -q
     exec git -C $r add -A
     exec git -C $r -c user.name=test -c user.email=test@invalid commit -q -m copy
@@ -419,7 +419,7 @@ test robust-7.3 {make release refuses while UNMET.md holds a row; with the list 
         [string trim [exec git -C $r status --porcelain]] {*}[lassign [run_tool make -s -C $r release VERSION=9.9] rc3 out3] $rc3 [lindex [split $out3 \n] 0]
 } -cleanup {
     foreach v {GIT_AUTHOR_NAME GIT_AUTHOR_EMAIL GIT_COMMITTER_NAME GIT_COMMITTER_EMAIL} { unset -nocomplain ::env($v) }
-} -match glob -result [list [list 2 "release: refused: */UNMET.md holds [llength [impulse::release::unmet_rows [file join $::impulse::root UNMET.md]]] unmet figure(s): ring bench: ring supply power*" {} 1] 0 v9.9 1 1 1 1 1 {} 2 {release: refused: tag v9.9 exists}]
+} -match glob -result [list [list 2 "impulse: IMPULSE-0022 refused: */UNMET.md holds [llength [impulse::release::unmet_rows [file join $::impulse::root UNMET.md]]] unmet figure(s): ring bench: ring supply power*" {} 1] 0 v9.9 1 1 1 1 1 {} 2 {impulse: IMPULSE-0024 refused: tag v9.9 exists}]
 
 # --- clean-up -----------------------------------------------------------------------------------
 foreach v {IMPULSE_WORK IMPULSE_CACHE PATH PDK_ROOT IMPULSE_REAL_NGSPICE IMPULSE_FAKE_MARK} {

@@ -22,14 +22,14 @@ test run-1.2 {the same at the other tran's tstop, written with a suffix} -body {
 
 test run-1.3 {a stop inside the window is an error naming the deck} -body {
     impulse::run::check $deck [log 4.2e-09 2.5e-24] 0 {} p0_delay
-} -returnCodes error -match glob -result "$deck: ngspice: *Timestep too small; time = 4.2e-09*"
+} -returnCodes error -match glob -result "IMPULSE-0509 $deck: ngspice: *Timestep too small; time = 4.2e-09*"
 
 test run-1.4 {a stop at tstop with a real (not residue) step is an error} -body {
     impulse::run::check $deck [log 5.006e-09 3e-15] 0 {} p0_delay
-} -returnCodes error -match glob -result "$deck: ngspice: *Timestep too small*"
+} -returnCodes error -match glob -result "IMPULSE-0509 $deck: ngspice: *Timestep too small*"
 
 test run-1.5 {a benign stop does not excuse a missing result} -body {
     impulse::run::check $deck [log 5.006e-09 2.5e-24] 0 {} {p0_delay p1_delay}
-} -returnCodes error -match glob -result "$deck: result 'p1_delay' missing*"
+} -returnCodes error -match glob -result "IMPULSE-0511 $deck: result 'p1_delay' missing*"
 
 cleanupTests

@@ -41,29 +41,29 @@ test silicon-1.5 {example: quoted notes keep their comma; vdd and temp} -body {
 } -result {{probe card B, ring and divider} 1.08 25.0 {}}
 
 test silicon-2.1 {missing version line} -body { sil_error bad_noversion } \
-    -result {bad_noversion.csv:1: missing version line '# impulse-ledger silicon v1' (got 'site,vdd_V,temp_C,ring_period_ns,notes')}
+    -result {IMPULSE-1120 bad_noversion.csv:1: missing version line '# impulse-ledger silicon v1' (got 'site,vdd_V,temp_C,ring_period_ns,notes')}
 test silicon-2.2 {unknown version} -body { sil_error bad_version } \
-    -result {bad_version.csv:1: unknown format version 'v2' (this reader knows v1)}
+    -result {IMPULSE-1120 bad_version.csv:1: unknown format version 'v2' (this reader knows v1)}
 test silicon-2.3 {unknown column} -body { sil_error bad_unknown_column } \
-    -match glob -result {bad_unknown_column.csv:2: field vdd_mV: unknown column (known: site, vdd_V,*}
+    -match glob -result {IMPULSE-1126 bad_unknown_column.csv:2: field vdd_mV: unknown column (known: site, vdd_V,*}
 test silicon-2.4 {missing required column} -body { sil_error bad_missing_column } \
-    -result {bad_missing_column.csv:2: field vdd_V: missing column}
+    -result {IMPULSE-1126 bad_missing_column.csv:2: field vdd_V: missing column}
 test silicon-2.5 {neither ring column} -body { sil_error bad_missing_ring } \
-    -result {bad_missing_ring.csv:2: field ring_period_ns: missing column (one of ring_period_ns, ring_freq_MHz is required)}
+    -result {IMPULSE-1126 bad_missing_ring.csv:2: field ring_period_ns: missing column (one of ring_period_ns, ring_freq_MHz is required)}
 test silicon-2.6 {non-numeric field, on the right line} -body { sil_error bad_number } \
-    -result {bad_number.csv:4: field vdd_V: 'abc' is not a number}
+    -result {IMPULSE-1122 bad_number.csv:4: field vdd_V: 'abc' is not a number}
 test silicon-2.7 {zero period} -body { sil_error bad_zero_period } \
-    -result {bad_zero_period.csv:3: field ring_period_ns: '0' must be > 0}
+    -result {IMPULSE-1122 bad_zero_period.csv:3: field ring_period_ns: '0' must be > 0}
 test silicon-2.8 {negative divider frequency} -body { sil_error bad_negative_freq } \
-    -result {bad_negative_freq.csv:3: field div2_freq_MHz: '-125' must be > 0}
+    -result {IMPULSE-1122 bad_negative_freq.csv:3: field div2_freq_MHz: '-125' must be > 0}
 test silicon-2.9 {period and frequency 0.2% apart; the consistent row above passes} -body { sil_error bad_inconsistent } \
-    -result {bad_inconsistent.csv:4: field ring_freq_MHz: 499.0 MHz disagrees with ring_period_ns 2.000 ns by 0.200% (limit 0.1%)}
+    -result {IMPULSE-1124 bad_inconsistent.csv:4: field ring_freq_MHz: 499.0 MHz disagrees with ring_period_ns 2.000 ns by 0.200% (limit 0.1%)}
 test silicon-2.10 {duplicate site id} -body { sil_error bad_duplicate } \
-    -result {bad_duplicate.csv:4: field site: duplicate site id 'd1' (first on line 3)}
+    -result {IMPULSE-1123 bad_duplicate.csv:4: field site: duplicate site id 'd1' (first on line 3)}
 test silicon-2.11 {wrong number of fields (unquoted comma in notes)} -body { sil_error bad_fieldcount } \
-    -result {bad_fieldcount.csv:3: row has 6 fields, header has 5}
+    -result {IMPULSE-1121 bad_fieldcount.csv:3: row has 6 fields, header has 5}
 test silicon-2.12 {both ring columns present but both empty} -body { sil_error bad_no_period_value } \
-    -result {bad_no_period_value.csv:3: field ring_period_ns: empty, and ring_freq_MHz empty too (one is required)}
+    -result {IMPULSE-1124 bad_no_period_value.csv:3: field ring_period_ns: empty, and ring_freq_MHz empty too (one is required)}
 
 test silicon-2.13 {a file that does not exist} -body {
     impulse::silicon::read [file join $cases no_such.csv]

@@ -139,7 +139,7 @@ test slurm-2.1 {a task cancelled mid-run: one-line error naming its deck, nothin
             if {[file exists $d/slurm.job] && [string trim [impulse::util::read_file $d/slurm.job]] eq $::cancelled} { set cdir $d }
         }
         set cached [file exists [impulse::engine::cache_path [impulse::engine::key [impulse::util::read_file $cdir/deck.sp]]]]
-        set named [string match "$cdir/deck.sp: Slurm job $::cancelled cancelled in Slurm, state CANCELLED*; not cached, a re-run resubmits it" $msg]
+        set named [string match "IMPULSE-0522 $cdir/deck.sp: Slurm job $::cancelled cancelled in Slurm, state CANCELLED*; not cached, a re-run resubmits it" $msg]
         set before $::impulse::engine::stats
         impulse::engine::use_executor slurm
         set res [impulse::engine::run_jobs $inv_jobs -j 2]
@@ -183,7 +183,7 @@ test slurm-3.2 {a task Slurm has no record of counts as lost} -constraints clust
 test slurm-3.3 {-executor takes local or slurm only (one-line error)} -body {
     set rc [catch {exec [info nameofexecutable] [file join $::impulse::root bin impulse] characterise -executor lsf sg13g2_inv_1 2>@1} out]
     list $rc [lindex [split $out \n] 0]
-} -result {1 {impulse: executor must be local or slurm, got 'lsf'}}
+} -result {1 {impulse: IMPULSE-0501 executor must be local or slurm, got 'lsf'}}
 
 # The daemons are stopped here, whatever the tests did; the last test checks they are gone.
 set slurm_pids {}

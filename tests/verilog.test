@@ -51,7 +51,7 @@ test verilog-1.1 {Liberty expressions: precedence ! ' > ^ > & space > | +} -body
 test verilog-1.2 {a bad expression is a one-line error naming where it came from} -body {
     catch {impulse::verilog::parse_expr {A & (B | } "cells/x.tcl: Y function"} m
     set m
-} -result {cells/x.tcl: Y function: 'A & (B | ': expected a pin, 0, 1, '!' or '(' at the end}
+} -result {IMPULSE-1201 cells/x.tcl: Y function: 'A & (B | ': expected a pin, 0, 1, '!' or '(' at the end}
 
 test verilog-2.1 {the committed models are what the generator writes} -body {
     impulse::verilog::stale [impulse::cell::names]

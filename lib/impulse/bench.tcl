@@ -19,10 +19,10 @@ namespace eval ::impulse::bench {
 # div1..divN, divK = Q of stage K (ring frequency / 2^K). Text from bench/ring/ring_top.v.
 proc ::impulse::bench::ring_verilog {stages dividers {module ring_top}} {
     if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
-        ::impulse::util::fail "ring_verilog: STAGES must be an odd integer >= 3, got '$stages'"
+        ::impulse::util::fail 1101 "ring_verilog: STAGES must be an odd integer >= 3, got '$stages'"
     }
     if {![string is integer -strict $dividers] || $dividers < 1} {
-        ::impulse::util::fail "ring_verilog: DIVIDERS must be an integer >= 1, got '$dividers'"
+        ::impulse::util::fail 1101 "ring_verilog: DIVIDERS must be an integer >= 1, got '$dividers'"
     }
     set last [expr {$stages - 1}]
     # Ring nets: n0 = nand output, nK = output of inverter K; the tap n$last is ring_out.
@@ -59,8 +59,8 @@ proc ::impulse::bench::lseq0 {n} {
 # or failing (the first ERROR line of its log).
 proc ::impulse::bench::map_ring {liberty {stages 11} {dividers 4}} {
     set exe [auto_execok yosys]
-    if {$exe eq ""} { ::impulse::util::fail "yosys not found on PATH (needed to map the ring bench)" }
-    if {![file readable $liberty]} { ::impulse::util::fail "$liberty: Liberty file not found or not readable" }
+    if {$exe eq ""} { ::impulse::util::fail 0111 "yosys not found on PATH (needed to map the ring bench)" }
+    if {![file readable $liberty]} { ::impulse::util::fail 0102 "$liberty: Liberty file not found or not readable" }
     set dir [::impulse::util::workdir {bench ring}]
     set src [file join $dir ring_top.v]
     set out [file join $dir ring_top_mapped.v]
@@ -72,7 +72,7 @@ proc ::impulse::bench::map_ring {liberty {stages 11} {dividers 4}} {
     file delete -force $out
     if {[catch {exec {*}$exe -q -l $log -s $ys >& /dev/null} err]} {
         set first [lsearch -inline -regexp [split [::impulse::util::read_file $log] \n] {ERROR}]
-        ::impulse::util::fail "$ys: yosys failed: [expr {$first ne "" ? [string trim $first] : [lindex [split $err \n] 0]}]"
+        ::impulse::util::fail 1103 "$ys: yosys failed: [expr {$first ne "" ? [string trim $first] : [lindex [split $err \n] 0]}]"
     }
     return [dict create verilog $src mapped $out script $ys log $log]
 }
@@ -94,12 +94,12 @@ proc ::impulse::bench::kit_ports {{spice {}}} {
         }
         set cur {}
         if {[regexp -nocase {^\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
-            if {[dict exists $cells $name]} { ::impulse::util::fail "$spice:$ln: field subckt: '$name' defined twice" }
+            if {[dict exists $cells $name]} { ::impulse::util::fail 1104 "$spice:$ln: field subckt: '$name' defined twice" }
             set cur $name
             dict set cells $name [lsearch -all -inline -not -glob [split_ws $rest] *=*]
         }
     }
-    if {![dict size $cells]} { ::impulse::util::fail "$spice:$ln: no .subckt lines found" }
+    if {![dict size $cells]} { ::impulse::util::fail 1104 "$spice:$ln: no .subckt lines found" }
     dict set kit_ports_cache $spice $cells
     return $cells
 }
@@ -133,16 +133,16 @@ proc ::impulse::bench::parse_netlist {path} {
         set pos [expr {$e + 1}]
         set stmt [string trim [regsub -all {\s+} $stmt { }]]
         if {$word eq "endmodule"} {
-            if {$stmt ne ""} { ::impulse::util::fail "$path:$sline: field statement: '$stmt' has no ';'" }
+            if {$stmt ne ""} { ::impulse::util::fail 1105 "$path:$sline: field statement: '$stmt' has no ';'" }
             continue
         }
         if {$stmt eq ""} { continue }
         set kw [lindex [split $stmt { }] 0]
         switch -- $kw {
             module {
-                if {$mod ne ""} { ::impulse::util::fail "$path:$sline: field module: a second module; expected one flat module" }
+                if {$mod ne ""} { ::impulse::util::fail 1105 "$path:$sline: field module: a second module; expected one flat module" }
                 if {![regexp {^module (\S+) ?\((.*)\)$} $stmt -> mod plist]} {
-                    ::impulse::util::fail "$path:$sline: field module: cannot read header '$stmt'"
+                    ::impulse::util::fail 1105 "$path:$sline: field module: cannot read header '$stmt'"
                 }
                 set ports [lmap p [split $plist ,] { net_name [string trim $p] }]
             }
@@ -152,22 +152,22 @@ proc ::impulse::bench::parse_netlist {path} {
             wire - reg - supply0 - supply1 { }
             assign {
                 if {![regexp {^assign (.+?) ?= ?(.+)$} $stmt -> l r]} {
-                    ::impulse::util::fail "$path:$sline: field assign: cannot read '$stmt'"
+                    ::impulse::util::fail 1105 "$path:$sline: field assign: cannot read '$stmt'"
                 }
                 lappend assigns [list [net_name $l $path $sline] [net_name $r $path $sline]]
             }
             default {
-                if {$mod eq ""} { ::impulse::util::fail "$path:$sline: field module: '$stmt' before any module header" }
+                if {$mod eq ""} { ::impulse::util::fail 1105 "$path:$sline: field module: '$stmt' before any module header" }
                 if {![regexp {^(\S+) (\S+) ?\((.*)\)$} $stmt -> cell name conns] || [string match #* $name]} {
-                    ::impulse::util::fail "$path:$sline: field instance: cannot read '$stmt' (named connections only, no parameters)"
+                    ::impulse::util::fail 1105 "$path:$sline: field instance: cannot read '$stmt' (named connections only, no parameters)"
                 }
                 set pins {}
                 set conns [string trim $conns]
                 while {$conns ne ""} {
                     if {![regexp {^\.(\w+) ?\(([^()]*)\) ?,? ?(.*)$} $conns -> pin net conns]} {
-                        ::impulse::util::fail "$path:$sline: field instance $name: cannot read connection '$conns'"
+                        ::impulse::util::fail 1105 "$path:$sline: field instance $name: cannot read connection '$conns'"
                     }
-                    if {[dict exists $pins $pin]} { ::impulse::util::fail "$path:$sline: field instance $name: pin $pin connected twice" }
+                    if {[dict exists $pins $pin]} { ::impulse::util::fail 1105 "$path:$sline: field instance $name: pin $pin connected twice" }
                     if {[string trim $net] eq ""} { continue }
                     dict set pins $pin [net_name [string trim $net] $path $sline]
                 }
@@ -175,7 +175,7 @@ proc ::impulse::bench::parse_netlist {path} {
             }
         }
     }
-    if {$mod eq ""} { ::impulse::util::fail "$path:1: field module: no module found" }
+    if {$mod eq ""} { ::impulse::util::fail 1105 "$path:1: field module: no module found" }
     return [dict create module $mod ports $ports dirs $dirs instances $insts assigns $assigns]
 }
 
@@ -185,7 +185,7 @@ proc ::impulse::bench::net_name {t {path {}} {ln 0}} {
     set t [string trim $t]
     if {[string index $t 0] eq "\\"} { return [string trim [string range $t 1 end]] }
     if {[regexp {^1'[bh]([01])$} $t -> v]} { return "1'b$v" }
-    if {[regexp {[{}]|'} $t]} { ::impulse::util::fail "$path:$ln: field net: '$t' (concatenation or wide constant) not supported" }
+    if {[regexp {[{}]|'} $t]} { ::impulse::util::fail 1105 "$path:$ln: field net: '$t' (concatenation or wide constant) not supported" }
     return [regsub -all { } $t {}]
 }
 
@@ -226,11 +226,11 @@ proc ::impulse::bench::spice_from_netlist {path {spice {}}} {
     set used {}
     foreach inst [dict get $nl instances] {
         set cell [dict get $inst cell]; set name [dict get $inst name]; set ln [dict get $inst line]
-        if {![dict exists $kit $cell]} { ::impulse::util::fail "$path:$ln: field instance $name: cell '$cell' not in the kit's SPICE" }
+        if {![dict exists $kit $cell]} { ::impulse::util::fail 1106 "$path:$ln: field instance $name: cell '$cell' not in the kit's SPICE" }
         set kp [dict get $kit $cell]
         set pins [dict get $inst pins]
         dict for {p n} $pins {
-            if {$p ni $kp} { ::impulse::util::fail "$path:$ln: field instance $name: pin $p not a port of $cell ($kp)" }
+            if {$p ni $kp} { ::impulse::util::fail 1106 "$path:$ln: field instance $name: pin $p not a port of $cell ($kp)" }
         }
         set vdd {}
         foreach {g s} $domains { if {[string match $g $name]} { set vdd $s; break } }
@@ -238,13 +238,13 @@ proc ::impulse::bench::spice_from_netlist {path {spice {}}} {
         foreach p $kp {
             if {$p eq "VDD"} { lappend nodes $vdd; continue }
             if {$p eq "VSS"} { lappend nodes $vss; continue }
-            if {![dict exists $pins $p]} { ::impulse::util::fail "$path:$ln: field instance $name: pin $p of $cell left unconnected" }
+            if {![dict exists $pins $p]} { ::impulse::util::fail 1106 "$path:$ln: field instance $name: pin $p of $cell left unconnected" }
             set n [resolve $alias [dict get $pins $p]]
             switch -- $n { 1'b0 { set n $vss } 1'b1 { set n $vdd } }
             lappend nodes [spice_name $n]
         }
         set x x[spice_name $name]
-        if {[dict exists $used $x]} { ::impulse::util::fail "$path:$ln: field instance $name: SPICE name $x used twice" }
+        if {[dict exists $used $x]} { ::impulse::util::fail 1106 "$path:$ln: field instance $name: SPICE name $x used twice" }
         dict set used $x 1
         lappend lines "$x [join $nodes] $cell"
     }
@@ -264,7 +264,7 @@ proc ::impulse::bench::resolve {alias n} {
 # `make merge`); an error naming it when it is missing.
 proc ::impulse::bench::our_liberty {{corner tt}} {
     set lib [file join $::impulse::root build $corner impulse_$corner.lib]
-    if {![file readable $lib]} { ::impulse::util::fail "$lib: not found (run `make merge` first)" }
+    if {![file readable $lib]} { ::impulse::util::fail 0011 "$lib: not found (run `make merge` first)" }
     return $lib
 }
 
@@ -300,11 +300,11 @@ proc ::impulse::bench::ring_indices {dividers first cycles} {
 proc ::impulse::bench::ring_deck {subckt dir {overrides {}}} {
     set s [dict merge [ring_defaults] $overrides]
     if {![regexp {^\.subckt (\S+) (.*)$} [lindex [split $subckt \n] 0] -> top hdr]} {
-        ::impulse::util::fail "ring_deck: netlist does not start with a .subckt line"
+        ::impulse::util::fail 1108 "ring_deck: netlist does not start with a .subckt line"
     }
     set want {en rst_n ring_out div1 div2 div3 div4 vdd_ring vdd_div vss}
     if {[split_ws $hdr] ne $want} {
-        ::impulse::util::fail "ring_deck: subckt $top ports '[string trim $hdr]', templates/ring_tran.sp expects '$want'"
+        ::impulse::util::fail 1108 "ring_deck: subckt $top ports '[string trim $hdr]', templates/ring_tran.sp expects '$want'"
     }
     dict with s {}
     set idx [ring_indices 4 $WIN_FIRST $WIN_CYCLES]
@@ -362,7 +362,7 @@ proc ::impulse::bench::run_ring {{overrides {}}} {
         dict set res p_${d}_int [expr {$vdd * [set q$d] / $w}]
     }
     if {!($c2q_div1 > 0 && $c2q_div1 < $ring)} {
-        ::impulse::util::fail "$deck: c2q_div1 $c2q_div1 s outside (0, ring period $ring s): crossings misaligned"
+        ::impulse::util::fail 1109 "$deck: c2q_div1 $c2q_div1 s outside (0, ring period $ring s): crossings misaligned"
     }
     return $res
 }
@@ -377,7 +377,7 @@ proc ::impulse::bench::timestep_check {{overrides {}} {tol 0.001}} {
     set b [run_ring $s]
     set rel [expr {([dict get $a ring_period] - [dict get $b ring_period]) / [dict get $b ring_period]}]
     if {abs($rel) > $tol} {
-        ::impulse::util::fail [format "%s: ring period moves %.3f%% when TMAX is halved (limit %.1f%%)" \
+        ::impulse::util::fail 1110 [format "%s: ring period moves %.3f%% when TMAX is halved (limit %.1f%%)" \
             [dict get $a deck] [expr {100*$rel}] [expr {100*$tol}]]
     }
     return [dict create coarse $a fine $b rel $rel]
@@ -389,18 +389,18 @@ proc ::impulse::bench::timestep_check {{overrides {}} {tol 0.001}} {
 # was taken from, whose load the caller must put back). Errors: an unknown instance or pin,
 # a port name already in use, a netlist with assigns (not written by this writer).
 proc ::impulse::bench::cut_verilog {nl cuts} {
-    if {[llength [dict get $nl assigns]]} { ::impulse::util::fail "cut_verilog: netlist [dict get $nl module] has assigns; cut the netlist before flattening them" }
+    if {[llength [dict get $nl assigns]]} { ::impulse::util::fail 1111 "cut_verilog: netlist [dict get $nl module] has assigns; cut the netlist before flattening them" }
     set insts [dict get $nl instances]
     set ports [dict get $nl ports]
     set dirs [dict get $nl dirs]
     set removed {}
     foreach c $cuts {
         lassign $c iname pin port
-        if {$port in $ports} { ::impulse::util::fail "cut_verilog: port '$port' already exists" }
+        if {$port in $ports} { ::impulse::util::fail 1111 "cut_verilog: port '$port' already exists" }
         set k [lsearch -exact [lmap i $insts {dict get $i name}] $iname]
-        if {$k < 0} { ::impulse::util::fail "cut_verilog: no instance '$iname'" }
+        if {$k < 0} { ::impulse::util::fail 1111 "cut_verilog: no instance '$iname'" }
         set inst [lindex $insts $k]
-        if {![dict exists $inst pins $pin]} { ::impulse::util::fail "cut_verilog: instance $iname has no connected pin $pin" }
+        if {![dict exists $inst pins $pin]} { ::impulse::util::fail 1111 "cut_verilog: instance $iname has no connected pin $pin" }
         lappend removed [list $port [dict get $inst pins $pin] $iname $pin]
         dict set inst pins $pin $port
         lset insts $k $inst
@@ -410,7 +410,7 @@ proc ::impulse::bench::cut_verilog {nl cuts} {
     set decls {}
     set nets {}
     foreach p $ports {
-        if {![dict exists $dirs $p]} { ::impulse::util::fail "cut_verilog: port '$p' has no direction" }
+        if {![dict exists $dirs $p]} { ::impulse::util::fail 1111 "cut_verilog: port '$p' has no direction" }
         lappend decls "  [dict get $dirs $p] [vname $p];"
     }
     set body {}
@@ -481,7 +481,7 @@ proc ::impulse::bench::has_internal_power {lib cells} {
 proc ::impulse::bench::sta_predict {mapped lib {overrides {}}} {
     set s [dict merge [ring_defaults] $overrides]
     set exe [auto_execok sta]
-    if {$exe eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH (needed for the bench prediction)" }
+    if {$exe eq ""} { ::impulse::util::fail 0110 "sta (OpenSTA) not found on PATH (needed for the bench prediction)" }
     set nl [parse_netlist $mapped]
     set dividers [llength [lsearch -all -glob [lmap i [dict get $nl instances] {dict get $i name}] u_div*]]
     set cuts [list {u_ring_nand B ring_fb}]
@@ -501,9 +501,9 @@ proc ::impulse::bench::sta_predict {mapped lib {overrides {}}} {
     }
     foreach r $removed {
         lassign $r port net inst pin
-        if {![dict exists $loads $net]} { ::impulse::util::fail "sta_predict: cut net '$net' is not an output port; its load cannot be kept" }
+        if {![dict exists $loads $net]} { ::impulse::util::fail 1112 "sta_predict: cut net '$net' is not an output port; its load cannot be kept" }
         set cell [dict get $cells $inst]
-        if {![dict exists $caps $cell $pin]} { ::impulse::util::fail "$lib: no capacitance for $cell/$pin" }
+        if {![dict exists $caps $cell $pin]} { ::impulse::util::fail 1112 "$lib: no capacitance for $cell/$pin" }
         lassign [dict get $caps $cell $pin] cr cf
         lassign [dict get $loads $net] lr lf
         dict set loads $net [list [expr {$lr + $cr}] [expr {$lf + $cf}]]
@@ -528,13 +528,13 @@ proc ::impulse::bench::sta_predict {mapped lib {overrides {}}} {
     set out [::impulse::util::read_file $log]
     if {$rc || [regexp -line {^(ERROR|Error|Warning).*$} $out line]} {
         if {![info exists line]} { set line [lindex [split [string trim $out] \n] end] }
-        ::impulse::util::fail "$script: sta failed ($log): [string trim $line]"
+        ::impulse::util::fail 1113 "$script: sta failed ($log): [string trim $line]"
     }
     set names {ring_period ring_chain_rise_start ring_chain_fall_start tap_slew_rise tap_slew_fall slew_iterations}
     for {set i 1} {$i <= $dividers} {incr i} { lappend names c2q_stage$i c2q_div$i }
     if {$power} { lappend names p_ring p_div }
-    if {[catch {::impulse::run::parse_results $out} res]} { ::impulse::util::fail "$log: $res" }
-    foreach n $names { if {![dict exists $res $n]} { ::impulse::util::fail "$log: result '$n' missing" } }
+    if {[catch {::impulse::run::parse_results $out} res]} { ::impulse::util::fail 1114 "$log: $res" }
+    foreach n $names { if {![dict exists $res $n]} { ::impulse::util::fail 1114 "$log: result '$n' missing" } }
     return [dict merge $res [dict create power $power dir $dir]]
 }
 

@@ -53,16 +53,16 @@ proc ::impulse::cell::define {name desc} {
     # Comment lines inside the description's text are comments, not dict words.
     set desc [regsub -all -line {^\s*#.*$} $desc {}]
     foreach k {ports inputs outputs arcs capacitance} {
-        if {![dict exists $desc $k]} { ::impulse::util::fail "$where: cell $name has no '$k'" }
+        if {![dict exists $desc $k]} { ::impulse::util::fail 0301 "$where: cell $name has no '$k'" }
     }
     set ins [dict keys [dict get $desc inputs]]
     set outs [dict keys [dict get $desc outputs]]
     foreach p [concat $ins $outs] {
-        if {$p ni [dict get $desc ports]} { ::impulse::util::fail "$where: pin $p is not a port of $name" }
+        if {$p ni [dict get $desc ports]} { ::impulse::util::fail 0301 "$where: pin $p is not a port of $name" }
     }
     foreach p [dict get $desc ports] {
         if {$p ni $ins && $p ni $outs && $p ni {VDD VSS}} {
-            ::impulse::util::fail "$where: port $p of $name is neither input, output nor supply"
+            ::impulse::util::fail 0301 "$where: port $p of $name is neither input, output nor supply"
         }
     }
     set i 0
@@ -70,45 +70,45 @@ proc ::impulse::cell::define {name desc} {
         incr i
         set tag "$where: arc $i ([opt $arc related ?]->[opt $arc pin ?])"
         foreach k {pin related timing_type timing_sense} {
-            if {![dict exists $arc $k]} { ::impulse::util::fail "$tag has no '$k'" }
+            if {![dict exists $arc $k]} { ::impulse::util::fail 0302 "$tag has no '$k'" }
         }
-        if {[dict get $arc pin] ni $outs} { ::impulse::util::fail "$tag: pin is not an output" }
-        if {[dict get $arc related] ni $ins} { ::impulse::util::fail "$tag: related is not an input" }
+        if {[dict get $arc pin] ni $outs} { ::impulse::util::fail 0302 "$tag: pin is not an output" }
+        if {[dict get $arc related] ni $ins} { ::impulse::util::fail 0302 "$tag: related is not an input" }
         set n 0
         foreach dir {rise fall} {
             if {![dict exists $arc $dir]} continue
             incr n
             check_stimulus "$tag $dir" $ins [dict get $arc related] [dict get $arc $dir]
         }
-        if {$n == 0} { ::impulse::util::fail "$tag has neither rise nor fall stimulus" }
+        if {$n == 0} { ::impulse::util::fail 0302 "$tag has neither rise nor fall stimulus" }
         if {[dict exists $arc also]} {
             dict for {dir stims} [dict get $arc also] {
-                if {![dict exists $arc $dir]} { ::impulse::util::fail "$tag: 'also' has $dir stimuli but the arc has no $dir" }
+                if {![dict exists $arc $dir]} { ::impulse::util::fail 0302 "$tag: 'also' has $dir stimuli but the arc has no $dir" }
                 foreach st $stims {
                     check_stimulus "$tag also $dir" $ins [dict get $arc related] $st
                     # A non_unate arc's output edge comes from either edge of the related pin.
                     set same [expr {[dict get $arc timing_sense] eq "non_unate" ? [lindex [dict get $st edge] 0] eq [lindex [dict get $arc $dir edge] 0] : [dict get $st edge] eq [dict get $arc $dir edge]}]
                     if {!$same} {
-                        ::impulse::util::fail "$tag also $dir: edge {[dict get $st edge]} differs from the arc's {[dict get $arc $dir edge]}"
+                        ::impulse::util::fail 0302 "$tag also $dir: edge {[dict get $st edge]} differs from the arc's {[dict get $arc $dir edge]}"
                     }
                 }
             }
         }
     }
     foreach p $ins {
-        if {![dict exists $desc capacitance $p init]} { ::impulse::util::fail "$where: no capacitance state for input $p" }
+        if {![dict exists $desc capacitance $p init]} { ::impulse::util::fail 0303 "$where: no capacitance state for input $p" }
         set init [dict get $desc capacitance $p init]
         set others [lsearch -all -inline -not -exact $ins $p]
         if {[lsort [dict keys $init]] ne [lsort $others]} {
-            ::impulse::util::fail "$where: capacitance state of $p must set exactly {$others}, got {[dict keys $init]}"
+            ::impulse::util::fail 0303 "$where: capacitance state of $p must set exactly {$others}, got {[dict keys $init]}"
         }
     }
     if {[dict exists $desc held]} {
         dict for {p h} [dict get $desc held] {
-            if {$p ni $ins} { ::impulse::util::fail "$where: held state for $p, which is not an input" }
+            if {$p ni $ins} { ::impulse::util::fail 0304 "$where: held state for $p, which is not an input" }
             set states [held_states "$where: held state of $p" $h]
             foreach st $states {
-                if {[dict get $st arc] ne "" && [dict get $st arc] ni $outs} { ::impulse::util::fail "$where: held state of $p: arc [dict get $st arc] is not an output" }
+                if {[dict get $st arc] ne "" && [dict get $st arc] ni $outs} { ::impulse::util::fail 0304 "$where: held state of $p: arc [dict get $st arc] is not an output" }
                 set init [dict get $st init]
                 dict set init $p 0
                 set edir [expr {[dict get $st edges] eq "f" ? "f" : "r"}]
@@ -127,22 +127,22 @@ proc ::impulse::cell::define {name desc} {
 # malformed entry.
 proc ::impulse::cell::held_states {tag h} {
     if {[lindex $h 0] in {init pre}} {
-        if {[catch {dict get $h init}] || [catch {dict get $h pre}]} { ::impulse::util::fail "$tag: needs init and pre" }
+        if {[catch {dict get $h init}] || [catch {dict get $h pre}]} { ::impulse::util::fail 0304 "$tag: needs init and pre" }
         return [list [dict create when {} init [dict get $h init] pre [dict get $h pre] edges rf arc {}]]
     }
     set out {}
     foreach st $h {
         if {[catch {dict size $st}] || ![dict exists $st when] || ![dict exists $st init] || ![dict exists $st pre]} {
-            ::impulse::util::fail "$tag: each state needs when, init and pre, got {$st}"
+            ::impulse::util::fail 0304 "$tag: each state needs when, init and pre, got {$st}"
         }
         set e [opt $st edges rf]
-        if {$e ni {rf f}} { ::impulse::util::fail "$tag: edges must be rf or f, got '$e'" }
-        if {$e eq "f" && ![llength $out]} { ::impulse::util::fail "$tag: the first (base) state must measure both edges" }
+        if {$e ni {rf f}} { ::impulse::util::fail 0304 "$tag: edges must be rf or f, got '$e'" }
+        if {$e eq "f" && ![llength $out]} { ::impulse::util::fail 0304 "$tag: the first (base) state must measure both edges" }
         set a [opt $st arc {}]
-        if {$a ne "" && $e ne "f"} { ::impulse::util::fail "$tag: a state with 'arc' must have 'edges f'" }
+        if {$a ne "" && $e ne "f"} { ::impulse::util::fail 0304 "$tag: a state with 'arc' must have 'edges f'" }
         lappend out [dict create when [dict get $st when] init [dict get $st init] pre [dict get $st pre] edges $e arc $a]
     }
-    if {![llength $out]} { ::impulse::util::fail "$tag: no state" }
+    if {![llength $out]} { ::impulse::util::fail 0304 "$tag: no state" }
     return $out
 }
 
@@ -158,11 +158,11 @@ proc ::impulse::cell::check_partition {tag whens pins} {
         if {$n == 0} { set lv {} }
         set hits 0
         foreach w $whens {
-            if {[catch {::impulse::derive::eval_function $w $lv} r]} { ::impulse::util::fail "$tag: cannot read when '$w'" }
+            if {[catch {::impulse::derive::eval_function $w $lv} r]} { ::impulse::util::fail 0304 "$tag: cannot read when '$w'" }
             incr hits $r
         }
         if {$hits != 1} {
-            ::impulse::util::fail "$tag: $hits of the whens {[join $whens {; }]} hold at {$lv} (they must partition the states)"
+            ::impulse::util::fail 0304 "$tag: $hits of the whens {[join $whens {; }]} hold at {$lv} (they must partition the states)"
         }
     }
 }
@@ -171,22 +171,22 @@ proc ::impulse::cell::check_partition {tag whens pins} {
 # inputs, edge is {RELATED r|f} and actually changes RELATED's level. Returns nothing.
 proc ::impulse::cell::check_stimulus {tag ins related stim} {
     foreach k {init pre edge} {
-        if {![dict exists $stim $k]} { ::impulse::util::fail "$tag: stimulus has no '$k'" }
+        if {![dict exists $stim $k]} { ::impulse::util::fail 0305 "$tag: stimulus has no '$k'" }
     }
     set init [dict get $stim init]
     if {[lsort [dict keys $init]] ne [lsort $ins]} {
-        ::impulse::util::fail "$tag: init must set exactly {$ins}, got {[dict keys $init]}"
+        ::impulse::util::fail 0305 "$tag: init must set exactly {$ins}, got {[dict keys $init]}"
     }
     set lv $init
     foreach ev [dict get $stim pre] {
         lassign $ev p l
-        if {$p ni $ins || $l ni {0 1}} { ::impulse::util::fail "$tag: bad pre event {$ev}" }
+        if {$p ni $ins || $l ni {0 1}} { ::impulse::util::fail 0305 "$tag: bad pre event {$ev}" }
         dict set lv $p $l
     }
     lassign [dict get $stim edge] p e
-    if {$p ne $related || $e ni {r f}} { ::impulse::util::fail "$tag: edge must be {$related r|f}, got {[dict get $stim edge]}" }
+    if {$p ne $related || $e ni {r f}} { ::impulse::util::fail 0305 "$tag: edge must be {$related r|f}, got {[dict get $stim edge]}" }
     if {[dict get $lv $p] != ($e eq "r" ? 0 : 1)} {
-        ::impulse::util::fail "$tag: $p is already [dict get $lv $p] before its '$e' edge"
+        ::impulse::util::fail 0305 "$tag: $p is already [dict get $lv $p] before its '$e' edge"
     }
 }
 
@@ -200,7 +200,7 @@ proc ::impulse::cell::get {name} {
     if {[dict exists $cells $name]} { return [dict get $cells $name] }
     set path [file join [dir] $name.tcl]
     if {![regexp {^[A-Za-z0-9_]+$} $name] || ![file exists $path]} {
-        ::impulse::util::fail "unknown cell '$name' (no cells/$name.tcl)"
+        ::impulse::util::fail 0306 "unknown cell '$name' (no cells/$name.tcl)"
     }
     set loading $path
     try {
@@ -212,9 +212,9 @@ proc ::impulse::cell::get {name} {
         # with the file and the line Tcl reports, not a stack trace.
         set line ?
         regexp {\(file "[^"]*" line ([0-9]+)\)} [dict get $opts -errorinfo] -> line
-        ::impulse::util::fail "$path:$line: Tcl error in the cell description: $msg"
+        ::impulse::util::fail 0307 "$path:$line: Tcl error in the cell description: $msg"
     }
-    if {![dict exists $cells $name]} { ::impulse::util::fail "$path: does not define cell $name" }
+    if {![dict exists $cells $name]} { ::impulse::util::fail 0308 "$path: does not define cell $name" }
     # A description whose ports differ from the kit's .subckt would wire every deck wrongly:
     # checked here, so before any simulation of the cell.
     if {[catch {check_netlist $name} msg opts]} {
@@ -251,7 +251,7 @@ proc ::impulse::cell::subckt_ports {name {spice {}}} {
         set subckts($id) $table
     }
     if {![dict exists $subckts($id) $name]} {
-        ::impulse::util::fail "$spice: no .subckt $name"
+        ::impulse::util::fail 0219 "$spice: no .subckt $name"
     }
     # Parameters (name=value) are not ports.
     return [lsearch -all -inline -not -glob [regexp -all -inline {\S+} [dict get $subckts($id) $name]] *=*]
@@ -263,7 +263,7 @@ proc ::impulse::cell::check_netlist {name} {
     set ports [dict get [get $name] ports]
     set kit [subckt_ports $name]
     if {$ports ne $kit} {
-        ::impulse::util::fail "[file join [dir] $name.tcl]: ports {$ports} differ from the kit netlist's {$kit}"
+        ::impulse::util::fail 0309 "[file join [dir] $name.tcl]: ports {$ports} differ from the kit netlist's {$kit}"
     }
     return $ports
 }

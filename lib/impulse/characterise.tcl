@@ -60,7 +60,7 @@ proc ::impulse::char::sources {desc stim vdd {tset {}}} {
     set pre [expr {[dict exists $stim pre] ? [dict get $stim pre] : {}}]
     lassign [dict get $stim edge] epin edir
     foreach pin [dict keys [dict get $desc inputs]] {
-        if {![dict exists $init $pin]} { ::impulse::util::fail "[dict get $desc name]: stimulus init has no level for input $pin" }
+        if {![dict exists $init $pin]} { ::impulse::util::fail 0401 "[dict get $desc name]: stimulus init has no level for input $pin" }
         set level($pin) [dict get $init $pin]
         set pwl($pin) [list 0 [expr {$level($pin) * $vdd}]]
     }
@@ -68,7 +68,7 @@ proc ::impulse::char::sources {desc stim vdd {tset {}}} {
     set r [ramp $PRE_SLEW]
     foreach ev $pre {
         lassign $ev pin v
-        if {![info exists level($pin)]} { ::impulse::util::fail "[dict get $desc name]: stimulus event on unknown input $pin" }
+        if {![info exists level($pin)]} { ::impulse::util::fail 0401 "[dict get $desc name]: stimulus event on unknown input $pin" }
         set t [expr {$t + $tset}]
         if {$v != $level($pin)} {
             lappend pwl($pin) [num $t] [expr {$level($pin) * $vdd}] [num [expr {$t + $r}]] [expr {$v * $vdd}]
@@ -76,9 +76,9 @@ proc ::impulse::char::sources {desc stim vdd {tset {}}} {
         }
     }
     set te [expr {$t + $tset}]
-    if {![info exists level($epin)]} { ::impulse::util::fail "[dict get $desc name]: measured edge on unknown input $epin" }
+    if {![info exists level($epin)]} { ::impulse::util::fail 0401 "[dict get $desc name]: measured edge on unknown input $epin" }
     if {($edir eq "r") != ($level($epin) == 0)} {
-        ::impulse::util::fail "[dict get $desc name]: measured edge $epin $edir but $epin is already at $level($epin)"
+        ::impulse::util::fail 0401 "[dict get $desc name]: measured edge $epin $edir but $epin is already at $level($epin)"
     }
     set text {}
     foreach pin [lsort [array names level]] {
@@ -121,7 +121,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     set maxload [tcl::mathfunc::max {*}[lmap p $points {lindex $p 1}]]
     lassign [sources $desc [dict get $arc $dir] $vdd [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
     if {$epin ne [dict get $arc related]} {
-        ::impulse::util::fail "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
+        ::impulse::util::fail 0401 "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
     }
     append src [::impulse::util::fill_template arc_comb.sp {}]
     set loadtext {}
@@ -265,7 +265,7 @@ proc ::impulse::char::point_values {job res desc} {
             set settled [expr {$v0 > (1 - $near) * $vdd}]; set switched [expr {$v1 < 0.1 * $vdd}]
         }
         if {!$settled || !$switched} {
-            ::impulse::util::fail "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output [expr {$settled ? "did not $dir" : "not settled before the edge"}] (v before [num $v0] V, after [num $v1] V)"
+            ::impulse::util::fail 0402 "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output [expr {$settled ? "did not $dir" : "not settled before the edge"}] (v before [num $v0] V, after [num $v1] V)"
         }
         # The energy element carries the measured edge's direction: a non_unate arc's points
         # come from rising and falling edges of the related pin (impulse::power::arc_energy).
@@ -345,7 +345,7 @@ proc ::impulse::char::pin_caps {job res} {
     set vdd [dict get $job vdd]
     set qr [dict get $res qrise]; set qf [dict get $res qfall]
     if {$qr >= 0 || $qf <= 0} {
-        ::impulse::util::fail "[file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]: input charge has the wrong sign (rise $qr C, fall $qf C)"
+        ::impulse::util::fail 0403 "[file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]: input charge has the wrong sign (rise $qr C, fall $qf C)"
     }
     return [dict create rise_capacitance [expr {-$qr / $vdd}] fall_capacitance [expr {$qf / $vdd}]]
 }
@@ -499,7 +499,7 @@ proc ::impulse::char::select_when {m} {
         foreach b $arcs {
             if {[dict get $b pin] eq [dict get $a pin] && [dict get $b related] eq [dict get $a related] && [dict get $b when] eq ""} { set def $b }
         }
-        if {$def eq ""} { ::impulse::util::fail "[dict get $m cell]: when arc [dict get $a related]->[dict get $a pin] ([dict get $a when]) has no arc without when" }
+        if {$def eq ""} { ::impulse::util::fail 0404 "[dict get $m cell]: when arc [dict get $a related]->[dict get $a pin] ([dict get $a when]) has no arc without when" }
         set spread 0.0
         foreach t {cell_rise cell_fall rise_transition fall_transition} {
             if {![dict exists $a $t]} continue

@@ -41,7 +41,7 @@ namespace eval ::impulse::compare {
 proc ::impulse::compare::slice {text cell where} {
     set re [string map [list @C $cell] {(?:^|\n)\s*cell\s*\(\s*"?@C"?\s*\)\s*\{}]
     if {![regexp -indices $re $text at]} {
-        ::impulse::util::fail "$where: no cell ($cell)"
+        ::impulse::util::fail 0901 "$where: no cell ($cell)"
     }
     set start [string first cell $text [lindex $at 0]]
     set i [lindex $at 1]
@@ -49,7 +49,7 @@ proc ::impulse::compare::slice {text cell where} {
     set n [string length $text]
     while {$depth > 0} {
         if {![regexp -start [expr {$i + 1}] -indices {[{}]} $text m]} {
-            ::impulse::util::fail "$where: cell ($cell) is not closed"
+            ::impulse::util::fail 0901 "$where: cell ($cell) is not closed"
         }
         set i [lindex $m 0]
         if {[string index $text $i] eq "\{"} { incr depth } else { incr depth -1 }
@@ -79,7 +79,7 @@ proc ::impulse::compare::our_cell {corner cell {dir {}}} {
     set top [::impulse::liberty::parse [::impulse::util::read_file $path] $path]
     set lib [lindex $top 0]
     set c [::impulse::liberty::find [lindex $lib 3] g cell $cell]
-    if {[llength $c] != 1} { ::impulse::util::fail "$path: no single cell ($cell)" }
+    if {[llength $c] != 1} { ::impulse::util::fail 0901 "$path: no single cell ($cell)" }
     return [lindex $c 0]
 }
 
@@ -172,7 +172,7 @@ proc ::impulse::compare::table_axes {h tmpl body family} {
                 dict for {k v} [lindex $d 1] { dict set t $k $v }
             }
         }
-        if {$t eq ""} { ::impulse::util::fail "[dict get $h path]: table template $tmpl is not in the header" }
+        if {$t eq ""} { ::impulse::util::fail 0902 "[dict get $h path]: table template $tmpl is not in the header" }
     } else {
         set t [dict get $h templates $tmpl]
     }
@@ -338,7 +338,7 @@ proc ::impulse::compare::interp {i1 i2 rows x1 x2} {
 # with the first or last interval outside the axis).
 proc ::impulse::compare::bracket {axis x} {
     set n [llength $axis]
-    if {$n < 2} { ::impulse::util::fail "interp: an axis needs at least two values, got {$axis}" }
+    if {$n < 2} { ::impulse::util::fail 0903 "interp: an axis needs at least two values, got {$axis}" }
     set k 0
     while {$k < $n - 2 && $x > [lindex $axis [expr {$k + 1}]]} { incr k }
     set lo [lindex $axis $k]; set hi [lindex $axis [expr {$k + 1}]]
@@ -475,7 +475,7 @@ proc ::impulse::compare::find_table {entries arc table where} {
     set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
     set want [list [dict get $arc pin] [dict get $arc related] [dict get $arc timing_type] $when $table]
     foreach e $entries { if {[key $e] eq $want} { return $e } }
-    ::impulse::util::fail "$where: no $table table for [dict get $arc related]->[dict get $arc pin] [dict get $arc timing_type] when '$when'"
+    ::impulse::util::fail 0904 "$where: no $table table for [dict get $arc related]->[dict get $arc pin] [dict get $arc timing_type] when '$when'"
 }
 
 # direct_records CORNER CELL JOBS RESULTS ?DIR? -- compare the direct runs of JOBS (one cell)
@@ -577,7 +577,7 @@ proc ::impulse::compare::cap_window_job {desc corner pin} {
     foreach q {qrise qfall} {
         set re "(meas tran $q integ i\\(vedge\\) from=)(\\S+)( to=)(\\S+)"
         if {![regexp $re $deck -> - from]} {
-            ::impulse::util::fail "[::impulse::util::template_path arc_session.sp]: cap_job deck has no '$q integ' measurement to narrow"
+            ::impulse::util::fail 0905 "[::impulse::util::template_path arc_session.sp]: cap_job deck has no '$q integ' measurement to narrow"
         }
         set t0 [expr {$from + 0.2 * $r}]; set t1 [expr {$from + 0.8 * $r}]
         regsub $re $deck "\\1[::impulse::char::num $t0]\\3[::impulse::char::num $t1]" deck
@@ -595,7 +595,7 @@ proc ::impulse::compare::cap_window_values {job res} {
     set vdd [dict get $job vdd]
     set qr [dict get $res qrise]; set qf [dict get $res qfall]
     if {$qr >= 0 || $qf <= 0} {
-        ::impulse::util::fail "[file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]: 20-80% input charge has the wrong sign (rise $qr C, fall $qf C)"
+        ::impulse::util::fail 0403 "[file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]: 20-80% input charge has the wrong sign (rise $qr C, fall $qf C)"
     }
     return [list [expr {-$qr / (0.6 * $vdd)}] [expr {$qf / (0.6 * $vdd)}]]
 }

@@ -97,7 +97,7 @@ proc ::impulse::conreport::our_table {arc corner libdir} {
             && [dict get $e timing_type] eq [dict get $con timing_type] && [dict get $e when] eq $when
             && [dict get $e table] eq "[dict get $arc dir]_constraint"} { return $e }
     }
-    ::impulse::util::fail "$libdir/[dict get $arc cell].lib: no [dict get $arc dir]_constraint for [dict get $arc name] (characterise the constraints first)"
+    ::impulse::util::fail 0706 "$libdir/[dict get $arc cell].lib: no [dict get $arc dir]_constraint for [dict get $arc name] (characterise the constraints first)"
 }
 
 # at ENTRY X1 X2 -- bilinear interpolation of a table entry as OpenSTA does (a 1-D

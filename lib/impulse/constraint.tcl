@@ -110,7 +110,7 @@ proc ::impulse::constraint::side {tt} {
         setup_* - recovery_* { return before }
         hold_* - removal_* { return after }
         min_pulse_width { return pulse }
-        default { ::impulse::util::fail "constraint: timing_type $tt is not supported" }
+        default { ::impulse::util::fail 0701 "constraint: timing_type $tt is not supported" }
     }
 }
 
@@ -138,10 +138,10 @@ proc ::impulse::constraint::probe_sources {desc con dir vdd} {
         set lv [dict get $probe init]
         foreach ev [dict get $probe pre] { dict set lv {*}$ev }
         if {[dict get $lv $rel] != ($rdir eq "r" ? 0 : 1)} {
-            ::impulse::util::fail "[dict get $desc name]: constraint [dict get $con timing_type] $pin $dir: $rel is already at [dict get $lv $rel] before its edge"
+            ::impulse::util::fail 0702 "[dict get $desc name]: constraint [dict get $con timing_type] $pin $dir: $rel is already at [dict get $lv $rel] before its edge"
         }
         set rx [regexp -all -inline -line "^vin_$rel $rel 0 .*\$" $text]
-        if {![llength $rx]} { ::impulse::util::fail "[dict get $desc name]: constraint $pin/$rel: no source for $rel" }
+        if {![llength $rx]} { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $pin/$rel: no source for $rel" }
         set line [lindex $rx 0]
         set new "[string map [list "vin_$rel $rel 0 " "vpre_$rel ${rel}_pre 0 "] $line]\nvrel $rel ${rel}_pre pulse(0 [expr {$rdir eq "r" ? $vdd : -$vdd}] 1 1e-11 1e-11 1 2)"
         set text [string map [list $line $new] $text]
@@ -167,7 +167,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
     set expect [dict get $con $dir expect]
     set kind [lindex $expect 0]
     set out [lindex $expect 1]
-    if {$out ni [dict keys [dict get $desc outputs]]} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: expect names unknown output $out" }
+    if {$out ni [dict keys [dict get $desc outputs]]} { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: expect names unknown output $out" }
     set loads {}
     foreach o [dict keys [dict get $desc outputs]] { append loads "cload_$o $o 0 [num $LOAD]\n" }
     set mid [expr {$vdd / 2}]
@@ -185,7 +185,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
             set glo 0.0
             set tc $t0
             set from [lindex $expect 3]
-            if {$from ni {start end}} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: pulse FROM must be start or end, got '$from'" }
+            if {$from ni {start end}} { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: pulse FROM must be start or end, got '$from'" }
             set tfrom [expr {$from eq "end" ? "$tc + [num [expr {$rc / 2}]] + s" : [num [expr {$tc + $rc / 2}]]}]
             set setsrc [::impulse::util::fill_template constraint_pulse.sp [dict create RC [num $rc] CAMP $camp TC [num $tc] TFROM $tfrom]]
             set tstop [expr {$tc + $srel + 2 * $rc + $SETTLE}]
@@ -202,7 +202,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
                 related { set tfrom [num [expr {$tr + $rr / 2}]] }
                 constrained { set tfrom "tc + [num [expr {$rc / 2}]]" }
                 "" {}
-                default { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: FROM must be related or constrained, got '$from'" }
+                default { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: FROM must be related or constrained, got '$from'" }
             }
             if {$kind eq "stay"} { set tfrom 0 }
             set setsrc [::impulse::util::fill_template constraint_edge.sp [dict create TBASE [num $tbase] SGN $sgn CAMP $camp RC [num $rc] TFROM $tfrom]]
@@ -218,7 +218,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
         }
         if {[llength $bracket]} {
             lassign $bracket glo ghi
-            if {$glo < -$srel || $ghi > $srel} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: bracket {$bracket} outside the window \[[num [expr {-$srel}]], [num $srel]\]" }
+            if {$glo < -$srel || $ghi > $srel} { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: bracket {$bracket} outside the window \[[num [expr {-$srel}]], [num $srel]\]" }
             set seed [num [expr {($glo + $ghi) / 2.0}]]
         }
         if {[llength $bracket]} { set w0 [expr {($ghi - $glo) / 2.0}] }
@@ -246,7 +246,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
                 set meas [::impulse::util::fill_template constraint_stay.sp [dict create OUT $out TD [num $t0] TFIN [num $tfin] \
                     MAXMIN [expr {$lvl ? "min" : "max"}] LEVEL [num [expr {$lvl * $vdd}]] VDD [num $vdd]]]
             }
-            default { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: expect must be switch or stay, got '$kind'" }
+            default { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: expect must be switch or stay, got '$kind'" }
         }
         append pts [::impulse::util::fill_template constraint_point.sp [dict create K $k \
             WHAT "constrained slew [num $cslew] s, related slew [num $rslew] s" PREPARE $prepare \
@@ -300,7 +300,7 @@ proc ::impulse::constraint::point_values {job res} {
         set why [dict get {0 {} 1 {the relaxed probe does not pass (wrong stimulus?)} 2 {no failing skew inside the bracket}
             3 {no passing skew inside the bracket} 4 {search did not converge in 80 runs}} $err]
         if {$err} {
-            ::impulse::util::fail "$deckfile: point $k (slews [join [lmap x $pt {num $x}] /] s): $why (last bracket [num [dict get $res p${k}_lo]] .. [num [dict get $res p${k}_value]] s)"
+            ::impulse::util::fail 0703 "$deckfile: point $k (slews [join [lmap x $pt {num $x}] /] s): $why (last bracket [num [dict get $res p${k}_lo]] .. [num [dict get $res p${k}_value]] s)"
         }
         lappend out [dict get $res p${k}_value]
         incr k
@@ -587,7 +587,7 @@ proc ::impulse::constraint::table_id {cell corner ci dir} { return $cell.$corner
 # job_table JOB -- {ci dir} of a table job's id (<cell>.<corner>.con<ci>.<dir>).
 proc ::impulse::constraint::job_table {job} {
     if {![regexp {\.con(\d+)\.(rise|fall)$} [dict get $job id] - ci dir]} {
-        ::impulse::util::fail "constraint: [dict get $job id] is not a table job id"
+        ::impulse::util::fail 0704 "constraint: [dict get $job id] is not a table job id"
     }
     return [list $ci $dir]
 }
@@ -674,9 +674,9 @@ proc ::impulse::constraint::search_model {f lo hi {res {}}} {
     variable RESOLUTION
     if {$res eq ""} { set res $RESOLUTION }
     lassign [probe $f $lo] pass mlo
-    if {$pass} { ::impulse::util::fail "constraint search: no failing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    if {$pass} { ::impulse::util::fail 0705 "constraint search: no failing skew inside the bracket \[[num $lo], [num $hi]\]" }
     lassign [probe $f $hi] pass mhi
-    if {!$pass} { ::impulse::util::fail "constraint search: no passing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    if {!$pass} { ::impulse::util::fail 0705 "constraint search: no passing skew inside the bracket \[[num $lo], [num $hi]\]" }
     set n 2; set side 0; set stall 0
     while {$hi - $lo > $res} {
         set s [expr {($lo + $hi) / 2.0}]

@@ -50,7 +50,7 @@ proc ::impulse::derive::classify {cell} {
     foreach p $ports {
         if {$p in {VDD VSS}} continue
         if {[dict exists $other $p]} { lappend outs $p } elseif {[dict exists $gate $p]} { lappend ins $p } else {
-            ::impulse::util::fail "[::impulse::kit::stdcell_spice]: port $p of $cell connects to no device"
+            ::impulse::util::fail 1001 "[::impulse::kit::stdcell_spice]: port $p of $cell connects to no device"
         }
     }
     return [dict create ports $ports inputs $ins outputs $outs]
@@ -118,7 +118,7 @@ proc ::impulse::derive::truth {job res} {
             set a [dict get $res v${m}_${o}_a]; set b [dict get $res v${m}_${o}_b]
             set lo [expr {$RAIL_TOL * $vdd}]; set hi [expr {(1 - $RAIL_TOL) * $vdd}]
             if {$a > $hi && $b > $hi} { lappend col 1 } elseif {$a < $lo && $b < $lo} { lappend col 0 } elseif {$a < $lo && $b > $hi} { lappend col Z } else {
-                ::impulse::util::fail "$deck: vector $m ([join [bits $m [llength [dict get $job inputs]]] {}]): output $o at $a V / $b V is neither driven nor high-impedance"
+                ::impulse::util::fail 1002 "$deck: vector $m ([join [bits $m [llength [dict get $job inputs]]] {}]): output $o at $a V / $b V is neither driven nor high-impedance"
             }
         }
         dict set out $o $col
@@ -191,7 +191,7 @@ proc ::impulse::derive::min_cover {on primes} {
         }
         if {$best ne ""} { return $best }
     }
-    ::impulse::util::fail "derive: no cover found"
+    ::impulse::util::fail 1003 "derive: no cover found"
 }
 
 # combinations LIST K -- every K-element subset of LIST, in order.
@@ -257,7 +257,7 @@ proc ::impulse::derive::eval_function {expr levels} {
     set e [string map {" " ""} $expr]
     # Postfix complement on a name: X' -> !X.
     set e [regsub -all {([A-Za-z_][A-Za-z0-9_]*)'} $e {!\1}]
-    if {[string first ' $e] >= 0} { ::impulse::util::fail "derive: cannot read function '$expr'" }
+    if {[string first ' $e] >= 0} { ::impulse::util::fail 1004 "derive: cannot read function '$expr'" }
     set e [string map {* && & && + || | || ^ ^} $e]
     set e [regsub -all {[A-Za-z_][A-Za-z0-9_]*} $e {[dict get $levels &]}]
     return [expr {[expr [subst -nobackslashes -novariables $e]] ? 1 : 0}]

@@ -20,13 +20,13 @@ proc ::impulse::detect::fault_netlist {cell device factor} {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set in 1 }
         if {$in && [regexp -nocase {^\.ends} $line]} { set in 0 }
         if {$in && [lindex $line 0] eq $device} {
-            if {![regexp {\ml=([0-9.]+)n\M} $line -> l]} { ::impulse::util::fail "$src: $cell $device has no l=...n" }
+            if {![regexp {\ml=([0-9.]+)n\M} $line -> l]} { ::impulse::util::fail 0906 "$src: $cell $device has no l=...n" }
             regsub {\ml=[0-9.]+n\M} $line "l=[format %.2f [expr {$l * $factor}]]n" line
             incr done
         }
         lappend out $line
     }
-    if {$done != 1} { ::impulse::util::fail "$src: device $device not found once in $cell (found $done)" }
+    if {$done != 1} { ::impulse::util::fail 0906 "$src: device $device not found once in $cell (found $done)" }
     set path [file join [::impulse::util::workdir faults] $cell.$device.l$factor.spice]
     ::impulse::util::write_atomic $path [join $out \n]
     return $path
@@ -121,7 +121,7 @@ proc ::impulse::detect::cap_errors {libdir cell} {
             set e [lsearch -inline -glob [lmap x $entries {
                 expr {[dict get $x pin] eq $pin && [dict get $x table] eq "${dir}_capacitance" ? $x : ""}
             }] ?*]
-            if {$e eq ""} { ::impulse::util::fail "$libdir/$cell.lib: pin $pin has no ${dir}_capacitance" }
+            if {$e eq ""} { ::impulse::util::fail 0907 "$libdir/$cell.lib: pin $pin has no ${dir}_capacitance" }
             set have [lindex [dict get $e values] 0 0]
             dict set out $pin.$dir [expr {($have - $want) / $want}]
         }

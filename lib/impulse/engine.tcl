@@ -34,7 +34,7 @@ namespace eval ::impulse::engine {
 # use_executor NAME -- run the sessions of later run_jobs calls with NAME (local or slurm).
 proc ::impulse::engine::use_executor {name} {
     variable executor
-    if {$name ni {local slurm}} { ::impulse::util::fail "executor must be local or slurm, got '$name'" }
+    if {$name ni {local slurm}} { ::impulse::util::fail 0501 "executor must be local or slurm, got '$name'" }
     set executor $name
 }
 
@@ -53,7 +53,7 @@ proc ::impulse::engine::key {deck} {
 proc ::impulse::engine::cache_dir {} {
     if {[info exists ::env(IMPULSE_CACHE)]} {
         set d $::env(IMPULSE_CACHE)
-        if {[catch {file mkdir $d} msg]} { ::impulse::util::fail "$d: cannot create cache folder: $msg" }
+        if {[catch {file mkdir $d} msg]} { ::impulse::util::fail 0502 "$d: cannot create cache folder: $msg" }
         return $d
     }
     return [::impulse::util::workdir cache]
@@ -101,9 +101,9 @@ proc ::impulse::engine::run_jobs {jobs args} {
     set jgiven 0
     foreach {k v} $args {
         switch -- $k {
-            -j { if {![string is integer -strict $v] || $v < 1} { ::impulse::util::fail "-j must be a positive integer, got '$v'" }
+            -j { if {![string is integer -strict $v] || $v < 1} { ::impulse::util::fail 0503 "-j must be a positive integer, got '$v'" }
                  set nworkers $v; set jgiven 1 }
-            default { ::impulse::util::fail "run_jobs: unknown option $k" }
+            default { ::impulse::util::fail 0504 "run_jobs: unknown option $k" }
         }
     }
     variable results {}
@@ -158,7 +158,7 @@ proc ::impulse::engine::run_jobs {jobs args} {
         set queue {}
     }
     if {[llength $queue] && [auto_execok ngspice] eq ""} {
-        ::impulse::util::fail "ngspice not found on PATH (needed for [dict get [lindex $queue 0] deckfile])"
+        ::impulse::util::fail 0113 "ngspice not found on PATH (needed for [dict get [lindex $queue 0] deckfile])"
     }
     while {[llength $queue] || $running} {
         while {$running < $nworkers && [llength $queue]} {
@@ -185,7 +185,7 @@ proc ::impulse::engine::run_jobs {jobs args} {
     }
     if {[llength $errors]} {
         set n [llength $errors]
-        ::impulse::util::fail "[lindex $errors 0][expr {$n > 1 ? " (and [expr {$n-1}] more failed jobs)" : ""}]"
+        ::impulse::util::fail 0505 "[lindex $errors 0][expr {$n > 1 ? " (and [expr {$n-1}] more failed jobs)" : ""}]"
     }
     return $results
 }
@@ -195,12 +195,12 @@ proc ::impulse::engine::run_jobs {jobs args} {
 proc ::impulse::engine::start {job} {
     variable running
     set exe [auto_execok ngspice]
-    if {$exe eq ""} { ::impulse::util::fail "ngspice not found on PATH (needed for [dict get $job deckfile])" }
+    if {$exe eq ""} { ::impulse::util::fail 0113 "ngspice not found on PATH (needed for [dict get $job deckfile])" }
     set cwd [pwd]
     cd [file dirname [dict get $job deckfile]]
     try {
         if {[catch {open |[list {*}$exe -b deck.sp 2>@1] r} ch]} {
-            ::impulse::util::fail "[dict get $job deckfile]: cannot start ngspice: $ch"
+            ::impulse::util::fail 0506 "[dict get $job deckfile]: cannot start ngspice: $ch"
         }
     } finally { cd $cwd }
     fconfigure $ch -blocking 0 -translation lf
@@ -256,8 +256,8 @@ proc ::impulse::engine::overtime {ch job} {
     catch { fconfigure $ch -blocking 0; close $ch }
     set deckfile [dict get $job deckfile]
     catch { ::impulse::util::write_atomic [file rootname $deckfile].log "$out\n* impulse: killed after [dict get $job limit] s\n" }
-    fail_job $job [format "%s: ngspice session ran past its time limit of %g s (%s points); killed (pid %s)" \
-        $deckfile [dict get $job limit] [expr {[dict exists $job points] ? [dict get $job points] : "?"}] [join $pids ,]]
+    fail_job $job [::impulse::util::numbered 0507 [format "%s: ngspice session ran past its time limit of %g s (%s points); killed (pid %s)" \
+        $deckfile [dict get $job limit] [expr {[dict exists $job points] ? [dict get $job points] : "?"}] [join $pids ,]]]
 }
 
 # kill_tree PIDS -- SIGKILL to PIDS and all their descendants (read from /proc), children

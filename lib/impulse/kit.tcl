@@ -10,7 +10,7 @@ proc ::impulse::kit::root {} {
     set r [file join $::env(PDK_ROOT) ihp-sg13g2]
     set init [file join $r libs.tech ngspice .spiceinit]
     if {![file exists $init]} {
-        ::impulse::util::fail "$init: IHP SG13G2 kit not found (set PDK_ROOT to the folder holding ihp-sg13g2)"
+        ::impulse::util::fail 0201 "$init: IHP SG13G2 kit not found (set PDK_ROOT to the folder holding ihp-sg13g2)"
     }
     # The kit's .spiceinit reads $PDK; without it the OSDI models silently fail to load.
     set ::env(PDK) ihp-sg13g2
@@ -28,7 +28,7 @@ proc ::impulse::kit::cell_netlist {} {
     variable netlist_override
     variable netlist_sums
     set path [expr {$netlist_override ne "" ? $netlist_override : [stdcell_spice]}]
-    if {![file readable $path]} { ::impulse::util::fail "$path: cell netlist not found or not readable" }
+    if {![file readable $path]} { ::impulse::util::fail 0202 "$path: cell netlist not found or not readable" }
     set key [list $path [file mtime $path] [file size $path]]
     if {![info exists netlist_sums($key)]} {
         set netlist_sums($key) [lindex [exec sha256sum $path] 0]
@@ -60,7 +60,7 @@ proc ::impulse::kit::corners {} {
     foreach line [split [::impulse::util::read_file $path] \n] {
         if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> n]} { lappend names $n }
     }
-    if {![llength $names]} { ::impulse::util::fail "$path: no .LIB sections found" }
+    if {![llength $names]} { ::impulse::util::fail 0203 "$path: no .LIB sections found" }
     return $names
 }
 
@@ -83,7 +83,7 @@ proc ::impulse::kit::corner_map {} {
             if {![regexp {^sg13g2_stdcell_((typ|slow|fast)_(\d+p\d+)V_(m?\d+)C)\.lib$} [file tail $f] -> lib kind v t]} continue
             lappend found [list $lib [dict get {typ tt slow ss fast ff} $kind] $kind $v]
         }
-        if {![llength $found]} { ::impulse::util::fail "$dir: no sg13g2_stdcell_<typ|slow|fast>_<V>V_<T>C.lib files" }
+        if {![llength $found]} { ::impulse::util::fail 0204 "$dir: no sg13g2_stdcell_<typ|slow|fast>_<V>V_<T>C.lib files" }
         # The base family: the typical file of lowest voltage, and its slow and fast files of the
         # same ratio (0.9 and 1.1 of nominal).
         set typs [lsort -command {apply {{a b} { expr {[string map {p .} [lindex $a 3]] < [string map {p .} [lindex $b 3]] ? -1 : 1} }}} \
@@ -99,7 +99,7 @@ proc ::impulse::kit::corner_map {} {
         set sections [file join $::impulse::root corners sections.tcl]
         if {[file exists $sections]} {
             set measured [regsub -all -line {^\s*#.*$} [::impulse::util::read_file $sections] {}]
-            if {[catch {dict size $measured}]} { ::impulse::util::fail "$sections: not a list of corner/section pairs" }
+            if {[catch {dict size $measured}]} { ::impulse::util::fail 0205 "$sections: not a list of corner/section pairs" }
             dict for {name model} $measured {
                 if {[dict exists $map $name]} { dict set map $name model $model }
             }
@@ -116,23 +116,23 @@ proc ::impulse::kit::corner_map {} {
 proc ::impulse::kit::corner {name} {
     set cm [corner_map]
     if {![dict exists $cm $name]} {
-        ::impulse::util::fail "unknown corner '$name' (known: [join [dict keys $cm] {, }])"
+        ::impulse::util::fail 0206 "unknown corner '$name' (known: [join [dict keys $cm] {, }])"
     }
     set c [dict get $cm $name]
     if {![dict exists $c model]} {
-        ::impulse::util::fail "corner '$name': no model section measured for it in [file join $::impulse::root corners sections.tcl] (run tclsh bench/corners.tcl)"
+        ::impulse::util::fail 0207 "corner '$name': no model section measured for it in [file join $::impulse::root corners sections.tcl] (run tclsh bench/corners.tcl)"
     }
     if {[dict get $c model] ni [corners]} {
-        ::impulse::util::fail "corner '$name': section [dict get $c model] not in cornerMOSlv.lib"
+        ::impulse::util::fail 0208 "corner '$name': section [dict get $c model] not in cornerMOSlv.lib"
     }
     set lib [liberty [dict get $c liberty]]
     set head [header_text $lib]
     if {![regexp {operating_conditions\s*\([^)]*\)\s*\{([^\}]*)\}} $head -> body]} {
-        ::impulse::util::fail "$lib: no operating_conditions group in the header"
+        ::impulse::util::fail 0209 "$lib: no operating_conditions group in the header"
     }
     foreach key {process voltage temperature} {
         if {![regexp "(?:^|\\s)$key\\s*:\\s*(\[-0-9.eE+\]+)\\s*;" $body -> v]} {
-            ::impulse::util::fail "$lib: operating_conditions has no $key"
+            ::impulse::util::fail 0209 "$lib: operating_conditions has no $key"
         }
         dict set c $key $v
     }
@@ -142,7 +142,7 @@ proc ::impulse::kit::corner {name} {
 
 # header_text LIB -- a shipped Liberty's text before its first cell group.
 proc ::impulse::kit::header_text {lib} {
-    if {![file readable $lib]} { ::impulse::util::fail "$lib: shipped Liberty not found or not readable" }
+    if {![file readable $lib]} { ::impulse::util::fail 0210 "$lib: shipped Liberty not found or not readable" }
     set f [open $lib r]
     set head {}
     while {[gets $f line] >= 0} {
@@ -167,8 +167,8 @@ proc ::impulse::kit::inputs_hash {} {
     lappend files {*}[lsort [glob -nocomplain -directory [models_dir] sg13g2_moslv_*.lib]]
     lappend files {*}[lsort [glob -nocomplain -directory [file join [root] libs.tech ngspice osdi] *.osdi]]
     foreach f $files {
-        if {[file isdirectory $f]} { ::impulse::util::fail "$f: is a folder, expected a kit file" }
-        if {![file readable $f]} { ::impulse::util::fail "$f: kit file not found or not readable" }
+        if {[file isdirectory $f]} { ::impulse::util::fail 0211 "$f: is a folder, expected a kit file" }
+        if {![file readable $f]} { ::impulse::util::fail 0212 "$f: kit file not found or not readable" }
     }
     set sums [exec sha256sum {*}$files]
     set ver [ngspice_version]
@@ -182,7 +182,7 @@ proc ::impulse::kit::inputs_hash {} {
 proc ::impulse::kit::ngspice_binary {} {
     variable binary_sums
     set exe [auto_execok ngspice]
-    if {$exe eq ""} { ::impulse::util::fail "ngspice not found on PATH" }
+    if {$exe eq ""} { ::impulse::util::fail 0113 "ngspice not found on PATH" }
     set path [file normalize [lindex $exe 0]]
     # file normalize resolves links in the folders only; follow the file's own link chain
     for {set i 0} {$i < 16 && [file type $path] eq "link"} {incr i} {
@@ -190,7 +190,7 @@ proc ::impulse::kit::ngspice_binary {} {
     }
     set id [list $path [file mtime $path] [file size $path]]
     if {![info exists binary_sums($id)]} {
-        if {[catch {lindex [exec sha256sum $path] 0} sum]} { ::impulse::util::fail "$path: cannot hash the ngspice binary: $sum" }
+        if {[catch {lindex [exec sha256sum $path] 0} sum]} { ::impulse::util::fail 0214 "$path: cannot hash the ngspice binary: $sum" }
         set binary_sums($id) $sum
     }
     return [list {*}$id $binary_sums($id)]
@@ -199,9 +199,9 @@ proc ::impulse::kit::ngspice_binary {} {
 # ngspice_version -- ngspice's own version line (part of every cache key).
 proc ::impulse::kit::ngspice_version {} {
     set exe [auto_execok ngspice]
-    if {$exe eq ""} { ::impulse::util::fail "ngspice not found on PATH" }
+    if {$exe eq ""} { ::impulse::util::fail 0113 "ngspice not found on PATH" }
     catch {exec {*}$exe -v} out
-    if {![regexp {ngspice-\S+[^\n]*} $out line]} { ::impulse::util::fail "ngspice -v printed no version line: [string range $out 0 80]" }
+    if {![regexp {ngspice-\S+[^\n]*} $out line]} { ::impulse::util::fail 0215 "ngspice -v printed no version line: [string range $out 0 80]" }
     return [string trim $line]
 }
 
@@ -210,9 +210,9 @@ proc ::impulse::kit::ngspice_version {} {
 proc ::impulse::kit::units {lib} {
     set head [header_text $lib]
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
-    if {![regexp {time_unit\s*:\s*"?([0-9.]+)\s*([fpnum]?)s"?\s*;} $head -> n p]} { ::impulse::util::fail "$lib: no time_unit in the header" }
+    if {![regexp {time_unit\s*:\s*"?([0-9.]+)\s*([fpnum]?)s"?\s*;} $head -> n p]} { ::impulse::util::fail 0216 "$lib: no time_unit in the header" }
     set t [expr {$n * [dict get $scale $p]}]
-    if {![regexp -nocase {capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*([fpnum]?)f\s*\)} $head -> n p]} { ::impulse::util::fail "$lib: no capacitive_load_unit in the header" }
+    if {![regexp -nocase {capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*([fpnum]?)f\s*\)} $head -> n p]} { ::impulse::util::fail 0216 "$lib: no capacitive_load_unit in the header" }
     set c [expr {$n * [dict get $scale [string tolower $p]]}]
     return [list time $t cap $c]
 }
@@ -225,13 +225,13 @@ proc ::impulse::kit::template_index {corner template} {
     set head [header_text $lib]
     set re [string map [list @T $template] {(?:lu_table_template|power_lut_template)\s*\(\s*@T\s*\)\s*\{([^\}]*)\}}]
     if {![regexp $re $head -> body]} {
-        ::impulse::util::fail "$lib: no template $template in the header"
+        ::impulse::util::fail 0217 "$lib: no template $template in the header"
     }
     set u [units $lib]
     set out {}
     foreach k {1 2 3} {
         if {![regexp "variable_$k\\s*:\\s*(\\w+)" $body -> var]} continue
-        if {![regexp "index_$k\\s*\\(\\s*\"(\[^\"\]*)\"" $body -> vals]} { ::impulse::util::fail "$lib: $template has no index_$k" }
+        if {![regexp "index_$k\\s*\\(\\s*\"(\[^\"\]*)\"" $body -> vals]} { ::impulse::util::fail 0217 "$lib: $template has no index_$k" }
         set s [expr {[string match *capacitance* $var] ? [dict get $u cap] : [dict get $u time]}]
         lappend out [lmap v [split $vals ,] {expr {[string trim $v] * $s}}]
     }
@@ -255,7 +255,7 @@ proc ::impulse::kit::cell_loads {corner cell} {
         set s [dict get [units $lib] cap]
         set out [lmap v [split $vals ,] { expr {[string trim $v] * $s} }]
         lassign [template_index $corner TIMING_DELAY_7x7ds1] - tl
-        if {[llength $out] != [llength $tl]} { ::impulse::util::fail "$lib: $cell's load axis has [llength $out] points, the template [llength $tl]" }
+        if {[llength $out] != [llength $tl]} { ::impulse::util::fail 0218 "$lib: $cell's load axis has [llength $out] points, the template [llength $tl]" }
         set same 1
         foreach a $out b $tl { if {abs($a - $b) > 1e-6 * abs($b)} { set same 0 } }
         if {$same} { set out {} }
@@ -273,7 +273,7 @@ proc ::impulse::kit::subckt_devices {cell} {
         set subckt_text [string map {"\n+" " "} [::impulse::util::read_file [stdcell_spice]]]
     }
     set start [regexp -inline -indices -line -nocase "^\\s*\\.subckt\\s+[list $cell]\\s.*\$" $subckt_text]
-    if {![llength $start]} { ::impulse::util::fail "[stdcell_spice]: no .subckt $cell" }
+    if {![llength $start]} { ::impulse::util::fail 0219 "[stdcell_spice]: no .subckt $cell" }
     set from [expr {[lindex $start 0 1] + 1}]
     set end [regexp -inline -indices -start $from -line -nocase {^\s*\.ends} $subckt_text]
     set body [string range $subckt_text $from [expr {[lindex $end 0 0] - 1}]]
@@ -295,7 +295,7 @@ proc ::impulse::kit::cell_policy {corner cell} {
     variable policy_text
     if {![info exists policy_text($lib)]} { set policy_text($lib) [::impulse::util::read_file $lib] }
     set i [string first "cell ($cell)" $policy_text($lib)]
-    if {$i < 0} { ::impulse::util::fail "$lib: no cell ($cell)" }
+    if {$i < 0} { ::impulse::util::fail 0220 "$lib: no cell ($cell)" }
     # The cell's own attributes come before its first group (pin, leakage_power, ...).
     set head [string range $policy_text($lib) $i [expr {$i + 600}]]
     regexp {^[^\{]*\{([^\{]*)} $head -> attrs

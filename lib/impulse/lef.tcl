@@ -16,7 +16,7 @@ proc ::impulse::lef::sizes {{lef {}}} {
         if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} continue
         if {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> w h]} {
             if {![string is double -strict $w] || ![string is double -strict $h]} {
-                ::impulse::util::fail "$path: MACRO $macro has a SIZE that is not two numbers: [string trim $line]"
+                ::impulse::util::fail 0221 "$path: MACRO $macro has a SIZE that is not two numbers: [string trim $line]"
             }
             dict set out $macro [list $w $h]
             set macro {}
@@ -29,7 +29,7 @@ proc ::impulse::lef::sizes {{lef {}}} {
 # area CELL -- SIZE x * y of CELL's MACRO in the kit LEF, um^2. Fails if CELL has no MACRO.
 proc ::impulse::lef::area {cell} {
     set s [sizes]
-    if {![dict exists $s $cell]} { ::impulse::util::fail "[::impulse::kit::lef]: no MACRO $cell with a SIZE" }
+    if {![dict exists $s $cell]} { ::impulse::util::fail 0222 "[::impulse::kit::lef]: no MACRO $cell with a SIZE" }
     lassign [dict get $s $cell] w h
     return [expr {$w * $h}]
 }

@@ -67,7 +67,7 @@ proc ::impulse::liberty::render {node {indent 0}} {
             foreach n [lindex $node 3] { append out [render $n [expr {$indent + 1}]] }
             return "$out$pad}\n"
         }
-        default { ::impulse::util::fail "liberty: bad node '[lindex $node 0]' in the writer's tree" }
+        default { ::impulse::util::fail 0801 "liberty: bad node '[lindex $node 0]' in the writer's tree" }
     }
 }
 
@@ -92,7 +92,7 @@ proc ::impulse::liberty::parse_stmt {toks spans text where ivar} {
     set err {apply {{spans text where i msg} {
         set at [lindex $spans [expr {min($i, [llength $spans] - 1)} ] 0]
         set line [expr {[regexp -all \n [string range $text 0 $at]] + 1}]
-        ::impulse::util::fail "$where:$line: $msg"
+        ::impulse::util::fail 0802 "$where:$line: $msg"
     }}}
     set name [lindex $toks $i]
     if {[string match {[(){}:;,]} $name]} { {*}$err $spans $text $where $i "unexpected '$name'" }
@@ -166,7 +166,7 @@ proc ::impulse::liberty::numbers {raw} {
 proc ::impulse::liberty::unit_scale {text} {
     set text [string map {, " "} [unq $text]]
     if {![regexp {^\s*([0-9.eE+-]+)\s*([fpnumkM]?)(s|V|A|W|ohm|f)\s*$} $text -> n pre base]} {
-        ::impulse::util::fail "liberty: unit '$text' not understood"
+        ::impulse::util::fail 0803 "liberty: unit '$text' not understood"
     }
     set mult [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6 {} 1} $pre]
     return [expr {$n * $mult}]
@@ -185,9 +185,9 @@ proc ::impulse::liberty::header {{corner typ_1p20V_25C}} {
     if {[dict exists $headers $corner]} { return [dict get $headers $corner] }
     set path [::impulse::kit::liberty $corner]
     set text [::impulse::util::read_file $path]
-    if {![regexp -indices {\n\s*cell\s*\(} $text at]} { ::impulse::util::fail "$path: no cell group after the header" }
+    if {![regexp -indices {\n\s*cell\s*\(} $text at]} { ::impulse::util::fail 0804 "$path: no cell group after the header" }
     set lib [lindex [parse "[string range $text 0 [lindex $at 0]]\}" $path] 0]
-    if {[lindex $lib 0] ne "g" || [lindex $lib 1] ne "library"} { ::impulse::util::fail "$path: does not start with a library group" }
+    if {[lindex $lib 0] ne "g" || [lindex $lib 1] ne "library"} { ::impulse::util::fail 0804 "$path: does not start with a library group" }
     set kids [lindex $lib 3]
     set keep {}
     set templates {}
@@ -205,16 +205,16 @@ proc ::impulse::liberty::header {{corner typ_1p20V_25C}} {
             set tname [unq [lindex $args 0]]
             dict set templates $tname $t
             set kind [dict get $t kind]
-            if {[dict exists $kinds $kind]} { ::impulse::util::fail "$path: two $kind templates ([dict get $kinds $kind], $tname)" }
+            if {[dict exists $kinds $kind]} { ::impulse::util::fail 0805 "$path: two $kind templates ([dict get $kinds $kind], $tname)" }
             dict set kinds $kind $tname
         }
     }
     foreach a $header_attrs {
-        if {![llength [find $keep a $a]]} { ::impulse::util::fail "$path: header has no $a" }
+        if {![llength [find $keep a $a]]} { ::impulse::util::fail 0805 "$path: header has no $a" }
     }
     foreach {what node} {capacitive_load_unit {c capacitive_load_unit} operating_conditions {g operating_conditions}
                          {wire_load "Zero"} {g wire_load Zero}} {
-        if {![llength [find $keep {*}$node]]} { ::impulse::util::fail "$path: header has no $what" }
+        if {![llength [find $keep {*}$node]]} { ::impulse::util::fail 0805 "$path: header has no $what" }
     }
     set time [unit_scale [value $keep time_unit]]
     set cap [unit_scale [lindex [find $keep c capacitive_load_unit] 0 2]]
@@ -253,7 +253,7 @@ proc ::impulse::liberty::template_info {path node} {
             {input_transition_time} { set kind passive }
         }
     }
-    if {$kind eq ""} { ::impulse::util::fail "$path: template [unq [lindex $args 0]] has variables {$vars} we do not know" }
+    if {$kind eq ""} { ::impulse::util::fail 0805 "$path: template [unq [lindex $args 0]] has variables {$vars} we do not know" }
     return [dict create kind $kind variables $vars index_1 [dict get $idx index_1] index_2 [dict get $idx index_2]]
 }
 
@@ -262,7 +262,7 @@ proc ::impulse::liberty::template_info {path node} {
 # Transitions are in s, loads in F.
 proc ::impulse::liberty::grid {kind {corner typ_1p20V_25C}} {
     set h [header $corner]
-    if {![dict exists $h kinds $kind]} { ::impulse::util::fail "[dict get $h path]: no $kind template in the header" }
+    if {![dict exists $h kinds $kind]} { ::impulse::util::fail 0805 "[dict get $h path]: no $kind template in the header" }
     set t [dict get $h templates [dict get $h kinds $kind]]
     set out {}
     foreach k {index_1 index_2} v [dict get $t variables] {
@@ -279,7 +279,7 @@ proc ::impulse::liberty::grid {kind {corner typ_1p20V_25C}} {
 # as the kit writes) or table values (TABLE_DIGITS).
 proc ::impulse::liberty::fmt {x {digits 6}} {
     if {![string is double -strict $x] || $x != $x || abs($x) == Inf} {
-        ::impulse::util::fail "liberty: '$x' is not a finite number"
+        ::impulse::util::fail 0806 "liberty: '$x' is not a finite number"
     }
     set s [format %.${digits}g $x]
     return [expr {$s eq "-0" ? 0 : $s}]
@@ -402,13 +402,13 @@ proc ::impulse::liberty::table {name template rows scale {idx {}}} {
 # (NCOLS 0: M is a flat list of NROWS numbers).
 proc ::impulse::liberty::check_table {what m nrows ncols} {
     if {$ncols == 0} {
-        if {[llength $m] != $nrows} { ::impulse::util::fail "$what: [llength $m] values, expected $nrows" }
+        if {[llength $m] != $nrows} { ::impulse::util::fail 0807 "$what: [llength $m] values, expected $nrows" }
         foreach x $m { fmt $x }
         return
     }
-    if {[llength $m] != $nrows} { ::impulse::util::fail "$what: [llength $m] rows, expected $nrows" }
+    if {[llength $m] != $nrows} { ::impulse::util::fail 0807 "$what: [llength $m] rows, expected $nrows" }
     foreach r $m {
-        if {[llength $r] != $ncols} { ::impulse::util::fail "$what: a row of [llength $r] values, expected $ncols" }
+        if {[llength $r] != $ncols} { ::impulse::util::fail 0807 "$what: a row of [llength $r] values, expected $ncols" }
         foreach x $r { fmt $x }
     }
 }
@@ -478,7 +478,7 @@ proc ::impulse::liberty::cell_node {cell corner results} {
     set tk [dict get $h kinds]
     set what "liberty: $cell"
     foreach k {index_1 index_2 pins arcs} {
-        if {![dict exists $results $k]} { ::impulse::util::fail "$what: results have no '$k'" }
+        if {![dict exists $results $k]} { ::impulse::util::fail 0808 "$what: results have no '$k'" }
     }
     set i1 [dict get $results index_1]
     set i2 [dict get $results index_2]
@@ -517,7 +517,7 @@ proc ::impulse::liberty::cell_node {cell corner results} {
     # Result arcs must be arcs the cell can have.
     foreach arc [dict get $results arcs] {
         if {![dict exists $outs [dict get $arc pin]] || ![dict exists $ins [dict get $arc related]]} {
-            ::impulse::util::fail "$what: result arc [dict get $arc related]->[dict get $arc pin] is not input->output"
+            ::impulse::util::fail 0808 "$what: result arc [dict get $arc related]->[dict get $arc pin] is not input->output"
         }
     }
     set constraints [expr {[dict exists $results constraints] ? [dict get $results constraints] : {}}]
@@ -526,7 +526,7 @@ proc ::impulse::liberty::cell_node {cell corner results} {
         set pk {}
         if {[dict exists $ins $p]} {
             if {![dict exists $results pins $p rise_capacitance] || ![dict exists $results pins $p fall_capacitance]} {
-                ::impulse::util::fail "$what: results have no rise/fall capacitance for input $p"
+                ::impulse::util::fail 0808 "$what: results have no rise/fall capacitance for input $p"
             }
             set rc [expr {[dict get $results pins $p rise_capacitance] / [dict get $sc cap]}]
             set fc [expr {[dict get $results pins $p fall_capacitance] / [dict get $sc cap]}]
@@ -565,14 +565,14 @@ proc ::impulse::liberty::cell_node {cell corner results} {
                 foreach {delay slew} {cell_rise rise_transition cell_fall fall_transition} {
                     if {![dict exists $arc $delay] && ![dict exists $arc $slew]} continue
                     foreach t [list $delay $slew] {
-                        if {![dict exists $arc $t]} { ::impulse::util::fail "$tag: has $delay or $slew but not both" }
+                        if {![dict exists $arc $t]} { ::impulse::util::fail 0809 "$tag: has $delay or $slew but not both" }
                         check_table "$tag $t" [dict get $arc $t] [llength $i1] [llength $i2]
                         lassign [template_for delay $corner [dict get $tk delay] $didx] tn ti
                         lappend tk2 [table $t $tn [dict get $arc $t] [dict get $sc time] $ti]
                         incr n
                     }
                 }
-                if {!$n} { ::impulse::util::fail "$tag: no delay tables" }
+                if {!$n} { ::impulse::util::fail 0809 "$tag: no delay tables" }
                 lappend pk [group timing {} $tk2]
                 if {[dict exists $arc rise_power] || [dict exists $arc fall_power]} {
                     set ik [list [attr related_pin [dict get $arc related]]]
@@ -628,7 +628,7 @@ proc ::impulse::liberty::constraint_node {what corner c} {
         }
         lappend kids [table $t $tn $m [dict get $h scale time] $tti]
     }
-    if {!$n} { ::impulse::util::fail "$tag: no rise_constraint or fall_constraint" }
+    if {!$n} { ::impulse::util::fail 0809 "$tag: no rise_constraint or fall_constraint" }
     return [group timing {} $kids]
 }
 
@@ -668,22 +668,22 @@ proc ::impulse::liberty::cell_text {cell corner results args} {
 # the header once, then every cell group in file order. Fails on a file of another corner
 # or header, or a cell found twice. Returns OUT.
 proc ::impulse::liberty::merge {corner files out} {
-    if {![llength $files]} { ::impulse::util::fail "liberty merge: no files for $corner" }
+    if {![llength $files]} { ::impulse::util::fail 0810 "liberty merge: no files for $corner" }
     set want [lmap n [library_nodes $corner] { render $n }]
     set cells {}
     set seen {}
     foreach f $files {
         set top [parse [::impulse::util::read_file $f] $f]
-        if {[llength $top] != 1 || [lindex $top 0 1] ne "library"} { ::impulse::util::fail "$f: not one library group" }
+        if {[llength $top] != 1 || [lindex $top 0 1] ne "library"} { ::impulse::util::fail 0811 "$f: not one library group" }
         set lib [lindex $top 0]
         if {[unq [lindex $lib 2 0]] ne [library_name $corner]} {
-            ::impulse::util::fail "$f: library [unq [lindex $lib 2 0]] is not [library_name $corner]"
+            ::impulse::util::fail 0811 "$f: library [unq [lindex $lib 2 0]] is not [library_name $corner]"
         }
         set have {}
         foreach n [lindex $lib 3] {
             if {[lindex $n 0] eq "g" && [lindex $n 1] eq "cell"} {
                 set c [unq [lindex $n 2 0]]
-                if {$c in $seen} { ::impulse::util::fail "$f: cell $c is already in another file" }
+                if {$c in $seen} { ::impulse::util::fail 0811 "$f: cell $c is already in another file" }
                 lappend seen $c
                 lappend cells $n
             } else { lappend have [render $n] }
@@ -692,11 +692,11 @@ proc ::impulse::liberty::merge {corner files out} {
         set wi 0
         foreach x $have {
             while {$wi < [llength $want] && [lindex $want $wi] ne $x && [regexp {^\s*(lu_table_template|power_lut_template) } [lindex $want $wi]]} { incr wi }
-            if {$wi >= [llength $want] || [lindex $want $wi] ne $x} { ::impulse::util::fail "$f: header differs from the $corner kit header (written from another kit?)" }
+            if {$wi >= [llength $want] || [lindex $want $wi] ne $x} { ::impulse::util::fail 0812 "$f: header differs from the $corner kit header (written from another kit?)" }
             incr wi
         }
         while {$wi < [llength $want] && [regexp {^\s*(lu_table_template|power_lut_template) } [lindex $want $wi]]} { incr wi }
-        if {$wi != [llength $want]} { ::impulse::util::fail "$f: header differs from the $corner kit header (written from another kit?)" }
+        if {$wi != [llength $want]} { ::impulse::util::fail 0812 "$f: header differs from the $corner kit header (written from another kit?)" }
     }
     return [::impulse::util::write_atomic $out [render_library $corner $cells]]
 }
@@ -709,7 +709,7 @@ proc ::impulse::liberty::merge {corner files out} {
 # Warning/Error line, on one line, if there are any.
 proc ::impulse::liberty::sta_check {files} {
     set sta [auto_execok sta]
-    if {$sta eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH" }
+    if {$sta eq ""} { ::impulse::util::fail 0110 "sta (OpenSTA) not found on PATH" }
     set script [file join $::impulse::root scripts sta_read.tcl]
     set bad {}
     foreach f $files {
@@ -722,7 +722,7 @@ proc ::impulse::liberty::sta_check {files} {
             lappend bad "$f: [string map {\n { | }} [string trim $out]]"
         }
     }
-    if {[llength $bad]} { ::impulse::util::fail "sta read_liberty: [join $bad { | }]" }
+    if {[llength $bad]} { ::impulse::util::fail 0813 "sta read_liberty: [join $bad { | }]" }
     return [llength $files]
 }
 
@@ -732,7 +732,7 @@ proc ::impulse::liberty::sta_check {files} {
 proc ::impulse::liberty::yosys_map {lib {rtl {}}} {
     package require json
     set yosys [auto_execok yosys]
-    if {$yosys eq ""} { ::impulse::util::fail "yosys not found on PATH" }
+    if {$yosys eq ""} { ::impulse::util::fail 0111 "yosys not found on PATH" }
     if {$rtl eq ""} { set rtl [file join $::impulse::root scripts yosys_check.v] }
     package require sha256
     set dir [::impulse::util::workdir yosys]
@@ -747,7 +747,7 @@ proc ::impulse::liberty::yosys_map {lib {rtl {}}} {
     set ::env(IMPULSE_RTL) [file normalize $rtl]
     set ::env(IMPULSE_JSON) $json
     if {[catch {exec {*}$yosys -q -c [file join $::impulse::root scripts yosys_map.tcl] 2>@1} out]} {
-        ::impulse::util::fail "yosys map on $lib failed: [lindex [lsearch -all -inline -regexp [split $out \n] {ERROR|rror}] 0]"
+        ::impulse::util::fail 0814 "yosys map on $lib failed: [lindex [lsearch -all -inline -regexp [split $out \n] {ERROR|rror}] 0]"
     }
     set net [::json::json2dict [::impulse::util::read_file $json]]
     file delete $json

@@ -19,8 +19,8 @@ namespace eval ::impulse::meter {
 
 # beta VDD CY T -- gain of the CCCS, VDD*Cy/T. A zero or negative T or Cy is an error.
 proc ::impulse::meter::beta {vdd cy T} {
-    if {!([string is double -strict $T] && $T > 0)} { ::impulse::util::fail "power meter: period T must be > 0, got '$T'" }
-    if {!([string is double -strict $cy] && $cy > 0)} { ::impulse::util::fail "power meter: Cy must be > 0, got '$cy'" }
+    if {!([string is double -strict $T] && $T > 0)} { ::impulse::util::fail 0610 "power meter: period T must be > 0, got '$T'" }
+    if {!([string is double -strict $cy] && $cy > 0)} { ::impulse::util::fail 0610 "power meter: Cy must be > 0, got '$cy'" }
     return [expr {$vdd * $cy / $T}]
 }
 

@@ -119,7 +119,7 @@ proc ::impulse::power::energy {res p vdd deck {strict 1}} {
     # (a large offset before the window) would leave the difference to rounding.
     set ulp [expr {$TM * 1e-5 * max(abs([dict get $res ${p}_y1]), abs([dict get $res ${p}_y2]))}]
     if {$ulp > max(0.01 * abs($em), $FLOOR)} {
-        ::impulse::util::fail "$deck: window $p: meter node at [dict get $res ${p}_y1] V, its 6-digit reading resolves only [num $ulp] J of a [num $em] J window"
+        ::impulse::util::fail 0601 "$deck: window $p: meter node at [dict get $res ${p}_y1] V, its 6-digit reading resolves only [num $ulp] J of a [num $em] J window"
     }
     set d [expr {abs($em - $ei)}]
     if {abs($ei) > 100 * $FLOOR && $d / abs($ei) > $worst} {
@@ -127,7 +127,7 @@ proc ::impulse::power::energy {res p vdd deck {strict 1}} {
         set worst_where "[file tail [file dirname $deck]] $p ([num $em] J vs [num $ei] J)"
     }
     if {$strict && $d > max($TOL_INTEGRAL * abs($ei), $FLOOR)} {
-        ::impulse::util::fail "$deck: window $p: meter energy [num $em] J and the supply-current integral [num $ei] J differ by more than [expr {100*$TOL_INTEGRAL}]%"
+        ::impulse::util::fail 0602 "$deck: window $p: meter energy [num $em] J and the supply-current integral [num $ei] J differ by more than [expr {100*$TOL_INTEGRAL}]%"
     }
     return [list $em $ei]
 }
@@ -231,14 +231,14 @@ proc ::impulse::power::pin_energies {desc job res} {
             set a [dict get $res p${k}_${o}_0]; set b [dict get $res p${k}_${o}_1]
             if {$o eq $through} {
                 # The state's output: it must switch rail to rail, the same way at every point.
-                if {abs($b - $a) < 0.9 * $vdd} { ::impulse::util::fail "$deck: point $k: output $o did not switch (from [num $a] to [num $b] V) in a state that switches it" }
+                if {abs($b - $a) < 0.9 * $vdd} { ::impulse::util::fail 0603 "$deck: point $k: output $o did not switch (from [num $a] to [num $b] V) in a state that switches it" }
                 set d [expr {$b > $a ? "rise" : "fall"}]
-                if {$odir ne "" && $d ne $odir} { ::impulse::util::fail "$deck: point $k: output $o switched both ways" }
+                if {$odir ne "" && $d ne $odir} { ::impulse::util::fail 0603 "$deck: point $k: output $o switched both ways" }
                 set odir $d
                 continue
             }
             if {$hi - $lo > 0.4 * $vdd || abs($b - $a) > 0.03 * $vdd} {
-                ::impulse::util::fail "$deck: point $k: output $o moved ([num $lo]..[num $hi] V) while [dict get $job pin] toggled in its held state"
+                ::impulse::util::fail 0603 "$deck: point $k: output $o moved ([num $lo]..[num $hi] V) while [dict get $job pin] toggled in its held state"
             }
         }
         if {!$fonly} { lappend rise [lindex [energy $res p${k}r $vdd $deck 0] 0] }
@@ -301,12 +301,12 @@ proc ::impulse::power::through_arc {out pin st vdd} {
         if {[dict get $a related] eq $pin && [dict get $a pin] eq $o && [dict exists $a ${dir}_power]
             && (![dict exists $a when] || [dict get $a when] eq "")} { set found $a }
     }
-    if {$found eq ""} { ::impulse::util::fail "pin power of $pin: a state switches $o (${dir}) but there is no $pin->$o ${dir}_power arc without when" }
+    if {$found eq ""} { ::impulse::util::fail 0604 "pin power of $pin: a state switches $o (${dir}) but there is no $pin->$o ${dir}_power arc without when" }
     set i1 [dict get $out index_1]
     set cl [expr {$dir eq "rise" ? [lindex [dict get $out index_2] 0] * $vdd * $vdd : 0.0}]
     lmap s [dict get $st passive] e [dict get $st fall] {
         set i [lsearch -exact [lmap x $i1 { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
-        if {$i < 0} { ::impulse::util::fail "pin power of $pin: no arc row at slew $s" }
+        if {$i < 0} { ::impulse::util::fail 0604 "pin power of $pin: no arc row at slew $s" }
         expr {$e - [lindex [dict get $found ${dir}_power] $i 0] - $cl}
     }
 }
@@ -500,7 +500,7 @@ proc ::impulse::power::leak_states {desc jobs results} {
                 if {[dict exists $desc outputs $o three_state]
                     && [::impulse::derive::eval_function [dict get $desc outputs $o three_state] $combo]} continue
                 if {$v > 0.97 * $vdd} { lappend terms $o } elseif {$v < 0.03 * $vdd} { lappend terms !$o } else {
-                    ::impulse::util::fail "$deck: state $m: output $o at [num $v] V is not at a rail after [num $tstop] s"
+                    ::impulse::util::fail 0605 "$deck: state $m: output $o at [num $v] V is not at a rail after [num $tstop] s"
                 }
             }
             set w [join $terms &]
@@ -508,7 +508,7 @@ proc ::impulse::power::leak_states {desc jobs results} {
             set ps [expr {[lindex [energy $res s$m $vdd $deck] 0] / ($tstop / 4)}]
             set settle [expr {max($settle, abs($ps - $pl) / $pl)}]
             if {abs($ps - $pl) > $LEAK_SETTLE_TOL * $pl} {
-                ::impulse::util::fail "$deck: state $m ([join [dict values $combo] {}]): leakage not settled ([num $ps] W over the third quarter, [num $pl] W over the second half)"
+                ::impulse::util::fail 0606 "$deck: state $m ([join [dict values $combo] {}]): leakage not settled ([num $ps] W over the third quarter, [num $pl] W over the second half)"
             }
             # The early window is reported only; at the long steps there its current integral
             # is too coarse to cross-check, so it is the meter's corrected reading alone.
@@ -551,7 +551,7 @@ proc ::impulse::power::assemble {desc corner byid results out} {
             set pick {apply {{job e slews} {
                 lmap s $slews {
                     set i [lsearch -exact [lmap x [dict get $job slews] { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
-                    if {$i < 0} { ::impulse::util::fail "[dict get $job id]: no point at slew $s" }
+                    if {$i < 0} { ::impulse::util::fail 0607 "[dict get $job id]: no point at slew $s" }
                     lindex $e $i
                 }
             }}}
@@ -650,7 +650,7 @@ proc ::impulse::power::divider_balance {lib {opts {}}} {
     set v [file join $dir divider.v]
     ::impulse::util::write_atomic $v [::impulse::util::fill_template divider.v [dict create CELL $cell]]
     set sta [auto_execok sta]
-    if {$sta eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH" }
+    if {$sta eq ""} { ::impulse::util::fail 0110 "sta (OpenSTA) not found on PATH" }
     set h [::impulse::liberty::header [dict get $c liberty]]
     set ::env(IMPULSE_LIB) [file normalize $lib]
     set ::env(IMPULSE_V) $v
@@ -660,13 +660,13 @@ proc ::impulse::power::divider_balance {lib {opts {}}} {
     set rc [catch {exec {*}$sta -no_init -no_splash -exit [file join $::impulse::root scripts sta_power.tcl] 2>@1} out]
     foreach k {IMPULSE_LIB IMPULSE_V IMPULSE_PERIOD_NS IMPULSE_SLEW_NS IMPULSE_LOAD_PF} { unset ::env($k) }
     if {$rc} {
-        ::impulse::util::fail "sta report_power on $v failed: [string map {\n { | }} $out]"
+        ::impulse::util::fail 0609 "sta report_power on $v failed: [string map {\n { | }} $out]"
     }
     foreach l [split $out \n] {
-        if {[regexp {Warning|Error} $l]} { ::impulse::util::fail "sta report_power on $v: [string trim $l]" }
+        if {[regexp {Warning|Error} $l]} { ::impulse::util::fail 0609 "sta report_power on $v: [string trim $l]" }
     }
     if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $out -> pi ps pl pt]} {
-        ::impulse::util::fail "sta report_power on $v: no instance power in its output"
+        ::impulse::util::fail 0609 "sta report_power on $v: no instance power in its output"
     }
     set spice [expr {$em / $T}]
     return [dict create spice $spice integral [expr {$ei / $T}] window $T deck $path \

@@ -23,20 +23,20 @@ proc ::impulse::release::unmet_rows {path} {
         set cells [lmap c [lrange [split $t |] 1 end-1] { string trim $c }]
         if {!$header} {
             if {[string tolower $cells] ne $columns} {
-                ::impulse::util::fail "$path:$ln: table header must be | [join $columns { | }] |, got '$t'"
+                ::impulse::util::fail 1301 "$path:$ln: table header must be | [join $columns { | }] |, got '$t'"
             }
             set header 1
             continue
         }
         if {[regexp {^[-: ]+$} [join $cells ""]]} continue
         if {[llength $cells] != [llength $columns]} {
-            ::impulse::util::fail "$path:$ln: row has [llength $cells] cells, the table [llength $columns]"
+            ::impulse::util::fail 1301 "$path:$ln: row has [llength $cells] cells, the table [llength $columns]"
         }
         set row [dict create line $ln]
         foreach k $columns v $cells { dict set row $k $v }
         lappend rows $row
     }
-    if {!$header} { ::impulse::util::fail "$path: no table (| [join $columns { | }] |)" }
+    if {!$header} { ::impulse::util::fail 1301 "$path: no table (| [join $columns { | }] |)" }
     return $rows
 }
 
@@ -97,7 +97,7 @@ proc ::impulse::release::notes {root version date} {
         set libs [lsort [glob -nocomplain -directory $d *.lib]]
         if {[llength $libs]} { lappend corners [file tail $d] $libs }
     }
-    if {![llength $corners]} { ::impulse::util::fail "[file join $root liberty]: no liberty/<corner>/*.lib to release" }
+    if {![llength $corners]} { ::impulse::util::fail 1302 "[file join $root liberty]: no liberty/<corner>/*.lib to release" }
     append md "Corners: [join [dict keys $corners] {, }] (one Liberty file per cell under liberty/<corner>/, merged by `make merge`).\n\n"
     foreach {corner libs} $corners {
         append md "### Cells and arcs at $corner\n\n| cell | timing groups | by timing_type | internal_power groups | leakage states |\n|---|---|---|---|---|\n"
@@ -124,29 +124,29 @@ proc ::impulse::release::notes {root version date} {
     set acc [report $root accuracy.md]
     foreach {corner -} $corners {
         set sec [section $acc "## Corner $corner"]
-        if {$sec eq ""} { ::impulse::util::fail "[file join $root reports accuracy.md]: no section '## Corner $corner'" }
+        if {$sec eq ""} { ::impulse::util::fail 1303 "[file join $root reports accuracy.md]: no section '## Corner $corner'" }
         append md "Timing, capacitance, power and leakage at $corner (reports/accuracy.md, `make check`): [section $sec {### Bars}]\n\n"
         foreach h {{### vs kit (shared grid points)} {### vs direct off-grid runs}} {
             set t [lindex [tables [section $sec $h]] 0]
-            if {$t eq ""} { ::impulse::util::fail "[file join $root reports accuracy.md]: no table under '$h' at $corner" }
+            if {$t eq ""} { ::impulse::util::fail 1303 "[file join $root reports accuracy.md]: no table under '$h' at $corner" }
             append md "[string range $h 4 end]:\n\n$t\n\n"
         }
     }
     set con [report $root constraints.md]
     set t [lindex [tables [section $con {## Constraints vs direct searches at off-grid slew pairs}]] 0]
-    if {$t eq ""} { ::impulse::util::fail "[file join $root reports constraints.md]: no direct-search table" }
+    if {$t eq ""} { ::impulse::util::fail 1303 "[file join $root reports constraints.md]: no direct-search table" }
     set rows [lrange [split $t \n] 2 end]
     set ok [llength [lsearch -all -regexp $rows {\|\s*ok\s*\|\s*$}]]
     append md "Constraints vs direct searches (reports/constraints.md, `tclsh bench/constraints.tcl`): $ok of [llength $rows] off-grid pairs within their bar.\n\n"
     set ring [report $root ring-bench.md]
     set t [lindex [tables $ring] 0]
-    if {$t eq ""} { ::impulse::util::fail "[file join $root reports ring-bench.md]: no table" }
+    if {$t eq ""} { ::impulse::util::fail 1303 "[file join $root reports ring-bench.md]: no table" }
     # Only the model's columns: the silicon ones are filled from whatever CSV the last bench
     # was given (today a hand-written example), not a measured error of the release.
     append md "Ring-oscillator bench (reports/ring-bench.md, `make bench`; STA on our Liberty against ngspice):\n\n[columns $t {quantity {STA prediction} ngspice {STA vs ngspice} bound within}]\n\n"
     set pw [report $root power.md]
     set b [section $pw {## Bound}]
-    if {![regexp {\*\*Bound:[^*]*\*\*} $b bound]} { ::impulse::util::fail "[file join $root reports power.md]: no **Bound: ...** line" }
+    if {![regexp {\*\*Bound:[^*]*\*\*} $b bound]} { ::impulse::util::fail 1303 "[file join $root reports power.md]: no **Bound: ...** line" }
     append md "Power tables (reports/power.md): $bound\n\n"
     return $md
 }

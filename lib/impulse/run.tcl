@@ -9,7 +9,7 @@ namespace eval ::impulse::run {
 # not a number. Nothing is ever defaulted.
 proc ::impulse::run::ngspice {deck {names {}}} {
     set exe [auto_execok ngspice]
-    if {$exe eq ""} { ::impulse::util::fail "ngspice not found on PATH (needed to run $deck)" }
+    if {$exe eq ""} { ::impulse::util::fail 0113 "ngspice not found on PATH (needed to run $deck)" }
     set dir [file dirname $deck]
     set log [file rootname $deck].log
     set cwd [pwd]
@@ -26,19 +26,19 @@ proc ::impulse::run::ngspice {deck {names {}}} {
 # or non-numeric result.
 proc ::impulse::run::check {deck out rc err names} {
     if {$rc} {
-        ::impulse::util::fail "$deck: ngspice failed: [first_error $out $err]"
+        ::impulse::util::fail 0508 "$deck: ngspice failed: [first_error $out $err]"
     }
     set benign [end_residues $deck $out]
     set aborted [regexp -all -line {simulation\(s\) aborted} $out]
     foreach pat {{Timestep too small} {simulation\(s\) aborted} {Error: measure} {no such vector} {Error on line}} {
         if {$pat in {{Timestep too small} {simulation\(s\) aborted}} && $aborted <= $benign} continue
         if {[regexp -line "^.*$pat.*\$" $out line]} {
-            ::impulse::util::fail "$deck: ngspice: [string trim $line]"
+            ::impulse::util::fail 0509 "$deck: ngspice: [string trim $line]"
         }
     }
-    if {[catch {parse_results $out} res]} { ::impulse::util::fail "$deck: $res" }
+    if {[catch {parse_results $out} res]} { ::impulse::util::fail 0505 "$deck: $res" }
     foreach n $names {
-        if {![dict exists $res $n]} { ::impulse::util::fail "$deck: result '$n' missing (meas failed?): [first_error $out {}]" }
+        if {![dict exists $res $n]} { ::impulse::util::fail 0511 "$deck: result '$n' missing (meas failed?): [first_error $out {}]" }
     }
     check_ranges $deck $res
     return $res
@@ -89,18 +89,18 @@ proc ::impulse::run::parse_results {text} {
     set ln 0
     set lines [split $text \n]
     if {[string match RESULT* [lindex $lines end]]} {
-        ::impulse::util::fail "output cut inside a RESULT line: '[lindex $lines end]'"
+        ::impulse::util::fail 0512 "output cut inside a RESULT line: '[lindex $lines end]'"
     }
     foreach line $lines {
         incr ln
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> n v]} {
-            if {![regexp $NUMBER $v] || ![string is double -strict $v]} { ::impulse::util::fail "result '$n' is not a number: '$v'" }
+            if {![regexp $NUMBER $v] || ![string is double -strict $v]} { ::impulse::util::fail 0513 "result '$n' is not a number: '$v'" }
             if {[dict exists $where $n]} {
-                ::impulse::util::fail "result '$n' printed twice (lines [dict get $where $n] and $ln)"
+                ::impulse::util::fail 0514 "result '$n' printed twice (lines [dict get $where $n] and $ln)"
             }
             dict set where $n $ln
             if {[catch {expr {double($v)}} x] || $x != $x || abs($x) > 1e300} {
-                ::impulse::util::fail "result '$n' is not finite: '$v'"
+                ::impulse::util::fail 0513 "result '$n' is not finite: '$v'"
             }
             dict set res $n $v
         }
@@ -158,30 +158,30 @@ proc ::impulse::run::check_ranges {deck res} {
             set floor [expr {$what eq "delay" && [info exists slew($k)] ? -0.5 * $slew($k) / 0.6 : 0.0}]
             if {$v <= $floor || ($window ne "" && $v >= $window)} {
                 set lo [expr {$floor < 0 ? "above [format %.6g $floor] s (half the input ramp before its 50% point)" : "positive"}]
-                ::impulse::util::fail "$deck: result $n = $v s: a [expr {$what eq "tran" ? "transition" : "delay"}] must be $lo and below the session window$wtext"
+                ::impulse::util::fail 0515 "$deck: result $n = $v s: a [expr {$what eq "tran" ? "transition" : "delay"}] must be $lo and below the session window$wtext"
             }
         } elseif {[regexp {^p[0-9]+_(value|lo|ref)$} $n]} {
             if {$window ne "" && abs($v) >= $window} {
-                ::impulse::util::fail "$deck: result $n = $v s: a constraint skew must lie inside the session window$wtext"
+                ::impulse::util::fail 0515 "$deck: result $n = $v s: a constraint skew must lie inside the session window$wtext"
             }
         } elseif {[regexp {^p[0-9]+_(err|runs)$} $n -> what]} {
             if {$v != round($v) || $v < ($what eq "runs" ? 1 : 0) || $v > 1e5} {
-                ::impulse::util::fail "$deck: result $n = $v: must be a [expr {$what eq "runs" ? "positive" : "non-negative"}] integer"
+                ::impulse::util::fail 0515 "$deck: result $n = $v: must be a [expr {$what eq "runs" ? "positive" : "non-negative"}] integer"
             }
         } elseif {$n in {qrise qfall}} {
             set c [expr {abs($v) / $vdd}]
             if {$c < $MIN_CAP || $c > $MAX_CAP} {
-                ::impulse::util::fail "$deck: result $n = $v C: pin capacitance [format %.4g $c] F outside \[$MIN_CAP, $MAX_CAP\] F"
+                ::impulse::util::fail 0516 "$deck: result $n = $v C: pin capacitance [format %.4g $c] F outside \[$MIN_CAP, $MAX_CAP\] F"
             }
         } elseif {[regexp {^(.*)_qi$} $n -> p] && [dict exists $res ${p}_y1] && [dict exists $res ${p}_y2] && [dict exists $res ${p}_yi]} {
             set e [expr {$vdd * $v}]
             if {abs($e) > $MAX_ENERGY} {
-                ::impulse::util::fail "$deck: result $n = $v C: window energy [format %.4g $e] J beyond +-[format %g $MAX_ENERGY] J"
+                ::impulse::util::fail 0517 "$deck: result $n = $v C: window energy [format %.4g $e] J beyond +-[format %g $MAX_ENERGY] J"
             }
             set tm $::impulse::power::TM; set ry $::impulse::power::RY; set cy $::impulse::power::CY
             set em [expr {$tm * ([dict get $res ${p}_y2] - [dict get $res ${p}_y1] + [dict get $res ${p}_yi] / ($ry * $cy))}]
             if {abs($em) > $MAX_ENERGY} {
-                ::impulse::util::fail "$deck: results ${p}_y1/y2/yi: meter energy [format %.4g $em] J beyond +-[format %g $MAX_ENERGY] J"
+                ::impulse::util::fail 0517 "$deck: results ${p}_y1/y2/yi: meter energy [format %.4g $em] J beyond +-[format %g $MAX_ENERGY] J"
             }
         }
     }

@@ -57,10 +57,10 @@ proc ::impulse::silicon::read {path} {
     # Version line: the first line, exactly `# impulse-ledger silicon vN`.
     set first [string trimright [lindex $lines 0] \r]
     if {![regexp {^#\s*impulse-ledger\s+silicon\s+v(\S+)\s*$} $first -> ver]} {
-        ::impulse::util::fail "$path:1: missing version line '# impulse-ledger silicon v1' (got '[string range $first 0 60]')"
+        ::impulse::util::fail 1120 "$path:1: missing version line '# impulse-ledger silicon v1' (got '[string range $first 0 60]')"
     }
     if {$ver ni $versions} {
-        ::impulse::util::fail "$path:1: unknown format version 'v$ver' (this reader knows v[join $versions {, v}])"
+        ::impulse::util::fail 1120 "$path:1: unknown format version 'v$ver' (this reader knows v[join $versions {, v}])"
     }
     set header {}
     set rows {}
@@ -69,7 +69,7 @@ proc ::impulse::silicon::read {path} {
         set text [string trimright [lindex $lines [expr {$ln - 1}]] \r]
         if {[string trim $text] eq "" || [string index [string trimleft $text] 0] eq "#"} { continue }
         if {[catch {::csv::split $text} fields]} {
-            ::impulse::util::fail "$path:$ln: not a CSV row: $fields"
+            ::impulse::util::fail 1121 "$path:$ln: not a CSV row: $fields"
         }
         set fields [lmap f $fields {string trim $f}]
         if {$header eq ""} {
@@ -77,41 +77,41 @@ proc ::impulse::silicon::read {path} {
             continue
         }
         if {[llength $fields] != [llength $header]} {
-            ::impulse::util::fail "$path:$ln: row has [llength $fields] fields, header has [llength $header]"
+            ::impulse::util::fail 1121 "$path:$ln: row has [llength $fields] fields, header has [llength $header]"
         }
         set row [dict create line $ln]
         foreach col $header val $fields {
             lassign [dict get $columns $col] key scale kind
             if {$kind eq "text"} {
-                if {$col eq "site" && $val eq ""} { ::impulse::util::fail "$path:$ln: field site: empty site id" }
+                if {$col eq "site" && $val eq ""} { ::impulse::util::fail 1122 "$path:$ln: field site: empty site id" }
                 dict set row $key $val
                 continue
             }
             if {$val eq ""} {
-                if {$kind in {vdd temp}} { ::impulse::util::fail "$path:$ln: field $col: empty (required)" }
+                if {$kind in {vdd temp}} { ::impulse::util::fail 1122 "$path:$ln: field $col: empty (required)" }
                 continue
             }
             # Plain decimal numbers only: Tcl would also read 0x10 (hex), 1_000, nan and inf.
             if {![string is double -strict $val]} {
-                ::impulse::util::fail "$path:$ln: field $col: '$val' is not a number"
+                ::impulse::util::fail 1122 "$path:$ln: field $col: '$val' is not a number"
             }
             if {![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $val]} {
-                ::impulse::util::fail "$path:$ln: field $col: '$val' is not a decimal number"
+                ::impulse::util::fail 1122 "$path:$ln: field $col: '$val' is not a decimal number"
             }
             # 1e400 reads as Inf, 1e-400 as 0: out of the range of a double
             set x [expr {double($val)}]
             if {$x != $x || abs($x) > 1e300 || ($x == 0 && [regexp {[1-9]} [lindex [split [string tolower $val] e] 0]])} {
-                ::impulse::util::fail "$path:$ln: field $col: '$val' is out of range"
+                ::impulse::util::fail 1122 "$path:$ln: field $col: '$val' is out of range"
             }
             switch -- $kind {
                 vdd - pos {
-                    if {$val <= 0} { ::impulse::util::fail "$path:$ln: field $col: '$val' must be > 0" }
+                    if {$val <= 0} { ::impulse::util::fail 1122 "$path:$ln: field $col: '$val' must be > 0" }
                 }
                 nonneg {
-                    if {$val < 0} { ::impulse::util::fail "$path:$ln: field $col: '$val' must not be negative" }
+                    if {$val < 0} { ::impulse::util::fail 1122 "$path:$ln: field $col: '$val' must not be negative" }
                 }
                 temp {
-                    if {$val < -273.15} { ::impulse::util::fail "$path:$ln: field $col: '$val' is below absolute zero" }
+                    if {$val < -273.15} { ::impulse::util::fail 1122 "$path:$ln: field $col: '$val' is below absolute zero" }
                 }
             }
             dict set row $key [expr {double($val) * $scale}]
@@ -119,17 +119,17 @@ proc ::impulse::silicon::read {path} {
         if {![dict exists $row notes]} { dict set row notes "" }
         set site [dict get $row site]
         if {[dict exists $seen $site]} {
-            ::impulse::util::fail "$path:$ln: field site: duplicate site id '$site' (first on line [dict get $seen $site])"
+            ::impulse::util::fail 1123 "$path:$ln: field site: duplicate site id '$site' (first on line [dict get $seen $site])"
         }
         dict set seen $site $ln
         set hasP [dict exists $row ring_period]
         set hasF [dict exists $row ring_freq]
         if {!$hasP && !$hasF} {
-            ::impulse::util::fail "$path:$ln: field ring_period_ns: empty, and ring_freq_MHz empty too (one is required)"
+            ::impulse::util::fail 1124 "$path:$ln: field ring_period_ns: empty, and ring_freq_MHz empty too (one is required)"
         } elseif {$hasP && $hasF} {
             set pf [expr {[dict get $row ring_period] * [dict get $row ring_freq]}]
             if {abs($pf - 1.0) > $tol_period_freq} {
-                ::impulse::util::fail [format "%s:%d: field ring_freq_MHz: %s MHz disagrees with ring_period_ns %s ns by %.3f%% (limit %.1f%%)" \
+                ::impulse::util::fail 1124 [format "%s:%d: field ring_freq_MHz: %s MHz disagrees with ring_period_ns %s ns by %.3f%% (limit %.1f%%)" \
                     $path $ln [lindex $fields [lsearch $header ring_freq_MHz]] \
                     [lindex $fields [lsearch $header ring_period_ns]] [expr {100*abs($pf - 1.0)}] [expr {100*$tol_period_freq}]]
             }
@@ -140,8 +140,8 @@ proc ::impulse::silicon::read {path} {
         }
         lappend rows $row
     }
-    if {$header eq ""} { ::impulse::util::fail "$path:$n: no header row after the version line" }
-    if {![llength $rows]} { ::impulse::util::fail "$path:$n: no measurement rows" }
+    if {$header eq ""} { ::impulse::util::fail 1125 "$path:$n: no header row after the version line" }
+    if {![llength $rows]} { ::impulse::util::fail 1125 "$path:$n: no measurement rows" }
     return $rows
 }
 
@@ -152,16 +152,16 @@ proc ::impulse::silicon::check_header {path ln fields} {
     set seen {}
     foreach f $fields {
         if {![dict exists $columns $f]} {
-            ::impulse::util::fail "$path:$ln: field $f: unknown column (known: [join [dict keys $columns] {, }])"
+            ::impulse::util::fail 1126 "$path:$ln: field $f: unknown column (known: [join [dict keys $columns] {, }])"
         }
-        if {$f in $seen} { ::impulse::util::fail "$path:$ln: field $f: column given twice" }
+        if {$f in $seen} { ::impulse::util::fail 1126 "$path:$ln: field $f: column given twice" }
         lappend seen $f
     }
     foreach req {site vdd_V temp_C} {
-        if {$req ni $fields} { ::impulse::util::fail "$path:$ln: field $req: missing column" }
+        if {$req ni $fields} { ::impulse::util::fail 1126 "$path:$ln: field $req: missing column" }
     }
     if {"ring_period_ns" ni $fields && "ring_freq_MHz" ni $fields} {
-        ::impulse::util::fail "$path:$ln: field ring_period_ns: missing column (one of ring_period_ns, ring_freq_MHz is required)"
+        ::impulse::util::fail 1126 "$path:$ln: field ring_period_ns: missing column (one of ring_period_ns, ring_freq_MHz is required)"
     }
     return $fields
 }

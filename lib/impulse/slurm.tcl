@@ -32,7 +32,7 @@ namespace eval ::impulse::slurm {
 # tool NAME -- the path of a Slurm client command, or a one-line error.
 proc ::impulse::slurm::tool {name} {
     set exe [auto_execok $name]
-    if {$exe eq ""} { ::impulse::util::fail "$name not found on PATH (the slurm executor needs Slurm's client commands and a reachable cluster)" }
+    if {$exe eq ""} { ::impulse::util::fail 0520 "$name not found on PATH (the slurm executor needs Slurm's client commands and a reachable cluster)" }
     return $exe
 }
 
@@ -59,7 +59,7 @@ proc ::impulse::slurm::run_queue {jobs maxrun} {
             set msg [expr {[dict get $opts -errorcode] eq "IMPULSE" ? $got : "sbatch: $got"}]
             foreach job $batch {
                 incr ::impulse::engine::running
-                ::impulse::engine::fail_job $job "[dict get $job deckfile]: not submitted to Slurm: $msg"
+                ::impulse::engine::fail_job $job [::impulse::util::numbered 0521 "[dict get $job deckfile]: not submitted to Slurm: $msg"]
             }
             continue
         }
@@ -111,8 +111,8 @@ proc ::impulse::slurm::submit {sbatch jobs maxrun} {
     set minutes [expr {int(ceil($limit / 60.0))}]
     set cmd [list {*}$sbatch --parsable --job-name=impulse --array=$array --ntasks=1 --cpus-per-task=1 \
         --time=$minutes --output=[file join $bdir slurm-%a.out] --chdir=$bdir {*}[options] $task]
-    if {[catch {exec {*}$cmd 2>@1} out]} { ::impulse::util::fail "sbatch failed: [string map {\n { }} [string trim $out]]" }
-    if {![regexp -line {^([0-9]+)(;\S+)?$} [string trim $out] -> aid]} { ::impulse::util::fail "sbatch printed no job id: [string range $out 0 120]" }
+    if {[catch {exec {*}$cmd 2>@1} out]} { ::impulse::util::fail 0521 "sbatch failed: [string map {\n { }} [string trim $out]]" }
+    if {![regexp -line {^([0-9]+)(;\S+)?$} [string trim $out] -> aid]} { ::impulse::util::fail 0521 "sbatch printed no job id: [string range $out 0 120]" }
     set live {}
     set i 0
     foreach job $jobs {
@@ -206,7 +206,7 @@ proc ::impulse::slurm::final_state {t} {
 
 # lost JOB STATE REASON -- fail a task that ended without a result (the engine caches nothing).
 proc ::impulse::slurm::lost {job state reason} {
-    ::impulse::engine::fail_job $job [message $job $state $reason]
+    ::impulse::engine::fail_job $job [::impulse::util::numbered 0522 [message $job $state $reason]]
 }
 
 # message JOB STATE REASON -- the one-line error of a task that ended without a result.
@@ -234,12 +234,12 @@ proc ::impulse::slurm::collect {job rcfile} {
     if {[catch {
         set rcline [string trim [::impulse::util::read_file $rcfile]]
         if {![regexp {^([0-9]+) (\S+) (\S+)$} $rcline -> rc node sum]} {
-            ::impulse::util::fail "[dict get $job deckfile]: Slurm job [dict get $job task]: unreadable $rcfile: '$rcline'"
+            ::impulse::util::fail 0523 "[dict get $job deckfile]: Slurm job [dict get $job task]: unreadable $rcfile: '$rcline'"
         }
         set out [::impulse::util::read_file [file join $dir slurm.out]]
         set want [lindex [::impulse::kit::ngspice_binary] 3]
         if {$rc == 0 && $sum ne $want} {
-            ::impulse::util::fail "[dict get $job deckfile]: node $node ran an ngspice binary (sha256 $sum) other than the one of the cache key ($want); not cached"
+            ::impulse::util::fail 0524 "[dict get $job deckfile]: node $node ran an ngspice binary (sha256 $sum) other than the one of the cache key ($want); not cached"
         }
         ::impulse::engine::finish $job $out $rc [expr {$rc ? "ngspice exit code $rc on $node" : ""}]
     } msg opts]} {

@@ -3,23 +3,38 @@ namespace eval ::impulse {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 namespace eval ::impulse::util {
-    namespace export fail write_atomic read_file fill_template template_path workdir check_writable
+    namespace export fail numbered write_atomic read_file fill_template template_path workdir check_writable
 }
 
-# fail MSG -- raise a one-line error under the IMPULSE error code.
-# Every user-facing error goes through here so the CLI can print it without a stack trace.
-proc ::impulse::util::fail {msg} {
-    return -code error -errorcode IMPULSE [string map {\n { }} $msg]
+# fail NUM MSG -- raise a one-line error `IMPULSE-NUM MSG` under the IMPULSE error code.
+# Every user-facing error goes through here so the CLI can print it without a stack trace;
+# NUM (four digits) is its stable number, listed with cause and fix in docs/errors.md.
+proc ::impulse::util::fail {num msg} {
+    return -code error -errorcode IMPULSE [numbered $num $msg]
+}
+
+# numbered NUM MSG -- MSG as one line starting with `IMPULSE-NUM `, for fail and for messages
+# collected before they are raised (a failed session's, in the pool). A MSG that carries a
+# number already (an error passed on with its deck put in front, as the session checks and the
+# pool do) keeps that number, moved to the front: the inner error is the one to look up.
+proc ::impulse::util::numbered {num msg} {
+    if {![regexp {^[0-9]{4}$} $num]} { return -code error "impulse::util::fail: '$num' is not a four-digit error number (message: $msg)" }
+    set msg [string map {\n { }} $msg]
+    if {[regexp -indices {IMPULSE-([0-9]{4}) } $msg all n]} {
+        set num [string range $msg {*}$n]
+        set msg [string replace $msg {*}$all]
+    }
+    return "IMPULSE-$num $msg"
 }
 
 # read_file PATH -- the whole file, or a one-line error naming it (missing, a folder, unreadable).
 proc ::impulse::util::read_file {path} {
-    if {[file isdirectory $path]} { fail "$path: is a folder, expected a file" }
-    if {![file readable $path]} { fail "$path: file not found or not readable" }
+    if {[file isdirectory $path]} { fail 0101 "$path: is a folder, expected a file" }
+    if {![file readable $path]} { fail 0102 "$path: file not found or not readable" }
     if {[catch {
         set f [open $path r]
         try { read $f } finally { close $f }
-    } text]} { fail "$path: cannot read: $text" }
+    } text]} { fail 0103 "$path: cannot read: $text" }
     return $text
 }
 
@@ -41,7 +56,7 @@ proc ::impulse::util::write_atomic {path text} {
         file rename -force $tmp $path
     } msg]} {
         catch { file delete -force $tmp }
-        fail "$path: cannot write: $msg"
+        fail 0104 "$path: cannot write: $msg"
     }
     return $path
 }
@@ -50,7 +65,7 @@ proc ::impulse::util::write_atomic {path text} {
 # it; a folder that is read-only or full is a one-line error naming DIR. Called before the
 # first session of a run, so a bad output folder costs no simulation. Returns DIR.
 proc ::impulse::util::check_writable {dir} {
-    if {[file exists $dir] && ![file isdirectory $dir]} { fail "$dir: output folder is a file" }
+    if {[file exists $dir] && ![file isdirectory $dir]} { fail 0105 "$dir: output folder is a file" }
     set probe [file join $dir .impulse-probe.[pid]]
     if {[catch {
         file mkdir $dir
@@ -59,7 +74,7 @@ proc ::impulse::util::check_writable {dir} {
         file delete $probe
     } msg]} {
         catch { file delete -force $probe }
-        fail "$dir: output folder not writable: $msg"
+        fail 0106 "$dir: output folder not writable: $msg"
     }
     return $dir
 }
@@ -77,12 +92,12 @@ proc ::impulse::util::fill_template {name values} {
     set text [read_file $path]
     set map {}
     dict for {k v} $values {
-        if {[string first "{{$k}}" $text] < 0} { fail "$path: template has no placeholder {{$k}}" }
+        if {[string first "{{$k}}" $text] < 0} { fail 0107 "$path: template has no placeholder {{$k}}" }
         lappend map "{{$k}}" $v
     }
     set text [string map $map $text]
     if {[regexp {\{\{([A-Za-z0-9_]+)\}\}} $text -> key]} {
-        fail "$path: placeholder {{$key}} left unfilled"
+        fail 0108 "$path: placeholder {{$key}} left unfilled"
     }
     return $text
 }
@@ -91,6 +106,6 @@ proc ::impulse::util::fill_template {name values} {
 proc ::impulse::util::workdir {{sub {}}} {
     if {[info exists ::env(IMPULSE_WORK)]} { set w $::env(IMPULSE_WORK) } else { set w [file join $::impulse::root work] }
     set d [file join $w {*}$sub]
-    if {[catch {file mkdir $d} msg]} { fail "$d: cannot create work folder: $msg" }
+    if {[catch {file mkdir $d} msg]} { fail 0109 "$d: cannot create work folder: $msg" }
     return $d
 }

@@ -47,12 +47,12 @@ proc ::impulse::verilog::parse_expr {text {w expression}} {
         if {[regexp {^([A-Za-z_][A-Za-z0-9_\[\]]*)(.*)$} $s -> t s]} { lappend toks [list id $t]; continue }
         if {[regexp {^([01])(.*)$} $s -> t s]} { lappend toks [list const $t]; continue }
         if {[regexp {^([!'&*|+^()])(.*)$} $s -> t s]} { lappend toks [list op $t]; continue }
-        ::impulse::util::fail "$where: unexpected character '[string index $s 0]'"
+        ::impulse::util::fail 1201 "$where: unexpected character '[string index $s 0]'"
     }
     set pos 0
-    if {![llength $toks]} { ::impulse::util::fail "$where: empty expression" }
+    if {![llength $toks]} { ::impulse::util::fail 1201 "$where: empty expression" }
     set t [p_or]
-    if {$pos < [llength $toks]} { ::impulse::util::fail "$where: unexpected '[lindex $toks $pos 1]'" }
+    if {$pos < [llength $toks]} { ::impulse::util::fail 1201 "$where: unexpected '[lindex $toks $pos 1]'" }
     return $t
 }
 
@@ -96,10 +96,10 @@ proc ::impulse::verilog::p_unary {} {
     } elseif {$t eq {op (}} {
         incr pos
         set node [p_or]
-        if {[peek] ne {op )}} { ::impulse::util::fail "$where: missing ')'" }
+        if {[peek] ne {op )}} { ::impulse::util::fail 1201 "$where: missing ')'" }
         incr pos
     } else {
-        ::impulse::util::fail "$where: expected a pin, 0, 1, '!' or '(' [expr {$t eq "" ? "at the end" : "at '[lindex $t 1]'"}]"
+        ::impulse::util::fail 1201 "$where: expected a pin, 0, 1, '!' or '(' [expr {$t eq "" ? "at the end" : "at '[lindex $t 1]'"}]"
     }
     while {[peek] eq {op '}} { incr pos; set node [list not $node] }
     return $node
@@ -179,7 +179,7 @@ proc ::impulse::verilog::drive {cv t out} {
 
 # value_symbol V -- a Liberty clear_preset_var (L H N X) as a UDP next-state symbol.
 proc ::impulse::verilog::value_symbol {v where} {
-    if {![dict exists {L 0 H 1 N - X x} $v]} { ::impulse::util::fail "$where: clear_preset_var '$v' is not L, H, N or X" }
+    if {![dict exists {L 0 H 1 N - X x} $v]} { ::impulse::util::fail 1202 "$where: clear_preset_var '$v' is not L, H, N or X" }
     return [dict get {L 0 H 1 N - X x} $v]
 }
 
@@ -228,17 +228,17 @@ proc ::impulse::verilog::statetable_rows {cols table hasn where} {
     set rows {}
     foreach r $table {
         set parts [split [join $r " "] :]
-        if {[llength $parts] != 3} { ::impulse::util::fail "$where: statetable row '$r' is not 'inputs : state : next'" }
+        if {[llength $parts] != 3} { ::impulse::util::fail 1203 "$where: statetable row '$r' is not 'inputs : state : next'" }
         lassign [lmap p $parts { regexp -all -inline {\S+} $p }] ins cur next
         if {[llength $ins] != [llength $cols] || [llength $cur] != 1 || [llength $next] != 1} {
-            ::impulse::util::fail "$where: statetable row '$r' does not fit columns {$cols} and one node"
+            ::impulse::util::fail 1203 "$where: statetable row '$r' does not fit columns {$cols} and one node"
         }
         set in [lmap v $ins {
-            if {![dict exists {L 0 H 1 - ? R r F f} $v]} { ::impulse::util::fail "$where: statetable input value '$v' in '$r'" }
+            if {![dict exists {L 0 H 1 - ? R r F f} $v]} { ::impulse::util::fail 1203 "$where: statetable input value '$v' in '$r'" }
             dict get {L 0 H 1 - ? R r F f} $v
         }]
-        if {![dict exists {L 0 H 1 - ?} $cur]} { ::impulse::util::fail "$where: statetable state value '$cur' in '$r'" }
-        if {![dict exists {L 0 H 1 N - X x - x} $next]} { ::impulse::util::fail "$where: statetable next value '$next' in '$r'" }
+        if {![dict exists {L 0 H 1 - ?} $cur]} { ::impulse::util::fail 1203 "$where: statetable state value '$cur' in '$r'" }
+        if {![dict exists {L 0 H 1 N - X x - x} $next]} { ::impulse::util::fail 1203 "$where: statetable next value '$next' in '$r'" }
         set cur [dict get {L 0 H 1 - ?} $cur]
         set nx [dict get {L 0 H 1 N - X x} $next]
         set edge [expr {[lsearch -regexp $in {^[rf]$}] >= 0}]
@@ -284,7 +284,7 @@ proc ::impulse::verilog::path_edge {type sense} {
         preset { return [dict get {positive_unate posedge negative_unate negedge non_unate {}} $sense] }
         combinational* - three_state_* { return {} }
     }
-    ::impulse::util::fail "timing_type '$type' has no Verilog path in impulse::verilog"
+    ::impulse::util::fail 1204 "timing_type '$type' has no Verilog path in impulse::verilog"
 }
 
 # unwrap COND -- COND without parentheses enclosing all of it (`((B == 1'b1))` -> `B == 1'b1`):
@@ -332,15 +332,15 @@ proc ::impulse::verilog::model {cell {d {}}} {
         set tag "$where: $kind ($vars)"
         switch -- $kind {
             ff - latch {
-                if {[llength $vars] != 2} { ::impulse::util::fail "$tag: expected two variables" }
+                if {[llength $vars] != 2} { ::impulse::util::fail 1205 "$tag: expected two variables" }
                 lassign $vars v1 v2
                 set known [expr {$kind eq "ff" ? {next_state clocked_on clear preset clear_preset_var1 clear_preset_var2}
                                                : {data_in enable clear preset clear_preset_var1 clear_preset_var2}}]
                 dict for {k v} $attrs {
-                    if {$k ni $known} { ::impulse::util::fail "$tag: attribute '$k' is not supported by the Verilog writer" }
+                    if {$k ni $known} { ::impulse::util::fail 1205 "$tag: attribute '$k' is not supported by the Verilog writer" }
                 }
                 lassign [expr {$kind eq "ff" ? {next_state clocked_on} : {data_in enable}}] dk ck
-                foreach k [list $dk $ck] { if {![dict exists $attrs $k]} { ::impulse::util::fail "$tag: no $k" } }
+                foreach k [list $dk $ck] { if {![dict exists $attrs $k]} { ::impulse::util::fail 1205 "$tag: no $k" } }
                 set dt [parse_expr [dict get $attrs $dk] "$tag $dk"]
                 set ct [parse_expr [dict get $attrs $ck] "$tag $ck"]
                 set hasr [dict exists $attrs clear]
@@ -382,11 +382,11 @@ proc ::impulse::verilog::model {cell {d {}}} {
             }
             statetable {
                 if {[llength $vars] != 2 || [llength [lindex $vars 1]] != 1} {
-                    ::impulse::util::fail "$tag: only a statetable of one internal node is supported"
+                    ::impulse::util::fail 1205 "$tag: only a statetable of one internal node is supported"
                 }
                 lassign $vars cols node
-                foreach c $cols { if {$c ni $ins} { ::impulse::util::fail "$tag: column $c is not an input" } }
-                if {![dict exists $attrs table]} { ::impulse::util::fail "$tag: no table" }
+                foreach c $cols { if {$c ni $ins} { ::impulse::util::fail 1205 "$tag: column $c is not an input" } }
+                if {![dict exists $attrs table]} { ::impulse::util::fail 1205 "$tag: no table" }
                 set ucols $cols
                 if {$hasn} { lappend ucols notifier }
                 lappend udps [udp_text ${cell}_$node q $ucols [statetable_rows $cols [dict get $attrs table] $hasn $tag] \
@@ -395,15 +395,15 @@ proc ::impulse::verilog::model {cell {d {}}} {
                 dict lappend ctx lines "  ${cell}_$node u_$node ($node, [join $ucols {, }]);"
                 lappend summary "statetable $node"
             }
-            default { ::impulse::util::fail "$tag: unknown state group kind '$kind'" }
+            default { ::impulse::util::fail 1205 "$tag: unknown state group kind '$kind'" }
         }
     }
     dict for {p a} $outs {
         set fk [expr {[dict exists $a function] ? "function" : "state_function"}]
-        if {![dict exists $a $fk]} { ::impulse::util::fail "$where: output $p has no function or state_function" }
+        if {![dict exists $a $fk]} { ::impulse::util::fail 1205 "$where: output $p has no function or state_function" }
         set ft [parse_expr [dict get $a $fk] "$where: $p $fk"]
         foreach id [ids $ft] {
-            if {$id ni $ins && $id ni $regs} { ::impulse::util::fail "$where: output $p reads '$id', neither an input nor a state variable" }
+            if {$id ni $ins && $id ni $regs} { ::impulse::util::fail 1205 "$where: output $p reads '$id', neither an input nor a state variable" }
         }
         if {[dict exists $a three_state]} {
             set zt [parse_expr [dict get $a three_state] "$where: $p three_state"]
@@ -446,7 +446,7 @@ proc ::impulse::verilog::model {cell {d {}}} {
         } elseif {$tt eq "min_pulse_width"} {
             foreach dir {rise fall} { if {[dict exists $c $dir]} { dict set groups [list mpw $dir {*}$key] $dir {} } }
         } else {
-            ::impulse::util::fail "$where: constraint timing_type '$tt' has no Verilog timing check"
+            ::impulse::util::fail 1206 "$where: constraint timing_type '$tt' has no Verilog timing check"
         }
     }
     set checks {}
@@ -513,10 +513,10 @@ proc ::impulse::verilog::udp_parse {text {where model}} {
     set out {}
     foreach blk [udp_blocks $text] {
         if {![regexp {^primitive\s+(\w+)\s*\(([^)]*)\)\s*;(.*)endprimitive$} $blk -> name ports body]} {
-            ::impulse::util::fail "$where: cannot read primitive '[string range $blk 0 40]...'"
+            ::impulse::util::fail 1207 "$where: cannot read primitive '[string range $blk 0 40]...'"
         }
         set ports [lmap p [split $ports ,] { string trim $p }]
-        if {![regexp {table(.*?)endtable} $body -> tab]} { ::impulse::util::fail "$where: primitive $name has no table" }
+        if {![regexp {table(.*?)endtable} $body -> tab]} { ::impulse::util::fail 1207 "$where: primitive $name has no table" }
         set seq [regexp {\mreg\s+(\w+)} $body]
         set n [expr {[llength $ports] - 1}]
         set rows {}
@@ -525,9 +525,9 @@ proc ::impulse::verilog::udp_parse {text {where model}} {
             if {$line eq ""} continue
             set f [split $line :]
             if {!$seq} { set f [linsert $f 1 ?] }
-            if {[llength $f] != 3} { ::impulse::util::fail "$where: primitive $name: row '$line' is not '[expr {$seq ? "inputs : state : next" : "inputs : output"}]'" }
+            if {[llength $f] != 3} { ::impulse::util::fail 1207 "$where: primitive $name: row '$line' is not '[expr {$seq ? "inputs : state : next" : "inputs : output"}]'" }
             set raw [regexp -all -inline {\([^)]*\)|[^\s()]} [lindex $f 0]]
-            if {[llength $raw] != $n} { ::impulse::util::fail "$where: primitive $name: row '$line' has [llength $raw] inputs, not $n" }
+            if {[llength $raw] != $n} { ::impulse::util::fail 1207 "$where: primitive $name: row '$line' has [llength $raw] inputs, not $n" }
             set ins [lmap s $raw {
                 if {[string index $s 0] eq "("} { string map {( "" ) "" " " ""} $s } else {
                     expr {[dict exists {r 01 f 10 p 01 n 10 * ??} $s] ? [dict get {r 01 f 10 p 01 n 10 * ??} $s] : $s}
@@ -547,7 +547,7 @@ proc ::impulse::verilog::udp_blocks {text} {
     while {[regexp -start $i -indices {\mprimitive\M} $text m]} {
         set a [lindex $m 0]
         set b [string first endprimitive $text $a]
-        if {$b < 0} { ::impulse::util::fail "primitive without endprimitive" }
+        if {$b < 0} { ::impulse::util::fail 1207 "primitive without endprimitive" }
         set e [expr {$b + [string length endprimitive] - 1}]
         lappend out [string range $text $a $e]
         set i [expr {$e + 1}]
@@ -563,7 +563,7 @@ proc ::impulse::verilog::sym_match {sym sig} {
         ? - b { return "1'b1" }
         x { return "1'b0" }
     }
-    ::impulse::util::fail "unknown UDP symbol '$sym'"
+    ::impulse::util::fail 1207 "unknown UDP symbol '$sym'"
 }
 
 # udp_rtl UDP -- a Verilog module (for `read_verilog -formal -sv`) executing the primitive UDP (a
@@ -675,7 +675,7 @@ proc ::impulse::verilog::liberty_cell {path cell} {
             return [dict create pins $pins statetables $st has_state $seq]
         }
     }
-    ::impulse::util::fail "$path: no cell $cell"
+    ::impulse::util::fail 1208 "$path: no cell $cell"
 }
 
 # statetable_rtl NAME CELLDICT -- the reference module NAME for a Liberty cell with statetable
@@ -696,12 +696,12 @@ proc ::impulse::verilog::statetable_rtl {name c where} {
         set chain {}
         foreach r $table {
             lassign [lmap p [split $r :] { regexp -all -inline {\S+} $p }] in cur nx
-            if {[llength $in] != [llength $cols]} { ::impulse::util::fail "$where: statetable row '$r' does not fit {$cols}" }
+            if {[llength $in] != [llength $cols]} { ::impulse::util::fail 1203 "$where: statetable row '$r' does not fit {$cols}" }
             set m {}
             foreach v $in col $cols {
-                switch -- $v { L { lappend m "~$col" } H { lappend m $col } - {} default { ::impulse::util::fail "$where: statetable value '$v' (level tables only)" } }
+                switch -- $v { L { lappend m "~$col" } H { lappend m $col } - {} default { ::impulse::util::fail 1203 "$where: statetable value '$v' (level tables only)" } }
             }
-            switch -- $cur { L { lappend m "~${node}_q" } H { lappend m "${node}_q" } - {} default { ::impulse::util::fail "$where: statetable state '$cur'" } }
+            switch -- $cur { L { lappend m "~${node}_q" } H { lappend m "${node}_q" } - {} default { ::impulse::util::fail 1203 "$where: statetable state '$cur'" } }
             set v [dict get {L "1'b0" H "1'b1" N "@"} $nx]
             if {$v eq "@"} { set v ${node}_q }
             lappend chain "([expr {[llength $m] ? [join $m { & }] : "1'b1"}]) ? $v"
@@ -739,11 +739,11 @@ proc ::impulse::verilog::check_cell {cell args} {
     foreach {k v} $args {
         switch -- $k {
             -liberty { set lib $v } -model { set mod $v } -depth { set depth $v } -against { set against $v }
-            default { ::impulse::util::fail "check_cell: unknown option $k" }
+            default { ::impulse::util::fail 1209 "check_cell: unknown option $k" }
         }
     }
     set exe [auto_execok yosys]
-    if {$exe eq ""} { ::impulse::util::fail "yosys not found on PATH (needed to check the Verilog models)" }
+    if {$exe eq ""} { ::impulse::util::fail 0111 "yosys not found on PATH (needed to check the Verilog models)" }
     set t0 [clock milliseconds]
     set c [liberty_cell $lib $cell]
     set ins {}; set outs {}
@@ -751,7 +751,7 @@ proc ::impulse::verilog::check_cell {cell args} {
         if {[dict get $a direction] eq "input"} { lappend ins $p } else { lappend outs $p }
     }
     set text [::impulse::util::read_file $mod]
-    if {![regexp "\\mmodule\\s+$cell\\M" $text]} { ::impulse::util::fail "$mod: no module $cell" }
+    if {![regexp "\\mmodule\\s+$cell\\M" $text]} { ::impulse::util::fail 1208 "$mod: no module $cell" }
     set dir [::impulse::util::workdir [list verilog check $cell]]
     set gate [file join $dir gate.sv]
     ::impulse::util::write_atomic $gate [formal_model $text $mod]
@@ -776,7 +776,7 @@ proc ::impulse::verilog::check_cell {cell args} {
     }
     if {![llength $outs]} {
         # A physical cell (fill, decap): no function to prove; its model must drive nothing.
-        if {[regexp {\moutput\M} [regsub -all -line {//.*$} $text {}]]} { ::impulse::util::fail "$mod: has outputs, but $cell in $lib has none" }
+        if {[regexp {\moutput\M} [regsub -all -line {//.*$} $text {}]]} { ::impulse::util::fail 1210 "$mod: has outputs, but $cell in $lib has none" }
         return [dict create cell $cell kind physical inputs $ins outputs {} depth 0 reference none \
             seconds [expr {([clock milliseconds] - $t0) / 1000.0}] dir $dir]
     }
@@ -807,7 +807,7 @@ proc ::impulse::verilog::check_cell {cell args} {
         "setundef -undriven -zero" "clk2fflogic" "opt_clean" $sat]] \n]
     if {[catch {exec {*}$exe -q -l $log -s $ys >& /dev/null} err]} {
         set first [lsearch -inline -regexp [split [::impulse::util::read_file $log] \n] {ERROR}]
-        ::impulse::util::fail "$mod: not proved equal to $cell in [expr {$against ne "" ? $against : $lib}] ([string trim $first]; $log)"
+        ::impulse::util::fail 1211 "$mod: not proved equal to $cell in [expr {$against ne "" ? $against : $lib}] ([string trim $first]; $log)"
     }
     return [dict create cell $cell kind [expr {$seq ? "sequential" : "combinational"}] inputs $ins outputs $outs \
         depth $depth reference $ref seconds [expr {([clock milliseconds] - $t0) / 1000.0}] dir $dir]
@@ -821,20 +821,20 @@ proc ::impulse::verilog::check_cell {cell args} {
 # run's output. Errors: a tool missing or failing, an SDF ERROR line, a run past 300 s.
 proc ::impulse::verilog::run_icarus {dir sources} {
     foreach t {iverilog vvp} {
-        if {[auto_execok $t] eq ""} { ::impulse::util::fail "$t (Icarus Verilog) not found on PATH" }
+        if {[auto_execok $t] eq ""} { ::impulse::util::fail 0112 "$t (Icarus Verilog) not found on PATH" }
     }
     set vvp [file join $dir sim.vvp]
     set clog [file join $dir iverilog.log]
     if {[catch {exec iverilog -Tmax -gspecify -ginterconnect -o $vvp {*}$sources >& $clog}]} {
         set lines [lsearch -all -inline -not -regexp [split [::impulse::util::read_file $clog] \n] {Timing checks are not supported|^\s*$}]
-        ::impulse::util::fail "iverilog failed ([lindex $lines 0]; $clog)"
+        ::impulse::util::fail 1212 "iverilog failed ([lindex $lines 0]; $clog)"
     }
     set rlog [file join $dir vvp.log]
     if {[catch {exec timeout 300 vvp -n $vvp >& $rlog}]} {
-        ::impulse::util::fail "vvp $vvp failed or ran past 300 s ($rlog)"
+        ::impulse::util::fail 1212 "vvp $vvp failed or ran past 300 s ($rlog)"
     }
     set out [::impulse::util::read_file $rlog]
-    if {[regexp -line {^(SDF ERROR.*|ERROR.*)$} $out line]} { ::impulse::util::fail "$rlog: $line" }
+    if {[regexp -line {^(SDF ERROR.*|ERROR.*)$} $out line]} { ::impulse::util::fail 1212 "$rlog: $line" }
     return $out
 }
 
@@ -853,7 +853,7 @@ proc ::impulse::verilog::ring_sim {{lib {}}} {
     try {
         set sta [::impulse::bench::sta_predict [dict get $m mapped] $lib]
     } finally { unset ::env(IMPULSE_STA_SDF) }
-    if {![file exists $sdf]} { ::impulse::util::fail "bench/ring/sta_ring.tcl wrote no SDF ($sdf)" }
+    if {![file exists $sdf]} { ::impulse::util::fail 1213 "bench/ring/sta_ring.tcl wrote no SDF ($sdf)" }
     # The netlist OpenSTA timed (loops opened at the ports it names) and the wires that close it.
     set cut [file join [dict get $sta dir] ring_cut.v]
     set nl [::impulse::bench::parse_netlist $cut]
@@ -873,9 +873,9 @@ proc ::impulse::verilog::ring_sim {{lib {}}} {
         CLOSE [join $close \n] SDF $sdf FIRST 20 LAST 84 N $ndiv J 3 \
         TRST 1.0 TEN 0.3 TIMEOUT 1000]]
     set out [run_icarus $dir [concat [list $tb $cut] $models]]
-    if {[catch {::impulse::run::parse_results $out} sim]} { ::impulse::util::fail "[file join $dir vvp.log]: $sim" }
+    if {[catch {::impulse::run::parse_results $out} sim]} { ::impulse::util::fail 1214 "[file join $dir vvp.log]: $sim" }
     foreach k [list ring_period c2q_div1 c2q_div$ndiv div${ndiv}_period] {
-        if {![dict exists $sim $k]} { ::impulse::util::fail "[file join $dir vvp.log]: result '$k' missing" }
+        if {![dict exists $sim $k]} { ::impulse::util::fail 1214 "[file join $dir vvp.log]: result '$k' missing" }
     }
     return [dict create sta $sta sim $sim sdf $sdf dir $dir \
         sdf_warnings [regexp -all -inline -line {^SDF WARNING.*$} $out]]
@@ -886,7 +886,7 @@ proc ::impulse::verilog::ring_sim {{lib {}}} {
 # iopaths (IOPATH entries), slack (worst setup slack, s; only with SDC). Errors: sta failing,
 # or any Warning or Error line in its log.
 proc ::impulse::verilog::sdf_roundtrip {dir lib netlist top {sdc {}}} {
-    if {[auto_execok sta] eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH" }
+    if {[auto_execok sta] eq ""} { ::impulse::util::fail 0110 "sta (OpenSTA) not found on PATH" }
     set sdf [file join $dir $top.sdf]
     set tcl [file join $dir sdf_roundtrip.tcl]
     ::impulse::util::write_atomic $tcl [::impulse::util::fill_template verilog/sdf_roundtrip.tcl [dict create \
@@ -898,12 +898,12 @@ proc ::impulse::verilog::sdf_roundtrip {dir lib netlist top {sdc {}}} {
     set out [::impulse::util::read_file $slog]
     if {$rc || [regexp -line {^(ERROR|Error|Warning).*$} $out line]} {
         if {![info exists line]} { set line [lindex [split [string trim $out] \n] end] }
-        ::impulse::util::fail "$tcl: sta failed ($slog): [string trim $line]"
+        ::impulse::util::fail 1215 "$tcl: sta failed ($slog): [string trim $line]"
     }
     if {[catch {::impulse::run::parse_results $out} res] || ![dict exists $res iopaths]} {
-        ::impulse::util::fail "$slog: no results"
+        ::impulse::util::fail 1215 "$slog: no results"
     }
-    if {$sdc ne "" && ![dict exists $res slack]} { ::impulse::util::fail "$slog: no slack result" }
+    if {$sdc ne "" && ![dict exists $res slack]} { ::impulse::util::fail 1215 "$slog: no slack result" }
     return [dict merge $res [dict create sdf $sdf]]
 }
 
@@ -923,8 +923,8 @@ proc ::impulse::verilog::gcd_sdf {{lib {}}} {
     set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
     set src [file join $flow designs src gcd gcd.v]
     set sdc [file join $flow designs ihp-sg13g2 gcd constraint.sdc]
-    foreach f [list $src $sdc] { if {![file readable $f]} { ::impulse::util::fail "$f: not found (FLOW_HOME=$flow)" } }
-    if {[auto_execok yosys] eq ""} { ::impulse::util::fail "yosys not found on PATH" }
+    foreach f [list $src $sdc] { if {![file readable $f]} { ::impulse::util::fail 1216 "$f: not found (FLOW_HOME=$flow)" } }
+    if {[auto_execok yosys] eq ""} { ::impulse::util::fail 0111 "yosys not found on PATH" }
     set dir [::impulse::util::workdir {verilog gcd}]
     set mapped [file join $dir gcd_mapped.v]
     set ys [file join $dir gcd_map.ys]
@@ -934,7 +934,7 @@ proc ::impulse::verilog::gcd_sdf {{lib {}}} {
     file delete -force $mapped
     if {[catch {exec yosys -q -l $log -s $ys >& /dev/null}]} {
         set first [lsearch -inline -regexp [split [::impulse::util::read_file $log] \n] {ERROR}]
-        ::impulse::util::fail "$ys: yosys failed: [string trim $first]"
+        ::impulse::util::fail 1217 "$ys: yosys failed: [string trim $first]"
     }
     set rt [sdf_roundtrip $dir $lib $mapped gcd $sdc]
     set nl [::impulse::bench::parse_netlist $mapped]
@@ -943,7 +943,7 @@ proc ::impulse::verilog::gcd_sdf {{lib {}}} {
     set tb [file join $dir gcd_tb.v]
     ::impulse::util::write_atomic $tb [::impulse::util::fill_template verilog/gcd_tb.v [dict create SDF [dict get $rt sdf]]]
     set vout [run_icarus $dir [concat [list $tb $mapped] [lmap c [lsort [dict keys $cells]] { file join [dir] $c.v }]]]
-    if {![regexp -line {^RESULT gcd_ran 1} $vout]} { ::impulse::util::fail "[file join $dir vvp.log]: the gcd run did not finish" }
+    if {![regexp -line {^RESULT gcd_ran 1} $vout]} { ::impulse::util::fail 1214 "[file join $dir vvp.log]: the gcd run did not finish" }
     return [dict merge $rt [dict create cells $cells sdf_bytes [file size [dict get $rt sdf]] \
         sdf_warnings [mismatch_lines $vout] dir $dir]]
 }
@@ -988,10 +988,10 @@ proc ::impulse::verilog::cells_sdf {{cells {}} {lib {}} {models {}}} {
         CONNS [join [lmap p $ports { format ".%s(%s)" $p $p }] {, }]]]
     set vout [run_icarus $dir [concat [list $tb $net] [lmap c $cells { file join $models $c.v }]]]
     set bad [mismatch_lines $vout]
-    if {[llength $bad]} { ::impulse::util::fail "[file join $dir vvp.log]: [llength $bad] SDF entries matched no model path: [lindex $bad 0]" }
+    if {[llength $bad]} { ::impulse::util::fail 1218 "[file join $dir vvp.log]: [llength $bad] SDF entries matched no model path: [lindex $bad 0]" }
     # Icarus does not compare COND text, so the conditional paths are matched here.
     set conds [cond_mismatches [::impulse::util::read_file [dict get $rt sdf]] $models]
-    if {[llength $conds]} { ::impulse::util::fail "[dict get $rt sdf]: [lindex $conds 0]" }
+    if {[llength $conds]} { ::impulse::util::fail 1218 "[dict get $rt sdf]: [lindex $conds 0]" }
     return [dict merge $rt [dict create sdf_warnings $bad conds [regexp -all {\(COND } [::impulse::util::read_file [dict get $rt sdf]]] dir $dir]]
 }
 
@@ -1061,7 +1061,7 @@ proc ::impulse::verilog::spice_ring {path} {
     set out {}
     foreach {key label} {ring_period {ring period} c2q_div1 {tap -> div1} c2q_div4 {tap -> div4}} {
         if {![regexp -line "^\\| [string map {> \\>} $label] \\(ps\\) \\| (\[0-9.\]+) \\| (\[0-9.\]+) \\| \[-+0-9.\]+% \\|\$" $text -> coarse fine]} {
-            ::impulse::util::fail "$path: no ngspice row '$label (ps)' (two time steps) in the report"
+            ::impulse::util::fail 1219 "$path: no ngspice row '$label (ps)' (two time steps) in the report"
         }
         dict set out $key [expr {$fine * 1e-12}]
     }
@@ -1073,7 +1073,7 @@ proc ::impulse::verilog::kit_module {cell} {
     set path [file join [::impulse::kit::root] libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]
     set lib [::impulse::util::read_file $path]
     set a [string first "module $cell (" $lib]
-    if {$a < 0} { ::impulse::util::fail "$path: no module $cell" }
+    if {$a < 0} { ::impulse::util::fail 1208 "$path: no module $cell" }
     set b [string first endmodule $lib $a]
     return [string range $lib $a [expr {$b + [string length endmodule] - 1}]]
 }

@@ -8,9 +8,9 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 | figure | bar | measured | cause | command |
 |---|---|---|---|---|
 | ring bench: ring supply power, OpenSTA vs ngspice | within 0.70% (STA period error 0.28% + ngspice spread 0.016% + the inv_1/nand2_1 tables' measured per-cycle spread 0.40%, reports/events.md) | +0.72% (163.50 vs 162.34 uW) | the tables' spread measured at the event bench's off-grid points (0.40%) does not cover the remainder at the ring's own slews and loads | `make bench` (reports/ring-bench.md) |
-| three-state disable transition vs kit (ebufn_2/4/8 Z<-TE_B rise_transition) | median abs error <= 25% | 1621% / 2772% / 4416% | different quantity: the kit's disable transition tables repeat its delay tables; ours is the released output's 20-80% under the 10 kOhm pull (R x load), which is what the net does once the driver lets go | `tclsh scripts/check.tcl -j 4 -report /tmp/acc/accuracy.md sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8` |
+| three-state disable transition vs kit (ebufn_2/4/8 Z<-TE_B rise_transition) | median abs error <= 25% | 1621% / 2772% / 4416% | different quantity: the kit's disable transition tables repeat its delay tables; ours is the released output's 20-80% under the 10 kOhm pull (R x load), which is what the net does once the driver lets go | `tclsh bin/impulse check -j 4 -report /tmp/acc/accuracy.md sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8` |
 | three-state arcs vs direct off-grid runs (ebufn_4/8, einvn_2/4/8) | worst abs error <= 5% | 10 points over: ebufn_8 enable cell_rise +121.7% at 2264 ps / 25.9 fF, ebufn_8 disable cell_fall +345% at 72 ps / 176 fF, 5.2-30% elsewhere | enable: the delay crosses zero between the 1.263 and 2.507 ns slews (the output rises before TE_B's 50% point), so bilinear interpolation over that interval misses; disable: the driver-current criterion bends sharply with load where the load holds the output at its rail; both need finer axes for these arcs (not built) | same command, all six cells |
-| combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2) | worst abs error <= 5% | 6 points: inv_8 cell_rise 7.05% at 86 ps / 9.65 fF, cell_fall 6.76% at 499 ps / 17.3 fF, inv_4 5.22%, nand2b_2 6.38% | light loads on the kit's load axis scaled for drive strength: the two extra light loads scale with it (4 and 10 fF x 2.2-4.4), leaving the concave first interval too wide for these strong drivers | `tclsh scripts/check.tcl -j 6 -report reports/derived/accuracy.md CELL ...` (the 66 cells with `derived 1`) |
+| combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2) | worst abs error <= 5% | 6 points: inv_8 cell_rise 7.05% at 86 ps / 9.65 fF, cell_fall 6.76% at 499 ps / 17.3 fF, inv_4 5.22%, nand2b_2 6.38% | light loads on the kit's load axis scaled for drive strength: the two extra light loads scale with it (4 and 10 fF x 2.2-4.4), leaving the concave first interval too wide for these strong drivers | `tclsh bin/impulse check -j 6 -report reports/derived/accuracy.md CELL ...` (the 66 cells with `derived 1`) |
 | corners ss, ff and the 1.5 V family: liberty/<corner> for every cell | every cell liberty/tt holds | none written; corners and their model sections are measured (reports/corners.md) | a run of the 66 derived cells at ss (32 min, 4,797 sessions) failed where the arc window (ramp + 1 ns + 25 kOhm x load, sized at tt) is too short for weak stacks at 1.08 V / 125 C: nor4_1 and a221oi_1 rising into 108-300 fF did not reach 80-90% of VDD; ebufn_2/einvn_2's released output under the pull did not cross 80% after the edge. The window has to scale with the corner's slowness (not built) | `make characterise CORNER=ss` |
 | speed: transition and power tables within 0.3% of the previous method's | 0.3% | 0.456% (transition) / 1.08% (power) on the 12 first cells | the previous values carry their own step error, as large as the change (dfrbp_2 Q<-CLK fall_transition: 80.635 ps before, 80.267 ps now, 80.240 ps before at half the step); power at medium loads is ~10 fJ left after subtracting ~120 fJ | `tclsh bench/libdiff.tcl liberty/tt DIR` after `tclsh bin/impulse characterise -o DIR` |
 | speed: 12 cells with constraints from an empty cache on 8 cores | 10 min | about 50 min (estimated from the measured 1.84x) | arcs gained 2.19x; the constraint search 1.45x in transients per point | `make characterise J=8` on an empty work/ |

@@ -1,6 +1,6 @@
 # Power tables
 
-Written by `tclsh scripts/power_report.tcl` from ngspice runs (session cache of
+Written by `tclsh bin/impulse power-report` from ngspice runs (session cache of
 `bin/impulse characterise`); do not edit. Every number is from the SPICE power meter
 (`templates/powermeter.sp`) in series with the supply; kit tables are read only to compare.
 
