@@ -5,22 +5,22 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. li
 package require impulse
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set wanted {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1
-    sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_inv_1 sg13g2_nand2_1
-    sg13g2_dfrbpq_2 sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2
-    sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1}
+# The default cells are impulse::cell::names (every cells/*.tcl): the one list. Against it, the
+# kit: every .subckt of its netlist, read here by text.
+set kit_cells [lsort [lmap {- n} [regexp -all -inline -line {^\.subckt\s+(\S+)} \
+    [impulse::util::read_file [impulse::kit::stdcell_spice]]] { set n }]]
 
-test cells-1.1 {every cell the brief names has a description} -body {
-    set missing {}
-    foreach c $wanted { if {$c ni [impulse::cell::names]} { lappend missing $c } }
-    set missing
-} -result {}
+test cells-1.1 {every cell of the kit netlist has a description but the two UNMET.md names (antennanp, sighold), and none else} -body {
+    list [lmap c $kit_cells { expr {$c in [impulse::cell::names] ? [continue] : $c} }] \
+        [lmap c [impulse::cell::names] { expr {$c in $kit_cells ? [continue] : $c} }]
+} -result {{sg13g2_antennanp sg13g2_sighold} {}}
 
-set i 0
+# The description's own port list against the kit's .subckt line: fails when the loader's check
+# (check_netlist) raises, and when it wrongly lets a different order through.
 foreach c [impulse::cell::names] {
-    test cells-2.[incr i] "$c: ports equal the kit .subckt port order" -body {
-        string equal [impulse::cell::check_netlist $c] [impulse::cell::subckt_ports $c]
-    } -result 1
+    test cells-ports-$c "$c: the description's ports equal the kit .subckt port order" -body {
+        dict get [impulse::cell::get $c] ports
+    } -result [impulse::cell::subckt_ports $c]
 }
 
 test cells-3.1 {unknown cell is a one-line error} -body {
@@ -187,6 +187,13 @@ proc output {d pin vals state} {
     set f [expr {[dict exists $a function] ? [dict get $a function] : [dict get $a state_function]}]
     lexpr $f [dict merge $vals $state]
 }
+# when_id ARC -- "" for an arc without when, else "-when-" and its when with every run of
+# other characters than letters and digits made one "_" (a test id part).
+proc when_id {arc} {
+    if {![dict exists $arc when] || [dict get $arc when] eq ""} { return "" }
+    return "-when-[string trim [regsub -all {[^A-Za-z0-9]+} [dict get $arc when] _] _]"
+}
+
 # run_stim DESC PIN STIM INIT -- {before after} levels of PIN around the edge, from INIT state.
 proc run_stim {d pin stim init} {
     set vals [dict get $stim init]
@@ -204,7 +211,6 @@ proc run_stim {d pin stim init} {
     list $before [output $d $pin $vals $state]
 }
 
-set i 0
 foreach c [impulse::cell::names] {
     set d [impulse::cell::get $c]
     foreach arc [dict get $d arcs] {
@@ -215,7 +221,7 @@ foreach c [impulse::cell::names] {
             set k 0
             foreach stim [impulse::char::stimuli $arc $dir] {
                 set label [expr {$k ? "also state $k" : "stimulus"}]
-                test cells-4.[incr i] "$c [dict get $arc related]->$pin $dir: $label makes $pin ${dir} from any initial state" -body {
+                test cells-stim-$c-[dict get $arc related]-$pin[when_id $arc]-$dir-[expr {$k ? "also$k" : "base"}] "$c [dict get $arc related]->$pin $dir: $label makes $pin ${dir} from any initial state" -body {
                     # Three-state arcs: enable leaves Z, disable ends in Z (rise is 0->Z).
                     set want [dict get {rise {0 1} fall {1 0}} $dir]
                     switch -- [dict get $arc timing_type] {
@@ -234,18 +240,17 @@ foreach c [impulse::cell::names] {
     }
 }
 
-test cells-4.100 {the model itself catches a stimulus that relies on the initial state} -body {
+test cells-stim-model-fault {the model itself catches a stimulus that relies on the initial state} -body {
     set d [impulse::cell::get sg13g2_dfrbp_1]
     set stim {init {CLK 0 D 1 RESET_B 1} pre {} edge {RESET_B f}}
     list [run_stim $d Q $stim {IQ 0}] [run_stim $d Q $stim {IQ 1}]
 } -result {{0 0} {1 0}}
 
-set i 0
 foreach c [impulse::cell::names] {
     foreach arc [dict get [impulse::cell::get $c] arcs] {
         set sense [dict get $arc timing_sense]
         if {$sense eq "non_unate"} continue
-        test cells-5.[incr i] "$c [dict get $arc related]->[dict get $arc pin]: edges agree with $sense" -body {
+        test cells-sense-$c-[dict get $arc related]-[dict get $arc pin][when_id $arc] "$c [dict get $arc related]->[dict get $arc pin]: edges agree with $sense" -body {
             set bad {}
             foreach dir {rise fall} {
                 if {![dict exists $arc $dir]} continue

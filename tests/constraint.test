@@ -202,7 +202,7 @@ test constraint-4.1 {dfrbp_1 setup_rising rise: search, then v+2ps passes and v-
     set rc [impulse::engine::run_jobs [list $jc] -j 2]
     set vc [lindex [impulse::constraint::point_values $jc [dict get $rc [dict get $jc id]]] 0]
     # Plausible range for a setup time at the fastest slews, and the two searches agree.
-    list [expr {$v > 0 && $v < 0.5e-9}] [expr {abs($vc - $v) <= 1e-12}]
+    list [expr {$v > 0 && $v < 0.5e-9}] [numbers_match 0 1e-12 $v $vc]
 } -result {1 1}
 
 test constraint-4.2 {the same direct check shifted 10 ps above the value fails (no failing skew)} -constraints ngspice -body {
@@ -245,15 +245,8 @@ testConstraint sta [llength [auto_execok sta]]
 set con_case [file join $::impulse::root tests cases constraint]
 set con_lib [file join $::impulse::root liberty tt sg13g2_dfrbp_1.lib]
 
-# OpenSTA prints -digits 4: equal to half a unit of the fourth decimal (ns).
-proc con_within_digits {expected actual} {
-    if {[llength $expected] != [llength $actual]} { return 0 }
-    foreach e $expected a $actual {
-        if {![string is double -strict $a] || abs($a - $e) > 0.5e-4 + 1e-12} { return 0 }
-    }
-    return 1
-}
-::tcltest::customMatch digits4 con_within_digits
+# OpenSTA prints -digits 4: equal to half a unit of the fourth decimal (ns), an absolute bound.
+::tcltest::customMatch digits4 [list numbers_match 0 [expr {0.5e-4 + 1e-12}]]
 
 # con_entry PIN TIMING_TYPE DIR X1 X2 -- our table in $con_lib at the slews X1 (constrained)
 # and X2 (related; s), in ns, read on the table's own axes (a refined table has its own

@@ -50,13 +50,12 @@ proc table_of {group name} {
     lmap row $v { impulse::liberty::numbers $row }
 }
 
-set i 0
 foreach a {delay_model time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
            input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall
            output_threshold_pct_rise slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
            slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise slew_derate_from_library
            nom_process nom_temperature nom_voltage default_operating_conditions} {
-    test liberty-1.[incr i] "header $a equals the kit's" -body {
+    test liberty-header-$a "header $a equals the kit's" -body {
         expr {[lib_attr $inv $a] eq [kit_attr $a] && [kit_attr $a] ne ""}
     } -result 1
 }

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require impulse
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+::tcltest::customMatch numbers_5e-4 {numbers_match 5e-4 0}
 
 test meter-1.1 {beta of Example 6.6 is 0.025} -body {
     impulse::meter::beta 5 100e-12 20e-9
@@ -39,8 +40,8 @@ test meter-2.2 {Example 6.6: meter within 1% of the integral of the supply curre
 } -match numbers1pct -result [dict get $ex66 integral]
 
 test meter-2.3 {Example 6.6: corrected reading matches the integral to 0.05%} -constraints ngspice -body {
-    expr {abs([impulse::meter::relerr [dict get $ex66 corrected] [dict get $ex66 integral]]) < 5e-4}
-} -result 1
+    dict get $ex66 corrected
+} -match numbers_5e-4 -result [dict get $ex66 integral]
 
 test meter-2.4 {Example 6.6 passes all meter checks} -constraints ngspice -body {
     impulse::meter::check $ex66 1

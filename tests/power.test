@@ -66,17 +66,29 @@ test power-2.1 {leakage by state of nand2_1: four states, positive, settled, met
         [expr {[dict get $l settle] < $::impulse::power::LEAK_SETTLE_TOL}]
 } -result {{!A&!B&Y !A&B&Y A&!B&Y A&B&!Y} 1 1}
 
+# The committed dfrbp_1 library must carry its power tables: a file without them fails these
+# tests (with the reason) instead of skipping them.
 set lib [file join $::impulse::root liberty tt sg13g2_dfrbp_1.lib]
-testConstraint dfrbp_power [expr {[file exists $lib] && [string match *rise_power* [impulse::util::read_file $lib]]}]
+proc lib_power {lib} {
+    if {![file exists $lib]} { return "$lib: missing" }
+    if {![string match *rise_power* [impulse::util::read_file $lib]]} { return "$lib: no internal power (rise_power) tables" }
+    return ok
+}
 
-test power-3.1 {energy balance: dfrbp_1 divide-by-two, OpenSTA report_power within 5% of the meter} -constraints {ngspice sta dfrbp_power} -body {
+test power-3.0 {the committed dfrbp_1 library carries internal power tables} -body {
+    lib_power $lib
+} -result ok
+
+test power-3.1 {energy balance: dfrbp_1 divide-by-two, OpenSTA report_power within 5% of the meter} -constraints {ngspice sta} -body {
+    if {[lib_power $lib] ne "ok"} { return [lib_power $lib] }
     set b [impulse::power::divider_balance $lib]
     set e [dict get $b relerr]
     if {abs($e) > 0.05} { return "off by [format %+.2f%% [expr {100*$e}]]: [dict get $b sta] vs [dict get $b spice]" }
     return ok
 } -result ok
 
-test power-3.2 {fault: a library without the clock pin's internal power is caught by the balance} -constraints {ngspice sta dfrbp_power} -body {
+test power-3.2 {fault: a library without the clock pin's internal power is caught by the balance} -constraints {ngspice sta} -body {
+    if {[lib_power $lib] ne "ok"} { return [lib_power $lib] }
     # Plant the fault: drop every internal_power group of pin CLK from a copy of the library.
     set top [impulse::liberty::parse [impulse::util::read_file $lib] $lib]
     set strip {apply {{self n} {
@@ -90,7 +102,7 @@ test power-3.2 {fault: a library without the clock pin's internal power is caugh
     set bad [file join [impulse::util::workdir tests] dfrbp_1_noclkpower.lib]
     impulse::util::write_atomic $bad [impulse::liberty::render [{*}$strip $strip [lindex $top 0]]]
     set e [dict get [impulse::power::divider_balance $bad] relerr]
-    expr {$e < -0.05}
+    expr {$e < -0.05 ? 1 : "balance off by only [format %+.2f%% [expr {100*$e}]] without CLK's internal power"}
 } -result 1
 
 cleanupTests

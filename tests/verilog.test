@@ -177,7 +177,7 @@ test verilog-6.1 {ring bench: SDF read back clean, Icarus ring period within 1% 
     in_tmp {
         set r [impulse::verilog::ring_sim [ourlib]]
         set i [dict get $r sim ring_period]; set s [dict get $r sta ring_period]
-        list [dict get $r sta sdf_written] [expr {abs($i - $s) / $s <= 0.01}] [expr {abs([dict get $r sim div4_period] - 16 * $i) / (16 * $i) < 1e-3}]
+        list [dict get $r sta sdf_written] [numbers_match 0.01 0 $s $i] [numbers_match 1e-3 0 [expr {16 * $i}] [dict get $r sim div4_period]]
     }
 } -result {1 1 1}
 
