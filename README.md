@@ -111,7 +111,7 @@ byte-identical to the local pool's), cancels a task mid-run and stops the daemon
 - `docs/errors.md` every error number (`IMPULSE-nnnn`: each error is one line starting with it) with its cause and fix; `tests/cmd.test` checks every number used is listed and every one listed is used
 - `templates/` SPICE deck templates with `{{NAME}}` placeholders
 - `verilog/` one Verilog model per cell, written from `cells/` by `make verilog` (gate primitives, a UDP per state group, specify paths per Liberty arc, timing checks per constraint group), each proved equal to its Liberty cell in Yosys (`lib/impulse/verilog.tcl`)
-- `tests/` tcltest suites (`tests/all.tcl`), `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere
+- `tests/` tcltest suites (`tests/all.tcl`; ids name what they test; `tests/helpers.tcl`: the `numbers` matchers, relative tolerance with an absolute floor), `tests/cases/` inputs we wrote (`tests/cases/golden/`: the Liberty writer's golden files, rewritten on purpose only by `tclsh tests/cases/golden/write.tcl`, diffed by `tests/golden.test`), `tests/fixtures/` inputs from elsewhere
 - `reports/` short reports written by make targets
 - `work/` (ignored) decks, logs, caches
 
