@@ -6,7 +6,7 @@ Every error the project raises for a user is one line starting with its number, 
 on with its deck put in front (a session's check, the pool's first failed job), it keeps the
 number of the inner error. The message names the file, deck or field; this list says what
 usually causes each and what to do. A number is never reused for another error;
-`tests/errors.test` checks that every number used in lib/, bin/, scripts/ and bench/ is listed
+`tests/cmd.test` checks that every number used in lib/, bin/, scripts/ and bench/ is listed
 here and that every number listed is used.
 
 Blocks: 00xx command line and make targets, 01xx files and tools, 02xx the kit, 03xx cell
