@@ -35,7 +35,7 @@ setup-slurm:
 	@sh scripts/slurm-install.sh
 
 test: setup setup-slurm
-	$(TCLSH) tests/all.tcl
+	$(TCLSH) bin/impulse test
 
 # The seed documents, copied unchanged (never retyped) with their index.
 reference:

@@ -205,7 +205,7 @@ test bench-6.2 {STA report reader: stage delays add up to the arrival; no path a
     set t [impulse::util::read_file [file join $here cases bench sta_chain3_fall.txt]]
     set sum 0.0
     foreach s [impulse::sta::stages $t] { set sum [expr {$sum + [lindex $s 4]}] }
-    list [expr {abs($sum - [dict get [impulse::sta::path_end $t ring_out] arrival]) < 2e-6}] \
+    list [numbers_match 0 2e-6 [dict get [impulse::sta::path_end $t ring_out] arrival] $sum] \
         [catch {impulse::sta::path_end "No paths found.\n" ring_out} m1] $m1 \
         [catch {impulse::sta::path_end $t div1} m2] $m2
 } -result {1 1 {sta report: no path to ring_out} 1 {sta report: no endpoint line 'div1 (out)'}}
@@ -245,17 +245,17 @@ test bench-6.4 {OpenSTA on a 3-stage cut ring: period = the two chains, converge
     set caps [impulse::bench::lib_pin_caps [ourlib]]
     set want [expr {0.005 + [lindex [dict get $caps sg13g2_nand2_1 B] 0] + [lindex [dict get $caps sg13g2_dfrbp_1 CLK] 0]}]
     set tapcap [lindex [lsearch -inline -index 0 [impulse::sta::stages $fall] u_ring_inv2/Y] 2]
-    list [expr {abs([dict get $r ring_period] - [dict get $r ring_chain_rise_start] - [dict get $r ring_chain_fall_start]) < 1e-15}] \
-        [expr {abs($in_rise * 1e-9 - [dict get $r tap_slew_rise]) < 2e-15}] [expr {abs($in_fall * 1e-9 - [dict get $r tap_slew_fall]) < 2e-15}] \
-        [expr {abs($tapcap - $want) < 2e-6}] [dict get $r c2q_div1] [dict get $r power]
-} -match glob -result {1 1 1 1 *e-10 1}
+    list [numbers_match 0 1e-15 [expr {[dict get $r ring_chain_rise_start] + [dict get $r ring_chain_fall_start]}] [dict get $r ring_period]] \
+        [numbers_match 0 2e-15 [list [expr {$in_rise * 1e-9}] [expr {$in_fall * 1e-9}]] [list [dict get $r tap_slew_rise] [dict get $r tap_slew_fall]]] \
+        [numbers_match 0 2e-6 $want $tapcap] [dict get $r c2q_div1] [dict get $r power]
+} -match glob -result {1 1 1 *e-10 1}
 
 test bench-6.5 {OpenSTA on the 3-stage ring: inner nets carry exactly one inverter input (wire load Zero)} -constraints {sta kit} -body {
     lassign [sta3] r text
     set caps [impulse::bench::lib_pin_caps [ourlib]]
     set inv_a [lindex [dict get $caps sg13g2_inv_1 A] 0]
     set inner [lsearch -all -inline -index 0 [impulse::sta::stages $text] u_ring_nand/Y]
-    list [expr {[llength $inner] > 0}] [lsort -unique [lmap s $inner { expr {abs([lindex $s 2] - $inv_a) < 2e-6} }]]
+    list [expr {[llength $inner] > 0}] [numbers_match 0 2e-6 [lrepeat [llength $inner] $inv_a] [lmap s $inner { lindex $s 2 }]]
 } -result {1 1}
 
 test bench-6.6 {OpenSTA power path (forced, switching only without internal_power): flop 1 drives its Q and Q_N nets at the ring rate} -constraints {sta kit} -body {
@@ -268,7 +268,7 @@ test bench-6.6 {OpenSTA power path (forced, switching only without internal_powe
     set caps [impulse::bench::lib_pin_caps [ourlib]]
     set c [expr {(0.005 + [lindex [dict get $caps sg13g2_dfrbp_1 D] 0]) * 1e-12}]
     set want [expr {[impulse::bench::has_internal_power [ourlib] sg13g2_dfrbp_1] ? [dict get $r p_div] : 0.5 * $c * 1.44 / [dict get $r ring_period]}]
-    list [dict get $r power] [dict get $r p_div_instances] [expr {abs([dict get $r p_div] - $want) / $want < 0.01}]
+    list [dict get $r power] [dict get $r p_div_instances] [numbers_match 0.01 0 $want [dict get $r p_div]]
 } -result {1 1 1}
 
 # Fake inputs for the comparison and the report writer (SI units).

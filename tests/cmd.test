@@ -55,7 +55,7 @@ test cmd-args-2.1 {a missing option value, an unknown option, a missing or extra
         {characterise -o} {verilog -o} {check -report -j 2} {bench -silicon}
         {views -x} {merge -corner tt extra} {release} {release 1.0 2.0} {derive} {frobnicate}
     } { impulse {*}$a }
-} -result {{1 {impulse: IMPULSE-0003 characterise: option -o needs a value}} {1 {impulse: IMPULSE-0003 verilog: option -o needs a value}} {1 {impulse: IMPULSE-0003 check: option -report needs a value (got '-j')}} {1 {impulse: IMPULSE-0003 bench: option -silicon needs a value}} {1 {impulse: IMPULSE-0002 views: unknown option -x (usage: views ?-o REPORT?)}} {1 {impulse: IMPULSE-0005 merge: unexpected argument 'extra' (usage: merge ?-corner tt?)}} {1 {impulse: IMPULSE-0004 release: no version given (usage: release VERSION)}} {1 {impulse: IMPULSE-0005 release: unexpected argument '2.0' (usage: release VERSION)}} {1 {impulse: IMPULSE-0004 derive: no cell given (usage: derive ?-j N? CELL ...)}} {1 {impulse: IMPULSE-0001 unknown command 'frobnicate' (commands: bench, characterise, check, constraints, derive, help, lint-liberty, merge, meter-report, power-refresh, power-report, release, verilog, views; impulse help)}}}
+} -result {{1 {impulse: IMPULSE-0003 characterise: option -o needs a value}} {1 {impulse: IMPULSE-0003 verilog: option -o needs a value}} {1 {impulse: IMPULSE-0003 check: option -report needs a value (got '-j')}} {1 {impulse: IMPULSE-0003 bench: option -silicon needs a value}} {1 {impulse: IMPULSE-0002 views: unknown option -x (usage: views ?-o REPORT?)}} {1 {impulse: IMPULSE-0005 merge: unexpected argument 'extra' (usage: merge ?-corner tt?)}} {1 {impulse: IMPULSE-0004 release: no version given (usage: release VERSION)}} {1 {impulse: IMPULSE-0005 release: unexpected argument '2.0' (usage: release VERSION)}} {1 {impulse: IMPULSE-0004 derive: no cell given (usage: derive ?-j N? CELL ...)}} {1 {impulse: IMPULSE-0001 unknown command 'frobnicate' (commands: bench, characterise, check, constraints, derive, help, lint-liberty, merge, meter-report, power-refresh, power-report, release, test, verilog, views; impulse help)}}}
 
 test cmd-args-2.2 {parse: options before, between and after the words, flags, `--`, negative numbers as words} -setup {
     impulse::cmd::define test-parse {?-a X? ?-f? ?WORD ...?} {a test command} { list $opts $args }
@@ -69,16 +69,15 @@ test cmd-args-2.3 {a synopsis whose positional part has no known shape is refuse
     impulse::cmd::define test-bad {?-a X? ONE TWO} {two words} { }
 } -returnCodes error -result {impulse::cmd::define test-bad: cannot read the positional part 'ONE TWO' of its synopsis}
 
-test cmd-make-3.1 {every make recipe that runs Tcl goes through bin/impulse (the test runner aside), with a defined command} -body {
+test cmd-make-3.1 {every make recipe that runs Tcl goes through bin/impulse, with a defined command} -body {
     set bad {}
     set cmds {}
     foreach line [split [impulse::util::read_file [file join $root Makefile]] \n] {
         if {![regexp {^\t.*\$\(TCLSH\)\s+(\S+)\s*(\S*)} $line -> script cmd]} continue
-        if {$script eq "tests/all.tcl"} continue
         if {$script ne "bin/impulse"} { lappend bad $line; continue }
         lappend cmds $cmd
     }
-    list $bad [lsort -unique [lmap c $cmds { expr {$c in [defined] ? [continue] : $c} }]] [expr {[llength $cmds] >= 9}]
+    list $bad [lsort -unique [lmap c $cmds { expr {$c in [defined] ? [continue] : $c} }]] [expr {[llength $cmds] >= 10}]
 } -result {{} {} 1}
 
 test cmd-make-3.2 {the old script parsers are gone: no script under scripts/ reads argv} -body {

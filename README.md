@@ -116,8 +116,8 @@ byte-identical to the local pool's), cancels a task mid-run and stops the daemon
 - `work/` (ignored) decks, logs, caches
 
 ## Targets
-Every target's Tcl runs as `tclsh bin/impulse COMMAND ...` (`make test` runs `tests/all.tcl`);
-`tclsh bin/impulse help` lists the commands with their options.
+Every target's Tcl runs as `tclsh bin/impulse COMMAND ...` (`make test`: `impulse test`, which
+runs `tests/all.tcl` with its `-file`/`-match`); `tclsh bin/impulse help` lists the commands.
 - `make characterise` (main job), `make test`, `make ci` (the landing check: `make test` with
   `IMPULSE_LANDING=1`, which also characterises a cell sample afresh and checks it)
 - `make merge`, `make lint-liberty` (`impulse merge`, `impulse lint-liberty`): merge `liberty/tt/*.lib` and check it in OpenSTA and Yosys

@@ -24,6 +24,7 @@ and silicon data, 12xx Verilog views, 13xx releases, 14xx bench/ study scripts.
 | IMPULSE-0010 | liberty/CORNER: no per-cell .lib files to merge | the corner has not been characterised | `make characterise CORNER=...` first |
 | IMPULSE-0011 | LIB: not found (run make merge first) | the merged library under build/ is missing (lint-liberty, the ring bench, gcd) | `make merge` (with the same CORNER) |
 | IMPULSE-0012 | meter checks failed: ... | a power-meter example missed its analytic value or its current integral | read reports/power-meter.md for the example and the figure missed; the meter template or the kit changed |
+| IMPULSE-0013 | tests/all.tcl: cannot run | `impulse test` could not start the test runner (not its failures: those are its exit status) | run `tclsh tests/all.tcl` by hand to see why |
 | IMPULSE-0020 | git ARGS: ... | a git command of `release` failed | run the git command by hand in the checkout and fix what it says |
 | IMPULSE-0021 | VERSION must be MAJOR.MINOR | `make release` without `VERSION=x.y` or with another form | `make release VERSION=1.0` |
 | IMPULSE-0022 | refused: UNMET.md holds N unmet figure(s) | a release needs every figure met | meet the figures (each row's command), then remove the rows |
