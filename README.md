@@ -1,6 +1,6 @@
 # impulse-ledger
 
-    make characterise   # characterise the library (installs tcllib/python3-matplotlib if missing)
+    make characterise   # characterise the library (installs tcllib, tcllib-critcl, python3-matplotlib if missing)
     make test           # run the tests; ends with `N passed, N failed`
 
 A Tcl characteriser for the IHP SG13G2 open kit's standard cells: ngspice decks written from
@@ -9,7 +9,7 @@ own runs, and a ring-oscillator correlation bench.
 
 ## Set-up
 Both commands first run `scripts/setup.sh`, which installs from Debian what is missing
-(`tcllib` for sha256, `python3-matplotlib` for report plots) and checks the machine's own tools:
+(`tcllib` for sha256, `tcllib-critcl` for its C hash, `python3-matplotlib` for report plots) and checks the machine's own tools:
 ngspice 45, OpenSTA (`sta`), Yosys and the kit in `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to
 /opt/pdk; PDK is set to ihp-sg13g2 by the Makefile, since the kit's .spiceinit needs it).
 
