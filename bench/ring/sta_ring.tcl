@@ -91,6 +91,11 @@ if {[env POWER]} {
     # Every ring net makes two transitions per ring period; each flop's Q and Q_N one per
     # period of its clock (the flop toggles on each rising CLK); the clk ports' activity is
     # their clock's (c1 one ring period, c2 two, ...).
+    # The held ports (CONST) never switch, and their level is the duty every `when` reads:
+    # OpenSTA 3.1.0's power engine ignores set_case_analysis and reads a case-held pin with
+    # the default input activity (density 0.1 per clock period, duty 0.5), so en would toggle
+    # and rst_n be half the time in reset (bench/sta_when.tcl, reports/sta-when.md).
+    foreach {p v} [env CONST] { set_power_activity -input_ports [get_ports $p] -density 0 -duty $v }
     set_power_activity -input_ports [get_ports $fb] -density [expr {2.0 / $period}]
     foreach pin [get_pins u_ring_*/Y] { set_power_activity -pins $pin -density [expr {2.0 / $period}] }
     set i 0

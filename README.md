@@ -124,6 +124,7 @@ runs `tests/all.tcl` with its `-file`/`-match`); `tclsh bin/impulse help` lists 
 - `make check` (`impulse check`): accuracy against the kit's tables and against direct off-grid runs -> `reports/accuracy.md`
 - `make bench` (`impulse bench`): the ring-oscillator correlation bench -> `reports/ring-bench.md`
 - `tclsh bench/events.tcl -j 3`: every edge kind of the sequential cells metered against the energy the tables book (per edge and per cycle) -> `reports/events.md`
+- `tclsh bench/sta_when.tcl`: how OpenSTA's report_power reads a pin held by set_case_analysis, set_logic_one, a tie or set_power_activity in a `when` (a held pin reads the default input duty, 0.5, unless its activity is set) -> `reports/sta-when.md`
 - `tclsh bench/gcd.tcl` (after `make merge`): gcd synthesized onto our library and the kit's, cell mix, area, worst paths -> `reports/gcd.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
 - `tclsh bin/impulse power-report -j 3`: every power table against the kit's, the window phase, the step error and the divider's energy balance -> `reports/power.md`; `tclsh bin/impulse power-refresh CELL ...`: re-characterise cells keeping their constraint groups

@@ -202,3 +202,4 @@ and silicon data, 12xx Verilog views, 13xx releases, 14xx bench/ study scripts.
 | IMPULSE-1412 | waveform: could not tune the buffer load | the waveform study's target slew is out of the buffer's reach | pick another target |
 | IMPULSE-1413 | events: ... | an event sequence of bench/events.tcl does not fit the cell or its library | edit the sequence (bench/events.tcl) |
 | IMPULSE-1414 | DECK: edge I: output not settled at a window end | an event window too short | lengthen the window (bench/events.tcl) |
+| IMPULSE-1415 | sta_when: ... | bench/sta_when.tcl: an unknown argument, or OpenSTA printed no power line for an instance | `tclsh bench/sta_when.tcl ?-o FILE?`; the message holds what OpenSTA printed |
