@@ -36,7 +36,7 @@ test power-1.3 {arc energy: rise subtracts pin energy and C*V^2, a shared event 
     concat {*}[dict get $a rise_power] {*}[dict get $a fall_power]
 } -match numbers -result {4e-15 14e-15 3e-15 4e-15}
 
-test power-1.4 {pin classes: states within the bound merge (mean, whens ORed), beyond it stay apart} -body {
+test power-1.4 {pin classes: states within the bound merge (mean, whens ORed and minimised), beyond it stay apart} -body {
     # Base 10 fJ; a state 1% off (merges); one 20% off (its own class).
     set s [list [dict create when {A} rise {10e-15 10e-15} fall {10e-15 10e-15}] \
         [dict create when {!A&B} rise {10.1e-15 10e-15} fall {10e-15 10e-15}] \
@@ -44,7 +44,7 @@ test power-1.4 {pin classes: states within the bound merge (mean, whens ORed), b
     set c [impulse::power::pin_classes $s]
     list [llength $c] [dict get [lindex $c 0] when] [format %.4g [lindex [dict get [lindex $c 0] rise_power] 0]] \
         [dict get [lindex $c 1] when] [format %.4g [lindex [dict get [lindex $c 1] fall_power] 0]]
-} -result {2 {(A) | (!A&B)} 1.005e-14 !A&!B 1.2e-14}
+} -result {2 A|B 1.005e-14 !A&!B 1.2e-14}
 
 test power-1.5 {pin classes: one class has no when and the state's own values (old descriptions unchanged)} -body {
     set c [impulse::power::pin_classes [list [dict create when {} rise {1e-15 2e-15} fall {3e-15 4e-15}]]]
@@ -56,6 +56,27 @@ test power-1.6 {fault: two states 3% apart at one slew are not merged (2% bound)
         [dict create when {!A} rise {10e-15 10.3e-15} fall {10e-15 10e-15}]]
     llength [impulse::power::pin_classes $s]
 } -result 2
+
+test power-1.7 {through_arc: a state that switches Q and Q_N books its energy less both arcs at the idle load (an arc's when holding in the state)} -body {
+    # Idle load 1 fF at 1 V: Q_N rises (its C*V^2 1 fJ goes too), Q falls. Slews 1 and 2 ns;
+    # arcs RESET_B->Q fall 3/4 fJ and RESET_B->Q_N rise 5/6 fJ at the idle load (first column).
+    set out [dict create index_1 {1e-9 2e-9} index_2 {1e-15 10e-15} arcs [list \
+        [dict create related RESET_B pin Q fall_power {{3e-15 9e-15} {4e-15 9e-15}}] \
+        [dict create related RESET_B pin Q_N when SET_B rise_power {{5e-15 9e-15} {6e-15 9e-15}}] \
+        [dict create related CLK pin Q fall_power {{100e-15 0} {100e-15 0}}]]]
+    set st [dict create when {SET_B&Q} arc {Q Q_N} odir {Q fall Q_N rise} passive {1e-9 2e-9} fall {20e-15 30e-15}]
+    impulse::power::through_arc $out RESET_B $st 1.0
+} -match numbers -result {11e-15 19e-15}
+
+test power-1.8 {fault: through_arc refuses a state whose switching output has no arc from the pin} -body {
+    set out [dict create index_1 {1e-9} index_2 {1e-15} arcs [list [dict create related RESET_B pin Q fall_power {{3e-15}}]]]
+    impulse::power::through_arc $out RESET_B [dict create when {Q} arc {Q Q_N} odir {Q fall Q_N rise} passive {1e-9} fall {20e-15}] 1.0
+} -returnCodes error -match glob -result {*a state switches Q_N (rise) but there is no RESET_B->Q_N rise_power arc without when*}
+
+test power-1.9 {fault: through_arc refuses an arc whose when does not hold wherever the state's does} -body {
+    set out [dict create index_1 {1e-9} index_2 {1e-15} arcs [list [dict create related RESET_B pin Q when SET_B fall_power {{3e-15}}]]]
+    impulse::power::through_arc $out RESET_B [dict create when {Q&!CLK} arc {Q} odir {Q fall} passive {1e-9} fall {20e-15}] 1.0
+} -returnCodes error -match glob -result {*no RESET_B->Q fall_power arc without when or with a when that holds in the state (Q&!CLK)*}
 
 test power-2.1 {leakage by state of nand2_1: four states, positive, settled, meter = integral} -constraints ngspice -body {
     set desc [dict merge [impulse::cell::get sg13g2_nand2_1] {name sg13g2_nand2_1}]

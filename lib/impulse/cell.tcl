@@ -21,7 +21,9 @@
 #                state's: the rise in that state is an arc's event); `arc OUT` (with edges f)
 #                lets OUT switch through PIN's arc, and the class books the state's energy less
 #                that arc's table at the idle load (what the state costs beyond the arc's own
-#                stimulus, e.g. a clock gate's latch flipping as GCLK falls). The whens (Liberty syntax over
+#                stimulus, e.g. a clock gate's latch flipping as GCLK falls); `arc {Q Q_N}`
+#                lets both switch and takes both arcs out (a flop's Q and Q_N, one event).
+#                The whens (Liberty syntax over
 #                pins and outputs) must cover every state exactly once (checked): OpenSTA adds
 #                every internal_power group of a pin weighted by the probability of its when
 #                (a group without when at weight 1), so classes must partition (held_states).
@@ -108,7 +110,9 @@ proc ::impulse::cell::define {name desc} {
             if {$p ni $ins} { ::impulse::util::fail 0304 "$where: held state for $p, which is not an input" }
             set states [held_states "$where: held state of $p" $h]
             foreach st $states {
-                if {[dict get $st arc] ne "" && [dict get $st arc] ni $outs} { ::impulse::util::fail 0304 "$where: held state of $p: arc [dict get $st arc] is not an output" }
+                foreach o [dict get $st arc] {
+                    if {$o ni $outs} { ::impulse::util::fail 0304 "$where: held state of $p: arc $o is not an output" }
+                }
                 set init [dict get $st init]
                 dict set init $p 0
                 set edir [expr {[dict get $st edges] eq "f" ? "f" : "r"}]

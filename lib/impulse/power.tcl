@@ -229,12 +229,12 @@ proc ::impulse::power::pin_energies {desc job res} {
             # mid-rail or end on the other rail.
             set lo [dict get $res p${k}_${o}_min]; set hi [dict get $res p${k}_${o}_max]
             set a [dict get $res p${k}_${o}_0]; set b [dict get $res p${k}_${o}_1]
-            if {$o eq $through} {
-                # The state's output: it must switch rail to rail, the same way at every point.
+            if {$o in $through} {
+                # The state's outputs: each must switch rail to rail, the same way at every point.
                 if {abs($b - $a) < 0.9 * $vdd} { ::impulse::util::fail 0603 "$deck: point $k: output $o did not switch (from [num $a] to [num $b] V) in a state that switches it" }
                 set d [expr {$b > $a ? "rise" : "fall"}]
-                if {$odir ne "" && $d ne $odir} { ::impulse::util::fail 0603 "$deck: point $k: output $o switched both ways" }
-                set odir $d
+                if {[dict exists $odir $o] && $d ne [dict get $odir $o]} { ::impulse::util::fail 0603 "$deck: point $k: output $o switched both ways" }
+                dict set odir $o $d
                 continue
             }
             if {$hi - $lo > 0.4 * $vdd || abs($b - $a) > 0.03 * $vdd} {
@@ -272,7 +272,7 @@ proc ::impulse::power::pin_classes {states} {
         set e {}
         if {[llength $classes] > 1} {
             set ws [lmap st $cl { dict get $st when }]
-            dict set e when [expr {[llength $ws] == 1 ? [lindex $ws 0] : [join [lmap w $ws { string cat ( $w ) }] { | }]}]
+            dict set e when [expr {[llength $ws] == 1 ? [lindex $ws 0] : [or_when $ws]}]
         }
         foreach dir {rise fall} {
             set cols [lmap st $cl { dict get $st $dir }]
@@ -289,26 +289,63 @@ proc ::impulse::power::pin_classes {states} {
     return $out
 }
 
+# or_when WHENS -- the OR of WHENS (Liberty conditions) as a smallest sum of products over their
+# names (impulse::derive::function_string), or as (W1) | (W2) .. where that is shorter.
+proc ::impulse::power::or_when {whens} {
+    set joined [join [lmap w $whens { string cat ( $w ) }] { | }]
+    set names {}
+    foreach n [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $joined] { if {$n ni $names} { lappend names $n } }
+    set n [llength $names]
+    set col {}
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set lv {}
+        foreach nm $names b [::impulse::derive::bits $m $n] { dict set lv $nm $b }
+        lappend col [::impulse::derive::eval_function $joined $lv]
+    }
+    set f [::impulse::derive::function_string $col $names]
+    return [expr {[string length $f] < [string length $joined] ? $f : $joined}]
+}
+
 # through_arc OUT PIN ST VDD -- the fall energies (per passive slew) a held state with `arc O`
-# books on PIN: its measured energy (O switching into the idle load) less PIN's arc to O at
-# the idle load (the first load; for a rising O also its C*VDD^2), so that pin + arc at any
-# load is the state's energy at that load.
+# (or `arc {O1 O2}`) books on PIN: its measured energy (the outputs switching into the idle
+# load) less PIN's arc to each of them at the idle load (the first load; for a rising output
+# also its C*VDD^2), so that pin + arcs at any load is the state's energy at that load.
 proc ::impulse::power::through_arc {out pin st vdd} {
-    set o [dict get $st arc]
-    set dir [dict get $st odir]
-    set found {}
-    foreach a [dict get $out arcs] {
-        if {[dict get $a related] eq $pin && [dict get $a pin] eq $o && [dict exists $a ${dir}_power]
-            && (![dict exists $a when] || [dict get $a when] eq "")} { set found $a }
-    }
-    if {$found eq ""} { ::impulse::util::fail 0604 "pin power of $pin: a state switches $o (${dir}) but there is no $pin->$o ${dir}_power arc without when" }
     set i1 [dict get $out index_1]
-    set cl [expr {$dir eq "rise" ? [lindex [dict get $out index_2] 0] * $vdd * $vdd : 0.0}]
-    lmap s [dict get $st passive] e [dict get $st fall] {
-        set i [lsearch -exact [lmap x $i1 { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
-        if {$i < 0} { ::impulse::util::fail 0604 "pin power of $pin: no arc row at slew $s" }
-        expr {$e - [lindex [dict get $found ${dir}_power] $i 0] - $cl}
+    set e [dict get $st fall]
+    foreach o [dict get $st arc] {
+        set dir [dict get $st odir $o]
+        # The arc without when, or one whose when holds wherever the state's does (sdfbbp_1's
+        # RESET_B->Q is `when SET_B`).
+        set found {}
+        foreach a [dict get $out arcs] {
+            if {[dict get $a related] ne $pin || [dict get $a pin] ne $o || ![dict exists $a ${dir}_power]} continue
+            set aw [expr {[dict exists $a when] ? [dict get $a when] : ""}]
+            if {$aw eq ""} { set found $a; break }
+            if {[implies [dict get $st when] $aw]} { set found $a }
+        }
+        if {$found eq ""} { ::impulse::util::fail 0604 "pin power of $pin: a state switches $o (${dir}) but there is no $pin->$o ${dir}_power arc without when or with a when that holds in the state ([dict get $st when])" }
+        set cl [expr {$dir eq "rise" ? [lindex [dict get $out index_2] 0] * $vdd * $vdd : 0.0}]
+        set e [lmap s [dict get $st passive] v $e {
+            set i [lsearch -exact [lmap x $i1 { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
+            if {$i < 0} { ::impulse::util::fail 0604 "pin power of $pin: no arc row at slew $s" }
+            expr {$v - [lindex [dict get $found ${dir}_power] $i 0] - $cl}
+        }]
     }
+    return $e
+}
+
+# implies W1 W2 -- 1 when W2 holds at every assignment of the names in W1 and W2 at which W1
+# holds (Liberty syntax, impulse::derive::eval_function).
+proc ::impulse::power::implies {w1 w2} {
+    set vars [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} "$w1 $w2"]]
+    set n [llength $vars]
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set lv {}
+        for {set i 0} {$i < $n} {incr i} { dict set lv [lindex $vars $i] [expr {($m >> $i) & 1}] }
+        if {[::impulse::derive::eval_function $w1 $lv] && ![::impulse::derive::eval_function $w2 $lv]} { return 0 }
+    }
+    return 1
 }
 
 # ---------------------------------------------------------------- arcs
