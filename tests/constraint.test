@@ -189,6 +189,43 @@ test constraint-7.6 {fit: over the size limit, refined tables go back to their g
     list [string length $text] $dropped [dict exists [lindex $out 1] rise_index] [llength [dict get [lindex $out 1] rise_constraint]] [dict exists [lindex $out 0] rise_index]
 } -result {136 {{D<-CLK hold_rising rise}} 0 6 1}
 
+# A refined setup table as the parser reads it: the grid's axes plus 0.0593 ns on index_1,
+# values x1 + x2 (ns; bilinear interpolation is exact) except the added row, 10 ps high.
+proc con_refined {bump} {
+    set lib [dict get [impulse::kit::corner tt] liberty]
+    set g [impulse::constraint::grid constraint $lib]
+    set b1 [lmap x [dict get $g index_1] { expr {$x * 1e9} }]
+    set b2 [lmap x [dict get $g index_2] { expr {$x * 1e9} }]
+    set i1 [lsort -real [concat $b1 0.0593]]
+    set rows [lmap a $i1 { lmap b $b2 { format %.6g [expr {$a + $b + ($a == 0.0593 ? $bump : 0)}] } }]
+    set kids [list [list c index_1 [list "\"[join $i1 {, }]\""]] [list c index_2 [list "\"[join $b2 {, }]\""]] \
+        [list c values [lmap r $rows { string cat \" [join $r {, }] \" }]]]
+    list g rise_constraint CONSTRAINT_4x4_impulse_6x6 $kids
+}
+
+test constraint-7.7 {unrefine_table: a refined table back on its grid, with the cost measured on the added values} -body {
+    set lib [dict get [impulse::kit::corner tt] liberty]
+    lassign [impulse::constraint::unrefine_table [con_refined 0.01] constraint $lib] node gain err
+    # The smallest added value, 0.0593 + 0.0186 + 0.01 ns, has the tightest tolerance (5%).
+    list [llength [lindex $node 3 0 2]] [lindex [split [string trim [lindex $node 3 0 2 0] \"] ,] 0] \
+        [format %.3g $err] [format %.3f $gain] [llength [impulse::constraint::unrefine_table [con_refined 0] constraint $lib]] \
+        [impulse::constraint::unrefine_table [list g rise_constraint T [list [list c values {{"1, 2"}}]]] constraint $lib]
+} -result {6 0.0372 1e-11 2.275 3 {}}
+
+test constraint-7.8 {fit_node: over the size limit, the refined table that costs least goes back first} -body {
+    set lib [dict get [impulse::kit::corner tt] liberty]
+    set timing {{bump} { list g timing {} [list [list a related_pin {"CLK"}] [list a timing_type setup_rising] [con_refined $bump]] }}
+    set cell [list g cell {"x"} [list [list g pin {"D"} [list [apply $timing 0.02] [apply $timing 0.01]]]]]
+    set saved $impulse::constraint::FILE_LIMIT
+    # Two refined tables (20 and 10 ps bumps on the added row); under a limit just below the
+    # whole, the cheaper one (the 10 ps bump) alone goes back.
+    set full [string length [impulse::liberty::render $cell]]
+    set impulse::constraint::FILE_LIMIT [expr {$full - 10}]
+    try { lassign [impulse::constraint::fit_node $cell $lib {impulse::liberty::render}] out taken } finally { set impulse::constraint::FILE_LIMIT $saved }
+    # Kids of each table: index_1, index_2 and values while refined, values alone on the grid.
+    list [llength $taken] [format %.3g [lindex $taken 0 2]] [llength [lindex $out 3 0 3 0 3 2 3]] [llength [lindex $out 3 0 3 1 3 2 3]]
+} -result {1 1e-11 3 1}
+
 set con_desc [dict merge [impulse::cell::get sg13g2_dfrbp_1] {name sg13g2_dfrbp_1}]
 set con_pt {{1.86e-11 1.86e-11}}
 

@@ -122,6 +122,18 @@ test liberty-2.5 {every per-cell file is under 50 KB} -body {
     lmap f [concat $files $extra] { if {[file size $f] < 50000} continue; set f }
 } -result {}
 
+test liberty-2.5a {fit_text: a file under the limit is left alone, one at it is indented one space a level} -body {
+    set t "library (x) {\n  cell (y) {\n    area : 1;\n  }\n}\n"
+    set saved $impulse::constraint::FILE_LIMIT
+    try {
+        set impulse::constraint::FILE_LIMIT 1000
+        set a [impulse::liberty::fit_text $t]
+        set impulse::constraint::FILE_LIMIT [string length $t]
+        set b [impulse::liberty::fit_text $t]
+    } finally { set impulse::constraint::FILE_LIMIT $saved }
+    list [expr {$a eq $t}] $b [expr {[impulse::liberty::parse $b] eq [impulse::liberty::parse $t]}]
+} -result [list 1 "library (x) {\n cell (y) {\n  area : 1;\n }\n}\n" 1]
+
 test liberty-2.6 {a clear arc has only fall tables; its sense is positive_unate} -body {
     set lib [lindex [impulse::liberty::parse [impulse::util::read_file [file join $tmp sg13g2_dfrbp_1.lib]]] 0]
     foreach t [impulse::liberty::find [lindex [pin_of $lib Q] 3] g timing] {

@@ -78,6 +78,18 @@ test power-1.9 {fault: through_arc refuses an arc whose when does not hold where
     impulse::power::through_arc $out RESET_B [dict create when {Q&!CLK} arc {Q} odir {Q fall} passive {1e-9} fall {20e-15}] 1.0
 } -returnCodes error -match glob -result {*no RESET_B->Q fall_power arc without when or with a when that holds in the state (Q&!CLK)*}
 
+test power-1.10 {merge_leakage: two states that differ in one pin, each within 1% of their mean, become one without it} -body {
+    set l [list [dict create when {A&B&Y} value 100e-12] [dict create when {A&!B&Y} value 100.5e-12] [dict create when {!A&B&Y} value 90e-12]]
+    set m [impulse::power::merge_leakage $l]
+    set a [lsearch -inline -index 1 $m A&Y]
+    list [llength $m] [lsort [lmap s $m { dict get $s when }]] [format %.5g [dict get $a value]] [dict get $a members] [impulse::power::merge_leakage $m]
+} -result {2 {!A&B&Y A&Y} 1.0025e-10 {1e-10 1.005e-10} {}}
+
+test power-1.11 {fault: states 3% apart, or differing in two pins, are not merged} -body {
+    list [impulse::power::merge_leakage [list [dict create when {A&B} value 100e-12] [dict create when {A&!B} value 103e-12]]] \
+        [impulse::power::merge_leakage [list [dict create when {A&B} value 100e-12] [dict create when {!A&!B} value 100e-12]]]
+} -result {{} {}}
+
 test power-2.1 {leakage by state of nand2_1: four states, positive, settled, meter = integral} -constraints ngspice -body {
     set desc [dict merge [impulse::cell::get sg13g2_nand2_1] {name sg13g2_nand2_1}]
     set js [list [impulse::power::leak_job $desc tt [dict get [lindex [dict get $desc arcs] 0] rise] clock rise]]

@@ -569,6 +569,24 @@ proc ::impulse::char::fit_when {cell libcorner m} {
     return $m
 }
 
+# fit_leakage CELL LIBCORNER MEASURED -- MEASURED with leakage states merged within the power
+# bound (impulse::power::merge_leakage), one pair at a time, while the cell's Liberty text is
+# impulse::constraint::FILE_LIMIT bytes or more: before `fit` takes constraint refinements
+# back (those cost more: up to several times the direct checks' tolerance).
+proc ::impulse::char::fit_leakage {cell libcorner m} {
+    if {![dict exists $m leakage]} { return $m }
+    set n0 [llength [dict get $m leakage]]
+    while {[string length [::impulse::liberty::cell_text $cell $libcorner $m]] >= $::impulse::constraint::FILE_LIMIT} {
+        set l [::impulse::power::merge_leakage [dict get $m leakage]]
+        if {![llength $l]} break
+        dict set m leakage $l
+    }
+    if {[llength [dict get $m leakage]] < $n0} {
+        puts stderr "characterise: $cell: $n0 leakage states written as [llength [dict get $m leakage]] for the 50 KB rule (states that differ in one pin merged where each is within [expr {100 * $::impulse::power::LEAK_MERGE_REL}]% of the value written)"
+    }
+    return $m
+}
+
 # write_library CELLS CORNER OUTDIR ?-j N? ?-constraints 0|1? -- characterise CELLS and write
 # OUTDIR/<cell>.lib, one cell per file (atomic writes); -constraints 0 leaves out the
 # constraint tables (the landing check, for CI time). Returns the paths written.
@@ -586,6 +604,7 @@ proc ::impulse::char::write_library {cells corner outdir args} {
     set paths {}
     dict for {cell m} $measured {
         set m [fit_when $cell [dict get $c liberty] $m]
+        set m [fit_leakage $cell [dict get $c liberty] $m]
         set path [::impulse::liberty::write_cell $cell [dict get $c liberty] $m [file join $outdir $cell.lib]]
         puts stderr "characterise: wrote $path ([file size $path] bytes)"
         lappend paths $path

@@ -700,3 +700,108 @@ proc ::impulse::constraint::probe {f s} {
     set r [{*}$f $s]
     return [list [lindex $r 0] [lindex $r 1]]
 }
+
+# unrefine_table NODE KIND LIB -- a constraint table node (rise_constraint/fall_constraint,
+# as impulse::liberty::parse reads it) back on the KIND grid (constraint or mpw): {} when the
+# table carries no axes of its own (or its axes do not hold the grid's), else {node gain err}:
+# NODE the table on the grid's axes (the refined table's own values there, digits unchanged,
+# the template's axes), GAIN what taking the refinement back costs in the direct checks'
+# tolerances (the largest |bilinear interpolation of the grid table - the value measured| over
+# the points the refinement added, divided by max(RESOLUTION, REFINE_REL x |value|), as `fit`
+# ranks), ERR that largest difference (s). Used where a file passes FILE_LIMIT without the
+# searches' results at hand (scripts/power_refresh.tcl).
+proc ::impulse::constraint::unrefine_table {node kind lib} {
+    variable RESOLUTION; variable REFINE_REL
+    set kids [lindex $node 3]
+    set idx {}; set vals {}
+    foreach k $kids {
+        if {[lindex $k 1] in {index_1 index_2}} { dict set idx [lindex $k 1] [::impulse::liberty::numbers [lindex $k 2 0]] }
+        if {[lindex $k 1] eq "values"} { set vals [lmap r [lindex $k 2] { split [string map {\" "" " " ""} $r] , }] }
+    }
+    if {![dict exists $idx index_1]} { return {} }
+    set ts [dict get [::impulse::liberty::header $lib] scale time]
+    set g [grid $kind $lib]
+    set i1 [dict get $idx index_1]
+    set i2 [expr {[dict exists $idx index_2] ? [dict get $idx index_2] : {}}]
+    set b1 [lmap x [dict get $g index_1] { expr {$x / $ts} }]
+    set b2 [expr {[dict exists $g index_2] ? [lmap x [dict get $g index_2] { expr {$x / $ts} }] : {}}]
+    set pick {apply {{axis grid} {
+        lmap b $grid {
+            set k -1
+            for {set j 0} {$j < [llength $axis]} {incr j} { if {abs([lindex $axis $j] - $b) <= 1e-4 * abs($b)} { set k $j } }
+            if {$k < 0} { return -level 2 {} }
+            set k
+        }
+    }}}
+    set k1 [{*}$pick $i1 $b1]
+    set k2 [expr {[llength $b2] ? [{*}$pick $i2 $b2] : {}}]
+    if {![llength $k1] || ([llength $b2] && ![llength $k2])} { return {} }
+    if {[llength $b2]} {
+        set brows [lmap a $k1 { set r [lindex $vals $a]; lmap b $k2 { lindex $r $b } }]
+    } else {
+        set flat [lindex $vals 0]
+        set brows [list [lmap a $k1 { lindex $flat $a }]]
+    }
+    # The cost: the grid table against every value the refinement added.
+    set gain 0.0; set err 0.0
+    set res [expr {$RESOLUTION / $ts}]
+    for {set a 0} {$a < [llength $i1]} {incr a} {
+        set cols {0}
+        if {[llength $b2]} { set cols {}; for {set b 0} {$b < [llength $i2]} {incr b} { lappend cols $b } }
+        foreach b $cols {
+            if {$a in $k1 && (![llength $b2] || $b in $k2)} continue
+            if {[llength $b2]} {
+                set v [lindex $vals $a $b]
+                set t [::impulse::compare::interp $b1 $b2 $brows [lindex $i1 $a] [lindex $i2 $b]]
+            } else {
+                set v [lindex $vals 0 $a]
+                set t [::impulse::compare::interp $b1 {0 1} [lmap x [lindex $brows 0] { list $x $x }] [lindex $i1 $a] 0]
+            }
+            set d [expr {abs($t - $v)}]
+            set err [expr {max($err, $d * $ts)}]
+            set gain [expr {max($gain, $d / max($res, $REFINE_REL * abs($v)))}]
+        }
+    }
+    set nv [::impulse::liberty::cattr values [lmap r $brows { ::impulse::liberty::q [join $r {, }] }]]
+    return [list [list g [lindex $node 1] [lindex $node 2] [list $nv]] $gain $err]
+}
+
+# fit_node CELL LIB RENDER -- `fit` on a parsed cell node (impulse::liberty::parse; LIB the
+# corner's Liberty name): while {*}RENDER CELL gives FILE_LIMIT bytes or more, the refined
+# constraint table that costs least to take back (unrefine_table's gain) goes back on its grid.
+# Returns {cell taken}: taken lists {what gain err} for each table taken back, in order.
+proc ::impulse::constraint::fit_node {cell lib render} {
+    variable FILE_LIMIT
+    # Candidates: {gain err pin-index timing-index table-index node what}.
+    set cands {}
+    set pins [lindex $cell 3]
+    for {set p 0} {$p < [llength $pins]} {incr p} {
+        set pn [lindex $pins $p]
+        if {[lindex $pn 0] ne "g" || [lindex $pn 1] ne "pin"} continue
+        set ts [lindex $pn 3]
+        for {set t 0} {$t < [llength $ts]} {incr t} {
+            set tn [lindex $ts $t]
+            if {[lindex $tn 0] ne "g" || [lindex $tn 1] ne "timing" || ![is_constraint_group $tn]} continue
+            set tt [::impulse::liberty::value [lindex $tn 3] timing_type]
+            set kind [expr {$tt eq "min_pulse_width" ? "mpw" : "constraint"}]
+            set kids [lindex $tn 3]
+            for {set k 0} {$k < [llength $kids]} {incr k} {
+                set tb [lindex $kids $k]
+                if {[lindex $tb 0] ne "g" || [lindex $tb 1] ni {rise_constraint fall_constraint}} continue
+                set u [unrefine_table $tb $kind $lib]
+                if {![llength $u]} continue
+                lassign $u node gain err
+                set what "[::impulse::liberty::unq [lindex $pn 2 0]]<-[::impulse::liberty::value $kids related_pin] $tt [lindex $tb 1]"
+                lappend cands [list $gain $err $p $t $k $node $what]
+            }
+        }
+    }
+    set taken {}
+    foreach c [lsort -real -index 0 $cands] {
+        if {[string length [{*}$render $cell]] < $FILE_LIMIT} break
+        lassign $c gain err p t k node what
+        lset cell 3 $p 3 $t 3 $k $node
+        lappend taken [list $what $gain $err]
+    }
+    return [list $cell $taken]
+}

@@ -661,7 +661,20 @@ proc ::impulse::liberty::cell_text {cell corner results args} {
     if {[dict exists $results comment] && [dict get $results comment] ne ""} {
         set text "/* [string map {*/ {* /}} [dict get $results comment]] */\n$text"
     }
-    return $text
+    return [fit_text $text]
+}
+
+# fit_text TEXT -- TEXT, or where it is impulse::constraint::FILE_LIMIT bytes or more (the 50 KB
+# rule), TEXT with one space of indentation a level instead of two: the first thing a large
+# file gives up, since it costs nothing (sdfbbp_1: 8.5 KB of its 51 KB were indentation),
+# before merged leakage states (impulse::char::fit_leakage) and constraint refinements
+# (impulse::constraint::fit).
+proc ::impulse::liberty::fit_text {text} {
+    if {[string length $text] < $::impulse::constraint::FILE_LIMIT} { return $text }
+    return [join [lmap l [split $text \n] {
+        set n [expr {[string length $l] - [string length [string trimleft $l " "]]}]
+        string cat [string repeat " " [expr {$n / 2}]] [string range $l $n end]
+    }] \n]
 }
 
 # merge CORNER FILES OUT -- one library from per-cell files written by write_cell for CORNER:

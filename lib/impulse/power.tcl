@@ -51,6 +51,10 @@ namespace eval ::impulse::power {
     # well inside the event bench's per-edge bar (5%, or 0.5 fJ under 10 fJ: bench/events.tcl).
     variable CLASS_REL 0.02
     variable CLASS_ABS 0.2e-15
+    # Leakage states where a file would pass the 50 KB rule (merge_leakage): two states that
+    # differ in one pin's level become one, without that pin, where every state measured in it
+    # is within LEAK_MERGE_REL of their mean (the power bound of reports/power.md, 1%).
+    variable LEAK_MERGE_REL 0.01
     # Leakage: events every LEAK_STEP, then a transient to LEAK_TSTOP; leakage is the mean
     # power over [LEAK_TSTOP/2, LEAK_TSTOP] and the settle check compares it with the mean over
     # [LEAK_TSTOP/4, LEAK_TSTOP/2] (must agree within LEAK_SETTLE_TOL). 20 us left a nand2_1 stack
@@ -564,6 +568,79 @@ proc ::impulse::power::leak_states {desc jobs results} {
         set sum [expr {$sum + $mean}]
     }
     return [dict create leakage $leak cell_leakage_power [expr {$sum / [llength $leak]}] settle $settle hidden_spread $spread early_ratio $early]
+}
+
+# merge_leakage LEAK -- LEAK ({{when W value P ?members {P ..}?} ..}, whens conjunctions of
+# pin levels such as leak_states writes) with one pair merged: of the states that differ in
+# one literal only (X and !X, the rest alike) and whose merged members (the values measured
+# in it) all lie within LEAK_MERGE_REL of their mean, the one with the fewest other such
+# partners (then the closest); the merged state has the pair's when without X and the mean
+# value. {} when no pair qualifies.
+proc ::impulse::power::merge_leakage {leak} {
+    variable LEAK_MERGE_REL
+    set cubes [lmap l $leak {
+        set lits {}
+        foreach t [split [dict get $l when] &] { dict set lits [string trimleft $t !] [expr {[string index $t 0] ne "!"}] }
+        set lits
+    }]
+    set mem [lmap l $leak { expr {[dict exists $l members] ? [dict get $l members] : [list [dict get $l value]]} }]
+    set pairs {}; set deg {}
+    for {set i 0} {$i < [llength $cubes]} {incr i} {
+        set a [lindex $cubes $i]
+        for {set j [expr {$i + 1}]} {$j < [llength $cubes]} {incr j} {
+            set b [lindex $cubes $j]
+            if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} continue
+            set diff [lmap k [dict keys $a] { expr {[dict get $a $k] != [dict get $b $k] ? $k : [continue]} }]
+            if {[llength $diff] != 1} continue
+            set vs [concat [lindex $mem $i] [lindex $mem $j]]
+            set mean [expr {[tcl::mathop::+ {*}$vs] / [llength $vs]}]
+            set d [tcl::mathfunc::max {*}[lmap v $vs { expr {abs($v - $mean) / abs($mean)} }]]
+            if {$d > $LEAK_MERGE_REL} continue
+            lappend pairs [list $i $j [lindex $diff 0] $vs $mean $d]
+            dict incr deg $i; dict incr deg $j
+        }
+    }
+    if {![llength $pairs]} { return {} }
+    # The pair whose states have the fewest other partners first (then the closest): merging
+    # one that could have paired elsewhere would leave fewer merges (sdfbbp_1: 80 states to
+    # 42 this way, 48 closest-first).
+    set best {}; set bk {}
+    foreach p $pairs {
+        set k [list [expr {[dict get $deg [lindex $p 0]] + [dict get $deg [lindex $p 1]]}] [lindex $p 5]]
+        if {![llength $bk] || [lindex $k 0] < [lindex $bk 0] || ([lindex $k 0] == [lindex $bk 0] && [lindex $k 1] < [lindex $bk 1])} { set best $p; set bk $k }
+    }
+    lassign $best i j x vs mean
+    set w [join [lmap t [split [dict get [lindex $leak $i] when] &] { expr {[string trimleft $t !] eq $x ? [continue] : $t} }] &]
+    set out [lreplace [lreplace $leak $j $j] $i $i [dict create when $w value $mean members $vs]]
+    return $out
+}
+
+# fit_leakage_node CELL RENDER -- merge_leakage on a parsed cell node's leakage_power groups
+# (impulse::liberty::parse), one pair at a time, while {*}RENDER CELL gives
+# impulse::constraint::FILE_LIMIT bytes or more. Returns {cell before after} (state counts).
+proc ::impulse::power::fit_leakage_node {cell render} {
+    set kids [lindex $cell 3]
+    set leak {}
+    foreach k $kids {
+        if {[lindex $k 0] eq "g" && [lindex $k 1] eq "leakage_power"} {
+            lappend leak [dict create when [::impulse::liberty::value [lindex $k 3] when] value [::impulse::liberty::value [lindex $k 3] value]]
+        }
+    }
+    set n0 [llength $leak]
+    while {[string length [{*}$render $cell]] >= $::impulse::constraint::FILE_LIMIT} {
+        set l [merge_leakage $leak]
+        if {![llength $l]} break
+        set leak $l
+        # The leakage groups go where the first one was, in the order merge_leakage keeps.
+        set first [lsearch -index 1 $kids leakage_power]
+        set kids [lmap k $kids { expr {[lindex $k 0] eq "g" && [lindex $k 1] eq "leakage_power" ? [continue] : $k} }]
+        set kids [linsert $kids $first {*}[lmap l $leak {
+            ::impulse::liberty::group leakage_power {} [list [::impulse::liberty::attr when [dict get $l when]] \
+                [::impulse::liberty::attr value [::impulse::liberty::fmt [dict get $l value]]]]
+        }]]
+        lset cell 3 $kids
+    }
+    return [list $cell $n0 [llength $leak]]
 }
 
 # ---------------------------------------------------------------- hooks for impulse::char
