@@ -62,6 +62,8 @@ set flop {
         {CLK 1 "CLK rise, Q rises"}
         {CLK 0 "CLK fall, master holds (D = Q)"}
         {RESET_B 0 "async assert, Q falls, CLK low"}
+        {CLK 1 "CLK rise, in reset (D 1)"}
+        {CLK 0 "CLK fall, in reset (D 1, master held cleared)"}
         {D 0 "D fall, CLK low, in reset"}
         {RESET_B 1 "async release, CLK low, D 0"}
         {RESET_B 0 "async assert, Q held (CLK low, D 0)"}

@@ -48,22 +48,26 @@ impulse::cell::define sg13g2_dfrbp_1 {
     # falls with every output held (checked), or falls alone (`edges f`). The master latch
     # flips where D has changed while it was open: D edges with CLK low and RESET_B high; the
     # CLK fall after D moved while CLK was high (D != Q); the RESET_B edges with CLK low and
-    # D = 1, Q = 0 (release lets the master take D, assert clears it). The first state of each
+    # D = 1, Q = 0 (release lets the master take D, assert clears it). Under reset (RESET_B
+    # low) the master is held cleared: D and CLK edges flip nothing. The first state of each
     # pin is the one the arcs take out of their events; classes within the bound merge
-    # (impulse::power::pin_classes). RESET_B is left out of the other pins' whens: OpenSTA
-    # gives a pin held by set_case_analysis duty 0 whatever its level (Power::findActivity),
-    # so a RESET_B term would weigh the normal classes 0 in any design with the reset tied
-    # high (the ring bench's divider read -7.8%); the clock and D toggling under reset are
-    # booked as outside it.
+    # (impulse::power::pin_classes). RESET_B's level is read from its duty in OpenSTA: a
+    # design that holds it high must say so with set_power_activity (-duty 1), since OpenSTA
+    # 3.1.0 reads a pin held by set_case_analysis, set_logic_one or a tie with the default
+    # input duty, 0.5 (bench/sta_when.tcl, reports/sta-when.md).
     held {
         CLK {
-            {when {!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {D&Q} init {D 1 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {D&!Q | !D&Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
+            {when {RESET_B&!D&!Q} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&D&Q} init {D 1 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&(D&!Q | !D&Q)} init {D 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
+            {when {!RESET_B&!D} init {D 0 RESET_B 0} pre {{CLK 1} {CLK 0}}}
+            {when {!RESET_B&D} init {D 1 RESET_B 0} pre {{CLK 1} {CLK 0}}}
         }
         D {
-            {when {!CLK} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
-            {when {CLK} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {!CLK&RESET_B} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK&RESET_B} init {CLK 0 RESET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {!CLK&!RESET_B} init {CLK 0 RESET_B 0} pre {{CLK 1} {CLK 0}}}
+            {when {CLK&!RESET_B} init {CLK 0 RESET_B 0} pre {{CLK 1} {CLK 0} {CLK 1}}}
         }
         RESET_B {
             {when {!CLK&!D | Q} init {CLK 0 D 0} pre {{CLK 1} {CLK 0}}}

@@ -35,7 +35,8 @@ impulse::cell::define sg13g2_sdfbbp_1 {
     # RESET_B non_seq_setup/non_seq_hold_rising; we write neither. `when SCE`: on
     # sg13g2_sdfrbpq_1 (the same mux and master) our `when SCE` and `when !SCE` CLK->Q tables
     # differ by at most 0.20% (cell_fall; cell_rise 0.00%), under the accuracy bound, and the
-    # pair (~10 KB) would take this file (49,698 bytes) past 50 KB. non_seq: the setup search
+    # pair (~10 KB) would take this file (49,932 bytes, already at one space of indentation a level
+    # and its leakage states merged within 1%) past 50 KB. non_seq: the setup search
     # measures Q's fall before its window starts ("Error: measure dq ... out of interval"),
     # which the run check refuses; open in the report.
     arcs {
@@ -96,15 +97,69 @@ impulse::cell::define sg13g2_sdfbbp_1 {
         {pin SET_B related SET_B timing_type min_pulse_width
          fall {init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}} expect {switch Q r start}}}
     }
-    # Held states for input-pin power (impulse::power::pin_job): PIN -> {init {other inputs} pre
-    # {events}}; the pin rises then falls with every output held (checked).
+    # Held states for input-pin power (impulse::power::pin_job), by class (as sg13g2_dfrbp_1):
+    # the pin rises then falls with every output held (checked), or falls alone (`edges f`),
+    # with `arc {Q Q_N}` through its own arcs. m = (D&!SCE | SCD&SCE), the mux output the master takes
+    # while CLK is low; the master flips where m moves while it is open (CLK low, RESET_B and
+    # SET_B high) and on the CLK fall after m moved while CLK was high (m != Q; to 1 and to 0
+    # apart: 20.3 and 21.2 fJ at 137 ps, reports/events.md). RESET_B low
+    # clears the master, SET_B low sets it (and wins). The Q arcs of RESET_B and SET_B are the
+    # worse of CLK low and high, i.e. with the master cleared or set in the event; where it
+    # already was (CLK low, m = 0 for reset, m = 1 for set) the state books its event less the
+    # arcs. The first state of each pin is the one the arcs take out of their events; classes
+    # within the bound merge (impulse::power::pin_classes). SET_B toggling under reset moves
+    # Q both ways (set wins), and the library has no SET_B->Q fall arc: it is booked with the base.
     held {
-        CLK {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-        D {init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-        SCD {init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-        SCE {init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-        RESET_B {init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
-        SET_B {init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
+        CLK {
+            {when {RESET_B&SET_B&!Q&(!D&!SCE | !SCD&SCE)} init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&SET_B&Q&(D&!SCE | SCD&SCE)} init {D 1 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&SET_B&!Q&(D&!SCE | SCD&SCE)} init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 1}} edges f}
+            {when {RESET_B&SET_B&Q&(!D&!SCE | !SCD&SCE)} init {D 1 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1} {D 0}} edges f}
+            {when {!RESET_B&SET_B&(!D&!SCE | !SCD&SCE)} init {D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {!RESET_B&SET_B&(D&!SCE | SCD&SCE)} init {D 1 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {!SET_B&(!D&!SCE | !SCD&SCE)} init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{CLK 1} {CLK 0}}}
+            {when {!SET_B&(D&!SCE | SCD&SCE)} init {D 1 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{CLK 1} {CLK 0}}}
+        }
+        D {
+            {when {!CLK&!SCE&RESET_B&SET_B} init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK&!SCE&RESET_B&SET_B} init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {!CLK&SCE} init {CLK 0 RESET_B 1 SCD 0 SCE 1 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK&SCE} init {CLK 0 RESET_B 1 SCD 0 SCE 1 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {!SCE&!RESET_B&SET_B} init {CLK 0 RESET_B 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {!SCE&!SET_B} init {CLK 0 RESET_B 1 SCD 0 SCE 0 SET_B 0} pre {{CLK 1} {CLK 0}}}
+        }
+        SCD {
+            {when {!CLK&!SCE} init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK&!SCE} init {CLK 0 D 0 RESET_B 1 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {!CLK&SCE&RESET_B&SET_B} init {CLK 0 D 0 RESET_B 1 SCE 1 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK&SCE&RESET_B&SET_B&!D} init {CLK 0 D 0 RESET_B 1 SCE 1 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {CLK&SCE&RESET_B&SET_B&D} init {CLK 0 D 1 RESET_B 1 SCE 1 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {SCE&!RESET_B&SET_B} init {CLK 0 D 0 RESET_B 0 SCE 1 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {SCE&!SET_B} init {CLK 0 D 0 RESET_B 1 SCE 1 SET_B 0} pre {{CLK 1} {CLK 0}}}
+        }
+        SCE {
+            {when {!CLK&(!D&!SCD | D&SCD)} init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK&(!D&!SCD | D&SCD)} init {CLK 0 D 0 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {!CLK&(D&!SCD | !D&SCD)&RESET_B&SET_B} init {CLK 0 D 1 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {CLK&(D&!SCD | !D&SCD)&RESET_B&SET_B} init {CLK 0 D 1 RESET_B 1 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {(D&!SCD | !D&SCD)&!RESET_B&SET_B} init {CLK 0 D 1 RESET_B 0 SCD 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {(D&!SCD | !D&SCD)&!SET_B} init {CLK 0 D 1 RESET_B 1 SCD 0 SET_B 0} pre {{CLK 1} {CLK 0}}}
+        }
+        RESET_B {
+            {when {SET_B&!Q&!CLK&(!D&!SCE | !SCD&SCE)} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {SET_B&Q&(CLK | (D&!SCE | SCD&SCE))} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {SET_B&!Q&CLK} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {SET_B&!Q&!CLK&(D&!SCE | SCD&SCE)} init {CLK 0 D 1 SCD 0 SCE 0 SET_B 1} pre {{CLK 1} {CLK 0}}}
+            {when {SET_B&Q&!CLK&(!D&!SCE | !SCD&SCE)} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 0} pre {{RESET_B 1} {SET_B 1}} edges f arc {Q Q_N}}
+            {when {!SET_B} init {CLK 0 D 0 SCD 0 SCE 0 SET_B 0} pre {{CLK 1} {CLK 0}}}
+        }
+        SET_B {
+            {when {RESET_B&Q&!CLK&(D&!SCE | SCD&SCE) | !RESET_B} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&!Q&(CLK | (!D&!SCE | !SCD&SCE))} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&Q&CLK} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0} {CLK 1}}}
+            {when {RESET_B&Q&!CLK&(!D&!SCE | !SCD&SCE)} init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
+            {when {RESET_B&!Q&!CLK&(D&!SCE | SCD&SCE)} init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 0} pre {{SET_B 1} {RESET_B 1}} edges f arc {Q Q_N}}
+        }
     }
     capacitance {
         CLK     {init {D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1}}

@@ -91,7 +91,7 @@ test cells-3.6b {a fall-only held state whose pin is not high before its edge is
 test cells-3.6c {the flops' held states partition their states, the old form still reads} -body {
     list [llength [impulse::cell::held_states t [dict get [impulse::cell::get sg13g2_dfrbp_1] held CLK]]] \
         [impulse::cell::held_states t {init {A 0} pre {}}]
-} -result {3 {{when {} init {A 0} pre {} edges rf arc {}}}}
+} -result {5 {{when {} init {A 0} pre {} edges rf arc {}}}}
 
 test cells-3.7 {an `also` state whose edge differs from the arc's is refused} -body {
     impulse::cell::define bad_also {

@@ -138,67 +138,67 @@ library (impulse_typ_1p20V_25C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.17897, 0.18974, 0.20741, 0.24501, 0.28825, 0.35941, 0.47835, 0.6765, 1.0067", \
-            "0.19596, 0.20674, 0.22443, 0.26206, 0.30529, 0.37644, 0.49538, 0.69354, 1.0238", \
-            "0.21224, 0.22303, 0.24073, 0.2784, 0.32162, 0.39277, 0.5117, 0.70985, 1.0401", \
-            "0.23898, 0.24977, 0.26748, 0.30519, 0.34866, 0.42002, 0.53892, 0.73708, 1.0673", \
-            "0.27899, 0.28978, 0.30748, 0.34513, 0.38838, 0.45955, 0.57892, 0.77703, 1.1073", \
-            "0.33617, 0.34698, 0.36469, 0.4024, 0.44581, 0.51715, 0.63649, 0.8355, 1.1661", \
-            "0.41644, 0.42728, 0.44498, 0.48266, 0.52608, 0.59732, 0.71647, 0.91443, 1.2463", \
-            "0.52703, 0.53809, 0.55581, 0.59345, 0.63682, 0.70806, 0.82684, 1.0253, 1.3553");
+          values ("0.17894, 0.18971, 0.20738, 0.24499, 0.28823, 0.35939, 0.47833, 0.67649, 1.0067", \
+            "0.19593, 0.2067, 0.22438, 0.26197, 0.30521, 0.37637, 0.49531, 0.69347, 1.0237", \
+            "0.21221, 0.22298, 0.24067, 0.27822, 0.32152, 0.39269, 0.51164, 0.70979, 1.04", \
+            "0.23895, 0.24973, 0.26741, 0.30509, 0.34845, 0.41965, 0.53861, 0.73676, 1.067", \
+            "0.27897, 0.28975, 0.30743, 0.34502, 0.38826, 0.45955, 0.57892, 0.77703, 1.1073", \
+            "0.33617, 0.34698, 0.36463, 0.40224, 0.44557, 0.51681, 0.63649, 0.8355, 1.1661", \
+            "0.41644, 0.42728, 0.44498, 0.48255, 0.52586, 0.59711, 0.71647, 0.91443, 1.2463", \
+            "0.52703, 0.53809, 0.55581, 0.59345, 0.63682, 0.70777, 0.82684, 1.0253, 1.3553");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.019235, 0.028496, 0.050127, 0.1025, 0.16449, 0.26733, 0.43979, 0.72745, 1.207", \
-            "0.01925, 0.028522, 0.050164, 0.10254, 0.16452, 0.26734, 0.4398, 0.72746, 1.207", \
-            "0.019255, 0.028516, 0.050178, 0.10257, 0.16454, 0.26738, 0.43982, 0.72747, 1.207", \
-            "0.019256, 0.028527, 0.050194, 0.10259, 0.1646, 0.26749, 0.4399, 0.72751, 1.207", \
-            "0.019285, 0.028546, 0.050183, 0.10259, 0.16458, 0.26745, 0.44005, 0.72748, 1.207", \
-            "0.019312, 0.028559, 0.050212, 0.10256, 0.16454, 0.26756, 0.44001, 0.7278, 1.2074", \
-            "0.01954, 0.028718, 0.05027, 0.10261, 0.16462, 0.26758, 0.43997, 0.72806, 1.2076", \
-            "0.020532, 0.029398, 0.050559, 0.10264, 0.16461, 0.26741, 0.43987, 0.72803, 1.2078");
+          values ("0.019239, 0.028479, 0.050122, 0.1025, 0.1645, 0.26733, 0.4398, 0.72746, 1.207", \
+            "0.019236, 0.028507, 0.05016, 0.10254, 0.16452, 0.26735, 0.43982, 0.72748, 1.207", \
+            "0.019233, 0.028528, 0.050183, 0.10254, 0.16457, 0.26738, 0.43983, 0.72748, 1.207", \
+            "0.019247, 0.028501, 0.05017, 0.10255, 0.16459, 0.26743, 0.43986, 0.7275, 1.2071", \
+            "0.019276, 0.02852, 0.050156, 0.10254, 0.16455, 0.26747, 0.44005, 0.72748, 1.207", \
+            "0.019312, 0.028559, 0.050174, 0.10254, 0.16454, 0.26739, 0.44001, 0.7278, 1.2074", \
+            "0.01954, 0.028718, 0.05027, 0.10259, 0.16465, 0.26743, 0.43997, 0.72806, 1.2076", \
+            "0.020532, 0.029398, 0.050559, 0.10264, 0.16461, 0.26746, 0.43987, 0.72803, 1.2078");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.15893, 0.16842, 0.18355, 0.21403, 0.24854, 0.30521, 0.3999, 0.55765, 0.82052", \
-            "0.17602, 0.18551, 0.20068, 0.2312, 0.2657, 0.32237, 0.41706, 0.57481, 0.83768", \
-            "0.19242, 0.20192, 0.21709, 0.24772, 0.28224, 0.3389, 0.43359, 0.59133, 0.8542", \
-            "0.21886, 0.22836, 0.24354, 0.27421, 0.30908, 0.3662, 0.46088, 0.61862, 0.88149", \
-            "0.25732, 0.26682, 0.28199, 0.31261, 0.3474, 0.40473, 0.50084, 0.6586, 0.92146", \
-            "0.31022, 0.31973, 0.33489, 0.3655, 0.40027, 0.45753, 0.55335, 0.7115, 0.97724", \
-            "0.37971, 0.38921, 0.40438, 0.43498, 0.46971, 0.52695, 0.62257, 0.78132, 1.0438", \
-            "0.46925, 0.47874, 0.49389, 0.52449, 0.55918, 0.61631, 0.71208, 0.87101, 1.1284");
+          values ("0.15889, 0.16838, 0.18351, 0.214, 0.24851, 0.30518, 0.39988, 0.55763, 0.8205", \
+            "0.17597, 0.18546, 0.2006, 0.2311, 0.26561, 0.32227, 0.41697, 0.57472, 0.8376", \
+            "0.19238, 0.20187, 0.21701, 0.24753, 0.28205, 0.33871, 0.43341, 0.59116, 0.85403", \
+            "0.21882, 0.22831, 0.24345, 0.27399, 0.30866, 0.36548, 0.46014, 0.61789, 0.88076", \
+            "0.25728, 0.26677, 0.28191, 0.31241, 0.34701, 0.4039, 0.50084, 0.6586, 0.92146", \
+            "0.3102, 0.31969, 0.33482, 0.36537, 0.39994, 0.4568, 0.55335, 0.7115, 0.97724", \
+            "0.37971, 0.38921, 0.40438, 0.43485, 0.46936, 0.52641, 0.62257, 0.78132, 1.0438", \
+            "0.46925, 0.47874, 0.49389, 0.52449, 0.55895, 0.61552, 0.71208, 0.87101, 1.1284");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.015201, 0.023145, 0.039581, 0.078048, 0.12382, 0.20007, 0.32814, 0.5418, 0.89795", \
-            "0.015193, 0.023168, 0.039627, 0.078108, 0.12383, 0.2001, 0.32815, 0.5418, 0.89796", \
-            "0.015187, 0.023162, 0.039649, 0.078115, 0.12385, 0.20012, 0.32818, 0.54182, 0.89797", \
-            "0.015204, 0.023157, 0.039649, 0.078168, 0.12388, 0.20027, 0.32827, 0.54188, 0.89799", \
-            "0.015201, 0.023175, 0.039651, 0.078146, 0.12401, 0.20039, 0.32862, 0.54209, 0.89807", \
-            "0.015213, 0.023168, 0.039619, 0.078126, 0.12396, 0.20037, 0.32861, 0.54236, 0.89817", \
-            "0.015201, 0.023157, 0.039624, 0.078098, 0.12401, 0.20032, 0.32861, 0.54214, 0.8988", \
-            "0.01517, 0.023134, 0.039605, 0.078146, 0.12399, 0.20036, 0.32864, 0.54252, 0.8991");
+          values ("0.015199, 0.023139, 0.039573, 0.078055, 0.12382, 0.20008, 0.32815, 0.5418, 0.89796", \
+            "0.015186, 0.023145, 0.039625, 0.078089, 0.12386, 0.20009, 0.32816, 0.54182, 0.89797", \
+            "0.015179, 0.023153, 0.039614, 0.078094, 0.12392, 0.20014, 0.32817, 0.54183, 0.89798", \
+            "0.015187, 0.023152, 0.039611, 0.078169, 0.12389, 0.20017, 0.32818, 0.54188, 0.89799", \
+            "0.015196, 0.023135, 0.039613, 0.07809, 0.12388, 0.20015, 0.32862, 0.54209, 0.89807", \
+            "0.015194, 0.023151, 0.039612, 0.078129, 0.12396, 0.20012, 0.32861, 0.54236, 0.89817", \
+            "0.015201, 0.023157, 0.039624, 0.078117, 0.12388, 0.20016, 0.32861, 0.54214, 0.8988", \
+            "0.01517, 0.023134, 0.039605, 0.078146, 0.12388, 0.20014, 0.32864, 0.54252, 0.8991");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.008955, 0.009064, 0.00921, 0.009373, 0.009457, 0.009518, 0.009559, 0.009587, 0.009607", \
-            "0.008934, 0.009044, 0.009194, 0.009362, 0.009446, 0.009507, 0.009549, 0.009576, 0.009596", \
-            "0.00891, 0.009019, 0.009167, 0.009341, 0.009429, 0.00949, 0.00953, 0.009559, 0.009578", \
-            "0.008875, 0.008984, 0.009132, 0.009303, 0.009399, 0.009472, 0.009513, 0.009541, 0.009564", \
-            "0.008841, 0.008949, 0.009096, 0.009264, 0.009362, 0.009461, 0.009588, 0.009615, 0.009636", \
-            "0.00882, 0.008927, 0.009072, 0.009237, 0.009333, 0.009429, 0.009579, 0.009727, 0.009705", \
-            "0.008859, 0.00896, 0.009098, 0.009259, 0.009352, 0.00944, 0.009563, 0.009708, 0.0105", \
-            "0.009035, 0.009121, 0.009246, 0.0094, 0.009492, 0.009579, 0.009688, 0.00976, 0.009928");
+          values ("0.008953, 0.009062, 0.009209, 0.009372, 0.009456, 0.009518, 0.00956, 0.009588, 0.009608", \
+            "0.008933, 0.009042, 0.009192, 0.009358, 0.009441, 0.009502, 0.009544, 0.009573, 0.009592", \
+            "0.008908, 0.009017, 0.009166, 0.009331, 0.009424, 0.009486, 0.009528, 0.009555, 0.009576", \
+            "0.008874, 0.008983, 0.009131, 0.009299, 0.009376, 0.009474, 0.009515, 0.009542, 0.009562", \
+            "0.008839, 0.008947, 0.009095, 0.00926, 0.00936, 0.009431, 0.009589, 0.009617, 0.009637", \
+            "0.00882, 0.008927, 0.009069, 0.009234, 0.009329, 0.009414, 0.009579, 0.009727, 0.009705", \
+            "0.008859, 0.00896, 0.009098, 0.009256, 0.009344, 0.009418, 0.009563, 0.009708, 0.0105", \
+            "0.009035, 0.009121, 0.009246, 0.0094, 0.009492, 0.00956, 0.009688, 0.00976, 0.009928");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.009216, 0.009394, 0.009583, 0.009739, 0.009805, 0.009852, 0.009886, 0.009912, 0.009934", \
-            "0.009219, 0.009397, 0.009593, 0.009755, 0.00982, 0.009867, 0.009901, 0.009927, 0.009948", \
-            "0.009239, 0.009417, 0.00961, 0.00978, 0.009852, 0.009898, 0.009932, 0.009959, 0.00998", \
-            "0.009274, 0.009451, 0.009643, 0.009807, 0.00989, 0.009956, 0.00999, 0.01001, 0.01004", \
-            "0.009324, 0.009502, 0.009693, 0.009855, 0.009938, 0.01004, 0.009992, 0.01002, 0.01004", \
-            "0.009391, 0.009567, 0.009756, 0.009915, 0.009994, 0.01009, 0.0101, 0.01024, 0.01062", \
-            "0.009478, 0.009653, 0.009841, 0.009997, 0.01007, 0.01016, 0.01018, 0.01025, 0.01052", \
-            "0.0096, 0.009773, 0.009958, 0.01011, 0.01018, 0.01026, 0.01029, 0.01063, 0.0104");
+          values ("0.009212, 0.009391, 0.00958, 0.009736, 0.009802, 0.00985, 0.009885, 0.009914, 0.009936", \
+            "0.009215, 0.009393, 0.009587, 0.009747, 0.009812, 0.009861, 0.009895, 0.009922, 0.009946", \
+            "0.009235, 0.009413, 0.009606, 0.009769, 0.009839, 0.009886, 0.009922, 0.009949, 0.009971", \
+            "0.00927, 0.009448, 0.009639, 0.009801, 0.009859, 0.009924, 0.009959, 0.009986, 0.01001", \
+            "0.009321, 0.009499, 0.009688, 0.00985, 0.009926, 0.009942, 0.009996, 0.01002, 0.01004", \
+            "0.009387, 0.009563, 0.009753, 0.009909, 0.009991, 0.01, 0.01011, 0.01024, 0.01062", \
+            "0.009478, 0.009653, 0.009841, 0.00999, 0.01006, 0.01011, 0.01018, 0.01025, 0.01052", \
+            "0.0096, 0.009773, 0.009958, 0.01011, 0.01017, 0.01016, 0.01029, 0.01063, 0.0104");
         }
       }
       timing () {
@@ -206,36 +206,36 @@ library (impulse_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : clear;
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.23625, 0.24647, 0.26215, 0.29307, 0.32781, 0.38467, 0.47951, 0.6374, 0.90042", \
-            "0.25279, 0.263, 0.2787, 0.30962, 0.34436, 0.40121, 0.49604, 0.65392, 0.91694", \
-            "0.26946, 0.27966, 0.29535, 0.32636, 0.36112, 0.41796, 0.51279, 0.67066, 0.93368", \
-            "0.29814, 0.30834, 0.32402, 0.35501, 0.38993, 0.44702, 0.54181, 0.69969, 0.96273", \
-            "0.35544, 0.36492, 0.38012, 0.4108, 0.44557, 0.50278, 0.59764, 0.75555, 1.0186", \
-            "0.44671, 0.4562, 0.4714, 0.5021, 0.53688, 0.59413, 0.68942, 0.84736, 1.111", \
-            "0.5722, 0.5817, 0.59691, 0.6276, 0.6624, 0.71966, 0.81478, 0.97282, 1.2349", \
+          values ("0.23625, 0.24646, 0.26214, 0.29306, 0.3278, 0.38466, 0.4795, 0.63739, 0.90041", \
+            "0.25278, 0.26298, 0.27865, 0.30956, 0.3443, 0.40115, 0.49599, 0.65387, 0.91689", \
+            "0.26945, 0.27964, 0.2953, 0.32623, 0.36099, 0.41783, 0.51267, 0.67055, 0.93356", \
+            "0.29813, 0.30831, 0.32396, 0.35485, 0.38958, 0.44652, 0.54136, 0.69923, 0.96226", \
+            "0.35544, 0.36492, 0.38006, 0.41062, 0.44532, 0.50221, 0.59764, 0.75555, 1.0186", \
+            "0.44671, 0.4562, 0.4714, 0.50198, 0.53655, 0.59352, 0.68942, 0.84736, 1.111", \
+            "0.5722, 0.5817, 0.59691, 0.6276, 0.6621, 0.71889, 0.81478, 0.97282, 1.2349", \
             "0.73933, 0.74885, 0.76407, 0.79475, 0.82954, 0.8867, 0.98176, 1.138, 1.403");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.017874, 0.025354, 0.04108, 0.078903, 0.12437, 0.20039, 0.32827, 0.54183, 0.89796", \
-            "0.017878, 0.025381, 0.041164, 0.078947, 0.12441, 0.2004, 0.32828, 0.54183, 0.89796", \
-            "0.017885, 0.025381, 0.041123, 0.079041, 0.12446, 0.20041, 0.32831, 0.54185, 0.89797", \
-            "0.01788, 0.025379, 0.041131, 0.079044, 0.12456, 0.20045, 0.3284, 0.5419, 0.898", \
-            "0.017886, 0.025364, 0.041125, 0.079025, 0.12457, 0.2007, 0.32874, 0.54211, 0.89808", \
-            "0.0179, 0.025375, 0.04118, 0.07903, 0.12444, 0.20062, 0.32866, 0.54246, 0.89857", \
-            "0.017949, 0.025429, 0.041162, 0.079036, 0.12458, 0.20068, 0.32875, 0.54255, 0.89935", \
-            "0.018052, 0.025489, 0.04121, 0.079081, 0.12447, 0.20061, 0.32856, 0.54261, 0.89923");
+          values ("0.017865, 0.02534, 0.041075, 0.078907, 0.12438, 0.20039, 0.32828, 0.54183, 0.89796", \
+            "0.01788, 0.025358, 0.04115, 0.078976, 0.12439, 0.20041, 0.32829, 0.54184, 0.89798", \
+            "0.01787, 0.025348, 0.041151, 0.079018, 0.12443, 0.20044, 0.3283, 0.54185, 0.89798", \
+            "0.017879, 0.025339, 0.0411, 0.079048, 0.12443, 0.20046, 0.32832, 0.54187, 0.898", \
+            "0.017887, 0.025372, 0.041143, 0.078967, 0.12443, 0.20045, 0.32874, 0.54211, 0.89808", \
+            "0.0179, 0.025375, 0.04115, 0.079005, 0.12444, 0.20063, 0.32866, 0.54246, 0.89857", \
+            "0.017949, 0.025429, 0.041162, 0.079066, 0.12444, 0.20051, 0.32875, 0.54255, 0.89935", \
+            "0.018052, 0.025489, 0.04121, 0.079081, 0.12447, 0.20055, 0.32856, 0.54261, 0.89923");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.01574, 0.01592, 0.01612, 0.01629, 0.01637, 0.01643, 0.01649, 0.01654, 0.01659", \
-            "0.01561, 0.01579, 0.01599, 0.01616, 0.01624, 0.01631, 0.01636, 0.01641, 0.01646", \
-            "0.01554, 0.01572, 0.01592, 0.0161, 0.01618, 0.01624, 0.0163, 0.01635, 0.01639", \
-            "0.01547, 0.01565, 0.01585, 0.01602, 0.01612, 0.0162, 0.01625, 0.0163, 0.01635", \
-            "0.01552, 0.0157, 0.01589, 0.01606, 0.01614, 0.01621, 0.01632, 0.01636, 0.01641", \
-            "0.01594, 0.01611, 0.0163, 0.01646, 0.01655, 0.01665, 0.0168, 0.01683, 0.01682", \
-            "0.01714, 0.0173, 0.01748, 0.01764, 0.01773, 0.01782, 0.01797, 0.01804, 0.0189", \
+          values ("0.01574, 0.01592, 0.01611, 0.01629, 0.01637, 0.01643, 0.01649, 0.01654, 0.01659", \
+            "0.01561, 0.0158, 0.01599, 0.01616, 0.01624, 0.01631, 0.01636, 0.01641, 0.01646", \
+            "0.01554, 0.01572, 0.01592, 0.01609, 0.01618, 0.01624, 0.0163, 0.01635, 0.01639", \
+            "0.01547, 0.01565, 0.01585, 0.01602, 0.01611, 0.01618, 0.01624, 0.01629, 0.01634", \
+            "0.01552, 0.0157, 0.01589, 0.01606, 0.01613, 0.01621, 0.01632, 0.01636, 0.01641", \
+            "0.01594, 0.01611, 0.0163, 0.01646, 0.01654, 0.01659, 0.0168, 0.01683, 0.01682", \
+            "0.01714, 0.0173, 0.01748, 0.01764, 0.01772, 0.0178, 0.01797, 0.01804, 0.0189", \
             "0.01981, 0.01997, 0.02014, 0.0203, 0.02038, 0.02047, 0.0206, 0.0206, 0.02077");
         }
       }
@@ -251,67 +251,67 @@ library (impulse_typ_1p20V_25C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.12267, 0.13825, 0.16205, 0.20457, 0.24895, 0.32049, 0.43964, 0.63794, 0.96828", \
-            "0.13976, 0.15534, 0.17917, 0.2217, 0.26608, 0.33761, 0.45676, 0.65507, 0.9854", \
-            "0.15617, 0.17175, 0.19558, 0.23819, 0.28256, 0.35408, 0.47322, 0.67152, 1.0019", \
-            "0.18261, 0.19819, 0.22203, 0.26466, 0.30933, 0.38121, 0.50037, 0.69865, 1.029", \
-            "0.22105, 0.23664, 0.26048, 0.30307, 0.34764, 0.41961, 0.53999, 0.73825, 1.0686", \
-            "0.27395, 0.28954, 0.31338, 0.35597, 0.40052, 0.47242, 0.59238, 0.79056, 1.1241", \
-            "0.34351, 0.35903, 0.38283, 0.4254, 0.46992, 0.54175, 0.66134, 0.86101, 1.1868", \
-            "0.43315, 0.44858, 0.47223, 0.51464, 0.55911, 0.63091, 0.75018, 0.9477, 1.2732");
+          values ("0.12264, 0.13821, 0.16202, 0.20453, 0.24892, 0.32046, 0.43962, 0.63793, 0.96827", \
+            "0.13973, 0.1553, 0.1791, 0.22162, 0.26601, 0.33754, 0.4567, 0.65501, 0.98535", \
+            "0.15614, 0.17171, 0.19551, 0.23802, 0.28245, 0.35397, 0.47313, 0.67145, 1.0018", \
+            "0.18258, 0.19815, 0.22195, 0.2645, 0.30901, 0.38079, 0.49994, 0.69825, 1.0286", \
+            "0.22102, 0.2366, 0.26041, 0.3029, 0.34739, 0.41919, 0.53999, 0.73825, 1.0686", \
+            "0.27393, 0.28951, 0.31332, 0.35585, 0.40029, 0.47193, 0.59238, 0.79056, 1.1241", \
+            "0.34351, 0.35903, 0.38283, 0.42528, 0.46973, 0.54125, 0.66134, 0.86101, 1.1868", \
+            "0.43315, 0.44858, 0.47223, 0.51464, 0.55889, 0.63053, 0.75018, 0.9477, 1.2732");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.024662, 0.038286, 0.061647, 0.11046, 0.1693, 0.26971, 0.44137, 0.72893, 1.2085", \
-            "0.024656, 0.038278, 0.061685, 0.11051, 0.16933, 0.26972, 0.44138, 0.72893, 1.2085", \
-            "0.024644, 0.038271, 0.061682, 0.11053, 0.16941, 0.26976, 0.44139, 0.72894, 1.2085", \
-            "0.024649, 0.038269, 0.06167, 0.1106, 0.16948, 0.26985, 0.44144, 0.72897, 1.2085", \
-            "0.024651, 0.038272, 0.06168, 0.11062, 0.1694, 0.26988, 0.44168, 0.72905, 1.2085", \
-            "0.024646, 0.03831, 0.061702, 0.11063, 0.16952, 0.2699, 0.4417, 0.72924, 1.209", \
-            "0.024542, 0.038232, 0.061678, 0.11062, 0.16947, 0.26996, 0.44153, 0.72952, 1.2094", \
-            "0.024604, 0.038133, 0.06145, 0.11046, 0.16934, 0.2699, 0.44142, 0.72945, 1.2093");
+          values ("0.024648, 0.038272, 0.061644, 0.11046, 0.16931, 0.26972, 0.44137, 0.72894, 1.2085", \
+            "0.024639, 0.038275, 0.061651, 0.11051, 0.16933, 0.26974, 0.44139, 0.72895, 1.2085", \
+            "0.024636, 0.038255, 0.061642, 0.11058, 0.1694, 0.26978, 0.4414, 0.72897, 1.2085", \
+            "0.024625, 0.038248, 0.061638, 0.11052, 0.16946, 0.26979, 0.44143, 0.729, 1.2085", \
+            "0.02464, 0.038276, 0.061646, 0.11054, 0.16938, 0.26998, 0.44168, 0.72905, 1.2085", \
+            "0.024632, 0.038291, 0.061705, 0.11058, 0.16946, 0.26994, 0.4417, 0.72924, 1.209", \
+            "0.024542, 0.038232, 0.061678, 0.1106, 0.16943, 0.26984, 0.44153, 0.72952, 1.2094", \
+            "0.024604, 0.038133, 0.06145, 0.11046, 0.16945, 0.26997, 0.44142, 0.72945, 1.2093");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.13655, 0.15565, 0.18308, 0.22602, 0.26553, 0.32484, 0.42051, 0.57854, 0.84153", \
-            "0.15353, 0.17263, 0.20009, 0.24304, 0.28255, 0.34187, 0.43753, 0.59556, 0.85856", \
-            "0.1698, 0.18891, 0.21635, 0.25933, 0.29883, 0.35815, 0.45382, 0.61185, 0.87485", \
-            "0.19656, 0.21564, 0.24307, 0.28612, 0.32581, 0.38531, 0.48099, 0.63902, 0.90201", \
-            "0.23655, 0.25559, 0.28302, 0.32611, 0.36579, 0.4254, 0.52183, 0.67982, 0.94284", \
-            "0.29373, 0.31272, 0.34009, 0.3832, 0.42293, 0.48258, 0.57889, 0.73729, 1.0011", \
-            "0.37336, 0.39267, 0.42023, 0.46348, 0.50325, 0.56294, 0.65921, 0.81823, 1.0812", \
-            "0.48108, 0.50208, 0.53091, 0.57496, 0.61496, 0.67477, 0.77096, 0.92969, 1.1922");
+          values ("0.13653, 0.15562, 0.18306, 0.226, 0.26551, 0.32483, 0.4205, 0.57853, 0.84153", \
+            "0.1535, 0.17261, 0.20005, 0.24298, 0.2825, 0.34182, 0.43749, 0.59552, 0.85852", \
+            "0.16978, 0.18888, 0.21632, 0.25923, 0.29879, 0.35812, 0.4538, 0.61183, 0.87483", \
+            "0.19654, 0.21561, 0.24302, 0.28602, 0.32562, 0.38523, 0.48092, 0.63895, 0.90196", \
+            "0.23653, 0.25557, 0.28298, 0.32601, 0.36565, 0.42507, 0.52183, 0.67982, 0.94284", \
+            "0.29373, 0.31272, 0.34007, 0.38312, 0.42277, 0.48228, 0.57889, 0.73729, 1.0011", \
+            "0.37336, 0.39267, 0.42023, 0.46339, 0.5031, 0.56266, 0.65921, 0.81823, 1.0812", \
+            "0.48108, 0.50208, 0.53091, 0.57496, 0.61496, 0.67454, 0.77096, 0.92969, 1.1922");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.031414, 0.045479, 0.065941, 0.10103, 0.14106, 0.21094, 0.33444, 0.54587, 0.90142", \
-            "0.03144, 0.045513, 0.065987, 0.10112, 0.14112, 0.21095, 0.33446, 0.54588, 0.90142", \
-            "0.031461, 0.045544, 0.066035, 0.10124, 0.14123, 0.21102, 0.33449, 0.5459, 0.90143", \
-            "0.031464, 0.045564, 0.066084, 0.10126, 0.14127, 0.2112, 0.33454, 0.54592, 0.90145", \
-            "0.0316, 0.045713, 0.066233, 0.10132, 0.14148, 0.21139, 0.3347, 0.54596, 0.90157", \
-            "0.031961, 0.045999, 0.066458, 0.10148, 0.14148, 0.21117, 0.33507, 0.54671, 0.90195", \
-            "0.033851, 0.047461, 0.067437, 0.10197, 0.14169, 0.21149, 0.33481, 0.54626, 0.90268", \
-            "0.039621, 0.052649, 0.071296, 0.10409, 0.143, 0.21221, 0.33525, 0.54684, 0.90279");
+          values ("0.031408, 0.045474, 0.065938, 0.10103, 0.14107, 0.21094, 0.33445, 0.54588, 0.90142", \
+            "0.031431, 0.045509, 0.065991, 0.10108, 0.14111, 0.21097, 0.33447, 0.54589, 0.90143", \
+            "0.031455, 0.045537, 0.066014, 0.10113, 0.14115, 0.211, 0.3345, 0.5459, 0.90144", \
+            "0.031452, 0.04556, 0.066055, 0.10119, 0.1413, 0.21114, 0.3345, 0.54592, 0.90145", \
+            "0.031596, 0.045711, 0.066215, 0.10124, 0.14126, 0.21133, 0.3347, 0.54596, 0.90157", \
+            "0.031961, 0.045999, 0.066428, 0.1014, 0.14136, 0.21125, 0.33507, 0.54671, 0.90195", \
+            "0.033851, 0.047461, 0.067437, 0.10191, 0.14173, 0.2113, 0.33481, 0.54626, 0.90268", \
+            "0.039621, 0.052649, 0.071296, 0.10409, 0.143, 0.2122, 0.33525, 0.54684, 0.90279");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.009216, 0.009304, 0.009426, 0.009576, 0.009668, 0.009748, 0.009811, 0.009861, 0.009897", \
-            "0.009219, 0.00931, 0.009437, 0.009594, 0.009684, 0.009762, 0.009827, 0.009876, 0.009913", \
-            "0.009239, 0.00933, 0.009455, 0.009619, 0.009717, 0.009793, 0.009857, 0.009907, 0.009944", \
-            "0.009274, 0.009365, 0.009489, 0.009645, 0.009749, 0.009871, 0.009936, 0.009986, 0.01003", \
-            "0.009324, 0.009416, 0.009539, 0.00969, 0.009799, 0.009931, 0.01002, 0.01006, 0.0101", \
-            "0.009391, 0.00948, 0.0096, 0.009745, 0.009847, 0.009928, 0.01013, 0.01018, 0.01061", \
-            "0.009478, 0.009563, 0.009679, 0.009818, 0.009915, 0.009981, 0.0102, 0.01037, 0.01042", \
-            "0.0096, 0.009677, 0.009786, 0.009917, 0.01001, 0.01014, 0.01028, 0.01039, 0.01048");
+          values ("0.009212, 0.009302, 0.009424, 0.009574, 0.009666, 0.009746, 0.009811, 0.009861, 0.009899", \
+            "0.009215, 0.009305, 0.009432, 0.009585, 0.009676, 0.009755, 0.009821, 0.00987, 0.009909", \
+            "0.009235, 0.009326, 0.009453, 0.009608, 0.009693, 0.009771, 0.009837, 0.009887, 0.009926", \
+            "0.00927, 0.009362, 0.009486, 0.009639, 0.009713, 0.009774, 0.009838, 0.009889, 0.009928", \
+            "0.009321, 0.009413, 0.009535, 0.009687, 0.009763, 0.009844, 0.01002, 0.01007, 0.0101", \
+            "0.009387, 0.009476, 0.009598, 0.009739, 0.009856, 0.009899, 0.01014, 0.01019, 0.01061", \
+            "0.009478, 0.009563, 0.009679, 0.009809, 0.009873, 0.01001, 0.0102, 0.01037, 0.01042", \
+            "0.0096, 0.009677, 0.009786, 0.009917, 0.01001, 0.01003, 0.01028, 0.01039, 0.01048");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.008955, 0.00903, 0.00919, 0.009363, 0.009443, 0.0095, 0.009539, 0.009567, 0.009588", \
-            "0.008934, 0.009009, 0.009173, 0.009353, 0.009433, 0.009489, 0.009529, 0.009556, 0.009577", \
-            "0.00891, 0.008982, 0.009142, 0.009328, 0.009415, 0.009473, 0.009513, 0.00954, 0.009561", \
-            "0.008875, 0.008941, 0.009093, 0.009277, 0.009377, 0.009471, 0.009513, 0.009542, 0.009567", \
-            "0.008841, 0.008894, 0.009031, 0.009212, 0.009319, 0.009459, 0.00949, 0.009524, 0.009548", \
-            "0.00882, 0.00885, 0.008964, 0.009136, 0.009252, 0.00935, 0.009414, 0.009712, 0.009742", \
-            "0.008859, 0.008847, 0.008923, 0.009073, 0.009181, 0.009312, 0.009561, 0.009774, 0.01046", \
-            "0.009035, 0.008952, 0.008967, 0.009071, 0.009171, 0.009294, 0.009463, 0.009562, 0.01017");
+          values ("0.008953, 0.009028, 0.009189, 0.009362, 0.009443, 0.0095, 0.00954, 0.009568, 0.009589", \
+            "0.008933, 0.009007, 0.00917, 0.009347, 0.009428, 0.009485, 0.009525, 0.009552, 0.009573", \
+            "0.008908, 0.008981, 0.00914, 0.009319, 0.009413, 0.009472, 0.009512, 0.00954, 0.009561", \
+            "0.008874, 0.00894, 0.009091, 0.009274, 0.009348, 0.009488, 0.009531, 0.009561, 0.009583", \
+            "0.008839, 0.008892, 0.00903, 0.009207, 0.009315, 0.009402, 0.009492, 0.009525, 0.00955", \
+            "0.00882, 0.00885, 0.008961, 0.009131, 0.009254, 0.009312, 0.009414, 0.009712, 0.009742", \
+            "0.008859, 0.008847, 0.008923, 0.00907, 0.009175, 0.009293, 0.009561, 0.009774, 0.01046", \
+            "0.009035, 0.008952, 0.008967, 0.009071, 0.009171, 0.009276, 0.009463, 0.009562, 0.01017");
         }
       }
       timing () {
@@ -319,24 +319,24 @@ library (impulse_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : preset;
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.19185, 0.21221, 0.24116, 0.28853, 0.33496, 0.40757, 0.52721, 0.72584, 1.0564", \
-            "0.20839, 0.22874, 0.25768, 0.30506, 0.35149, 0.42409, 0.54372, 0.74235, 1.073", \
-            "0.22531, 0.2454, 0.27434, 0.32177, 0.36822, 0.44081, 0.56044, 0.75905, 1.0897", \
-            "0.25891, 0.27418, 0.303, 0.35042, 0.39697, 0.46972, 0.58936, 0.78796, 1.1186", \
-            "0.31968, 0.33494, 0.35803, 0.3997, 0.44409, 0.51595, 0.63533, 0.83373, 1.1642", \
-            "0.4107, 0.4261, 0.44926, 0.49096, 0.53531, 0.60724, 0.72665, 0.92439, 1.2547", \
-            "0.53566, 0.55137, 0.57472, 0.6165, 0.66084, 0.73272, 0.85189, 1.0488, 1.378", \
+          values ("0.19185, 0.21221, 0.24115, 0.28852, 0.33496, 0.40757, 0.5272, 0.72583, 1.0564", \
+            "0.20838, 0.22873, 0.25764, 0.30502, 0.35146, 0.42406, 0.5437, 0.74232, 1.0729", \
+            "0.22531, 0.24538, 0.27429, 0.32166, 0.36811, 0.44072, 0.56035, 0.75896, 1.0896", \
+            "0.25891, 0.27418, 0.30295, 0.3503, 0.39673, 0.46939, 0.58904, 0.78767, 1.1183", \
+            "0.31968, 0.33494, 0.35798, 0.3996, 0.44392, 0.51574, 0.63533, 0.83373, 1.1642", \
+            "0.4107, 0.4261, 0.44926, 0.49085, 0.53513, 0.60684, 0.72665, 0.92439, 1.2547", \
+            "0.53566, 0.55137, 0.57472, 0.6165, 0.66072, 0.73247, 0.85189, 1.0488, 1.378", \
             "0.70193, 0.71815, 0.74184, 0.78373, 0.82807, 0.89986, 1.0189, 1.2156, 1.5463");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.035486, 0.05063, 0.073932, 0.12031, 0.17668, 0.2747, 0.44468, 0.73159, 1.211", \
-            "0.035485, 0.050635, 0.073976, 0.12037, 0.1767, 0.27471, 0.44469, 0.7316, 1.211", \
-            "0.035488, 0.050636, 0.073986, 0.12045, 0.1768, 0.27476, 0.44471, 0.7316, 1.211", \
-            "0.035484, 0.050636, 0.073965, 0.12045, 0.17684, 0.27488, 0.44474, 0.73162, 1.211", \
-            "0.035541, 0.050682, 0.074014, 0.12045, 0.17688, 0.27501, 0.44489, 0.73178, 1.2111", \
-            "0.035669, 0.050801, 0.074111, 0.12048, 0.17691, 0.2749, 0.44496, 0.7322, 1.2115", \
-            "0.036066, 0.051141, 0.074351, 0.12065, 0.17697, 0.27479, 0.44482, 0.73168, 1.2111", \
-            "0.037072, 0.051926, 0.074875, 0.12092, 0.17713, 0.27491, 0.44502, 0.73162, 1.211");
+          values ("0.035489, 0.050623, 0.073936, 0.12031, 0.17668, 0.2747, 0.44469, 0.7316, 1.211", \
+            "0.035479, 0.050636, 0.073964, 0.12037, 0.17674, 0.27473, 0.4447, 0.73161, 1.211", \
+            "0.035482, 0.050639, 0.073967, 0.12039, 0.17678, 0.27475, 0.44474, 0.73162, 1.211", \
+            "0.035479, 0.050629, 0.073968, 0.12044, 0.17682, 0.27487, 0.44474, 0.73167, 1.211", \
+            "0.035534, 0.050672, 0.074005, 0.12045, 0.17683, 0.27482, 0.44489, 0.73178, 1.2111", \
+            "0.035669, 0.050801, 0.074104, 0.12051, 0.17685, 0.27488, 0.44496, 0.7322, 1.2115", \
+            "0.036066, 0.051141, 0.074351, 0.12065, 0.177, 0.27481, 0.44482, 0.73168, 1.2111", \
+            "0.037072, 0.051926, 0.074875, 0.12092, 0.17713, 0.27497, 0.44502, 0.73162, 1.211");
         }
       }
       internal_power () {
@@ -345,10 +345,10 @@ library (impulse_typ_1p20V_25C) {
           values ("0.01574, 0.01581, 0.01594, 0.01612, 0.01625, 0.01635, 0.01644, 0.01651, 0.01656", \
             "0.01561, 0.01569, 0.01581, 0.016, 0.01612, 0.01623, 0.01631, 0.01638, 0.01644", \
             "0.01554, 0.01562, 0.01574, 0.01593, 0.01606, 0.01616, 0.01625, 0.01631, 0.01637", \
-            "0.01547, 0.01554, 0.01567, 0.01585, 0.01599, 0.01612, 0.0162, 0.01627, 0.01632", \
-            "0.01552, 0.01558, 0.01569, 0.01587, 0.016, 0.01617, 0.01622, 0.01629, 0.01635", \
-            "0.01594, 0.01598, 0.01607, 0.01622, 0.01635, 0.01649, 0.01662, 0.01681, 0.01693", \
-            "0.01714, 0.01715, 0.01721, 0.01733, 0.01745, 0.01758, 0.01768, 0.018, 0.01803", \
+            "0.01547, 0.01554, 0.01567, 0.01584, 0.01598, 0.01609, 0.01616, 0.01623, 0.01629", \
+            "0.01552, 0.01558, 0.0157, 0.01586, 0.01599, 0.01611, 0.01622, 0.01629, 0.01635", \
+            "0.01594, 0.01598, 0.01607, 0.01622, 0.01632, 0.01647, 0.01662, 0.01681, 0.01693", \
+            "0.01714, 0.01715, 0.01721, 0.01733, 0.01742, 0.01753, 0.01768, 0.018, 0.01803", \
             "0.01981, 0.01979, 0.01982, 0.01991, 0.02001, 0.02013, 0.02022, 0.02041, 0.02049");
         }
       }
@@ -362,16 +362,16 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
-        when : "!D&!Q";
+        when : "!RESET_B|(!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
+          values ("0.0074, 0.007035, 0.007078, 0.007425, 0.008423, 0.01081, 0.01615");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.01248, 0.01217, 0.01223, 0.0126, 0.01361, 0.01601, 0.02135");
+          values ("0.01245, 0.01215, 0.01221, 0.01258, 0.01359, 0.01599, 0.02133");
         }
       }
       internal_power () {
-        when : "D&Q";
+        when : "RESET_B&D&Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007644, 0.00728, 0.007327, 0.007679, 0.008688, 0.01109, 0.01644");
         }
@@ -380,7 +380,7 @@ library (impulse_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "D&!Q | !D&Q";
+        when : "RESET_B&(D&!Q | !D&Q)";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
         }
@@ -409,7 +409,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
       internal_power () {
-        when : "!CLK";
+        when : "!CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008513, 0.009465, 0.01166");
         }
@@ -418,12 +418,21 @@ library (impulse_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "CLK";
+        when : "CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.0003168, 0.0002162, 0.0002564, 0.0004079, 0.0008035, 0.001719, 0.003709");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002814, 0.00271, 0.002757, 0.002915, 0.003315, 0.004229, 0.006211");
+        }
+      }
+      internal_power () {
+        when : "!RESET_B";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.0007744, -0.000774, -0.0007736, -0.0007729, -0.0007716, -0.0007692, -0.0007651");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.001201, 0.001201, 0.001201, 0.001202, 0.001202, 0.001203, 0.001205");
         }
       }
       timing () {
@@ -475,7 +484,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379932;
       internal_power () {
-        when : "(!CLK&!D | Q) | (CLK&!D&!Q)";
+        when : "!D|Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("-0.002521, -0.002521, -0.00252, -0.00252, -0.002519, -0.002517, -0.002513");
         }

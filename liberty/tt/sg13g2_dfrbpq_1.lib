@@ -138,67 +138,67 @@ library (impulse_typ_1p20V_25C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.14653, 0.1567, 0.17429, 0.21192, 0.25511, 0.32624, 0.44517, 0.64332, 0.97355", \
-            "0.16337, 0.17356, 0.19118, 0.22882, 0.27201, 0.34313, 0.46206, 0.66021, 0.99044", \
-            "0.17951, 0.1897, 0.20732, 0.24505, 0.28824, 0.35935, 0.47827, 0.67643, 1.0067", \
-            "0.20623, 0.21642, 0.23405, 0.2718, 0.31527, 0.38644, 0.50534, 0.70349, 1.0337", \
-            "0.24622, 0.25642, 0.27403, 0.31177, 0.35519, 0.42649, 0.5457, 0.7438, 1.074", \
-            "0.30334, 0.31355, 0.33115, 0.3689, 0.41232, 0.48348, 0.60254, 0.80062, 1.1317", \
-            "0.38194, 0.39222, 0.40982, 0.44753, 0.49091, 0.56195, 0.6805, 0.87904, 1.2069", \
-            "0.4869, 0.49744, 0.51508, 0.55276, 0.59611, 0.66722, 0.78576, 0.98272, 1.3121");
+          values ("0.1465, 0.15667, 0.17427, 0.21189, 0.25509, 0.32622, 0.44516, 0.64331, 0.97354", \
+            "0.16334, 0.17351, 0.19111, 0.22874, 0.27193, 0.34306, 0.46199, 0.66015, 0.99037", \
+            "0.17948, 0.18966, 0.20725, 0.24487, 0.28818, 0.3593, 0.47823, 0.67639, 1.0066", \
+            "0.2062, 0.21638, 0.23398, 0.27164, 0.31499, 0.38633, 0.50526, 0.70342, 1.0337", \
+            "0.2462, 0.25638, 0.27397, 0.31164, 0.35491, 0.42609, 0.5457, 0.7438, 1.074", \
+            "0.30334, 0.31355, 0.33111, 0.36871, 0.412, 0.48312, 0.60254, 0.80062, 1.1317", \
+            "0.38194, 0.39222, 0.40982, 0.4474, 0.49069, 0.56195, 0.6805, 0.87904, 1.2069", \
+            "0.4869, 0.49744, 0.51508, 0.55276, 0.59611, 0.66714, 0.78576, 0.98272, 1.3121");
         }
         rise_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.016419, 0.026673, 0.049329, 0.1022, 0.1643, 0.26721, 0.43975, 0.72745, 1.207", \
-            "0.016438, 0.026711, 0.04939, 0.10224, 0.16432, 0.26722, 0.43975, 0.72745, 1.207", \
-            "0.016445, 0.026708, 0.049387, 0.10225, 0.16431, 0.26724, 0.43977, 0.72746, 1.207", \
-            "0.016445, 0.026717, 0.049363, 0.10229, 0.16436, 0.26726, 0.4398, 0.72749, 1.207", \
-            "0.016483, 0.026741, 0.049398, 0.1023, 0.16442, 0.26741, 0.44003, 0.7275, 1.207", \
-            "0.016606, 0.026803, 0.049412, 0.10224, 0.16445, 0.26744, 0.43985, 0.72801, 1.2075", \
-            "0.017066, 0.027099, 0.049564, 0.10232, 0.16437, 0.26729, 0.44006, 0.72786, 1.2077", \
-            "0.018274, 0.027924, 0.049934, 0.10244, 0.16454, 0.26749, 0.43995, 0.72761, 1.2073");
+          values ("0.016417, 0.02668, 0.049336, 0.1022, 0.16431, 0.26722, 0.43975, 0.72745, 1.207", \
+            "0.016409, 0.026681, 0.049352, 0.10223, 0.16432, 0.26723, 0.43977, 0.72747, 1.207", \
+            "0.016425, 0.026689, 0.049355, 0.10223, 0.16436, 0.26728, 0.43979, 0.72748, 1.207", \
+            "0.016425, 0.026694, 0.04936, 0.10228, 0.16443, 0.26737, 0.4398, 0.72753, 1.207", \
+            "0.016478, 0.026729, 0.049374, 0.10224, 0.16447, 0.26733, 0.44003, 0.7275, 1.207", \
+            "0.016606, 0.026803, 0.049438, 0.10225, 0.16439, 0.26727, 0.43985, 0.72801, 1.2075", \
+            "0.017066, 0.027099, 0.049564, 0.10235, 0.1644, 0.26729, 0.44006, 0.72786, 1.2077", \
+            "0.018274, 0.027924, 0.049934, 0.10244, 0.16454, 0.26748, 0.43995, 0.72761, 1.2073");
         }
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.14143, 0.15062, 0.16552, 0.19584, 0.23028, 0.28694, 0.38164, 0.53939, 0.80227", \
-            "0.15851, 0.16771, 0.18265, 0.21302, 0.24747, 0.30412, 0.39882, 0.55657, 0.81945", \
-            "0.17489, 0.1841, 0.19905, 0.22954, 0.26403, 0.32067, 0.41536, 0.57311, 0.83599", \
-            "0.2012, 0.21041, 0.22536, 0.2559, 0.29075, 0.34794, 0.4426, 0.60035, 0.86323", \
-            "0.2394, 0.2486, 0.26355, 0.29406, 0.32887, 0.38637, 0.48258, 0.64026, 0.90317", \
-            "0.29181, 0.30101, 0.31595, 0.34643, 0.38119, 0.43851, 0.53412, 0.69265, 0.96081", \
-            "0.36064, 0.36984, 0.38477, 0.41522, 0.44996, 0.50722, 0.60252, 0.76323, 1.0252", \
-            "0.44958, 0.45876, 0.47369, 0.50414, 0.53882, 0.59612, 0.69118, 0.84856, 1.1104");
+          values ("0.1414, 0.15059, 0.16549, 0.19581, 0.23026, 0.28691, 0.38162, 0.53937, 0.80226", \
+            "0.15848, 0.16767, 0.18258, 0.21291, 0.24736, 0.30401, 0.39872, 0.55647, 0.81935", \
+            "0.17486, 0.18405, 0.19896, 0.22932, 0.26386, 0.32051, 0.41521, 0.57297, 0.83585", \
+            "0.20117, 0.21036, 0.22527, 0.25567, 0.29036, 0.34767, 0.44238, 0.60014, 0.86302", \
+            "0.23937, 0.24856, 0.26347, 0.29383, 0.32845, 0.38589, 0.48258, 0.64026, 0.90317", \
+            "0.29178, 0.30097, 0.31588, 0.34625, 0.38082, 0.43781, 0.53412, 0.69265, 0.96081", \
+            "0.36064, 0.36984, 0.38477, 0.41506, 0.44955, 0.50625, 0.60252, 0.76323, 1.0252", \
+            "0.44958, 0.45876, 0.47369, 0.50414, 0.53848, 0.5959, 0.69118, 0.84856, 1.1104");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.013898, 0.022136, 0.038929, 0.077708, 0.12362, 0.19999, 0.32812, 0.5418, 0.89795", \
-            "0.013909, 0.022141, 0.03896, 0.077759, 0.12364, 0.20001, 0.32812, 0.5418, 0.89796", \
-            "0.013907, 0.022135, 0.038984, 0.077804, 0.12371, 0.20002, 0.32816, 0.54182, 0.89796", \
-            "0.013886, 0.022145, 0.038991, 0.07778, 0.1238, 0.20006, 0.32825, 0.54188, 0.89798", \
-            "0.01391, 0.022136, 0.038977, 0.077828, 0.12374, 0.20029, 0.32849, 0.54204, 0.89813", \
-            "0.013907, 0.022143, 0.038997, 0.077813, 0.12367, 0.20012, 0.32834, 0.54258, 0.89858", \
-            "0.013889, 0.022123, 0.038984, 0.077776, 0.12379, 0.20028, 0.32856, 0.54207, 0.8992", \
-            "0.013876, 0.022143, 0.038964, 0.077788, 0.1238, 0.20022, 0.32856, 0.54248, 0.89926");
+          values ("0.013898, 0.02213, 0.038923, 0.077713, 0.12362, 0.19999, 0.32813, 0.5418, 0.89796", \
+            "0.013886, 0.022156, 0.038964, 0.077744, 0.12365, 0.2, 0.32814, 0.54182, 0.89797", \
+            "0.013884, 0.022136, 0.038956, 0.077826, 0.12367, 0.20003, 0.32815, 0.54182, 0.89798", \
+            "0.013883, 0.022153, 0.038962, 0.077783, 0.12372, 0.20021, 0.32818, 0.54184, 0.89801", \
+            "0.01389, 0.022161, 0.03897, 0.077822, 0.1237, 0.20005, 0.32849, 0.54204, 0.89813", \
+            "0.013891, 0.02216, 0.038966, 0.077741, 0.12381, 0.20004, 0.32834, 0.54258, 0.89858", \
+            "0.013889, 0.022123, 0.038984, 0.077755, 0.12368, 0.20022, 0.32856, 0.54207, 0.8992", \
+            "0.013876, 0.022143, 0.038964, 0.077788, 0.12372, 0.20008, 0.32856, 0.54248, 0.89926");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.01383, 0.01398, 0.01414, 0.0143, 0.01437, 0.01442, 0.01445, 0.01447, 0.01448", \
-            "0.01378, 0.01393, 0.0141, 0.01426, 0.01433, 0.01438, 0.01441, 0.01443, 0.01444", \
-            "0.01373, 0.01387, 0.01404, 0.01421, 0.01428, 0.01433, 0.01435, 0.01437, 0.01439", \
-            "0.01365, 0.01379, 0.01396, 0.01413, 0.01422, 0.01429, 0.01432, 0.01434, 0.01436", \
-            "0.01357, 0.01371, 0.01387, 0.01403, 0.01412, 0.01419, 0.01429, 0.01432, 0.01433", \
-            "0.01352, 0.01365, 0.01381, 0.01397, 0.01405, 0.01413, 0.01425, 0.01428, 0.0147", \
-            "0.01356, 0.01369, 0.01384, 0.01399, 0.01408, 0.01415, 0.01424, 0.01447, 0.01461", \
-            "0.01384, 0.01394, 0.01408, 0.01423, 0.01432, 0.0144, 0.01448, 0.01465, 0.01461");
+          values ("0.01383, 0.01397, 0.01414, 0.0143, 0.01437, 0.01442, 0.01445, 0.01447, 0.01448", \
+            "0.01378, 0.01392, 0.01409, 0.01425, 0.01432, 0.01437, 0.0144, 0.01442, 0.01443", \
+            "0.01372, 0.01387, 0.01403, 0.0142, 0.01427, 0.01432, 0.01435, 0.01437, 0.01439", \
+            "0.01364, 0.01379, 0.01395, 0.01412, 0.01419, 0.01427, 0.0143, 0.01432, 0.01434", \
+            "0.01356, 0.0137, 0.01387, 0.01403, 0.01412, 0.01418, 0.01429, 0.01432, 0.01433", \
+            "0.01352, 0.01365, 0.01381, 0.01396, 0.01405, 0.0141, 0.01425, 0.01428, 0.0147", \
+            "0.01356, 0.01369, 0.01384, 0.01399, 0.01407, 0.01414, 0.01424, 0.01447, 0.01461", \
+            "0.01384, 0.01394, 0.01408, 0.01423, 0.01432, 0.01439, 0.01448, 0.01465, 0.01461");
         }
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.01437, 0.01457, 0.01476, 0.01489, 0.01495, 0.01499, 0.01502, 0.01504, 0.01506", \
-            "0.01438, 0.01458, 0.01477, 0.01492, 0.01497, 0.01501, 0.01504, 0.01506, 0.01508", \
-            "0.01442, 0.01463, 0.01482, 0.01496, 0.01502, 0.01506, 0.01509, 0.01511, 0.01513", \
-            "0.0145, 0.0147, 0.01489, 0.01504, 0.01512, 0.01518, 0.01521, 0.01523, 0.01526", \
-            "0.01461, 0.01481, 0.015, 0.01514, 0.0152, 0.01527, 0.01527, 0.01529, 0.01531", \
-            "0.01474, 0.01494, 0.01513, 0.01527, 0.01533, 0.01538, 0.01556, 0.01553, 0.01616", \
-            "0.01492, 0.01512, 0.0153, 0.01544, 0.01549, 0.01554, 0.01573, 0.01595, 0.01594", \
-            "0.01516, 0.01535, 0.01553, 0.01566, 0.01572, 0.01578, 0.01582, 0.01583, 0.01637");
+          values ("0.01436, 0.01456, 0.01475, 0.01489, 0.01494, 0.01498, 0.01501, 0.01504, 0.01506", \
+            "0.01437, 0.01457, 0.01476, 0.0149, 0.01496, 0.015, 0.01503, 0.01505, 0.01507", \
+            "0.01442, 0.01462, 0.01481, 0.01495, 0.01501, 0.01504, 0.01507, 0.0151, 0.01512", \
+            "0.01449, 0.0147, 0.01489, 0.01503, 0.01508, 0.01515, 0.01518, 0.0152, 0.01522", \
+            "0.0146, 0.0148, 0.01499, 0.01513, 0.0152, 0.01524, 0.01527, 0.01529, 0.01531", \
+            "0.01474, 0.01494, 0.01512, 0.01526, 0.01532, 0.01533, 0.01556, 0.01553, 0.01616", \
+            "0.01492, 0.01512, 0.0153, 0.01543, 0.01549, 0.01548, 0.01573, 0.01595, 0.01594", \
+            "0.01516, 0.01535, 0.01553, 0.01566, 0.0157, 0.01575, 0.01582, 0.01583, 0.01637");
         }
       }
       timing () {
@@ -206,36 +206,36 @@ library (impulse_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : clear;
         cell_fall (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.20731, 0.21649, 0.23145, 0.26187, 0.29642, 0.3532, 0.44805, 0.60595, 0.86899", \
-            "0.22408, 0.23327, 0.24824, 0.27868, 0.31321, 0.36999, 0.46483, 0.62274, 0.88577", \
-            "0.24108, 0.25027, 0.26525, 0.29575, 0.33034, 0.38711, 0.48194, 0.63984, 0.90287", \
-            "0.27469, 0.28387, 0.29884, 0.32937, 0.36411, 0.42118, 0.51599, 0.67387, 0.93691", \
-            "0.33549, 0.34467, 0.35964, 0.39019, 0.42496, 0.48216, 0.57724, 0.73513, 0.99807", \
-            "0.42634, 0.43552, 0.4505, 0.48106, 0.51584, 0.57317, 0.66909, 0.82733, 1.0905", \
-            "0.55075, 0.55995, 0.57495, 0.60551, 0.64026, 0.6975, 0.79293, 0.95151, 1.2126", \
+          values ("0.2073, 0.21648, 0.23144, 0.26186, 0.29641, 0.3532, 0.44804, 0.60595, 0.86898", \
+            "0.22408, 0.23325, 0.24819, 0.27861, 0.31316, 0.36994, 0.46478, 0.62268, 0.88572", \
+            "0.24108, 0.25024, 0.26519, 0.29561, 0.33015, 0.38692, 0.48176, 0.63967, 0.90269", \
+            "0.27469, 0.28387, 0.29878, 0.32923, 0.36379, 0.42037, 0.5152, 0.67309, 0.93612", \
+            "0.33549, 0.34467, 0.35959, 0.39004, 0.42464, 0.4822, 0.57724, 0.73513, 0.99807", \
+            "0.42634, 0.43552, 0.4505, 0.48088, 0.51548, 0.57288, 0.66909, 0.82733, 1.0905", \
+            "0.55075, 0.55995, 0.57495, 0.60551, 0.63994, 0.69728, 0.79293, 0.95151, 1.2126", \
             "0.71587, 0.7251, 0.74012, 0.77068, 0.80539, 0.86254, 0.95771, 1.1153, 1.3706");
         }
         fall_transition (TIMING_DELAY_7x7ds1_impulse_8x9) {
-          values ("0.01513, 0.023155, 0.03965, 0.078118, 0.12386, 0.2001, 0.32816, 0.5418, 0.89796", \
-            "0.015128, 0.023166, 0.039717, 0.078163, 0.12389, 0.20012, 0.32817, 0.54181, 0.89796", \
-            "0.015119, 0.023167, 0.039692, 0.07822, 0.1239, 0.20015, 0.32819, 0.54182, 0.89797", \
-            "0.015109, 0.023165, 0.03972, 0.078231, 0.12393, 0.2003, 0.32828, 0.54188, 0.898", \
-            "0.01514, 0.023186, 0.039714, 0.078162, 0.12397, 0.20028, 0.3286, 0.54208, 0.89813", \
-            "0.015164, 0.023208, 0.039721, 0.078171, 0.124, 0.2004, 0.32863, 0.54247, 0.8985", \
-            "0.015219, 0.023259, 0.039771, 0.078195, 0.12397, 0.20041, 0.32866, 0.54262, 0.89896", \
-            "0.015373, 0.023366, 0.03983, 0.078293, 0.12404, 0.20042, 0.32857, 0.54259, 0.8993");
+          values ("0.015115, 0.023153, 0.039644, 0.078123, 0.12387, 0.2001, 0.32816, 0.54181, 0.89796", \
+            "0.01511, 0.023158, 0.039679, 0.078151, 0.12389, 0.20012, 0.32817, 0.54182, 0.89797", \
+            "0.015105, 0.023182, 0.039665, 0.078169, 0.1239, 0.20015, 0.32821, 0.54184, 0.89799", \
+            "0.015113, 0.023168, 0.039683, 0.078232, 0.12394, 0.2003, 0.32824, 0.54185, 0.89799", \
+            "0.015119, 0.023167, 0.03968, 0.078199, 0.12394, 0.20021, 0.3286, 0.54208, 0.89813", \
+            "0.015164, 0.023208, 0.039696, 0.078184, 0.12394, 0.20034, 0.32863, 0.54247, 0.8985", \
+            "0.015219, 0.023259, 0.039771, 0.078246, 0.12393, 0.20019, 0.32866, 0.54262, 0.89896", \
+            "0.015373, 0.023366, 0.03983, 0.078293, 0.12404, 0.20037, 0.32857, 0.54259, 0.8993");
         }
       }
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1_impulse_8x9) {
-          values ("0.02716, 0.02736, 0.02755, 0.02771, 0.02778, 0.02784, 0.02789, 0.02793, 0.02798", \
+          values ("0.02716, 0.02736, 0.02756, 0.02771, 0.02778, 0.02784, 0.02789, 0.02793, 0.02798", \
             "0.02691, 0.02711, 0.02731, 0.02746, 0.02753, 0.02759, 0.02764, 0.02768, 0.02773", \
-            "0.02677, 0.02697, 0.02716, 0.02732, 0.02739, 0.02745, 0.0275, 0.02754, 0.02759", \
-            "0.02663, 0.02683, 0.02702, 0.02718, 0.02726, 0.02733, 0.02738, 0.02742, 0.02747", \
-            "0.02673, 0.02693, 0.02712, 0.02727, 0.02735, 0.02743, 0.02751, 0.02755, 0.0276", \
-            "0.02757, 0.02776, 0.02795, 0.0281, 0.02817, 0.02825, 0.02833, 0.02859, 0.02844", \
-            "0.02997, 0.03015, 0.03033, 0.03048, 0.03055, 0.03061, 0.03068, 0.0309, 0.031", \
+            "0.02677, 0.02697, 0.02717, 0.02732, 0.02739, 0.02745, 0.0275, 0.02754, 0.02759", \
+            "0.02663, 0.02683, 0.02702, 0.02718, 0.02725, 0.0273, 0.02735, 0.0274, 0.02744", \
+            "0.02673, 0.02693, 0.02712, 0.02727, 0.02734, 0.02742, 0.02751, 0.02755, 0.0276", \
+            "0.02757, 0.02776, 0.02795, 0.0281, 0.02817, 0.02823, 0.02833, 0.02859, 0.02844", \
+            "0.02997, 0.03015, 0.03033, 0.03048, 0.03054, 0.03061, 0.03068, 0.0309, 0.031", \
             "0.0353, 0.03547, 0.03564, 0.03579, 0.03586, 0.03593, 0.03598, 0.03615, 0.03639");
         }
       }
@@ -249,16 +249,16 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00374889;
       fall_capacitance : 0.00374911;
       internal_power () {
-        when : "!D&!Q";
+        when : "!RESET_B|(!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
+          values ("0.007387, 0.007027, 0.007072, 0.00742, 0.00842, 0.01081, 0.01615");
         }
         fall_power (passive_POWER_7x1ds1) {
-          values ("0.01247, 0.01217, 0.01223, 0.01259, 0.01361, 0.01601, 0.02135");
+          values ("0.01244, 0.01214, 0.01221, 0.01258, 0.01359, 0.01599, 0.02133");
         }
       }
       internal_power () {
-        when : "D&Q";
+        when : "RESET_B&D&Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007622, 0.007262, 0.007311, 0.007667, 0.008678, 0.01109, 0.01644");
         }
@@ -267,7 +267,7 @@ library (impulse_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "D&!Q | !D&Q";
+        when : "RESET_B&(D&!Q | !D&Q)";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
         }
@@ -296,7 +296,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00172038;
       fall_capacitance : 0.00172045;
       internal_power () {
-        when : "!CLK";
+        when : "!CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008512, 0.009464, 0.01166");
         }
@@ -305,12 +305,21 @@ library (impulse_typ_1p20V_25C) {
         }
       }
       internal_power () {
-        when : "CLK";
+        when : "CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
           values ("0.0003162, 0.0002156, 0.0002558, 0.0004073, 0.0008028, 0.001719, 0.003708");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002814, 0.00271, 0.002756, 0.002915, 0.003314, 0.004228, 0.006211");
+        }
+      }
+      internal_power () {
+        when : "!RESET_B";
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.0007746, -0.0007741, -0.0007737, -0.000773, -0.0007717, -0.0007693, -0.0007654");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.001201, 0.001201, 0.001201, 0.001202, 0.001202, 0.001203, 0.001204");
         }
       }
       timing () {
@@ -362,7 +371,7 @@ library (impulse_typ_1p20V_25C) {
       rise_capacitance : 0.00393539;
       fall_capacitance : 0.00379933;
       internal_power () {
-        when : "(!CLK&!D | Q) | (CLK&!D&!Q)";
+        when : "!D|Q";
         rise_power (passive_POWER_7x1ds1) {
           values ("-0.002521, -0.002521, -0.002521, -0.00252, -0.002519, -0.002517, -0.002513");
         }

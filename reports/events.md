@@ -18,32 +18,34 @@ every cycle within 2%. Energies in fJ.
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.519 | -2.520 | 0.000 | 0.000 | +0.028 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 7.875 | 8.034 | 8.032 | 0.000 | 0.000 | +0.159 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 50.268 | 50.254 | 7.057 | 18.284 | 24.912 | -0.0% | yes |
+| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 50.268 | 50.249 | 7.057 | 18.278 | 24.912 | -0.0% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.511 | 12.123 | 12.121 | 0.000 | 0.000 | -3.1% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.266 | 10.131 | 10.130 | 0.000 | 0.000 | -1.3% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 7.803 | 8.034 | 8.032 | 0.000 | 0.000 | +0.230 fJ | yes |
 | 6 | CLK rise | CLK rise, Q unchanged |  | 7.618 | 7.306 | 7.305 | 0.000 | 0.000 | -0.312 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.731 | 2.736 | 2.735 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.231 | 19.717 | 19.716 | 0.000 | 0.000 | -2.5% | yes |
-| 9 | CLK rise | CLK rise, Q falls | Q Q_N | 36.441 | 36.413 | 7.057 | 19.131 | 10.224 | -0.1% | yes |
+| 9 | CLK rise | CLK rise, Q falls | Q Q_N | 36.441 | 36.404 | 7.057 | 19.121 | 10.224 | -0.1% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.221 | 0.239 | 0.237 | 0.000 | 0.000 | +0.018 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 2.734 | 2.736 | 2.735 | 0.000 | 0.000 | +0.002 fJ | yes |
-| 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 12.526 | 12.203 | 12.201 | 0.000 | 0.000 | -2.6% | yes |
+| 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 12.526 | 12.183 | 12.181 | 0.000 | 0.000 | -2.7% | yes |
 | 13 | D rise | D rise, CLK low (master flips) |  | 8.008 | 8.034 | 8.032 | 0.000 | 0.000 | +0.025 fJ | yes |
-| 14 | CLK rise | CLK rise, Q rises | Q Q_N | 50.233 | 50.254 | 7.057 | 18.284 | 24.912 | +0.0% | yes |
-| 15 | RESET_B fall | async assert, Q falls, CLK high | Q Q_N | 44.461 | 44.420 | 2.573 | 31.622 | 10.224 | -0.1% | yes |
+| 14 | CLK rise | CLK rise, Q rises | Q Q_N | 50.233 | 50.249 | 7.057 | 18.278 | 24.912 | +0.0% | yes |
+| 15 | RESET_B fall | async assert, Q falls, CLK high | Q Q_N | 44.461 | 44.417 | 2.573 | 31.619 | 10.224 | -0.1% | yes |
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.434 | -1.404 | -1.405 | 0.000 | 0.000 | +0.030 fJ | yes |
 | 17 | CLK fall | CLK fall, master flips (D != Q) |  | 20.046 | 19.717 | 19.716 | 0.000 | 0.000 | -1.6% | yes |
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.238 | 13.270 | 13.269 | 0.000 | 0.000 | +0.2% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.323 | 6.512 | 6.511 | 0.000 | 0.000 | +0.189 fJ | yes |
-| 20 | CLK rise | CLK rise, Q rises | Q Q_N | 50.236 | 50.254 | 7.057 | 18.284 | 24.912 | +0.0% | yes |
+| 20 | CLK rise | CLK rise, Q rises | Q Q_N | 50.236 | 50.249 | 7.057 | 18.278 | 24.912 | +0.0% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.511 | 12.123 | 12.121 | 0.000 | 0.000 | -3.1% | yes |
-| 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 44.140 | 44.420 | 2.573 | 31.622 | 10.224 | +0.6% | yes |
-| 23 | D fall | D fall, CLK low, in reset |  | 1.243 | 10.131 | 10.130 | 0.000 | 0.000 | +8.889 fJ | **no** |
-| 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.524 | -2.519 | -2.520 | 0.000 | 0.000 | +0.005 fJ | yes |
-| 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.576 | 2.574 | 2.573 | 0.000 | 0.000 | -0.001 fJ | yes |
+| 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 44.140 | 44.417 | 2.573 | 31.619 | 10.224 | +0.6% | yes |
+| 23 | CLK rise | CLK rise, in reset (D 1) |  | 7.532 | 7.059 | 7.057 | 0.000 | 0.000 | -0.473 fJ | yes |
+| 24 | CLK fall | CLK fall, in reset (D 1, master held cleared) |  | 12.188 | 12.183 | 12.181 | 0.000 | 0.000 | -0.0% | yes |
+| 25 | D fall | D fall, CLK low, in reset |  | 1.202 | 1.202 | 1.201 | 0.000 | 0.000 | +0.000 fJ | yes |
+| 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.542 | -2.519 | -2.520 | 0.000 | 0.000 | +0.023 fJ | yes |
+| 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.564 | 2.574 | 2.573 | 0.000 | 0.000 | +0.010 fJ | yes |
 
-Cycle: metered 417.734 fJ, booked per edge 425.193 fJ, OpenSTA convention 425.193 fJ: +1.79% (within 2%).
+Cycle: metered 437.384 fJ, booked per edge 435.454 fJ, OpenSTA convention 435.454 fJ: -0.44% (within 2%).
 
 ## sg13g2_dfrbp_1, slew 410 ps, Q 43.0 fF, Q_N 3.3 fF
 
@@ -51,32 +53,34 @@ Cycle: metered 417.734 fJ, booked per edge 425.193 fJ, OpenSTA convention 425.19
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.518 | -2.520 | 0.000 | 0.000 | +0.029 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 8.070 | 8.239 | 8.237 | 0.000 | 0.000 | +0.169 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 87.791 | 87.852 | 7.689 | 18.241 | 61.920 | +0.1% | yes |
+| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 87.791 | 87.844 | 7.689 | 18.234 | 61.920 | +0.1% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 13.165 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.473 | 10.348 | 10.346 | 0.000 | 0.000 | -1.2% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 8.001 | 8.239 | 8.237 | 0.000 | 0.000 | +0.238 fJ | yes |
 | 6 | CLK rise | CLK rise, Q unchanged |  | 8.239 | 7.942 | 7.940 | 0.000 | 0.000 | -0.297 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 3.014 | 3.020 | 3.019 | 0.000 | 0.000 | +0.006 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.985 | 20.308 | 20.306 | 0.000 | 0.000 | -3.2% | yes |
-| 9 | CLK rise | CLK rise, Q falls | Q Q_N | 31.777 | 31.822 | 7.689 | 19.379 | 4.752 | +0.1% | yes |
+| 9 | CLK rise | CLK rise, Q falls | Q Q_N | 31.777 | 31.796 | 7.689 | 19.353 | 4.752 | +0.1% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.491 | 0.512 | 0.510 | 0.000 | 0.000 | +0.021 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 3.016 | 3.020 | 3.019 | 0.000 | 0.000 | +0.004 fJ | yes |
-| 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 13.177 | 12.863 | 12.861 | 0.000 | 0.000 | -2.4% | yes |
+| 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 13.177 | 12.843 | 12.841 | 0.000 | 0.000 | -2.5% | yes |
 | 13 | D rise | D rise, CLK low (master flips) |  | 8.206 | 8.239 | 8.237 | 0.000 | 0.000 | +0.032 fJ | yes |
-| 14 | CLK rise | CLK rise, Q rises | Q Q_N | 87.755 | 87.852 | 7.689 | 18.241 | 61.920 | +0.1% | yes |
-| 15 | RESET_B fall | async assert, Q falls, CLK high | Q Q_N | 39.190 | 39.248 | 2.565 | 31.929 | 4.752 | +0.1% | yes |
+| 14 | CLK rise | CLK rise, Q rises | Q Q_N | 87.755 | 87.844 | 7.689 | 18.234 | 61.920 | +0.1% | yes |
+| 15 | RESET_B fall | async assert, Q falls, CLK high | Q Q_N | 39.190 | 39.237 | 2.565 | 31.918 | 4.752 | +0.1% | yes |
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.341 | -1.331 | -1.332 | 0.000 | 0.000 | +0.010 fJ | yes |
 | 17 | CLK fall | CLK fall, master flips (D != Q) |  | 20.607 | 20.308 | 20.306 | 0.000 | 0.000 | -1.5% | yes |
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.260 | 13.327 | 13.326 | 0.000 | 0.000 | +0.5% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.422 | 6.584 | 6.583 | 0.000 | 0.000 | +0.162 fJ | yes |
-| 20 | CLK rise | CLK rise, Q rises | Q Q_N | 87.759 | 87.852 | 7.689 | 18.241 | 61.920 | +0.1% | yes |
+| 20 | CLK rise | CLK rise, Q rises | Q Q_N | 87.759 | 87.844 | 7.689 | 18.234 | 61.920 | +0.1% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.165 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
-| 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 38.794 | 39.248 | 2.565 | 31.929 | 4.752 | +1.2% | yes |
-| 23 | D fall | D fall, CLK low, in reset |  | 1.246 | 10.348 | 10.346 | 0.000 | 0.000 | +9.102 fJ | **no** |
-| 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.522 | -2.518 | -2.520 | 0.000 | 0.000 | +0.004 fJ | yes |
-| 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.571 | 2.567 | 2.565 | 0.000 | 0.000 | -0.004 fJ | yes |
+| 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 38.794 | 39.237 | 2.565 | 31.918 | 4.752 | +1.1% | yes |
+| 23 | CLK rise | CLK rise, in reset (D 1) |  | 8.151 | 7.685 | 7.683 | 0.000 | 0.000 | -0.466 fJ | yes |
+| 24 | CLK fall | CLK fall, in reset (D 1, master held cleared) |  | 12.841 | 12.843 | 12.841 | 0.000 | 0.000 | +0.0% | yes |
+| 25 | D fall | D fall, CLK low, in reset |  | 1.203 | 1.203 | 1.202 | 0.000 | 0.000 | +0.000 fJ | yes |
+| 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.542 | -2.518 | -2.520 | 0.000 | 0.000 | +0.024 fJ | yes |
+| 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.558 | 2.567 | 2.565 | 0.000 | 0.000 | +0.008 fJ | yes |
 
-Cycle: metered 520.764 fJ, booked per edge 528.913 fJ, OpenSTA convention 528.913 fJ: +1.56% (within 2%).
+Cycle: metered 541.682 fJ, booked per edge 540.205 fJ, OpenSTA convention 540.205 fJ: -0.27% (within 2%).
 
 ## sg13g2_dfrbpq_1, slew 137 ps, Q 17.3 fF
 
@@ -84,32 +88,34 @@ Cycle: metered 520.764 fJ, booked per edge 528.913 fJ, OpenSTA convention 528.91
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.520 | -2.521 | 0.000 | 0.000 | +0.028 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 7.875 | 8.033 | 8.032 | 0.000 | 0.000 | +0.159 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q | 46.044 | 46.053 | 7.049 | 14.091 | 24.912 | +0.0% | yes |
+| 2 | CLK rise | CLK rise, Q rises | Q | 46.044 | 46.043 | 7.049 | 14.081 | 24.912 | -0.0% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.508 | 12.113 | 12.111 | 0.000 | 0.000 | -3.2% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.266 | 10.131 | 10.130 | 0.000 | 0.000 | -1.3% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 7.803 | 8.033 | 8.032 | 0.000 | 0.000 | +0.230 fJ | yes |
 | 6 | CLK rise | CLK rise, Q unchanged |  | 7.608 | 7.289 | 7.288 | 0.000 | 0.000 | -0.319 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.731 | 2.735 | 2.734 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.227 | 19.717 | 19.716 | 0.000 | 0.000 | -2.5% | yes |
-| 9 | CLK rise | CLK rise, Q falls | Q | 22.009 | 21.985 | 7.049 | 14.936 | 0.000 | -0.1% | yes |
+| 9 | CLK rise | CLK rise, Q falls | Q | 22.009 | 21.978 | 7.049 | 14.928 | 0.000 | -0.1% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.222 | 0.238 | 0.237 | 0.000 | 0.000 | +0.016 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 2.733 | 2.735 | 2.734 | 0.000 | 0.000 | +0.002 fJ | yes |
-| 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 12.524 | 12.203 | 12.201 | 0.000 | 0.000 | -2.6% | yes |
+| 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 12.524 | 12.178 | 12.177 | 0.000 | 0.000 | -2.8% | yes |
 | 13 | D rise | D rise, CLK low (master flips) |  | 8.009 | 8.033 | 8.032 | 0.000 | 0.000 | +0.025 fJ | yes |
-| 14 | CLK rise | CLK rise, Q rises | Q | 46.009 | 46.053 | 7.049 | 14.091 | 24.912 | +0.1% | yes |
-| 15 | RESET_B fall | async assert, Q falls, CLK high | Q | 29.798 | 29.748 | 2.573 | 27.174 | 0.000 | -0.2% | yes |
+| 14 | CLK rise | CLK rise, Q rises | Q | 46.009 | 46.043 | 7.049 | 14.081 | 24.912 | +0.1% | yes |
+| 15 | RESET_B fall | async assert, Q falls, CLK high | Q | 29.798 | 29.750 | 2.573 | 27.176 | 0.000 | -0.2% | yes |
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.434 | -1.404 | -1.405 | 0.000 | 0.000 | +0.030 fJ | yes |
 | 17 | CLK fall | CLK fall, master flips (D != Q) |  | 20.044 | 19.717 | 19.716 | 0.000 | 0.000 | -1.6% | yes |
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.239 | 13.270 | 13.269 | 0.000 | 0.000 | +0.2% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.322 | 6.512 | 6.511 | 0.000 | 0.000 | +0.190 fJ | yes |
-| 20 | CLK rise | CLK rise, Q rises | Q | 46.012 | 46.053 | 7.049 | 14.091 | 24.912 | +0.1% | yes |
+| 20 | CLK rise | CLK rise, Q rises | Q | 46.012 | 46.043 | 7.049 | 14.081 | 24.912 | +0.1% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.508 | 12.113 | 12.111 | 0.000 | 0.000 | -3.2% | yes |
-| 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.534 | 29.748 | 2.573 | 27.174 | 0.000 | +0.7% | yes |
-| 23 | D fall | D fall, CLK low, in reset |  | 1.243 | 10.131 | 10.130 | 0.000 | 0.000 | +8.888 fJ | **no** |
-| 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.524 | -2.520 | -2.521 | 0.000 | 0.000 | +0.005 fJ | yes |
-| 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.576 | 2.574 | 2.573 | 0.000 | 0.000 | -0.002 fJ | yes |
+| 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.534 | 29.750 | 2.573 | 27.176 | 0.000 | +0.7% | yes |
+| 23 | CLK rise | CLK rise, in reset (D 1) |  | 7.527 | 7.052 | 7.050 | 0.000 | 0.000 | -0.475 fJ | yes |
+| 24 | CLK fall | CLK fall, in reset (D 1, master held cleared) |  | 12.184 | 12.178 | 12.177 | 0.000 | 0.000 | -0.1% | yes |
+| 25 | D fall | D fall, CLK low, in reset |  | 1.202 | 1.202 | 1.201 | 0.000 | 0.000 | -0.000 fJ | yes |
+| 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.543 | -2.520 | -2.521 | 0.000 | 0.000 | +0.023 fJ | yes |
+| 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.563 | 2.574 | 2.573 | 0.000 | 0.000 | +0.011 fJ | yes |
 
-Cycle: metered 361.337 fJ, booked per edge 368.774 fJ, OpenSTA convention 368.774 fJ: +2.06% (**outside** 2%).
+Cycle: metered 380.977 fJ, booked per edge 379.017 fJ, OpenSTA convention 379.017 fJ: -0.51% (within 2%).
 
 ## sg13g2_dfrbpq_1, slew 410 ps, Q 43.0 fF
 
@@ -117,32 +123,34 @@ Cycle: metered 361.337 fJ, booked per edge 368.774 fJ, OpenSTA convention 368.77
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.518 | -2.520 | 0.000 | 0.000 | +0.029 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 8.070 | 8.238 | 8.237 | 0.000 | 0.000 | +0.168 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q | 83.659 | 83.719 | 7.684 | 14.113 | 61.920 | +0.1% | yes |
+| 2 | CLK rise | CLK rise, Q rises | Q | 83.659 | 83.716 | 7.684 | 14.111 | 61.920 | +0.1% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 13.168 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.472 | 10.347 | 10.346 | 0.000 | 0.000 | -1.2% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 8.001 | 8.238 | 8.237 | 0.000 | 0.000 | +0.238 fJ | yes |
 | 6 | CLK rise | CLK rise, Q unchanged |  | 8.235 | 7.930 | 7.929 | 0.000 | 0.000 | -0.305 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 3.014 | 3.020 | 3.018 | 0.000 | 0.000 | +0.006 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.982 | 20.308 | 20.306 | 0.000 | 0.000 | -3.2% | yes |
-| 9 | CLK rise | CLK rise, Q falls | Q | 22.902 | 22.929 | 7.684 | 15.244 | 0.000 | +0.1% | yes |
+| 9 | CLK rise | CLK rise, Q falls | Q | 22.902 | 22.922 | 7.684 | 15.236 | 0.000 | +0.1% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.491 | 0.511 | 0.510 | 0.000 | 0.000 | +0.020 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 3.016 | 3.020 | 3.018 | 0.000 | 0.000 | +0.003 fJ | yes |
-| 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 13.178 | 12.855 | 12.854 | 0.000 | 0.000 | -2.4% | yes |
+| 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 13.178 | 12.843 | 12.841 | 0.000 | 0.000 | -2.5% | yes |
 | 13 | D rise | D rise, CLK low (master flips) |  | 8.206 | 8.238 | 8.237 | 0.000 | 0.000 | +0.032 fJ | yes |
-| 14 | CLK rise | CLK rise, Q rises | Q | 83.625 | 83.719 | 7.684 | 14.113 | 61.920 | +0.1% | yes |
-| 15 | RESET_B fall | async assert, Q falls, CLK high | Q | 30.076 | 30.140 | 2.564 | 27.575 | 0.000 | +0.2% | yes |
+| 14 | CLK rise | CLK rise, Q rises | Q | 83.625 | 83.716 | 7.684 | 14.111 | 61.920 | +0.1% | yes |
+| 15 | RESET_B fall | async assert, Q falls, CLK high | Q | 30.076 | 30.132 | 2.564 | 27.566 | 0.000 | +0.2% | yes |
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.341 | -1.331 | -1.333 | 0.000 | 0.000 | +0.009 fJ | yes |
 | 17 | CLK fall | CLK fall, master flips (D != Q) |  | 20.606 | 20.308 | 20.306 | 0.000 | 0.000 | -1.4% | yes |
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.260 | 13.327 | 13.326 | 0.000 | 0.000 | +0.5% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.423 | 6.584 | 6.582 | 0.000 | 0.000 | +0.161 fJ | yes |
-| 20 | CLK rise | CLK rise, Q rises | Q | 83.628 | 83.719 | 7.684 | 14.113 | 61.920 | +0.1% | yes |
+| 20 | CLK rise | CLK rise, Q rises | Q | 83.628 | 83.716 | 7.684 | 14.111 | 61.920 | +0.1% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.168 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
-| 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.665 | 30.140 | 2.564 | 27.575 | 0.000 | +1.6% | yes |
-| 23 | D fall | D fall, CLK low, in reset |  | 1.245 | 10.347 | 10.346 | 0.000 | 0.000 | +9.102 fJ | **no** |
-| 24 | RESET_B rise | async release, CLK low, D 0 |  | -2.523 | -2.518 | -2.520 | 0.000 | 0.000 | +0.004 fJ | yes |
-| 25 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.569 | 2.566 | 2.564 | 0.000 | 0.000 | -0.004 fJ | yes |
+| 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.665 | 30.132 | 2.564 | 27.566 | 0.000 | +1.6% | yes |
+| 23 | CLK rise | CLK rise, in reset (D 1) |  | 8.148 | 7.680 | 7.679 | 0.000 | 0.000 | -0.467 fJ | yes |
+| 24 | CLK fall | CLK fall, in reset (D 1, master held cleared) |  | 12.841 | 12.843 | 12.841 | 0.000 | 0.000 | +0.0% | yes |
+| 25 | D fall | D fall, CLK low, in reset |  | 1.202 | 1.203 | 1.202 | 0.000 | 0.000 | +0.001 fJ | yes |
+| 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.542 | -2.518 | -2.520 | 0.000 | 0.000 | +0.024 fJ | yes |
+| 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.558 | 2.566 | 2.564 | 0.000 | 0.000 | +0.008 fJ | yes |
 
-Cycle: metered 481.250 fJ, booked per edge 489.381 fJ, OpenSTA convention 489.381 fJ: +1.69% (within 2%).
+Cycle: metered 502.164 fJ, booked per edge 500.716 fJ, OpenSTA convention 500.716 fJ: -0.29% (within 2%).
 
 ## sg13g2_dlhq_1, slew 137 ps, Q 17.3 fF
 
@@ -266,55 +274,55 @@ Cycle: metered 286.721 fJ, booked per edge 286.970 fJ, OpenSTA convention 286.97
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | RESET_B rise | async release (RESET_B), CLK low, D 0 |  | 3.136 | 3.148 | 3.146 | 0.000 | 0.000 | +0.012 fJ | yes |
+| 0 | RESET_B rise | async release (RESET_B), CLK low, D 0 |  | 3.136 | 3.175 | 3.173 | 0.000 | 0.000 | +0.039 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 9.134 | 9.437 | 9.435 | 0.000 | 0.000 | +0.303 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 54.061 | 54.024 | 7.337 | 21.773 | 24.912 | -0.1% | yes |
-| 3 | CLK fall | CLK fall, master holds |  | 11.969 | 11.699 | 11.697 | 0.000 | 0.000 | -2.3% | yes |
-| 4 | SCE rise | scan enable rise, CLK low, SCD != D (master flips) |  | 11.922 | -0.580 | -0.582 | 0.000 | 0.000 | -104.9% | **no** |
-| 5 | CLK rise | CLK rise, Q falls (scan data) | Q Q_N | 37.619 | 37.605 | 7.337 | 20.042 | 10.224 | -0.0% | yes |
-| 6 | SCD rise | scan data rise, CLK high |  | 0.847 | -1.188 | -1.190 | 0.000 | 0.000 | -2.035 fJ | **no** |
-| 7 | CLK fall | CLK fall, master flips (SCD != Q) |  | 20.335 | 11.699 | 11.697 | 0.000 | 0.000 | -42.5% | **no** |
-| 8 | CLK rise | CLK rise, Q rises (scan data) | Q Q_N | 54.012 | 54.024 | 7.337 | 21.773 | 24.912 | +0.0% | yes |
-| 9 | CLK fall | CLK fall, master holds |  | 11.975 | 11.699 | 11.697 | 0.000 | 0.000 | -2.3% | yes |
-| 10 | SCD fall | scan data fall, CLK low (master flips) |  | 15.377 | 1.273 | 1.271 | 0.000 | 0.000 | -91.7% | **no** |
-| 11 | D fall | D fall, CLK low, scan selected |  | 1.599 | 11.401 | 11.399 | 0.000 | 0.000 | +9.802 fJ | **no** |
-| 12 | SCE fall | scan enable fall, CLK low, D = SCD |  | 5.275 | 5.097 | 5.095 | 0.000 | 0.000 | -0.178 fJ | yes |
-| 13 | CLK rise | CLK rise, Q falls | Q Q_N | 37.564 | 37.605 | 7.337 | 20.042 | 10.224 | +0.1% | yes |
-| 14 | SET_B fall | async set, Q rises, CLK high | Q Q_N | 64.450 | 64.620 | 3.792 | 35.914 | 24.912 | +0.3% | yes |
-| 15 | SET_B rise | async set release, CLK high |  | -3.727 | -3.772 | -3.774 | 0.000 | 0.000 | -0.045 fJ | yes |
-| 16 | CLK fall | CLK fall, master flips (D != Q) |  | 21.161 | 11.699 | 11.697 | 0.000 | 0.000 | -44.7% | **no** |
-| 17 | SET_B fall | async set, Q held, master set (CLK low, D 0) |  | 9.134 | 3.794 | 3.792 | 0.000 | 0.000 | -5.340 fJ | **no** |
-| 18 | SET_B rise | async set release, CLK low, D 0 (master flips) |  | 1.546 | -3.772 | -3.774 | 0.000 | 0.000 | -5.318 fJ | **no** |
-| 19 | RESET_B fall | async reset, Q falls, CLK low | Q Q_N | 38.519 | 50.090 | 5.731 | 34.134 | 10.224 | +30.0% | **no** |
+| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 54.061 | 54.022 | 7.337 | 21.771 | 24.912 | -0.1% | yes |
+| 3 | CLK fall | CLK fall, master holds |  | 11.969 | 11.629 | 11.627 | 0.000 | 0.000 | -2.8% | yes |
+| 4 | SCE rise | scan enable rise, CLK low, SCD != D (master flips) |  | 11.922 | 11.923 | 11.921 | 0.000 | 0.000 | +0.0% | yes |
+| 5 | CLK rise | CLK rise, Q falls (scan data) | Q Q_N | 37.619 | 37.581 | 7.337 | 20.018 | 10.224 | -0.1% | yes |
+| 6 | SCD rise | scan data rise, CLK high |  | 0.847 | 0.895 | 0.893 | 0.000 | 0.000 | +0.048 fJ | yes |
+| 7 | CLK fall | CLK fall, master flips (SCD != Q) |  | 20.335 | 19.922 | 19.920 | 0.000 | 0.000 | -2.0% | yes |
+| 8 | CLK rise | CLK rise, Q rises (scan data) | Q Q_N | 54.012 | 54.022 | 7.337 | 21.771 | 24.912 | +0.0% | yes |
+| 9 | CLK fall | CLK fall, master holds |  | 11.975 | 11.629 | 11.627 | 0.000 | 0.000 | -2.9% | yes |
+| 10 | SCD fall | scan data fall, CLK low (master flips) |  | 15.377 | 14.826 | 14.824 | 0.000 | 0.000 | -3.6% | yes |
+| 11 | D fall | D fall, CLK low, scan selected |  | 1.599 | 1.543 | 1.541 | 0.000 | 0.000 | -0.056 fJ | yes |
+| 12 | SCE fall | scan enable fall, CLK low, D = SCD |  | 5.275 | 5.103 | 5.101 | 0.000 | 0.000 | -0.172 fJ | yes |
+| 13 | CLK rise | CLK rise, Q falls | Q Q_N | 37.564 | 37.581 | 7.337 | 20.018 | 10.224 | +0.0% | yes |
+| 14 | SET_B fall | async set, Q rises, CLK high | Q Q_N | 64.450 | 64.628 | 3.802 | 35.911 | 24.912 | +0.3% | yes |
+| 15 | SET_B rise | async set release, CLK high |  | -3.727 | -3.740 | -3.742 | 0.000 | 0.000 | -0.014 fJ | yes |
+| 16 | CLK fall | CLK fall, master flips (D != Q) |  | 21.161 | 20.764 | 20.762 | 0.000 | 0.000 | -1.9% | yes |
+| 17 | SET_B fall | async set, Q held, master set (CLK low, D 0) |  | 9.134 | 9.162 | 9.160 | 0.000 | 0.000 | +0.028 fJ | yes |
+| 18 | SET_B rise | async set release, CLK low, D 0 (master flips) |  | 1.546 | 2.032 | 2.030 | 0.000 | 0.000 | +0.486 fJ | yes |
+| 19 | RESET_B fall | async reset, Q falls, CLK low | Q Q_N | 38.519 | 38.630 | -5.727 | 34.131 | 10.224 | +0.3% | yes |
 
-Cycle: metered 405.909 fJ, booked per edge 369.601 fJ, OpenSTA convention 369.601 fJ: -8.94% (**outside** 2%).
+Cycle: metered 405.909 fJ, booked per edge 404.762 fJ, OpenSTA convention 404.762 fJ: -0.28% (within 2%).
 
 ## sg13g2_sdfbbp_1, slew 410 ps, Q 43.0 fF, Q_N 3.3 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | RESET_B rise | async release (RESET_B), CLK low, D 0 |  | 3.377 | 3.394 | 3.392 | 0.000 | 0.000 | +0.016 fJ | yes |
+| 0 | RESET_B rise | async release (RESET_B), CLK low, D 0 |  | 3.377 | 3.422 | 3.420 | 0.000 | 0.000 | +0.044 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 9.225 | 9.541 | 9.539 | 0.000 | 0.000 | +0.316 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 91.776 | 91.816 | 7.995 | 21.899 | 61.920 | +0.0% | yes |
-| 3 | CLK fall | CLK fall, master holds |  | 12.640 | 12.366 | 12.364 | 0.000 | 0.000 | -2.2% | yes |
-| 4 | SCE rise | scan enable rise, CLK low, SCD != D (master flips) |  | 12.250 | -0.210 | -0.212 | 0.000 | 0.000 | -101.7% | **no** |
-| 5 | CLK rise | CLK rise, Q falls (scan data) | Q Q_N | 32.677 | 32.733 | 7.995 | 19.984 | 4.752 | +0.2% | yes |
-| 6 | SCD rise | scan data rise, CLK high |  | 0.910 | -1.195 | -1.197 | 0.000 | 0.000 | -2.104 fJ | **no** |
-| 7 | CLK fall | CLK fall, master flips (SCD != Q) |  | 20.891 | 12.366 | 12.364 | 0.000 | 0.000 | -40.8% | **no** |
-| 8 | CLK rise | CLK rise, Q rises (scan data) | Q Q_N | 91.728 | 91.816 | 7.995 | 21.899 | 61.920 | +0.1% | yes |
-| 9 | CLK fall | CLK fall, master holds |  | 12.647 | 12.366 | 12.364 | 0.000 | 0.000 | -2.2% | yes |
-| 10 | SCD fall | scan data fall, CLK low (master flips) |  | 15.363 | 1.279 | 1.277 | 0.000 | 0.000 | -91.7% | **no** |
-| 11 | D fall | D fall, CLK low, scan selected |  | 1.610 | 11.545 | 11.543 | 0.000 | 0.000 | +9.935 fJ | **no** |
-| 12 | SCE fall | scan enable fall, CLK low, D = SCD |  | 5.676 | 5.507 | 5.505 | 0.000 | 0.000 | -0.169 fJ | yes |
-| 13 | CLK rise | CLK rise, Q falls | Q Q_N | 32.612 | 32.733 | 7.995 | 19.984 | 4.752 | +0.4% | yes |
-| 14 | SET_B fall | async set, Q rises, CLK high | Q Q_N | 101.346 | 101.673 | 3.787 | 35.964 | 61.920 | +0.3% | yes |
-| 15 | SET_B rise | async set release, CLK high |  | -3.727 | -3.772 | -3.774 | 0.000 | 0.000 | -0.045 fJ | yes |
-| 16 | CLK fall | CLK fall, master flips (D != Q) |  | 21.896 | 12.366 | 12.364 | 0.000 | 0.000 | -43.5% | **no** |
-| 17 | SET_B fall | async set, Q held, master set (CLK low, D 0) |  | 9.449 | 3.789 | 3.787 | 0.000 | 0.000 | -5.660 fJ | **no** |
-| 18 | SET_B rise | async set release, CLK low, D 0 (master flips) |  | 1.637 | -3.772 | -3.774 | 0.000 | 0.000 | -5.409 fJ | **no** |
-| 19 | RESET_B fall | async reset, Q falls, CLK low | Q Q_N | 33.126 | 44.688 | 5.960 | 33.975 | 4.752 | +34.9% | **no** |
+| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 91.776 | 91.801 | 7.995 | 21.884 | 61.920 | +0.0% | yes |
+| 3 | CLK fall | CLK fall, master holds |  | 12.640 | 12.309 | 12.307 | 0.000 | 0.000 | -2.6% | yes |
+| 4 | SCE rise | scan enable rise, CLK low, SCD != D (master flips) |  | 12.250 | 12.251 | 12.249 | 0.000 | 0.000 | +0.0% | yes |
+| 5 | CLK rise | CLK rise, Q falls (scan data) | Q Q_N | 32.677 | 32.717 | 7.995 | 19.968 | 4.752 | +0.1% | yes |
+| 6 | SCD rise | scan data rise, CLK high |  | 0.910 | 0.946 | 0.944 | 0.000 | 0.000 | +0.036 fJ | yes |
+| 7 | CLK fall | CLK fall, master flips (SCD != Q) |  | 20.891 | 20.498 | 20.496 | 0.000 | 0.000 | -1.9% | yes |
+| 8 | CLK rise | CLK rise, Q rises (scan data) | Q Q_N | 91.728 | 91.801 | 7.995 | 21.884 | 61.920 | +0.1% | yes |
+| 9 | CLK fall | CLK fall, master holds |  | 12.647 | 12.309 | 12.307 | 0.000 | 0.000 | -2.7% | yes |
+| 10 | SCD fall | scan data fall, CLK low (master flips) |  | 15.363 | 14.861 | 14.859 | 0.000 | 0.000 | -3.3% | yes |
+| 11 | D fall | D fall, CLK low, scan selected |  | 1.610 | 1.567 | 1.565 | 0.000 | 0.000 | -0.043 fJ | yes |
+| 12 | SCE fall | scan enable fall, CLK low, D = SCD |  | 5.676 | 5.514 | 5.512 | 0.000 | 0.000 | -0.162 fJ | yes |
+| 13 | CLK rise | CLK rise, Q falls | Q Q_N | 32.612 | 32.717 | 7.995 | 19.968 | 4.752 | +0.3% | yes |
+| 14 | SET_B fall | async set, Q rises, CLK high | Q Q_N | 101.346 | 101.669 | 3.797 | 35.949 | 61.920 | +0.3% | yes |
+| 15 | SET_B rise | async set release, CLK high |  | -3.727 | -3.738 | -3.740 | 0.000 | 0.000 | -0.012 fJ | yes |
+| 16 | CLK fall | CLK fall, master flips (D != Q) |  | 21.896 | 21.519 | 21.517 | 0.000 | 0.000 | -1.7% | yes |
+| 17 | SET_B fall | async set, Q held, master set (CLK low, D 0) |  | 9.449 | 9.497 | 9.495 | 0.000 | 0.000 | +0.048 fJ | yes |
+| 18 | SET_B rise | async set release, CLK low, D 0 (master flips) |  | 1.637 | 2.075 | 2.073 | 0.000 | 0.000 | +0.437 fJ | yes |
+| 19 | RESET_B fall | async reset, Q falls, CLK low | Q Q_N | 33.126 | 33.303 | -5.414 | 33.962 | 4.752 | +0.5% | yes |
 
-Cycle: metered 507.109 fJ, booked per edge 471.030 fJ, OpenSTA convention 471.030 fJ: -7.11% (**outside** 2%).
+Cycle: metered 507.109 fJ, booked per edge 506.577 fJ, OpenSTA convention 506.577 fJ: -0.10% (within 2%).
 
 ## sg13g2_inv_1, slew 137 ps, Y 5.3 fF
 
@@ -367,13 +375,13 @@ bench (scripts/bench.tcl) adds it to its power bound for the cells it maps.
 
 | cell | worst cycle error |
 |---|---|
-| sg13g2_dfrbp_1 | 1.79% |
-| sg13g2_dfrbpq_1 | 2.06% |
+| sg13g2_dfrbp_1 | 0.44% |
+| sg13g2_dfrbpq_1 | 0.51% |
 | sg13g2_dlhq_1 | 0.30% |
 | sg13g2_lgcp_1 | 0.20% |
 | sg13g2_slgcp_1 | 0.09% |
-| sg13g2_sdfbbp_1 | 8.94% |
+| sg13g2_sdfbbp_1 | 0.28% |
 | sg13g2_inv_1 | 0.40% |
 | sg13g2_nand2_1 | 0.28% |
 
-Summary: 25 rows outside their bars; worst edge above 10 fJ 104.9%, worst cycle 8.94%.
+Summary: every edge and cycle within its bar; worst edge above 10 fJ 3.6%, worst cycle 0.51%.

@@ -16,17 +16,19 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 | div2 period (ps) | 2751.18 | 2743.39 | 8000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
 | div3 period (ps) | 5502.35 | 5486.77 | 16000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
 | div4 period (ps) | 11004.70 | 10973.55 | 32000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
-| tap rise -> div1 (clock-to-Q) (ps) | 220.22 | 225.24 |  | -2.23% |  |  | 10.0% | yes |
-| tap rise -> div4 (four flops) (ps) | 855.76 | 870.90 |  | -1.74% |  |  | 10.0% | yes |
-| ring supply power (uW) | 163.50 | 162.34 | 213.30 | +0.72% | -23.35% | -23.89% | 0.7% | **no** |
-| divider supply power (uW) | 149.14 | 149.81 | 50.40 | -0.45% | +195.91% | +197.24% | 2.1% | yes |
+| tap rise -> div1 (clock-to-Q) (ps) | 220.17 | 225.24 |  | -2.25% |  |  | 10.0% | yes |
+| tap rise -> div4 (four flops) (ps) | 855.58 | 870.90 |  | -1.76% |  |  | 10.0% | yes |
+| ring supply power (uW) | 163.59 | 162.34 | 213.30 | +0.77% | -23.31% | -23.89% | 0.7% | **no** |
+| divider supply power (uW) | 148.78 | 149.81 | 50.40 | -0.69% | +195.20% | +197.24% | 0.7% | yes |
 
 ## STA prediction
 
 The ring is opened at the NAND's feedback input B (a new input port ring_fb drives it); the
 capacitance of the cut pin goes back on ring_out with set_load (rise and fall values from the
 library), as do each divider flop's CLK pin on the net that clocked it, and the deck's 5 fF on
-every output. en and rst_n are held at 1 (set_case_analysis), wire load model Zero. The 11
+every output. en and rst_n are held at 1 (set_case_analysis, and for report_power
+set_power_activity -density 0 -duty 1: OpenSTA's power engine reads a case-held pin as an
+input at the default activity, reports/sta-when.md), wire load model Zero. The 11
 stages are timed for a rising and a falling start; the input transition of each start is
 iterated until it equals the tap's transition of the same direction (moved < 1e-6 ns after
 2 iterations). Period = the two chain delays added.
@@ -36,10 +38,10 @@ iterated until it equals the tap's transition of the same direction (moved < 1e-
 | chain, rising start (ps) | 351.86 |
 | chain, falling start (ps) | 335.93 |
 | tap rise / fall transition, 20-80% (ps) | 56.40 / 41.71 |
-| flop 1 CLK rise -> Q rise (ps) | 220.22 |
-| flop 2 CLK rise -> Q rise (ps) | 215.53 |
-| flop 3 CLK rise -> Q rise (ps) | 215.53 |
-| flop 4 CLK rise -> Q rise (ps) | 204.48 |
+| flop 1 CLK rise -> Q rise (ps) | 220.17 |
+| flop 2 CLK rise -> Q rise (ps) | 215.49 |
+| flop 3 CLK rise -> Q rise (ps) | 215.48 |
+| flop 4 CLK rise -> Q rise (ps) | 204.44 |
 
 The divider path: each flop's CLK is a cut port clocked by an ideal clock whose transition is
 the rising transition of the net it was cut from (the tap's for div1); the stages' CLK->Q
@@ -62,11 +64,11 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 105.692 | 170.699 |  |
+| ngspice wall time (s) | 151.789 | 289.953 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
 
 ## Bounds
 
-Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (0.28%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 0.70%; 1.79% for dfrbp_1, the divider row, so 2.09%).
+Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (0.28%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 0.70%; 0.44% for dfrbp_1, the divider row, so 0.74%).
