@@ -29,9 +29,15 @@ set BAR_ABS 0.5e-15
 set BAR_SMALL 10e-15
 set BAR_CYCLE 0.02
 # Off-grid points: {slew {output load ...}}; slews and loads between the grid's (8x9) values.
+# The last two are the ring bench's own (reports/ring-bench.md, OpenSTA's path reports): its
+# inverters' 20-80% slews (17-21 ps) into one inv_1 input (3.75 fF), and its flops' clock
+# slew (the tap's, 56.4 ps) with Q into the next CLK and the 5 fF port (8.75 fF) and Q_N into
+# D (1.72 fF); the ring bench's power bound takes each cell's worst cycle over all points.
 set POINTS {
     {0.137e-9 {Q 17.3e-15 Q_N 7.1e-15 GCLK 17.3e-15 Y 5.3e-15}}
     {0.41e-9  {Q 43e-15 Q_N 3.3e-15 GCLK 43e-15 Y 12.7e-15}}
+    {0.02e-9  {Q 8.75e-15 Q_N 1.72e-15 GCLK 8.75e-15 Y 3.75e-15}}
+    {0.0564e-9 {Q 8.75e-15 Q_N 1.72e-15 GCLK 8.75e-15 Y 3.75e-15}}
 }
 
 # Sequences: init levels, then edges {PIN LEVEL "kind"}; every sequence is closed.
@@ -226,7 +232,9 @@ proc seq_job {cell k slew loads} {
     foreach p $ins { append src "vin_$p $p 0 pwl([join $pwl($p)])\n" }
     set loadtext {}
     foreach o $outs { append loadtext "cload_$o $o 0 [num [dict get $loads $o]]\n" }
-    set tmax [expr {min($r / 20, 5e-12)}]
+    # 2.5 ps at most: at 5 ps the supply-current integral of dlhq_1's 1.46 fJ D edge (latch
+    # closed, 56 ps slew) was 1.5% off the meter's reading, past the 1% cross-check.
+    set tmax [expr {min($r / 20, 2.5e-12)}]
     set pts "tran [num [expr {$tmax / 2}]] [num [expr {$t + 1e-11}]] 0 [num $tmax]\n$meas"
     set deck [impulse::util::fill_template arc_session.sp [dict create \
         TITLE "$cell event sequence (bench/events.tcl), slew [num $slew]" \
@@ -324,7 +332,7 @@ set results [impulse::engine::run_jobs $jobs -j $jobs_n]
 
 set md "# Event bench: every edge's energy where it is spent\n\n"
 append md "Written by `tclsh bench/events.tcl` (issue 20). Each sequential cell runs one closed sequence of\n"
-append md "input edges ([expr {$GAP * 1e9}] ns apart) at two off-grid points; each edge's window runs from its\n"
+append md "input edges ([expr {$GAP * 1e9}] ns apart) at [llength $POINTS] off-grid points (the last two the ring bench's own slews\nand loads); each edge's window runs from its\n"
 append md "ramp's start to the next edge, metered in ngspice (power meter, cross-checked against the\n"
 append md "supply-current integral within 1%). Booked: our Liberty (`liberty/tt/<cell>.lib`): the edge\n"
 append md "pin's internal_power group whose `when` holds in the state before the edge (read from the run),\n"

@@ -107,7 +107,9 @@ impulse::cell::define sg13g2_sdfbbp_1 {
     # worse of CLK low and high, i.e. with the master cleared or set in the event; where it
     # already was (CLK low, m = 0 for reset, m = 1 for set) the state books its event less the
     # arcs. The first state of each pin is the one the arcs take out of their events; classes
-    # within the bound merge (impulse::power::pin_classes). SET_B toggling under reset moves
+    # within the bound merge (impulse::power::pin_classes). SET_B's master-flipping state has
+    # two histories (set held since the start, or released and set again as the event bench
+    # does: its release read 2.1 and 1.6 fJ), booked at their mean. SET_B toggling under reset moves
     # Q both ways (set wins), and the library has no SET_B->Q fall arc: it is booked with the base.
     held {
         CLK {
@@ -159,6 +161,7 @@ impulse::cell::define sg13g2_sdfbbp_1 {
             {when {RESET_B&Q&CLK} init {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0} {CLK 1}}}
             {when {RESET_B&Q&!CLK&(!D&!SCE | !SCD&SCE)} init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {CLK 0}}}
             {when {RESET_B&!Q&!CLK&(D&!SCE | SCD&SCE)} init {CLK 0 D 1 RESET_B 0 SCD 0 SCE 0} pre {{SET_B 1} {RESET_B 1}} edges f arc {Q Q_N}}
+            {when {RESET_B&Q&!CLK&(!D&!SCE | !SCD&SCE)} init {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0} pre {{CLK 1} {SET_B 1} {CLK 0} {SET_B 0}}}
         }
     }
     capacitance {

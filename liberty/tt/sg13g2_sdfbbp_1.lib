@@ -1069,10 +1069,10 @@ library (impulse_typ_1p20V_25C) {
    internal_power () {
     when : "RESET_B&Q&!CLK&(!D&!SCE | !SCD&SCE)";
     rise_power (passive_POWER_7x1ds1) {
-     values ("0.002268, 0.002058, 0.002005, 0.002011, 0.002249, 0.003245, 0.006056");
+     values ("0.002002, 0.001795, 0.00175, 0.001781, 0.002076, 0.003154, 0.006011");
     }
     fall_power (passive_POWER_7x1ds1) {
-     values ("0.009356, 0.009155, 0.009165, 0.009347, 0.009919, 0.01133, 0.0145");
+     values ("0.009356, 0.009155, 0.009165, 0.009346, 0.009918, 0.01133, 0.0145");
     }
    }
    internal_power () {

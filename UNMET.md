@@ -7,7 +7,7 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 
 | figure | bar | measured | cause | command |
 |---|---|---|---|---|
-| ring bench: ring supply power, OpenSTA vs ngspice | within 0.70% (STA period error 0.28% + ngspice spread 0.016% + the inv_1/nand2_1 tables' measured per-cycle spread 0.40%, reports/events.md) | +0.72% (163.50 vs 162.34 uW) | the tables' spread measured at the event bench's off-grid points (0.40%) does not cover the remainder at the ring's own slews and loads | `make bench` (reports/ring-bench.md) |
+| ring bench: ring supply power, OpenSTA vs ngspice | within 0.70% (STA period error 0.28% + ngspice spread 0.016% + the inv_1/nand2_1 tables' measured per-cycle spread 0.40%, reports/events.md) | +0.77% (163.59 vs 162.34 uW; +0.72% while OpenSTA read the case-held en as toggling at its default input activity, reports/sta-when.md) | not the arc and pin tables: at the ring's own slews and loads (20 and 56 ps, 3.75 fF, event bench points 3 and 4) inv_1's cycle reads +0.07% and nand2_1's -0.18%, and STA's period is 0.28% long, so its energy per ring cycle is ~1.05% high; the load there is an inv_1 input booked as its 3.75 fF pin capacitance (0.5 C V^2 per transition), where the event bench has a capacitor: how much of the input's charge that books right is not measured here (issue 22 measures pin capacitance and its charge) | `make bench` (reports/ring-bench.md) |
 | three-state disable transition vs kit (ebufn_2/4/8 Z<-TE_B rise_transition) | median abs error <= 25% | 1621% / 2772% / 4416% | different quantity: the kit's disable transition tables repeat its delay tables; ours is the released output's 20-80% under the 10 kOhm pull (R x load), which is what the net does once the driver lets go | `tclsh bin/impulse check -j 4 -report /tmp/acc/accuracy.md sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8` |
 | three-state arcs vs direct off-grid runs (ebufn_4/8, einvn_2/4/8) | worst abs error <= 5% | 10 points over: ebufn_8 enable cell_rise +121.7% at 2264 ps / 25.9 fF, ebufn_8 disable cell_fall +345% at 72 ps / 176 fF, 5.2-30% elsewhere | enable: the delay crosses zero between the 1.263 and 2.507 ns slews (the output rises before TE_B's 50% point), so bilinear interpolation over that interval misses; disable: the driver-current criterion bends sharply with load where the load holds the output at its rail; both need finer axes for these arcs (not built) | same command, all six cells |
 | combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2) | worst abs error <= 5% | 6 points: inv_8 cell_rise 7.05% at 86 ps / 9.65 fF, cell_fall 6.76% at 499 ps / 17.3 fF, inv_4 5.22%, nand2b_2 6.38% | light loads on the kit's load axis scaled for drive strength: the two extra light loads scale with it (4 and 10 fF x 2.2-4.4), leaving the concave first interval too wide for these strong drivers | `tclsh bin/impulse check -j 6 -report reports/derived/accuracy.md CELL ...` (the 66 cells with `derived 1`) |
