@@ -629,7 +629,7 @@ proc ::impulse::constraint::update_files {cells corner dir args} {
 
 # file_text CELL LIB CELLNODES ONLY CL -- the text of CELL's file as impulse::liberty::
 # write_cell writes it: CELLNODES with their constraint timing groups (those matching ONLY)
-# replaced by the constraints list CL, the criterion on top.
+# replaced by the constraints list CL, the criterion on top (indented as fit_text says).
 proc ::impulse::constraint::file_text {cell lib cellnodes only cl} {
     set newcells {}
     foreach n $cellnodes {
@@ -651,7 +651,7 @@ proc ::impulse::constraint::file_text {cell lib cellnodes only cl} {
         }
         lappend newcells [list g cell [lindex $n 2] $ck]
     }
-    return "/* [criterion] */\n[::impulse::liberty::render_library $lib $newcells 1]"
+    return [::impulse::liberty::fit_text "/* [criterion] */\n[::impulse::liberty::render_library $lib $newcells 1]"]
 }
 
 # is_constraint_group NODE ?ONLY? -- whether a timing group is a constraint (of a timing_type

@@ -45,7 +45,9 @@ axis), so 8x9 tables in templates of our own (`impulse::char::delay_grid`); cons
 kit's 4x4 plus 100 and 250 ps on each axis (`impulse::constraint::grid`), then every grid
 cell's centre is searched and, where interpolation misses it by more than the direct checks'
 bar, the table gets its own finer axes (`impulse::constraint::refine_axes`; `fit` takes
-refinements back, least needed first, where a file would reach 50 KB). Pin
+refinements back, least needed first, where a file would reach 50 KB; before that such a file
+is indented one space a level instead of two, then its leakage states that differ in one pin
+merge where each stays within the 1% power bound of the value written). Pin
 capacitance is the charge the pin's source delivers from the start of its ramp to 1 ns after
 its end, divided by VDD, per direction.
 

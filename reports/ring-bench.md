@@ -19,7 +19,7 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 | tap rise -> div1 (clock-to-Q) (ps) | 220.17 | 225.24 |  | -2.25% |  |  | 10.0% | yes |
 | tap rise -> div4 (four flops) (ps) | 855.58 | 870.90 |  | -1.76% |  |  | 10.0% | yes |
 | ring supply power (uW) | 163.59 | 162.34 | 213.30 | +0.77% | -23.31% | -23.89% | 0.7% | **no** |
-| divider supply power (uW) | 148.78 | 149.81 | 50.40 | -0.69% | +195.20% | +197.24% | 0.7% | yes |
+| divider supply power (uW) | 148.78 | 149.81 | 50.40 | -0.69% | +195.20% | +197.24% | 0.8% | yes |
 
 ## STA prediction
 
@@ -64,11 +64,11 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 151.789 | 289.953 |  |
+| ngspice wall time (s) | 127.893 | 285.68 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
 
 ## Bounds
 
-Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (0.28%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 0.70%; 0.44% for dfrbp_1, the divider row, so 0.74%).
+Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (0.28%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 0.70%; 0.51% for dfrbp_1, the divider row, so 0.81%).
