@@ -228,7 +228,7 @@ proc seq_job {cell k slew loads} {
     set pts "tran [num [expr {$tmax / 2}]] [num [expr {$t + 1e-11}]] 0 [num $tmax]\n$meas"
     set deck [impulse::util::fill_template arc_session.sp [dict create \
         TITLE "$cell event sequence (bench/events.tcl), slew [num $slew]" \
-        CELL $cell CORNER tt MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL $cell CORNER tt MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [impulse::passive::dio_lines [dict merge $desc [list name $cell]] tt] \
         VDD $vdd OPTIONS $impulse::char::OPTIONS SOURCES $src PORTS [impulse::char::ports $desc] LOADS $loadtext POINTS $pts \
         {*}[impulse::char::netlist_values] {*}[impulse::power::meter_values $vdd 1]]]
     return [dict create id $cell.tt.events.p$k deck $deck names $names label [list $cell "events p$k"] \

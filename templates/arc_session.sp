@@ -3,7 +3,7 @@
 * Models and cell netlists are loaded once; the .control block below runs every point
 * (alter the measured edge and the load, tran, meas, echo RESULT lines).
 .lib cornerMOSlv.lib {{MODEL}}
-.include {{CELLS_NETLIST}}
+{{DIO}}.include {{CELLS_NETLIST}}
 * cell netlist sha256 {{CELLS_SHA}}
 .include {{METER}}
 .temp {{TEMP}}

@@ -4,7 +4,7 @@
 * power meter; a history stimulus sets the state, the target levels follow one at a time, and
 * a long transient lets floating stack nodes settle before the meters are read.
 .lib cornerMOSlv.lib {{MODEL}}
-.include {{CELLS_NETLIST}}
+{{DIO}}.include {{CELLS_NETLIST}}
 * cell netlist sha256 {{CELLS_SHA}}
 .include {{METER}}
 .temp {{TEMP}}

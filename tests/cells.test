@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set wanted {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dfrbpq_1 sg13g2_sdfbbp_1 sg13g2_dlhq_1
     sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_inv_1 sg13g2_nand2_1
     sg13g2_dfrbpq_2 sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2
-    sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1}
+    sg13g2_dlhr_1 sg13g2_dlhrq_1 sg13g2_dllr_1 sg13g2_antennanp sg13g2_sighold}
 
 test cells-1.1 {every cell the brief names has a description} -body {
     set missing {}

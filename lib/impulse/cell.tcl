@@ -11,7 +11,17 @@
 #                `also {rise|fall {STIMULUS ...}}`: more states of the pins the arc does not
 #                name (e.g. CLK high as well as low under a reset edge). The arc's table is
 #                then the worst case over all its stimuli, point by point (impulse::char::worst)
-#   capacitance  PIN -> {init {OTHER_PIN level ...}}: the quiet state of the other inputs
+#   capacitance  PIN -> {init {OTHER_PIN level ...} ?method transient|quasistatic?}: the quiet
+#                state of the other driven pins (inputs and inouts); method (default transient)
+#                picks the measurement: impulse::char::cap_job's charge over a ramp, or
+#                impulse::passive::cap_job's small-signal C(V) integrated over 0..VDD (for a
+#                pin whose models stop a transient: the antenna diode)
+#   inouts       (optional) PIN -> attribute dict: bidirectional pins (Liberty direction inout),
+#                every key written as a Liberty pin attribute (driver_type bus_hold ...); no arc
+#                names them. Every input or inout pin has a capacitance state
+#   leakage_method (optional) meter (default: impulse::power::leak_jobs, the VDD meter over a
+#                long transient) or op (impulse::passive: an operating point per state, the
+#                power of every source, pin sources included: a cell whose pins are not gates)
 #   held         (optional) PIN -> {init {OTHER_PIN level ...} pre {{PIN level} ...}}: a state
 #                in which PIN toggles with every output held, for input-pin power
 #                (impulse::power::pin_job); a pin without one has no input-pin power.
@@ -57,14 +67,17 @@ proc ::impulse::cell::define {name desc} {
     }
     set ins [dict keys [dict get $desc inputs]]
     set outs [dict keys [dict get $desc outputs]]
-    foreach p [concat $ins $outs] {
+    if {[catch {dict keys [opt $desc inouts {}]} ios]} { ::impulse::util::fail "$where: cell $name: 'inouts' is not a dict of PIN {attributes}" }
+    foreach p [concat $ins $outs $ios] {
         if {$p ni [dict get $desc ports]} { ::impulse::util::fail "$where: pin $p is not a port of $name" }
+        if {([expr {$p in $ins}] + [expr {$p in $outs}] + [expr {$p in $ios}]) > 1} { ::impulse::util::fail "$where: pin $p of $name is named twice among inputs, outputs and inouts" }
     }
     foreach p [dict get $desc ports] {
-        if {$p ni $ins && $p ni $outs && $p ni {VDD VSS}} {
-            ::impulse::util::fail "$where: port $p of $name is neither input, output nor supply"
+        if {$p ni $ins && $p ni $outs && $p ni $ios && $p ni {VDD VSS}} {
+            ::impulse::util::fail "$where: port $p of $name is neither input, output, inout nor supply"
         }
     }
+    if {[opt $desc leakage_method meter] ni {meter op}} { ::impulse::util::fail "$where: leakage_method must be meter or op, got '[dict get $desc leakage_method]'" }
     set i 0
     foreach arc [dict get $desc arcs] {
         incr i
@@ -95,13 +108,16 @@ proc ::impulse::cell::define {name desc} {
             }
         }
     }
-    foreach p $ins {
-        if {![dict exists $desc capacitance $p init]} { ::impulse::util::fail "$where: no capacitance state for input $p" }
+    set driven [concat $ins $ios]
+    foreach p $driven {
+        if {![dict exists $desc capacitance $p init]} { ::impulse::util::fail "$where: no capacitance state for [expr {$p in $ios ? "inout" : "input"}] $p" }
         set init [dict get $desc capacitance $p init]
-        set others [lsearch -all -inline -not -exact $ins $p]
+        set others [lsearch -all -inline -not -exact $driven $p]
         if {[lsort [dict keys $init]] ne [lsort $others]} {
             ::impulse::util::fail "$where: capacitance state of $p must set exactly {$others}, got {[dict keys $init]}"
         }
+        set m [opt [dict get $desc capacitance $p] method transient]
+        if {$m ni {transient quasistatic}} { ::impulse::util::fail "$where: capacitance method of $p must be transient or quasistatic, got '$m'" }
     }
     if {[dict exists $desc held]} {
         dict for {p h} [dict get $desc held] {

@@ -164,7 +164,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] $out<-[dict get $arc related] [dict get $arc timing_type] $dir" \
-        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [::impulse::passive::dio_lines $desc $corner] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS $ports LOADS $loadtext POINTS $pts \
         {*}[netlist_values] {*}[::impulse::power::meter_values $vdd]]]
     return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir$tag deck $deck names $names \
@@ -302,11 +302,22 @@ proc ::impulse::char::cap_job {desc corner pin} {
     append pts "echo RESULT qrise \$&qrise\necho RESULT qfall \$&qfall\n"
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] pin capacitance of $pin" \
-        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [::impulse::passive::dio_lines $desc $corner] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts \
         {*}[netlist_values] {*}[::impulse::power::meter_values $vdd]]]
     return [dict create id [dict get $desc name].$corner.cap.$pin deck $deck names {qrise qfall} \
         label [list [dict get $desc name] "capacitance $pin"] points 2 vdd $vdd]
+}
+
+# pin_cap_job DESC CORNER PIN -- the capacitance job of an input or inout PIN by the method
+# its description names (cells/*.tcl `capacitance`): cap_job (an inout pin driven as an input
+# would be), or impulse::passive::cap_job.
+proc ::impulse::char::pin_cap_job {desc corner pin} {
+    if {[::impulse::cell::opt [dict get $desc capacitance $pin] method transient] eq "quasistatic"} {
+        return [::impulse::passive::cap_job $desc $corner $pin]
+    }
+    if {[dict exists $desc inouts]} { dict set desc inputs [dict merge [dict get $desc inputs] [dict get $desc inouts]] }
+    return [cap_job $desc $corner $pin]
 }
 
 # delay_grid CORNER ?CELL? -- {slews loads} of our delay, transition and power tables: the
@@ -428,8 +439,8 @@ proc ::impulse::char::jobs {desc corner} {
         }
         incr i
     }
-    foreach pin [dict keys [dict get $desc inputs]] {
-        lappend jobs [cap_job $desc $corner $pin]
+    foreach pin [::impulse::passive::driven $desc] {
+        lappend jobs [pin_cap_job $desc $corner $pin]
     }
     lappend jobs {*}[::impulse::power::jobs $desc $corner]
     return $jobs
@@ -474,9 +485,11 @@ proc ::impulse::char::assemble {desc corner jobs results} {
         incr i
     }
     dict set out arcs $arcs
-    foreach pin [dict keys [dict get $desc inputs]] {
+    foreach pin [::impulse::passive::driven $desc] {
         set id [dict get $desc name].$corner.cap.$pin
-        dict set out pins $pin [pin_caps [dict get $byid $id] [dict get $results $id]]
+        set job [dict get $byid $id]
+        dict set out pins $pin [expr {[dict exists $job method] && [dict get $job method] eq "quasistatic"
+            ? [::impulse::passive::pin_caps $job [dict get $results $id]] : [pin_caps $job [dict get $results $id]]}]
     }
     return [::impulse::power::assemble $desc $corner $byid $results $out]
 }

@@ -53,6 +53,62 @@ proc ::impulse::kit::prepare_dir {dir} {
     return $dir
 }
 
+# dio_lib -- the kit's diode corner library (cornerDIO.lib): the antenna diodes' models.
+proc ::impulse::kit::dio_lib {} { return [file join [models_dir] cornerDIO.lib] }
+
+# dio_section MOS -- the cornerDIO.lib section beside the MOS section MOS (mos_tt -> dio_tt).
+# Every section includes the same diodes.lib (the antenna diodes' models); they differ only in
+# the Schottky diode's parameters. A section missing from the file is an error naming it.
+proc ::impulse::kit::dio_section {mos} {
+    if {![regsub {^mos_} $mos dio_ sec]} { ::impulse::util::fail "model section '$mos' is not a mos_ section: no diode section for it" }
+    set names {}
+    foreach line [split [::impulse::util::read_file [dio_lib]] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> n]} { lappend names $n }
+    }
+    if {$sec ni $names} { ::impulse::util::fail "[dio_lib]: no section $sec (beside $mos)" }
+    return $sec
+}
+
+# dio_models SECTION -- {files sha256}: cornerDIO.lib and the files its SECTION includes, and
+# one SHA-256 over them. A deck that loads the diode models carries the hash, so the cache
+# key (the deck's text) follows their content; decks without diodes are not touched by it.
+proc ::impulse::kit::dio_models {sec} {
+    variable dio_sums
+    if {[info exists dio_sums($sec)]} { return $dio_sums($sec) }
+    set lib [dio_lib]
+    set body {}; set in 0; set found 0
+    foreach line [split [::impulse::util::read_file $lib] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> n]} { set in [expr {$n eq $sec}]; incr found $in; continue }
+        if {[regexp -nocase {^\s*\.endl} $line]} { set in 0; continue }
+        if {$in} { append body $line \n }
+    }
+    if {!$found} { ::impulse::util::fail "$lib: section $sec not found" }
+    set files [list $lib]
+    foreach {- f} [regexp -all -inline -nocase -line {^\s*\.include\s+"?([^"\s]+)"?} $body] {
+        set f [file join [models_dir] $f]
+        if {![file readable $f] || [file isdirectory $f]} { ::impulse::util::fail "$f: kit file not found or not readable (included by $lib section $sec)" }
+        lappend files $f
+    }
+    set sums [exec sha256sum {*}$files]
+    set dio_sums($sec) [list $files [::sha2::sha256 -hex $sums]]
+    return $dio_sums($sec)
+}
+
+# needs_dio CELL -- 1 when CELL's netlist instantiates a subcircuit of the kit's diode models
+# (sg13g2_antennanp: dantenna, dpantenna in diodes.lib), else 0.
+proc ::impulse::kit::needs_dio {cell} {
+    variable dio_subckts
+    if {![info exists dio_subckts]} {
+        set dio_subckts {}
+        set text [::impulse::util::read_file [file join [models_dir] diodes.lib]]
+        foreach {- n} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $text] { lappend dio_subckts [string tolower $n] }
+    }
+    foreach dev [subckt_devices $cell] {
+        if {[string tolower [lindex $dev 2]] in $dio_subckts} { return 1 }
+    }
+    return 0
+}
+
 # corners -- the .LIB section names of the kit's cornerMOSlv.lib (mos_tt, mos_ss, ...).
 proc ::impulse::kit::corners {} {
     set path [file join [models_dir] cornerMOSlv.lib]

@@ -17,7 +17,8 @@ namespace eval ::impulse::liberty {
     # Attributes whose values are Liberty strings (always quoted) rather than names or numbers.
     variable quoted {function next_state clocked_on clear preset enable data_in when sdf_cond
         related_pin related_power_pin related_ground_pin voltage_name state_function
-        internal_node clock_gating_integrated_cell table}
+        internal_node clock_gating_integrated_cell table antenna_diode_related_power_pins
+        antenna_diode_related_ground_pins}
     # Header simple attributes we take from the kit, by name.
     variable header_attrs {delay_model time_unit voltage_unit current_unit leakage_power_unit
         pulling_resistance_unit input_threshold_pct_fall input_threshold_pct_rise
@@ -486,6 +487,7 @@ proc ::impulse::liberty::cell_node {cell corner results} {
     set pidx [expr {[dict exists $tk power] ? [grid_index power $corner $i1 $i2] : {}}]
     set ins [dict get $d inputs]
     set outs [dict get $d outputs]
+    set ios [expr {[dict exists $d inouts] ? [dict get $d inouts] : {}}]
 
     set kids [list [attr area [fmt [::impulse::lef::area $cell]]]]
     if {[dict exists $d cell_attrs]} {
@@ -524,14 +526,16 @@ proc ::impulse::liberty::cell_node {cell corner results} {
     foreach p [dict get $d ports] {
         if {$p in {VDD VSS}} continue
         set pk {}
-        if {[dict exists $ins $p]} {
+        if {[dict exists $ins $p] || [dict exists $ios $p]} {
+            # An input, or an inout pin (a bus keeper's: driver_type ... among its attributes).
+            set kind [expr {[dict exists $ios $p] ? "inout" : "input"}]
             if {![dict exists $results pins $p rise_capacitance] || ![dict exists $results pins $p fall_capacitance]} {
-                ::impulse::util::fail "$what: results have no rise/fall capacitance for input $p"
+                ::impulse::util::fail "$what: results have no rise/fall capacitance for $kind $p"
             }
             set rc [expr {[dict get $results pins $p rise_capacitance] / [dict get $sc cap]}]
             set fc [expr {[dict get $results pins $p fall_capacitance] / [dict get $sc cap]}]
-            lappend pk [attr direction input] [attr related_power_pin VDD] [attr related_ground_pin VSS] \
-                {*}[pin_attr_nodes [dict get $ins $p]] \
+            lappend pk [attr direction $kind] [attr related_power_pin VDD] [attr related_ground_pin VSS] \
+                {*}[pin_attr_nodes [dict get [expr {$kind eq "inout" ? $ios : $ins}] $p]] \
                 [attr capacitance [fmt [expr {max($rc, $fc)}]]] \
                 [attr rise_capacitance [fmt $rc]] [attr fall_capacitance [fmt $fc]]
             if {[dict exists $results pins $p internal_power]} {

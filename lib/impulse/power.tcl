@@ -193,7 +193,7 @@ proc ::impulse::power::pin_job {desc corner pin {k 0}} {
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE $title \
-        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [::impulse::passive::dio_lines $desc $corner] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [::impulse::char::ports $desc] LOADS $loadtext POINTS $pts \
         {*}[::impulse::char::netlist_values] {*}[meter_values $vdd 1]]]
     return [dict create id $id deck $deck names $names \
@@ -446,7 +446,7 @@ proc ::impulse::power::leak_job {desc corner hist order tag} {
     set ctrl "tran 2e-12 [num $tstop] 0 [num [expr {$tstop / 200}]]\n$meas"
     set deck [::impulse::util::fill_template leakage_session.sp [dict create \
         TITLE "[dict get $desc name] leakage by state, history $tag, $order pins first" \
-        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [::impulse::passive::dio_lines $desc $corner] \
         OPTIONS $::impulse::char::OPTIONS METER [::impulse::util::template_path powermeter.sp] \
         BODY $body CONTROL $ctrl {*}[::impulse::char::netlist_values]]]
     return [dict create id [dict get $desc name].$corner.leak.$tag.$order deck $deck names $names \
@@ -533,6 +533,9 @@ proc ::impulse::power::leak_states {desc jobs results} {
 
 # jobs DESC CORNER -- the power jobs of a cell beside its arc and capacitance jobs.
 proc ::impulse::power::jobs {desc corner} {
+    if {[::impulse::cell::opt $desc leakage_method meter] eq "op"} {
+        return [concat [pin_jobs $desc $corner] [list [::impulse::passive::leak_job $desc $corner]]]
+    }
     return [concat [pin_jobs $desc $corner] [leak_jobs $desc $corner]]
 }
 
@@ -600,6 +603,12 @@ proc ::impulse::power::assemble {desc corner byid results out} {
             lappend list $st
         }
         dict set out pins $pin internal_power [pin_classes $list]
+    }
+    if {[dict exists $byid $name.$corner.opleak]} {
+        set l [::impulse::passive::leak_states $desc [dict get $byid $name.$corner.opleak] [dict get $results $name.$corner.opleak]]
+        dict set out leakage [dict get $l leakage]
+        dict set out cell_leakage_power [dict get $l cell_leakage_power]
+        return $out
     }
     set ljobs [lmap j [dict values $byid] { expr {[string match $name.$corner.leak.* [dict get $j id]] ? $j : [continue]} }]
     if {![llength $ljobs]} { return $out }

@@ -15,7 +15,7 @@ proc synthetic_results {cell {extra 0}} {
         lmap x $s { lmap y $l { expr {$a + $b*$x + $c*$y} } }
     }}
     set pins {}
-    foreach p [dict keys [dict get $d inputs]] {
+    foreach p [impulse::passive::driven $d] {
         dict set pins $p [dict create rise_capacitance 1.5e-15 fall_capacitance 1.4e-15]
         if {$extra} {
             set pg [dict get [impulse::liberty::grid passive] index_1]
