@@ -194,6 +194,20 @@ test passive-5.3 {the committed files read clean in OpenSTA, alone and merged wi
     list [impulse::liberty::sta_check $files] [impulse::liberty::sta_check [list $merged]]
 } -result {2 1}
 
+# ---------------------------------------------------------------- Verilog
+
+test passive-6.1 {sighold's model holds SH after every release (Icarus), as bus_hold says} -body {
+    set v [file join $::pas_tmp sg13g2_sighold.v]
+    impulse::util::write_atomic $v [impulse::verilog::model sg13g2_sighold]
+    dict get [impulse::verilog::check_cell sg13g2_sighold -model $v] kind
+} -result keeper
+
+test passive-6.2 {fault: a keeper that never drives (the kit's default model body) fails the check} -body {
+    set v [file join $::pas_tmp sg13g2_sighold_inactive.v]
+    impulse::util::write_atomic $v [string map {"buf (pull1, pull0) (SH, SH);" "buf (n1, SH);\n  bufif1 (SH, n1, 1'b0);"} [impulse::verilog::model sg13g2_sighold]]
+    impulse::verilog::check_cell sg13g2_sighold -model $v
+} -returnCodes error -match glob -result {*sg13g2_sighold_inactive.v: the bus keeper model does not hold its pin (KEEPER FAIL SH held 0: got z, want 0*}
+
 file delete -force $::env(IMPULSE_WORK)
 if {$pas_saved_work eq ""} { unset ::env(IMPULSE_WORK) } else { set ::env(IMPULSE_WORK) $pas_saved_work }
 cleanupTests

@@ -479,16 +479,26 @@ proc ::impulse::verilog::model {cell {d {}}} {
             }
         }
     }
+    # Inout pins: a bus keeper (driver_type bus_hold) as a buffer of its own pin at pull
+    # strength: a driver (strong) overrides it, and once every driver lets go the net keeps
+    # the level it had (the buffer drives it back at pull strength).
+    set ios [opt $d inouts {}]
+    dict for {p a} $ios {
+        set dt [opt $a driver_type {}]
+        if {$dt ne "bus_hold"} { ::impulse::util::fail "$where: inout $p with driver_type '$dt': only bus_hold is supported by the Verilog writer" }
+        dict lappend ctx lines "  buf (pull1, pull0) ($p, $p);"
+        lappend summary "bus keeper on $p"
+    }
     set decls {}
     foreach p $ports {
-        lappend decls "  [expr {[dict exists $outs $p] ? "output" : "input"}] $p;"
+        lappend decls "  [expr {[dict exists $outs $p] ? "output" : ([dict exists $ios $p] ? "inout" : "input")}] $p;"
     }
     if {$hasn} { lappend decls "  reg notifier;" }
     if {[llength $regs]} { lappend decls "  wire [join $regs {, }];" }
     if {[llength [dict get $ctx wires]]} { lappend decls "  wire [join [dict get $ctx wires] {, }];" }
     set fn [join [lmap {p a} $outs { format "%s = %s%s" $p [expr {[dict exists $a function] ? [dict get $a function] : [dict get $a state_function]}] \
         [expr {[dict exists $a three_state] ? " (Z while [dict get $a three_state])" : ""}] }] ", "]
-    if {[llength $summary]} { append fn "; [join $summary {, }]" }
+    if {[llength $summary]} { append fn "[expr {$fn ne "" ? "; " : ""}][join $summary {, }]" }
     return [::impulse::util::fill_template verilog/cell.v [dict create CELL $cell SUMMARY $fn \
         UDPS [expr {[llength $udps] ? "\n[join $udps \n]" : ""}] PORTS [join $ports {, }] \
         DECLS [join $decls \n] BODY [join [dict get $ctx lines] \n] SPECIFY [join [concat $spec $checks] \n]]]
@@ -659,7 +669,7 @@ proc ::impulse::verilog::liberty_cell {path cell} {
             set pins {}
             foreach p [::impulse::liberty::find $kids g pin] {
                 set a {}
-                foreach k {direction function state_function three_state} {
+                foreach k {direction function state_function three_state driver_type} {
                     set v [::impulse::liberty::value [lindex $p 3] $k]
                     if {$v ne ""} { dict set a $k [::impulse::liberty::unq $v] }
                 }
@@ -746,12 +756,17 @@ proc ::impulse::verilog::check_cell {cell args} {
     if {$exe eq ""} { ::impulse::util::fail "yosys not found on PATH (needed to check the Verilog models)" }
     set t0 [clock milliseconds]
     set c [liberty_cell $lib $cell]
-    set ins {}; set outs {}
+    set ins {}; set outs {}; set keepers {}
     dict for {p a} [dict get $c pins] {
-        if {[dict get $a direction] eq "input"} { lappend ins $p } else { lappend outs $p }
+        if {[dict get $a direction] eq "input"} { lappend ins $p } elseif {[dict get $a direction] eq "inout" && ![dict exists $a function]
+            && [expr {[dict exists $a driver_type] ? [dict get $a driver_type] : ""}] eq "bus_hold"} { lappend keepers $p } else { lappend outs $p }
     }
     set text [::impulse::util::read_file $mod]
     if {![regexp "\\mmodule\\s+$cell\\M" $text]} { ::impulse::util::fail "$mod: no module $cell" }
+    if {[llength $keepers]} {
+        if {[llength $outs] || [llength $ins]} { ::impulse::util::fail "$lib: $cell mixes bus keeper pins with inputs or outputs (not supported by the check)" }
+        return [dict merge [keeper_check $cell $mod $text $keepers] [dict create seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]]
+    }
     set dir [::impulse::util::workdir [list verilog check $cell]]
     set gate [file join $dir gate.sv]
     ::impulse::util::write_atomic $gate [formal_model $text $mod]
@@ -811,6 +826,39 @@ proc ::impulse::verilog::check_cell {cell args} {
     }
     return [dict create cell $cell kind [expr {$seq ? "sequential" : "combinational"}] inputs $ins outputs $outs \
         depth $depth reference $ref seconds [expr {([clock milliseconds] - $t0) / 1000.0}] dir $dir]
+}
+
+# keeper_check CELL MOD TEXT PINS -- a bus keeper's model (Liberty: inout, driver_type
+# bus_hold, no function) against what bus_hold says, in Icarus: each of PINS is declared inout
+# and nothing is an output; on a net with a three-state driver, the net follows the driver
+# (0, 1, 0) and keeps each level when the driver lets go (z), for every level and either
+# order. Returns a dict like check_cell's (kind keeper). Fails naming the log.
+proc ::impulse::verilog::keeper_check {cell mod text pins} {
+    set body [regsub -all -line {//.*$} $text {}]
+    if {[regexp {\moutput\M} $body]} { ::impulse::util::fail "$mod: has outputs, but $cell's Liberty has only bus keeper pins" }
+    foreach p $pins {
+        if {![regexp "\\minout\\s+$p\\s*;" $body]} { ::impulse::util::fail "$mod: $p is not declared inout" }
+    }
+    set dir [::impulse::util::workdir [list verilog check $cell]]
+    set tb [file join $dir keeper_tb.v]
+    set L [list "`timescale 1ns/1ps" "module impulse_keeper_tb;"]
+    foreach p $pins { lappend L "  reg d_$p, e_$p;" "  wire $p;" "  assign $p = e_$p ? d_$p : 1'bz;" }
+    lappend L "  $cell dut ([join [lmap p $pins { format ".%s(%s)" $p $p }] {, }]);" "  integer bad = 0;"
+    lappend L "  task check_level(input v, input \[8*40:1\] what, input got); if (got !== v) begin bad = bad + 1; \$display(\"KEEPER FAIL %0s: got %b, want %b\", what, got, v); end endtask"
+    lappend L "  initial begin"
+    foreach p $pins {
+        foreach v {0 1 0 1} {
+            lappend L "    d_$p = 1'b$v; e_$p = 1'b1; #5 check_level(1'b$v, \"$p driven $v\", $p);" \
+                      "    e_$p = 1'b0; #5 check_level(1'b$v, \"$p held $v\", $p);"
+        }
+    }
+    lappend L "    if (bad == 0) \$display(\"KEEPER OK\");" "    \$finish;" "  end" "endmodule"
+    ::impulse::util::write_atomic $tb [join $L \n]
+    set out [run_icarus $dir [list [file normalize $mod] $tb]]
+    if {![regexp {KEEPER OK} $out]} {
+        ::impulse::util::fail "$mod: the bus keeper model does not hold its pin ([lindex [lsearch -all -inline -regexp [split $out \n] {KEEPER FAIL}] 0]; $dir)"
+    }
+    return [dict create cell $cell kind keeper inputs {} outputs {} inouts $pins depth 0 reference bus_hold dir $dir]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -972,9 +1020,12 @@ proc ::impulse::verilog::cells_sdf {{cells {}} {lib {}} {models {}}} {
         foreach p [dict get $d ports] {
             if {$p in {VDD VSS}} continue
             set n ${c}_$p
+            lappend conns ".$p\($n\)"
+            # A keeper's inout pin on a net of its own: no timing to annotate, and Icarus
+            # cannot annotate an INTERCONNECT into an inout port.
+            if {[dict exists $d inouts $p]} { lappend decls "  wire $n;"; continue }
             lappend ports $n
             lappend decls "  [expr {[dict exists $d outputs $p] ? "output" : "input"}] $n;"
-            lappend conns ".$p\($n\)"
         }
         lappend body "  $c u_$c ([join $conns {, }]);"
     }

@@ -1,0 +1,20 @@
+// sg13g2_sighold: bus keeper on SH
+// Written by impulse::verilog::model from cells/sg13g2_sighold.tcl (`make verilog`); do not edit.
+// Function as gate primitives (state in the UDPs below), one specify path per Liberty timing
+// arc (conditions as the arc's sdf_cond / when) and one timing check per constraint group.
+// Delays and limits are zero here; they come from SDF (OpenSTA write_sdf from our Liberty).
+`timescale 1ns/1fs
+
+`celldefine
+module sg13g2_sighold (SH);
+  inout SH;
+
+  // Function
+  buf (pull1, pull0) (SH, SH);
+
+  // Timing
+  specify
+
+  endspecify
+endmodule
+`endcelldefine
