@@ -6,7 +6,8 @@
 # Methods: leakage by operating point per level of SH (lib/impulse/passive.tcl; the source
 # holding SH supplies the long-channel pair's leakage, as the keeper itself does on a floating
 # net); capacitance by the transient charge method (impulse::char::cap_job): the charge SH's
-# driver delivers includes the fight with the weak pair until the loop flips.
+# driver delivers includes the fight with the weak pair until the loop flips; pin power: the
+# energy VDD gives per SH edge, over the passive template's slews.
 impulse::cell::define sg13g2_sighold {
     ports   {SH VDD VSS}
     inputs  {}
@@ -17,6 +18,11 @@ impulse::cell::define sg13g2_sighold {
     cell_attrs {dont_touch true dont_use true}
     leakage_method op
     arcs {
+    }
+    # Pin power: SH rises and falls with nothing else to hold (impulse::power::pin_job); VDD's
+    # energy per edge is the fight with the weak pair and net1's charge (internal_power of SH).
+    held {
+        SH {init {} pre {}}
     }
     capacitance {
         SH {init {}}

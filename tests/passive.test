@@ -180,6 +180,16 @@ test passive-5.1 {sighold written: SH inout, bus_hold, capacitances, leakage by 
         [lsort $whens] [impulse::liberty::sta_check [list $path]]
 } -result {inout bus_hold 1 {!SH SH} 1}
 
+test passive-5.4 {sighold's pin power: VDD gives more on SH's fall (the weak p-device fights the driver, net1 charges) than on its rise (the weak n-device's fight current is the driver's), at every slew} -body {
+    lassign [pas_pin [pas_write sg13g2_sighold] sg13g2_sighold SH] cell pin
+    set ip [lindex [impulse::liberty::find $pin g internal_power] 0 3]
+    set r [impulse::liberty::numbers [lindex [impulse::liberty::find [lindex [impulse::liberty::find $ip g rise_power] 0 3] c values] 0 2 0]]
+    set f [impulse::liberty::numbers [lindex [impulse::liberty::find [lindex [impulse::liberty::find $ip g fall_power] 0 3] c values] 0 2 0]]
+    set more 1
+    foreach a $r b $f { if {!($b > $a && $a > 0)} { set more 0 } }
+    list [llength $r] [llength $f] $more
+} -result {7 7 1}
+
 test passive-5.2 {antennanp written: antenna_diode_type power_and_ground, A's diode rails; OpenSTA reads it with no warning} -body {
     set path [pas_write sg13g2_antennanp]
     lassign [pas_pin $path sg13g2_antennanp A] cell pin

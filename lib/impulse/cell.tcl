@@ -23,7 +23,7 @@
 #                long transient) or op (impulse::passive: an operating point per state, the
 #                power of every source, pin sources included: a cell whose pins are not gates)
 #   held         (optional) PIN -> {init {OTHER_PIN level ...} pre {{PIN level} ...}}: a state
-#                in which PIN toggles with every output held, for input-pin power
+#                in which PIN (an input or inout) toggles with every output held, for pin power
 #                (impulse::power::pin_job); a pin without one has no input-pin power.
 #                Or PIN -> a list of states by class, {{when W init .. pre .. ?edges rf|f?} ..}:
 #                the first is the base state (the pin energy the arcs take out of their events),
@@ -121,14 +121,14 @@ proc ::impulse::cell::define {name desc} {
     }
     if {[dict exists $desc held]} {
         dict for {p h} [dict get $desc held] {
-            if {$p ni $ins} { ::impulse::util::fail "$where: held state for $p, which is not an input" }
+            if {$p ni $driven} { ::impulse::util::fail "$where: held state for $p, which is not an input or inout" }
             set states [held_states "$where: held state of $p" $h]
             foreach st $states {
                 if {[dict get $st arc] ne "" && [dict get $st arc] ni $outs} { ::impulse::util::fail "$where: held state of $p: arc [dict get $st arc] is not an output" }
                 set init [dict get $st init]
                 dict set init $p 0
                 set edir [expr {[dict get $st edges] eq "f" ? "f" : "r"}]
-                check_stimulus "$where: held state of $p [dict get $st when]" $ins $p [dict create init $init pre [dict get $st pre] edge [list $p $edir]]
+                check_stimulus "$where: held state of $p [dict get $st when]" $driven $p [dict create init $init pre [dict get $st pre] edge [list $p $edir]]
             }
             # States with one when are histories of one state (impulse::power::assemble).
             if {[llength $states] > 1} { check_partition "$where: held states of $p" [lsort -unique [lmap st $states { dict get $st when }]] [concat $ins $outs] }

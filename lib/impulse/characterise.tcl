@@ -316,8 +316,7 @@ proc ::impulse::char::pin_cap_job {desc corner pin} {
     if {[::impulse::cell::opt [dict get $desc capacitance $pin] method transient] eq "quasistatic"} {
         return [::impulse::passive::cap_job $desc $corner $pin]
     }
-    if {[dict exists $desc inouts]} { dict set desc inputs [dict merge [dict get $desc inputs] [dict get $desc inouts]] }
-    return [cap_job $desc $corner $pin]
+    return [cap_job [::impulse::passive::as_inputs $desc] $corner $pin]
 }
 
 # delay_grid CORNER ?CELL? -- {slews loads} of our delay, transition and power tables: the

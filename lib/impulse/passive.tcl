@@ -31,6 +31,13 @@ proc ::impulse::passive::driven {desc} {
     concat [dict keys [dict get $desc inputs]] [dict keys [::impulse::cell::opt $desc inouts {}]]
 }
 
+# as_inputs DESC -- DESC with its inout pins among the inputs: what the transient decks drive
+# (impulse::char::sources), for an inout pin's capacitance and pin power.
+proc ::impulse::passive::as_inputs {desc} {
+    if {[dict exists $desc inouts]} { dict set desc inputs [dict merge [dict get $desc inputs] [dict get $desc inouts]] }
+    return $desc
+}
+
 # dio_lines DESC CORNER -- the diode model lines of a deck for DESC's cell: the cornerDIO.lib
 # section beside the corner's MOS section and the hash of its files, where the cell's netlist
 # holds a diode (impulse::kit::needs_dio); else nothing, and the deck is as it was before

@@ -149,6 +149,8 @@ proc ::impulse::power::pin_job {desc corner pin {k 0}} {
     set init [dict get $st init]
     dict set init $pin 0
     set fonly [expr {[dict get $st edges] eq "f"}]
+    # An inout pin (a bus keeper's) is driven here as an input would be.
+    set desc [::impulse::passive::as_inputs $desc]
     lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $st pre] edge [list $pin [expr {$fonly ? "f" : "r"}]]] $vdd] src te
     # The passive template's slews (the Liberty table) and the delay grid's (the related-pin
     # energy that arc_energy takes out of each arc point).

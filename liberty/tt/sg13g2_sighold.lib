@@ -36,6 +36,10 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
+  power_lut_template (passive_POWER_7x1ds1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (sg13g2_sighold) {
     area : 9.072;
     dont_touch : true;
@@ -65,6 +69,14 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00853183;
       rise_capacitance : 0.00853183;
       fall_capacitance : 0.00516578;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("0.0007128, 0.000258, 0.0002731, 0.000795, 0.002533, 0.006923, 0.01691");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.007332, 0.007919, 0.008702, 0.01028, 0.01337, 0.0194, 0.03127");
+        }
+      }
     }
   }
 }
