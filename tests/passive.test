@@ -153,10 +153,20 @@ test passive-4.3 {antennanp: the quasi-static capacitance lies between the small
     set d [pas_desc sg13g2_antennanp]
     set job [impulse::passive::cap_job $d tt A]
     set r [pas_run $job]
-    set cs [dict values $r]
+    set cs [dict values [dict filter $r key c*]]
     set c [dict get [impulse::passive::pin_caps $job $r] rise_capacitance]
     list [llength $cs] [expr {$c > [tcl::mathfunc::min {*}$cs] && $c < [tcl::mathfunc::max {*}$cs]}]
 } -result {25 1}
+
+test passive-4.4 {antennanp's pin power: VDD gives back the p-diode's charge as A rises (-VDD^2 x its capacitance alone, within 1%) and gives it on the fall} -body {
+    set cp [dict get [pas_caps quasistatic] rise_capacitance]
+    set d [pas_desc sg13g2_antennanp]
+    set job [impulse::passive::cap_job $d tt A]
+    set ip [lindex [dict get [impulse::passive::pin_caps $job [pas_run $job]] internal_power] 0]
+    set want [expr {-1.2 * 1.2 * $cp}]
+    list [llength [lsort -unique [dict get $ip rise_power]]] [expr {abs([lindex [dict get $ip rise_power] 0] - $want) / abs($want) < 0.01}] \
+        [expr {[lindex [dict get $ip fall_power] 0] == -[lindex [dict get $ip rise_power] 0]}]
+} -result {1 1 1}
 
 # ---------------------------------------------------------------- writer and OpenSTA
 
@@ -203,6 +213,15 @@ test passive-5.3 {the committed files read clean in OpenSTA, alone and merged wi
     set merged [impulse::liberty::merge [dict get [impulse::kit::corner tt] liberty] [concat $files [list [file join $::impulse::root liberty tt sg13g2_inv_1.lib]]] [file join $::pas_tmp merged.lib]]
     list [impulse::liberty::sta_check $files] [impulse::liberty::sta_check [list $merged]]
 } -result {2 1}
+
+test passive-5.5 {Yosys reads the committed files with no warning, and with them in a merged library maps the check design onto the logic cells} -body {
+    set files [lmap c {sg13g2_antennanp sg13g2_sighold} { file join $::impulse::root liberty tt $c.lib }]
+    set log [exec yosys -p "read_liberty -lib [join $files { }]" 2>@1]
+    set warn [regexp -all -nocase -line {^.*(warning|error).*$} $log]
+    set merged [impulse::liberty::merge [dict get [impulse::kit::corner tt] liberty] [concat $files \
+        [lmap c {sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_buf_1} { file join $::impulse::root liberty tt $c.lib }]] [file join $::pas_tmp merged_map.lib]]
+    list $warn [lsort -stride 2 [impulse::liberty::yosys_map $merged]]
+} -result {0 {sg13g2_dfrbp_1 1 sg13g2_dlhq_1 1 sg13g2_inv_1 1}}
 
 # ---------------------------------------------------------------- Verilog
 

@@ -18,7 +18,7 @@
 # transient cannot run: the kit's dantenna model (darea: tt = 700 ns with rs = 219 kOhm and a
 # soft breakdown, nbv = 48.9) stops every transient with "Timestep too small" as A passes
 # ~0.7 V (reports/passive.md). On dpantenna alone, where the transient runs, both methods
-# agree within 0.15%.
+# agree within 0.15% (0.35% on dantenna without its transit time or soft breakdown).
 namespace eval ::impulse::passive {
     namespace export leak_job leak_states cap_job pin_caps
     variable GMIN 1e-21
@@ -115,42 +115,63 @@ proc ::impulse::passive::leak_states {desc job res} {
 
 # cap_job DESC CORNER PIN -- the quasi-static capacitance deck of PIN: the other driven pins
 # at the description's capacitance state, PIN's source swept from 0 to VDD in AC_STEPS steps,
-# an `ac` point at AC_FREQ at each; results c<k> (F).
+# an `ac` point at AC_FREQ at each; results c<k> (F, PIN's own capacitance) and v<k> (F, the
+# transcapacitance into VDD: the charge VDD's source delivers per volt on PIN).
 proc ::impulse::passive::cap_job {desc corner pin} {
     variable AC_FREQ; variable AC_STEPS
-    set vdd [dict get [::impulse::kit::corner $corner] voltage]
+    set c [::impulse::kit::corner $corner]
+    set vdd [dict get $c voltage]
     set levels [dict get $desc capacitance $pin init]
     dict set levels $pin 0
     set ctl {}
     set names {}
+    set w "(2 * pi * [::impulse::char::num $AC_FREQ])"
     for {set k 0} {$k <= $AC_STEPS} {incr k} {
         set v [expr {$vdd * $k / double($AC_STEPS)}]
         append ctl "alter v_$pin dc = [::impulse::char::num $v]\nac lin 1 [::impulse::char::num $AC_FREQ] [::impulse::char::num $AC_FREQ]\n"
-        append ctl "let c$k = -imag(i(v_$pin)) / (2 * pi * [::impulse::char::num $AC_FREQ])\necho RESULT c$k \$&c$k\n"
-        lappend names c$k
+        append ctl "let c$k = -imag(i(v_$pin)) / $w\necho RESULT c$k \$&c$k\n"
+        append ctl "let v$k = -imag(i(vvdd)) / $w\necho RESULT v$k \$&v$k\n"
+        lappend names c$k v$k
     }
     set deck [deck $desc $corner "[dict get $desc name] quasi-static capacitance of $pin (ac)" $levels $ctl $pin]
     return [dict create id [dict get $desc name].$corner.cap.$pin deck $deck names $names \
-        label [list [dict get $desc name] "capacitance $pin (ac)"] points [expr {$AC_STEPS + 1}] vdd $vdd method quasistatic]
+        label [list [dict get $desc name] "capacitance $pin (ac)"] points [expr {$AC_STEPS + 1}] vdd $vdd method quasistatic \
+        npassive [llength [dict get [::impulse::liberty::grid passive [dict get $c liberty]] index_1]]]
 }
 
-# pin_caps JOB RES -- {rise_capacitance F fall_capacitance F}: the integral of C(V) over 0..VDD
-# (Simpson's rule over the job's bias points) divided by VDD, the same both ways (quasi-static:
-# the charge a full swing moves, either direction). A capacitance outside the range
-# impulse::run::check_ranges allows a pin, at any bias, is an error naming the deck.
-proc ::impulse::passive::pin_caps {job res} {
+# simpson JOB RES PREFIX -- the integral over 0..VDD of the job's bias points PREFIX<k>
+# (Simpson's rule), divided by VDD.
+proc ::impulse::passive::simpson {job res prefix} {
     set n [expr {[dict get $job points] - 1}]
     if {$n < 2 || $n % 2} { ::impulse::util::fail "[dict get $job id]: Simpson's rule needs an even number of steps, got $n" }
-    set deck [::impulse::power::deckfile [dict get $job id]]
     set s 0.0
     for {set k 0} {$k <= $n} {incr k} {
+        set w [expr {$k == 0 || $k == $n ? 1 : ($k % 2 ? 4 : 2)}]
+        set s [expr {$s + $w * [dict get $res $prefix$k]}]
+    }
+    return [expr {$s / (3.0 * $n)}]
+}
+
+# pin_caps JOB RES -- {rise_capacitance F fall_capacitance F internal_power {{rise_power {E ..}
+# fall_power {E ..}}}}: the capacitance is the integral of C(V) over 0..VDD divided by VDD, the
+# same both ways (quasi-static: the charge a full swing moves, either direction); the pin's
+# internal power is the energy VDD's source delivers per edge (supply convention), VDD x the
+# transcapacitance integrated over the swing: -E on the rise, +E on the fall (for antennanp the
+# p-diode's charge, given back to VDD as A rises), the same at every slew of the passive
+# template (quasi-static). A capacitance outside the range impulse::run::check_ranges allows a
+# pin, at any bias, is an error naming the deck.
+proc ::impulse::passive::pin_caps {job res} {
+    set deck [::impulse::power::deckfile [dict get $job id]]
+    for {set k 0} {$k < [dict get $job points]} {incr k} {
         set c [dict get $res c$k]
         if {$c < $::impulse::run::MIN_CAP || $c > $::impulse::run::MAX_CAP} {
             ::impulse::util::fail "$deck: result c$k = $c F: pin capacitance outside \[$::impulse::run::MIN_CAP, $::impulse::run::MAX_CAP\] F"
         }
-        set w [expr {$k == 0 || $k == $n ? 1 : ($k % 2 ? 4 : 2)}]
-        set s [expr {$s + $w * $c}]
     }
-    set cav [expr {$s / (3.0 * $n)}]
-    return [dict create rise_capacitance $cav fall_capacitance $cav]
+    set cav [simpson $job $res c]
+    set vdd [dict get $job vdd]
+    set e [expr {$vdd * $vdd * [simpson $job $res v]}]
+    set n [dict get $job npassive]
+    set ip [dict create rise_power [lrepeat $n $e] fall_power [lrepeat $n [expr {-$e}]]]
+    return [dict create rise_capacitance $cav fall_capacitance $cav internal_power [list $ip]]
 }

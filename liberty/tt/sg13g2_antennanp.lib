@@ -36,6 +36,10 @@ library (impulse_typ_1p20V_25C) {
     resistance : 0.0001;
     slope : 1;
   }
+  power_lut_template (passive_POWER_7x1ds1) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (sg13g2_antennanp) {
     area : 5.4432;
     antenna_diode_type : power_and_ground;
@@ -67,6 +71,14 @@ library (impulse_typ_1p20V_25C) {
       capacitance : 0.00168255;
       rise_capacitance : 0.00168255;
       fall_capacitance : 0.00168255;
+      internal_power () {
+        rise_power (passive_POWER_7x1ds1) {
+          values ("-0.001611, -0.001611, -0.001611, -0.001611, -0.001611, -0.001611, -0.001611");
+        }
+        fall_power (passive_POWER_7x1ds1) {
+          values ("0.001611, 0.001611, 0.001611, 0.001611, 0.001611, 0.001611, 0.001611");
+        }
+      }
     }
   }
 }
