@@ -44,14 +44,26 @@ proc main {argv} {
         if {![file exists [file join $::root liberty tt $c.lib]]} { lappend unchar $c; continue }
         lappend checked $c
         set r [impulse::verilog::check_cell $c]
-        set k [impulse::verilog::check_cell $c -against [impulse::verilog::kit_model $c [file join $kitdir $c.v]]]
+        set kitcol yes
+        if {[dict get $r kind] eq "keeper"} {
+            # A bus keeper: the kit's model holds nothing unless DISPLAY_HOLD is defined (its
+            # own comment); both ways through the same keeper check.
+            set km [impulse::verilog::kit_model $c [file join $kitdir $c.v]]
+            set kd [file join $kitdir ${c}_display_hold.v]
+            impulse::util::write_atomic $kd "`define DISPLAY_HOLD yes\n[impulse::util::read_file $km]"
+            set plain [expr {[catch {impulse::verilog::check_cell $c -model $km}] ? "does not hold" : "holds"}]
+            set held [expr {[catch {impulse::verilog::check_cell $c -model $kd}] ? "does not hold" : "holds"}]
+            set kitcol "kit's model $plain; with DISPLAY_HOLD it $held"
+        } else {
+            impulse::verilog::check_cell $c -against [impulse::verilog::kit_model $c [file join $kitdir $c.v]]
+        }
         lassign [impulse::verilog::timing_counts [impulse::util::read_file [file join $::root verilog $c.v]]] op oc
         lassign [impulse::verilog::timing_counts [impulse::verilog::kit_module $c]] kp kc
         say [format "%-18s equal to its Liberty and to the kit's model (%s, %.2f s)" $c [dict get $r kind] [dict get $r seconds]]
-        lappend L [format "| %s | %s | %s | %s | %s | %s | %s | %.2f | yes | %d / %d | %d / %d |" $c [dict get $r kind] \
-            [join [dict get $r inputs] " "] [join [dict get $r outputs] " "] \
-            [dict get {sequential "" combinational "all inputs" physical "no outputs"} [dict get $r kind]][expr {[dict get $r kind] eq "sequential" ? "[dict get $r depth] steps" : ""}] \
-            [dict get $r reference] [expr {[dict get $r kind] eq "physical" ? "-" : "yes"}] [dict get $r seconds] $op $kp $oc $kc]
+        lappend L [format "| %s | %s | %s | %s | %s | %s | %s | %.2f | %s | %d / %d | %d / %d |" $c [dict get $r kind] \
+            [join [dict get $r inputs] " "] [join [concat [dict get $r outputs] [expr {[dict exists $r inouts] ? [lmap p [dict get $r inouts] { format "%s (inout)" $p }] : {}}]] " "] \
+            [dict get {sequential "" combinational "all inputs" physical "no outputs" keeper "held after every release (Icarus)"} [dict get $r kind]][expr {[dict get $r kind] eq "sequential" ? "[dict get $r depth] steps" : ""}] \
+            [dict get $r reference] [expr {[dict get $r kind] eq "physical" ? "-" : "yes"}] [dict get $r seconds] $kitcol $op $kp $oc $kc]
     }
     if {[llength $unchar]} {
         lappend L "" "Models written but not proved (no liberty/tt/<cell>.lib: not characterised): [join $unchar {, }]."
