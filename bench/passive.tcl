@@ -9,6 +9,7 @@
 #    changed: which runs and which stops. A run is stopped after -limit seconds (default 60).
 # 2. Where a transient runs, its charge against the quasi-static method's (impulse::passive).
 # 3. The op leakage of antennanp and sighold at ngspice's default gmin and below it.
+# 4. sighold's SH capacitance (transient charge) at every slew of the delay grid.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require impulse
@@ -142,6 +143,35 @@ set impulse::passive::GMIN $keep
 dict for {k vals} $rows {
     append md "| [lindex $k 0] | [lindex $k 1] | [join [lmap v $vals { format %.4g [expr {$v * 1e12}] }] { | }] |\n"
     puts [format "leakage %-18s %-4s %s pW" {*}$k [join [lmap v $vals { format %.4g [expr {$v * 1e12}] }] { / }]]
+}
+# sighold: SH's transient capacitance against the slew of its ramp (the method's slew is the
+# grid's second, impulse::char::CAP_SLEW_INDEX).
+append md "\n## sg13g2_sighold: SH's capacitance against the ramp's slew\n\n"
+append md "The transient charge method (impulse::char::cap_job) at each slew of the delay grid; the Liberty file holds the grid's second (96.6 ps). The charge includes the fight with the weak pair until the loop flips, which lasts as long as the ramp.\n\n"
+append md "| slew (ps) | rise (fF) | fall (fF) |\n|---|---|---|\n"
+set desc [dict merge [impulse::cell::get sg13g2_sighold] [list name sg13g2_sighold]]
+set keep $impulse::char::CAP_SLEW_INDEX
+set slews [lindex [impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] 0]
+for {set i 0} {$i < [llength $slews]} {incr i} {
+    set impulse::char::CAP_SLEW_INDEX $i
+    set job [impulse::char::pin_cap_job $desc $corner SH]
+    dict set job id [dict get $job id].slew$i
+    set s [format %.4g [expr {[lindex $slews $i] * 1e12}]]
+    if {[catch {
+        set r [dict get [impulse::engine::run_jobs [list $job] -j $jobs] [dict get $job id]]
+        impulse::char::pin_caps $job $r
+    } c]} {
+        regsub {^.*deck.sp: } $c {} c
+        append md "| $s | - | - ($c) |\n"
+        puts "sighold SH at $s ps: $c"
+        continue
+    }
+    append md [format "| %s | %.3f | %.3f |\n" $s [expr {[dict get $c rise_capacitance] * 1e15}] [expr {[dict get $c fall_capacitance] * 1e15}]]
+    puts [format "sighold SH at %s ps: rise %.3f fF, fall %.3f fF" $s [expr {[dict get $c rise_capacitance] * 1e15}] [expr {[dict get $c fall_capacitance] * 1e15}]]
+}
+set impulse::char::CAP_SLEW_INDEX $keep
+if {[regexp {wrong sign} $md]} {
+    append md "\nWhere the fall reads the wrong sign, SH's source takes in more charge during the ramp than it gives: the weak p-device pushes current into the falling driver for as long as the ramp lasts, more than the node's own charge; the method refuses it rather than write a negative capacitance.\n"
 }
 impulse::util::write_atomic $out $md
 puts "passive bench: wrote $out"

@@ -31,3 +31,19 @@ Power every source puts into the cell, -sum(V x I), per state (impulse::passive:
 | sg13g2_antennanp | A | 106.3 | 102 | 102 | 102 |
 | sg13g2_sighold | !SH | 178.5 | 178.5 | 178.5 | 178.5 |
 | sg13g2_sighold | SH | 133.1 | 133.1 | 133.1 | 133.1 |
+
+## sg13g2_sighold: SH's capacitance against the ramp's slew
+
+The transient charge method (impulse::char::cap_job) at each slew of the delay grid; the Liberty file holds the grid's second (96.6 ps). The charge includes the fight with the weak pair until the loop flips, which lasts as long as the ramp.
+
+| slew (ps) | rise (fF) | fall (fF) |
+|---|---|---|
+| 18.6 | 5.979 | 4.515 |
+| 96.6 | 8.532 | 5.166 |
+| 174 | 10.589 | 5.513 |
+| 329.4 | 14.134 | 5.411 |
+| 640.8 | 20.305 | 3.677 |
+| 1263 | - | - (input charge has the wrong sign (rise -3.75603E-14 C, fall -2.34259E-15 C)) |
+| 2507 | - | - (input charge has the wrong sign (rise -6.18055E-14 C, fall -1.91775E-14 C)) |
+
+Where the fall reads the wrong sign, SH's source takes in more charge during the ramp than it gives: the weak p-device pushes current into the falling driver for as long as the ramp lasts, more than the node's own charge; the method refuses it rather than write a negative capacitance.
