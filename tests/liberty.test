@@ -259,5 +259,52 @@ test liberty-7.2 {parse and render round-trip a written file} -body {
         [string range $invtext [expr {[string first \n $invtext] + 1}] end]
 } -result 1
 
+# ---------------------------------------------------------------- committed drive-strength pairs
+# lib_timing PATH CELL -- {groups rise} of the committed file: the sorted list of its timing
+# groups {pin related_pin timing_type when}, and for Q<-CLK the rise_transition row at the
+# smallest slew with its load axis, {loads values} (F, s).
+proc lib_timing {path cell} {
+    set nodes [impulse::liberty::parse [impulse::util::read_file $path] $path]
+    set c [lindex [impulse::liberty::find [lindex [impulse::liberty::find $nodes g library] 0 3] g cell $cell] 0 3]
+    set groups {}; set rise {}
+    foreach p [impulse::liberty::find $c g pin] {
+        foreach g [impulse::liberty::find [lindex $p 3] g timing] {
+            set k [lindex $g 3]
+            set rel [impulse::liberty::value $k related_pin]; set tt [impulse::liberty::value $k timing_type]
+            lappend groups [list [lindex $p 2 0] $rel $tt [impulse::liberty::value $k when]]
+            if {[lindex $p 2 0] eq "Q" && $rel eq "CLK" && [impulse::liberty::value $k when] eq ""} {
+                set tg [lindex [impulse::liberty::find $k g rise_transition] 0]
+                set tab [lindex $tg 3]
+                set ix [impulse::liberty::find $tab c index_2]
+                # Without an index_2 of its own, the table's template holds the axis.
+                if {![llength $ix]} { set ix [impulse::liberty::find [lindex [impulse::liberty::find [lindex [impulse::liberty::find $nodes g library] 0 3] g lu_table_template [lindex $tg 2 0]] 0 3] c index_2] }
+                set loads [lmap x [impulse::liberty::numbers [lindex $ix 0 2 0]] { expr {$x * 1e-12} }]
+                set row [lmap x [impulse::liberty::numbers [lindex [impulse::liberty::find $tab c values] 0 2 0]] { expr {$x * 1e-9} }]
+                set rise [list $loads $row]
+            }
+        }
+    }
+    return [list [lsort $groups] $rise]
+}
+# lerp AXIS VALUES X -- VALUES linear in X between the two points of AXIS around it.
+proc lerp {axis vals x} {
+    for {set i 0} {$i < [llength $axis] - 2 && [lindex $axis [expr {$i + 1}]] < $x} {incr i} {}
+    set x0 [lindex $axis $i]; set x1 [lindex $axis [expr {$i + 1}]]
+    set y0 [lindex $vals $i]; set y1 [lindex $vals [expr {$i + 1}]]
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+set i 0
+foreach {one two} {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2} {
+    test liberty-8.[incr i] "$two (committed): OpenSTA reads it clean, the timing groups of $one, a stronger Q (rise transition at $one's largest load under 70% of $one's)" -constraints sta -body {
+        set p1 [file join $::impulse::root liberty tt $one.lib]; set p2 [file join $::impulse::root liberty tt $two.lib]
+        lassign [lib_timing $p1 $one] g1 r1
+        lassign [lib_timing $p2 $two] g2 r2
+        set lmax [lindex $r1 0 end]
+        set t1 [lindex $r1 1 end]
+        set t2 [lerp {*}$r2 $lmax]
+        list [impulse::liberty::sta_check [list $p2]] [expr {$g1 eq $g2}] [expr {[llength $g2] > 0}] [expr {$t2 < 0.7 * $t1}] [expr {[file size $p2] < 51200}]
+    } -result {1 1 1 1 1}
+}
+
 file delete -force $tmp
 cleanupTests

@@ -327,10 +327,20 @@ proc ::impulse::liberty::template_for {kind corner kitname idx} {
     if {$d ne ""} {
         if {[lindex $d 1] eq $idx} { return [list [lindex $d 0] {}] }
         # A cell's own load axis (impulse::kit::cell_loads) of our template's size: our template
-        # with the index inside the table (ABC wants the sizes to agree).
+        # with the index inside the table (ABC wants the sizes to agree); only the axes that
+        # differ from the template's (the slews are the template's: an index_1 in each table
+        # repeated it, 2.1 KB of sg13g2_sdfrbp_2, which took the file over 50 KB).
         set same 1
         dict for {k l} [lindex $d 1] { if {![dict exists $idx $k] || [llength [dict get $idx $k]] != [llength $l]} { set same 0 } }
-        if {$same} { return [list [lindex $d 0] $idx] }
+        if {$same} {
+            set own [dict filter $idx script {k l} {
+                set tl [dict get [lindex $d 1] $k]
+                set eq 1
+                foreach a $l b $tl { if {abs($a - $b) > 1e-6 * abs($b)} { set eq 0 } }
+                expr {!$eq}
+            }]
+            return [list [lindex $d 0] $own]
+        }
     }
     return [list $kitname $idx]
 }
