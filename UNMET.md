@@ -15,8 +15,7 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 | speed: transition and power tables within 0.3% of the previous method's | 0.3% | 0.456% (transition) / 1.08% (power) on the 12 first cells | the previous values carry their own step error, as large as the change (dfrbp_2 Q<-CLK fall_transition: 80.635 ps before, 80.267 ps now, 80.240 ps before at half the step); power at medium loads is ~10 fJ left after subtracting ~120 fJ | `tclsh bench/libdiff.tcl liberty/tt DIR` after `tclsh bin/impulse characterise -o DIR` |
 | speed: 12 cells with constraints from an empty cache on 8 cores | 10 min | about 50 min (estimated from the measured 1.84x) | arcs gained 2.19x; the constraint search 1.45x in transients per point | `make characterise J=8` on an empty work/ |
 | speed: cached re-run of the whole library | 60 s | 148 s for the 66 derived cells (4,701 sessions, all cached) | the cache key hashes every deck in pure-Tcl SHA-256 (tcllib without its C accelerator), ~30 ms a deck | `time tclsh bin/impulse characterise` with a warm work/ |
-| committed liberty/tt from the current arc method | every file | the 80 files were written by the previous arc method (all sessions before the comb); a fresh run moves delay by <= 0.25%, transition <= 0.46%, power <= 1.08% | session time: the re-run did not fit | `tclsh bench/libdiff.tcl liberty/tt DIR` |
-| whole library: sg13g2_antennanp, sg13g2_sighold, sdfrbp_2, sdfrbpq_2 | all 84 cells in liberty/tt | 80 of 84 (missing: antennanp, sighold; sdfrbp_2 and sdfrbpq_2 are described but not characterised) | antennanp: with `.lib cornerDIO.lib dio_tt` beside the MOS models its leakage deck stopped with "Timestep too small" at 1.05 ns on the diode's internal node and its capacitance session ran 320 s then failed (tried, taken back); sighold: SH is inout with driver_type bus_hold, which the description schema and writer do not carry yet; the two scan flops: their constraint tables (250-490 s each under load 16-23) did not fit the session, ~55 min with `tclsh bin/impulse characterise -j 3 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_2` | `tclsh bin/impulse characterise sg13g2_antennanp` with a description |
+| committed liberty/tt from the current arc method | every file | 80 of the 84 files were written by the previous arc method (all sessions before the comb; antennanp, sighold, sdfrbp_2 and sdfrbpq_2 by the current one); a fresh run moves delay by <= 0.25%, transition <= 0.46%, power <= 1.08% | session time: the re-run did not fit | `tclsh bench/libdiff.tcl liberty/tt DIR` |
 | power by state: dfrbp_1/dfrbpq_1 D edge while in reset | 0.5 fJ (edge under 10 fJ) | +8.9 / +9.1 fJ | RESET_B is kept out of the pin-power when conditions: OpenSTA treats a pin fixed by set_case_analysis as 0 in every when, which read the ring bench's divider -7.8% with RESET_B in them | `tclsh bench/events.tcl -j 3` (reports/events.md) |
 | power by state: dfrbpq_1 cycle at 137 ps | 2% | +2.06% | the reset D edge above | same |
 | power by state: sdfbbp_1 edges (scan enable/data, CLK fall, SET_B, reset with CLK low) and cycle | 5% per edge, 2% per cycle | up to -105% per edge; cycle -8.9% / -7.1% | one internal_power group per pin: its state classes are measured but the file would grow from 49.7 KB to 53.8 KB, over the 50 KB rule, and which constraint refinements to give back needs a full re-characterisation | same |
