@@ -10,10 +10,10 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set kit_cells [lsort [lmap {- n} [regexp -all -inline -line {^\.subckt\s+(\S+)} \
     [impulse::util::read_file [impulse::kit::stdcell_spice]]] { set n }]]
 
-test cells-1.1 {every cell of the kit netlist has a description but the two UNMET.md names (antennanp, sighold), and none else} -body {
+test cells-1.1 {every cell of the kit netlist has a description, and no description names a cell the kit lacks} -body {
     list [lmap c $kit_cells { expr {$c in [impulse::cell::names] ? [continue] : $c} }] \
         [lmap c [impulse::cell::names] { expr {$c in $kit_cells ? [continue] : $c} }]
-} -result {{sg13g2_antennanp sg13g2_sighold} {}}
+} -result {{} {}}
 
 # The description's own port list against the kit's .subckt line: fails when the loader's check
 # (check_netlist) raises, and when it wrongly lets a different order through.

@@ -11,9 +11,19 @@
 #                `also {rise|fall {STIMULUS ...}}`: more states of the pins the arc does not
 #                name (e.g. CLK high as well as low under a reset edge). The arc's table is
 #                then the worst case over all its stimuli, point by point (impulse::char::worst)
-#   capacitance  PIN -> {init {OTHER_PIN level ...}}: the quiet state of the other inputs
+#   capacitance  PIN -> {init {OTHER_PIN level ...} ?method transient|quasistatic?}: the quiet
+#                state of the other driven pins (inputs and inouts); method (default transient)
+#                picks the measurement: impulse::char::cap_job's charge over a ramp, or
+#                impulse::passive::cap_job's small-signal C(V) integrated over 0..VDD (for a
+#                pin whose models stop a transient: the antenna diode)
+#   inouts       (optional) PIN -> attribute dict: bidirectional pins (Liberty direction inout),
+#                every key written as a Liberty pin attribute (driver_type bus_hold ...); no arc
+#                names them. Every input or inout pin has a capacitance state
+#   leakage_method (optional) meter (default: impulse::power::leak_jobs, the VDD meter over a
+#                long transient) or op (impulse::passive: an operating point per state, the
+#                power of every source, pin sources included: a cell whose pins are not gates)
 #   held         (optional) PIN -> {init {OTHER_PIN level ...} pre {{PIN level} ...}}: a state
-#                in which PIN toggles with every output held, for input-pin power
+#                in which PIN (an input or inout) toggles with every output held, for pin power
 #                (impulse::power::pin_job); a pin without one has no input-pin power.
 #                Or PIN -> a list of states by class, {{when W init .. pre .. ?edges rf|f?} ..}:
 #                the first is the base state (the pin energy the arcs take out of their events),
@@ -59,14 +69,17 @@ proc ::impulse::cell::define {name desc} {
     }
     set ins [dict keys [dict get $desc inputs]]
     set outs [dict keys [dict get $desc outputs]]
-    foreach p [concat $ins $outs] {
+    if {[catch {dict keys [opt $desc inouts {}]} ios]} { ::impulse::util::fail 0301 "$where: cell $name: 'inouts' is not a dict of PIN {attributes}" }
+    foreach p [concat $ins $outs $ios] {
         if {$p ni [dict get $desc ports]} { ::impulse::util::fail 0301 "$where: pin $p is not a port of $name" }
+        if {([expr {$p in $ins}] + [expr {$p in $outs}] + [expr {$p in $ios}]) > 1} { ::impulse::util::fail 0301 "$where: pin $p of $name is named twice among inputs, outputs and inouts" }
     }
     foreach p [dict get $desc ports] {
-        if {$p ni $ins && $p ni $outs && $p ni {VDD VSS}} {
-            ::impulse::util::fail 0301 "$where: port $p of $name is neither input, output nor supply"
+        if {$p ni $ins && $p ni $outs && $p ni $ios && $p ni {VDD VSS}} {
+            ::impulse::util::fail 0301 "$where: port $p of $name is neither input, output, inout nor supply"
         }
     }
+    if {[opt $desc leakage_method meter] ni {meter op}} { ::impulse::util::fail 0301 "$where: leakage_method must be meter or op, got '[dict get $desc leakage_method]'" }
     set i 0
     foreach arc [dict get $desc arcs] {
         incr i
@@ -97,17 +110,20 @@ proc ::impulse::cell::define {name desc} {
             }
         }
     }
-    foreach p $ins {
-        if {![dict exists $desc capacitance $p init]} { ::impulse::util::fail 0303 "$where: no capacitance state for input $p" }
+    set driven [concat $ins $ios]
+    foreach p $driven {
+        if {![dict exists $desc capacitance $p init]} { ::impulse::util::fail 0303 "$where: no capacitance state for [expr {$p in $ios ? "inout" : "input"}] $p" }
         set init [dict get $desc capacitance $p init]
-        set others [lsearch -all -inline -not -exact $ins $p]
+        set others [lsearch -all -inline -not -exact $driven $p]
         if {[lsort [dict keys $init]] ne [lsort $others]} {
             ::impulse::util::fail 0303 "$where: capacitance state of $p must set exactly {$others}, got {[dict keys $init]}"
         }
+        set m [opt [dict get $desc capacitance $p] method transient]
+        if {$m ni {transient quasistatic}} { ::impulse::util::fail 0303 "$where: capacitance method of $p must be transient or quasistatic, got '$m'" }
     }
     if {[dict exists $desc held]} {
         dict for {p h} [dict get $desc held] {
-            if {$p ni $ins} { ::impulse::util::fail 0304 "$where: held state for $p, which is not an input" }
+            if {$p ni $driven} { ::impulse::util::fail 0304 "$where: held state for $p, which is not an input or inout" }
             set states [held_states "$where: held state of $p" $h]
             foreach st $states {
                 foreach o [dict get $st arc] {
@@ -116,7 +132,7 @@ proc ::impulse::cell::define {name desc} {
                 set init [dict get $st init]
                 dict set init $p 0
                 set edir [expr {[dict get $st edges] eq "f" ? "f" : "r"}]
-                check_stimulus "$where: held state of $p [dict get $st when]" $ins $p [dict create init $init pre [dict get $st pre] edge [list $p $edir]]
+                check_stimulus "$where: held state of $p [dict get $st when]" $driven $p [dict create init $init pre [dict get $st pre] edge [list $p $edir]]
             }
             # States with one when are histories of one state (impulse::power::assemble).
             if {[llength $states] > 1} { check_partition "$where: held states of $p" [lsort -unique [lmap st $states { dict get $st when }]] [concat $ins $outs] }

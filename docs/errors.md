@@ -73,6 +73,8 @@ and silicon data, 12xx Verilog views, 13xx releases, 14xx bench/ study scripts.
 | IMPULSE-0220 | LIB: no cell (CELL) | the cell is not in the kit's Liberty | check the cell name |
 | IMPULSE-0221 | LEF: MACRO M has a SIZE that is not two numbers | the kit's LEF is not the expected one | reinstall the kit |
 | IMPULSE-0222 | LEF: no MACRO CELL with a SIZE | the cell is not in the kit's LEF | check the cell name |
+| IMPULSE-0223 | no diode section for S / DIOLIB: no section S | a cell with a diode (antennanp) at a corner whose MOS section has no `dio_` twin in cornerDIO.lib | the kit changed: check cornerDIO.lib's .LIB sections |
+| IMPULSE-0224 | LIB: section S not found | a model section the cache key hashes (with the files it includes) is not in the kit library | reinstall the kit |
 | IMPULSE-0301 | cells/CELL.tcl: cell/pin/port field missing or wrong | the description lacks a required key, names a pin that is no port, or a port with no direction | edit the description (README, Layout: cells/) |
 | IMPULSE-0302 | cells/CELL.tcl arc ...: field missing or wrong | an arc without pin/related/stimuli, an output as related pin, or an `also` state whose edge differs | edit the arc in the description |
 | IMPULSE-0303 | cells/CELL.tcl: capacitance state of P ... | the quiet state for an input's capacitance is missing or does not set exactly the other inputs | edit `capacitance` in the description |
@@ -116,6 +118,8 @@ and silicon data, 12xx Verilog views, 13xx releases, 14xx bench/ study scripts.
 | IMPULSE-0607 | JOB: no point at slew S | a power table asks for a slew its session did not run (a programming error) | fix the job's points |
 | IMPULSE-0609 | sta report_power on V failed / warned / no instance power | OpenSTA could not compute the balance's power | the message holds OpenSTA's line; usually a library without internal_power |
 | IMPULSE-0610 | power meter: period/Cy must be > 0 | a meter example with a non-positive parameter | fix the example's parameters |
+| IMPULSE-0611 | DECK: state S: the cell delivers P W to its sources | an operating-point leakage that comes out negative (a cell cannot be a source) | the deck and its .log: a wrong pin state or a gmin artefact |
+| IMPULSE-0612 | JOB: Simpson's rule needs an even number of steps | a quasi-static capacitance job with an odd or too small bias count (a programming error) | fix the caller |
 | IMPULSE-0701 | constraint: timing_type T is not supported | a cell's constraint probe names a type the search does not know | use setup/hold/recovery/removal/min_pulse_width (rising/falling) |
 | IMPULSE-0702 | CELL: constraint ...: ... | a constraint probe lacks a source, names an unknown output or an edge already at its level | edit the cell's `constraints` |
 | IMPULSE-0703 | DECK: point K: no failing/passing skew ... | the bracketed search found no boundary at that point | the message gives the bracket; widen the probe's bracket in the description, never the bar |
@@ -185,6 +189,7 @@ and silicon data, 12xx Verilog views, 13xx releases, 14xx bench/ study scripts.
 | IMPULSE-1217 | SCRIPT: yosys failed | Yosys failed synthesising gcd | the message holds Yosys' error |
 | IMPULSE-1218 | vvp.log / SDF: entries matched no model path | the SDF and our models' specify paths disagree | `make verilog` after re-characterising |
 | IMPULSE-1219 | reports/ring-bench.md: no ngspice row | views read the ngspice figures from the ring bench | `make bench` first |
+| IMPULSE-1220 | LIB: CELL mixes bus keeper pins with inputs or outputs | the keeper check takes a cell of keeper pins only | extend impulse::verilog's keeper check |
 | IMPULSE-1301 | UNMET.md:LINE: table header / row ... | UNMET.md's table is not the five columns | figure, bar, measured, cause, command, one row a line |
 | IMPULSE-1302 | liberty: no liberty/<corner>/*.lib to release | nothing characterised | characterise first |
 | IMPULSE-1303 | reports/X.md: no section/table | a report the release notes read is missing or old | re-run its make target (check, bench, power-report) |
@@ -203,3 +208,4 @@ and silicon data, 12xx Verilog views, 13xx releases, 14xx bench/ study scripts.
 | IMPULSE-1413 | events: ... | an event sequence of bench/events.tcl does not fit the cell or its library | edit the sequence (bench/events.tcl) |
 | IMPULSE-1414 | DECK: edge I: output not settled at a window end | an event window too short | lengthen the window (bench/events.tcl) |
 | IMPULSE-1415 | sta_when: ... | bench/sta_when.tcl: an unknown argument, or OpenSTA printed no power line for an instance | `tclsh bench/sta_when.tcl ?-o FILE?`; the message holds what OpenSTA printed |
+| IMPULSE-1416 | KIT/LIB: antennanp netlist or darea model not in the expected form (bench/passive.tcl) | the kit's antenna diode netlist or model changed | read the message: it names the line looked for |
