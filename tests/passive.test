@@ -53,22 +53,22 @@ test passive-1.1 {sighold: SH is an inout with driver_type bus_hold, measured by
 test passive-1.2 {an inout pin without a capacitance state is refused} -body {
     set d [impulse::cell::get sg13g2_sighold]
     impulse::cell::define test_keeper [dict replace $d capacitance {}]
-} -returnCodes error -result {cell test_keeper: no capacitance state for inout SH}
+} -returnCodes error -result {IMPULSE-0303 cell test_keeper: no capacitance state for inout SH}
 
 test passive-1.3 {a pin named both input and inout is refused} -body {
     set d [impulse::cell::get sg13g2_sighold]
     impulse::cell::define test_keeper [dict replace $d inputs {SH {}}]
-} -returnCodes error -result {cell test_keeper: pin SH of test_keeper is named twice among inputs, outputs and inouts}
+} -returnCodes error -result {IMPULSE-0301 cell test_keeper: pin SH of test_keeper is named twice among inputs, outputs and inouts}
 
 test passive-1.4 {an unknown leakage method is refused} -body {
     set d [impulse::cell::get sg13g2_sighold]
     impulse::cell::define test_keeper [dict replace $d leakage_method dc]
-} -returnCodes error -result {cell test_keeper: leakage_method must be meter or op, got 'dc'}
+} -returnCodes error -result {IMPULSE-0301 cell test_keeper: leakage_method must be meter or op, got 'dc'}
 
 test passive-1.5 {an unknown capacitance method is refused} -body {
     set d [impulse::cell::get sg13g2_antennanp]
     impulse::cell::define test_diode [dict replace $d capacitance {A {init {} method ac}}]
-} -returnCodes error -result {cell test_diode: capacitance method of A must be transient or quasistatic, got 'ac'}
+} -returnCodes error -result {IMPULSE-0303 cell test_diode: capacitance method of A must be transient or quasistatic, got 'ac'}
 
 # ---------------------------------------------------------------- diode models in decks
 
