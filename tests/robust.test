@@ -159,6 +159,18 @@ test robust-2.6 {after a lying run, the real ngspice simulates the deck afresh (
         [string is double -strict [dict get $res p0_tran]] [expr {[dict get $res p0_delay] > 0}]
 } -match glob -errorOutput * -result {0 1 1 1}
 
+test robust-2.9 {a stderr note written while a RESULT line is half out cannot split it: the streams are read apart} -constraints ngspice -body {
+    set job [inv_job {{1e-11 1e-15} {5e-11 5e-15}} interleave]
+    set kreal [impulse::engine::key [dict get $job deck]]
+    set res [dict get [with_fake interleave { impulse::engine::run_jobs [list $job] -j 1 }] [dict get $job id]]
+    set log [impulse::util::read_file [file rootname [deckfile $job]].log]
+    # the same results as the real ngspice's (run afresh under the key of the real binary)
+    file delete -force [impulse::engine::cache_path $kreal]
+    set real [dict get [impulse::engine::run_jobs [list $job] -j 1] [dict get $job id]]
+    list [string equal $res $real] [regexp -line {^Note: Starting dynamic gmin stepping$} $log] \
+        [regexp {RESULT \S+Note} $log]
+} -match glob -errorOutput * -result {1 1 0}
+
 test robust-2.8 {range checks: a delay may be negative at a slow edge, down to half the input ramp before its 50% point} -setup {
     set deck [file join $rb_work ranges2 deck.sp]
     impulse::util::write_atomic $deck "vvdd vsup 0 1.2\n.control\n* point 0: slew 2.5074e-09 load 5.4993e-15\ntran 1e-12 9e-09\n.endc\n"

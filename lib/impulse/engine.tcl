@@ -199,7 +199,9 @@ proc ::impulse::engine::start {job} {
     set cwd [pwd]
     cd [file dirname [dict get $job deckfile]]
     try {
-        if {[catch {open |[list {*}$exe -b deck.sp 2>@1] r} ch]} {
+        # stderr to a file of its own (impulse::run::output puts it in front of stdout)
+        file delete -force [file tail [::impulse::run::errfile [dict get $job deckfile]]]
+        if {[catch {open |[list {*}$exe -b deck.sp 2> [file tail [::impulse::run::errfile [dict get $job deckfile]]]] r} ch]} {
             ::impulse::util::fail 0506 "[dict get $job deckfile]: cannot start ngspice: $ch"
         }
     } finally { cd $cwd }
@@ -223,7 +225,7 @@ proc ::impulse::engine::readable {ch job} {
         if {[eof $ch]} {
             fconfigure $ch -blocking 1
             set rc [catch {close $ch} err]
-            set out $logs($ch)
+            set out [::impulse::run::output [dict get $job deckfile] $logs($ch)]
             release $ch
             finish $job $out $rc $err
         }
@@ -251,6 +253,7 @@ proc ::impulse::engine::overtime {ch job} {
     kill_tree $pids
     fileevent $ch readable {}
     set out [expr {[info exists logs($ch)] ? $logs($ch) : ""}]
+    catch { set out [::impulse::run::output [dict get $job deckfile] $out] }
     release $ch
     # non-blocking close: Tcl reaps the killed process in the background
     catch { fconfigure $ch -blocking 0; close $ch }

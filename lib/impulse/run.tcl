@@ -15,10 +15,27 @@ proc ::impulse::run::ngspice {deck {names {}}} {
     set cwd [pwd]
     cd $dir
     try {
-        set rc [catch {exec {*}$exe -b [file tail $deck] >& [file tail $log]} err]
+        set rc [catch {exec {*}$exe -b [file tail $deck] > [file tail $log] 2> [file tail [errfile $deck]]} err]
     } finally { cd $cwd }
-    set out [::impulse::util::read_file $log]
+    set out [output $deck [::impulse::util::read_file $log]]
+    ::impulse::util::write_atomic $log $out
     return [check $deck $out $rc $err $names]
+}
+
+# errfile DECK -- where a session of DECK sends ngspice's stderr (beside the deck).
+proc ::impulse::run::errfile {deck} { return [file rootname $deck].err }
+
+# output DECK STDOUT -- a session's whole output: what ngspice wrote to stderr (read from
+# errfile), then its stdout. The two streams go to separate files because ngspice's stdout is
+# block-buffered into a pipe or file while stderr is not: merged, a stderr note could land
+# inside a RESULT line (seen: `RESULT v25_Y_aNote: Starting dynamic gmin stepping`). stdout
+# stays last, so output cut inside its last RESULT line is still seen as cut.
+proc ::impulse::run::output {deck stdout} {
+    set f [errfile $deck]
+    if {![file exists $f]} { return $stdout }
+    set err [::impulse::util::read_file $f]
+    if {$err ne "" && ![string match *\n $err]} { append err \n }
+    return $err$stdout
 }
 
 # check DECK LOG RC ERR NAMES -- validate one finished ngspice run; returns its results dict.
