@@ -1,10 +1,11 @@
 # bench/captime.tcl -- the timing capacitance's method and measured spread (issue 22): for
-# every input pin of CELLS (default: every cell of liberty/tt with an input), the charge
-# capacitance, the delay-matched timing capacitance per direction with its spread over the
+# every input pin of CELLS (default: every cell of liberty/tt with a pin the timing method
+# measures, impulse::captime::measured), the charge
+# capacitance, the transition-matched timing capacitance per direction with its spread over the
 # pin's states and over the conditions (driver and companion load), the delay- and
 # transition-matched halves, and, for comparison only, the kit's values. The sessions are
 # the characterisation's own (impulse::captime::job, impulse::char::cap_job: cached after
-# scripts/captime_refresh.tcl). Writes reports/captime.md.
+# `impulse capacitance`). Writes reports/captime.md.
 #   tclsh bench/captime.tcl ?-j N? ?-report FILE? ?CELL ...?
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -45,7 +46,8 @@ proc main {argv} {
     if {![llength $cells]} {
         foreach f [lsort [glob -directory [file join $::root liberty tt] *.lib]] {
             set c [file rootname [file tail $f]]
-            if {[dict size [dict get [impulse::cell::get $c] inputs]]} { lappend cells $c }
+            set d [impulse::cell::get $c]
+            if {[llength [lmap p [dict keys [dict get $d inputs]] { expr {[impulse::captime::measured $d $p] ? $p : [continue]} }]]} { lappend cells $c }
         }
     }
     set all {}
@@ -93,7 +95,7 @@ proc main {argv} {
     }
     set n [llength $spread_state]
     set md "# Timing capacitance: method and measured spread\n\n"
-    append md "    tclsh bench/captime.tcl    (the characterisation's own sessions; cached after scripts/captime_refresh.tcl)\n\n"
+    append md "    tclsh bench/captime.tcl    (the characterisation's own sessions; cached after `impulse capacitance`)\n\n"
     append md "Method (lib/impulse/captime.tcl, templates/captime_*.sp): a kit [string map {sg13g2_ {}} $::impulse::captime::DRIVER] drives a net carrying a companion capacitor\n"
     append md "and either the real pin (one instance per state of the cell's other inputs: every combination\n"
     append md "for a combinational cell; the capacitance state and each other input flipped for a sequential one;\n"
@@ -110,6 +112,11 @@ proc main {argv} {
     append md "(charge_rise - max(range maxima)) * VDD^2 per cycle is added to the pin's rise_power (every\n"
     append md "internal_power group of the pin; one made where the pin had none), so OpenSTA's switching plus\n"
     append md "internal power still books the whole charge.\n\n"
+    set without [lmap c $cells { expr {[string first charge_capacitance [impulse::util::read_file [file join $::root liberty tt $c.lib]]] < 0 ? $c : [continue]} }]
+    if {[llength $without]} {
+        append md "Measured here but not in its file (which keeps the charge capacitance): [join $without {, }] (the ranges and\n"
+        append md "charge attribute would take it over the 50 KB rule; UNMET.md).\n\n"
+    }
     append md "## Spread over $n pin directions ([llength $cells] cells)\n\n| figure | median | largest |\n|---|---|---|\n"
     foreach {label l} [list "range over states (max - min) / nominal" $spread_state "over conditions, worst state" $spread_cond \
         "transition-matched - delay-matched, / nominal" $dt "timing nominal vs charge" $below "timing nominal vs kit nominal (comparison only)" $vskit \

@@ -30,9 +30,15 @@ set BAR_ABS 0.5e-15
 set BAR_SMALL 10e-15
 set BAR_CYCLE 0.02
 # Off-grid points: {slew {output load ...}}; slews and loads between the grid's (8x9) values.
+# The last two are the ring bench's own (reports/ring-bench.md, OpenSTA's path reports): its
+# inverters' 20-80% slews (17-21 ps) into one inv_1 input (3.75 fF), and its flops' clock
+# slew (the tap's, 56.4 ps) with Q into the next CLK and the 5 fF port (8.75 fF) and Q_N into
+# D (1.72 fF); the ring bench's power bound takes each cell's worst cycle over all points.
 set POINTS {
     {0.137e-9 {Q 17.3e-15 Q_N 7.1e-15 GCLK 17.3e-15 Y 5.3e-15}}
     {0.41e-9  {Q 43e-15 Q_N 3.3e-15 GCLK 43e-15 Y 12.7e-15}}
+    {0.02e-9  {Q 8.75e-15 Q_N 1.72e-15 GCLK 8.75e-15 Y 3.75e-15}}
+    {0.0564e-9 {Q 8.75e-15 Q_N 1.72e-15 GCLK 8.75e-15 Y 3.75e-15}}
 }
 
 # Sequences: init levels, then edges {PIN LEVEL "kind"}; every sequence is closed.
@@ -63,6 +69,8 @@ set flop {
         {CLK 1 "CLK rise, Q rises"}
         {CLK 0 "CLK fall, master holds (D = Q)"}
         {RESET_B 0 "async assert, Q falls, CLK low"}
+        {CLK 1 "CLK rise, in reset (D 1)"}
+        {CLK 0 "CLK fall, in reset (D 1, master held cleared)"}
         {D 0 "D fall, CLK low, in reset"}
         {RESET_B 1 "async release, CLK low, D 0"}
         {RESET_B 0 "async assert, Q held (CLK low, D 0)"}
@@ -177,7 +185,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -j { set jobs_n [lindex $argv [incr i]] }
         -o { set out [lindex $argv [incr i]] }
         default {
-            if {![dict exists $SEQ $a]} { impulse::util::fail "events: no sequence for cell '$a' (have: [dict keys $SEQ])" }
+            if {![dict exists $SEQ $a]} { impulse::util::fail 1413 "events: no sequence for cell '$a' (have: [dict keys $SEQ])" }
             lappend cells $a
         }
     }
@@ -205,7 +213,7 @@ proc seq_job {cell k slew loads} {
     set outs [dict keys [dict get $desc outputs]]
     foreach e [dict get $seq edges] {
         lassign $e p v
-        if {$v == $lv($p)} { impulse::util::fail "events: $cell edge $i: $p is already $v" }
+        if {$v == $lv($p)} { impulse::util::fail 1413 "events: $cell edge $i: $p is already $v" }
         lappend pwl($p) [num $t] [expr {$lv($p) * $vdd}] [num [expr {$t + $r}]] [expr {$v * $vdd}]
         set lv($p) $v
         set t2 [expr {$t + $GAP}]
@@ -219,17 +227,19 @@ proc seq_job {cell k slew loads} {
         incr i
     }
     foreach p $ins {
-        if {$lv($p) != [dict get $seq init $p]} { impulse::util::fail "events: $cell sequence leaves $p at $lv($p) (not closed)" }
+        if {$lv($p) != [dict get $seq init $p]} { impulse::util::fail 1413 "events: $cell sequence leaves $p at $lv($p) (not closed)" }
     }
     set src {}
     foreach p $ins { append src "vin_$p $p 0 pwl([join $pwl($p)])\n" }
     set loadtext {}
     foreach o $outs { append loadtext "cload_$o $o 0 [num [dict get $loads $o]]\n" }
-    set tmax [expr {min($r / 20, 5e-12)}]
+    # 2.5 ps at most: at 5 ps the supply-current integral of dlhq_1's 1.46 fJ D edge (latch
+    # closed, 56 ps slew) was 1.5% off the meter's reading, past the 1% cross-check.
+    set tmax [expr {min($r / 20, 2.5e-12)}]
     set pts "tran [num [expr {$tmax / 2}]] [num [expr {$t + 1e-11}]] 0 [num $tmax]\n$meas"
     set deck [impulse::util::fill_template arc_session.sp [dict create \
         TITLE "$cell event sequence (bench/events.tcl), slew [num $slew]" \
-        CELL $cell CORNER tt MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL $cell CORNER tt MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [impulse::passive::dio_lines [dict merge $desc [list name $cell]] tt] \
         VDD $vdd OPTIONS $impulse::char::OPTIONS SOURCES $src PORTS [impulse::char::ports $desc] LOADS $loadtext POINTS $pts \
         {*}[impulse::char::netlist_values] {*}[impulse::power::meter_values $vdd 1]]]
     return [dict create id $cell.tt.events.p$k deck $deck names $names label [list $cell "events p$k"] \
@@ -251,7 +261,7 @@ proc pick {entries levels what} {
     }
     # An arc with a when that holds is taken before the arc without one beside it.
     if {[llength $hit] > 1} { set hit [lmap e $hit { expr {[dict get $e when] ne "" ? $e : [continue]} }] }
-    if {[llength $hit] != 1} { impulse::util::fail "events: $what: [llength $hit] groups hold at {$levels}" }
+    if {[llength $hit] != 1} { impulse::util::fail 1413 "events: $what: [llength $hit] groups hold at {$levels}" }
     return [lindex $hit 0]
 }
 
@@ -274,7 +284,7 @@ proc book {cell job res tables leak caps} {
         foreach o $outs {
             set a [dict get $res o${i}_${o}_a]; set b [dict get $res o${i}_${o}_b]
             foreach x [list $a $b] {
-                if {$x > 0.1 * $vdd && $x < 0.9 * $vdd} { impulse::util::fail "$deck: edge $i ($kind): $o at [num $x] V, not settled at a window end" }
+                if {$x > 0.1 * $vdd && $x < 0.9 * $vdd} { impulse::util::fail 1414 "$deck: edge $i ($kind): $o at [num $x] V, not settled at a window end" }
             }
             dict set levels $o [expr {$a > 0.5 * $vdd}]
             if {($a > 0.5 * $vdd) != ($b > 0.5 * $vdd)} { dict set sw $o [expr {$b > $a ? "rise" : "fall"}] }
@@ -293,7 +303,7 @@ proc book {cell job res tables leak caps} {
         set earc 0.0; set eload 0.0; set esta 0.0
         dict for {o od} $sw {
             set ag [lmap t $tables { expr {[dict get $t pin] eq $o && [dict get $t related] eq $p && [dict get $t table] eq "${od}_power" ? $t : [continue]} }]
-            if {![llength $ag]} { impulse::util::fail "events: $cell: $o ${od}s on a $p edge ($kind) but the library has no $p->$o ${od}_power" }
+            if {![llength $ag]} { impulse::util::fail 1413 "events: $cell: $o ${od}s on a $p edge ($kind) but the library has no $p->$o ${od}_power" }
             set g [pick $ag $levels "$cell $p->$o ${od}_power"]
             set earc [expr {$earc + [impulse::compare::interp [dict get $g index_1] [dict get $g index_2] [dict get $g values] $slew [dict get $job loads $o]]}]
             set cv2 [expr {[dict get $job loads $o] * $vdd * $vdd}]
@@ -327,7 +337,7 @@ set results [impulse::engine::run_jobs $jobs -j $jobs_n]
 
 set md "# Event bench: every edge's energy where it is spent\n\n"
 append md "Written by `tclsh bench/events.tcl` (issue 20). Each sequential cell runs one closed sequence of\n"
-append md "input edges ([expr {$GAP * 1e9}] ns apart) at two off-grid points; each edge's window runs from its\n"
+append md "input edges ([expr {$GAP * 1e9}] ns apart) at [llength $POINTS] off-grid points (the last two the ring bench's own slews\nand loads); each edge's window runs from its\n"
 append md "ramp's start to the next edge, metered in ngspice (power meter, cross-checked against the\n"
 append md "supply-current integral within 1%). Booked: our Liberty (`liberty/tt/<cell>.lib`): the edge\n"
 append md "pin's internal_power group whose `when` holds in the state before the edge (read from the run; on a\n"

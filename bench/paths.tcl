@@ -21,7 +21,7 @@ proc run_sta {lib net top sdc n nhold} {
     set ::env(IMPULSE_NPATHS) $n; set ::env(IMPULSE_NHOLD) $nhold
     set rc [catch {exec sta -no_init -no_splash -exit [file join $::root scripts paths_sta.tcl] 2>@1} out]
     set warn [lsearch -all -inline -regexp [split $out \n] {Warning|Error}]
-    if {$rc || ![regexp {impulse-paths: done} $out] || [llength $warn]} { impulse::util::fail "sta on $net with $lib: [string range [join [concat $warn [list $out]] \n] 0 300]" }
+    if {$rc || ![regexp {impulse-paths: done} $out] || [llength $warn]} { impulse::util::fail 1421 "sta on $net with $lib: [string range [join [concat $warn [list $out]] \n] 0 300]" }
     return $out
 }
 
@@ -34,14 +34,14 @@ proc main {argv} {
         switch -- $k {
             -corner { set corner $v } -lib { set lib $v } -n { set n $v } -hold { set nhold $v }
             -j { set jobs [list -j $v] } -report { set report $v }
-            default { impulse::util::fail "paths: unknown option $k" }
+            default { impulse::util::fail 0002 "paths: unknown option $k" }
         }
     }
-    if {![info exists ::env(FLOW_HOME)]} { impulse::util::fail "paths: FLOW_HOME is not set (the OpenROAD flow's folder)" }
+    if {![info exists ::env(FLOW_HOME)]} { impulse::util::fail 1404 "paths: FLOW_HOME is not set (the OpenROAD flow's folder)" }
     set rtl [file join $::env(FLOW_HOME) designs src gcd gcd.v]
     set sdc [file join $::env(FLOW_HOME) designs ihp-sg13g2 gcd constraint.sdc]
     if {$lib eq ""} { set lib [file join $::root build $corner impulse_$corner.lib] }
-    if {![file exists $lib]} { impulse::util::fail "$lib: not found (make merge CORNER=$corner)" }
+    if {![file exists $lib]} { impulse::util::fail 0011 "$lib: not found (make merge CORNER=$corner)" }
     set dir [impulse::util::workdir [list paths $corner]]
     set y [impulse::bench::yosys_design $lib $rtl gcd $dir ours]
     set text [run_sta $lib [dict get $y netlist] gcd $sdc $n $nhold]

@@ -3,24 +3,18 @@
 # with our models and the SDF against OpenSTA and the transistor-level ngspice period of
 # reports/ring-bench.md (read, not re-run). Writes reports/views.md; exits 1 (one line) when a
 # model is stale or unproved, a round trip warns, or a bar is missed (after writing the report).
-#   tclsh scripts/views.tcl ?-o REPORT?
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root lib]
-package require impulse
+# The body of `impulse views` (bin/impulse, which checks the arguments and calls main).
 
 proc say {msg} { puts stderr "views: $msg" }
 proc pct {a b} { format %+.4f%% [expr {100.0 * ($a - $b) / $b}] }
 proc ps {x} { format %.3f [expr {$x * 1e12}] }
 
-proc main {argv} {
-    set out [file join $::root reports views.md]
-    foreach {k v} $argv {
-        switch -- $k { -o { set out $v } default { impulse::util::fail "views: unknown option $k" } }
-    }
+# main OUT -- the views report, written to OUT.
+proc main {out} {
     set t0 [clock milliseconds]
     set cells [impulse::cell::names]
     set stale [impulse::verilog::stale $cells]
-    if {[llength $stale]} { impulse::util::fail "verilog/: models out of date for [join $stale {, }] (run `make verilog`)" }
+    if {[llength $stale]} { impulse::util::fail 0060 "verilog/: models out of date for [join $stale {, }] (run `make verilog`)" }
     set L [list "# Views beside Liberty: Verilog models and SDF" "" \
         "Written by `make views` (scripts/views.tcl); do not edit. Models: `verilog/<cell>.v`, written by" \
         "`make verilog` (impulse::verilog) from `cells/*.tcl`; Liberty: `liberty/tt/<cell>.lib` and the" \
@@ -44,14 +38,26 @@ proc main {argv} {
         if {![file exists [file join $::root liberty tt $c.lib]]} { lappend unchar $c; continue }
         lappend checked $c
         set r [impulse::verilog::check_cell $c]
-        set k [impulse::verilog::check_cell $c -against [impulse::verilog::kit_model $c [file join $kitdir $c.v]]]
+        set kitcol yes
+        if {[dict get $r kind] eq "keeper"} {
+            # A bus keeper: the kit's model holds nothing unless DISPLAY_HOLD is defined (its
+            # own comment); both ways through the same keeper check.
+            set km [impulse::verilog::kit_model $c [file join $kitdir $c.v]]
+            set kd [file join $kitdir ${c}_display_hold.v]
+            impulse::util::write_atomic $kd "`define DISPLAY_HOLD yes\n[impulse::util::read_file $km]"
+            set plain [expr {[catch {impulse::verilog::check_cell $c -model $km}] ? "does not hold" : "holds"}]
+            set held [expr {[catch {impulse::verilog::check_cell $c -model $kd}] ? "does not hold" : "holds"}]
+            set kitcol "kit's model $plain; with DISPLAY_HOLD it $held"
+        } else {
+            impulse::verilog::check_cell $c -against [impulse::verilog::kit_model $c [file join $kitdir $c.v]]
+        }
         lassign [impulse::verilog::timing_counts [impulse::util::read_file [file join $::root verilog $c.v]]] op oc
         lassign [impulse::verilog::timing_counts [impulse::verilog::kit_module $c]] kp kc
         say [format "%-18s equal to its Liberty and to the kit's model (%s, %.2f s)" $c [dict get $r kind] [dict get $r seconds]]
-        lappend L [format "| %s | %s | %s | %s | %s | %s | %s | %.2f | yes | %d / %d | %d / %d |" $c [dict get $r kind] \
-            [join [dict get $r inputs] " "] [join [dict get $r outputs] " "] \
-            [dict get {sequential "" combinational "all inputs" physical "no outputs"} [dict get $r kind]][expr {[dict get $r kind] eq "sequential" ? "[dict get $r depth] steps" : ""}] \
-            [dict get $r reference] [expr {[dict get $r kind] eq "physical" ? "-" : "yes"}] [dict get $r seconds] $op $kp $oc $kc]
+        lappend L [format "| %s | %s | %s | %s | %s | %s | %s | %.2f | %s | %d / %d | %d / %d |" $c [dict get $r kind] \
+            [join [dict get $r inputs] " "] [join [concat [dict get $r outputs] [expr {[dict exists $r inouts] ? [lmap p [dict get $r inouts] { format "%s (inout)" $p }] : {}}]] " "] \
+            [dict get {sequential "" combinational "all inputs" physical "no outputs" keeper "held after every release (Icarus)"} [dict get $r kind]][expr {[dict get $r kind] eq "sequential" ? "[dict get $r depth] steps" : ""}] \
+            [dict get $r reference] [expr {[dict get $r kind] eq "physical" ? "-" : "yes"}] [dict get $r seconds] $kitcol $op $kp $oc $kc]
     }
     if {[llength $unchar]} {
         lappend L "" "Models written but not proved (no liberty/tt/<cell>.lib: not characterised): [join $unchar {, }]."
@@ -107,10 +113,5 @@ proc main {argv} {
     lappend L "" [format "Run time: %.0f s." [expr {([clock milliseconds] - $t0) / 1000.0}]]
     impulse::util::write_atomic $out "[join $L \n]\n"
     say "wrote $out"
-    if {[llength $miss]} { impulse::util::fail "outside the bars: [join $miss {, }] (see $out)" }
-}
-
-if {[catch {main $argv} msg opts]} {
-    if {[dict get $opts -errorcode] eq "IMPULSE"} { puts stderr "views: $msg"; exit 1 }
-    puts stderr "views: internal error: $::errorInfo"; exit 3
+    if {[llength $miss]} { impulse::util::fail 0061 "outside the bars: [join $miss {, }] (see $out)" }
 }

@@ -75,7 +75,7 @@ test bench-1.4 {every kit instance is marked keep} -body {
 
 test bench-1.5 {an even stage count is refused} -body {
     impulse::bench::ring_verilog 10 4
-} -returnCodes error -result {ring_verilog: STAGES must be an odd integer >= 3, got '10'}
+} -returnCodes error -result {IMPULSE-1101 ring_verilog: STAGES must be an odd integer >= 3, got '10'}
 
 test bench-1.6 {a fault in the wiring is seen by the connectivity check} -body {
     set v [string map {{.D(qn3)} {.D(qn2)}} [impulse::bench::ring_verilog 11 4]]
@@ -140,7 +140,7 @@ test bench-3.4 {spice_from_netlist: a cell the kit lacks} -constraints kit -body
     impulse::util::write_atomic $p "module t(a, y);\n  sg13g2_frob_1 u1 (.A(a), .Y(y));\nendmodule\n"
     catch {impulse::bench::spice_from_netlist $p} m
     string map [list $tmp/ {}] $m
-} -result {unknown.v:2: field instance u1: cell 'sg13g2_frob_1' not in the kit's SPICE}
+} -result {IMPULSE-1106 unknown.v:2: field instance u1: cell 'sg13g2_frob_1' not in the kit's SPICE}
 
 test bench-3.5 {spice_from_netlist: a pin the cell lacks, and a pin left open} -constraints kit -body {
     set p [file join $tmp badpin.v]
@@ -149,7 +149,7 @@ test bench-3.5 {spice_from_netlist: a pin the cell lacks, and a pin left open} -
     impulse::util::write_atomic $p "module t(a, y);\n  sg13g2_inv_1 u1 (.A(a));\nendmodule\n"
     catch {impulse::bench::spice_from_netlist $p} m2
     string map [list $tmp/ {}] [list $m1 $m2]
-} -result {{badpin.v:2: field instance u1: pin Z not a port of sg13g2_inv_1 (Y A VDD VSS)} {badpin.v:2: field instance u1: pin Y of sg13g2_inv_1 left unconnected}}
+} -result {{IMPULSE-1106 badpin.v:2: field instance u1: pin Z not a port of sg13g2_inv_1 (Y A VDD VSS)} {IMPULSE-1106 badpin.v:2: field instance u1: pin Y of sg13g2_inv_1 left unconnected}}
 
 test bench-3.6 {spice_from_netlist: assigns merge nets into the port; constants tie to the supplies} -constraints kit -body {
     set p [file join $tmp assign.v]
@@ -205,7 +205,7 @@ test bench-6.2 {STA report reader: stage delays add up to the arrival; no path a
     set t [impulse::util::read_file [file join $here cases bench sta_chain3_fall.txt]]
     set sum 0.0
     foreach s [impulse::sta::stages $t] { set sum [expr {$sum + [lindex $s 4]}] }
-    list [expr {abs($sum - [dict get [impulse::sta::path_end $t ring_out] arrival]) < 2e-6}] \
+    list [numbers_match 0 2e-6 [dict get [impulse::sta::path_end $t ring_out] arrival] $sum] \
         [catch {impulse::sta::path_end "No paths found.\n" ring_out} m1] $m1 \
         [catch {impulse::sta::path_end $t div1} m2] $m2
 } -result {1 1 {sta report: no path to ring_out} 1 {sta report: no endpoint line 'div1 (out)'}}
@@ -216,7 +216,7 @@ test bench-6.3 {cut_verilog: the cut pin moves to a new input port; the net it l
     set cut [netlist_of $text]
     list $removed [dict get $cut ports] [dict get $cut dirs ring_fb] [pins $cut u_ring_nand] [dict get [pins $cut u_div1] CLK] \
         [catch {impulse::bench::cut_verilog $nl {{u_ring_nand Z x}}} m] $m
-} -result {{{ring_fb ring_out u_ring_nand B} {clk1 ring_out u_div1 CLK}} {en rst_n ring_out div1 ring_fb clk1} input {A en B ring_fb Y n0} clk1 1 {cut_verilog: instance u_ring_nand has no connected pin Z}}
+} -result {{{ring_fb ring_out u_ring_nand B} {clk1 ring_out u_div1 CLK}} {en rst_n ring_out div1 ring_fb clk1} input {A en B ring_fb Y n0} clk1 1 {IMPULSE-1111 cut_verilog: instance u_ring_nand has no connected pin Z}}
 
 # sta3 -- sta_predict on a 3-stage ring with one flop (no Yosys: the generated Verilog is
 # already structural), once per test file; returns {results reports-text}.
@@ -245,17 +245,17 @@ test bench-6.4 {OpenSTA on a 3-stage cut ring: period = the two chains, converge
     set caps [impulse::bench::lib_pin_caps [ourlib]]
     set want [expr {0.005 + [lindex [dict get $caps sg13g2_nand2_1 B] 0] + [lindex [dict get $caps sg13g2_dfrbp_1 CLK] 0]}]
     set tapcap [lindex [lsearch -inline -index 0 [impulse::sta::stages $fall] u_ring_inv2/Y] 2]
-    list [expr {abs([dict get $r ring_period] - [dict get $r ring_chain_rise_start] - [dict get $r ring_chain_fall_start]) < 1e-15}] \
-        [expr {abs($in_rise * 1e-9 - [dict get $r tap_slew_rise]) < 2e-15}] [expr {abs($in_fall * 1e-9 - [dict get $r tap_slew_fall]) < 2e-15}] \
-        [expr {abs($tapcap - $want) < 2e-6}] [dict get $r c2q_div1] [dict get $r power]
-} -match glob -result {1 1 1 1 *e-10 1}
+    list [numbers_match 0 1e-15 [expr {[dict get $r ring_chain_rise_start] + [dict get $r ring_chain_fall_start]}] [dict get $r ring_period]] \
+        [numbers_match 0 2e-15 [list [expr {$in_rise * 1e-9}] [expr {$in_fall * 1e-9}]] [list [dict get $r tap_slew_rise] [dict get $r tap_slew_fall]]] \
+        [numbers_match 0 2e-6 $want $tapcap] [dict get $r c2q_div1] [dict get $r power]
+} -match glob -result {1 1 1 *e-10 1}
 
 test bench-6.5 {OpenSTA on the 3-stage ring: inner nets carry exactly one inverter input (wire load Zero), its rise or fall value by the edge} -constraints {sta kit} -body {
     lassign [sta3] r text
     set caps [impulse::bench::lib_pin_caps [ourlib]]
     lassign [dict get $caps sg13g2_inv_1 A] inv_r inv_f
     set inner [lsearch -all -inline -index 0 [impulse::sta::stages $text] u_ring_nand/Y]
-    list [expr {[llength $inner] > 0}] [lsort -unique [lmap s $inner { expr {abs([lindex $s 2] - ([lindex $s 1] eq "^" ? $inv_r : $inv_f)) < 2e-6} }]]
+    list [expr {[llength $inner] > 0}] [numbers_match 0 2e-6 [lmap s $inner { expr {[lindex $s 1] eq "^" ? $inv_r : $inv_f} }] [lmap s $inner { lindex $s 2 }]]
 } -result {1 1}
 
 test bench-6.6 {OpenSTA power path (forced, switching only without internal_power): flop 1 drives its Q and Q_N nets at the ring rate} -constraints {sta kit} -body {
@@ -268,7 +268,7 @@ test bench-6.6 {OpenSTA power path (forced, switching only without internal_powe
     set caps [impulse::bench::lib_pin_caps [ourlib]]
     set c [expr {(0.005 + [lindex [dict get $caps sg13g2_dfrbp_1 D] 0]) * 1e-12}]
     set want [expr {[impulse::bench::has_internal_power [ourlib] sg13g2_dfrbp_1] ? [dict get $r p_div] : 0.5 * $c * 1.44 / [dict get $r ring_period]}]
-    list [dict get $r power] [dict get $r p_div_instances] [expr {abs([dict get $r p_div] - $want) / $want < 0.01}]
+    list [dict get $r power] [dict get $r p_div_instances] [numbers_match 0.01 0 $want [dict get $r p_div]]
 } -result {1 1 1}
 
 # Fake inputs for the comparison and the report writer (SI units).

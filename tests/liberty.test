@@ -50,13 +50,12 @@ proc table_of {group name} {
     lmap row $v { impulse::liberty::numbers $row }
 }
 
-set i 0
 foreach a {delay_model time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
            input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall
            output_threshold_pct_rise slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
            slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise slew_derate_from_library
            nom_process nom_temperature nom_voltage default_operating_conditions} {
-    test liberty-1.[incr i] "header $a equals the kit's" -body {
+    test liberty-header-$a "header $a equals the kit's" -body {
         expr {[lib_attr $inv $a] eq [kit_attr $a] && [kit_attr $a] ne ""}
     } -result 1
 }
@@ -123,6 +122,18 @@ test liberty-2.5 {every per-cell file is under 50 KB} -body {
     lmap f [concat $files $extra] { if {[file size $f] < 50000} continue; set f }
 } -result {}
 
+test liberty-2.5a {fit_text: a file under the limit is left alone, one at it is indented one space a level} -body {
+    set t "library (x) {\n  cell (y) {\n    area : 1;\n  }\n}\n"
+    set saved $impulse::constraint::FILE_LIMIT
+    try {
+        set impulse::constraint::FILE_LIMIT 1000
+        set a [impulse::liberty::fit_text $t]
+        set impulse::constraint::FILE_LIMIT [string length $t]
+        set b [impulse::liberty::fit_text $t]
+    } finally { set impulse::constraint::FILE_LIMIT $saved }
+    list [expr {$a eq $t}] $b [expr {[impulse::liberty::parse $b] eq [impulse::liberty::parse $t]}]
+} -result [list 1 "library (x) {\n cell (y) {\n  area : 1;\n }\n}\n" 1]
+
 test liberty-2.6 {a clear arc has only fall tables; its sense is positive_unate} -body {
     set lib [lindex [impulse::liberty::parse [impulse::util::read_file [file join $tmp sg13g2_dfrbp_1.lib]]] 0]
     foreach t [impulse::liberty::find [lindex [pin_of $lib Q] 3] g timing] {
@@ -160,14 +171,14 @@ test liberty-3.3 {a malformed file gets a one-line error from the sta check} -co
     set bad [file join $tmp bad.lib]
     impulse::util::write_atomic $bad [string map {"cell_rise (TIMING_DELAY_7x7ds1)" "cell_rise (NO_SUCH_TEMPLATE)"} $invtext]
     catch {impulse::liberty::sta_check [list $bad]} msg
-    list [string match "sta read_liberty: *NO_SUCH_TEMPLATE*" $msg] [string first \n $msg]
+    list [string match "IMPULSE-0813 sta read_liberty: *NO_SUCH_TEMPLATE*" $msg] [string first \n $msg]
 } -result {1 -1}
 
 test liberty-3.4 {a truncated file gets a one-line error from the sta check} -constraints sta -body {
     set bad [file join $tmp cut.lib]
     impulse::util::write_atomic $bad [string range $invtext 0 [expr {[string length $invtext] / 2}]]
     catch {impulse::liberty::sta_check [list $bad]} msg
-    list [regexp {^sta read_liberty: .*(Error|Warning)} $msg] [string first \n $msg]
+    list [regexp {^IMPULSE-0813 sta read_liberty: .*(Error|Warning)} $msg] [string first \n $msg]
 } -result {1 -1}
 
 test liberty-4.1 {merge: one header, every cell, reads clean in OpenSTA} -constraints sta -body {
@@ -221,7 +232,7 @@ test liberty-6.1 {a writer failing midway leaves the old file intact, with no te
     dict set r arcs [list $arc]
     set rc [catch {impulse::liberty::write_cell sg13g2_inv_1 $corner $r $path} msg]
     list $rc $msg [string equal $before [impulse::util::read_file $path]] [glob -nocomplain $path.tmp*]
-} -result {1 {liberty: 'NaN' is not a finite number} 1 {}}
+} -result {1 {IMPULSE-0806 liberty: 'NaN' is not a finite number} 1 {}}
 
 test liberty-6.2 {write_atomic failing while writing leaves the old file intact} -body {
     set path [file join $tmp keep old.txt]
@@ -232,14 +243,14 @@ test liberty-6.2 {write_atomic failing while writing leaves the old file intact}
     set rc [catch {impulse::util::write_atomic $path "new\n"} msg]
     rename ::puts {}
     rename ::puts_ok ::puts
-    list $rc [string equal $msg "$path: cannot write: disk full"] [impulse::util::read_file $path] [glob -nocomplain $path.tmp*]
+    list $rc [string equal $msg "IMPULSE-0104 $path: cannot write: disk full"] [impulse::util::read_file $path] [glob -nocomplain $path.tmp*]
 } -result [list 1 1 "old\n" {}]
 
 test liberty-6.3 {results missing an input's capacitance are refused, naming the pin} -body {
     set r [synthetic_results sg13g2_nand2_1]
     dict unset r pins B
     impulse::liberty::write_cell sg13g2_nand2_1 $corner $r [file join $tmp never.lib]
-} -returnCodes error -result {liberty: sg13g2_nand2_1: results have no rise/fall capacitance for input B}
+} -returnCodes error -result {IMPULSE-0808 liberty: sg13g2_nand2_1: results have no rise/fall capacitance for input B}
 
 test liberty-6.4 {a table of the wrong shape is refused} -body {
     set r [synthetic_results sg13g2_inv_1]
@@ -247,17 +258,64 @@ test liberty-6.4 {a table of the wrong shape is refused} -body {
     dict set arc cell_rise [lrange [dict get $arc cell_rise] 1 end]
     dict set r arcs [list $arc]
     impulse::liberty::write_cell sg13g2_inv_1 $corner $r [file join $tmp never.lib]
-} -returnCodes error -result {liberty: sg13g2_inv_1: arc A->Y cell_rise: 6 rows, expected 7}
+} -returnCodes error -result {IMPULSE-0807 liberty: sg13g2_inv_1: arc A->Y cell_rise: 6 rows, expected 7}
 
 test liberty-7.1 {the parser reports a malformed file on one line with its line number} -body {
     set f [file join $here cases liberty malformed.lib]
     impulse::liberty::parse [impulse::util::read_file $f] malformed.lib
-} -returnCodes error -result "malformed.lib:4: unexpected '\}' in the arguments of 'b'"
+} -returnCodes error -result "IMPULSE-0802 malformed.lib:4: unexpected '\}' in the arguments of 'b'"
 
 test liberty-7.2 {parse and render round-trip a written file} -body {
     string equal [join [lmap n [impulse::liberty::parse $invtext] {impulse::liberty::render $n}] ""] \
         [string range $invtext [expr {[string first \n $invtext] + 1}] end]
 } -result 1
+
+# ---------------------------------------------------------------- committed drive-strength pairs
+# lib_timing PATH CELL -- {groups rise} of the committed file: the sorted list of its timing
+# groups {pin related_pin timing_type when}, and for Q<-CLK the rise_transition row at the
+# smallest slew with its load axis, {loads values} (F, s).
+proc lib_timing {path cell} {
+    set nodes [impulse::liberty::parse [impulse::util::read_file $path] $path]
+    set c [lindex [impulse::liberty::find [lindex [impulse::liberty::find $nodes g library] 0 3] g cell $cell] 0 3]
+    set groups {}; set rise {}
+    foreach p [impulse::liberty::find $c g pin] {
+        foreach g [impulse::liberty::find [lindex $p 3] g timing] {
+            set k [lindex $g 3]
+            set rel [impulse::liberty::value $k related_pin]; set tt [impulse::liberty::value $k timing_type]
+            lappend groups [list [lindex $p 2 0] $rel $tt [impulse::liberty::value $k when]]
+            if {[lindex $p 2 0] eq "Q" && $rel eq "CLK" && [impulse::liberty::value $k when] eq ""} {
+                set tg [lindex [impulse::liberty::find $k g rise_transition] 0]
+                set tab [lindex $tg 3]
+                set ix [impulse::liberty::find $tab c index_2]
+                # Without an index_2 of its own, the table's template holds the axis.
+                if {![llength $ix]} { set ix [impulse::liberty::find [lindex [impulse::liberty::find [lindex [impulse::liberty::find $nodes g library] 0 3] g lu_table_template [lindex $tg 2 0]] 0 3] c index_2] }
+                set loads [lmap x [impulse::liberty::numbers [lindex $ix 0 2 0]] { expr {$x * 1e-12} }]
+                set row [lmap x [impulse::liberty::numbers [lindex [impulse::liberty::find $tab c values] 0 2 0]] { expr {$x * 1e-9} }]
+                set rise [list $loads $row]
+            }
+        }
+    }
+    return [list [lsort $groups] $rise]
+}
+# lerp AXIS VALUES X -- VALUES linear in X between the two points of AXIS around it.
+proc lerp {axis vals x} {
+    for {set i 0} {$i < [llength $axis] - 2 && [lindex $axis [expr {$i + 1}]] < $x} {incr i} {}
+    set x0 [lindex $axis $i]; set x1 [lindex $axis [expr {$i + 1}]]
+    set y0 [lindex $vals $i]; set y1 [lindex $vals [expr {$i + 1}]]
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+set i 0
+foreach {one two} {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfrbp_1 sg13g2_sdfrbp_2 sg13g2_sdfrbpq_1 sg13g2_sdfrbpq_2} {
+    test liberty-8.[incr i] "$two (committed): OpenSTA reads it clean, the timing groups of $one, a stronger Q (rise transition at $one's largest load under 70% of $one's)" -constraints sta -body {
+        set p1 [file join $::impulse::root liberty tt $one.lib]; set p2 [file join $::impulse::root liberty tt $two.lib]
+        lassign [lib_timing $p1 $one] g1 r1
+        lassign [lib_timing $p2 $two] g2 r2
+        set lmax [lindex $r1 0 end]
+        set t1 [lindex $r1 1 end]
+        set t2 [lerp {*}$r2 $lmax]
+        list [impulse::liberty::sta_check [list $p2]] [expr {$g1 eq $g2}] [expr {[llength $g2] > 0}] [expr {$t2 < 0.7 * $t1}] [expr {[file size $p2] < 51200}]
+    } -result {1 1 1 1 1}
+}
 
 file delete -force $tmp
 cleanupTests

@@ -25,7 +25,7 @@ test paths-1.3 {a report whose pins do not pair into stages is refused, naming t
     set p [lindex [dict get $rep hold] 0]
     dict set p points [lrange [dict get $p points] 1 end]
     impulse::paths::stages $p
-} -returnCodes error -match glob -result {paths: report of _447_ -> _447_ does not pair pins at *}
+} -returnCodes error -match glob -result {IMPULSE-1417 paths: report of _447_ -> _447_ does not pair pins at *}
 
 test paths-2.1 {sensitising vectors: nor3_1 C rising to Y falling needs A and B low; mux2_1 S has one vector per sense} -body {
     list [lmap v [impulse::paths::vectors [impulse::paths::desc sg13g2_nor3_1] C Y r f] { dict get $v init }] \
@@ -35,7 +35,7 @@ test paths-2.1 {sensitising vectors: nor3_1 C rising to Y falling needs A and B 
 
 test paths-2.2 {an arc the cell does not have is an error} -body {
     impulse::paths::vectors [impulse::paths::desc sg13g2_nand2_1] A Y r r
-} -returnCodes error -result {paths: sg13g2_nand2_1 has no arc A -> Y with input r and output r}
+} -returnCodes error -result {IMPULSE-1418 paths: sg13g2_nand2_1 has no arc A -> Y with input r and output r}
 
 test paths-3.1 {fanout copies: sensitising (switch) or holding (held) levels; a flop's D at its capacitance state in both} -body {
     foreach {c p} {sg13g2_nand2_1 A sg13g2_mux2_1 S sg13g2_dfrbpq_1 D} {

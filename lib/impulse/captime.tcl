@@ -180,7 +180,7 @@ proc ::impulse::captime::values {job res} {
                 set cd [interp $xs [lmap r $rungs {lindex $r 1}] [dict get $res p${j}_delay]]
                 set ct [interp $xs [lmap r $rungs {lindex $r 2}] [dict get $res p${j}_tran]]
                 if {$cd eq "" || $ct eq ""} {
-                    ::impulse::util::fail "$deckfile: case $i ($dir, state [dict get $cs state]): delay [dict get $res p${j}_delay] s / transition [dict get $res p${j}_tran] s outside the reference ladder"
+                    ::impulse::util::fail 0405 "$deckfile: case $i ($dir, state [dict get $cs state]): delay [dict get $res p${j}_delay] s / transition [dict get $res p${j}_tran] s outside the reference ladder"
                 }
                 set key [dict get $cs state]
                 dict lappend perstate $key [list $cd $ct]
@@ -223,7 +223,7 @@ proc ::impulse::captime::book {pins vdd npassive} {
         dict set v booked_energy $e
         if {[dict exists $v internal_power]} {
             dict set v internal_power [lmap ip [dict get $v internal_power] {
-                if {![dict exists $ip rise_power]} { ::impulse::util::fail "pin $p: an internal_power group without rise_power cannot book its charge" }
+                if {![dict exists $ip rise_power]} { ::impulse::util::fail 0613 "pin $p: an internal_power group without rise_power cannot book its charge" }
                 dict set ip rise_power [lmap x [dict get $ip rise_power] {expr {$x + $e}}]
                 set ip
             }]
@@ -236,13 +236,22 @@ proc ::impulse::captime::book {pins vdd npassive} {
     return $pins
 }
 
+# measured DESC PIN -- 1 when the timing capacitance is measured for PIN: an input whose charge
+# is measured by a transient (not an inout pin, not a quasi-static one: impulse::passive).
+proc ::impulse::captime::measured {desc pin} {
+    if {![dict exists [dict get $desc inputs] $pin]} { return 0 }
+    return [expr {[::impulse::cell::opt [dict get $desc capacitance $pin] method transient] ne "quasistatic"}]
+}
+
 # ---------------------------------------------------------------- re-measuring a library
 
-# cell_jobs DESC CORNER -- the charge and timing capacitance jobs of every input pin.
+# cell_jobs DESC CORNER -- the charge and timing capacitance jobs of every pin with a timing
+# capacitance (measured).
 proc ::impulse::captime::cell_jobs {desc corner} {
     set out {}
     foreach pin [dict keys [dict get $desc inputs]] {
-        lappend out [::impulse::char::cap_job $desc $corner $pin] [job $desc $corner $pin]
+        if {![measured $desc $pin]} continue
+        lappend out [::impulse::char::pin_cap_job $desc $corner $pin] [job $desc $corner $pin]
     }
     return $out
 }
@@ -328,12 +337,13 @@ proc ::impulse::captime::update_text {text where corner pins} {
                 }
                 lappend nk $k
             }
-            if {!$seen} { ::impulse::util::fail "$where: pin $pin has no input internal_power group to book its charge in" }
+            if {!$seen} { ::impulse::util::fail 0614 "$where: pin $pin has no input internal_power group to book its charge in" }
             lappend kids [list g pin [lindex $pn 2] $nk]
         }
-        lappend ncells [list g cell [lindex $n 2] $kids]
+        set c [list g cell [lindex $n 2] $kids]
+        lappend ncells $c
     }
-    return "$comment[::impulse::liberty::render_library $libc $ncells 1]"
+    return [::impulse::liberty::fit_text "$comment[::impulse::liberty::render_library $libc $ncells 1]"]
 }
 
 # has_pin_power NODES -- 1 when a pin's NODES hold an input internal_power group (no related_pin).
@@ -346,11 +356,12 @@ proc ::impulse::captime::has_pin_power {nodes} {
 
 # update_files CELLS CORNER DIR ?-j N? -- re-measure the input pins of CELLS (charge and
 # timing capacitance, nothing else) and update DIR/<cell>.lib in place (update_text). A file
-# that would reach 50 KB is an error naming it (nothing written for it). Returns the paths.
+# that would reach the 50 KB rule is left unchanged and named in an error raised after the
+# others are written. Returns the paths written.
 proc ::impulse::captime::update_files {cells corner dir args} {
     foreach cell $cells {
         set path [file join $dir $cell.lib]
-        if {![file readable $path]} { ::impulse::util::fail "$path: no Liberty file to update" }
+        if {![file readable $path]} { ::impulse::util::fail 0815 "$path: no Liberty file to update" }
     }
     lassign [::impulse::char::run_cells $cells $corner ::impulse::captime::cell_jobs {*}$args] per results
     set out {}
@@ -360,13 +371,18 @@ proc ::impulse::captime::update_files {cells corner dir args} {
         foreach j $js { dict set byid [dict get $j id] $j }
         set pins {}
         foreach pin [dict keys [dict get $desc inputs]] {
+            if {![measured $desc $pin]} continue
             dict set pins $pin [::impulse::char::pin_timing_caps $desc $corner $pin $byid $results]
         }
         set path [file join $dir $cell.lib]
         set text [update_text [::impulse::util::read_file $path] $path $corner $pins]
-        if {[string length $text] >= 51200} { ::impulse::util::fail "$path: would be [string length $text] bytes with the timing capacitance (50 KB rule)" }
+        # Over the 50 KB rule even indented one space a level (fit_text): left as it was, since
+        # fitting it otherwise would move its leakage or constraint tables; an error naming it
+        # once the others are written.
+        if {[string length $text] >= $::impulse::constraint::FILE_LIMIT} { lappend over "$path: would be [string length $text] bytes"; continue }
         ::impulse::util::write_atomic $path $text
         lappend out $path
     }
+    if {[info exists over]} { ::impulse::util::fail 0816 "[join $over {; }] with the timing capacitance (50 KB rule; left unchanged, the others written)" }
     return $out
 }

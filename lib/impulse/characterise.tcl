@@ -60,7 +60,7 @@ proc ::impulse::char::sources {desc stim vdd {tset {}}} {
     set pre [expr {[dict exists $stim pre] ? [dict get $stim pre] : {}}]
     lassign [dict get $stim edge] epin edir
     foreach pin [dict keys [dict get $desc inputs]] {
-        if {![dict exists $init $pin]} { ::impulse::util::fail "[dict get $desc name]: stimulus init has no level for input $pin" }
+        if {![dict exists $init $pin]} { ::impulse::util::fail 0401 "[dict get $desc name]: stimulus init has no level for input $pin" }
         set level($pin) [dict get $init $pin]
         set pwl($pin) [list 0 [expr {$level($pin) * $vdd}]]
     }
@@ -68,7 +68,7 @@ proc ::impulse::char::sources {desc stim vdd {tset {}}} {
     set r [ramp $PRE_SLEW]
     foreach ev $pre {
         lassign $ev pin v
-        if {![info exists level($pin)]} { ::impulse::util::fail "[dict get $desc name]: stimulus event on unknown input $pin" }
+        if {![info exists level($pin)]} { ::impulse::util::fail 0401 "[dict get $desc name]: stimulus event on unknown input $pin" }
         set t [expr {$t + $tset}]
         if {$v != $level($pin)} {
             lappend pwl($pin) [num $t] [expr {$level($pin) * $vdd}] [num [expr {$t + $r}]] [expr {$v * $vdd}]
@@ -76,9 +76,9 @@ proc ::impulse::char::sources {desc stim vdd {tset {}}} {
         }
     }
     set te [expr {$t + $tset}]
-    if {![info exists level($epin)]} { ::impulse::util::fail "[dict get $desc name]: measured edge on unknown input $epin" }
+    if {![info exists level($epin)]} { ::impulse::util::fail 0401 "[dict get $desc name]: measured edge on unknown input $epin" }
     if {($edir eq "r") != ($level($epin) == 0)} {
-        ::impulse::util::fail "[dict get $desc name]: measured edge $epin $edir but $epin is already at $level($epin)"
+        ::impulse::util::fail 0401 "[dict get $desc name]: measured edge $epin $edir but $epin is already at $level($epin)"
     }
     set text {}
     foreach pin [lsort [array names level]] {
@@ -121,7 +121,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     set maxload [tcl::mathfunc::max {*}[lmap p $points {lindex $p 1}]]
     lassign [sources $desc [dict get $arc $dir] $vdd [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
     if {$epin ne [dict get $arc related]} {
-        ::impulse::util::fail "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
+        ::impulse::util::fail 0401 "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
     }
     append src [::impulse::util::fill_template arc_comb.sp {}]
     set loadtext {}
@@ -164,7 +164,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] $out<-[dict get $arc related] [dict get $arc timing_type] $dir" \
-        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [::impulse::passive::dio_lines $desc $corner] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS $ports LOADS $loadtext POINTS $pts \
         {*}[netlist_values] {*}[::impulse::power::meter_values $vdd]]]
     return [dict create id [dict get $desc name].$corner.arc$arcidx.$dir$tag deck $deck names $names \
@@ -265,7 +265,7 @@ proc ::impulse::char::point_values {job res desc} {
             set settled [expr {$v0 > (1 - $near) * $vdd}]; set switched [expr {$v1 < 0.1 * $vdd}]
         }
         if {!$settled || !$switched} {
-            ::impulse::util::fail "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output [expr {$settled ? "did not $dir" : "not settled before the edge"}] (v before [num $v0] V, after [num $v1] V)"
+            ::impulse::util::fail 0402 "$deckfile: point $k (slew [num $slew] s, load [num $load] F): output [expr {$settled ? "did not $dir" : "not settled before the edge"}] (v before [num $v0] V, after [num $v1] V)"
         }
         # The energy element carries the measured edge's direction: a non_unate arc's points
         # come from rising and falling edges of the related pin (impulse::power::arc_energy).
@@ -302,11 +302,21 @@ proc ::impulse::char::cap_job {desc corner pin} {
     append pts "echo RESULT qrise \$&qrise\necho RESULT qfall \$&qfall\n"
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] pin capacitance of $pin" \
-        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [::impulse::passive::dio_lines $desc $corner] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [ports $desc] LOADS $loadtext POINTS $pts \
         {*}[netlist_values] {*}[::impulse::power::meter_values $vdd]]]
     return [dict create id [dict get $desc name].$corner.cap.$pin deck $deck names {qrise qfall} \
         label [list [dict get $desc name] "capacitance $pin"] points 2 vdd $vdd]
+}
+
+# pin_cap_job DESC CORNER PIN -- the capacitance job of an input or inout PIN by the method
+# its description names (cells/*.tcl `capacitance`): cap_job (an inout pin driven as an input
+# would be), or impulse::passive::cap_job.
+proc ::impulse::char::pin_cap_job {desc corner pin} {
+    if {[::impulse::cell::opt [dict get $desc capacitance $pin] method transient] eq "quasistatic"} {
+        return [::impulse::passive::cap_job $desc $corner $pin]
+    }
+    return [cap_job [::impulse::passive::as_inputs $desc] $corner $pin]
 }
 
 # delay_grid CORNER ?CELL? -- {slews loads} of our delay, transition and power tables: the
@@ -345,7 +355,7 @@ proc ::impulse::char::pin_caps {job res} {
     set vdd [dict get $job vdd]
     set qr [dict get $res qrise]; set qf [dict get $res qfall]
     if {$qr >= 0 || $qf <= 0} {
-        ::impulse::util::fail "[file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]: input charge has the wrong sign (rise $qr C, fall $qf C)"
+        ::impulse::util::fail 0403 "[file join [::impulse::util::workdir [list jobs [dict get $job id]]] deck.sp]: input charge has the wrong sign (rise $qr C, fall $qf C)"
     }
     return [dict create rise_capacitance [expr {-$qr / $vdd}] fall_capacitance [expr {$qf / $vdd}]]
 }
@@ -428,8 +438,9 @@ proc ::impulse::char::jobs {desc corner} {
         }
         incr i
     }
-    foreach pin [dict keys [dict get $desc inputs]] {
-        lappend jobs [cap_job $desc $corner $pin] [::impulse::captime::job $desc $corner $pin]
+    foreach pin [::impulse::passive::driven $desc] {
+        lappend jobs [pin_cap_job $desc $corner $pin]
+        if {[::impulse::captime::measured $desc $pin]} { lappend jobs [::impulse::captime::job $desc $corner $pin] }
     }
     lappend jobs {*}[::impulse::power::jobs $desc $corner]
     return $jobs
@@ -474,7 +485,7 @@ proc ::impulse::char::assemble {desc corner jobs results} {
         incr i
     }
     dict set out arcs $arcs
-    foreach pin [dict keys [dict get $desc inputs]] {
+    foreach pin [::impulse::passive::driven $desc] {
         dict set out pins $pin [pin_timing_caps $desc $corner $pin $byid $results]
     }
     set out [::impulse::power::assemble $desc $corner $byid $results $out]
@@ -482,13 +493,19 @@ proc ::impulse::char::assemble {desc corner jobs results} {
     return [book_caps $corner $out]
 }
 
-# pin_timing_caps DESC CORNER PIN BYID RESULTS -- the pin's charge capacitance (pin_caps) with its
-# timing capacitance (impulse::captime::values) under `timing`.
+# pin_timing_caps DESC CORNER PIN BYID RESULTS -- the pin's charge capacitance (pin_caps, or the
+# quasi-static one of impulse::passive) with its timing capacitance (impulse::captime::values)
+# under `timing` where it was measured.
 proc ::impulse::char::pin_timing_caps {desc corner pin byid results} {
     set id [dict get $desc name].$corner.cap.$pin
-    set v [pin_caps [dict get $byid $id] [dict get $results $id]]
+    set job [dict get $byid $id]
+    set v [expr {[dict exists $job method] && [dict get $job method] eq "quasistatic"
+        ? [::impulse::passive::pin_caps $job [dict get $results $id]] : [pin_caps $job [dict get $results $id]]}]
+    # A pin the timing method does not measure (impulse::captime::measured) keeps its charge.
     set tid [dict get $desc name].$corner.captime.$pin
-    dict set v timing [::impulse::captime::values [dict get $byid $tid] [dict get $results $tid]]
+    if {[dict exists $byid $tid]} {
+        dict set v timing [::impulse::captime::values [dict get $byid $tid] [dict get $results $tid]]
+    }
     return $v
 }
 
@@ -518,7 +535,7 @@ proc ::impulse::char::select_when {m} {
         foreach b $arcs {
             if {[dict get $b pin] eq [dict get $a pin] && [dict get $b related] eq [dict get $a related] && [dict get $b when] eq ""} { set def $b }
         }
-        if {$def eq ""} { ::impulse::util::fail "[dict get $m cell]: when arc [dict get $a related]->[dict get $a pin] ([dict get $a when]) has no arc without when" }
+        if {$def eq ""} { ::impulse::util::fail 0404 "[dict get $m cell]: when arc [dict get $a related]->[dict get $a pin] ([dict get $a when]) has no arc without when" }
         set spread 0.0
         foreach t {cell_rise cell_fall rise_transition fall_transition} {
             if {![dict exists $a $t]} continue
@@ -595,6 +612,24 @@ proc ::impulse::char::fit_when {cell libcorner m} {
     return $m
 }
 
+# fit_leakage CELL LIBCORNER MEASURED -- MEASURED with leakage states merged within the power
+# bound (impulse::power::merge_leakage), one pair at a time, while the cell's Liberty text is
+# impulse::constraint::FILE_LIMIT bytes or more: before `fit` takes constraint refinements
+# back (those cost more: up to several times the direct checks' tolerance).
+proc ::impulse::char::fit_leakage {cell libcorner m} {
+    if {![dict exists $m leakage]} { return $m }
+    set n0 [llength [dict get $m leakage]]
+    while {[string length [::impulse::liberty::cell_text $cell $libcorner $m]] >= $::impulse::constraint::FILE_LIMIT} {
+        set l [::impulse::power::merge_leakage [dict get $m leakage]]
+        if {![llength $l]} break
+        dict set m leakage $l
+    }
+    if {[llength [dict get $m leakage]] < $n0} {
+        puts stderr "characterise: $cell: $n0 leakage states written as [llength [dict get $m leakage]] for the 50 KB rule (states that differ in one pin merged where each is within [expr {100 * $::impulse::power::LEAK_MERGE_REL}]% of the value written)"
+    }
+    return $m
+}
+
 # write_library CELLS CORNER OUTDIR ?-j N? ?-constraints 0|1? -- characterise CELLS and write
 # OUTDIR/<cell>.lib, one cell per file (atomic writes); -constraints 0 leaves out the
 # constraint tables (the landing check, for CI time). Returns the paths written.
@@ -612,6 +647,7 @@ proc ::impulse::char::write_library {cells corner outdir args} {
     set paths {}
     dict for {cell m} $measured {
         set m [fit_when $cell [dict get $c liberty] $m]
+        set m [fit_leakage $cell [dict get $c liberty] $m]
         set path [::impulse::liberty::write_cell $cell [dict get $c liberty] $m [file join $outdir $cell.lib]]
         puts stderr "characterise: wrote $path ([file size $path] bytes)"
         lappend paths $path

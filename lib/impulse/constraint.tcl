@@ -110,7 +110,7 @@ proc ::impulse::constraint::side {tt} {
         setup_* - recovery_* { return before }
         hold_* - removal_* { return after }
         min_pulse_width { return pulse }
-        default { ::impulse::util::fail "constraint: timing_type $tt is not supported" }
+        default { ::impulse::util::fail 0701 "constraint: timing_type $tt is not supported" }
     }
 }
 
@@ -138,10 +138,10 @@ proc ::impulse::constraint::probe_sources {desc con dir vdd} {
         set lv [dict get $probe init]
         foreach ev [dict get $probe pre] { dict set lv {*}$ev }
         if {[dict get $lv $rel] != ($rdir eq "r" ? 0 : 1)} {
-            ::impulse::util::fail "[dict get $desc name]: constraint [dict get $con timing_type] $pin $dir: $rel is already at [dict get $lv $rel] before its edge"
+            ::impulse::util::fail 0702 "[dict get $desc name]: constraint [dict get $con timing_type] $pin $dir: $rel is already at [dict get $lv $rel] before its edge"
         }
         set rx [regexp -all -inline -line "^vin_$rel $rel 0 .*\$" $text]
-        if {![llength $rx]} { ::impulse::util::fail "[dict get $desc name]: constraint $pin/$rel: no source for $rel" }
+        if {![llength $rx]} { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $pin/$rel: no source for $rel" }
         set line [lindex $rx 0]
         set new "[string map [list "vin_$rel $rel 0 " "vpre_$rel ${rel}_pre 0 "] $line]\nvrel $rel ${rel}_pre pulse(0 [expr {$rdir eq "r" ? $vdd : -$vdd}] 1 1e-11 1e-11 1 2)"
         set text [string map [list $line $new] $text]
@@ -167,7 +167,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
     set expect [dict get $con $dir expect]
     set kind [lindex $expect 0]
     set out [lindex $expect 1]
-    if {$out ni [dict keys [dict get $desc outputs]]} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: expect names unknown output $out" }
+    if {$out ni [dict keys [dict get $desc outputs]]} { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: expect names unknown output $out" }
     set loads {}
     foreach o [dict keys [dict get $desc outputs]] { append loads "cload_$o $o 0 [num $LOAD]\n" }
     set mid [expr {$vdd / 2}]
@@ -185,7 +185,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
             set glo 0.0
             set tc $t0
             set from [lindex $expect 3]
-            if {$from ni {start end}} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: pulse FROM must be start or end, got '$from'" }
+            if {$from ni {start end}} { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: pulse FROM must be start or end, got '$from'" }
             set tfrom [expr {$from eq "end" ? "$tc + [num [expr {$rc / 2}]] + s" : [num [expr {$tc + $rc / 2}]]}]
             set setsrc [::impulse::util::fill_template constraint_pulse.sp [dict create RC [num $rc] CAMP $camp TC [num $tc] TFROM $tfrom]]
             set tstop [expr {$tc + $srel + 2 * $rc + $SETTLE}]
@@ -202,7 +202,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
                 related { set tfrom [num [expr {$tr + $rr / 2}]] }
                 constrained { set tfrom "tc + [num [expr {$rc / 2}]]" }
                 "" {}
-                default { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: FROM must be related or constrained, got '$from'" }
+                default { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: FROM must be related or constrained, got '$from'" }
             }
             if {$kind eq "stay"} { set tfrom 0 }
             set setsrc [::impulse::util::fill_template constraint_edge.sp [dict create TBASE [num $tbase] SGN $sgn CAMP $camp RC [num $rc] TFROM $tfrom]]
@@ -218,7 +218,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
         }
         if {[llength $bracket]} {
             lassign $bracket glo ghi
-            if {$glo < -$srel || $ghi > $srel} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: bracket {$bracket} outside the window \[[num [expr {-$srel}]], [num $srel]\]" }
+            if {$glo < -$srel || $ghi > $srel} { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: bracket {$bracket} outside the window \[[num [expr {-$srel}]], [num $srel]\]" }
             set seed [num [expr {($glo + $ghi) / 2.0}]]
         }
         if {[llength $bracket]} { set w0 [expr {($ghi - $glo) / 2.0}] }
@@ -246,7 +246,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
                 set meas [::impulse::util::fill_template constraint_stay.sp [dict create OUT $out TD [num $t0] TFIN [num $tfin] \
                     MAXMIN [expr {$lvl ? "min" : "max"}] LEVEL [num [expr {$lvl * $vdd}]] VDD [num $vdd]]]
             }
-            default { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: expect must be switch or stay, got '$kind'" }
+            default { ::impulse::util::fail 0702 "[dict get $desc name]: constraint $tt $pin $dir: expect must be switch or stay, got '$kind'" }
         }
         append pts [::impulse::util::fill_template constraint_point.sp [dict create K $k \
             WHAT "constrained slew [num $cslew] s, related slew [num $rslew] s" PREPARE $prepare \
@@ -300,7 +300,7 @@ proc ::impulse::constraint::point_values {job res} {
         set why [dict get {0 {} 1 {the relaxed probe does not pass (wrong stimulus?)} 2 {no failing skew inside the bracket}
             3 {no passing skew inside the bracket} 4 {search did not converge in 80 runs}} $err]
         if {$err} {
-            ::impulse::util::fail "$deckfile: point $k (slews [join [lmap x $pt {num $x}] /] s): $why (last bracket [num [dict get $res p${k}_lo]] .. [num [dict get $res p${k}_value]] s)"
+            ::impulse::util::fail 0703 "$deckfile: point $k (slews [join [lmap x $pt {num $x}] /] s): $why (last bracket [num [dict get $res p${k}_lo]] .. [num [dict get $res p${k}_value]] s)"
         }
         lappend out [dict get $res p${k}_value]
         incr k
@@ -587,7 +587,7 @@ proc ::impulse::constraint::table_id {cell corner ci dir} { return $cell.$corner
 # job_table JOB -- {ci dir} of a table job's id (<cell>.<corner>.con<ci>.<dir>).
 proc ::impulse::constraint::job_table {job} {
     if {![regexp {\.con(\d+)\.(rise|fall)$} [dict get $job id] - ci dir]} {
-        ::impulse::util::fail "constraint: [dict get $job id] is not a table job id"
+        ::impulse::util::fail 0704 "constraint: [dict get $job id] is not a table job id"
     }
     return [list $ci $dir]
 }
@@ -629,7 +629,7 @@ proc ::impulse::constraint::update_files {cells corner dir args} {
 
 # file_text CELL LIB CELLNODES ONLY CL -- the text of CELL's file as impulse::liberty::
 # write_cell writes it: CELLNODES with their constraint timing groups (those matching ONLY)
-# replaced by the constraints list CL, the criterion on top.
+# replaced by the constraints list CL, the criterion on top (indented as fit_text says).
 proc ::impulse::constraint::file_text {cell lib cellnodes only cl} {
     set newcells {}
     foreach n $cellnodes {
@@ -651,7 +651,7 @@ proc ::impulse::constraint::file_text {cell lib cellnodes only cl} {
         }
         lappend newcells [list g cell [lindex $n 2] $ck]
     }
-    return "/* [criterion] */\n[::impulse::liberty::render_library $lib $newcells 1]"
+    return [::impulse::liberty::fit_text "/* [criterion] */\n[::impulse::liberty::render_library $lib $newcells 1]"]
 }
 
 # is_constraint_group NODE ?ONLY? -- whether a timing group is a constraint (of a timing_type
@@ -674,9 +674,9 @@ proc ::impulse::constraint::search_model {f lo hi {res {}}} {
     variable RESOLUTION
     if {$res eq ""} { set res $RESOLUTION }
     lassign [probe $f $lo] pass mlo
-    if {$pass} { ::impulse::util::fail "constraint search: no failing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    if {$pass} { ::impulse::util::fail 0705 "constraint search: no failing skew inside the bracket \[[num $lo], [num $hi]\]" }
     lassign [probe $f $hi] pass mhi
-    if {!$pass} { ::impulse::util::fail "constraint search: no passing skew inside the bracket \[[num $lo], [num $hi]\]" }
+    if {!$pass} { ::impulse::util::fail 0705 "constraint search: no passing skew inside the bracket \[[num $lo], [num $hi]\]" }
     set n 2; set side 0; set stall 0
     while {$hi - $lo > $res} {
         set s [expr {($lo + $hi) / 2.0}]
@@ -699,4 +699,109 @@ proc ::impulse::constraint::search_model {f lo hi {res {}}} {
 proc ::impulse::constraint::probe {f s} {
     set r [{*}$f $s]
     return [list [lindex $r 0] [lindex $r 1]]
+}
+
+# unrefine_table NODE KIND LIB -- a constraint table node (rise_constraint/fall_constraint,
+# as impulse::liberty::parse reads it) back on the KIND grid (constraint or mpw): {} when the
+# table carries no axes of its own (or its axes do not hold the grid's), else {node gain err}:
+# NODE the table on the grid's axes (the refined table's own values there, digits unchanged,
+# the template's axes), GAIN what taking the refinement back costs in the direct checks'
+# tolerances (the largest |bilinear interpolation of the grid table - the value measured| over
+# the points the refinement added, divided by max(RESOLUTION, REFINE_REL x |value|), as `fit`
+# ranks), ERR that largest difference (s). Used where a file passes FILE_LIMIT without the
+# searches' results at hand (scripts/power_refresh.tcl).
+proc ::impulse::constraint::unrefine_table {node kind lib} {
+    variable RESOLUTION; variable REFINE_REL
+    set kids [lindex $node 3]
+    set idx {}; set vals {}
+    foreach k $kids {
+        if {[lindex $k 1] in {index_1 index_2}} { dict set idx [lindex $k 1] [::impulse::liberty::numbers [lindex $k 2 0]] }
+        if {[lindex $k 1] eq "values"} { set vals [lmap r [lindex $k 2] { split [string map {\" "" " " ""} $r] , }] }
+    }
+    if {![dict exists $idx index_1]} { return {} }
+    set ts [dict get [::impulse::liberty::header $lib] scale time]
+    set g [grid $kind $lib]
+    set i1 [dict get $idx index_1]
+    set i2 [expr {[dict exists $idx index_2] ? [dict get $idx index_2] : {}}]
+    set b1 [lmap x [dict get $g index_1] { expr {$x / $ts} }]
+    set b2 [expr {[dict exists $g index_2] ? [lmap x [dict get $g index_2] { expr {$x / $ts} }] : {}}]
+    set pick {apply {{axis grid} {
+        lmap b $grid {
+            set k -1
+            for {set j 0} {$j < [llength $axis]} {incr j} { if {abs([lindex $axis $j] - $b) <= 1e-4 * abs($b)} { set k $j } }
+            if {$k < 0} { return -level 2 {} }
+            set k
+        }
+    }}}
+    set k1 [{*}$pick $i1 $b1]
+    set k2 [expr {[llength $b2] ? [{*}$pick $i2 $b2] : {}}]
+    if {![llength $k1] || ([llength $b2] && ![llength $k2])} { return {} }
+    if {[llength $b2]} {
+        set brows [lmap a $k1 { set r [lindex $vals $a]; lmap b $k2 { lindex $r $b } }]
+    } else {
+        set flat [lindex $vals 0]
+        set brows [list [lmap a $k1 { lindex $flat $a }]]
+    }
+    # The cost: the grid table against every value the refinement added.
+    set gain 0.0; set err 0.0
+    set res [expr {$RESOLUTION / $ts}]
+    for {set a 0} {$a < [llength $i1]} {incr a} {
+        set cols {0}
+        if {[llength $b2]} { set cols {}; for {set b 0} {$b < [llength $i2]} {incr b} { lappend cols $b } }
+        foreach b $cols {
+            if {$a in $k1 && (![llength $b2] || $b in $k2)} continue
+            if {[llength $b2]} {
+                set v [lindex $vals $a $b]
+                set t [::impulse::compare::interp $b1 $b2 $brows [lindex $i1 $a] [lindex $i2 $b]]
+            } else {
+                set v [lindex $vals 0 $a]
+                set t [::impulse::compare::interp $b1 {0 1} [lmap x [lindex $brows 0] { list $x $x }] [lindex $i1 $a] 0]
+            }
+            set d [expr {abs($t - $v)}]
+            set err [expr {max($err, $d * $ts)}]
+            set gain [expr {max($gain, $d / max($res, $REFINE_REL * abs($v)))}]
+        }
+    }
+    set nv [::impulse::liberty::cattr values [lmap r $brows { ::impulse::liberty::q [join $r {, }] }]]
+    return [list [list g [lindex $node 1] [lindex $node 2] [list $nv]] $gain $err]
+}
+
+# fit_node CELL LIB RENDER -- `fit` on a parsed cell node (impulse::liberty::parse; LIB the
+# corner's Liberty name): while {*}RENDER CELL gives FILE_LIMIT bytes or more, the refined
+# constraint table that costs least to take back (unrefine_table's gain) goes back on its grid.
+# Returns {cell taken}: taken lists {what gain err} for each table taken back, in order.
+proc ::impulse::constraint::fit_node {cell lib render} {
+    variable FILE_LIMIT
+    # Candidates: {gain err pin-index timing-index table-index node what}.
+    set cands {}
+    set pins [lindex $cell 3]
+    for {set p 0} {$p < [llength $pins]} {incr p} {
+        set pn [lindex $pins $p]
+        if {[lindex $pn 0] ne "g" || [lindex $pn 1] ne "pin"} continue
+        set ts [lindex $pn 3]
+        for {set t 0} {$t < [llength $ts]} {incr t} {
+            set tn [lindex $ts $t]
+            if {[lindex $tn 0] ne "g" || [lindex $tn 1] ne "timing" || ![is_constraint_group $tn]} continue
+            set tt [::impulse::liberty::value [lindex $tn 3] timing_type]
+            set kind [expr {$tt eq "min_pulse_width" ? "mpw" : "constraint"}]
+            set kids [lindex $tn 3]
+            for {set k 0} {$k < [llength $kids]} {incr k} {
+                set tb [lindex $kids $k]
+                if {[lindex $tb 0] ne "g" || [lindex $tb 1] ni {rise_constraint fall_constraint}} continue
+                set u [unrefine_table $tb $kind $lib]
+                if {![llength $u]} continue
+                lassign $u node gain err
+                set what "[::impulse::liberty::unq [lindex $pn 2 0]]<-[::impulse::liberty::value $kids related_pin] $tt [lindex $tb 1]"
+                lappend cands [list $gain $err $p $t $k $node $what]
+            }
+        }
+    }
+    set taken {}
+    foreach c [lsort -real -index 0 $cands] {
+        if {[string length [{*}$render $cell]] < $FILE_LIMIT} break
+        lassign $c gain err p t k node what
+        lset cell 3 $p 3 $t 3 $k $node
+        lappend taken [list $what $gain $err]
+    }
+    return [list $cell $taken]
 }

@@ -20,13 +20,13 @@ proc ::impulse::detect::fault_netlist {cell device factor} {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set in 1 }
         if {$in && [regexp -nocase {^\.ends} $line]} { set in 0 }
         if {$in && [lindex $line 0] eq $device} {
-            if {![regexp {\ml=([0-9.]+)n\M} $line -> l]} { ::impulse::util::fail "$src: $cell $device has no l=...n" }
+            if {![regexp {\ml=([0-9.]+)n\M} $line -> l]} { ::impulse::util::fail 0906 "$src: $cell $device has no l=...n" }
             regsub {\ml=[0-9.]+n\M} $line "l=[format %.2f [expr {$l * $factor}]]n" line
             incr done
         }
         lappend out $line
     }
-    if {$done != 1} { ::impulse::util::fail "$src: device $device not found once in $cell (found $done)" }
+    if {$done != 1} { ::impulse::util::fail 0906 "$src: device $device not found once in $cell (found $done)" }
     set path [file join [::impulse::util::workdir faults] $cell.$device.l$factor.spice]
     ::impulse::util::write_atomic $path [join $out \n]
     return $path
@@ -135,12 +135,12 @@ proc ::impulse::detect::cap_errors {libdir cell} {
         set charge [::impulse::liberty::value $kids $::impulse::captime::ATTR]
         foreach dir {rise fall} {
             set have [::impulse::liberty::value $kids ${dir}_capacitance]
-            if {$have eq ""} { ::impulse::util::fail "$path: pin $pin has no ${dir}_capacitance" }
+            if {$have eq ""} { ::impulse::util::fail 0907 "$path: pin $pin has no ${dir}_capacitance" }
             set want [expr {$charge eq "" ? [dict get $q ${dir}_capacitance] : [dict get $t $dir nominal]}]
             dict set out $pin.$dir [expr {($have * $scale - $want) / $want}]
             if {$charge eq ""} continue
             set range [lindex [::impulse::liberty::find $kids c ${dir}_capacitance_range] 0 2]
-            if {[llength $range] != 2} { ::impulse::util::fail "$path: pin $pin has no ${dir}_capacitance_range" }
+            if {[llength $range] != 2} { ::impulse::util::fail 0908 "$path: pin $pin has no ${dir}_capacitance_range" }
             foreach end {min max} x $range {
                 dict set out $pin.${dir}_$end [expr {($x * $scale - [dict get $t $dir $end]) / [dict get $t $dir $end]}]
             }

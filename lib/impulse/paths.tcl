@@ -63,7 +63,7 @@ proc ::impulse::paths::stages {path} {
     set st {}
     for {set i 0} {$i + 1 < [llength $pts]} {incr i 2} {
         set a [lindex $pts $i]; set b [lindex $pts [expr {$i + 1}]]
-        if {[dict get $a inst] ne [dict get $b inst]} { ::impulse::util::fail "paths: report of [dict get $path start] -> [dict get $path end] does not pair pins at [dict get $a inst]/[dict get $a pin]" }
+        if {[dict get $a inst] ne [dict get $b inst]} { ::impulse::util::fail 1417 "paths: report of [dict get $path start] -> [dict get $path end] does not pair pins at [dict get $a inst]/[dict get $a pin]" }
         lappend st [dict create inst [dict get $a inst] cell [dict get $a cell] in [dict get $a pin] out [dict get $b pin] \
             ein [dict get $a edge] eout [dict get $b edge] slew_in [dict get $a slew] slew_out [dict get $b slew] load [dict get $b cap] \
             t_in [dict get $a time] t_out [dict get $b time]]
@@ -88,7 +88,7 @@ proc ::impulse::paths::vectors {d in out ein eout} {
             if {[lindex [dict get $s edge] 1] eq $ein} { lappend out_v $s }
         }
     }
-    if {![llength $out_v]} { ::impulse::util::fail "paths: [dict get $d name] has no arc $in -> $out with input $ein and output $eout" }
+    if {![llength $out_v]} { ::impulse::util::fail 1418 "paths: [dict get $d name] has no arc $in -> $out with input $ein and output $eout" }
     return $out_v
 }
 
@@ -120,7 +120,7 @@ proc ::impulse::paths::levels {d pin case} {
 proc ::impulse::paths::ports {d map} {
     return [lmap p [::impulse::char::ports $d] {
         if {[dict exists $map $p]} { dict get $map $p } elseif {$p in {vdd vss}} { set p } else {
-            ::impulse::util::fail "paths: [dict get $d name] pin $p has no node"
+            ::impulse::util::fail 1419 "paths: [dict get $d name] pin $p has no node"
         }
     }]
 }
@@ -423,5 +423,5 @@ proc ::impulse::paths::table_delay {tables stage slew load} {
             return [expr {1e9 * [::impulse::compare::interp [dict get $e index_1] [dict get $e index_2] [dict get $e values] [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]}]
         }
     }
-    ::impulse::util::fail "paths: [dict get $stage cell] has no $want table [dict get $stage in] -> [dict get $stage out]"
+    ::impulse::util::fail 1420 "paths: [dict get $stage cell] has no $want table [dict get $stage in] -> [dict get $stage out]"
 }

@@ -51,6 +51,10 @@ namespace eval ::impulse::power {
     # well inside the event bench's per-edge bar (5%, or 0.5 fJ under 10 fJ: bench/events.tcl).
     variable CLASS_REL 0.02
     variable CLASS_ABS 0.2e-15
+    # Leakage states where a file would pass the 50 KB rule (merge_leakage): two states that
+    # differ in one pin's level become one, without that pin, where every state measured in it
+    # is within LEAK_MERGE_REL of their mean (the power bound of reports/power.md, 1%).
+    variable LEAK_MERGE_REL 0.01
     # Leakage: events every LEAK_STEP, then a transient to LEAK_TSTOP; leakage is the mean
     # power over [LEAK_TSTOP/2, LEAK_TSTOP] and the settle check compares it with the mean over
     # [LEAK_TSTOP/4, LEAK_TSTOP/2] (must agree within LEAK_SETTLE_TOL). 20 us left a nand2_1 stack
@@ -119,7 +123,7 @@ proc ::impulse::power::energy {res p vdd deck {strict 1}} {
     # (a large offset before the window) would leave the difference to rounding.
     set ulp [expr {$TM * 1e-5 * max(abs([dict get $res ${p}_y1]), abs([dict get $res ${p}_y2]))}]
     if {$ulp > max(0.01 * abs($em), $FLOOR)} {
-        ::impulse::util::fail "$deck: window $p: meter node at [dict get $res ${p}_y1] V, its 6-digit reading resolves only [num $ulp] J of a [num $em] J window"
+        ::impulse::util::fail 0601 "$deck: window $p: meter node at [dict get $res ${p}_y1] V, its 6-digit reading resolves only [num $ulp] J of a [num $em] J window"
     }
     set d [expr {abs($em - $ei)}]
     if {abs($ei) > 100 * $FLOOR && $d / abs($ei) > $worst} {
@@ -127,7 +131,7 @@ proc ::impulse::power::energy {res p vdd deck {strict 1}} {
         set worst_where "[file tail [file dirname $deck]] $p ([num $em] J vs [num $ei] J)"
     }
     if {$strict && $d > max($TOL_INTEGRAL * abs($ei), $FLOOR)} {
-        ::impulse::util::fail "$deck: window $p: meter energy [num $em] J and the supply-current integral [num $ei] J differ by more than [expr {100*$TOL_INTEGRAL}]%"
+        ::impulse::util::fail 0602 "$deck: window $p: meter energy [num $em] J and the supply-current integral [num $ei] J differ by more than [expr {100*$TOL_INTEGRAL}]%"
     }
     return [list $em $ei]
 }
@@ -149,6 +153,8 @@ proc ::impulse::power::pin_job {desc corner pin {k 0}} {
     set init [dict get $st init]
     dict set init $pin 0
     set fonly [expr {[dict get $st edges] eq "f"}]
+    # An inout pin (a bus keeper's) is driven here as an input would be.
+    set desc [::impulse::passive::as_inputs $desc]
     lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $st pre] edge [list $pin [expr {$fonly ? "f" : "r"}]]] $vdd] src te
     # The passive template's slews (the Liberty table) and the delay grid's (the related-pin
     # energy that arc_energy takes out of each arc point).
@@ -193,7 +199,7 @@ proc ::impulse::power::pin_job {desc corner pin {k 0}} {
     }
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE $title \
-        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [::impulse::passive::dio_lines $desc $corner] \
         VDD $vdd OPTIONS $::impulse::char::OPTIONS SOURCES $src PORTS [::impulse::char::ports $desc] LOADS $loadtext POINTS $pts \
         {*}[::impulse::char::netlist_values] {*}[meter_values $vdd 1]]]
     return [dict create id $id deck $deck names $names \
@@ -229,16 +235,16 @@ proc ::impulse::power::pin_energies {desc job res} {
             # mid-rail or end on the other rail.
             set lo [dict get $res p${k}_${o}_min]; set hi [dict get $res p${k}_${o}_max]
             set a [dict get $res p${k}_${o}_0]; set b [dict get $res p${k}_${o}_1]
-            if {$o eq $through} {
-                # The state's output: it must switch rail to rail, the same way at every point.
-                if {abs($b - $a) < 0.9 * $vdd} { ::impulse::util::fail "$deck: point $k: output $o did not switch (from [num $a] to [num $b] V) in a state that switches it" }
+            if {$o in $through} {
+                # The state's outputs: each must switch rail to rail, the same way at every point.
+                if {abs($b - $a) < 0.9 * $vdd} { ::impulse::util::fail 0603 "$deck: point $k: output $o did not switch (from [num $a] to [num $b] V) in a state that switches it" }
                 set d [expr {$b > $a ? "rise" : "fall"}]
-                if {$odir ne "" && $d ne $odir} { ::impulse::util::fail "$deck: point $k: output $o switched both ways" }
-                set odir $d
+                if {[dict exists $odir $o] && $d ne [dict get $odir $o]} { ::impulse::util::fail 0603 "$deck: point $k: output $o switched both ways" }
+                dict set odir $o $d
                 continue
             }
             if {$hi - $lo > 0.4 * $vdd || abs($b - $a) > 0.03 * $vdd} {
-                ::impulse::util::fail "$deck: point $k: output $o moved ([num $lo]..[num $hi] V) while [dict get $job pin] toggled in its held state"
+                ::impulse::util::fail 0603 "$deck: point $k: output $o moved ([num $lo]..[num $hi] V) while [dict get $job pin] toggled in its held state"
             }
         }
         if {!$fonly} { lappend rise [lindex [energy $res p${k}r $vdd $deck 0] 0] }
@@ -272,7 +278,7 @@ proc ::impulse::power::pin_classes {states} {
         set e {}
         if {[llength $classes] > 1} {
             set ws [lmap st $cl { dict get $st when }]
-            dict set e when [expr {[llength $ws] == 1 ? [lindex $ws 0] : [join [lmap w $ws { string cat ( $w ) }] { | }]}]
+            dict set e when [expr {[llength $ws] == 1 ? [lindex $ws 0] : [or_when $ws]}]
         }
         foreach dir {rise fall} {
             set cols [lmap st $cl { dict get $st $dir }]
@@ -289,26 +295,63 @@ proc ::impulse::power::pin_classes {states} {
     return $out
 }
 
+# or_when WHENS -- the OR of WHENS (Liberty conditions) as a smallest sum of products over their
+# names (impulse::derive::function_string), or as (W1) | (W2) .. where that is shorter.
+proc ::impulse::power::or_when {whens} {
+    set joined [join [lmap w $whens { string cat ( $w ) }] { | }]
+    set names {}
+    foreach n [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $joined] { if {$n ni $names} { lappend names $n } }
+    set n [llength $names]
+    set col {}
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set lv {}
+        foreach nm $names b [::impulse::derive::bits $m $n] { dict set lv $nm $b }
+        lappend col [::impulse::derive::eval_function $joined $lv]
+    }
+    set f [::impulse::derive::function_string $col $names]
+    return [expr {[string length $f] < [string length $joined] ? $f : $joined}]
+}
+
 # through_arc OUT PIN ST VDD -- the fall energies (per passive slew) a held state with `arc O`
-# books on PIN: its measured energy (O switching into the idle load) less PIN's arc to O at
-# the idle load (the first load; for a rising O also its C*VDD^2), so that pin + arc at any
-# load is the state's energy at that load.
+# (or `arc {O1 O2}`) books on PIN: its measured energy (the outputs switching into the idle
+# load) less PIN's arc to each of them at the idle load (the first load; for a rising output
+# also its C*VDD^2), so that pin + arcs at any load is the state's energy at that load.
 proc ::impulse::power::through_arc {out pin st vdd} {
-    set o [dict get $st arc]
-    set dir [dict get $st odir]
-    set found {}
-    foreach a [dict get $out arcs] {
-        if {[dict get $a related] eq $pin && [dict get $a pin] eq $o && [dict exists $a ${dir}_power]
-            && (![dict exists $a when] || [dict get $a when] eq "")} { set found $a }
-    }
-    if {$found eq ""} { ::impulse::util::fail "pin power of $pin: a state switches $o (${dir}) but there is no $pin->$o ${dir}_power arc without when" }
     set i1 [dict get $out index_1]
-    set cl [expr {$dir eq "rise" ? [lindex [dict get $out index_2] 0] * $vdd * $vdd : 0.0}]
-    lmap s [dict get $st passive] e [dict get $st fall] {
-        set i [lsearch -exact [lmap x $i1 { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
-        if {$i < 0} { ::impulse::util::fail "pin power of $pin: no arc row at slew $s" }
-        expr {$e - [lindex [dict get $found ${dir}_power] $i 0] - $cl}
+    set e [dict get $st fall]
+    foreach o [dict get $st arc] {
+        set dir [dict get $st odir $o]
+        # The arc without when, or one whose when holds wherever the state's does (sdfbbp_1's
+        # RESET_B->Q is `when SET_B`).
+        set found {}
+        foreach a [dict get $out arcs] {
+            if {[dict get $a related] ne $pin || [dict get $a pin] ne $o || ![dict exists $a ${dir}_power]} continue
+            set aw [expr {[dict exists $a when] ? [dict get $a when] : ""}]
+            if {$aw eq ""} { set found $a; break }
+            if {[implies [dict get $st when] $aw]} { set found $a }
+        }
+        if {$found eq ""} { ::impulse::util::fail 0604 "pin power of $pin: a state switches $o (${dir}) but there is no $pin->$o ${dir}_power arc without when or with a when that holds in the state ([dict get $st when])" }
+        set cl [expr {$dir eq "rise" ? [lindex [dict get $out index_2] 0] * $vdd * $vdd : 0.0}]
+        set e [lmap s [dict get $st passive] v $e {
+            set i [lsearch -exact [lmap x $i1 { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
+            if {$i < 0} { ::impulse::util::fail 0604 "pin power of $pin: no arc row at slew $s" }
+            expr {$v - [lindex [dict get $found ${dir}_power] $i 0] - $cl}
+        }]
     }
+    return $e
+}
+
+# implies W1 W2 -- 1 when W2 holds at every assignment of the names in W1 and W2 at which W1
+# holds (Liberty syntax, impulse::derive::eval_function).
+proc ::impulse::power::implies {w1 w2} {
+    set vars [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} "$w1 $w2"]]
+    set n [llength $vars]
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        set lv {}
+        for {set i 0} {$i < $n} {incr i} { dict set lv [lindex $vars $i] [expr {($m >> $i) & 1}] }
+        if {[::impulse::derive::eval_function $w1 $lv] && ![::impulse::derive::eval_function $w2 $lv]} { return 0 }
+    }
+    return 1
 }
 
 # ---------------------------------------------------------------- arcs
@@ -446,7 +489,7 @@ proc ::impulse::power::leak_job {desc corner hist order tag} {
     set ctrl "tran 2e-12 [num $tstop] 0 [num [expr {$tstop / 200}]]\n$meas"
     set deck [::impulse::util::fill_template leakage_session.sp [dict create \
         TITLE "[dict get $desc name] leakage by state, history $tag, $order pins first" \
-        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] \
+        CELL [dict get $desc name] CORNER $corner MODEL [dict get $c model] TEMP [dict get $c temperature] DIO [::impulse::passive::dio_lines $desc $corner] \
         OPTIONS $::impulse::char::OPTIONS METER [::impulse::util::template_path powermeter.sp] \
         BODY $body CONTROL $ctrl {*}[::impulse::char::netlist_values]]]
     return [dict create id [dict get $desc name].$corner.leak.$tag.$order deck $deck names $names \
@@ -500,7 +543,7 @@ proc ::impulse::power::leak_states {desc jobs results} {
                 if {[dict exists $desc outputs $o three_state]
                     && [::impulse::derive::eval_function [dict get $desc outputs $o three_state] $combo]} continue
                 if {$v > 0.97 * $vdd} { lappend terms $o } elseif {$v < 0.03 * $vdd} { lappend terms !$o } else {
-                    ::impulse::util::fail "$deck: state $m: output $o at [num $v] V is not at a rail after [num $tstop] s"
+                    ::impulse::util::fail 0605 "$deck: state $m: output $o at [num $v] V is not at a rail after [num $tstop] s"
                 }
             }
             set w [join $terms &]
@@ -508,7 +551,7 @@ proc ::impulse::power::leak_states {desc jobs results} {
             set ps [expr {[lindex [energy $res s$m $vdd $deck] 0] / ($tstop / 4)}]
             set settle [expr {max($settle, abs($ps - $pl) / $pl)}]
             if {abs($ps - $pl) > $LEAK_SETTLE_TOL * $pl} {
-                ::impulse::util::fail "$deck: state $m ([join [dict values $combo] {}]): leakage not settled ([num $ps] W over the third quarter, [num $pl] W over the second half)"
+                ::impulse::util::fail 0606 "$deck: state $m ([join [dict values $combo] {}]): leakage not settled ([num $ps] W over the third quarter, [num $pl] W over the second half)"
             }
             # The early window is reported only; at the long steps there its current integral
             # is too coarse to cross-check, so it is the meter's corrected reading alone.
@@ -529,10 +572,86 @@ proc ::impulse::power::leak_states {desc jobs results} {
     return [dict create leakage $leak cell_leakage_power [expr {$sum / [llength $leak]}] settle $settle hidden_spread $spread early_ratio $early]
 }
 
+# merge_leakage LEAK -- LEAK ({{when W value P ?members {P ..}?} ..}, whens conjunctions of
+# pin levels such as leak_states writes) with one pair merged: of the states that differ in
+# one literal only (X and !X, the rest alike) and whose merged members (the values measured
+# in it) all lie within LEAK_MERGE_REL of their mean, the one with the fewest other such
+# partners (then the closest); the merged state has the pair's when without X and the mean
+# value. {} when no pair qualifies.
+proc ::impulse::power::merge_leakage {leak} {
+    variable LEAK_MERGE_REL
+    set cubes [lmap l $leak {
+        set lits {}
+        foreach t [split [dict get $l when] &] { dict set lits [string trimleft $t !] [expr {[string index $t 0] ne "!"}] }
+        set lits
+    }]
+    set mem [lmap l $leak { expr {[dict exists $l members] ? [dict get $l members] : [list [dict get $l value]]} }]
+    set pairs {}; set deg {}
+    for {set i 0} {$i < [llength $cubes]} {incr i} {
+        set a [lindex $cubes $i]
+        for {set j [expr {$i + 1}]} {$j < [llength $cubes]} {incr j} {
+            set b [lindex $cubes $j]
+            if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} continue
+            set diff [lmap k [dict keys $a] { expr {[dict get $a $k] != [dict get $b $k] ? $k : [continue]} }]
+            if {[llength $diff] != 1} continue
+            set vs [concat [lindex $mem $i] [lindex $mem $j]]
+            set mean [expr {[tcl::mathop::+ {*}$vs] / [llength $vs]}]
+            set d [tcl::mathfunc::max {*}[lmap v $vs { expr {abs($v - $mean) / abs($mean)} }]]
+            if {$d > $LEAK_MERGE_REL} continue
+            lappend pairs [list $i $j [lindex $diff 0] $vs $mean $d]
+            dict incr deg $i; dict incr deg $j
+        }
+    }
+    if {![llength $pairs]} { return {} }
+    # The pair whose states have the fewest other partners first (then the closest): merging
+    # one that could have paired elsewhere would leave fewer merges (sdfbbp_1: 80 states to
+    # 42 this way, 48 closest-first).
+    set best {}; set bk {}
+    foreach p $pairs {
+        set k [list [expr {[dict get $deg [lindex $p 0]] + [dict get $deg [lindex $p 1]]}] [lindex $p 5]]
+        if {![llength $bk] || [lindex $k 0] < [lindex $bk 0] || ([lindex $k 0] == [lindex $bk 0] && [lindex $k 1] < [lindex $bk 1])} { set best $p; set bk $k }
+    }
+    lassign $best i j x vs mean
+    set w [join [lmap t [split [dict get [lindex $leak $i] when] &] { expr {[string trimleft $t !] eq $x ? [continue] : $t} }] &]
+    set out [lreplace [lreplace $leak $j $j] $i $i [dict create when $w value $mean members $vs]]
+    return $out
+}
+
+# fit_leakage_node CELL RENDER -- merge_leakage on a parsed cell node's leakage_power groups
+# (impulse::liberty::parse), one pair at a time, while {*}RENDER CELL gives
+# impulse::constraint::FILE_LIMIT bytes or more. Returns {cell before after} (state counts).
+proc ::impulse::power::fit_leakage_node {cell render} {
+    set kids [lindex $cell 3]
+    set leak {}
+    foreach k $kids {
+        if {[lindex $k 0] eq "g" && [lindex $k 1] eq "leakage_power"} {
+            lappend leak [dict create when [::impulse::liberty::value [lindex $k 3] when] value [::impulse::liberty::value [lindex $k 3] value]]
+        }
+    }
+    set n0 [llength $leak]
+    while {[string length [{*}$render $cell]] >= $::impulse::constraint::FILE_LIMIT} {
+        set l [merge_leakage $leak]
+        if {![llength $l]} break
+        set leak $l
+        # The leakage groups go where the first one was, in the order merge_leakage keeps.
+        set first [lsearch -index 1 $kids leakage_power]
+        set kids [lmap k $kids { expr {[lindex $k 0] eq "g" && [lindex $k 1] eq "leakage_power" ? [continue] : $k} }]
+        set kids [linsert $kids $first {*}[lmap l $leak {
+            ::impulse::liberty::group leakage_power {} [list [::impulse::liberty::attr when [dict get $l when]] \
+                [::impulse::liberty::attr value [::impulse::liberty::fmt [dict get $l value]]]]
+        }]]
+        lset cell 3 $kids
+    }
+    return [list $cell $n0 [llength $leak]]
+}
+
 # ---------------------------------------------------------------- hooks for impulse::char
 
 # jobs DESC CORNER -- the power jobs of a cell beside its arc and capacitance jobs.
 proc ::impulse::power::jobs {desc corner} {
+    if {[::impulse::cell::opt $desc leakage_method meter] eq "op"} {
+        return [concat [pin_jobs $desc $corner] [list [::impulse::passive::leak_job $desc $corner]]]
+    }
     return [concat [pin_jobs $desc $corner] [leak_jobs $desc $corner]]
 }
 
@@ -551,7 +670,7 @@ proc ::impulse::power::assemble {desc corner byid results out} {
             set pick {apply {{job e slews} {
                 lmap s $slews {
                     set i [lsearch -exact [lmap x [dict get $job slews] { expr {abs($x - $s) <= 1e-6 * $s} }] 1]
-                    if {$i < 0} { ::impulse::util::fail "[dict get $job id]: no point at slew $s" }
+                    if {$i < 0} { ::impulse::util::fail 0607 "[dict get $job id]: no point at slew $s" }
                     lindex $e $i
                 }
             }}}
@@ -600,6 +719,12 @@ proc ::impulse::power::assemble {desc corner byid results out} {
             lappend list $st
         }
         dict set out pins $pin internal_power [pin_classes $list]
+    }
+    if {[dict exists $byid $name.$corner.opleak]} {
+        set l [::impulse::passive::leak_states $desc [dict get $byid $name.$corner.opleak] [dict get $results $name.$corner.opleak]]
+        dict set out leakage [dict get $l leakage]
+        dict set out cell_leakage_power [dict get $l cell_leakage_power]
+        return $out
     }
     set ljobs [lmap j [dict values $byid] { expr {[string match $name.$corner.leak.* [dict get $j id]] ? $j : [continue]} }]
     if {![llength $ljobs]} { return $out }
@@ -650,7 +775,7 @@ proc ::impulse::power::divider_balance {lib {opts {}}} {
     set v [file join $dir divider.v]
     ::impulse::util::write_atomic $v [::impulse::util::fill_template divider.v [dict create CELL $cell]]
     set sta [auto_execok sta]
-    if {$sta eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH" }
+    if {$sta eq ""} { ::impulse::util::fail 0110 "sta (OpenSTA) not found on PATH" }
     set h [::impulse::liberty::header [dict get $c liberty]]
     set ::env(IMPULSE_LIB) [file normalize $lib]
     set ::env(IMPULSE_V) $v
@@ -660,13 +785,13 @@ proc ::impulse::power::divider_balance {lib {opts {}}} {
     set rc [catch {exec {*}$sta -no_init -no_splash -exit [file join $::impulse::root scripts sta_power.tcl] 2>@1} out]
     foreach k {IMPULSE_LIB IMPULSE_V IMPULSE_PERIOD_NS IMPULSE_SLEW_NS IMPULSE_LOAD_PF} { unset ::env($k) }
     if {$rc} {
-        ::impulse::util::fail "sta report_power on $v failed: [string map {\n { | }} $out]"
+        ::impulse::util::fail 0609 "sta report_power on $v failed: [string map {\n { | }} $out]"
     }
     foreach l [split $out \n] {
-        if {[regexp {Warning|Error} $l]} { ::impulse::util::fail "sta report_power on $v: [string trim $l]" }
+        if {[regexp {Warning|Error} $l]} { ::impulse::util::fail 0609 "sta report_power on $v: [string trim $l]" }
     }
     if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $out -> pi ps pl pt]} {
-        ::impulse::util::fail "sta report_power on $v: no instance power in its output"
+        ::impulse::util::fail 0609 "sta report_power on $v: no instance power in its output"
     }
     set spice [expr {$em / $T}]
     # CLK's rise_power carries the charge the pin draws from its driver beyond its timing

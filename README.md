@@ -1,6 +1,6 @@
 # impulse-ledger
 
-    make characterise   # characterise the library (installs tcllib/python3-matplotlib if missing)
+    make characterise   # characterise the library (installs tcllib, tcllib-critcl, python3-matplotlib if missing)
     make test           # run the tests; ends with `N passed, N failed`
 
 A Tcl characteriser for the IHP SG13G2 open kit's standard cells: ngspice decks written from
@@ -9,13 +9,14 @@ own runs, and a ring-oscillator correlation bench.
 
 ## Set-up
 Both commands first run `scripts/setup.sh`, which installs from Debian what is missing
-(`tcllib` for sha256, `python3-matplotlib` for report plots) and checks the machine's own tools:
+(`tcllib` for sha256, `tcllib-critcl` for its C hash, `python3-matplotlib` for report plots) and checks the machine's own tools:
 ngspice 45, OpenSTA (`sta`), Yosys and the kit in `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to
 /opt/pdk; PDK is set to ihp-sg13g2 by the Makefile, since the kit's .spiceinit needs it).
 
 ## What `make characterise` does
-For each cell (default: every description in `cells/`, 82 of the kit's 84: 66 derived from the
-netlist, 16 sequential described by hand; `liberty/tt/` holds 80 of them, see UNMET.md) at the
+For each cell (default: every description in `cells/`, all 84 of the kit's: 66 derived from the
+netlist, 16 sequential and 2 passive (antenna diode, bus keeper) described by hand;
+`liberty/tt/` holds all 84) at the
 tt corner (mos_tt, 1.2 V, 25 C, read from the kit's typ_1p20V_25C header; `CORNER=` another):
 - one ngspice session per arc, direction and load: models and cell netlists loaded once, the
   seven slews run with `alter`, `tran`, `meas`, results printed as `RESULT name value`
@@ -23,8 +24,10 @@ tt corner (mos_tt, 1.2 V, 25 C, read from the kit's typ_1p20V_25C header; `CORNE
 - sessions run in a pool of `-j` ngspice processes (default: the number of cores; `make
   characterise J=4`), each with one OpenMP thread, with a results cache keyed on SHA-256 of
   the deck, the kit's model files, the cell netlist, the ngspice version line and the ngspice
-  binary's own SHA-256 (`work/cache`); each entry carries a checksum of its content, and a
-  damaged entry is re-run with a one-line note; jobs of one run with the same deck run once;
+  binary's own SHA-256 (`work/cache`; a deck of a cell with diodes loads `cornerDIO.lib`'s
+  section beside the MOS one and carries the SHA-256 of that file and the files it
+  includes); each entry carries a checksum of its content, and a damaged entry is re-run
+  with a one-line note; jobs of one run with the same deck run once;
 - every result is checked before it is accepted or cached (`impulse::run::check_ranges`: plain
   finite numbers, no name printed twice, delays and transitions positive and inside the
   session's window, energies within 10 pJ, pin capacitances within 0.01 fF .. 1 pF); a session
@@ -45,8 +48,10 @@ axis), so 8x9 tables in templates of our own (`impulse::char::delay_grid`); cons
 kit's 4x4 plus 100 and 250 ps on each axis (`impulse::constraint::grid`), then every grid
 cell's centre is searched and, where interpolation misses it by more than the direct checks'
 bar, the table gets its own finer axes (`impulse::constraint::refine_axes`; `fit` takes
-refinements back, least needed first, where a file would reach 50 KB). Pin
-capacitance is transition-matched (issue 22, `lib/impulse/captime.tcl`): a kit inv_1 drives a
+refinements back, least needed first, where a file would reach 50 KB; before that such a file
+is indented one space a level instead of two, then its leakage states that differ in one pin
+merge where each stays within the 1% power bound of the value written). Pin capacitance of an
+input is transition-matched (issue 22, `lib/impulse/captime.tcl`): a kit inv_1 drives a
 net with a companion capacitor and either the pin (one instance per state of the cell's other
 inputs) or a ladder of plain capacitors, all in one transient; the pin's value is the
 capacitor that gives the net the same 20-80% transition. `rise/fall_capacitance` is the mean
@@ -56,7 +61,8 @@ max paths, smallest on min paths). The whole charge the pin's source delivers (r
 `charge_capacitance`, and the part of it beyond the timing capacitance goes into the pin's
 rise_power, so OpenSTA's power still books the whole charge (`reports/captime.md`,
 `tclsh bench/captime.tcl`). Re-measure the capacitance of an existing library folder, nothing
-else: `tclsh scripts/captime_refresh.tcl -corner CORNER -j N` (two sessions per input pin).
+else: `tclsh bin/impulse capacitance -corner CORNER -j N` (two sessions per input pin).
+Inout pins and quasi-static ones (impulse::passive) keep their charge capacitance alone.
 
 Combinational cells are derived, not described by hand (`impulse derive CELL ...`,
 `lib/impulse/derive.tcl`, writes `cells/<cell>.tcl` with a header saying so): a port on gates
@@ -74,6 +80,22 @@ disable arcs as the driver's own current (through a 0 V source) falling to a ten
 Tie cells have a function and leakage, decaps and fillers `is_decap_cell`/`is_filler_cell`
 (and `dont_touch`/`dont_use` as the kit marks them). Sequential cells keep hand-written
 descriptions.
+Two cells have pins that are not gates, described by hand (`lib/impulse/passive.tcl`):
+sg13g2_antennanp (A on an n+/substrate and a p+/n-well diode: `antenna_diode_type :
+power_and_ground`, A's `antenna_diode_related_power_pins`/`_ground_pins`) and sg13g2_sighold
+(SH `inout` with `driver_type : bus_hold`, a weak inverter loop holding SH). Their leakage is
+one operating point per state, the power every source puts into the cell (pin sources
+included: at A = 1 the n-diode's reverse current comes from A's driver), with gmin 1e-21
+(ngspice's default 1e-12 S across each diode junction was all of antennanp's A = 0 figure).
+antennanp's pin capacitance is C(V) from `ac` integrated over 0..VDD / VDD: the kit's
+dantenna model stops every transient (transit time 700 ns on a soft breakdown behind its
+series resistance, `tclsh bench/passive.tcl`, reports/passive.md; where a transient runs the
+two methods agree within 0.35%, or 3.3% with only the n-diode's series resistance removed, its
+transit-time charge left in); its pin power is the energy VDD's source gives per A edge, VDD
+x the transcapacitance into VDD integrated over the swing (the p-diode's charge: -1.61 fJ as A
+rises, +1.61 fJ as it falls, at every slew). sighold's SH capacitance is the transient charge
+(it includes the fight with the weak pair) and its pin power VDD's energy per SH edge. Its
+Verilog model is a pull-strength buffer of SH, checked in Icarus to hold SH after every release.
 
 Corners are the kit's shipped Liberty files (`tt`, `ss`, `ff`, `tt_1p50V`, `ss_1p35V`,
 `ff_1p65V`: voltage and temperature from each header); the model section of each is measured
@@ -111,28 +133,35 @@ tasks ends 2.5 s after sbatch. `make test` installs slurm-wlm and munge from Deb
 byte-identical to the local pool's), cancels a task mid-run and stops the daemons.
 
 ## Layout
-- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `constraint`, `conreport`, `detect`, `bench`, `silicon`, `derive`)
+- `lib/impulse/` the Tcl package, one namespace per concern (`util`, `cmd`, `kit`, `run`, `engine`, `char`, `cell`, `liberty`, `meter`, `power`, `compare`, `constraint`, `conreport`, `detect`, `bench`, `silicon`, `derive`, `passive`)
 - `cells/` one description per cell (pins, state, arcs with their stimuli), checked against the kit netlist; combinational ones generated by `impulse derive`
 - `corners/sections.tcl` the measured model section of each corner (`bench/corners.tcl`)
 - `bench/` benchmark and study scripts that print figures (not tests); `tclsh bench/constraints.tcl -j 3` writes `reports/constraints.md` (constraint criterion, near-zero bounds, direct off-grid searches, kit comparison)
-- `bin/impulse` the command line
+- `bin/impulse` the command line, the one way in for every make target: one spec per command (`impulse::cmd::define NAME SYNOPSIS HELP BODY`, `lib/impulse/cmd.tcl`), from which `tclsh bin/impulse help`, `help CMD` and the argument check come; a missing option value, an unknown option or a missing argument is a numbered one-line error
+- `scripts/` the longer command bodies bin/impulse sources (`check.tcl`, `bench.tcl`, `views.tcl`, `power_report.tcl`, `power_refresh.tcl`; none parses arguments), the OpenSTA/Yosys scripts the package runs, `setup.sh` and the Slurm helpers
+- `docs/errors.md` every error number (`IMPULSE-nnnn`: each error is one line starting with it) with its cause and fix; `tests/cmd.test` checks every number used is listed and every one listed is used
 - `templates/` SPICE deck templates with `{{NAME}}` placeholders
 - `verilog/` one Verilog model per cell, written from `cells/` by `make verilog` (gate primitives, a UDP per state group, specify paths per Liberty arc, timing checks per constraint group), each proved equal to its Liberty cell in Yosys (`lib/impulse/verilog.tcl`)
-- `tests/` tcltest suites (`tests/all.tcl`), `tests/cases/` inputs we wrote, `tests/fixtures/` inputs from elsewhere
+- `tests/` tcltest suites (`tests/all.tcl`; ids name what they test; `tests/helpers.tcl`: the `numbers` matchers, relative tolerance with an absolute floor), `tests/cases/` inputs we wrote (`tests/cases/golden/`: the Liberty writer's golden files, rewritten on purpose only by `tclsh tests/cases/golden/write.tcl`, diffed by `tests/golden.test`), `tests/fixtures/` inputs from elsewhere
 - `reports/` short reports written by make targets
 - `work/` (ignored) decks, logs, caches
 
 ## Targets
+Every target's Tcl runs as `tclsh bin/impulse COMMAND ...` (`make test`: `impulse test`, which
+runs `tests/all.tcl` with its `-file`/`-match`); `tclsh bin/impulse help` lists the commands.
 - `make characterise` (main job), `make test`, `make ci` (the landing check: `make test` with
   `IMPULSE_LANDING=1`, which also characterises a cell sample afresh and checks it)
-- `make merge`, `make lint-liberty`: merge `liberty/tt/*.lib` and check it in OpenSTA and Yosys
-- `make check`: accuracy against the kit's tables and against direct off-grid runs -> `reports/accuracy.md`
-- `make bench`: the ring-oscillator correlation bench -> `reports/ring-bench.md`
+- `make merge`, `make lint-liberty` (`impulse merge`, `impulse lint-liberty`): merge `liberty/tt/*.lib` and check it in OpenSTA and Yosys
+- `make check` (`impulse check`): accuracy against the kit's tables and against direct off-grid runs -> `reports/accuracy.md`
+- `make bench` (`impulse bench`): the ring-oscillator correlation bench -> `reports/ring-bench.md`
 - `tclsh bench/events.tcl -j 3`: every edge kind of the sequential cells metered against the energy the tables book (per edge and per cycle) -> `reports/events.md`
+- `tclsh bench/sta_when.tcl`: how OpenSTA's report_power reads a pin held by set_case_analysis, set_logic_one, a tie or set_power_activity in a `when` (a held pin reads the default input duty, 0.5, unless its activity is set) -> `reports/sta-when.md`
 - `tclsh bench/gcd.tcl` (after `make merge`): gcd synthesized onto our library and the kit's, cell mix, area, worst paths -> `reports/gcd.md`
 - `tclsh bench/paths.tcl -j 2` (after `make merge`): gcd's worst setup and hold paths in OpenSTA, each simulated in ngspice with every fanout pin of every path net a real kit cell (other inputs sensitising, then holding), arrival per stage and end to end, and each stage alone on a ramp of its path input's transition -> `reports/paths.md`
 - `tclsh bench/captime.tcl`: the timing capacitance's method and spread per pin (states, conditions, delay- vs transition-matched, the charge, the kit's for comparison) -> `reports/captime.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
+- `tclsh bin/impulse power-report -j 3`: every power table against the kit's, the window phase, the step error and the divider's energy balance -> `reports/power.md`; `tclsh bin/impulse power-refresh CELL ...`: re-characterise cells keeping their constraint groups
+- `tclsh bench/passive.tcl`: the antenna diode's transient stop measured (which diode, which model parameter), transient against quasi-static capacitance, op leakage against gmin -> `reports/passive.md`
 - `make verilog`: write `verilog/<cell>.v` and prove each equal to `liberty/tt/<cell>.lib` (Yosys sat; sequential cells over every single-input-change sequence of 2n+4 steps)
 - `make views`: models proved, SDF written by OpenSTA from our Liberty and read back (every cell, the ring bench, gcd), the ring in Icarus with our models and SDF against OpenSTA and ngspice -> `reports/views.md`
 - `make release VERSION=x.y`: refused while `UNMET.md` (the figures not met yet: figure, bar,

@@ -1,6 +1,6 @@
 # Timing capacitance: method and measured spread
 
-    tclsh bench/captime.tcl    (the characterisation's own sessions; cached after scripts/captime_refresh.tcl)
+    tclsh bench/captime.tcl    (the characterisation's own sessions; cached after `impulse capacitance`)
 
 Method (lib/impulse/captime.tcl, templates/captime_*.sp): a kit inv_1 drives a net carrying a companion capacitor
 and either the real pin (one instance per state of the cell's other inputs: every combination
@@ -17,16 +17,19 @@ the previous method) stays in the file as `charge_capacitance`, and
 internal_power group of the pin; one made where the pin had none), so OpenSTA's switching plus
 internal power still books the whole charge.
 
-## Spread over 376 pin directions (72 cells)
+Measured here but not in its file (which keeps the charge capacitance): sg13g2_sdfbbp_1 (the ranges and
+charge attribute would take it over the 50 KB rule; UNMET.md).
+
+## Spread over 396 pin directions (74 cells)
 
 | figure | median | largest |
 |---|---|---|
-| range over states (max - min) / nominal | +15.3% | 91.6% |
-| over conditions, worst state | +11.7% | 37.0% |
-| transition-matched - delay-matched, / nominal | +12.5% | 40.6% |
-| timing nominal vs charge | -18.4% | 42.3% |
-| timing nominal vs kit nominal (comparison only) | -6.4% | 82.3% |
-| timing range max vs kit range max (comparison only) | -8.1% | 44.8% |
+| range over states (max - min) / nominal | +15.2% | 91.6% |
+| over conditions, worst state | +12.0% | 37.0% |
+| transition-matched - delay-matched, / nominal | +12.8% | 40.6% |
+| timing nominal vs charge | -18.2% | 42.3% |
+| timing nominal vs kit nominal (comparison only) | -6.3% | 82.3% |
+| timing range max vs kit range max (comparison only) | -8.0% | 44.8% |
 
 ## Per pin (fF)
 
@@ -384,6 +387,16 @@ internal power still books the whole charge.
 | sdfrbp_1 | SCD | fall | 3.524 | 2.451 | 2.009..2.573 | 23.0% | 11.2% | 2.249 / 2.451 | 2.841 | 2.530..3.028 |
 | sdfrbp_1 | SCE | rise | 6.130 | 5.975 | 5.474..6.249 | 13.0% | 13.9% | 4.541 / 5.975 | 5.088 | 4.449..5.782 |
 | sdfrbp_1 | SCE | fall | 6.063 | 5.330 | 5.080..5.484 | 7.6% | 12.2% | 4.425 / 5.330 | 4.601 | 4.410..5.100 |
+| sdfrbp_2 | CLK | rise | 3.749 | 3.457 | 3.436..3.463 | 0.8% | 24.7% | 2.710 / 3.457 | 2.979 | 2.730..3.178 |
+| sdfrbp_2 | CLK | fall | 3.749 | 3.083 | 3.074..3.086 | 0.4% | 14.7% | 2.613 / 3.083 | 2.886 | 2.675..3.084 |
+| sdfrbp_2 | D | rise | 3.524 | 2.736 | 2.141..2.994 | 31.2% | 22.7% | 2.366 / 2.736 | 2.801 | 2.464..3.052 |
+| sdfrbp_2 | D | fall | 3.524 | 2.450 | 2.008..2.572 | 23.0% | 11.2% | 2.250 / 2.450 | 2.735 | 2.419..2.923 |
+| sdfrbp_2 | RESET_B | rise | 3.935 | 4.253 | 4.188..4.497 | 7.3% | 3.9% | 3.547 / 4.253 | 5.108 | 5.108..5.108 |
+| sdfrbp_2 | RESET_B | fall | 3.799 | 3.858 | 3.841..3.923 | 2.1% | 5.8% | 3.847 / 3.858 | 5.108 | 4.784..5.317 |
+| sdfrbp_2 | SCD | rise | 3.524 | 2.736 | 2.140..2.993 | 31.2% | 22.7% | 2.366 / 2.736 | 2.904 | 2.570..3.153 |
+| sdfrbp_2 | SCD | fall | 3.524 | 2.451 | 2.009..2.573 | 23.0% | 11.2% | 2.249 / 2.451 | 2.838 | 2.524..3.025 |
+| sdfrbp_2 | SCE | rise | 6.130 | 5.975 | 5.474..6.249 | 13.0% | 13.9% | 4.541 / 5.975 | 5.088 | 4.446..5.782 |
+| sdfrbp_2 | SCE | fall | 6.063 | 5.330 | 5.080..5.484 | 7.6% | 12.2% | 4.425 / 5.330 | 4.601 | 4.415..5.100 |
 | sdfrbpq_1 | CLK | rise | 3.749 | 3.469 | 3.441..3.494 | 1.5% | 24.9% | 2.710 / 3.469 | 2.978 | 2.730..3.178 |
 | sdfrbpq_1 | CLK | fall | 3.749 | 3.087 | 3.082..3.089 | 0.2% | 14.6% | 2.613 / 3.087 | 2.886 | 2.673..3.084 |
 | sdfrbpq_1 | D | rise | 3.524 | 2.736 | 2.141..2.994 | 31.2% | 22.7% | 2.366 / 2.736 | 2.803 | 2.467..3.054 |
@@ -394,6 +407,16 @@ internal power still books the whole charge.
 | sdfrbpq_1 | SCD | fall | 3.524 | 2.451 | 2.009..2.573 | 23.0% | 11.2% | 2.249 / 2.451 | 2.841 | 2.528..3.028 |
 | sdfrbpq_1 | SCE | rise | 6.130 | 5.975 | 5.474..6.249 | 13.0% | 13.9% | 4.541 / 5.975 | 5.087 | 4.445..5.782 |
 | sdfrbpq_1 | SCE | fall | 6.063 | 5.330 | 5.080..5.484 | 7.6% | 12.2% | 4.425 / 5.330 | 4.601 | 4.411..5.100 |
+| sdfrbpq_2 | CLK | rise | 3.749 | 3.464 | 3.441..3.470 | 0.8% | 24.6% | 2.710 / 3.464 | 2.979 | 2.729..3.178 |
+| sdfrbpq_2 | CLK | fall | 3.749 | 3.087 | 3.082..3.089 | 0.2% | 14.6% | 2.613 / 3.087 | 2.886 | 2.673..3.084 |
+| sdfrbpq_2 | D | rise | 3.524 | 2.736 | 2.141..2.994 | 31.2% | 22.7% | 2.366 / 2.736 | 2.801 | 2.464..3.052 |
+| sdfrbpq_2 | D | fall | 3.524 | 2.450 | 2.008..2.572 | 23.0% | 11.2% | 2.250 / 2.450 | 2.735 | 2.419..2.923 |
+| sdfrbpq_2 | RESET_B | rise | 3.935 | 4.251 | 4.186..4.495 | 7.3% | 3.8% | 3.549 / 4.251 | 5.106 | 5.106..5.106 |
+| sdfrbpq_2 | RESET_B | fall | 3.799 | 3.857 | 3.839..3.922 | 2.1% | 5.8% | 3.849 / 3.857 | 5.106 | 4.808..5.314 |
+| sdfrbpq_2 | SCD | rise | 3.524 | 2.736 | 2.140..2.993 | 31.2% | 22.7% | 2.366 / 2.736 | 2.905 | 2.570..3.154 |
+| sdfrbpq_2 | SCD | fall | 3.524 | 2.451 | 2.009..2.573 | 23.0% | 11.2% | 2.249 / 2.451 | 2.839 | 2.528..3.026 |
+| sdfrbpq_2 | SCE | rise | 6.130 | 5.975 | 5.474..6.249 | 13.0% | 13.9% | 4.541 / 5.975 | 5.087 | 4.444..5.782 |
+| sdfrbpq_2 | SCE | fall | 6.063 | 5.330 | 5.080..5.484 | 7.6% | 12.2% | 4.425 / 5.330 | 4.6 | 4.410..5.100 |
 | slgcp_1 | CLK | rise | 5.518 | 6.132 | 5.732..6.332 | 9.8% | 17.5% | 4.392 / 6.132 | 5.042 | 4.389..5.822 |
 | slgcp_1 | CLK | fall | 5.446 | 5.090 | 4.965..5.153 | 3.7% | 15.7% | 4.459 / 5.090 | 4.915 | 4.542..5.197 |
 | slgcp_1 | GATE | rise | 2.799 | 2.398 | 1.711..2.955 | 51.9% | 31.4% | 1.802 / 2.398 | 2.334 | 2.141..2.493 |

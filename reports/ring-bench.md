@@ -16,17 +16,19 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 | div2 period (ps) | 2474.59 | 2743.39 | 8000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
 | div3 period (ps) | 4949.18 | 5486.77 | 16000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
 | div4 period (ps) | 9898.35 | 10973.55 | 32000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
-| tap rise -> div1 (clock-to-Q) (ps) | 218.52 | 225.24 |  | -2.98% |  |  | 10.0% | yes |
-| tap rise -> div4 (four flops) (ps) | 851.03 | 870.90 |  | -2.28% |  |  | 10.0% | yes |
-| ring supply power (uW) | 181.11 | 162.34 | 213.30 | +11.57% | -15.09% | -23.89% | 10.2% | **no** |
-| divider supply power (uW) | 165.56 | 149.81 | 50.40 | +10.51% | +228.49% | +197.24% | 11.6% | yes |
+| tap rise -> div1 (clock-to-Q) (ps) | 218.47 | 225.24 |  | -3.00% |  |  | 10.0% | yes |
+| tap rise -> div4 (four flops) (ps) | 850.85 | 870.90 |  | -2.30% |  |  | 10.0% | yes |
+| ring supply power (uW) | 181.12 | 162.34 | 213.30 | +11.57% | -15.09% | -23.89% | 10.2% | **no** |
+| divider supply power (uW) | 165.42 | 149.81 | 50.40 | +10.42% | +228.21% | +197.24% | 10.3% | **no** |
 
 ## STA prediction
 
 The ring is opened at the NAND's feedback input B (a new input port ring_fb drives it); the
 capacitance of the cut pin goes back on ring_out with set_load (rise and fall values from the
 library), as do each divider flop's CLK pin on the net that clocked it, and the deck's 5 fF on
-every output. en and rst_n are held at 1 (set_case_analysis), wire load model Zero. The 11
+every output. en and rst_n are held at 1 (set_case_analysis, and for report_power
+set_power_activity -density 0 -duty 1: OpenSTA's power engine reads a case-held pin as an
+input at the default activity, reports/sta-when.md), wire load model Zero. The 11
 stages are timed for a rising and a falling start; the input transition of each start is
 iterated until it equals the tap's transition of the same direction (moved < 1e-6 ns after
 2 iterations). Period = the two chain delays added.
@@ -36,10 +38,10 @@ iterated until it equals the tap's transition of the same direction (moved < 1e-
 | chain, rising start (ps) | 315.79 |
 | chain, falling start (ps) | 302.86 |
 | tap rise / fall transition, 20-80% (ps) | 54.43 / 37.44 |
-| flop 1 CLK rise -> Q rise (ps) | 218.52 |
-| flop 2 CLK rise -> Q rise (ps) | 214.24 |
-| flop 3 CLK rise -> Q rise (ps) | 214.24 |
-| flop 4 CLK rise -> Q rise (ps) | 204.03 |
+| flop 1 CLK rise -> Q rise (ps) | 218.47 |
+| flop 2 CLK rise -> Q rise (ps) | 214.20 |
+| flop 3 CLK rise -> Q rise (ps) | 214.19 |
+| flop 4 CLK rise -> Q rise (ps) | 203.99 |
 
 The divider path: each flop's CLK is a cut port clocked by an ideal clock whose transition is
 the rising transition of the net it was cut from (the tap's for div1); the stages' CLK->Q
@@ -62,11 +64,11 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 121.796 | 278.865 |  |
+| ngspice wall time (s) | 147.533 | 301.572 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
 
 ## Bounds
 
-Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (9.80%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 10.21%; 1.79% for dfrbp_1, the divider row, so 11.60%).
+Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (9.80%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 10.21%; 0.51% for dfrbp_1, the divider row, so 10.32%).
