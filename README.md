@@ -158,6 +158,7 @@ runs `tests/all.tcl` with its `-file`/`-match`); `tclsh bin/impulse help` lists 
 - `tclsh bench/sta_when.tcl`: how OpenSTA's report_power reads a pin held by set_case_analysis, set_logic_one, a tie or set_power_activity in a `when` (a held pin reads the default input duty, 0.5, unless its activity is set) -> `reports/sta-when.md`
 - `tclsh bench/gcd.tcl` (after `make merge`): gcd synthesized onto our library and the kit's, cell mix, area, worst paths -> `reports/gcd.md`
 - `tclsh bench/paths.tcl -j 2` (after `make merge`): gcd's worst setup and hold paths in OpenSTA, each simulated in ngspice with every fanout pin of every path net a real kit cell (other inputs sensitising, then holding), arrival per stage and end to end, and each stage alone on a ramp of its path input's transition -> `reports/paths.md`
+- `tclsh bin/impulse capacitance ?-corner C? ?-j N? ?CELL ...?`: re-measure only the pin capacitance of a library folder (the timing capacitance, its ranges, the charge booked as pin power; nothing else moves), for any corner
 - `tclsh bench/captime.tcl`: the timing capacitance's method and spread per pin (states, conditions, delay- vs transition-matched, the charge, the kit's for comparison) -> `reports/captime.md`
 - `make meter-report`: the power meter on the notes' two examples -> `reports/power-meter.md`
 - `tclsh bin/impulse power-report -j 3`: every power table against the kit's, the window phase, the step error and the divider's energy balance -> `reports/power.md`; `tclsh bin/impulse power-refresh CELL ...`: re-characterise cells keeping their constraint groups
