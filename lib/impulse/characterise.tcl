@@ -22,6 +22,15 @@
 namespace eval ::impulse::char {
     variable TSET 0.5e-9
     variable SETTLE_R 2.5e4
+    # Which input capacitance a characterisation writes: 0, the charge capacitance (the charge
+    # the pin draws per volt of full swing, right for power); 1, the timing capacitance of
+    # impulse::captime (transition-matched, with ranges; the rest of the charge booked as pin
+    # power). 0 while the arcs are measured with linear-ramp inputs: those tables run 7-14% fast
+    # for a gate-driven edge, which the charge capacitance offsets; with the timing capacitance
+    # the ring bench's period reads -9.8% (+0.28% with the charge one), gcd's worst setup path
+    # -0.53% (+5.03%). `impulse capacitance` writes the timing capacitance into a folder on
+    # demand (UNMET.md, issue 22).
+    variable TIMING_CAPS 0
     variable PRE_SLEW 50e-12
     # Maximum time step: a fraction of the fastest edge in the point (see reports/performance.md).
     variable STEP_FRACTION 0.05
@@ -440,7 +449,7 @@ proc ::impulse::char::jobs {desc corner} {
     }
     foreach pin [::impulse::passive::driven $desc] {
         lappend jobs [pin_cap_job $desc $corner $pin]
-        if {[::impulse::captime::measured $desc $pin]} { lappend jobs [::impulse::captime::job $desc $corner $pin] }
+        if {$::impulse::char::TIMING_CAPS && [::impulse::captime::measured $desc $pin]} { lappend jobs [::impulse::captime::job $desc $corner $pin] }
     }
     lappend jobs {*}[::impulse::power::jobs $desc $corner]
     return $jobs

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -383,15 +382,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00251095;
-      rise_capacitance : 0.00243169;
-      rise_capacitance_range (0.00207355, 0.00259556);
-      fall_capacitance : 0.00251095;
-      fall_capacitance_range (0.00221048, 0.00277106);
-      charge_capacitance : 0.00315816;
+      capacitance : 0.00317131;
+      rise_capacitance : 0.00315816;
+      fall_capacitance : 0.00317131;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001421, -0.001421, -0.001421, -0.001421, -0.00142, -0.00142, -0.001418");
+          values ("-0.001978, -0.001978, -0.001978, -0.001978, -0.001977, -0.001977, -0.001975");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002579, 0.002579, 0.002579, 0.002579, 0.002579, 0.00258, 0.002581");
@@ -402,15 +398,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00272168;
-      rise_capacitance : 0.00272168;
-      rise_capacitance_range (0.00251114, 0.00307114);
-      fall_capacitance : 0.00256845;
-      fall_capacitance_range (0.00249018, 0.00273748);
-      charge_capacitance : 0.0031101;
+      capacitance : 0.0031101;
+      rise_capacitance : 0.0031101;
+      fall_capacitance : 0.00305398;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001998, -0.001998, -0.001998, -0.001998, -0.001998, -0.001998, -0.001998");
+          values ("-0.002054, -0.002054, -0.002054, -0.002054, -0.002054, -0.002054, -0.002054");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002115, 0.00207, 0.002065, 0.002062, 0.00206, 0.002059, 0.002059");
@@ -421,15 +414,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00293186;
-      rise_capacitance : 0.00293186;
-      rise_capacitance_range (0.00205268, 0.0032419);
-      fall_capacitance : 0.00230966;
-      fall_capacitance_range (0.00193399, 0.00253982);
-      charge_capacitance : 0.00329998;
+      capacitance : 0.00330009;
+      rise_capacitance : 0.00329998;
+      fall_capacitance : 0.00330009;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0003307, -0.0003307, -0.0003307, -0.0003307, -0.0003306, -0.0003305, -0.0003304");
+          values ("-0.0004143, -0.0004143, -0.0004143, -0.0004143, -0.0004142, -0.0004141, -0.000414");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004151, 0.0004151, 0.0004151, 0.0004152, 0.0004152, 0.0004153, 0.0004155");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -431,15 +430,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00265491;
-      rise_capacitance : 0.00258155;
-      rise_capacitance_range (0.00217216, 0.00278093);
-      fall_capacitance : 0.00265491;
-      fall_capacitance_range (0.00230957, 0.00292989);
-      charge_capacitance : 0.00338219;
+      capacitance : 0.0033954;
+      rise_capacitance : 0.00338219;
+      fall_capacitance : 0.0033954;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001317, -0.001317, -0.001317, -0.001317, -0.001316, -0.001315, -0.001313");
+          values ("-0.001968, -0.001968, -0.001968, -0.001968, -0.001967, -0.001966, -0.001964");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002661, 0.002661, 0.002661, 0.002661, 0.002661, 0.002662, 0.002664");
@@ -450,15 +446,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00292533;
-      rise_capacitance : 0.00292533;
-      rise_capacitance_range (0.00268907, 0.0033257);
-      fall_capacitance : 0.00272611;
-      fall_capacitance_range (0.00265355, 0.00289995);
-      charge_capacitance : 0.00332677;
+      capacitance : 0.00332677;
+      rise_capacitance : 0.00332677;
+      fall_capacitance : 0.00326013;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002052, -0.002052, -0.002052, -0.002052, -0.002052, -0.002051, -0.002051");
+          values ("-0.002054, -0.002054, -0.002054, -0.002054, -0.002054, -0.002053, -0.002053");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002126, 0.002073, 0.002068, 0.002064, 0.002062, 0.00206, 0.00206");
@@ -469,15 +462,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00301329;
-      rise_capacitance : 0.00301329;
-      rise_capacitance_range (0.00222443, 0.00328448);
-      fall_capacitance : 0.00242963;
-      fall_capacitance_range (0.00210005, 0.00262364);
-      charge_capacitance : 0.00352409;
+      capacitance : 0.00352421;
+      rise_capacitance : 0.00352409;
+      fall_capacitance : 0.00352421;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-6.906e-5, -6.906e-5, -6.906e-5, -6.906e-5, -6.896e-5, -6.886e-5, -6.856e-5");
+          values ("-0.0004141, -0.0004141, -0.0004141, -0.0004141, -0.000414, -0.0004139, -0.0004136");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004153, 0.0004153, 0.0004153, 0.0004153, 0.0004154, 0.0004156, 0.0004158");

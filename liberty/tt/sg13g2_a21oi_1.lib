@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -383,15 +382,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00283803;
-      rise_capacitance : 0.00272768;
-      rise_capacitance_range (0.00234206, 0.00295534);
-      fall_capacitance : 0.00283803;
-      fall_capacitance_range (0.00249493, 0.0031292);
-      charge_capacitance : 0.00359032;
+      capacitance : 0.0036049;
+      rise_capacitance : 0.00359032;
+      fall_capacitance : 0.0036049;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001554, -0.001554, -0.001554, -0.001554, -0.001553, -0.001552, -0.001551");
+          values ("-0.002218, -0.002218, -0.002218, -0.002218, -0.002217, -0.002216, -0.002215");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002909, 0.002909, 0.002909, 0.002909, 0.00291, 0.00291, 0.002912");
@@ -402,15 +398,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00308917;
-      rise_capacitance : 0.00308917;
-      rise_capacitance_range (0.00285226, 0.00347625);
-      fall_capacitance : 0.00291473;
-      fall_capacitance_range (0.0028263, 0.00310907);
-      charge_capacitance : 0.00353494;
+      capacitance : 0.00353494;
+      rise_capacitance : 0.00353494;
+      fall_capacitance : 0.00347032;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002219, -0.002219, -0.002219, -0.002219, -0.002219, -0.002219, -0.002218");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002303");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002374, 0.002322, 0.002316, 0.002312, 0.00231, 0.002309, 0.002308");
@@ -421,15 +414,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00295138;
-      rise_capacitance : 0.00295138;
-      rise_capacitance_range (0.00232082, 0.00316552);
-      fall_capacitance : 0.00253247;
-      fall_capacitance_range (0.00220641, 0.00271391);
-      charge_capacitance : 0.00374892;
+      capacitance : 0.0037491;
+      rise_capacitance : 0.00374892;
+      fall_capacitance : 0.0037491;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0003773, 0.0003773, 0.0003773, 0.0003773, 0.0003773, 0.0003774, 0.0003775");
+          values ("-0.0004628, -0.0004628, -0.0004628, -0.0004628, -0.0004628, -0.0004627, -0.0004626");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004634, 0.0004634, 0.0004634, 0.0004634, 0.0004634, 0.0004635, 0.0004636");

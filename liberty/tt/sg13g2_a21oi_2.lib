@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -431,15 +430,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00519166;
-      rise_capacitance : 0.00502489;
-      rise_capacitance_range (0.00423099, 0.00538411);
-      fall_capacitance : 0.00519166;
-      fall_capacitance_range (0.00447576, 0.00585237);
-      charge_capacitance : 0.00644796;
+      capacitance : 0.00647305;
+      rise_capacitance : 0.00644796;
+      fall_capacitance : 0.00647305;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.003317, -0.003316, -0.003316, -0.003316, -0.003315, -0.003314, -0.003311");
+          values ("-0.004175, -0.004174, -0.004174, -0.004174, -0.004173, -0.004172, -0.004169");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.005281, 0.005281, 0.005281, 0.005282, 0.005282, 0.005283, 0.005285");
@@ -450,15 +446,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00560597;
-      rise_capacitance : 0.00560597;
-      rise_capacitance_range (0.00518401, 0.00633293);
-      fall_capacitance : 0.00534248;
-      fall_capacitance_range (0.00515555, 0.00579373);
-      charge_capacitance : 0.0063577;
+      capacitance : 0.0063577;
+      rise_capacitance : 0.0063577;
+      fall_capacitance : 0.00625698;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.004245, -0.004245, -0.004245, -0.004245, -0.004244, -0.004244, -0.004244");
+          values ("-0.004281, -0.004281, -0.004281, -0.004281, -0.00428, -0.00428, -0.00428");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.004413, 0.004318, 0.004306, 0.004299, 0.004294, 0.004291, 0.004289");
@@ -469,15 +462,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0059737;
-      rise_capacitance : 0.0059737;
-      rise_capacitance_range (0.00412484, 0.00662083);
-      fall_capacitance : 0.00470903;
-      fall_capacitance_range (0.0039282, 0.00517462);
-      charge_capacitance : 0.00671936;
+      capacitance : 0.00671968;
+      rise_capacitance : 0.00671936;
+      fall_capacitance : 0.00671968;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0006431, -0.0006431, -0.0006431, -0.000643, -0.000643, -0.0006429, -0.0006427");
+          values ("-0.000785, -0.000785, -0.000785, -0.0007849, -0.0007849, -0.0007848, -0.0007846");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0007861, 0.0007861, 0.0007861, 0.0007861, 0.0007862, 0.0007863, 0.0007865");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -686,15 +685,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00283975;
-      rise_capacitance : 0.00276676;
-      rise_capacitance_range (0.00233896, 0.00296723);
-      fall_capacitance : 0.00283975;
-      fall_capacitance_range (0.00249312, 0.00305711);
-      charge_capacitance : 0.00356958;
+      capacitance : 0.0035876;
+      rise_capacitance : 0.00356958;
+      fall_capacitance : 0.0035876;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00148, -0.00148, -0.00148, -0.00148, -0.001479, -0.001478, -0.001477");
+          values ("-0.002218, -0.002218, -0.002218, -0.002218, -0.002217, -0.002216, -0.002215");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002909, 0.00291, 0.00291, 0.00291, 0.00291, 0.002911, 0.002912");
@@ -705,15 +701,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00305024;
-      rise_capacitance : 0.00305024;
-      rise_capacitance_range (0.00286486, 0.0034493);
-      fall_capacitance : 0.00289459;
-      fall_capacitance_range (0.00283815, 0.0030432);
-      charge_capacitance : 0.00351437;
+      capacitance : 0.00351437;
+      rise_capacitance : 0.00351437;
+      fall_capacitance : 0.00345258;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00221, -0.00221, -0.00221, -0.002209, -0.002209, -0.002209, -0.002209");
+          values ("-0.002304, -0.002304, -0.002304, -0.002303, -0.002303, -0.002303, -0.002303");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002375, 0.002322, 0.002316, 0.002313, 0.00231, 0.002309, 0.002308");
@@ -724,15 +717,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00269431;
-      rise_capacitance : 0.00269431;
-      rise_capacitance_range (0.00226597, 0.00300496);
-      fall_capacitance : 0.00262699;
-      fall_capacitance_range (0.00211157, 0.00292262);
-      charge_capacitance : 0.0035903;
+      capacitance : 0.00360487;
+      rise_capacitance : 0.0035903;
+      fall_capacitance : 0.00360487;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001375, -0.001375, -0.001375, -0.001375, -0.001374, -0.001373, -0.001372");
+          values ("-0.002218, -0.002218, -0.002218, -0.002218, -0.002217, -0.002216, -0.002215");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002909, 0.00291, 0.00291, 0.00291, 0.00291, 0.002911, 0.002912");
@@ -743,15 +733,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00297619;
-      rise_capacitance : 0.00297619;
-      rise_capacitance_range (0.00228012, 0.00351224);
-      fall_capacitance : 0.00268524;
-      fall_capacitance_range (0.00209106, 0.002905);
-      charge_capacitance : 0.00353492;
+      capacitance : 0.00353492;
+      rise_capacitance : 0.00353492;
+      fall_capacitance : 0.00346993;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002271, -0.002271, -0.002271, -0.00227, -0.00227, -0.00227, -0.00227");
+          values ("-0.002304, -0.002304, -0.002304, -0.002303, -0.002303, -0.002303, -0.002303");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002375, 0.002322, 0.002316, 0.002313, 0.00231, 0.002309, 0.002308");
@@ -762,15 +749,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00278111;
-      rise_capacitance : 0.00278111;
-      rise_capacitance_range (0.00231727, 0.00314408);
-      fall_capacitance : 0.00240112;
-      fall_capacitance_range (0.00220654, 0.00262526);
-      charge_capacitance : 0.00374893;
+      capacitance : 0.00374908;
+      rise_capacitance : 0.00374893;
+      fall_capacitance : 0.00374908;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0004083, 0.0004083, 0.0004084, 0.0004084, 0.0004084, 0.0004085, 0.0004087");
+          values ("-0.0004627, -0.0004627, -0.0004626, -0.0004626, -0.0004626, -0.0004625, -0.0004623");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004635, 0.0004635, 0.0004636, 0.0004636, 0.0004636, 0.0004637, 0.0004639");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -227,15 +226,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00224644;
-      rise_capacitance : 0.00217663;
-      rise_capacitance_range (0.00185064, 0.00250262);
-      fall_capacitance : 0.00224644;
-      fall_capacitance_range (0.00197337, 0.00251951);
-      charge_capacitance : 0.00300014;
+      capacitance : 0.00300033;
+      rise_capacitance : 0.00300014;
+      fall_capacitance : 0.00300033;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0009539, -0.0009539, -0.0009539, -0.0009529, -0.0009529, -0.0009519, -0.0009509");
+          values ("-0.001646, -0.001646, -0.001646, -0.001645, -0.001645, -0.001644, -0.001643");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002246, 0.002246, 0.002246, 0.002246, 0.002247, 0.002247, 0.002248");
@@ -246,15 +242,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00267324;
-      rise_capacitance : 0.00267324;
-      rise_capacitance_range (0.00243953, 0.00290696);
-      fall_capacitance : 0.00232559;
-      fall_capacitance_range (0.00226969, 0.00238148);
-      charge_capacitance : 0.00295205;
+      capacitance : 0.00295205;
+      rise_capacitance : 0.00295205;
+      fall_capacitance : 0.00288334;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001657, -0.001657, -0.001657, -0.001657, -0.001657, -0.001657, -0.001656");
+          values ("-0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001783, 0.001738, 0.001733, 0.00173, 0.001728, 0.001727, 0.001726");

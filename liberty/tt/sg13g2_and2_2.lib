@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -251,15 +250,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00219017;
-      rise_capacitance : 0.00210596;
-      rise_capacitance_range (0.00184605, 0.00236588);
-      fall_capacitance : 0.00219017;
-      fall_capacitance_range (0.00196704, 0.00241331);
-      charge_capacitance : 0.00300015;
+      capacitance : 0.00300031;
+      rise_capacitance : 0.00300015;
+      fall_capacitance : 0.00300031;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.000801, -0.000801, -0.0008, -0.0008, -0.0008, -0.000799, -0.000797");
+          values ("-0.001646, -0.001646, -0.001645, -0.001645, -0.001645, -0.001644, -0.001642");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002246, 0.002246, 0.002247, 0.002247, 0.002247, 0.002248, 0.002249");
@@ -270,15 +266,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00265106;
-      rise_capacitance : 0.00265106;
-      rise_capacitance_range (0.00243782, 0.00286429);
-      fall_capacitance : 0.00229813;
-      fall_capacitance_range (0.00226813, 0.00232812);
-      charge_capacitance : 0.00295204;
+      capacitance : 0.00295204;
+      rise_capacitance : 0.00295204;
+      fall_capacitance : 0.00288319;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001596, -0.001595, -0.001595, -0.001595, -0.001595, -0.001595, -0.001595");
+          values ("-0.001722, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001783, 0.001738, 0.001733, 0.00173, 0.001728, 0.001727, 0.001727");

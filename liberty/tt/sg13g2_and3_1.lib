@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -311,15 +310,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00211683;
-      rise_capacitance : 0.00198827;
-      rise_capacitance_range (0.00184872, 0.00229328);
-      fall_capacitance : 0.00211683;
-      fall_capacitance_range (0.00197062, 0.002493);
-      charge_capacitance : 0.00300015;
+      capacitance : 0.00300032;
+      rise_capacitance : 0.00300015;
+      fall_capacitance : 0.00300032;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0009437, -0.0009437, -0.0009437, -0.0009437, -0.0009427, -0.0009417, -0.0009407");
+          values ("-0.001674, -0.001674, -0.001674, -0.001674, -0.001673, -0.001672, -0.001671");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002246, 0.002246, 0.002246, 0.002246, 0.002247, 0.002247, 0.002248");
@@ -330,15 +326,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00214555;
-      rise_capacitance : 0.00214555;
-      rise_capacitance_range (0.00176187, 0.00261222);
-      fall_capacitance : 0.00212129;
-      fall_capacitance_range (0.00187058, 0.00239391);
-      charge_capacitance : 0.00295206;
+      capacitance : 0.00295206;
+      rise_capacitance : 0.00295206;
+      fall_capacitance : 0.00288332;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001233, -0.001233, -0.001233, -0.001233, -0.001233, -0.001233, -0.001232");
+          values ("-0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723");
@@ -349,15 +342,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00253673;
-      rise_capacitance : 0.00253673;
-      rise_capacitance_range (0.00241775, 0.00281894);
-      fall_capacitance : 0.00229188;
-      fall_capacitance_range (0.00226892, 0.00231784);
-      charge_capacitance : 0.0029443;
+      capacitance : 0.0029443;
+      rise_capacitance : 0.0029443;
+      fall_capacitance : 0.00286714;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001541, -0.001541, -0.001541, -0.001541, -0.001541, -0.001541, -0.00154");
+          values ("-0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723");

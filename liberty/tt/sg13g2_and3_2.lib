@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -347,15 +346,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00209072;
-      rise_capacitance : 0.00196543;
-      rise_capacitance_range (0.00184475, 0.00221299);
-      fall_capacitance : 0.00209072;
-      fall_capacitance_range (0.00196541, 0.00240164);
-      charge_capacitance : 0.00300015;
+      capacitance : 0.00300031;
+      rise_capacitance : 0.00300015;
+      fall_capacitance : 0.00300031;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008121, -0.0008121, -0.0008111, -0.0008111, -0.0008111, -0.0008101, -0.0008081");
+          values ("-0.001674, -0.001674, -0.001673, -0.001673, -0.001673, -0.001672, -0.00167");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002246, 0.002246, 0.002247, 0.002247, 0.002247, 0.002248, 0.002249");
@@ -366,15 +362,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00214049;
-      rise_capacitance : 0.00214049;
-      rise_capacitance_range (0.0017604, 0.00259589);
-      fall_capacitance : 0.00210828;
-      fall_capacitance_range (0.00186935, 0.00234508);
-      charge_capacitance : 0.00295205;
+      capacitance : 0.00295205;
+      rise_capacitance : 0.00295205;
+      fall_capacitance : 0.00288317;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001209, -0.001208, -0.001208, -0.001208, -0.001208, -0.001208, -0.001208");
+          values ("-0.001722, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001724");
@@ -385,15 +378,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00253384;
-      rise_capacitance : 0.00253384;
-      rise_capacitance_range (0.00241692, 0.00281134);
-      fall_capacitance : 0.00228323;
-      fall_capacitance_range (0.00226772, 0.00230702);
-      charge_capacitance : 0.00294429;
+      capacitance : 0.00294429;
+      rise_capacitance : 0.00294429;
+      fall_capacitance : 0.002867;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001531, -0.00153, -0.00153, -0.00153, -0.00153, -0.00153, -0.00153");
+          values ("-0.001722, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001724, 0.001724");

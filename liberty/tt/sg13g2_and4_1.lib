@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -411,15 +410,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00205503;
-      rise_capacitance : 0.0019362;
-      rise_capacitance_range (0.00184707, 0.00218882);
-      fall_capacitance : 0.00205503;
-      fall_capacitance_range (0.00196835, 0.00245859);
-      charge_capacitance : 0.00300015;
+      capacitance : 0.0030003;
+      rise_capacitance : 0.00300015;
+      fall_capacitance : 0.0030003;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0009122, -0.0009112, -0.0009112, -0.0009112, -0.0009112, -0.0009102, -0.0009082");
+          values ("-0.001692, -0.001691, -0.001691, -0.001691, -0.001691, -0.00169, -0.001688");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002246, 0.002246, 0.002246, 0.002246, 0.002247, 0.002247, 0.002249");
@@ -430,15 +426,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00203309;
-      rise_capacitance : 0.00196398;
-      rise_capacitance_range (0.00175922, 0.0024674);
-      fall_capacitance : 0.00203309;
-      fall_capacitance_range (0.00186999, 0.00238626);
-      charge_capacitance : 0.00295206;
+      capacitance : 0.00295206;
+      rise_capacitance : 0.00295206;
+      fall_capacitance : 0.00288328;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001024, -0.001024, -0.001024, -0.001024, -0.001024, -0.001024, -0.001023");
+          values ("-0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723");
@@ -449,15 +442,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00212381;
-      rise_capacitance : 0.00212381;
-      rise_capacitance_range (0.00176219, 0.00257229);
-      fall_capacitance : 0.00212014;
-      fall_capacitance_range (0.00187146, 0.0023397);
-      charge_capacitance : 0.0029443;
+      capacitance : 0.0029443;
+      rise_capacitance : 0.0029443;
+      fall_capacitance : 0.00286712;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001186, -0.001186, -0.001186, -0.001186, -0.001186, -0.001186, -0.001185");
+          values ("-0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723");
@@ -468,15 +458,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00248628;
-      rise_capacitance : 0.00248628;
-      rise_capacitance_range (0.00241171, 0.00277623);
-      fall_capacitance : 0.00228872;
-      fall_capacitance_range (0.00226836, 0.0023199);
-      charge_capacitance : 0.00294022;
+      capacitance : 0.00294022;
+      rise_capacitance : 0.00294022;
+      fall_capacitance : 0.00285648;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001486, -0.001486, -0.001486, -0.001486, -0.001486, -0.001486, -0.001485");
+          values ("-0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001722, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001723");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -459,15 +458,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00204274;
-      rise_capacitance : 0.00192736;
-      rise_capacitance_range (0.0018436, 0.00213663);
-      fall_capacitance : 0.00204274;
-      fall_capacitance_range (0.00196403, 0.00238159);
-      charge_capacitance : 0.00300015;
+      capacitance : 0.00300031;
+      rise_capacitance : 0.00300015;
+      fall_capacitance : 0.00300031;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008003, -0.0008003, -0.0008003, -0.0008003, -0.0007993, -0.0007983, -0.0007973");
+          values ("-0.001691, -0.001691, -0.001691, -0.001691, -0.00169, -0.001689, -0.001688");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002246, 0.002246, 0.002247, 0.002247, 0.002247, 0.002248, 0.002249");
@@ -478,15 +474,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0020271;
-      rise_capacitance : 0.00196229;
-      rise_capacitance_range (0.00175845, 0.00246068);
-      fall_capacitance : 0.0020271;
-      fall_capacitance_range (0.00186908, 0.002343);
-      charge_capacitance : 0.00295205;
+      capacitance : 0.00295205;
+      rise_capacitance : 0.00295205;
+      fall_capacitance : 0.00288312;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001013, -0.001013, -0.001013, -0.001013, -0.001013, -0.001013, -0.001013");
+          values ("-0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001724, 0.001724");
@@ -497,15 +490,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00212296;
-      rise_capacitance : 0.00212296;
-      rise_capacitance_range (0.00176088, 0.00257251);
-      fall_capacitance : 0.00211594;
-      fall_capacitance_range (0.0018705, 0.00233874);
-      charge_capacitance : 0.00294429;
+      capacitance : 0.00294429;
+      rise_capacitance : 0.00294429;
+      fall_capacitance : 0.00286698;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001186, -0.001186, -0.001186, -0.001186, -0.001186, -0.001186, -0.001186");
+          values ("-0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001724, 0.001724");
@@ -516,15 +506,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00248583;
-      rise_capacitance : 0.00248583;
-      rise_capacitance_range (0.00241124, 0.0027796);
-      fall_capacitance : 0.00228536;
-      fall_capacitance_range (0.00226199, 0.00231895);
-      charge_capacitance : 0.00294022;
+      capacitance : 0.00294022;
+      rise_capacitance : 0.00294022;
+      fall_capacitance : 0.00285634;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00149, -0.00149, -0.00149, -0.00149, -0.00149, -0.00149, -0.00149");
+          values ("-0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721, -0.001721");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001723, 0.001723, 0.001723, 0.001723, 0.001723, 0.001724, 0.001724");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -359,16 +358,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00345372;
-      rise_capacitance : 0.00345372;
-      rise_capacitance_range (0.00343691, 0.0034639);
-      fall_capacitance : 0.00308187;
-      fall_capacitance_range (0.00307539, 0.00308633);
-      charge_capacitance : 0.00374889;
+      capacitance : 0.00374911;
+      rise_capacitance : 0.00374889;
+      fall_capacitance : 0.00374911;
       internal_power () {
         when : "!RESET_B|(!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00781, 0.007445, 0.007488, 0.007835, 0.008833, 0.01122, 0.01656");
+          values ("0.0074, 0.007035, 0.007078, 0.007425, 0.008423, 0.01081, 0.01615");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01245, 0.01215, 0.01221, 0.01258, 0.01359, 0.01599, 0.02133");
@@ -377,7 +373,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "RESET_B&D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.008054, 0.00769, 0.007737, 0.008089, 0.009098, 0.0115, 0.01685");
+          values ("0.007644, 0.00728, 0.007327, 0.007679, 0.008688, 0.01109, 0.01644");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01239, 0.01209, 0.01215, 0.01251, 0.01352, 0.01592, 0.02125");
@@ -386,7 +382,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "RESET_B&(D&!Q | !D&Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00781, 0.007443, 0.007489, 0.007839, 0.008844, 0.01124, 0.01659");
+          values ("0.0074, 0.007033, 0.007079, 0.007429, 0.008434, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02007, 0.0197, 0.01973, 0.02005, 0.02104, 0.02347, 0.029");
@@ -409,16 +405,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : data;
-      capacitance : 0.00130343;
-      rise_capacitance : 0.00130343;
-      rise_capacitance_range (0.00102424, 0.00153991);
-      fall_capacitance : 0.00130146;
-      fall_capacitance_range (0.00109135, 0.00146478);
-      charge_capacitance : 0.00172038;
+      capacitance : 0.00172045;
+      rise_capacitance : 0.00172038;
+      fall_capacitance : 0.00172045;
       internal_power () {
         when : "!CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00837, 0.008291, 0.008293, 0.008401, 0.008773, 0.009725, 0.01192");
+          values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008513, 0.009465, 0.01166");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01028, 0.01014, 0.01012, 0.01024, 0.01065, 0.01167, 0.01395");
@@ -427,7 +420,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0005767, 0.0004761, 0.0005163, 0.0006678, 0.001063, 0.001979, 0.003969");
+          values ("0.0003168, 0.0002162, 0.0002564, 0.0004079, 0.0008035, 0.001719, 0.003709");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002814, 0.00271, 0.002757, 0.002915, 0.003315, 0.004229, 0.006211");
@@ -436,7 +429,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!RESET_B";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0005145, -0.0005141, -0.0005137, -0.000513, -0.0005117, -0.0005093, -0.0005052");
+          values ("-0.0007744, -0.000774, -0.0007736, -0.0007729, -0.0007716, -0.0007692, -0.0007651");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001201, 0.001201, 0.001201, 0.001202, 0.001202, 0.001203, 0.001205");
@@ -487,16 +480,13 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00429397;
-      rise_capacitance : 0.00429397;
-      rise_capacitance_range (0.00418819, 0.00449096);
-      fall_capacitance : 0.00386872;
-      fall_capacitance_range (0.00384088, 0.00392042);
-      charge_capacitance : 0.00393539;
+      capacitance : 0.00393539;
+      rise_capacitance : 0.00393539;
+      fall_capacitance : 0.00379932;
       internal_power () {
         when : "!D|Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.003321, -0.003321, -0.00332, -0.00332, -0.003319, -0.003317, -0.003313");
+          values ("-0.002521, -0.002521, -0.00252, -0.00252, -0.002519, -0.002517, -0.002513");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002641, 0.002576, 0.00257, 0.002566, 0.002563, 0.002562, 0.002562");
@@ -505,7 +495,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.005939, 0.005739, 0.005685, 0.00571, 0.005991, 0.006969, 0.00947");
+          values ("0.006739, 0.006539, 0.006485, 0.00651, 0.006791, 0.007769, 0.01027");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01764");
@@ -514,7 +504,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002096, -0.002197, -0.002213, -0.002183, -0.001986, -0.001299, 0.000449");
+          values ("-0.001296, -0.001397, -0.001413, -0.001383, -0.001186, -0.0004989, 0.001249");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00567, 0.00552, 0.005546, 0.005677, 0.006036, 0.006876, 0.008708");

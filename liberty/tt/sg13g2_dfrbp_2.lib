@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -395,16 +394,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00345266;
-      rise_capacitance : 0.00345266;
-      rise_capacitance_range (0.00343598, 0.00346273);
-      fall_capacitance : 0.00308116;
-      fall_capacitance_range (0.00307424, 0.00308585);
-      charge_capacitance : 0.00374889;
+      capacitance : 0.00374911;
+      rise_capacitance : 0.00374889;
+      fall_capacitance : 0.00374911;
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007805, 0.007434, 0.007476, 0.007822, 0.00882, 0.01121, 0.01654");
+          values ("0.007393, 0.007022, 0.007064, 0.00741, 0.008408, 0.0108, 0.01613");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01243, 0.01212, 0.01219, 0.01255, 0.01357, 0.01598, 0.02132");
@@ -413,7 +409,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.008069, 0.007704, 0.00775, 0.008101, 0.009108, 0.01151, 0.01686");
+          values ("0.007657, 0.007292, 0.007338, 0.007689, 0.008696, 0.0111, 0.01645");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0124, 0.01209, 0.01215, 0.01252, 0.01353, 0.01592, 0.02125");
@@ -422,7 +418,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "D&!Q | !D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007805, 0.007434, 0.007476, 0.007822, 0.00882, 0.01121, 0.01654");
+          values ("0.007393, 0.007022, 0.007064, 0.00741, 0.008408, 0.0108, 0.01613");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02002, 0.01966, 0.01968, 0.02, 0.02098, 0.02342, 0.02894");
@@ -444,16 +440,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : data;
-      capacitance : 0.00130342;
-      rise_capacitance : 0.00130342;
-      rise_capacitance_range (0.00102424, 0.0015399);
-      fall_capacitance : 0.00130146;
-      fall_capacitance_range (0.00109135, 0.00146478);
-      charge_capacitance : 0.00172038;
+      capacitance : 0.00172045;
+      rise_capacitance : 0.00172038;
+      fall_capacitance : 0.00172045;
       internal_power () {
         when : "!CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.008322, 0.008242, 0.008244, 0.008351, 0.008721, 0.00967, 0.01186");
+          values ("0.008062, 0.007982, 0.007984, 0.008091, 0.008461, 0.00941, 0.0116");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01027, 0.01013, 0.01011, 0.01023, 0.01064, 0.01166, 0.01394");
@@ -462,7 +455,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0005759, 0.0004753, 0.0005155, 0.000667, 0.001063, 0.001979, 0.003969");
+          values ("0.000316, 0.0002154, 0.0002556, 0.0004071, 0.0008028, 0.001719, 0.003709");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002815, 0.002711, 0.002757, 0.002915, 0.003315, 0.004229, 0.006212");
@@ -513,16 +506,13 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00429394;
-      rise_capacitance : 0.00429394;
-      rise_capacitance_range (0.00418816, 0.00449093);
-      fall_capacitance : 0.0038687;
-      fall_capacitance_range (0.00384086, 0.00392039);
-      charge_capacitance : 0.00393539;
+      capacitance : 0.00393539;
+      rise_capacitance : 0.00393539;
+      fall_capacitance : 0.00379932;
       internal_power () {
         when : "(!CLK&!D | Q) | (CLK&!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.003321, -0.00332, -0.00332, -0.003319, -0.003318, -0.003316, -0.003312");
+          values ("-0.002521, -0.00252, -0.00252, -0.002519, -0.002518, -0.002516, -0.002512");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002641, 0.002577, 0.00257, 0.002566, 0.002564, 0.002563, 0.002563");
@@ -531,7 +521,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00594, 0.00574, 0.005685, 0.00571, 0.005991, 0.00697, 0.00947");
+          values ("0.00674, 0.00654, 0.006485, 0.00651, 0.006791, 0.00777, 0.01027");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01764");
@@ -540,7 +530,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002095, -0.002197, -0.002213, -0.002183, -0.001985, -0.001298, 0.00045");
+          values ("-0.001295, -0.001397, -0.001413, -0.001383, -0.001185, -0.0004982, 0.00125");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.005671, 0.005521, 0.005546, 0.005677, 0.006036, 0.006877, 0.008709");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -246,16 +245,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00345588;
-      rise_capacitance : 0.00345588;
-      rise_capacitance_range (0.00343865, 0.00346623);
-      fall_capacitance : 0.0030833;
-      fall_capacitance_range (0.00307788, 0.00308728);
-      charge_capacitance : 0.00374889;
+      capacitance : 0.00374911;
+      rise_capacitance : 0.00374889;
+      fall_capacitance : 0.00374911;
       internal_power () {
         when : "!RESET_B|(!D&!Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007794, 0.007434, 0.007479, 0.007827, 0.008827, 0.01122, 0.01656");
+          values ("0.007387, 0.007027, 0.007072, 0.00742, 0.00842, 0.01081, 0.01615");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01244, 0.01214, 0.01221, 0.01258, 0.01359, 0.01599, 0.02133");
@@ -264,7 +260,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "RESET_B&D&Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.008029, 0.007669, 0.007718, 0.008074, 0.009085, 0.0115, 0.01685");
+          values ("0.007622, 0.007262, 0.007311, 0.007667, 0.008678, 0.01109, 0.01644");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01237, 0.01208, 0.01214, 0.01251, 0.01352, 0.01592, 0.02126");
@@ -273,7 +269,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "RESET_B&(D&!Q | !D&Q)";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007793, 0.007431, 0.007478, 0.007831, 0.008837, 0.01124, 0.01659");
+          values ("0.007386, 0.007024, 0.007071, 0.007424, 0.00843, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02006, 0.0197, 0.01973, 0.02005, 0.02104, 0.02348, 0.029");
@@ -296,16 +292,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : data;
-      capacitance : 0.00130343;
-      rise_capacitance : 0.00130343;
-      rise_capacitance_range (0.00102424, 0.00153991);
-      fall_capacitance : 0.00130146;
-      fall_capacitance_range (0.00109135, 0.00146475);
-      charge_capacitance : 0.00172038;
+      capacitance : 0.00172045;
+      rise_capacitance : 0.00172038;
+      fall_capacitance : 0.00172045;
       internal_power () {
         when : "!CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00837, 0.008291, 0.008293, 0.008401, 0.008772, 0.009724, 0.01192");
+          values ("0.00811, 0.008031, 0.008033, 0.008141, 0.008512, 0.009464, 0.01166");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01028, 0.01014, 0.01012, 0.01024, 0.01065, 0.01167, 0.01395");
@@ -314,7 +307,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK&RESET_B";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0005761, 0.0004755, 0.0005157, 0.0006672, 0.001063, 0.001979, 0.003968");
+          values ("0.0003162, 0.0002156, 0.0002558, 0.0004073, 0.0008028, 0.001719, 0.003708");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002814, 0.00271, 0.002756, 0.002915, 0.003314, 0.004228, 0.006211");
@@ -323,7 +316,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!RESET_B";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0005147, -0.0005142, -0.0005138, -0.0005131, -0.0005118, -0.0005094, -0.0005055");
+          values ("-0.0007746, -0.0007741, -0.0007737, -0.000773, -0.0007717, -0.0007693, -0.0007654");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001201, 0.001201, 0.001201, 0.001202, 0.001202, 0.001203, 0.001204");
@@ -374,16 +367,13 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.004294;
-      rise_capacitance : 0.004294;
-      rise_capacitance_range (0.00418823, 0.00449101);
-      fall_capacitance : 0.00386877;
-      fall_capacitance_range (0.0038409, 0.00392051);
-      charge_capacitance : 0.00393539;
+      capacitance : 0.00393539;
+      rise_capacitance : 0.00393539;
+      fall_capacitance : 0.00379933;
       internal_power () {
         when : "!D|Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.003321, -0.003321, -0.003321, -0.00332, -0.003319, -0.003317, -0.003313");
+          values ("-0.002521, -0.002521, -0.002521, -0.00252, -0.002519, -0.002517, -0.002513");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00264, 0.002576, 0.00257, 0.002565, 0.002563, 0.002562, 0.002562");
@@ -392,7 +382,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.005939, 0.005739, 0.005685, 0.00571, 0.00599, 0.006969, 0.00947");
+          values ("0.006739, 0.006539, 0.006485, 0.00651, 0.00679, 0.007769, 0.01027");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0136, 0.0133, 0.01324, 0.01323, 0.0136, 0.0148, 0.01763");
@@ -401,7 +391,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK&D&!Q";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002096, -0.002197, -0.002213, -0.002184, -0.001986, -0.001299, 0.0004479");
+          values ("-0.001296, -0.001397, -0.001413, -0.001384, -0.001186, -0.0004992, 0.001248");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00567, 0.00552, 0.005546, 0.005677, 0.006035, 0.006876, 0.008707");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -264,15 +263,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00345618;
-      rise_capacitance : 0.00345618;
-      rise_capacitance_range (0.00343894, 0.00346654);
-      fall_capacitance : 0.00308351;
-      fall_capacitance_range (0.00307826, 0.0030874);
-      charge_capacitance : 0.00374889;
+      capacitance : 0.00374911;
+      rise_capacitance : 0.00374889;
+      fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007779, 0.007417, 0.007462, 0.007811, 0.008812, 0.01121, 0.01654");
+          values ("0.007372, 0.00701, 0.007055, 0.007404, 0.008405, 0.0108, 0.01613");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01242, 0.01212, 0.01218, 0.01255, 0.01357, 0.01598, 0.02133");
@@ -294,15 +290,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : data;
-      capacitance : 0.00130343;
-      rise_capacitance : 0.00130343;
-      rise_capacitance_range (0.00102424, 0.00153991);
-      fall_capacitance : 0.00130146;
-      fall_capacitance_range (0.00109135, 0.00146475);
-      charge_capacitance : 0.00172038;
+      capacitance : 0.00172045;
+      rise_capacitance : 0.00172038;
+      fall_capacitance : 0.00172045;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.008321, 0.008242, 0.008243, 0.00835, 0.00872, 0.009669, 0.01186");
+          values ("0.008061, 0.007982, 0.007983, 0.00809, 0.00846, 0.009409, 0.0116");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01027, 0.01013, 0.01011, 0.01023, 0.01064, 0.01166, 0.01394");
@@ -353,15 +346,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00429401;
-      rise_capacitance : 0.00429401;
-      rise_capacitance_range (0.00418824, 0.00449102);
-      fall_capacitance : 0.00386878;
-      fall_capacitance_range (0.00384092, 0.00392051);
-      charge_capacitance : 0.00393539;
+      capacitance : 0.00393539;
+      rise_capacitance : 0.00393539;
+      fall_capacitance : 0.00379933;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.003347, -0.003347, -0.003347, -0.003347, -0.003346, -0.003346, -0.003345");
+          values ("-0.002547, -0.002547, -0.002547, -0.002547, -0.002546, -0.002546, -0.002545");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002625, 0.002569, 0.002563, 0.002559, 0.002557, 0.002556, 0.002556");

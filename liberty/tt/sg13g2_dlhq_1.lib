@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -250,15 +249,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00271044;
-      rise_capacitance : 0.00271044;
-      rise_capacitance_range (0.00270869, 0.00271218);
-      fall_capacitance : 0.00239176;
-      fall_capacitance_range (0.00239157, 0.00239195);
-      charge_capacitance : 0.00279851;
+      capacitance : 0.00279866;
+      rise_capacitance : 0.00279851;
+      fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001468, 0.001252, 0.00131, 0.001572, 0.002281, 0.003947, 0.007604");
+          values ("0.001344, 0.001128, 0.001186, 0.001448, 0.002157, 0.003823, 0.00748");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.005014, 0.004902, 0.004996, 0.005291, 0.006029, 0.007719, 0.0114");
@@ -317,15 +313,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00312291;
-      rise_capacitance : 0.00312291;
-      rise_capacitance_range (0.00310752, 0.00313829);
-      fall_capacitance : 0.00262665;
-      fall_capacitance_range (0.00261493, 0.00263836);
-      charge_capacitance : 0.0032243;
+      capacitance : 0.00322443;
+      rise_capacitance : 0.0032243;
+      fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.005725, 0.005424, 0.005472, 0.005783, 0.006663, 0.00875, 0.01336");
+          values ("0.005601, 0.0053, 0.005348, 0.005659, 0.006539, 0.008626, 0.01324");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00938, 0.009137, 0.009211, 0.009546, 0.01044, 0.01253, 0.01713");

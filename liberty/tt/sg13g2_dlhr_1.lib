@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -486,15 +485,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00274222;
-      rise_capacitance : 0.00274222;
-      rise_capacitance_range (0.00273885, 0.0027439);
-      fall_capacitance : 0.00240343;
-      fall_capacitance_range (0.00240324, 0.00240352);
-      charge_capacitance : 0.00279852;
+      capacitance : 0.00279865;
+      rise_capacitance : 0.00279852;
+      fall_capacitance : 0.00279865;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001541, 0.001369, 0.001446, 0.001725, 0.00245, 0.004128, 0.007793");
+          values ("0.001462, 0.00129, 0.001367, 0.001646, 0.002371, 0.004049, 0.007714");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.004905, 0.004747, 0.004825, 0.005108, 0.00584, 0.007532, 0.01122");
@@ -553,15 +549,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00312795;
-      rise_capacitance : 0.00312795;
-      rise_capacitance_range (0.00310744, 0.00313833);
-      fall_capacitance : 0.00263104;
-      fall_capacitance_range (0.00261532, 0.00263892);
-      charge_capacitance : 0.0032243;
+      capacitance : 0.00322443;
+      rise_capacitance : 0.0032243;
+      fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.005462, 0.005163, 0.005211, 0.00552, 0.006397, 0.00848, 0.01309");
+          values ("0.005338, 0.005039, 0.005087, 0.005396, 0.006273, 0.008356, 0.01297");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.009314, 0.009078, 0.009158, 0.009501, 0.01041, 0.01251, 0.01713");
@@ -579,15 +572,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00303242;
-      rise_capacitance : 0.00303242;
-      rise_capacitance_range (0.00303182, 0.00303273);
-      fall_capacitance : 0.00285642;
-      fall_capacitance_range (0.00285638, 0.00285651);
-      charge_capacitance : 0.00286841;
+      capacitance : 0.00286841;
+      rise_capacitance : 0.00286841;
+      fall_capacitance : 0.00278487;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002539, -0.002539, -0.002539, -0.002539, -0.002539, -0.002538, -0.002538");
+          values ("-0.002302, -0.002302, -0.002302, -0.002302, -0.002302, -0.002301, -0.002301");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002374, 0.002323, 0.002318, 0.002314, 0.002312, 0.002311, 0.002311");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -305,15 +304,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00274223;
-      rise_capacitance : 0.00274223;
-      rise_capacitance_range (0.00273889, 0.0027439);
-      fall_capacitance : 0.00240345;
-      fall_capacitance_range (0.00240329, 0.00240352);
-      charge_capacitance : 0.00279852;
+      capacitance : 0.00279865;
+      rise_capacitance : 0.00279852;
+      fall_capacitance : 0.00279865;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00154, 0.001369, 0.001445, 0.001725, 0.002449, 0.004127, 0.007792");
+          values ("0.001461, 0.00129, 0.001366, 0.001646, 0.00237, 0.004048, 0.007713");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.004905, 0.004747, 0.004824, 0.005107, 0.00584, 0.007531, 0.01122");
@@ -372,15 +368,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00312827;
-      rise_capacitance : 0.00312827;
-      rise_capacitance_range (0.00310756, 0.00313871);
-      fall_capacitance : 0.00263119;
-      fall_capacitance_range (0.00261555, 0.00263902);
-      charge_capacitance : 0.0032243;
+      capacitance : 0.00322443;
+      rise_capacitance : 0.0032243;
+      fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.005458, 0.005161, 0.005209, 0.005519, 0.006395, 0.008479, 0.01309");
+          values ("0.005335, 0.005038, 0.005086, 0.005396, 0.006272, 0.008356, 0.01297");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.009312, 0.009078, 0.009158, 0.0095, 0.01041, 0.01251, 0.01713");
@@ -399,15 +392,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.002863;
-      rise_capacitance : 0.002863;
-      rise_capacitance_range (0.00286235, 0.00286332);
-      fall_capacitance : 0.00267196;
-      fall_capacitance_range (0.00267193, 0.00267203);
-      charge_capacitance : 0.00269528;
+      capacitance : 0.00269528;
+      rise_capacitance : 0.00269528;
+      fall_capacitance : 0.0026117;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002295, -0.002295, -0.002295, -0.002295, -0.002295, -0.002295, -0.002294");
+          values ("-0.002053, -0.002053, -0.002053, -0.002053, -0.002053, -0.002053, -0.002052");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002124, 0.002074, 0.002068, 0.002064, 0.002062, 0.002061, 0.002061");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -486,15 +485,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00274217;
-      rise_capacitance : 0.00274217;
-      rise_capacitance_range (0.00273878, 0.00274386);
-      fall_capacitance : 0.00240341;
-      fall_capacitance_range (0.0024032, 0.00240352);
-      charge_capacitance : 0.00279851;
+      capacitance : 0.00279866;
+      rise_capacitance : 0.00279851;
+      fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001589, 0.001418, 0.001495, 0.001775, 0.002501, 0.004183, 0.007853");
+          values ("0.00151, 0.001339, 0.001416, 0.001696, 0.002422, 0.004104, 0.007774");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.004916, 0.004758, 0.004836, 0.005119, 0.005851, 0.007543, 0.01123");
@@ -552,15 +548,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00316795;
-      rise_capacitance : 0.00316795;
-      rise_capacitance_range (0.00315094, 0.00320184);
-      fall_capacitance : 0.0026531;
-      fall_capacitance_range (0.0026519, 0.00265371);
-      charge_capacitance : 0.00322429;
+      capacitance : 0.00322443;
+      rise_capacitance : 0.00322429;
+      fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00502, 0.004719, 0.004764, 0.00507, 0.005942, 0.008019, 0.01261");
+          values ("0.004988, 0.004687, 0.004732, 0.005038, 0.00591, 0.007987, 0.01258");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.009826, 0.009589, 0.009671, 0.01002, 0.01093, 0.01304, 0.01768");
@@ -578,15 +571,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00303242;
-      rise_capacitance : 0.00303242;
-      rise_capacitance_range (0.00303184, 0.0030327);
-      fall_capacitance : 0.00285644;
-      fall_capacitance_range (0.0028564, 0.00285651);
-      charge_capacitance : 0.00286841;
+      capacitance : 0.00286841;
+      rise_capacitance : 0.00286841;
+      fall_capacitance : 0.00278487;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002539, -0.002539, -0.002539, -0.002539, -0.002539, -0.002538, -0.002537");
+          values ("-0.002302, -0.002302, -0.002302, -0.002302, -0.002302, -0.002301, -0.0023");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002374, 0.002324, 0.002318, 0.002314, 0.002312, 0.002311, 0.002311");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -305,15 +304,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00274218;
-      rise_capacitance : 0.00274218;
-      rise_capacitance_range (0.00273882, 0.00274386);
-      fall_capacitance : 0.00240343;
-      fall_capacitance_range (0.00240324, 0.00240352);
-      charge_capacitance : 0.00279851;
+      capacitance : 0.00279866;
+      rise_capacitance : 0.00279851;
+      fall_capacitance : 0.00279866;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001403, 0.001196, 0.001261, 0.001532, 0.002251, 0.003931, 0.007605");
+          values ("0.001324, 0.001117, 0.001182, 0.001453, 0.002172, 0.003852, 0.007526");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00478, 0.004672, 0.004768, 0.005066, 0.005809, 0.007508, 0.0112");
@@ -371,15 +367,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00316814;
-      rise_capacitance : 0.00316814;
-      rise_capacitance_range (0.00315125, 0.00320185);
-      fall_capacitance : 0.00265327;
-      fall_capacitance_range (0.00265213, 0.00265384);
-      charge_capacitance : 0.00322429;
+      capacitance : 0.00322443;
+      rise_capacitance : 0.00322429;
+      fall_capacitance : 0.00322443;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.005018, 0.004718, 0.004763, 0.00507, 0.005941, 0.008018, 0.01261");
+          values ("0.004986, 0.004686, 0.004731, 0.005038, 0.005909, 0.007986, 0.01258");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.009825, 0.009588, 0.009671, 0.01002, 0.01093, 0.01304, 0.01768");
@@ -397,15 +390,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.002863;
-      rise_capacitance : 0.002863;
-      rise_capacitance_range (0.00286237, 0.00286331);
-      fall_capacitance : 0.00267196;
-      fall_capacitance_range (0.00267193, 0.00267203);
-      charge_capacitance : 0.00269528;
+      capacitance : 0.00269528;
+      rise_capacitance : 0.00269528;
+      fall_capacitance : 0.0026117;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002295, -0.002295, -0.002295, -0.002295, -0.002295, -0.002295, -0.002294");
+          values ("-0.002053, -0.002053, -0.002053, -0.002053, -0.002053, -0.002053, -0.002052");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002124, 0.002074, 0.002068, 0.002064, 0.002062, 0.002061, 0.002061");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -36,10 +35,6 @@ library (impulse_typ_1p20V_25C) {
     fanout_length (20, 0.01);
     resistance : 0.0001;
     slope : 1;
-  }
-  power_lut_template (passive_POWER_7x1ds1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
@@ -278,39 +273,17 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0209843;
-      rise_capacitance : 0.0209843;
-      rise_capacitance_range (0.0113736, 0.0305951);
-      fall_capacitance : 0.0199766;
-      fall_capacitance_range (0.0110188, 0.0289344);
-      charge_capacitance : 0.0245421;
-      internal_power () {
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-0.008716, -0.008716, -0.008716, -0.008716, -0.008716, -0.008716, -0.008716");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0, 0, 0, 0, 0, 0, 0");
-        }
-      }
+      capacitance : 0.0245431;
+      rise_capacitance : 0.0245421;
+      fall_capacitance : 0.0245431;
     }
     pin (TE_B) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0147067;
-      rise_capacitance : 0.0143104;
-      rise_capacitance_range (0.0141443, 0.0144765);
-      fall_capacitance : 0.0147067;
-      fall_capacitance_range (0.01463, 0.0147834);
-      charge_capacitance : 0.0146703;
-      internal_power () {
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0001629, -0.0001629, -0.0001629, -0.0001629, -0.0001629, -0.0001629, -0.0001629");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0, 0, 0, 0, 0, 0, 0");
-        }
-      }
+      capacitance : 0.0146864;
+      rise_capacitance : 0.0146703;
+      fall_capacitance : 0.0146864;
     }
   }
 }

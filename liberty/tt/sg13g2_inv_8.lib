@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -36,10 +35,6 @@ library (impulse_typ_1p20V_25C) {
     fanout_length (20, 0.01);
     resistance : 0.0001;
     slope : 1;
-  }
-  power_lut_template (passive_POWER_7x1ds1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
@@ -163,20 +158,9 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0298176;
-      rise_capacitance : 0.0297636;
-      rise_capacitance_range (0.0297636, 0.0297636);
-      fall_capacitance : 0.0298176;
-      fall_capacitance_range (0.0298176, 0.0298176);
-      charge_capacitance : 0.0245418;
-      internal_power () {
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-0.007597, -0.007597, -0.007597, -0.007597, -0.007597, -0.007597, -0.007597");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0, 0, 0, 0, 0, 0, 0");
-        }
-      }
+      capacitance : 0.0245431;
+      rise_capacitance : 0.0245418;
+      fall_capacitance : 0.0245431;
     }
   }
 }

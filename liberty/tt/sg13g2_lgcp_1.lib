@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -182,16 +181,13 @@ library (impulse_typ_1p20V_25C) {
       related_ground_pin : "VSS";
       clock : true;
       clock_gate_clock_pin : true;
-      capacitance : 0.00601705;
-      rise_capacitance : 0.00601705;
-      rise_capacitance_range (0.00572807, 0.00630603);
-      fall_capacitance : 0.00505341;
-      fall_capacitance_range (0.00496338, 0.00514343);
-      charge_capacitance : 0.00551844;
+      capacitance : 0.00551844;
+      rise_capacitance : 0.00551844;
+      fall_capacitance : 0.00544614;
       internal_power () {
         when : "GATE&GCLK | !GATE&!GCLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001942, 0.001622, 0.001672, 0.001988, 0.002874, 0.004965, 0.009566");
+          values ("0.003076, 0.002756, 0.002806, 0.003122, 0.004008, 0.006099, 0.0107");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01201, 0.01172, 0.0118, 0.01214, 0.01305, 0.01516, 0.01979");
@@ -200,7 +196,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "GATE&!GCLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001942, 0.001622, 0.001672, 0.001988, 0.002874, 0.004965, 0.009566");
+          values ("0.003076, 0.002756, 0.002806, 0.003122, 0.004008, 0.006099, 0.0107");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0202, 0.01981, 0.01984, 0.02016, 0.02109, 0.02338, 0.02873");
@@ -209,7 +205,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!GATE&GCLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001942, 0.001622, 0.001672, 0.001988, 0.002874, 0.004965, 0.009566");
+          values ("0.003076, 0.002756, 0.002806, 0.003122, 0.004008, 0.006099, 0.0107");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02297, 0.02265, 0.02269, 0.02295, 0.0238, 0.02583, 0.02997");
@@ -231,16 +227,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock_gate_enable_pin : true;
-      capacitance : 0.00282794;
-      rise_capacitance : 0.00282794;
-      rise_capacitance_range (0.0025525, 0.00310337);
-      fall_capacitance : 0.00262274;
-      fall_capacitance_range (0.00241327, 0.00283221);
-      charge_capacitance : 0.00245453;
+      capacitance : 0.00245453;
+      rise_capacitance : 0.00245453;
+      fall_capacitance : 0.00238468;
       internal_power () {
         when : "!CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007054, 0.006846, 0.006773, 0.006797, 0.00718, 0.008551, 0.01202");
+          values ("0.007988, 0.00778, 0.007707, 0.007731, 0.008114, 0.009485, 0.01295");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01369, 0.01354, 0.01349, 0.01353, 0.01395, 0.01541, 0.01894");
@@ -249,7 +242,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002819, -0.002837, -0.002845, -0.002852, -0.002857, -0.00286, -0.00286");
+          values ("-0.001885, -0.001903, -0.001911, -0.001918, -0.001923, -0.001926, -0.001926");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002013, 0.001987, 0.00199, 0.001995, 0.002001, 0.002006, 0.002012");

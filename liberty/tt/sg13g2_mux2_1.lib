@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -454,15 +453,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00252857;
-      rise_capacitance : 0.00252857;
-      rise_capacitance_range (0.00213492, 0.00299126);
-      fall_capacitance : 0.00228284;
-      fall_capacitance_range (0.00200811, 0.002569);
-      charge_capacitance : 0.00352397;
+      capacitance : 0.00352417;
+      rise_capacitance : 0.00352397;
+      fall_capacitance : 0.00352417;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0009669, -0.0009889, -0.00101, -0.001033, -0.001052, -0.001066, -0.001076");
+          values ("-0.001734, -0.001756, -0.001777, -0.0018, -0.001819, -0.001833, -0.001843");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002426, 0.002448, 0.00247, 0.002493, 0.002512, 0.002528, 0.002542");
@@ -473,15 +469,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00252813;
-      rise_capacitance : 0.00252813;
-      rise_capacitance_range (0.00213494, 0.00299005);
-      fall_capacitance : 0.00228349;
-      fall_capacitance_range (0.00200905, 0.00256949);
-      charge_capacitance : 0.00352398;
+      capacitance : 0.00352416;
+      rise_capacitance : 0.00352398;
+      fall_capacitance : 0.00352416;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001082, -0.001093, -0.001104, -0.001115, -0.001124, -0.00113, -0.001135");
+          values ("-0.001851, -0.001862, -0.001873, -0.001884, -0.001893, -0.001899, -0.001904");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002543, 0.002554, 0.002565, 0.002577, 0.002587, 0.002595, 0.002603");
@@ -492,15 +485,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00572843;
-      rise_capacitance : 0.00572843;
-      rise_capacitance_range (0.00547424, 0.0062482);
-      fall_capacitance : 0.00517259;
-      fall_capacitance_range (0.00501092, 0.00548385);
-      charge_capacitance : 0.00613;
+      capacitance : 0.00613;
+      rise_capacitance : 0.00613;
+      fall_capacitance : 0.00606339;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008818, -0.001102, -0.001045, -0.0007843, -7.906e-5, 0.001582, 0.005234");
+          values ("-0.0007116, -0.0009318, -0.0008749, -0.0006141, 9.115e-5, 0.001752, 0.005404");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.007136, 0.006967, 0.007057, 0.00735, 0.008086, 0.009774, 0.01345");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -514,15 +513,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00246601;
-      rise_capacitance : 0.00246601;
-      rise_capacitance_range (0.0021226, 0.00284358);
-      fall_capacitance : 0.00226183;
-      fall_capacitance_range (0.00201703, 0.00251688);
-      charge_capacitance : 0.00352398;
+      capacitance : 0.00352417;
+      rise_capacitance : 0.00352398;
+      fall_capacitance : 0.00352417;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0007552, -0.0007762, -0.0007972, -0.0008192, -0.0008382, -0.0008522, -0.0008622");
+          values ("-0.001735, -0.001756, -0.001777, -0.001799, -0.001818, -0.001832, -0.001842");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002427, 0.002449, 0.00247, 0.002493, 0.002513, 0.002529, 0.002542");
@@ -533,15 +529,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00246556;
-      rise_capacitance : 0.00246556;
-      rise_capacitance_range (0.00212234, 0.00284247);
-      fall_capacitance : 0.00226248;
-      fall_capacitance_range (0.00201749, 0.00251736);
-      charge_capacitance : 0.00352398;
+      capacitance : 0.00352417;
+      rise_capacitance : 0.00352398;
+      fall_capacitance : 0.00352417;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008696, -0.0008806, -0.0008906, -0.0009016, -0.0009116, -0.0009176, -0.0009216");
+          values ("-0.001851, -0.001862, -0.001872, -0.001883, -0.001893, -0.001899, -0.001903");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002544, 0.002555, 0.002566, 0.002577, 0.002587, 0.002596, 0.002603");
@@ -552,15 +545,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00572011;
-      rise_capacitance : 0.00572011;
-      rise_capacitance_range (0.00547203, 0.00621855);
-      fall_capacitance : 0.00517088;
-      fall_capacitance_range (0.00501058, 0.00547819);
-      charge_capacitance : 0.00612983;
+      capacitance : 0.00612983;
+      rise_capacitance : 0.00612983;
+      fall_capacitance : 0.00606297;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008383, -0.001058, -0.001002, -0.0007414, -3.627e-5, 0.001624, 0.005277");
+          values ("-0.0007105, -0.0009307, -0.0008742, -0.0006136, 9.149e-5, 0.001752, 0.005405");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.007137, 0.006968, 0.007058, 0.00735, 0.008086, 0.009775, 0.01345");

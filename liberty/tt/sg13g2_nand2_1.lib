@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -227,15 +226,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0027164;
-      rise_capacitance : 0.00259081;
-      rise_capacitance_range (0.0023462, 0.00283541);
-      fall_capacitance : 0.0027164;
-      fall_capacitance_range (0.00249511, 0.00293769);
-      charge_capacitance : 0.00374891;
+      capacitance : 0.00374913;
+      rise_capacitance : 0.00374891;
+      fall_capacitance : 0.00374913;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00105, -0.00105, -0.00105, -0.00105, -0.001049, -0.001048, -0.001047");
+          values ("-0.002218, -0.002218, -0.002218, -0.002218, -0.002217, -0.002216, -0.002215");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002909, 0.002909, 0.002909, 0.002909, 0.002909, 0.00291, 0.002911");
@@ -246,15 +242,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00326645;
-      rise_capacitance : 0.00326645;
-      rise_capacitance_range (0.00302775, 0.00350515);
-      fall_capacitance : 0.00286506;
-      fall_capacitance_range (0.00285469, 0.00287542);
-      charge_capacitance : 0.00369346;
+      capacitance : 0.00369346;
+      rise_capacitance : 0.00369346;
+      fall_capacitance : 0.00361485;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002033, -0.002033, -0.002033, -0.002033, -0.002033, -0.002033, -0.002033");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002374, 0.002322, 0.002316, 0.002312, 0.00231, 0.002309, 0.002308");

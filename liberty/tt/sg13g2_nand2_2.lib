@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -251,15 +250,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00505621;
-      rise_capacitance : 0.00487846;
-      rise_capacitance_range (0.0042088, 0.00554811);
-      fall_capacitance : 0.00505621;
-      fall_capacitance_range (0.00445569, 0.00565672);
-      charge_capacitance : 0.00664167;
+      capacitance : 0.00664206;
+      rise_capacitance : 0.00664167;
+      fall_capacitance : 0.00664206;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002759, -0.002759, -0.002759, -0.002758, -0.002758, -0.002756, -0.002754");
+          values ("-0.004177, -0.004177, -0.004177, -0.004176, -0.004176, -0.004174, -0.004172");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.005254, 0.005254, 0.005254, 0.005254, 0.005255, 0.005256, 0.005258");
@@ -270,15 +266,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00591962;
-      rise_capacitance : 0.00591962;
-      rise_capacitance_range (0.00541467, 0.00642457);
-      fall_capacitance : 0.00528408;
-      fall_capacitance_range (0.00515112, 0.00541704);
-      charge_capacitance : 0.00655375;
+      capacitance : 0.00655375;
+      rise_capacitance : 0.00655375;
+      fall_capacitance : 0.00643193;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.004095, -0.004095, -0.004095, -0.004095, -0.004095, -0.004095, -0.004095");
+          values ("-0.004281, -0.004281, -0.004281, -0.004281, -0.004281, -0.004281, -0.004281");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.004409, 0.004316, 0.004305, 0.004298, 0.004293, 0.00429, 0.004289");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -227,15 +226,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00273362;
-      rise_capacitance : 0.00273362;
-      rise_capacitance_range (0.00269393, 0.00277331);
-      fall_capacitance : 0.00237378;
-      fall_capacitance_range (0.00236793, 0.00237963);
-      charge_capacitance : 0.00279851;
+      capacitance : 0.00279867;
+      rise_capacitance : 0.00279851;
+      fall_capacitance : 0.00279867;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00212, 0.001962, 0.002045, 0.002331, 0.003067, 0.004763, 0.008457");
+          values ("0.002084, 0.001926, 0.002009, 0.002295, 0.003031, 0.004727, 0.008421");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003827, 0.003707, 0.003795, 0.004082, 0.004811, 0.006495, 0.01017");
@@ -246,15 +242,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00327943;
-      rise_capacitance : 0.00327943;
-      rise_capacitance_range (0.00302842, 0.00353044);
-      fall_capacitance : 0.0028678;
-      fall_capacitance_range (0.00285462, 0.00288097);
-      charge_capacitance : 0.00369345;
+      capacitance : 0.00369345;
+      rise_capacitance : 0.00369345;
+      fall_capacitance : 0.00361499;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002069, -0.002069, -0.002069, -0.002069, -0.002069, -0.002069, -0.002068");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002303");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002373, 0.002322, 0.002316, 0.002312, 0.00231, 0.002309, 0.002308");

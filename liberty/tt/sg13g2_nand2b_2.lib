@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -251,15 +250,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00246084;
-      rise_capacitance : 0.00246084;
-      rise_capacitance_range (0.00245256, 0.00246911);
-      fall_capacitance : 0.0022484;
-      fall_capacitance_range (0.00224618, 0.00225062);
-      charge_capacitance : 0.00279846;
+      capacitance : 0.00279864;
+      rise_capacitance : 0.00279846;
+      fall_capacitance : 0.00279864;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.004148, 0.003906, 0.003911, 0.004102, 0.004706, 0.006216, 0.009666");
+          values ("0.003674, 0.003432, 0.003437, 0.003628, 0.004232, 0.005742, 0.009192");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.006338, 0.006167, 0.006221, 0.006457, 0.007104, 0.008651, 0.01213");
@@ -270,15 +266,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00505972;
-      rise_capacitance : 0.0048783;
-      rise_capacitance_range (0.00420985, 0.00554674);
-      fall_capacitance : 0.00505972;
-      fall_capacitance_range (0.00445817, 0.00566126);
-      charge_capacitance : 0.00664167;
+      capacitance : 0.00664205;
+      rise_capacitance : 0.00664167;
+      fall_capacitance : 0.00664205;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002765, -0.002765, -0.002765, -0.002764, -0.002763, -0.002762, -0.00276");
+          values ("-0.004177, -0.004177, -0.004177, -0.004176, -0.004175, -0.004174, -0.004172");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.005254, 0.005254, 0.005254, 0.005254, 0.005255, 0.005256, 0.005258");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -311,15 +310,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00262238;
-      rise_capacitance : 0.00246768;
-      rise_capacitance_range (0.00234526, 0.00270264);
-      fall_capacitance : 0.00262238;
-      fall_capacitance_range (0.00249421, 0.00292845);
-      charge_capacitance : 0.00374888;
+      capacitance : 0.00374913;
+      rise_capacitance : 0.00374888;
+      fall_capacitance : 0.00374913;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00107, -0.00107, -0.001069, -0.001069, -0.001069, -0.001068, -0.001066");
+          values ("-0.002251, -0.002251, -0.00225, -0.00225, -0.00225, -0.002249, -0.002247");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002909, 0.002909, 0.002909, 0.002909, 0.00291, 0.00291, 0.002911");
@@ -330,15 +326,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00269214;
-      rise_capacitance : 0.00269214;
-      rise_capacitance_range (0.00225021, 0.00322092);
-      fall_capacitance : 0.00265337;
-      fall_capacitance_range (0.00238708, 0.0028981);
-      charge_capacitance : 0.00369344;
+      capacitance : 0.00369344;
+      rise_capacitance : 0.00369344;
+      fall_capacitance : 0.00361483;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001624, -0.001624, -0.001624, -0.001624, -0.001624, -0.001624, -0.001624");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002304, 0.002304, 0.002304, 0.002304, 0.002304, 0.002304, 0.002304");
@@ -349,15 +342,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00314314;
-      rise_capacitance : 0.00314314;
-      rise_capacitance_range (0.00300443, 0.00346804);
-      fall_capacitance : 0.00286331;
-      fall_capacitance_range (0.00283945, 0.00289899);
-      charge_capacitance : 0.00368442;
+      capacitance : 0.00368442;
+      rise_capacitance : 0.00368442;
+      fall_capacitance : 0.00359608;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001992, -0.001992, -0.001992, -0.001992, -0.001992, -0.001992, -0.001992");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002304, 0.002304, 0.002304, 0.002304, 0.002304, 0.002304, 0.002305");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -311,15 +310,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00275304;
-      rise_capacitance : 0.00275304;
-      rise_capacitance_range (0.00269693, 0.00277299);
-      fall_capacitance : 0.00237637;
-      fall_capacitance_range (0.00236854, 0.00237947);
-      charge_capacitance : 0.00279851;
+      capacitance : 0.00279867;
+      rise_capacitance : 0.00279851;
+      fall_capacitance : 0.00279867;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.002124, 0.001963, 0.002045, 0.002331, 0.003067, 0.004764, 0.008457");
+          values ("0.002087, 0.001926, 0.002008, 0.002294, 0.00303, 0.004727, 0.00842");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003827, 0.003704, 0.003792, 0.004079, 0.004809, 0.006493, 0.01017");
@@ -330,15 +326,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00269764;
-      rise_capacitance : 0.00269764;
-      rise_capacitance_range (0.0022516, 0.00323983);
-      fall_capacitance : 0.00265516;
-      fall_capacitance_range (0.00238769, 0.00289823);
-      charge_capacitance : 0.00369344;
+      capacitance : 0.00369344;
+      rise_capacitance : 0.00369344;
+      fall_capacitance : 0.00361499;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.00163, -0.00163, -0.00163, -0.00163, -0.00163, -0.00163, -0.001629");
+          values ("-0.002283, -0.002283, -0.002283, -0.002283, -0.002283, -0.002283, -0.002282");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002719, 0.002719, 0.002719, 0.00272, 0.002721, 0.002722, 0.002726");
@@ -349,15 +342,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00314415;
-      rise_capacitance : 0.00314415;
-      rise_capacitance_range (0.00300447, 0.00347129);
-      fall_capacitance : 0.00286423;
-      fall_capacitance_range (0.0028429, 0.00289909);
-      charge_capacitance : 0.00368443;
+      capacitance : 0.00368443;
+      rise_capacitance : 0.00368443;
+      fall_capacitance : 0.00359625;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001997, -0.001997, -0.001997, -0.001997, -0.001997, -0.001997, -0.001997");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002327, 0.00231, 0.002308, 0.002307, 0.002306, 0.002306, 0.002306");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -411,15 +410,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00257788;
-      rise_capacitance : 0.00243605;
-      rise_capacitance_range (0.00234432, 0.00263476);
-      fall_capacitance : 0.00257788;
-      fall_capacitance_range (0.00249346, 0.00291236);
-      charge_capacitance : 0.00374889;
+      capacitance : 0.00374914;
+      rise_capacitance : 0.00374889;
+      fall_capacitance : 0.00374914;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001066, -0.001066, -0.001066, -0.001065, -0.001065, -0.001064, -0.001063");
+          values ("-0.002271, -0.002271, -0.002271, -0.00227, -0.00227, -0.002269, -0.002268");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002909, 0.002909, 0.002909, 0.002909, 0.00291, 0.00291, 0.002912");
@@ -430,15 +426,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0025653;
-      rise_capacitance : 0.00248679;
-      rise_capacitance_range (0.00224883, 0.00307076);
-      fall_capacitance : 0.0025653;
-      fall_capacitance_range (0.00238695, 0.00292067);
-      charge_capacitance : 0.00369344;
+      capacitance : 0.00369344;
+      rise_capacitance : 0.00369344;
+      fall_capacitance : 0.00361478;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001407, -0.001407, -0.001407, -0.001407, -0.001407, -0.001407, -0.001407");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002304, 0.002304, 0.002304, 0.002304, 0.002304, 0.002305, 0.002305");
@@ -449,15 +442,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00267412;
-      rise_capacitance : 0.00267412;
-      rise_capacitance_range (0.00225085, 0.00320754);
-      fall_capacitance : 0.00267022;
-      fall_capacitance_range (0.00238859, 0.00293308);
-      charge_capacitance : 0.00368442;
+      capacitance : 0.00368442;
+      rise_capacitance : 0.00368442;
+      fall_capacitance : 0.00359604;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001617, -0.001617, -0.001617, -0.001617, -0.001617, -0.001617, -0.001616");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002303");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002304, 0.002304, 0.002304, 0.002304, 0.002304, 0.002305, 0.002305");
@@ -468,15 +458,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00308894;
-      rise_capacitance : 0.00308894;
-      rise_capacitance_range (0.00299838, 0.00343952);
-      fall_capacitance : 0.00287116;
-      fall_capacitance_range (0.00281573, 0.00291267);
-      charge_capacitance : 0.00367969;
+      capacitance : 0.00367969;
+      rise_capacitance : 0.00367969;
+      fall_capacitance : 0.00358378;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001958, -0.001958, -0.001958, -0.001958, -0.001958, -0.001958, -0.001957");
+          values ("-0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002304, -0.002303");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002304, 0.002304, 0.002304, 0.002304, 0.002304, 0.002305, 0.002305");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -227,15 +226,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00301122;
-      rise_capacitance : 0.00292795;
-      rise_capacitance_range (0.00282342, 0.00303248);
-      fall_capacitance : 0.00301122;
-      fall_capacitance_range (0.00282265, 0.00319979);
-      charge_capacitance : 0.00359571;
+      capacitance : 0.0036097;
+      rise_capacitance : 0.00359571;
+      fall_capacitance : 0.0036097;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001347, -0.00149, -0.001519, -0.001544, -0.001564, -0.00158, -0.001594");
+          values ("-0.001917, -0.00206, -0.002089, -0.002114, -0.002134, -0.00215, -0.002164");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002071, 0.0021, 0.002115, 0.00213, 0.002145, 0.002159, 0.002171");
@@ -246,15 +242,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00272164;
-      rise_capacitance : 0.00272164;
-      rise_capacitance_range (0.00227458, 0.0031687);
-      fall_capacitance : 0.0023813;
-      fall_capacitance_range (0.00216417, 0.00259844);
-      charge_capacitance : 0.00374893;
+      capacitance : 0.00374908;
+      rise_capacitance : 0.00374893;
+      fall_capacitance : 0.00374908;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0003749, 0.0003749, 0.0003749, 0.0003749, 0.000375, 0.000375, 0.000375");
+          values ("-0.0004606, -0.0004606, -0.0004606, -0.0004606, -0.0004605, -0.0004605, -0.0004605");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004608, 0.0004608, 0.0004608, 0.0004608, 0.0004609, 0.0004609, 0.0004609");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -227,15 +226,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00556579;
-      rise_capacitance : 0.00556535;
-      rise_capacitance_range (0.00514164, 0.00598905);
-      fall_capacitance : 0.00556579;
-      fall_capacitance_range (0.00516554, 0.00596603);
-      charge_capacitance : 0.00645608;
+      capacitance : 0.00648049;
+      rise_capacitance : 0.00645608;
+      fall_capacitance : 0.00648049;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002901, -0.003155, -0.003208, -0.003253, -0.00329, -0.00332, -0.003346");
+          values ("-0.003574, -0.003828, -0.003881, -0.003926, -0.003963, -0.003993, -0.004019");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003876, 0.003915, 0.003938, 0.003964, 0.003989, 0.004013, 0.004035");
@@ -246,15 +242,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00532843;
-      rise_capacitance : 0.00532843;
-      rise_capacitance_range (0.00403237, 0.0066245);
-      fall_capacitance : 0.00437228;
-      fall_capacitance_range (0.00385681, 0.00488775);
-      charge_capacitance : 0.00671937;
+      capacitance : 0.00671968;
+      rise_capacitance : 0.00671937;
+      fall_capacitance : 0.00671968;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0006754, -0.0006754, -0.0006754, -0.0006754, -0.0006753, -0.0006753, -0.0006752");
+          values ("-0.000812, -0.000812, -0.000812, -0.000812, -0.0008119, -0.0008119, -0.0008118");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0008125, 0.0008125, 0.0008125, 0.0008126, 0.0008126, 0.0008127, 0.0008128");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -227,15 +226,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00272257;
-      rise_capacitance : 0.00272257;
-      rise_capacitance_range (0.00227549, 0.00316965);
-      fall_capacitance : 0.00238163;
-      fall_capacitance_range (0.00216412, 0.00259913);
-      charge_capacitance : 0.00374893;
+      capacitance : 0.00374907;
+      rise_capacitance : 0.00374893;
+      fall_capacitance : 0.00374907;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0001658, 0.0001659, 0.0001659, 0.0001659, 0.0001659, 0.000166, 0.0001661");
+          values ("-0.0006684, -0.0006683, -0.0006683, -0.0006683, -0.0006683, -0.0006682, -0.0006681");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.000669, 0.000669, 0.000669, 0.000669, 0.0006691, 0.0006692, 0.0006693");
@@ -246,15 +242,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00268415;
-      rise_capacitance : 0.00268415;
-      rise_capacitance_range (0.00268203, 0.00268627);
-      fall_capacitance : 0.00236486;
-      fall_capacitance_range (0.00236319, 0.00236653);
-      charge_capacitance : 0.00279852;
+      capacitance : 0.00279863;
+      rise_capacitance : 0.00279852;
+      fall_capacitance : 0.00279863;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001735, 0.00155, 0.001618, 0.001886, 0.002594, 0.004251, 0.007892");
+          values ("0.001573, 0.001388, 0.001456, 0.001724, 0.002432, 0.004089, 0.00773");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.005388, 0.005207, 0.005266, 0.005525, 0.006225, 0.007875, 0.01151");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -251,15 +250,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0052357;
-      rise_capacitance : 0.0052357;
-      rise_capacitance_range (0.00397252, 0.00649888);
-      fall_capacitance : 0.00431387;
-      fall_capacitance_range (0.00379781, 0.00482992);
-      charge_capacitance : 0.00664173;
+      capacitance : 0.006642;
+      rise_capacitance : 0.00664173;
+      fall_capacitance : 0.006642;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0009943, -0.0009943, -0.0009943, -0.0009943, -0.0009943, -0.0009943, -0.0009943");
+          values ("-0.0012, -0.0012, -0.0012, -0.0012, -0.0012, -0.0012, -0.0012");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001201, 0.001201, 0.001201, 0.001201, 0.001201, 0.001202, 0.001202");
@@ -270,15 +266,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00300519;
-      rise_capacitance : 0.00300519;
-      rise_capacitance_range (0.00300084, 0.00300954);
-      fall_capacitance : 0.00269654;
-      fall_capacitance_range (0.00269406, 0.00269903);
-      charge_capacitance : 0.00329994;
+      capacitance : 0.00330007;
+      rise_capacitance : 0.00329994;
+      fall_capacitance : 0.00330007;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.003923, 0.003671, 0.003722, 0.004002, 0.00479, 0.006688, 0.01095");
+          values ("0.003505, 0.003253, 0.003304, 0.003584, 0.004372, 0.00627, 0.01053");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.007507, 0.007269, 0.0073, 0.007559, 0.008329, 0.01021, 0.01446");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -311,15 +310,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00296954;
-      rise_capacitance : 0.00292372;
-      rise_capacitance_range (0.00287654, 0.00301802);
-      fall_capacitance : 0.00296954;
-      fall_capacitance_range (0.00286367, 0.00323611);
-      charge_capacitance : 0.00364367;
+      capacitance : 0.00365987;
+      rise_capacitance : 0.00364367;
+      fall_capacitance : 0.00365987;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001229, -0.001389, -0.001432, -0.001467, -0.001496, -0.00152, -0.001539");
+          values ("-0.001816, -0.001976, -0.002019, -0.002054, -0.002083, -0.002107, -0.002126");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001832, 0.001981, 0.002022, 0.002057, 0.002086, 0.002109, 0.002129");
@@ -330,15 +326,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0027094;
-      rise_capacitance : 0.0027094;
-      rise_capacitance_range (0.00221846, 0.00313171);
-      fall_capacitance : 0.0025303;
-      fall_capacitance_range (0.00208751, 0.00287578);
-      charge_capacitance : 0.00366299;
+      capacitance : 0.0036769;
+      rise_capacitance : 0.00366299;
+      fall_capacitance : 0.0036769;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001072, -0.001277, -0.001315, -0.001344, -0.001366, -0.001384, -0.001398");
+          values ("-0.001837, -0.002042, -0.00208, -0.002109, -0.002131, -0.002149, -0.002163");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002069, 0.002092, 0.002109, 0.002127, 0.002144, 0.002158, 0.002171");
@@ -349,15 +342,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00255281;
-      rise_capacitance : 0.00255281;
-      rise_capacitance_range (0.00232459, 0.00321922);
-      fall_capacitance : 0.0022988;
-      fall_capacitance_range (0.00221443, 0.00254688);
-      charge_capacitance : 0.00381618;
+      capacitance : 0.00381632;
+      rise_capacitance : 0.00381618;
+      fall_capacitance : 0.00381632;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0003991, 0.0003991, 0.0003991, 0.0003991, 0.0003992, 0.0003992, 0.0003993");
+          values ("-0.0004605, -0.0004605, -0.0004605, -0.0004605, -0.0004604, -0.0004604, -0.0004603");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004609, 0.0004609, 0.0004609, 0.0004609, 0.000461, 0.000461, 0.0004611");

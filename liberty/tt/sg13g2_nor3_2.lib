@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -347,15 +346,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00535455;
-      rise_capacitance : 0.00529905;
-      rise_capacitance_range (0.0051411, 0.00569081);
-      fall_capacitance : 0.00535455;
-      fall_capacitance_range (0.00514954, 0.00590937);
-      charge_capacitance : 0.00642281;
+      capacitance : 0.00645074;
+      rise_capacitance : 0.00642281;
+      fall_capacitance : 0.00645074;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002616, -0.002928, -0.003007, -0.003074, -0.003129, -0.003173, -0.003209");
+          values ("-0.003355, -0.003667, -0.003746, -0.003813, -0.003868, -0.003912, -0.003948");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003391, 0.003677, 0.003753, 0.003819, 0.003873, 0.003917, 0.003953");
@@ -366,15 +362,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00488503;
-      rise_capacitance : 0.00488503;
-      rise_capacitance_range (0.00383588, 0.00601708);
-      fall_capacitance : 0.00450372;
-      fall_capacitance_range (0.00361636, 0.00525678);
-      charge_capacitance : 0.00645616;
+      capacitance : 0.00648036;
+      rise_capacitance : 0.00645616;
+      fall_capacitance : 0.00648036;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002808, -0.003167, -0.003234, -0.003287, -0.003327, -0.00336, -0.003386");
+          values ("-0.00344, -0.003799, -0.003866, -0.003919, -0.003959, -0.003992, -0.004018");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003873, 0.003905, 0.003931, 0.003959, 0.003987, 0.004012, 0.004035");
@@ -385,15 +378,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00466083;
-      rise_capacitance : 0.00466083;
-      rise_capacitance_range (0.00401997, 0.00653115);
-      fall_capacitance : 0.00404652;
-      fall_capacitance_range (0.00385621, 0.00461274);
-      charge_capacitance : 0.00671937;
+      capacitance : 0.00671964;
+      rise_capacitance : 0.00671937;
+      fall_capacitance : 0.00671964;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0005408, -0.0005408, -0.0005408, -0.0005408, -0.0005407, -0.0005406, -0.0005405");
+          values ("-0.0008118, -0.0008118, -0.0008118, -0.0008118, -0.0008117, -0.0008116, -0.0008115");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0008127, 0.0008127, 0.0008127, 0.0008127, 0.0008128, 0.0008129, 0.0008131");

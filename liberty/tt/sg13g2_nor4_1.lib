@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -411,15 +410,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00288075;
-      rise_capacitance : 0.00285371;
-      rise_capacitance_range (0.00282303, 0.0029093);
-      fall_capacitance : 0.00288075;
-      fall_capacitance_range (0.00281443, 0.0031723);
-      charge_capacitance : 0.00356157;
+      capacitance : 0.00358091;
+      rise_capacitance : 0.00356157;
+      fall_capacitance : 0.00358091;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001224, -0.001368, -0.001418, -0.001461, -0.001496, -0.001524, -0.001547");
+          values ("-0.001785, -0.001929, -0.001979, -0.002022, -0.002057, -0.002085, -0.002108");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.00179, 0.001931, 0.001981, 0.002024, 0.002059, 0.002087, 0.00211");
@@ -430,15 +426,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00267455;
-      rise_capacitance : 0.00267455;
-      rise_capacitance_range (0.00217006, 0.00299645);
-      fall_capacitance : 0.00253061;
-      fall_capacitance_range (0.00204053, 0.0028209);
-      charge_capacitance : 0.0035764;
+      capacitance : 0.00359256;
+      rise_capacitance : 0.0035764;
+      fall_capacitance : 0.00359256;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008689, -0.001087, -0.001153, -0.001204, -0.001241, -0.001268, -0.001289");
+          values ("-0.001704, -0.001922, -0.001988, -0.002039, -0.002076, -0.002103, -0.002124");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001743, 0.001929, 0.001992, 0.002042, 0.002079, 0.002106, 0.002127");
@@ -449,15 +442,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00248989;
-      rise_capacitance : 0.00248989;
-      rise_capacitance_range (0.00215906, 0.00305992);
-      fall_capacitance : 0.00232638;
-      fall_capacitance_range (0.00203673, 0.0026919);
-      charge_capacitance : 0.00359571;
+      capacitance : 0.00360964;
+      rise_capacitance : 0.00359571;
+      fall_capacitance : 0.00360964;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001032, -0.001249, -0.001297, -0.001332, -0.001357, -0.001376, -0.00139");
+          values ("-0.001804, -0.002021, -0.002069, -0.002104, -0.002129, -0.002148, -0.002162");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002069, 0.002086, 0.002104, 0.002124, 0.002142, 0.002157, 0.002171");
@@ -468,15 +458,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00238125;
-      rise_capacitance : 0.00238125;
-      rise_capacitance_range (0.00226777, 0.00311827);
-      fall_capacitance : 0.00220272;
-      fall_capacitance_range (0.00216372, 0.00245785);
-      charge_capacitance : 0.00374894;
+      capacitance : 0.00374906;
+      rise_capacitance : 0.00374894;
+      fall_capacitance : 0.00374906;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0004478, 0.0004478, 0.0004478, 0.0004478, 0.0004479, 0.0004479, 0.0004481");
+          values ("-0.0004604, -0.0004604, -0.0004604, -0.0004604, -0.0004603, -0.0004603, -0.0004601");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.000461, 0.000461, 0.000461, 0.000461, 0.0004611, 0.0004611, 0.0004613");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -459,15 +458,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00526384;
-      rise_capacitance : 0.00522267;
-      rise_capacitance_range (0.00514099, 0.0055238);
-      fall_capacitance : 0.00526384;
-      fall_capacitance_range (0.00514807, 0.00586274);
-      charge_capacitance : 0.00639759;
+      capacitance : 0.00643047;
+      rise_capacitance : 0.00639759;
+      fall_capacitance : 0.00643047;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002518, -0.002806, -0.002901, -0.002982, -0.003048, -0.003101, -0.003144");
+          values ("-0.003288, -0.003576, -0.003671, -0.003752, -0.003818, -0.003871, -0.003914");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003298, 0.003581, 0.003675, 0.003756, 0.003822, 0.003875, 0.003918");
@@ -478,15 +474,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00485615;
-      rise_capacitance : 0.00485615;
-      rise_capacitance_range (0.00384645, 0.00573621);
-      fall_capacitance : 0.00458571;
-      fall_capacitance_range (0.00362038, 0.0052375);
-      charge_capacitance : 0.00642287;
+      capacitance : 0.00645063;
+      rise_capacitance : 0.00642287;
+      fall_capacitance : 0.00645063;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002146, -0.002584, -0.002705, -0.002798, -0.002866, -0.002917, -0.002956");
+          values ("-0.003135, -0.003573, -0.003694, -0.003787, -0.003855, -0.003906, -0.003945");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003224, 0.003587, 0.003703, 0.003793, 0.00386, 0.003911, 0.003951");
@@ -497,15 +490,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00451823;
-      rise_capacitance : 0.00451823;
-      rise_capacitance_range (0.00381909, 0.00599175);
-      fall_capacitance : 0.00418145;
-      fall_capacitance_range (0.00361125, 0.00496706);
-      charge_capacitance : 0.00645613;
+      capacitance : 0.00648033;
+      rise_capacitance : 0.00645613;
+      fall_capacitance : 0.00648033;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002707, -0.003098, -0.003181, -0.003242, -0.003287, -0.003321, -0.003348");
+          values ("-0.003376, -0.003767, -0.00385, -0.003911, -0.003956, -0.00399, -0.004017");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003872, 0.003897, 0.003924, 0.003955, 0.003985, 0.004011, 0.004035");
@@ -516,15 +506,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00433279;
-      rise_capacitance : 0.00433279;
-      rise_capacitance_range (0.00401434, 0.00641946);
-      fall_capacitance : 0.00393773;
-      fall_capacitance_range (0.003852, 0.00449989);
-      charge_capacitance : 0.00671938;
+      capacitance : 0.00671963;
+      rise_capacitance : 0.00671938;
+      fall_capacitance : 0.00671963;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0003798, -0.0003797, -0.0003797, -0.0003797, -0.0003796, -0.0003795, -0.0003792");
+          values ("-0.0008117, -0.0008116, -0.0008116, -0.0008116, -0.0008115, -0.0008114, -0.0008111");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0008129, 0.0008129, 0.0008129, 0.0008129, 0.000813, 0.0008132, 0.0008134");

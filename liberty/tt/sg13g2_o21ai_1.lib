@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -383,15 +382,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00338465;
-      rise_capacitance : 0.00338465;
-      rise_capacitance_range (0.00320574, 0.003751);
-      fall_capacitance : 0.00327828;
-      fall_capacitance_range (0.00318093, 0.00346692);
-      charge_capacitance : 0.00387876;
+      capacitance : 0.00387876;
+      rise_capacitance : 0.00387876;
+      fall_capacitance : 0.00382123;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002436, -0.002436, -0.002436, -0.002436, -0.002436, -0.002436, -0.002436");
+          values ("-0.00262, -0.00262, -0.00262, -0.00262, -0.00262, -0.00262, -0.00262");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002658, 0.002628, 0.002625, 0.002624, 0.002623, 0.002623, 0.002623");
@@ -402,15 +398,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00324003;
-      rise_capacitance : 0.00324003;
-      rise_capacitance_range (0.00248289, 0.00382098);
-      fall_capacitance : 0.002873;
-      fall_capacitance_range (0.00234398, 0.0032353);
-      charge_capacitance : 0.00403531;
+      capacitance : 0.00403531;
+      rise_capacitance : 0.00403531;
+      fall_capacitance : 0.00396346;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.002311, -0.002311, -0.002311, -0.002311, -0.002311, -0.002311, -0.002311");
+          values ("-0.00262, -0.00262, -0.00262, -0.00262, -0.00262, -0.00262, -0.00262");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002658, 0.002628, 0.002625, 0.002624, 0.002623, 0.002623, 0.002623");
@@ -421,15 +414,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00311306;
-      rise_capacitance : 0.00305111;
-      rise_capacitance_range (0.00262193, 0.00329351);
-      fall_capacitance : 0.00311306;
-      fall_capacitance_range (0.00280438, 0.00321977);
-      charge_capacitance : 0.00409739;
+      capacitance : 0.00409769;
+      rise_capacitance : 0.00409739;
+      fall_capacitance : 0.00409769;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0006654, -0.0006654, -0.0006644, -0.0006644, -0.0006634, -0.0006624, -0.0006604");
+          values ("-0.001823, -0.001823, -0.001822, -0.001822, -0.001821, -0.00182, -0.001818");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.003226, 0.003226, 0.003226, 0.003226, 0.003226, 0.003227, 0.003229");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -227,15 +226,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0022543;
-      rise_capacitance : 0.0022543;
-      rise_capacitance_range (0.00210783, 0.00240078);
-      fall_capacitance : 0.00224777;
-      fall_capacitance_range (0.00210823, 0.0023873);
-      charge_capacitance : 0.00268343;
+      capacitance : 0.00269407;
+      rise_capacitance : 0.00268343;
+      fall_capacitance : 0.00269407;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001027, -0.001134, -0.001155, -0.001173, -0.001188, -0.0012, -0.001211");
+          values ("-0.001434, -0.001541, -0.001562, -0.00158, -0.001595, -0.001607, -0.001618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001549, 0.00157, 0.001581, 0.001593, 0.001604, 0.001614, 0.001624");
@@ -246,15 +242,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00218735;
-      rise_capacitance : 0.00218735;
-      rise_capacitance_range (0.00170872, 0.00266598);
-      fall_capacitance : 0.00181305;
-      fall_capacitance_range (0.00161636, 0.00200974);
-      charge_capacitance : 0.00279854;
+      capacitance : 0.00279862;
+      rise_capacitance : 0.00279854;
+      fall_capacitance : 0.00279862;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0001572, -0.0001572, -0.0001572, -0.0001572, -0.0001571, -0.0001571, -0.0001569");
+          values ("-0.0003481, -0.0003481, -0.0003481, -0.0003481, -0.000348, -0.000348, -0.0003478");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0003486, 0.0003486, 0.0003486, 0.0003487, 0.0003487, 0.0003488, 0.0003489");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -251,15 +250,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00224467;
-      rise_capacitance : 0.00220971;
-      rise_capacitance_range (0.00210711, 0.00231232);
-      fall_capacitance : 0.00224467;
-      fall_capacitance_range (0.00210751, 0.00238184);
-      charge_capacitance : 0.00268333;
+      capacitance : 0.00269403;
+      rise_capacitance : 0.00268333;
+      fall_capacitance : 0.00269403;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0009999, -0.001107, -0.001128, -0.001146, -0.001161, -0.001173, -0.001183");
+          values ("-0.001434, -0.001541, -0.001562, -0.00158, -0.001595, -0.001607, -0.001617");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001549, 0.00157, 0.001582, 0.001593, 0.001604, 0.001615, 0.001624");
@@ -270,15 +266,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00208841;
-      rise_capacitance : 0.00208841;
-      rise_capacitance_range (0.00170565, 0.00247117);
-      fall_capacitance : 0.0017899;
-      fall_capacitance_range (0.00161497, 0.00196484);
-      charge_capacitance : 0.00279853;
+      capacitance : 0.00279862;
+      rise_capacitance : 0.00279853;
+      fall_capacitance : 0.00279862;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0001235, 0.0001235, 0.0001235, 0.0001235, 0.0001236, 0.0001237, 0.0001239");
+          values ("-0.0003479, -0.0003479, -0.0003479, -0.0003479, -0.0003478, -0.0003477, -0.0003475");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0003488, 0.0003488, 0.0003488, 0.0003488, 0.0003489, 0.000349, 0.0003492");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -311,15 +310,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0024247;
-      rise_capacitance : 0.00238137;
-      rise_capacitance_range (0.0023229, 0.00251326);
-      fall_capacitance : 0.0024247;
-      fall_capacitance_range (0.00233157, 0.00265529);
-      charge_capacitance : 0.00294403;
+      capacitance : 0.00295869;
+      rise_capacitance : 0.00294403;
+      fall_capacitance : 0.00295869;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001205, -0.001347, -0.001384, -0.001416, -0.001442, -0.001463, -0.00148");
+          values ("-0.001621, -0.001763, -0.0018, -0.001832, -0.001858, -0.001879, -0.001896");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001635, 0.001767, 0.001804, 0.001835, 0.001861, 0.001881, 0.001899");
@@ -330,15 +326,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00220496;
-      rise_capacitance : 0.00220496;
-      rise_capacitance_range (0.00174145, 0.00266175);
-      fall_capacitance : 0.00203257;
-      fall_capacitance_range (0.001638, 0.00233671);
-      charge_capacitance : 0.00296136;
+      capacitance : 0.00297393;
+      rise_capacitance : 0.00296136;
+      fall_capacitance : 0.00297393;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001208, -0.00139, -0.001424, -0.00145, -0.00147, -0.001485, -0.001498");
+          values ("-0.001639, -0.001821, -0.001855, -0.001881, -0.001901, -0.001916, -0.001929");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001845, 0.001866, 0.001882, 0.001898, 0.001912, 0.001925, 0.001937");
@@ -349,15 +342,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00210645;
-      rise_capacitance : 0.00210645;
-      rise_capacitance_range (0.00183585, 0.00289425);
-      fall_capacitance : 0.00184365;
-      fall_capacitance_range (0.00175282, 0.00211152);
-      charge_capacitance : 0.00309833;
+      capacitance : 0.00309843;
+      rise_capacitance : 0.00309833;
+      fall_capacitance : 0.00309843;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0001183, -0.0001183, -0.0001183, -0.0001183, -0.0001182, -0.0001181, -0.000118");
+          values ("-0.0004122, -0.0004122, -0.0004122, -0.0004122, -0.0004121, -0.000412, -0.0004119");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004129, 0.0004129, 0.0004129, 0.000413, 0.000413, 0.0004131, 0.0004133");

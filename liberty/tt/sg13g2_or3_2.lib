@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -347,15 +346,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00242509;
-      rise_capacitance : 0.00236842;
-      rise_capacitance_range (0.00232228, 0.00246295);
-      fall_capacitance : 0.00242509;
-      fall_capacitance_range (0.00233125, 0.00265844);
-      charge_capacitance : 0.00294392;
+      capacitance : 0.00295865;
+      rise_capacitance : 0.00294392;
+      fall_capacitance : 0.00295865;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001209, -0.001352, -0.001389, -0.001421, -0.001447, -0.001468, -0.001485");
+          values ("-0.00162, -0.001763, -0.0018, -0.001832, -0.001858, -0.001879, -0.001896");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001635, 0.001767, 0.001804, 0.001835, 0.001861, 0.001882, 0.001899");
@@ -366,15 +362,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00218448;
-      rise_capacitance : 0.00218448;
-      rise_capacitance_range (0.00174075, 0.00258146);
-      fall_capacitance : 0.00203238;
-      fall_capacitance_range (0.00163738, 0.00233753);
-      charge_capacitance : 0.00296124;
+      capacitance : 0.00297388;
+      rise_capacitance : 0.00296124;
+      fall_capacitance : 0.00297388;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001092, -0.001274, -0.001308, -0.001334, -0.001354, -0.001369, -0.001382");
+          values ("-0.001639, -0.001821, -0.001855, -0.001881, -0.001901, -0.001916, -0.001929");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001845, 0.001867, 0.001882, 0.001898, 0.001912, 0.001925, 0.001937");
@@ -385,15 +378,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00205971;
-      rise_capacitance : 0.00205971;
-      rise_capacitance_range (0.00183477, 0.00271518);
-      fall_capacitance : 0.00183455;
-      fall_capacitance_range (0.00175149, 0.0020788);
-      charge_capacitance : 0.00309831;
+      capacitance : 0.00309843;
+      rise_capacitance : 0.00309831;
+      fall_capacitance : 0.00309843;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0001397, 0.0001397, 0.0001397, 0.0001397, 0.0001398, 0.0001399, 0.0001402");
+          values ("-0.000412, -0.000412, -0.000412, -0.000412, -0.0004119, -0.0004118, -0.0004115");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004131, 0.0004131, 0.0004131, 0.0004131, 0.0004132, 0.0004133, 0.0004136");

@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -411,15 +410,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00239046;
-      rise_capacitance : 0.00235691;
-      rise_capacitance_range (0.00232274, 0.00245148);
-      fall_capacitance : 0.00239046;
-      fall_capacitance_range (0.00233085, 0.00264135);
-      charge_capacitance : 0.00293078;
+      capacitance : 0.00294822;
+      rise_capacitance : 0.00293078;
+      fall_capacitance : 0.00294822;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001176, -0.001304, -0.001348, -0.001386, -0.001418, -0.001443, -0.001463");
+          values ("-0.001593, -0.001721, -0.001765, -0.001803, -0.001835, -0.00186, -0.00188");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001597, 0.001723, 0.001767, 0.001805, 0.001837, 0.001862, 0.001882");
@@ -430,15 +426,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00220279;
-      rise_capacitance : 0.00220279;
-      rise_capacitance_range (0.00174541, 0.00254494);
-      fall_capacitance : 0.00207782;
-      fall_capacitance_range (0.00163957, 0.00232679);
-      charge_capacitance : 0.00294404;
+      capacitance : 0.00295864;
+      rise_capacitance : 0.00294404;
+      fall_capacitance : 0.00295864;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0009463, -0.001139, -0.001198, -0.001243, -0.001276, -0.001301, -0.001319");
+          values ("-0.001521, -0.001714, -0.001773, -0.001818, -0.001851, -0.001876, -0.001894");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001555, 0.001721, 0.001778, 0.001822, 0.001854, 0.001879, 0.001898");
@@ -449,15 +442,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00204432;
-      rise_capacitance : 0.00204432;
-      rise_capacitance_range (0.00173495, 0.0026438);
-      fall_capacitance : 0.00189631;
-      fall_capacitance_range (0.00163576, 0.0022158);
-      charge_capacitance : 0.00296133;
+      capacitance : 0.00297392;
+      rise_capacitance : 0.00296133;
+      fall_capacitance : 0.00297392;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001153, -0.001346, -0.001389, -0.00142, -0.001442, -0.001458, -0.001471");
+          values ("-0.00161, -0.001803, -0.001846, -0.001877, -0.001899, -0.001915, -0.001928");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001845, 0.001861, 0.001877, 0.001895, 0.001911, 0.001924, 0.001936");
@@ -468,15 +458,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00196521;
-      rise_capacitance : 0.00196521;
-      rise_capacitance_range (0.001833, 0.00282987);
-      fall_capacitance : 0.00179267;
-      fall_capacitance_range (0.00175236, 0.00205806);
-      charge_capacitance : 0.00309832;
+      capacitance : 0.00309843;
+      rise_capacitance : 0.00309832;
+      fall_capacitance : 0.00309843;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-2.553e-5, -2.553e-5, -2.553e-5, -2.553e-5, -2.543e-5, -2.533e-5, -2.513e-5");
+          values ("-0.0004121, -0.0004121, -0.0004121, -0.0004121, -0.000412, -0.0004119, -0.0004117");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.000413, 0.000413, 0.000413, 0.000413, 0.0004131, 0.0004132, 0.0004134");

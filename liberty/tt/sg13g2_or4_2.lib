@@ -22,7 +22,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -459,15 +458,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00239057;
-      rise_capacitance : 0.00235214;
-      rise_capacitance_range (0.00232214, 0.00241597);
-      fall_capacitance : 0.00239057;
-      fall_capacitance_range (0.00233065, 0.00264516);
-      charge_capacitance : 0.00293066;
+      capacitance : 0.00294818;
+      rise_capacitance : 0.00293066;
+      fall_capacitance : 0.00294818;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001182, -0.001309, -0.001354, -0.001392, -0.001423, -0.001448, -0.001468");
+          values ("-0.001593, -0.00172, -0.001765, -0.001803, -0.001834, -0.001859, -0.001879");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001598, 0.001723, 0.001767, 0.001806, 0.001837, 0.001862, 0.001883");
@@ -478,15 +474,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00219674;
-      rise_capacitance : 0.00219674;
-      rise_capacitance_range (0.00174469, 0.00249943);
-      fall_capacitance : 0.00207795;
-      fall_capacitance_range (0.001639, 0.00233068);
-      charge_capacitance : 0.00294393;
+      capacitance : 0.00295859;
+      rise_capacitance : 0.00294393;
+      fall_capacitance : 0.00295859;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008809, -0.001074, -0.001133, -0.001178, -0.001211, -0.001235, -0.001254");
+          values ("-0.001521, -0.001714, -0.001773, -0.001818, -0.001851, -0.001875, -0.001894");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001556, 0.001721, 0.001778, 0.001822, 0.001854, 0.001879, 0.001898");
@@ -497,15 +490,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00203501;
-      rise_capacitance : 0.00203501;
-      rise_capacitance_range (0.00173469, 0.00257222);
-      fall_capacitance : 0.00189625;
-      fall_capacitance_range (0.00163542, 0.00221825);
-      charge_capacitance : 0.00296121;
+      capacitance : 0.00297386;
+      rise_capacitance : 0.00296121;
+      fall_capacitance : 0.00297386;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001049, -0.001243, -0.001286, -0.001316, -0.001338, -0.001355, -0.001368");
+          values ("-0.001609, -0.001803, -0.001846, -0.001876, -0.001898, -0.001915, -0.001928");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001845, 0.001861, 0.001877, 0.001895, 0.001911, 0.001925, 0.001937");
@@ -516,15 +506,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00194441;
-      rise_capacitance : 0.00194441;
-      rise_capacitance_range (0.00183196, 0.00267695);
-      fall_capacitance : 0.00178909;
-      fall_capacitance_range (0.00175121, 0.00203637);
-      charge_capacitance : 0.0030983;
+      capacitance : 0.00309841;
+      rise_capacitance : 0.0030983;
+      fall_capacitance : 0.00309841;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.0001947, 0.0001948, 0.0001948, 0.0001948, 0.0001949, 0.000195, 0.0001953");
+          values ("-0.000412, -0.0004119, -0.0004119, -0.0004119, -0.0004118, -0.0004117, -0.0004114");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0004132, 0.0004132, 0.0004132, 0.0004132, 0.0004133, 0.0004135, 0.0004137");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -679,15 +678,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00345795;
-      rise_capacitance : 0.00345795;
-      rise_capacitance_range (0.00343708, 0.00346404);
-      fall_capacitance : 0.00308378;
-      fall_capacitance_range (0.00307564, 0.00308644);
-      charge_capacitance : 0.00374889;
+      capacitance : 0.00374911;
+      rise_capacitance : 0.00374889;
+      fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007809, 0.007443, 0.007489, 0.00784, 0.008845, 0.01125, 0.01659");
+          values ("0.007399, 0.007033, 0.007079, 0.00743, 0.008435, 0.01084, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01248, 0.01217, 0.01223, 0.0126, 0.01361, 0.01601, 0.02135");
@@ -710,15 +706,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : data;
-      capacitance : 0.00273641;
-      rise_capacitance : 0.00273641;
-      rise_capacitance_range (0.00214059, 0.00299397);
-      fall_capacitance : 0.00245005;
-      fall_capacitance_range (0.0020082, 0.00257235);
-      charge_capacitance : 0.00352397;
+      capacitance : 0.00352417;
+      rise_capacitance : 0.00352397;
+      fall_capacitance : 0.00352417;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.01654, 0.01624, 0.01619, 0.01639, 0.01713, 0.01906, 0.02347");
+          values ("0.01578, 0.01548, 0.01543, 0.01563, 0.01637, 0.0183, 0.02271");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02128, 0.02098, 0.02103, 0.02137, 0.0223, 0.02445, 0.02912");
@@ -769,15 +762,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0042529;
-      rise_capacitance : 0.0042529;
-      rise_capacitance_range (0.00418821, 0.00449706);
-      fall_capacitance : 0.00385821;
-      fall_capacitance_range (0.00384094, 0.00392327);
-      charge_capacitance : 0.00393539;
+      capacitance : 0.00393539;
+      rise_capacitance : 0.00393539;
+      fall_capacitance : 0.00379933;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.003355, -0.003355, -0.003355, -0.003355, -0.003355, -0.003354, -0.003353");
+          values ("-0.002546, -0.002546, -0.002546, -0.002546, -0.002546, -0.002545, -0.002544");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002625, 0.002569, 0.002563, 0.00256, 0.002558, 0.002557, 0.002557");
@@ -824,15 +814,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : scan_in;
-      capacitance : 0.00273586;
-      rise_capacitance : 0.00273586;
-      rise_capacitance_range (0.00214022, 0.00299274);
-      fall_capacitance : 0.00245066;
-      fall_capacitance_range (0.00200913, 0.00257285);
-      charge_capacitance : 0.00352398;
+      capacitance : 0.00352416;
+      rise_capacitance : 0.00352398;
+      fall_capacitance : 0.00352416;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001034, -0.001045, -0.001055, -0.001065, -0.001072, -0.001075, -0.001073");
+          values ("-0.001799, -0.00181, -0.00182, -0.00183, -0.001837, -0.00184, -0.001838");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002557, 0.002568, 0.002579, 0.00259, 0.002601, 0.002609, 0.002618");
@@ -884,15 +871,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : scan_enable;
-      capacitance : 0.00597484;
-      rise_capacitance : 0.00597484;
-      rise_capacitance_range (0.00547424, 0.00624894);
-      fall_capacitance : 0.00532981;
-      fall_capacitance_range (0.00508017, 0.00548447);
-      charge_capacitance : 0.00613;
+      capacitance : 0.00613;
+      rise_capacitance : 0.00613;
+      fall_capacitance : 0.00606339;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008309, -0.00105, -0.0009931, -0.0007312, -2.387e-5, 0.001641, 0.005299");
+          values ("-0.0006596, -0.0008792, -0.0008218, -0.0005599, 0.0001474, 0.001812, 0.00547");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.007149, 0.006981, 0.007071, 0.007363, 0.008099, 0.009788, 0.01347");

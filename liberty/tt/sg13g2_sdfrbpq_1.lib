@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -561,15 +560,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00346864;
-      rise_capacitance : 0.00346864;
-      rise_capacitance_range (0.00344143, 0.00349442);
-      fall_capacitance : 0.00308675;
-      fall_capacitance_range (0.00308194, 0.00308861);
-      charge_capacitance : 0.00374889;
+      capacitance : 0.00374911;
+      rise_capacitance : 0.00374889;
+      fall_capacitance : 0.00374911;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.007728, 0.007378, 0.007429, 0.007784, 0.008793, 0.0112, 0.01655");
+          values ("0.007362, 0.007012, 0.007063, 0.007418, 0.008427, 0.01083, 0.01618");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01246, 0.01216, 0.01223, 0.0126, 0.01361, 0.01601, 0.02135");
@@ -591,15 +587,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : data;
-      capacitance : 0.00273641;
-      rise_capacitance : 0.00273641;
-      rise_capacitance_range (0.00214059, 0.00299397);
-      fall_capacitance : 0.00245005;
-      fall_capacitance_range (0.0020082, 0.00257235);
-      charge_capacitance : 0.00352397;
+      capacitance : 0.00352417;
+      rise_capacitance : 0.00352397;
+      fall_capacitance : 0.00352417;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.01654, 0.01623, 0.01619, 0.01639, 0.01713, 0.01906, 0.02346");
+          values ("0.01578, 0.01547, 0.01543, 0.01563, 0.01637, 0.0183, 0.0227");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02128, 0.02098, 0.02103, 0.02137, 0.0223, 0.02445, 0.02912");
@@ -650,15 +643,12 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00425149;
-      rise_capacitance : 0.00425149;
-      rise_capacitance_range (0.00418678, 0.00449562);
-      fall_capacitance : 0.00385689;
-      fall_capacitance_range (0.00383961, 0.00392198);
-      charge_capacitance : 0.00393538;
+      capacitance : 0.00393538;
+      rise_capacitance : 0.00393538;
+      fall_capacitance : 0.00379935;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.003354, -0.003353, -0.003353, -0.003353, -0.003353, -0.003352, -0.003351");
+          values ("-0.002547, -0.002546, -0.002546, -0.002546, -0.002546, -0.002545, -0.002544");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002625, 0.002569, 0.002563, 0.002559, 0.002557, 0.002556, 0.002557");
@@ -708,15 +698,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : scan_in;
-      capacitance : 0.00273586;
-      rise_capacitance : 0.00273586;
-      rise_capacitance_range (0.00214022, 0.00299274);
-      fall_capacitance : 0.00245066;
-      fall_capacitance_range (0.00200913, 0.00257285);
-      charge_capacitance : 0.00352398;
+      capacitance : 0.00352416;
+      rise_capacitance : 0.00352398;
+      fall_capacitance : 0.00352416;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001036, -0.001046, -0.001056, -0.001066, -0.001073, -0.001076, -0.001075");
+          values ("-0.001801, -0.001811, -0.001821, -0.001831, -0.001838, -0.001841, -0.00184");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.002556, 0.002567, 0.002578, 0.00259, 0.0026, 0.002609, 0.002617");
@@ -768,15 +755,12 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       nextstate_type : scan_enable;
-      capacitance : 0.00597484;
-      rise_capacitance : 0.00597484;
-      rise_capacitance_range (0.00547424, 0.00624894);
-      fall_capacitance : 0.00532981;
-      fall_capacitance_range (0.00508017, 0.00548447);
-      charge_capacitance : 0.00613;
+      capacitance : 0.00613;
+      rise_capacitance : 0.00613;
+      fall_capacitance : 0.00606339;
       internal_power () {
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0008324, -0.001052, -0.0009946, -0.0007328, -2.557e-5, 0.001639, 0.005297");
+          values ("-0.0006611, -0.0008808, -0.0008233, -0.0005615, 0.0001457, 0.00181, 0.005468");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.007149, 0.00698, 0.00707, 0.007363, 0.008099, 0.009788, 0.01346");

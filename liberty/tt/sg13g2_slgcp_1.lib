@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -198,16 +197,13 @@ library (impulse_typ_1p20V_25C) {
       related_ground_pin : "VSS";
       clock : true;
       clock_gate_clock_pin : true;
-      capacitance : 0.00613201;
-      rise_capacitance : 0.00613201;
-      rise_capacitance_range (0.00573156, 0.00633224);
-      fall_capacitance : 0.00509021;
-      fall_capacitance_range (0.00496505, 0.00515279);
-      charge_capacitance : 0.00551844;
+      capacitance : 0.00551844;
+      rise_capacitance : 0.00551844;
+      fall_capacitance : 0.00544614;
       internal_power () {
         when : "GATE&GCLK | SCE&GCLK | !GATE&!SCE&!GCLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00225, 0.001928, 0.00198, 0.002301, 0.003196, 0.005301, 0.009928");
+          values ("0.003422, 0.0031, 0.003152, 0.003473, 0.004368, 0.006473, 0.0111");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01128, 0.01101, 0.01108, 0.01143, 0.01235, 0.01447, 0.01911");
@@ -216,7 +212,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "GATE&!GCLK | SCE&!GCLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00225, 0.001928, 0.00198, 0.002301, 0.003196, 0.005301, 0.009928");
+          values ("0.003422, 0.0031, 0.003152, 0.003473, 0.004368, 0.006473, 0.0111");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01897, 0.01859, 0.01862, 0.01894, 0.01987, 0.02216, 0.0275");
@@ -225,7 +221,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!GATE&!SCE&GCLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00225, 0.001928, 0.00198, 0.002301, 0.003196, 0.005301, 0.009928");
+          values ("0.003422, 0.0031, 0.003152, 0.003473, 0.004368, 0.006473, 0.0111");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.02143, 0.02116, 0.02127, 0.02163, 0.02261, 0.02479, 0.02916");
@@ -247,16 +243,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock_gate_enable_pin : true;
-      capacitance : 0.00239752;
-      rise_capacitance : 0.00239752;
-      rise_capacitance_range (0.00171115, 0.00295541);
-      fall_capacitance : 0.00189451;
-      fall_capacitance_range (0.00161799, 0.0020874);
-      charge_capacitance : 0.00279853;
+      capacitance : 0.00279862;
+      rise_capacitance : 0.00279853;
+      fall_capacitance : 0.00279862;
       internal_power () {
         when : "!CLK&!SCE";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.008025, 0.007819, 0.007773, 0.007901, 0.008466, 0.009964, 0.01344");
+          values ("0.008251, 0.008045, 0.007999, 0.008127, 0.008692, 0.01019, 0.01367");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01406, 0.0139, 0.01393, 0.01416, 0.01481, 0.01638, 0.01987");
@@ -265,7 +258,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("3.549e-5, -0.0001775, -0.0001233, 0.0001335, 0.0008231, 0.002413, 0.005844");
+          values ("0.0002614, 4.836e-5, 0.0001026, 0.0003594, 0.001049, 0.002639, 0.00607");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.004749, 0.004645, 0.004736, 0.005013, 0.005695, 0.007252, 0.01063");
@@ -274,7 +267,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!CLK&SCE";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.000573, -0.000573, -0.0005729, -0.0005728, -0.0005727, -0.0005724, -0.0005717");
+          values ("-0.0003471, -0.0003471, -0.000347, -0.0003469, -0.0003468, -0.0003465, -0.0003458");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.0003496, 0.0003497, 0.0003497, 0.0003498, 0.0003499, 0.0003503, 0.0003509");
@@ -334,16 +327,13 @@ library (impulse_typ_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock_gate_test_pin : true;
-      capacitance : 0.00231836;
-      rise_capacitance : 0.00231836;
-      rise_capacitance_range (0.00210845, 0.00251266);
-      fall_capacitance : 0.0022976;
-      fall_capacitance_range (0.00210896, 0.00239693);
-      charge_capacitance : 0.00268352;
+      capacitance : 0.0026941;
+      rise_capacitance : 0.00268352;
+      fall_capacitance : 0.0026941;
       internal_power () {
         when : "!CLK&!GATE";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.00893, 0.008762, 0.008742, 0.008883, 0.009444, 0.01093, 0.01433");
+          values ("0.008684, 0.008516, 0.008496, 0.008637, 0.009198, 0.01068, 0.01408");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.01542, 0.01529, 0.01525, 0.01532, 0.01569, 0.01693, 0.02004");
@@ -352,7 +342,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "CLK";
         rise_power (passive_POWER_7x1ds1) {
-          values ("0.001066, 0.0008654, 0.0008978, 0.001116, 0.001744, 0.003231, 0.00647");
+          values ("0.0008196, 0.0006194, 0.0006518, 0.0008703, 0.001498, 0.002985, 0.006224");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.006165, 0.006028, 0.006013, 0.006089, 0.006512, 0.00784, 0.01094");
@@ -361,7 +351,7 @@ library (impulse_typ_1p20V_25C) {
       internal_power () {
         when : "!CLK&GATE";
         rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001187, -0.001294, -0.001315, -0.001333, -0.001348, -0.00136, -0.00137");
+          values ("-0.001433, -0.00154, -0.001561, -0.001579, -0.001594, -0.001606, -0.001616");
         }
         fall_power (passive_POWER_7x1ds1) {
           values ("0.001853, 0.001865, 0.001871, 0.001878, 0.001886, 0.001895, 0.001907");

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -37,10 +36,6 @@ library (impulse_typ_1p20V_25C) {
     fanout_length (20, 0.01);
     resistance : 0.0001;
     slope : 1;
-  }
-  power_lut_template (passive_POWER_7x1ds1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
@@ -512,39 +507,17 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00582897;
-      rise_capacitance : 0.00582897;
-      rise_capacitance_range (0.0057805, 0.00587743);
-      fall_capacitance : 0.00536674;
-      fall_capacitance_range (0.00524506, 0.00548842);
-      charge_capacitance : 0.00582773;
-      internal_power () {
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-7.157e-5, -7.157e-5, -7.157e-5, -7.157e-5, -7.157e-5, -7.157e-5, -7.157e-5");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0, 0, 0, 0, 0, 0, 0");
-        }
-      }
+      capacitance : 0.00582773;
+      rise_capacitance : 0.00582773;
+      fall_capacitance : 0.00569243;
     }
     pin (B) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00514146;
-      rise_capacitance : 0.00512219;
-      rise_capacitance_range (0.00486806, 0.00537633);
-      fall_capacitance : 0.00514146;
-      fall_capacitance_range (0.00455597, 0.00572694);
-      charge_capacitance : 0.00544523;
-      internal_power () {
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-0.0004057, -0.0004057, -0.0004057, -0.0004057, -0.0004057, -0.0004057, -0.0004057");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0, 0, 0, 0, 0, 0, 0");
-        }
-      }
+      capacitance : 0.00548013;
+      rise_capacitance : 0.00544523;
+      fall_capacitance : 0.00548013;
     }
   }
 }

@@ -23,7 +23,6 @@ library (impulse_typ_1p20V_25C) {
   default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;
   voltage_map (VDD, 1.2);
   voltage_map (VSS, 0);
-  define (charge_capacitance, pin, float);
   operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
     process : 1;
     temperature : 25;
@@ -37,10 +36,6 @@ library (impulse_typ_1p20V_25C) {
     fanout_length (20, 0.01);
     resistance : 0.0001;
     slope : 1;
-  }
-  power_lut_template (passive_POWER_7x1ds1) {
-    variable_1 : input_transition_time;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
   }
   lu_table_template (TIMING_DELAY_7x7ds1_impulse_8x9) {
     variable_1 : input_net_transition;
@@ -512,39 +507,17 @@ library (impulse_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00576198;
-      rise_capacitance : 0.00576198;
-      rise_capacitance_range (0.00571285, 0.00581111);
-      fall_capacitance : 0.00553743;
-      fall_capacitance_range (0.00549874, 0.00557611);
-      charge_capacitance : 0.00581147;
-      internal_power () {
-        rise_power (passive_POWER_7x1ds1) {
-          values ("5.184e-7, 5.184e-7, 5.184e-7, 5.184e-7, 5.184e-7, 5.184e-7, 5.184e-7");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0, 0, 0, 0, 0, 0, 0");
-        }
-      }
+      capacitance : 0.00581147;
+      rise_capacitance : 0.00581147;
+      fall_capacitance : 0.005758;
     }
     pin (B) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00536756;
-      rise_capacitance : 0.00536756;
-      rise_capacitance_range (0.004646, 0.00608911);
-      fall_capacitance : 0.00487005;
-      fall_capacitance_range (0.0047913, 0.0049488);
-      charge_capacitance : 0.00490966;
-      internal_power () {
-        rise_power (passive_POWER_7x1ds1) {
-          values ("-0.001698, -0.001698, -0.001698, -0.001698, -0.001698, -0.001698, -0.001698");
-        }
-        fall_power (passive_POWER_7x1ds1) {
-          values ("0, 0, 0, 0, 0, 0, 0");
-        }
-      }
+      capacitance : 0.00505677;
+      rise_capacitance : 0.00490966;
+      fall_capacitance : 0.00505677;
     }
   }
 }

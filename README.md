@@ -50,8 +50,14 @@ cell's centre is searched and, where interpolation misses it by more than the di
 bar, the table gets its own finer axes (`impulse::constraint::refine_axes`; `fit` takes
 refinements back, least needed first, where a file would reach 50 KB; before that such a file
 is indented one space a level instead of two, then its leakage states that differ in one pin
-merge where each stays within the 1% power bound of the value written). Pin capacitance of an
-input is transition-matched (issue 22, `lib/impulse/captime.tcl`): a kit inv_1 drives a
+merge where each stays within the 1% power bound of the value written). Pin capacitance, as
+liberty/tt ships it, is the charge the pin's source delivers from the start of its ramp to 1 ns
+after its end, divided by VDD, per direction (right for power; `impulse::char::TIMING_CAPS 0`).
+The timing capacitance of issue 22 is built and measured but not written by `characterise`
+yet: with it gcd's worst setup path reads -0.53% against ngspice, but the ring bench's period
+-9.8%, because our arcs are measured with linear-ramp inputs and run 7-14% fast for a
+gate-driven edge, which the charge capacitance offsets (UNMET.md). The timing capacitance of an
+input is transition-matched (`lib/impulse/captime.tcl`): a kit inv_1 drives a
 net with a companion capacitor and either the pin (one instance per state of the cell's other
 inputs) or a ladder of plain capacitors, all in one transient; the pin's value is the
 capacitor that gives the net the same 20-80% transition. `rise/fall_capacitance` is the mean
@@ -60,8 +66,8 @@ max paths, smallest on min paths). The whole charge the pin's source delivers (r
 1 ns after, per volt: the previous method, right for power) stays in the file as
 `charge_capacitance`, and the part of it beyond the timing capacitance goes into the pin's
 rise_power, so OpenSTA's power still books the whole charge (`reports/captime.md`,
-`tclsh bench/captime.tcl`). Re-measure the capacitance of an existing library folder, nothing
-else: `tclsh bin/impulse capacitance -corner CORNER -j N` (two sessions per input pin).
+`tclsh bench/captime.tcl`). To write it into a library folder, nothing else moving:
+`tclsh bin/impulse capacitance -corner CORNER -j N -o DIR` (two sessions per input pin).
 Inout pins and quasi-static ones (impulse::passive) keep their charge capacitance alone.
 
 Combinational cells are derived, not described by hand (`impulse derive CELL ...`,

@@ -5,8 +5,7 @@ input edges (3.0 ns apart) at 4 off-grid points (the last two the ring bench's o
 and loads); each edge's window runs from its
 ramp's start to the next edge, metered in ngspice (power meter, cross-checked against the
 supply-current integral within 1%). Booked: our Liberty (`liberty/tt/<cell>.lib`): the edge
-pin's internal_power group whose `when` holds in the state before the edge (read from the run; on a
-rising edge less the charge it books for its driver beyond the timing capacitance, impulse::captime),
+pin's internal_power group whose `when` holds in the state before the edge (read from the run),
 plus each switching output's arc internal_power at (slew, load), plus load energy, plus
 cell_leakage_power over the window. Per edge the load energy is the supply's (C*VDD^2 on a
 rising output, 0 on a falling one: the convention the tables were measured in); OpenSTA books
@@ -18,27 +17,27 @@ every cycle within 2%. Energies in fJ.
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.519 | -2.520 | 0.000 | 0.000 | +0.029 fJ | yes |
+| 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.519 | -2.520 | 0.000 | 0.000 | +0.028 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 7.874 | 8.034 | 8.032 | 0.000 | 0.000 | +0.160 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 50.263 | 50.248 | 7.057 | 18.278 | 24.912 | -0.0% | yes |
+| 2 | CLK rise | CLK rise, Q rises | Q Q_N | 50.263 | 50.249 | 7.057 | 18.278 | 24.912 | -0.0% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.509 | 12.123 | 12.121 | 0.000 | 0.000 | -3.1% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.265 | 10.131 | 10.130 | 0.000 | 0.000 | -1.3% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 7.802 | 8.034 | 8.032 | 0.000 | 0.000 | +0.231 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 7.616 | 7.306 | 7.304 | 0.000 | 0.000 | -0.310 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 7.616 | 7.306 | 7.305 | 0.000 | 0.000 | -0.310 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.731 | 2.736 | 2.735 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.228 | 19.717 | 19.716 | 0.000 | 0.000 | -2.5% | yes |
-| 9 | CLK rise | CLK rise, Q falls | Q Q_N | 36.435 | 36.403 | 7.057 | 19.121 | 10.224 | -0.1% | yes |
+| 9 | CLK rise | CLK rise, Q falls | Q Q_N | 36.435 | 36.404 | 7.057 | 19.121 | 10.224 | -0.1% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.221 | 0.239 | 0.237 | 0.000 | 0.000 | +0.018 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 2.733 | 2.736 | 2.735 | 0.000 | 0.000 | +0.003 fJ | yes |
 | 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 12.524 | 12.183 | 12.181 | 0.000 | 0.000 | -2.7% | yes |
 | 13 | D rise | D rise, CLK low (master flips) |  | 8.008 | 8.034 | 8.032 | 0.000 | 0.000 | +0.025 fJ | yes |
-| 14 | CLK rise | CLK rise, Q rises | Q Q_N | 50.227 | 50.248 | 7.057 | 18.278 | 24.912 | +0.0% | yes |
+| 14 | CLK rise | CLK rise, Q rises | Q Q_N | 50.227 | 50.249 | 7.057 | 18.278 | 24.912 | +0.0% | yes |
 | 15 | RESET_B fall | async assert, Q falls, CLK high | Q Q_N | 44.456 | 44.417 | 2.573 | 31.619 | 10.224 | -0.1% | yes |
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.433 | -1.404 | -1.405 | 0.000 | 0.000 | +0.029 fJ | yes |
 | 17 | CLK fall | CLK fall, master flips (D != Q) |  | 20.043 | 19.717 | 19.716 | 0.000 | 0.000 | -1.6% | yes |
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.237 | 13.270 | 13.269 | 0.000 | 0.000 | +0.2% | yes |
 | 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.322 | 6.512 | 6.511 | 0.000 | 0.000 | +0.190 fJ | yes |
-| 20 | CLK rise | CLK rise, Q rises | Q Q_N | 50.231 | 50.248 | 7.057 | 18.278 | 24.912 | +0.0% | yes |
+| 20 | CLK rise | CLK rise, Q rises | Q Q_N | 50.231 | 50.249 | 7.057 | 18.278 | 24.912 | +0.0% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.509 | 12.123 | 12.121 | 0.000 | 0.000 | -3.1% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 44.135 | 44.417 | 2.573 | 31.619 | 10.224 | +0.6% | yes |
 | 23 | CLK rise | CLK rise, in reset (D 1) |  | 7.530 | 7.059 | 7.057 | 0.000 | 0.000 | -0.471 fJ | yes |
@@ -47,26 +46,26 @@ every cycle within 2%. Energies in fJ.
 | 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.543 | -2.519 | -2.520 | 0.000 | 0.000 | +0.024 fJ | yes |
 | 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.564 | 2.574 | 2.573 | 0.000 | 0.000 | +0.010 fJ | yes |
 
-Cycle: metered 437.328 fJ, booked per edge 435.452 fJ, OpenSTA convention 435.452 fJ: -0.43% (within 2%).
+Cycle: metered 437.328 fJ, booked per edge 435.454 fJ, OpenSTA convention 435.454 fJ: -0.43% (within 2%).
 
 ## sg13g2_dfrbp_1, slew 410 ps, Q 43.0 fF, Q_N 3.3 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.518 | -2.520 | 0.000 | 0.000 | +0.029 fJ | yes |
-| 1 | D rise | D rise, CLK low (master flips) |  | 8.069 | 8.239 | 8.237 | 0.000 | 0.000 | +0.170 fJ | yes |
+| 1 | D rise | D rise, CLK low (master flips) |  | 8.069 | 8.239 | 8.237 | 0.000 | 0.000 | +0.169 fJ | yes |
 | 2 | CLK rise | CLK rise, Q rises | Q Q_N | 87.787 | 87.844 | 7.689 | 18.234 | 61.920 | +0.1% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 13.164 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.472 | 10.348 | 10.346 | 0.000 | 0.000 | -1.2% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 8.000 | 8.239 | 8.237 | 0.000 | 0.000 | +0.239 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 8.238 | 7.941 | 7.940 | 0.000 | 0.000 | -0.297 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 8.238 | 7.942 | 7.940 | 0.000 | 0.000 | -0.296 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 3.014 | 3.020 | 3.019 | 0.000 | 0.000 | +0.006 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.982 | 20.308 | 20.306 | 0.000 | 0.000 | -3.2% | yes |
-| 9 | CLK rise | CLK rise, Q falls | Q Q_N | 31.772 | 31.795 | 7.689 | 19.353 | 4.752 | +0.1% | yes |
+| 9 | CLK rise | CLK rise, Q falls | Q Q_N | 31.772 | 31.796 | 7.689 | 19.353 | 4.752 | +0.1% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.492 | 0.512 | 0.510 | 0.000 | 0.000 | +0.020 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 3.015 | 3.020 | 3.019 | 0.000 | 0.000 | +0.005 fJ | yes |
 | 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 13.176 | 12.843 | 12.841 | 0.000 | 0.000 | -2.5% | yes |
-| 13 | D rise | D rise, CLK low (master flips) |  | 8.205 | 8.239 | 8.237 | 0.000 | 0.000 | +0.034 fJ | yes |
+| 13 | D rise | D rise, CLK low (master flips) |  | 8.205 | 8.239 | 8.237 | 0.000 | 0.000 | +0.033 fJ | yes |
 | 14 | CLK rise | CLK rise, Q rises | Q Q_N | 87.751 | 87.844 | 7.689 | 18.234 | 61.920 | +0.1% | yes |
 | 15 | RESET_B fall | async assert, Q falls, CLK high | Q Q_N | 39.186 | 39.237 | 2.565 | 31.918 | 4.752 | +0.1% | yes |
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.340 | -1.331 | -1.332 | 0.000 | 0.000 | +0.009 fJ | yes |
@@ -76,13 +75,13 @@ Cycle: metered 437.328 fJ, booked per edge 435.452 fJ, OpenSTA convention 435.45
 | 20 | CLK rise | CLK rise, Q rises | Q Q_N | 87.755 | 87.844 | 7.689 | 18.234 | 61.920 | +0.1% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.164 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 38.791 | 39.237 | 2.565 | 31.918 | 4.752 | +1.1% | yes |
-| 23 | CLK rise | CLK rise, in reset (D 1) |  | 8.150 | 7.684 | 7.683 | 0.000 | 0.000 | -0.465 fJ | yes |
+| 23 | CLK rise | CLK rise, in reset (D 1) |  | 8.150 | 7.685 | 7.683 | 0.000 | 0.000 | -0.465 fJ | yes |
 | 24 | CLK fall | CLK fall, in reset (D 1, master held cleared) |  | 12.839 | 12.843 | 12.841 | 0.000 | 0.000 | +0.0% | yes |
 | 25 | D fall | D fall, CLK low, in reset |  | 1.203 | 1.203 | 1.202 | 0.000 | 0.000 | +0.000 fJ | yes |
 | 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.542 | -2.518 | -2.520 | 0.000 | 0.000 | +0.024 fJ | yes |
 | 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.558 | 2.567 | 2.565 | 0.000 | 0.000 | +0.008 fJ | yes |
 
-Cycle: metered 541.640 fJ, booked per edge 540.204 fJ, OpenSTA convention 540.204 fJ: -0.27% (within 2%).
+Cycle: metered 541.640 fJ, booked per edge 540.205 fJ, OpenSTA convention 540.205 fJ: -0.26% (within 2%).
 
 ## sg13g2_dfrbp_1, slew 20 ps, Q 8.8 fF, Q_N 1.7 fF
 
@@ -94,7 +93,7 @@ Cycle: metered 541.640 fJ, booked per edge 540.204 fJ, OpenSTA convention 540.20
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.776 | 12.386 | 12.385 | 0.000 | 0.000 | -3.1% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.416 | 10.279 | 10.277 | 0.000 | 0.000 | -1.3% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 7.885 | 8.110 | 8.109 | 0.000 | 0.000 | +0.225 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 7.963 | 7.639 | 7.637 | 0.000 | 0.000 | -0.325 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 7.963 | 7.639 | 7.637 | 0.000 | 0.000 | -0.324 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.807 | 2.814 | 2.812 | 0.000 | 0.000 | +0.006 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.462 | 20.065 | 20.063 | 0.000 | 0.000 | -1.9% | yes |
 | 9 | CLK rise | CLK rise, Q falls | Q Q_N | 28.692 | 28.646 | 7.393 | 18.775 | 2.477 | -0.2% | yes |
@@ -111,13 +110,13 @@ Cycle: metered 541.640 fJ, booked per edge 540.204 fJ, OpenSTA convention 540.20
 | 20 | CLK rise | CLK rise, Q rises | Q Q_N | 38.117 | 38.143 | 7.393 | 18.148 | 12.600 | +0.1% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.777 | 12.386 | 12.385 | 0.000 | 0.000 | -3.1% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 36.719 | 36.936 | 2.640 | 31.818 | 2.477 | +0.6% | yes |
-| 23 | CLK rise | CLK rise, in reset (D 1) |  | 7.876 | 7.395 | 7.393 | 0.000 | 0.000 | -0.482 fJ | yes |
+| 23 | CLK rise | CLK rise, in reset (D 1) |  | 7.876 | 7.395 | 7.393 | 0.000 | 0.000 | -0.481 fJ | yes |
 | 24 | CLK fall | CLK fall, in reset (D 1, master held cleared) |  | 12.457 | 12.446 | 12.445 | 0.000 | 0.000 | -0.1% | yes |
 | 25 | D fall | D fall, CLK low, in reset |  | 1.202 | 1.202 | 1.201 | 0.000 | 0.000 | +0.000 fJ | yes |
 | 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.543 | -2.520 | -2.521 | 0.000 | 0.000 | +0.023 fJ | yes |
 | 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.613 | 2.641 | 2.640 | 0.000 | 0.000 | +0.028 fJ | yes |
 
-Cycle: metered 382.107 fJ, booked per edge 380.168 fJ, OpenSTA convention 380.168 fJ: -0.51% (within 2%).
+Cycle: metered 382.107 fJ, booked per edge 380.170 fJ, OpenSTA convention 380.170 fJ: -0.51% (within 2%).
 
 ## sg13g2_dfrbp_1, slew 56 ps, Q 8.8 fF, Q_N 1.7 fF
 
@@ -128,15 +127,15 @@ Cycle: metered 382.107 fJ, booked per edge 380.168 fJ, OpenSTA convention 380.16
 | 2 | CLK rise | CLK rise, Q rises | Q Q_N | 37.849 | 37.936 | 7.222 | 18.113 | 12.600 | +0.2% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.558 | 12.246 | 12.245 | 0.000 | 0.000 | -2.5% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.334 | 10.214 | 10.212 | 0.000 | 0.000 | -1.2% | yes |
-| 5 | D rise | D rise, CLK low (master flips) |  | 7.833 | 8.073 | 8.072 | 0.000 | 0.000 | +0.241 fJ | yes |
-| 6 | CLK rise | CLK rise, Q unchanged |  | 7.704 | 7.469 | 7.467 | 0.000 | 0.000 | -0.235 fJ | yes |
+| 5 | D rise | D rise, CLK low (master flips) |  | 7.833 | 8.073 | 8.072 | 0.000 | 0.000 | +0.240 fJ | yes |
+| 6 | CLK rise | CLK rise, Q unchanged |  | 7.704 | 7.469 | 7.468 | 0.000 | 0.000 | -0.234 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.718 | 2.765 | 2.764 | 0.000 | 0.000 | +0.047 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.245 | 19.892 | 19.891 | 0.000 | 0.000 | -1.7% | yes |
 | 9 | CLK rise | CLK rise, Q falls | Q Q_N | 28.436 | 28.483 | 7.222 | 18.783 | 2.477 | +0.2% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.216 | 0.270 | 0.268 | 0.000 | 0.000 | +0.054 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 2.720 | 2.765 | 2.764 | 0.000 | 0.000 | +0.045 fJ | yes |
 | 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 12.577 | 12.306 | 12.305 | 0.000 | 0.000 | -2.2% | yes |
-| 13 | D rise | D rise, CLK low (master flips) |  | 8.039 | 8.073 | 8.072 | 0.000 | 0.000 | +0.035 fJ | yes |
+| 13 | D rise | D rise, CLK low (master flips) |  | 8.039 | 8.073 | 8.072 | 0.000 | 0.000 | +0.034 fJ | yes |
 | 14 | CLK rise | CLK rise, Q rises | Q Q_N | 37.813 | 37.936 | 7.222 | 18.113 | 12.600 | +0.3% | yes |
 | 15 | RESET_B fall | async assert, Q falls, CLK high | Q Q_N | 36.738 | 36.675 | 2.610 | 31.587 | 2.477 | -0.2% | yes |
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.395 | -1.343 | -1.345 | 0.000 | 0.000 | +0.052 fJ | yes |
@@ -146,20 +145,20 @@ Cycle: metered 382.107 fJ, booked per edge 380.168 fJ, OpenSTA convention 380.16
 | 20 | CLK rise | CLK rise, Q rises | Q Q_N | 37.816 | 37.936 | 7.222 | 18.113 | 12.600 | +0.3% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.559 | 12.246 | 12.245 | 0.000 | 0.000 | -2.5% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q Q_N | 36.449 | 36.675 | 2.610 | 31.587 | 2.477 | +0.6% | yes |
-| 23 | CLK rise | CLK rise, in reset (D 1) |  | 7.618 | 7.224 | 7.223 | 0.000 | 0.000 | -0.394 fJ | yes |
+| 23 | CLK rise | CLK rise, in reset (D 1) |  | 7.618 | 7.225 | 7.223 | 0.000 | 0.000 | -0.393 fJ | yes |
 | 24 | CLK fall | CLK fall, in reset (D 1, master held cleared) |  | 12.237 | 12.306 | 12.305 | 0.000 | 0.000 | +0.6% | yes |
 | 25 | D fall | D fall, CLK low, in reset |  | 1.202 | 1.202 | 1.201 | 0.000 | 0.000 | +0.000 fJ | yes |
 | 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.543 | -2.520 | -2.521 | 0.000 | 0.000 | +0.023 fJ | yes |
 | 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.575 | 2.611 | 2.610 | 0.000 | 0.000 | +0.036 fJ | yes |
 
-Cycle: metered 377.624 fJ, booked per edge 376.986 fJ, OpenSTA convention 376.986 fJ: -0.17% (within 2%).
+Cycle: metered 377.624 fJ, booked per edge 376.988 fJ, OpenSTA convention 376.988 fJ: -0.17% (within 2%).
 
 ## sg13g2_dfrbpq_1, slew 137 ps, Q 17.3 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.520 | -2.521 | 0.000 | 0.000 | +0.028 fJ | yes |
-| 1 | D rise | D rise, CLK low (master flips) |  | 7.874 | 8.033 | 8.032 | 0.000 | 0.000 | +0.160 fJ | yes |
+| 1 | D rise | D rise, CLK low (master flips) |  | 7.874 | 8.033 | 8.032 | 0.000 | 0.000 | +0.159 fJ | yes |
 | 2 | CLK rise | CLK rise, Q rises | Q | 46.040 | 46.043 | 7.049 | 14.081 | 24.912 | +0.0% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.506 | 12.113 | 12.111 | 0.000 | 0.000 | -3.1% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.265 | 10.131 | 10.130 | 0.000 | 0.000 | -1.3% | yes |
@@ -187,7 +186,7 @@ Cycle: metered 377.624 fJ, booked per edge 376.986 fJ, OpenSTA convention 376.98
 | 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.543 | -2.520 | -2.521 | 0.000 | 0.000 | +0.023 fJ | yes |
 | 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.563 | 2.574 | 2.573 | 0.000 | 0.000 | +0.011 fJ | yes |
 
-Cycle: metered 380.927 fJ, booked per edge 379.018 fJ, OpenSTA convention 379.018 fJ: -0.50% (within 2%).
+Cycle: metered 380.927 fJ, booked per edge 379.017 fJ, OpenSTA convention 379.017 fJ: -0.50% (within 2%).
 
 ## sg13g2_dfrbpq_1, slew 410 ps, Q 43.0 fF
 
@@ -212,7 +211,7 @@ Cycle: metered 380.927 fJ, booked per edge 379.018 fJ, OpenSTA convention 379.01
 | 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.341 | -1.331 | -1.333 | 0.000 | 0.000 | +0.009 fJ | yes |
 | 17 | CLK fall | CLK fall, master flips (D != Q) |  | 20.605 | 20.308 | 20.306 | 0.000 | 0.000 | -1.4% | yes |
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.259 | 13.327 | 13.326 | 0.000 | 0.000 | +0.5% | yes |
-| 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.421 | 6.584 | 6.583 | 0.000 | 0.000 | +0.163 fJ | yes |
+| 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.421 | 6.584 | 6.582 | 0.000 | 0.000 | +0.163 fJ | yes |
 | 20 | CLK rise | CLK rise, Q rises | Q | 83.625 | 83.716 | 7.684 | 14.111 | 61.920 | +0.1% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 13.167 | 12.773 | 12.771 | 0.000 | 0.000 | -3.0% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.662 | 30.132 | 2.564 | 27.566 | 0.000 | +1.6% | yes |
@@ -222,7 +221,7 @@ Cycle: metered 380.927 fJ, booked per edge 379.018 fJ, OpenSTA convention 379.01
 | 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.543 | -2.518 | -2.520 | 0.000 | 0.000 | +0.025 fJ | yes |
 | 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.559 | 2.566 | 2.564 | 0.000 | 0.000 | +0.007 fJ | yes |
 
-Cycle: metered 502.127 fJ, booked per edge 500.717 fJ, OpenSTA convention 500.717 fJ: -0.28% (within 2%).
+Cycle: metered 502.127 fJ, booked per edge 500.716 fJ, OpenSTA convention 500.716 fJ: -0.28% (within 2%).
 
 ## sg13g2_dfrbpq_1, slew 20 ps, Q 8.8 fF
 
@@ -230,25 +229,25 @@ Cycle: metered 502.127 fJ, booked per edge 500.717 fJ, OpenSTA convention 500.71
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | RESET_B rise | async release, CLK low, D 0 |  | -2.548 | -2.520 | -2.521 | 0.000 | 0.000 | +0.028 fJ | yes |
 | 1 | D rise | D rise, CLK low (master flips) |  | 7.957 | 8.110 | 8.109 | 0.000 | 0.000 | +0.153 fJ | yes |
-| 2 | CLK rise | CLK rise, Q rises | Q | 34.098 | 34.084 | 7.379 | 14.103 | 12.600 | -0.0% | yes |
+| 2 | CLK rise | CLK rise, Q rises | Q | 34.098 | 34.084 | 7.380 | 14.103 | 12.600 | -0.0% | yes |
 | 3 | CLK fall | CLK fall, master holds (D = Q) |  | 12.765 | 12.366 | 12.365 | 0.000 | 0.000 | -3.1% | yes |
 | 4 | D fall | D fall, CLK low (master flips) |  | 10.415 | 10.279 | 10.277 | 0.000 | 0.000 | -1.3% | yes |
 | 5 | D rise | D rise, CLK low (master flips) |  | 7.885 | 8.110 | 8.109 | 0.000 | 0.000 | +0.225 fJ | yes |
 | 6 | CLK rise | CLK rise, Q unchanged |  | 7.948 | 7.617 | 7.616 | 0.000 | 0.000 | -0.331 fJ | yes |
 | 7 | D fall | D fall, CLK high |  | 2.807 | 2.813 | 2.812 | 0.000 | 0.000 | +0.006 fJ | yes |
 | 8 | CLK fall | CLK fall, master flips (D != Q) |  | 20.452 | 20.055 | 20.054 | 0.000 | 0.000 | -1.9% | yes |
-| 9 | CLK rise | CLK rise, Q falls | Q | 22.138 | 22.092 | 7.379 | 14.711 | 0.000 | -0.2% | yes |
+| 9 | CLK rise | CLK rise, Q falls | Q | 22.138 | 22.092 | 7.380 | 14.711 | 0.000 | -0.2% | yes |
 | 10 | D rise | D rise, CLK high |  | 0.300 | 0.316 | 0.314 | 0.000 | 0.000 | +0.016 fJ | yes |
 | 11 | D fall | D fall, CLK high |  | 2.810 | 2.813 | 2.812 | 0.000 | 0.000 | +0.004 fJ | yes |
 | 12 | CLK fall | CLK fall, master holds (D toggled twice) |  | 12.792 | 12.436 | 12.435 | 0.000 | 0.000 | -2.8% | yes |
-| 13 | D rise | D rise, CLK low (master flips) |  | 8.090 | 8.110 | 8.109 | 0.000 | 0.000 | +0.020 fJ | yes |
-| 14 | CLK rise | CLK rise, Q rises | Q | 34.063 | 34.084 | 7.379 | 14.103 | 12.600 | +0.1% | yes |
+| 13 | D rise | D rise, CLK low (master flips) |  | 8.090 | 8.110 | 8.109 | 0.000 | 0.000 | +0.019 fJ | yes |
+| 14 | CLK rise | CLK rise, Q rises | Q | 34.063 | 34.084 | 7.380 | 14.103 | 12.600 | +0.1% | yes |
 | 15 | RESET_B fall | async assert, Q falls, CLK high | Q | 30.223 | 30.150 | 2.639 | 27.509 | 0.000 | -0.2% | yes |
-| 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.327 | -1.296 | -1.298 | 0.000 | 0.000 | +0.030 fJ | yes |
+| 16 | RESET_B rise | async release, CLK high, D 1 |  | -1.327 | -1.297 | -1.298 | 0.000 | 0.000 | +0.030 fJ | yes |
 | 17 | CLK fall | CLK fall, master flips (D != Q) |  | 20.396 | 20.055 | 20.054 | 0.000 | 0.000 | -1.7% | yes |
 | 18 | RESET_B fall | async assert, Q held, master cleared (CLK low, D 1) |  | 13.569 | 13.596 | 13.595 | 0.000 | 0.000 | +0.2% | yes |
-| 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.548 | 6.737 | 6.736 | 0.000 | 0.000 | +0.189 fJ | yes |
-| 20 | CLK rise | CLK rise, Q rises | Q | 34.067 | 34.084 | 7.379 | 14.103 | 12.600 | +0.1% | yes |
+| 19 | RESET_B rise | async release, CLK low, D 1 (master flips) |  | 6.548 | 6.737 | 6.735 | 0.000 | 0.000 | +0.189 fJ | yes |
+| 20 | CLK rise | CLK rise, Q rises | Q | 34.067 | 34.084 | 7.380 | 14.103 | 12.600 | +0.1% | yes |
 | 21 | CLK fall | CLK fall, master holds (D = Q) |  | 12.765 | 12.366 | 12.365 | 0.000 | 0.000 | -3.1% | yes |
 | 22 | RESET_B fall | async assert, Q falls, CLK low | Q | 29.955 | 30.150 | 2.639 | 27.509 | 0.000 | +0.7% | yes |
 | 23 | CLK rise | CLK rise, in reset (D 1) |  | 7.863 | 7.382 | 7.381 | 0.000 | 0.000 | -0.481 fJ | yes |
@@ -257,7 +256,7 @@ Cycle: metered 502.127 fJ, booked per edge 500.717 fJ, OpenSTA convention 500.71
 | 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.543 | -2.520 | -2.521 | 0.000 | 0.000 | +0.023 fJ | yes |
 | 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.612 | 2.640 | 2.639 | 0.000 | 0.000 | +0.028 fJ | yes |
 
-Cycle: metered 349.753 fJ, booked per edge 347.745 fJ, OpenSTA convention 347.745 fJ: -0.57% (within 2%).
+Cycle: metered 349.753 fJ, booked per edge 347.744 fJ, OpenSTA convention 347.744 fJ: -0.57% (within 2%).
 
 ## sg13g2_dfrbpq_1, slew 56 ps, Q 8.8 fF
 
@@ -292,7 +291,7 @@ Cycle: metered 349.753 fJ, booked per edge 347.745 fJ, OpenSTA convention 347.74
 | 26 | RESET_B rise | async release, CLK low, D 0 |  | -2.543 | -2.520 | -2.521 | 0.000 | 0.000 | +0.023 fJ | yes |
 | 27 | RESET_B fall | async assert, Q held (CLK low, D 0) |  | 2.575 | 2.610 | 2.609 | 0.000 | 0.000 | +0.035 fJ | yes |
 
-Cycle: metered 345.275 fJ, booked per edge 344.559 fJ, OpenSTA convention 344.559 fJ: -0.21% (within 2%).
+Cycle: metered 345.275 fJ, booked per edge 344.558 fJ, OpenSTA convention 344.558 fJ: -0.21% (within 2%).
 
 ## sg13g2_dlhq_1, slew 137 ps, Q 17.3 fF
 
@@ -302,12 +301,12 @@ Cycle: metered 345.275 fJ, booked per edge 344.559 fJ, OpenSTA convention 344.55
 | 1 | D rise | D rise, latch closed |  | 1.464 | 1.159 | 1.158 | 0.000 | 0.000 | -0.305 fJ | yes |
 | 2 | GATE rise | gate open, Q rises | Q | 42.391 | 42.404 | 5.325 | 12.166 | 24.912 | +0.0% | yes |
 | 3 | D fall | D fall, latch open, Q falls | Q | 19.569 | 19.808 | 4.951 | 14.856 | 0.000 | +1.2% | yes |
-| 4 | D rise | D rise, latch open, Q rises | Q | 40.198 | 40.422 | 1.158 | 14.352 | 24.912 | +0.6% | yes |
+| 4 | D rise | D rise, latch open, Q rises | Q | 40.198 | 40.423 | 1.158 | 14.352 | 24.912 | +0.6% | yes |
 | 5 | GATE fall | gate close, Q = D |  | 9.385 | 9.177 | 9.176 | 0.000 | 0.000 | -0.208 fJ | yes |
 | 6 | GATE rise | gate open, Q unchanged |  | 5.444 | 5.326 | 5.325 | 0.000 | 0.000 | -0.118 fJ | yes |
 | 7 | GATE fall | gate close, Q = D |  | 8.931 | 9.177 | 9.176 | 0.000 | 0.000 | +0.246 fJ | yes |
 | 8 | D fall | D fall, latch closed |  | 5.291 | 4.952 | 4.951 | 0.000 | 0.000 | -0.339 fJ | yes |
-| 9 | GATE rise | gate open, Q falls | Q | 18.421 | 18.404 | 5.325 | 13.077 | 0.000 | -0.1% | yes |
+| 9 | GATE rise | gate open, Q falls | Q | 18.421 | 18.403 | 5.325 | 13.077 | 0.000 | -0.1% | yes |
 
 Cycle: metered 160.463 fJ, booked per edge 160.005 fJ, OpenSTA convention 160.005 fJ: -0.29% (within 2%).
 
@@ -316,24 +315,24 @@ Cycle: metered 160.463 fJ, booked per edge 160.005 fJ, OpenSTA convention 160.00
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | GATE fall | gate close, Q = D |  | 9.970 | 9.778 | 9.777 | 0.000 | 0.000 | -0.191 fJ | yes |
-| 1 | D rise | D rise, latch closed |  | 1.953 | 1.632 | 1.631 | 0.000 | 0.000 | -0.321 fJ | yes |
+| 1 | D rise | D rise, latch closed |  | 1.953 | 1.633 | 1.632 | 0.000 | 0.000 | -0.320 fJ | yes |
 | 2 | GATE rise | gate open, Q rises | Q | 79.935 | 80.036 | 5.887 | 12.228 | 61.920 | +0.1% | yes |
 | 3 | D fall | D fall, latch open, Q falls | Q | 20.078 | 20.373 | 5.482 | 14.890 | 0.000 | +1.5% | yes |
-| 4 | D rise | D rise, latch open, Q rises | Q | 77.739 | 78.012 | 1.631 | 14.460 | 61.920 | +0.4% | yes |
+| 4 | D rise | D rise, latch open, Q rises | Q | 77.739 | 78.013 | 1.632 | 14.460 | 61.920 | +0.4% | yes |
 | 5 | GATE fall | gate close, Q = D |  | 9.990 | 9.778 | 9.777 | 0.000 | 0.000 | -0.212 fJ | yes |
 | 6 | GATE rise | gate open, Q unchanged |  | 6.011 | 5.888 | 5.887 | 0.000 | 0.000 | -0.123 fJ | yes |
 | 7 | GATE fall | gate close, Q = D |  | 9.535 | 9.778 | 9.777 | 0.000 | 0.000 | +0.243 fJ | yes |
 | 8 | D fall | D fall, latch closed |  | 5.811 | 5.483 | 5.482 | 0.000 | 0.000 | -0.328 fJ | yes |
-| 9 | GATE rise | gate open, Q falls | Q | 19.097 | 19.141 | 5.887 | 13.253 | 0.000 | +0.2% | yes |
+| 9 | GATE rise | gate open, Q falls | Q | 19.097 | 19.140 | 5.887 | 13.253 | 0.000 | +0.2% | yes |
 
-Cycle: metered 240.119 fJ, booked per edge 239.900 fJ, OpenSTA convention 239.900 fJ: -0.09% (within 2%).
+Cycle: metered 240.119 fJ, booked per edge 239.901 fJ, OpenSTA convention 239.901 fJ: -0.09% (within 2%).
 
 ## sg13g2_dlhq_1, slew 20 ps, Q 8.8 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | GATE fall | gate close, Q = D |  | 9.572 | 9.377 | 9.376 | 0.000 | 0.000 | -0.196 fJ | yes |
-| 1 | D rise | D rise, latch closed |  | 1.603 | 1.341 | 1.340 | 0.000 | 0.000 | -0.262 fJ | yes |
+| 1 | D rise | D rise, latch closed |  | 1.603 | 1.341 | 1.340 | 0.000 | 0.000 | -0.261 fJ | yes |
 | 2 | GATE rise | gate open, Q rises | Q | 30.438 | 30.399 | 5.596 | 12.202 | 12.600 | -0.1% | yes |
 | 3 | D fall | D fall, latch open, Q falls | Q | 19.651 | 19.879 | 5.012 | 14.866 | 0.000 | +1.2% | yes |
 | 4 | D rise | D rise, latch open, Q rises | Q | 28.021 | 28.244 | 1.340 | 14.303 | 12.600 | +0.8% | yes |
@@ -368,7 +367,7 @@ Cycle: metered 135.709 fJ, booked per edge 135.893 fJ, OpenSTA convention 135.89
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0 | CLK rise | CLK rise, gated |  | 2.758 | 2.783 | 2.782 | 0.000 | 0.000 | +0.025 fJ | yes |
 | 1 | CLK fall | CLK fall, gated |  | 11.746 | 11.763 | 11.762 | 0.000 | 0.000 | +0.1% | yes |
-| 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.063 | 7.743 | 7.742 | 0.000 | 0.000 | -0.319 fJ | yes |
+| 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.063 | 7.743 | 7.742 | 0.000 | 0.000 | -0.320 fJ | yes |
 | 3 | CLK rise | CLK rise, GCLK rises | GCLK | 35.817 | 35.755 | 2.782 | 8.060 | 24.912 | -0.2% | yes |
 | 4 | CLK fall | CLK fall, GCLK falls | GCLK | 17.602 | 17.575 | 11.762 | 5.813 | 0.000 | -0.2% | yes |
 | 5 | CLK rise | CLK rise, GCLK rises | GCLK | 35.420 | 35.755 | 2.782 | 8.060 | 24.912 | +0.9% | yes |
@@ -379,7 +378,7 @@ Cycle: metered 135.709 fJ, booked per edge 135.893 fJ, OpenSTA convention 135.89
 | 10 | CLK fall | CLK fall, latch flips, GCLK held |  | 19.752 | 19.827 | 19.826 | 0.000 | 0.000 | +0.4% | yes |
 | 11 | GATE fall | gate close, CLK low (latch flips) |  | 13.470 | 13.515 | 13.514 | 0.000 | 0.000 | +0.3% | yes |
 
-Cycle: metered 176.397 fJ, booked per edge 176.068 fJ, OpenSTA convention 176.068 fJ: -0.19% (within 2%).
+Cycle: metered 176.397 fJ, booked per edge 176.067 fJ, OpenSTA convention 176.067 fJ: -0.19% (within 2%).
 
 ## sg13g2_lgcp_1, slew 410 ps, GCLK 43.0 fF
 
@@ -388,9 +387,9 @@ Cycle: metered 176.397 fJ, booked per edge 176.068 fJ, OpenSTA convention 176.06
 | 0 | CLK rise | CLK rise, gated |  | 3.321 | 3.352 | 3.351 | 0.000 | 0.000 | +0.032 fJ | yes |
 | 1 | CLK fall | CLK fall, gated |  | 12.356 | 12.377 | 12.376 | 0.000 | 0.000 | +0.2% | yes |
 | 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.093 | 7.831 | 7.830 | 0.000 | 0.000 | -0.262 fJ | yes |
-| 3 | CLK rise | CLK rise, GCLK rises | GCLK | 73.568 | 73.509 | 3.351 | 8.236 | 61.920 | -0.1% | yes |
+| 3 | CLK rise | CLK rise, GCLK rises | GCLK | 73.568 | 73.508 | 3.351 | 8.236 | 61.920 | -0.1% | yes |
 | 4 | CLK fall | CLK fall, GCLK falls | GCLK | 18.696 | 18.718 | 12.376 | 6.342 | 0.000 | +0.1% | yes |
-| 5 | CLK rise | CLK rise, GCLK rises | GCLK | 73.171 | 73.509 | 3.351 | 8.236 | 61.920 | +0.5% | yes |
+| 5 | CLK rise | CLK rise, GCLK rises | GCLK | 73.171 | 73.508 | 3.351 | 8.236 | 61.920 | +0.5% | yes |
 | 6 | GATE fall | gate close, CLK high (latch holds) |  | 2.320 | 1.998 | 1.997 | 0.000 | 0.000 | -0.322 fJ | yes |
 | 7 | CLK fall | CLK fall, GCLK falls, latch flips | GCLK | 29.369 | 29.513 | 23.170 | 6.342 | 0.000 | +0.5% | yes |
 | 8 | CLK rise | CLK rise, gated |  | 3.515 | 3.352 | 3.351 | 0.000 | 0.000 | -0.162 fJ | yes |
@@ -398,15 +397,15 @@ Cycle: metered 176.397 fJ, booked per edge 176.068 fJ, OpenSTA convention 176.06
 | 10 | CLK fall | CLK fall, latch flips, GCLK held |  | 20.286 | 20.402 | 20.401 | 0.000 | 0.000 | +0.6% | yes |
 | 11 | GATE fall | gate close, CLK low (latch flips) |  | 13.572 | 13.640 | 13.639 | 0.000 | 0.000 | +0.5% | yes |
 
-Cycle: metered 256.308 fJ, booked per edge 256.283 fJ, OpenSTA convention 256.283 fJ: -0.01% (within 2%).
+Cycle: metered 256.308 fJ, booked per edge 256.281 fJ, OpenSTA convention 256.281 fJ: -0.01% (within 2%).
 
 ## sg13g2_lgcp_1, slew 20 ps, GCLK 8.8 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | CLK rise | CLK rise, gated |  | 3.056 | 3.071 | 3.070 | 0.000 | 0.000 | +0.016 fJ | yes |
+| 0 | CLK rise | CLK rise, gated |  | 3.056 | 3.071 | 3.070 | 0.000 | 0.000 | +0.015 fJ | yes |
 | 1 | CLK fall | CLK fall, gated |  | 11.987 | 12.006 | 12.005 | 0.000 | 0.000 | +0.2% | yes |
-| 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.363 | 7.986 | 7.985 | 0.000 | 0.000 | -0.377 fJ | yes |
+| 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.363 | 7.985 | 7.984 | 0.000 | 0.000 | -0.377 fJ | yes |
 | 3 | CLK rise | CLK rise, GCLK rises | GCLK | 23.985 | 23.904 | 3.070 | 8.232 | 12.600 | -0.3% | yes |
 | 4 | CLK fall | CLK fall, GCLK falls | GCLK | 17.991 | 17.937 | 12.005 | 5.931 | 0.000 | -0.3% | yes |
 | 5 | CLK rise | CLK rise, GCLK rises | GCLK | 23.592 | 23.904 | 3.070 | 8.232 | 12.600 | +1.3% | yes |
@@ -417,26 +416,26 @@ Cycle: metered 256.308 fJ, booked per edge 256.283 fJ, OpenSTA convention 256.28
 | 10 | CLK fall | CLK fall, latch flips, GCLK held |  | 20.176 | 20.194 | 20.193 | 0.000 | 0.000 | +0.1% | yes |
 | 11 | GATE fall | gate close, CLK low (latch flips) |  | 13.657 | 13.688 | 13.687 | 0.000 | 0.000 | +0.2% | yes |
 
-Cycle: metered 155.363 fJ, booked per edge 154.787 fJ, OpenSTA convention 154.787 fJ: -0.37% (within 2%).
+Cycle: metered 155.363 fJ, booked per edge 154.786 fJ, OpenSTA convention 154.786 fJ: -0.37% (within 2%).
 
 ## sg13g2_lgcp_1, slew 56 ps, GCLK 8.8 fF
 
 | # | edge | kind | outputs | metered | booked | pin | arc | load | error | bar |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | CLK rise | CLK rise, gated |  | 2.818 | 2.922 | 2.921 | 0.000 | 0.000 | +0.105 fJ | yes |
+| 0 | CLK rise | CLK rise, gated |  | 2.818 | 2.922 | 2.921 | 0.000 | 0.000 | +0.104 fJ | yes |
 | 1 | CLK fall | CLK fall, gated |  | 11.771 | 11.870 | 11.869 | 0.000 | 0.000 | +0.8% | yes |
-| 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.217 | 7.889 | 7.888 | 0.000 | 0.000 | -0.328 fJ | yes |
+| 2 | GATE rise | gate open, CLK low (latch flips) |  | 8.217 | 7.888 | 7.887 | 0.000 | 0.000 | -0.329 fJ | yes |
 | 3 | CLK rise | CLK rise, GCLK rises | GCLK | 23.603 | 23.617 | 2.921 | 8.095 | 12.600 | +0.1% | yes |
 | 4 | CLK fall | CLK fall, GCLK falls | GCLK | 17.614 | 17.650 | 11.869 | 5.780 | 0.000 | +0.2% | yes |
 | 5 | CLK rise | CLK rise, GCLK rises | GCLK | 23.209 | 23.617 | 2.921 | 8.095 | 12.600 | +1.8% | yes |
 | 6 | GATE fall | gate close, CLK high (latch holds) |  | 2.320 | 2.001 | 2.000 | 0.000 | 0.000 | -0.319 fJ | yes |
 | 7 | CLK fall | CLK fall, GCLK falls, latch flips | GCLK | 28.517 | 28.596 | 22.815 | 5.780 | 0.000 | +0.3% | yes |
 | 8 | CLK rise | CLK rise, gated |  | 3.008 | 2.922 | 2.921 | 0.000 | 0.000 | -0.086 fJ | yes |
-| 9 | GATE rise | gate open, CLK high (latch holds) |  | -1.933 | -1.892 | -1.893 | 0.000 | 0.000 | +0.041 fJ | yes |
+| 9 | GATE rise | gate open, CLK high (latch holds) |  | -1.933 | -1.893 | -1.894 | 0.000 | 0.000 | +0.041 fJ | yes |
 | 10 | CLK fall | CLK fall, latch flips, GCLK held |  | 19.886 | 20.012 | 20.011 | 0.000 | 0.000 | +0.6% | yes |
 | 11 | GATE fall | gate close, CLK low (latch flips) |  | 13.566 | 13.618 | 13.617 | 0.000 | 0.000 | +0.4% | yes |
 
-Cycle: metered 152.594 fJ, booked per edge 152.823 fJ, OpenSTA convention 152.823 fJ: +0.15% (within 2%).
+Cycle: metered 152.594 fJ, booked per edge 152.822 fJ, OpenSTA convention 152.822 fJ: +0.15% (within 2%).
 
 ## sg13g2_slgcp_1, slew 137 ps, GCLK 17.3 fF
 
@@ -459,7 +458,7 @@ Cycle: metered 152.594 fJ, booked per edge 152.823 fJ, OpenSTA convention 152.82
 | 14 | CLK fall | CLK fall, latch flips, GCLK held |  | 18.590 | 18.607 | 18.606 | 0.000 | 0.000 | +0.1% | yes |
 | 15 | SCE fall | scan enable fall, CLK low (latch flips) |  | 15.266 | 15.270 | 15.269 | 0.000 | 0.000 | +0.0% | yes |
 
-Cycle: metered 204.732 fJ, booked per edge 204.754 fJ, OpenSTA convention 204.754 fJ: +0.01% (within 2%).
+Cycle: metered 204.732 fJ, booked per edge 204.755 fJ, OpenSTA convention 204.755 fJ: +0.01% (within 2%).
 
 ## sg13g2_slgcp_1, slew 410 ps, GCLK 43.0 fF
 
@@ -482,7 +481,7 @@ Cycle: metered 204.732 fJ, booked per edge 204.754 fJ, OpenSTA convention 204.75
 | 14 | CLK fall | CLK fall, latch flips, GCLK held |  | 19.150 | 19.182 | 19.181 | 0.000 | 0.000 | +0.2% | yes |
 | 15 | SCE fall | scan enable fall, CLK low (latch flips) |  | 15.388 | 15.417 | 15.416 | 0.000 | 0.000 | +0.2% | yes |
 
-Cycle: metered 286.702 fJ, booked per edge 286.969 fJ, OpenSTA convention 286.969 fJ: +0.09% (within 2%).
+Cycle: metered 286.702 fJ, booked per edge 286.970 fJ, OpenSTA convention 286.970 fJ: +0.09% (within 2%).
 
 ## sg13g2_slgcp_1, slew 20 ps, GCLK 8.8 fF
 
@@ -491,11 +490,11 @@ Cycle: metered 286.702 fJ, booked per edge 286.969 fJ, OpenSTA convention 286.96
 | 0 | CLK rise | CLK rise, gated |  | 3.402 | 3.417 | 3.416 | 0.000 | 0.000 | +0.015 fJ | yes |
 | 1 | CLK fall | CLK fall, gated |  | 11.258 | 11.276 | 11.275 | 0.000 | 0.000 | +0.2% | yes |
 | 2 | SCE rise | scan enable rise, CLK low (latch flips) |  | 9.060 | 8.682 | 8.681 | 0.000 | 0.000 | -0.378 fJ | yes |
-| 3 | CLK rise | CLK rise, GCLK rises | GCLK | 24.215 | 24.128 | 3.416 | 8.111 | 12.600 | -0.4% | yes |
+| 3 | CLK rise | CLK rise, GCLK rises | GCLK | 24.215 | 24.129 | 3.416 | 8.111 | 12.600 | -0.4% | yes |
 | 4 | CLK fall | CLK fall, GCLK falls | GCLK | 17.457 | 17.422 | 11.275 | 6.146 | 0.000 | -0.2% | yes |
 | 5 | GATE rise | gate open, CLK low, SCE high (latch holds) |  | -0.334 | -0.346 | -0.347 | 0.000 | 0.000 | -0.012 fJ | yes |
 | 6 | SCE fall | scan enable fall, CLK low, GATE high (latch holds) |  | 2.181 | 1.854 | 1.853 | 0.000 | 0.000 | -0.327 fJ | yes |
-| 7 | CLK rise | CLK rise, GCLK rises | GCLK | 23.826 | 24.128 | 3.416 | 8.111 | 12.600 | +1.3% | yes |
+| 7 | CLK rise | CLK rise, GCLK rises | GCLK | 23.826 | 24.129 | 3.416 | 8.111 | 12.600 | +1.3% | yes |
 | 8 | GATE fall | gate close, CLK high (latch holds) |  | 4.733 | 4.748 | 4.747 | 0.000 | 0.000 | +0.015 fJ | yes |
 | 9 | CLK fall | CLK fall, GCLK falls, latch flips | GCLK | 27.585 | 27.572 | 21.425 | 6.146 | 0.000 | -0.0% | yes |
 | 10 | GATE rise | gate open, CLK low (latch flips) |  | 7.871 | 8.248 | 8.247 | 0.000 | 0.000 | +0.377 fJ | yes |
@@ -523,12 +522,12 @@ Cycle: metered 184.032 fJ, booked per edge 183.807 fJ, OpenSTA convention 183.80
 | 9 | CLK fall | CLK fall, GCLK falls, latch flips | GCLK | 27.202 | 27.291 | 21.299 | 5.991 | 0.000 | +0.3% | yes |
 | 10 | GATE rise | gate open, CLK low (latch flips) |  | 7.752 | 8.152 | 8.151 | 0.000 | 0.000 | +0.400 fJ | yes |
 | 11 | GATE fall | gate close, CLK low (latch flips) |  | 13.936 | 13.984 | 13.982 | 0.000 | 0.000 | +0.3% | yes |
-| 12 | CLK rise | CLK rise, gated |  | 3.343 | 3.267 | 3.266 | 0.000 | 0.000 | -0.077 fJ | yes |
+| 12 | CLK rise | CLK rise, gated |  | 3.343 | 3.267 | 3.266 | 0.000 | 0.000 | -0.076 fJ | yes |
 | 13 | SCE rise | scan enable rise, CLK high (latch holds) |  | 0.618 | 0.724 | 0.723 | 0.000 | 0.000 | +0.105 fJ | yes |
 | 14 | CLK fall | CLK fall, latch flips, GCLK held |  | 18.700 | 18.787 | 18.786 | 0.000 | 0.000 | +0.5% | yes |
 | 15 | SCE fall | scan enable fall, CLK low (latch flips) |  | 15.337 | 15.358 | 15.357 | 0.000 | 0.000 | +0.1% | yes |
 
-Cycle: metered 180.863 fJ, booked per edge 181.619 fJ, OpenSTA convention 181.619 fJ: +0.42% (within 2%).
+Cycle: metered 180.863 fJ, booked per edge 181.620 fJ, OpenSTA convention 181.620 fJ: +0.42% (within 2%).
 
 ## sg13g2_sdfbbp_1, slew 137 ps, Q 17.3 fF, Q_N 7.1 fF
 
@@ -682,10 +681,10 @@ Cycle: metered 8.422 fJ, booked per edge 8.428 fJ, OpenSTA convention 8.428 fJ: 
 | 1 | A rise | A rise, Y falls | Y | -0.747 | -0.729 | -2.218 | 1.489 | 0.000 | +0.017 fJ | yes |
 | 2 | B fall | B fall, Y rises | Y | 14.568 | 14.538 | 2.319 | 4.587 | 7.632 | -0.2% | yes |
 | 3 | A fall | A fall, Y held (B low) |  | 2.909 | 2.909 | 2.909 | 0.000 | 0.000 | -0.000 fJ | yes |
-| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | -0.000 fJ | yes |
+| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | +0.000 fJ | yes |
 | 5 | A rise | A rise, Y falls | Y | -0.747 | -0.729 | -2.218 | 1.489 | 0.000 | +0.017 fJ | yes |
 
-Cycle: metered 26.402 fJ, booked per edge 26.424 fJ, OpenSTA convention 26.424 fJ: +0.08% (within 2%).
+Cycle: metered 26.402 fJ, booked per edge 26.425 fJ, OpenSTA convention 26.425 fJ: +0.09% (within 2%).
 
 ## sg13g2_nand2_1, slew 410 ps, Y 12.7 fF
 
@@ -695,7 +694,7 @@ Cycle: metered 26.402 fJ, booked per edge 26.424 fJ, OpenSTA convention 26.424 f
 | 1 | A rise | A rise, Y falls | Y | -0.389 | -0.347 | -2.218 | 1.870 | 0.000 | +0.042 fJ | yes |
 | 2 | B fall | B fall, Y rises | Y | 25.583 | 25.594 | 2.311 | 4.994 | 18.288 | +0.0% | yes |
 | 3 | A fall | A fall, Y held (B low) |  | 2.910 | 2.909 | 2.909 | 0.000 | 0.000 | -0.001 fJ | yes |
-| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | -0.000 fJ | yes |
+| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | +0.000 fJ | yes |
 | 5 | A rise | A rise, Y falls | Y | -0.389 | -0.347 | -2.218 | 1.870 | 0.000 | +0.042 fJ | yes |
 
 Cycle: metered 49.171 fJ, booked per edge 49.309 fJ, OpenSTA convention 49.309 fJ: +0.28% (within 2%).
@@ -708,7 +707,7 @@ Cycle: metered 49.171 fJ, booked per edge 49.309 fJ, OpenSTA convention 49.309 f
 | 1 | A rise | A rise, Y falls | Y | -0.502 | -0.500 | -2.218 | 1.718 | 0.000 | +0.003 fJ | yes |
 | 2 | B fall | B fall, Y rises | Y | 12.518 | 12.469 | 2.373 | 4.696 | 5.400 | -0.4% | yes |
 | 3 | A fall | A fall, Y held (B low) |  | 2.909 | 2.909 | 2.909 | 0.000 | 0.000 | +0.000 fJ | yes |
-| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | -0.000 fJ | yes |
+| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | +0.000 fJ | yes |
 | 5 | A rise | A rise, Y falls | Y | -0.502 | -0.500 | -2.218 | 1.718 | 0.000 | +0.003 fJ | yes |
 
 Cycle: metered 22.838 fJ, booked per edge 22.796 fJ, OpenSTA convention 22.796 fJ: -0.18% (within 2%).
@@ -721,10 +720,10 @@ Cycle: metered 22.838 fJ, booked per edge 22.796 fJ, OpenSTA convention 22.796 f
 | 1 | A rise | A rise, Y falls | Y | -0.723 | -0.720 | -2.218 | 1.498 | 0.000 | +0.003 fJ | yes |
 | 2 | B fall | B fall, Y rises | Y | 12.354 | 12.322 | 2.349 | 4.573 | 5.400 | -0.3% | yes |
 | 3 | A fall | A fall, Y held (B low) |  | 2.909 | 2.909 | 2.909 | 0.000 | 0.000 | +0.000 fJ | yes |
-| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | -0.000 fJ | yes |
+| 4 | B rise | B rise, Y held (A low) |  | -2.304 | -2.304 | -2.304 | 0.000 | 0.000 | +0.000 fJ | yes |
 | 5 | A rise | A rise, Y falls | Y | -0.723 | -0.720 | -2.218 | 1.498 | 0.000 | +0.003 fJ | yes |
 
-Cycle: metered 22.015 fJ, booked per edge 21.992 fJ, OpenSTA convention 21.992 fJ: -0.11% (within 2%).
+Cycle: metered 22.015 fJ, booked per edge 21.992 fJ, OpenSTA convention 21.992 fJ: -0.10% (within 2%).
 
 ## Per-cycle spread of the tables
 

@@ -11,18 +11,18 @@ timed in OpenSTA with no wire load (scripts/gcd_sta.tcl). OpenSTA printed no war
 |---|---|---|---|
 | cells | 251 | 251 | +0.0% |
 | area (um^2) | 3859.2 | 3858.1 | +0.0% |
-| worst setup arrival (ns) | 2.8539 | 2.9730 | -4.0% |
-| worst hold arrival (ns) | 0.2033 | 0.2181 | -6.8% |
-| setup WNS (ns) | -0.1891 | -0.2985 | -36.6% |
-| setup TNS (ns) | -3.0251 | -4.8331 | -37.4% |
+| worst setup arrival (ns) | 3.0139 | 2.9730 | +1.4% |
+| worst hold arrival (ns) | 0.2212 | 0.2181 | +1.4% |
+| setup WNS (ns) | -0.3493 | -0.2985 | +17.0% |
+| setup TNS (ns) | -8.0341 | -4.8331 | +66.2% |
 
 The kit-mapped netlist timed with each library (the same cells and nets; only the tables
 and pin capacitances differ):
 
 | | ours | kit | ours/kit |
 |---|---|---|---|
-| worst setup arrival (ns) | 2.8539 | 2.9730 | -4.0% |
-| worst hold arrival (ns) | 0.2033 | 0.2181 | -6.8% |
+| worst setup arrival (ns) | 3.0139 | 2.9730 | +1.4% |
+| worst hold arrival (ns) | 0.2212 | 0.2181 | +1.4% |
 
 Worst setup path, ours: _430_ -> _447_; kit: _430_ -> _447_.
 

@@ -11,15 +11,15 @@ Silicon column: **the hand-written example tests/cases/silicon/example.csv, NOT 
 
 | quantity | STA prediction | ngspice | silicon | STA vs ngspice | STA vs silicon | ngspice vs silicon | bound | within |
 |---|---|---|---|---|---|---|---|---|
-| ring period (ps) | 618.65 | 685.85 | 2041.50 | -9.80% | -69.70% | -66.40% | 10.0% | yes |
-| div1 period (ps) | 1237.29 | 1371.69 | 4000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
-| div2 period (ps) | 2474.59 | 2743.39 | 8000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
-| div3 period (ps) | 4949.18 | 5486.77 | 16000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
-| div4 period (ps) | 9898.35 | 10973.55 | 32000.00 | -9.80% | -69.07% | -65.71% | 10.0% | yes |
-| tap rise -> div1 (clock-to-Q) (ps) | 218.47 | 225.24 |  | -3.00% |  |  | 10.0% | yes |
-| tap rise -> div4 (four flops) (ps) | 850.85 | 870.90 |  | -2.30% |  |  | 10.0% | yes |
-| ring supply power (uW) | 181.12 | 162.34 | 213.30 | +11.57% | -15.09% | -23.89% | 10.2% | **no** |
-| divider supply power (uW) | 165.42 | 149.81 | 50.40 | +10.42% | +228.21% | +197.24% | 10.3% | **no** |
+| ring period (ps) | 687.79 | 685.85 | 2041.50 | +0.28% | -66.31% | -66.40% | 10.0% | yes |
+| div1 period (ps) | 1375.59 | 1371.69 | 4000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
+| div2 period (ps) | 2751.18 | 2743.39 | 8000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
+| div3 period (ps) | 5502.35 | 5486.77 | 16000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
+| div4 period (ps) | 11004.70 | 10973.55 | 32000.00 | +0.28% | -65.61% | -65.71% | 10.0% | yes |
+| tap rise -> div1 (clock-to-Q) (ps) | 220.17 | 225.24 |  | -2.25% |  |  | 10.0% | yes |
+| tap rise -> div4 (four flops) (ps) | 855.58 | 870.90 |  | -1.76% |  |  | 10.0% | yes |
+| ring supply power (uW) | 163.59 | 162.34 | 213.30 | +0.77% | -23.31% | -23.89% | 0.7% | **no** |
+| divider supply power (uW) | 148.78 | 149.81 | 50.40 | -0.69% | +195.20% | +197.24% | 0.8% | yes |
 
 ## STA prediction
 
@@ -35,17 +35,17 @@ iterated until it equals the tap's transition of the same direction (moved < 1e-
 
 | | value |
 |---|---|
-| chain, rising start (ps) | 315.79 |
-| chain, falling start (ps) | 302.86 |
-| tap rise / fall transition, 20-80% (ps) | 54.43 / 37.44 |
-| flop 1 CLK rise -> Q rise (ps) | 218.47 |
-| flop 2 CLK rise -> Q rise (ps) | 214.20 |
-| flop 3 CLK rise -> Q rise (ps) | 214.19 |
-| flop 4 CLK rise -> Q rise (ps) | 203.99 |
+| chain, rising start (ps) | 351.86 |
+| chain, falling start (ps) | 335.93 |
+| tap rise / fall transition, 20-80% (ps) | 56.40 / 41.71 |
+| flop 1 CLK rise -> Q rise (ps) | 220.17 |
+| flop 2 CLK rise -> Q rise (ps) | 215.49 |
+| flop 3 CLK rise -> Q rise (ps) | 215.48 |
+| flop 4 CLK rise -> Q rise (ps) | 204.44 |
 
 The divider path: each flop's CLK is a cut port clocked by an ideal clock whose transition is
 the rising transition of the net it was cut from (the tap's for div1); the stages' CLK->Q
-delays add up to the tap -> div4 figure. Power: OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring), and so does the charge a pin's internal_power books beyond its timing capacitance (impulse::captime; div1's CLK: 0.663 uW moved from the divider's sum to the ring's).
+delays add up to the tap -> div4 figure. Power: OpenSTA report_power, summed over the u_ring_* and u_div* instances, with every ring net at two transitions per predicted period and each flop's clock, Q and Q_N at the rates the predicted period gives; the switching power of a net belongs to its driver (the tap's load, including div1's CLK pin, to the ring).
 
 ## ngspice
 
@@ -64,11 +64,11 @@ release and enable. Ring and divider each on their own supply through the power 
 | divider power, integral (uW) | 149.784 | 149.808 | -0.02% |
 | div1 / (2 ring periods) | 1 | 1 | +0.00% |
 | div4 / (16 ring periods) | 1 | 1 | +0.00% |
-| ngspice wall time (s) | 147.533 | 301.572 |  |
+| ngspice wall time (s) | 127.893 | 285.68 |  |
 
 Time step: halving the maximum step moves the ring period by +0.02% (limit 0.1%).
 Meter vs integral (fine step): ring +0.00%, divider +0.00% (limit 1%).
 
 ## Bounds
 
-Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (9.80%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 10.21%; 0.51% for dfrbp_1, the divider row, so 10.32%).
+Ring period and clock-to-Q: 10% (the statement; the aim is 2%). Power: |STA period error| (0.28%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (0.016%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: 0.40% for inv_1/nand2_1, the ring row, so 0.70%; 0.51% for dfrbp_1, the divider row, so 0.81%).
