@@ -5,7 +5,11 @@
 # mos_sf, mos_fs). For each corner other than tt the section is the one whose delay ratios to
 # our tt run match the kit's ratios (its table at that corner over its typ_1p20V table) best
 # (mean |ours/kit - 1| over the 8 delays); for tt, the one closest to the kit's absolute
-# delays. Writes corners/sections.tcl (read by impulse::kit::corner) and reports/corners.md.
+# delays. Beside each section it stores the corner's slowness: the largest of the 8 delay ratios
+# (the chosen section at that corner over mos_tt at tt; 1 at tt), by which
+# impulse::char::window_scale stretches the sessions' time windows (the probes here run with
+# the tt windows: the bench's corners carry no slowness). Writes corners/sections.tcl (read by
+# impulse::kit::corner) and reports/corners.md.
 #   tclsh bench/corners.tcl ?-j N?
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -61,8 +65,11 @@ proc main {argv} {
     append md "section. For a corner other than tt the figure is the mean |r_ours / r_kit - 1| of the\n"
     append md "8 delay ratios to tt (ours: that section at that corner over mos_tt at tt; kit: its table\n"
     append md "at that corner over its typ_1p20V_25C table); for tt, the mean |ours / kit - 1| of the\n"
-    append md "delays themselves. The smallest figure (bold) chooses the section (corners/sections.tcl).\n\n"
-    append md "| corner | kit Liberty | V | T (C) | [join $sections { | }] | chosen |\n|---|---|---|---|[string repeat ---| [llength $sections]]---|\n"
+    append md "delays themselves. The smallest figure (bold) chooses the section (corners/sections.tcl).\n"
+    append md "Slowness: the largest of the 8 delay ratios of the chosen section at that corner to mos_tt\n"
+    append md "at tt (1 at tt); the sessions' time windows sized at tt are stretched by it where it is\n"
+    append md "above 1 (impulse::char::window_scale).\n\n"
+    append md "| corner | kit Liberty | V | T (C) | [join $sections { | }] | chosen | slowness |\n|---|---|---|---|[string repeat ---| [llength $sections]]---|---|\n"
     foreach c $corners {
         set cc [impulse::kit::corner_map]
         set lib [dict get $cc $c liberty]
@@ -81,13 +88,16 @@ proc main {argv} {
             dict set row $s $m
             if {$m < $bv} { set bv $m; set best $s }
         }
-        dict set chosen $c $best
-        append md "| $c | $lib | [dict get $cd voltage] | [dict get $cd temperature] | [join [lmap s $sections { set v [format %.1f%% [expr {100 * [dict get $row $s]}]]; expr {$s eq $best ? "**$v**" : $v} }] { | }] | $best |\n"
-        puts [format "%-10s %-18s %s -> %s" $c $lib [join [lmap s $sections { format "%s %.1f%%" $s [expr {100 * [dict get $row $s]}] }] {, }] $best]
+        set slow [tcl::mathfunc::max {*}[lmap a [dict get $ours($c) $best] b $base { expr {$a / $b} }]]
+        dict set chosen $c [list $best [format %.4f $slow]]
+        append md "| $c | $lib | [dict get $cd voltage] | [dict get $cd temperature] | [join [lmap s $sections { set v [format %.1f%% [expr {100 * [dict get $row $s]}]]; expr {$s eq $best ? "**$v**" : $v} }] { | }] | $best | [format %.4f $slow] |\n"
+        puts [format "%-10s %-18s %s -> %s, slowness %.4f" $c $lib [join [lmap s $sections { format "%s %.1f%%" $s [expr {100 * [dict get $row $s]}] }] {, }] $best $slow]
     }
     set text "# Model section of cornerMOSlv.lib per corner, as measured by bench/corners.tcl (the section\n"
-    append text "# whose inv_1 delays match the kit's Liberty best; reports/corners.md). Written by that\n# script; do not edit by hand.\n"
-    dict for {c s} $chosen { append text "$c $s\n" }
+    append text "# whose inv_1 delays match the kit's Liberty best; reports/corners.md), and the corner's\n"
+    append text "# slowness (the largest inv_1 delay ratio to tt; the time windows scale by it). Written by\n"
+    append text "# that script; do not edit by hand.\n# corner section slowness\n"
+    dict for {c s} $chosen { append text "$c [join $s]\n" }
     impulse::util::write_atomic [file join $::root corners sections.tcl] $text
     impulse::util::write_atomic [file join $::root reports corners.md] $md
 }

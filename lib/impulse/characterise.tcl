@@ -101,10 +101,28 @@ proc ::impulse::char::step {slew load} {
     return [expr {max($MIN_STEP, $STEP_FRACTION * $fast)}]
 }
 
-# settle SLEW LOAD -- time after the measured edge's start to the end of the transient.
-proc ::impulse::char::settle {slew load} {
+# settle SLEW LOAD ?K? -- time after the measured edge's start to the end of the transient:
+# the ramp, then K x (1 ns + SETTLE_R x load), K the corner's window scale (window_scale).
+proc ::impulse::char::settle {slew load {k 1}} {
     variable SETTLE_R
-    return [expr {[ramp $slew] + 1.0e-9 + $SETTLE_R * $load}]
+    return [expr {[ramp $slew] + $k * 1.0e-9 + $k * $SETTLE_R * $load}]
+}
+
+# window_scale CORNER -- the factor on every time window sized at tt (the settling after a
+# measured edge, the pre-event spacing, the fine-step comb, the input-pin power, capacitance
+# and leakage event spacing, the constraint search's relaxed skew and settling): the corner's
+# measured slowness (impulse::kit::corner: the largest inv_1 delay ratio to tt,
+# bench/corners.tcl), never below 1, so a faster corner keeps the windows proven at tt.
+# Why: at ss (1.08 V, 125 C) with the tt windows nor4_1 and a221oi_1 rising into 108-300 fF
+# did not reach 90% of VDD inside the window and ebufn_2/einvn_2's released outputs did not
+# cross 80% (UNMET.md). At tt the factor is exactly 1 and every deck renders as before
+# (bench/decks.tcl).
+proc ::impulse::char::window_scale {corner} {
+    set c [::impulse::kit::corner $corner]
+    if {![dict exists $c slowness]} {
+        ::impulse::util::fail "corner '$corner': no slowness measured for it in [file join $::impulse::root corners sections.tcl] (run tclsh bench/corners.tcl)"
+    }
+    return [expr {max(1.0, [dict get $c slowness])}]
 }
 
 # arc_job DESC CORNER ARC DIR POINTS ?TAG? -- the session job measuring one arc in one
@@ -116,10 +134,11 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     variable TSET; variable SETTLE_R
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
+    set ks [window_scale $corner]
     set arc [lindex [dict get $desc arcs] $arcidx]
     set out [dict get $arc pin]
     set maxload [tcl::mathfunc::max {*}[lmap p $points {lindex $p 1}]]
-    lassign [sources $desc [dict get $arc $dir] $vdd [expr {$TSET + $SETTLE_R * $maxload}]] src te epin edir
+    lassign [sources $desc [dict get $arc $dir] $vdd [expr {$ks * $TSET + $ks * $SETTLE_R * $maxload}]] src te epin edir
     if {$epin ne [dict get $arc related]} {
         ::impulse::util::fail "[dict get $desc name]: arc $out<-[dict get $arc related] $dir: stimulus edge is on $epin"
     }
@@ -131,7 +150,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     set ports [ports $desc]
     set tt [dict get $arc timing_type]
     if {[string match three_state_* $tt]} {
-        lassign [tristate_setup $tt $dir $out $vdd $ports] extra ports
+        lassign [tristate_setup $tt $dir $out $vdd $ports $ks] extra ports
         append loadtext $extra
     }
     set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]; set mid [expr {0.5 * $vdd}]
@@ -140,7 +159,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
     set k 0
     foreach pt $points {
         lassign $pt slew load
-        set tstop [expr {$te + [settle $slew $load]}]
+        set tstop [expr {$te + [settle $slew $load $ks]}]
         set tend [expr {$tstop * 0.999}]
         # Three-state arcs measure no energy (tristate_setup); a release's delay is the driver
         # current's (templates/tristate_release.sp), any other the 50%-50% one (arc_delay.sp).
@@ -156,7 +175,7 @@ proc ::impulse::char::arc_job {desc corner arcidx dir points {tag {}}} {
         }
         append pts [::impulse::util::fill_template arc_point.sp [dict create K $k SLEW [num $slew] LOAD [num $load] \
             AMP [expr {$edir eq "r" ? $vdd : -$vdd}] TE [num $te] RAMP [num [ramp $slew]] OUT $out \
-            {*}[comb $te $slew $load $tstop [expr {$tt eq "three_state_disable"}]] TSTOP [num $tstop] TEND [num $tend] DELAY [string trimright $delay] \
+            {*}[comb $te $slew $load $tstop [expr {$tt eq "three_state_disable"}] $ks] TSTOP [num $tstop] TEND [num $tend] DELAY [string trimright $delay] \
             OE $dir T1 [expr {$dir eq "rise" ? $lo : $hi}] T2 [expr {$dir eq "rise" ? $hi : $lo}] \
             POWER [string trimright $mt]]]
         lappend names {*}[lmap q {delay tran v0 v1} { set x p${k}_$q }] {*}$mn
@@ -190,12 +209,18 @@ namespace eval ::impulse::char {
     variable TRI_DISABLE_R 1e4
 }
 
-# tristate_setup TIMING_TYPE DIR OUT VDD PORTS -- {extra_netlist_text ports} for a three-state arc.
-proc ::impulse::char::tristate_setup {tt dir out vdd ports} {
+# tristate_setup TIMING_TYPE DIR OUT VDD PORTS ?K? -- {extra_netlist_text ports} for a three-state
+# arc. The disable pull is TRI_DISABLE_R x K (window_scale): the driver holding the output
+# against it is slower, i.e. more resistive, by the corner's slowness, and the scaled pull keeps
+# the divider, so the output starts where it does at tt. Measured: ebufn_2 Z held high
+# against 10 kOhm sits at 83.4% of VDD at tt (1.0012 V) and at 75.1% at ss (0.8115 V of
+# 1.08 V), below the 80% its released 20-80% transition starts from (the driver's resistance
+# 1.99 vs 3.31 kOhm, 1.66x; the ss slowness is 1.57).
+proc ::impulse::char::tristate_setup {tt dir out vdd ports {k 1}} {
     variable TRI_ENABLE_R; variable TRI_DISABLE_R
     # Enable rise: from Z held low; disable rise (0->Z): driven low, pulled up.
     set up [expr {($tt eq "three_state_enable") != ($dir eq "rise")}]
-    set r [expr {$tt eq "three_state_enable" ? $TRI_ENABLE_R : $TRI_DISABLE_R}]
+    set r [expr {$tt eq "three_state_enable" ? $TRI_ENABLE_R : $k * $TRI_DISABLE_R}]
     set text [::impulse::util::fill_template tristate_pull.sp [dict create PIN $out R [num $r] RAIL [expr {$up ? $vdd : 0}]]]
     if {$tt eq "three_state_disable"} {
         append text [::impulse::util::fill_template tristate_sense.sp [dict create PIN $out]]
@@ -204,9 +229,9 @@ proc ::impulse::char::tristate_setup {tt dir out vdd ports} {
     return [list $text $ports]
 }
 
-# comb TE SLEW LOAD TSTOP ?WHOLE? -- template values of one arc point's time step: {TSTEP TMAX COMB_T
+# comb TE SLEW LOAD TSTOP ?WHOLE? ?K? -- template values of one arc point's time step: {TSTEP TMAX COMB_T
 # COMB_H COMB_PER COMB_N}. The fine step f (0.999 x `step`) holds over [TE, TE + ramp +
-# COMB_T + COMB_R * load] through breakpoints every COMB_H x f (the comb's pulse corners;
+# K x (COMB_T + COMB_R * load)] (K: window_scale) through breakpoints every COMB_H x f (the comb's pulse corners;
 # ngspice cuts the step to 0.1 of the gap after each and lets it grow back by at most 2x
 # per step, so it stays at or below f); elsewhere tmax is COARSE_STEP. A point whose fine
 # step is already coarser, or whose comb would cover half its transient or more (light
@@ -218,11 +243,11 @@ proc ::impulse::char::tristate_setup {tt dir out vdd ports} {
 # stopped with "Timestep too small" at tstop (dfrbp_1 CLK->Q, 7.679 ns and, with tstop
 # rounded to whole steps, 5.006 ns), ending on a residue step of ~1e-24 s; 0.999 of it ran
 # both failing decks clean, delays unchanged to 5 digits.
-proc ::impulse::char::comb {te slew load tstop {whole 0}} {
+proc ::impulse::char::comb {te slew load tstop {whole 0} {k 1}} {
     variable COARSE_STEP; variable COMB_T; variable COMB_R; variable COMB_H
     set f [expr {0.999 * [step $slew $load]}]
     set tmax [expr {0.999 * $COARSE_STEP}]
-    set len [expr {min([ramp $slew] + $COMB_T + $COMB_R * $load, $tstop - $te)}]
+    set len [expr {min([ramp $slew] + $k * $COMB_T + $k * $COMB_R * $load, $tstop - $te)}]
     if {$whole || $f >= $tmax || 2 * $len >= $tstop} {
         return [list TSTEP [num [expr {$f / 2}]] TMAX [num $f] COMB_T 1 COMB_H [num $f] COMB_PER [num [expr {4 * $f}]] COMB_N 1]
     }
@@ -280,25 +305,27 @@ proc ::impulse::char::point_values {job res desc} {
 # cap_job DESC CORNER PIN -- pin capacitance by integrated input charge: the pin is driven
 # by a ramp (the delay grid's slew index CAP_SLEW_INDEX) rising, then falling 3 ns later, the
 # other inputs held as the description's capacitance state says; C = |charge delivered by the
-# pin's source from the start of the ramp to 1 ns after its end| / VDD, per direction.
+# pin's source from the start of the ramp to 1 ns after its end| / VDD, per direction (the 3 ns,
+# 1 ns and the 2 ns after the fall times the corner's window_scale).
 proc ::impulse::char::cap_job {desc corner pin} {
     variable CAP_SLEW_INDEX
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
+    set ks [window_scale $corner]
     set init [dict get $desc capacitance $pin init]
     dict set init $pin 0
     lassign [sources $desc [dict create init $init pre {} edge [list $pin r]] $vdd] src te
     set slew [lindex [lindex [::impulse::kit::template_index $corner TIMING_DELAY_7x7ds1] 0] $CAP_SLEW_INDEX]
     set r [ramp $slew]
-    set tf [expr {$te + $r + 3e-9}]
+    set tf [expr {$te + $r + $ks * 3e-9}]
     set src [string map [list "pulse(0 $vdd [num $te] 1e-11 1e-11 1 2)" \
         "pulse(0 $vdd [num $te] [num $r] [num $r] [num [expr {$tf - $te - $r}]] 1)"] $src]
     set loadtext {}
     foreach o [dict keys [dict get $desc outputs]] { append loadtext "cload_$o $o 0 [num $::impulse::char::IDLE_LOAD]\n" }
-    set tstop [expr {$tf + $r + 2e-9}]
+    set tstop [expr {$tf + $r + $ks * 2e-9}]
     set pts "tran 1e-12 [num $tstop] 0 [num [step $slew 0]]\n"
-    append pts "meas tran qrise integ i(vedge) from=[num $te] to=[num [expr {$te + $r + 1e-9}]]\n"
-    append pts "meas tran qfall integ i(vedge) from=[num $tf] to=[num [expr {$tf + $r + 1e-9}]]\n"
+    append pts "meas tran qrise integ i(vedge) from=[num $te] to=[num [expr {$te + $r + $ks * 1e-9}]]\n"
+    append pts "meas tran qfall integ i(vedge) from=[num $tf] to=[num [expr {$tf + $r + $ks * 1e-9}]]\n"
     append pts "echo RESULT qrise \$&qrise\necho RESULT qfall \$&qfall\n"
     set deck [::impulse::util::fill_template arc_session.sp [dict create \
         TITLE "[dict get $desc name] pin capacitance of $pin" \

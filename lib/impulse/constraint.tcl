@@ -120,16 +120,16 @@ proc ::impulse::constraint::step {args} {
     return [expr {max($STEP_MIN, min($STEP_MAX, $STEP_FRACTION * [tcl::mathfunc::min {*}$args]))}]
 }
 
-# probe_sources DESC CON DIR -- {text t0 pin edir rel rdir} for one probe: pwl sources with
+# probe_sources DESC CON DIR VDD ?KS? -- {text t0 pin edir rel rdir} for one probe: pwl sources with
 # the pre events, and series pulse sources vcon (constrained) and vrel (related, not for
 # pulses) whose parameters the deck sets per point.
-proc ::impulse::constraint::probe_sources {desc con dir vdd} {
+proc ::impulse::constraint::probe_sources {desc con dir vdd {ks 1}} {
     variable TSET
     set pin [dict get $con pin]; set rel [dict get $con related]
     set probe [dict get $con $dir]
     set edir [expr {$dir eq "rise" ? "r" : "f"}]
     set stim [dict create init [dict get $probe init] pre [dict get $probe pre] edge [list $pin $edir]]
-    lassign [::impulse::char::sources $desc $stim $vdd $TSET] text t0
+    lassign [::impulse::char::sources $desc $stim $vdd [expr {$ks * $TSET}]] text t0
     set text [string map [list "vedge $pin " "vcon $pin "] $text]
     set rdir {}
     if {[side [dict get $con timing_type]] ne "pulse"} {
@@ -160,10 +160,14 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
     variable PUSHOUT; variable RESOLUTION; variable RELAX; variable W0; variable SETTLE; variable LOAD; variable OPTIONS
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
+    # The pre-event spacing, the relaxed skew and the settling scale with the corner
+    # (char::window_scale; 1 at tt).
+    set ks [::impulse::char::window_scale $corner]
+    set relax [expr {$ks * $RELAX}]; set settle [expr {$ks * $SETTLE}]
     set con [lindex [dict get $desc constraints] $ci]
     set tt [dict get $con timing_type]
     set sd [side $tt]
-    lassign [probe_sources $desc $con $dir $vdd] src t0 pin edir rel rdir
+    lassign [probe_sources $desc $con $dir $vdd $ks] src t0 pin edir rel rdir
     set expect [dict get $con $dir expect]
     set kind [lindex $expect 0]
     set out [lindex $expect 1]
@@ -179,16 +183,16 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
         lassign $pt cslew rslew
         set rc [::impulse::char::ramp $cslew]
         if {$sd eq "pulse"} { set rr $rc } else { set rr [::impulse::char::ramp $rslew] }
-        set srel [expr {$RELAX + $rc / 2 + $rr / 2}]
+        set srel [expr {$relax + $rc / 2 + $rr / 2}]
         if {$sd eq "pulse"} {
-            set srel [expr {$RELAX + $rc}]
+            set srel [expr {$relax + $rc}]
             set glo 0.0
             set tc $t0
             set from [lindex $expect 3]
             if {$from ni {start end}} { ::impulse::util::fail "[dict get $desc name]: constraint $tt $pin $dir: pulse FROM must be start or end, got '$from'" }
             set tfrom [expr {$from eq "end" ? "$tc + [num [expr {$rc / 2}]] + s" : [num [expr {$tc + $rc / 2}]]}]
             set setsrc [::impulse::util::fill_template constraint_pulse.sp [dict create RC [num $rc] CAMP $camp TC [num $tc] TFROM $tfrom]]
-            set tstop [expr {$tc + $srel + 2 * $rc + $SETTLE}]
+            set tstop [expr {$tc + $srel + 2 * $rc + $settle}]
             set prepare "* pulse ramp [num $rc] s"
             set dflt [num $rc]
         } else {
@@ -206,7 +210,7 @@ proc ::impulse::constraint::table_job {desc corner ci dir points {tag {}} {brack
             }
             if {$kind eq "stay"} { set tfrom 0 }
             set setsrc [::impulse::util::fill_template constraint_edge.sp [dict create TBASE [num $tbase] SGN $sgn CAMP $camp RC [num $rc] TFROM $tfrom]]
-            set tstop [expr {$tr + $rr + $srel + $rc + $SETTLE}]
+            set tstop [expr {$tr + $rr + $srel + $rc + $settle}]
             set prepare "alter @vrel\[pulse\] = \[ 0 [expr {$rdir eq "r" ? $vdd : -$vdd}] [num $tr] [num $rr] [num $rr] 1 2 \]"
             set dflt 0
         }

@@ -70,8 +70,11 @@ proc ::impulse::kit::corners {} {
 # Each corner's model section of cornerMOSlv.lib is a measured fact, not a name match: the
 # section whose inv_1 delays relative to tt match the kit's own ratios best
 # (bench/corners.tcl, which writes corners/sections.tcl; reports/corners.md holds the
-# evidence). Extra entries (e.g. the bench's candidates) may be added to `extra`, each
-# {liberty NAME model SECTION}.
+# evidence). Beside the section the bench stores the corner's slowness: the largest of the
+# inv_1 delay ratios (that section at that corner over mos_tt at tt) at its eight points,
+# 1 at tt itself; impulse::char::slowness scales the sessions' time windows by it.
+# Extra entries (e.g. the bench's candidates) may be added to `extra`, each
+# {liberty NAME model SECTION ?slowness S?} (no slowness: 1, the windows sized at tt).
 namespace eval ::impulse::kit { variable extra {} }
 proc ::impulse::kit::corner_map {} {
     variable corner_map_cache
@@ -98,10 +101,17 @@ proc ::impulse::kit::corner_map {} {
         }
         set sections [file join $::impulse::root corners sections.tcl]
         if {[file exists $sections]} {
-            set measured [regsub -all -line {^\s*#.*$} [::impulse::util::read_file $sections] {}]
-            if {[catch {dict size $measured}]} { ::impulse::util::fail "$sections: not a list of corner/section pairs" }
-            dict for {name model} $measured {
-                if {[dict exists $map $name]} { dict set map $name model $model }
+            foreach line [split [::impulse::util::read_file $sections] \n] {
+                if {[regexp {^\s*(#|$)} $line]} continue
+                # SLOWNESS is missing only before bench/corners.tcl has measured it.
+                if {[catch {llength $line} n] || $n ni {2 3} || ($n == 3 && (![string is double -strict [lindex $line 2]] || [lindex $line 2] <= 0))} {
+                    ::impulse::util::fail "$sections: '$line' is not a line CORNER SECTION ?SLOWNESS?"
+                }
+                lassign $line name model slow
+                if {[dict exists $map $name]} {
+                    dict set map $name model $model
+                    if {$slow ne ""} { dict set map $name slowness $slow }
+                }
             }
         }
         set corner_map_cache $map
@@ -109,11 +119,12 @@ proc ::impulse::kit::corner_map {} {
     return [dict merge $corner_map_cache $extra]
 }
 
-# corner NAME -- dict {name model liberty process voltage temperature} for a characterised
+# corner NAME -- dict {name model slowness liberty process voltage temperature} for a characterised
 # corner; process, voltage and temperature are read from the shipped Liberty's
 # operating_conditions group (its header only). Unknown corners are an error, as is a corner
 # whose model section has not been measured (bench/corners.tcl).
 proc ::impulse::kit::corner {name} {
+    variable extra
     set cm [corner_map]
     if {![dict exists $cm $name]} {
         ::impulse::util::fail "unknown corner '$name' (known: [join [dict keys $cm] {, }])"
@@ -136,6 +147,9 @@ proc ::impulse::kit::corner {name} {
         }
         dict set c $key $v
     }
+    # An extra corner without slowness runs with the windows sized at tt; a kit corner
+    # whose slowness is not measured yet has none (impulse::char::window_scale refuses it).
+    if {![dict exists $c slowness] && [dict exists $extra $name]} { dict set c slowness 1 }
     dict set c name $name
     return $c
 }

@@ -145,11 +145,15 @@ proc ::impulse::power::pin_job {desc corner pin {k 0}} {
     variable PIN_HALF
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
+    # Event spacing and the time after each edge scale with the corner (char::window_scale).
+    set ks [::impulse::char::window_scale $corner]
+    set half [expr {$ks * $PIN_HALF}]
     set st [lindex [::impulse::cell::held_states "[dict get $desc name] $pin" [dict get $desc held $pin]] $k]
     set init [dict get $st init]
     dict set init $pin 0
     set fonly [expr {[dict get $st edges] eq "f"}]
-    lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $st pre] edge [list $pin [expr {$fonly ? "f" : "r"}]]] $vdd] src te
+    lassign [::impulse::char::sources $desc [dict create init $init pre [dict get $st pre] edge [list $pin [expr {$fonly ? "f" : "r"}]]] $vdd \
+        [expr {$ks * $::impulse::char::TSET}]] src te
     # The passive template's slews (the Liberty table) and the delay grid's (the related-pin
     # energy that arc_energy takes out of each arc point).
     set slews [lsort -real -unique [concat [dict get [::impulse::liberty::grid passive [dict get $c liberty]] index_1] \
@@ -159,9 +163,9 @@ proc ::impulse::power::pin_job {desc corner pin {k 0}} {
     set pts {}; set names {}; set n 0
     foreach slew $slews {
         set r [::impulse::char::ramp $slew]
-        set tf [expr {$te + $PIN_HALF + $r}]
-        set tstop [expr {$tf + $r + $PIN_HALF}]
-        if {$fonly} { set tstop [expr {$te + $r + $PIN_HALF}] }
+        set tf [expr {$te + $half + $r}]
+        set tstop [expr {$tf + $r + $half}]
+        if {$fonly} { set tstop [expr {$te + $r + $half}] }
         set p p$n
         append pts "* point $n: slew [num $slew]\n"
         if {$fonly} {
@@ -382,7 +386,7 @@ proc ::impulse::power::arc_energy {arc loads pins vdd} {
 
 # leak_job DESC CORNER HIST ORDER -- one deck with one instance per combination of input
 # levels, each behind its own meter: the history stimulus HIST ({init pre edge}, it sets a
-# known state), then the target levels one per LEAK_STEP (clock pins first when ORDER is
+# known state), then the target levels one per LEAK_STEP x char::window_scale (clock pins first when ORDER is
 # clock, last when data), then a transient to LEAK_TSTOP. Windows: l (the second half) and
 # s (the quarter before it), and every output's final level.
 proc ::impulse::power::leak_job {desc corner hist order tag} {
@@ -390,6 +394,7 @@ proc ::impulse::power::leak_job {desc corner hist order tag} {
     set tstop [expr {[dict exists $desc derived] && [dict get $desc derived] ? $LEAK_TSTOP_DERIVED : $LEAK_TSTOP}]
     set c [::impulse::kit::corner $corner]
     set vdd [dict get $c voltage]
+    set step [expr {[::impulse::char::window_scale $corner] * $LEAK_STEP}]
     set ins [dict keys [dict get $desc inputs]]
     set outs [dict keys [dict get $desc outputs]]
     set clocks [lmap p $ins { expr {[dict exists $desc inputs $p clock] && [dict get $desc inputs $p clock] ? $p : [continue]} }]
@@ -418,7 +423,7 @@ proc ::impulse::power::leak_job {desc corner hist order tag} {
         foreach ev $events {
             lassign $ev p v
             if {$v eq "r"} { set v 1 } elseif {$v eq "f"} { set v 0 }
-            set t [expr {$t + $LEAK_STEP}]
+            set t [expr {$t + $step}]
             if {$v != $level($p)} {
                 lappend pwl($p) [num $t] [expr {$level($p) * $vdd}] [num [expr {$t + $r}]] [expr {$v * $vdd}]
                 set level($p) $v
