@@ -4,6 +4,9 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 SHARED ?= ../shared
 CORNER ?= tt
+# CORNER=all: every corner the kit ships, in impulse::kit::corner_names' order (read from the kit).
+ALL_CORNERS = $(shell echo 'lappend auto_path lib; package require impulse; puts [impulse::kit::corner_names]' | $(TCLSH))
+CORNERS = $(if $(filter all,$(CORNER)),$(ALL_CORNERS),$(CORNER))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -22,8 +25,11 @@ setup:
 J ?=
 EXECUTOR ?= local
 characterise: setup
-	$(TCLSH) bin/impulse characterise -corner $(CORNER) $(if $(J),-j $(J)) -executor $(EXECUTOR)
-	$(MAKE) --no-print-directory lint-liberty
+	@set -e; for c in $(CORNERS); do \
+	  echo "$(TCLSH) bin/impulse characterise -corner $$c $(if $(J),-j $(J)) -executor $(EXECUTOR)"; \
+	  $(TCLSH) bin/impulse characterise -corner $$c $(if $(J),-j $(J)) -executor $(EXECUTOR); \
+	  $(MAKE) --no-print-directory lint-liberty CORNER=$$c; \
+	done
 
 meter-report: setup
 	$(TCLSH) bin/impulse meter-report
@@ -46,7 +52,9 @@ reference:
 SILICON ?=
 .PHONY: bench
 bench: setup merge
-	$(TCLSH) scripts/bench.tcl $(if $(SILICON),-silicon $(SILICON))
+	@set -e; for c in $(CORNERS); do \
+	  $(TCLSH) scripts/bench.tcl -corner $$c $(if $(SILICON),-silicon $(SILICON)); \
+	done
 
 # Accuracy harness (issue 7): our tables vs the kit's and vs direct off-grid ngspice runs;
 # writes reports/accuracy.md and its histograms, exits non-zero when a bar is missed.
@@ -54,16 +62,18 @@ bench: setup merge
 CELLS ?=
 .PHONY: check
 check: setup
-	$(TCLSH) scripts/check.tcl -corner $(CORNER) $(if $(J),-j $(J)) $(CELLS)
+	@set -e; for c in $(CORNERS); do \
+	  $(TCLSH) scripts/check.tcl -corner $$c $(if $(J),-j $(J)) $(CELLS); \
+	done
 
 # Liberty: merge liberty/$(CORNER)/*.lib (one cell each) into one library, then check it
 # reads clean in OpenSTA and that Yosys maps a flop, a latch and an inverter onto it.
 .PHONY: merge lint-liberty
 merge:
-	$(TCLSH) scripts/liberty.tcl merge $(CORNER)
+	@set -e; for c in $(CORNERS); do $(TCLSH) scripts/liberty.tcl merge $$c; done
 
 lint-liberty: merge
-	$(TCLSH) scripts/liberty.tcl lint $(CORNER)
+	@set -e; for c in $(CORNERS); do $(TCLSH) scripts/liberty.tcl lint $$c; done
 
 # The landing check: the README's test command with the landing tests switched on
 # (tests/landing.test: fresh characterisation of a cell sample, OpenSTA, Yosys, accuracy bars).

@@ -1,7 +1,8 @@
 # The ring-oscillator correlation bench (`make bench`): map the generated design onto our
 # library, predict it with OpenSTA, run it in ngspice at two time steps, and write
-# reports/ring-bench.md. Progress lines go to stderr.
-#   tclsh scripts/bench.tcl ?-silicon CSV? ?-o REPORT?
+# reports/ring-bench.md (at a corner other than tt, reports/ring-bench-CORNER.md, on
+# build/CORNER/impulse_CORNER.lib). Progress lines go to stderr.
+#   tclsh scripts/bench.tcl ?-corner tt? ?-silicon CSV? ?-o REPORT?
 # Exits 1 (one line) when a run fails, the time step is too coarse, or the ring period or a
 # clock-to-Q prediction misses 10%; the report is written first in the last case.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -22,25 +23,28 @@ proc table_spread {path} {
 
 proc main {argv} {
     set opts {}
-    set out [file join $::root reports ring-bench.md]
     set silicon {}
     foreach {k v} $argv {
         switch -- $k {
-            -silicon - -o {}
+            -silicon - -o - -corner {}
             default { impulse::util::fail "unknown option $k" }
         }
         if {$v eq ""} { impulse::util::fail "option $k needs a value" }
         dict set opts $k $v
     }
     if {[dict exists $opts -silicon]} { set silicon [dict get $opts -silicon] }
+    set corner [expr {[dict exists $opts -corner] ? [dict get $opts -corner] : "tt"}]
+    set out [file join $::root reports [expr {$corner eq "tt" ? "ring-bench.md" : "ring-bench-$corner.md"}]]
     if {[dict exists $opts -o]} { set out [dict get $opts -o] }
+    # The deck's model section, temperature and VDD are the corner's (impulse::bench::ring_settings).
+    set rs [impulse::bench::ring_settings [list CORNER $corner]]
     # Everything that can be refused is refused before the two ~2-minute ngspice runs: the
     # silicon CSV is read and checked, the report's folder must take a file.
     set si_rows {}
     if {$silicon ne ""} { set si_rows [impulse::silicon::read $silicon] }
     impulse::util::check_writable [file dirname [file normalize $out]]
     set t0 [clock milliseconds]
-    set lib [impulse::bench::our_liberty]
+    set lib [impulse::bench::our_liberty $corner]
     say "mapping the ring bench with Yosys onto [file tail $lib]"
     set m [impulse::bench::map_ring $lib 11 4]
     set nl [impulse::bench::parse_netlist [dict get $m mapped]]
@@ -50,15 +54,15 @@ proc main {argv} {
     say "mapped: $cells"
 
     say "OpenSTA: ring period and divider clock-to-Q"
-    set sta [impulse::bench::sta_predict [dict get $m mapped] $lib]
+    set sta [impulse::bench::sta_predict [dict get $m mapped] $lib [list CORNER $corner]]
     say [format "OpenSTA: period %.2f ps, tap->div1 %.2f ps, tap->div4 %.2f ps, power %s" \
         [expr {[dict get $sta ring_period]*1e12}] [expr {[dict get $sta c2q_div1]*1e12}] \
         [expr {[dict get $sta c2q_div4]*1e12}] [expr {[dict get $sta power] ? "predicted" : "not yet (no internal_power)"}]]
 
-    set tmax [dict get [impulse::bench::ring_defaults] TMAX]
+    set tmax [dict get $rs TMAX]
     say [format "ngspice: transistor-level run at max step %g ps, then %g ps (about two minutes each)" \
         [expr {$tmax*1e12}] [expr {$tmax*0.5e12}]]
-    set tc [impulse::bench::timestep_check {}]
+    set tc [impulse::bench::timestep_check [list CORNER $corner]]
     set co [dict get $tc coarse]; set fi [dict get $tc fine]
     say [format "ngspice: period %.3f ps (%.3f ps at the coarse step, %+.4f%%), %.0f s + %.0f s" \
         [expr {[dict get $fi ring_period]*1e12}] [expr {[dict get $co ring_period]*1e12}] \
@@ -98,14 +102,14 @@ proc main {argv} {
     set si_label "no silicon CSV given (make bench SILICON=path); the column is empty."
     if {$silicon ne ""} {
         set rows $si_rows
-        set si [impulse::bench::silicon_summary $rows [dict get [impulse::bench::ring_defaults] VDD] 25]
+        set si [impulse::bench::silicon_summary $rows [dict get $rs VDD] [dict get $rs TEMP]]
         set src [file normalize $silicon]
         if {$src eq [file normalize [file join $::root tests cases silicon example.csv]]} {
             set si_label "**the hand-written example tests/cases/silicon/example.csv, NOT silicon data**: it only shows the column filled."
         } else {
             set si_label "`$silicon`"
         }
-        append si_label [format " Rows at 1.2 V and 25 C: %s (averaged per quantity)." \
+        append si_label [format " Rows at [dict get $rs VDD] V and [dict get $rs TEMP] C: %s (averaged per quantity)." \
             [expr {[llength [dict get $si sites]] ? [join [dict get $si sites] {, }] : "none"}]]
         say "silicon: [llength $rows] rows read from $silicon"
     }
@@ -120,7 +124,11 @@ proc main {argv} {
     set bound_text [format "|STA period error| (%.2f%%, carried one to one into dynamic power, since STA's activities come from its predicted frequency) + the measured spread of the ngspice power (%.3f%%: the larger of its change when the time step is halved and the meter vs integral difference) + the tables' own measured spread: the worst per-cycle error of the row's cells' tables against metered ngspice at off-grid points (reports/events.md, `tclsh bench/events.tcl`: %.2f%% for inv_1/nand2_1, the ring row, so %.2f%%; %.2f%% for dfrbp_1, the divider row, so %.2f%%)." \
         [expr {100*abs($period_err)}] [expr {100*$spread}] [expr {100*[dict get $tabs p_ring]}] [expr {100*[dict get $fi bound_p_ring]}] \
         [expr {100*[dict get $tabs p_div]}] [expr {100*[dict get $fi bound_p_div]}]]
-    set info [dict create liberty [file join build tt [file tail $lib]] mapped_cells $cells sta $sta coarse $co fine $fi \
+    # The tables' per-cycle spread (reports/events.md) is measured at tt only; at another corner
+    # the bound uses it as it is, and the report says so.
+    if {$corner ne "tt"} { append bound_text " (The tables' spread is the one measured at tt: bench/events.tcl runs at tt only.)" }
+    set ctext [expr {$corner eq "tt" ? "Typical corner, 1.2 V, 25 C" : "Corner $corner ([dict get $rs MODEL]), [dict get $rs VDD] V, [dict get $rs TEMP] C"}]
+    set info [dict create corner_text $ctext liberty [file join build $corner [file tail $lib]] mapped_cells $cells sta $sta coarse $co fine $fi \
         step_rel [dict get $tc rel] meter_rel $meter_rel bound_power $bound_power power_note $power_note \
         power_text $power_text bound_text $bound_text silicon_label $si_label silicon $si \
         tmax_coarse $tmax tmax_fine [expr {$tmax / 2.0}]]

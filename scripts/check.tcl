@@ -5,7 +5,8 @@
 # directly in ngspice and compares them with bilinear interpolation of our tables, measures
 # the 20-80% pin-capacitance alternative on inv_1 and dfrbp_1 (when in the set), writes
 # build/check/CORNER/errors.csv, the histograms (scripts/histograms.py) and the report
-# (default reports/accuracy.md; its hand-written notes section is kept), and exits 1 when a
+# (default reports/accuracy.md at tt, reports/accuracy-CORNER.md at another corner; its
+# hand-written notes section is kept), and exits 1 when a
 # bar is missed.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -34,7 +35,7 @@ proc errtext {r} {
 
 proc main {argv} {
     set corner tt; set j {}; set seed 7; set n 4
-    set report [file join $::root reports accuracy.md]
+    set report {}
     set cells {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
@@ -54,6 +55,8 @@ proc main {argv} {
             }
         }
     }
+    # tt's report keeps its name; another corner's goes beside it (reports/accuracy-CORNER.md).
+    if {$report eq ""} { set report [file join $::root reports [expr {$corner eq "tt" ? "accuracy.md" : "accuracy-$corner.md"}]] }
     set libdir [file join $::root liberty $corner]
     if {![llength $cells]} {
         set cells [lsort [lmap f [glob -nocomplain -directory $libdir *.lib] { file rootname [file tail $f] }]]

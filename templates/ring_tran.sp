@@ -1,12 +1,12 @@
 * Ring-oscillator bench ({{TITLE}}): the mapped netlist of the generated design at transistor
-* level, typical corner, {{VDD}} V, 25 C. Ring and divider each on their own supply, each through
+* level, corner {{CORNER}} ({{MODEL}}), {{VDD}} V, {{TEMP}} C. Ring and divider each on their own supply, each through
 * a power meter. rst_n is released at TRST, en rises at TEN; the ring then runs and the window
 * [t1, t2] runs from div4's rising edge {{D4_R1}} to its rising edge {{D4_R2}} (whole divide-by-16
 * cycles). Written by impulse::bench::ring_deck from templates/ring_tran.sp; do not edit.
-.lib cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib {{MODEL}}
 .include sg13g2_stdcell.spice
 .include {{METER}}
-.temp 25
+.temp {{TEMP}}
 
 * The design (impulse::bench::spice_from_netlist).
 {{NETLIST}}

@@ -196,6 +196,17 @@ test bench-5.3 {ring_deck fills every placeholder and refuses other ports} -cons
         [expr {[dict get $s WNOM] == 64 * [dict get $s PERIOD_EST]}] $bad
 } -result {0 1 1 1 1 1}
 
+test bench-5.4 {ring_deck at ss: the corner's section, temperature and VDD, the run sized by its slowness} -constraints kit -body {
+    set p [file join $tmp gen.v]
+    set sp [impulse::bench::spice_from_netlist $p]
+    lassign [impulse::bench::ring_deck $sp [file join $tmp deck_ss] {CORNER ss}] deck s
+    set text [impulse::util::read_file $deck]
+    set c [impulse::kit::corner ss]
+    list [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $text] [regexp -line "^\\.temp [dict get $c temperature]\$" $text] \
+        [regexp -line "^vring vring 0 [dict get $c voltage]\$" $text] \
+        [expr {abs([dict get $s PERIOD_EST] / [dict get [impulse::bench::ring_defaults] PERIOD_EST] / [impulse::char::window_scale ss] - 1) < 1e-12}]
+} -result {1 1 1 1}
+
 test bench-6.1 {STA report reader: a saved 3-stage cut chain (falling start)} -body {
     set t [impulse::util::read_file [file join $here cases bench sta_chain3_fall.txt]]
     list [impulse::sta::path_end $t ring_out] [lmap s [impulse::sta::stages $t] {lrange $s 0 1}]

@@ -20,6 +20,10 @@ test corner-1.3 {an unknown corner is a one-line error naming the known ones} -b
     impulse::kit::corner xx
 } -returnCodes error -result {unknown corner 'xx' (known: ff, ff_1p65V, ss, ss_1p35V, tt, tt_1p50V)}
 
+test corner-1.5 {CORNER=all runs the base family (tt, ss, ff) first, then the 1.5 V family} -body {
+    impulse::kit::corner_names
+} -result {tt ss ff ff_1p65V ss_1p35V tt_1p50V}
+
 test corner-1.4 {a corner without a measured section is refused, naming the file and the bench} -setup {
     dict set impulse::kit::extra probe_nomodel {liberty typ_1p20V_25C}
 } -body {

@@ -268,12 +268,28 @@ proc ::impulse::bench::our_liberty {{corner tt}} {
     return $lib
 }
 
-# ring_defaults -- the deck's settings (SI). PERIOD_EST sizes the run and the meter; the
+# ring_defaults -- the deck's settings (SI) at tt. PERIOD_EST sizes the run and the meter; the
 # measured numbers do not depend on it, but a run too short for the window fails its measures.
 proc ::impulse::bench::ring_defaults {} {
-    return {VDD 1.2 PERIOD_EST 0.7e-9 TMAX 2e-12 TSTEP 1e-12 CLOAD 5e-15 TRST 0.2e-9 TEN 0.5e-9
+    return {CORNER tt MODEL mos_tt TEMP 25 VDD 1.2 PERIOD_EST 0.7e-9 TMAX 2e-12 TSTEP 1e-12 CLOAD 5e-15 TRST 0.2e-9 TEN 0.5e-9
             TEDGE 20e-12 WIN_FIRST 2 WIN_CYCLES 4 CY 100e-12 LIBERTY {} TITLE {11-stage ring, divide by 16}
             STA_POWER auto}
+}
+
+# ring_settings ?OVERRIDES? -- ring_defaults at OVERRIDES' CORNER (default tt): its model
+# section, temperature and VDD (impulse::kit::corner) and PERIOD_EST stretched by the corner's
+# window scale (impulse::char::window_scale; 1 at tt), then OVERRIDES on top.
+proc ::impulse::bench::ring_settings {{overrides {}}} {
+    set s [ring_defaults]
+    if {[dict exists $overrides CORNER] && [dict get $overrides CORNER] ne "tt"} {
+        set corner [dict get $overrides CORNER]
+        set c [::impulse::kit::corner $corner]
+        dict set s MODEL [dict get $c model]
+        dict set s TEMP [dict get $c temperature]
+        dict set s VDD [dict get $c voltage]
+        dict set s PERIOD_EST [expr {[dict get $s PERIOD_EST] * [::impulse::char::window_scale $corner]}]
+    }
+    return [dict merge $s $overrides]
 }
 
 # ring_indices DIVIDERS FIRST CYCLES -- the crossing numbers the deck measures. After reset all
@@ -298,7 +314,7 @@ proc ::impulse::bench::ring_indices {dividers first cycles} {
 # the four-divider bench; returns {deck path settings dict}. The settings hold every value the
 # deck was filled with plus WNOM (expected window), RY, and the crossing numbers.
 proc ::impulse::bench::ring_deck {subckt dir {overrides {}}} {
-    set s [dict merge [ring_defaults] $overrides]
+    set s [ring_settings $overrides]
     if {![regexp {^\.subckt (\S+) (.*)$} [lindex [split $subckt \n] 0] -> top hdr]} {
         ::impulse::util::fail "ring_deck: netlist does not start with a .subckt line"
     }
@@ -312,7 +328,7 @@ proc ::impulse::bench::ring_deck {subckt dir {overrides {}}} {
     # Ry*Cy = 1000 windows: leak bound 0.1%, and the reader corrects for it exactly anyway.
     set ry [expr {1000.0 * $wnom / $CY}]
     set tstop [expr {$TEN + 1.3 * $PERIOD_EST * ([dict get $idx RING_R2] + 4)}]
-    set fill [dict merge $idx [dict create TITLE $TITLE VDD $VDD VMID [expr {$VDD / 2.0}] \
+    set fill [dict merge $idx [dict create TITLE $TITLE CORNER $CORNER MODEL $MODEL TEMP $TEMP VDD $VDD VMID [expr {$VDD / 2.0}] \
         METER [::impulse::util::template_path powermeter.sp] NETLIST [string trimright $subckt] TOP $top \
         BETA [::impulse::meter::beta $VDD $CY $wnom] RY $ry CY $CY \
         TRST $TRST TRST_END [expr {$TRST + $TEDGE}] TEN $TEN TEN_END [expr {$TEN + $TEDGE}] \
@@ -331,12 +347,12 @@ proc ::impulse::bench::ring_deck {subckt dir {overrides {}}} {
 # the integral of the sensed current over the window), seconds (ngspice wall time), deck.
 # Errors: any failed measure; a clock-to-Q outside (0, ring period) for div1.
 proc ::impulse::bench::run_ring {{overrides {}}} {
-    set s [dict merge [ring_defaults] $overrides]
+    set s [ring_settings $overrides]
     set lib [dict get $s LIBERTY]
-    if {$lib eq ""} { set lib [our_liberty] }
+    if {$lib eq ""} { set lib [our_liberty [dict get $s CORNER]] }
     set m [map_ring $lib 11 4]
     set subckt [spice_from_netlist [dict get $m mapped]]
-    set dir [::impulse::util::workdir [list bench ring tmax_[dict get $s TMAX]]]
+    set dir [::impulse::util::workdir [list bench ring [expr {[dict get $s CORNER] eq "tt" ? "" : "[dict get $s CORNER]_"}]tmax_[dict get $s TMAX]]]
     lassign [ring_deck $subckt $dir $overrides] deck s
     set names {t1 t2 ring_span div1_span div2_span div3_span div4_span c2q_div1 c2q_div4
                yring1 yring2 yring_int ydiv1 ydiv2 ydiv_int qring qdiv}
@@ -371,7 +387,7 @@ proc ::impulse::bench::run_ring {{overrides {}}} {
 # runs (coarse, fine) and rel (relative change of the ring period). Errors when the period
 # moves by more than tol (0.1%): the coarse step is then not fine enough.
 proc ::impulse::bench::timestep_check {{overrides {}} {tol 0.001}} {
-    set s [dict merge [ring_defaults] $overrides]
+    set s [ring_settings $overrides]
     set a [run_ring $s]
     dict set s TMAX [expr {[dict get $s TMAX] / 2.0}]
     set b [run_ring $s]
@@ -479,7 +495,7 @@ proc ::impulse::bench::has_internal_power {lib cells} {
 # and p_ring/p_div (W, report_power summed over u_ring_* / u_div*) when LIBERTY has
 # internal_power or STA_POWER is 1 (power 1), else power 0; plus dir.
 proc ::impulse::bench::sta_predict {mapped lib {overrides {}}} {
-    set s [dict merge [ring_defaults] $overrides]
+    set s [ring_settings $overrides]
     set exe [auto_execok sta]
     if {$exe eq ""} { ::impulse::util::fail "sta (OpenSTA) not found on PATH (needed for the bench prediction)" }
     set nl [parse_netlist $mapped]
@@ -610,13 +626,15 @@ proc ::impulse::bench::compare {sta spice {si {}}} {
 
 # report_md ROWS INFO -- the Markdown of reports/ring-bench.md. ROWS from compare; INFO a dict:
 # liberty, mapped_cells, sta (sta_predict dict), coarse/fine (run_ring dicts), step_rel,
-# meter_rel {ring x div y}, bound_power, power_note, silicon_label, silicon (summary or {}).
+# meter_rel {ring x div y}, bound_power, power_note, silicon_label, silicon (summary or {}),
+# optionally corner_text (default: the typical corner's).
 proc ::impulse::bench::report_md {rows info} {
     # (if, not expr's ?:, which would turn "690.00" back into the number 690.0)
     set num {apply {{x s} { if {$x eq ""} { return "" }; format %.2f [expr {$x * $s}] }}}
     set pc {apply {{x} { if {$x eq ""} { return "" }; format %+.2f%% [expr {100.0 * $x}] }}}
     set md "# Ring-oscillator correlation bench\n\n"
-    append md "Written by `make bench` (scripts/bench.tcl); do not edit. Typical corner, 1.2 V, 25 C.\n\n"
+    set ctext [expr {[dict exists $info corner_text] ? [dict get $info corner_text] : "Typical corner, 1.2 V, 25 C"}]
+    append md "Written by `make bench` (scripts/bench.tcl); do not edit. $ctext.\n\n"
     append md "Design: 11-stage enabled ring (one sg13g2_nand2_1, ten sg13g2_inv_1) and a four-stage ripple\n"
     append md "divider of sg13g2_dfrbp_1, generated by impulse::bench::ring_verilog and mapped by Yosys\n"
     append md "(bench/ring/map.ys) against `[dict get $info liberty]`: [dict get $info mapped_cells].\n"

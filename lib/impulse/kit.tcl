@@ -119,6 +119,16 @@ proc ::impulse::kit::corner_map {} {
     return [dict merge $corner_map_cache $extra]
 }
 
+# corner_names -- the kit's corners in the order `CORNER=all` runs them: the base family
+# (tt, ss, ff) first, then the others (by name), as corner_map reads them from the kit.
+proc ::impulse::kit::corner_names {} {
+    set base {}; set rest {}
+    foreach n [lsort [dict keys [corner_map]]] {
+        if {$n in {tt ss ff}} { lappend base $n } else { lappend rest $n }
+    }
+    return [concat [lmap n {tt ss ff} { expr {$n in $base ? $n : [continue]} }] $rest]
+}
+
 # corner NAME -- dict {name model slowness liberty process voltage temperature} for a characterised
 # corner; process, voltage and temperature are read from the shipped Liberty's
 # operating_conditions group (its header only). Unknown corners are an error, as is a corner
