@@ -66,10 +66,26 @@ Tie cells have a function and leakage, decaps and fillers `is_decap_cell`/`is_fi
 (and `dont_touch`/`dont_use` as the kit marks them). Sequential cells keep hand-written
 descriptions.
 
+## Corners
 Corners are the kit's shipped Liberty files (`tt`, `ss`, `ff`, `tt_1p50V`, `ss_1p35V`,
 `ff_1p65V`: voltage and temperature from each header); the model section of each is measured
 (`tclsh bench/corners.tcl`: inv_1 delay ratios to tt against the kit's, `reports/corners.md`)
-and stored in `corners/sections.tcl`.
+and stored in `corners/sections.tcl`, with the corner's slowness beside it: the largest of the
+eight inv_1 delay ratios to tt (ss 1.5735, ss_1p35V 1.1122; ff 0.7954, the 1.5 V corners
+below 1 too). Every time window sized at tt (the settling after a measured edge, 1 ns + 25 kOhm
+x load; the pre-event spacing; the fine-step comb; pin-power, capacitance and leakage event
+spacing; the constraint search's relaxed skew and settling) and the three-state release pull
+(10 kOhm) are multiplied by max(1, slowness) (`impulse::char::window_scale`): at ss the tt
+windows left nor4_1/a221oi_1 rising into 108-300 fF short of 90% of VDD, and ebufn_2's driver
+held its output at 75% of VDD against 10 kOhm (83% at tt), below the 80% its release
+transition starts from. A faster corner keeps the tt windows. At tt the factor is 1 and every
+deck renders byte for byte as before (`tclsh bench/decks.tcl -corner tt -o FILE`: 8,445 decks
+of the 80 cells, the same SHA-256 before and after). `CORNER=all` runs every corner (tt, ss,
+ff, then the 1.5 V family) for `make characterise`, `merge`, `lint-liberty`, `check`
+(`reports/accuracy-CORNER.md` off tt) and `bench` (the ring at the corner's section,
+temperature and VDD: `reports/ring-bench-CORNER.md`). `make ci`'s landing check also
+characterises inv_1 and dfrbp_1 at ss afresh with the same bars (tests/landing.test,
+landing-5.*).
 
 ## Clusters (Slurm)
 One line: `make characterise EXECUTOR=slurm` (or `bin/impulse characterise -executor slurm ...`)
