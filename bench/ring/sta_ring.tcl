@@ -13,7 +13,9 @@
 source [file join [file dirname [info script]] sta_report.tcl]
 
 proc env {name} { return $::env(IMPULSE_STA_$name) }
-proc result {name value} { puts "RESULT $name $value" }
+# %.17g: the exact double with a two-digit exponent. Tcl's own form prints one digit
+# (1.091342e-9, the ring period at ss), which parse_results refuses as a cut exponent.
+proc result {name value} { puts "RESULT $name [format %.17g $value]" }
 proc fail {msg} { puts "ERROR sta_ring: $msg"; exit 1 }
 
 set_cmd_units -time ns -capacitance pF -power W
