@@ -99,7 +99,12 @@ proc main {argv} {
     append text "# that script; do not edit by hand.\n# corner section slowness\n"
     dict for {c s} $chosen { append text "$c [join $s]\n" }
     impulse::util::write_atomic [file join $::root corners sections.tcl] $text
-    impulse::util::write_atomic [file join $::root reports corners.md] $md
+    # The hand-written notes section (between the notes markers) is kept, as make check does.
+    set rpath [file join $::root reports corners.md]
+    if {[file exists $rpath] && [regexp {<!-- notes:begin -->.*<!-- notes:end -->} [impulse::util::read_file $rpath] notes]} {
+        append md "\n$notes\n"
+    }
+    impulse::util::write_atomic $rpath $md
 }
 
 if {[catch {main $argv} msg opts]} {

@@ -20,3 +20,28 @@ above 1 (impulse::char::window_scale).
 | ss_1p35V | slow_1p35V_125C | 1.35 | 125 | 14.1% | **1.2%** | 26.9% | 14.3% | 13.5% | mos_ss | 1.1122 |
 | tt | typ_1p20V_25C | 1.2 | 25 | **6.6%** | 11.1% | 21.6% | 10.1% | 9.8% | mos_tt | 1.0000 |
 | tt_1p50V | typ_1p50V_25C | 1.5 | 25 | **2.9%** | 19.2% | 12.2% | 10.2% | 8.6% | mos_tt | 0.7804 |
+
+<!-- notes:begin -->
+## Time windows at a slower corner (hand-written; kept by bench/corners.tcl)
+
+The sessions' windows were sized at tt: 1 ns + 25 kOhm x load after a measured edge, pre events
+TSET + 25 kOhm x the session's largest load apart, the pin-power, capacitance and leakage event
+spacing, the constraint search's relaxed skew (0.3 ns + ramps) and settling (0.5 ns). A run of
+the 66 derived cells at ss with them failed (UNMET.md, before this change): nor4_1 and a221oi_1
+rising into 108-300 fF did not reach 90% of VDD inside the window, and ebufn_2/einvn_2's
+released outputs did not cross 80% after the edge. Each window is now multiplied by
+max(1, slowness), the slowness column above (`impulse::char::window_scale`).
+
+The release failure was not a window: ebufn_2 Z driven high against the 10 kOhm disable pull
+sits at 1.0012 V = 83.4% of VDD at tt but at 0.8115 V = 75.1% of 1.08 V at ss (its driver
+1.99 vs 3.31 kOhm, 1.66x), under the 80% its 20-80% release transition starts from
+(`work/jobs/sg13g2_ebufn_2.ss.arc2.fall.l1`: `measure p0_tran trig : out of interval`). The pull
+is scaled by the same factor (15.7 kOhm at ss), which keeps the tt divider. With both, the four
+failing cells ran clean at ss (`tclsh bin/impulse characterise -corner ss -j 6 -o DIR
+sg13g2_nor4_1 sg13g2_a221oi_1 sg13g2_ebufn_2 sg13g2_einvn_2`), and so did every cell in
+liberty/ss.
+
+At tt the factor is 1 and nothing moved: `tclsh bench/decks.tcl -corner tt -o FILE` renders the
+8,445 first-pass decks of the 80 cells (arcs, capacitance, pin power, leakage, constraint
+grids); its SHA-256 was 13c9db1e...a4a74d before and after the change.
+<!-- notes:end -->
