@@ -85,8 +85,8 @@ ff, then the 1.5 V family) for `make characterise`, `merge`, `lint-liberty`, `ch
 (`reports/accuracy-CORNER.md` off tt) and `bench` (the ring at the corner's section,
 temperature and VDD: `reports/ring-bench-CORNER.md`). `make ci`'s landing check also
 characterises inv_1 and dfrbp_1 at ss afresh with the same bars (tests/landing.test,
-landing-5.*). Committed so far: `liberty/ss/` 72 of the 80 cells (`reports/accuracy-ss.md`,
-`reports/ring-bench-ss.md`), `liberty/ff/` 20; UNMET.md says what is missing and why.
+landing-5.*). Committed so far: `liberty/ss/` 73 of the 80 cells (`reports/accuracy-ss.md`,
+`reports/ring-bench-ss.md`), `liberty/ff/` 45; UNMET.md says what is missing and why.
 
 ## Clusters (Slurm)
 One line: `make characterise EXECUTOR=slurm` (or `bin/impulse characterise -executor slurm ...`)

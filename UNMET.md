@@ -14,7 +14,7 @@ no knownBug, no skipped test. CI prints this file at the end of every run (`.ci/
 | at ss: three-state arcs vs the kit and vs direct off-grid runs (ebufn_2/4/8, einvn_2/4/8) | vs kit median <= 25%, vs direct worst <= 5% | vs kit: ebufn_2/4/8 disable rise_transition 1794% / 3080% / 5138%; vs direct: 12 points, 5.5-16.3% and ebufn_8 disable cell_fall +341% at 71.8 ps / 174 fF | the two tt rows above, unchanged at ss (different quantity for the disable transition; the enable delay's zero crossing and the disable criterion's bend with load between grid points) | `make check CORNER=ss` (reports/accuracy-ss.md) |
 | combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2) | worst abs error <= 5% | 6 points: inv_8 cell_rise 7.05% at 86 ps / 9.65 fF, cell_fall 6.76% at 499 ps / 17.3 fF, inv_4 5.22%, nand2b_2 6.38% | light loads on the kit's load axis scaled for drive strength: the two extra light loads scale with it (4 and 10 fF x 2.2-4.4), leaving the concave first interval too wide for these strong drivers | `tclsh scripts/check.tcl -j 6 -report reports/derived/accuracy.md CELL ...` (the 66 cells with `derived 1`) |
 | at ss: combinational vs direct off-grid runs (inv_4, inv_8, nand2b_2, nor2_2, nor2b_2) | worst abs error <= 5% | 7 points: nor2b_2 Y<-A fall_transition 7.83% at 46.3 ps / 3.54 fF, inv_8 cell_fall 6.97% at 499 ps / 17.3 fF, inv_8 cell_rise 6.68%, nor2_2 fall_transition 6.22% at 41.7 ps / 1.47 fF, inv_8 fall_transition 6.00%, inv_4 5.10%, nand2b_2 5.08% | the tt row's cause (the light loads scaled with drive strength leave the concave first load interval too wide), which at ss reaches the x2 nor gates too | `make check CORNER=ss` (reports/accuracy-ss.md) |
-| corners ss, ff and the 1.5 V family: liberty/<corner> for every cell | every cell liberty/tt holds (80) | ss: 72 of 80 (every derived cell; dfrbp_1, dfrbp_2, dfrbpq_1, dlhq_1, lgcp_1, slgcp_1 with constraints); missing dllr_1, dllrq_1, dlhrq_1 (failed), dlhr_1 (arcs ran, constraint tables cut by the session end), dfrbpq_2, sdfbbp_1, sdfrbp_1, sdfrbpq_1 (not started). ff: 20 of 80 (inv/buf 1-16, nand2_1, nor2_1, ties, decaps, fills). tt_1p50V, ss_1p35V, ff_1p65V: none | the arc windows now scale with the corner's measured slowness (reports/corners.md), and every other ss session ran clean. dllr_1, dllrq_1, dlhrq_1: their Q<-GATE(_N) arc sessions at the lightest load stop on the meter's resolution check: the meter node sits at 14.8-19.9 kV before the window (the latch draws 14-18 uA in the operating point at 125 C), so its 6-digit reading resolves only ~1.5-2e-14 J of a ~2e-14 J window (`work/jobs/sg13g2_dllrq_1.ss.arc1.rise.l0`); the pin-power sessions start the meter at 0 V for this reason (`supply_text` IC), the arc sessions do not, and giving them the IC changes every arc deck (tt's cache keys) unless done per corner (not built). The rest is time, measured at load 11-16 on the shared machine: the 66 derived cells at ss 4,815 sessions, 7.2 session-hours (about 2 h 45 min at 3 workers); six flops/latches/gates with constraints 16-33 min each at 3 workers (7.8 session-hours for 937 sessions); the three scan flops (17-20 constraint tables each, 600 s per 6x6 table at ss) were not reached; at ff the first 20 cells took 2 min 6 s at 3 workers, and the a21o/a21oi/a221oi/a22oi chunk (1,812 jobs) did not finish before the session end | `make characterise CORNER=ss J=6` (then `CORNER=ff`, `CORNER=all`) |
+| corners ss, ff and the 1.5 V family: liberty/<corner> for every cell | every cell liberty/tt holds (80) | ss: 73 of 80 (every derived cell; dfrbp_1, dfrbp_2, dfrbpq_1, dlhq_1, dlhr_1, lgcp_1, slgcp_1 with constraints); missing dllr_1, dllrq_1, dlhrq_1 (failed), dfrbpq_2 (arcs ran, cut by the session end), sdfbbp_1, sdfrbp_1, sdfrbpq_1 (not started). ff: 45 of 80 (no sequential cell yet; missing a221oi_1, dlygate4sd1-3, ebufn/einvn, mux2/mux4, nor4_1/2, or3/or4, xor2/xnor2 and the 14 sequential cells: not started). tt_1p50V, ss_1p35V, ff_1p65V: none | the arc windows now scale with the corner's measured slowness (reports/corners.md), and every other ss session ran clean. dllr_1, dllrq_1, dlhrq_1: their Q<-GATE(_N) arc sessions at the lightest load stop on the meter's resolution check: the meter node sits at 14.8-19.9 kV before the window (the latch draws 14-18 uA in the operating point at 125 C), so its 6-digit reading resolves only ~1.5-2e-14 J of a ~2e-14 J window (`work/jobs/sg13g2_dllrq_1.ss.arc1.rise.l0`); the pin-power sessions start the meter at 0 V for this reason (`supply_text` IC), the arc sessions do not, and giving them the IC changes every arc deck (tt's cache keys) unless done per corner (not built). The rest is time, measured at load 11-16 on the shared machine: the 66 derived cells at ss 4,815 sessions, 7.2 session-hours (about 2 h 45 min at 3 workers); six flops/latches/gates with constraints 16-33 min each at 3 workers (7.8 session-hours for 937 sessions); the three scan flops (17-20 constraint tables each, 600 s per 6x6 table at ss) were not reached; at ff 45 derived cells took about 45 min at 3 workers (the first 20 in 2 min 6 s; a221oi_1's chunk, 1,812 jobs, was cut and the cell put off) | `make characterise CORNER=ss J=6` (then `CORNER=ff`, `CORNER=all`) |
 | speed: transition and power tables within 0.3% of the previous method's | 0.3% | 0.456% (transition) / 1.08% (power) on the 12 first cells | the previous values carry their own step error, as large as the change (dfrbp_2 Q<-CLK fall_transition: 80.635 ps before, 80.267 ps now, 80.240 ps before at half the step); power at medium loads is ~10 fJ left after subtracting ~120 fJ | `tclsh bench/libdiff.tcl liberty/tt DIR` after `tclsh bin/impulse characterise -o DIR` |
 | speed: 12 cells with constraints from an empty cache on 8 cores | 10 min | about 50 min (estimated from the measured 1.84x) | arcs gained 2.19x; the constraint search 1.45x in transients per point | `make characterise J=8` on an empty work/ |
 | speed: cached re-run of the whole library | 60 s | 148 s for the 66 derived cells (4,701 sessions, all cached) | the cache key hashes every deck in pure-Tcl SHA-256 (tcllib without its C accelerator), ~30 ms a deck | `time tclsh bin/impulse characterise` with a warm work/ |
