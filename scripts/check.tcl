@@ -5,7 +5,8 @@
 # directly in ngspice and compares them with bilinear interpolation of our tables, measures
 # the 20-80% pin-capacitance alternative on inv_1 and dfrbp_1 (when in the set), writes
 # build/check/CORNER/errors.csv, the histograms (scripts/histograms.py) and the report
-# (default reports/accuracy.md; its hand-written notes section is kept), and exits 1 when a
+# (default reports/accuracy.md at tt, reports/accuracy-CORNER.md at another corner; its
+# hand-written notes section is kept), and exits 1 when a
 # bar is missed.
 
 proc pct {x} { expr {$x eq "" ? "-" : [format %.2f%% [expr {100.0 * $x}]]} }
@@ -29,9 +30,11 @@ proc errtext {r} {
     return "[si [dict get $r err] [dict get $r family]] (abs)"
 }
 
-# main CORNER J SEED N REPORT CELLS -- the harness; J is {} or {-j N}. Returns the exit status:
-# 1 when a bar is missed, else 0.
+# main CORNER J SEED N REPORT CELLS -- the harness; J is {} or {-j N}; REPORT empty: tt's report
+# keeps its name (reports/accuracy.md), another corner's goes beside it
+# (reports/accuracy-CORNER.md). Returns the exit status: 1 when a bar is missed, else 0.
 proc main {corner j seed n report cells} {
+    if {$report eq ""} { set report [file join $::root reports [expr {$corner eq "tt" ? "accuracy.md" : "accuracy-$corner.md"}]] }
     set libdir [file join $::root liberty $corner]
     if {![llength $cells]} {
         set cells [lsort [lmap f [glob -nocomplain -directory $libdir *.lib] { file rootname [file tail $f] }]]
