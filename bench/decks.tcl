@@ -14,9 +14,9 @@ proc main {argv} {
     set corner tt; set out {}
     while {[string match -* [lindex $argv 0]]} {
         set argv [lassign $argv k v]
-        switch -- $k { -corner { set corner $v } -o { set out $v } default { impulse::util::fail "decks: unknown option $k" } }
+        switch -- $k { -corner { set corner $v } -o { set out $v } default { impulse::util::fail 0002 "decks: unknown option $k" } }
     }
-    if {$out eq ""} { impulse::util::fail "decks: -o FILE is required" }
+    if {$out eq ""} { impulse::util::fail 0004 "decks: -o FILE is required" }
     set cells [expr {[llength $argv] ? $argv : [lmap f [lsort [glob -directory [file join $::root liberty tt] *.lib]] { file rootname [file tail $f] }]}]
     set f [open $out w]
     set n 0

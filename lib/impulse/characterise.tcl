@@ -129,7 +129,7 @@ proc ::impulse::char::settle {slew load {k 1}} {
 proc ::impulse::char::window_scale {corner} {
     set c [::impulse::kit::corner $corner]
     if {![dict exists $c slowness]} {
-        ::impulse::util::fail "corner '$corner': no slowness measured for it in [file join $::impulse::root corners sections.tcl] (run tclsh bench/corners.tcl)"
+        ::impulse::util::fail 0225 "corner '$corner': no slowness measured for it in [file join $::impulse::root corners sections.tcl] (run tclsh bench/corners.tcl)"
     }
     return [expr {max(1.0, [dict get $c slowness])}]
 }

@@ -75,6 +75,7 @@ and silicon data, 12xx Verilog views, 13xx releases, 14xx bench/ study scripts.
 | IMPULSE-0222 | LEF: no MACRO CELL with a SIZE | the cell is not in the kit's LEF | check the cell name |
 | IMPULSE-0223 | no diode section for S / DIOLIB: no section S | a cell with a diode (antennanp) at a corner whose MOS section has no `dio_` twin in cornerDIO.lib | the kit changed: check cornerDIO.lib's .LIB sections |
 | IMPULSE-0224 | LIB: section S not found | a model section the cache key hashes (with the files it includes) is not in the kit library | reinstall the kit |
+| IMPULSE-0225 | corner 'X': no slowness measured for it in corners/sections.tcl | the corner's window scale (its measured inv_1 delay ratio to tt) is missing from the sections file | `tclsh bench/corners.tcl` |
 | IMPULSE-0301 | cells/CELL.tcl: cell/pin/port field missing or wrong | the description lacks a required key, names a pin that is no port, or a port with no direction | edit the description (README, Layout: cells/) |
 | IMPULSE-0302 | cells/CELL.tcl arc ...: field missing or wrong | an arc without pin/related/stimuli, an output as related pin, or an `also` state whose edge differs | edit the arc in the description |
 | IMPULSE-0303 | cells/CELL.tcl: capacitance state of P ... | the quiet state for an input's capacitance is missing or does not set exactly the other inputs | edit `capacitance` in the description |
