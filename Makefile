@@ -25,12 +25,14 @@ setup:
 # EXECUTOR=slurm hands the sessions to Slurm as job arrays (README, "Clusters").
 J ?=
 EXECUTOR ?= local
+# (The lint is a line of its own: make runs a recipe line that names $(MAKE) even under
+# `make -n`, so a loop holding it would characterise on a dry run.)
 characterise: setup
 	@set -e; for c in $(CORNERS); do \
 	  echo "$(TCLSH) bin/impulse characterise -corner $$c $(if $(J),-j $(J)) -executor $(EXECUTOR)"; \
 	  $(TCLSH) bin/impulse characterise -corner $$c $(if $(J),-j $(J)) -executor $(EXECUTOR); \
-	  $(MAKE) --no-print-directory lint-liberty CORNER=$$c; \
 	done
+	$(MAKE) --no-print-directory lint-liberty
 
 meter-report: setup
 	$(TCLSH) bin/impulse meter-report
