@@ -121,14 +121,15 @@ proc ::impulse::release::notes {root version date} {
     append md "Formats: [join $formats {, }].\n\n"
     # Measured errors, from the reports.
     append md "### Measured error\n\n"
-    set acc [report $root accuracy.md]
     foreach {corner -} $corners {
-        set sec [section $acc "## Corner $corner"]
-        if {$sec eq ""} { ::impulse::util::fail 1303 "[file join $root reports accuracy.md]: no section '## Corner $corner'" }
-        append md "Timing, capacitance, power and leakage at $corner (reports/accuracy.md, `make check`): [section $sec {### Bars}]\n\n"
+        # tt's report is reports/accuracy.md, another corner's reports/accuracy-CORNER.md (make check)
+        set name [expr {$corner eq "tt" ? "accuracy.md" : "accuracy-$corner.md"}]
+        set sec [section [report $root $name] "## Corner $corner"]
+        if {$sec eq ""} { ::impulse::util::fail 1303 "[file join $root reports $name]: no section '## Corner $corner'" }
+        append md "Timing, capacitance, power and leakage at $corner (reports/$name, `make check CORNER=$corner`): [section $sec {### Bars}]\n\n"
         foreach h {{### vs kit (shared grid points)} {### vs direct off-grid runs}} {
             set t [lindex [tables [section $sec $h]] 0]
-            if {$t eq ""} { ::impulse::util::fail 1303 "[file join $root reports accuracy.md]: no table under '$h' at $corner" }
+            if {$t eq ""} { ::impulse::util::fail 1303 "[file join $root reports $name]: no table under '$h' at $corner" }
             append md "[string range $h 4 end]:\n\n$t\n\n"
         }
     }
