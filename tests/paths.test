@@ -38,6 +38,7 @@ test paths-2.2 {an arc the cell does not have is an error} -body {
 } -returnCodes error -result {IMPULSE-1418 paths: sg13g2_nand2_1 has no arc A -> Y with input r and output r}
 
 test paths-3.1 {fanout copies: sensitising (switch) or holding (held) levels; a flop's D at its capacitance state in both} -body {
+    set out {}
     foreach {c p} {sg13g2_nand2_1 A sg13g2_mux2_1 S sg13g2_dfrbpq_1 D} {
         lappend out [impulse::paths::levels [impulse::paths::desc $c] $p switch] [impulse::paths::levels [impulse::paths::desc $c] $p held]
     }

@@ -93,9 +93,12 @@ proc ::impulse::release::notes {root version date} {
     set md "## v$version ($date)\n\n"
     # Cells and arcs, per corner.
     set corners {}
-    foreach d [lsort [glob -nocomplain -type d -directory [file join $root liberty] *]] {
-        set libs [lsort [glob -nocomplain -directory $d *.lib]]
-        if {[llength $libs]} { lappend corners [file tail $d] $libs }
+    # in the kit's order (tt first), any other folder after them
+    set dirs [lmap d [glob -nocomplain -type d -directory [file join $root liberty] *] { file tail $d }]
+    set order [::impulse::kit::corner_names]
+    foreach c [concat [lmap c $order { expr {$c in $dirs ? $c : [continue]} }] [lsort [lmap d $dirs { expr {$d in $order ? [continue] : $d} }]]] {
+        set libs [lsort [glob -nocomplain -directory [file join $root liberty $c] *.lib]]
+        if {[llength $libs]} { lappend corners $c $libs }
     }
     if {![llength $corners]} { ::impulse::util::fail 1302 "[file join $root liberty]: no liberty/<corner>/*.lib to release" }
     append md "Corners: [join [dict keys $corners] {, }] (one Liberty file per cell under liberty/<corner>/, merged by `make merge`).\n\n"
@@ -124,6 +127,12 @@ proc ::impulse::release::notes {root version date} {
     foreach {corner -} $corners {
         # tt's report is reports/accuracy.md, another corner's reports/accuracy-CORNER.md (make check)
         set name [expr {$corner eq "tt" ? "accuracy.md" : "accuracy-$corner.md"}]
+        # A corner whose files are written but not yet checked says so (its UNMET.md row is what
+        # holds a release back, not these notes).
+        if {![file exists [file join $root reports $name]]} {
+            append md "Timing, capacitance, power and leakage at $corner: not checked yet (no reports/$name; `make check CORNER=$corner`).\n\n"
+            continue
+        }
         set sec [section [report $root $name] "## Corner $corner"]
         if {$sec eq ""} { ::impulse::util::fail 1303 "[file join $root reports $name]: no section '## Corner $corner'" }
         append md "Timing, capacitance, power and leakage at $corner (reports/$name, `make check CORNER=$corner`): [section $sec {### Bars}]\n\n"
