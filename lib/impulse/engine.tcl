@@ -199,9 +199,10 @@ proc ::impulse::engine::start {job} {
     set cwd [pwd]
     cd [file dirname [dict get $job deckfile]]
     try {
-        # stderr to a file of its own (impulse::run::output puts it in front of stdout)
-        file delete -force [file tail [::impulse::run::errfile [dict get $job deckfile]]]
-        if {[catch {open |[list {*}$exe -b deck.sp 2> [file tail [::impulse::run::errfile [dict get $job deckfile]]]] r} ch]} {
+        # stderr to a file of its own, truncated by the redirection (impulse::run::output puts
+        # it in front of stdout)
+        set errfile [file tail [::impulse::run::errfile [dict get $job deckfile]]]
+        if {[catch {open |[list {*}$exe -b deck.sp 2> $errfile] r} ch]} {
             ::impulse::util::fail 0506 "[dict get $job deckfile]: cannot start ngspice: $ch"
         }
     } finally { cd $cwd }
